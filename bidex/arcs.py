@@ -1,0 +1,87 @@
+import itertools
+from dataclasses import dataclass
+
+from bidex.errors import BidexError
+
+POSITIVE = "positive_unate"
+NEGATIVE = "negative_unate"
+NON_UNATE = "non_unate"
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    side: tuple
+    sense: str
+
+    def when(self):
+        return "&".join(name if value else f"!{name}" for name, value in self.side)
+
+    def sdf_cond(self):
+        return " && ".join(f"{name} == 1'b{value}" for name, value in self.side)
+
+    def label(self):
+        state = ".".join(name if value else f"n{name}" for name, value in self.side)
+        return f"{self.pin}_when_{state}" if state else self.pin
+
+    def input_edge(self, output_edge):
+        if self.sense == POSITIVE:
+            return output_edge
+        if self.sense == NEGATIVE:
+            return "fall" if output_edge == "rise" else "rise"
+        raise BidexError(f"arc {self.label()}: a {self.sense} arc has no single input edge")
+
+
+@dataclass(frozen=True)
+class PinArcs:
+    pin: str
+    conditional: tuple
+    sense: str
+
+
+def boolean_function(cell):
+    from liberty.boolean_functions import parse_boolean_function
+
+    try:
+        return parse_boolean_function(cell.function)
+    except Exception as error:
+        raise BidexError(f"cell {cell.name}: cannot read function {cell.function!r} from {cell.liberty_path}: {error}") from None
+
+
+def evaluator(cell):
+    import sympy
+
+    expression = boolean_function(cell)
+    symbols = {str(symbol) for symbol in expression.free_symbols}
+    unknown = symbols - set(cell.inputs)
+    if unknown:
+        raise BidexError(f"cell {cell.name}: function names {sorted(unknown)}, which are not inputs in {cell.cdl_path}")
+
+    def value(assignment):
+        result = expression.subs({sympy.Symbol(name): bool(assignment[name]) for name in symbols})
+        return 1 if bool(result) else 0
+
+    return value
+
+
+def pin_arcs(cell):
+    """Conditional arcs per input pin: one per side state under which the pin changes the output."""
+    value = evaluator(cell)
+    result = []
+    for pin in cell.inputs:
+        others = [name for name in cell.inputs if name != pin]
+        arcs = []
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, bits))
+            low = value({**state, pin: 0})
+            high = value({**state, pin: 1})
+            if low == high:
+                continue
+            sense = POSITIVE if high == 1 else NEGATIVE
+            arcs.append(Arc(pin, tuple(zip(others, bits)), sense))
+        if not arcs:
+            raise BidexError(f"cell {cell.name}: pin {pin} never changes the output of {cell.function!r}")
+        senses = {arc.sense for arc in arcs}
+        overall = senses.pop() if len(senses) == 1 else NON_UNATE
+        result.append(PinArcs(pin, tuple(arcs), overall))
+    return result

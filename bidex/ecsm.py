@@ -1,0 +1,604 @@
+import itertools
+import json
+import re
+import statistics
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from bidex.arcs import NEGATIVE, POSITIVE, pin_arcs, evaluator
+from bidex.errors import BidexError, MeasureError
+from bidex.heldout import bilinear, compare, held_out_cells, midpoint, within, worst
+from bidex.kit import refine_loads
+
+FRACTIONS = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98)
+EDGES = ("rise", "fall")
+T_START = 0.1e-9
+STEP_CAP = 2e-12
+# The plan's slew / 10 missed the 0.5 % convergence bound on output slew at the smallest grid point.
+STEP_DIVISOR = 20
+CONVERGENCE_BOUND = 0.005
+CONVERGENCE_REFINEMENT = 10
+PROBE_STEP = 20e-12
+PROBE_STOP = 100e-9
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+
+
+def _names():
+    return [f"t_{int(round(fraction * 100)):02d}" for fraction in FRACTIONS]
+
+
+CROSSING_NAMES = _names()
+
+
+def deck_template(name):
+    text = (SPICE / name).read_text()
+    head, _, block = text.partition("\n* RUN\n") if "\n* RUN\n" in text else text.partition("\n* STATE\n")
+    if not block:
+        raise BidexError(f"{SPICE / name}: no run block after .end")
+    return Template(head + "\n"), Template(block)
+
+
+def ramp_end(slew):
+    """Full ramp time of a straight input whose 20 % to 80 % time is the grid slew."""
+    return T_START + slew / 0.6
+
+
+def time_step(slew):
+    return min(slew / STEP_DIVISOR, STEP_CAP)
+
+
+# RECORDS
+
+@dataclass
+class Run:
+    edge: str
+    slew: float
+    load: float
+    times: tuple
+    energy: float
+    input_charge: float
+    level: float
+    side: str = ""
+
+    @property
+    def delay(self):
+        return self.times[FRACTIONS.index(0.5)]
+
+    @property
+    def transition(self):
+        return abs(self.times[FRACTIONS.index(0.8)] - self.times[FRACTIONS.index(0.2)])
+
+    def to_json(self):
+        return {"edge": self.edge, "slew": self.slew, "load": self.load, "times": list(self.times),
+                "energy": self.energy, "input_charge": self.input_charge, "level": self.level, "side": self.side}
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(data["edge"], data["slew"], data["load"], tuple(data["times"]), data["energy"],
+                   data["input_charge"], data["level"], data.get("side", ""))
+
+
+@dataclass
+class ArcTable:
+    pin: str
+    sense: str
+    when: str
+    sdf_cond: str
+    slews: tuple
+    loads: tuple
+    runs: dict = field(default_factory=dict)
+
+    @property
+    def conditional(self):
+        return bool(self.when)
+
+    def run(self, i, j, edge):
+        return self.runs[(i, j, edge)]
+
+    def table(self, quantity, edge):
+        return [[getattr(self.runs[(i, j, edge)], quantity) for j in range(len(self.loads))]
+                for i in range(len(self.slews))]
+
+    def to_json(self):
+        return {"pin": self.pin, "sense": self.sense, "when": self.when, "sdf_cond": self.sdf_cond,
+                "slews": list(self.slews), "loads": list(self.loads),
+                "runs": [[i, j, edge, run.to_json()] for (i, j, edge), run in sorted(self.runs.items())]}
+
+    @classmethod
+    def from_json(cls, data):
+        table = cls(data["pin"], data["sense"], data["when"], data["sdf_cond"], tuple(data["slews"]), tuple(data["loads"]))
+        for i, j, edge, run in data["runs"]:
+            table.runs[(i, j, edge)] = Run.from_json(run)
+        return table
+
+
+@dataclass
+class CellModel:
+    cell: str
+    corner: str
+    vdd: float
+    temp: float
+    area: float
+    output: str
+    inputs: list
+    function: str
+    slews: tuple
+    loads: tuple
+    arcs: list
+    leakage: dict
+    capacitance: dict
+    runs: str = ""
+    heldout: dict = field(default_factory=dict)
+
+    def to_json(self):
+        return {"cell": self.cell, "corner": self.corner, "vdd": self.vdd, "temp": self.temp, "area": self.area,
+                "output": self.output, "inputs": self.inputs, "function": self.function,
+                "slews": list(self.slews), "loads": list(self.loads), "arcs": [arc.to_json() for arc in self.arcs],
+                "leakage": self.leakage, "capacitance": self.capacitance, "runs": self.runs, "heldout": self.heldout}
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(data["cell"], data["corner"], data["vdd"], data["temp"], data["area"], data["output"],
+                   data["inputs"], data["function"], tuple(data["slews"]), tuple(data["loads"]),
+                   [ArcTable.from_json(arc) for arc in data["arcs"]], data["leakage"],
+                   {pin: tuple(value) for pin, value in data["capacitance"].items()}, data.get("runs", ""),
+                   data.get("heldout", {}))
+
+
+# RESULT FILES
+
+_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def parse_blocks(text, keyword, names):
+    """Split a result file into blocks that start with 'KEYWORD index ...' and hold every name once."""
+    blocks = []
+    current = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if words[0] == keyword:
+            if current is not None:
+                blocks.append(current)
+            current = {"header": words[1:], "values": {}}
+            continue
+        match = _VALUE.match(line)
+        if current is None or not match:
+            raise MeasureError(f"line {number}: cannot read {line.strip()!r}")
+        name, value = match.groups()
+        try:
+            current["values"][name.lower()] = float(value)
+        except ValueError:
+            raise MeasureError(f"line {number}: {name} = {value!r} is not a number") from None
+    if current is not None:
+        blocks.append(current)
+    for block in blocks:
+        missing = [name for name in names if name.lower() not in block["values"]]
+        if missing:
+            raise MeasureError(f"{keyword} {' '.join(block['header'])}: no value for {', '.join(missing)}")
+    return blocks
+
+
+def check_blocks(keyword, names, count):
+    def check(text):
+        blocks = parse_blocks(text, keyword, names)
+        if len(blocks) != count:
+            raise MeasureError(f"{len(blocks)} {keyword} blocks where {count} were written")
+    return check
+
+
+# DECKS
+
+@dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+    edge: str
+    stop: float
+
+    @property
+    def key(self):
+        return (self.slew, self.load, self.edge)
+
+
+class ArcDecks:
+    def __init__(self, kit, cell, corner):
+        self.kit = kit
+        self.cell = cell
+        self.corner = kit.corner(corner)
+        self.head, self.block = deck_template("arc_sweep.sp")
+        self.slews = tuple(cell.grid.slews)
+        self.loads = refine_loads(cell.grid.loads)
+
+    def _head(self, arc):
+        vdd = self.corner.vdd
+        side = "\n".join(f"v{name} {name} 0 {vdd if value else 0:g}" for name, value in arc.side)
+        return self.head.substitute(
+            cell=self.cell.name, pin=arc.pin, when=arc.when(), sense=arc.sense, corner=self.corner.name,
+            models=self.kit.models, section=self.corner.section, netlist=self.kit.spice, temp=f"{self.corner.temp:g}",
+            vdd=f"{vdd:g}", side_sources=side, ports=" ".join(self.cell.ports), output=self.cell.output,
+            runs="${runs}")
+
+    def _block(self, arc, index, point, step):
+        vdd = self.corner.vdd
+        input_edge = arc.input_edge(point.edge)
+        v_start, v_end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+        crossings = []
+        for name, fraction in zip(CROSSING_NAMES, FRACTIONS):
+            crossings.append(f"meas tran {name} when v({self.cell.output})={fraction * vdd:.6g} {point.edge}=1")
+        return self.block.substitute(
+            index=index, edge=point.edge, load=f"{point.load:.9g}p", v_start=f"{v_start:g}", v_end=f"{v_end:g}",
+            t_start=f"{T_START:.9g}", t_end=f"{ramp_end(point.slew * 1e-9):.9g}", step=f"{step:.6g}",
+            stop=f"{point.stop:.9g}", pin=arc.pin, v_mid=f"{vdd / 2:.6g}", input_edge=input_edge,
+            crossings="\n".join(crossings), crossing_names=" ".join(CROSSING_NAMES), output=self.cell.output)
+
+    def deck(self, arc, points, refinement=1, step=None):
+        """One tran per point, with the models loaded once."""
+        blocks = []
+        for index, point in enumerate(points):
+            run_step = (step or time_step(point.slew * 1e-9)) / refinement
+            blocks.append(self._block(arc, index, point, run_step))
+        return Template(self._head(arc)).substitute(runs="\n".join(blocks))
+
+    def probe_points(self):
+        return [Point(self.slews[0], self.loads[-1], edge, PROBE_STOP) for edge in EDGES]
+
+    def stop_time(self, settle, slew, load, edge):
+        # The probe gives the settling time at the heaviest load; lighter loads get a share of it plus a margin.
+        share = load / self.loads[-1]
+        return ramp_end(slew * 1e-9) + 0.3e-9 + settle[edge] * (0.25 + 1.5 * share)
+
+    def points(self, settle, pairs):
+        return [Point(slew, load, edge, self.stop_time(settle, slew, load, edge))
+                for slew, load in pairs for edge in EDGES]
+
+
+def run_names():
+    return ["t_in"] + CROSSING_NAMES + ["q_supply", "q_input", "i_supply_start", "v_output_end"]
+
+
+def settle_times(text, decks):
+    settle = {}
+    for block in parse_blocks(text, "run", run_names()):
+        edge = block["header"][1]
+        last = "t_98" if edge == "rise" else "t_02"
+        settle[edge] = block["values"][last] - ramp_end(decks.slews[0] * 1e-9)
+    return settle
+
+
+def read_runs(text, arc, points, vdd):
+    """Runs keyed by (slew, load, output edge); both edges of a point are needed for the leakage share."""
+    blocks = parse_blocks(text, "run", run_names())
+    if len(blocks) != len(points):
+        raise MeasureError(f"{len(blocks)} runs where {len(points)} were written")
+    raw = {}
+    for index, (block, point) in enumerate(zip(blocks, points)):
+        if block["header"] != [str(index), point.edge]:
+            raise MeasureError(f"run {' '.join(block['header'])} where run {index} {point.edge} was written")
+        raw[point.key] = (block["values"], point)
+    runs = {}
+    for key, (values, point) in raw.items():
+        other = raw.get((point.slew, point.load, "fall" if point.edge == "rise" else "rise"))
+        if other is None:
+            raise MeasureError(f"arc {arc.label()} at {point.slew:g} ns, {point.load:g} pF has one edge only")
+        runs[key] = make_run(values, other[0], point, vdd, arc)
+    return runs
+
+
+def make_run(values, other, point, vdd, arc):
+    t_in = values["t_in"]
+    times = tuple((values[name] - t_in) * 1e9 for name in CROSSING_NAMES)
+    delivered = -values["q_supply"]
+    start_current = -values["i_supply_start"]
+    end_current = -other["i_supply_start"]
+    energy = vdd * (delivered - start_current * t_in - end_current * (point.stop - t_in))
+    if point.edge == "rise":
+        energy -= point.load * 1e-12 * vdd * vdd
+    level = values["v_output_end"]
+    target = vdd if point.edge == "rise" else 0.0
+    if abs(level - target) > 0.02 * vdd:
+        raise MeasureError(f"arc {arc.label()} {point.edge} at {point.slew:g} ns, {point.load:g} pF settles at {level:.4g} V")
+    return Run(point.edge, point.slew, point.load, times, energy * 1e12, abs(values["q_input"]) * 1e12, level, arc.when())
+
+
+def table_from_runs(arc, slews, loads, runs):
+    table = ArcTable(arc.pin, arc.sense, arc.when(), arc.sdf_cond(), tuple(slews), tuple(loads))
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            for edge in EDGES:
+                table.runs[(i, j, edge)] = runs[(slew, load, edge)]
+    return table
+
+
+# SLOWEST SIDE STATE
+
+TIE_BOUND = CONVERGENCE_BOUND
+
+
+def dominance(tables):
+    """Per output edge, the side states ranked by how many grid points they are slowest at; ties keep table order."""
+    ranks = {}
+    for edge in EDGES:
+        counts = [0] * len(tables)
+        for key in tables[0].runs:
+            if key[2] != edge:
+                continue
+            delays = [table.runs[key].delay for table in tables]
+            counts[delays.index(max(delays))] += 1
+        ranks[edge] = sorted(range(len(tables)), key=lambda k: -counts[k])
+    return ranks
+
+
+def slowest_run(runs, order):
+    """The run with the largest delay. States within the convergence bound of it are tied, because ngspice
+    cannot tell them apart, and a tie goes to the state that is slowest over most of the table, so that the
+    record does not flip between states whose slews differ."""
+    largest = max(run.delay for run in runs)
+    tied = [k for k, run in enumerate(runs) if run.delay >= largest * (1 - TIE_BOUND)]
+    return runs[min(tied, key=order.index)]
+
+
+def slowest_record(tables, pin, sense):
+    """The unconditional arc copies, per grid point and output edge, the whole record of the slowest side state."""
+    first = tables[0]
+    ranks = dominance(tables)
+    merged = ArcTable(pin, sense, "", "", first.slews, first.loads)
+    for key in first.runs:
+        merged.runs[key] = slowest_run([table.runs[key] for table in tables], ranks[key[2]])
+    return merged
+
+
+def converged(coarse, fine, bound=CONVERGENCE_BOUND):
+    return abs(coarse - fine) <= bound * abs(fine)
+
+
+def check_convergence(coarse_runs, fine_runs, arc):
+    for key, fine in fine_runs.items():
+        coarse = coarse_runs[key]
+        for quantity in ("delay", "transition"):
+            a, b = getattr(coarse, quantity), getattr(fine, quantity)
+            if not converged(a, b):
+                raise MeasureError(
+                    f"arc {arc.label()} {key[2]} at {key[0]:g} ns, {key[1]:g} pF: {quantity} {a * 1e3:.4f} ps at the "
+                    f"sweep step against {b * 1e3:.4f} ps at a step {CONVERGENCE_REFINEMENT} times finer")
+
+
+# LEAKAGE
+
+def leakage_deck(kit, cell, corner):
+    head, block = deck_template("leakage.sp")
+    vdd = corner.vdd
+    sources = "\n".join(f"v{name} {name} 0 0" for name in cell.inputs)
+    states = []
+    patterns = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    currents = " ".join(f"i_{name}" for name in cell.inputs)
+    for index, bits in enumerate(patterns):
+        lines = [f"alter v{name} dc = {vdd if bit else 0:g}" for name, bit in zip(cell.inputs, bits)]
+        lets = "\n".join(f"let i_{name} = i(v{name})" for name in cell.inputs)
+        states.append(block.substitute(index=index, pattern="".join(map(str, bits)), alters="\n".join(lines),
+                                       output=cell.output, input_currents=lets, input_names=currents))
+    text = head.substitute(cell=cell.name, corner=corner.name, models=kit.models, section=corner.section,
+                           netlist=kit.spice, temp=f"{corner.temp:g}", vdd=f"{vdd:g}", input_sources=sources,
+                           ports=" ".join(cell.ports), states="\n".join(states))
+    return text, patterns
+
+
+def leakage_names(cell):
+    return ["i_supply", "v_output"] + [f"i_{name}" for name in cell.inputs]
+
+
+def read_leakage(text, cell, patterns, vdd):
+    """Static power drawn from every source: the supply and each input held high."""
+    value = evaluator(cell)
+    blocks = parse_blocks(text, "state", leakage_names(cell))
+    if len(blocks) != len(patterns):
+        raise MeasureError(f"{len(blocks)} leakage states where {len(patterns)} were written")
+    leakage = {}
+    for block, bits in zip(blocks, patterns):
+        state = dict(zip(cell.inputs, bits))
+        pattern = "".join(map(str, bits))
+        expected = value(state)
+        level = block["values"]["v_output"]
+        if abs(level - expected * vdd) > 0.1 * vdd:
+            raise MeasureError(f"cell {cell.name}: output {level:.3f} V at {pattern}, where the function gives {expected}")
+        power = -block["values"]["i_supply"] * vdd
+        for name, bit in state.items():
+            power -= block["values"][f"i_{name}".lower()] * (vdd if bit else 0.0)
+        leakage[pattern] = power * 1e12
+    return leakage
+
+
+# CHARACTERISATION
+
+ROUNDS = 4
+
+
+class CellPlan:
+    """One cell through the probe, the sweep with its held-out points, and grid refinement until all pass."""
+
+    def __init__(self, kit, cell, corner):
+        self.kit = kit
+        self.cell = cell
+        self.corner = kit.corner(corner)
+        self.decks = ArcDecks(kit, cell, corner)
+        self.pins = pin_arcs(cell)
+        self.arcs = [arc for pin in self.pins for arc in pin.conditional]
+        self.slews = list(self.decks.slews)
+        self.loads = list(self.decks.loads)
+        self.runs = [dict() for _ in self.arcs]
+        self.round = 0
+        self.added = {"slews": [], "loads": []}
+        self.heldout = []
+        self.done = False
+
+    def name(self, kind, label=""):
+        return ".".join(part for part in (self.cell.name, self.corner.name, kind, label) if part)
+
+    def _deck(self, kind, arc, points, **options):
+        from bidex.pool import Deck
+
+        return Deck(self.name(kind, arc.label()), self.decks.deck(arc, points, **options),
+                    check_blocks("run", run_names(), len(points)))
+
+    def probe_decks(self):
+        return [self._deck("probe", arc, self.decks.probe_points(), step=PROBE_STEP) for arc in self.arcs]
+
+    def read_probes(self, results):
+        self.settle = [settle_times(text, self.decks) for text in results]
+
+    # ROUND
+
+    def round_decks(self):
+        from bidex.pool import Deck
+
+        grid = [(slew, load) for slew in self.slews for load in self.loads]
+        self.cells = held_out_cells(self.slews, self.loads)
+        middles = [(midpoint(self.slews, i), midpoint(self.loads, j)) for i, j in self.cells]
+        self.wanted = []
+        decks = []
+        suffix = f"r{self.round}"
+        for arc, settle, runs in zip(self.arcs, self.settle, self.runs):
+            pairs = [pair for pair in grid + middles if (pair[0], pair[1], "rise") not in runs]
+            points = self.decks.points(settle, list(dict.fromkeys(pairs)))
+            self.wanted.append(points)
+            if points:
+                decks.append(self._deck(f"sweep{suffix}", arc, points))
+        if self.round == 0:
+            leak_text, self.patterns = leakage_deck(self.kit, self.cell, self.corner)
+            decks.append(Deck(self.name("leakage"), leak_text,
+                              check_blocks("state", leakage_names(self.cell), len(self.patterns))))
+            corners = [(self.slews[0], self.loads[0]), (self.slews[-1], self.loads[-1])]
+            self.extremes = self.decks.points(self.settle[0], corners)
+            decks.append(self._deck("convergence", self.arcs[0], self.extremes, refinement=CONVERGENCE_REFINEMENT))
+        return decks
+
+    def read_round(self, results):
+        results = iter(results)
+        vdd = self.corner.vdd
+        for arc, points, runs in zip(self.arcs, self.wanted, self.runs):
+            if points:
+                runs.update(read_runs(next(results), arc, points, vdd))
+        if self.round == 0:
+            self.leakage = read_leakage(next(results), self.cell, self.patterns, vdd)
+            check_convergence(self.runs[0], read_runs(next(results), self.arcs[0], self.extremes, vdd), self.arcs[0])
+
+        misses = self.check_held_out()
+        self.round += 1
+        if not misses:
+            self.done = True
+            return
+        if self.round >= ROUNDS:
+            self.done = True
+            return
+        for i, j in sorted({(i, j) for i, j, _ in misses}):
+            slew, load = midpoint(self.slews, i), midpoint(self.loads, j)
+            if slew not in self.slews and slew not in self.added["slews"]:
+                self.added["slews"].append(slew)
+            if load not in self.loads and load not in self.added["loads"]:
+                self.added["loads"].append(load)
+        self.slews = sorted(set(self.slews) | set(self.added["slews"]))
+        self.loads = sorted(set(self.loads) | set(self.added["loads"]))
+
+    def tables(self):
+        return [table_from_runs(arc, self.slews, self.loads, runs) for arc, runs in zip(self.arcs, self.runs)]
+
+    def check_held_out(self):
+        """Worst interpolation error per arc at the held-out midpoints; returns the interval pairs that miss."""
+        tables = self.tables()
+        entries = []
+        for table, arc, runs in zip(tables, self.arcs, self.runs):
+            entries.append((arc.label(), table, lambda slew, load, edge, runs=runs: runs[(slew, load, edge)]))
+        for pin in self.pins:
+            own = [(table, runs) for table, arc, runs in zip(tables, self.arcs, self.runs) if arc.pin == pin.pin]
+            merged = slowest_record([table for table, _ in own], pin.pin, pin.sense)
+            ranks = dominance([table for table, _ in own])
+            direct = (lambda slew, load, edge, own=own, ranks=ranks:
+                      slowest_run([runs[(slew, load, edge)] for _, runs in own], ranks[edge]))
+            entries.append((f"{pin.pin} (unconditional)", merged, direct))
+
+        misses = []
+        self.heldout = []
+        for label, table, direct in entries:
+            results = []
+            for i, j in self.cells:
+                slew, load = midpoint(self.slews, i), midpoint(self.loads, j)
+                for edge in EDGES:
+                    run = direct(slew, load, edge)
+                    for quantity in ("delay", "transition"):
+                        value = bilinear(table.slews, table.loads, table.table(quantity, edge), slew, load)
+                        result = compare(value, getattr(run, quantity))
+                        results.append(((i, j, edge, quantity, slew, load), result))
+                        if not within(result):
+                            misses.append((i, j, label))
+            where, result = worst(results)
+            self.heldout.append({"arc": label, "points": len(self.cells), "worst_pct": result.error_pct,
+                                 "worst_ps": result.error_ns * 1e3, "allowed_ps": result.allowed_ns * 1e3,
+                                 "edge": where[2], "quantity": where[3], "slew": where[4], "load": where[5],
+                                 "pass": within(result)})
+        return misses
+
+    @property
+    def passed(self):
+        return all(entry["pass"] for entry in self.heldout)
+
+    def model(self):
+        vdd = self.corner.vdd
+        tables = self.tables()
+        written = []
+        for pin in self.pins:
+            own = [table for table, arc in zip(tables, self.arcs) if arc.pin == pin.pin]
+            if all(arc.side for arc in pin.conditional):
+                written.extend(own)
+            written.append(slowest_record(own, pin.pin, pin.sense))
+
+        capacitance = {}
+        for pin in self.cell.inputs:
+            charges = {"rise": [], "fall": []}
+            for table, arc in zip(tables, self.arcs):
+                if arc.pin == pin:
+                    for (i, j, edge), run in table.runs.items():
+                        charges[arc.input_edge(edge)].append(run.input_charge / vdd)
+            capacitance[pin] = (statistics.median(charges["rise"]), statistics.median(charges["fall"]))
+
+        cell = self.cell
+        runs = (f"{len(self.arcs)} arc decks over {len(self.slews)} slews and {len(self.loads)} loads "
+                f"in {self.round} rounds, a leakage deck and a convergence deck")
+        heldout = {"cells": [list(pair) for pair in self.cells], "added": self.added, "arcs": self.heldout,
+                   "pass": self.passed}
+        return CellModel(cell.name, self.corner.name, vdd, self.corner.temp, cell.area, cell.output,
+                         list(cell.inputs), cell.function, tuple(self.slews), tuple(self.loads), written,
+                         self.leakage, capacitance, runs, heldout)
+
+
+def characterise_cells(kit, cells, corner, pool):
+    """Every cell's decks of one step run together, so the pool stays full."""
+    plans = [CellPlan(kit, cell, corner) for cell in cells]
+    probes = [plan.probe_decks() for plan in plans]
+    results = iter(pool.run([deck for decks in probes for deck in decks]))
+    for plan, decks in zip(plans, probes):
+        plan.read_probes([next(results) for _ in decks])
+
+    while not all(plan.done for plan in plans):
+        active = [plan for plan in plans if not plan.done]
+        batches = [plan.round_decks() for plan in active]
+        results = iter(pool.run([deck for decks in batches for deck in decks]))
+        for plan, decks in zip(active, batches):
+            plan.read_round([next(results) for _ in decks])
+    return [plan.model() for plan in plans]
+
+
+def characterise(kit, cell, corner, pool):
+    return characterise_cells(kit, [cell], corner, pool)[0]
+
+
+def ecsm_command(kit, args):
+    from bidex.liberty import write_cell_library
+    from bidex.pool import Pool
+
+    cell = kit.cell(args.cell, args.corner)
+    pool = Pool(kit, args.build, args.jobs)
+    model = characterise(kit, cell, args.corner, pool)
+    write_cell_library(kit, model, args.build)

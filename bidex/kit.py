@@ -1,0 +1,298 @@
+import os
+import re
+from dataclasses import dataclass, field
+from functools import cached_property
+from pathlib import Path
+
+from bidex.errors import KitError, LibertyError, NetlistError
+from bidex.netlist import SUPPLIES, cross_check, read_subckts
+
+KIT_NAME = "ihp-sg13g2"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    section: str
+    liberty: str
+
+
+CORNERS = {
+    "typ": Corner("typ", "tt", 1.2, 25.0, "mos_tt", "sg13g2_stdcell_typ_1p20V_25C.lib"),
+}
+
+REFINED_LOADS = (0.003, 0.006, 0.012)
+REFINED_REFERENCE = 0.3
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews: tuple
+    loads: tuple
+
+
+@dataclass
+class Header:
+    library: str
+    units: dict
+    thresholds: dict
+    templates: dict
+    operating_conditions: dict
+    attributes: dict
+    path: Path
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    output: str
+    function: str
+    area: float
+    grid: Grid
+    max_capacitance: float
+    devices: list
+    spice_devices: list
+    cdl_path: Path
+    spice_path: Path
+    liberty_path: Path
+    pins: dict = field(default_factory=dict)
+
+    def nets(self):
+        seen = list(SUPPLIES) + [self.output]
+        for device in self.devices:
+            for net in (device.drain, device.source):
+                if net not in seen and net not in self.inputs:
+                    seen.append(net)
+        return seen
+
+    def internal_nets(self):
+        return [net for net in self.nets() if net not in SUPPLIES and net != self.output]
+
+
+def refine_loads(loads):
+    """The shipped load index plus three points in its first interval, scaled by the last load."""
+    loads = tuple(float(x) for x in loads)
+    if len(loads) < 2 or any(b <= a for a, b in zip(loads, loads[1:])):
+        raise KitError(f"load index {loads} is not increasing")
+    scale = loads[-1] / REFINED_REFERENCE
+    extra = [round(point * scale, 9) for point in REFINED_LOADS]
+    for point in extra:
+        if not loads[0] < point < loads[1]:
+            raise KitError(f"refined load {point:g} pF lies outside the first interval {loads[0]:g} to {loads[1]:g} pF")
+    return tuple(sorted(set(loads) | set(extra)))
+
+
+def _floats(text):
+    return tuple(float(x) for x in str(text).strip('"').replace("\\", "").split(","))
+
+
+class Kit:
+    def __init__(self, name=KIT_NAME, root=None):
+        if name != KIT_NAME:
+            raise KitError(f"kit {name!r} is not on this machine; bidex runs on {KIT_NAME} only")
+        if root is None:
+            pdk_root = os.environ.get("PDK_ROOT")
+            if not pdk_root:
+                raise KitError("PDK_ROOT is not set; it must hold ihp-sg13g2")
+            root = Path(pdk_root) / name
+        self.name = name
+        self.root = Path(root).resolve()
+        if not self.root.is_dir():
+            raise KitError(f"kit {name}: folder {self.root} not found")
+        stdcell = self.root / "libs.ref" / "sg13g2_stdcell"
+        self.cdl = stdcell / "cdl" / "sg13g2_stdcell.cdl"
+        self.spice = stdcell / "spice" / "sg13g2_stdcell.spice"
+        self.lef = stdcell / "lef" / "sg13g2_stdcell.lef"
+        self.liberty_dir = stdcell / "lib"
+        self.ngspice = self.root / "libs.tech" / "ngspice"
+        self.models = self.ngspice / "models" / "cornerMOSlv.lib"
+        self.spiceinit = self.ngspice / ".spiceinit"
+        for path in (self.cdl, self.spice, self.lef, self.models, self.spiceinit):
+            if not path.is_file():
+                raise KitError(f"kit {name}: {path} not found")
+        self._libraries = {}
+
+    @property
+    def pdk_root(self):
+        return self.root.parent
+
+    def corner(self, name):
+        if name not in CORNERS:
+            raise KitError(f"unknown corner {name!r}; bidex knows {', '.join(CORNERS)}")
+        return CORNERS[name]
+
+    def liberty_path(self, corner):
+        path = self.liberty_dir / self.corner(corner).liberty
+        if not path.is_file():
+            raise KitError(f"kit {self.name}: {path} not found")
+        return path
+
+    # NETLISTS
+
+    @cached_property
+    def cdl_cells(self):
+        return read_subckts(self.cdl, "cdl")
+
+    @cached_property
+    def spice_cells(self):
+        return read_subckts(self.spice, "spice")
+
+    @cached_property
+    def lef_sizes(self):
+        sizes = {}
+        macro = None
+        for number, line in enumerate(self.lef.read_text().splitlines(), start=1):
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "MACRO" and len(words) >= 2:
+                macro = words[1]
+            elif words[0] == "SIZE" and macro is not None:
+                try:
+                    if words[2] != "BY":
+                        raise ValueError(words[2])
+                    sizes[macro] = float(words[1]) * float(words[3])
+                except (IndexError, ValueError):
+                    raise KitError(f"{self.lef}:{number}: macro {macro}: garbled SIZE line") from None
+            elif words[0] == "END" and len(words) >= 2 and words[1] == macro:
+                macro = None
+        return sizes
+
+    # LIBERTY
+
+    def library(self, corner="typ"):
+        if corner not in self._libraries:
+            from liberty.parser import parse_liberty
+
+            path = self.liberty_path(corner)
+            try:
+                self._libraries[corner] = parse_liberty(path.read_text())
+            except Exception as error:
+                raise LibertyError(f"{path}: cannot read the shipped Liberty: {error}") from None
+        return self._libraries[corner]
+
+    def header(self, corner="typ"):
+        library = self.library(corner)
+        path = self.liberty_path(corner)
+        units = {}
+        for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
+            units[key] = str(library.get(key)).strip('"')
+        cap = library.get_attributes("capacitive_load_unit")
+        if not cap:
+            raise LibertyError(f"{path}: no capacitive_load_unit")
+        units["capacitive_load_unit"] = tuple(cap[0])
+        thresholds = {}
+        for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                    "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
+            value = library.get(key)
+            if value is None:
+                raise LibertyError(f"{path}: no {key}")
+            thresholds[key] = float(value)
+        templates = {}
+        for kind in ("lu_table_template", "power_lut_template"):
+            for group in library.get_groups(kind):
+                entry = {"kind": kind}
+                for key in ("variable_1", "variable_2"):
+                    if group.get(key) is not None:
+                        entry[key] = str(group.get(key))
+                for key in ("index_1", "index_2"):
+                    values = group.get_attributes(key)
+                    if values:
+                        entry[key] = _floats(values[0][0] if isinstance(values[0], list) else values[0])
+                templates[str(group.args[0])] = entry
+        conditions = library.get_groups("operating_conditions")
+        if not conditions:
+            raise LibertyError(f"{path}: no operating_conditions")
+        operating = {key: float(conditions[0].get(key)) for key in ("process", "temperature", "voltage")}
+        attributes = {}
+        for key in ("delay_model", "nom_process", "nom_temperature", "nom_voltage", "default_max_transition",
+                    "in_place_swap_mode"):
+            if library.get(key) is not None:
+                attributes[key] = library.get(key)
+        return Header(str(library.args[0]), units, thresholds, templates, operating, attributes, path)
+
+    def shipped_cell(self, name, corner="typ"):
+        try:
+            library = self.library(corner)
+        except LibertyError as error:
+            raise LibertyError(f"cell {name}: {error}") from None
+        for group in library.get_groups("cell"):
+            if str(group.args[0]) == name:
+                return group
+        raise KitError(f"cell {name}: not in the shipped Liberty {self.liberty_path(corner)}")
+
+    # CELLS
+
+    def cell(self, name, corner="typ"):
+        if name not in self.cdl_cells:
+            raise KitError(f"cell {name}: not in the kit CDL {self.cdl}")
+        if name not in self.spice_cells:
+            raise KitError(f"cell {name}: not in the kit SPICE {self.spice}")
+        cdl = self.cdl_cells[name]
+        spice = self.spice_cells[name]
+        cross_check(cdl, spice)
+        inputs = [pin for pin, direction in cdl.pininfo.items() if direction == "I"]
+        outputs = [pin for pin, direction in cdl.pininfo.items() if direction == "O"]
+        if not cdl.pininfo:
+            raise NetlistError(f"cell {name}: no *.PININFO line in {self.cdl}")
+        if len(outputs) != 1:
+            raise NetlistError(f"cell {name}: {len(outputs)} outputs in {self.cdl}; bidex models single-output cells")
+        output = outputs[0]
+        group = self.shipped_cell(name, corner)
+        liberty_path = self.liberty_path(corner)
+        pins = {str(pin.args[0]): pin for pin in group.get_groups("pin")}
+        if output not in pins or pins[output].get("function") is None:
+            raise LibertyError(f"cell {name}: no function on pin {output} in {liberty_path}")
+        function = str(pins[output].get("function")).strip('"')
+        if set(pins) != set(inputs) | {output}:
+            raise LibertyError(f"cell {name}: Liberty pins {sorted(pins)} against CDL {sorted(inputs + [output])} in {liberty_path}")
+        if name not in self.lef_sizes:
+            raise KitError(f"cell {name}: no MACRO in {self.lef}")
+        grid = self._grid(group, pins[output], liberty_path, corner)
+        max_cap = pins[output].get("max_capacitance")
+        max_capacitance = float(max_cap) if max_cap is not None else grid.loads[-1]
+        return Cell(
+            name=name, ports=list(cdl.ports), inputs=inputs, output=output, function=function,
+            area=self.lef_sizes[name], grid=grid, max_capacitance=max_capacitance,
+            devices=list(cdl.devices), spice_devices=list(spice.devices), cdl_path=self.cdl,
+            spice_path=self.spice, liberty_path=liberty_path, pins={pin: group.get("direction") for pin, group in pins.items()},
+        )
+
+    def _grid(self, group, output_pin, path, corner):
+        templates = self.header(corner).templates
+        for timing in output_pin.get_groups("timing"):
+            for table in timing.get_groups("cell_rise"):
+                template = templates.get(str(table.args[0]))
+                if template is None:
+                    raise LibertyError(f"cell {group.args[0]}: unknown template {table.args[0]} in {path}")
+                slews = template["index_1"]
+                loads = template["index_2"]
+                if table.get_attributes("index_1"):
+                    slews = _floats(table.get_attributes("index_1")[0][0])
+                if table.get_attributes("index_2"):
+                    loads = _floats(table.get_attributes("index_2")[0][0])
+                return Grid(tuple(slews), tuple(loads))
+        raise LibertyError(f"cell {group.args[0]}: no cell_rise table on its output in {path}")
+
+
+def read_cell_list(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: cell list not found")
+    names = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        if not re.fullmatch(r"[A-Za-z0-9_]+", text):
+            raise KitError(f"{path}:{number}: not a cell name: {text!r}")
+        names.append(text)
+    if not names:
+        raise KitError(f"{path}: no cells listed")
+    return names

@@ -1,0 +1,242 @@
+import json
+import os
+import statistics
+import sys
+import time
+from pathlib import Path
+
+from liberty.types import Attribute, EscapedString, Group
+
+from bidex import __version__
+from bidex.ecsm import FRACTIONS, CellModel
+from bidex.errors import LibertyError
+
+DELAY_TEMPLATE = "bidex_delay_{slews}x{loads}"
+POWER_TEMPLATE = "bidex_power_{slews}x{loads}"
+TABLES = (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
+          ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall"))
+HEADER_ATTRIBUTES = (
+    "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
+    "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def numbers(values):
+    return EscapedString(", ".join(number(v) for v in values))
+
+
+def quoted(text):
+    return EscapedString(text)
+
+
+def _table(name, template, slews, loads, rows):
+    group = Group(name, [template])
+    group.attributes.append(Attribute("index_1", [numbers(slews)]))
+    group.attributes.append(Attribute("index_2", [numbers(loads)]))
+    group.attributes.append(Attribute("values", [numbers(row) for row in rows]))
+    return group
+
+
+def _ecsm_groups(table, edge):
+    groups = []
+    for i in range(len(table.slews)):
+        for j in range(len(table.loads)):
+            run = table.runs[(i, j, edge)]
+            group = Group("ecsm_waveform", [str(i * len(table.loads) + j)])
+            group.attributes.append(Attribute("index_1", [numbers(FRACTIONS)]))
+            group.attributes.append(Attribute("values", [numbers(run.times)]))
+            groups.append(group)
+    return groups
+
+
+# CELL GROUPS
+
+def timing_group(table, template):
+    group = Group("timing", [])
+    group.attributes.append(Attribute("related_pin", quoted(table.pin)))
+    group.attributes.append(Attribute("timing_sense", table.sense))
+    group.attributes.append(Attribute("timing_type", "combinational"))
+    if table.when:
+        group.attributes.append(Attribute("when", quoted(table.when)))
+        group.attributes.append(Attribute("sdf_cond", quoted(table.sdf_cond)))
+    for name, quantity, edge in TABLES:
+        lut = _table(name, template, table.slews, table.loads, table.table(quantity, edge))
+        if quantity == "transition":
+            lut.groups.extend(_ecsm_groups(table, edge))
+        group.groups.append(lut)
+    return group
+
+
+def power_group(table, template):
+    group = Group("internal_power", [])
+    group.attributes.append(Attribute("related_pin", quoted(table.pin)))
+    if table.when:
+        group.attributes.append(Attribute("when", quoted(table.when)))
+    for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+        group.groups.append(_table(name, template, table.slews, table.loads, table.table("energy", edge)))
+    return group
+
+
+def leakage_when(inputs, pattern):
+    return "&".join(name if bit == "1" else f"!{name}" for name, bit in zip(inputs, pattern))
+
+
+def cell_group(model):
+    delay = DELAY_TEMPLATE.format(slews=len(model.slews), loads=len(model.loads))
+    power = POWER_TEMPLATE.format(slews=len(model.slews), loads=len(model.loads))
+    cell = Group("cell", [model.cell])
+    cell.attributes.append(Attribute("area", number(model.area)))
+    cell.attributes.append(Attribute("cell_leakage_power", number(statistics.mean(model.leakage.values()))))
+    for pattern, value in model.leakage.items():
+        leak = Group("leakage_power", [])
+        leak.attributes.append(Attribute("value", number(value)))
+        leak.attributes.append(Attribute("when", quoted(leakage_when(model.inputs, pattern))))
+        cell.groups.append(leak)
+
+    output = Group("pin", [model.output])
+    output.attributes.append(Attribute("direction", "output"))
+    output.attributes.append(Attribute("function", quoted(model.function)))
+    output.attributes.append(Attribute("max_capacitance", number(model.loads[-1])))
+    for table in model.arcs:
+        output.groups.append(timing_group(table, delay))
+    for table in model.arcs:
+        output.groups.append(power_group(table, power))
+    cell.groups.append(output)
+
+    for pin in model.inputs:
+        rise, fall = model.capacitance[pin]
+        group = Group("pin", [pin])
+        group.attributes.append(Attribute("direction", "input"))
+        group.attributes.append(Attribute("capacitance", number((rise + fall) / 2)))
+        group.attributes.append(Attribute("rise_capacitance", number(rise)))
+        group.attributes.append(Attribute("fall_capacitance", number(fall)))
+        group.attributes.append(Attribute("max_transition", number(model.slews[-1])))
+        cell.groups.append(group)
+    return cell
+
+
+# LIBRARY
+
+def library_group(header, corner, models):
+    library = Group("library", [f"bidex_{corner.name}"])
+    attributes = library.attributes
+    attributes.append(Attribute("delay_model", "table_lookup"))
+    for key in HEADER_ATTRIBUTES:
+        value = header.units.get(key, header.thresholds.get(key))
+        if key.endswith("_unit"):
+            value = quoted(value)
+        else:
+            value = number(value)
+        attributes.append(Attribute(key, value))
+    value, unit = header.units["capacitive_load_unit"]
+    attributes.append(Attribute("capacitive_load_unit", [number(float(value)), unit]))
+    attributes.append(Attribute("nom_process", number(header.operating_conditions["process"])))
+    attributes.append(Attribute("nom_temperature", number(corner.temp)))
+    attributes.append(Attribute("nom_voltage", number(corner.vdd)))
+    attributes.append(Attribute("default_operating_conditions", f"bidex_{corner.name}"))
+
+    conditions = Group("operating_conditions", [f"bidex_{corner.name}"])
+    conditions.attributes.append(Attribute("process", number(header.operating_conditions["process"])))
+    conditions.attributes.append(Attribute("temperature", number(corner.temp)))
+    conditions.attributes.append(Attribute("voltage", number(corner.vdd)))
+    library.groups.append(conditions)
+
+    seen = set()
+    for model in models:
+        size = (len(model.slews), len(model.loads))
+        if size in seen:
+            continue
+        seen.add(size)
+        for template, kind, variable in ((DELAY_TEMPLATE, "lu_table_template", "input_net_transition"),
+                                         (POWER_TEMPLATE, "power_lut_template", "input_transition_time")):
+            group = Group(kind, [template.format(slews=size[0], loads=size[1])])
+            group.attributes.append(Attribute("variable_1", variable))
+            group.attributes.append(Attribute("variable_2", "total_output_net_capacitance"))
+            group.attributes.append(Attribute("index_1", [numbers(model.slews)]))
+            group.attributes.append(Attribute("index_2", [numbers(model.loads)]))
+            library.groups.append(group)
+    for model in models:
+        library.groups.append(cell_group(model))
+    return library
+
+
+def liberty_text(header, corner, models, runs):
+    comment = (f"/* bidex {__version__} wrote this file from ngspice runs of the kit SPICE "
+               f"({corner.section}, {corner.vdd:g} V, {corner.temp:g} C): {runs} */")
+    return comment + "\n" + str(library_group(header, corner, models)) + "\n"
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+def write_cell_library(kit, model, build):
+    corner = kit.corner(model.corner)
+    folder = Path(build) / "ecsm" / corner.name
+    write_atomic(folder / f"{model.cell}.json", json.dumps(model.to_json(), indent=1) + "\n")
+    write_atomic(folder / f"{model.cell}.lib", liberty_text(kit.header(corner.name), corner, [model], model.runs))
+    return folder / f"{model.cell}.lib"
+
+
+def read_model(path):
+    path = Path(path)
+    try:
+        return CellModel.from_json(json.loads(path.read_text()))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise LibertyError(f"{path}: cannot read the cell model: {error}") from None
+
+
+def held_out_report(models):
+    lines = ["| cell | arc | held-out points | worst error | at | bound | result |", "|---|---|---|---|---|---|---|"]
+    for model in models:
+        for entry in model.heldout.get("arcs", []):
+            where = f"{entry['quantity']} {entry['edge']}, {entry['slew']:g} ns, {entry['load']:g} pF"
+            lines.append(f"| {model.cell} | {entry['arc']} | {entry['points']} | {entry['worst_pct']:+.2f} % "
+                         f"({entry['worst_ps']:+.2f} ps) | {where} | {entry['allowed_ps']:.2f} ps | "
+                         f"{'pass' if entry['pass'] else 'miss'} |")
+    added = ["", "| cell | slews added (ns) | loads added (pF) |", "|---|---|---|"]
+    for model in models:
+        extra = model.heldout.get("added", {})
+        added.append(f"| {model.cell} | {', '.join(f'{x:g}' for x in extra.get('slews', [])) or 'none'} | "
+                     f"{', '.join(f'{x:g}' for x in extra.get('loads', [])) or 'none'} |")
+    return "\n".join(lines + added) + "\n"
+
+
+def library_command(kit, args):
+    from bidex.ecsm import characterise_cells
+    from bidex.kit import read_cell_list
+    from bidex.pool import Pool
+
+    names = read_cell_list(args.cells)
+    corner = kit.corner(args.corner)
+    cells = [kit.cell(name, corner.name) for name in names]
+    pool = Pool(kit, args.build, args.jobs)
+    start = time.time()
+    models = characterise_cells(kit, cells, corner.name, pool)
+    for model in models:
+        write_cell_library(kit, model, args.build)
+
+    # A cell whose tables miss the held-out bound after refinement is left out of the library.
+    passed = [model for model in models if model.heldout.get("pass")]
+    for model in models:
+        if model not in passed:
+            misses = [entry for entry in model.heldout["arcs"] if not entry["pass"]]
+            text = ", ".join(f"{entry['arc']} {entry['worst_pct']:+.1f} %" for entry in misses)
+            print(f"bidex: {model.cell} is left out of the library: held-out misses {text}", file=sys.stderr)
+    folder = Path(args.build) / "lib" / corner.name
+    write_atomic(folder / f"bidex_{corner.name}.heldout.md", held_out_report(models))
+    runs = f"{len(passed)} cells, {pool.decks_run} decks run and {pool.cache_hits} from the cache"
+    path = folder / f"bidex_{corner.name}.lib"
+    write_atomic(path, liberty_text(kit.header(corner.name), corner, passed, runs))
+    print(f"{path}: {len(passed)} of {len(models)} cells in {time.time() - start:.0f} s, "
+          f"ngspice {pool.ngspice_seconds:.0f} s on {args.jobs} workers", file=sys.stderr)

@@ -1,0 +1,36 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bidex.kit import KIT_NAME, Kit
+
+KIT_FILES = (
+    "libs.ref/sg13g2_stdcell/cdl",
+    "libs.ref/sg13g2_stdcell/spice",
+    "libs.ref/sg13g2_stdcell/lef",
+    "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+    "libs.tech/ngspice/models",
+    "libs.tech/ngspice/osdi",
+    "libs.tech/ngspice/.spiceinit",
+)
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return Kit()
+
+
+@pytest.fixture
+def copied_kit(tmp_path):
+    source = Path(os.environ["PDK_ROOT"]) / KIT_NAME
+    root = tmp_path / KIT_NAME
+    for name in KIT_FILES:
+        target = root / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if (source / name).is_dir():
+            shutil.copytree(source / name, target)
+        else:
+            shutil.copy2(source / name, target)
+    return root
