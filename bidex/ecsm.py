@@ -351,6 +351,20 @@ def slowest_record(tables, pin, sense):
     return merged
 
 
+def near_ties(tables):
+    """Grid points where the tie rule kept a state other than the strictly slowest, and its largest shortfall."""
+    ranks = dominance(tables)
+    count, shortfall = 0, 0.0
+    for key in tables[0].runs:
+        runs = [table.runs[key] for table in tables]
+        chosen = slowest_run(runs, ranks[key[2]])
+        largest = max(run.delay for run in runs)
+        if chosen.delay < largest:
+            count += 1
+            shortfall = max(shortfall, 100 * (largest - chosen.delay) / largest)
+    return count, shortfall
+
+
 def converged(coarse, fine, bound=CONVERGENCE_BOUND):
     return abs(coarse - fine) <= bound * abs(fine)
 
@@ -510,18 +524,18 @@ class CellPlan:
         tables = self.tables()
         entries = []
         for table, arc, runs in zip(tables, self.arcs, self.runs):
-            entries.append((arc.label(), table, lambda slew, load, edge, runs=runs: runs[(slew, load, edge)]))
+            entries.append((arc.label(), table, lambda slew, load, edge, runs=runs: runs[(slew, load, edge)], None))
         for pin in self.pins:
             own = [(table, runs) for table, arc, runs in zip(tables, self.arcs, self.runs) if arc.pin == pin.pin]
             merged = slowest_record([table for table, _ in own], pin.pin, pin.sense)
             ranks = dominance([table for table, _ in own])
             direct = (lambda slew, load, edge, own=own, ranks=ranks:
                       slowest_run([runs[(slew, load, edge)] for _, runs in own], ranks[edge]))
-            entries.append((f"{pin.pin} (unconditional)", merged, direct))
+            entries.append((f"{pin.pin} (unconditional)", merged, direct, near_ties([table for table, _ in own])))
 
         misses = []
         self.heldout = []
-        for label, table, direct in entries:
+        for label, table, direct, ties in entries:
             results = []
             for i, j in self.cells:
                 slew, load = midpoint(self.slews, i), midpoint(self.loads, j)
@@ -537,7 +551,8 @@ class CellPlan:
             self.heldout.append({"arc": label, "points": len(self.cells), "worst_pct": result.error_pct,
                                  "worst_ps": result.error_ns * 1e3, "allowed_ps": result.allowed_ns * 1e3,
                                  "edge": where[2], "quantity": where[3], "slew": where[4], "load": where[5],
-                                 "pass": within(result)})
+                                 "pass": within(result), "ties": ties[0] if ties else 0,
+                                 "tie_pct": ties[1] if ties else 0.0})
         return misses
 
     @property

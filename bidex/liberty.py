@@ -196,14 +196,21 @@ def read_model(path):
         raise LibertyError(f"{path}: cannot read the cell model: {error}") from None
 
 
+def near_tie_text(entry):
+    if not entry.get("ties"):
+        return ""
+    return f"{entry['ties']} points, delay {entry['tie_pct']:.3f} % short of the slowest"
+
+
 def held_out_report(models):
-    lines = ["| cell | arc | held-out points | worst error | at | bound | result |", "|---|---|---|---|---|---|---|"]
+    lines = ["| cell | arc | held-out points | worst error | at | bound | result | near ties |",
+             "|---|---|---|---|---|---|---|---|"]
     for model in models:
         for entry in model.heldout.get("arcs", []):
             where = f"{entry['quantity']} {entry['edge']}, {entry['slew']:g} ns, {entry['load']:g} pF"
             lines.append(f"| {model.cell} | {entry['arc']} | {entry['points']} | {entry['worst_pct']:+.2f} % "
                          f"({entry['worst_ps']:+.2f} ps) | {where} | {entry['allowed_ps']:.2f} ps | "
-                         f"{'pass' if entry['pass'] else 'miss'} |")
+                         f"{'pass' if entry['pass'] else 'miss'} | {near_tie_text(entry)} |")
     added = ["", "| cell | slews added (ns) | loads added (pF) |", "|---|---|---|"]
     for model in models:
         extra = model.heldout.get("added", {})

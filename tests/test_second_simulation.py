@@ -5,8 +5,8 @@ import subprocess
 import pytest
 
 from bidex.arcs import pin_arcs
-from bidex.ecsm import (ArcDecks, Point, check_blocks, leakage_deck, leakage_names, ramp_end, read_leakage,
-                        read_runs, run_names)
+from bidex.ecsm import (CONVERGENCE_REFINEMENT, ArcDecks, Point, check_blocks, converged, leakage_deck,
+                        leakage_names, read_leakage, read_runs, run_names, time_step)
 from bidex.pool import Deck, Pool
 
 SLEW = 0.0966
@@ -121,3 +121,27 @@ def test_pin_charge_against_an_input_current_integral(kit, tmp_path):
     charge = runs[(SLEW, LOAD, "fall")].input_charge
     assert charge == pytest.approx(-hand["q"] * 1e12, rel=0.01)
     assert 2e-3 < charge / 1.2 < 6e-3
+
+
+# STEP RULE
+
+def test_the_step_rule_holds_the_convergence_bound_where_slew_over_ten_does_not(kit, tmp_path):
+    cell = kit.cell("sg13g2_inv_1")
+    arc = pin_arcs(cell)[0].conditional[0]
+    decks = ArcDecks(kit, cell, "typ")
+    slew, load = decks.slews[0], decks.loads[0]
+    points = [Point(slew, load, edge, 0.5e-9) for edge in ("rise", "fall")]
+    steps = {"tenth": slew * 1e-9 / 10, "rule": time_step(slew * 1e-9)}
+    texts = []
+    for name, step in steps.items():
+        for refinement in (1, CONVERGENCE_REFINEMENT):
+            texts.append(Deck(f"step.{name}.{refinement}", decks.deck(arc, points, refinement=refinement, step=step),
+                              check_blocks("run", run_names(), 2)))
+    results = Pool(kit, tmp_path / "build", jobs=2, quiet=True).run(texts)
+    tenth, tenth_fine, rule, rule_fine = [read_runs(text, arc, points, 1.2) for text in results]
+    key = (slew, load, "fall")
+    assert not converged(tenth[key].transition, tenth_fine[key].transition)
+    for edge in ("rise", "fall"):
+        key = (slew, load, edge)
+        assert converged(rule[key].transition, rule_fine[key].transition)
+        assert converged(rule[key].delay, rule_fine[key].delay)

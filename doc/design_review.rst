@@ -1,0 +1,94 @@
+Design review findings
+======================
+
+This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), and what the project found while building (P1 and P2). For each we give the failing case, how the build answers it, and the test, run or pending row that covers it. A pending row names a part that is not built yet; ``signoff/pending`` gives its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - high
+     - The shipped 7x7 grid cannot hold 5 % between points (sg13g2_inv_1 cell_rise at 2.5074 ns, 0.0122 pF).
+     - Each cell starts from its shipped load index plus 0.003, 0.006 and 0.012 pF scaled by its last load. The held-out check adds the midpoint of every interval that misses and reruns the arc until all pass.
+     - ``tests/test_kit.py`` (refined index and the rule just past its limit), ``tests/test_heldout.py``, and the held-out report of every ``bidex library`` run
+   * - R2
+     - high
+     - The receiving inverter's input is larger than the first grid load, so playback at 1 fF cannot be done.
+     - Not built yet.
+     - pending ``plan:playback``
+   * - R3
+     - high
+     - Defective outputs that settle short of the rail stop the 0.98 rule, and shorts good only at 10 kOhm are never timed.
+     - Not built yet.
+     - pending ``plan:defect_timing``
+   * - R4
+     - high
+     - The AOI22 case used the page's bit order, which differs from the kit cell's.
+     - Patterns are written in the CDL input order (A1 A2 B1 B2). The AOI22 case is not built yet.
+     - ``tests/test_switch.py`` (bit order on the NAND2 table), pending ``plan:aoi22_case``
+   * - R5
+     - high
+     - An entry-wise maximum pairs the delay of one side state with the slew of another.
+     - The unconditional arc copies the whole record (delay, slew, waveform, energy) of the slowest side state at each point and edge.
+     - ``tests/test_ecsm.py`` (unequal side states in both orders), signoff ``arcs``
+   * - R6
+     - high
+     - Splitting an ng=8 device into eight instances moves the good buf_8 by 3 % to 6 %.
+     - ``bidex defects --fingers`` lists the 16 finger opens of sg13g2_buf_8. Their simulation is not built yet.
+     - ``tests/test_defects.py``, pending ``plan:finger_opens``
+   * - R7
+     - high
+     - One DC point misreads bistable and marginal two-stage entries.
+     - The switch table labels such entries X and reports them. Their SPICE resolution is not built yet.
+     - ``tests/test_switch.py``, pending ``plan:resolve`` and ``plan:switch_claim``
+   * - R8
+     - high
+     - The cache key missed nested model files and the OSDI files.
+     - The key holds the ngspice version, the resolved PDK path and the SHA-256 of every file ngspice opens, followed recursively.
+     - ``tests/test_pool.py`` (a changed sg13g2_moslv_parm.lib in a copied kit misses the cache)
+   * - R9
+     - medium
+     - A 10 ps step is 1.2 % off at the smallest point.
+     - The step is set from the grid slew alone and checked by a convergence deck in every cell's run (see P1).
+     - ``tests/test_ecsm.py`` (bound just inside and just past), ``tests/test_second_simulation.py`` (the step rule)
+   * - R10
+     - low
+     - The plan counted about 150 defects.
+     - The universe gives 222 defects and 16 finger opens.
+     - ``tests/test_defects.py``
+   * - S1
+     - high
+     - A non-unate pin's unconditional arc takes records of states of opposite sense whose slews are far apart, so refinement cannot end.
+     - The case holds for the plan. One unconditional arc of each sense, each from the states of its own sense, is the rule for non-unate pins. It is not built yet, because no first cell has such a pin.
+     - pending ``plan:unconditional_non_unate``
+   * - S2
+     - medium
+     - A pairing that only makes every interval appear can skip the slow-slew, light-load corner.
+     - The held-out cells pair every load interval with the first and the last slew interval, and every slew interval with the first and the last load interval (26 cells on the starting grid).
+     - ``tests/test_heldout.py``
+   * - S3
+     - medium
+     - Internal energy taken from the supply charge alone counts the load twice.
+     - Internal energy is the supply energy less the leakage of the start and end states, less the load's CV² where the output rises.
+     - ``tests/test_second_simulation.py`` (energy, leakage and pin charge each against a separate deck)
+   * - S4
+     - high
+     - ngspice reads ``.nodeset`` at load, so one swept deck cannot give each pattern its own starting states.
+     - The case holds for the plan. Each pattern and starting state needs its own copy of the defective cell with its own sources and ``.nodeset`` lines. It is not built yet.
+     - pending ``plan:resolve``
+   * - P1
+     - medium
+     - The plan's step of slew / 10 misses the 0.5 % convergence bound on output slew at the smallest grid point of sg13g2_inv_1.
+     - The step is slew / 20, at most 2 ps. Only the 0.0186 ns row runs at a finer step, so the cost is small.
+     - ``tests/test_second_simulation.py`` (slew / 10 fails the bound there, the rule passes)
+   * - P2
+     - high
+     - In sg13g2_a22oi_1 two side states of B1 and of B2 have fall delays within 0.3 % of each other but fall slews about 22 % apart. Taking the strictly slowest state flips the unconditional record between them, and the held-out check missed after four rounds of refinement.
+     - States within the convergence bound of the slowest are taken as tied, because ngspice cannot tell them apart, and a tie goes to the state that is slowest over most of the table.
+     - ``tests/test_ecsm.py`` (near tie in both orders, a state just past the bound), near ties in the held-out report

@@ -1,0 +1,47 @@
+# Timing model
+
+We characterise every cell from the kit SPICE netlist (`sg13g2_stdcell.spice`, with diffusion areas), the models of `cornerMOSlv.lib` section `mos_tt`, at 1.2 V and 25 C. This is the netlist that signoff simulates, so a table that follows ngspice also follows signoff.
+
+## Grid and thresholds
+
+The units, thresholds and the starting grid come from the shipped typical Liberty. Only axis points are read from it, never a table's values.
+
+| item | value |
+|---|---|
+| delay thresholds | 50 % in, 50 % out |
+| slew thresholds | 20 % to 80 %, derate 1 |
+| starting slews | the shipped 7 points, 0.0186 to 2.5074 ns |
+| starting loads | the cell's shipped index plus 0.003, 0.006 and 0.012 pF, scaled by its last load over 0.3 pF |
+
+The held-out check then adds interval midpoints where it misses, so each cell carries its own index, written in every table.
+
+## Arcs
+
+For each input pin and each side state under which the pin changes the output, we run one conditional arc with `when` and `sdf_cond`. Each pin also gets an unconditional arc, which copies at each grid point and output edge the whole record of the slowest side state: delay, slew, waveform and energy. States whose delays lie within 0.5 % of the slowest are tied, and a tie goes to the state that is slowest over most of the table. Without this rule the record of sg13g2_a22oi_1 B1 and B2 flips between two states of almost equal delay whose slews differ by about 22 %.
+
+A pin with a single side state (sg13g2_nand2_1) gets both its conditional arc and the unconditional copy. sg13g2_inv_1 has only the unconditional arc.
+
+## Runs
+
+One deck per conditional arc loads the models once and runs one transient per grid point and input edge.
+
+- The input is a straight ramp whose 20 % to 80 % time is the grid slew, so the full ramp lasts slew / 0.6. Side inputs are held at the rails.
+- The maximum time step is slew / 20, at most 2 ps. At the smallest grid point slew / 10 leaves the output slew 1.5 % away from a run at a step ten times finer.
+- A probe deck per arc runs the fastest slew at the heaviest load with a 100 ns window, and gives the settling time from which each point's fixed stop time is set. A run whose output does not reach 98 % of the swing before its stop is an error.
+- Each cell's first arc is run again at its smallest and largest point with a step ten times finer. Delay and slew must agree within 0.5 %.
+
+Each run records the input's 50 % crossing and the times at which the output crosses 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95 and 0.98 of VDD. Delay and slew are read from that record, so NLDM and ECSM cannot disagree.
+
+## Power and capacitance
+
+- Internal energy is the energy delivered by VDD over the run, less the leakage of the start state up to the input crossing and of the end state after it, less C·VDD² where the output rises.
+- Leakage is a DC run per input state. It counts the power of every source, the inputs held high included, because gate leakage flows through them.
+- Pin capacitance is the input source's charge over the swing, the median over every run of the pin's arcs, for the rising and the falling input.
+
+## ECSM in the Liberty
+
+Each `rise_transition` and `fall_transition` group holds one `ecsm_waveform (k)` group per grid point, k being the flattened index (slew index times the number of loads, plus the load index). Its `index_1` holds the fractions of VDD and its `values` the crossing times in ns from the input's 50 % crossing. OpenSTA reads these groups without a warning and does not use them.
+
+## Held-out check
+
+After every round of runs, each arc's tables are interpolated bilinearly at the midpoints of held-out cells and compared with direct runs there. Every load interval is paired with the first and the last slew interval, and every slew interval with the first and the last load interval. The bound is 5 % or 2 ps, whichever is larger. A miss adds the midpoints of its slew and load intervals, and the new points are run. A cell that still misses after four rounds is left out of the library and reported by name. `build/lib/typ/bidex_typ.heldout.md` gives the worst error of every arc and the points added.
