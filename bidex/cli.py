@@ -39,6 +39,12 @@ def _parser():
     switch = commands.add_parser("switch", help="switch-level table of a cell's defects")
     switch.add_argument("cell")
 
+    matrix = commands.add_parser("matrix", help="defect detection matrix: switch table, resolved rows, coverage")
+    matrix.add_argument("cell")
+    matrix.add_argument("--r-short", type=resistance_list, default=(1e3, 1e4),
+                        help="short resistances; in units of R_n with --model linear")
+    matrix.add_argument("--model", choices=("spice", "linear"), default="spice")
+
     ecsm = commands.add_parser("ecsm", help="good-cell arc runs over the grid")
     ecsm.add_argument("cell")
     ecsm.add_argument("--corner", default="typ")
@@ -63,6 +69,10 @@ def main(argv=None):
             from bidex.switch import switch_command
 
             switch_command(kit, args)
+        elif args.command == "matrix":
+            from bidex.matrix import matrix_command
+
+            matrix_command(kit, args)
         elif args.command == "ecsm":
             from bidex.ecsm import ecsm_command
 

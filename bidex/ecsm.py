@@ -33,11 +33,13 @@ CROSSING_NAMES = _names()
 
 
 def deck_template(name):
-    text = (SPICE / name).read_text()
-    head, _, block = text.partition("\n* RUN\n") if "\n* RUN\n" in text else text.partition("\n* STATE\n")
-    if not block:
-        raise BidexError(f"{SPICE / name}: no run block after .end")
-    return Template(head + "\n"), Template(block)
+    """A deck template and the block repeated inside its .control section, which follows .end under a title."""
+    path = SPICE / name
+    head, marker, rest = path.read_text().partition("\n.end\n")
+    title, _, block = rest.strip("\n").partition("\n")
+    if not marker or not title.startswith("* ") or not block:
+        raise BidexError(f"{path}: no repeated block after .end")
+    return Template(head + marker), Template(block + "\n")
 
 
 def ramp_end(slew):
@@ -149,7 +151,7 @@ class CellModel:
 
 # RESULT FILES
 
-_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+_VALUE = re.compile(r"^\s*(?:[A-Za-z_][A-Za-z0-9_]*\.)?([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def parse_blocks(text, keyword, names):

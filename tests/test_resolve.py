@@ -1,0 +1,60 @@
+import pytest
+
+from bidex.defects import defect_list
+from bidex.errors import BidexError
+from bidex.pool import Pool
+from bidex.resolve import defective_lines, gate_nets, resolve_spice
+from bidex.switch import switch_table
+
+
+def resolved(kit, tmp_path, cell_name, defect_name, resistances):
+    cell = kit.cell(cell_name)
+    defects = [defect for defect in defect_list(cell) if defect.name == defect_name]
+    table = switch_table(cell, defects)
+    pool = Pool(kit, tmp_path / "build", jobs=2, quiet=True)
+    return resolve_spice(kit, cell, "typ", defects, table, resistances, pool)[defect_name]
+
+
+def test_mux2_short_x_sb_is_state_dependent_not_a_detection(kit, tmp_path):
+    # A0=1, A1=0, S=0: the cell holds X at 1.2 V or at 0.21 V, and one operating point would land on 0.43 V
+    entry = resolved(kit, tmp_path, "sg13g2_mux2_1", "short X-Sb", (1e3,))[1e3]["100"]
+    assert entry.label == "X"
+    assert entry.state_dependent
+    assert entry.nets["X@0"] == pytest.approx(1.2, abs=0.01)
+    assert entry.nets["X@1"] == pytest.approx(0.21, abs=0.02)
+
+
+def test_buf8_short_net1_vss_is_marked_marginal_by_net1(kit, tmp_path):
+    entries = resolved(kit, tmp_path, "sg13g2_buf_8", "short net1-VSS", (1e3, 1.1e3))
+    at_1k = entries[1e3]["0"]
+    assert at_1k.voltage == pytest.approx(0.928, abs=0.005)
+    assert at_1k.nets["net1@0"] == pytest.approx(0.586, abs=0.005)
+    assert at_1k.marginal == ("net1",)
+    assert at_1k.value == 1
+    assert entries[1.1e3]["0"].value == 0
+
+
+def test_gate_nets_of_two_stage_cells(kit):
+    assert gate_nets(kit.cell("sg13g2_mux2_1")) == ["net6", "Sb"]
+    assert gate_nets(kit.cell("sg13g2_buf_8")) == ["net1"]
+    assert gate_nets(kit.cell("sg13g2_a22oi_1")) == []
+
+
+def test_defect_models_in_the_netlist(kit):
+    cell = kit.cell("sg13g2_nand2_1")
+    defects = {defect.name: defect for defect in defect_list(cell)}
+    opened = defective_lines(cell, defects["open MN0"])
+    assert "XN0 bidex_open A net1 VSS sg13_lv_nmos" in " ".join(opened)
+    assert "Ropen Y bidex_open 1e+09" in opened
+    stuck = defective_lines(cell, defects["on MP1"])
+    assert any(line.startswith("XP1 Y VSS VDD VDD sg13_lv_pmos") for line in stuck)
+    shorted = defective_lines(cell, defects["short Y-net1"])
+    assert shorted[-1] == "Rshort Y net1 {rshort}"
+    assert not any(" m=" in line for line in opened + stuck + shorted)
+
+
+def test_a_finger_open_has_no_static_row(kit):
+    cell = kit.cell("sg13g2_buf_8")
+    finger = [defect for defect in defect_list(cell, fingers=True) if defect.kind == "finger_open"][0]
+    with pytest.raises(BidexError, match="no static SPICE row"):
+        defective_lines(cell, finger)
