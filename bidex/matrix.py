@@ -77,6 +77,10 @@ class Matrix:
     def counts(self, resistance):
         return class_counts(self.rows[resistance])
 
+    def marks(self, resistance):
+        entries = [entry for by_r in self.entries.values() for entry in by_r[resistance].values()]
+        return sum(1 for e in entries if e.marginal), sum(1 for e in entries if e.state_dependent)
+
     def defect_class(self, defect, resistance):
         for row in self.rows[resistance]:
             if defect in row.defects:
@@ -183,7 +187,8 @@ def format_matrix(cell, matrix):
     shown = ", ".join(resistance_text(r, model) for r in matrix.resistances)
     if model == "linear":
         shown += " (R_n = 1, R_p = 2, threshold one half)"
-    lines = [f"{cell.name}: defect detection matrix at R_short = {shown}, model {model}", ""]
+    prefix = "" if model == "linear" else "R_short = "
+    lines = [f"{cell.name}: defect detection matrix at {prefix}{shown}, model {model}", ""]
     lines.append(format_table(cell, matrix.switch).rstrip())
     for resistance in matrix.resistances:
         lines += ["", f"{resistance_text(resistance, model)}: entries (! wrong, m marginal, s state-dependent)"]
@@ -217,6 +222,8 @@ def format_matrix(cell, matrix):
             lines.append(f"  {row.cls}: {cells}{pair}{cover}: {' + '.join(row.defects)}")
         counts = matrix.counts(resistance)
         lines.append("  counts: " + ", ".join(f"{counts[name]} {name}" for name in CLASSES))
+        marginal, dependent = matrix.marks(resistance)
+        lines.append(f"  marks: {marginal} marginal and {dependent} state-dependent entries")
     return "\n".join(lines) + "\n"
 
 
@@ -234,8 +241,12 @@ def matrix_for(kit, cell, resistances, model, pool=None, corner="typ"):
         for resistance in resistances:
             for name, row in linear_resolve(cell, defects, table, resistance).items():
                 for pattern, (label, value, voltage) in row.items():
-                    if voltage is not None:
-                        resolved.setdefault(name, {}).setdefault(resistance, {})[pattern] = Entry(label, value, voltage)
+                    if label in ("good", "Z"):
+                        continue
+                    # A gate net cut off from every rail keeps the previous pattern's charge, so such an
+                    # entry needs a pair like a Z entry.
+                    entry = Entry(label, value, voltage, state_dependent=value is None)
+                    resolved.setdefault(name, {}).setdefault(resistance, {})[pattern] = entry
     elif model == "spice":
         from bidex.resolve import resolve_spice
 

@@ -30,8 +30,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - R4
      - high
      - The AOI22 case used the page's bit order, which differs from the kit cell's.
-     - Patterns are written in the CDL input order (A1 A2 B1 B2). The AOI22 case is not built yet.
-     - ``tests/test_switch.py`` (bit order on the NAND2 table), pending ``plan:aoi22_case``
+     - Patterns are written in the CDL input order (A1 A2 B1 B2), so the page's inputs map to (A1, A2, B2, B1). The AOI22 case asserts row and class at 1 kOhm and 500 Ohm and the toy counts exactly at R_s = 0.5.
+     - ``tests/test_matrix.py`` (AOI22 case), ``tests/test_linear.py`` (toy counts), faults ``subset_reversed`` and ``c_entries_good``
    * - R5
      - high
      - An entry-wise maximum pairs the delay of one side state with the slew of another.
@@ -45,8 +45,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - R7
      - high
      - One DC point misreads bistable and marginal two-stage entries.
-     - The switch table labels such entries X and reports them. Their SPICE resolution is not built yet.
-     - ``tests/test_switch.py``, pending ``plan:resolve`` and ``plan:switch_claim``
+     - X entries go to ngspice like C entries. Each entry is solved from the good and the complemented starting state and marked state-dependent when they read differently. The marginal band applies to the output and every gate-driving net.
+     - ``tests/test_resolve.py`` (the bistable mux2 entry and the buf_8 entry marginal by net1), pending ``plan:switch_claim``
    * - R8
      - high
      - The cache key missed nested model files and the OSDI files.
@@ -80,8 +80,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - S4
      - high
      - ngspice reads ``.nodeset`` at load, so one swept deck cannot give each pattern its own starting states.
-     - The case holds for the plan. Each pattern and starting state needs its own copy of the defective cell with its own sources and ``.nodeset`` lines. It is not built yet.
-     - pending ``plan:resolve``
+     - The case holds for the plan. Each pattern and starting state has its own copy of the defective cell, with its inputs tied to the rails and its own ``.nodeset`` lines, and one operating point per resistance solves them all.
+     - ``tests/test_resolve.py`` (the mux2 entry at A0=1, A1=0, S=0 reads 1.2 V from one start and 0.21 V from the other)
    * - P1
      - medium
      - The plan's step of slew / 10 misses the 0.5 % convergence bound on output slew at the smallest grid point of sg13g2_inv_1.

@@ -4,6 +4,8 @@ from bidex import linear
 from bidex.defects import defect_list
 from bidex.errors import BidexError
 from bidex.linear import LinearEntry, linear_entry, linear_resolve, nand2_short_output, node_voltages
+from bidex.matrix import matrix_for
+from bidex.pinfaults import pin_faults
 from bidex.switch import good_values, patterns, switch_table
 
 R_N = 1.0
@@ -104,31 +106,10 @@ def test_aoi22_bridge(aoi22, r_short):
 
 # TOY COUNTS
 
-def pin_rows(cell):
-    good = good_values(cell)
-    rows = {}
-    for position, pin in enumerate(cell.inputs):
-        for stuck in "01":
-            faulty = {pattern: good[pattern[:position] + stuck + pattern[position + 1:]] for pattern in good}
-            rows[f"{pin} stuck-at {stuck}"] = {pattern for pattern in good if faulty[pattern] != good[pattern]}
-    for stuck in (0, 1):
-        rows[f"{cell.output} stuck-at {stuck}"] = {pattern for pattern in good if good[pattern] != stuck}
-    return rows
-
-
-def classes(cell, table):
-    faults = pin_rows(cell)
-    result = {}
-    for name, entries in table.items():
-        row = static_row(cell, entries)
-        if row:
-            covered = any(fault and fault <= row for fault in faults.values())
-            result[name] = "covered" if covered else "uncovered"
-        elif any(label == "Z" for label, _, _ in entries.values()):
-            result[name] = "needs a pair"
-        else:
-            result[name] = "never wrong"
-    return result
+def toy(cell, r_short):
+    matrix = matrix_for(None, cell, (r_short,), "linear")
+    found = {name: row.cls for row in matrix.rows[r_short] for name in row.defects}
+    return matrix, found
 
 
 def counts(found):
@@ -142,7 +123,7 @@ def differences(found):
 
 
 def test_pin_rows_of_aoi22(aoi22):
-    sizes = sorted(len(row) for row in pin_rows(aoi22).values())
+    sizes = sorted(len(fault.row) for fault in pin_faults(aoi22.function, aoi22.inputs, aoi22.output))
     assert sizes == [3] * 8 + [7, 9]
 
 
@@ -158,15 +139,14 @@ UNCOVERED = {
 
 
 def test_toy_counts(aoi22, record_property):
-    table = resolved(aoi22, 0.5)
-    found = classes(aoi22, table)
+    matrix, found = toy(aoi22, 0.5)
     uncovered = sorted(name for name, kind in found.items() if kind == "uncovered")
     print(f"\n{aoi22.name} at R_s = 0.5: {counts(found)}; uncovered: {', '.join(uncovered)}")
     record_property("uncovered at R_s = 0.5", ", ".join(uncovered))
     assert len(found) == 30
-    assert counts(found) == PAGE_COUNTS
+    assert counts(found) == PAGE_COUNTS, f"toy counts at R_s = 0.5: {counts(found)}"
     assert "short net3-VDD" in uncovered
-    assert {name: static_row(aoi22, table[name]) for name in uncovered} == UNCOVERED
+    assert {name: set(matrix.defect_class(name, 0.5).row) for name in uncovered} == UNCOVERED
     assert all(found[f"open {device.name}"] == "needs a pair" for device in aoi22.devices)
     assert {name for name, kind in found.items() if kind == "never wrong"} == \
         {f"on {device.name}" for device in aoi22.devices if device.kind == "pmos"}
@@ -174,13 +154,13 @@ def test_toy_counts(aoi22, record_property):
 
 @pytest.mark.parametrize("r_short", [1.0, 2.0])
 def test_toy_counts_against_the_page(aoi22, r_short, record_property):
-    table = resolved(aoi22, r_short)
-    found = classes(aoi22, table)
-    page = classes(aoi22, resolved(aoi22, 0.5))
+    matrix, found = toy(aoi22, r_short)
+    _, page = toy(aoi22, 0.5)
     listed = differences(found)
     moves = [f"{name} {page[name]} -> {found[name]}" for name in found if found[name] != page[name]]
-    level = [f"{name} at {pattern}" for name, row in table.items() for pattern, (_, _, voltage) in row.items()
-             if voltage is not None and abs(voltage - THRESHOLD) < 1e-9]
+    level = [f"{name} at {pattern}" for name, by_r in matrix.entries.items()
+             for pattern, entry in by_r[r_short].items()
+             if entry.voltage is not None and abs(entry.voltage - THRESHOLD) < 1e-9]
     print(f"\n{aoi22.name} at R_s = {r_short:g}: {counts(found)}")
     print("differences from the page: " + ("; ".join(listed) if listed else "none"))
     print("moves from the R_s = 0.5 classes: " + ("; ".join(moves) if moves else "none"))

@@ -19,6 +19,7 @@ The commands themselves are:
 |---|---|
 | `bidex defects CELL --opens --shorts --r-short 1k,10k` | `build/defects/CELL.csv` |
 | `bidex switch CELL` | `build/switch/CELL.txt` |
+| `bidex matrix CELL [--r-short 1k,10k] [--model spice\|linear]` | `build/matrix/CELL.txt` and `CELL.json` |
 | `bidex ecsm CELL --corner typ` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
 | `bidex library cells.txt --corner typ` | `build/lib/typ/bidex_typ.lib` |
 

@@ -1,0 +1,36 @@
+# Defect detection matrix
+
+We build the per-library half of cell-aware test ("Cell-aware test", section "The template", lines L3 to L6) from the kit CDL and SPICE netlists. `bidex matrix CELL` prints the switch-level table, the rows resolved by ngspice at each short resistance, the merged rows, the pin faults that cover them and the class of every defect.
+
+## Defects and labels
+
+The defect universe has one open and one stuck-on defect per transistor and one short per pair of non-input nets, VDD with VSS excepted. Each entry is first labelled at switch level as good, Z or C. An entry that is none of these (a clean wrong value, or X where a short closes a loop through a later stage) is a miss of the switch claim and is reported.
+
+## Resolution in ngspice
+
+Every C and X entry goes to ngspice. One deck per defect holds a copy of the defective cell for each such pattern and for each of two starting states, because ngspice reads a `.nodeset` once when it loads the circuit and `alter` cannot change it. One starting state sets every internal net and the output to the good values of the pattern, the other to their complements. One operating point per resistance solves all copies.
+
+| model in the deck | open | stuck-on | short |
+|---|---|---|---|
+| netlist change | drain in series with 1 GOhm | gate tied to the rail that turns it on | resistor of the stated value |
+
+An entry reads 0 below VDD/2 and 1 at or above it. It is marginal when the output or any net that drives a gate lies within 0.1 VDD of VDD/2, and state-dependent when the two starting states read differently. A state-dependent entry counts with the Z entries as needing a pattern pair, never as a detection. The good cell is run over all patterns first and must give the Liberty function.
+
+## Coverage and classes
+
+Pin stuck-at faults come from the function string of the shipped Liberty, two per pin. A pin fault covers a defect when its row is not empty and lies inside the defect's row. Defects with equal rows are merged at each resistance, then classed as covered, uncovered, needing a pair or never wrong.
+
+`--model linear` replaces ngspice with the toy model of "Example: one short, three behaviours", with R_n = 1, R_p = 2 and the threshold at one half, solved by nodal analysis.
+
+## Figures
+
+These counts come from `bidex matrix` on this machine with the default resistances, from the same runs that CI makes.
+
+| cell | resistance | covered | uncovered | needs a pair | never wrong | marginal entries | state-dependent entries |
+|---|---|---|---|---|---|---|---|
+| sg13g2_nand2_1 | 1 kOhm | 6 | 0 | 4 | 3 | 1 | 0 |
+| sg13g2_nand2_1 | 10 kOhm | 2 | 0 | 4 | 7 | 0 | 0 |
+| sg13g2_a22oi_1 | 1 kOhm | 15 | 3 | 8 | 4 | 14 | 0 |
+| sg13g2_a22oi_1 | 10 kOhm | 4 | 0 | 8 | 18 | 4 | 0 |
+
+The short from net1 to net2 of sg13g2_a22oi_1 reads 0.484 V at 0101 and 1010 with 1 kOhm, so it is uncovered with row {0101, 1010}, and 1.054 V with 10 kOhm, where it is never wrong. The linear model at R_s = 0.5 gives the page's toy counts, 14, 4, 8 and 4, and its four uncovered defects are the shorts Y-net3, net1-net2, net1-net3 and net3-VDD.
