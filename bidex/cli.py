@@ -49,6 +49,11 @@ def _parser():
     ecsm.add_argument("cell")
     ecsm.add_argument("--corner", default="typ")
 
+    playback = commands.add_parser("playback", help="play ECSM records into a receiving inverter")
+    playback.add_argument("libraries", nargs="+", type=Path)
+    playback.add_argument("--cells", nargs="*")
+    playback.add_argument("--corner", default="typ")
+
     library = commands.add_parser("library", help="characterise every listed cell and merge them")
     library.add_argument("cells", type=Path)
     library.add_argument("--corner", default="typ")
@@ -77,6 +82,10 @@ def main(argv=None):
             from bidex.ecsm import ecsm_command
 
             ecsm_command(kit, args)
+        elif args.command == "playback":
+            from bidex.playback import playback_command
+
+            playback_command(kit, args)
         elif args.command == "library":
             from bidex.liberty import library_command
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from bidex.arcs import NEGATIVE, POSITIVE, pin_arcs, evaluator
+from bidex.arcs import NEGATIVE, NON_UNATE, POSITIVE, evaluator, pin_arcs
 from bidex.errors import BidexError, MeasureError
 from bidex.heldout import bilinear, compare, held_out_cells, midpoint, within, worst
 from bidex.kit import refine_loads
@@ -230,7 +230,8 @@ class ArcDecks:
         v_start, v_end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
         crossings = []
         for name, fraction in zip(CROSSING_NAMES, FRACTIONS):
-            crossings.append(f"meas tran {name} when v({self.cell.output})={fraction * vdd:.6g} {point.edge}=1")
+            level = fraction if point.edge == "rise" else 1 - fraction
+            crossings.append(f"meas tran {name} when v({self.cell.output})={level * vdd:.6g} {point.edge}=1")
         return self.block.substitute(
             index=index, edge=point.edge, load=f"{point.load:.9g}p", v_start=f"{v_start:g}", v_end=f"{v_end:g}",
             t_start=f"{T_START:.9g}", t_end=f"{ramp_end(point.slew * 1e-9):.9g}", step=f"{step:.6g}",
@@ -266,8 +267,7 @@ def settle_times(text, decks):
     settle = {}
     for block in parse_blocks(text, "run", run_names()):
         edge = block["header"][1]
-        last = "t_98" if edge == "rise" else "t_02"
-        settle[edge] = block["values"][last] - ramp_end(decks.slews[0] * 1e-9)
+        settle[edge] = block["values"]["t_98"] - ramp_end(decks.slews[0] * 1e-9)
     return settle
 
 
@@ -521,19 +521,33 @@ class CellPlan:
     def tables(self):
         return [table_from_runs(arc, self.slews, self.loads, runs) for arc, runs in zip(self.arcs, self.runs)]
 
+    def unconditional(self, tables):
+        """Per pin, the side states each unconditional arc takes its records from. A non-unate pin gets one arc
+        of each sense, because states of opposite sense cross with slews far apart."""
+        groups = []
+        for pin in self.pins:
+            own = [(table, runs, arc) for table, arc, runs in zip(tables, self.arcs, self.runs) if arc.pin == pin.pin]
+            senses = [pin.sense] if pin.sense != NON_UNATE else [POSITIVE, NEGATIVE]
+            for sense in senses:
+                chosen = [(table, runs) for table, runs, arc in own if pin.sense != NON_UNATE or arc.sense == sense]
+                label = f"{pin.pin} (unconditional)" if len(senses) == 1 else f"{pin.pin} (unconditional, {sense})"
+                groups.append((label, pin.pin, sense, chosen))
+        return groups
+
     def check_held_out(self):
-        """Worst interpolation error per arc at the held-out midpoints; returns the interval pairs that miss."""
+        """Worst interpolation error per arc at the held-out midpoints; returns the interval pairs where a
+        conditional arc misses. An unconditional arc that misses is left out of the library instead, because
+        more points cannot mend a record that changes state inside an interval."""
         tables = self.tables()
         entries = []
         for table, arc, runs in zip(tables, self.arcs, self.runs):
             entries.append((arc.label(), table, lambda slew, load, edge, runs=runs: runs[(slew, load, edge)], None))
-        for pin in self.pins:
-            own = [(table, runs) for table, arc, runs in zip(tables, self.arcs, self.runs) if arc.pin == pin.pin]
-            merged = slowest_record([table for table, _ in own], pin.pin, pin.sense)
+        for label, pin, sense, own in self.unconditional(tables):
+            merged = slowest_record([table for table, _ in own], pin, sense)
             ranks = dominance([table for table, _ in own])
             direct = (lambda slew, load, edge, own=own, ranks=ranks:
                       slowest_run([runs[(slew, load, edge)] for _, runs in own], ranks[edge]))
-            entries.append((f"{pin.pin} (unconditional)", merged, direct, near_ties([table for table, _ in own])))
+            entries.append((label, merged, direct, near_ties([table for table, _ in own])))
 
         misses = []
         self.heldout = []
@@ -547,7 +561,7 @@ class CellPlan:
                         value = bilinear(table.slews, table.loads, table.table(quantity, edge), slew, load)
                         result = compare(value, getattr(run, quantity))
                         results.append(((i, j, edge, quantity, slew, load), result))
-                        if not within(result):
+                        if not within(result) and ties is None:
                             misses.append((i, j, label))
             where, result = worst(results)
             self.heldout.append({"arc": label, "points": len(self.cells), "worst_pct": result.error_pct,
@@ -559,17 +573,21 @@ class CellPlan:
 
     @property
     def passed(self):
-        return all(entry["pass"] for entry in self.heldout)
+        return all(entry["pass"] for entry in self.heldout if "unconditional" not in entry["arc"])
 
     def model(self):
         vdd = self.corner.vdd
         tables = self.tables()
-        written = []
+        written, omitted = [], []
+        failed = {entry["arc"] for entry in self.heldout if not entry["pass"]}
         for pin in self.pins:
-            own = [table for table, arc in zip(tables, self.arcs) if arc.pin == pin.pin]
             if all(arc.side for arc in pin.conditional):
-                written.extend(own)
-            written.append(slowest_record(own, pin.pin, pin.sense))
+                written.extend(table for table, arc in zip(tables, self.arcs) if arc.pin == pin.pin)
+        for label, pin, sense, own in self.unconditional(tables):
+            if label in failed:
+                omitted.append(label)
+            else:
+                written.append(slowest_record([table for table, _ in own], pin, sense))
 
         capacitance = {}
         for pin in self.cell.inputs:
@@ -584,7 +602,7 @@ class CellPlan:
         runs = (f"{len(self.arcs)} arc decks over {len(self.slews)} slews and {len(self.loads)} loads "
                 f"in {self.round} rounds, a leakage deck and a convergence deck")
         heldout = {"cells": [list(pair) for pair in self.cells], "added": self.added, "arcs": self.heldout,
-                   "pass": self.passed}
+                   "pass": self.passed, "omitted": omitted}
         return CellModel(cell.name, self.corner.name, vdd, self.corner.temp, cell.area, cell.output,
                          list(cell.inputs), cell.function, tuple(self.slews), tuple(self.loads), written,
                          self.leakage, capacitance, runs, heldout)

@@ -233,13 +233,34 @@ def library_command(kit, args):
     for model in models:
         write_cell_library(kit, model, args.build)
 
-    # A cell whose tables miss the held-out bound after refinement is left out of the library.
-    passed = [model for model in models if model.heldout.get("pass")]
+    # PLAYBACK
+    from bidex.playback import play_cell, receiver_capacitance, report
+
+    receiver = receiver_capacitance(kit, corner, pool)
+    played = {}
+    for model, cell in zip(models, cells):
+        path = Path(args.build) / "ecsm" / corner.name / f"{model.cell}.lib"
+        played[model.cell] = play_cell(kit, cell, corner, path, pool, receiver)
+    write_atomic(Path(args.build) / "playback" / corner.name / "report.md",
+                 report([result for results in played.values() for result in results], receiver))
+
+    # A cell that misses the held-out bound after refinement, or playback, is left out of the library.
+    passed = []
     for model in models:
-        if model not in passed:
-            misses = [entry for entry in model.heldout["arcs"] if not entry["pass"]]
-            text = ", ".join(f"{entry['arc']} {entry['worst_pct']:+.1f} %" for entry in misses)
-            print(f"bidex: {model.cell} is left out of the library: held-out misses {text}", file=sys.stderr)
+        omitted = model.heldout.get("omitted", [])
+        misses = [f"held-out {entry['arc']} {entry['worst_pct']:+.1f} %"
+                  for entry in model.heldout["arcs"] if not entry["pass"] and entry["arc"] not in omitted]
+        misses += [f"playback {result.arc} {result.point.edge} at {result.point.slew:g} ns, {result.point.load:g} pF "
+                   f"{result.check.error_pct:+.1f} %" for result in played[model.cell] if not result.passed]
+        for label in model.heldout.get("omitted", []):
+            entry = [item for item in model.heldout["arcs"] if item["arc"] == label][0]
+            print(f"bidex: {model.cell} {label} is left out of the library: held-out {entry['worst_pct']:+.1f} % "
+                  f"({entry['worst_ps']:+.1f} ps) at {entry['quantity']} {entry['edge']}, {entry['slew']:g} ns, "
+                  f"{entry['load']:g} pF", file=sys.stderr)
+        if misses:
+            print(f"bidex: {model.cell} is left out of the library: {'; '.join(misses)}", file=sys.stderr)
+        else:
+            passed.append(model)
     folder = Path(args.build) / "lib" / corner.name
     write_atomic(folder / f"bidex_{corner.name}.heldout.md", held_out_report(models))
     runs = f"{len(passed)} cells, {pool.decks_run} decks run and {pool.cache_hits} from the cache"

@@ -23,7 +23,7 @@ def synthetic_model():
                     delay = scale * (0.01 + slew * 0.5 + load * 3 + 0.001 * k) + 1.23456789e-7
                     times = tuple(delay + (fraction - 0.5) * (0.02 + load * 4) for fraction in FRACTIONS)
                     if edge == "fall":
-                        times = tuple(reversed(times))
+                        times = tuple(times)
                     table.runs[(i, j, edge)] = Run(edge, slew, load, times, 0.001 * (i + j + 1), 0.0036, 1.2, when)
         tables.append(table)
     return CellModel("sg13g2_nand2_1", "typ", 1.2, 25.0, 7.2576, "Y", ["A", "B"], "!(A*B)", SLEWS, LOADS, tables,
