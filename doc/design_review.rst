@@ -20,8 +20,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - R2
      - high
      - The receiving inverter's input is larger than the first grid load, so playback at 1 fF cannot be done.
-     - Not built yet.
-     - pending ``plan:playback``
+     - The chain's external capacitor is the grid load less the receiver's measured input charge over swing. Playback runs at load indices 1, 3 and 5 with slew indices 1, 3 and 5, and the report writes the first load column down as not played back, with the reason.
+     - ``tests/test_playback.py``, the playback report of every ``bidex library`` run, fault ``xnor2_waveform_swap``
    * - R3
      - high
      - Defective outputs that settle short of the rail stop the 0.98 rule, and shorts good only at 10 kOhm are never timed.
@@ -65,8 +65,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - S1
      - high
      - A non-unate pin's unconditional arc takes records of states of opposite sense whose slews are far apart, so refinement cannot end.
-     - The case holds for the plan. One unconditional arc of each sense, each from the states of its own sense, is the rule for non-unate pins. It is not built yet, because no first cell has such a pin.
-     - pending ``plan:unconditional_non_unate``
+     - The case holds for the plan. A non-unate pin gets one unconditional arc of each sense, each from the states of its own sense. All four such arcs of sg13g2_xnor2_1 and both of sg13g2_mux2_1 S pass the held-out check.
+     - the held-out report of every ``bidex library`` run, signoff ``arcs``
    * - S2
      - medium
      - A pairing that only makes every interval appear can skip the slow-slew, light-load corner.
@@ -92,3 +92,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - In sg13g2_a22oi_1 two side states of B1 and of B2 have fall delays within 0.3 % of each other but fall slews about 22 % apart. Taking the strictly slowest state flips the unconditional record between them, and the held-out check missed after four rounds of refinement.
      - States within the convergence bound of the slowest are taken as tied, because ngspice cannot tell them apart, and a tie goes to the state that is slowest over most of the table.
      - ``tests/test_ecsm.py`` (near tie in both orders, a state just past the bound), near ties in the held-out report
+   * - P3
+     - medium
+     - The unate pins A0 and A1 of sg13g2_mux2_1 have two side states each whose fall delays cross by more than the tie bound while their fall slews differ, so the unconditional record changes state inside an interval. No added point can mend that.
+     - An unconditional arc that misses the held-out check is left out of the library and listed by name with its error. Only conditional misses add grid points. The conditional arcs of both pins are written and pass.
+     - pending rows ``arc:sg13g2_mux2_1/typ/A0-X/unconditional`` and ``A1-X``
