@@ -45,3 +45,24 @@ Each `rise_transition` and `fall_transition` group holds one `ecsm_waveform (k)`
 ## Held-out check
 
 After every round of runs, each arc's tables are interpolated bilinearly at the midpoints of held-out cells and compared with direct runs there. Every load interval is paired with the first and the last slew interval, and every slew interval with the first and the last load interval. The bound is 5 % or 2 ps, whichever is larger. A miss adds the midpoints of its slew and load intervals, and the new points are run. A cell that still misses after four rounds is left out of the library and reported by name. `build/lib/typ/bidex_typ.heldout.md` gives the worst error of every arc and the points added.
+
+## Playback
+
+Each conditional arc's ECSM record, read back from the written Liberty, is played as a PWL into a receiving sg13g2_inv_1 at three kit points (load and slew indices 1, 3 and 5), against the transistor-level chain of the same cell driving the receiver and an external capacitor equal to the grid load less the receiver's input charge over swing. The receiver's output arrival must agree within 5 % or 2 ps. `build/playback/typ/report.md` lists every point, and it states that the first load column is not played back because the receiver's input alone exceeds it.
+
+## Figures
+
+These come from one `bidex library` run of the eight cells of `cells.txt` on this machine (8 cores), in 647 s of wall time and 4782 s of ngspice time, and from `signoff run signoff/bidex.toml` on the library it wrote.
+
+| cell | worst held-out error of a written arc | slews added | loads added |
+|---|---|---|---|
+| sg13g2_inv_1 | +5.51 % (+1.29 ps) | 1 | 3 |
+| sg13g2_nand2_1 | +5.89 % (+1.36 ps) | 1 | 3 |
+| sg13g2_a22oi_1 | +4.90 % (+1.45 ps) | 1 | 2 |
+| sg13g2_a221oi_1 | +3.75 % (+1.45 ps) | 1 | 3 |
+| sg13g2_mux2_1 | -1.55 % (-0.61 ps) | 0 | 0 |
+| sg13g2_xnor2_1 | +1.53 % (+0.41 ps) | 1 | 1 |
+| sg13g2_nor3_2 | +6.17 % (+1.18 ps) | 1 | 3 |
+| sg13g2_buf_8 | -2.27 % (-0.81 ps) | 0 | 0 |
+
+Errors above 5 % are within the 2 ps floor. All 300 playback points passed. The unconditional arcs of sg13g2_mux2_1 A0 and A1 missed by 12.2 % and are left out, as `signoff/pending` says. Signoff passed its arcs (617 items) and liberty checks on all eight cells, with a kit median error of 3.98 %.
