@@ -1,8 +1,6 @@
 import itertools
-import json
 import re
 import statistics
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -433,7 +431,8 @@ ROUNDS = 4
 
 
 class CellPlan:
-    """One cell through the probe, the sweep with its held-out points, and grid refinement until all pass."""
+    """One cell through the probe, the sweep with its held-out points, and grid refinement until every
+    conditional arc passes, for at most ROUNDS rounds."""
 
     def __init__(self, kit, cell, corner):
         self.kit = kit
@@ -541,17 +540,17 @@ class CellPlan:
         tables = self.tables()
         entries = []
         for table, arc, runs in zip(tables, self.arcs, self.runs):
-            entries.append((arc.label(), table, lambda slew, load, edge, runs=runs: runs[(slew, load, edge)], None))
+            entries.append((arc.label(), table, lambda slew, load, edge, runs=runs: runs[(slew, load, edge)], None, True))
         for label, pin, sense, own in self.unconditional(tables):
             merged = slowest_record([table for table, _ in own], pin, sense)
             ranks = dominance([table for table, _ in own])
             direct = (lambda slew, load, edge, own=own, ranks=ranks:
                       slowest_run([runs[(slew, load, edge)] for _, runs in own], ranks[edge]))
-            entries.append((label, merged, direct, near_ties([table for table, _ in own])))
+            entries.append((label, merged, direct, near_ties([table for table, _ in own]), False))
 
         misses = []
         self.heldout = []
-        for label, table, direct, ties in entries:
+        for label, table, direct, ties, conditional in entries:
             results = []
             for i, j in self.cells:
                 slew, load = midpoint(self.slews, i), midpoint(self.loads, j)
@@ -561,19 +560,19 @@ class CellPlan:
                         value = bilinear(table.slews, table.loads, table.table(quantity, edge), slew, load)
                         result = compare(value, getattr(run, quantity))
                         results.append(((i, j, edge, quantity, slew, load), result))
-                        if not within(result) and ties is None:
+                        if not within(result) and conditional:
                             misses.append((i, j, label))
             where, result = worst(results)
             self.heldout.append({"arc": label, "points": len(self.cells), "worst_pct": result.error_pct,
                                  "worst_ps": result.error_ns * 1e3, "allowed_ps": result.allowed_ns * 1e3,
                                  "edge": where[2], "quantity": where[3], "slew": where[4], "load": where[5],
-                                 "pass": within(result), "ties": ties[0] if ties else 0,
+                                 "pass": within(result), "conditional": conditional, "ties": ties[0] if ties else 0,
                                  "tie_pct": ties[1] if ties else 0.0})
         return misses
 
     @property
     def passed(self):
-        return all(entry["pass"] for entry in self.heldout if "unconditional" not in entry["arc"])
+        return all(entry["pass"] for entry in self.heldout if entry["conditional"])
 
     def model(self):
         vdd = self.corner.vdd

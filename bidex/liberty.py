@@ -1,5 +1,4 @@
 import json
-import os
 import statistics
 import sys
 import time
@@ -8,6 +7,7 @@ from pathlib import Path
 from liberty.types import Attribute, EscapedString, Group
 
 from bidex import __version__
+from bidex.defects import write_atomic
 from bidex.ecsm import FRACTIONS, CellModel
 from bidex.errors import LibertyError
 
@@ -170,14 +170,6 @@ def liberty_text(header, corner, models, runs):
     comment = (f"/* bidex {__version__} wrote this file from ngspice runs of the kit SPICE "
                f"({corner.section}, {corner.vdd:g} V, {corner.temp:g} C): {runs} */")
     return comment + "\n" + str(library_group(header, corner, models)) + "\n"
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
 
 
 def write_cell_library(kit, model, build):

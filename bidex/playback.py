@@ -249,7 +249,7 @@ def report(results, receiver):
 
 
 def playback_command(kit, args):
-    from bidex.liberty import write_atomic
+    from bidex.defects import write_atomic
     from bidex.pool import Pool
 
     corner = kit.corner(args.corner)

@@ -15,7 +15,7 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - R1
      - high
      - The shipped 7x7 grid cannot hold 5 % between points (sg13g2_inv_1 cell_rise at 2.5074 ns, 0.0122 pF).
-     - Each cell starts from its shipped load index plus 0.003, 0.006 and 0.012 pF scaled by its last load. The held-out check adds the midpoint of every interval that misses and reruns the arc until all pass.
+     - Each cell starts from its shipped load index plus 0.003, 0.006 and 0.012 pF scaled by its last load. The held-out check adds the midpoint of every interval where a conditional arc misses and reruns the new points, for at most four rounds.
      - ``tests/test_kit.py`` (refined index and the rule just past its limit), ``tests/test_heldout.py``, and the held-out report of every ``bidex library`` run
    * - R2
      - high

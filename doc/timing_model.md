@@ -13,7 +13,7 @@ The units, thresholds and the starting grid come from the shipped typical Libert
 | starting slews | the shipped 7 points, 0.0186 to 2.5074 ns |
 | starting loads | the cell's shipped index plus 0.003, 0.006 and 0.012 pF, scaled by its last load over 0.3 pF |
 
-The held-out check then adds interval midpoints where it misses, so each cell carries its own index, written in every table.
+The held-out check then adds interval midpoints where a conditional arc misses, so each cell carries its own index, written in every table.
 
 ## Arcs
 
@@ -30,7 +30,7 @@ One deck per conditional arc loads the models once and runs one transient per gr
 - A probe deck per arc runs the fastest slew at the heaviest load with a 100 ns window, and gives the settling time from which each point's fixed stop time is set. A run whose output does not reach 98 % of the swing before its stop is an error.
 - Each cell's first arc is run again at its smallest and largest point with a step ten times finer. Delay and slew must agree within 0.5 %.
 
-Each run records the input's 50 % crossing and the times at which the output crosses 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95 and 0.98 of VDD. Delay and slew are read from that record, so NLDM and ECSM cannot disagree.
+Each run records the input's 50 % crossing and the times at which the output has covered 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95 and 0.98 of its swing, so that the times rise along the record for both edges. For a falling output, 0.02 of the swing is 0.98 VDD. Delay and slew are read from that record, so NLDM and ECSM cannot disagree.
 
 ## Power and capacitance
 
@@ -40,11 +40,11 @@ Each run records the input's 50 % crossing and the times at which the output cro
 
 ## ECSM in the Liberty
 
-Each `rise_transition` and `fall_transition` group holds one `ecsm_waveform (k)` group per grid point, k being the flattened index (slew index times the number of loads, plus the load index). Its `index_1` holds the fractions of VDD and its `values` the crossing times in ns from the input's 50 % crossing. OpenSTA reads these groups without a warning and does not use them.
+Each `rise_transition` and `fall_transition` group holds one `ecsm_waveform (k)` group per grid point, k being the flattened index (slew index times the number of loads, plus the load index). Its `index_1` holds the fractions of the swing and its `values` the crossing times in ns from the input's 50 % crossing. OpenSTA reads these groups without a warning and does not use them.
 
 ## Held-out check
 
-After every round of runs, each arc's tables are interpolated bilinearly at the midpoints of held-out cells and compared with direct runs there. Every load interval is paired with the first and the last slew interval, and every slew interval with the first and the last load interval. The bound is 5 % or 2 ps, whichever is larger. A miss adds the midpoints of its slew and load intervals, and the new points are run. A cell that still misses after four rounds is left out of the library and reported by name. `build/lib/typ/bidex_typ.heldout.md` gives the worst error of every arc and the points added.
+After every round of runs, each arc's tables are interpolated bilinearly at the midpoints of held-out cells and compared with direct runs there. Every load interval is paired with the first and the last slew interval, and every slew interval with the first and the last load interval. The bound is 5 % or 2 ps, whichever is larger. A miss of a conditional arc adds the midpoints of its slew and load intervals, and the new points are run, for at most four rounds. A cell whose conditional arcs still miss is left out of the library and reported by name. An unconditional arc that misses adds no points, because its record changes side state inside the interval and more points cannot mend that. It is left out of the library and reported by name with its error. `build/lib/typ/bidex_typ.heldout.md` gives the worst error of every arc and the points added.
 
 ## Playback
 
