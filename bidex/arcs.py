@@ -85,3 +85,34 @@ def pin_arcs(cell):
         overall = senses.pop() if len(senses) == 1 else NON_UNATE
         result.append(PinArcs(pin, tuple(arcs), overall))
     return result
+
+
+@dataclass(frozen=True)
+class Toggle:
+    pin: str
+    side: tuple
+    nets: tuple
+
+    when = Arc.when
+    label = Arc.label
+
+
+def hidden_toggles(cell):
+    """Side states under which an input toggle leaves the output still while an internal net switches."""
+    from bidex.switch import good_states
+
+    states = good_states(cell)
+    toggles = []
+    for position, pin in enumerate(cell.inputs):
+        others = [name for name in cell.inputs if name != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            levels = dict(zip(others, bits))
+            low, high = ("".join(str(levels.get(name, value)) for name in cell.inputs) for value in (0, 1))
+            before, after = states[low], states[high]
+            if before.get(cell.output) != after.get(cell.output):
+                continue
+            nets = tuple(net for net in cell.internal_nets()
+                         if net in before and net in after and before[net] != after[net])
+            if nets:
+                toggles.append(Toggle(pin, tuple(zip(others, bits)), nets))
+    return toggles

@@ -54,6 +54,10 @@ def _parser():
     playback.add_argument("--cells", nargs="*")
     playback.add_argument("--corner", default="typ")
 
+    pending = commands.add_parser("pending", help="check the left-out arcs and cells against the pending list")
+    pending.add_argument("--corner", default="typ")
+    pending.add_argument("--pending", default=Path("signoff/pending"), type=Path)
+
     library = commands.add_parser("library", help="characterise every listed cell and merge them")
     library.add_argument("cells", type=Path)
     library.add_argument("--corner", default="typ")
@@ -86,6 +90,10 @@ def main(argv=None):
             from bidex.playback import playback_command
 
             playback_command(kit, args)
+        elif args.command == "pending":
+            from bidex.pending import pending_command
+
+            pending_command(kit, args)
         elif args.command == "library":
             from bidex.liberty import library_command
 

@@ -1,11 +1,12 @@
 import itertools
+import math
 import re
 import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from bidex.arcs import NEGATIVE, NON_UNATE, POSITIVE, evaluator, pin_arcs
+from bidex.arcs import NEGATIVE, NON_UNATE, POSITIVE, evaluator, hidden_toggles, pin_arcs
 from bidex.errors import BidexError, MeasureError
 from bidex.heldout import bilinear, compare, held_out_cells, midpoint, within, worst
 from bidex.kit import refine_loads
@@ -59,6 +60,7 @@ class Run:
     times: tuple
     energy: float
     input_charge: float
+    ramp_charge: float
     level: float
     side: str = ""
 
@@ -72,12 +74,13 @@ class Run:
 
     def to_json(self):
         return {"edge": self.edge, "slew": self.slew, "load": self.load, "times": list(self.times),
-                "energy": self.energy, "input_charge": self.input_charge, "level": self.level, "side": self.side}
+                "energy": self.energy, "input_charge": self.input_charge, "ramp_charge": self.ramp_charge, "level": self.level,
+                "side": self.side}
 
     @classmethod
     def from_json(cls, data):
         return cls(data["edge"], data["slew"], data["load"], tuple(data["times"]), data["energy"],
-                   data["input_charge"], data["level"], data.get("side", ""))
+                   data["input_charge"], data["ramp_charge"], data["level"], data.get("side", ""))
 
 
 @dataclass
@@ -129,6 +132,8 @@ class CellModel:
     arcs: list
     leakage: dict
     capacitance: dict
+    ramp_capacitance: dict
+    input_power: list
     runs: str = ""
     heldout: dict = field(default_factory=dict)
 
@@ -136,15 +141,18 @@ class CellModel:
         return {"cell": self.cell, "corner": self.corner, "vdd": self.vdd, "temp": self.temp, "area": self.area,
                 "output": self.output, "inputs": self.inputs, "function": self.function,
                 "slews": list(self.slews), "loads": list(self.loads), "arcs": [arc.to_json() for arc in self.arcs],
-                "leakage": self.leakage, "capacitance": self.capacitance, "runs": self.runs, "heldout": self.heldout}
+                "leakage": self.leakage, "capacitance": self.capacitance,
+                "ramp_capacitance": self.ramp_capacitance, "input_power": self.input_power,
+                "runs": self.runs, "heldout": self.heldout}
 
     @classmethod
     def from_json(cls, data):
         return cls(data["cell"], data["corner"], data["vdd"], data["temp"], data["area"], data["output"],
                    data["inputs"], data["function"], tuple(data["slews"]), tuple(data["loads"]),
                    [ArcTable.from_json(arc) for arc in data["arcs"]], data["leakage"],
-                   {pin: tuple(value) for pin, value in data["capacitance"].items()}, data.get("runs", ""),
-                   data.get("heldout", {}))
+                   {pin: tuple(value) for pin, value in data["capacitance"].items()},
+                   {pin: tuple(value) for pin, value in data["ramp_capacitance"].items()}, data["input_power"],
+                   data.get("runs", ""), data.get("heldout", {}))
 
 
 # RESULT FILES
@@ -170,9 +178,12 @@ def parse_blocks(text, keyword, names):
             raise MeasureError(f"line {number}: cannot read {line.strip()!r}")
         name, value = match.groups()
         try:
-            current["values"][name.lower()] = float(value)
+            number_value = float(value)
         except ValueError:
             raise MeasureError(f"line {number}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(number_value):
+            raise MeasureError(f"line {number}: {name} = {value!r} is not a finite number")
+        current["values"][name.lower()] = number_value
     if current is not None:
         blocks.append(current)
     for block in blocks:
@@ -258,7 +269,8 @@ class ArcDecks:
 
 
 def run_names():
-    return ["t_in"] + CROSSING_NAMES + ["q_supply", "q_input", "i_supply_start", "v_output_end"]
+    return ["t_in"] + CROSSING_NAMES + ["q_supply", "q_ground", "q_input", "q_input_ramp", "i_supply_start",
+                                        "i_ground_start", "v_output_start", "v_output_end"]
 
 
 def settle_times(text, decks):
@@ -288,20 +300,26 @@ def read_runs(text, arc, points, vdd):
     return runs
 
 
+def internal_energy(values, other, t_in, stop, vdd, load, swing):
+    """Energy of one edge in J. The mean of the VDD and the VSS charge splits the short-circuit and internal
+    charge evenly between the edges, where the VDD charge alone put all of it on the rising output. The end
+    state's leakage is the start current of the other edge's run, which starts in that state."""
+    delivered = -values["q_supply"] - (-values["i_supply_start"] * t_in - other["i_supply_start"] * (stop - t_in))
+    received = values["q_ground"] - (values["i_ground_start"] * t_in + other["i_ground_start"] * (stop - t_in))
+    return vdd * (delivered + received) / 2 - load * vdd * swing / 2
+
+
 def make_run(values, other, point, vdd, arc):
     t_in = values["t_in"]
     times = tuple((values[name] - t_in) * 1e9 for name in CROSSING_NAMES)
-    delivered = -values["q_supply"]
-    start_current = -values["i_supply_start"]
-    end_current = -other["i_supply_start"]
-    energy = vdd * (delivered - start_current * t_in - end_current * (point.stop - t_in))
-    if point.edge == "rise":
-        energy -= point.load * 1e-12 * vdd * vdd
     level = values["v_output_end"]
     target = vdd if point.edge == "rise" else 0.0
     if abs(level - target) > 0.02 * vdd:
         raise MeasureError(f"arc {arc.label()} {point.edge} at {point.slew:g} ns, {point.load:g} pF settles at {level:.4g} V")
-    return Run(point.edge, point.slew, point.load, times, energy * 1e12, abs(values["q_input"]) * 1e12, level, arc.when())
+    swing = abs(level - values["v_output_start"])
+    energy = internal_energy(values, other, t_in, point.stop, vdd, point.load * 1e-12, swing)
+    return Run(point.edge, point.slew, point.load, times, energy * 1e12, abs(values["q_input"]) * 1e12,
+               abs(values["q_input_ramp"]) * 1e12, level, arc.when())
 
 
 def table_from_runs(arc, slews, loads, runs):
@@ -425,6 +443,68 @@ def read_leakage(text, cell, patterns, vdd):
     return leakage
 
 
+# INPUT-PIN POWER
+
+# Run 10 ns past the ramp, because a hidden toggle of sg13g2_mux2_1 S couples a floating stack node above VDD
+# and it relaxes over about 100 ns. A 1.5 ns window read the energy 2 % to 3 % below a 20 ns one, 10 ns reads
+# it within 1 %.
+INPUT_POWER_SETTLE = 10e-9
+STILL_BOUND = 0.1
+
+
+def input_power_names():
+    return ["t_in", "q_supply", "q_ground", "v_output_low", "v_output_high", "i_supply_start", "i_ground_start",
+            "v_output_start", "v_output_end"]
+
+
+def input_power_deck(kit, cell, corner, toggle, slews, load):
+    """One deck per hidden toggle: both input edges at every slew, the output loaded but still."""
+    head, block = deck_template("input_power.sp")
+    vdd = corner.vdd
+    runs = []
+    for index, (slew, edge) in enumerate(itertools.product(slews, EDGES)):
+        v_start, v_end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        end = ramp_end(slew * 1e-9)
+        runs.append(block.substitute(
+            index=index, edge=edge, v_start=f"{v_start:g}", v_end=f"{v_end:g}", t_start=f"{T_START:.9g}",
+            t_end=f"{end:.9g}", step=f"{time_step(slew * 1e-9):.6g}", stop=f"{end + INPUT_POWER_SETTLE:.9g}",
+            pin=toggle.pin, v_mid=f"{vdd / 2:.6g}", output=cell.output))
+    side = "\n".join(f"v{name} {name} 0 {vdd if value else 0:g}" for name, value in toggle.side)
+    return head.substitute(cell=cell.name, pin=toggle.pin, when=toggle.when(), corner=corner.name,
+                           models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
+                           vdd=f"{vdd:g}", side_sources=side, ports=" ".join(cell.ports), output=cell.output,
+                           load=f"{load:.9g}p", runs="\n".join(runs))
+
+
+def read_input_power(text, cell, toggle, slews, load, vdd):
+    """Energy per input edge in pJ at each slew; the output must stay within STILL_BOUND of the swing."""
+    blocks = parse_blocks(text, "run", input_power_names())
+    wanted = list(itertools.product(slews, EDGES))
+    if len(blocks) != len(wanted):
+        raise MeasureError(f"{len(blocks)} input-power runs where {len(wanted)} were written")
+    raw = {}
+    for index, (block, (slew, edge)) in enumerate(zip(blocks, wanted)):
+        if block["header"] != [str(index), edge]:
+            raise MeasureError(f"run {' '.join(block['header'])} where run {index} {edge} was written")
+        raw[(slew, edge)] = block["values"]
+    energy = {edge: [] for edge in EDGES}
+    excursion = 0.0
+    for slew, edge in wanted:
+        values = raw[(slew, edge)]
+        other = raw[(slew, "fall" if edge == "rise" else "rise")]
+        start = values["v_output_start"]
+        moved = max(values["v_output_high"] - start, start - values["v_output_low"], abs(values["v_output_end"] - start))
+        if moved > STILL_BOUND * vdd:
+            raise MeasureError(f"cell {cell.name} pin {toggle.pin} when {toggle.when()} {edge} at {slew:g} ns: "
+                               f"the output moves {moved:.3f} V, so the toggle is not hidden")
+        excursion = max(excursion, moved)
+        stop = ramp_end(slew * 1e-9) + INPUT_POWER_SETTLE
+        swing = abs(values["v_output_end"] - start)
+        energy[edge].append(internal_energy(values, other, values["t_in"], stop, vdd, load * 1e-12, swing) * 1e12)
+    return {"pin": toggle.pin, "when": toggle.when(), "nets": list(toggle.nets), "slews": list(slews),
+            "rise": energy["rise"], "fall": energy["fall"], "excursion": excursion}
+
+
 # CHARACTERISATION
 
 ROUNDS = 4
@@ -441,6 +521,8 @@ class CellPlan:
         self.decks = ArcDecks(kit, cell, corner)
         self.pins = pin_arcs(cell)
         self.arcs = [arc for pin in self.pins for arc in pin.conditional]
+        self.toggles = hidden_toggles(cell)
+        self.input_power = []
         self.slews = list(self.decks.slews)
         self.loads = list(self.decks.loads)
         self.runs = [dict() for _ in self.arcs]
@@ -488,6 +570,10 @@ class CellPlan:
             corners = [(self.slews[0], self.loads[0]), (self.slews[-1], self.loads[-1])]
             self.extremes = self.decks.points(self.settle[0], corners)
             decks.append(self._deck("convergence", self.arcs[0], self.extremes, refinement=CONVERGENCE_REFINEMENT))
+            for toggle in self.toggles:
+                text = input_power_deck(self.kit, self.cell, self.corner, toggle, self.slews, self.loads[0])
+                decks.append(Deck(self.name("input_power", toggle.label()), text,
+                                  check_blocks("run", input_power_names(), 2 * len(self.slews))))
         return decks
 
     def read_round(self, results):
@@ -499,6 +585,8 @@ class CellPlan:
         if self.round == 0:
             self.leakage = read_leakage(next(results), self.cell, self.patterns, vdd)
             check_convergence(self.runs[0], read_runs(next(results), self.arcs[0], self.extremes, vdd), self.arcs[0])
+            self.input_power = [read_input_power(next(results), self.cell, toggle, self.slews, self.loads[0], vdd)
+                                for toggle in self.toggles]
 
         misses = self.check_held_out()
         self.round += 1
@@ -563,7 +651,8 @@ class CellPlan:
                         if not within(result) and conditional:
                             misses.append((i, j, label))
             where, result = worst(results)
-            self.heldout.append({"arc": label, "points": len(self.cells), "worst_pct": result.error_pct,
+            self.heldout.append({"arc": label, "pin": table.pin, "sense": table.sense, "points": len(self.cells),
+                                 "worst_pct": result.error_pct,
                                  "worst_ps": result.error_ns * 1e3, "allowed_ps": result.allowed_ns * 1e3,
                                  "edge": where[2], "quantity": where[3], "slew": where[4], "load": where[5],
                                  "pass": within(result), "conditional": conditional, "ties": ties[0] if ties else 0,
@@ -588,23 +677,25 @@ class CellPlan:
             else:
                 written.append(slowest_record([table for table, _ in own], pin, sense))
 
-        capacitance = {}
+        capacitance, ramp_capacitance = {}, {}
         for pin in self.cell.inputs:
-            charges = {"rise": [], "fall": []}
+            charges = {(window, edge): [] for window in ("run", "ramp") for edge in EDGES}
             for table, arc in zip(tables, self.arcs):
                 if arc.pin == pin:
                     for (i, j, edge), run in table.runs.items():
-                        charges[arc.input_edge(edge)].append(run.input_charge / vdd)
-            capacitance[pin] = (statistics.median(charges["rise"]), statistics.median(charges["fall"]))
+                        charges[("run", arc.input_edge(edge))].append(run.input_charge / vdd)
+                        charges[("ramp", arc.input_edge(edge))].append(run.ramp_charge / vdd)
+            capacitance[pin] = tuple(statistics.median(charges[("run", edge)]) for edge in EDGES)
+            ramp_capacitance[pin] = tuple(statistics.median(charges[("ramp", edge)]) for edge in EDGES)
 
         cell = self.cell
         runs = (f"{len(self.arcs)} arc decks over {len(self.slews)} slews and {len(self.loads)} loads "
-                f"in {self.round} rounds, a leakage deck and a convergence deck")
+                f"in {self.round} rounds, a leakage deck, a convergence deck and {len(self.toggles)} input-power decks")
         heldout = {"cells": [list(pair) for pair in self.cells], "added": self.added, "arcs": self.heldout,
                    "pass": self.passed, "omitted": omitted}
         return CellModel(cell.name, self.corner.name, vdd, self.corner.temp, cell.area, cell.output,
                          list(cell.inputs), cell.function, tuple(self.slews), tuple(self.loads), written,
-                         self.leakage, capacitance, runs, heldout)
+                         self.leakage, capacitance, ramp_capacitance, self.input_power, runs, heldout)
 
 
 def characterise_cells(kit, cells, corner, pool):

@@ -8,11 +8,12 @@ from liberty.types import Attribute, EscapedString, Group
 
 from bidex import __version__
 from bidex.defects import write_atomic
-from bidex.ecsm import FRACTIONS, CellModel
+from bidex.ecsm import EDGES, FRACTIONS, CellModel
 from bidex.errors import LibertyError
 
 DELAY_TEMPLATE = "bidex_delay_{slews}x{loads}"
 POWER_TEMPLATE = "bidex_power_{slews}x{loads}"
+PASSIVE_TEMPLATE = "bidex_passive_{slews}"
 TABLES = (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
           ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall"))
 HEADER_ATTRIBUTES = (
@@ -73,13 +74,46 @@ def timing_group(table, template):
     return group
 
 
-def power_group(table, template):
+def power_group(pin, when, slews, loads, energy, template):
     group = Group("internal_power", [])
-    group.attributes.append(Attribute("related_pin", quoted(table.pin)))
-    if table.when:
-        group.attributes.append(Attribute("when", quoted(table.when)))
+    group.attributes.append(Attribute("related_pin", quoted(pin)))
+    if when:
+        group.attributes.append(Attribute("when", quoted(when)))
     for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-        group.groups.append(_table(name, template, table.slews, table.loads, table.table("energy", edge)))
+        group.groups.append(_table(name, template, slews, loads, energy[edge]))
+    return group
+
+
+def power_groups(arcs, template):
+    """One internal_power group per (related_pin, when). A pin's default group holds, at each point and
+    output edge, the mean energy of its side states, so that a tool that ignores when sees the energy of
+    a toggle in an unknown state."""
+    groups = []
+    pins = list(dict.fromkeys(table.pin for table in arcs))
+    for table in arcs:
+        if table.when:
+            energy = {edge: table.table("energy", edge) for edge in EDGES}
+            groups.append(power_group(table.pin, table.when, table.slews, table.loads, energy, template))
+    for pin in pins:
+        states = [table for table in arcs if table.pin == pin and table.when]
+        if not states:
+            states = [table for table in arcs if table.pin == pin][:1]
+        first = states[0]
+        energy = {edge: [[statistics.mean(state.table("energy", edge)[i][j] for state in states)
+                          for j in range(len(first.loads))] for i in range(len(first.slews))] for edge in EDGES}
+        groups.append(power_group(pin, "", first.slews, first.loads, energy, template))
+    return groups
+
+
+def input_power_group(entry):
+    group = Group("internal_power", [])
+    group.attributes.append(Attribute("when", quoted(entry["when"])))
+    template = PASSIVE_TEMPLATE.format(slews=len(entry["slews"]))
+    for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+        table = Group(name, [template])
+        table.attributes.append(Attribute("index_1", [numbers(entry["slews"])]))
+        table.attributes.append(Attribute("values", [numbers(entry[edge])]))
+        group.groups.append(table)
     return group
 
 
@@ -105,8 +139,7 @@ def cell_group(model):
     output.attributes.append(Attribute("max_capacitance", number(model.loads[-1])))
     for table in model.arcs:
         output.groups.append(timing_group(table, delay))
-    for table in model.arcs:
-        output.groups.append(power_group(table, power))
+    output.groups.extend(power_groups(model.arcs, power))
     cell.groups.append(output)
 
     for pin in model.inputs:
@@ -117,6 +150,7 @@ def cell_group(model):
         group.attributes.append(Attribute("rise_capacitance", number(rise)))
         group.attributes.append(Attribute("fall_capacitance", number(fall)))
         group.attributes.append(Attribute("max_transition", number(model.slews[-1])))
+        group.groups.extend(input_power_group(entry) for entry in model.input_power if entry["pin"] == pin)
         cell.groups.append(group)
     return cell
 
@@ -161,6 +195,12 @@ def library_group(header, corner, models):
             group.attributes.append(Attribute("index_1", [numbers(model.slews)]))
             group.attributes.append(Attribute("index_2", [numbers(model.loads)]))
             library.groups.append(group)
+    passive = {len(entry["slews"]): entry["slews"] for model in models for entry in model.input_power}
+    for count, slews in sorted(passive.items()):
+        group = Group("power_lut_template", [PASSIVE_TEMPLATE.format(slews=count)])
+        group.attributes.append(Attribute("variable_1", "input_transition_time"))
+        group.attributes.append(Attribute("index_1", [numbers(slews)]))
+        library.groups.append(group)
     for model in models:
         library.groups.append(cell_group(model))
     return library
@@ -194,8 +234,19 @@ def near_tie_text(entry):
     return f"{entry['ties']} points, delay {entry['tie_pct']:.3f} % short of the slowest"
 
 
-def held_out_report(models):
-    lines = ["| cell | arc | held-out points | worst error | at | bound | result | near ties |",
+def kit_capacitance(kit, corner, cell, pin):
+    group = [item for item in kit.shipped_cell(cell, corner).get_groups("pin") if str(item.args[0]) == pin]
+    if not group:
+        raise LibertyError(f"cell {cell}: no pin {pin} in {kit.liberty_path(corner)}")
+    values = [group[0].get(key) for key in ("rise_capacitance", "fall_capacitance")]
+    if None in values:
+        raise LibertyError(f"cell {cell} pin {pin}: no rise_capacitance or fall_capacitance in {kit.liberty_path(corner)}")
+    return tuple(float(value) for value in values)
+
+
+def held_out_report(kit, corner, models, left_out):
+    lines = ["## Held-out points", "",
+             "| cell | arc | held-out points | worst error | at | bound | result | near ties |",
              "|---|---|---|---|---|---|---|---|"]
     for model in models:
         for entry in model.heldout.get("arcs", []):
@@ -203,12 +254,69 @@ def held_out_report(models):
             lines.append(f"| {model.cell} | {entry['arc']} | {entry['points']} | {entry['worst_pct']:+.2f} % "
                          f"({entry['worst_ps']:+.2f} ps) | {where} | {entry['allowed_ps']:.2f} ps | "
                          f"{'pass' if entry['pass'] else 'miss'} | {near_tie_text(entry)} |")
-    added = ["", "| cell | slews added (ns) | loads added (pF) |", "|---|---|---|"]
+
+    lines += ["", "## Points added", "", "| cell | slews added (ns) | loads added (pF) |", "|---|---|---|"]
     for model in models:
         extra = model.heldout.get("added", {})
-        added.append(f"| {model.cell} | {', '.join(f'{x:g}' for x in extra.get('slews', [])) or 'none'} | "
+        lines.append(f"| {model.cell} | {', '.join(f'{x:g}' for x in extra.get('slews', [])) or 'none'} | "
                      f"{', '.join(f'{x:g}' for x in extra.get('loads', [])) or 'none'} |")
-    return "\n".join(lines + added) + "\n"
+
+    lines += ["", "## Left out of the library", ""]
+    if left_out:
+        lines += ["| pending key | error | reason |", "|---|---|---|"]
+        lines += [f"| {item['key']} | {item['error']} | {item['reason']} |" for item in left_out]
+    else:
+        lines.append("Every arc and cell of this run is in the library.")
+
+    # The written capacitance is the whole-run figure; the ramp window is given beside it and the kit's.
+    lines += ["", "## Pin capacitance", "",
+              "| cell | pin | whole run rise (fF) | whole run fall (fF) | ramp rise (fF) | ramp fall (fF) | "
+              "kit rise (fF) | kit fall (fF) |", "|---|---|---|---|---|---|---|---|"]
+    for model in models:
+        for pin in model.inputs:
+            figures = model.capacitance[pin] + model.ramp_capacitance[pin] + kit_capacitance(kit, corner, model.cell, pin)
+            lines.append(f"| {model.cell} | {pin} | " + " | ".join(f"{value * 1e3:.3f}" for value in figures) + " |")
+    return "\n".join(lines) + "\n"
+
+
+# LEFT-OUT ITEMS
+
+def error_text(pct):
+    return f"{pct:+.1f} %"
+
+
+def arc_key(cell, corner, pin, output, sense, label):
+    kind = "unconditional" if "," not in label else f"unconditional_{sense}"
+    return f"arc:{cell}/{corner}/{pin}-{output}/{kind}"
+
+
+def cell_key(cell, corner):
+    return f"bidex*:liberty:{cell}/{corner}/present"
+
+
+def arc_left_out(model, corner, entry):
+    where = f"{entry['quantity']} {entry['edge']} at {entry['slew']:g} ns, {entry['load']:g} pF"
+    return {"kind": "arc", "key": arc_key(model.cell, corner, entry["pin"], model.output, entry["sense"], entry["arc"]),
+            "cell": model.cell, "arc": entry["arc"], "error": error_text(entry["worst_pct"]),
+            "reason": f"held-out {error_text(entry['worst_pct'])} ({entry['worst_ps']:+.1f} ps, bound "
+                      f"{entry['allowed_ps']:.1f} ps) at {where}"}
+
+
+def cell_misses(model, played):
+    """Conditional arcs that miss the held-out check after refinement, and playback misses, with their errors."""
+    omitted = model.heldout.get("omitted", [])
+    misses = [(entry["worst_pct"], f"held-out {entry['arc']} {error_text(entry['worst_pct'])}")
+              for entry in model.heldout["arcs"] if not entry["pass"] and entry["arc"] not in omitted]
+    misses += [(result.check.error_pct, f"playback {result.arc} {result.point.edge} at {result.point.slew:g} ns, "
+                f"{result.point.load:g} pF {error_text(result.check.error_pct)}")
+               for result in played if not result.passed]
+    return misses
+
+
+def cell_left_out(model, corner, misses):
+    worst = max(misses, key=lambda miss: abs(miss[0]))
+    return {"kind": "cell", "key": cell_key(model.cell, corner), "cell": model.cell, "arc": "",
+            "error": error_text(worst[0]), "reason": "; ".join(text for _, text in misses)}
 
 
 def library_command(kit, args):
@@ -236,25 +344,25 @@ def library_command(kit, args):
     write_atomic(Path(args.build) / "playback" / corner.name / "report.md",
                  report([result for results in played.values() for result in results], receiver))
 
-    # A cell that misses the held-out bound after refinement, or playback, is left out of the library.
+    # LEFT OUT
+    left_out = []
     passed = []
     for model in models:
-        omitted = model.heldout.get("omitted", [])
-        misses = [f"held-out {entry['arc']} {entry['worst_pct']:+.1f} %"
-                  for entry in model.heldout["arcs"] if not entry["pass"] and entry["arc"] not in omitted]
-        misses += [f"playback {result.arc} {result.point.edge} at {result.point.slew:g} ns, {result.point.load:g} pF "
-                   f"{result.check.error_pct:+.1f} %" for result in played[model.cell] if not result.passed]
-        for label in model.heldout.get("omitted", []):
-            entry = [item for item in model.heldout["arcs"] if item["arc"] == label][0]
-            print(f"bidex: {model.cell} {label} is left out of the library: held-out {entry['worst_pct']:+.1f} % "
-                  f"({entry['worst_ps']:+.1f} ps) at {entry['quantity']} {entry['edge']}, {entry['slew']:g} ns, "
-                  f"{entry['load']:g} pF", file=sys.stderr)
+        for entry in model.heldout["arcs"]:
+            if entry["arc"] in model.heldout.get("omitted", []):
+                left_out.append(arc_left_out(model, corner.name, entry))
+        misses = cell_misses(model, played[model.cell])
         if misses:
-            print(f"bidex: {model.cell} is left out of the library: {'; '.join(misses)}", file=sys.stderr)
+            left_out.append(cell_left_out(model, corner.name, misses))
         else:
             passed.append(model)
+    for item in left_out:
+        print(f"bidex: {item['key']} is left out of the library: {item['reason']}", file=sys.stderr)
     folder = Path(args.build) / "lib" / corner.name
-    write_atomic(folder / f"bidex_{corner.name}.heldout.md", held_out_report(models))
+    write_atomic(folder / f"bidex_{corner.name}.leftout.json",
+                 json.dumps({"corner": corner.name, "cells": [model.cell for model in models],
+                             "left_out": left_out}, indent=1) + "\n")
+    write_atomic(folder / f"bidex_{corner.name}.heldout.md", held_out_report(kit, corner.name, models, left_out))
     runs = f"{len(passed)} cells, {pool.decks_run} decks run and {pool.cache_hits} from the cache"
     path = folder / f"bidex_{corner.name}.lib"
     write_atomic(path, liberty_text(kit.header(corner.name), corner, passed, runs))

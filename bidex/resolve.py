@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from bidex.ecsm import check_blocks, deck_template, parse_blocks
 from bidex.errors import BidexError, MeasureError
 from bidex.netlist import SUPPLIES
-from bidex.switch import network, patterns, settle
+from bidex.switch import good_states, patterns
 
 OPEN_OHMS = 1e9
 MARGIN = 0.1
@@ -33,17 +33,6 @@ def gate_nets(cell):
     """Internal nets that drive a gate; with the output, they carry the marginal band."""
     gates = {device.gate for device in cell.devices}
     return [net for net in cell.internal_nets() if net in gates]
-
-
-def good_states(cell):
-    """Switch-level values of every internal net and the output of the good cell, per pattern."""
-    switches = network(cell)
-    states = {}
-    for pattern in patterns(cell):
-        status = settle(cell, switches, pattern).status
-        states[pattern] = {net: status[net] for net in [cell.output] + cell.internal_nets()
-                           if status.get(net) in (0, 1)}
-    return states
 
 
 # DEFECTIVE NETLIST

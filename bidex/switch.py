@@ -233,6 +233,17 @@ def good_values(cell):
     return result
 
 
+def good_states(cell):
+    """Switch-level values of every internal net and the output of the good cell, per pattern."""
+    switches = network(cell)
+    states = {}
+    for pattern in patterns(cell):
+        status = settle(cell, switches, pattern).status
+        states[pattern] = {net: status[net] for net in [cell.output] + cell.internal_nets()
+                           if status.get(net) in (0, 1)}
+    return states
+
+
 # TABLE
 
 def switch_table(cell, defects):

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), and what the project found while building (P1 and P2). For each we give the failing case, how the build answers it, and the test, run or pending row that covers it. A pending row names a part that is not built yet; ``signoff/pending`` gives its reason.
+This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), and the findings of a review of the landed eight-cell library (L1 to L7). For each we give the failing case, how the build answers it, and the test, run or pending row that covers it. A pending row names a part that is not built yet; ``signoff/pending`` gives its reason.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,38 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - The unate pins A0 and A1 of sg13g2_mux2_1 have two side states each whose fall delays cross by more than the tie bound while their fall slews differ, so the unconditional record changes state inside an interval. No added point can mend that.
      - An unconditional arc that misses the held-out check is left out of the library and listed by name with its error. Only conditional misses add grid points. The conditional arcs of both pins are written and pass.
      - pending rows ``arc:sg13g2_mux2_1/typ/A0-X/unconditional`` and ``A1-X``
+   * - L1
+     - medium
+     - sg13g2_mux2_1 S and sg13g2_xnor2_1 A and B carried two ``internal_power`` groups with the same related_pin and no ``when``, and OpenSTA took one of them without a warning.
+     - Each arc with a ``when`` has its own group, and each related pin one group without ``when`` that holds the mean energy of the pin's side states.
+     - ``tests/test_liberty.py`` (one group per related pin and ``when``, the default as the mean of unequal states, in both orders)
+   * - L2
+     - high
+     - Internal energy split per edge by the VDD charge alone came out negative on falling outputs (2,109 values).
+     - Each edge takes VDD times the mean of the VDD and VSS charges, each less its own leakage, less C·VDD·ΔV/2. The sum over a rise and a fall is unchanged.
+     - ``tests/test_second_simulation.py`` (sg13g2_inv_1 at three points against a deck integrating both supplies, and ``internal_energy`` by hand against a factor of 2 and swapped terms)
+   * - L3
+     - medium
+     - At 0.18 to 0.3 pF the rise energy was up to 1.9 % low, because the run stops short of VDD while the full C·VDD² was taken off.
+     - The load term uses the swing that the output covered in the run.
+     - ``tests/test_second_simulation.py`` (the 0.3 pF point, and a hand case 0.25 mV short of VDD)
+   * - L4
+     - medium
+     - Toggles of sg13g2_mux2_1 S with A0 = A1 switch the select inverter but not X, and their energy was lost.
+     - Input toggles that switch an internal net of the good cell while the output stays still are found at switch level and run in their own decks. The input pin gets an ``internal_power`` group per such side state.
+     - ``tests/test_second_simulation.py`` (S rising and falling with A0 = A1 = 1 against a second deck), ``tests/test_liberty.py`` (the group on the input pin), signoff ``arcs`` (energy of S)
+   * - L5
+     - low
+     - The written pin capacitance integrates the input charge over the whole run, which includes charge that flows after the ramp.
+     - The written value stays. The held-out report gives the whole-run and the ramp-window figures and the kit's for every pin.
+     - the held-out report of every ``bidex library`` run
+   * - L6
+     - medium
+     - ``bidex library`` left out arcs and cells with one line on stderr, and the pending rows for them were typed in separately.
+     - The left-out list, with each error, is written into the held-out report and ``bidex_typ.leftout.json``. ``bidex pending`` fails when a left-out item has no pending row stating its error, or a pending row names an arc or cell that the library holds, and CI runs it.
+     - ``tests/test_pending.py`` (both directions, an error one step off in either direction)
+   * - L7
+     - medium
+     - The result reader took ``nan`` and ``inf`` as numbers, so a NaN level passed the settling and leakage checks.
+     - Any value that is not finite stops the deck with its name.
+     - ``tests/test_ecsm.py`` (``nan``, ``inf``, ``-inf``), ``tests/test_pool.py`` (a deck whose result holds ``nan`` fails with its name)

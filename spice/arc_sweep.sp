@@ -25,7 +25,11 @@ tran ${step} ${stop} 0 ${step}
 meas tran t_in when v(${pin})=${v_mid} ${input_edge}=1
 ${crossings}
 meas tran q_supply integ i(vdd)
+meas tran q_ground integ i(vss)
 meas tran q_input integ i(vin)
+meas tran q_input_ramp integ i(vin) from=${t_start} to=${t_end}
 let i_supply_start = i(vdd)[0]
+let i_ground_start = i(vss)[0]
+let v_output_start = v(${output})[0]
 let v_output_end = v(${output})[length(v(${output})) - 1]
-print t_in ${crossing_names} q_supply q_input i_supply_start v_output_end >> result.txt
+print t_in ${crossing_names} q_supply q_ground q_input q_input_ramp i_supply_start i_ground_start v_output_start v_output_end >> result.txt

@@ -10,7 +10,7 @@ def record(delay, transition, energy=0.0, side=""):
     times = []
     for fraction in FRACTIONS:
         times.append(delay + (fraction - 0.5) * transition / 0.6)
-    return Run("rise", 2.5074, 0.001, tuple(times), energy, 0.003, 1.2, side)
+    return Run("rise", 2.5074, 0.001, tuple(times), energy, 0.003, 0.0027, 1.2, side)
 
 
 def table(when, delay, transition, energy):
@@ -146,3 +146,9 @@ def test_a_state_slower_by_more_than_the_bound_is_taken():
     other.runs[(1, 0, "rise")] = record(0.2229 * (1 + 1.01 * CONVERGENCE_BOUND), 0.231, side=other.when)
     merged = slowest_record([dominant, other], "B1", NEGATIVE)
     assert merged.runs[(1, 0, "rise")].side == "!A1&!A2&B2"
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "NaN", "+Inf"])
+def test_a_value_that_is_not_finite_fails(value):
+    with pytest.raises(MeasureError, match="not a finite number"):
+        parse_blocks(f"run 0 rise\nt_in = {value}\n", "run", ["t_in"])

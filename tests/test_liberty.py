@@ -24,11 +24,11 @@ def synthetic_model():
                     times = tuple(delay + (fraction - 0.5) * (0.02 + load * 4) for fraction in FRACTIONS)
                     if edge == "fall":
                         times = tuple(times)
-                    table.runs[(i, j, edge)] = Run(edge, slew, load, times, 0.001 * (i + j + 1), 0.0036, 1.2, when)
+                    table.runs[(i, j, edge)] = Run(edge, slew, load, times, 0.001 * (i + j + 1), 0.0036, 0.0032, 1.2, when)
         tables.append(table)
     return CellModel("sg13g2_nand2_1", "typ", 1.2, 25.0, 7.2576, "Y", ["A", "B"], "!(A*B)", SLEWS, LOADS, tables,
                      {"00": 47.18, "01": 64.94, "10": 38.31, "11": 159.06}, {"A": (0.00375, 0.00374), "B": (0.0037, 0.0036)},
-                     "a synthetic model", {"pass": True, "arcs": []})
+                     {"A": (0.0031, 0.0030), "B": (0.0029, 0.0028)}, [], "a synthetic model", {"pass": True, "arcs": []})
 
 
 def written_library(kit, tmp_path):
@@ -117,3 +117,55 @@ def test_ecsm_command_writes_the_cell_files(tmp_path):
 def test_an_unknown_corner_fails(tmp_path, capsys):
     assert main(["--build", str(tmp_path), "ecsm", "sg13g2_inv_1", "--corner", "ff"]) == 1
     assert "unknown corner 'ff'" in capsys.readouterr().err
+
+
+# INTERNAL POWER GROUPS
+
+def non_unate_model():
+    tables = []
+    for when, sense, energy in (("B", "positive_unate", 0.004), ("!B", "negative_unate", 0.001),
+                                ("", "positive_unate", 0.009), ("", "negative_unate", 0.007)):
+        table = ArcTable("A", sense, when, "", SLEWS, LOADS)
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                for k, edge in enumerate(EDGES):
+                    times = tuple(0.05 + fraction * 0.1 for fraction in FRACTIONS)
+                    table.runs[(i, j, edge)] = Run(edge, slew, load, times, energy * (1 + k), 0.0036, 0.0032, 1.2, when)
+        tables.append(table)
+    toggle = {"pin": "B", "when": "A", "nets": ["net1"], "slews": list(SLEWS), "rise": [0.0031, 0.0042],
+              "fall": [0.0033, 0.0047], "excursion": 0.004}
+    return CellModel("sg13g2_xnor2_1", "typ", 1.2, 25.0, 10.89, "Y", ["A", "B"], "!(A^B)", SLEWS, LOADS, tables,
+                     {"00": 1.0, "01": 2.0, "10": 3.0, "11": 4.0}, {"A": (0.0058, 0.0057), "B": (0.005, 0.005)},
+                     {"A": (0.005, 0.005), "B": (0.0045, 0.0045)}, [toggle], "a synthetic model", {"pass": True})
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (1, 0, 3, 2)])
+def test_one_internal_power_group_per_related_pin_and_when(kit, tmp_path, order):
+    model = non_unate_model()
+    model.arcs = [model.arcs[k] for k in order]
+    path = write_cell_library(kit, model, tmp_path)
+    output = [pin for pin in parse_liberty(path.read_text()).get_groups("cell")[0].get_groups("pin")
+              if str(pin.args[0]) == "Y"][0]
+    groups = output.get_groups("internal_power")
+    keys = [(str(group.get("related_pin")).strip('"'), str(group.get("when") or "").strip('"')) for group in groups]
+    assert sorted(keys) == [("A", ""), ("A", "!B"), ("A", "B")]
+
+    # The default group is the mean of the side states B (0.004, 0.008) and !B (0.001, 0.002), not a copy
+    # of either unconditional record
+    default = groups[keys.index(("A", ""))]
+    assert default.get_groups("rise_power")[0].get_array("values")[1][2] == pytest.approx(0.0025)
+    assert default.get_groups("fall_power")[0].get_array("values")[0][0] == pytest.approx(0.005)
+
+
+def test_hidden_power_sits_on_the_input_pin(kit, tmp_path):
+    path = write_cell_library(kit, non_unate_model(), tmp_path)
+    library = parse_liberty(path.read_text())
+    templates = {str(group.args[0]): group for group in library.get_groups("power_lut_template")}
+    assert str(templates["bidex_passive_2"].get("variable_1")) == "input_transition_time"
+    pins = {str(pin.args[0]): pin for pin in library.get_groups("cell")[0].get_groups("pin")}
+    assert pins["A"].get_groups("internal_power") == []
+    groups = pins["B"].get_groups("internal_power")
+    assert len(groups) == 1 and str(groups[0].get("when")).strip('"') == "A"
+    assert groups[0].get("related_pin") is None
+    assert tuple(groups[0].get_groups("rise_power")[0].get_array("values")[0]) == pytest.approx((0.0031, 0.0042))
+    assert tuple(groups[0].get_groups("fall_power")[0].get_array("values")[0]) == pytest.approx((0.0033, 0.0047))

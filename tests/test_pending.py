@@ -1,7 +1,11 @@
+import json
 import re
 from pathlib import Path
 
 import pytest
+
+from bidex.errors import BidexError
+from bidex.pending import library_arcs, pending_problems, read_left_out, read_pending
 
 ROOT = Path(__file__).resolve().parent.parent
 ACCURACY = re.compile(r"reference|median|held_out|heldout|playback|:arcs\b")
@@ -45,3 +49,88 @@ def test_a_cell_left_out_of_the_library_is_not_an_accuracy_row(tmp_path):
     path = tmp_path / "pending"
     path.write_text("bidex:liberty:sg13g2_xnor2_1/typ/present   held-out miss of 6.1 %\n")
     assert accuracy_rows(path) == []
+
+
+# LEFT-OUT ITEMS AGAINST THE PENDING LIST
+
+ARC_ROW = ("arc:sg13g2_nand2_1/typ/A-Y/unconditional   left out: held-out fall slew -12.2 % (-13.2 ps, "
+           "bound 5.4 ps)")
+ARC_ITEM = {"kind": "arc", "key": "arc:sg13g2_nand2_1/typ/A-Y/unconditional", "cell": "sg13g2_nand2_1",
+            "error": "-12.2 %", "reason": "held-out -12.2 %"}
+CELL_ITEM = {"kind": "cell", "key": "bidex*:liberty:sg13g2_xnor2_1/typ/present", "cell": "sg13g2_xnor2_1",
+             "error": "+6.1 %", "reason": "playback A_when_B rise +6.1 %"}
+HELD = {"sg13g2_nand2_1": {("B", "Y", "negative_unate")}, "sg13g2_inv_1": {("A", "Y", "negative_unate")}}
+CELLS = ["sg13g2_nand2_1", "sg13g2_inv_1", "sg13g2_xnor2_1"]
+
+
+def pending_rows(tmp_path, *lines):
+    path = tmp_path / "pending"
+    path.write_text("# rows\n" + "\n".join(lines) + "\n")
+    return read_pending(path)
+
+
+def test_left_out_items_with_their_rows_agree(tmp_path):
+    rows = pending_rows(tmp_path, ARC_ROW, "bidex*:liberty:sg13g2_xnor2_1/typ/present   playback miss +6.1 %")
+    assert pending_problems("typ", CELLS, [ARC_ITEM, CELL_ITEM], rows, HELD) == []
+
+
+@pytest.mark.parametrize("error", ["-12.3 %", "-12.1 %"])
+def test_a_row_whose_error_is_one_step_off_fails(tmp_path, error):
+    rows = pending_rows(tmp_path, ARC_ROW)
+    problems = pending_problems("typ", CELLS, [{**ARC_ITEM, "error": error}], rows, HELD)
+    assert len(problems) == 1 and error in problems[0]
+
+
+def test_a_left_out_cell_without_a_row_fails(tmp_path):
+    rows = pending_rows(tmp_path, ARC_ROW)
+    problems = pending_problems("typ", CELLS, [ARC_ITEM, CELL_ITEM], rows, HELD)
+    assert problems == ["bidex*:liberty:sg13g2_xnor2_1/typ/present is left out (+6.1 %) and has no pending row"]
+
+
+def test_a_row_for_an_arc_the_library_holds_fails(tmp_path):
+    rows = pending_rows(tmp_path, "arc:sg13g2_nand2_1/typ/B-Y/unconditional   left out: -7.0 %")
+    problems = pending_problems("typ", CELLS, [], rows, HELD)
+    assert len(problems) == 1 and "names what the library holds" in problems[0]
+
+
+def test_a_row_for_an_arc_of_the_other_sense_stands(tmp_path):
+    rows = pending_rows(tmp_path, "arc:sg13g2_nand2_1/typ/B-Y/unconditional_positive_unate   left out: -7.0 %")
+    assert pending_problems("typ", CELLS, [], rows, HELD) == []
+
+
+def test_a_row_for_a_cell_the_library_holds_fails(tmp_path):
+    rows = pending_rows(tmp_path, "bidex*:liberty:sg13g2_inv_1/typ/present   left out: +5.3 %")
+    assert len(pending_problems("typ", CELLS, [], rows, HELD)) == 1
+
+
+def test_rows_of_cells_this_run_did_not_build_stand(tmp_path):
+    rows = pending_rows(tmp_path, "arc:sg13g2_mux2_1/typ/A0-X/unconditional   left out: -12.2 %",
+                        "bidex*:liberty:sg13g2_inv_1/slow/present   left out: +5.3 %")
+    assert pending_problems("typ", CELLS, [], rows, HELD) == []
+
+
+def test_a_missing_or_garbled_left_out_list_fails(tmp_path):
+    with pytest.raises(BidexError, match="cannot read the left-out list"):
+        read_left_out(tmp_path / "none.json")
+    path = tmp_path / "garbled.json"
+    path.write_text(json.dumps({"corner": "typ", "cells": CELLS, "left_out": [{"key": "arc:x"}]}))
+    with pytest.raises(BidexError, match=str(path)):
+        read_left_out(path)
+
+
+def test_a_garbled_pending_row_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("arc:sg13g2_nand2_1/typ/A-Y/unconditional\n")
+    with pytest.raises(BidexError, match="not a key and a reason"):
+        read_pending(path)
+
+
+def test_the_written_library_gives_its_unconditional_arcs(kit, tmp_path):
+    from bidex.liberty import write_cell_library
+    from tests.test_liberty import synthetic_model
+
+    path = write_cell_library(kit, synthetic_model(), tmp_path)
+    assert library_arcs(path) == {"sg13g2_nand2_1": {("A", "Y", "negative_unate")}}
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(BidexError, match="cannot read the Liberty"):
+        library_arcs(path)

@@ -1,3 +1,5 @@
+import dataclasses
+
 import pytest
 
 from bidex.ecsm import FRACTIONS
@@ -74,8 +76,7 @@ def test_a_garbled_ecsm_group_fails(kit, tmp_path):
 def test_times_out_of_order_fail(kit, tmp_path):
     model = synthetic_model()
     run = model.arcs[0].runs[(0, 0, "fall")]
-    model.arcs[0].runs[(0, 0, "fall")] = type(run)(run.edge, run.slew, run.load, tuple(reversed(run.times)),
-                                                  run.energy, run.input_charge, run.level, run.side)
+    model.arcs[0].runs[(0, 0, "fall")] = dataclasses.replace(run, times=tuple(reversed(run.times)))
     path = write_cell_library(kit, model, tmp_path)
     with pytest.raises(LibertyError, match="increasing times"):
         read_records(path, "sg13g2_nand2_1")

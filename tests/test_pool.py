@@ -235,6 +235,17 @@ def test_failing_check_is_not_cached(build, pool):
     assert (Path(caught.value.deck).parent / "result.txt").is_file()
 
 
+def test_a_result_that_is_not_finite_fails_naming_the_deck(build, pool):
+    from bidex.ecsm import check_blocks
+
+    # ngspice refuses 0 / 0 itself, so the result line is echoed as a measurement would print it
+    control = 'op\necho "run 0 rise" > result.txt\necho "ratio = nan" >> result.txt'
+    with pytest.raises(DeckError, match="not a finite number") as caught:
+        pool.run([Deck("fail.nan", inverter("nan", control=control), check_blocks("run", ["ratio"], 1))])
+    assert "fail.nan" in str(caught.value)
+    assert_failed_run(caught.value, build)
+
+
 def test_no_new_deck_after_a_failure(kit, build):
     pool = Pool(kit, build, jobs=1, quiet=True)
     decks = [Deck("first.bad", inverter("bad", cell="sg13g2_inv_9"))]

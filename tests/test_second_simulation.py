@@ -4,21 +4,23 @@ import subprocess
 
 import pytest
 
-from bidex.arcs import pin_arcs
-from bidex.ecsm import (CONVERGENCE_REFINEMENT, ArcDecks, Point, check_blocks, converged, leakage_deck,
-                        leakage_names, read_leakage, read_runs, run_names, time_step)
+from bidex.arcs import hidden_toggles, pin_arcs
+from bidex.ecsm import (CONVERGENCE_REFINEMENT, INPUT_POWER_SETTLE, ArcDecks, Point, check_blocks, converged,
+                        input_power_deck, input_power_names, internal_energy, leakage_deck, leakage_names,
+                        read_input_power, read_leakage, read_runs, run_names, time_step)
 from bidex.pool import Deck, Pool
 
 SLEW = 0.0966
 LOAD = 0.0234
 STOP = 2.5e-9
+ENERGY_TOLERANCE = 0.005
 
 
-def bidex_runs(kit, tmp_path, cell_name, arc_index=0):
+def bidex_runs(kit, tmp_path, cell_name, arc_index=0, slew=SLEW, load=LOAD, stop=STOP):
     cell = kit.cell(cell_name)
     arc = pin_arcs(cell)[arc_index].conditional[0]
     decks = ArcDecks(kit, cell, "typ")
-    points = [Point(SLEW, LOAD, edge, STOP) for edge in ("rise", "fall")]
+    points = [Point(slew, load, edge, stop) for edge in ("rise", "fall")]
     deck = Deck(f"{cell_name}.second", decks.deck(arc, points), check_blocks("run", run_names(), 2))
     text = Pool(kit, tmp_path / "build", jobs=1, quiet=True).run([deck])[0]
     return arc, read_runs(text, arc, points, 1.2)
@@ -69,25 +71,164 @@ def test_nand2_delay_and_slew_against_a_second_deck(kit, tmp_path):
 
 # ENERGY
 
-def test_inverter_energy_against_a_supply_integral(kit, tmp_path):
-    arc, runs = bidex_runs(kit, tmp_path, "sg13g2_inv_1")
-    run = runs[(SLEW, LOAD, "rise")]
+# The inverter's hand deck puts both edges in one tran, the first at 1 ns and the second 10 ns later. Every hand
+# tran runs 0.1 ns past its last window, because ngspice ends on a tiny step whose currents are off by nA.
+EDGE = 1e-9
+WINDOW = 10e-9
+PAST = 0.1e-9
+HEAVY_LOAD = 0.3
+SLOW_SLEW = 2.5074
+# At 0.3 pF the rising output is still 0.54 mV short of VDD at 5 ns, so the heavy point also tries the covered swing
+LONG_STOP = 5e-9
 
-    # Integrate the supply over a longer window and take out the leakage of both states and the load's CV2
+
+def two_edge_deck(kit, tmp_path, instance, output, pin, load, slew, first):
+    ramp = slew / 0.6
+    low, high = (0, 1.2) if first == "rise" else (1.2, 0)
+    second = "fall" if first == "rise" else "rise"
+    body = (f"vdd VDD 0 1.2\nvss VSS 0 0\n"
+            f"vpin {pin} 0 pulse({low} {high} {EDGE * 1e9:g}n {ramp:.6g}n {ramp:.6g}n {WINDOW * 1e9 - ramp:.6g}n 40n)\n"
+            f"{instance}\ncout {output} 0 {load}p\n.tran 1p {(2 * WINDOW + PAST) * 1e9:.6g}n 0 1p")
+    lines = [f".meas tran t_first when v({pin})=0.6 {first}=1", f".meas tran t_second when v({pin})=0.6 {second}=1"]
+    for name, begin in (("first", 0.0), ("second", WINDOW)):
+        lines += [f".meas tran supply_{name} integ i(vdd) from={begin:g} to={begin + WINDOW:g}",
+                  f".meas tran ground_{name} integ i(vss) from={begin:g} to={begin + WINDOW:g}"]
+    for name, time in (("start", EDGE / 2), ("middle", WINDOW), ("end", 2 * WINDOW)):
+        lines += [f".meas tran supply_{name} find i(vdd) at={time:g}",
+                  f".meas tran ground_{name} find i(vss) at={time:g}",
+                  f".meas tran output_{name} find v({output}) at={time:g}"]
+    return hand_deck(kit, tmp_path, body, "\n".join(lines))
+
+
+def window_charges(hand, name, begin, before, after):
+    """Charge delivered by VDD and received by VSS in one window, each less its own leakage, and the swing."""
+    ahead = hand[f"t_{name}"] - begin
+    behind = WINDOW - ahead
+    delivered = -hand[f"supply_{name}"] + hand[f"supply_{before}"] * ahead + hand[f"supply_{after}"] * behind
+    received = hand[f"ground_{name}"] - hand[f"ground_{before}"] * ahead - hand[f"ground_{after}"] * behind
+    return delivered, received, abs(hand[f"output_{after}"] - hand[f"output_{before}"])
+
+
+WINDOWS = (("first", 0.0, "start", "middle"), ("second", WINDOW, "middle", "end"))
+
+
+def hand_energies(hand, load):
+    """Energy in pJ of the first and the second edge: VDD times the mean charge, less C·VDD·swing/2."""
+    energies = []
+    for window in WINDOWS:
+        delivered, received, swing = window_charges(hand, *window)
+        energies.append((1.2 * (delivered + received) / 2 - load * 1e-12 * 1.2 * swing / 2) * 1e12)
+    return energies
+
+
+def old_rule_sum(hand, load):
+    """The split by VDD charge alone, summed over both edges in pJ."""
+    supplied = sum(window_charges(hand, *window)[0] for window in WINDOWS)
+    return (1.2 * supplied - load * 1e-12 * 1.2 ** 2) * 1e12
+
+
+@pytest.mark.parametrize("slew, load, stop", [(SLEW, LOAD, STOP), (SLEW, HEAVY_LOAD, LONG_STOP),
+                                              (SLOW_SLEW, LOAD, LONG_STOP)])
+def test_inverter_energy_against_both_supply_integrals(kit, tmp_path, slew, load, stop):
+    runs = bidex_runs(kit, tmp_path, "sg13g2_inv_1", slew=slew, load=load, stop=stop)[1]
+    rise, fall = runs[(slew, load, "rise")].energy, runs[(slew, load, "fall")].energy
+
+    # A falls first, so the first window holds the rising output
+    hand = two_edge_deck(kit, tmp_path, "x1 Y A VDD VSS sg13g2_inv_1", "Y", "A", load, slew, "fall")
+    hand_rise, hand_fall = hand_energies(hand, load)
+    old_sum = old_rule_sum(hand, load)
+    print(f"\nsg13g2_inv_1 at {slew} ns, {load} pF, pJ: bidex rise {rise:.7f} fall {fall:.7f} sum {rise + fall:.7f}; "
+          f"hand rise {hand_rise:.7f} fall {hand_fall:.7f} sum {hand_rise + hand_fall:.7f}; old rule sum {old_sum:.7f}")
+    assert rise == pytest.approx(hand_rise, rel=ENERGY_TOLERANCE)
+    assert fall == pytest.approx(hand_fall, rel=ENERGY_TOLERANCE)
+    assert fall != pytest.approx(hand_rise, rel=ENERGY_TOLERANCE)
+    assert rise != pytest.approx(hand_fall, rel=ENERGY_TOLERANCE)
+    assert rise + fall == pytest.approx(old_sum, rel=1e-3)
+
+
+def test_internal_energy_by_hand():
+    vdd = 1.2
+
+    # Leakage in uA so that it counts; the state after the edge leaks more than the state before it
+    values = {"q_supply": -30e-15, "q_ground": 8e-15, "i_supply_start": -1e-6, "i_ground_start": 0.5e-6}
+    other = {"i_supply_start": -2e-6, "i_ground_start": 1.5e-6}
+
+    # VDD gives 30 - (1 uA x 1 ns + 2 uA x 3 ns) = 23 fC and VSS takes 8 - (0.5 uA x 1 ns + 1.5 uA x 3 ns) = 3 fC,
+    # so 1.2 V x 13 fC - 10 fF x 1.2 V x 1.2 V / 2 = 15.6 - 7.2 = 8.4 fJ. A sum for the mean gives 24 fJ,
+    # VDD and VSS swapped -22.8 fJ, start and end leakage swapped 10.8 fJ.
+    energy = internal_energy(values, other, 1e-9, 4e-9, vdd, 10e-15, 1.2) * 1e15
+    assert energy == pytest.approx(8.4, rel=1e-9)
+
+    # HEAVY LOAD
+
+    # 0.3 pF whose output stops 0.25 mV short of VDD; leakage left out
+    values = {"q_supply": -364e-15, "q_ground": -0.5e-15, "i_supply_start": 0.0, "i_ground_start": 0.0}
+    other = {"i_supply_start": 0.0, "i_ground_start": 0.0}
+
+    # 1.2 V x 181.75 fC - 0.3 pF x 1.2 V x 1.19975 V / 2 = 218.1 - 215.955 = 2.145 fJ, where the full C·VDD²/2
+    # of 216 fJ leaves 2.1 fJ, 2 % low and outside the tolerance of the simulated energies
+    energy = internal_energy(values, other, 0.2e-9, 5e-9, vdd, 0.3e-12, vdd - 0.25e-3) * 1e15
+    assert energy == pytest.approx(2.145, rel=1e-9)
+    full = internal_energy(values, other, 0.2e-9, 5e-9, vdd, 0.3e-12, vdd) * 1e15
+    assert full == pytest.approx(2.1, rel=1e-9)
+    assert full != pytest.approx(energy, rel=ENERGY_TOLERANCE)
+
+
+# HIDDEN POWER
+
+def select_edge_deck(kit, tmp_path, load, edge, settle):
+    """One S edge of sg13g2_mux2_1 with A0 and A1 high, from the settled state before it to settle after the ramp."""
     ramp = SLEW / 0.6
-    body = (f"vdd VDD 0 1.2\nvss VSS 0 0\nva A 0 pwl(0 1.2 1n 1.2 {1 + ramp}n 0)\n"
-            f"x1 Y A VDD VSS sg13g2_inv_1\ncy Y 0 {LOAD}p\n.tran 1p 6n 0 1p")
+    low, high = (0, 1.2) if edge == "rise" else (1.2, 0)
+    stop = EDGE + ramp * 1e-9 + settle
+    body = (f"vdd VDD 0 1.2\nvss VSS 0 0\nva0 A0 0 1.2\nva1 A1 0 1.2\n"
+            f"vs S 0 pulse({low} {high} {EDGE * 1e9:g}n {ramp:.6g}n {ramp:.6g}n 100n 200n)\n"
+            f"x1 X A0 A1 S VDD VSS sg13g2_mux2_1\ncx X 0 {load}p\n.tran 1p {(stop + PAST) * 1e9:.6g}n 0 1p")
     measures = "\n".join([
-        ".meas tran q integ i(vdd) from=0 to=6n",
-        ".meas tran tin when v(a)=0.6 fall=1",
-        ".meas tran before find i(vdd) at=0.5n",
-        ".meas tran after find i(vdd) at=6n",
+        f".meas tran t_edge when v(s)=0.6 {edge}=1",
+        f".meas tran supply integ i(vdd) from=0 to={stop:.6g}",
+        f".meas tran ground integ i(vss) from=0 to={stop:.6g}",
+        f".meas tran supply_start find i(vdd) at={EDGE / 2:g}",
+        f".meas tran ground_start find i(vss) at={EDGE / 2:g}",
+        f".meas tran output_start find v(x) at={EDGE / 2:g}",
+        f".meas tran output_end find v(x) at={stop:.6g}",
     ])
-    hand = hand_deck(kit, tmp_path, body, measures)
-    leak = -hand["before"] * hand["tin"] - hand["after"] * (6e-9 - hand["tin"])
-    energy = 1.2 * (-hand["q"] - leak) - LOAD * 1e-12 * 1.2 ** 2
-    assert run.energy == pytest.approx(energy * 1e12, rel=0.02)
-    assert 0 < run.energy < 0.5 * LOAD * 1.2 ** 2
+    return dict(hand_deck(kit, tmp_path, body, measures), stop=stop)
+
+
+def select_energies(kit, tmp_path, load, settle):
+    """Energy in pJ of the rising and the falling S edge; each edge's end state leaks as the other edge's start."""
+    hand = {edge: select_edge_deck(kit, tmp_path, load, edge, settle) for edge in ("rise", "fall")}
+    energies = []
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        run, after = hand[edge], hand[other]
+        ahead = run["t_edge"]
+        behind = run["stop"] - ahead
+        delivered = -run["supply"] + run["supply_start"] * ahead + after["supply_start"] * behind
+        received = run["ground"] - run["ground_start"] * ahead - after["ground_start"] * behind
+        swing = abs(run["output_end"] - run["output_start"])
+        energies.append((1.2 * (delivered + received) / 2 - load * 1e-12 * 1.2 * swing / 2) * 1e12)
+    return energies
+
+
+def test_mux2_select_power_against_both_supply_integrals(kit, tmp_path):
+    cell = kit.cell("sg13g2_mux2_1")
+    toggle = next(toggle for toggle in hidden_toggles(cell) if toggle.pin == "S" and toggle.when() == "A0&A1")
+    load = ArcDecks(kit, cell, "typ").loads[0]
+    text = input_power_deck(kit, cell, kit.corner("typ"), toggle, [SLEW], load)
+    deck = Deck("input_power.second", text, check_blocks("run", input_power_names(), 2))
+    result = Pool(kit, tmp_path / "build", jobs=1, quiet=True).run([deck])[0]
+    power = read_input_power(result, cell, toggle, [SLEW], load, 1.2)
+    rise, fall = power["rise"][0], power["fall"][0]
+
+    hand_rise, hand_fall = select_energies(kit, tmp_path, load, INPUT_POWER_SETTLE)
+
+    print(f"\nsg13g2_mux2_1 S when A0&A1 at {SLEW} ns, {load} pF, pJ: bidex rise {rise:.7f} fall {fall:.7f}; "
+          f"hand rise {hand_rise:.7f} fall {hand_fall:.7f}; output excursion {power['excursion'] * 1e3:.4f} mV")
+    assert rise == pytest.approx(hand_rise, rel=ENERGY_TOLERANCE)
+    assert fall == pytest.approx(hand_fall, rel=ENERGY_TOLERANCE)
+    assert fall != pytest.approx(hand_rise, rel=ENERGY_TOLERANCE)
+    assert rise != pytest.approx(hand_fall, rel=ENERGY_TOLERANCE)
 
 
 # LEAKAGE

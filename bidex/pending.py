@@ -1,0 +1,112 @@
+import json
+import re
+import sys
+from pathlib import Path
+
+from bidex.errors import BidexError
+
+ARC_KEY = re.compile(r"^arc:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/(?P<pin>\w+)-(?P<output>\w+)/"
+                     r"(?P<kind>unconditional(?:_positive_unate|_negative_unate)?)$")
+CELL_KEY = re.compile(r"^[\w*]+:liberty:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/present$")
+
+
+def read_pending(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BidexError(f"{path}: pending list not found")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        key, _, reason = text.partition(" ")
+        if ":" not in key or not reason.strip():
+            raise BidexError(f"{path}:{number}: not a key and a reason: {text!r}")
+        rows.append((number, key, reason.strip()))
+    return rows
+
+
+def read_left_out(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        cells = [str(cell) for cell in data["cells"]]
+        items = [{name: str(item[name]) for name in ("kind", "key", "cell", "error", "reason")}
+                 for item in data["left_out"]]
+        return str(data["corner"]), cells, items
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BidexError(f"{path}: cannot read the left-out list: {error}") from None
+
+
+def library_arcs(path):
+    """Per cell of a written Liberty, its unconditional arcs as (related pin, output, sense)."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise BidexError(f"{path}: cannot read the Liberty: {str(error).splitlines()[0]}") from None
+    held = {}
+    for cell in library.get_groups("cell"):
+        arcs = set()
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if timing.get("when") is None:
+                    arcs.add((str(timing.get("related_pin")).strip('"'), str(pin.args[0]),
+                              str(timing.get("timing_sense"))))
+        held[str(cell.args[0])] = arcs
+    return held
+
+
+def holds_arc(arcs, match):
+    kind = match["kind"]
+    for pin, output, sense in arcs:
+        if pin == match["pin"] and output == match["output"] and kind in ("unconditional", f"unconditional_{sense}"):
+            return True
+    return False
+
+
+def pending_problems(corner, cells, left_out, rows, held):
+    """Left-out items without a pending row that carries their error, and pending rows for arcs or cells that
+    this run built and the library holds."""
+    problems = []
+    by_key = {}
+    for number, key, reason in rows:
+        by_key.setdefault(key, []).append((number, reason))
+
+    for item in left_out:
+        found = by_key.get(item["key"], [])
+        if not found:
+            problems.append(f"{item['key']} is left out ({item['error']}) and has no pending row")
+        elif not any(item["error"] in reason for _, reason in found):
+            lines = ", ".join(str(number) for number, _ in found)
+            problems.append(f"{item['key']} is left out with {item['error']}, which its pending row "
+                            f"(line {lines}) does not state")
+
+    for number, key, _ in rows:
+        arc = ARC_KEY.match(key)
+        cell = CELL_KEY.match(key)
+        match = arc or cell
+        if match is None or match["corner"] != corner or match["cell"] not in cells:
+            continue
+        if match["cell"] not in held:
+            continue
+        if cell or holds_arc(held[match["cell"]], arc):
+            problems.append(f"pending line {number}: {key} names what the library holds")
+    return problems
+
+
+def pending_command(kit, args):
+    corner = kit.corner(args.corner)
+    folder = Path(args.build) / "lib" / corner.name
+    name, cells, left_out = read_left_out(folder / f"bidex_{corner.name}.leftout.json")
+    if name != corner.name:
+        raise BidexError(f"{folder}: the left-out list is of corner {name}, not {corner.name}")
+    held = library_arcs(folder / f"bidex_{corner.name}.lib")
+    problems = pending_problems(corner.name, cells, left_out, read_pending(args.pending), held)
+    for problem in problems:
+        print(f"bidex: {problem}", file=sys.stderr)
+    if problems:
+        raise BidexError(f"{len(problems)} disagreements between {args.pending} and the {corner.name} library")
+    print(f"bidex: {args.pending} agrees with the {len(left_out)} left-out items of {len(cells)} cells", file=sys.stderr)

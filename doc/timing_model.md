@@ -34,9 +34,17 @@ Each run records the input's 50 % crossing and the times at which the output has
 
 ## Power and capacitance
 
-- Internal energy is the energy delivered by VDD over the run, less the leakage of the start state up to the input crossing and of the end state after it, less C·VDD² where the output rises.
-- Leakage is a DC run per input state. It counts the power of every source, the inputs held high included, because gate leakage flows through them.
-- Pin capacitance is the input source's charge over the swing, the median over every run of the pin's arcs, for the rising and the falling input.
+Each run integrates the charge that the VDD source delivers and the charge that the VSS source takes in. An edge's internal energy is VDD times the mean of the two, each less the leakage of the start state up to the input crossing and of the end state after it, less C·VDD·ΔV/2, where ΔV is the swing that the output actually covered in the run.
+
+- Taking the mean of both sources splits the short-circuit and internal charge evenly between the rising and the falling output. With the VDD charge alone, the rising edge carried all of it and the falling edge came out negative. The sum over a rise and a fall is the same under both rules.
+- The output of a heavily loaded run stops a fraction of a millivolt short of the rail, so the load term uses the swing covered, not VDD.
+- Each arc with a `when` gets its own `internal_power` group. Each related pin also gets one group without `when`, which holds the mean energy of all the pin's side states at each point and output edge. A tool that ignores `when`, or meets a state no group names, then charges the energy of a toggle in an unknown state.
+
+Some input toggles switch an internal net while the output stays still. We find them at switch level: a side state under which the pin leaves the output unchanged while some internal net of the good cell takes both rail values. In the first-release cells this happens only on sg13g2_mux2_1 S with A0 = A1, where the select inverter switches. Each such side state gets its own deck over the starting slews, with the output loaded by the first grid load, and the input pin gets an `internal_power` group with that `when` and one-axis tables (template `bidex_passive_N`). A run in which the output moves more than 10 % of the swing stops the cell, because the toggle would then not be hidden.
+
+Leakage is a DC run per input state. It counts the power of every source, the inputs held high included, because gate leakage flows through them.
+
+Pin capacitance is the input source's charge over the swing, the median over every run of the pin's arcs, for the rising and the falling input. The written value integrates over the whole run. The held-out report also gives the charge over the input ramp alone and the kit's value for every pin, because charge that flows after the ramp (the Miller charge of a late output) raises the whole-run figure well above the kit's.
 
 ## ECSM in the Liberty
 
@@ -44,7 +52,7 @@ Each `rise_transition` and `fall_transition` group holds one `ecsm_waveform (k)`
 
 ## Held-out check
 
-After every round of runs, each arc's tables are interpolated bilinearly at the midpoints of held-out cells and compared with direct runs there. Every load interval is paired with the first and the last slew interval, and every slew interval with the first and the last load interval. The bound is 5 % or 2 ps, whichever is larger. A miss of a conditional arc adds the midpoints of its slew and load intervals, and the new points are run, for at most four rounds. A cell whose conditional arcs still miss is left out of the library and reported by name. An unconditional arc that misses adds no points, because its record changes side state inside the interval and more points cannot mend that. It is left out of the library and reported by name with its error. `build/lib/typ/bidex_typ.heldout.md` gives the worst error of every arc and the points added.
+After every round of runs, each arc's tables are interpolated bilinearly at the midpoints of held-out cells and compared with direct runs there. Every load interval is paired with the first and the last slew interval, and every slew interval with the first and the last load interval. The bound is 5 % or 2 ps, whichever is larger. A miss of a conditional arc adds the midpoints of its slew and load intervals, and the new points are run, for at most four rounds. A cell whose conditional arcs still miss is left out of the library and reported by name. An unconditional arc that misses adds no points, because its record changes side state inside the interval and more points cannot mend that. It is left out of the library and reported by name with its error. `build/lib/typ/bidex_typ.heldout.md` gives the worst error of every arc, the points added, the arcs and cells left out with their errors, and the pin capacitance in both windows. `bidex pending` reads the same left-out list from `bidex_typ.leftout.json` and fails when a left-out arc or cell has no row in `signoff/pending` that states its error, or when a row names an arc or cell that the library holds.
 
 ## Playback
 
