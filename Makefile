@@ -2,12 +2,13 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 CORNER ?= typ
+CELLS ?= cells.txt
 JOBS ?= $(shell nproc)
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test library signoff clean
+.PHONY: setup test library signoff release clean
 
 $(BIN)/bidex: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,14 +18,29 @@ $(BIN)/bidex: pyproject.toml
 
 setup: $(BIN)/bidex
 
+# make turns any failing recipe into status 2, so pytest's status 5 is named here.
 test: setup
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q; status=$$?; \
+	if [ $$status = 5 ]; then echo "test: pytest collected no test"; fi; \
+	exit $$status
 
 library: setup
-	$(BIN)/bidex --jobs $(JOBS) library cells.txt --corner $(CORNER)
+	$(BIN)/bidex --jobs $(JOBS) library $(CELLS) --corner $(CORNER)
 
 signoff: library
 	signoff run signoff/bidex.toml
+
+release: setup
+	rm -rf build/lib build/ecsm
+	$(BIN)/bidex --jobs $(JOBS) library cells.txt --corner typ
+	$(BIN)/bidex pending --corner typ
+	mkdir -p build
+	signoff run signoff/bidex.toml --release | tee build/signoff_release.txt
+	verdict=$$(tail -n 1 build/signoff_release.txt); \
+	case "$$verdict" in "SIGNOFF PASS "*) ;; *) echo "release: signoff did not pass: $$verdict"; exit 1 ;; esac
+	test -f signoff/pending
+	if grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; then \
+	  echo "release: signoff/pending holds the rows above, so no release is cut"; exit 1; fi
 
 clean:
 	rm -rf build $(VENV)

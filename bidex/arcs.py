@@ -2,6 +2,8 @@ import itertools
 from dataclasses import dataclass
 
 from bidex.errors import BidexError
+from bidex.function import cell_truth_table
+from bidex.switch import good_states
 
 POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"
@@ -39,27 +41,12 @@ class PinArcs:
     sense: str
 
 
-def boolean_function(cell):
-    from liberty.boolean_functions import parse_boolean_function
-
-    try:
-        return parse_boolean_function(cell.function)
-    except Exception as error:
-        raise BidexError(f"cell {cell.name}: cannot read function {cell.function!r} from {cell.liberty_path}: {error}") from None
-
-
 def evaluator(cell):
-    import sympy
-
-    expression = boolean_function(cell)
-    symbols = {str(symbol) for symbol in expression.free_symbols}
-    unknown = symbols - set(cell.inputs)
-    if unknown:
-        raise BidexError(f"cell {cell.name}: function names {sorted(unknown)}, which are not inputs in {cell.cdl_path}")
+    """The cell's Liberty function as a lookup on a dict of input values."""
+    table = cell_truth_table(cell)
 
     def value(assignment):
-        result = expression.subs({sympy.Symbol(name): bool(assignment[name]) for name in symbols})
-        return 1 if bool(result) else 0
+        return table["".join(str(int(assignment[name])) for name in cell.inputs)]
 
     return value
 
@@ -99,8 +86,6 @@ class Toggle:
 
 def hidden_toggles(cell):
     """Side states under which an input toggle leaves the output still while an internal net switches."""
-    from bidex.switch import good_states
-
     states = good_states(cell)
     toggles = []
     for position, pin in enumerate(cell.inputs):

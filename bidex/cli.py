@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import os
 import sys
 from pathlib import Path
@@ -22,46 +23,79 @@ def resistance_list(text):
     return tuple(values)
 
 
+def shared_options(parser, default):
+    """--kit, --build and --jobs, read before the command or after it."""
+    value = (lambda given: given) if default else (lambda given: argparse.SUPPRESS)
+    parser.add_argument("--kit", default=value("ihp-sg13g2"))
+    parser.add_argument("--build", default=value(Path("build")), type=Path)
+    parser.add_argument("--jobs", type=positive_count, default=value(os.cpu_count() or 1))
+
+
+def positive_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a count: {text!r}") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1: {text!r}")
+    return value
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="bidex")
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    parser.add_argument("--build", default="build", type=Path)
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    shared_options(parser, default=True)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    defects = commands.add_parser("defects", help="list candidate defects from the CDL")
+    def command(name, help_text):
+        sub = commands.add_parser(name, help=help_text)
+        shared_options(sub, default=False)
+        return sub
+
+    defects = command("defects", "list candidate defects from the CDL")
     defects.add_argument("cell")
     defects.add_argument("--opens", action="store_true", help="transistor defects: opens and stuck-on devices")
     defects.add_argument("--shorts", action="store_true", help="shorts between non-input nets")
     defects.add_argument("--fingers", action="store_true", help="finger opens of output devices with ng > 1")
     defects.add_argument("--r-short", type=resistance_list, default=(1e3, 1e4))
 
-    switch = commands.add_parser("switch", help="switch-level table of a cell's defects")
+    switch = command("switch", "switch-level table of a cell's defects")
     switch.add_argument("cell")
 
-    matrix = commands.add_parser("matrix", help="defect detection matrix: switch table, resolved rows, coverage")
+    matrix = command("matrix", "defect detection matrix: switch table, resolved rows, coverage")
     matrix.add_argument("cell")
     matrix.add_argument("--r-short", type=resistance_list, default=(1e3, 1e4),
                         help="short resistances; in units of R_n with --model linear")
     matrix.add_argument("--model", choices=("spice", "linear"), default="spice")
 
-    ecsm = commands.add_parser("ecsm", help="good-cell arc runs over the grid")
+    ecsm = command("ecsm", "good-cell arc runs over the grid")
     ecsm.add_argument("cell")
     ecsm.add_argument("--corner", default="typ")
 
-    playback = commands.add_parser("playback", help="play ECSM records into a receiving inverter")
+    playback = command("playback", "play ECSM records into a receiving inverter")
     playback.add_argument("libraries", nargs="+", type=Path)
     playback.add_argument("--cells", nargs="*")
     playback.add_argument("--corner", default="typ")
 
-    pending = commands.add_parser("pending", help="check the left-out arcs and cells against the pending list")
+    pending = command("pending", "check the left-out arcs and cells against the pending list")
     pending.add_argument("--corner", default="typ")
     pending.add_argument("--pending", default=Path("signoff/pending"), type=Path)
 
-    library = commands.add_parser("library", help="characterise every listed cell and merge them")
+    library = command("library", "characterise every listed cell and merge them")
     library.add_argument("cells", type=Path)
     library.add_argument("--corner", default="typ")
     return parser
+
+
+# The modules load on demand, because the matrix commands need numpy and the arc runs do not.
+COMMANDS = {
+    "defects": ("bidex.defects", "defects_command"),
+    "switch": ("bidex.switch", "switch_command"),
+    "matrix": ("bidex.matrix", "matrix_command"),
+    "ecsm": ("bidex.library", "ecsm_command"),
+    "playback": ("bidex.playback", "playback_command"),
+    "pending": ("bidex.pending", "pending_command"),
+    "library": ("bidex.library", "library_command"),
+}
 
 
 def main(argv=None):
@@ -70,34 +104,8 @@ def main(argv=None):
         from bidex.kit import Kit
 
         kit = Kit(args.kit)
-        if args.command == "defects":
-            from bidex.defects import defects_command
-
-            defects_command(kit, args)
-        elif args.command == "switch":
-            from bidex.switch import switch_command
-
-            switch_command(kit, args)
-        elif args.command == "matrix":
-            from bidex.matrix import matrix_command
-
-            matrix_command(kit, args)
-        elif args.command == "ecsm":
-            from bidex.ecsm import ecsm_command
-
-            ecsm_command(kit, args)
-        elif args.command == "playback":
-            from bidex.playback import playback_command
-
-            playback_command(kit, args)
-        elif args.command == "pending":
-            from bidex.pending import pending_command
-
-            pending_command(kit, args)
-        elif args.command == "library":
-            from bidex.liberty import library_command
-
-            library_command(kit, args)
+        module, name = COMMANDS[args.command]
+        getattr(importlib.import_module(module), name)(kit, args)
     except BidexError as error:
         print(f"bidex: error: {error}", file=sys.stderr)
         return 1

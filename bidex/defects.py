@@ -1,12 +1,11 @@
 import csv
 import io
-import os
 import sys
-import tempfile
 from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
+from bidex.files import write_atomic
 from bidex.netlist import SUPPLIES
 
 
@@ -96,20 +95,6 @@ def defect_csv(defects):
             resistance_text(defect.resistances), "" if defect.finger is None else defect.finger,
         ))
     return buffer.getvalue()
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
 
 
 # COMMAND

@@ -1,27 +1,21 @@
 import itertools
-import math
-import re
 import statistics
-from dataclasses import dataclass, field
-from pathlib import Path
+from dataclasses import dataclass
 from string import Template
 
-from bidex.arcs import NEGATIVE, NON_UNATE, POSITIVE, evaluator, hidden_toggles, pin_arcs
-from bidex.errors import BidexError, MeasureError
+from bidex.arcs import NEGATIVE, NON_UNATE, POSITIVE, hidden_toggles, pin_arcs
+from bidex.decks import T_START, check_blocks, deck_template, parse_blocks, ramp_end, time_step
+from bidex.errors import MeasureError
+from bidex.function import cell_truth_table, input_patterns
 from bidex.heldout import bilinear, compare, held_out_cells, midpoint, within, worst
 from bidex.kit import refine_loads
+from bidex.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
+from bidex.pool import Deck
 
-FRACTIONS = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98)
-EDGES = ("rise", "fall")
-T_START = 0.1e-9
-STEP_CAP = 2e-12
-# The plan's slew / 10 missed the 0.5 % convergence bound on output slew at the smallest grid point.
-STEP_DIVISOR = 20
 CONVERGENCE_BOUND = 0.005
 CONVERGENCE_REFINEMENT = 10
 PROBE_STEP = 20e-12
 PROBE_STOP = 100e-9
-SPICE = Path(__file__).resolve().parent.parent / "spice"
 
 
 def _names():
@@ -31,180 +25,10 @@ def _names():
 CROSSING_NAMES = _names()
 
 
-def deck_template(name):
-    """A deck template and the block repeated inside its .control section, which follows .end under a title."""
-    path = SPICE / name
-    head, marker, rest = path.read_text().partition("\n.end\n")
-    title, _, block = rest.strip("\n").partition("\n")
-    if not marker or not title.startswith("* ") or not block:
-        raise BidexError(f"{path}: no repeated block after .end")
-    return Template(head + marker), Template(block + "\n")
-
-
-def ramp_end(slew):
-    """Full ramp time of a straight input whose 20 % to 80 % time is the grid slew."""
-    return T_START + slew / 0.6
-
-
-def time_step(slew):
-    return min(slew / STEP_DIVISOR, STEP_CAP)
-
-
-# RECORDS
-
-@dataclass
-class Run:
-    edge: str
-    slew: float
-    load: float
-    times: tuple
-    energy: float
-    input_charge: float
-    ramp_charge: float
-    level: float
-    side: str = ""
-
-    @property
-    def delay(self):
-        return self.times[FRACTIONS.index(0.5)]
-
-    @property
-    def transition(self):
-        return abs(self.times[FRACTIONS.index(0.8)] - self.times[FRACTIONS.index(0.2)])
-
-    def to_json(self):
-        return {"edge": self.edge, "slew": self.slew, "load": self.load, "times": list(self.times),
-                "energy": self.energy, "input_charge": self.input_charge, "ramp_charge": self.ramp_charge, "level": self.level,
-                "side": self.side}
-
-    @classmethod
-    def from_json(cls, data):
-        return cls(data["edge"], data["slew"], data["load"], tuple(data["times"]), data["energy"],
-                   data["input_charge"], data["ramp_charge"], data["level"], data.get("side", ""))
-
-
-@dataclass
-class ArcTable:
-    pin: str
-    sense: str
-    when: str
-    sdf_cond: str
-    slews: tuple
-    loads: tuple
-    runs: dict = field(default_factory=dict)
-
-    @property
-    def conditional(self):
-        return bool(self.when)
-
-    def run(self, i, j, edge):
-        return self.runs[(i, j, edge)]
-
-    def table(self, quantity, edge):
-        return [[getattr(self.runs[(i, j, edge)], quantity) for j in range(len(self.loads))]
-                for i in range(len(self.slews))]
-
-    def to_json(self):
-        return {"pin": self.pin, "sense": self.sense, "when": self.when, "sdf_cond": self.sdf_cond,
-                "slews": list(self.slews), "loads": list(self.loads),
-                "runs": [[i, j, edge, run.to_json()] for (i, j, edge), run in sorted(self.runs.items())]}
-
-    @classmethod
-    def from_json(cls, data):
-        table = cls(data["pin"], data["sense"], data["when"], data["sdf_cond"], tuple(data["slews"]), tuple(data["loads"]))
-        for i, j, edge, run in data["runs"]:
-            table.runs[(i, j, edge)] = Run.from_json(run)
-        return table
-
-
-@dataclass
-class CellModel:
-    cell: str
-    corner: str
-    vdd: float
-    temp: float
-    area: float
-    output: str
-    inputs: list
-    function: str
-    slews: tuple
-    loads: tuple
-    arcs: list
-    leakage: dict
-    capacitance: dict
-    ramp_capacitance: dict
-    input_power: list
-    runs: str = ""
-    heldout: dict = field(default_factory=dict)
-
-    def to_json(self):
-        return {"cell": self.cell, "corner": self.corner, "vdd": self.vdd, "temp": self.temp, "area": self.area,
-                "output": self.output, "inputs": self.inputs, "function": self.function,
-                "slews": list(self.slews), "loads": list(self.loads), "arcs": [arc.to_json() for arc in self.arcs],
-                "leakage": self.leakage, "capacitance": self.capacitance,
-                "ramp_capacitance": self.ramp_capacitance, "input_power": self.input_power,
-                "runs": self.runs, "heldout": self.heldout}
-
-    @classmethod
-    def from_json(cls, data):
-        return cls(data["cell"], data["corner"], data["vdd"], data["temp"], data["area"], data["output"],
-                   data["inputs"], data["function"], tuple(data["slews"]), tuple(data["loads"]),
-                   [ArcTable.from_json(arc) for arc in data["arcs"]], data["leakage"],
-                   {pin: tuple(value) for pin, value in data["capacitance"].items()},
-                   {pin: tuple(value) for pin, value in data["ramp_capacitance"].items()}, data["input_power"],
-                   data.get("runs", ""), data.get("heldout", {}))
-
-
-# RESULT FILES
-
-_VALUE = re.compile(r"^\s*(?:[A-Za-z_][A-Za-z0-9_]*\.)?([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-def parse_blocks(text, keyword, names):
-    """Split a result file into blocks that start with 'KEYWORD index ...' and hold every name once."""
-    blocks = []
-    current = None
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if words[0] == keyword:
-            if current is not None:
-                blocks.append(current)
-            current = {"header": words[1:], "values": {}}
-            continue
-        match = _VALUE.match(line)
-        if current is None or not match:
-            raise MeasureError(f"line {number}: cannot read {line.strip()!r}")
-        name, value = match.groups()
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise MeasureError(f"line {number}: {name} = {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise MeasureError(f"line {number}: {name} = {value!r} is not a finite number")
-        current["values"][name.lower()] = number_value
-    if current is not None:
-        blocks.append(current)
-    for block in blocks:
-        missing = [name for name in names if name.lower() not in block["values"]]
-        if missing:
-            raise MeasureError(f"{keyword} {' '.join(block['header'])}: no value for {', '.join(missing)}")
-    return blocks
-
-
-def check_blocks(keyword, names, count):
-    def check(text):
-        blocks = parse_blocks(text, keyword, names)
-        if len(blocks) != count:
-            raise MeasureError(f"{len(blocks)} {keyword} blocks where {count} were written")
-    return check
-
-
 # DECKS
 
 @dataclass(frozen=True)
-class Point:
+class RunPoint:
     slew: float
     load: float
     edge: str
@@ -256,7 +80,7 @@ class ArcDecks:
         return Template(self._head(arc)).substitute(runs="\n".join(blocks))
 
     def probe_points(self):
-        return [Point(self.slews[0], self.loads[-1], edge, PROBE_STOP) for edge in EDGES]
+        return [RunPoint(self.slews[0], self.loads[-1], edge, PROBE_STOP) for edge in EDGES]
 
     def stop_time(self, settle, slew, load, edge):
         # The probe gives the settling time at the heaviest load; lighter loads get a share of it plus a margin.
@@ -264,7 +88,7 @@ class ArcDecks:
         return ramp_end(slew * 1e-9) + 0.3e-9 + settle[edge] * (0.25 + 1.5 * share)
 
     def points(self, settle, pairs):
-        return [Point(slew, load, edge, self.stop_time(settle, slew, load, edge))
+        return [RunPoint(slew, load, edge, self.stop_time(settle, slew, load, edge))
                 for slew, load in pairs for edge in EDGES]
 
 
@@ -404,14 +228,14 @@ def leakage_deck(kit, cell, corner):
     head, block = deck_template("leakage.sp")
     vdd = corner.vdd
     sources = "\n".join(f"v{name} {name} 0 0" for name in cell.inputs)
-    states = []
-    patterns = list(itertools.product((0, 1), repeat=len(cell.inputs)))
     currents = " ".join(f"i_{name}" for name in cell.inputs)
-    for index, bits in enumerate(patterns):
-        lines = [f"alter v{name} dc = {vdd if bit else 0:g}" for name, bit in zip(cell.inputs, bits)]
-        lets = "\n".join(f"let i_{name} = i(v{name})" for name in cell.inputs)
-        states.append(block.substitute(index=index, pattern="".join(map(str, bits)), alters="\n".join(lines),
-                                       output=cell.output, input_currents=lets, input_names=currents))
+    lets = "\n".join(f"let i_{name} = i(v{name})" for name in cell.inputs)
+    patterns = input_patterns(cell.inputs)
+    states = []
+    for index, pattern in enumerate(patterns):
+        lines = [f"alter v{name} dc = {vdd if bit == '1' else 0:g}" for name, bit in zip(cell.inputs, pattern)]
+        states.append(block.substitute(index=index, pattern=pattern, alters="\n".join(lines), output=cell.output,
+                                       input_currents=lets, input_names=currents))
     text = head.substitute(cell=cell.name, corner=corner.name, models=kit.models, section=corner.section,
                            netlist=kit.spice, temp=f"{corner.temp:g}", vdd=f"{vdd:g}", input_sources=sources,
                            ports=" ".join(cell.ports), states="\n".join(states))
@@ -424,21 +248,19 @@ def leakage_names(cell):
 
 def read_leakage(text, cell, patterns, vdd):
     """Static power drawn from every source: the supply and each input held high."""
-    value = evaluator(cell)
+    expected = cell_truth_table(cell)
     blocks = parse_blocks(text, "state", leakage_names(cell))
     if len(blocks) != len(patterns):
         raise MeasureError(f"{len(blocks)} leakage states where {len(patterns)} were written")
     leakage = {}
-    for block, bits in zip(blocks, patterns):
-        state = dict(zip(cell.inputs, bits))
-        pattern = "".join(map(str, bits))
-        expected = value(state)
+    for block, pattern in zip(blocks, patterns):
         level = block["values"]["v_output"]
-        if abs(level - expected * vdd) > 0.1 * vdd:
-            raise MeasureError(f"cell {cell.name}: output {level:.3f} V at {pattern}, where the function gives {expected}")
+        if abs(level - expected[pattern] * vdd) > 0.1 * vdd:
+            raise MeasureError(f"cell {cell.name}: output {level:.3f} V at {pattern}, where the function gives "
+                               f"{expected[pattern]}")
         power = -block["values"]["i_supply"] * vdd
-        for name, bit in state.items():
-            power -= block["values"][f"i_{name}".lower()] * (vdd if bit else 0.0)
+        for name, bit in zip(cell.inputs, pattern):
+            power -= block["values"][f"i_{name}".lower()] * (vdd if bit == "1" else 0.0)
         leakage[pattern] = power * 1e12
     return leakage
 
@@ -535,8 +357,6 @@ class CellPlan:
         return ".".join(part for part in (self.cell.name, self.corner.name, kind, label) if part)
 
     def _deck(self, kind, arc, points, **options):
-        from bidex.pool import Deck
-
         return Deck(self.name(kind, arc.label()), self.decks.deck(arc, points, **options),
                     check_blocks("run", run_names(), len(points)))
 
@@ -549,8 +369,6 @@ class CellPlan:
     # ROUND
 
     def round_decks(self):
-        from bidex.pool import Deck
-
         grid = [(slew, load) for slew in self.slews for load in self.loads]
         self.cells = held_out_cells(self.slews, self.loads)
         middles = [(midpoint(self.slews, i), midpoint(self.loads, j)) for i, j in self.cells]
@@ -717,13 +535,3 @@ def characterise_cells(kit, cells, corner, pool):
 
 def characterise(kit, cell, corner, pool):
     return characterise_cells(kit, [cell], corner, pool)[0]
-
-
-def ecsm_command(kit, args):
-    from bidex.liberty import write_cell_library
-    from bidex.pool import Pool
-
-    cell = kit.cell(args.cell, args.corner)
-    pool = Pool(kit, args.build, args.jobs)
-    model = characterise(kit, cell, args.corner, pool)
-    write_cell_library(kit, model, args.build)

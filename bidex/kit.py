@@ -1,6 +1,6 @@
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
@@ -41,7 +41,6 @@ class Header:
     thresholds: dict
     templates: dict
     operating_conditions: dict
-    attributes: dict
     path: Path
 
 
@@ -60,7 +59,6 @@ class Cell:
     cdl_path: Path
     spice_path: Path
     liberty_path: Path
-    pins: dict = field(default_factory=dict)
 
     def nets(self):
         seen = list(SUPPLIES) + [self.output]
@@ -72,6 +70,11 @@ class Cell:
 
     def internal_nets(self):
         return [net for net in self.nets() if net not in SUPPLIES and net != self.output]
+
+    def gate_nets(self):
+        """Nets other than inputs and rails that drive a gate, the output included when it does."""
+        gates = {device.gate for device in self.devices}
+        return [net for net in self.nets() if net in gates and net not in SUPPLIES]
 
 
 def refine_loads(loads):
@@ -87,8 +90,24 @@ def refine_loads(loads):
     return tuple(sorted(set(loads) | set(extra)))
 
 
-def _floats(text):
-    return tuple(float(x) for x in str(text).strip('"').replace("\\", "").split(","))
+def liberty_numbers(value, what):
+    """A quoted Liberty list of numbers, as in index_1 or values."""
+    text = str(value[0] if isinstance(value, list) else value).strip('"').replace("\\", "")
+    try:
+        return tuple(float(x) for x in text.split(","))
+    except ValueError:
+        raise LibertyError(f"{what}: not a list of numbers: {text[:60]!r}") from None
+
+
+def read_liberty(path, what="Liberty"):
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        reason = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
+        raise LibertyError(f"{path}: cannot read the {what}: {reason}") from None
 
 
 class Kit:
@@ -167,13 +186,7 @@ class Kit:
 
     def library(self, corner="typ"):
         if corner not in self._libraries:
-            from liberty.parser import parse_liberty
-
-            path = self.liberty_path(corner)
-            try:
-                self._libraries[corner] = parse_liberty(path.read_text())
-            except Exception as error:
-                raise LibertyError(f"{path}: cannot read the shipped Liberty: {error}") from None
+            self._libraries[corner] = read_liberty(self.liberty_path(corner), "shipped Liberty")
         return self._libraries[corner]
 
     def header(self, corner="typ"):
@@ -204,18 +217,13 @@ class Kit:
                 for key in ("index_1", "index_2"):
                     values = group.get_attributes(key)
                     if values:
-                        entry[key] = _floats(values[0][0] if isinstance(values[0], list) else values[0])
+                        entry[key] = liberty_numbers(values[0], f"{path}: template {group.args[0]} {key}")
                 templates[str(group.args[0])] = entry
         conditions = library.get_groups("operating_conditions")
         if not conditions:
             raise LibertyError(f"{path}: no operating_conditions")
         operating = {key: float(conditions[0].get(key)) for key in ("process", "temperature", "voltage")}
-        attributes = {}
-        for key in ("delay_model", "nom_process", "nom_temperature", "nom_voltage", "default_max_transition",
-                    "in_place_swap_mode"):
-            if library.get(key) is not None:
-                attributes[key] = library.get(key)
-        return Header(str(library.args[0]), units, thresholds, templates, operating, attributes, path)
+        return Header(str(library.args[0]), units, thresholds, templates, operating, path)
 
     def shipped_cell(self, name, corner="typ"):
         try:
@@ -261,7 +269,7 @@ class Kit:
             name=name, ports=list(cdl.ports), inputs=inputs, output=output, function=function,
             area=self.lef_sizes[name], grid=grid, max_capacitance=max_capacitance,
             devices=list(cdl.devices), spice_devices=list(spice.devices), cdl_path=self.cdl,
-            spice_path=self.spice, liberty_path=liberty_path, pins={pin: group.get("direction") for pin, group in pins.items()},
+            spice_path=self.spice, liberty_path=liberty_path,
         )
 
     def _grid(self, group, output_pin, path, corner):
@@ -274,9 +282,9 @@ class Kit:
                 slews = template["index_1"]
                 loads = template["index_2"]
                 if table.get_attributes("index_1"):
-                    slews = _floats(table.get_attributes("index_1")[0][0])
+                    slews = liberty_numbers(table.get_attributes("index_1")[0], f"{path}: cell {group.args[0]} index_1")
                 if table.get_attributes("index_2"):
-                    loads = _floats(table.get_attributes("index_2")[0][0])
+                    loads = liberty_numbers(table.get_attributes("index_2")[0], f"{path}: cell {group.args[0]} index_2")
                 return Grid(tuple(slews), tuple(loads))
         raise LibertyError(f"cell {group.args[0]}: no cell_rise table on its output in {path}")
 

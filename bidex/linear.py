@@ -3,8 +3,8 @@ from typing import NamedTuple
 import numpy as np
 
 from bidex.errors import BidexError
-from bidex.netlist import SUPPLIES
-from bidex.switch import good_values, network, patterns, settle
+from bidex.function import input_patterns
+from bidex.switch import good_values, network, settle
 
 RAILS = {"VDD": 1.0, "VSS": 0.0}
 ITERATIONS = 20
@@ -33,14 +33,6 @@ def read(voltage, threshold):
     if voltage is None:
         return None
     return 1 if voltage >= threshold - READ_ALLOWANCE else 0
-
-
-def gate_nets(cell):
-    nets = []
-    for device in cell.devices:
-        if device.gate not in cell.inputs and device.gate not in SUPPLIES and device.gate not in nets:
-            nets.append(device.gate)
-    return nets
 
 
 # RESISTOR NETWORK
@@ -132,7 +124,7 @@ def linear_entry(cell, defect, pattern, r_short, r_n=1.0, r_p=2.0, threshold=0.5
     sources.update((pin, float(bit)) for pin, bit in inputs.items())
 
     # START AT THE GOOD STATE
-    feedback = gate_nets(cell)
+    feedback = cell.gate_nets()
     if feedback:
         status = settle(cell, network(cell), pattern).status
         reads = {net: status[net] for net in feedback}
@@ -176,7 +168,7 @@ def linear_resolve(cell, defects, table, r_short, **model):
             raise BidexError(f"{_where(cell, defect)}: not in the switch table")
         row = table[defect.name]
         entries = {}
-        for pattern in patterns(cell):
+        for pattern in input_patterns(cell.inputs):
             label = row[pattern]
             if label == "good":
                 entries[pattern] = (label, good[pattern], None)

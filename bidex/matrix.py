@@ -3,10 +3,15 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bidex.defects import defect_list, write_atomic
+from bidex.defects import defect_list
 from bidex.errors import BidexError
-from bidex.resolve import Entry
-from bidex.switch import format_table, good_values, patterns, switch_table
+from bidex.files import write_atomic
+from bidex.function import input_patterns
+from bidex.linear import linear_resolve
+from bidex.pinfaults import PinFault, pin_faults
+from bidex.pool import Pool
+from bidex.resolve import Entry, resolve_spice
+from bidex.switch import format_table, good_values, switch_table
 
 CLASSES = ("covered", "uncovered", "needs a pair", "never wrong")
 
@@ -132,8 +137,6 @@ def build_matrix(cell, defects, table, resolved, faults, resistances, model):
 
 def read_matrix(path):
     """A matrix JSON file as written by bidex matrix; a missing or garbled one stops with the file named."""
-    from bidex.pinfaults import PinFault
-
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -182,7 +185,7 @@ def mark(entry, good):
 
 
 def format_matrix(cell, matrix):
-    columns = patterns(cell)
+    columns = input_patterns(cell.inputs)
     model = matrix.model
     shown = ", ".join(resistance_text(r, model) for r in matrix.resistances)
     if model == "linear":
@@ -230,13 +233,9 @@ def format_matrix(cell, matrix):
 # COMMAND
 
 def matrix_for(kit, cell, resistances, model, pool=None, corner="typ"):
-    from bidex.pinfaults import pin_faults
-
     defects = defect_list(cell, r_short=resistances)
     table = switch_table(cell, defects)
     if model == "linear":
-        from bidex.linear import linear_resolve
-
         resolved = {}
         for resistance in resistances:
             for name, row in linear_resolve(cell, defects, table, resistance).items():
@@ -248,8 +247,6 @@ def matrix_for(kit, cell, resistances, model, pool=None, corner="typ"):
                     entry = Entry(label, value, voltage, state_dependent=value is None)
                     resolved.setdefault(name, {}).setdefault(resistance, {})[pattern] = entry
     elif model == "spice":
-        from bidex.resolve import resolve_spice
-
         resolved = resolve_spice(kit, cell, corner, defects, table, resistances, pool)
     else:
         raise BidexError(f"unknown model {model!r}; bidex knows spice and linear")
@@ -258,8 +255,6 @@ def matrix_for(kit, cell, resistances, model, pool=None, corner="typ"):
 
 
 def matrix_command(kit, args):
-    from bidex.pool import Pool
-
     cell = kit.cell(args.cell)
     pool = Pool(kit, args.build, args.jobs) if args.model == "spice" else None
     matrix = matrix_for(kit, cell, args.r_short, args.model, pool)

@@ -46,11 +46,6 @@ class Device:
     def terminals(self):
         return (self.drain, self.gate, self.source, self.bulk)
 
-    def param(self, key, default=None):
-        for name, value in self.params:
-            if name == key:
-                return value
-        return default
 
 
 @dataclass
@@ -61,14 +56,6 @@ class Subckt:
     path: Path
     line: int
     pininfo: dict = field(default_factory=dict)
-
-    def nets(self):
-        seen = []
-        for device in self.devices:
-            for net in (device.drain, device.gate, device.source):
-                if net not in seen:
-                    seen.append(net)
-        return seen
 
 
 # READERS
@@ -159,9 +146,6 @@ class Netlist:
                 raise NetlistError(f"cell {name}: no subcircuit in {self.path}")
             self._cells[name] = parse_subckt(self.path, self.style, *self._blocks[name])
         return self._cells[name]
-
-    def names(self):
-        return list(self._blocks)
 
 
 def parse_subckt(path, style, name, start, lines):

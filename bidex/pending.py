@@ -4,10 +4,20 @@ import sys
 from pathlib import Path
 
 from bidex.errors import BidexError
+from bidex.kit import read_liberty
 
 ARC_KEY = re.compile(r"^arc:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/(?P<pin>\w+)-(?P<output>\w+)/"
                      r"(?P<kind>unconditional(?:_positive_unate|_negative_unate)?)$")
 CELL_KEY = re.compile(r"^[\w*]+:liberty:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/present$")
+
+
+def arc_key(cell, corner, pin, output, sense, label):
+    kind = "unconditional" if "," not in label else f"unconditional_{sense}"
+    return f"arc:{cell}/{corner}/{pin}-{output}/{kind}"
+
+
+def cell_key(cell, corner):
+    return f"bidex*:liberty:{cell}/{corner}/present"
 
 
 def read_pending(path):
@@ -40,13 +50,7 @@ def read_left_out(path):
 
 def library_arcs(path):
     """Per cell of a written Liberty, its unconditional arcs as (related pin, output, sense)."""
-    from liberty.parser import parse_liberty
-
-    path = Path(path)
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise BidexError(f"{path}: cannot read the Liberty: {str(error).splitlines()[0]}") from None
+    library = read_liberty(path)
     held = {}
     for cell in library.get_groups("cell"):
         arcs = set()

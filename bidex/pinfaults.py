@@ -1,7 +1,7 @@
-import itertools
 from dataclasses import dataclass
 
 from bidex.errors import BidexError, KitError, LibertyError, NetlistError
+from bidex.function import input_patterns, truth_table
 
 
 @dataclass(frozen=True)
@@ -16,35 +16,10 @@ class PinFault:
         return f"{self.pin}/{self.stuck}"
 
 
-def patterns(inputs):
-    """Every input pattern in counting order, first input as the leftmost bit."""
-    return tuple("".join(str(bit) for bit in bits) for bits in itertools.product((0, 1), repeat=len(inputs)))
-
-
-def read_function(function, inputs):
-    from liberty.boolean_functions import parse_boolean_function
-
-    text = str(function).strip('"')
-    try:
-        expression = parse_boolean_function(text)
-    except Exception as error:
-        reason = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
-        raise BidexError(f"function {text!r}: cannot read it: {reason}") from None
-    unknown = sorted(str(symbol) for symbol in expression.free_symbols if str(symbol) not in inputs)
-    if unknown:
-        raise BidexError(f"function {text!r} names {', '.join(unknown)}, not among the inputs {', '.join(inputs)}")
-    return expression
-
-
 def good_row(function, inputs):
     """The good output per pattern, in pattern order."""
-    expression = read_function(function, inputs)
-    symbols = {str(symbol): symbol for symbol in expression.free_symbols}
-    values = []
-    for pattern in patterns(inputs):
-        assignment = {symbols[pin]: bit == "1" for pin, bit in zip(inputs, pattern) if pin in symbols}
-        values.append(1 if bool(expression.xreplace(assignment)) else 0)
-    return tuple(values)
+    table = truth_table(function, inputs)
+    return tuple(table[pattern] for pattern in input_patterns(inputs))
 
 
 def pin_faults(function, inputs, output):
@@ -53,7 +28,7 @@ def pin_faults(function, inputs, output):
         text = str(function).strip('"')
         raise BidexError(f"function {text!r}: inputs {', '.join(inputs)} and output {output} are not distinct pins")
     good = good_row(function, inputs)
-    order = patterns(inputs)
+    order = input_patterns(inputs)
     index = {pattern: number for number, pattern in enumerate(order)}
 
     # INPUT FAULTS

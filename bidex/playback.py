@@ -2,14 +2,18 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from bidex.ecsm import FRACTIONS, T_START, check_blocks, deck_template, parse_blocks, ramp_end, time_step
+from bidex.arcs import evaluator
+from bidex.decks import T_START, check_blocks, deck_template, parse_blocks, ramp_end, time_step
 from bidex.errors import BidexError, LibertyError
+from bidex.files import write_atomic
 from bidex.heldout import compare, within
+from bidex.kit import liberty_numbers, read_liberty
+from bidex.model import EDGES, FRACTIONS
+from bidex.pool import Deck, Pool
 
 RECEIVER = "sg13g2_inv_1"
 RECEIVER_LOAD = 0.005
 POINTS = ((1, 1), (3, 3), (5, 5))
-EDGES = ("rise", "fall")
 TABLE = {"rise": "rise_transition", "fall": "fall_transition"}
 
 
@@ -24,14 +28,6 @@ class Record:
 
 
 # ECSM IN THE LIBERTY
-
-def _floats(value, what):
-    text = str(value[0] if isinstance(value, list) else value).strip('"').replace("\\", "")
-    try:
-        return tuple(float(x) for x in text.split(","))
-    except ValueError:
-        raise LibertyError(f"{what}: not a list of numbers: {text[:60]!r}") from None
-
 
 def _side(when, inputs, pin):
     """The side state of a conditional arc from its when string, as written by bidex (A&!B)."""
@@ -48,13 +44,8 @@ def _side(when, inputs, pin):
 
 def read_records(path, cell_name):
     """The ECSM records of every arc whose side state is known: conditional arcs, and the arcs of one-input cells."""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise LibertyError(f"{path}: cannot read the Liberty: {str(error).splitlines()[0]}") from None
+    library = read_liberty(path)
     cells = [group for group in library.get_groups("cell") if str(group.args[0]) == cell_name]
     if not cells:
         raise LibertyError(f"{path}: no cell {cell_name}")
@@ -76,16 +67,16 @@ def read_records(path, cell_name):
                 if len(tables) != 1:
                     raise LibertyError(f"{where}: {len(tables)} {TABLE[edge]} groups")
                 table = tables[0]
-                slews = _floats(table["index_1"], f"{where} {TABLE[edge]} index_1")
-                loads = _floats(table["index_2"], f"{where} {TABLE[edge]} index_2")
+                slews = liberty_numbers(table["index_1"], f"{where} {TABLE[edge]} index_1")
+                loads = liberty_numbers(table["index_2"], f"{where} {TABLE[edge]} index_2")
                 groups = {str(group.args[0]): group for group in table.get_groups("ecsm_waveform")}
                 for k in range(len(slews) * len(loads)):
                     group = groups.get(str(k))
                     if group is None:
                         raise LibertyError(f"{where}: no ecsm_waveform ({k}) in {TABLE[edge]}")
                     label = f"{where} {TABLE[edge]} ecsm_waveform ({k})"
-                    fractions = _floats(group["index_1"], label)
-                    times = _floats(group["values"], label)
+                    fractions = liberty_numbers(group["index_1"], label)
+                    times = liberty_numbers(group["values"], label)
                     if len(fractions) != len(FRACTIONS) or any(abs(a - b) > 1e-9 for a, b in zip(fractions, FRACTIONS)):
                         raise LibertyError(f"{label}: index_1 is not the fractions {FRACTIONS}")
                     if len(times) != len(FRACTIONS) or any(b <= a for a, b in zip(times, times[1:])):
@@ -117,8 +108,6 @@ def pwl_points(times_ns, edge, t_mid, vdd):
 
 def receiver_capacitance(kit, corner, pool):
     """Charge over swing of the receiver's input, for its rising and falling input."""
-    from bidex.pool import Deck
-
     head, block = deck_template("receiver.sp")
     vdd = corner.vdd
     slew = 0.0966e-9
@@ -137,7 +126,7 @@ def receiver_capacitance(kit, corner, pool):
 
 
 @dataclass(frozen=True)
-class Point:
+class PlaybackPoint:
     slew: float
     load: float
     edge: str
@@ -158,13 +147,11 @@ def playback_points(cell, record, receiver):
             external = load - receiver["rise" if edge == "rise" else "fall"]
             if external <= 0:
                 raise BidexError(f"{cell.name}: load {load:g} pF is below the receiver's input")
-            points.append(Point(slew, load, edge, external, k))
+            points.append(PlaybackPoint(slew, load, edge, external, k))
     return points
 
 
 def playback_deck(kit, cell, corner, record, points):
-    from bidex.arcs import evaluator
-
     head, block = deck_template("playback.sp")
     vdd = corner.vdd
     value = evaluator(cell)
@@ -199,7 +186,7 @@ def playback_deck(kit, cell, corner, record, points):
 class Result:
     cell: str
     arc: str
-    point: Point
+    point: PlaybackPoint
     chain: float
     played: float
 
@@ -213,8 +200,6 @@ class Result:
 
 
 def play_cell(kit, cell, corner, library, pool, receiver):
-    from bidex.pool import Deck
-
     records = read_records(library, cell.name)
     jobs = []
     for record in records:
@@ -249,9 +234,6 @@ def report(results, receiver):
 
 
 def playback_command(kit, args):
-    from bidex.defects import write_atomic
-    from bidex.pool import Pool
-
     corner = kit.corner(args.corner)
     pool = Pool(kit, args.build, args.jobs)
     receiver = receiver_capacitance(kit, corner, pool)
@@ -273,10 +255,5 @@ def playback_command(kit, args):
 
 
 def library_cells(path):
-    from liberty.parser import parse_liberty
-
-    try:
-        library = parse_liberty(Path(path).read_text())
-    except Exception as error:
-        raise LibertyError(f"{path}: cannot read the Liberty: {str(error).splitlines()[0]}") from None
+    library = read_liberty(path)
     return [str(group.args[0]) for group in library.get_groups("cell")]

@@ -5,7 +5,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -15,6 +14,7 @@ from pathlib import Path
 from typing import Callable, Optional
 
 from bidex.errors import DeckError, KitError
+from bidex.files import write_atomic
 from bidex.kit import KIT_NAME
 
 RESULT = "result.txt"
@@ -339,22 +339,10 @@ class Pool:
                                 deck=deck_path) from error
 
         # store
-        self._store(key, result)
+        write_atomic(self.cache / f"{key}.txt", result)
 
         # Remove a good run's files, because its result lives in the cache and the folder would otherwise grow
         # with every deck.
         for path in (deck_path, log_path, result_path):
             path.unlink(missing_ok=True)
         return result, seconds
-
-    def _store(self, key, result):
-        handle, temporary = tempfile.mkstemp(dir=self.cache, prefix=f"{key}.", suffix=".tmp")
-        try:
-            with os.fdopen(handle, "w") as stream:
-                stream.write(result)
-                stream.flush()
-                os.fsync(stream.fileno())
-            os.replace(temporary, self.cache / f"{key}.txt")
-        except BaseException:
-            Path(temporary).unlink(missing_ok=True)
-            raise

@@ -1,9 +1,11 @@
 from dataclasses import dataclass, field
 
-from bidex.ecsm import check_blocks, deck_template, parse_blocks
+from bidex.decks import check_blocks, deck_template, parse_blocks
 from bidex.errors import BidexError, MeasureError
 from bidex.netlist import SUPPLIES
-from bidex.switch import good_states, patterns
+from bidex.pool import Deck
+from bidex.function import cell_truth_table, input_patterns
+from bidex.switch import good_states
 
 OPEN_OHMS = 1e9
 MARGIN = 0.1
@@ -29,10 +31,9 @@ class Entry:
                    bool(data["state_dependent"]))
 
 
-def gate_nets(cell):
-    """Internal nets that drive a gate; with the output, they carry the marginal band."""
-    gates = {device.gate for device in cell.devices}
-    return [net for net in cell.internal_nets() if net in gates]
+def watched_nets(cell):
+    """The output and every net that drives a gate; they carry the marginal band."""
+    return list(dict.fromkeys([cell.output] + cell.gate_nets()))
 
 
 # DEFECTIVE NETLIST
@@ -78,7 +79,7 @@ def resolve_deck(kit, cell, corner, defect, wanted, resistances):
     head, block = deck_template("dc_patterns.sp")
     vdd = corner.vdd
     states = good_states(cell)
-    watched = [cell.output] + gate_nets(cell)
+    watched = watched_nets(cell)
     copies, nodesets, lets, names = [], [], [], []
     for index, pattern in enumerate(wanted):
         levels = dict(zip(cell.inputs, pattern))
@@ -123,7 +124,7 @@ def read_resolved(text, cell, defect, wanted, resistances, names, vdd, labels):
     blocks = parse_blocks(text, "resistance", names)
     if len(blocks) != len(resistances):
         raise MeasureError(f"cell {cell.name}, {defect.name}: {len(blocks)} resistances where {len(resistances)} were run")
-    watched = [cell.output] + gate_nets(cell)
+    watched = watched_nets(cell)
     result = {}
     for resistance, block in zip(resistances, blocks):
         entries = {}
@@ -142,8 +143,6 @@ def read_resolved(text, cell, defect, wanted, resistances, names, vdd, labels):
 
 def resolve_spice(kit, cell, corner_name, defects, table, resistances, pool):
     """Every C and X entry settled by ngspice at each stated resistance; other entries keep their label."""
-    from bidex.pool import Deck
-
     corner = kit.corner(corner_name)
     jobs = []
     for defect in defects:
@@ -171,19 +170,15 @@ def resolve_spice(kit, cell, corner_name, defects, table, resistances, pool):
 # GOOD CELL
 
 def good_cell_deck(kit, cell, corner):
-    from bidex.pool import Deck
-
-    wanted = patterns(cell)
+    wanted = input_patterns(cell.inputs)
     text, names = resolve_deck(kit, cell, corner, None, wanted, (1e3,))
     return names, Deck(f"{cell.name}.{corner.name}.dc.good", text, check_blocks("resistance", names, 1))
 
 
 def check_good_cell(text, cell, names, vdd):
-    from bidex.switch import liberty_values
-
-    expected = liberty_values(cell)
+    expected = cell_truth_table(cell)
     block = parse_blocks(text, "resistance", names)[0]
-    for index, pattern in enumerate(patterns(cell)):
+    for index, pattern in enumerate(input_patterns(cell.inputs)):
         for start in (0, 1):
             volt = block["values"][f"v_{_copy_name(index, start)}_{cell.output}".lower()]
             value = 1 if volt >= vdd / 2 else 0

@@ -1,10 +1,11 @@
 import sys
 from dataclasses import dataclass
-from itertools import product
 from pathlib import Path
 
-from bidex.defects import defect_list, write_atomic
+from bidex.defects import defect_list
 from bidex.errors import BidexError
+from bidex.files import write_atomic
+from bidex.function import cell_truth_table, input_patterns
 
 CLAIM = ("good", "Z", "C")
 ON, MAYBE, OFF = "on", "maybe", "off"
@@ -23,10 +24,6 @@ class Settled:
     status: dict
     cause: dict
     rail_path: bool
-
-
-def patterns(cell):
-    return ["".join(bits) for bits in product("01", repeat=len(cell.inputs))]
 
 
 # NETWORK
@@ -197,30 +194,11 @@ def label(settled, output, good):
 
 # GOOD FUNCTION
 
-def liberty_values(cell):
-    import sympy
-    from liberty.boolean_functions import parse_boolean_function
-
-    try:
-        expression = parse_boolean_function(cell.function)
-    except Exception as error:
-        raise BidexError(f"cell {cell.name}: cannot parse the Liberty function {cell.function!r}: {error}") from None
-    symbols = {sympy.Symbol(pin) for pin in cell.inputs}
-    stray = sorted(str(symbol) for symbol in expression.free_symbols - symbols)
-    if stray:
-        raise BidexError(f"cell {cell.name}: Liberty function {cell.function!r} names {', '.join(stray)}, not inputs of the cell")
-    result = {}
-    for pattern in patterns(cell):
-        assignment = {sympy.Symbol(pin): sympy.true if bit == "1" else sympy.false for pin, bit in zip(cell.inputs, pattern)}
-        result[pattern] = 1 if bool(expression.xreplace(assignment)) else 0
-    return result
-
-
 def good_values(cell):
     switches = network(cell)
-    expected = liberty_values(cell)
+    expected = cell_truth_table(cell)
     result = {}
-    for pattern in patterns(cell):
+    for pattern in input_patterns(cell.inputs):
         settled = settle(cell, switches, pattern)
         value = settled.status[cell.output]
         if value not in (0, 1) or settled.rail_path:
@@ -237,7 +215,7 @@ def good_states(cell):
     """Switch-level values of every internal net and the output of the good cell, per pattern."""
     switches = network(cell)
     states = {}
-    for pattern in patterns(cell):
+    for pattern in input_patterns(cell.inputs):
         status = settle(cell, switches, pattern).status
         states[pattern] = {net: status[net] for net in [cell.output] + cell.internal_nets()
                            if status.get(net) in (0, 1)}
@@ -252,13 +230,13 @@ def switch_table(cell, defects):
     for defect in defects:
         switches = network(cell, defect)
         table[defect.name] = {
-            pattern: label(settle(cell, switches, pattern), cell.output, good[pattern]) for pattern in patterns(cell)
+            pattern: label(settle(cell, switches, pattern), cell.output, good[pattern]) for pattern in input_patterns(cell.inputs)
         }
     return table
 
 
 def claim_misses(cell, table):
-    return [(name, pattern, row[pattern]) for name, row in table.items() for pattern in patterns(cell)
+    return [(name, pattern, row[pattern]) for name, row in table.items() for pattern in input_patterns(cell.inputs)
             if row[pattern] not in CLAIM]
 
 
@@ -275,7 +253,7 @@ def entry(label_text, good):
 
 def format_table(cell, table):
     good = good_values(cell)
-    columns = patterns(cell)
+    columns = input_patterns(cell.inputs)
     # Put the defect names last, because a merged row of finger opens runs long.
     rows = [(*columns, "defects"), (*(str(good[pattern]) for pattern in columns), "good cell")]
     for names, row in merge_rows(table):

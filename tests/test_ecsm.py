@@ -1,8 +1,9 @@
 import pytest
 
 from bidex.arcs import NEGATIVE, NON_UNATE, POSITIVE, pin_arcs
-from bidex.ecsm import (CONVERGENCE_BOUND, FRACTIONS, ArcDecks, ArcTable, Run, check_blocks, converged,
-                        Point, parse_blocks, ramp_end, run_names, slowest_record, time_step)
+from bidex.decks import check_blocks, parse_blocks, ramp_end, time_step
+from bidex.ecsm import CONVERGENCE_BOUND, ArcDecks, RunPoint, converged, run_names, slowest_record
+from bidex.model import FRACTIONS, ArcTable, Run
 from bidex.errors import MeasureError
 
 
@@ -93,7 +94,7 @@ def test_arc_deck_drives_the_pin_and_holds_the_side_state(kit):
     arc = pin_arcs(cell)[0].conditional[1]
     assert arc.when() == "A2&!B1&B2"
     decks = ArcDecks(kit, cell, "typ")
-    text = decks.deck(arc, [Point(0.0966, 0.006, "rise", 3e-9)])
+    text = decks.deck(arc, [RunPoint(0.0966, 0.006, "rise", 3e-9)])
     assert "vA2 A2 0 1.2" in text and "vB1 B1 0 0" in text and "vB2 B2 0 1.2" in text
     assert "xcell Y A1 A2 B1 B2 VDD VSS sg13g2_a22oi_1" in text
     assert "alter @vin[pwl] = [ 0 1.2 1e-10 1.2 2.61e-10 0 ]" in text

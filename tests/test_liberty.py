@@ -5,9 +5,9 @@ from liberty.parser import parse_liberty
 
 from bidex.arcs import NEGATIVE
 from bidex.cli import main
-from bidex.ecsm import EDGES, FRACTIONS, ArcTable, CellModel, Run
+from bidex.library import write_cell_library
+from bidex.model import EDGES, FRACTIONS, ArcTable, CellModel, Run, read_model
 from bidex.errors import LibertyError
-from bidex.liberty import read_model, write_cell_library
 
 SLEWS = (0.0186, 0.0966)
 LOADS = (0.001, 0.0234, 0.3)

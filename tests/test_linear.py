@@ -6,7 +6,8 @@ from bidex.errors import BidexError
 from bidex.linear import LinearEntry, linear_entry, linear_resolve, nand2_short_output, node_voltages
 from bidex.matrix import matrix_for
 from bidex.pinfaults import pin_faults
-from bidex.switch import good_values, patterns, switch_table
+from bidex.function import input_patterns
+from bidex.switch import good_values, switch_table
 
 R_N = 1.0
 R_P = 2.0
@@ -239,7 +240,7 @@ def test_two_stage_cell_resolves(kit):
     assert set(entries) == {defect.name for defect in defect_list(cell)}
     assert entries["short net1-VSS"]["00"] == ("C", 1, pytest.approx(1.0))
     for row in entries.values():
-        for pattern in patterns(cell):
+        for pattern in input_patterns(cell.inputs):
             label, value, voltage = row[pattern]
             if label in ("C", "X") and voltage is not None:
                 assert value == (1 if voltage >= THRESHOLD else 0)

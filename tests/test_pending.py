@@ -126,7 +126,7 @@ def test_a_garbled_pending_row_fails(tmp_path):
 
 
 def test_the_written_library_gives_its_unconditional_arcs(kit, tmp_path):
-    from bidex.liberty import write_cell_library
+    from bidex.library import write_cell_library
     from tests.test_liberty import synthetic_model
 
     path = write_cell_library(kit, synthetic_model(), tmp_path)

@@ -3,7 +3,8 @@ import itertools
 import pytest
 
 from bidex.errors import BidexError
-from bidex.pinfaults import PinFault, cell_pin_faults, collapse, good_row, patterns, pin_faults
+from bidex.function import input_patterns
+from bidex.pinfaults import PinFault, cell_pin_faults, collapse, good_row, pin_faults
 
 # Collapsed and uncollapsed counts of "Gate strength aware ATPG modeling", Table II
 TABLE_II = (
@@ -47,9 +48,9 @@ def aoi22(kit):
 # PATTERNS
 
 def test_patterns_count_with_the_first_input_leftmost():
-    assert patterns(["A", "B"]) == ("00", "01", "10", "11")
-    assert patterns(["A1", "A2", "B1", "B2"])[:3] == ("0000", "0001", "0010")
-    assert len(patterns(["A0", "A1", "S"])) == 8
+    assert input_patterns(["A", "B"]) == ("00", "01", "10", "11")
+    assert input_patterns(["A1", "A2", "B1", "B2"])[:3] == ("0000", "0001", "0010")
+    assert len(input_patterns(["A0", "A1", "S"])) == 8
 
 
 def test_good_row_follows_the_function():
@@ -90,9 +91,9 @@ def test_aoi22_rows(aoi22):
 
 def test_aoi22_output_rows_are_the_on_and_off_sets(aoi22):
     inputs = ["A1", "A2", "B1", "B2"]
-    on = {pattern for pattern, value in zip(patterns(inputs), good_row("!((A1*A2)+(B1*B2))", inputs)) if value}
+    on = {pattern for pattern, value in zip(input_patterns(inputs), good_row("!((A1*A2)+(B1*B2))", inputs)) if value}
     assert aoi22["Y/0"].row == on
-    assert aoi22["Y/1"].row == set(patterns(inputs)) - on
+    assert aoi22["Y/1"].row == set(input_patterns(inputs)) - on
     assert aoi22["Y/0"].values == (0,) * 16
     assert aoi22["Y/1"].values == (1,) * 16
 
@@ -158,7 +159,7 @@ def test_rows_and_values_agree(kit, name):
     output = next(pin for pin, direction in pininfo.items() if direction == "O")
     pins = {str(pin.args[0]): pin for pin in kit.shipped_cell(name).get_groups("pin")}
     good = good_row(str(pins[output].get("function")), inputs)
-    order = patterns(inputs)
+    order = input_patterns(inputs)
     faults = cell_pin_faults(kit, name)
 
     # Row from values

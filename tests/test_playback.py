@@ -2,11 +2,11 @@ import dataclasses
 
 import pytest
 
-from bidex.ecsm import FRACTIONS
+from bidex.library import write_cell_library
+from bidex.model import FRACTIONS
 from bidex.errors import LibertyError
 from bidex.playback import _side, pwl_points, read_records
 from tests.test_liberty import synthetic_model
-from bidex.liberty import write_cell_library
 
 TIMES = tuple(0.1 + 0.2 * fraction for fraction in FRACTIONS)
 

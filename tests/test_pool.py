@@ -5,7 +5,7 @@ import pytest
 
 from bidex import pool as pool_module
 from bidex.errors import DeckError
-from bidex.kit import KIT_NAME, Kit
+from bidex.kit import Kit
 from bidex.pool import Deck, Pool, error_excerpt
 
 PARM = "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
@@ -91,16 +91,6 @@ def test_atomic_write_leaves_no_temporary(build, pool):
     names = cache_files(build)
     assert len(names) == 1 and names[0].endswith(".txt")
     assert not list(build.rglob("*.tmp"))
-
-
-def test_interrupted_write_leaves_no_entry(build, pool, monkeypatch):
-    def interrupted(source, target):
-        raise KeyboardInterrupt
-
-    monkeypatch.setattr(pool_module.os, "replace", interrupted)
-    with pytest.raises(KeyboardInterrupt):
-        pool._store("0" * 64, "half a result")
-    assert cache_files(build) == []
 
 
 # KEY
@@ -236,7 +226,7 @@ def test_failing_check_is_not_cached(build, pool):
 
 
 def test_a_result_that_is_not_finite_fails_naming_the_deck(build, pool):
-    from bidex.ecsm import check_blocks
+    from bidex.decks import check_blocks
 
     # ngspice refuses 0 / 0 itself, so the result line is echoed as a measurement would print it
     control = 'op\necho "run 0 rise" > result.txt\necho "ratio = nan" >> result.txt'

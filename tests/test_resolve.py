@@ -3,7 +3,7 @@ import pytest
 from bidex.defects import defect_list
 from bidex.errors import BidexError
 from bidex.pool import Pool
-from bidex.resolve import defective_lines, gate_nets, resolve_spice
+from bidex.resolve import defective_lines, resolve_spice, watched_nets
 from bidex.switch import switch_table
 
 
@@ -35,9 +35,10 @@ def test_buf8_short_net1_vss_is_marked_marginal_by_net1(kit, tmp_path):
 
 
 def test_gate_nets_of_two_stage_cells(kit):
-    assert gate_nets(kit.cell("sg13g2_mux2_1")) == ["net6", "Sb"]
-    assert gate_nets(kit.cell("sg13g2_buf_8")) == ["net1"]
-    assert gate_nets(kit.cell("sg13g2_a22oi_1")) == []
+    assert kit.cell("sg13g2_mux2_1").gate_nets() == ["net6", "Sb"]
+    assert kit.cell("sg13g2_buf_8").gate_nets() == ["net1"]
+    assert kit.cell("sg13g2_a22oi_1").gate_nets() == []
+    assert watched_nets(kit.cell("sg13g2_mux2_1")) == ["X", "net6", "Sb"]
 
 
 def test_defect_models_in_the_netlist(kit):

@@ -5,9 +5,10 @@ import subprocess
 import pytest
 
 from bidex.arcs import hidden_toggles, pin_arcs
-from bidex.ecsm import (CONVERGENCE_REFINEMENT, INPUT_POWER_SETTLE, ArcDecks, Point, check_blocks, converged,
-                        input_power_deck, input_power_names, internal_energy, leakage_deck, leakage_names,
-                        read_input_power, read_leakage, read_runs, run_names, time_step)
+from bidex.decks import check_blocks, time_step
+from bidex.ecsm import (CONVERGENCE_REFINEMENT, INPUT_POWER_SETTLE, ArcDecks, RunPoint, converged, input_power_deck,
+                        input_power_names, internal_energy, leakage_deck, leakage_names, read_input_power, read_leakage,
+                        read_runs, run_names)
 from bidex.pool import Deck, Pool
 
 SLEW = 0.0966
@@ -20,7 +21,7 @@ def bidex_runs(kit, tmp_path, cell_name, arc_index=0, slew=SLEW, load=LOAD, stop
     cell = kit.cell(cell_name)
     arc = pin_arcs(cell)[arc_index].conditional[0]
     decks = ArcDecks(kit, cell, "typ")
-    points = [Point(slew, load, edge, stop) for edge in ("rise", "fall")]
+    points = [RunPoint(slew, load, edge, stop) for edge in ("rise", "fall")]
     deck = Deck(f"{cell_name}.second", decks.deck(arc, points), check_blocks("run", run_names(), 2))
     text = Pool(kit, tmp_path / "build", jobs=1, quiet=True).run([deck])[0]
     return arc, read_runs(text, arc, points, 1.2)
@@ -271,7 +272,7 @@ def test_the_step_rule_holds_the_convergence_bound_where_slew_over_ten_does_not(
     arc = pin_arcs(cell)[0].conditional[0]
     decks = ArcDecks(kit, cell, "typ")
     slew, load = decks.slews[0], decks.loads[0]
-    points = [Point(slew, load, edge, 0.5e-9) for edge in ("rise", "fall")]
+    points = [RunPoint(slew, load, edge, 0.5e-9) for edge in ("rise", "fall")]
     steps = {"tenth": slew * 1e-9 / 10, "rule": time_step(slew * 1e-9)}
     texts = []
     for name, step in steps.items():

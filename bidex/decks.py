@@ -1,0 +1,78 @@
+import math
+import re
+from pathlib import Path
+from string import Template
+
+from bidex.errors import BidexError, MeasureError
+
+T_START = 0.1e-9
+STEP_CAP = 2e-12
+# A step of slew / 10 left the output slew at the smallest grid point 1.5 % away from a run ten times finer,
+# outside the 0.5 % convergence bound, so the step is slew / 20.
+STEP_DIVISOR = 20
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+
+
+def deck_template(name):
+    """A deck template and the block repeated inside its .control section, which follows .end under a title."""
+    path = SPICE / name
+    head, marker, rest = path.read_text().partition("\n.end\n")
+    title, _, block = rest.strip("\n").partition("\n")
+    if not marker or not title.startswith("* ") or not block:
+        raise BidexError(f"{path}: no repeated block after .end")
+    return Template(head + marker), Template(block + "\n")
+
+
+def ramp_end(slew):
+    """Full ramp time of a straight input whose 20 % to 80 % time is the grid slew."""
+    return T_START + slew / 0.6
+
+
+def time_step(slew):
+    return min(slew / STEP_DIVISOR, STEP_CAP)
+
+
+# RESULT FILES
+
+_VALUE = re.compile(r"^\s*(?:[A-Za-z_][A-Za-z0-9_]*\.)?([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def parse_blocks(text, keyword, names):
+    """Split a result file into blocks that start with 'KEYWORD index ...' and hold every name once."""
+    blocks = []
+    current = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if words[0] == keyword:
+            if current is not None:
+                blocks.append(current)
+            current = {"header": words[1:], "values": {}}
+            continue
+        match = _VALUE.match(line)
+        if current is None or not match:
+            raise MeasureError(f"line {number}: cannot read {line.strip()!r}")
+        name, value = match.groups()
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise MeasureError(f"line {number}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(number_value):
+            raise MeasureError(f"line {number}: {name} = {value!r} is not a finite number")
+        current["values"][name.lower()] = number_value
+    if current is not None:
+        blocks.append(current)
+    for block in blocks:
+        missing = [name for name in names if name.lower() not in block["values"]]
+        if missing:
+            raise MeasureError(f"{keyword} {' '.join(block['header'])}: no value for {', '.join(missing)}")
+    return blocks
+
+
+def check_blocks(keyword, names, count):
+    def check(text):
+        blocks = parse_blocks(text, keyword, names)
+        if len(blocks) != count:
+            raise MeasureError(f"{len(blocks)} {keyword} blocks where {count} were written")
+    return check

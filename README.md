@@ -8,10 +8,21 @@ On a fresh machine two commands do all set-up:
 
 | command | does |
 |---|---|
-| `make library` | makes the virtual environment and writes `build/lib/typ/bidex_typ.lib` from fresh ngspice runs |
+| `make library` | makes the virtual environment and writes `build/lib/typ/bidex_typ.lib` from fresh ngspice runs of the cells in `cells.txt` |
 | `make test` | makes the virtual environment and passes the test suite |
 
-`make signoff` runs the project's sign-off on the library just built. `.ci/run` is what CI runs: set-up, the tests, a fresh library and the whole sign-off run.
+`make library CELLS=cells_ci.txt` builds the CI sample instead, and `make signoff` runs the project's sign-off on the library just built.
+
+Two runs build a library afresh, check it with `bidex pending` and sign it off:
+
+| run | cells at typ | sign-off | started by |
+|---|---|---|---|
+| CI sample | `cells_ci.txt`, the cells of the locked `signoff/bidex_ci.limits.toml` | `signoff run signoff/bidex_ci.toml` | `.ci/run`, on every landing |
+| release | every cell of `cells.txt` | `signoff run signoff/bidex.toml --release` | `make release`, before a release is cut |
+
+The whole eight-cell library costs 78 min of CPU time, and on two cores a full `.ci/run` already took 41 min, so CI would soon pass its 60-minute limit. CI therefore builds a fixed sample of five cells. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
+
+CI runs the set-up, the tests, the sample library and its sign-off, and prints the time of each step with the number of cores. It accepts SIGNOFF OPEN as well as SIGNOFF PASS, because every open item stands on the pending list. A release is cut only when the release run ends in SIGNOFF PASS and `signoff/pending` holds no row, and `make release` fails otherwise.
 
 The commands themselves are:
 
@@ -22,8 +33,9 @@ The commands themselves are:
 | `bidex matrix CELL [--r-short 1k,10k] [--model spice\|linear]` | `build/matrix/CELL.txt` and `CELL.json` |
 | `bidex ecsm CELL --corner typ` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
 | `bidex library cells.txt --corner typ` | `build/lib/typ/bidex_typ.lib` |
+| `bidex pending [--corner typ] [--pending signoff/pending]` | no file, only a check of the left-out arcs and cells of the library just built against `signoff/pending` |
 
-Every command takes `--jobs N` (default: the number of cores). `cells.txt` lists the cells that the library holds now.
+Every command takes `--jobs N` (default: the number of cores). `cells.txt` lists the cells that the library holds now, and `cells_ci.txt` the CI sample.
 
 ## Tools from the machine
 
@@ -44,7 +56,7 @@ Python packages come from PyPI: liberty-parser 0.0.29, numpy, matplotlib and pyt
 |---|---|
 | `bidex/` | the package, one module a step |
 | `spice/` | deck templates |
-| `signoff/` | `bidex.toml`, the locked `bidex.limits.toml` and `pending` |
+| `signoff/` | `bidex.toml` and `bidex_ci.toml`, the locked `bidex.limits.toml` and `bidex_ci.limits.toml`, and `pending` |
 | `tests/` | pytest modules, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | design notes and `design_review.rst` |
 
