@@ -185,7 +185,7 @@ def mark(entry, good):
 
 
 def format_matrix(cell, matrix):
-    columns = input_patterns(cell.inputs)
+    columns = list(input_patterns(cell.inputs))
     model = matrix.model
     shown = ", ".join(resistance_text(r, model) for r in matrix.resistances)
     if model == "linear":

@@ -146,7 +146,7 @@ def playback_points(cell, record, receiver):
         for edge in EDGES:
             external = load - receiver["rise" if edge == "rise" else "fall"]
             if external <= 0:
-                raise BidexError(f"{cell.name}: load {load:g} pF is below the receiver's input")
+                raise BidexError(f"{cell.name}: load {load:g} pF is at or below the receiver's input")
             points.append(PlaybackPoint(slew, load, edge, external, k))
     return points
 
@@ -189,6 +189,7 @@ class Result:
     point: PlaybackPoint
     chain: float
     played: float
+    loads: tuple
 
     @property
     def check(self):
@@ -213,8 +214,17 @@ def play_cell(kit, cell, corner, library, pool, receiver):
         for block, point in zip(parse_blocks(text, "run", ["t_in", "t_chain", "t_play"]), points):
             values = block["values"]
             results.append(Result(cell.name, label, point, (values["t_chain"] - values["t_in"]) * 1e9,
-                                  (values["t_play"] - values["t_in"]) * 1e9))
+                                  (values["t_play"] - values["t_in"]) * 1e9, record.loads))
     return results
+
+
+def unplayed_columns(results, receiver):
+    """Per cell, the columns (index, load) of the written load index at or below the receiver's larger input."""
+    largest = max(receiver["rise"], receiver["fall"])
+    columns = {}
+    for result in results:
+        columns.setdefault(result.cell, [(j, load) for j, load in enumerate(result.loads) if load <= largest])
+    return columns
 
 
 def report(results, receiver):
@@ -227,9 +237,21 @@ def report(results, receiver):
                      f"{check.error_pct:+.2f} % | {check.allowed_ns * 1e3:.2f} | {'pass' if result.passed else 'miss'} |")
     lines += ["", f"The receiver is {RECEIVER} with {RECEIVER_LOAD:g} pF on its output. Its input takes "
               f"{receiver['rise'] * 1e3:.3f} fF rising and {receiver['fall'] * 1e3:.3f} fF falling (charge over "
-              "swing), and the chain's external capacitor is the grid load less that.",
-              "", "The first load column (0.001 pF, load index 0) is not played back: the receiver's input alone "
-              "is larger than that load, so no chain can present it."]
+              "swing), and the chain's external capacitor is the grid load less that."]
+
+    # columns not played back
+    largest = max(receiver["rise"], receiver["fall"]) * 1e3
+    named = {cell: found for cell, found in unplayed_columns(results, receiver).items() if found}
+    if named:
+        lines += ["", f"These load columns of the written index are at or below the larger of the receiver's two "
+                  f"figures, {largest:.3f} fF, and are not played back: the receiver's input alone equals or exceeds "
+                  "each of them, so no chain can present them.", "",
+                  "| cell | load columns not played back |", "|---|---|"]
+        for cell, found in named.items():
+            lines.append(f"| {cell} | " + ", ".join(f"{load:g} pF (load index {j})" for j, load in found) + " |")
+    else:
+        lines += ["", f"No load column of the written index is at or below the larger of the receiver's two "
+                  f"figures, {largest:.3f} fF."]
     return "\n".join(lines) + "\n"
 
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), and the findings of a review of the landed eight-cell library (L1 to L7). For each we give the failing case, how the build answers it, and the test, run or pending row that covers it. A pending row names a part that is not built yet; ``signoff/pending`` gives its reason.
+This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), and the review of the plan's next release (N1 to N5). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - high
      - The shipped 7x7 grid cannot hold 5 % between points (sg13g2_inv_1 cell_rise at 2.5074 ns, 0.0122 pF).
      - Each cell starts from its shipped load index plus 0.003, 0.006 and 0.012 pF scaled by its last load. The held-out check adds the midpoint of every interval where a conditional arc misses and reruns the new points, for at most four rounds.
-     - ``tests/test_kit.py`` (refined index and the rule just past its limit), ``tests/test_heldout.py``, and the held-out report of every ``bidex library`` run
+     - ``tests/test_kit.py`` (refined index and the rule just past its limit), ``tests/test_heldout.py`` (held-out cells over every interval), ``tests/test_refinement.py`` (a miss adds the midpoint and reruns, and the fourth miss leaves the cell out)
    * - R2
      - high
      - The receiving inverter's input is larger than the first grid load, so playback at 1 fF cannot be done.
-     - The chain's external capacitor is the grid load less the receiver's measured input charge over swing. Playback runs at load indices 1, 3 and 5 with slew indices 1, 3 and 5, and the report writes the first load column down as not played back, with the reason.
-     - ``tests/test_playback.py``, the playback report of every ``bidex library`` run, fault ``xnor2_waveform_swap``
+     - The chain's external capacitor is the grid load less the receiver's measured input charge over swing. Playback runs at the kit's load indices 1, 3 and 5 with slew indices 1, 3 and 5, and the report names every load column of the written index at or below the receiver's input as not played back, with the reason.
+     - ``tests/test_playback.py`` (external capacitor from the receiver's charge, played indices 1, 3 and 5, the note on the columns not played computed from the data, a load just past the receiver's input), fault ``xnor2_waveform_swap``
    * - R3
      - high
      - Defective outputs that settle short of the rail stop the 0.98 rule, and shorts good only at 10 kOhm are never timed.
-     - Not built yet.
-     - pending ``plan:defect_timing``
+     - Not built yet. The pending row ``plan:defect_timing`` stands for it.
+     - none yet
    * - R4
      - high
      - The AOI22 case used the page's bit order, which differs from the kit cell's.
@@ -40,13 +40,13 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - R6
      - high
      - Splitting an ng=8 device into eight instances moves the good buf_8 by 3 % to 6 %.
-     - ``bidex defects --fingers`` lists the 16 finger opens of sg13g2_buf_8. Their simulation is not built yet.
-     - ``tests/test_defects.py``, pending ``plan:finger_opens``
+     - ``bidex defects --fingers`` lists the 16 finger opens of sg13g2_buf_8. Their simulation is not built yet, and the pending row ``plan:finger_opens`` stands for it.
+     - ``tests/test_defects.py`` (the finger-open list only)
    * - R7
      - high
      - One DC point misreads bistable and marginal two-stage entries.
      - X entries go to ngspice like C entries. Each entry is solved from the good and the complemented starting state and marked state-dependent when they read differently. The marginal band applies to the output and every gate-driving net.
-     - ``tests/test_resolve.py`` (the bistable mux2 entry and the buf_8 entry marginal by net1), pending ``plan:switch_claim``
+     - ``tests/test_resolve.py`` (the bistable mux2 entry and the buf_8 entry marginal by net1). The claim over the five other cells is not built, under the pending row ``plan:switch_claim``.
    * - R8
      - high
      - The cache key missed nested model files and the OSDI files.
@@ -66,7 +66,7 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - high
      - A non-unate pin's unconditional arc takes records of states of opposite sense whose slews are far apart, so refinement cannot end.
      - The case holds for the plan. A non-unate pin gets one unconditional arc of each sense, each from the states of its own sense. All four such arcs of sg13g2_xnor2_1 and both of sg13g2_mux2_1 S pass the held-out check.
-     - the held-out report of every ``bidex library`` run, signoff ``arcs``
+     - ``tests/test_ecsm.py`` (one unconditional arc of each sense for sg13g2_xnor2_1, three states each for sg13g2_a22oi_1), signoff ``arcs``
    * - S2
      - medium
      - A pairing that only makes every interval appear can skip the slow-slew, light-load corner.
@@ -76,7 +76,7 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - medium
      - Internal energy taken from the supply charge alone counts the load twice.
      - Internal energy is the supply energy less the leakage of the start and end states, less the load's CV² where the output rises.
-     - ``tests/test_second_simulation.py`` (energy, leakage and pin charge each against a separate deck)
+     - ``tests/test_second_simulation.py`` (energy of both edges against a deck that integrates both supplies, leakage and pin charge each against a separate deck)
    * - S4
      - high
      - ngspice reads ``.nodeset`` at load, so one swept deck cannot give each pattern its own starting states.
@@ -96,7 +96,7 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - medium
      - The unate pins A0 and A1 of sg13g2_mux2_1 have two side states each whose fall delays cross by more than the tie bound while their fall slews differ, so the unconditional record changes state inside an interval. No added point can mend that.
      - An unconditional arc that misses the held-out check is left out of the library and listed by name with its error. Only conditional misses add grid points. The conditional arcs of both pins are written and pass.
-     - pending rows ``arc:sg13g2_mux2_1/typ/A0-X/unconditional`` and ``A1-X``
+     - ``tests/test_pending.py`` (a left-out arc against its pending row, an error one step off in either direction). The two arcs stand in ``signoff/pending`` as ``arc:sg13g2_mux2_1/typ/A0-X/unconditional`` and ``A1-X``.
    * - L1
      - medium
      - sg13g2_mux2_1 S and sg13g2_xnor2_1 A and B carried two ``internal_power`` groups with the same related_pin and no ``when``, and OpenSTA took one of them without a warning.
@@ -132,3 +132,28 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - The result reader took ``nan`` and ``inf`` as numbers, so a NaN level passed the settling and leakage checks.
      - Any value that is not finite stops the deck with its name.
      - ``tests/test_ecsm.py`` (``nan``, ``inf``, ``-inf``), ``tests/test_pool.py`` (a deck whose result holds ``nan`` fails with its name)
+   * - N1
+     - high
+     - A CI sample with a flip-flop at three corners needs about 100 min on 2 cores against the 60 min limit.
+     - CI builds and signs off a fixed typical sample (``cells_ci.txt``, the cells of the locked ``signoff/bidex_ci.limits.toml``) with every planted fault, and ``make release`` builds every cell of ``cells.txt`` against ``signoff/bidex.toml``. The corners and sequential cells that would enlarge CI are not built.
+     - ``tests/test_ci_sample.py`` (the sample against the locked list, the same faults in both configurations), and the 2-core CI time below
+   * - N2
+     - medium
+     - Minimum pulse width found by bisection writes runt pulses at slow slews.
+     - Not built yet. The pending row ``plan:sequential_cells`` stands for it.
+     - none yet
+   * - N3
+     - medium
+     - One delay-pushout rule cannot judge removal, nor a latch's falling constraints.
+     - Not built yet. The pending row ``plan:sequential_cells`` stands for it.
+     - none yet
+   * - N4
+     - medium
+     - A library written only when every cell passes would drop a whole corner for one cell.
+     - Not built yet. The pending row ``plan:corners_fast_slow`` stands for it.
+     - none yet
+   * - N5
+     - medium
+     - The CI sample lacked sg13g2_buf_8, its own load index and its finger opens, and the plan gave sg13g2_a22oi_1 nine conditional arcs.
+     - sg13g2_buf_8 is in the CI sample, whose signoff run reads its own load index up to 2.4 pF. Its finger opens are not simulated yet (``plan:finger_opens``).
+     - ``tests/test_ci_sample.py``, ``tests/test_ecsm.py`` (12 conditional arcs of sg13g2_a22oi_1), and the 2-core CI time below

@@ -153,3 +153,23 @@ def test_a_state_slower_by_more_than_the_bound_is_taken():
 def test_a_value_that_is_not_finite_fails(value):
     with pytest.raises(MeasureError, match="not a finite number"):
         parse_blocks(f"run 0 rise\nt_in = {value}\n", "run", ["t_in"])
+
+
+# UNCONDITIONAL ARCS PER SENSE
+
+def test_a_non_unate_pin_gets_one_unconditional_arc_of_each_sense(kit):
+    from bidex.ecsm import CellPlan
+
+    plan = CellPlan(kit, kit.cell("sg13g2_xnor2_1"), "typ")
+    tables = [arc.when() for arc in plan.arcs]
+    groups = plan.unconditional(tables)
+    assert [(label, pin, sense) for label, pin, sense, _ in groups] == [
+        ("A (unconditional, positive_unate)", "A", POSITIVE), ("A (unconditional, negative_unate)", "A", NEGATIVE),
+        ("B (unconditional, positive_unate)", "B", POSITIVE), ("B (unconditional, negative_unate)", "B", NEGATIVE)]
+    senses = {arc.when(): arc.sense for arc in plan.arcs}
+    for _, _, sense, chosen in groups:
+        assert len(chosen) == 1 and senses[chosen[0][0]] == sense
+
+    unate = CellPlan(kit, kit.cell("sg13g2_a22oi_1"), "typ")
+    groups = unate.unconditional([arc.when() for arc in unate.arcs])
+    assert [len(chosen) for _, _, _, chosen in groups] == [3, 3, 3, 3]

@@ -1,9 +1,12 @@
+import re
+
 import pytest
 
 from bidex.defects import defect_list
-from bidex.errors import BidexError
+from bidex.errors import BidexError, MeasureError
+from bidex.function import cell_truth_table, input_patterns
 from bidex.pool import Pool
-from bidex.resolve import defective_lines, resolve_spice, watched_nets
+from bidex.resolve import check_good_cell, defective_lines, good_cell_deck, resolve_spice, watched_nets
 from bidex.switch import switch_table
 
 
@@ -59,3 +62,33 @@ def test_a_finger_open_has_no_static_row(kit):
     finger = [defect for defect in defect_list(cell, fingers=True) if defect.kind == "finger_open"][0]
     with pytest.raises(BidexError, match="no static SPICE row"):
         defective_lines(cell, finger)
+
+
+# GOOD CELL
+
+# A share of VDD/2: the output reads 1 at VDD/2 and 0 just below it
+@pytest.mark.parametrize("pattern, start, share, fails", [
+    ("11", 1, 1.0, True),
+    ("11", 1, 0.999, False),
+    ("00", 0, 0.999, True),
+    ("00", 0, 1.0, False),
+])
+def test_a_good_cell_that_reads_the_wrong_value_at_half_vdd_fails(kit, pattern, start, share, fails):
+    cell = kit.cell("sg13g2_nand2_1")
+    corner = kit.corner("typ")
+    names, _ = good_cell_deck(kit, cell, corner)
+    expected = cell_truth_table(cell)
+    patterns = input_patterns(cell.inputs)
+    values = {f"v_p{index}s{copy}_Y": expected[each] * corner.vdd
+              for index, each in enumerate(patterns) for copy in (0, 1)}
+    volt = corner.vdd / 2 * share
+    values[f"v_p{patterns.index(pattern)}s{start}_Y"] = volt
+    assert sorted(values) == sorted(names)
+    text = "resistance 0 1000\n" + "".join(f"{name} = {value:.12e}\n" for name, value in values.items())
+    if fails:
+        message = (f"cell sg13g2_nand2_1: the good cell gives {volt:.3f} V at {pattern} from start {start}, "
+                   f"where '!(A*B)' gives {expected[pattern]}")
+        with pytest.raises(MeasureError, match=re.escape(message)):
+            check_good_cell(text, cell, names, corner.vdd)
+    else:
+        check_good_cell(text, cell, names, corner.vdd)

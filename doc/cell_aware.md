@@ -24,7 +24,7 @@ Pin stuck-at faults come from the function string of the shipped Liberty, two pe
 
 ## Figures
 
-These counts come from `bidex matrix` on this machine with the default resistances, from the same runs that CI makes.
+The counts below come from `bidex --jobs 4 matrix sg13g2_nand2_1` and `bidex --jobs 4 matrix sg13g2_a22oi_1` with the default resistances, run at commit 329e9a7 on an 8-core machine on 2026-12-22. CI does not run these matrices yet.
 
 | cell | resistance | covered | uncovered | needs a pair | never wrong | marginal entries | state-dependent entries |
 |---|---|---|---|---|---|---|---|
@@ -33,4 +33,29 @@ These counts come from `bidex matrix` on this machine with the default resistanc
 | sg13g2_a22oi_1 | 1 kOhm | 15 | 3 | 8 | 4 | 14 | 0 |
 | sg13g2_a22oi_1 | 10 kOhm | 4 | 0 | 8 | 18 | 4 | 0 |
 
-The short from net1 to net2 of sg13g2_a22oi_1 reads 0.484 V at 0101 and 1010 with 1 kOhm, so it is uncovered with row {0101, 1010}, and 1.054 V with 10 kOhm, where it is never wrong. The linear model at R_s = 0.5 gives the page's toy counts, 14, 4, 8 and 4, and its four uncovered defects are the shorts Y-net3, net1-net2, net1-net3 and net3-VDD.
+The short from net1 to net2 of sg13g2_a22oi_1 reads 0.484 V at 0101 and 1010 with 1 kOhm, so it is uncovered with row {0101, 1010}, and 1.054 V with 10 kOhm, where it is never wrong.
+
+### Toy counts
+
+`bidex matrix sg13g2_a22oi_1 --model linear --r-short 0.5,1,2`, run at the same commit on the same day, gives the page's toy counts at R_s = 0.5 and differs from them at R_s = 1 and 2. `tests/test_linear.py` asserts the counts at R_s = 0.5 and prints the differences at the other two values without failing on them.
+
+| R_s | covered | uncovered | needs a pair | never wrong |
+|---|---|---|---|---|
+| page | 14 | 4 | 8 | 4 |
+| 0.5 | 14 | 4 | 8 | 4 |
+| 1 | 13 | 3 | 8 | 6 |
+| 2 | 6 | 4 | 8 | 12 |
+
+At R_s = 0.5 the four uncovered defects are the shorts Y-net3, net1-net2, net1-net3 and net3-VDD. The page's copy lost its node names, so only net3-VDD, the node between the PMOS pairs, can be matched to the page by name.
+
+The defects that change class against R_s = 0.5 are these.
+
+| R_s | defect | class at 0.5 | class here |
+|---|---|---|---|
+| 1 | short net1-net3 | uncovered | never wrong |
+| 1 | short net2-net3 | covered | never wrong |
+| 2 | short Y-net3, net1-net2, net1-net3 and net3-VDD | uncovered | never wrong |
+| 2 | short net1-VDD, net2-net3, net2-VDD and net3-VSS | covered | never wrong |
+| 2 | short Y-net1, Y-net2, net1-VSS and net2-VSS | covered | uncovered |
+
+With R_n = 1 and R_p = 2, a short of 1 or 2 puts 19 entries exactly on the threshold at each of these values. They read 1 by the model's rule, so these counts depend on where the threshold falls, which is why only R_s = 0.5 is asserted.

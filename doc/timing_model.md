@@ -56,7 +56,7 @@ After every round of runs, each arc's tables are interpolated bilinearly at the 
 
 ## Playback
 
-Each conditional arc's ECSM record, read back from the written Liberty, is played as a PWL into a receiving sg13g2_inv_1 at three kit points (load and slew indices 1, 3 and 5), against the transistor-level chain of the same cell driving the receiver and an external capacitor equal to the grid load less the receiver's input charge over swing. The receiver's output arrival must agree within 5 % or 2 ps. `build/playback/typ/report.md` lists every point, and it states that the first load column is not played back because the receiver's input alone exceeds it.
+Each conditional arc's ECSM record, read back from the written Liberty, is played as a PWL into a receiving sg13g2_inv_1 at three kit points (load and slew indices 1, 3 and 5), against the transistor-level chain of the same cell driving the receiver and an external capacitor equal to the grid load less the receiver's input charge over swing. The receiver's output arrival must agree within 5 % or 2 ps. `build/playback/typ/report.md` lists every point. It also names, per cell, the load columns of the written index that lie at or below the receiver's input, because no chain can present them. With the refined load indices these are the first one to three columns, 0.001 pF to 0.003 pF.
 
 ## Figures
 
