@@ -8,7 +8,7 @@ export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test library signoff release clean
+.PHONY: setup test library qa signoff release clean
 
 $(BIN)/bidex: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -27,12 +27,16 @@ test: setup
 library: setup
 	$(BIN)/bidex --jobs $(JOBS) library $(CELLS) --corner $(CORNER)
 
+qa: setup
+	$(BIN)/bidex --jobs $(JOBS) qa $(CELLS)
+
 signoff: library
 	signoff run signoff/bidex.toml
 
 release: setup
 	rm -rf build/lib build/ecsm
 	$(BIN)/bidex --jobs $(JOBS) library cells.txt --corner typ
+	$(BIN)/bidex --jobs $(JOBS) qa cells.txt
 	$(BIN)/bidex pending --corner typ
 	mkdir -p build
 	signoff run signoff/bidex.toml --release | tee build/signoff_release.txt

@@ -76,6 +76,11 @@ def _parser():
     playback.add_argument("--cells", nargs="*")
     playback.add_argument("--corner", default="typ")
 
+    qa = command("qa", "matrices, cell-aware fault models and findings of every listed cell")
+    qa.add_argument("cells", type=Path)
+    qa.add_argument("--ref", choices=("shipped",), default="shipped", help="the Liberty the arcs are compared with")
+    qa.add_argument("--r-short", type=resistance_list, default=(1e3, 1e4))
+
     pending = command("pending", "check the left-out arcs and cells against the pending list")
     pending.add_argument("--corner", default="typ")
     pending.add_argument("--pending", default=Path("signoff/pending"), type=Path)
@@ -94,6 +99,7 @@ COMMANDS = {
     "ecsm": ("bidex.library", "ecsm_command"),
     "playback": ("bidex.playback", "playback_command"),
     "pending": ("bidex.pending", "pending_command"),
+    "qa": ("bidex.qa", "qa_command"),
     "library": ("bidex.library", "library_command"),
 }
 

@@ -12,6 +12,7 @@ from bidex.pinfaults import PinFault, pin_faults
 from bidex.pool import Pool
 from bidex.resolve import Entry, resolve_spice
 from bidex.switch import format_table, good_values, switch_table
+from bidex.udfm import udfm_text
 
 CLASSES = ("covered", "uncovered", "needs a pair", "never wrong")
 
@@ -254,13 +255,20 @@ def matrix_for(kit, cell, resistances, model, pool=None, corner="typ"):
     return build_matrix(cell, defects, table, resolved, faults, resistances, model)
 
 
+def write_matrix(cell, matrix, build):
+    """The printed matrix, its JSON and, for the SPICE model, the cell-aware fault model of its uncovered rows."""
+    folder = Path(build) / "matrix"
+    text = format_matrix(cell, matrix)
+    write_atomic(folder / f"{cell.name}.txt", text)
+    write_atomic(folder / f"{cell.name}.json", json.dumps(matrix.to_json(), indent=1) + "\n")
+    if matrix.model == "spice":
+        write_atomic(folder / f"{cell.name}.udfm", udfm_text(matrix, cell.output, "bidex_typ"))
+    return text
+
+
 def matrix_command(kit, args):
     cell = kit.cell(args.cell)
     pool = Pool(kit, args.build, args.jobs) if args.model == "spice" else None
     matrix = matrix_for(kit, cell, args.r_short, args.model, pool)
-    text = format_matrix(cell, matrix)
-    sys.stdout.write(text)
-    folder = Path(args.build) / "matrix"
-    write_atomic(folder / f"{cell.name}.txt", text)
-    write_atomic(folder / f"{cell.name}.json", json.dumps(matrix.to_json(), indent=1) + "\n")
-    print(f"bidex: {cell.name}: matrix written to {folder}", file=sys.stderr)
+    sys.stdout.write(write_matrix(cell, matrix, args.build))
+    print(f"bidex: {cell.name}: matrix written to {Path(args.build) / 'matrix'}", file=sys.stderr)

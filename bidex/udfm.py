@@ -1,0 +1,240 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from bidex import __version__
+from bidex.decks import check_blocks, deck_template, parse_blocks
+from bidex.errors import BidexError
+from bidex.pool import Deck
+from bidex.resolve import defective_lines
+
+UDFM_TYPE = "cell-aware"
+
+
+@dataclass(frozen=True)
+class UdfmFault:
+    name: str
+    defects: tuple
+    resistance: float
+    tests: tuple
+
+
+def resistance_name(value):
+    return f"{value / 1e3:g}k" if value >= 1e3 else f"{value:g}"
+
+
+# EXPORT
+
+def udfm_faults(matrix):
+    """One fault per uncovered row at each resistance; a test per pattern of the row, with the faulty output."""
+    faults = []
+    for resistance in matrix.resistances:
+        for row in matrix.rows[resistance]:
+            if row.cls != "uncovered":
+                continue
+            tests = tuple((pattern, 1 - matrix.good[pattern]) for pattern in sorted(row.row))
+            name = " + ".join(row.defects) + f" at {resistance_name(resistance)}"
+            faults.append(UdfmFault(name, tuple(row.defects), resistance, tests))
+    return faults
+
+
+def udfm_text(matrix, output, library):
+    lines = ["UDFM {", "  Version : 1;", "  Properties {", f'    "library-name" : "{library}";',
+             f'    "create-by" : "bidex {__version__}";',
+             f'    "resistances" : "{", ".join(resistance_name(r) for r in matrix.resistances)}";', "  }",
+             f'  UdfmType ("{UDFM_TYPE}") {{', f'    Cell ("{matrix.cell}") {{']
+    for fault in udfm_faults(matrix):
+        lines.append(f'      Fault ("{fault.name}") {{')
+        for pattern, faulty in fault.tests:
+            conditions = " ".join(f'"{pin}" : {bit};' for pin, bit in zip(matrix.inputs, pattern))
+            lines += ["        Test {", f'          StaticFault {{ "{output}" : {faulty}; }}',
+                      f"          Conditions {{ {conditions} }}", "        }"]
+        lines.append("      }")
+    lines += ["    }", "  }", "}"]
+    return "\n".join(lines) + "\n"
+
+
+# READER
+
+TOKEN = re.compile(r'\s*(?:(//[^\n]*)|("[^"\n]*")|([A-Za-z_][A-Za-z0-9_-]*)|(-?\d+)|([{}();:]))')
+
+
+def tokens(text, path):
+    found = []
+    position = 0
+    while text[position:].strip():
+        match = TOKEN.match(text, position)
+        line = text.count("\n", 0, position + len(text[position:]) - len(text[position:].lstrip())) + 1
+        if not match or match.end() == position:
+            raise BidexError(f"{path}:{line}: cannot read {text[position:position + 20].strip()!r}")
+        comment, string, word, number, mark = match.groups()
+        if comment is None:
+            kind = "string" if string else "word" if word else "number" if number else "mark"
+            found.append((string[1:-1] if string else word or number or mark, kind, line))
+        position = match.end()
+    return found
+
+
+class Reader:
+    def __init__(self, text, path):
+        self.items = tokens(text, path)
+        self.path = path
+        self.index = 0
+
+    def fail(self, wanted):
+        if self.index >= len(self.items):
+            raise BidexError(f"{self.path}: the file ends where {wanted} was expected")
+        value, _, line = self.items[self.index]
+        raise BidexError(f"{self.path}:{line}: {value!r} where {wanted} was expected")
+
+    def take(self, kind=None, value=None):
+        if self.index >= len(self.items):
+            self.fail(value or kind)
+        item = self.items[self.index]
+        if (kind and item[1] != kind) or (value and item[0].lower() != value.lower()):
+            self.fail(value or kind)
+        self.index += 1
+        return item[0]
+
+    def peek(self, value):
+        return self.index < len(self.items) and self.items[self.index][0].lower() == value.lower()
+
+    def pairs(self):
+        """A group of "key" : value; entries."""
+        self.take(value="{")
+        found = {}
+        while not self.peek("}"):
+            key = self.take("string")
+            self.take(value=":")
+            if self.index < len(self.items) and self.items[self.index][1] in ("string", "number"):
+                found[key] = self.take()
+            else:
+                self.fail("a value")
+            self.take(value=";")
+        self.take(value="}")
+        return found
+
+    def named(self, keyword):
+        self.take(value=keyword)
+        self.take(value="(")
+        name = self.take("string")
+        self.take(value=")")
+        return name
+
+
+def read_udfm(path):
+    """Cells of a UDFM file with their faults, each a list of (conditions, static faults)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BidexError(f"{path}: cannot read the UDFM file: {error}") from None
+    reader = Reader(text, path)
+    reader.take(value="UDFM")
+    reader.take(value="{")
+    reader.take(value="Version")
+    reader.take(value=":")
+    version = reader.take("number")
+    reader.take(value=";")
+    if version != "1":
+        raise BidexError(f"{path}: UDFM version {version}, where bidex reads version 1")
+    if reader.peek("Properties"):
+        reader.take()
+        reader.pairs()
+    cells = {}
+    while reader.peek("UdfmType"):
+        reader.named("UdfmType")
+        reader.take(value="{")
+        while reader.peek("Cell"):
+            cell = reader.named("Cell")
+            reader.take(value="{")
+            faults = cells.setdefault(cell, {})
+            while reader.peek("Fault"):
+                fault = reader.named("Fault")
+                reader.take(value="{")
+                tests = []
+                while reader.peek("Test"):
+                    reader.take()
+                    reader.take(value="{")
+                    reader.take(value="StaticFault")
+                    outputs = reader.pairs()
+                    reader.take(value="Conditions")
+                    conditions = reader.pairs()
+                    reader.take(value="}")
+                    tests.append((conditions, outputs))
+                reader.take(value="}")
+                if not tests:
+                    raise BidexError(f"{path}: fault {fault!r} of {cell} has no test")
+                faults[fault] = tests
+            reader.take(value="}")
+        reader.take(value="}")
+    reader.take(value="}")
+    if reader.index != len(reader.items):
+        reader.fail("the end of the file")
+    return cells
+
+
+# RE-SIMULATION
+
+@dataclass(frozen=True)
+class Check:
+    fault: str
+    defect: str
+    pattern: str
+    stated: int
+    voltage: float
+    read: int
+
+    @property
+    def agrees(self):
+        return self.read == self.stated
+
+
+def check_deck(kit, cell, corner, defect, resistance, patterns):
+    """One plain operating point per test, from no starting state, with the defect at the stated resistance."""
+    head, block = deck_template("udfm_check.sp")
+    vdd = corner.vdd
+    devices = [line.replace("{rshort}", f"{resistance:g}") for line in defective_lines(cell, defect)]
+    sources = "\n".join(f"v{pin} {pin} 0 0" for pin in cell.inputs)
+    tests = []
+    for index, pattern in enumerate(patterns):
+        alters = "\n".join(f"alter v{pin} dc = {vdd if bit == '1' else 0:g}" for pin, bit in zip(cell.inputs, pattern))
+        tests.append(block.substitute(index=index, pattern=pattern, alters=alters, output=cell.output))
+    return head.substitute(cell=cell.name, defect=defect.name, resistance=f"{resistance:g}", corner=corner.name,
+                           models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
+                           ports=" ".join(cell.ports), devices="\n".join(devices), vdd=f"{vdd:g}",
+                           input_sources=sources, tests="\n".join(tests))
+
+
+def resimulate(kit, cell, corner, faults, defects, pool):
+    """Every test of every fault read from a UDFM file, run again for each defect that the fault stands for."""
+    by_name = {defect.name: defect for defect in defects}
+    jobs = []
+    for name, tests in faults.items():
+        match = re.fullmatch(r"(.+) at (\d+(?:\.\d+)?)(k?)", name)
+        if not match:
+            raise BidexError(f"cell {cell.name}: UDFM fault {name!r} names no resistance")
+        resistance = float(match.group(2)) * (1e3 if match.group(3) else 1.0)
+        patterns, stated = [], []
+        for conditions, outputs in tests:
+            if set(conditions) != set(cell.inputs) or set(outputs) != {cell.output}:
+                raise BidexError(f"cell {cell.name}: UDFM fault {name!r} sets {sorted(conditions)} and "
+                                 f"observes {sorted(outputs)}, not the inputs {cell.inputs} and {cell.output}")
+            if any(conditions[pin] not in ("0", "1") for pin in cell.inputs) or outputs[cell.output] not in ("0", "1"):
+                raise BidexError(f"cell {cell.name}: UDFM fault {name!r} has a value other than 0 or 1")
+            patterns.append("".join(conditions[pin] for pin in cell.inputs))
+            stated.append(int(outputs[cell.output]))
+        for defect_name in match.group(1).split(" + "):
+            if defect_name not in by_name:
+                raise BidexError(f"cell {cell.name}: UDFM fault {name!r} names {defect_name!r}, not a defect of the cell")
+            defect = by_name[defect_name]
+            label = f"{cell.name}.{corner.name}.udfm.{defect_name.replace(' ', '_')}.{resistance_name(resistance)}"
+            deck = Deck(label, check_deck(kit, cell, corner, defect, resistance, patterns),
+                        check_blocks("test", ["v_output"], len(patterns)))
+            jobs.append((name, defect_name, patterns, stated, deck))
+    checks = []
+    for (name, defect_name, patterns, stated, _), text in zip(jobs, pool.run([job[-1] for job in jobs])):
+        for block, pattern, value in zip(parse_blocks(text, "test", ["v_output"]), patterns, stated):
+            voltage = block["values"]["v_output"]
+            checks.append(Check(name, defect_name, pattern, value, voltage, 1 if voltage >= corner.vdd / 2 else 0))
+    return checks

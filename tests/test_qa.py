@@ -1,0 +1,168 @@
+import json
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from bidex.cli import main
+from bidex.errors import BidexError
+from bidex.kit import read_cell_list
+from bidex.matrix import CLASSES, matrix_for, read_matrix
+from bidex.udfm import read_udfm, resimulate, udfm_faults, udfm_text
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = read_cell_list(ROOT / "cells.txt")
+SECTIONS = ("## Cell-aware targets", "## Delay defects", "## Weak drive", "## Arcs against the shipped tables",
+            "## Switch-level claim")
+
+
+@pytest.fixture(scope="session")
+def qa_build(tmp_path_factory):
+    build = tmp_path_factory.mktemp("qa") / "build"
+    assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "qa", str(ROOT / "cells.txt")]) == 0
+    return build
+
+
+def second_count(data):
+    """Classes per resistance counted again from the JSON entries and pin-fault rows of a matrix file."""
+    good = data["good"]
+    faults = [set(fault["row"]) for fault in data["faults"]]
+    counts = {}
+    for resistance in data["resistances"]:
+        rows = {}
+        for name, by_resistance in data["entries"].items():
+            entries = by_resistance[str(float(resistance))]
+            wrong = frozenset(p for p, e in entries.items()
+                              if e["label"] != "Z" and not e["state_dependent"] and e["value"] is not None
+                              and e["value"] != good[p])
+            pairs = frozenset(p for p, e in entries.items() if e["label"] == "Z" or e["state_dependent"])
+            rows.setdefault((wrong, pairs), []).append(name)
+        tally = dict.fromkeys(CLASSES, 0)
+        for (wrong, pairs), names in rows.items():
+            if wrong:
+                kind = "covered" if any(fault and fault <= wrong for fault in faults) else "uncovered"
+            else:
+                kind = "needs a pair" if pairs else "never wrong"
+            tally[kind] += len(names)
+        counts[float(resistance)] = (len(rows), tally)
+    return counts
+
+
+# EVERY CELL
+
+@pytest.mark.parametrize("name", CELLS)
+def test_merged_rows_and_classes_agree_with_a_second_count(qa_build, name):
+    path = qa_build / "matrix" / f"{name}.json"
+    matrix = read_matrix(path)
+    again = second_count(json.loads(path.read_text()))
+    for resistance in matrix.resistances:
+        assert again[resistance] == (len(matrix.rows[resistance]), matrix.counts(resistance)), name
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_findings_file_has_every_section_and_its_udfm_file(qa_build, name):
+    text = (qa_build / "qa" / f"{name}.md").read_text()
+    positions = [text.index(section) for section in SECTIONS]
+    assert positions == sorted(positions)
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for row in re.findall(r"The pending row `([^`]+)` stands for it", text):
+        assert re.search(rf"^{re.escape(row)}\s", pending, re.MULTILINE), f"{name}: no pending row {row}"
+    assert (qa_build / "matrix" / f"{name}.udfm").is_file()
+
+
+def test_the_summary_names_every_cell_at_both_resistances(qa_build):
+    text = (qa_build / "qa" / "summary.md").read_text()
+    for name in CELLS:
+        assert len(re.findall(rf"^\| {name} \| (1|10) kOhm \|", text, re.MULTILINE)) == 2
+
+
+def test_claim_misses_are_listed_in_the_findings(qa_build, record_property):
+    found = {}
+    for name in CELLS:
+        text = (qa_build / "qa" / f"{name}.md").read_text()
+        claim = text[text.index("## Switch-level claim"):]
+        found[name] = len(re.findall(r"^\| (?!defect|---)", claim, re.MULTILINE))
+    print("\nswitch-level entries outside good, Z and C: " + ", ".join(f"{n} {c}" for n, c in found.items()))
+    record_property("claim misses", json.dumps(found))
+    assert found["sg13g2_nand2_1"] == 0 and found["sg13g2_a22oi_1"] == 0
+
+
+# STATE-DEPENDENT AND MARGINAL ENTRIES
+
+def test_the_bistable_mux2_entry_needs_a_pair_and_is_no_detection(qa_build):
+    matrix = read_matrix(qa_build / "matrix" / "sg13g2_mux2_1.json")
+    entry = matrix.entries["short X-Sb"][1e3]["100"]
+    assert entry.state_dependent
+    row = matrix.defect_class("short X-Sb", 1e3)
+    assert "100" in row.pairs and "100" not in row.row
+
+
+def test_the_buf8_entry_is_marginal_by_net1_in_the_matrix(qa_build):
+    matrix = read_matrix(qa_build / "matrix" / "sg13g2_buf_8.json")
+    assert "net1" in matrix.entries["short net1-VSS"][1e3]["0"].marginal
+
+
+# UDFM
+
+def test_every_exported_fault_reads_its_stated_output_again(qa_build):
+    text = (qa_build / "qa" / "sg13g2_a22oi_1.md").read_text()
+    assert "and 6 read the stated output" in text
+    faults = read_udfm(qa_build / "matrix" / "sg13g2_a22oi_1.udfm")["sg13g2_a22oi_1"]
+    assert [name for name in faults if "net1-net2" in name] == ["short net1-net2 at 1k"]
+    assert faults["short net1-net2 at 1k"] == [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"}),
+                                              ({"A1": "1", "A2": "0", "B1": "1", "B2": "0"}, {"Y": "0"})]
+
+
+def test_a_stated_output_turned_round_is_caught(kit, qa_build, tmp_path):
+    from bidex.defects import defect_list
+    from bidex.pool import Pool
+
+    cell = kit.cell("sg13g2_a22oi_1")
+    path = tmp_path / "turned.udfm"
+    text = (qa_build / "matrix" / "sg13g2_a22oi_1.udfm").read_text()
+    path.write_text(text.replace('StaticFault { "Y" : 0; }', 'StaticFault { "Y" : 1; }', 1))
+    faults = read_udfm(path)["sg13g2_a22oi_1"]
+    checks = resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell), Pool(kit, qa_build, jobs=2, quiet=True))
+    assert [check.agrees for check in checks].count(False) == 1
+
+
+def test_the_export_round_trips_through_the_reader(kit, tmp_path):
+    cell = kit.cell("sg13g2_a22oi_1")
+    matrix = matrix_for(kit, cell, (0.5,), "linear")
+    path = tmp_path / "toy.udfm"
+    path.write_text(udfm_text(matrix, cell.output, "bidex_typ"))
+    read = read_udfm(path)[cell.name]
+    exported = udfm_faults(matrix)
+    assert len(read) == len(exported) == 4
+    for fault in exported:
+        assert [("".join(c[pin] for pin in cell.inputs), int(o["Y"])) for c, o in read[fault.name]] == list(fault.tests)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('"Y" : 0;', '"Y" : 0', 1), r":\d+: '}' where ; was expected"),
+    (lambda text: text.replace("Version : 1;", "Version : 2;"), "version 2"),
+    (lambda text: text.replace("StaticFault", "StaticFlt", 1), "where StaticFault was expected"),
+    (lambda text: text[:len(text) // 2], "the file ends where"),
+    (lambda text: text + "}\n", "where the end of the file was expected"),
+    (lambda text: text.replace('"A1" : 0;', '"A1" : @;', 1), "cannot read '@"),
+])
+def test_a_garbled_udfm_file_fails_with_its_line(kit, tmp_path, change, message):
+    cell = kit.cell("sg13g2_a22oi_1")
+    text = udfm_text(matrix_for(kit, cell, (0.5,), "linear"), cell.output, "bidex_typ")
+    path = tmp_path / "garbled.udfm"
+    path.write_text(change(text))
+    with pytest.raises(BidexError, match=message):
+        read_udfm(path)
+
+
+def test_a_missing_udfm_file_fails(tmp_path):
+    with pytest.raises(BidexError, match="cannot read the UDFM file"):
+        read_udfm(tmp_path / "none.udfm")
+
+
+def test_a_fault_naming_an_unknown_defect_fails(kit, tmp_path):
+    cell = kit.cell("sg13g2_a22oi_1")
+    faults = {"short net1-net9 at 1k": [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"})]}
+    with pytest.raises(BidexError, match="not a defect of the cell"):
+        resimulate(kit, cell, kit.corner("typ"), faults, [], None)

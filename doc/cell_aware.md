@@ -22,6 +22,26 @@ Pin stuck-at faults come from the function string of the shipped Liberty, two pe
 
 `--model linear` replaces ngspice with the toy model of "Example: one short, three behaviours", with R_n = 1, R_p = 2 and the threshold at one half, solved by nodal analysis.
 
+## Cell-aware fault model
+
+`bidex matrix` also writes `build/matrix/CELL.udfm` in the user-defined fault model style that ATPG tools read. Each uncovered row at each resistance becomes one `Fault`, named by the defects merged into it and the resistance, and each pattern of the row becomes one `Test` whose `Conditions` set the inputs and whose `StaticFault` gives the faulty output value.
+
+`bidex qa` reads every exported file back and runs each test again for each defect that the fault stands for. The second run is a plain operating point of the defective cell with the inputs at the stated values, with no `.nodeset`, in a deck of its own (`spice/udfm_check.sp`). An uncovered row holds no state-dependent entry, so both starting states of the matrix deck agree and a plain operating point must find the same value. A test whose output reads otherwise fails the command.
+
+## Findings
+
+`bidex qa CELLS.txt --ref shipped` runs the matrix of every listed cell and writes `build/qa/CELL.md` and `build/qa/summary.md`. Each findings file has every section of the plan, in this order, even when a section is empty.
+
+| section | holds |
+|---|---|
+| cell-aware targets | uncovered rows per resistance with their patterns and faulty outputs, and the re-simulation of the UDFM file |
+| delay defects | not built yet, under `plan:defect_timing` |
+| weak drive | not built yet, under `plan:finger_opens` |
+| arcs against the shipped tables | not built yet, under `plan:histogram` |
+| switch-level claim | every entry that is neither good, Z nor C, with its defect and pattern |
+
+The claim of "Why the matrix needs a circuit simulator" holds for single-stage static CMOS. In two-stage cells a short that joins a later stage to a gate net leaves entries at X. These entries go to ngspice like C entries and are listed as misses of the claim, never relabelled, and `signoff/pending` carries one row per cell that has them.
+
 ## Figures
 
 The counts below come from `bidex --jobs 4 matrix sg13g2_nand2_1` and `bidex --jobs 4 matrix sg13g2_a22oi_1` with the default resistances, run at commit 329e9a7 on an 8-core machine on 2026-12-22. CI does not run these matrices yet.

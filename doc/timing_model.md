@@ -60,7 +60,7 @@ Each conditional arc's ECSM record, read back from the written Liberty, is playe
 
 ## Figures
 
-These come from one `bidex library` run of the eight cells of `cells.txt` on this machine (8 cores), in 647 s of wall time and 4782 s of ngspice time, and from `signoff run signoff/bidex.toml` on the library it wrote.
+These come from the release run `make release` at commit f1f44ca on an 8-core machine on 2026-12-22. It took 504 s in all, of which `bidex library cells.txt` took 455 s with 3,367 s of ngspice time on 8 workers. Its held-out and playback reports are committed as `doc/runs/release_typ_heldout.md` and `doc/runs/release_typ_playback.md`, and each names the run in its first line.
 
 | cell | worst held-out error of a written arc | slews added | loads added |
 |---|---|---|---|
@@ -68,9 +68,9 @@ These come from one `bidex library` run of the eight cells of `cells.txt` on thi
 | sg13g2_nand2_1 | +5.89 % (+1.36 ps) | 1 | 3 |
 | sg13g2_a22oi_1 | +4.90 % (+1.45 ps) | 1 | 2 |
 | sg13g2_a221oi_1 | +3.75 % (+1.45 ps) | 1 | 3 |
-| sg13g2_mux2_1 | -1.55 % (-0.61 ps) | 0 | 0 |
+| sg13g2_mux2_1 | -1.54 % (-0.61 ps) | 0 | 0 |
 | sg13g2_xnor2_1 | +1.53 % (+0.41 ps) | 1 | 1 |
 | sg13g2_nor3_2 | +6.17 % (+1.18 ps) | 1 | 3 |
 | sg13g2_buf_8 | -2.27 % (-0.81 ps) | 0 | 0 |
 
-Errors above 5 % are within the 2 ps floor. All 300 playback points passed. The unconditional arcs of sg13g2_mux2_1 A0 and A1 missed by 12.2 % and are left out, as `signoff/pending` says. Signoff passed its arcs (617 items) and liberty checks on all eight cells, with a kit median error of 3.98 %.
+Errors above 5 % are within the 2 ps floor. All 300 playback points passed, the worst being sg13g2_inv_1 falling at (0.0966 ns, 0.0234 pF), +1.85 % against a 7.84 ps bound. The unconditional arcs of sg13g2_mux2_1 A0 and A1 missed by 12.2 % and are left out, as `signoff/pending` says. In the same run `signoff run signoff/bidex.toml --release` gave SIGNOFF PASS with the arcs (618 items), liberty (28), logic, reference and faults checks passed, and a kit median error of 3.98 %.

@@ -1,0 +1,126 @@
+Written by `bidex library cells.txt --corner typ --jobs 8` at commit f1f44ca, on a machine of 8 cores, 2026-12-22.
+
+## Held-out points
+
+| cell | arc | held-out points | worst error | at | bound | result | near ties |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | 34 | +5.51 % (+1.29 ps) | transition rise, 0.0381 ns, 0.00375 pF | 2.00 ps | pass |  |
+| sg13g2_inv_1 | A (unconditional) | 34 | +5.51 % (+1.29 ps) | transition rise, 0.0381 ns, 0.00375 pF | 2.00 ps | pass |  |
+| sg13g2_nand2_1 | A_when_B | 34 | +5.89 % (+1.36 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_nand2_1 | B_when_A | 34 | +5.62 % (+1.22 ps) | transition rise, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_nand2_1 | A (unconditional) | 34 | +5.89 % (+1.36 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_nand2_1 | B (unconditional) | 34 | +5.62 % (+1.22 ps) | transition rise, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a22oi_1 | A1_when_A2.nB1.nB2 | 32 | +1.52 % (+0.55 ps) | transition rise, 0.0771 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a22oi_1 | A1_when_A2.nB1.B2 | 32 | +1.45 % (+0.79 ps) | transition rise, 0.1353 ns, 0.0015 pF | 2.72 ps | pass |  |
+| sg13g2_a22oi_1 | A1_when_A2.B1.nB2 | 32 | +1.38 % (+0.57 ps) | transition rise, 0.0771 ns, 0.0015 pF | 2.08 ps | pass |  |
+| sg13g2_a22oi_1 | A2_when_A1.nB1.nB2 | 32 | +1.35 % (+0.57 ps) | transition rise, 0.0771 ns, 0.0015 pF | 2.11 ps | pass |  |
+| sg13g2_a22oi_1 | A2_when_A1.nB1.B2 | 32 | +0.66 % (+0.34 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.58 ps | pass |  |
+| sg13g2_a22oi_1 | A2_when_A1.B1.nB2 | 32 | +0.85 % (+0.34 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a22oi_1 | B1_when_nA1.nA2.B2 | 32 | +2.97 % (+1.05 ps) | transition rise, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a22oi_1 | B1_when_nA1.A2.B2 | 32 | +1.63 % (+0.42 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a22oi_1 | B1_when_A1.nA2.B2 | 32 | +1.14 % (+0.42 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a22oi_1 | B2_when_nA1.nA2.B1 | 32 | +4.90 % (+1.45 ps) | transition rise, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a22oi_1 | B2_when_nA1.A2.B1 | 32 | +4.93 % (+1.29 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a22oi_1 | B2_when_A1.nA2.B1 | 32 | +3.48 % (+1.27 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a22oi_1 | A1 (unconditional) | 32 | +1.22 % (+0.53 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.17 ps | pass |  |
+| sg13g2_a22oi_1 | A2 (unconditional) | 32 | +0.80 % (+0.34 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.11 ps | pass |  |
+| sg13g2_a22oi_1 | B1 (unconditional) | 32 | +1.14 % (+0.42 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass | 5 points, delay 0.270 % short of the slowest |
+| sg13g2_a22oi_1 | B2 (unconditional) | 32 | +3.48 % (+1.27 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass | 4 points, delay 0.075 % short of the slowest |
+| sg13g2_a221oi_1 | A1_when_A2.nB1.nB2.nC1 | 34 | +1.17 % (+0.57 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.42 ps | pass |  |
+| sg13g2_a221oi_1 | A1_when_A2.nB1.B2.nC1 | 34 | +1.16 % (+0.54 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.33 ps | pass |  |
+| sg13g2_a221oi_1 | A1_when_A2.B1.nB2.nC1 | 34 | +0.90 % (+0.54 ps) | transition fall, 0.0771 ns, 0.0015 pF | 3.00 ps | pass |  |
+| sg13g2_a221oi_1 | A2_when_A1.nB1.nB2.nC1 | 34 | +1.36 % (+0.72 ps) | transition fall, 0.1353 ns, 0.0015 pF | 2.65 ps | pass |  |
+| sg13g2_a221oi_1 | A2_when_A1.nB1.B2.nC1 | 34 | +0.76 % (+0.35 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.30 ps | pass |  |
+| sg13g2_a221oi_1 | A2_when_A1.B1.nB2.nC1 | 34 | +1.19 % (+0.77 ps) | transition fall, 0.1353 ns, 0.0015 pF | 3.23 ps | pass |  |
+| sg13g2_a221oi_1 | B1_when_nA1.nA2.B2.nC1 | 34 | +1.47 % (+0.52 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | B1_when_nA1.A2.B2.nC1 | 34 | +1.33 % (+0.51 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | B1_when_A1.nA2.B2.nC1 | 34 | +0.94 % (+0.44 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.35 ps | pass |  |
+| sg13g2_a221oi_1 | B2_when_nA1.nA2.B1.nC1 | 34 | +0.96 % (+0.35 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | B2_when_nA1.A2.B1.nC1 | 34 | +0.98 % (+0.36 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | B2_when_A1.nA2.B1.nC1 | 34 | +0.71 % (+0.35 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.42 ps | pass |  |
+| sg13g2_a221oi_1 | C1_when_nA1.nA2.nB1.nB2 | 34 | +3.75 % (+1.45 ps) | transition rise, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | C1_when_nA1.nA2.nB1.B2 | 34 | +5.72 % (+1.20 ps) | transition fall, 0.0381 ns, 0.00375 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | C1_when_nA1.nA2.B1.nB2 | 34 | +6.97 % (+1.31 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | C1_when_nA1.A2.nB1.nB2 | 34 | +5.66 % (+1.19 ps) | transition fall, 0.0381 ns, 0.00375 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | C1_when_nA1.A2.nB1.B2 | 34 | +5.65 % (+1.18 ps) | transition fall, 0.0381 ns, 0.00375 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | C1_when_nA1.A2.B1.nB2 | 34 | +6.84 % (+1.29 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | C1_when_A1.nA2.nB1.nB2 | 34 | +6.88 % (+1.30 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | C1_when_A1.nA2.nB1.B2 | 34 | +6.84 % (+1.29 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | C1_when_A1.nA2.B1.nB2 | 34 | +4.15 % (+1.20 ps) | transition fall, 0.0381 ns, 0.0025 pF | 2.00 ps | pass |  |
+| sg13g2_a221oi_1 | A1 (unconditional) | 34 | +1.17 % (+0.57 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.42 ps | pass |  |
+| sg13g2_a221oi_1 | A2 (unconditional) | 34 | +1.36 % (+0.72 ps) | transition fall, 0.1353 ns, 0.0015 pF | 2.65 ps | pass |  |
+| sg13g2_a221oi_1 | B1 (unconditional) | 34 | +0.94 % (+0.44 ps) | transition fall, 0.0381 ns, 0.0015 pF | 2.35 ps | pass |  |
+| sg13g2_a221oi_1 | B2 (unconditional) | 34 | +0.71 % (+0.35 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.42 ps | pass |  |
+| sg13g2_a221oi_1 | C1 (unconditional) | 34 | +4.15 % (+1.20 ps) | transition fall, 0.0381 ns, 0.0025 pF | 2.00 ps | pass |  |
+| sg13g2_mux2_1 | A0_when_nA1.nS | 26 | -1.54 % (-0.61 ps) | transition fall, 0.2517 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_mux2_1 | A0_when_A1.nS | 26 | -2.01 % (-0.94 ps) | transition rise, 0.4851 ns, 0.002 pF | 2.35 ps | pass |  |
+| sg13g2_mux2_1 | A1_when_nA0.S | 26 | -1.55 % (-0.61 ps) | transition fall, 0.2517 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_mux2_1 | A1_when_A0.S | 26 | -2.00 % (-0.94 ps) | transition rise, 0.4851 ns, 0.002 pF | 2.34 ps | pass |  |
+| sg13g2_mux2_1 | S_when_nA0.A1 | 26 | -1.65 % (-0.71 ps) | transition rise, 0.9519 ns, 0.002 pF | 2.15 ps | pass |  |
+| sg13g2_mux2_1 | S_when_A0.nA1 | 26 | -0.56 % (-0.14 ps) | transition fall, 0.0576 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_mux2_1 | A0 (unconditional) | 26 | -12.22 % (-13.21 ps) | transition fall, 1.8852 ns, 0.009 pF | 5.41 ps | miss | 6 points, delay 0.478 % short of the slowest |
+| sg13g2_mux2_1 | A1 (unconditional) | 26 | -12.21 % (-13.20 ps) | transition fall, 1.8852 ns, 0.009 pF | 5.41 ps | miss | 6 points, delay 0.491 % short of the slowest |
+| sg13g2_mux2_1 | S (unconditional, positive_unate) | 26 | -1.65 % (-0.71 ps) | transition rise, 0.9519 ns, 0.002 pF | 2.15 ps | pass |  |
+| sg13g2_mux2_1 | S (unconditional, negative_unate) | 26 | -0.56 % (-0.14 ps) | transition fall, 0.0576 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_xnor2_1 | A_when_nB | 30 | +0.98 % (+0.33 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_xnor2_1 | A_when_B | 30 | -1.29 % (-0.61 ps) | transition rise, 0.9519 ns, 0.0015 pF | 2.38 ps | pass |  |
+| sg13g2_xnor2_1 | B_when_nA | 30 | +1.53 % (+0.41 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_xnor2_1 | B_when_A | 30 | -0.94 % (-0.37 ps) | transition rise, 0.4851 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_xnor2_1 | A (unconditional, positive_unate) | 30 | -1.29 % (-0.61 ps) | transition rise, 0.9519 ns, 0.0015 pF | 2.38 ps | pass |  |
+| sg13g2_xnor2_1 | A (unconditional, negative_unate) | 30 | +0.98 % (+0.33 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_xnor2_1 | B (unconditional, positive_unate) | 30 | -0.94 % (-0.37 ps) | transition rise, 0.4851 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_xnor2_1 | B (unconditional, negative_unate) | 30 | +1.53 % (+0.41 ps) | transition fall, 0.0771 ns, 0.0015 pF | 2.00 ps | pass |  |
+| sg13g2_nor3_2 | A_when_nB.nC | 34 | +5.42 % (+1.15 ps) | transition fall, 0.0381 ns, 0.00475 pF | 2.00 ps | pass |  |
+| sg13g2_nor3_2 | B_when_nA.nC | 34 | +6.06 % (+1.13 ps) | transition fall, 0.0381 ns, 0.00475 pF | 2.00 ps | pass |  |
+| sg13g2_nor3_2 | C_when_nA.nB | 34 | +6.17 % (+1.18 ps) | transition fall, 0.0381 ns, 0.0075 pF | 2.00 ps | pass |  |
+| sg13g2_nor3_2 | A (unconditional) | 34 | +5.42 % (+1.15 ps) | transition fall, 0.0381 ns, 0.00475 pF | 2.00 ps | pass |  |
+| sg13g2_nor3_2 | B (unconditional) | 34 | +6.06 % (+1.13 ps) | transition fall, 0.0381 ns, 0.00475 pF | 2.00 ps | pass |  |
+| sg13g2_nor3_2 | C (unconditional) | 34 | +6.17 % (+1.18 ps) | transition fall, 0.0381 ns, 0.0075 pF | 2.00 ps | pass |  |
+| sg13g2_buf_8 | A | 26 | -2.27 % (-0.81 ps) | transition rise, 0.4851 ns, 0.0125 pF | 2.00 ps | pass |  |
+| sg13g2_buf_8 | A (unconditional) | 26 | -2.27 % (-0.81 ps) | transition rise, 0.4851 ns, 0.0125 pF | 2.00 ps | pass |  |
+
+## Points added
+
+| cell | slews added (ns) | loads added (pF) |
+|---|---|---|
+| sg13g2_inv_1 | 0.0576 | 0.002, 0.0045, 0.009 |
+| sg13g2_nand2_1 | 0.0576 | 0.002, 0.0045, 0.009 |
+| sg13g2_a22oi_1 | 0.0576 | 0.002, 0.0045 |
+| sg13g2_a221oi_1 | 0.0576 | 0.002, 0.0045, 0.009 |
+| sg13g2_mux2_1 | none | none |
+| sg13g2_xnor2_1 | 0.0576 | 0.002 |
+| sg13g2_nor3_2 | 0.0576 | 0.0035, 0.009, 0.018 |
+| sg13g2_buf_8 | none | none |
+
+## Left out of the library
+
+| pending key | error | reason |
+|---|---|---|
+| arc:sg13g2_mux2_1/typ/A0-X/unconditional | -12.2 % | held-out -12.2 % (-13.2 ps, bound 5.4 ps) at transition fall at 1.8852 ns, 0.009 pF |
+| arc:sg13g2_mux2_1/typ/A1-X/unconditional | -12.2 % | held-out -12.2 % (-13.2 ps, bound 5.4 ps) at transition fall at 1.8852 ns, 0.009 pF |
+
+## Pin capacitance
+
+| cell | pin | whole run rise (fF) | whole run fall (fF) | ramp rise (fF) | ramp fall (fF) | kit rise (fF) | kit fall (fF) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | 3.749 | 3.749 | 3.601 | 3.451 | 2.919 | 2.816 |
+| sg13g2_nand2_1 | A | 3.749 | 3.749 | 3.127 | 3.402 | 2.928 | 2.844 |
+| sg13g2_nand2_1 | B | 3.693 | 3.618 | 3.364 | 3.253 | 3.096 | 2.860 |
+| sg13g2_a22oi_1 | A1 | 3.598 | 3.673 | 2.933 | 3.202 | 3.081 | 3.127 |
+| sg13g2_a22oi_1 | A2 | 3.542 | 3.550 | 3.258 | 3.176 | 3.147 | 3.044 |
+| sg13g2_a22oi_1 | B1 | 3.694 | 3.623 | 3.329 | 2.826 | 3.175 | 2.901 |
+| sg13g2_a22oi_1 | B2 | 3.749 | 3.749 | 3.059 | 2.889 | 3.079 | 2.952 |
+| sg13g2_a221oi_1 | A1 | 3.577 | 3.664 | 2.901 | 3.197 | 2.941 | 2.992 |
+| sg13g2_a221oi_1 | A2 | 3.522 | 3.542 | 3.225 | 3.192 | 3.051 | 2.954 |
+| sg13g2_a221oi_1 | B1 | 3.597 | 3.673 | 2.969 | 3.029 | 2.916 | 2.933 |
+| sg13g2_a221oi_1 | B2 | 3.542 | 3.550 | 3.277 | 3.021 | 3.085 | 2.956 |
+| sg13g2_a221oi_1 | C1 | 3.749 | 3.749 | 3.464 | 2.707 | 2.933 | 2.778 |
+| sg13g2_mux2_1 | A0 | 3.524 | 3.524 | 3.507 | 3.431 | 2.823 | 2.738 |
+| sg13g2_mux2_1 | A1 | 3.524 | 3.524 | 3.507 | 3.431 | 2.927 | 2.842 |
+| sg13g2_mux2_1 | S | 5.781 | 5.778 | 5.430 | 5.428 | 5.097 | 5.004 |
+| sg13g2_xnor2_1 | A | 5.792 | 5.755 | 5.671 | 5.576 | 5.655 | 5.589 |
+| sg13g2_xnor2_1 | B | 5.070 | 5.017 | 4.930 | 4.807 | 5.110 | 5.067 |
+| sg13g2_nor3_2 | A | 6.427 | 6.585 | 5.927 | 5.869 | 5.694 | 5.825 |
+| sg13g2_nor3_2 | B | 6.457 | 6.601 | 6.054 | 5.446 | 5.750 | 5.753 |
+| sg13g2_nor3_2 | C | 6.719 | 6.720 | 6.429 | 4.836 | 5.743 | 5.401 |
+| sg13g2_buf_8 | A | 9.690 | 9.690 | 9.674 | 9.661 | 8.709 | 8.423 |
