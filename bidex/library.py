@@ -1,7 +1,4 @@
-import datetime
 import json
-import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,26 +11,7 @@ from bidex.liberty import liberty_text
 from bidex.pending import arc_key, cell_key
 from bidex.playback import play_cell, receiver_capacitance, report
 from bidex.pool import Pool
-
-
-# RUN LINE
-
-def commit_text():
-    root = Path(__file__).resolve().parent.parent
-    try:
-        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "outside a git checkout"
-    return f"at commit {head}" + (" with local changes" if changed else "")
-
-
-def run_line(args):
-    """Which run wrote a report, so that a figure quoted from it names its run."""
-    return (f"Written by `bidex library {args.cells} --corner {args.corner} --jobs {args.jobs}` {commit_text()}, "
-            f"on a machine of {os.cpu_count()} cores, {datetime.date.today().isoformat()}.")
+from bidex.runs import run_line
 
 
 # CELL FILES
@@ -157,7 +135,7 @@ def library_command(kit, args):
         path = Path(args.build) / "ecsm" / corner.name / f"{model.cell}.lib"
         played[model.cell] = play_cell(kit, cell, corner, path, pool, receiver)
     write_atomic(Path(args.build) / "playback" / corner.name / "report.md",
-                 run_line(args) + "\n\n" + report([result for results in played.values() for result in results], receiver))
+                 run_line(f"bidex library {args.cells} --corner {args.corner} --jobs {args.jobs}") + "\n\n" + report([result for results in played.values() for result in results], receiver))
 
     # LEFT OUT
     left_out = []
@@ -177,7 +155,7 @@ def library_command(kit, args):
     write_atomic(folder / f"bidex_{corner.name}.leftout.json",
                  json.dumps({"corner": corner.name, "cells": [model.cell for model in models],
                              "left_out": left_out}, indent=1) + "\n")
-    write_atomic(folder / f"bidex_{corner.name}.heldout.md", run_line(args) + "\n\n" + held_out_report(kit, corner.name, models, left_out))
+    write_atomic(folder / f"bidex_{corner.name}.heldout.md", run_line(f"bidex library {args.cells} --corner {args.corner} --jobs {args.jobs}") + "\n\n" + held_out_report(kit, corner.name, models, left_out))
     runs = f"{len(passed)} cells, {pool.decks_run} decks run and {pool.cache_hits} from the cache"
     path = folder / f"bidex_{corner.name}.lib"
     write_atomic(path, liberty_text(kit.header(corner.name), corner, passed, runs))

@@ -7,6 +7,7 @@ from bidex.files import write_atomic
 from bidex.kit import read_cell_list
 from bidex.matrix import CLASSES, matrix_for, resistance_text, write_matrix
 from bidex.pool import Pool
+from bidex.runs import run_line
 from bidex.switch import claim_misses
 from bidex.udfm import read_udfm, resimulate
 
@@ -54,8 +55,8 @@ def claim_section(cell, misses):
     return lines
 
 
-def findings_text(cell, matrix, checks, misses):
-    lines = [f"# Findings for {cell.name}", "",
+def findings_text(cell, matrix, checks, misses, run):
+    lines = [f"# Findings for {cell.name}", "", run, "",
              f"Resistances: {', '.join(resistance_text(r, matrix.model) for r in matrix.resistances)}. "
              f"Patterns are written in the order {' '.join(cell.inputs)}.", ""]
     lines += targets_section(cell, matrix, checks) + [""]
@@ -65,8 +66,8 @@ def findings_text(cell, matrix, checks, misses):
     return "\n".join(lines) + "\n"
 
 
-def summary_text(results):
-    lines = ["# Findings summary", "", "| cell | resistance | " + " | ".join(CLASSES) +
+def summary_text(results, run):
+    lines = ["# Findings summary", "", run, "", "| cell | resistance | " + " | ".join(CLASSES) +
              " | marginal | state-dependent | UDFM tests agreeing | claim misses |",
              "|---|---|" + "---|" * len(CLASSES) + "---|---|---|---|"]
     for cell, matrix, checks, misses in results:
@@ -87,6 +88,7 @@ def qa_command(kit, args):
     pool = Pool(kit, args.build, args.jobs)
     corner = kit.corner("typ")
     folder = Path(args.build) / "qa"
+    run = run_line(f"bidex qa {args.cells} --ref {args.ref} --jobs {args.jobs}")
     results = []
     for name in names:
         cell = kit.cell(name)
@@ -96,10 +98,10 @@ def qa_command(kit, args):
         faults = read_udfm(path).get(cell.name, {})
         checks = resimulate(kit, cell, corner, faults, defect_list(cell, r_short=args.r_short), pool)
         misses = claim_misses(cell, matrix.switch)
-        write_atomic(folder / f"{cell.name}.md", findings_text(cell, matrix, checks, misses))
+        write_atomic(folder / f"{cell.name}.md", findings_text(cell, matrix, checks, misses, run))
         results.append((cell, matrix, checks, misses))
         print(f"bidex: {cell.name}: findings written to {folder / (cell.name + '.md')}", file=sys.stderr)
-    write_atomic(folder / "summary.md", summary_text(results))
+    write_atomic(folder / "summary.md", summary_text(results, run))
     wrong = [(cell.name, check) for cell, _, checks, _ in results for check in checks if not check.agrees]
     if wrong:
         listed = "; ".join(f"{name} {check.defect} at {check.pattern} reads {check.read}" for name, check in wrong)

@@ -1,15 +1,12 @@
-import argparse
 import re
 import subprocess
-from pathlib import Path
 
-from bidex import library
-from bidex.library import commit_text, run_line
+from bidex import runs
+from bidex.runs import commit_text, run_line
 
 
 def test_the_run_line_names_the_command_the_commit_the_cores_and_the_date():
-    args = argparse.Namespace(cells=Path("cells_ci.txt"), corner="typ", jobs=2)
-    line = run_line(args)
+    line = run_line("bidex library cells_ci.txt --corner typ --jobs 2")
     assert line.startswith("Written by `bidex library cells_ci.txt --corner typ --jobs 2` at commit ")
     assert re.search(r"on a machine of \d+ cores, \d{4}-\d\d-\d\d\.$", line)
 
@@ -18,5 +15,5 @@ def test_a_run_outside_a_git_checkout_says_so(monkeypatch):
     def no_git(*arguments, **options):
         raise subprocess.CalledProcessError(128, "git")
 
-    monkeypatch.setattr(library.subprocess, "run", no_git)
+    monkeypatch.setattr(runs.subprocess, "run", no_git)
     assert commit_text() == "outside a git checkout"

@@ -44,20 +44,36 @@ The claim of "Why the matrix needs a circuit simulator" holds for single-stage s
 
 ## Figures
 
-The counts below come from `bidex --jobs 4 matrix sg13g2_nand2_1` and `bidex --jobs 4 matrix sg13g2_a22oi_1` with the default resistances, run at commit 329e9a7 on an 8-core machine on 2026-12-22. CI does not run these matrices yet.
+The counts below come from `bidex --jobs 6 qa cells.txt` at commit 5d54369 on an 8-core machine on 2026-12-22, which took 23 s. CI runs the same command on its sample cells (`cells_ci.txt`), and `make release` on all eight.
 
 | cell | resistance | covered | uncovered | needs a pair | never wrong | marginal entries | state-dependent entries |
 |---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 1 kOhm | 3 | 0 | 2 | 1 | 0 | 0 |
+| sg13g2_inv_1 | 10 kOhm | 1 | 0 | 2 | 3 | 0 | 0 |
 | sg13g2_nand2_1 | 1 kOhm | 6 | 0 | 4 | 3 | 1 | 0 |
 | sg13g2_nand2_1 | 10 kOhm | 2 | 0 | 4 | 7 | 0 | 0 |
 | sg13g2_a22oi_1 | 1 kOhm | 15 | 3 | 8 | 4 | 14 | 0 |
 | sg13g2_a22oi_1 | 10 kOhm | 4 | 0 | 8 | 18 | 4 | 0 |
+| sg13g2_a221oi_1 | 1 kOhm | 19 | 2 | 10 | 9 | 16 | 0 |
+| sg13g2_a221oi_1 | 10 kOhm | 5 | 0 | 10 | 25 | 12 | 0 |
+| sg13g2_mux2_1 | 1 kOhm | 25 | 8 | 13 | 13 | 8 | 1 |
+| sg13g2_mux2_1 | 10 kOhm | 3 | 3 | 12 | 41 | 0 | 0 |
+| sg13g2_xnor2_1 | 1 kOhm | 7 | 12 | 10 | 11 | 3 | 0 |
+| sg13g2_xnor2_1 | 10 kOhm | 1 | 4 | 10 | 25 | 1 | 0 |
+| sg13g2_nor3_2 | 1 kOhm | 7 | 0 | 6 | 8 | 3 | 0 |
+| sg13g2_nor3_2 | 10 kOhm | 3 | 0 | 6 | 12 | 0 | 0 |
+| sg13g2_buf_8 | 1 kOhm | 3 | 0 | 4 | 6 | 2 | 0 |
+| sg13g2_buf_8 | 10 kOhm | 2 | 0 | 4 | 7 | 0 | 0 |
 
-The short from net1 to net2 of sg13g2_a22oi_1 reads 0.484 V at 0101 and 1010 with 1 kOhm, so it is uncovered with row {0101, 1010}, and 1.054 V with 10 kOhm, where it is never wrong.
+- The 222 defects of the plan are all there, each class row summing to the cell's count.
+- The short from net1 to net2 of sg13g2_a22oi_1 reads 0.484 V at 0101 and 1010 with 1 kOhm, so it is uncovered with row {0101, 1010}, and 1.054 V with 10 kOhm, where it is never wrong.
+- The one state-dependent entry is the short from X to Sb of sg13g2_mux2_1 at A0=1, A1=0, S=0 with 1 kOhm. It needs a pair and detects nothing.
+- The UDFM files of the four cells with uncovered rows hold 39 tests, and all 39 read their stated output again in the re-simulation.
+- The switch claim misses in 50 entries, all X: 40 in sg13g2_mux2_1, 8 in sg13g2_xnor2_1 and 2 in sg13g2_buf_8. The other five cells have none.
 
 ### Toy counts
 
-`bidex matrix sg13g2_a22oi_1 --model linear --r-short 0.5,1,2`, run at the same commit on the same day, gives the page's toy counts at R_s = 0.5 and differs from them at R_s = 1 and 2. `tests/test_linear.py` asserts the counts at R_s = 0.5 and prints the differences at the other two values without failing on them.
+`bidex matrix sg13g2_a22oi_1 --model linear --r-short 0.5,1,2`, run at commit 329e9a7 on the same machine on the same day, gives the page's toy counts at R_s = 0.5 and differs from them at R_s = 1 and 2. `tests/test_linear.py` asserts the counts at R_s = 0.5 and prints the differences at the other two values without failing on them.
 
 | R_s | covered | uncovered | needs a pair | never wrong |
 |---|---|---|---|---|
