@@ -23,6 +23,18 @@ def resistance_list(text):
     return tuple(values)
 
 
+def margin_argument(text):
+    """A margin as 10% or 10, in percent."""
+    value = text.strip().removesuffix("%").strip()
+    try:
+        margin = float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a margin in percent: {text!r}") from None
+    if not margin > 0:
+        raise argparse.ArgumentTypeError(f"the margin must be positive: {text!r}")
+    return margin
+
+
 def shared_options(parser, default):
     """--kit, --build and --jobs, read before the command or after it."""
     value = (lambda given: given) if default else (lambda given: argparse.SUPPRESS)
@@ -80,6 +92,8 @@ def _parser():
     qa.add_argument("cells", type=Path)
     qa.add_argument("--ref", choices=("shipped",), default="shipped", help="the Liberty the arcs are compared with")
     qa.add_argument("--r-short", type=resistance_list, default=(1e3, 1e4))
+    qa.add_argument("--delay-margin", type=margin_argument, default=10.0,
+                    help="delay or slew shift in percent past which a defect is a finding (10%% or 10)")
 
     pending = command("pending", "check the left-out arcs and cells against the pending list")
     pending.add_argument("--corner", default="typ")

@@ -3,13 +3,11 @@ import statistics
 from liberty.types import Attribute, EscapedString, Group
 
 from bidex import __version__
-from bidex.model import EDGES, FRACTIONS
+from bidex.model import EDGES, FRACTIONS, TABLES
 
 DELAY_TEMPLATE = "bidex_delay_{slews}x{loads}"
 POWER_TEMPLATE = "bidex_power_{slews}x{loads}"
 PASSIVE_TEMPLATE = "bidex_passive_{slews}"
-TABLES = (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
-          ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall"))
 HEADER_ATTRIBUTES = (
     "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
     "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",

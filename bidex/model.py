@@ -6,6 +6,8 @@ from bidex.errors import LibertyError
 
 FRACTIONS = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98)
 EDGES = ("rise", "fall")
+TABLES = (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
+          ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall"))
 
 
 @dataclass

@@ -1,22 +1,18 @@
 import sys
 from pathlib import Path
 
-from bidex.defects import defect_list
+from bidex.defect_timing import FINGER_CELLS, past_margin, shifts, targets, time_targets
+from bidex.defects import defect_list, ohms
 from bidex.errors import BidexError
 from bidex.files import write_atomic
 from bidex.kit import read_cell_list
 from bidex.matrix import CLASSES, matrix_for, resistance_text, write_matrix
+from bidex.model import read_model
 from bidex.pool import Pool
 from bidex.runs import run_line
+from bidex.shipped import BOUND_PCT, arc_errors, outside_bound, section, unmatched_arcs, write_histogram_png
 from bidex.switch import claim_misses
 from bidex.udfm import read_udfm, resimulate
-
-NOT_BUILT = {
-    "Delay defects": "plan:defect_timing",
-    "Weak drive": "plan:finger_opens",
-    "Arcs against the shipped tables": "plan:histogram",
-}
-
 
 # SECTIONS
 
@@ -45,6 +41,58 @@ def targets_section(cell, matrix, checks):
     return lines
 
 
+def shift_row(shift):
+    point = shift.good
+    level = f"{shift.defective.level:.3f}"
+    resistance = "" if shift.target.resistance is None else ohms(shift.target.resistance)
+    return (f"| {shift.target.label.split(' at ')[0]} | {resistance} | {point.arc} | {point.slew:g} | {point.load:g} | "
+            f"{point.edge} | {shift.good_value * 1e3:.2f} | {shift.defective_value * 1e3:.2f} | "
+            f"{shift.shift_pct:+.1f} % | {level} |")
+
+
+def delay_section(cell, timed, found, margin_pct):
+    lines = ["## Delay defects", ""]
+    plain = [(target, timings) for target, timings in timed if target.defect.kind != "finger_open"]
+    arcs = len({timing.arc for _, timings in plain for timing in timings})
+    flagged = past_margin([shift for shift in found if shift.target.defect.kind != "finger_open"], margin_pct)
+    lines.append(f"{len(plain)} defects with a correct static row, each at every resistance where its row is "
+                 f"correct, were timed on {arcs} conditional arc{'s' if arcs != 1 else ''} at the kit index pairs "
+                 f"(1, 1), (3, 3) and (5, 5), "
+                 f"both output edges, and measured at the 50 % crossing. {len(flagged)} move a delay by more than "
+                 f"{margin_pct:g} %; each needs a two-pattern test. The largest shift of each is given with the "
+                 "level the output settles at.")
+    if flagged:
+        lines += ["", "| defect | resistance | arc | slew (ns) | load (pF) | output edge | good delay (ps) | "
+                  "defective delay (ps) | shift | settled level (V) |", "|---|---|---|---|---|---|---|---|---|---|"]
+        lines += [shift_row(shift) for shift in flagged]
+    return lines
+
+
+def weak_drive_section(cell, timed, found, margin_pct):
+    lines = ["## Weak drive", ""]
+    fingers = [target for target, _ in timed if target.defect.kind == "finger_open"]
+    if not fingers:
+        return lines + [f"No finger open of {cell.name} is timed; the plan times them for {', '.join(FINGER_CELLS)}."]
+    lines += [f"Each open finger of an output device leaves the device as one line with a finger fewer. The fingers "
+              f"of one device give the same netlist, so each device is timed once for all its fingers. The largest "
+              f"delay and slew shift of each are given; past the {margin_pct:g} % margin, the finger open is a "
+              "weak-drive finding.", "",
+              "| fingers | quantity | arc | slew (ns) | load (pF) | output edge | good (ps) | defective (ps) | shift | "
+              "finding |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for target in fingers:
+        for quantity in ("delay", "transition"):
+            own = [shift for shift in found if shift.target == target and shift.quantity == quantity]
+            worst = max(own, key=lambda shift: abs(shift.shift_pct))
+            point = worst.good
+            verdict = "weak drive" if abs(worst.shift_pct) > margin_pct else "within the margin"
+            lines.append(f"| {target.defect.device}, {len(target.names)} fingers | "
+                         f"{'slew' if quantity == 'transition' else 'delay'} | "
+                         f"{point.arc} | {point.slew:g} | {point.load:g} | {point.edge} | "
+                         f"{worst.good_value * 1e3:.2f} | {worst.defective_value * 1e3:.2f} | "
+                         f"{worst.shift_pct:+.1f} % | {verdict} |")
+    return lines
+
+
 def claim_section(cell, misses):
     lines = ["## Switch-level claim", ""]
     if not misses:
@@ -55,29 +103,36 @@ def claim_section(cell, misses):
     return lines
 
 
-def findings_text(cell, matrix, checks, misses, run):
+def findings_text(cell, matrix, checks, misses, run, timing, margin_pct, shipped_lines):
+    good, timed, found = timing
     lines = [f"# Findings for {cell.name}", "", run, "",
              f"Resistances: {', '.join(resistance_text(r, matrix.model) for r in matrix.resistances)}. "
-             f"Patterns are written in the order {' '.join(cell.inputs)}.", ""]
+             f"Delay margin: {margin_pct:g} %. Patterns are written in the order {' '.join(cell.inputs)}.", ""]
     lines += targets_section(cell, matrix, checks) + [""]
-    for title, row in NOT_BUILT.items():
-        lines += [f"## {title}", "", f"Not built yet. The pending row `{row}` stands for it.", ""]
+    lines += delay_section(cell, timed, found, margin_pct) + [""]
+    lines += weak_drive_section(cell, timed, found, margin_pct) + [""]
+    lines += shipped_lines + [""]
     lines += claim_section(cell, misses)
     return "\n".join(lines) + "\n"
 
 
-def summary_text(results, run):
-    lines = ["# Findings summary", "", run, "", "| cell | resistance | " + " | ".join(CLASSES) +
-             " | marginal | state-dependent | UDFM tests agreeing | claim misses |",
-             "|---|---|" + "---|" * len(CLASSES) + "---|---|---|---|"]
-    for cell, matrix, checks, misses in results:
+def summary_text(results, run, margin_pct):
+    lines = ["# Findings summary", "", run, "", f"Delay margin: {margin_pct:g} %.", "",
+             "| cell | resistance | " + " | ".join(CLASSES) +
+             " | marginal | state-dependent | UDFM tests agreeing | claim misses | delay defects | weak drive | "
+             f"arcs outside {BOUND_PCT:g} % of the kit |",
+             "|---|---|" + "---|" * len(CLASSES) + "---|---|---|---|---|---|---|"]
+    for cell, matrix, checks, misses, timing, outside in results:
         agreeing = f"{sum(check.agrees for check in checks)} of {len(checks)}"
+        found = timing[2]
+        delay = len(past_margin([s for s in found if s.target.defect.kind != "finger_open"], margin_pct))
+        weak = len(past_margin([s for s in found if s.target.defect.kind == "finger_open"], margin_pct))
         for resistance in matrix.resistances:
             counts = matrix.counts(resistance)
             marginal, dependent = matrix.marks(resistance)
             lines.append(f"| {cell.name} | {resistance_text(resistance, matrix.model)} | "
                          + " | ".join(str(counts[name]) for name in CLASSES)
-                         + f" | {marginal} | {dependent} | {agreeing} | {len(misses)} |")
+                         + f" | {marginal} | {dependent} | {agreeing} | {len(misses)} | {delay} | {weak} | {outside} |")
     return "\n".join(lines) + "\n"
 
 
@@ -88,7 +143,14 @@ def qa_command(kit, args):
     pool = Pool(kit, args.build, args.jobs)
     corner = kit.corner("typ")
     folder = Path(args.build) / "qa"
-    run = run_line(f"bidex qa {args.cells} --ref {args.ref} --jobs {args.jobs}")
+    margin = args.delay_margin
+    run = run_line(f"bidex qa {args.cells} --ref {args.ref} --delay-margin {margin:g}% --jobs {args.jobs}")
+    # The arcs are compared from the cell models of the library run, so they must exist before any deck runs.
+    models = {name: Path(args.build) / "ecsm" / corner.name / f"{name}.json" for name in names}
+    missing = [str(path) for path in models.values() if not path.is_file()]
+    if missing:
+        raise BidexError(f"no cell model {', '.join(missing)}; run bidex library on the same cells first")
+
     results = []
     for name in names:
         cell = kit.cell(name)
@@ -98,11 +160,23 @@ def qa_command(kit, args):
         faults = read_udfm(path).get(cell.name, {})
         checks = resimulate(kit, cell, corner, faults, defect_list(cell, r_short=args.r_short), pool)
         misses = claim_misses(cell, matrix.switch)
-        write_atomic(folder / f"{cell.name}.md", findings_text(cell, matrix, checks, misses, run))
-        results.append((cell, matrix, checks, misses))
+        good, timed = time_targets(kit, cell, corner, targets(cell, matrix), pool)
+        timing = (good, timed, shifts(good, timed, ("delay", "transition")))
+
+        # ARCS AGAINST THE SHIPPED TABLES
+        model = read_model(models[name])
+        errors = arc_errors(kit, model, corner.name)
+        png = folder / f"{cell.name}_hist.png"
+        write_histogram_png(errors, png)
+        shipped_lines = section(errors, BOUND_PCT, png.name, unmatched_arcs(kit, model, corner.name))
+        outside = len(outside_bound(errors, BOUND_PCT))
+
+        write_atomic(folder / f"{cell.name}.md",
+                     findings_text(cell, matrix, checks, misses, run, timing, margin, shipped_lines))
+        results.append((cell, matrix, checks, misses, timing, outside))
         print(f"bidex: {cell.name}: findings written to {folder / (cell.name + '.md')}", file=sys.stderr)
-    write_atomic(folder / "summary.md", summary_text(results, run))
-    wrong = [(cell.name, check) for cell, _, checks, _ in results for check in checks if not check.agrees]
+    write_atomic(folder / "summary.md", summary_text(results, run, margin))
+    wrong = [(cell.name, check) for cell, _, checks, _, _, _ in results for check in checks if not check.agrees]
     if wrong:
         listed = "; ".join(f"{name} {check.defect} at {check.pattern} reads {check.read}" for name, check in wrong)
         raise BidexError(f"{len(wrong)} UDFM tests disagree with their re-simulation: {listed}")

@@ -38,15 +38,22 @@ def watched_nets(cell):
 
 # DEFECTIVE NETLIST
 
-def _device_line(device, drain=None, gate=None):
-    params = [f"w={device.w:.9g}", f"l={device.l:.9g}", f"ng={device.ng}"]
-    params += [f"{key}={value:.9g}" for key, value in device.params if key != "m"]
+FINGER_SCALED = ("ad", "as", "pd", "ps")
+
+
+def _device_line(device, drain=None, gate=None, fingers=None):
+    """A device line; with fingers, w and the diffusion figures shrink by fingers / ng and l stays."""
+    fingers = device.ng if fingers is None else fingers
+    share = fingers / device.ng
+    params = [f"w={device.w * share:.9g}", f"l={device.l:.9g}", f"ng={fingers}"]
+    params += [f"{key}={value * share if key in FINGER_SCALED else value:.9g}" for key, value in device.params
+               if key != "m"]
     return " ".join([device.name, drain or device.drain, gate or device.gate, device.source, device.bulk,
                      device.model] + params)
 
 
 def defective_lines(cell, defect):
-    """The kit SPICE devices with the defect's SPICE model applied; the line of a finger open keeps one device."""
+    """The kit SPICE devices with the defect's SPICE model applied."""
     by_cdl = {"M" + device.name[1:]: device for device in cell.spice_devices}
     if defect is not None and defect.device is not None and defect.device not in by_cdl:
         raise BidexError(f"cell {cell.name}: defect {defect.name} names no device of {cell.spice_path}")
@@ -59,7 +66,9 @@ def defective_lines(cell, defect):
         elif hit and defect.kind == "stuck_on":
             lines.append(_device_line(device, gate="VDD" if device.kind == "nmos" else "VSS"))
         elif hit and defect.kind == "finger_open":
-            raise BidexError(f"cell {cell.name}: {defect.name} has no static SPICE row to resolve")
+            # Keep the device as one line with a finger fewer, because splitting it into ng = 1 instances
+            # adds PSP edge capacitance and moves the good cell by 3 % to 6 %.
+            lines.append(_device_line(device, fingers=device.ng - 1))
         else:
             lines.append(_device_line(device))
     if defect is not None and defect.kind == "short":
@@ -76,6 +85,8 @@ def _copy_name(index, start):
 
 def resolve_deck(kit, cell, corner, defect, wanted, resistances):
     """One deck per defect: a cell copy per pattern and starting state, one op per resistance."""
+    if defect is not None and defect.kind == "finger_open":
+        raise BidexError(f"cell {cell.name}: {defect.name} has no static SPICE row to resolve")
     head, block = deck_template("dc_patterns.sp")
     vdd = corner.vdd
     states = good_states(cell)

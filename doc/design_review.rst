@@ -25,8 +25,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - R3
      - high
      - Defective outputs that settle short of the rail stop the 0.98 rule, and shorts good only at 10 kOhm are never timed.
-     - Not built yet. The pending row ``plan:defect_timing`` stands for it.
-     - none yet
+     - Defective runs are measured at the 50 % crossing only, with the settled level reported, and a defect is timed at each resistance where its static row is correct.
+     - ``tests/test_defect_timing.py`` (the stuck-on A1 PMOS timed with Y settling at 0.474 V and its delay against a deck written in the test, the net1-net2 short timed at 10 kOhm and not at 1 kOhm, a run that never crosses 50 % stops naming the defect)
    * - R4
      - high
      - The AOI22 case used the page's bit order, which differs from the kit cell's.
@@ -40,8 +40,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - R6
      - high
      - Splitting an ng=8 device into eight instances moves the good buf_8 by 3 % to 6 %.
-     - ``bidex defects --fingers`` lists the 16 finger opens of sg13g2_buf_8. Their simulation is not built yet, and the pending row ``plan:finger_opens`` stands for it.
-     - ``tests/test_defects.py`` (the finger-open list only)
+     - A finger open is the same device line with ng − 1 and w, ad, as, pd and ps scaled by (ng − 1)/ng, timed against the unchanged kit cell. The eight fingers of one device share one netlist and one deck.
+     - ``tests/test_resolve.py`` (the scaled line), ``tests/test_defect_timing.py`` (one open XN1 finger moves the fall slew past the 10 % margin, and a margin just above and below the shift flips the finding), ``tests/test_qa.py`` (the weak-drive section of sg13g2_buf_8)
    * - R7
      - high
      - One DC point misreads bistable and marginal two-stage entries.
@@ -155,5 +155,5 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - N5
      - medium
      - The CI sample lacked sg13g2_buf_8, its own load index and its finger opens, and the plan gave sg13g2_a22oi_1 nine conditional arcs.
-     - sg13g2_buf_8 is in the CI sample, whose signoff run reads its own load index up to 2.4 pF. Its finger opens are not simulated yet (``plan:finger_opens``).
+     - sg13g2_buf_8 is in the CI sample, whose signoff run reads its own load index up to 2.4 pF, and CI's ``bidex qa`` times its finger opens.
      - ``tests/test_ci_sample.py``, ``tests/test_ecsm.py`` (12 conditional arcs of sg13g2_a22oi_1), and the 2-core CI time below

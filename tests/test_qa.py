@@ -8,7 +8,9 @@ import pytest
 from bidex.cli import main
 from bidex.errors import BidexError
 from bidex.kit import read_cell_list
-from bidex.matrix import CLASSES, matrix_for, read_matrix
+from bidex.matrix import CLASSES, matrix_for, read_matrix, write_matrix
+from bidex.pool import Pool
+from bidex.switch import claim_misses
 from bidex.udfm import read_udfm, resimulate, udfm_faults, udfm_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,10 +19,22 @@ SECTIONS = ("## Cell-aware targets", "## Delay defects", "## Weak drive", "## Ar
             "## Switch-level claim")
 
 
+QA_CELLS = ("sg13g2_inv_1", "sg13g2_buf_8")
+
+
 @pytest.fixture(scope="session")
-def qa_build(tmp_path_factory):
+def qa_build(kit, tmp_path_factory):
+    """Matrices and UDFM files of every cell, and the whole of bidex qa on two one-arc cells."""
     build = tmp_path_factory.mktemp("qa") / "build"
-    assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "qa", str(ROOT / "cells.txt")]) == 0
+    pool = Pool(kit, build, jobs=os.cpu_count() or 1, quiet=True)
+    for name in CELLS:
+        cell = kit.cell(name)
+        write_matrix(cell, matrix_for(kit, cell, (1e3, 1e4), "spice", pool), build)
+    listed = build / "qa_cells.txt"
+    listed.write_text("\n".join(QA_CELLS) + "\n")
+    for name in QA_CELLS:
+        assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "ecsm", name]) == 0
+    assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "qa", str(listed)]) == 0
     return build
 
 
@@ -60,7 +74,7 @@ def test_merged_rows_and_classes_agree_with_a_second_count(qa_build, name):
         assert again[resistance] == (len(matrix.rows[resistance]), matrix.counts(resistance)), name
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", QA_CELLS)
 def test_every_findings_file_has_every_section_and_its_udfm_file(qa_build, name):
     text = (qa_build / "qa" / f"{name}.md").read_text()
     positions = [text.index(section) for section in SECTIONS]
@@ -71,21 +85,38 @@ def test_every_findings_file_has_every_section_and_its_udfm_file(qa_build, name)
     assert (qa_build / "matrix" / f"{name}.udfm").is_file()
 
 
+def test_qa_without_the_cell_models_fails_before_any_run(tmp_path, capsys):
+    listed = tmp_path / "cells.txt"
+    listed.write_text("sg13g2_inv_1\n")
+    assert main(["--build", str(tmp_path / "build"), "qa", str(listed)]) == 1
+    assert "no cell model" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "matrix").exists()
+
+
 def test_the_summary_names_every_cell_at_both_resistances(qa_build):
     text = (qa_build / "qa" / "summary.md").read_text()
-    for name in CELLS:
+    for name in QA_CELLS:
         assert len(re.findall(rf"^\| {name} \| (1|10) kOhm \|", text, re.MULTILINE)) == 2
+    assert "Delay margin: 10 %." in text and text.startswith("# Findings summary\n\nWritten by `bidex qa ")
 
 
-def test_claim_misses_are_listed_in_the_findings(qa_build, record_property):
+def test_claim_misses_are_listed(kit, qa_build, record_property):
     found = {}
     for name in CELLS:
-        text = (qa_build / "qa" / f"{name}.md").read_text()
-        claim = text[text.index("## Switch-level claim"):]
-        found[name] = len(re.findall(r"^\| (?!defect|---)", claim, re.MULTILINE))
+        matrix = read_matrix(qa_build / "matrix" / f"{name}.json")
+        found[name] = len(claim_misses(kit.cell(name), matrix.switch))
     print("\nswitch-level entries outside good, Z and C: " + ", ".join(f"{n} {c}" for n, c in found.items()))
     record_property("claim misses", json.dumps(found))
     assert found["sg13g2_nand2_1"] == 0 and found["sg13g2_a22oi_1"] == 0
+    text = (qa_build / "qa" / "sg13g2_buf_8.md").read_text()
+    claim = text[text.index("## Switch-level claim"):]
+    assert len(re.findall(r"^\| short X-net1 \| [01] \| X \|$", claim, re.MULTILINE)) == found["sg13g2_buf_8"] == 2
+
+
+def test_the_weak_drive_section_of_buf8_flags_the_slew_of_both_output_devices(qa_build):
+    text = (qa_build / "qa" / "sg13g2_buf_8.md").read_text()
+    weak = text[text.index("## Weak drive"):text.index("## Arcs against")]
+    assert len(re.findall(r"^\| M[NP]1, 8 fingers \| slew .* \| weak drive \|$", weak, re.MULTILINE)) == 2
 
 
 # STATE-DEPENDENT AND MARGINAL ENTRIES
@@ -105,9 +136,19 @@ def test_the_buf8_entry_is_marginal_by_net1_in_the_matrix(qa_build):
 
 # UDFM
 
-def test_every_exported_fault_reads_its_stated_output_again(qa_build):
-    text = (qa_build / "qa" / "sg13g2_a22oi_1.md").read_text()
-    assert "and 6 read the stated output" in text
+def test_every_exported_fault_reads_its_stated_output_again(kit, qa_build):
+    from bidex.defects import defect_list
+
+    agreeing = {}
+    for name in ("sg13g2_a22oi_1", "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1"):
+        cell = kit.cell(name)
+        faults = read_udfm(qa_build / "matrix" / f"{name}.udfm")[name]
+        checks = resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell),
+                            Pool(kit, qa_build, jobs=os.cpu_count() or 1, quiet=True))
+        agreeing[name] = (sum(check.agrees for check in checks), len(checks))
+    print(f"\nUDFM tests reading their stated output again: {agreeing}")
+    assert agreeing["sg13g2_a22oi_1"] == (6, 6)
+    assert all(count > 0 for _, count in agreeing.values())
     faults = read_udfm(qa_build / "matrix" / "sg13g2_a22oi_1.udfm")["sg13g2_a22oi_1"]
     assert [name for name in faults if "net1-net2" in name] == ["short net1-net2 at 1k"]
     assert faults["short net1-net2 at 1k"] == [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"}),
@@ -116,7 +157,6 @@ def test_every_exported_fault_reads_its_stated_output_again(qa_build):
 
 def test_a_stated_output_turned_round_is_caught(kit, qa_build, tmp_path):
     from bidex.defects import defect_list
-    from bidex.pool import Pool
 
     cell = kit.cell("sg13g2_a22oi_1")
     path = tmp_path / "turned.udfm"

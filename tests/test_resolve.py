@@ -6,7 +6,7 @@ from bidex.defects import defect_list
 from bidex.errors import BidexError, MeasureError
 from bidex.function import cell_truth_table, input_patterns
 from bidex.pool import Pool
-from bidex.resolve import check_good_cell, defective_lines, good_cell_deck, resolve_spice, watched_nets
+from bidex.resolve import check_good_cell, defective_lines, good_cell_deck, resolve_deck, resolve_spice, watched_nets
 from bidex.switch import switch_table
 
 
@@ -61,7 +61,23 @@ def test_a_finger_open_has_no_static_row(kit):
     cell = kit.cell("sg13g2_buf_8")
     finger = [defect for defect in defect_list(cell, fingers=True) if defect.kind == "finger_open"][0]
     with pytest.raises(BidexError, match="no static SPICE row"):
-        defective_lines(cell, finger)
+        resolve_deck(kit, cell, kit.corner("typ"), finger, ["0"], (1e3,))
+
+
+def test_a_finger_open_keeps_one_line_with_a_finger_fewer(kit):
+    cell = kit.cell("sg13g2_buf_8")
+    finger = [defect for defect in defect_list(cell, fingers=True) if defect.name == "finger MN1/3"][0]
+    lines = defective_lines(cell, finger)
+    good = defective_lines(cell, None)
+    changed = [line for line in lines if line not in good]
+    assert len(lines) == len(good) and len(changed) == 1
+    words = dict(word.split("=") for word in changed[0].split()[6:])
+    assert changed[0].split()[:6] == ["XN1", "X", "net1", "VSS", "VSS", "sg13_lv_nmos"]
+    assert float(words["ng"]) == 7
+    assert float(words["w"]) == pytest.approx(5.92e-6 * 7 / 8)
+    assert float(words["l"]) == pytest.approx(0.13e-6)
+    assert float(words["ad"]) == pytest.approx(1.125e-12 * 7 / 8)
+    assert float(words["ps"]) == pytest.approx(1.104e-05 * 7 / 8)
 
 
 # GOOD CELL

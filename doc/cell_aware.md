@@ -30,15 +30,25 @@ Pin stuck-at faults come from the function string of the shipped Liberty, two pe
 
 ## Findings
 
-`bidex qa CELLS.txt --ref shipped` runs the matrix of every listed cell and writes `build/qa/CELL.md` and `build/qa/summary.md`. Each findings file has every section of the plan, in this order, even when a section is empty.
+`bidex qa CELLS.txt --ref shipped [--delay-margin 10%]` runs the matrix and the defect timing of every listed cell and writes `build/qa/CELL.md` and `build/qa/summary.md`. It compares the cell models of the library run, so `bidex library` must have run on the same cells first. Each findings file names its run and gives the resistances and the margin at the top, then every section of the plan in this order, even when a section is empty.
 
 | section | holds |
 |---|---|
 | cell-aware targets | uncovered rows per resistance with their patterns and faulty outputs, and the re-simulation of the UDFM file |
-| delay defects | not built yet, under `plan:defect_timing` |
-| weak drive | not built yet, under `plan:finger_opens` |
-| arcs against the shipped tables | not built yet, under `plan:histogram` |
+| delay defects | defects with a correct static row whose delay moves past the margin, with the arc, point, resistance, good and defective delay, shift and settled level |
+| weak drive | finger opens of the output devices, with their delay and slew shift |
+| arcs against the shipped tables | every arc's delay and slew at the kit's own points against the shipped tables, the arcs outside the 25 % plain-netlist bound with their worst entry, arcs found on one side only, and a histogram of all errors as text and as `build/qa/CELL_hist.png` |
 | switch-level claim | every entry that is neither good, Z nor C, with its defect and pattern |
+
+## Defect timing
+
+A defect whose static row is correct can still slow the cell, and cell-aware test alone does not see it. `bidex qa` times every defect at each resistance where its class is "never wrong", and every finger open of sg13g2_buf_8, through the cell's conditional arcs at three screening points, the kit index pairs (1, 1), (3, 3) and (5, 5), both output edges.
+
+- The deck (`spice/defect_arcs.sp`) holds the defective cell as a subcircuit and runs every arc, point and edge with `alter`, so the models load once per defect. The good cell runs through the same deck first.
+- A defective output often settles short of the rail. With the A1 PMOS of sg13g2_a22oi_1 stuck on (`on MP0`), Y stops at 0.474 V after A2 rises with A1 = 1 and B1 = B2 = 0. Defective runs are therefore measured at the 50 % crossing only, and the level the output settles at is reported beside the delay.
+- A good run stops 10 ns after its input ramp and must reach 98 % of the swing. A defective run stops four times the good run's 98 % time after the input crossing. A defective output that has not crossed 50 % by then is a static detection that the DC run missed, and the command stops naming the defect.
+- A defect whose delay moves by more than the margin (`--delay-margin`, 10 % by default) at any arc, point or edge is a delay defect and needs a two-pattern test. A speed-up counts as well as a slow-down, because either breaks the timing the pattern was made for.
+- A finger open keeps the device as one line with ng − 1 and w, ad, as, pd and ps scaled by (ng − 1)/ng. The eight fingers of one device give the same netlist, so each device is timed once. The output reaches the rail, so its slew is measured too, and a shift of delay or slew past the margin is a weak-drive finding.
 
 The claim of "Why the matrix needs a circuit simulator" holds for single-stage static CMOS. In two-stage cells a short that joins a later stage to a gate net leaves entries at X. These entries go to ngspice like C entries and are listed as misses of the claim, never relabelled, and `signoff/pending` carries one row per cell that has them.
 
