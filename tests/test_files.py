@@ -24,3 +24,12 @@ def test_an_interrupted_write_keeps_the_old_file_and_leaves_no_temporary(tmp_pat
         write_atomic(path, "half a result")
     assert path.read_text() == "whole result\n"
     assert [item.name for item in tmp_path.iterdir()] == ["entry.txt"]
+
+
+def test_a_written_file_takes_the_mode_of_the_umask(tmp_path):
+    old = files.os.umask(0o022)
+    try:
+        write_atomic(tmp_path / "report.md", "text\n")
+    finally:
+        files.os.umask(old)
+    assert (tmp_path / "report.md").stat().st_mode & 0o777 == 0o644

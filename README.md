@@ -20,9 +20,9 @@ Two runs build a library afresh, check it with `bidex pending` and sign it off:
 | CI sample | `cells_ci.txt`, the cells of the locked `signoff/bidex_ci.limits.toml` | `signoff run signoff/bidex_ci.toml` | `.ci/run`, on every landing |
 | release | every cell of `cells.txt` | `signoff run signoff/bidex.toml --release` | `make release`, before a release is cut |
 
-The whole eight-cell library costs 78 min of CPU time, and on two cores a full `.ci/run` already took 41 min, so CI would soon pass its 60-minute limit. CI therefore builds a fixed sample of five cells. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
+The eight-cell library alone takes about 56 min of ngspice time (3,367 s in the release run of `doc/runs/`), and the defect timing of `bidex qa` about 50 min more, so CI builds a fixed sample of five cells to stay within its 60-minute limit on two cores. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
 
-CI runs the set-up, the tests, the sample library and its sign-off, and prints the time of each step with the number of cores. It accepts SIGNOFF OPEN as well as SIGNOFF PASS, because every open item stands on the pending list. A release is cut only when the release run ends in SIGNOFF PASS and `signoff/pending` holds no row, and `make release` fails otherwise.
+CI runs the set-up, the tests, the sample library, its findings (`make qa CELLS=cells_ci.txt`) and its sign-off, and prints the time of each step with the number of cores. It accepts SIGNOFF OPEN as well as SIGNOFF PASS, because every open item stands on the pending list. A release is cut only when the release run ends in SIGNOFF PASS and `signoff/pending` holds no row, and `make release` fails otherwise.
 
 The commands themselves are:
 
@@ -33,6 +33,7 @@ The commands themselves are:
 | `bidex matrix CELL [--r-short 1k,10k] [--model spice\|linear]` | `build/matrix/CELL.txt` and `CELL.json` |
 | `bidex ecsm CELL --corner typ` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
 | `bidex library cells.txt --corner typ` | `build/lib/typ/bidex_typ.lib` |
+| `bidex qa CELLS.txt --ref shipped [--delay-margin 10%]` | `build/qa/CELL.md`, `CELL_hist.png` and `summary.md`, with the matrices and UDFM files of every cell; it needs the cell models of a `bidex library` run on the same cells |
 | `bidex pending [--corner typ] [--pending signoff/pending]` | no file, only a check of the left-out arcs and cells of the library just built against `signoff/pending` |
 
 Every command takes `--jobs N` (default: the number of cores). `cells.txt` lists the cells that the library holds now, and `cells_ci.txt` the CI sample.
