@@ -8,7 +8,7 @@ export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test library qa signoff release clean
+.PHONY: setup test library qa signoff release bench clean
 
 $(BIN)/bidex: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +29,10 @@ library: setup
 
 qa: setup
 	$(BIN)/bidex --jobs $(JOBS) qa $(CELLS)
+
+# Run alone on the machine, because other work would show as lost pool efficiency.
+bench: setup
+	$(BIN)/bidex --jobs $(JOBS) bench cells.txt --output doc/benchmark.md
 
 signoff: library
 	signoff run signoff/bidex.toml

@@ -95,6 +95,10 @@ def _parser():
     qa.add_argument("--delay-margin", type=margin_argument, default=10.0,
                     help="delay or slew shift in percent past which a defect is a finding (10%% or 10)")
 
+    bench = command("bench", "time bidex library and bidex qa afresh and from the cache")
+    bench.add_argument("cells", type=Path)
+    bench.add_argument("--output", type=Path, default=Path("doc/benchmark.md"))
+
     pending = command("pending", "check the left-out arcs and cells against the pending list")
     pending.add_argument("--corner", default="typ")
     pending.add_argument("--pending", default=Path("signoff/pending"), type=Path)
@@ -114,6 +118,7 @@ COMMANDS = {
     "playback": ("bidex.playback", "playback_command"),
     "pending": ("bidex.pending", "pending_command"),
     "qa": ("bidex.qa", "qa_command"),
+    "bench": ("bidex.bench", "bench_command"),
     "library": ("bidex.library", "library_command"),
 }
 

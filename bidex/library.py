@@ -159,5 +159,5 @@ def library_command(kit, args):
     runs = f"{len(passed)} cells, {pool.decks_run} decks run and {pool.cache_hits} from the cache"
     path = folder / f"bidex_{corner.name}.lib"
     write_atomic(path, liberty_text(kit.header(corner.name), corner, passed, runs))
-    print(f"{path}: {len(passed)} of {len(models)} cells in {time.time() - start:.0f} s, "
-          f"ngspice {pool.ngspice_seconds:.0f} s on {args.jobs} workers", file=sys.stderr)
+    print(f"{path}: {len(passed)} of {len(models)} cells in {time.time() - start:.0f} s; {pool.summary()}",
+          file=sys.stderr)

@@ -64,6 +64,26 @@ def error_excerpt(log):
     return []
 
 
+ANALYSIS = re.compile(r"^\s*(tran|op|dc|ac)\b", re.IGNORECASE)
+MODEL_LOAD = re.compile(r"^\s*\.lib\s", re.IGNORECASE)
+
+
+def deck_counts(text):
+    """Model loads (.lib lines of the netlist) and analyses (lines of the control section) of a deck."""
+    loads = analyses = 0
+    inside_control = False
+    for line in text.splitlines():
+        if CONTROL_START.match(line):
+            inside_control = True
+        elif CONTROL_END.match(line):
+            inside_control = False
+        elif inside_control and ANALYSIS.match(line):
+            analyses += 1
+        elif not inside_control and MODEL_LOAD.match(line):
+            loads += 1
+    return loads, analyses
+
+
 def referenced_paths(text):
     """The path of every .lib and .include line outside .control blocks, in order."""
     paths = []
@@ -161,6 +181,8 @@ class Pool:
         self.decks_run = 0
         self.cache_hits = 0
         self.ngspice_seconds = 0.0
+        self.model_loads = 0
+        self.analyses = 0
 
     def _substitute(self, text):
         values = {"PDK_ROOT": str(self.pdk_root), "PDK": KIT_NAME}
@@ -276,6 +298,10 @@ class Pool:
             raise failures[0]
         return results
 
+    def summary(self):
+        return (f"{self.decks_run} decks run and {self.cache_hits} from the cache, ngspice {self.ngspice_seconds:.0f} s "
+                f"on {self.jobs} workers, {self.model_loads} model loads, {self.analyses} analyses")
+
     def _progress(self, line):
         if not self.quiet:
             print(line, file=sys.stderr, flush=True)
@@ -309,6 +335,9 @@ class Pool:
         with self.lock:
             self.decks_run += 1
             self.ngspice_seconds += seconds
+            loads, analyses = deck_counts(text)
+            self.model_loads += loads
+            self.analyses += analyses
 
         # failure
         log = log_path.read_text(errors="replace") if log_path.is_file() else ""

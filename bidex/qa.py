@@ -1,4 +1,5 @@
 import sys
+import time
 from pathlib import Path
 
 from bidex.defect_timing import FINGER_CELLS, past_margin, shifts, targets, time_targets
@@ -151,6 +152,7 @@ def qa_command(kit, args):
     if missing:
         raise BidexError(f"no cell model {', '.join(missing)}; run bidex library on the same cells first")
 
+    start = time.time()
     results = []
     for name in names:
         cell = kit.cell(name)
@@ -176,6 +178,8 @@ def qa_command(kit, args):
         results.append((cell, matrix, checks, misses, timing, outside))
         print(f"bidex: {cell.name}: findings written to {folder / (cell.name + '.md')}", file=sys.stderr)
     write_atomic(folder / "summary.md", summary_text(results, run, margin))
+    print(f"{folder / 'summary.md'}: {len(results)} cells in {time.time() - start:.0f} s; {pool.summary()}",
+          file=sys.stderr)
     wrong = [(cell.name, check) for cell, _, checks, _, _, _ in results for check in checks if not check.agrees]
     if wrong:
         listed = "; ".join(f"{name} {check.defect} at {check.pattern} reads {check.read}" for name, check in wrong)

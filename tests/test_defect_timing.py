@@ -82,7 +82,7 @@ def test_the_stuck_on_delay_against_a_deck_written_in_the_test(kit, aoi22, stuck
             lines.append(" ".join(word for word in words if word != "m=1"))
     ramp = 0.0966 / 0.6
     deck = "\n".join([
-        "* stuck-on A1 PMOS by hand", f'.lib "{kit.models}" mos_tt', f'.include "{kit.spice}"', ".temp 25",
+        "* stuck-on A1 PMOS, written out in the test", f'.lib "{kit.models}" mos_tt', f'.include "{kit.spice}"', ".temp 25",
         ".subckt stuck Y A1 A2 B1 B2 VDD VSS", *lines, ".ends",
         "vdd VDD 0 1.2", "vss VSS 0 0", "va1 A1 0 1.2", "vb1 B1 0 0", "vb2 B2 0 0",
         f"va2 A2 0 pulse(0 1.2 0.5n {ramp}n {ramp}n 5n 20n)", "x1 Y A1 A2 B1 B2 VDD VSS stuck", "cy Y 0 0.0234p",

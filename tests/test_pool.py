@@ -285,3 +285,22 @@ def test_workers_never_share_a_folder(kit, build):
         runs.sort()
         assert all(end < next_start for (_, end), (next_start, _) in zip(runs, runs[1:]))
     assert {path.name for path in (build / "runs").iterdir()} == {"w0", "w1", "w2"}
+
+
+# COUNTS
+
+def test_model_loads_and_analyses_are_counted_outside_and_inside_control():
+    from bidex.pool import deck_counts
+
+    text = ("* title\n.lib models.lib mos_tt\n.include cells.spice\n.control\ntran 1p 1n\n"
+            "* .lib inside a comment\nop\ntran 1p 2n\n.endc\n.end\n")
+    assert deck_counts(text) == (1, 3)
+    assert deck_counts(inverter("counts")) == (1, 1)
+
+
+def test_the_summary_counts_only_decks_that_ran(kit, build):
+    pool = Pool(kit, build, jobs=1, quiet=True)
+    pool.run([Deck("summary", inverter("summary"))])
+    pool.run([Deck("summary", inverter("summary"))])
+    assert pool.summary().startswith("1 decks run and 1 from the cache, ngspice ")
+    assert pool.summary().endswith("on 1 workers, 1 model loads, 1 analyses")
