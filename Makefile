@@ -41,6 +41,8 @@ release: setup
 	rm -rf build/lib build/ecsm
 	$(BIN)/bidex --jobs $(JOBS) library cells.txt --corner typ
 	$(BIN)/bidex --jobs $(JOBS) qa cells.txt
+	$(BIN)/bidex --jobs $(JOBS) paths build/lib/typ/bidex_typ.lib --chains sta/chain_sample.v sta/chain_release.v
+	$(BIN)/bidex map build/lib/typ/bidex_typ.lib
 	$(BIN)/bidex pending --corner typ
 	mkdir -p build
 	signoff run signoff/bidex.toml --release | tee build/signoff_release.txt

@@ -50,8 +50,16 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def bidex_script():
+    """The bidex script of the environment that runs this one."""
+    script = Path(sys.executable).with_name("bidex")
+    if not script.is_file():
+        raise BidexError(f"{script} not found; run make setup")
+    return script
+
+
 def run_step(name, attempt, build, jobs, cells):
-    command = [sys.executable, "-m", "bidex.cli", "--build", str(build), "--jobs", str(jobs), name, str(cells)]
+    command = [str(bidex_script()), "--build", str(build), "--jobs", str(jobs), name, str(cells)]
     cpu = children_cpu()
     start = time.perf_counter()
     done = subprocess.run(command, capture_output=True, text=True)

@@ -106,6 +106,13 @@ def _parser():
     library = command("library", "characterise every listed cell and merge them")
     library.add_argument("cells", type=Path)
     library.add_argument("--corner", default="typ")
+
+    paths = command("paths", "time the chains of sta/ in OpenSTA against ngspice")
+    paths.add_argument("library", type=Path)
+    paths.add_argument("--chains", nargs="+", type=Path, required=True)
+
+    mapping = command("map", "map synth/comparator.v onto a Liberty with Yosys and prove it equal to the RTL")
+    mapping.add_argument("library", type=Path)
     return parser
 
 
@@ -119,6 +126,8 @@ COMMANDS = {
     "pending": ("bidex.pending", "pending_command"),
     "qa": ("bidex.qa", "qa_command"),
     "bench": ("bidex.bench", "bench_command"),
+    "map": ("bidex.mapping", "map_command"),
+    "paths": ("bidex.paths", "paths_command"),
     "library": ("bidex.library", "library_command"),
 }
 

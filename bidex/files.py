@@ -10,14 +10,15 @@ def current_umask():
 
 
 def write_atomic(path, text):
-    """Write through a temporary name in the same folder and rename, so a reader never sees part of a file."""
+    """Write text or bytes through a temporary name in the same folder and rename, so a reader never sees part
+    of a file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     try:
         # mkstemp makes the file private; give it the mode any other new file would get
         os.chmod(temporary, 0o666 & ~current_umask())
-        with os.fdopen(handle, "w") as stream:
+        with os.fdopen(handle, "wb" if isinstance(text, bytes) else "w") as stream:
             stream.write(text)
             stream.flush()
             os.fsync(stream.fileno())

@@ -1,12 +1,12 @@
+import io
 import math
-import os
 import statistics
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from bidex.arcs import NEGATIVE, POSITIVE, Arc
 from bidex.errors import BidexError, LibertyError
+from bidex.files import write_atomic
 from bidex.function import input_patterns, truth_table
 from bidex.kit import liberty_numbers
 from bidex.model import TABLES
@@ -293,17 +293,10 @@ def write_histogram_png(errors, path, width_pct=BIN_WIDTH_PCT):
     axes.set_title(f"{sum(item.count for item in bins)} entries")
     figure.tight_layout()
 
-    # Atomic save
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    os.close(handle)
-    try:
-        figure.savefig(temporary, format="png", dpi=100)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    write_atomic(path, buffer.getvalue())
     return path
 
 

@@ -84,6 +84,9 @@ class SurfacePool:
         self.cache_hits = 0
         self.ngspice_seconds = 0.0
 
+    def summary(self):
+        return f"{self.decks_run} decks run from surfaces"
+
     def run(self, decks):
         decks = list(decks)
         self.batches.append({deck.name: deck_blocks(deck.text) for deck in decks})

@@ -1,0 +1,297 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from bidex.errors import BidexError
+from bidex.files import write_atomic
+from bidex.kit import read_liberty
+from bidex.runs import run_line
+
+SYNTH = Path(__file__).resolve().parent.parent / "synth"
+DESIGN = "comparator"
+
+STATISTICS_HEADING = re.compile(r"^\d+(?:\.\d+)*\. Printing statistics\.$", re.MULTILINE)
+NEXT_STEP = re.compile(r"^(?:\d+(?:\.\d+)*\. |End of script\.)")
+TOTAL_LINE = re.compile(r"^\s*(\d+)\s+(?:([\d.]+)\s+)?cells$")
+CELL_LINE = re.compile(r"^\s*(\d+)\s+(?:([\d.]+|-)\s+)?([A-Za-z_$\\][\w$\\.]*)$")
+AREA_LINE = re.compile(r"^\s*Chip area for module '\\?(\S+)': ([\d.]+)$")
+VERSION_LINE = re.compile(r"^Yosys (\d\S*) \(git sha1", re.MULTILINE)
+INSTANCE_LINE = re.compile(r"^\s*(\\?\S+)\s+(\\?\S+)\s*\($")
+ASSIGN_LINE = re.compile(r"^\s*assign\s+(.+?)\s*=\s*(.+?)\s*;$")
+SIGNAL = re.compile(r"^\\?[\w$]+(?:\s*\[\d+(?::\d+)?\])?$")
+CONSTANT = re.compile(r"'[sS]?[bBoOdDhH]?[0-9a-fA-FxXzZ]")
+SHOWN_VALUE = re.compile(r"^\s*\\(\S+)\s+(-?\d+)\s+\S+\s+\S+$")
+PROOF_PASSED = "SAT proof finished - no model found: SUCCESS!"
+PROOF_FAILED = ("SAT proof finished - model found: FAIL!", "ERROR: Called with -verify and proof did fail!")
+
+
+@dataclass
+class Statistics:
+    counts: dict
+    areas: dict
+    chip_area: float
+
+
+@dataclass
+class Mapping:
+    library: str
+    counts: dict
+    areas: dict
+    chip_area: float
+    proof: str
+    version: str
+    map_seconds: float
+    proof_seconds: float
+
+
+# LIBRARY
+
+def bare_function(text):
+    text = re.sub(r"\s+", "", str(text).strip('"'))
+    while True:
+        shorter = re.sub(r"\(([A-Za-z_]\w*)\)", r"\1", text)
+        if shorter == text:
+            return text
+        text = shorter
+
+
+def library_cells(path):
+    """The library name and cell names of a Liberty, refused when it lacks the inverter or the buffer that abc
+    needs."""
+    path = Path(path)
+    if not path.is_file():
+        raise BidexError(f"{path}: Liberty not found")
+    library = read_liberty(path)
+    cells = {}
+    for cell in library.get_groups("cell"):
+        inputs, functions = [], []
+        for pin in cell.get_groups("pin"):
+            direction = str(pin.get("direction")).strip('"')
+            if direction == "input":
+                inputs.append(str(pin.args[0]))
+            elif direction == "output" and pin.get("function") is not None:
+                functions.append(bare_function(pin.get("function")))
+        cells[str(cell.args[0])] = (inputs, functions)
+    if not cells:
+        raise BidexError(f"{path}: the Liberty holds no cell")
+
+    inverters = [name for name, (inputs, functions) in cells.items()
+                 if len(inputs) == 1 and functions in ([f"!{inputs[0]}"], [f"{inputs[0]}'"])]
+    buffers = [name for name, (inputs, functions) in cells.items()
+               if len(inputs) == 1 and functions == [inputs[0]]]
+    if not inverters:
+        raise BidexError(f"{path}: the Liberty holds no inverter (one input A, function !A), "
+                         f"and abc -liberty cannot map without one")
+    # The ABC inside Yosys 0.69 dies on signal 11 in its &nf mapper when the library has no buffer, and yosys
+    # says only "ABC failed with status B", so such a library is refused here with a plain message.
+    if not buffers:
+        raise BidexError(f"{path}: the Liberty holds no buffer (one input A, function A), "
+                         f"and the ABC of abc -liberty crashes without one")
+    return str(library.args[0]), set(cells)
+
+
+# YOSYS
+
+def yosys_environment(library, netlist):
+    # abc hangs where TMPDIR is long and TERM unset or dumb, so yosys gets /tmp whatever the caller set; the
+    # rest of the environment is left out so that two runs see the same inputs.
+    return {"PATH": os.environ.get("PATH", os.defpath), "TMPDIR": "/tmp", "LC_ALL": "C",
+            "BIDEX_LIBERTY": str(Path(library).resolve()), "BIDEX_NETLIST": str(Path(netlist).resolve())}
+
+
+def run_yosys(script, environment, log):
+    binary = shutil.which("yosys", path=environment["PATH"])
+    if binary is None:
+        raise BidexError("yosys is not on PATH; the mapping check cannot run without it")
+    start = time.monotonic()
+    process = subprocess.run([binary, "-c", str(script)], env=environment, stdin=subprocess.DEVNULL,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = process.stdout
+    write_atomic(log, output)
+    return process.returncode, output, time.monotonic() - start
+
+
+def yosys_failure(script, status, output, log):
+    errors = [line.strip() for line in output.splitlines() if line.strip().startswith("ERROR:")]
+    reason = "; ".join(errors) if errors else "no ERROR line"
+    return BidexError(f"yosys -c {script} failed with status {status} ({reason}); its output is in {log}")
+
+
+def yosys_version(output):
+    found = VERSION_LINE.findall(output)
+    if not found:
+        raise BidexError("cannot read the Yosys version from its output")
+    return found[-1]
+
+
+# STATISTICS
+
+def read_statistics(output, design=DESIGN):
+    """Count and area per cell type of the last stat in a yosys output, and the chip area."""
+    headings = list(STATISTICS_HEADING.finditer(output))
+    if not headings:
+        raise BidexError("cannot parse the yosys output: it holds no statistics")
+    lines = []
+    for line in output[headings[-1].end():].splitlines():
+        if NEXT_STEP.match(line):
+            break
+        lines.append(line)
+
+    if f"=== {design} ===" not in (line.strip() for line in lines):
+        raise BidexError(f"cannot parse the yosys statistics: no section for module {design}")
+    totals = [number for number, line in enumerate(lines) if TOTAL_LINE.match(line)]
+    if len(totals) != 1:
+        raise BidexError(f"cannot parse the yosys statistics: {len(totals)} lines give the cell count")
+    total = int(TOTAL_LINE.match(lines[totals[0]]).group(1))
+
+    counts, areas = {}, {}
+    for line in lines[totals[0] + 1:]:
+        if not line.strip():
+            break
+        match = CELL_LINE.match(line)
+        if match is None:
+            raise BidexError(f"cannot parse the yosys statistics line {line.strip()!r}")
+        count, area, name = match.groups()
+        if name in counts:
+            raise BidexError(f"cannot parse the yosys statistics: cell {name} is counted twice")
+        counts[name] = int(count)
+        areas[name] = float(area) if area not in (None, "-") else None
+    unmapped = sorted(name for name in counts if name.lstrip("\\").startswith("$"))
+    if unmapped:
+        raise BidexError(f"cells left unmapped by abc: {', '.join(unmapped)}")
+    if sum(counts.values()) != total:
+        raise BidexError(f"cannot parse the yosys statistics: the cell counts add to {sum(counts.values())}, "
+                         f"not to the {total} cells stated")
+
+    chip_areas = [AREA_LINE.match(line) for line in lines if AREA_LINE.match(line)]
+    if [match.group(1) for match in chip_areas] != [design]:
+        raise BidexError(f"cannot parse the yosys statistics: no chip area for module {design}")
+    return Statistics(counts, areas, float(chip_areas[0].group(2)))
+
+
+def check_cell_names(counts, cells, library, where):
+    unmapped = sorted(name for name in counts if name.lstrip("\\").startswith("$"))
+    if unmapped:
+        raise BidexError(f"{where}: cells left unmapped by abc: {', '.join(unmapped)}")
+    foreign = sorted(set(counts) - set(cells))
+    if foreign:
+        raise BidexError(f"{where}: names cells that {library} does not hold: {', '.join(foreign)}")
+
+
+# NETLIST
+
+def netlist_cells(path):
+    """Instances per cell type of a netlist written by write_verilog -noexpr, refusing constants and
+    expressions."""
+    path = Path(path)
+    if not path.is_file():
+        raise BidexError(f"{path}: yosys wrote no netlist")
+    text = re.sub(r"/\*.*?\*/", "", path.read_text(), flags=re.DOTALL)
+    modules = re.findall(r"^\s*module\s+\\?(\w+)", text, flags=re.MULTILINE)
+    if modules != [DESIGN]:
+        raise BidexError(f"{path}: holds the modules {modules}, not the one module {DESIGN}")
+
+    counts = Counter()
+    for number, line in enumerate(text.splitlines(), start=1):
+        if CONSTANT.search(line):
+            raise BidexError(f"{path}:{number}: drives a constant, which needs a tie cell: {line.strip()!r}")
+        assign = ASSIGN_LINE.match(line)
+        if assign and not all(SIGNAL.match(side) for side in assign.groups()):
+            raise BidexError(f"{path}:{number}: an expression is left unmapped: {line.strip()!r}")
+        instance = INSTANCE_LINE.match(line)
+        if instance and instance.group(1) != "module":
+            counts[instance.group(1).lstrip("\\")] += 1
+    if not counts:
+        raise BidexError(f"{path}: the netlist holds no cell")
+    return dict(counts)
+
+
+# PROOF
+
+def proof_failed(output):
+    return any(line.strip() in PROOF_FAILED for line in output.splitlines())
+
+
+def read_proof(output):
+    """The line of a passed sat proof. A failed proof names its counterexample, and an output without a
+    verdict is an undecided proof, which fails too."""
+    lines = output.splitlines()
+    if proof_failed(output):
+        table = [number for number, line in enumerate(lines) if line.strip().startswith("Signal Name")]
+        shown = [SHOWN_VALUE.match(line) for line in lines[table[-1] + 1:]] if table else []
+        values = ", ".join(f"{match.group(1)}={match.group(2)}" for match in shown if match)
+        raise BidexError("the proof fails: the mapped netlist differs from the RTL"
+                         + (f", for example at {values}" if values else ""))
+    passed = [line.strip() for line in lines].count(PROOF_PASSED)
+    if passed != 1:
+        raise BidexError(f"the proof is undecided: yosys printed {passed} lines {PROOF_PASSED!r}, not one")
+    return PROOF_PASSED
+
+
+def prove(library, netlist, log):
+    script = SYNTH / "prove.tcl"
+    status, output, seconds = run_yosys(script, yosys_environment(library, netlist), log)
+    if status != 0 and not proof_failed(output):
+        raise yosys_failure(script, status, output, log)
+    return read_proof(output), seconds
+
+
+# MAPPING
+
+def map_design(library, folder):
+    library = Path(library)
+    folder = Path(folder)
+    name, cells = library_cells(library)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{DESIGN}_mapped.v"
+    netlist.unlink(missing_ok=True)
+
+    script = SYNTH / "map.tcl"
+    log = folder / "map.log"
+    status, output, map_seconds = run_yosys(script, yosys_environment(library, netlist), log)
+    if status != 0:
+        raise yosys_failure(script, status, output, log)
+    statistics = read_statistics(output)
+    check_cell_names(statistics.counts, cells, library, f"the statistics in {log}")
+    counts = netlist_cells(netlist)
+    check_cell_names(counts, cells, library, str(netlist))
+    if counts != statistics.counts:
+        raise BidexError(f"{netlist}: its cells {counts} differ from the statistics {statistics.counts}")
+
+    proof, proof_seconds = prove(library, netlist, folder / "prove.log")
+    return Mapping(name, statistics.counts, statistics.areas, statistics.chip_area, proof, yosys_version(output),
+                   map_seconds, proof_seconds)
+
+
+def report_text(command, library, mapping, netlist):
+    lines = [run_line(command), "",
+             f"# Mapping of synth/{DESIGN}.v onto {mapping.library}", "",
+             f"Yosys {mapping.version} mapped the design with `abc -liberty {library}` (synth/map.tcl) in "
+             f"{mapping.map_seconds:.1f} s and wrote `{netlist}`.", "",
+             "| cell | count | area |", "|---|---:|---:|"]
+    for name in sorted(mapping.counts):
+        lines.append(f"| {name} | {mapping.counts[name]} | {mapping.areas[name]:.3f} |")
+    lines.append(f"| total | {sum(mapping.counts.values())} | {mapping.chip_area:.3f} |")
+    lines += ["", "## Proof", "",
+              f"The netlist, each cell read from the same Liberty as its function, was proved equal to the RTL "
+              f"through a miter and `sat -verify -prove trigger 0` (synth/prove.tcl) in {mapping.proof_seconds:.1f} s:",
+              "",
+              f"    {mapping.proof}", ""]
+    return "\n".join(lines) + "\n"
+
+
+def map_command(kit, args):
+    folder = Path(args.build) / "synth"
+    netlist = folder / f"{DESIGN}_mapped.v"
+    report = folder / "report.md"
+    report.unlink(missing_ok=True)
+    mapping = map_design(args.library, folder)
+    write_atomic(report, report_text(f"bidex map {args.library}", args.library, mapping, netlist))
+    counts = ", ".join(f"{mapping.counts[name]} {name}" for name in sorted(mapping.counts))
+    print(f"bidex: {DESIGN} maps onto {counts}; {mapping.proof}; report in {report}", file=sys.stderr)

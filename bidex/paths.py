@@ -1,0 +1,472 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from bidex.arcs import evaluator
+from bidex.decks import T_START, check_blocks, deck_template, parse_blocks, ramp_end, time_step
+from bidex.errors import BidexError, KitError, NetlistError
+from bidex.files import write_atomic
+from bidex.model import EDGES
+from bidex.pool import Deck, Pool
+from bidex.runs import run_line
+
+CORNER = "typ"
+SLEW_NS = 0.0966
+LOAD_PF = 0.0234
+BOUND_PCT = 10.0
+WINDOW = 5e-9
+SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
+CONSTANTS = {"1'b0": 0, "1'b1": 1}
+RAILS = ("VSS", "VDD")
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+
+# VERILOG
+
+TOKEN = re.compile(r"1'b[01]|[A-Za-z_][A-Za-z0-9_]*|[(),.;]|\S")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.DOTALL)
+DECLARATIONS = ("input", "output", "wire")
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict
+    line: int
+
+
+@dataclass
+class Chain:
+    name: str
+    path: Path
+    ports: list
+    inputs: list
+    outputs: list
+    wires: list
+    instances: list
+
+
+class _Tokens:
+    def __init__(self, path, text):
+        self.path = path
+        blank = COMMENT.sub(lambda match: re.sub(r"[^\n]", " ", match.group(0)), text)
+        self.items = [(match.group(0), blank.count("\n", 0, match.start()) + 1) for match in TOKEN.finditer(blank)]
+        self.index = 0
+
+    def line(self):
+        return self.items[min(self.index, len(self.items) - 1)][1] if self.items else 1
+
+    def fail(self, message):
+        raise NetlistError(f"{self.path}:{self.line()}: {message}")
+
+    def peek(self):
+        return self.items[self.index][0] if self.index < len(self.items) else None
+
+    def take(self, expected=None):
+        word = self.peek()
+        if word is None:
+            self.fail(f"the file ends where {expected or 'more'} was expected")
+        if expected is not None and word != expected:
+            self.fail(f"{word!r} where {expected!r} was expected")
+        self.index += 1
+        return word
+
+    def name(self, what):
+        word = self.take()
+        if not NAME.fullmatch(word) or word in ("module", "endmodule") + DECLARATIONS:
+            self.index -= 1
+            self.fail(f"{word!r} is not a {what}")
+        return word
+
+    def names(self, what, closing):
+        names = [self.name(what)]
+        while self.peek() == ",":
+            self.take(",")
+            names.append(self.name(what))
+        self.take(closing)
+        return names
+
+
+def read_chain(path):
+    """A structural Verilog module of cell instances with named connections, as the chains in sta/ are written."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: chain not found")
+    tokens = _Tokens(path, path.read_text())
+
+    tokens.take("module")
+    name = tokens.name("module name")
+    tokens.take("(")
+    ports = tokens.names("port name", ")")
+    tokens.take(";")
+    chain = Chain(name, path, ports, [], [], [], [])
+    while tokens.peek() != "endmodule":
+        if tokens.peek() is None:
+            tokens.fail("no endmodule")
+        if tokens.peek() in DECLARATIONS:
+            kind = tokens.take()
+            {"input": chain.inputs, "output": chain.outputs, "wire": chain.wires}[kind].extend(
+                tokens.names(f"{kind} name", ";"))
+            continue
+        line = tokens.line()
+        cell = tokens.name("cell name")
+        instance = Instance(tokens.name("instance name"), cell, {}, line)
+        tokens.take("(")
+        while True:
+            tokens.take(".")
+            pin = tokens.name("pin name")
+            tokens.take("(")
+            net = tokens.take()
+            if net not in CONSTANTS and not NAME.fullmatch(net):
+                tokens.index -= 1
+                tokens.fail(f"{net!r} is neither a net nor 1'b0 or 1'b1")
+            tokens.take(")")
+            if pin in instance.pins:
+                tokens.fail(f"instance {instance.name}: pin {pin} is connected twice")
+            instance.pins[pin] = net
+            if tokens.peek() != ",":
+                break
+            tokens.take(",")
+        tokens.take(")")
+        tokens.take(";")
+        chain.instances.append(instance)
+    tokens.take("endmodule")
+    if tokens.peek() is not None:
+        tokens.fail(f"{tokens.peek()!r} after endmodule; a chain file holds one module")
+    return chain
+
+
+# STAGES
+
+@dataclass(frozen=True)
+class Stage:
+    instance: str
+    cell: str
+    pin: str
+    side: tuple
+    positive: bool
+
+
+@dataclass
+class TimedChain:
+    chain: Chain
+    cells: dict
+    stages: list
+
+    @property
+    def name(self):
+        return self.chain.name
+
+    @property
+    def input(self):
+        return self.chain.inputs[0]
+
+    @property
+    def output(self):
+        return self.chain.outputs[0]
+
+    def output_edge(self, input_edge):
+        inverting = sum(not stage.positive for stage in self.stages) % 2
+        return OPPOSITE[input_edge] if inverting else input_edge
+
+
+def check_chain(kit, chain, corner=CORNER):
+    """The kit cells of a chain and its stages from the input port to the output port."""
+    where = f"{chain.path}: chain {chain.name}"
+
+    def at(instance):
+        return f"{chain.path}:{instance.line}: instance {instance.name} ({instance.cell})"
+
+    # ports and nets
+    if sorted(chain.ports) != sorted(chain.inputs + chain.outputs):
+        raise NetlistError(f"{where}: the port list {chain.ports} does not match the inputs and outputs declared")
+    if len(chain.inputs) != 1 or len(chain.outputs) != 1:
+        raise NetlistError(f"{where}: {len(chain.inputs)} inputs and {len(chain.outputs)} outputs; "
+                           "a chain has one of each")
+    nets = chain.inputs + chain.outputs + chain.wires
+    folded = [net.upper() for net in nets]
+    for net in nets:
+        if net.upper() in RAILS or folded.count(net.upper()) > 1:
+            raise NetlistError(f"{where}: net {net} clashes with a rail or another net in ngspice, which ignores case")
+    if not chain.instances:
+        raise NetlistError(f"{where}: no instances")
+
+    # cells and pins
+    cells = {}
+    names = set()
+    for instance in chain.instances:
+        if instance.name in names:
+            raise NetlistError(f"{at(instance)}: a second instance of that name")
+        names.add(instance.name)
+        if instance.cell not in cells:
+            try:
+                cells[instance.cell] = kit.cell(instance.cell, corner)
+            except KitError as error:
+                raise KitError(f"{at(instance)}: {error}") from None
+        cell = cells[instance.cell]
+        expected = set(cell.inputs) | {cell.output}
+        if set(instance.pins) != expected:
+            raise NetlistError(f"{at(instance)}: connects {sorted(instance.pins)}; the cell has {sorted(expected)}")
+        for pin, net in instance.pins.items():
+            if net not in CONSTANTS and net not in nets:
+                raise NetlistError(f"{at(instance)}: net {net} on pin {pin} is not declared")
+        if instance.pins[cell.output] in CONSTANTS:
+            raise NetlistError(f"{at(instance)}: output {cell.output} is tied to a constant")
+
+    # drivers
+    drivers = {chain.inputs[0]: None}
+    for instance in chain.instances:
+        net = instance.pins[cells[instance.cell].output]
+        if net in drivers:
+            other = "the input port" if drivers[net] is None else drivers[net].name
+            raise NetlistError(f"{at(instance)}: net {net} is driven by {other} as well")
+        drivers[net] = instance
+    if chain.outputs[0] not in drivers:
+        raise NetlistError(f"{where}: net {chain.outputs[0]} has no driver")
+    for instance in chain.instances:
+        for pin in cells[instance.cell].inputs:
+            net = instance.pins[pin]
+            if net not in CONSTANTS and net not in drivers:
+                raise NetlistError(f"{at(instance)}: net {net} on pin {pin} has no driver")
+
+    # one timed input per instance
+    timed = {}
+    for instance in chain.instances:
+        pins = [pin for pin in cells[instance.cell].inputs if instance.pins[pin] not in CONSTANTS]
+        if len(pins) != 1:
+            raise NetlistError(f"{at(instance)}: {len(pins)} inputs on nets; a chain stage has one, its side "
+                               "inputs tied to 1'b0 or 1'b1")
+        timed[instance.name] = pins[0]
+
+    # path from the output back to the input
+    stages = []
+    net = chain.outputs[0]
+    seen = set()
+    while drivers[net] is not None:
+        instance = drivers[net]
+        if instance.name in seen:
+            raise NetlistError(f"{at(instance)}: the path from {chain.outputs[0]} loops through it")
+        seen.add(instance.name)
+        cell = cells[instance.cell]
+        pin = timed[instance.name]
+        side = tuple((name, CONSTANTS[instance.pins[name]]) for name in cell.inputs if name != pin)
+        value = evaluator(cell)
+        low, high = value({**dict(side), pin: 0}), value({**dict(side), pin: 1})
+        if low == high:
+            state = ", ".join(f"{name}={level}" for name, level in side)
+            raise NetlistError(f"{at(instance)}: holds its output at {low} with {state}, so an edge on {pin} "
+                               "does not pass")
+        stages.append(Stage(instance.name, cell.name, pin, side, high == 1))
+        net = instance.pins[pin]
+    if net != chain.inputs[0]:
+        raise NetlistError(f"{where}: the path from {chain.outputs[0]} does not reach {chain.inputs[0]}")
+    return TimedChain(chain, cells, stages[::-1])
+
+
+# NGSPICE
+
+def chain_deck(kit, timed, corner, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+    head, block = deck_template("chain.sp")
+    vdd = corner.vdd
+    slew = slew_ns * 1e-9
+
+    # instances
+    lines = []
+    for instance in timed.chain.instances:
+        cell = timed.cells[instance.cell]
+        nodes = []
+        for port in cell.ports:
+            if port in RAILS:
+                nodes.append(port)
+            else:
+                net = instance.pins[port]
+                nodes.append(RAILS[CONSTANTS[net]] if net in CONSTANTS else net)
+        lines.append(f"x{instance.name} {' '.join(nodes)} {cell.name}")
+
+    # runs
+    runs = []
+    for index, edge in enumerate(EDGES):
+        start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        runs.append(block.substitute(
+            index=index, input_edge=edge, output_edge=timed.output_edge(edge), v_start=f"{start:g}",
+            v_end=f"{end:g}", t_start=f"{T_START:.9g}", t_end=f"{ramp_end(slew):.9g}", step=f"{time_step(slew):.6g}",
+            stop=f"{ramp_end(slew) + WINDOW:.9g}", input=timed.input, output=timed.output, v_mid=f"{vdd / 2:g}"))
+    return head.substitute(chain=timed.name, input=timed.input, output=timed.output, corner=corner.name,
+                           models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
+                           vdd=f"{vdd:g}", instances="\n".join(lines), load=f"{load_pf:g}p", runs="\n".join(runs))
+
+
+def spice_arrivals(text):
+    """Arrival in ns per input edge from a chain deck's result file."""
+    arrivals = {}
+    for block in parse_blocks(text, "run", ["t_in", "t_out"]):
+        edge = block["header"][1]
+        arrival = (block["values"]["t_out"] - block["values"]["t_in"]) * 1e9
+        if arrival <= 0:
+            raise BidexError(f"run {edge}: the output crosses 50 % {-arrival:.4f} ns before the input does")
+        arrivals[edge] = arrival
+    return arrivals
+
+
+# OPENSTA
+
+ARRIVAL = re.compile(r"bidex_arrival (\S+) (rise|fall) (\S+) (rise|fall) ([-+0-9.eE]+)")
+ALARM = re.compile(r"^\s*(warning|error)\b", re.IGNORECASE)
+MISSING_CELL = re.compile(r"module (\S+) not found")
+
+
+def read_sta(text, timed, library):
+    """OpenSTA's arrival in ns per input edge, from the lines paths.tcl prints."""
+    where = f"chain {timed.name} against {library}"
+
+    # warnings and errors
+    alarms = [line.strip() for line in text.splitlines() if ALARM.match(line)]
+    missing = []
+    for line in alarms:
+        match = MISSING_CELL.search(line)
+        if match and match.group(1) not in missing:
+            missing.append(match.group(1))
+    if missing:
+        raise BidexError(f"{where}: OpenSTA cannot link {', '.join(missing)}: not in the library")
+    if alarms:
+        shown = "".join(f"\n    {line}" for line in alarms[:5])
+        raise BidexError(f"{where}: {len(alarms)} warning or error lines from OpenSTA{shown}")
+
+    # arrival lines
+    arrivals = {}
+    done = False
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.strip() == "bidex_done":
+            done = True
+            continue
+        if not line.startswith("bidex_"):
+            continue
+        match = ARRIVAL.fullmatch(line.strip())
+        if not match:
+            raise BidexError(f"{where}: cannot read line {number} of OpenSTA's output: {line.strip()!r}")
+        port_in, edge_in, port_out, edge_out, value = match.groups()
+        if (port_in, port_out) != (timed.input, timed.output):
+            raise BidexError(f"{where}: line {number} times {port_in} to {port_out}, "
+                             f"not {timed.input} to {timed.output}")
+        if edge_in in arrivals:
+            raise BidexError(f"{where}: OpenSTA finds more than one path end for a {edge_in} at {port_in}")
+        expected = timed.output_edge(edge_in)
+        if edge_out != expected:
+            raise BidexError(f"{where}: OpenSTA gives a {edge_out} at {port_out} for a {edge_in} at {port_in}; "
+                             f"the chain's stages give a {expected}")
+        try:
+            arrivals[edge_in] = float(value)
+        except ValueError:
+            raise BidexError(f"{where}: cannot read line {number} of OpenSTA's output: {line.strip()!r}") from None
+    if not done:
+        raise BidexError(f"{where}: OpenSTA's output ends before bidex_done")
+    for edge in EDGES:
+        if edge not in arrivals:
+            raise BidexError(f"{where}: OpenSTA gives no arrival for a {edge} at {timed.input}")
+    return arrivals
+
+
+def run_sta(timed, library, folder, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+    binary = shutil.which("sta")
+    if binary is None:
+        raise BidexError("OpenSTA (sta) is not on PATH")
+    library = Path(library)
+    if not library.is_file():
+        raise BidexError(f"{library}: Liberty not found")
+    environment = {**os.environ, "BIDEX_LIBERTY": str(library.resolve()),
+                   "BIDEX_VERILOG": str(timed.chain.path.resolve()), "BIDEX_TOP": timed.name,
+                   "BIDEX_SLEW_NS": f"{slew_ns:g}", "BIDEX_LOAD_PF": f"{load_pf:g}"}
+    log = Path(folder) / f"{timed.name}.sta.log"
+    process = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
+                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    write_atomic(log, process.stdout)
+    arrivals = read_sta(process.stdout, timed, library)
+    if process.returncode != 0:
+        raise BidexError(f"chain {timed.name} against {library}: OpenSTA exit status {process.returncode}; see {log}")
+    return arrivals
+
+
+# CHECK
+
+@dataclass(frozen=True)
+class PathResult:
+    chain: str
+    input_edge: str
+    output_edge: str
+    sta_ns: float
+    spice_ns: float
+
+    @property
+    def error_pct(self):
+        return 100 * (self.sta_ns - self.spice_ns) / self.spice_ns
+
+    @property
+    def passed(self):
+        return abs(self.error_pct) <= BOUND_PCT
+
+
+def report(results, timed_chains, library, command):
+    lines = [run_line(command), "",
+             "| chain | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error | bound | result |",
+             "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        lines.append(f"| {result.chain} | {result.input_edge} | {result.output_edge} | {result.sta_ns:.4f} | "
+                     f"{result.spice_ns:.4f} | {result.error_pct:+.2f} % | {BOUND_PCT:g} % | "
+                     f"{'pass' if result.passed else 'miss'} |")
+    lines += ["", f"OpenSTA read `{library}` with an input transition of {SLEW_NS:g} ns and {LOAD_PF:g} pF on the "
+              "output, with no wires. ngspice ran the same chain of kit subcircuits with a straight input ramp of the "
+              "same 20 % to 80 % time, the side pins at the rails and the load at the output; each arrival runs from "
+              "the input's 50 % crossing to the output's. The error is OpenSTA's arrival less ngspice's, over "
+              "ngspice's.", "",
+              "| chain | stage | cell | timed pin | side pins | sense |", "|---|---|---|---|---|---|"]
+    for timed in timed_chains:
+        for stage in timed.stages:
+            side = ", ".join(f"{name}={level}" for name, level in stage.side) or "none"
+            lines.append(f"| {timed.name} | {stage.instance} | {stage.cell} | {stage.pin} | {side} | "
+                         f"{'positive' if stage.positive else 'negative'} |")
+    return "\n".join(lines) + "\n"
+
+
+def paths_command(kit, args):
+    corner = kit.corner(CORNER)
+    folder = Path(args.build) / "paths"
+    start = time.time()
+    timed_chains = [check_chain(kit, read_chain(path), corner.name) for path in args.chains]
+    names = [timed.name for timed in timed_chains]
+    if len(set(names)) != len(names):
+        raise BidexError(f"two chains share a module name: {', '.join(names)}")
+
+    # OPENSTA
+    sta_start = time.time()
+    sta = {timed.name: run_sta(timed, args.library, folder) for timed in timed_chains}
+    sta_seconds = time.time() - sta_start
+
+    # NGSPICE
+    pool = Pool(kit, args.build, args.jobs)
+    decks = [Deck(f"{timed.name}.{corner.name}.chain", chain_deck(kit, timed, corner),
+                  check_blocks("run", ["t_in", "t_out"], len(EDGES))) for timed in timed_chains]
+    spice = {timed.name: spice_arrivals(text) for timed, text in zip(timed_chains, pool.run(decks))}
+
+    # REPORT
+    results = [PathResult(timed.name, edge, timed.output_edge(edge), sta[timed.name][edge],
+                          spice[timed.name][edge]) for timed in timed_chains for edge in EDGES]
+    command = f"bidex paths {args.library} --chains {' '.join(str(path) for path in args.chains)}"
+    text = report(results, timed_chains, args.library, command)
+    out = folder / "report.md"
+    write_atomic(out, text)
+    sys.stdout.write(text)
+    print(f"{out}: {len(results)} paths in {time.time() - start:.0f} s, OpenSTA {sta_seconds:.1f} s; {pool.summary()}",
+          file=sys.stderr)
+    misses = [result for result in results if not result.passed]
+    for result in misses:
+        print(f"bidex: path miss: {result.chain} {result.input_edge} input: OpenSTA {result.sta_ns:.4f} ns against "
+              f"ngspice {result.spice_ns:.4f} ns, {result.error_pct:+.2f} %", file=sys.stderr)
+    if misses:
+        raise BidexError(f"{len(misses)} of {len(results)} timed paths miss {BOUND_PCT:g} %; see {out}")

@@ -1,0 +1,237 @@
+import re
+from argparse import Namespace
+from pathlib import Path
+
+import pytest
+
+from bidex.arcs import NEGATIVE
+from bidex.decks import check_blocks, ramp_end
+from bidex.errors import BidexError, KitError, NetlistError
+from bidex.kit import read_cell_list
+from bidex.library import write_cell_library
+from bidex.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
+from bidex.paths import (BOUND_PCT, LOAD_PF, SLEW_NS, PathResult, chain_deck, check_chain, paths_command, read_chain,
+                         read_sta, run_sta, spice_arrivals)
+from bidex.pool import Deck, Pool
+
+ROOT = Path(__file__).resolve().parent.parent
+SLEWS = (0.0186, 0.0966, 0.174)
+LOADS = (0.001, 0.0234, 0.039)
+
+# Delays in ns per (slew, load) of the synthetic inverter, cell_rise for a falling input and cell_fall for a
+# rising one. Neither table follows a formula in slew and load, so at an off-grid point only interpolation
+# between the four entries around it gives OpenSTA's arrival.
+CELL_RISE = ((0.0244, 0.0801, 0.1236), (0.0367, 0.0952, 0.1401), (0.0472, 0.1093, 0.1568))
+CELL_FALL = ((0.0201, 0.0655, 0.1012), (0.0312, 0.0779, 0.1150), (0.0405, 0.0901, 0.1283))
+
+ONE_STAGE = """module one_stage (in, out);
+  input in;
+  output out;
+
+  sg13g2_inv_1 u1 (.A(in), .Y(out));
+endmodule
+"""
+
+TWO_STAGES = """module two_stages (in, out);
+  input in;
+  output out;
+  wire n1;
+
+  sg13g2_inv_1 u1 (.A(in), .Y(n1));
+  sg13g2_nand2_1 u2 (.A(n1), .B(1'b1), .Y(out));
+endmodule
+"""
+
+
+def inverter_model(scale=1.0):
+    table = ArcTable("A", NEGATIVE, "", "", SLEWS, LOADS)
+    for edge, delays in (("rise", CELL_RISE), ("fall", CELL_FALL)):
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                width = 0.02 + 4 * load
+                times = tuple(scale * delays[i][j] + (fraction - 0.5) * width for fraction in FRACTIONS)
+                table.runs[(i, j, edge)] = Run(edge, slew, load, times, 0.001, 0.0036, 0.0032, 1.2)
+    return CellModel("sg13g2_inv_1", "typ", 1.2, 25.0, 5.4432, "Y", ["A"], "!A", SLEWS, LOADS, [table],
+                     {"0": 40.1, "1": 52.3}, {"A": (0.0031, 0.0030)}, {"A": (0.0028, 0.0027)}, [],
+                     "a synthetic model", {"pass": True, "arcs": []})
+
+
+@pytest.fixture
+def inverter_library(kit, tmp_path):
+    return write_cell_library(kit, inverter_model(), tmp_path / "synthetic")
+
+
+def chain_file(tmp_path, text, name="chain.v"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# COMPARISON
+
+@pytest.mark.parametrize("factor, passed", [
+    (1 + BOUND_PCT / 100 - 1e-4, True), (1 + BOUND_PCT / 100 + 1e-4, False),
+    (1 - BOUND_PCT / 100 + 1e-4, True), (1 - BOUND_PCT / 100 - 1e-4, False),
+])
+def test_the_bound_just_inside_and_just_outside_on_both_sides(factor, passed):
+    spice_ns = 0.3649
+    result = PathResult("chain_sample", "rise", "rise", spice_ns * factor, spice_ns)
+    assert result.error_pct == pytest.approx(100 * (factor - 1))
+    assert result.passed is passed
+
+
+def test_the_error_is_taken_over_ngspice():
+    result = PathResult("chain_release", "fall", "rise", 0.4388, 0.4414)
+    assert result.error_pct == pytest.approx(-0.589035, abs=1e-5)
+
+
+# CHAINS
+
+def test_the_two_chains_cover_every_first_release_cell(kit):
+    sample = check_chain(kit, read_chain(ROOT / "sta" / "chain_sample.v"))
+    release = check_chain(kit, read_chain(ROOT / "sta" / "chain_release.v"))
+    assert {stage.cell for stage in sample.stages} == set(read_cell_list(ROOT / "cells_ci.txt"))
+    covered = {stage.cell for stage in sample.stages + release.stages}
+    assert set(read_cell_list(ROOT / "cells.txt")) <= covered
+
+    # non-unate stages, heavy drive and fanout
+    assert ("sg13g2_xnor2_1", "A", (("B", 0),)) in [(stage.cell, stage.pin, stage.side) for stage in sample.stages]
+    assert ("sg13g2_mux2_1", "S") in [(stage.cell, stage.pin) for stage in release.stages]
+    assert sample.stages[-1].cell == "sg13g2_buf_8"
+    fanout = [instance for instance in release.chain.instances if instance.pins.get("A") == "n3"]
+    assert len(fanout) == 4
+
+    assert [sample.output_edge(edge) for edge in EDGES] == ["rise", "fall"]
+    assert [release.output_edge(edge) for edge in EDGES] == ["fall", "rise"]
+
+
+def test_a_cell_not_in_the_kit_fails(kit, tmp_path):
+    path = chain_file(tmp_path, ONE_STAGE.replace("sg13g2_inv_1", "sg13g2_inv_99"))
+    with pytest.raises(KitError, match="sg13g2_inv_99"):
+        check_chain(kit, read_chain(path))
+
+
+def test_a_net_with_no_driver_fails(kit, tmp_path):
+    text = TWO_STAGES.replace("sg13g2_inv_1 u1 (.A(in), .Y(n1));", "sg13g2_inv_1 u1 (.A(in), .Y(n2));")
+    path = chain_file(tmp_path, text.replace("wire n1;", "wire n1, n2;"))
+    with pytest.raises(NetlistError, match=r"chain\.v:7: instance u2 \(sg13g2_nand2_1\): net n1 on pin A has no "):
+        check_chain(kit, read_chain(path))
+
+
+def test_a_side_value_that_blocks_the_edge_fails(kit, tmp_path):
+    path = chain_file(tmp_path, TWO_STAGES.replace(".B(1'b1)", ".B(1'b0)"))
+    with pytest.raises(NetlistError, match=r"chain\.v:7: instance u2 \(sg13g2_nand2_1\): holds its output at 1 "):
+        check_chain(kit, read_chain(path))
+
+
+def test_garbled_verilog_names_its_line(tmp_path):
+    path = chain_file(tmp_path, TWO_STAGES.replace(".B(1'b1)", ".B(1'bx)"))
+    with pytest.raises(NetlistError, match=r"chain\.v:7: '1' is neither a net"):
+        read_chain(path)
+
+
+def test_the_deck_ties_side_pins_to_the_rails_and_ramps_over_the_slew(kit, tmp_path):
+    timed = check_chain(kit, read_chain(chain_file(tmp_path, TWO_STAGES)))
+    text = chain_deck(kit, timed, kit.corner("typ"))
+    assert "xu2 out n1 VDD VDD VSS sg13g2_nand2_1" in text
+    assert "cload out 0 0.0234p" in text
+    assert " m=" not in text
+    ramp = re.search(r"alter @vin\[pwl\] = \[ 0 0 (\S+) 0 (\S+) 1.2 \]", text)
+    assert (float(ramp.group(2)) - float(ramp.group(1))) * 0.6 == pytest.approx(SLEW_NS * 1e-9)
+    assert float(ramp.group(2)) == pytest.approx(ramp_end(SLEW_NS * 1e-9))
+    assert "meas tran t_out when v(out)=0.6 fall=1" in text
+
+
+def test_the_sample_chain_runs_in_ngspice(kit, tmp_path):
+    timed = check_chain(kit, read_chain(ROOT / "sta" / "chain_sample.v"))
+    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
+    text = chain_deck(kit, timed, kit.corner("typ"))
+    deck = Deck("chain_sample.typ.chain", text, check_blocks("run", ["t_in", "t_out"], 2))
+    arrivals = spice_arrivals(pool.run([deck])[0])
+    assert set(arrivals) == set(EDGES)
+    assert all(0.1 < arrival < 1.0 for arrival in arrivals.values())
+
+
+# OPENSTA OUTPUT
+
+GOOD = """Startpoint: in (input port)
+bidex_arrival in rise out fall 0.0312
+bidex_arrival in fall out rise 0.0367
+bidex_done
+"""
+
+
+def one_stage(kit, tmp_path):
+    return check_chain(kit, read_chain(chain_file(tmp_path, ONE_STAGE)))
+
+
+def test_a_good_report_reads(kit, tmp_path):
+    assert read_sta(GOOD, one_stage(kit, tmp_path), "lib") == {"rise": 0.0312, "fall": 0.0367}
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD.replace("out fall 0.0312", "out fall 0.03.12"), "cannot read line 2"),
+    (GOOD.replace("bidex_arrival in fall", "bidex_arival in fall"), "cannot read line 3"),
+    (GOOD.replace("out rise 0.0367", "out rise"), "cannot read line 3"),
+    (GOOD.replace("bidex_arrival in fall out rise 0.0367\n", ""), "no arrival for a fall"),
+    (GOOD.replace("bidex_done\n", ""), "ends before bidex_done"),
+    (GOOD.replace("out fall 0.0312", "out rise 0.0312"), "gives a rise at out for a rise at in"),
+    (GOOD + "bidex_arrival in rise out fall 0.0313\n", "more than one path end"),
+    ("Warning 1140: lib line 2, library bidex_typ already exists.\n" + GOOD, "1 warning or error lines"),
+])
+def test_a_garbled_or_warning_report_fails(kit, tmp_path, text, message):
+    with pytest.raises(BidexError, match=message):
+        read_sta(text, one_stage(kit, tmp_path), "lib")
+
+
+def test_a_cell_missing_from_the_library_fails_at_link(kit, tmp_path, inverter_library):
+    args = Namespace(library=inverter_library, chains=[chain_file(tmp_path, TWO_STAGES)], build=tmp_path / "build",
+                     jobs=1)
+    with pytest.raises(BidexError, match="OpenSTA cannot link sg13g2_nand2_1: not in the library"):
+        paths_command(kit, args)
+    log = (tmp_path / "build" / "paths" / "two_stages.sta.log").read_text()
+    assert "link_design two_stages failed" in log
+    assert not (tmp_path / "build" / "paths" / "report.md").exists()
+
+
+def test_a_liberty_warning_fails(kit, tmp_path, inverter_library):
+    text = inverter_library.read_text()
+    inverter_library.write_text(text.replace("negative_unate;", "sideways;", 1))
+    with pytest.raises(BidexError, match="1 warning or error lines from OpenSTA\n    Warning .*timing_sense sideways"):
+        run_sta(one_stage(kit, tmp_path), inverter_library, tmp_path)
+
+
+# HAND CALCULATION
+
+def test_a_one_stage_arrival_is_the_table_interpolated_by_hand(kit, tmp_path, inverter_library):
+    slew, load = 0.05, 0.01
+    arrivals = run_sta(one_stage(kit, tmp_path), inverter_library, tmp_path, slew, load)
+
+    # bilinear between slews 0.0186 and 0.0966 ns and loads 0.001 and 0.0234 pF
+    u = (0.05 - 0.0186) / (0.0966 - 0.0186)
+    v = (0.01 - 0.001) / (0.0234 - 0.001)
+    fall = (1 - u) * (1 - v) * 0.0201 + u * (1 - v) * 0.0312 + (1 - u) * v * 0.0655 + u * v * 0.0779
+    rise = (1 - u) * (1 - v) * 0.0244 + u * (1 - v) * 0.0367 + (1 - u) * v * 0.0801 + u * v * 0.0952
+    assert arrivals["rise"] == pytest.approx(fall, rel=1e-6)
+    assert arrivals["fall"] == pytest.approx(rise, rel=1e-6)
+
+    # at a grid point the entry itself
+    on_grid = run_sta(one_stage(kit, tmp_path), inverter_library, tmp_path, SLEW_NS, LOAD_PF)
+    assert on_grid == pytest.approx({"rise": 0.0779, "fall": 0.0952}, rel=1e-6)
+
+    # error against an ngspice arrival given by hand
+    result = PathResult("one_stage", "rise", "fall", arrivals["rise"], 0.0420)
+    assert result.error_pct == pytest.approx((fall - 0.0420) / 0.0420 * 100, abs=1e-4)
+
+
+def test_a_path_that_misses_fails_the_command_and_stands_in_the_report(kit, tmp_path):
+    slow = write_cell_library(kit, inverter_model(scale=3.0), tmp_path / "slow")
+    args = Namespace(library=slow, chains=[chain_file(tmp_path, ONE_STAGE)], build=tmp_path / "build", jobs=1)
+    with pytest.raises(BidexError, match="of 2 timed paths miss 10 %"):
+        paths_command(kit, args)
+    lines = (tmp_path / "build" / "paths" / "report.md").read_text().splitlines()
+    assert lines[0].startswith(f"Written by `bidex paths {slow} --chains {args.chains[0]}`")
+    assert lines[2] == "| chain | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error | bound | result |"
+    row = r"\| one_stage \| {} \| {} \| {} \| 0\.\d{{4}} \| \+\d+\.\d\d % \| 10 % \| miss \|"
+    assert re.fullmatch(row.format("rise", "fall", r"0\.2337"), lines[4])
+    assert re.fullmatch(row.format("fall", "rise", r"0\.2856"), lines[5])
