@@ -32,6 +32,9 @@ def targets_section(cell, matrix, checks):
             lines.append(f"| {' + '.join(row.defects)} | {{{', '.join(sorted(row.row))}}} | {faulty} |")
         lines.append("")
     agreeing = sum(check.agrees for check in checks)
+    if not checks:
+        lines.append(f"`build/matrix/{cell.name}.udfm` holds no fault, because no row is uncovered.")
+        return lines
     lines.append(f"`build/matrix/{cell.name}.udfm` exports these rows. Each of its {len(checks)} tests, one per "
                  f"defect and pattern, was run again as a plain operating point with no starting state, and "
                  f"{agreeing} read the stated output.")

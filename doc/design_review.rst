@@ -157,3 +157,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - The CI sample lacked sg13g2_buf_8, its own load index and its finger opens, and the plan gave sg13g2_a22oi_1 nine conditional arcs.
      - sg13g2_buf_8 is in the CI sample, whose signoff run reads its own load index up to 2.4 pF, and CI's ``bidex qa`` times its finger opens.
      - ``tests/test_ci_sample.py``, ``tests/test_ecsm.py`` (12 conditional arcs of sg13g2_a22oi_1), and the 2-core CI time below
+
+CI time on two cores
+--------------------
+
+N1 and N5 are covered by the CI sample and its measured time. ``.ci/run`` on a clean clone of commit 5d54369, pinned to two cores with ``taskset -c 6,7``, with CI=true and an empty HOME, passed on 2026-12-22 in 688 s: about 24 s of set-up, 95 s of tests, 505 s for the library of ``cells_ci.txt``, 15 s for its matrices and findings, and 49 s for ``signoff run signoff/bidex_ci.toml``, which gave SIGNOFF PASS. The defect timing, timed paths and mapping that later commits added to CI are in the closing figures of the run that follows them.

@@ -265,6 +265,20 @@ def test_pin_charge_against_an_input_current_integral(kit, tmp_path):
     assert 2e-3 < charge / 1.2 < 6e-3
 
 
+def test_ramp_charge_against_an_integral_over_the_ramp_alone(kit, tmp_path):
+    # The ramp window leaves out the Miller charge that flows after the input has settled, so it must be
+    # clearly below the whole-run charge at this point and match an integral over the ramp alone
+    arc, runs = bidex_runs(kit, tmp_path, "sg13g2_inv_1")
+    ramp = SLEW / 0.6
+    body = (f"vdd VDD 0 1.2\nvss VSS 0 0\nva A 0 pwl(0 1.2 0.3n 1.2 {0.3 + ramp}n 0)\n"
+            f"x1 Y A VDD VSS sg13g2_inv_1\ncy Y 0 {LOAD}p\n.tran 0.5p 3n 0 0.5p")
+    measures = f".meas tran q integ i(va) from=0.3n to={0.3 + ramp}n"
+    hand = hand_deck(kit, tmp_path, body, measures)
+    run = runs[(SLEW, LOAD, "rise")]
+    assert run.ramp_charge == pytest.approx(abs(hand["q"]) * 1e12, rel=0.01)
+    assert run.ramp_charge < 0.9 * run.input_charge
+
+
 # STEP RULE
 
 def test_the_step_rule_holds_the_convergence_bound_where_slew_over_ten_does_not(kit, tmp_path):

@@ -20,7 +20,7 @@ Two runs build a library afresh, check it with `bidex pending` and sign it off:
 | CI sample | `cells_ci.txt`, the cells of the locked `signoff/bidex_ci.limits.toml` | `signoff run signoff/bidex_ci.toml` | `.ci/run`, on every landing |
 | release | every cell of `cells.txt` | `signoff run signoff/bidex.toml --release` | `make release`, before a release is cut |
 
-The eight-cell library alone takes about 56 min of ngspice time (3,367 s in the release run of `doc/runs/`), and the defect timing of `bidex qa` about 50 min more, so CI builds a fixed sample of five cells to stay within its 60-minute limit on two cores. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
+The eight-cell library alone takes about 53 min of ngspice time and `bidex qa` about as much again (3,202 s and 3,190 s in `doc/benchmark.md`), so CI builds a fixed sample of five cells to stay within its 60-minute limit on two cores. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
 
 CI runs the set-up, the tests, the sample library, its findings (`make qa CELLS=cells_ci.txt`) and its sign-off, and prints the time of each step with the number of cores. It accepts SIGNOFF OPEN as well as SIGNOFF PASS, because every open item stands on the pending list. A release is cut only when the release run ends in SIGNOFF PASS and `signoff/pending` holds no row, and `make release` fails otherwise.
 
@@ -34,6 +34,9 @@ The commands themselves are:
 | `bidex ecsm CELL --corner typ` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
 | `bidex library cells.txt --corner typ` | `build/lib/typ/bidex_typ.lib` |
 | `bidex qa CELLS.txt --ref shipped [--delay-margin 10%]` | `build/qa/CELL.md`, `CELL_hist.png` and `summary.md`, with the matrices and UDFM files of every cell; it needs the cell models of a `bidex library` run on the same cells |
+| `bidex paths LIB --chains sta/chain_sample.v [sta/chain_release.v]` | `build/paths/report.md`, each chain's arrival in OpenSTA against ngspice, within 10 % |
+| `bidex map LIB` | `build/synth/comparator_mapped.v` and `report.md`, the comparator mapped onto the library and proved equal to its RTL |
+| `bidex bench cells.txt` | `doc/benchmark.md`, the times of `bidex library` and `bidex qa` afresh and from the cache; `make bench` runs it, alone on the machine |
 | `bidex pending [--corner typ] [--pending signoff/pending]` | no file, only a check of the left-out arcs and cells of the library just built against `signoff/pending` |
 
 Every command takes `--jobs N` (default: the number of cores). `cells.txt` lists the cells that the library holds now, and `cells_ci.txt` the CI sample.
@@ -44,8 +47,8 @@ Every command takes `--jobs N` (default: the number of cores). `cells.txt` lists
 |---|---|
 | Python 3.11 | the package, in `.venv` |
 | ngspice 45 | every simulation, one thread a run |
-| OpenSTA (`sta`) | reading the Liberty |
-| Yosys | reading the Liberty and mapping |
+| OpenSTA (`sta`) | the timed paths (`bidex paths`) |
+| Yosys | mapping the comparator and proving it equal (`bidex map`) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | the kit | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 
@@ -57,8 +60,10 @@ Python packages come from PyPI: liberty-parser 0.0.29, numpy, matplotlib and pyt
 |---|---|
 | `bidex/` | the package, one module a step |
 | `spice/` | deck templates |
+| `sta/` | the OpenSTA script and the two timed chains |
+| `synth/` | the comparator and the Yosys scripts for mapping and proof |
 | `signoff/` | `bidex.toml` and `bidex_ci.toml`, the locked `bidex.limits.toml` and `bidex_ci.limits.toml`, and `pending` |
 | `tests/` | pytest modules, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design notes and `design_review.rst` |
+| `doc/` | design notes, `design_review.rst`, `benchmark.md`, reports of named runs in `runs/` and findings samples in `samples/` |
 
 `signoff/pending` lists every part of the plan that is not built yet, with its reason.

@@ -58,6 +58,16 @@ After every round of runs, each arc's tables are interpolated bilinearly at the 
 
 Each conditional arc's ECSM record, read back from the written Liberty, is played as a PWL into a receiving sg13g2_inv_1 at three kit points (load and slew indices 1, 3 and 5), against the transistor-level chain of the same cell driving the receiver and an external capacitor equal to the grid load less the receiver's input charge over swing. The receiver's output arrival must agree within 5 % or 2 ps. `build/playback/typ/report.md` lists every point. It also names, per cell, the load columns of the written index that lie at or below the receiver's input, because no chain can present them. With the refined load indices these are the first one to three columns, 0.001 pF to 0.003 pF.
 
+## Timed paths
+
+Two fixed chains of library cells, `sta/chain_sample.v` of the CI sample's cells and `sta/chain_release.v` of sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_nor3_2 and sg13g2_inv_1, use every first-release cell between them. Side pins are tied to constants so that each stage passes the edge, and the select pin of sg13g2_mux2_1 and the xnor2 stage time non-unate arcs through their `when` conditions.
+
+`bidex paths LIB --chains ...` times each chain in OpenSTA (`sta/paths.tcl`) with an input transition of 0.0966 ns and 0.0234 pF on the output, with no wires, and runs the same chain of kit subcircuits in ngspice (`spice/chain.sp`) with a straight input ramp of the same 20 % to 80 % time. Each path's arrival must agree within 10 % for a rising and a falling input. OpenSTA links with `-no_black_boxes`, so a chain with a cell missing from the library fails at link time with the cell named, and any warning of OpenSTA fails the check. CI times `chain_sample.v` against its sample library, and the release run times both chains.
+
+## Mapping in Yosys
+
+`bidex map LIB` maps `synth/comparator.v`, a 4-bit comparator with equal, greater-than and parity outputs, with `synth` and `abc -liberty LIB` (`synth/map.tcl`). The mapped netlist must hold library cells only, and `synth/prove.tcl` proves it equal to the RTL with a miter and `sat -verify -prove`, each cell read from the same Liberty as its function. A proof that does not end in success fails the check. Yosys runs with `TMPDIR=/tmp`, because its ABC hangs where TMPDIR is long and TERM is unset.
+
 ## Figures
 
 These come from the release run `make release` at commit f1f44ca on an 8-core machine on 2026-12-22. It took 504 s in all, of which `bidex library cells.txt` took 455 s with 3,367 s of ngspice time on 8 workers. Its held-out and playback reports are committed as `doc/runs/release_typ_heldout.md` and `doc/runs/release_typ_playback.md`, and each names the run in its first line.
@@ -74,3 +84,14 @@ These come from the release run `make release` at commit f1f44ca on an 8-core ma
 | sg13g2_buf_8 | -2.27 % (-0.81 ps) | 0 | 0 |
 
 Errors above 5 % are within the 2 ps floor. All 300 playback points passed, the worst being sg13g2_inv_1 falling at (0.0966 ns, 0.0234 pF), +1.85 % against a 7.84 ps bound. The unconditional arcs of sg13g2_mux2_1 A0 and A1 missed by 12.2 % and are left out, as `signoff/pending` says. In the same run `signoff run signoff/bidex.toml --release` gave SIGNOFF PASS with the arcs (618 items), liberty (28), logic, reference and faults checks passed, and a kit median error of 3.98 %.
+
+`bidex paths` on the same release library, at commit f856e23 on 2 workers, gave these arrivals.
+
+| chain | input edge | OpenSTA (ns) | ngspice (ns) | error |
+|---|---|---|---|---|
+| chain_sample | rise | 0.3785 | 0.3649 | +3.74 % |
+| chain_sample | fall | 0.3910 | 0.3803 | +2.81 % |
+| chain_release | rise | 0.4948 | 0.4971 | -0.48 % |
+| chain_release | fall | 0.4388 | 0.4414 | -0.59 % |
+
+`bidex map` on it mapped the comparator onto 37 cells (3 sg13g2_a22oi_1, 11 sg13g2_inv_1, 14 sg13g2_nand2_1, 2 sg13g2_nor3_2 and 7 sg13g2_xnor2_1) and proved it equal to the RTL.
