@@ -70,6 +70,14 @@ def run_step(name, attempt, build, jobs, cells):
     return read_summary(done.stderr, name, attempt, wall, children_cpu() - cpu)
 
 
+def check_cached(step):
+    """A cached attempt in which any deck ran measures no cache, so it fails the benchmark."""
+    if step.attempt == "cached" and (step.decks != 0 or step.cached == 0):
+        raise BidexError(f"bidex {step.name} (cached) ran {step.decks} decks and took {step.cached} from the "
+                         f"cache, where every deck should come from the cache of the fresh attempt")
+    return step
+
+
 def bench_text(steps, run, cores):
     lines = ["# Benchmark", "", run, "",
              f"The machine has {cores} cores. Each step ran as its own process, first into an empty build folder "
@@ -99,7 +107,7 @@ def bench_command(kit, args):
     steps = []
     for attempt in ("fresh", "cached"):
         for name in STEPS:
-            steps.append(run_step(name, attempt, build, args.jobs, args.cells))
+            steps.append(check_cached(run_step(name, attempt, build, args.jobs, args.cells)))
             print(f"bidex: bench {name} ({attempt}) took {steps[-1].wall:.0f} s", file=sys.stderr)
     run = run_line(f"bidex bench {args.cells} --jobs {args.jobs}")
     write_atomic(args.output, bench_text(steps, run, os.cpu_count()))

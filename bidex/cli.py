@@ -8,6 +8,7 @@ from bidex.errors import BidexError
 
 
 def resistance_list(text):
+    from bidex.decks import exact_number
     from bidex.netlist import spice_number
 
     values = []
@@ -17,8 +18,12 @@ def resistance_list(text):
             value = spice_number(item)
         except ValueError:
             raise argparse.ArgumentTypeError(f"not a resistance: {item!r}") from None
-        if value <= 0:
+        if not value > 0:
             raise argparse.ArgumentTypeError(f"resistance must be positive: {item!r}")
+        try:
+            exact_number(value)
+        except BidexError as error:
+            raise argparse.ArgumentTypeError(f"resistance {item!r}: {error}") from None
         values.append(value)
     return tuple(values)
 

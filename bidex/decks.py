@@ -1,5 +1,6 @@
 import math
 import re
+from decimal import Decimal
 from pathlib import Path
 from string import Template
 
@@ -21,6 +22,23 @@ def deck_template(name):
     if not marker or not title.startswith("* ") or not block:
         raise BidexError(f"{path}: no repeated block after .end")
     return Template(head + marker), Template(block + "\n")
+
+
+# ngspice builds a number's mantissa digit by digit in a double, which holds 15 decimal digits exactly.
+DECK_DIGITS = 15
+
+
+def exact_number(value):
+    """The shortest decimal that reads back as the same double, in positional form, for a deck or a name."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise BidexError(f"{value} cannot be written in a deck")
+    text = repr(value)
+    digits = Decimal(text).normalize().as_tuple().digits
+    if len(digits) > DECK_DIGITS:
+        raise BidexError(f"{text} cannot be written exactly in a deck: it needs {len(digits)} significant digits, "
+                         f"and ngspice reads {DECK_DIGITS}")
+    return format(Decimal(text).normalize(), "f")
 
 
 def ramp_end(slew):

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from bidex.arcs import pin_arcs
-from bidex.decks import T_START, check_blocks, deck_template, parse_blocks, ramp_end, time_step
+from bidex.decks import T_START, check_blocks, deck_template, exact_number, parse_blocks, ramp_end, time_step
 from bidex.defects import defect_list, ohms
 from bidex.errors import BidexError, DeckError, MeasureError
 from bidex.model import EDGES
@@ -90,7 +90,7 @@ def timing_deck(kit, cell, corner, defect, resistance, points, crossings):
     vdd = corner.vdd
     devices = defective_lines(cell, defect)
     if resistance is not None:
-        devices = [line.replace("{rshort}", f"{resistance:g}") for line in devices]
+        devices = [line.replace("{rshort}", exact_number(resistance)) for line in devices]
     sources = "\n".join(f"v{pin} {pin} 0 pwl(0 0 1n 0)" for pin in cell.inputs)
     names = " ".join(name for name, _ in crossings)
     runs = []

@@ -16,9 +16,15 @@ from bidex.runs import run_line
 
 # CELL FILES
 
-def write_cell_library(kit, model, build):
+def written_by(kit, corner, cells, command):
+    return {"kit": kit.name, "kit_root": str(kit.root), "corner": corner, "cells": sorted(cells), "command": command}
+
+
+def write_cell_library(kit, model, build, cells=None, command=None):
     corner = kit.corner(model.corner)
     folder = Path(build) / "ecsm" / corner.name
+    model.written_by = written_by(kit, corner.name, cells or [model.cell],
+                                  command or f"bidex ecsm {model.cell} --corner {corner.name}")
     write_atomic(folder / f"{model.cell}.json", json.dumps(model.to_json(), indent=1) + "\n")
     write_atomic(folder / f"{model.cell}.lib", liberty_text(kit.header(corner.name), corner, [model], model.runs))
     return folder / f"{model.cell}.lib"
@@ -126,7 +132,7 @@ def library_command(kit, args):
     start = time.time()
     models = characterise_cells(kit, cells, corner.name, pool)
     for model in models:
-        write_cell_library(kit, model, args.build)
+        write_cell_library(kit, model, args.build, names, f"bidex library {args.cells} --corner {corner.name}")
 
     # PLAYBACK
     receiver = receiver_capacitance(kit, corner, pool)

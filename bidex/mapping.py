@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -61,6 +62,13 @@ def bare_function(text):
         text = shorter
 
 
+def finite_number(value):
+    try:
+        return math.isfinite(float(str(value).strip('"')))
+    except ValueError:
+        return False
+
+
 def library_cells(path):
     """The library name and cell names of a Liberty, refused when it lacks the inverter or the buffer that abc
     needs."""
@@ -69,7 +77,10 @@ def library_cells(path):
         raise BidexError(f"{path}: Liberty not found")
     library = read_liberty(path)
     cells = {}
+    without_area = []
     for cell in library.get_groups("cell"):
+        if not finite_number(cell.get("area")):
+            without_area.append(str(cell.args[0]))
         inputs, functions = [], []
         for pin in cell.get_groups("pin"):
             direction = str(pin.get("direction")).strip('"')
@@ -80,6 +91,10 @@ def library_cells(path):
         cells[str(cell.args[0])] = (inputs, functions)
     if not cells:
         raise BidexError(f"{path}: the Liberty holds no cell")
+    # Yosys leaves a cell without an area out of the chip area and says nothing, so such a library is refused.
+    if without_area:
+        raise BidexError(f"{path}: no area for {', '.join(without_area)}, so the chip area of a mapping would "
+                         f"leave {'it' if len(without_area) == 1 else 'them'} out")
 
     inverters = [name for name, (inputs, functions) in cells.items()
                  if len(inputs) == 1 and functions in ([f"!{inputs[0]}"], [f"{inputs[0]}'"])]
@@ -161,7 +176,9 @@ def read_statistics(output, design=DESIGN):
         if name in counts:
             raise BidexError(f"cannot parse the yosys statistics: cell {name} is counted twice")
         counts[name] = int(count)
-        areas[name] = float(area) if area not in (None, "-") else None
+        if area in (None, "-"):
+            raise BidexError(f"the yosys statistics give no area for {name}, and its chip area leaves it out")
+        areas[name] = float(area)
     unmapped = sorted(name for name in counts if name.lstrip("\\").startswith("$"))
     if unmapped:
         raise BidexError(f"cells left unmapped by abc: {', '.join(unmapped)}")

@@ -3,6 +3,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from bidex.decks import exact_number
 from bidex.defects import defect_list
 from bidex.errors import BidexError
 from bidex.files import write_atomic
@@ -167,9 +168,9 @@ def read_matrix(path):
 def resistance_text(value, model):
     if model == "linear":
         return f"R_s = {value:g}"
-    if value >= 1e3:
-        return f"{value / 1e3:g} kOhm"
-    return f"{value:g} Ohm"
+    if value >= 1e3 and value % 1e3 == 0:
+        return f"{exact_number(value / 1e3)} kOhm"
+    return f"{exact_number(value)} Ohm"
 
 
 def mark(entry, good):

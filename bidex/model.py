@@ -87,6 +87,7 @@ class CellModel:
     input_power: list
     runs: str = ""
     heldout: dict = field(default_factory=dict)
+    written_by: dict = field(default_factory=dict)
 
     def to_json(self):
         return {"cell": self.cell, "corner": self.corner, "vdd": self.vdd, "temp": self.temp, "area": self.area,
@@ -94,7 +95,7 @@ class CellModel:
                 "slews": list(self.slews), "loads": list(self.loads), "arcs": [arc.to_json() for arc in self.arcs],
                 "leakage": self.leakage, "capacitance": self.capacitance,
                 "ramp_capacitance": self.ramp_capacitance, "input_power": self.input_power,
-                "runs": self.runs, "heldout": self.heldout}
+                "runs": self.runs, "heldout": self.heldout, "written_by": self.written_by}
 
     @classmethod
     def from_json(cls, data):
@@ -103,7 +104,7 @@ class CellModel:
                    [ArcTable.from_json(arc) for arc in data["arcs"]], data["leakage"],
                    {pin: tuple(value) for pin, value in data["capacitance"].items()},
                    {pin: tuple(value) for pin, value in data["ramp_capacitance"].items()}, data["input_power"],
-                   data.get("runs", ""), data.get("heldout", {}))
+                   data.get("runs", ""), data.get("heldout", {}), data.get("written_by", {}))
 
 
 def read_model(path):

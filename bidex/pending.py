@@ -71,6 +71,21 @@ def holds_arc(arcs, match):
     return False
 
 
+FIGURE = re.compile(r"(?<![\w.+-])([+-]?\d+(?:\.\d+)?)\s*(%|ps|ns|pF|fF|mV|V)(?!\w)")
+
+
+def figures(text):
+    """Each figure of a text as (value, unit), read as whole numbers so that 2.2 % is not found inside -12.2 %."""
+    return [(float(value), unit) for value, unit in FIGURE.findall(text)]
+
+
+def states_error(reason, error):
+    stated = figures(error)
+    if len(stated) != 1:
+        raise BidexError(f"left-out error {error!r} is not one figure with its unit")
+    return stated[0] in figures(reason)
+
+
 def pending_problems(corner, cells, left_out, rows, held):
     """Left-out items without a pending row that carries their error, and pending rows for arcs or cells that
     this run built and the library holds."""
@@ -83,7 +98,7 @@ def pending_problems(corner, cells, left_out, rows, held):
         found = by_key.get(item["key"], [])
         if not found:
             problems.append(f"{item['key']} is left out ({item['error']}) and has no pending row")
-        elif not any(item["error"] in reason for _, reason in found):
+        elif not any(states_error(reason, item["error"]) for _, reason in found):
             lines = ", ".join(str(number) for number, _ in found)
             problems.append(f"{item['key']} is left out with {item['error']}, which its pending row "
                             f"(line {lines}) does not state")

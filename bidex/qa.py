@@ -7,6 +7,7 @@ from bidex.defects import defect_list, ohms
 from bidex.errors import BidexError
 from bidex.files import write_atomic
 from bidex.kit import read_cell_list
+from bidex.library import written_by
 from bidex.matrix import CLASSES, matrix_for, resistance_text, write_matrix
 from bidex.model import read_model
 from bidex.pool import Pool
@@ -142,18 +143,44 @@ def summary_text(results, run, margin_pct):
 
 # COMMAND
 
+def model_mismatch(model, kit, corner, names):
+    """What differs between the run that wrote a cell model and the one that reads it, or None."""
+    stated = model.written_by
+    if not stated:
+        return "it does not say which run wrote it"
+    wanted = written_by(kit, corner, names, "")
+    for key, what in (("kit", "kit"), ("kit_root", "kit folder"), ("corner", "corner"), ("cells", "cell list")):
+        if stated.get(key) != wanted[key]:
+            return f"its {what} is {stated.get(key)}, not {wanted[key]}"
+    if model.corner != corner:
+        return f"its corner is {model.corner}, not {corner}"
+    return None
+
+
+def check_models(kit, corner, names, models, command):
+    problems = []
+    for name, path in models.items():
+        if not path.is_file():
+            problems.append(f"{path} is missing")
+            continue
+        mismatch = model_mismatch(read_model(path), kit, corner, names)
+        if mismatch:
+            problems.append(f"{path} was written by `{read_model(path).written_by.get('command', 'an unknown run')}` "
+                            f"and {mismatch}")
+    if problems:
+        raise BidexError("the cell models do not fit this run: " + "; ".join(problems) + f". Run `{command}` first")
+
+
 def qa_command(kit, args):
     names = read_cell_list(args.cells)
-    pool = Pool(kit, args.build, args.jobs)
     corner = kit.corner("typ")
     folder = Path(args.build) / "qa"
     margin = args.delay_margin
     run = run_line(f"bidex qa {args.cells} --ref {args.ref} --delay-margin {margin:g}% --jobs {args.jobs}")
-    # The arcs are compared from the cell models of the library run, so they must exist before any deck runs.
+    # The arcs are compared from the cell models of the library run, so they are checked before any deck runs.
     models = {name: Path(args.build) / "ecsm" / corner.name / f"{name}.json" for name in names}
-    missing = [str(path) for path in models.values() if not path.is_file()]
-    if missing:
-        raise BidexError(f"no cell model {', '.join(missing)}; run bidex library on the same cells first")
+    check_models(kit, corner.name, names, models, f"bidex --build {args.build} library {args.cells} --corner {corner.name}")
+    pool = Pool(kit, args.build, args.jobs)
 
     start = time.time()
     results = []
@@ -163,7 +190,8 @@ def qa_command(kit, args):
         write_matrix(cell, matrix, args.build)
         path = Path(args.build) / "matrix" / f"{cell.name}.udfm"
         faults = read_udfm(path).get(cell.name, {})
-        checks = resimulate(kit, cell, corner, faults, defect_list(cell, r_short=args.r_short), pool)
+        checks = resimulate(kit, cell, corner, faults, defect_list(cell, r_short=matrix.resistances),
+                            matrix.resistances, pool)
         misses = claim_misses(cell, matrix.switch)
         good, timed = time_targets(kit, cell, corner, targets(cell, matrix), pool)
         timing = (good, timed, shifts(good, timed, ("delay", "transition")))

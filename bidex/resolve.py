@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from bidex.decks import check_blocks, deck_template, parse_blocks
+from bidex.decks import check_blocks, deck_template, exact_number, parse_blocks
 from bidex.errors import BidexError, MeasureError
 from bidex.netlist import SUPPLIES
 from bidex.pool import Deck
@@ -119,12 +119,12 @@ def resolve_deck(kit, cell, corner, defect, wanted, resistances):
                 names.append(name)
     blocks = []
     for index, value in enumerate(resistances):
-        alter = f"alterparam rshort={value:g}\nreset" if defect is not None and defect.kind == "short" and index else ""
-        blocks.append(block.substitute(alter=alter, index=index, value=f"{value:g}", lets="\n".join(lets),
+        alter = f"alterparam rshort={exact_number(value)}\nreset" if defect is not None and defect.kind == "short" and index else ""
+        blocks.append(block.substitute(alter=alter, index=index, value=exact_number(value), lets="\n".join(lets),
                                        names=" ".join(names)))
     text = head.substitute(cell=cell.name, defect=defect.name if defect else "no defect", corner=corner.name,
                            models=kit.models, section=corner.section, netlist=kit.spice,
-                           temp=f"{corner.temp:g}", rshort=f"{resistances[0]:g}", ports=" ".join(cell.ports),
+                           temp=f"{corner.temp:g}", rshort=exact_number(resistances[0]), ports=" ".join(cell.ports),
                            devices="\n".join(defective_lines(cell, defect)), vdd=f"{vdd:g}",
                            copies="\n".join(copies), nodesets="\n".join(nodesets),
                            resistances="\n".join(blocks))

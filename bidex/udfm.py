@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bidex import __version__
-from bidex.decks import check_blocks, deck_template, parse_blocks
+from bidex.decks import check_blocks, deck_template, exact_number, parse_blocks
 from bidex.errors import BidexError
 from bidex.pool import Deck
 from bidex.resolve import defective_lines
@@ -20,7 +20,13 @@ class UdfmFault:
 
 
 def resistance_name(value):
-    return f"{value / 1e3:g}k" if value >= 1e3 else f"{value:g}"
+    """An exact name for a short's resistance, in kOhm where the value is a whole number of kOhm."""
+    if not value > 0:
+        raise BidexError(f"a short of {value} Ohm cannot be named")
+    text = exact_number(value)
+    if float(value).is_integer() and value >= 1e3 and value % 1e3 == 0:
+        text = exact_number(value / 1e3) + "k"
+    return text
 
 
 # EXPORT
@@ -194,27 +200,30 @@ def check_deck(kit, cell, corner, defect, resistance, patterns):
     """One plain operating point per test, from no starting state, with the defect at the stated resistance."""
     head, block = deck_template("udfm_check.sp")
     vdd = corner.vdd
-    devices = [line.replace("{rshort}", f"{resistance:g}") for line in defective_lines(cell, defect)]
+    devices = [line.replace("{rshort}", exact_number(resistance)) for line in defective_lines(cell, defect)]
     sources = "\n".join(f"v{pin} {pin} 0 0" for pin in cell.inputs)
     tests = []
     for index, pattern in enumerate(patterns):
         alters = "\n".join(f"alter v{pin} dc = {vdd if bit == '1' else 0:g}" for pin, bit in zip(cell.inputs, pattern))
         tests.append(block.substitute(index=index, pattern=pattern, alters=alters, output=cell.output))
-    return head.substitute(cell=cell.name, defect=defect.name, resistance=f"{resistance:g}", corner=corner.name,
+    return head.substitute(cell=cell.name, defect=defect.name, resistance=exact_number(resistance), corner=corner.name,
                            models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
                            ports=" ".join(cell.ports), devices="\n".join(devices), vdd=f"{vdd:g}",
                            input_sources=sources, tests="\n".join(tests))
 
 
-def resimulate(kit, cell, corner, faults, defects, pool):
-    """Every test of every fault read from a UDFM file, run again for each defect that the fault stands for."""
+def resimulate(kit, cell, corner, faults, defects, resistances, pool):
+    """Every test of every fault read from a UDFM file, run again for each defect that the fault stands for, at the
+    matrix's own resistance that the fault's name gives."""
     by_name = {defect.name: defect for defect in defects}
+    named = {resistance_name(value): value for value in resistances}
     jobs = []
     for name, tests in faults.items():
-        match = re.fullmatch(r"(.+) at (\d+(?:\.\d+)?)(k?)", name)
-        if not match:
-            raise BidexError(f"cell {cell.name}: UDFM fault {name!r} names no resistance")
-        resistance = float(match.group(2)) * (1e3 if match.group(3) else 1.0)
+        match = re.fullmatch(r"(.+) at (\S+)", name)
+        if not match or match.group(2) not in named:
+            raise BidexError(f"cell {cell.name}: UDFM fault {name!r} names none of the matrix's resistances "
+                             f"{', '.join(named)}")
+        resistance = named[match.group(2)]
         patterns, stated = [], []
         for conditions, outputs in tests:
             if set(conditions) != set(cell.inputs) or set(outputs) != {cell.output}:

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), and the review of the plan's next release (N1 to N5). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
+This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), and a code read at the second review (Q1 to Q5). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,31 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - The CI sample lacked sg13g2_buf_8, its own load index and its finger opens, and the plan gave sg13g2_a22oi_1 nine conditional arcs.
      - sg13g2_buf_8 is in the CI sample, whose signoff run reads its own load index up to 2.4 pF, and CI's ``bidex qa`` times its finger opens.
      - ``tests/test_ci_sample.py``, ``tests/test_ecsm.py`` (12 conditional arcs of sg13g2_a22oi_1), and the 2-core CI time below
+   * - Q1
+     - high
+     - ``bidex pending`` took a left-out error of ``2.2 %`` as stated by a row that says ``-12.2 %``, and ``5 %`` by one that says ``15 %``, because it looked for a substring.
+     - The error and every figure of the row are read as whole numbers with their units and compared as numbers. An error that is not one figure stops the check, and a mismatch names the row's line.
+     - ``tests/test_pending.py`` (both substring cases in both orders, a changed sign, an error that is not one figure)
+   * - Q2
+     - medium
+     - A library whose sg13g2_nand2_1 has no ``area`` stopped ``bidex map`` with a traceback, and Yosys's chip area left the cell out without saying so.
+     - ``bidex map`` refuses a library with a cell that has no finite area, naming the cell, before Yosys runs, and a statistics line without an area fails naming its cell.
+     - ``tests/test_mapping.py`` (a missing, a quoted and a NaN area, and a statistics line with ``-`` for the area)
+   * - Q3
+     - medium
+     - ``--r-short 12345.67`` wrote ``12.3457k`` in the UDFM file and the re-simulation ran at 12,345.7 Ohm. The matrix decks wrote the resistance with six digits too.
+     - Every deck writes a resistance as the shortest decimal that reads back as the same value. A value that needs more than 15 significant digits, which ngspice does not read exactly, is refused when it is given. UDFM fault names are exact, and the re-simulation takes the resistance from the matrix, matching the name against the matrix's own values.
+     - ``tests/test_qa.py`` (12,345.67, 1,234,567 and 1e9 Ohm named and run exactly, a value that cannot be written, a fault at a resistance the matrix does not hold)
+   * - Q4
+     - medium
+     - ``bidex bench`` reported that every deck of the second attempt came from the cache without checking it.
+     - The cached attempt fails the benchmark when any deck ran or none came from the cache.
+     - ``tests/test_bench.py`` (one deck run, every deck run, none cached)
+   * - Q5
+     - medium
+     - ``bidex qa`` read ``build/ecsm/typ/*.json`` whatever run wrote them.
+     - Each cell model records the kit, the kit's folder, the corner, the cell list and the command of the run that wrote it. ``bidex qa`` refuses, before any deck runs, models that differ in any of these or do not say, naming the ``bidex library`` command that writes the right ones.
+     - ``tests/test_qa.py`` (each field changed in turn, a model without the record, models of a shorter cell list)
 
 CI time on two cores
 --------------------

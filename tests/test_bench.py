@@ -1,6 +1,6 @@
 import pytest
 
-from bidex.bench import Step, bench_text, read_summary
+from bidex.bench import Step, bench_text, check_cached, read_summary
 from bidex.errors import BidexError
 
 LINE = ("build/lib/typ/bidex_typ.lib: 8 of 8 cells in 455 s; 312 decks run and 0 from the cache, ngspice 3367 s "
@@ -29,3 +29,16 @@ def test_the_speed_up_is_fresh_over_cached_wall_time():
     assert "- bidex library: 50 times" in text and "- bidex qa: 20 times" in text
     assert "| bidex library | fresh | 400 | 3200 | 3000 | 8 | 94 % | 300 | 0 | 1.00 | 30.0 |" in text
     assert "| bidex qa | cached | 25 | 25 | 0 | 8 | 0 % | 0 | 200 | none run | none run |" in text
+
+
+@pytest.mark.parametrize("decks, cached", [(1, 299), (300, 0), (0, 0)])
+def test_a_cached_attempt_in_which_a_deck_ran_fails(decks, cached):
+    step = Step("library", "cached", 8.0, 8.0, decks, cached, 0.0, 8, 0, 0)
+    with pytest.raises(BidexError, match=rf"ran {decks} decks and took {cached} from the cache"):
+        check_cached(step)
+
+
+def test_a_cached_attempt_wholly_from_the_cache_and_any_fresh_attempt_pass():
+    cached = Step("qa", "cached", 25.0, 25.0, 0, 200, 0.0, 8, 0, 0)
+    fresh = Step("qa", "fresh", 500.0, 3500.0, 200, 0, 3000.0, 8, 200, 5000)
+    assert check_cached(cached) is cached and check_cached(fresh) is fresh

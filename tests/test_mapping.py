@@ -139,6 +139,28 @@ def test_a_library_without_an_inverter_or_a_buffer_fails_before_yosys_runs(tmp_p
     assert not (tmp_path / "build" / "synth" / "map.log").exists()
 
 
+@pytest.mark.parametrize("area", [None, '"large"', "nan"])
+def test_a_cell_without_an_area_fails_naming_it_before_yosys_runs(tmp_path, area):
+    text = CELLS.read_text()
+    start = text.index("  cell (sg13g2_nand2_1) {")
+    line = text.index("area :", start)
+    end = text.index("\n", line)
+    replaced = "" if area is None else f"area : {area};"
+    library = tmp_path / "cells.lib"
+    library.write_text(text[:line] + replaced + text[end:])
+    with pytest.raises(BidexError, match=r"no area for sg13g2_nand2_1,"):
+        map_command(None, Namespace(library=library, build=tmp_path / "build"))
+    assert not (tmp_path / "build" / "synth" / "map.log").exists()
+
+
+def test_statistics_without_the_area_of_a_cell_fail_naming_it(mapped):
+    _, folder, _ = mapped
+    text = last_statistics((folder / "map.log").read_text(),
+                           lambda block: re.sub(r"(?m)^(\s*\d+\s+)[\d.]+(\s+sg13g2_inv_1)$", r"\1-\2", block))
+    with pytest.raises(BidexError, match="no area for sg13g2_inv_1"):
+        read_statistics(text)
+
+
 def test_a_missing_library_fails(tmp_path):
     with pytest.raises(BidexError, match="Liberty not found"):
         map_command(None, Namespace(library=tmp_path / "absent.lib", build=tmp_path / "build"))

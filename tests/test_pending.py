@@ -81,6 +81,26 @@ def test_a_row_whose_error_is_one_step_off_fails(tmp_path, error):
     assert len(problems) == 1 and error in problems[0]
 
 
+@pytest.mark.parametrize("error, row", [("2.2 %", "-12.2 %"), ("-12.2 %", "2.2 %"), ("5 %", "15 %"),
+                                        ("15 %", "5 %"), ("+12.2 %", "-12.2 %")])
+def test_an_error_found_only_inside_a_longer_figure_fails(tmp_path, error, row):
+    rows = pending_rows(tmp_path, f"arc:sg13g2_nand2_1/typ/A-Y/unconditional   left out: held-out slew {row} (3 ps)")
+    problems = pending_problems("typ", CELLS, [{**ARC_ITEM, "error": error}], rows, HELD)
+    assert len(problems) == 1 and "(line 2)" in problems[0] and error in problems[0]
+
+
+def test_the_same_figure_with_or_without_its_plus_sign_agrees(tmp_path):
+    rows = pending_rows(tmp_path, "arc:sg13g2_nand2_1/typ/A-Y/unconditional   left out: slew 12.2 %")
+    assert pending_problems("typ", CELLS, [{**ARC_ITEM, "error": "+12.2 %"}], rows, HELD) == []
+
+
+@pytest.mark.parametrize("error", ["", "12.2", "12.2 % and 3 ps", "large"])
+def test_a_left_out_error_that_is_not_one_figure_fails(tmp_path, error):
+    rows = pending_rows(tmp_path, ARC_ROW)
+    with pytest.raises(BidexError, match="is not one figure"):
+        pending_problems("typ", CELLS, [{**ARC_ITEM, "error": error}], rows, HELD)
+
+
 def test_a_left_out_cell_without_a_row_fails(tmp_path):
     rows = pending_rows(tmp_path, ARC_ROW)
     problems = pending_problems("typ", CELLS, [ARC_ITEM, CELL_ITEM], rows, HELD)

@@ -1,3 +1,4 @@
+import argparse
 import json
 import os
 import re
@@ -5,13 +6,16 @@ from pathlib import Path
 
 import pytest
 
-from bidex.cli import main
+from bidex.cli import main, resistance_list
+from bidex.decks import exact_number
 from bidex.errors import BidexError
 from bidex.kit import read_cell_list
 from bidex.matrix import CLASSES, matrix_for, read_matrix, write_matrix
+from bidex.netlist import spice_number
 from bidex.pool import Pool
+from bidex.qa import check_models
 from bidex.switch import claim_misses
-from bidex.udfm import read_udfm, resimulate, udfm_faults, udfm_text
+from bidex.udfm import read_udfm, resimulate, resistance_name, udfm_faults, udfm_text
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = read_cell_list(ROOT / "cells.txt")
@@ -32,8 +36,7 @@ def qa_build(kit, tmp_path_factory):
         write_matrix(cell, matrix_for(kit, cell, (1e3, 1e4), "spice", pool), build)
     listed = build / "qa_cells.txt"
     listed.write_text("\n".join(QA_CELLS) + "\n")
-    for name in QA_CELLS:
-        assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "ecsm", name]) == 0
+    assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "library", str(listed)]) == 0
     assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "qa", str(listed)]) == 0
     return build
 
@@ -89,7 +92,7 @@ def test_qa_without_the_cell_models_fails_before_any_run(tmp_path, capsys):
     listed = tmp_path / "cells.txt"
     listed.write_text("sg13g2_inv_1\n")
     assert main(["--build", str(tmp_path / "build"), "qa", str(listed)]) == 1
-    assert "no cell model" in capsys.readouterr().err
+    assert "sg13g2_inv_1.json is missing" in capsys.readouterr().err
     assert not (tmp_path / "build" / "matrix").exists()
 
 
@@ -143,7 +146,7 @@ def test_every_exported_fault_reads_its_stated_output_again(kit, qa_build):
     for name in ("sg13g2_a22oi_1", "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1"):
         cell = kit.cell(name)
         faults = read_udfm(qa_build / "matrix" / f"{name}.udfm")[name]
-        checks = resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell),
+        checks = resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell), (1e3, 1e4),
                             Pool(kit, qa_build, jobs=os.cpu_count() or 1, quiet=True))
         agreeing[name] = (sum(check.agrees for check in checks), len(checks))
     print(f"\nUDFM tests reading their stated output again: {agreeing}")
@@ -163,7 +166,8 @@ def test_a_stated_output_turned_round_is_caught(kit, qa_build, tmp_path):
     text = (qa_build / "matrix" / "sg13g2_a22oi_1.udfm").read_text()
     path.write_text(text.replace('StaticFault { "Y" : 0; }', 'StaticFault { "Y" : 1; }', 1))
     faults = read_udfm(path)["sg13g2_a22oi_1"]
-    checks = resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell), Pool(kit, qa_build, jobs=2, quiet=True))
+    checks = resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell), (1e3, 1e4),
+                        Pool(kit, qa_build, jobs=2, quiet=True))
     assert [check.agrees for check in checks].count(False) == 1
 
 
@@ -205,4 +209,100 @@ def test_a_fault_naming_an_unknown_defect_fails(kit, tmp_path):
     cell = kit.cell("sg13g2_a22oi_1")
     faults = {"short net1-net9 at 1k": [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"})]}
     with pytest.raises(BidexError, match="not a defect of the cell"):
-        resimulate(kit, cell, kit.corner("typ"), faults, [], None)
+        resimulate(kit, cell, kit.corner("typ"), faults, [], (1e3, 1e4), None)
+
+
+# RESISTANCE NAMES
+
+@pytest.mark.parametrize("value, name", [(1e3, "1k"), (1e4, "10k"), (12345.67, "12345.67"), (1234567.0, "1234567"),
+                                         (1e9, "1000000k"), (0.5, "0.5"), (999.5, "999.5")])
+def test_a_resistance_is_named_exactly(value, name):
+    assert resistance_name(value) == name
+    assert spice_number(name) == value
+
+
+@pytest.mark.parametrize("value", [0.1 + 0.2, 1e4 / 3, float("inf"), 0.0, -1e3])
+def test_a_resistance_that_cannot_be_written_exactly_fails(value):
+    with pytest.raises(BidexError, match="cannot be"):
+        resistance_name(value)
+
+
+@pytest.mark.parametrize("text", ["12345.67", "1234567", "1e9"])
+def test_a_stated_resistance_reaches_the_deck_unrounded(text):
+    value = resistance_list(text)[0]
+    assert float(exact_number(value)) == value
+    with pytest.raises(argparse.ArgumentTypeError, match="cannot be written exactly"):
+        resistance_list("3333.3333333333335")
+
+
+class DeckRecorder:
+    def __init__(self):
+        self.decks = []
+
+    def run(self, decks):
+        self.decks += decks
+        return ["" for _ in decks]
+
+
+@pytest.mark.parametrize("value", [12345.67, 1234567.0, 1e9])
+def test_the_resimulation_runs_at_the_matrix_resistance_itself(kit, value):
+    from bidex.defects import defect_list
+
+    cell = kit.cell("sg13g2_a22oi_1")
+    faults = {f"short net1-net2 at {resistance_name(value)}": [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"},
+                                                                {"Y": "0"})]}
+    recorder = DeckRecorder()
+    resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell, r_short=(value,)), (1e3, value), recorder)
+    lines = [line for line in recorder.decks[0].text.splitlines() if line.lower().startswith("rshort")]
+    assert len(lines) == 1 and spice_number(lines[0].split()[-1]) == value
+
+
+def test_a_fault_at_a_resistance_the_matrix_does_not_hold_fails(kit):
+    from bidex.defects import defect_list
+
+    cell = kit.cell("sg13g2_a22oi_1")
+    faults = {"short net1-net2 at 12.3457k": [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"})]}
+    with pytest.raises(BidexError, match="names none of the matrix's resistances 1k, 12345.67"):
+        resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell), (1e3, 12345.67), DeckRecorder())
+
+
+# CELL MODELS OF ANOTHER RUN
+
+def written_models(kit, folder, cells, command):
+    from bidex.library import write_cell_library
+    from tests.test_liberty import synthetic_model
+
+    write_cell_library(kit, synthetic_model(), folder, cells, command)
+    return {"sg13g2_nand2_1": folder / "ecsm" / "typ" / "sg13g2_nand2_1.json"}
+
+
+def test_models_of_the_same_kit_corner_and_cell_list_are_taken(kit, tmp_path):
+    models = written_models(kit, tmp_path, ["sg13g2_nand2_1", "sg13g2_inv_1"], "bidex library two.txt --corner typ")
+    check_models(kit, "typ", ["sg13g2_inv_1", "sg13g2_nand2_1"], models, "bidex library two.txt --corner typ")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["written_by"].update(kit="nokit"), "its kit is nokit, not ihp-sg13g2"),
+    (lambda data: data["written_by"].update(kit_root="/elsewhere/ihp-sg13g2"), "its kit folder is /elsewhere"),
+    (lambda data: data["written_by"].update(corner="slow"), "its corner is slow, not typ"),
+    (lambda data: data.update(corner="slow"), "its corner is slow, not typ"),
+    (lambda data: data["written_by"].update(cells=["sg13g2_nand2_1"]), r"its cell list is \['sg13g2_nand2_1'\]"),
+    (lambda data: data.pop("written_by"), "does not say which run wrote it"),
+])
+def test_models_of_another_run_are_refused_naming_the_library_command(kit, tmp_path, change, message):
+    models = written_models(kit, tmp_path, ["sg13g2_nand2_1", "sg13g2_inv_1"], "bidex library two.txt --corner typ")
+    path = models["sg13g2_nand2_1"]
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(BidexError, match=message) as raised:
+        check_models(kit, "typ", ["sg13g2_inv_1", "sg13g2_nand2_1"], models, "bidex --build b library two.txt --corner typ")
+    assert str(raised.value).endswith("Run `bidex --build b library two.txt --corner typ` first")
+
+
+def test_qa_on_a_longer_cell_list_refuses_models_of_a_shorter_one_before_any_deck(kit, tmp_path):
+    written_models(kit, tmp_path / "build", ["sg13g2_nand2_1"], "bidex ecsm sg13g2_nand2_1 --corner typ")
+    listed = tmp_path / "two.txt"
+    listed.write_text("sg13g2_nand2_1\nsg13g2_inv_1\n")
+    assert main(["--build", str(tmp_path / "build"), "qa", str(listed)]) != 0
+    assert not (tmp_path / "build" / "runs").exists() and not (tmp_path / "build" / "qa").exists()
