@@ -3,6 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CORNER ?= typ
 CELLS ?= cells.txt
+CONSTRAINTS ?= whole
 JOBS ?= $(shell nproc)
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
@@ -25,7 +26,7 @@ test: setup
 	exit $$status
 
 library: setup
-	$(BIN)/bidex --jobs $(JOBS) library $(CELLS) --corner $(CORNER)
+	$(BIN)/bidex --jobs $(JOBS) library $(CELLS) --corner $(CORNER) --constraints $(CONSTRAINTS)
 
 qa: setup
 	$(BIN)/bidex --jobs $(JOBS) qa $(CELLS)
@@ -39,7 +40,7 @@ signoff: library
 
 release: setup
 	rm -rf build/lib build/ecsm
-	$(BIN)/bidex --jobs $(JOBS) library cells.txt --corner typ
+	$(BIN)/bidex --jobs $(JOBS) library cells.txt --corner typ --constraints whole
 	$(BIN)/bidex --jobs $(JOBS) qa cells.txt
 	$(BIN)/bidex --jobs $(JOBS) paths build/lib/typ/bidex_typ.lib --chains sta/chain_sample.v sta/chain_release.v
 	$(BIN)/bidex map build/lib/typ/bidex_typ.lib

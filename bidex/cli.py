@@ -87,6 +87,9 @@ def _parser():
     ecsm = command("ecsm", "good-cell arc runs over the grid")
     ecsm.add_argument("cell")
     ecsm.add_argument("--corner", default="typ")
+    ecsm.add_argument("--constraints", choices=("whole", "corners"), default="whole",
+                        help="constraint and pulse-width tables of sequential cells at every index point, or at "
+                        "the first and last of each axis")
 
     playback = command("playback", "play ECSM records into a receiving inverter")
     playback.add_argument("libraries", nargs="+", type=Path)
@@ -111,6 +114,9 @@ def _parser():
     library = command("library", "characterise every listed cell and merge them")
     library.add_argument("cells", type=Path)
     library.add_argument("--corner", default="typ")
+    library.add_argument("--constraints", choices=("whole", "corners"), default="whole",
+                        help="constraint and pulse-width tables of sequential cells at every index point, or at "
+                        "the first and last of each axis")
 
     paths = command("paths", "time the chains of sta/ in OpenSTA against ngspice")
     paths.add_argument("library", type=Path)

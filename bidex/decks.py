@@ -41,6 +41,18 @@ def exact_number(value):
     return format(Decimal(text).normalize(), "f")
 
 
+def offset_step(slew):
+    """The largest step of a sequential cell's run, 1.5 % under the grid rule. ngspice stopped sg13g2_dfrbp_1 runs
+    with 'timestep too small' where a source corner or the stop time fell on a whole or half multiple of the
+    largest step, and passed the same runs with the step 1.5 % shorter."""
+    return float(f"{time_step(slew) * 0.985:.6g}")
+
+
+def whole_deck(name):
+    """A deck template that is substituted once, with its .control section in place."""
+    return Template((SPICE / name).read_text())
+
+
 def ramp_end(slew):
     """Full ramp time of a straight input whose 20 % to 80 % time is the grid slew."""
     return T_START + slew / 0.6

@@ -7,7 +7,7 @@ from bidex.arcs import NEGATIVE, NON_UNATE, POSITIVE, hidden_toggles, pin_arcs
 from bidex.decks import T_START, check_blocks, deck_template, parse_blocks, ramp_end, time_step
 from bidex.errors import MeasureError
 from bidex.function import cell_truth_table, input_patterns
-from bidex.heldout import bilinear, compare, held_out_cells, midpoint, within, worst
+from bidex.heldout import bilinear, compare, held_out_cells, midpoint, refined, within, worst
 from bidex.kit import refine_loads
 from bidex.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
 from bidex.pool import Deck
@@ -414,14 +414,7 @@ class CellPlan:
         if self.round >= ROUNDS:
             self.done = True
             return
-        for i, j in sorted({(i, j) for i, j, _ in misses}):
-            slew, load = midpoint(self.slews, i), midpoint(self.loads, j)
-            if slew not in self.slews and slew not in self.added["slews"]:
-                self.added["slews"].append(slew)
-            if load not in self.loads and load not in self.added["loads"]:
-                self.added["loads"].append(load)
-        self.slews = sorted(set(self.slews) | set(self.added["slews"]))
-        self.loads = sorted(set(self.loads) | set(self.added["loads"]))
+        self.slews, self.loads = refined(self.slews, self.loads, self.added, misses)
 
     def tables(self):
         return [table_from_runs(arc, self.slews, self.loads, runs) for arc, runs in zip(self.arcs, self.runs)]

@@ -46,6 +46,17 @@ def held_out_cells(slews, loads):
     return sorted(cells)
 
 
+def refined(slews, loads, added, misses):
+    """The axes with the midpoints of every interval pair where an arc missed; added keeps the points in order."""
+    for i, j in sorted({(i, j) for i, j, _ in misses}):
+        slew, load = midpoint(slews, i), midpoint(loads, j)
+        if slew not in slews and slew not in added["slews"]:
+            added["slews"].append(slew)
+        if load not in loads and load not in added["loads"]:
+            added["loads"].append(load)
+    return sorted(set(slews) | set(added["slews"])), sorted(set(loads) | set(added["loads"]))
+
+
 @dataclass(frozen=True)
 class Miss:
     error_ns: float

@@ -249,6 +249,10 @@ class Kit:
         outputs = [pin for pin, direction in cdl.pininfo.items() if direction == "O"]
         if not cdl.pininfo:
             raise NetlistError(f"cell {name}: no *.PININFO line in {self.cdl}")
+        shipped = self.shipped_cell(name, corner)
+        if shipped.get_groups("ff") or shipped.get_groups("latch"):
+            raise KitError(f"cell {name}: the shipped Liberty gives it an ff or latch group, so it is read as a "
+                           f"sequential cell, not a combinational one")
         if len(outputs) != 1:
             raise NetlistError(f"cell {name}: {len(outputs)} outputs in {self.cdl}; bidex models single-output cells")
         output = outputs[0]

@@ -8,6 +8,8 @@ from bidex.model import EDGES, FRACTIONS, TABLES
 DELAY_TEMPLATE = "bidex_delay_{slews}x{loads}"
 POWER_TEMPLATE = "bidex_power_{slews}x{loads}"
 PASSIVE_TEMPLATE = "bidex_passive_{slews}"
+CONSTRAINT_TEMPLATE = "bidex_constraint_{slews}x{slews}"
+PULSE_TEMPLATE = "bidex_pulse_{slews}"
 HEADER_ATTRIBUTES = (
     "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
     "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -109,6 +111,16 @@ def input_power_group(entry):
     return group
 
 
+def leakage_groups(states):
+    groups = []
+    for when, value in states:
+        group = Group("leakage_power", [])
+        group.attributes.append(Attribute("value", number(value)))
+        group.attributes.append(Attribute("when", quoted(when)))
+        groups.append(group)
+    return groups
+
+
 def leakage_when(inputs, pattern):
     return "&".join(name if bit == "1" else f"!{name}" for name, bit in zip(inputs, pattern))
 
@@ -119,11 +131,8 @@ def cell_group(model):
     cell = Group("cell", [model.cell])
     cell.attributes.append(Attribute("area", number(model.area)))
     cell.attributes.append(Attribute("cell_leakage_power", number(statistics.mean(model.leakage.values()))))
-    for pattern, value in model.leakage.items():
-        leak = Group("leakage_power", [])
-        leak.attributes.append(Attribute("value", number(value)))
-        leak.attributes.append(Attribute("when", quoted(leakage_when(model.inputs, pattern))))
-        cell.groups.append(leak)
+    cell.groups.extend(leakage_groups((leakage_when(model.inputs, pattern), value)
+                                      for pattern, value in model.leakage.items()))
 
     output = Group("pin", [model.output])
     output.attributes.append(Attribute("direction", "output"))
@@ -145,6 +154,108 @@ def cell_group(model):
         group.groups.extend(input_power_group(entry) for entry in model.input_power if entry["pin"] == pin)
         cell.groups.append(group)
     return cell
+
+
+# SEQUENTIAL CELL GROUPS
+
+def clocked_timing_group(pin, sense, timing_type, table, edges, template):
+    group = Group("timing", [])
+    group.attributes.append(Attribute("related_pin", quoted(pin)))
+    group.attributes.append(Attribute("timing_sense", sense))
+    group.attributes.append(Attribute("timing_type", timing_type))
+    if table.when:
+        group.attributes.append(Attribute("when", quoted(table.when)))
+        group.attributes.append(Attribute("sdf_cond", quoted(table.sdf_cond)))
+    for name, quantity, edge in TABLES:
+        if edge not in edges:
+            continue
+        lut = _table(name, template, table.slews, table.loads, table.table(quantity, edge))
+        if quantity == "transition":
+            lut.groups.extend(_ecsm_groups(table, edge))
+        group.groups.append(lut)
+    return group
+
+
+def constraint_group(entries):
+    """One timing group per related pin and timing type, with a rise and a fall constraint where both are run."""
+    group = Group("timing", [])
+    group.attributes.append(Attribute("related_pin", quoted(entries[0]["related_pin"])))
+    group.attributes.append(Attribute("timing_type", entries[0]["timing_type"]))
+    for entry in sorted(entries, key=lambda item: EDGES.index(item["edge"])):
+        group.groups.append(constraint_table(entry))
+    return group
+
+
+def constraint_table(entry):
+    name = f"{entry['edge']}_constraint"
+    if entry["timing_type"] == "min_pulse_width":
+        table = Group(name, [PULSE_TEMPLATE.format(slews=len(entry["index_1"]))])
+        table.attributes.append(Attribute("index_1", [numbers(entry["index_1"])]))
+        table.attributes.append(Attribute("values", [numbers(entry["values"])]))
+    else:
+        table = Group(name, [CONSTRAINT_TEMPLATE.format(slews=len(entry["index_1"]))])
+        table.attributes.append(Attribute("index_1", [numbers(entry["index_1"])]))
+        table.attributes.append(Attribute("index_2", [numbers(entry["index_2"])]))
+        table.attributes.append(Attribute("values", [numbers(row) for row in entry["values"]]))
+    return table
+
+
+def clocked_cell_group(model):
+    delay = DELAY_TEMPLATE.format(slews=len(model.slews), loads=len(model.loads))
+    power = POWER_TEMPLATE.format(slews=len(model.slews), loads=len(model.loads))
+    cell = Group("cell", [model.cell])
+    cell.attributes.append(Attribute("area", number(model.area)))
+    cell.attributes.append(Attribute("cell_leakage_power", number(statistics.mean(model.leakage.values()))))
+    cell.groups.extend(leakage_groups(model.leakage.items()))
+    state = model.state
+    storage = Group(state["kind"], [", ".join(state["variables"])])
+    for key in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset"):
+        if key in state:
+            storage.attributes.append(Attribute(key, quoted(state[key])))
+    cell.groups.append(storage)
+
+    for output, function in model.outputs.items():
+        group = Group("pin", [output])
+        group.attributes.append(Attribute("direction", "output"))
+        group.attributes.append(Attribute("function", quoted(function)))
+        group.attributes.append(Attribute("max_capacitance", number(model.loads[-1])))
+        own = [(kind, edges, table) for name, kind, edges, table in model.arcs if name == output]
+        for kind, edges, table in own:
+            group.groups.append(clocked_timing_group(table.pin, table.sense, kind, table, edges, delay))
+        for kind, edges, table in own:
+            energy = {edge: table.table("energy", edge) for edge in edges}
+            power_table = Group("internal_power", [])
+            power_table.attributes.append(Attribute("related_pin", quoted(table.pin)))
+            if table.when:
+                power_table.attributes.append(Attribute("when", quoted(table.when)))
+            for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                if edge in energy:
+                    power_table.groups.append(_table(name, power, table.slews, table.loads, energy[edge]))
+            group.groups.append(power_table)
+        cell.groups.append(group)
+
+    for pin in model.inputs:
+        rise, fall = model.capacitance[pin]
+        group = Group("pin", [pin])
+        group.attributes.append(Attribute("direction", "input"))
+        if pin == state.get("clocked_on", state.get("enable", "")).lstrip("!"):
+            group.attributes.append(Attribute("clock", "true"))
+        group.attributes.append(Attribute("capacitance", number((rise + fall) / 2)))
+        group.attributes.append(Attribute("rise_capacitance", number(rise)))
+        group.attributes.append(Attribute("fall_capacitance", number(fall)))
+        group.attributes.append(Attribute("max_transition", number(model.slews[-1])))
+        kinds = {}
+        for entry in model.constraints:
+            if entry["pin"] == pin:
+                kinds.setdefault((entry["related_pin"], entry["timing_type"]), []).append(entry)
+        group.groups.extend(constraint_group(entries) for entries in kinds.values())
+        group.groups.extend(input_power_group(entry) for entry in model.input_power if entry["pin"] == pin)
+        cell.groups.append(group)
+    return cell
+
+
+def is_clocked(model):
+    return getattr(model, "constraints", None) is not None
 
 
 # LIBRARY
@@ -193,8 +304,19 @@ def library_group(header, corner, models):
         group.attributes.append(Attribute("variable_1", "input_transition_time"))
         group.attributes.append(Attribute("index_1", [numbers(slews)]))
         library.groups.append(group)
+    for size in sorted({len(entry["index_1"]) for model in models if is_clocked(model) for entry in model.constraints}):
+        axis = next(entry["index_1"] for model in models if is_clocked(model) for entry in model.constraints
+                    if len(entry["index_1"]) == size)
+        for template, variables in ((CONSTRAINT_TEMPLATE, ("constrained_pin_transition", "related_pin_transition")),
+                                    (PULSE_TEMPLATE, ("constrained_pin_transition",))):
+            group = Group("lu_table_template", [template.format(slews=size)])
+            for number_, variable in enumerate(variables, start=1):
+                group.attributes.append(Attribute(f"variable_{number_}", variable))
+            for number_ in range(1, len(variables) + 1):
+                group.attributes.append(Attribute(f"index_{number_}", [numbers(axis)]))
+            library.groups.append(group)
     for model in models:
-        library.groups.append(cell_group(model))
+        library.groups.append(clocked_cell_group(model) if is_clocked(model) else cell_group(model))
     return library
 
 

@@ -3,15 +3,17 @@ import sys
 import time
 from pathlib import Path
 
+from bidex.clocked import characterise_clocked
 from bidex.ecsm import characterise, characterise_cells
 from bidex.errors import LibertyError
 from bidex.files import write_atomic
-from bidex.kit import read_cell_list
-from bidex.liberty import liberty_text
+from bidex.kit import liberty_numbers, read_cell_list
+from bidex.liberty import is_clocked, liberty_text
 from bidex.pending import arc_key, cell_key
-from bidex.playback import play_cell, receiver_capacitance, report
+from bidex.playback import play_cell, play_clocked, receiver_capacitance, report
 from bidex.pool import Pool
 from bidex.runs import run_line
+from bidex.sequential import is_sequential, sequential_cell
 
 
 # CELL FILES
@@ -49,6 +51,51 @@ def kit_capacitance(kit, corner, cell, pin):
     return tuple(float(value) for value in values)
 
 
+def kit_constraints(kit, corner, cell):
+    """The shipped constraint tables of a cell, keyed by (pin, related pin, timing type, edge)."""
+    tables = {}
+    for pin in kit.shipped_cell(cell, corner).get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            kind = str(timing.get("timing_type")).strip('"')
+            related = str(timing.get("related_pin")).strip('"')
+            for edge in ("rise", "fall"):
+                for table in timing.get_groups(f"{edge}_constraint"):
+                    where = f"{cell} {pin.args[0]} {kind} {edge}_constraint"
+                    first = liberty_numbers(table["index_1"], where)
+                    values = [liberty_numbers(row, where) for row in table.get_attributes("values")[0]]
+                    second = liberty_numbers(table["index_2"], where) if table.get_attributes("index_2") else None
+                    tables[(str(pin.args[0]), related, kind, edge)] = (first, second, values)
+    return tables
+
+
+def constraint_lines(kit, corner, models):
+    lines = ["", "## Constraints against the kit", "",
+             "| cell | pin | timing type | edge | constrained slew (ns) | related slew (ns) | bidex (ns) | kit (ns) | "
+             "difference (ps) |", "|---|---|---|---|---|---|---|---|---|"]
+    for model in models:
+        if not is_clocked(model):
+            continue
+        shipped = kit_constraints(kit, corner, model.cell)
+        for entry in model.constraints:
+            key = (entry["pin"], entry["related_pin"], entry["timing_type"], entry["edge"])
+            if key not in shipped:
+                raise LibertyError(f"cell {model.cell}: the kit has no {entry['timing_type']} {entry['edge']} table "
+                                   f"of {entry['pin']} to {entry['related_pin']}")
+            first, second, values = shipped[key]
+            if entry.get("index_2") is None:
+                points = [(slew, None, value) for slew, value in zip(entry["index_1"], entry["values"])]
+            else:
+                points = [(slew, related, value) for slew, row in zip(entry["index_1"], entry["values"])
+                          for related, value in zip(entry["index_2"], row)]
+            for slew, related, value in points:
+                row = values[first.index(slew)] if second is not None else values[0]
+                theirs = row[second.index(related)] if second is not None else row[first.index(slew)]
+                lines.append(f"| {model.cell} | {entry['pin']} | {entry['timing_type']} | {entry['edge']} | "
+                             f"{slew:g} | {'' if related is None else f'{related:g}'} | {value:.4f} | {theirs:.4f} | "
+                             f"{(value - theirs) * 1e3:+.1f} |")
+    return lines
+
+
 def held_out_report(kit, corner, models, left_out):
     lines = ["## Held-out points", "",
              "| cell | arc | held-out points | worst error | at | bound | result | near ties |",
@@ -81,6 +128,8 @@ def held_out_report(kit, corner, models, left_out):
         for pin in model.inputs:
             figures = model.capacitance[pin] + model.ramp_capacitance[pin] + kit_capacitance(kit, corner, model.cell, pin)
             lines.append(f"| {model.cell} | {pin} | " + " | ".join(f"{value * 1e3:.3f}" for value in figures) + " |")
+    if any(is_clocked(model) for model in models):
+        lines += constraint_lines(kit, corner, models)
     return "\n".join(lines) + "\n"
 
 
@@ -92,7 +141,11 @@ def error_text(pct):
 
 def arc_left_out(model, corner, entry):
     where = f"{entry['quantity']} {entry['edge']} at {entry['slew']:g} ns, {entry['load']:g} pF"
-    return {"kind": "arc", "key": arc_key(model.cell, corner, entry["pin"], model.output, entry["sense"], entry["arc"]),
+    if "output" in entry:
+        key = f"arc:{model.cell}/{corner}/{entry['pin']}-{entry['output']}/{entry['arc'].rpartition('.')[2]}"
+    else:
+        key = arc_key(model.cell, corner, entry["pin"], model.output, entry["sense"], entry["arc"])
+    return {"kind": "arc", "key": key,
             "cell": model.cell, "arc": entry["arc"], "error": error_text(entry["worst_pct"]),
             "reason": f"held-out {error_text(entry['worst_pct'])} ({entry['worst_ps']:+.1f} ps, bound "
                       f"{entry['allowed_ps']:.1f} ps) at {where}"}
@@ -118,28 +171,36 @@ def cell_left_out(model, corner, misses):
 # COMMANDS
 
 def ecsm_command(kit, args):
-    cell = kit.cell(args.cell, args.corner)
     pool = Pool(kit, args.build, args.jobs)
-    model = characterise(kit, cell, args.corner, pool)
+    if is_sequential(kit, args.cell, args.corner):
+        cell = sequential_cell(kit, args.cell, args.corner)
+        model = characterise_clocked(kit, [cell], args.corner, pool, whole=args.constraints == "whole")[0]
+    else:
+        model = characterise(kit, kit.cell(args.cell, args.corner), args.corner, pool)
     write_cell_library(kit, model, args.build)
 
 
 def library_command(kit, args):
     names = read_cell_list(args.cells)
     corner = kit.corner(args.corner)
-    cells = [kit.cell(name, corner.name) for name in names]
+    clocked = [name for name in names if is_sequential(kit, name, corner.name)]
+    cells = [kit.cell(name, corner.name) for name in names if name not in clocked]
+    sequential = [sequential_cell(kit, name, corner.name) for name in clocked]
     pool = Pool(kit, args.build, args.jobs)
     start = time.time()
     models = characterise_cells(kit, cells, corner.name, pool)
+    models += characterise_clocked(kit, sequential, corner.name, pool, whole=args.constraints == "whole")
+    command = f"bidex library {args.cells} --corner {corner.name} --constraints {args.constraints}"
     for model in models:
-        write_cell_library(kit, model, args.build, names, f"bidex library {args.cells} --corner {corner.name}")
+        write_cell_library(kit, model, args.build, names, command)
 
     # PLAYBACK
     receiver = receiver_capacitance(kit, corner, pool)
     played = {}
-    for model, cell in zip(models, cells):
+    for model, cell in zip(models, cells + sequential):
         path = Path(args.build) / "ecsm" / corner.name / f"{model.cell}.lib"
-        played[model.cell] = play_cell(kit, cell, corner, path, pool, receiver)
+        play = play_clocked if model.cell in clocked else play_cell
+        played[model.cell] = play(kit, cell, corner, path, pool, receiver)
     write_atomic(Path(args.build) / "playback" / corner.name / "report.md",
                  run_line(f"bidex library {args.cells} --corner {args.corner} --jobs {args.jobs}") + "\n\n" + report([result for results in played.values() for result in results], receiver))
 

@@ -6,8 +6,11 @@ from pathlib import Path
 from bidex.errors import BidexError
 from bidex.kit import read_liberty
 
+OUTPUT_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
+
 ARC_KEY = re.compile(r"^arc:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/(?P<pin>\w+)-(?P<output>\w+)/"
-                     r"(?P<kind>unconditional(?:_positive_unate|_negative_unate)?)$")
+                     r"(?P<kind>unconditional(?:_positive_unate|_negative_unate)?|rising_edge|falling_edge|clear|"
+                     r"preset)$")
 CELL_KEY = re.compile(r"^[\w*]+:liberty:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/present$")
 
 
@@ -49,24 +52,29 @@ def read_left_out(path):
 
 
 def library_arcs(path):
-    """Per cell of a written Liberty, its unconditional arcs as (related pin, output, sense)."""
+    """Per cell of a written Liberty, its output arcs without a when, as (related pin, output, sense, type)."""
     library = read_liberty(path)
     held = {}
     for cell in library.get_groups("cell"):
         arcs = set()
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                if timing.get("when") is None:
+                kind = str(timing.get("timing_type")).strip('"')
+                if timing.get("when") is None and kind in OUTPUT_TYPES:
                     arcs.add((str(timing.get("related_pin")).strip('"'), str(pin.args[0]),
-                              str(timing.get("timing_sense"))))
+                              str(timing.get("timing_sense")), kind))
         held[str(cell.args[0])] = arcs
     return held
 
 
 def holds_arc(arcs, match):
     kind = match["kind"]
-    for pin, output, sense in arcs:
-        if pin == match["pin"] and output == match["output"] and kind in ("unconditional", f"unconditional_{sense}"):
+    for pin, output, sense, timing_type in arcs:
+        if pin != match["pin"] or output != match["output"]:
+            continue
+        if timing_type == "combinational" and kind in ("unconditional", f"unconditional_{sense}"):
+            return True
+        if kind == timing_type:
             return True
     return False
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bidex.arcs import evaluator
-from bidex.decks import T_START, check_blocks, deck_template, parse_blocks, ramp_end, time_step
+from bidex.decks import T_START, check_blocks, deck_template, offset_step, parse_blocks, ramp_end, time_step
 from bidex.errors import BidexError, LibertyError
 from bidex.files import write_atomic
 from bidex.heldout import compare, within
@@ -42,6 +42,27 @@ def _side(when, inputs, pin):
     return tuple((name, state[name]) for name in others)
 
 
+def read_waveforms(table, edge, where, waveforms):
+    """The ECSM records of one transition table into waveforms, keyed by (flattened index, edge); returns the
+    table's slew and load index."""
+    slews = liberty_numbers(table["index_1"], f"{where} {TABLE[edge]} index_1")
+    loads = liberty_numbers(table["index_2"], f"{where} {TABLE[edge]} index_2")
+    groups = {str(group.args[0]): group for group in table.get_groups("ecsm_waveform")}
+    for k in range(len(slews) * len(loads)):
+        group = groups.get(str(k))
+        if group is None:
+            raise LibertyError(f"{where}: no ecsm_waveform ({k}) in {TABLE[edge]}")
+        label = f"{where} {TABLE[edge]} ecsm_waveform ({k})"
+        fractions = liberty_numbers(group["index_1"], label)
+        times = liberty_numbers(group["values"], label)
+        if len(fractions) != len(FRACTIONS) or any(abs(a - b) > 1e-9 for a, b in zip(fractions, FRACTIONS)):
+            raise LibertyError(f"{label}: index_1 is not the fractions {FRACTIONS}")
+        if len(times) != len(FRACTIONS) or any(b <= a for a, b in zip(times, times[1:])):
+            raise LibertyError(f"{label}: values are not {len(FRACTIONS)} increasing times")
+        waveforms[(k, edge)] = times
+    return slews, loads
+
+
 def read_records(path, cell_name):
     """The ECSM records of every arc whose side state is known: conditional arcs, and the arcs of one-input cells."""
     path = Path(path)
@@ -66,22 +87,7 @@ def read_records(path, cell_name):
                 tables = timing.get_groups(TABLE[edge])
                 if len(tables) != 1:
                     raise LibertyError(f"{where}: {len(tables)} {TABLE[edge]} groups")
-                table = tables[0]
-                slews = liberty_numbers(table["index_1"], f"{where} {TABLE[edge]} index_1")
-                loads = liberty_numbers(table["index_2"], f"{where} {TABLE[edge]} index_2")
-                groups = {str(group.args[0]): group for group in table.get_groups("ecsm_waveform")}
-                for k in range(len(slews) * len(loads)):
-                    group = groups.get(str(k))
-                    if group is None:
-                        raise LibertyError(f"{where}: no ecsm_waveform ({k}) in {TABLE[edge]}")
-                    label = f"{where} {TABLE[edge]} ecsm_waveform ({k})"
-                    fractions = liberty_numbers(group["index_1"], label)
-                    times = liberty_numbers(group["values"], label)
-                    if len(fractions) != len(FRACTIONS) or any(abs(a - b) > 1e-9 for a, b in zip(fractions, FRACTIONS)):
-                        raise LibertyError(f"{label}: index_1 is not the fractions {FRACTIONS}")
-                    if len(times) != len(FRACTIONS) or any(b <= a for a, b in zip(times, times[1:])):
-                        raise LibertyError(f"{label}: values are not {len(FRACTIONS)} increasing times")
-                    waveforms[(k, edge)] = times
+                slews, loads = read_waveforms(tables[0], edge, where, waveforms)
             records.append(Record(related, when, side, slews, loads, waveforms))
     if not records:
         raise LibertyError(f"{path}: {cell_name} has no arc to play back")
@@ -279,3 +285,90 @@ def playback_command(kit, args):
 def library_cells(path):
     library = read_liberty(path)
     return [str(group.args[0]) for group in library.get_groups("cell")]
+
+
+# SEQUENTIAL CELLS
+
+def read_clocked_records(path, cell):
+    """The ECSM records of each output arc of a sequential cell, one per output edge written."""
+    from bidex.clocked import OUTPUT_TYPES
+
+    path = Path(path)
+    library = read_liberty(path)
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]) == cell.name]
+    if not groups:
+        raise LibertyError(f"{path}: no cell {cell.name}")
+    records = []
+    for pin in groups[0].get_groups("pin"):
+        output = str(pin.args[0])
+        if output not in cell.outputs:
+            continue
+        for timing in pin.get_groups("timing"):
+            kind = str(timing.get("timing_type")).strip('"')
+            when = str(timing.get("when")).strip('"') if timing.get("when") is not None else ""
+            # A clear or preset without when is the slowest of the clock and data states at each point and names
+            # no state, so it is not played, as the unconditional arcs of combinational cells are not.
+            if kind not in OUTPUT_TYPES or (OUTPUT_TYPES[kind] != "clock" and not when):
+                continue
+            related = str(timing.get("related_pin")).strip('"')
+            where = f"{path}: {cell.name} arc {related} to {output} ({kind})"
+            waveforms, slews, loads = {}, None, None
+            for edge in EDGES:
+                tables = timing.get_groups(TABLE[edge])
+                if tables:
+                    slews, loads = read_waveforms(tables[0], edge, where, waveforms)
+            if not waveforms:
+                raise LibertyError(f"{where}: no transition table")
+            side = _side(when, cell.inputs, related) if when else ()
+            records.append((output, kind, Record(related, when, side, slews, loads, waveforms)))
+    if not records:
+        raise LibertyError(f"{path}: {cell.name} has no arc to play back")
+    return records
+
+
+def clocked_playback_deck(kit, cell, corner, output, arc, record, points):
+    from bidex.clocked import arc_event, event_start
+
+    head, block = deck_template("sequential_playback.sp")
+    vdd = corner.vdd
+    ports = ["chain_out" if port == output else port for port in cell.ports]
+    sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs)
+    runs = []
+    for index, point in enumerate(points):
+        waves, input_edge = arc_event(cell, arc, point.edge, point.slew, point.load, vdd)
+        slew = point.slew * 1e-9
+        start = event_start(point.load)
+        t_mid = start + slew / 0.6 / 2
+        times = record.waveforms[(point.key, point.edge)]
+        pwl = pwl_points(times, point.edge, t_mid, vdd)
+        stop = t_mid + 2 * times[-1] * 1e-9 + 0.5e-9
+        runs.append(block.substitute(
+            index=index, edge=point.edge, c_ext=f"{point.external:.9g}p",
+            alters="\n".join(line.strip() for line in waves.lines()),
+            pwl=" ".join(f"{t:.9g} {v:.6g}" for t, v in pwl), step=f"{offset_step(slew):.6g}", stop=f"{stop:.9g}",
+            pin=arc.pin, v_mid=f"{vdd / 2:g}", input_edge=input_edge, t_window=repr(start),
+            receiver_edge="fall" if point.edge == "rise" else "rise"))
+    return head.substitute(cell=cell.name, what=f"{arc.pin} to {output} ({arc.timing_type})", corner=corner.name,
+                           models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
+                           vdd=f"{vdd:g}", sources=sources, ports=" ".join(ports),
+                           receiver_load=f"{RECEIVER_LOAD:g}p", runs="\n".join(runs))
+
+
+def play_clocked(kit, cell, corner, library, pool, receiver):
+    from bidex.clocked import ClockedArc
+
+    jobs = []
+    for output, kind, record in read_clocked_records(library, cell):
+        edges = tuple(edge for edge in EDGES if any(key[1] == edge for key in record.waveforms))
+        arc = ClockedArc(output, record.pin, kind, "", edges, record.side)
+        points = [point for point in playback_points(cell, record, receiver) if point.edge in edges]
+        text = clocked_playback_deck(kit, cell, corner, output, arc, record, points)
+        jobs.append((arc.label(), record, points, Deck(f"{cell.name}.{corner.name}.playback.{arc.label()}", text,
+                                                       check_blocks("run", ["t_in", "t_chain", "t_play"], len(points)))))
+    results = []
+    for (label, record, points, _), text in zip(jobs, pool.run([job[-1] for job in jobs])):
+        for block, point in zip(parse_blocks(text, "run", ["t_in", "t_chain", "t_play"]), points):
+            values = block["values"]
+            results.append(Result(cell.name, label, point, (values["t_chain"] - values["t_in"]) * 1e9,
+                                  (values["t_play"] - values["t_in"]) * 1e9, record.loads))
+    return results

@@ -12,6 +12,7 @@ from bidex.matrix import CLASSES, matrix_for, resistance_text, write_matrix
 from bidex.model import read_model
 from bidex.pool import Pool
 from bidex.runs import run_line
+from bidex.sequential import is_sequential
 from bidex.shipped import BOUND_PCT, arc_errors, outside_bound, section, unmatched_arcs, write_histogram_png
 from bidex.switch import claim_misses
 from bidex.udfm import read_udfm, resimulate
@@ -121,7 +122,7 @@ def findings_text(cell, matrix, checks, misses, run, timing, margin_pct, shipped
     return "\n".join(lines) + "\n"
 
 
-def summary_text(results, run, margin_pct):
+def summary_text(results, run, margin_pct, skipped=()):
     lines = ["# Findings summary", "", run, "", f"Delay margin: {margin_pct:g} %.", "",
              "| cell | resistance | " + " | ".join(CLASSES) +
              " | marginal | state-dependent | UDFM tests agreeing | claim misses | delay defects | weak drive | "
@@ -138,6 +139,10 @@ def summary_text(results, run, margin_pct):
             lines.append(f"| {cell.name} | {resistance_text(resistance, matrix.model)} | "
                          + " | ".join(str(counts[name]) for name in CLASSES)
                          + f" | {marginal} | {dependent} | {agreeing} | {len(misses)} | {delay} | {weak} | {outside} |")
+    if skipped:
+        lines += ["", f"Not checked here: {', '.join(skipped)}. The defect matrix over sequences, the defect timing and "
+                  "the comparison with the shipped tables of sequential cells are not built, under the pending row "
+                  "plan:sequential_qa."]
     return "\n".join(lines) + "\n"
 
 
@@ -172,14 +177,19 @@ def check_models(kit, corner, names, models, command):
 
 
 def qa_command(kit, args):
-    names = read_cell_list(args.cells)
+    listed = read_cell_list(args.cells)
     corner = kit.corner("typ")
+    # The matrix over sequences, the defect timing and the arc comparison of sequential cells are not built yet,
+    # so such cells are named in the summary and pass no check here.
+    skipped = [name for name in listed if is_sequential(kit, name, corner.name)]
+    names = [name for name in listed if name not in skipped]
     folder = Path(args.build) / "qa"
     margin = args.delay_margin
     run = run_line(f"bidex qa {args.cells} --ref {args.ref} --delay-margin {margin:g}% --jobs {args.jobs}")
     # The arcs are compared from the cell models of the library run, so they are checked before any deck runs.
     models = {name: Path(args.build) / "ecsm" / corner.name / f"{name}.json" for name in names}
-    check_models(kit, corner.name, names, models, f"bidex --build {args.build} library {args.cells} --corner {corner.name}")
+    check_models(kit, corner.name, listed, models,
+                 f"bidex --build {args.build} library {args.cells} --corner {corner.name}")
     pool = Pool(kit, args.build, args.jobs)
 
     start = time.time()
@@ -208,7 +218,7 @@ def qa_command(kit, args):
                      findings_text(cell, matrix, checks, misses, run, timing, margin, shipped_lines))
         results.append((cell, matrix, checks, misses, timing, outside))
         print(f"bidex: {cell.name}: findings written to {folder / (cell.name + '.md')}", file=sys.stderr)
-    write_atomic(folder / "summary.md", summary_text(results, run, margin))
+    write_atomic(folder / "summary.md", summary_text(results, run, margin, skipped))
     print(f"{folder / 'summary.md'}: {len(results)} cells in {time.time() - start:.0f} s; {pool.summary()}",
           file=sys.stderr)
     wrong = [(cell.name, check) for cell, _, checks, _, _, _ in results for check in checks if not check.agrees]

@@ -135,18 +135,18 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - N1
      - high
      - A CI sample with a flip-flop at three corners needs about 100 min on 2 cores against the 60 min limit.
-     - CI builds and signs off a fixed typical sample (``cells_ci.txt``, the cells of the locked ``signoff/bidex_ci.limits.toml``) with every planted fault, and ``make release`` builds every cell of ``cells.txt`` against ``signoff/bidex.toml``. The corners and sequential cells that would enlarge CI are not built.
+     - CI builds and signs off a fixed typical sample (``cells_ci.txt``, the cells of the locked ``signoff/bidex_ci.limits.toml``) with every planted fault, and ``make release`` builds every cell of ``cells.txt`` against ``signoff/bidex.toml``. sg13g2_dfrbp_1 is in the sample with its arcs whole and its constraint and pulse-width tables at the first and last index point of each axis (``--constraints corners``), and the release run builds them whole. The fast and slow corners are not built.
      - ``tests/test_ci_sample.py`` (the sample against the locked list, the same faults in both configurations), and the 2-core CI time below
    * - N2
      - medium
      - Minimum pulse width found by bisection writes runt pulses at slow slews.
-     - Not built yet. The pending row ``plan:sequential_cells`` stands for it.
-     - none yet
+     - The pulse-width bracket runs from the ramp time (slew / 0.6) to the ramp time plus 2 ns. A pulse that passes at the ramp time is written at the ramp time, and a pulse that fails at its widest stops the cell.
+     - ``tests/test_constraints.py`` (the width at 2.5074 ns is the ramp time, a pulse failing at both ends), and the CI library run, whose sg13g2_dfrbp_1 pulse widths at 2.5074 ns are 4.179 ns
    * - N3
      - medium
      - One delay-pushout rule cannot judge removal, nor a latch's falling constraints.
-     - Not built yet. The pending row ``plan:sequential_cells`` stands for it.
-     - none yet
+     - Each constraint kind has its rule. Setup, recovery, hold and the pulse widths need an edge that reaches Q within 10 % of its delay at the bracket's safe end. Removal needs Q to hold, settling at its value and never moving more than 10 % of the swing toward the other rail. The latch's falling constraints wait for the latch, under the pending row for sg13g2_dlhq_1.
+     - ``tests/test_constraints.py`` (each rule just inside and just past its bound, a removal point where Q must stay low and one where it may not, the signs of recovery and hold against the edges the deck writes)
    * - N4
      - medium
      - A library written only when every cell passes would drop a whole corner for one cell.

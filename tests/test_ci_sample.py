@@ -74,7 +74,7 @@ def test_the_sample_is_the_locked_ci_cells():
 
 @pytest.mark.parametrize("change, problem", [
     (lambda cells: cells + ["sg13g2_mux2_1"], "sg13g2_mux2_1 is in the CI sample but not among the locked cells"),
-    (lambda cells: cells[:-1], "sg13g2_buf_8 is a locked cell missing from the CI sample"),
+    (lambda cells: cells[:-1], "sg13g2_dfrbp_1 is a locked cell missing from the CI sample"),
     (lambda cells: cells + cells[:1], "sg13g2_inv_1 is listed twice in the CI sample"),
 ])
 def test_a_sample_one_cell_off_fails(change, problem):

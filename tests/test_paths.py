@@ -13,6 +13,7 @@ from bidex.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
 from bidex.paths import (BOUND_PCT, LOAD_PF, SLEW_NS, PathResult, chain_deck, check_chain, paths_command, read_chain,
                          read_sta, run_sta, spice_arrivals)
 from bidex.pool import Deck, Pool
+from bidex.sequential import is_sequential
 
 ROOT = Path(__file__).resolve().parent.parent
 SLEWS = (0.0186, 0.0966, 0.174)
@@ -87,12 +88,17 @@ def test_the_error_is_taken_over_ngspice():
 
 # CHAINS
 
+def combinational(kit, path):
+    """The listed cells that a combinational chain can hold; the register path of sequential cells is not built."""
+    return {name for name in read_cell_list(path) if not is_sequential(kit, name)}
+
+
 def test_the_two_chains_cover_every_first_release_cell(kit):
     sample = check_chain(kit, read_chain(ROOT / "sta" / "chain_sample.v"))
     release = check_chain(kit, read_chain(ROOT / "sta" / "chain_release.v"))
-    assert {stage.cell for stage in sample.stages} == set(read_cell_list(ROOT / "cells_ci.txt"))
+    assert {stage.cell for stage in sample.stages} == combinational(kit, ROOT / "cells_ci.txt")
     covered = {stage.cell for stage in sample.stages + release.stages}
-    assert set(read_cell_list(ROOT / "cells.txt")) <= covered
+    assert combinational(kit, ROOT / "cells.txt") <= covered
 
     # non-unate stages, heavy drive and fanout
     assert ("sg13g2_xnor2_1", "A", (("B", 0),)) in [(stage.cell, stage.pin, stage.side) for stage in sample.stages]

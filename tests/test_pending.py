@@ -59,7 +59,8 @@ ARC_ITEM = {"kind": "arc", "key": "arc:sg13g2_nand2_1/typ/A-Y/unconditional", "c
             "error": "-12.2 %", "reason": "held-out -12.2 %"}
 CELL_ITEM = {"kind": "cell", "key": "bidex*:liberty:sg13g2_xnor2_1/typ/present", "cell": "sg13g2_xnor2_1",
              "error": "+6.1 %", "reason": "playback A_when_B rise +6.1 %"}
-HELD = {"sg13g2_nand2_1": {("B", "Y", "negative_unate")}, "sg13g2_inv_1": {("A", "Y", "negative_unate")}}
+HELD = {"sg13g2_nand2_1": {("B", "Y", "negative_unate", "combinational")},
+        "sg13g2_inv_1": {("A", "Y", "negative_unate", "combinational")}}
 CELLS = ["sg13g2_nand2_1", "sg13g2_inv_1", "sg13g2_xnor2_1"]
 
 
@@ -150,7 +151,16 @@ def test_the_written_library_gives_its_unconditional_arcs(kit, tmp_path):
     from tests.test_liberty import synthetic_model
 
     path = write_cell_library(kit, synthetic_model(), tmp_path)
-    assert library_arcs(path) == {"sg13g2_nand2_1": {("A", "Y", "negative_unate")}}
+    assert library_arcs(path) == {"sg13g2_nand2_1": {("A", "Y", "negative_unate", "combinational")}}
     path.write_text(path.read_text()[:200])
     with pytest.raises(BidexError, match="cannot read the Liberty"):
         library_arcs(path)
+
+
+def test_a_row_for_a_clocked_arc_the_library_holds_fails_and_one_it_lacks_stands(tmp_path):
+    held = {"sg13g2_dfrbp_1": {("CLK", "Q", "non_unate", "rising_edge")}}
+    cells = ["sg13g2_dfrbp_1"]
+    rows = pending_rows(tmp_path, "arc:sg13g2_dfrbp_1/typ/CLK-Q/rising_edge   left out: +6.0 %",
+                        "arc:sg13g2_dfrbp_1/typ/RESET_B-Q/clear   left out: +7.0 %")
+    problems = pending_problems("typ", cells, [], rows, held)
+    assert len(problems) == 1 and "CLK-Q/rising_edge names what the library holds" in problems[0]

@@ -1,0 +1,121 @@
+import pytest
+from liberty.parser import parse_liberty
+
+from bidex.clocked import (ClockedArc, ClockedModel, arc_end_state, arc_event, constraint_points, hidden_toggles,
+                           leakage_states, leakage_when, shipped_arcs, state_json)
+from bidex.liberty import liberty_text
+from bidex.model import EDGES, FRACTIONS, ArcTable, Run
+from bidex.sequential import sequential_cell
+
+SLEWS = (0.0186, 0.0966, 2.5074)
+LOADS = (0.001, 0.0234, 0.3)
+
+
+@pytest.fixture(scope="module")
+def flop(kit):
+    return sequential_cell(kit, "sg13g2_dfrbp_1")
+
+
+def test_the_flop_has_the_kits_four_output_arcs(kit, flop):
+    runs = shipped_arcs(kit, flop, "typ")
+    assert len(runs) == 10 and {arc.side for arc in runs if arc.pin == "RESET_B"} == {
+        (("CLK", 0), ("D", 0)), (("CLK", 0), ("D", 1)), (("CLK", 1), ("D", 0)), (("CLK", 1), ("D", 1))}
+    arcs = {(arc.output, arc.pin, arc.timing_type, arc.sense, arc.edges) for arc in runs}
+    assert arcs == {("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall")),
+                    ("Q", "RESET_B", "clear", "positive_unate", ("fall",)),
+                    ("Q_N", "CLK", "rising_edge", "non_unate", ("rise", "fall")),
+                    ("Q_N", "RESET_B", "preset", "negative_unate", ("rise",))}
+
+
+def test_twelve_leakage_states_leave_out_a_stored_one_under_reset(flop):
+    states = leakage_states(flop)
+    assert len(states) == 12
+    assert all(stored == 0 for inputs, stored in states if inputs["RESET_B"] == 0)
+    assert leakage_when(flop, {"CLK": 0, "D": 1, "RESET_B": 1}, 1) == "!CLK&D&RESET_B&Q&!Q_N"
+
+
+def test_each_hidden_toggle_leaves_the_stored_value_alone(flop):
+    for toggle in hidden_toggles(flop):
+        levels = dict(toggle.levels)
+        if toggle.pin == "CLK":
+            assert levels["D"] == toggle.stored and levels["RESET_B"] == 1
+        if toggle.pin == "RESET_B":
+            assert toggle.stored == 0
+
+
+@pytest.mark.parametrize("output, edge, stored_before, data_after", [("Q", "rise", 0, 1), ("Q", "fall", 1, 0),
+                                                                      ("Q_N", "rise", 1, 0), ("Q_N", "fall", 0, 1)])
+def test_a_clock_arc_stores_the_opposite_value_and_ends_in_the_captured_state(flop, output, edge, stored_before,
+                                                                               data_after):
+    arc = ClockedArc(output, "CLK", "rising_edge", "non_unate", ("rise", "fall"))
+    waves, input_edge = arc_event(flop, arc, edge, 0.0966, 0.0234, 1.2)
+    assert input_edge == "rise"
+    assert waves.corners["D"][0][1] == stored_before and waves.corners["D"][-1][1] == data_after
+    inputs, stored = arc_end_state(flop, arc, edge)
+    assert stored == data_after and inputs == {"CLK": 1, "D": data_after, "RESET_B": 1}
+
+
+def test_a_clear_arc_starts_from_a_stored_one(flop):
+    arc = ClockedArc("Q", "RESET_B", "clear", "positive_unate", ("fall",))
+    waves, input_edge = arc_event(flop, arc, "fall", 0.0966, 0.0234, 1.2)
+    assert input_edge == "fall" and waves.corners["D"][0][1] == 1 and waves.corners["RESET_B"][-1][1] == 0
+    assert arc_end_state(flop, arc, "fall") == ({"CLK": 0, "D": 1, "RESET_B": 0}, 0)
+
+
+@pytest.mark.parametrize("whole, size", [(True, 4), (False, 2)])
+def test_ci_runs_the_first_and_last_index_point_of_each_axis(flop, whole, size):
+    axis, points = constraint_points(flop, flop.constraint_slews, whole)
+    assert axis == (flop.constraint_slews if whole else (0.0186, 2.5074))
+    tables = {(point.kind, point.edge) for point in points}
+    assert tables == {("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"), ("recovery", "rise"),
+                      ("removal", "rise"), ("pulse_high", "rise"), ("pulse_low", "fall"), ("clear_pulse", "fall")}
+    assert len(points) == 6 * size * size + 3 * size
+
+
+def synthetic_flop(flop):
+    arcs = []
+    for output, pin, kind, sense, edges in (("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall")),
+                                            ("Q", "RESET_B", "clear", "positive_unate", ("fall",))):
+        table = ArcTable(pin, sense, "", "", SLEWS, LOADS)
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                for edge in edges:
+                    delay = 0.15 + slew * 0.4 + load * 3
+                    times = tuple(delay + (fraction - 0.5) * (0.02 + load * 4) for fraction in FRACTIONS)
+                    table.runs[(i, j, edge)] = Run(edge, slew, load, times, 0.02, 0.004, 0.004, 1.2)
+        arcs.append((output, kind, edges, table))
+    axis = (0.0186, 2.5074)
+    constraints = [{"kind": "setup", "pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "edge": edge,
+                    "index_1": list(axis), "index_2": list(axis), "values": [[0.12, -0.04], [0.57, 0.32]]}
+                   for edge in EDGES]
+    constraints.append({"kind": "pulse_high", "pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+                        "edge": "rise", "index_1": list(axis), "values": [0.109, 4.179]})
+    power = [{"pin": pin, "when": "D&RESET_B&Q&!Q_N", "slews": list(SLEWS), "rise": [0.01] * 3, "fall": [0.01] * 3}
+             for pin in ("CLK",)]
+    return ClockedModel("sg13g2_dfrbp_1", "typ", 1.2, 25.0, flop.area, list(flop.inputs), {"Q": "IQ"},
+                        state_json(flop), SLEWS, LOADS, arcs, axis, constraints, {"!CLK&!D&!RESET_B&!Q": 450.0},
+                        {pin: (0.003, 0.003) for pin in flop.inputs}, {pin: (0.003, 0.003) for pin in flop.inputs},
+                        power)
+
+
+def test_the_written_flop_reads_back_with_its_ff_group_clock_and_constraints(kit, flop):
+    model = synthetic_flop(flop)
+    corner = kit.corner("typ")
+    library = parse_liberty(liberty_text(kit.header("typ"), corner, [model], "a synthetic flop"))
+    cell = library.get_groups("cell")[0]
+    ff = cell.get_groups("ff")[0]
+    assert [str(value).strip('"') for value in (ff.get("clocked_on"), ff.get("next_state"), ff.get("clear"))] == \
+        ["CLK", "D", "!RESET_B"]
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert str(pins["CLK"].get("clock")) == "true" and pins["D"].get("clock") is None
+    kinds = [str(timing.get("timing_type")) for timing in pins["Q"].get_groups("timing")]
+    assert kinds == ["rising_edge", "clear"]
+    clear = pins["Q"].get_groups("timing")[1]
+    assert clear.get_groups("cell_fall") and not clear.get_groups("cell_rise")
+    setup = pins["D"].get_groups("timing")
+    assert [str(timing.get("timing_type")) for timing in setup] == ["setup_rising"]
+    assert str(setup[0].get("related_pin")).strip('"') == "CLK"
+    assert [str(table.args[0]) for table in setup[0].groups] == ["bidex_constraint_2x2"] * 2
+    assert [table.group_name for table in setup[0].groups] == ["rise_constraint", "fall_constraint"]
+    templates = {str(group.args[0]) for group in library.get_groups("lu_table_template")}
+    assert {"bidex_constraint_2x2", "bidex_pulse_2"} <= templates

@@ -1,6 +1,6 @@
 # bidex
 
-bidex characterises the sg13g2 combinational standard cells of the ihp-sg13g2 kit from their transistor netlists. With defects injected into the kit CDL it builds each cell's defect detection matrix, the per-library half of cell-aware test. Without defects it runs every timing arc over the Liberty grid in ngspice and writes NLDM tables with ECSM waveforms, leakage, internal power and pin capacitance, so that a defect that only slows a cell is measured with the same decks that make the timing model.
+bidex characterises the sg13g2 combinational standard cells of the ihp-sg13g2 kit, and now its flip-flop sg13g2_dfrbp_1, from their transistor netlists. With defects injected into the kit CDL it builds each cell's defect detection matrix, the per-library half of cell-aware test. Without defects it runs every timing arc over the Liberty grid in ngspice and writes NLDM tables with ECSM waveforms, leakage, internal power and pin capacitance, so that a defect that only slows a cell is measured with the same decks that make the timing model.
 
 ## Set-up and use
 
@@ -15,10 +15,10 @@ On a fresh machine two commands do all set-up:
 
 Two runs build a library afresh, check it with `bidex pending` and sign it off:
 
-| run | cells at typ | sign-off | started by |
-|---|---|---|---|
-| CI sample | `cells_ci.txt`, the cells of the locked `signoff/bidex_ci.limits.toml` | `signoff run signoff/bidex_ci.toml` | `.ci/run`, on every landing |
-| release | every cell of `cells.txt` | `signoff run signoff/bidex.toml --release` | `make release`, before a release is cut |
+| run | cells at typ | constraint tables | sign-off | started by |
+|---|---|---|---|---|
+| CI sample | `cells_ci.txt`, the cells of the locked `signoff/bidex_ci.limits.toml` | first and last index point of each axis (`CONSTRAINTS=corners`) | `signoff run signoff/bidex_ci.toml` | `.ci/run`, on every landing |
+| release | every cell of `cells.txt` | every index point | `signoff run signoff/bidex.toml --release` | `make release`, before a release is cut |
 
 The eight-cell library alone takes about 53 min of ngspice time and `bidex qa` about as much again (3,202 s and 3,190 s in `doc/benchmark.md`), so CI builds a fixed sample of five cells to stay within its 60-minute limit on two cores. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
 
@@ -31,8 +31,8 @@ The commands themselves are:
 | `bidex defects CELL --opens --shorts --r-short 1k,10k` | `build/defects/CELL.csv` |
 | `bidex switch CELL` | `build/switch/CELL.txt` |
 | `bidex matrix CELL [--r-short 1k,10k] [--model spice\|linear]` | `build/matrix/CELL.txt` and `CELL.json` |
-| `bidex ecsm CELL --corner typ` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
-| `bidex library cells.txt --corner typ` | `build/lib/typ/bidex_typ.lib` |
+| `bidex ecsm CELL --corner typ [--constraints whole\|corners]` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
+| `bidex library cells.txt --corner typ [--constraints whole\|corners]` | `build/lib/typ/bidex_typ.lib`; a cell with an `ff` or `latch` group in the shipped Liberty is characterised as a sequential cell (`doc/sequential.md`) |
 | `bidex qa CELLS.txt --ref shipped [--delay-margin 10%]` | `build/qa/CELL.md`, `CELL_hist.png` and `summary.md`, with the matrices and UDFM files of every cell; it needs the cell models of a `bidex library` run on the same cells |
 | `bidex paths LIB --chains sta/chain_sample.v [sta/chain_release.v]` | `build/paths/report.md`, each chain's arrival in OpenSTA against ngspice, within 10 % |
 | `bidex map LIB` | `build/synth/comparator_mapped.v` and `report.md`, the comparator mapped onto the library and proved equal to its RTL |

@@ -1,0 +1,73 @@
+# Sequential cells
+
+We characterise a sequential cell from the same kit SPICE netlist and models as a combinational one. Its state group, pin functions and arcs are read from the shipped cell, so any cell that the kit describes with an `ff` or `latch` group takes the same path. sg13g2_dfrbp_1 is built now. The latch sg13g2_dlhq_1 waits for its latch runs, and stands in `signoff/pending` under its release key.
+
+## Cell model
+
+`bidex/sequential.py` reads the `ff` or `latch` group of the shipped cell: its two state variables, `clocked_on` and `next_state` (or `enable` and `data_in`), and `clear` and `preset` where present. Each of these must be a single pin or its inverse. A group that lacks one of them, names two variables wrongly, or names a pin that is not an input stops the cell with the cell's name and the Liberty file. Each output's function must be one of the state variables, and a flip-flop's clock pin must carry `clock : true`.
+
+A cell with such a group is never read as combinational: `Kit.cell` refuses it, and `bidex library` and `bidex ecsm` send it to `bidex/clocked.py`.
+
+## Output arcs
+
+The output arcs are those of the shipped cell, with its timing types and senses. For sg13g2_dfrbp_1 these are:
+
+| output | related pin | timing type | sense | output edges |
+|---|---|---|---|---|
+| Q | CLK | `rising_edge` | non_unate | rise, fall |
+| Q | RESET_B | `clear` | positive_unate | fall |
+| Q_N | CLK | `rising_edge` | non_unate | rise, fall |
+| Q_N | RESET_B | `preset` | negative_unate | rise |
+
+A clear or preset has no `when`, so its record must be that of the slowest state of the other inputs. We run it under each level of the clock and the data, and the written arc copies at each point the whole record of the slowest state, with the tie rule of the unconditional combinational arcs. The first CI sign-off showed why: with the clock high and the data low, RESET_B to Q at 1.885 ns and 0.24 pF is 9.5 % slower than with the clock low and the data high.
+
+Each run first stores the opposite value: the data pin is set and a fast clock pulse (0.0186 ns slew) loads it at 0.2 ns, and the data then moves to the value to be captured while the clock is low. The related pin's edge follows at the grid slew, at 1.5 ns plus 12 ns per pF of load, so that a heavily loaded output has settled before the edge. A clear arc starts from a stored 1. Only the measured output is loaded.
+
+The runs, the ECSM record, the held-out check with its refinement and playback follow the combinational cells (`doc/timing_model.md`). Each clear or preset state refines the grid as a conditional arc does, and the written record is checked at the held-out points against the slowest direct run. Playback covers the clock arcs. A clear or preset record names no state, so it is not played, as the unconditional arcs of combinational cells are not. Energy is integrated from the start of the event window. The leakage subtracted after the edge is that of the end state from the leakage runs, because the supply current at the stop time of a heavily loaded run still carries the output's tail.
+
+ngspice stopped some sg13g2_dfrbp_1 runs with 'timestep too small' where a source corner or the stop time fell on a whole or half multiple of the largest time step. The same runs pass with the step 1.5 % shorter, so every sequential run uses the grid rule's step less 1.5 %.
+
+## Constraints
+
+Each constraint point is one deck. The control language runs both ends of the bracket first and then 12 bisection steps, so the models load once per point.
+
+| table | constrained pin | related pin | rule | bracket |
+|---|---|---|---|---|
+| `setup_rising`, rise and fall | D | CLK | reach | -2 ns to 2 ns |
+| `hold_rising`, rise and fall | D | CLK | reach | -2 ns to 2 ns |
+| `recovery_rising`, rise | RESET_B | CLK | reach | -2 ns to 2 ns |
+| `removal_rising`, rise | RESET_B | CLK | hold | -2 ns to 2 ns |
+| `min_pulse_width` of CLK high (rise) and low (fall) | CLK | CLK | reach | ramp time to ramp time plus 2 ns |
+| `min_pulse_width` of RESET_B low (fall) | RESET_B | RESET_B | reach | ramp time to ramp time plus 2 ns |
+
+- The offset is taken between the 50 % crossings. A positive setup or recovery means the constrained pin moves that long before the clock edge, and a positive hold or removal means it moves that long after.
+- Under the reach rule the output must reach its new value within 10 % of the rail, with a delay from the related edge at most 10 % above the delay at the bracket's safe end.
+- Under the hold rule the output must settle at its old value and never move more than 10 % of the swing toward the other rail. Removal is judged this way, because its passing outcome is a clock edge that Q ignores.
+- A hold point stores the value opposite to the old data, so the old data must still be captured.
+- Each step runs to 1.5 ns after the later of the two edges, with a largest step of 0.985 ps.
+- The deck prints every step. `bidex/constraints.py` judges each step again by the same rule, replays the bisection and fails when any verdict or midpoint differs.
+- A bracket whose two ends give the same outcome stops the cell with its name, table and point. A pulse that passes at the ramp time is written at the ramp time, because a narrower pulse never reaches the rail.
+
+The resolution of the 4 ns bracket after 12 steps is 0.98 ps. `bidex library --constraints whole` runs every point of the shipped 4x4 index. `--constraints corners` runs the first and last index point of each axis and writes 2x2 tables, which CI uses.
+
+## Power, capacitance and leakage
+
+The output arcs carry `internal_power` per related pin. Input pins carry the energy of edges that leave the stored value alone, as one-axis tables with `when`:
+
+| pin | states |
+|---|---|
+| CLK | D equal to the stored value, RESET_B high, both stored values |
+| D | CLK low and CLK high, RESET_B high, Q low |
+| RESET_B | Q low, CLK low, D low |
+
+Pin capacitance is the median input charge over swing of these runs, over the whole run, for the rising and falling input. The held-out report gives the ramp window beside it.
+
+Leakage is given for every input state with each stored value that a clear allows, 12 states for sg13g2_dfrbp_1. A transient per state finds its node voltages. One operating point then solves all states together, each state in its own copy of the cell with its own supply and a `.nodeset` from the transient. The transient alone read 5 nA to 20 nA where the operating point reads 0.4 nA to 0.5 nA, because a stack node left floating by the loading pulse leaks away over microseconds.
+
+## Not built yet
+
+Each of these stands in `signoff/pending`:
+
+- the latch sg13g2_dlhq_1 and the kit's other sequential cells;
+- the defect matrix over sequences, the defect timing and the comparison with the shipped tables in `bidex qa`;
+- the register-to-register path and a mapped sequential design.
