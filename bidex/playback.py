@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bidex.arcs import evaluator
+from bidex.clocked import OUTPUT_TYPES, ClockedArc, arc_event, event_start
 from bidex.decks import T_START, check_blocks, deck_template, offset_step, parse_blocks, ramp_end, time_step
 from bidex.errors import BidexError, LibertyError
 from bidex.files import write_atomic
@@ -10,6 +11,7 @@ from bidex.heldout import compare, within
 from bidex.kit import liberty_numbers, read_liberty
 from bidex.model import EDGES, FRACTIONS
 from bidex.pool import Deck, Pool
+from bidex.sequential import is_sequential, sequential_cell
 
 RECEIVER = "sg13g2_inv_1"
 RECEIVER_LOAD = 0.005
@@ -269,7 +271,10 @@ def playback_command(kit, args):
     for path in args.libraries:
         names = args.cells or library_cells(path)
         for name in names:
-            results.extend(play_cell(kit, kit.cell(name, corner.name), corner, path, pool, receiver))
+            if is_sequential(kit, name, corner.name):
+                results.extend(play_clocked(kit, sequential_cell(kit, name, corner.name), corner, path, pool, receiver))
+            else:
+                results.extend(play_cell(kit, kit.cell(name, corner.name), corner, path, pool, receiver))
     text = report(results, receiver)
     out = Path(args.build) / "playback" / corner.name / "report.md"
     write_atomic(out, text)
@@ -291,8 +296,6 @@ def library_cells(path):
 
 def read_clocked_records(path, cell):
     """The ECSM records of each output arc of a sequential cell, one per output edge written."""
-    from bidex.clocked import OUTPUT_TYPES
-
     path = Path(path)
     library = read_liberty(path)
     groups = [group for group in library.get_groups("cell") if str(group.args[0]) == cell.name]
@@ -327,8 +330,6 @@ def read_clocked_records(path, cell):
 
 
 def clocked_playback_deck(kit, cell, corner, output, arc, record, points):
-    from bidex.clocked import arc_event, event_start
-
     head, block = deck_template("sequential_playback.sp")
     vdd = corner.vdd
     ports = ["chain_out" if port == output else port for port in cell.ports]
@@ -355,8 +356,6 @@ def clocked_playback_deck(kit, cell, corner, output, arc, record, points):
 
 
 def play_clocked(kit, cell, corner, library, pool, receiver):
-    from bidex.clocked import ClockedArc
-
     jobs = []
     for output, kind, record in read_clocked_records(library, cell):
         edges = tuple(edge for edge in EDGES if any(key[1] == edge for key in record.waveforms))

@@ -20,7 +20,7 @@ Two runs build a library afresh, check it with `bidex pending` and sign it off:
 | CI sample | `cells_ci.txt`, the cells of the locked `signoff/bidex_ci.limits.toml` | first and last index point of each axis (`CONSTRAINTS=corners`) | `signoff run signoff/bidex_ci.toml` | `.ci/run`, on every landing |
 | release | every cell of `cells.txt` | every index point | `signoff run signoff/bidex.toml --release` | `make release`, before a release is cut |
 
-The eight-cell library alone takes about 53 min of ngspice time and `bidex qa` about as much again (3,202 s and 3,190 s in `doc/benchmark.md`), so CI builds a fixed sample of five cells to stay within its 60-minute limit on two cores. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
+The eight-cell library alone takes about 53 min of ngspice time and `bidex qa` about as much again (3,202 s and 3,190 s in `doc/benchmark.md`), so CI builds a fixed sample of six cells, the flip-flop sg13g2_dfrbp_1 among them with its constraint tables at their index corners, to stay within its 60-minute limit on two cores. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
 
 CI runs the set-up, the tests, the sample library, its findings (`make qa CELLS=cells_ci.txt`) and its sign-off, and prints the time of each step with the number of cores. It accepts SIGNOFF OPEN as well as SIGNOFF PASS, because every open item stands on the pending list. A release is cut only when the release run ends in SIGNOFF PASS and `signoff/pending` holds no row, and `make release` fails otherwise.
 
