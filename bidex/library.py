@@ -202,7 +202,7 @@ def library_command(kit, args):
         play = play_clocked if model.cell in clocked else play_cell
         played[model.cell] = play(kit, cell, corner, path, pool, receiver)
     write_atomic(Path(args.build) / "playback" / corner.name / "report.md",
-                 run_line(f"bidex library {args.cells} --corner {args.corner} --jobs {args.jobs}") + "\n\n" + report([result for results in played.values() for result in results], receiver))
+                 run_line(f"bidex library {args.cells} --corner {args.corner} --constraints {args.constraints} --jobs {args.jobs}") + "\n\n" + report([result for results in played.values() for result in results], receiver))
 
     # LEFT OUT
     left_out = []
@@ -222,7 +222,7 @@ def library_command(kit, args):
     write_atomic(folder / f"bidex_{corner.name}.leftout.json",
                  json.dumps({"corner": corner.name, "cells": [model.cell for model in models],
                              "left_out": left_out}, indent=1) + "\n")
-    write_atomic(folder / f"bidex_{corner.name}.heldout.md", run_line(f"bidex library {args.cells} --corner {args.corner} --jobs {args.jobs}") + "\n\n" + held_out_report(kit, corner.name, models, left_out))
+    write_atomic(folder / f"bidex_{corner.name}.heldout.md", run_line(f"bidex library {args.cells} --corner {args.corner} --constraints {args.constraints} --jobs {args.jobs}") + "\n\n" + held_out_report(kit, corner.name, models, left_out))
     runs = f"{len(passed)} cells, {pool.decks_run} decks run and {pool.cache_hits} from the cache"
     path = folder / f"bidex_{corner.name}.lib"
     write_atomic(path, liberty_text(kit.header(corner.name), corner, passed, runs))
