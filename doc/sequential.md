@@ -64,6 +64,19 @@ Pin capacitance is the median input charge over swing of these runs, over the wh
 
 Leakage is given for every input state with each stored value that a clear allows, 12 states for sg13g2_dfrbp_1. A transient per state finds its node voltages. One operating point then solves all states together, each state in its own copy of the cell with its own supply and a `.nodeset` from the transient. The transient alone read 5 nA to 20 nA where the operating point reads 0.4 nA to 0.5 nA, because a stack node left floating by the loading pulse leaks away over microseconds.
 
+## Figures
+
+The release run of commit b1fc886 (`make release` on six cores) wrote every point of the 4x4 tables. `doc/runs/release_typ_heldout.md` gives each written constraint beside the kit's. It was written again from the cache at commit 1c1bd80, whose decks are the same. Its sign-off (`signoff run signoff/bidex.toml --release`) gave:
+
+| figure | value |
+|---|---|
+| arc items | 691 of 691 passed |
+| kit median of delays and slews | 3.83 % |
+| kit median of the constraints | 4.48 % |
+| open item | sg13g2_dlhq_1, not built and on the pending list |
+
+Against the kit, our constraints differ by a median of 8.5 ps over the 108 written points. The largest differences are at the slowest data slew with the fastest clock, where our hold is 105 ps (fall) and 76 ps (rise) later than the kit's and our setup 51 ps longer. The pulse widths at 2.5074 ns are our ramp time, 4.179 ns, where the kit writes 4.138 ns.
+
 ## Not built yet
 
 Each of these stands in `signoff/pending`:

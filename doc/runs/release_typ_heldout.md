@@ -1,4 +1,4 @@
-Written by `bidex library cells.txt --corner typ --jobs 8` at commit f1f44ca, on a machine of 8 cores, 2026-12-22.
+Written by `bidex library cells.txt --corner typ --constraints whole --jobs 6` at commit 1c1bd80, on a machine of 8 cores, 2026-12-22.
 
 ## Held-out points
 
@@ -78,6 +78,18 @@ Written by `bidex library cells.txt --corner typ --jobs 8` at commit f1f44ca, on
 | sg13g2_nor3_2 | C (unconditional) | 34 | +6.17 % (+1.18 ps) | transition fall, 0.0381 ns, 0.0075 pF | 2.00 ps | pass |  |
 | sg13g2_buf_8 | A | 26 | -2.27 % (-0.81 ps) | transition rise, 0.4851 ns, 0.0125 pF | 2.00 ps | pass |  |
 | sg13g2_buf_8 | A (unconditional) | 26 | -2.27 % (-0.81 ps) | transition rise, 0.4851 ns, 0.0125 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | CLK-Q.rising_edge | 26 | +0.62 % (+0.19 ps) | transition rise, 1.8852 ns, 0.0045 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D0 | 26 | +0.32 % (+0.12 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D1 | 26 | +0.32 % (+0.12 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D0 | 26 | +0.23 % (+0.08 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D1 | 26 | +0.23 % (+0.08 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear | 26 | +7.11 % (+1.24 ps) | transition fall, 0.2517 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | CLK-Q_N.rising_edge | 26 | -0.84 % (-0.31 ps) | transition fall, 0.2517 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D0 | 26 | -0.73 % (-0.30 ps) | transition rise, 0.0576 ns, 0.002 pF | 2.05 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D1 | 26 | -0.73 % (-0.30 ps) | transition rise, 0.0576 ns, 0.002 pF | 2.05 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D0 | 26 | -0.64 % (-0.21 ps) | transition rise, 1.8852 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D1 | 26 | -0.64 % (-0.21 ps) | transition rise, 1.8852 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset | 26 | -13.78 % (-5.66 ps) | transition rise, 0.0576 ns, 0.002 pF | 2.05 ps | miss |  |
 
 ## Points added
 
@@ -91,6 +103,7 @@ Written by `bidex library cells.txt --corner typ --jobs 8` at commit f1f44ca, on
 | sg13g2_xnor2_1 | 0.0576 | 0.002 |
 | sg13g2_nor3_2 | 0.0576 | 0.0035, 0.009, 0.018 |
 | sg13g2_buf_8 | none | none |
+| sg13g2_dfrbp_1 | none | none |
 
 ## Left out of the library
 
@@ -98,6 +111,7 @@ Written by `bidex library cells.txt --corner typ --jobs 8` at commit f1f44ca, on
 |---|---|---|
 | arc:sg13g2_mux2_1/typ/A0-X/unconditional | -12.2 % | held-out -12.2 % (-13.2 ps, bound 5.4 ps) at transition fall at 1.8852 ns, 0.009 pF |
 | arc:sg13g2_mux2_1/typ/A1-X/unconditional | -12.2 % | held-out -12.2 % (-13.2 ps, bound 5.4 ps) at transition fall at 1.8852 ns, 0.009 pF |
+| arc:sg13g2_dfrbp_1/typ/RESET_B-Q_N/preset | -13.8 % | held-out -13.8 % (-5.7 ps, bound 2.1 ps) at transition rise at 0.0576 ns, 0.002 pF |
 
 ## Pin capacitance
 
@@ -124,3 +138,119 @@ Written by `bidex library cells.txt --corner typ --jobs 8` at commit f1f44ca, on
 | sg13g2_nor3_2 | B | 6.457 | 6.601 | 6.054 | 5.446 | 5.750 | 5.753 |
 | sg13g2_nor3_2 | C | 6.719 | 6.720 | 6.429 | 4.836 | 5.743 | 5.401 |
 | sg13g2_buf_8 | A | 9.690 | 9.690 | 9.674 | 9.661 | 8.709 | 8.423 |
+| sg13g2_dfrbp_1 | CLK | 3.748 | 3.749 | 3.745 | 3.743 | 2.970 | 2.536 |
+| sg13g2_dfrbp_1 | D | 1.720 | 1.720 | 1.679 | 1.685 | 1.417 | 1.682 |
+| sg13g2_dfrbp_1 | RESET_B | 3.762 | 3.818 | 3.757 | 3.813 | 5.215 | 5.075 |
+
+## Constraints against the kit
+
+| cell | pin | timing type | edge | constrained slew (ns) | related slew (ns) | bidex (ns) | kit (ns) | difference (ps) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 0.0186 | 0.1211 | 0.1125 | +8.6 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 0.51636 | 0.0469 | 0.0402 | +6.7 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 1.263 | 0.0059 | 0.0016 | +4.3 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 2.5074 | -0.0361 | -0.0369 | +0.8 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 0.0186 | 0.2832 | 0.2718 | +11.4 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 0.51636 | 0.1943 | 0.1859 | +8.4 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 1.263 | 0.1465 | 0.1406 | +5.8 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 2.5074 | 0.1006 | 0.0984 | +2.2 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 0.0186 | 0.4209 | 0.3919 | +29.0 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 0.51636 | 0.3154 | 0.2999 | +15.5 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 1.263 | 0.2578 | 0.2482 | +9.6 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 2.5074 | 0.2070 | 0.1993 | +7.8 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 0.0186 | 0.5654 | 0.5146 | +50.9 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 0.51636 | 0.4453 | 0.4129 | +32.4 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 1.263 | 0.3789 | 0.3572 | +21.7 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 2.5074 | 0.3223 | 0.3070 | +15.3 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 0.0186 | 0.1201 | 0.1149 | +5.2 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 0.51636 | -0.0068 | -0.0122 | +5.4 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 1.263 | -0.0859 | -0.0910 | +5.1 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 2.5074 | -0.1670 | -0.1692 | +2.2 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.51636 | 0.0186 | 0.2979 | 0.2943 | +3.6 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.51636 | 0.51636 | 0.1729 | 0.1706 | +2.2 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.51636 | 1.263 | 0.0908 | 0.0882 | +2.6 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.51636 | 2.5074 | 0.0059 | 0.0076 | -1.8 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 0.0186 | 0.4531 | 0.4433 | +9.8 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 0.51636 | 0.3301 | 0.3261 | +3.9 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 1.263 | 0.2490 | 0.2456 | +3.5 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 2.5074 | 0.1641 | 0.1626 | +1.5 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 2.5074 | 0.0186 | 0.6250 | 0.6063 | +18.7 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 2.5074 | 0.51636 | 0.4980 | 0.4899 | +8.1 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 2.5074 | 1.263 | 0.4219 | 0.4166 | +5.3 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 2.5074 | 2.5074 | 0.3398 | 0.3365 | +3.4 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 0.0186 | -0.0342 | -0.0562 | +22.1 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 0.51636 | 0.0010 | -0.0027 | +3.7 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 1.263 | 0.0312 | 0.0267 | +4.5 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 2.5074 | 0.0664 | 0.0639 | +2.5 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 0.0186 | -0.1553 | -0.1894 | +34.2 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 0.51636 | -0.1289 | -0.1375 | +8.6 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 1.263 | -0.0996 | -0.1039 | +4.3 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 2.5074 | -0.0645 | -0.0654 | +0.9 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 0.0186 | -0.2178 | -0.2710 | +53.3 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 0.51636 | -0.2217 | -0.2317 | +10.1 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 1.263 | -0.1953 | -0.1997 | +4.4 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 2.5074 | -0.1611 | -0.1597 | -1.4 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 0.0186 | -0.2637 | -0.3392 | +75.5 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 0.51636 | -0.3105 | -0.3250 | +14.4 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 1.263 | -0.2930 | -0.2979 | +4.9 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 2.5074 | -0.2617 | -0.2568 | -4.9 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 0.0186 | -0.0176 | -0.0318 | +14.2 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 0.51636 | 0.0781 | 0.0696 | +8.5 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 1.263 | 0.1426 | 0.1347 | +7.8 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 2.5074 | 0.2129 | 0.2096 | +3.2 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.51636 | 0.0186 | -0.1582 | -0.1894 | +31.2 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.51636 | 0.51636 | -0.0781 | -0.0942 | +16.1 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.51636 | 1.263 | -0.0156 | -0.0253 | +9.6 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.51636 | 2.5074 | 0.0557 | 0.0501 | +5.6 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 1.263 | 0.0186 | -0.2363 | -0.3019 | +65.6 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 1.263 | 0.51636 | -0.1992 | -0.2265 | +27.3 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 1.263 | 1.263 | -0.1465 | -0.1619 | +15.4 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 1.263 | 2.5074 | -0.0801 | -0.0891 | +9.0 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 0.0186 | -0.3096 | -0.4147 | +105.1 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 0.51636 | -0.3252 | -0.3635 | +38.3 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 1.263 | -0.2900 | -0.3149 | +24.8 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 2.5074 | -0.2324 | -0.2420 | +9.6 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 0.0186 | 0.1299 | 0.1198 | +10.1 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 0.51636 | 0.0566 | 0.0502 | +6.5 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 1.263 | 0.0156 | 0.0119 | +3.8 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 2.5074 | -0.0264 | -0.0289 | +2.5 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.51636 | 0.0186 | 0.2832 | 0.2718 | +11.4 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.51636 | 0.51636 | 0.2002 | 0.1910 | +9.2 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.51636 | 1.263 | 0.1562 | 0.1485 | +7.7 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.51636 | 2.5074 | 0.1123 | 0.1094 | +2.9 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 0.0186 | 0.4297 | 0.4073 | +22.3 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 0.51636 | 0.3340 | 0.3157 | +18.3 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 1.263 | 0.2832 | 0.2698 | +13.4 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 2.5074 | 0.2354 | 0.2275 | +7.8 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 2.5074 | 0.0186 | 0.6084 | 0.5658 | +42.6 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 2.5074 | 0.51636 | 0.5020 | 0.4707 | +31.3 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 2.5074 | 1.263 | 0.4443 | 0.4222 | +22.1 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 2.5074 | 2.5074 | 0.3926 | 0.3748 | +17.7 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 0.0186 | -0.1016 | -0.1027 | +1.1 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 0.51636 | -0.0420 | -0.0402 | -1.8 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 1.263 | -0.0068 | -0.0041 | -2.7 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 2.5074 | 0.0312 | 0.0343 | -3.0 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 0.0186 | -0.2500 | -0.2518 | +1.8 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 0.51636 | -0.1816 | -0.1783 | -3.4 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 1.263 | -0.1455 | -0.1406 | -4.9 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 2.5074 | -0.1074 | -0.1011 | -6.3 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 0.0186 | -0.3818 | -0.3790 | -2.8 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 0.51636 | -0.3076 | -0.2999 | -7.7 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 1.263 | -0.2686 | -0.2590 | -9.5 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 2.5074 | -0.2285 | -0.2191 | -9.5 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 2.5074 | 0.0186 | -0.5391 | -0.5281 | -11.0 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 2.5074 | 0.51636 | -0.4639 | -0.4487 | -15.2 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 2.5074 | 1.263 | -0.4229 | -0.4053 | -17.6 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 2.5074 | 2.5074 | -0.3818 | -0.3630 | -18.8 |
+| sg13g2_dfrbp_1 | CLK | min_pulse_width | rise | 0.0186 |  | 0.1091 | 0.1118 | -2.7 |
+| sg13g2_dfrbp_1 | CLK | min_pulse_width | rise | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbp_1 | CLK | min_pulse_width | rise | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbp_1 | CLK | min_pulse_width | rise | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dfrbp_1 | CLK | min_pulse_width | fall | 0.0186 |  | 0.1335 | 0.1311 | +2.5 |
+| sg13g2_dfrbp_1 | CLK | min_pulse_width | fall | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbp_1 | CLK | min_pulse_width | fall | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbp_1 | CLK | min_pulse_width | fall | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 0.0186 |  | 0.0964 | 0.1118 | -15.4 |
+| sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |

@@ -1,4 +1,4 @@
-Written by `bidex library cells.txt --corner typ --jobs 8` at commit f1f44ca, on a machine of 8 cores, 2026-12-22.
+Written by `bidex library cells.txt --corner typ --constraints whole --jobs 6` at commit 1c1bd80, on a machine of 8 cores, 2026-12-22.
 
 | cell | arc | edge | slew (ns) | load (pF) | chain (ps) | playback (ps) | error | bound (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -302,6 +302,42 @@ Written by `bidex library cells.txt --corner typ --jobs 8` at commit f1f44ca, on
 | sg13g2_buf_8 | A | fall | 0.3294 | 0.5184 | 389.70 | 390.20 | +0.13 % | 19.48 | pass |
 | sg13g2_buf_8 | A | rise | 1.263 | 1.44 | 924.73 | 925.77 | +0.11 % | 46.24 | pass |
 | sg13g2_buf_8 | A | fall | 1.263 | 1.44 | 806.76 | 807.40 | +0.08 % | 40.34 | pass |
+| sg13g2_dfrbp_1 | CLK-Q.rising_edge | rise | 0.0966 | 0.0234 | 339.12 | 341.98 | +0.84 % | 16.96 | pass |
+| sg13g2_dfrbp_1 | CLK-Q.rising_edge | fall | 0.0966 | 0.0234 | 302.94 | 305.80 | +0.94 % | 15.15 | pass |
+| sg13g2_dfrbp_1 | CLK-Q.rising_edge | rise | 0.3294 | 0.0648 | 554.29 | 556.72 | +0.44 % | 27.71 | pass |
+| sg13g2_dfrbp_1 | CLK-Q.rising_edge | fall | 0.3294 | 0.0648 | 487.84 | 490.12 | +0.47 % | 24.39 | pass |
+| sg13g2_dfrbp_1 | CLK-Q.rising_edge | rise | 1.263 | 0.18 | 1061.50 | 1063.87 | +0.22 % | 53.07 | pass |
+| sg13g2_dfrbp_1 | CLK-Q.rising_edge | fall | 1.263 | 0.18 | 904.55 | 906.64 | +0.23 % | 45.23 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D0 | fall | 0.0966 | 0.0234 | 382.78 | 385.63 | +0.75 % | 19.14 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D0 | fall | 0.3294 | 0.0648 | 574.47 | 576.74 | +0.40 % | 28.72 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D0 | fall | 1.263 | 0.18 | 1013.76 | 1015.85 | +0.21 % | 50.69 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D1 | fall | 0.0966 | 0.0234 | 382.88 | 385.73 | +0.75 % | 19.14 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D1 | fall | 0.3294 | 0.0648 | 574.49 | 576.76 | +0.40 % | 28.72 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D1 | fall | 1.263 | 0.18 | 1013.57 | 1015.66 | +0.21 % | 50.68 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D0 | fall | 0.0966 | 0.0234 | 371.85 | 374.71 | +0.77 % | 18.59 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D0 | fall | 0.3294 | 0.0648 | 586.32 | 588.60 | +0.39 % | 29.32 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D0 | fall | 1.263 | 0.18 | 1097.99 | 1100.08 | +0.19 % | 54.90 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D1 | fall | 0.0966 | 0.0234 | 371.83 | 374.69 | +0.77 % | 18.59 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D1 | fall | 0.3294 | 0.0648 | 586.31 | 588.59 | +0.39 % | 29.32 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D1 | fall | 1.263 | 0.18 | 1098.00 | 1100.09 | +0.19 % | 54.90 | pass |
+| sg13g2_dfrbp_1 | CLK-Q_N.rising_edge | rise | 0.0966 | 0.0234 | 297.69 | 300.58 | +0.97 % | 14.88 | pass |
+| sg13g2_dfrbp_1 | CLK-Q_N.rising_edge | fall | 0.0966 | 0.0234 | 317.03 | 320.02 | +0.94 % | 15.85 | pass |
+| sg13g2_dfrbp_1 | CLK-Q_N.rising_edge | rise | 0.3294 | 0.0648 | 511.90 | 514.32 | +0.47 % | 25.59 | pass |
+| sg13g2_dfrbp_1 | CLK-Q_N.rising_edge | fall | 0.3294 | 0.0648 | 508.91 | 511.16 | +0.44 % | 25.45 | pass |
+| sg13g2_dfrbp_1 | CLK-Q_N.rising_edge | rise | 1.263 | 0.18 | 1004.11 | 1006.48 | +0.24 % | 50.21 | pass |
+| sg13g2_dfrbp_1 | CLK-Q_N.rising_edge | fall | 1.263 | 0.18 | 941.66 | 943.75 | +0.22 % | 47.08 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D0 | rise | 0.0966 | 0.0234 | 382.72 | 385.67 | +0.77 % | 19.14 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D0 | rise | 0.3294 | 0.0648 | 605.53 | 607.95 | +0.40 % | 30.28 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D0 | rise | 1.263 | 0.18 | 1120.50 | 1122.87 | +0.21 % | 56.03 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D1 | rise | 0.0966 | 0.0234 | 382.83 | 385.78 | +0.77 % | 19.14 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D1 | rise | 0.3294 | 0.0648 | 605.56 | 607.98 | +0.40 % | 30.28 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D1 | rise | 1.263 | 0.18 | 1120.30 | 1122.67 | +0.21 % | 56.02 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D0 | rise | 0.0966 | 0.0234 | 364.98 | 367.87 | +0.79 % | 18.25 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D0 | rise | 0.3294 | 0.0648 | 608.64 | 611.07 | +0.40 % | 30.43 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D0 | rise | 1.263 | 0.18 | 1195.71 | 1198.09 | +0.20 % | 59.79 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D1 | rise | 0.0966 | 0.0234 | 364.96 | 367.85 | +0.79 % | 18.25 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D1 | rise | 0.3294 | 0.0648 | 608.63 | 611.06 | +0.40 % | 30.43 | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D1 | rise | 1.263 | 0.18 | 1195.72 | 1198.09 | +0.20 % | 59.79 | pass |
 
 The receiver is sg13g2_inv_1 with 0.005 pF on its output. Its input takes 3.749 fF rising and 3.749 fF falling (charge over swing), and the chain's external capacitor is the grid load less that.
 
@@ -317,3 +353,4 @@ These load columns of the written index are at or below the larger of the receiv
 | sg13g2_xnor2_1 | 0.001 pF (load index 0), 0.002 pF (load index 1), 0.003 pF (load index 2) |
 | sg13g2_nor3_2 | 0.001 pF (load index 0), 0.0035 pF (load index 1) |
 | sg13g2_buf_8 | 0.001 pF (load index 0) |
+| sg13g2_dfrbp_1 | 0.001 pF (load index 0), 0.003 pF (load index 1) |
