@@ -237,14 +237,18 @@ class Kit:
 
     # CELLS
 
-    def cell(self, name, corner="typ"):
+    def netlists(self, name):
+        """The CDL and SPICE subcircuits of a cell, checked against each other."""
         if name not in self.cdl_cells:
             raise KitError(f"cell {name}: not in the kit CDL {self.cdl}")
         if name not in self.spice_cells:
             raise KitError(f"cell {name}: not in the kit SPICE {self.spice}")
-        cdl = self.cdl_cells[name]
-        spice = self.spice_cells[name]
+        cdl, spice = self.cdl_cells[name], self.spice_cells[name]
         cross_check(cdl, spice)
+        return cdl, spice
+
+    def cell(self, name, corner="typ"):
+        cdl, spice = self.netlists(name)
         inputs = [pin for pin, direction in cdl.pininfo.items() if direction == "I"]
         outputs = [pin for pin, direction in cdl.pininfo.items() if direction == "O"]
         if not cdl.pininfo:

@@ -125,14 +125,19 @@ def leakage_when(inputs, pattern):
     return "&".join(name if bit == "1" else f"!{name}" for name, bit in zip(inputs, pattern))
 
 
-def cell_group(model):
-    delay = DELAY_TEMPLATE.format(slews=len(model.slews), loads=len(model.loads))
-    power = POWER_TEMPLATE.format(slews=len(model.slews), loads=len(model.loads))
+def cell_head(model, leakage):
+    """The cell group with its area and leakage, and the names of its delay and power templates."""
     cell = Group("cell", [model.cell])
     cell.attributes.append(Attribute("area", number(model.area)))
     cell.attributes.append(Attribute("cell_leakage_power", number(statistics.mean(model.leakage.values()))))
-    cell.groups.extend(leakage_groups((leakage_when(model.inputs, pattern), value)
-                                      for pattern, value in model.leakage.items()))
+    cell.groups.extend(leakage_groups(leakage))
+    return (cell, DELAY_TEMPLATE.format(slews=len(model.slews), loads=len(model.loads)),
+            POWER_TEMPLATE.format(slews=len(model.slews), loads=len(model.loads)))
+
+
+def cell_group(model):
+    cell, delay, power = cell_head(model, ((leakage_when(model.inputs, pattern), value)
+                                           for pattern, value in model.leakage.items()))
 
     output = Group("pin", [model.output])
     output.attributes.append(Attribute("direction", "output"))
@@ -201,12 +206,7 @@ def constraint_table(entry):
 
 
 def clocked_cell_group(model):
-    delay = DELAY_TEMPLATE.format(slews=len(model.slews), loads=len(model.loads))
-    power = POWER_TEMPLATE.format(slews=len(model.slews), loads=len(model.loads))
-    cell = Group("cell", [model.cell])
-    cell.attributes.append(Attribute("area", number(model.area)))
-    cell.attributes.append(Attribute("cell_leakage_power", number(statistics.mean(model.leakage.values()))))
-    cell.groups.extend(leakage_groups(model.leakage.items()))
+    cell, delay, power = cell_head(model, model.leakage.items())
     state = model.state
     storage = Group(state["kind"], [", ".join(state["variables"])])
     for key in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset"):

@@ -4,7 +4,6 @@ from pathlib import Path
 
 from bidex.errors import KitError, LibertyError, NetlistError
 from bidex.kit import Grid, liberty_numbers, refine_loads
-from bidex.netlist import cross_check
 
 STATE_GROUPS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 LITERAL = re.compile(r"^\s*(!?)\s*([A-Za-z_]\w*)\s*(')?\s*$")
@@ -125,12 +124,7 @@ def constraint_slews(kit, group, corner, where):
 
 
 def sequential_cell(kit, name, corner="typ"):
-    if name not in kit.cdl_cells:
-        raise KitError(f"cell {name}: not in the kit CDL {kit.cdl}")
-    if name not in kit.spice_cells:
-        raise KitError(f"cell {name}: not in the kit SPICE {kit.spice}")
-    cdl, spice = kit.cdl_cells[name], kit.spice_cells[name]
-    cross_check(cdl, spice)
+    cdl, spice = kit.netlists(name)
     if not cdl.pininfo:
         raise NetlistError(f"cell {name}: no *.PININFO line in {kit.cdl}")
     inputs = [pin for pin, direction in cdl.pininfo.items() if direction == "I"]
