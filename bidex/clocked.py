@@ -19,9 +19,11 @@ HIDDEN_SETTLE = 3e-9
 LEAKAGE_STOP = 4e-9
 LEAKAGE_WINDOW = 1e-9
 LEAKAGE_STEP = 5e-12
-OUTPUT_TYPES = {"rising_edge": "clock", "falling_edge": "clock", "clear": "reset", "preset": "reset"}
-CONSTRAINT_TYPES = (("setup", "setup_rising"), ("hold", "hold_rising"), ("recovery", "recovery_rising"),
-                    ("removal", "removal_rising"))
+OUTPUT_TYPES = {"rising_edge": "clock", "falling_edge": "clock", "clear": "reset", "preset": "reset",
+                "combinational": "data"}
+CONSTRAINT_TYPES = {"ff": (("setup", "setup_rising"), ("hold", "hold_rising"), ("recovery", "recovery_rising"),
+                           ("removal", "removal_rising")),
+                    "latch": (("latch_setup", "setup_falling"), ("latch_hold", "hold_falling"))}
 
 
 @dataclass(frozen=True)
@@ -83,12 +85,19 @@ def shipped_arcs(kit, cell, corner):
                                    f"which bidex does not model for sequential cells")
             edges = tuple(edge for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall"))
                           if timing.get_groups(table))
-            expected = cell.clock if OUTPUT_TYPES[kind] == "clock" else reset_pin(cell, kind)
+            expected = {"clock": cell.clock, "data": cell.data}.get(OUTPUT_TYPES[kind]) or reset_pin(cell, kind)
             if related != expected or not edges:
                 raise LibertyError(f"cell {cell.name}: {kind} arc of {output} from {related} with edges {edges}")
             sense = str(timing.get("timing_sense")).strip('"')
             if OUTPUT_TYPES[kind] == "clock":
                 arcs.append(ClockedArc(output, related, kind, sense, edges))
+                continue
+            # The data reach a latch's output only while it is open, so that arc is written with that when.
+            if OUTPUT_TYPES[kind] == "data":
+                if cell.state.kind != "latch":
+                    raise LibertyError(f"cell {cell.name}: a combinational arc from {related} to {output} of a flip-flop")
+                arcs.append(ClockedArc(output, related, kind, sense, edges,
+                                       ((cell.clock, cell.state.clock.level(True)),)))
                 continue
             # A clear or preset has no when, so its record must be that of the slowest state of the clock and
             # the data, and each state is run.
@@ -146,6 +155,11 @@ def arc_event(cell, arc, edge, slew, load, vdd):
         waves.edge(cell.data, repr(0.8e-9), ramp_time(LOAD_EDGE), cell.state.data.level(after))
         waves.edge(cell.clock, repr(middle), ramp_time(slew * 1e-9), cell.state.clock.level(True))
         return waves, "rise" if cell.state.clock.active else "fall"
+    if OUTPUT_TYPES[arc.timing_type] == "data":
+        waves = loaded(cell, vdd, 1 - after, clock_high=True)
+        level = cell.state.data.level(after)
+        waves.edge(cell.data, repr(middle), ramp_time(slew * 1e-9), level)
+        return waves, "rise" if level else "fall"
     literal = cell.state.clear if cell.state.clear and cell.state.clear.pin == arc.pin else cell.state.preset
     forced = 0 if literal is cell.state.clear else 1
     if after != forced:
@@ -167,7 +181,9 @@ def hidden_toggles(cell):
     for stored in (1, 0):
         levels = {data: cell.state.data.level(stored), **released}
         toggles.append(HiddenToggle(clock, stored, tuple(sorted(levels.items(), key=lambda item: cell.inputs.index(item[0])))))
-    for clock_level in (0, 1):
+    # An open latch passes the data to the output, so its data edges are hidden only while it is closed.
+    closed = [cell.state.clock.level(False)] if cell.state.kind == "latch" else [0, 1]
+    for clock_level in closed:
         levels = {clock: clock_level, **released}
         toggles.append(HiddenToggle(data, 0, tuple(sorted(levels.items(), key=lambda item: cell.inputs.index(item[0])))))
     for literal in (cell.state.clear, cell.state.preset):
@@ -184,7 +200,7 @@ def arc_end_state(cell, arc, edge):
     inputs = idle_levels(cell)
     value = 1 if edge == "rise" else 0
     stored = cell.output_value(arc.output, value)
-    if OUTPUT_TYPES[arc.timing_type] == "clock":
+    if OUTPUT_TYPES[arc.timing_type] in ("clock", "data"):
         inputs[cell.clock] = cell.state.clock.level(True)
         inputs[cell.data] = cell.state.data.level(stored)
     else:
@@ -364,6 +380,8 @@ def leakage_states(cell):
         for stored in (0, 1):
             forced = [0 if literal is cell.state.clear else 1 for literal in (cell.state.clear, cell.state.preset)
                       if literal is not None and inputs[literal.pin] == literal.level(True)]
+            if cell.state.kind == "latch" and inputs[cell.clock] == cell.state.clock.level(True):
+                forced.append(inputs[cell.data] if cell.state.data.active else 1 - inputs[cell.data])
             if forced and stored != forced[0]:
                 continue
             states.append((inputs, stored))
@@ -488,13 +506,15 @@ def constraint_points(cell, slews, whole):
     """Every point of each table, or in CI the first and last index point of each axis."""
     axis = tuple(slews) if whole else (slews[0], slews[-1])
     points = []
-    for kind, _ in CONSTRAINT_TYPES:
+    for kind, _ in CONSTRAINT_TYPES[cell.state.kind]:
         if kind in ("recovery", "removal") and cell.state.clear is None:
             continue
-        edges = EDGES if kind in ("setup", "hold") else ("rise" if cell.state.clear.level(False) else "fall",)
+        edges = ("rise" if cell.state.clear.level(False) else "fall",) if kind in ("recovery", "removal") else EDGES
         for edge in edges:
             points += [ConstraintPoint(kind, edge, constrained, related) for constrained in axis for related in axis]
-    for kind, edge in (("pulse_high", "rise"), ("pulse_low", "fall")):
+    # A latch's pulse is its open time; a flip-flop also needs its clock low long enough.
+    pulses = (("pulse_high", "rise"),) if cell.state.kind == "latch" else (("pulse_high", "rise"), ("pulse_low", "fall"))
+    for kind, edge in pulses:
         points += [ConstraintPoint(kind, edge, slew, slew) for slew in axis]
     if cell.state.clear is not None:
         edge = "fall" if cell.state.clear.active == 0 else "rise"
@@ -650,13 +670,13 @@ class ClockedPlan:
             value = search_result(read_steps(text, where), point.kind, target, self.corner.vdd, bracket(point), where)
             values[point] = value * 1e9
         tables = []
-        for kind, timing_type in CONSTRAINT_TYPES:
+        for kind, timing_type in CONSTRAINT_TYPES[self.cell.state.kind]:
             for edge in EDGES:
                 if not any(point.kind == kind and point.edge == edge for point in self.points):
                     continue
                 rows = [[values[ConstraintPoint(kind, edge, constrained, related)] for related in self.axis]
                         for constrained in self.axis]
-                pin = self.cell.data if kind in ("setup", "hold") else self.cell.state.clear.pin
+                pin = self.cell.state.clear.pin if kind in ("recovery", "removal") else self.cell.data
                 tables.append({"kind": kind, "pin": pin, "related_pin": self.cell.clock, "timing_type": timing_type,
                                "edge": edge, "index_1": list(self.axis), "index_2": list(self.axis), "values": rows})
         for kind in ("pulse_high", "pulse_low", "clear_pulse"):
@@ -693,6 +713,8 @@ class ClockedPlan:
                 continue
             written += [(state.label(), state, table, lambda slew, load, edge, runs=runs: runs[(slew, load, edge)][0])
                         for state, table, runs in own]
+            if OUTPUT_TYPES[arc.timing_type] != "reset":
+                continue
             merged = slowest_record([table for _, table, _ in own], arc.pin, arc.sense)
             ranks = dominance([table for _, table, _ in own])
             direct = (lambda slew, load, edge, own=own, ranks=ranks:

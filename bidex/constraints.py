@@ -42,6 +42,8 @@ KINDS = {
     "hold": Kind("hold", "hold_rising", "reach"),
     "recovery": Kind("recovery", "recovery_rising", "reach"),
     "removal": Kind("removal", "removal_rising", "hold"),
+    "latch_setup": Kind("latch_setup", "setup_falling", "reach"),
+    "latch_hold": Kind("latch_hold", "hold_falling", "hold"),
     "pulse_high": Kind("pulse_high", "min_pulse_width", "reach", pulse=True),
     "pulse_low": Kind("pulse_low", "min_pulse_width", "reach", pulse=True),
     "clear_pulse": Kind("clear_pulse", "min_pulse_width", "reach", pulse=True),
@@ -222,6 +224,21 @@ def stimulus(cell, point, vdd):
         target = captured
         related, ends = "t_clock", ["t_clock", "t_data"]
 
+    elif point.kind in ("latch_setup", "latch_hold"):
+        # The latch is open from 0.2 ns and closes at the related edge. New data before the close must reach Q
+        # within the pushout, and data moved after it must leave Q alone.
+        new = 1 if rising else 0
+        old = 1 - new
+        waves.start(data.pin, data.level(old))
+        load_state(waves, cell, clock_high_after=True)
+        lets += placed(kind, t0, half_c, half_r)
+        waves.edge(clock.pin, "t_clock", r_related, clock.level(False))
+        waves.edge(data.pin, "t_data", r_constrained, data.level(new))
+        if point.kind == "latch_setup":
+            target, related, ends = new, "t_data", ["t_clock", "t_data"]
+        else:
+            target, related, ends = old, "t_clock", ["t_clock", "t_data"]
+
     elif point.kind in ("recovery", "removal"):
         if clear is None:
             raise BidexError(f"cell {cell.name}: {point.kind} needs a clear pin")
@@ -267,7 +284,10 @@ def stimulus(cell, point, vdd):
     lets.append(f"let t_stop = {ends[0]} + {half_last + SETTLE!r}")
     for end in ends[1:]:
         lets += [f"if {end} + {half_last + SETTLE!r} gt t_stop", f"  let t_stop = {end} + {half_last + SETTLE!r}", "end"]
-    lets += [f"let t_related = {related}", f"let t_from = {related} - {half_last!r}"]
+    # Watch the output from the later of the first ramp's start and the event's start, because the state is
+    # loaded before the event and the output may move then.
+    lets += [f"let t_related = {related}", f"let t_from = {related} - {half_last!r}",
+             f"if t_from lt {t0!r}", f"  let t_from = {t0!r}", "end"]
     return waves, ["  " + line for line in lets], target
 
 
@@ -318,7 +338,8 @@ def constraint_deck(kit, cell, corner, point, load):
     waves, timing, target = stimulus(cell, point, vdd)
     output = watched_output(cell)
     low, high = bracket(point)
-    constrained = {"setup": cell.data, "hold": cell.data, "pulse_high": cell.clock, "pulse_low": cell.clock}.get(
+    constrained = {"setup": cell.data, "hold": cell.data, "latch_setup": cell.data, "latch_hold": cell.data,
+                   "pulse_high": cell.clock, "pulse_low": cell.clock}.get(
         point.kind, cell.state.clear.pin if cell.state.clear else "")
     sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs)
     loads = "\n".join(f"cload_{name.lower()} {name} 0 {exact_number(load)}p" for name in cell.outputs)

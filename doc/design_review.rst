@@ -145,8 +145,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - N3
      - medium
      - One delay-pushout rule cannot judge removal, nor a latch's falling constraints.
-     - Each constraint kind has its rule. Setup, recovery, hold and the pulse widths need an edge that reaches Q within 10 % of its delay at the bracket's safe end. Removal needs Q to hold, settling at its value and never moving more than 10 % of the swing toward the other rail. The latch's falling constraints wait for the latch, under the pending row for sg13g2_dlhq_1.
-     - ``tests/test_constraints.py`` (each rule just inside and just past its bound, a removal point where Q must stay low and one where it may not, the signs of recovery and hold against the edges the deck writes)
+     - Each constraint kind has its rule. Setup, recovery, hold and the pulse widths need an edge that reaches Q within 10 % of its delay at the bracket's safe end. Removal needs Q to hold, settling at its value and never moving more than 10 % of the swing toward the other rail. The latch sg13g2_dlhq_1 gets ``setup_falling`` and ``hold_falling`` to GATE, with the hold rule while it is closed.
+     - ``tests/test_constraints.py`` (each rule just inside and just past its bound, a removal point where Q must stay low and one where it may not, the signs of recovery and hold against the edges the deck writes, a latch hold point just inside and just past the rule in both directions, the signs of the latch's setup and hold)
    * - N4
      - medium
      - A library written only when every cell passes would drop a whole corner for one cell.

@@ -119,3 +119,45 @@ def test_the_written_flop_reads_back_with_its_ff_group_clock_and_constraints(kit
     assert [table.group_name for table in setup[0].groups] == ["rise_constraint", "fall_constraint"]
     templates = {str(group.args[0]) for group in library.get_groups("lu_table_template")}
     assert {"bidex_constraint_2x2", "bidex_pulse_2"} <= templates
+
+
+# LATCH
+
+@pytest.fixture(scope="module")
+def latch(kit):
+    return sequential_cell(kit, "sg13g2_dlhq_1")
+
+
+def test_the_latch_writes_its_data_arc_only_while_open(kit, latch):
+    arcs = shipped_arcs(kit, latch, "typ")
+    data = [arc for arc in arcs if arc.timing_type == "combinational"]
+    assert len(data) == 1 and data[0].pin == "D" and data[0].when() == "GATE"
+    assert data[0].sdf_cond() == "GATE == 1'b1"
+    assert [arc.timing_type for arc in arcs if not arc.side] == ["rising_edge"]
+
+
+def test_the_latchs_leakage_states_store_the_data_while_open(latch):
+    states = leakage_states(latch)
+    assert len(states) == 6
+    assert all(stored == inputs["D"] for inputs, stored in states if inputs["GATE"] == 1)
+
+
+def test_the_latchs_data_edges_are_hidden_only_while_closed(latch):
+    data = [toggle for toggle in hidden_toggles(latch) if toggle.pin == "D"]
+    assert data and all(dict(toggle.levels)["GATE"] == 0 for toggle in data)
+
+
+def test_the_latch_has_falling_constraints_and_one_pulse(latch):
+    _, points = constraint_points(latch, latch.constraint_slews, False)
+    assert {(point.kind, point.edge) for point in points} == {
+        ("latch_setup", "rise"), ("latch_setup", "fall"), ("latch_hold", "rise"), ("latch_hold", "fall"),
+        ("pulse_high", "rise")}
+
+
+@pytest.mark.parametrize("edge, new", [("rise", 1), ("fall", 0)])
+def test_a_latch_data_arc_starts_open_with_the_opposite_value(latch, edge, new):
+    arc = ClockedArc("Q", "D", "combinational", "positive_unate", ("rise", "fall"), (("GATE", 1),))
+    waves, input_edge = arc_event(latch, arc, edge, 0.0966, 0.0234, 1.2)
+    assert input_edge == edge
+    assert waves.corners["GATE"][-1][1] == 1 and len(waves.corners["GATE"]) == 3
+    assert waves.corners["D"][0][1] == 1 - new and waves.corners["D"][-1][1] == new

@@ -121,8 +121,10 @@ def run_lets(lines, offset):
     skipping = []
     for line in (line.strip() for line in lines):
         if line.startswith("if "):
-            left, right = line[3:].split(" gt ")
-            skipping.append(not eval(left, {}, values) > eval(right, {}, values))
+            left, sign, right = re.fullmatch(r"if (.+) (gt|lt) (.+)", line).groups()
+            left, right = eval(left, {}, values), eval(right, {}, values)
+            holds_now = left > right if sign == "gt" else left < right
+            skipping.append(not holds_now)
         elif line == "end":
             skipping.pop()
         elif line.startswith("let ") and not any(skipping):
@@ -167,3 +169,48 @@ def test_every_kind_writes_one_deck_with_its_loop(kit, flop):
         assert re.search(rf"while step lt {STEPS}\b", text) and "${" not in text
         assert KINDS[kind].timing_type in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising",
                                            "min_pulse_width")
+
+
+# LATCH
+
+@pytest.fixture(scope="module")
+def latch(kit):
+    return sequential_cell(kit, "sg13g2_dlhq_1")
+
+
+@pytest.mark.parametrize("offset", [0.15e-9, -0.1e-9])
+def test_a_positive_latch_setup_means_d_moves_that_long_before_gate_falls(latch, offset):
+    waves, lets, target = stimulus(latch, ConstraintPoint("latch_setup", "rise", 0.0186, 0.51636), VDD)
+    values = run_lets(lets + [line for line in waves.lines() if line.strip().startswith("let")], offset)
+    data_time, before, after = last_edge(waves, "D", values)
+    gate_time, gate_before, gate_after = last_edge(waves, "GATE", values)
+    assert (before, after, gate_before, gate_after, target) == (0, 1, 1, 0, 1)
+    assert gate_time - data_time == pytest.approx(offset, abs=1e-15)
+
+
+def test_a_positive_latch_hold_means_d_moves_that_long_after_gate_falls(latch):
+    waves, lets, target = stimulus(latch, ConstraintPoint("latch_hold", "fall", 0.51636, 0.0186), VDD)
+    values = run_lets(lets + [line for line in waves.lines() if line.strip().startswith("let")], 0.2e-9)
+    data_time, before, after = last_edge(waves, "D", values)
+    gate_time, _, _ = last_edge(waves, "GATE", values)
+    assert (before, after, target) == (1, 0, 1)
+    assert data_time - gate_time == pytest.approx(0.2e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("target, far, passes", [(1, VDD - 0.119, True), (1, VDD - 0.121, False),
+                                                 (0, 0.119, True), (0, 0.121, False)])
+def test_a_latch_hold_point_just_inside_and_just_past_the_rule(target, far, passes):
+    point = step(v_end=target * VDD, v_far=far, passed=passes)
+    assert holds(point, target, VDD) == passes
+    low, high = BRACKET
+    steps = [step(-2, high, v_end=target * VDD, v_far=target * VDD, passed=True),
+             step(-1, low, v_end=(1 - target) * VDD, v_far=(1 - target) * VDD, passed=False)]
+    for index in range(STEPS):
+        middle = (low + high) / 2
+        passed = middle >= 0.05e-9 if index else passes
+        level = far if index == 0 else (target if passed else 1 - target) * VDD
+        steps.append(step(index, middle, v_end=target * VDD if passed or index == 0 else (1 - target) * VDD,
+                          v_far=level, passed=passed))
+        low, high = (low, middle) if passed else (middle, high)
+    value = search_result(steps, "latch_hold", target, VDD, BRACKET, "sg13g2_dlhq_1 hold_falling")
+    assert (value == 0.0) == passes

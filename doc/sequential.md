@@ -1,6 +1,6 @@
 # Sequential cells
 
-We characterise a sequential cell from the same kit SPICE netlist and models as a combinational one. Its state group, pin functions and arcs are read from the shipped cell, so any cell that the kit describes with an `ff` or `latch` group takes the same path. sg13g2_dfrbp_1 is built now. The latch sg13g2_dlhq_1 waits for its latch runs, and stands in `signoff/pending` under its release key.
+We characterise a sequential cell from the same kit SPICE netlist and models as a combinational one. Its state group, pin functions and arcs are read from the shipped cell, so any cell that the kit describes with an `ff` or `latch` group takes the same path. sg13g2_dfrbp_1 is in the CI sample and the release. The latch sg13g2_dlhq_1 is in the release only.
 
 ## Cell model
 
@@ -18,6 +18,8 @@ The output arcs are those of the shipped cell, with its timing types and senses.
 | Q | RESET_B | `clear` | positive_unate | fall |
 | Q_N | CLK | `rising_edge` | non_unate | rise, fall |
 | Q_N | RESET_B | `preset` | negative_unate | rise |
+
+The latch sg13g2_dlhq_1 has GATE to Q (`rising_edge`, non_unate) and D to Q (`combinational`, positive_unate). The data reach Q only while the latch is open, so the D arc is run with GATE high and written with `when : "GATE"` and its `sdf_cond`, and no arc without `when` is written for it.
 
 A clear or preset has no `when`, so its record must be that of the slowest state of the other inputs. We run it under each level of the clock and the data, and the written arc copies at each point the whole record of the slowest state, with the tie rule of the unconditional combinational arcs. The first CI sign-off showed why: with the clock high and the data low, RESET_B to Q at 1.885 ns and 0.24 pF is 9.5 % slower than with the clock low and the data high.
 
@@ -39,11 +41,16 @@ Each constraint point is one deck. The control language runs both ends of the br
 | `removal_rising`, rise | RESET_B | CLK | hold | -2 ns to 2 ns |
 | `min_pulse_width` of CLK high (rise) and low (fall) | CLK | CLK | reach | ramp time to ramp time plus 2 ns |
 | `min_pulse_width` of RESET_B low (fall) | RESET_B | RESET_B | reach | ramp time to ramp time plus 2 ns |
+| `setup_falling`, rise and fall (latch) | D | GATE | reach, timed from D | -2 ns to 2 ns |
+| `hold_falling`, rise and fall (latch) | D | GATE | hold | -2 ns to 2 ns |
+| `min_pulse_width` of GATE high (latch) | GATE | GATE | reach | ramp time to ramp time plus 2 ns |
 
 - The offset is taken between the 50 % crossings. A positive setup or recovery means the constrained pin moves that long before the clock edge, and a positive hold or removal means it moves that long after.
 - Under the reach rule the output must reach its new value within 10 % of the rail, with a delay from the related edge at most 10 % above the delay at the bracket's safe end.
 - Under the hold rule the output must settle at its old value and never move more than 10 % of the swing toward the other rail. Removal is judged this way, because its passing outcome is a clock edge that Q ignores.
 - A hold point stores the value opposite to the old data, so the old data must still be captured.
+- The latch closes on the falling GATE. Its setup times Q from the data edge against the open latch's delay with the data 2 ns early, and its hold needs Q to keep the old data once the latch is closed.
+- The output is watched from 1 ns on at the earliest, after the state is loaded.
 - Each step runs to 1.5 ns after the later of the two edges, with a largest step of 0.985 ps.
 - The deck prints every step. `bidex/constraints.py` judges each step again by the same rule, replays the bisection and fails when any verdict or midpoint differs.
 - A bracket whose two ends give the same outcome stops the cell with its name, table and point. A pulse that passes at the ramp time is written at the ramp time, because a narrower pulse never reaches the rail.
@@ -59,10 +66,12 @@ The output arcs carry `internal_power` per related pin. Input pins carry the ene
 | CLK | D equal to the stored value, RESET_B high, both stored values |
 | D | CLK low and CLK high, RESET_B high, Q low |
 | RESET_B | Q low, CLK low, D low |
+| GATE (latch) | D equal to the stored value, both stored values |
+| D (latch) | GATE low, Q low |
 
 Pin capacitance is the median input charge over swing of these runs, over the whole run, for the rising and falling input. The held-out report gives the ramp window beside it.
 
-Leakage is given for every input state with each stored value that a clear allows, 12 states for sg13g2_dfrbp_1. A transient per state finds its node voltages. One operating point then solves all states together, each state in its own copy of the cell with its own supply and a `.nodeset` from the transient. The transient alone read 5 nA to 20 nA where the operating point reads 0.4 nA to 0.5 nA, because a stack node left floating by the loading pulse leaks away over microseconds.
+Leakage is given for every input state with each stored value that a clear or an open latch allows, 12 states for sg13g2_dfrbp_1 and 6 for sg13g2_dlhq_1. A transient per state finds its node voltages. One operating point then solves all states together, each state in its own copy of the cell with its own supply and a `.nodeset` from the transient. The transient alone read 5 nA to 20 nA where the operating point reads 0.4 nA to 0.5 nA, because a stack node left floating by the loading pulse leaks away over microseconds.
 
 ## Figures
 
@@ -81,6 +90,6 @@ Against the kit, our constraints differ by a median of 8.5 ps over the 108 writt
 
 Each of these stands in `signoff/pending`:
 
-- the latch sg13g2_dlhq_1 and the kit's other sequential cells;
+- the kit's other 14 sequential cells;
 - the defect matrix over sequences, the defect timing and the comparison with the shipped tables in `bidex qa`;
 - the register-to-register path and a mapped sequential design.
