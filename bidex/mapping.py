@@ -16,6 +16,9 @@ from bidex.runs import run_line
 
 SYNTH = Path(__file__).resolve().parent.parent / "synth"
 DESIGN = "comparator"
+SEQUENTIAL_DESIGN = "counter"
+DESIGNS = (DESIGN, SEQUENTIAL_DESIGN)
+DEPTH = 12
 
 STATISTICS_HEADING = re.compile(r"^\d+(?:\.\d+)*\. Printing statistics\.$", re.MULTILINE)
 NEXT_STEP = re.compile(r"^(?:\d+(?:\.\d+)*\. |End of script\.)")
@@ -30,6 +33,10 @@ CONSTANT = re.compile(r"'[sS]?[bBoOdDhH]?[0-9a-fA-FxXzZ]")
 SHOWN_VALUE = re.compile(r"^\s*\\(\S+)\s+(-?\d+)\s+\S+\s+\S+$")
 PROOF_PASSED = "SAT proof finished - no model found: SUCCESS!"
 PROOF_FAILED = ("SAT proof finished - model found: FAIL!", "ERROR: Called with -verify and proof did fail!")
+INDUCTION_PASSED = "Induction step proven: SUCCESS!"
+INDUCTION_FAILED = "SAT temporal induction proof finished - model found for base case: FAIL!"
+INDUCTION_UNDECIDED = "Reached maximum number of time steps -> proof failed."
+INDUCTION_STEP = re.compile(r"^\[induction step (\d+)\] Solving problem")
 
 
 @dataclass
@@ -49,6 +56,8 @@ class Mapping:
     version: str
     map_seconds: float
     proof_seconds: float
+    design: str = DESIGN
+    depth: int = 0
 
 
 # LIBRARY
@@ -113,11 +122,12 @@ def library_cells(path):
 
 # YOSYS
 
-def yosys_environment(library, netlist):
+def yosys_environment(library, netlist, design=DESIGN):
     # abc hangs where TMPDIR is long and TERM unset or dumb, so yosys gets /tmp whatever the caller set; the
     # rest of the environment is left out so that two runs see the same inputs.
     return {"PATH": os.environ.get("PATH", os.defpath), "TMPDIR": "/tmp", "LC_ALL": "C",
-            "BIDEX_LIBERTY": str(Path(library).resolve()), "BIDEX_NETLIST": str(Path(netlist).resolve())}
+            "BIDEX_LIBERTY": str(Path(library).resolve()), "BIDEX_NETLIST": str(Path(netlist).resolve()),
+            "BIDEX_DESIGN": design, "BIDEX_DEPTH": str(DEPTH)}
 
 
 def run_yosys(script, environment, log):
@@ -180,6 +190,10 @@ def read_statistics(output, design=DESIGN):
             raise BidexError(f"the yosys statistics give no area for {name}, and its chip area leaves it out")
         areas[name] = float(area)
     unmapped = sorted(name for name in counts if name.lstrip("\\").startswith("$"))
+    registers = [name for name in unmapped if "DFF" in name or "DLATCH" in name]
+    if registers:
+        raise BidexError(f"the library holds no flip-flop or latch that dfflibmap maps {', '.join(registers)} onto, "
+                         f"so the design is left with generic cells")
     if unmapped:
         raise BidexError(f"cells left unmapped by abc: {', '.join(unmapped)}")
     if sum(counts.values()) != total:
@@ -203,7 +217,7 @@ def check_cell_names(counts, cells, library, where):
 
 # NETLIST
 
-def netlist_cells(path):
+def netlist_cells(path, design=DESIGN):
     """Instances per cell type of a netlist written by write_verilog -noexpr, refusing constants and
     expressions."""
     path = Path(path)
@@ -211,8 +225,8 @@ def netlist_cells(path):
         raise BidexError(f"{path}: yosys wrote no netlist")
     text = re.sub(r"/\*.*?\*/", "", path.read_text(), flags=re.DOTALL)
     modules = re.findall(r"^\s*module\s+\\?(\w+)", text, flags=re.MULTILINE)
-    if modules != [DESIGN]:
-        raise BidexError(f"{path}: holds the modules {modules}, not the one module {DESIGN}")
+    if modules != [design]:
+        raise BidexError(f"{path}: holds the modules {modules}, not the one module {design}")
 
     counts = Counter()
     for number, line in enumerate(text.splitlines(), start=1):
@@ -232,7 +246,7 @@ def netlist_cells(path):
 # PROOF
 
 def proof_failed(output):
-    return any(line.strip() in PROOF_FAILED for line in output.splitlines())
+    return any(line.strip() in PROOF_FAILED + (INDUCTION_FAILED,) for line in output.splitlines())
 
 
 def read_proof(output):
@@ -251,64 +265,98 @@ def read_proof(output):
     return PROOF_PASSED
 
 
-def prove(library, netlist, log):
-    script = SYNTH / "prove.tcl"
-    status, output, seconds = run_yosys(script, yosys_environment(library, netlist), log)
-    if status != 0 and not proof_failed(output):
+def read_induction(output):
+    """The passed line of a proof by temporal induction and its depth. A base case with a model fails with
+    its values, and a proof that reaches the depth limit, or prints no verdict, is undecided and fails."""
+    lines = [line.strip() for line in output.splitlines()]
+    if INDUCTION_FAILED in lines:
+        return read_proof(output)
+    if INDUCTION_UNDECIDED in lines:
+        raise BidexError(f"the sequential proof is undecided: induction did not close within {DEPTH} steps")
+    if lines.count(INDUCTION_PASSED) != 1:
+        raise BidexError(f"the sequential proof is undecided: yosys printed {lines.count(INDUCTION_PASSED)} lines "
+                         f"{INDUCTION_PASSED!r}, not one")
+    steps = [int(match.group(1)) for match in map(INDUCTION_STEP.match, lines) if match]
+    if not steps:
+        raise BidexError("cannot parse the sequential proof: no induction step is printed")
+    return INDUCTION_PASSED, steps[-1]
+
+
+def prove(library, netlist, log, design=DESIGN):
+    script = SYNTH / ("prove_sequential.tcl" if design == SEQUENTIAL_DESIGN else "prove.tcl")
+    status, output, seconds = run_yosys(script, yosys_environment(library, netlist, design), log)
+    if status != 0 and not proof_failed(output) and INDUCTION_UNDECIDED not in output:
         raise yosys_failure(script, status, output, log)
-    return read_proof(output), seconds
+    if design == SEQUENTIAL_DESIGN:
+        proof, depth = read_induction(output)
+        return proof, depth, seconds
+    return read_proof(output), 0, seconds
 
 
 # MAPPING
 
-def map_design(library, folder):
+def map_design(library, folder, design=DESIGN):
     library = Path(library)
     folder = Path(folder)
     name, cells = library_cells(library)
+    if design == SEQUENTIAL_DESIGN and not any(cell.get_groups("ff") for cell in read_liberty(library).get_groups("cell")):
+        raise BidexError(f"{library}: the Liberty holds no flip-flop (no cell with an ff group), so synth/{design}.v "
+                         f"would keep generic cells")
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"{DESIGN}_mapped.v"
+    netlist = folder / f"{design}_mapped.v"
     netlist.unlink(missing_ok=True)
 
     script = SYNTH / "map.tcl"
     log = folder / "map.log"
-    status, output, map_seconds = run_yosys(script, yosys_environment(library, netlist), log)
+    status, output, map_seconds = run_yosys(script, yosys_environment(library, netlist, design), log)
     if status != 0:
         raise yosys_failure(script, status, output, log)
-    statistics = read_statistics(output)
+    statistics = read_statistics(output, design)
     check_cell_names(statistics.counts, cells, library, f"the statistics in {log}")
-    counts = netlist_cells(netlist)
+    counts = netlist_cells(netlist, design)
     check_cell_names(counts, cells, library, str(netlist))
     if counts != statistics.counts:
         raise BidexError(f"{netlist}: its cells {counts} differ from the statistics {statistics.counts}")
 
-    proof, proof_seconds = prove(library, netlist, folder / "prove.log")
+    proof, depth, proof_seconds = prove(library, netlist, folder / "prove.log", design)
     return Mapping(name, statistics.counts, statistics.areas, statistics.chip_area, proof, yosys_version(output),
-                   map_seconds, proof_seconds)
+                   map_seconds, proof_seconds, design, depth)
 
 
-def report_text(command, library, mapping, netlist):
-    lines = [run_line(command), "",
-             f"# Mapping of synth/{DESIGN}.v onto {mapping.library}", "",
-             f"Yosys {mapping.version} mapped the design with `abc -liberty {library}` (synth/map.tcl) in "
-             f"{mapping.map_seconds:.1f} s and wrote `{netlist}`.", "",
-             "| cell | count | area |", "|---|---:|---:|"]
-    for name in sorted(mapping.counts):
-        lines.append(f"| {name} | {mapping.counts[name]} | {mapping.areas[name]:.3f} |")
-    lines.append(f"| total | {sum(mapping.counts.values())} | {mapping.chip_area:.3f} |")
-    lines += ["", "## Proof", "",
-              f"The netlist, each cell read from the same Liberty as its function, was proved equal to the RTL "
-              f"through a miter and `sat -verify -prove trigger 0` (synth/prove.tcl) in {mapping.proof_seconds:.1f} s:",
-              "",
-              f"    {mapping.proof}", ""]
+def report_text(command, library, mappings):
+    lines = [run_line(command), "", f"# Mapping onto {mappings[0][0].library}", ""]
+    for mapping, netlist in mappings:
+        lines += [f"## synth/{mapping.design}.v", "",
+                  f"Yosys {mapping.version} mapped the design with `dfflibmap` and `abc -liberty {library}` "
+                  f"(synth/map.tcl) in {mapping.map_seconds:.1f} s and wrote `{netlist}`.", "",
+                  "| cell | count | area |", "|---|---:|---:|"]
+        for name in sorted(mapping.counts):
+            lines.append(f"| {name} | {mapping.counts[name]} | {mapping.areas[name]:.3f} |")
+        lines.append(f"| total | {sum(mapping.counts.values())} | {mapping.chip_area:.3f} |")
+        if mapping.depth:
+            lines += ["", f"The netlist, each cell read from the same Liberty as its function and its ff group, was "
+                      f"proved equal to the RTL from a zero start through a miter and `sat -tempinduct -prove trigger 0` "
+                      f"(synth/prove_sequential.tcl) in {mapping.proof_seconds:.1f} s. Induction closed at depth "
+                      f"{mapping.depth} of at most {DEPTH}:"]
+        else:
+            lines += ["", f"The netlist, each cell read from the same Liberty as its function, was proved equal to the "
+                      f"RTL through a miter and `sat -verify -prove trigger 0` (synth/prove.tcl) in "
+                      f"{mapping.proof_seconds:.1f} s:"]
+        lines += ["", f"    {mapping.proof}", ""]
     return "\n".join(lines) + "\n"
 
 
 def map_command(kit, args):
-    folder = Path(args.build) / "synth"
-    netlist = folder / f"{DESIGN}_mapped.v"
-    report = folder / "report.md"
+    synth = Path(args.build) / "synth"
+    report = synth / "report.md"
     report.unlink(missing_ok=True)
-    mapping = map_design(args.library, folder)
-    write_atomic(report, report_text(f"bidex map {args.library}", args.library, mapping, netlist))
-    counts = ", ".join(f"{mapping.counts[name]} {name}" for name in sorted(mapping.counts))
-    print(f"bidex: {DESIGN} maps onto {counts}; {mapping.proof}; report in {report}", file=sys.stderr)
+    mappings = []
+    for design in DESIGNS:
+        folder = synth / design
+        mapping = map_design(args.library, folder, design)
+        mappings.append((mapping, folder / f"{design}_mapped.v"))
+        counts = ", ".join(f"{mapping.counts[name]} {name}" for name in sorted(mapping.counts))
+        depth = f" at depth {mapping.depth}" if mapping.depth else ""
+        print(f"bidex: {design} maps onto {counts}; {mapping.proof}{depth}", file=sys.stderr)
+    write_atomic(report, report_text(f"bidex map {args.library}", args.library, mappings))
+    print(f"bidex: mapping report in {report}", file=sys.stderr)

@@ -1,13 +1,15 @@
 set library $::env(BIDEX_LIBERTY)
 set netlist $::env(BIDEX_NETLIST)
-set rtl [file join [file dirname [info script]] comparator.v]
+set design $::env(BIDEX_DESIGN)
+set rtl [file join [file dirname [info script]] $design.v]
 
 # READ
 yosys read_liberty -lib $library
 yosys read_verilog $rtl
 
 # MAP
-yosys synth -top comparator
+yosys synth -top $design
+yosys dfflibmap -liberty $library
 yosys abc -liberty $library
 yosys opt_clean -purge
 yosys hierarchy -check

@@ -1,19 +1,20 @@
 set library $::env(BIDEX_LIBERTY)
 set netlist $::env(BIDEX_NETLIST)
-set rtl [file join [file dirname [info script]] comparator.v]
+set design $::env(BIDEX_DESIGN)
+set rtl [file join [file dirname [info script]] $design.v]
 
 # GATE SIDE
 # The Liberty is read without -lib, so that each cell becomes a module built from its function.
 yosys read_liberty $library
 yosys read_verilog $netlist
-yosys rename comparator gate
+yosys rename $design gate
 yosys hierarchy -check -top gate
 yosys flatten
 
 # GOLD SIDE
 yosys read_verilog $rtl
 yosys proc
-yosys rename comparator gold
+yosys rename $design gold
 
 # MITER
 yosys miter -equiv -flatten -make_outputs gold gate miter

@@ -7,12 +7,12 @@ import pytest
 
 from bidex import mapping
 from bidex.errors import BidexError
-from bidex.mapping import (check_cell_names, map_command, map_design, netlist_cells, prove, read_proof,
-                           read_statistics)
+from bidex.mapping import (check_cell_names, map_command, map_design, netlist_cells, prove, read_induction,
+                           read_proof, read_statistics)
 
 # The Liberty of these tests is the project's own, written for the mapping tests only; its tables are made up.
 CELLS = Path(__file__).resolve().parent / "cases" / "mapping_cells.lib"
-NAMES = {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_xnor2_1"}
+NAMES = {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_xnor2_1", "sg13g2_dfrbp_1"}
 
 
 def copied_library(folder, without=()):
@@ -57,13 +57,14 @@ def test_the_comparator_maps_onto_cells_of_the_library_and_is_proved(tmp_path):
     library = copied_library(tmp_path)
     map_command(None, Namespace(library=library, build=tmp_path / "build"))
 
-    folder = tmp_path / "build" / "synth"
+    folder = tmp_path / "build" / "synth" / "comparator"
     counts = netlist_cells(folder / "comparator_mapped.v")
     assert set(counts) <= NAMES
     assert counts.get("sg13g2_xnor2_1", 0) >= 1
     assert "$" not in (folder / "comparator_mapped.v").read_text()
 
-    report = (folder / "report.md").read_text().splitlines()
+    text = (folder.parent / "report.md").read_text()
+    report = text.split("## synth/counter.v")[0].splitlines()
     assert report[0].startswith(f"Written by `bidex map {library}` ")
     rows = dict(re.findall(r"^\| (sg13g2_\w+) \| (\d+) \|", "\n".join(report), flags=re.MULTILINE))
     assert {name: int(count) for name, count in rows.items()} == counts
@@ -136,7 +137,7 @@ def test_a_library_without_an_inverter_or_a_buffer_fails_before_yosys_runs(tmp_p
     library = copied_library(tmp_path, without=[cell])
     with pytest.raises(BidexError, match=message):
         map_command(None, Namespace(library=library, build=tmp_path / "build"))
-    assert not (tmp_path / "build" / "synth" / "map.log").exists()
+    assert not (tmp_path / "build" / "synth" / "comparator" / "map.log").exists()
 
 
 @pytest.mark.parametrize("area", [None, '"large"', "nan"])
@@ -150,7 +151,7 @@ def test_a_cell_without_an_area_fails_naming_it_before_yosys_runs(tmp_path, area
     library.write_text(text[:line] + replaced + text[end:])
     with pytest.raises(BidexError, match=r"no area for sg13g2_nand2_1,"):
         map_command(None, Namespace(library=library, build=tmp_path / "build"))
-    assert not (tmp_path / "build" / "synth" / "map.log").exists()
+    assert not (tmp_path / "build" / "synth" / "comparator" / "map.log").exists()
 
 
 def test_statistics_without_the_area_of_a_cell_fail_naming_it(mapped):
@@ -233,3 +234,76 @@ def test_a_machine_without_yosys_fails(mapped, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BidexError, match="yosys is not on PATH"):
         map_command(None, Namespace(library=library, build=tmp_path / "build"))
+
+
+# SEQUENTIAL DESIGN
+
+@pytest.fixture(scope="module")
+def counter(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("counter")
+    library = copied_library(folder)
+    result = map_design(library, folder / "counter", "counter")
+    return library, folder / "counter", result
+
+
+def test_the_counter_maps_onto_the_flip_flop_and_is_proved_at_a_stated_depth(tmp_path):
+    library = copied_library(tmp_path)
+    map_command(None, Namespace(library=library, build=tmp_path / "build"))
+    folder = tmp_path / "build" / "synth" / "counter"
+    counts = netlist_cells(folder / "counter_mapped.v", "counter")
+    assert counts["sg13g2_dfrbp_1"] == 4 and set(counts) <= NAMES
+    report = (tmp_path / "build" / "synth" / "report.md").read_text().split("## synth/counter.v")[1]
+    depth = int(re.search(r"Induction closed at depth (\d+) of at most 12", report).group(1))
+    assert 1 <= depth <= 12 and "    Induction step proven: SUCCESS!" in report
+
+
+def test_a_library_without_a_flip_flop_fails_the_counter(tmp_path):
+    library = copied_library(tmp_path, without=["sg13g2_dfrbp_1"])
+    with pytest.raises(BidexError, match=r"holds no flip-flop \(no cell with an ff group\)"):
+        map_design(library, tmp_path / "counter", "counter")
+    assert not (tmp_path / "counter" / "map.log").exists()
+
+
+def test_statistics_left_with_a_generic_flip_flop_fail(counter):
+    _, folder, _ = counter
+    text = last_statistics((folder / "map.log").read_text(),
+                           lambda block: re.sub(r"(?m)^(\s*\d+\s+[\d.]+\s+)sg13g2_dfrbp_1$", r"\1$_DFF_PN0_", block))
+    with pytest.raises(BidexError, match=r"holds no flip-flop or latch that dfflibmap maps \$_DFF_PN0_ onto"):
+        read_statistics(text, "counter")
+
+
+def test_a_flip_flop_fed_by_the_wrong_net_fails_the_sequential_proof(counter, tmp_path):
+    library, folder, result = counter
+    assert result.depth >= 1
+    text = (folder / "counter_mapped.v").read_text()
+    flops = [match.start() for match in re.finditer(r"sg13g2_dfrbp_1 ", text)]
+    start = flops[0]
+    end = text.index(");", start)
+    block = text[start:end]
+    data = re.search(r"\.D\(([^)]*)\)", block).group(1)
+    clock = re.search(r"\.CLK\(([^)]*)\)", block).group(1)
+    patched = tmp_path / "counter_mapped.v"
+    patched.write_text(text[:start] + block.replace(f".D({data})", f".D({clock})") + text[end:])
+    with pytest.raises(BidexError, match="the proof fails"):
+        prove(library, patched, tmp_path / "patched.log", "counter")
+
+
+def test_a_proof_that_needs_more_steps_than_allowed_is_undecided(counter, tmp_path, monkeypatch):
+    library, folder, result = counter
+    monkeypatch.setattr(mapping, "DEPTH", result.depth - 1)
+    with pytest.raises(BidexError, match=f"undecided: induction did not close within {result.depth - 1} steps"):
+        prove(library, folder / "counter_mapped.v", tmp_path / "short.log", "counter")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("Induction step proven: SUCCESS!\n", ""), "undecided"),
+    (lambda text: text.replace("Induction step proven: SUCCESS!\n", "Induction step proven: SUCCESS!\n" * 2),
+     "undecided"),
+    (lambda text: re.sub(r"(?m)^\[induction step \d+\].*$", "", text), "no induction step is printed"),
+])
+def test_a_garbled_induction_log_fails(counter, change, message):
+    _, folder, result = counter
+    text = (folder / "prove.log").read_text()
+    assert read_induction(text) == ("Induction step proven: SUCCESS!", result.depth)
+    with pytest.raises(BidexError, match=message):
+        read_induction(change(text))

@@ -1,4 +1,4 @@
-/* Written by the bidex project for its mapping tests only. The functions are those of the kit cells; the areas, capacitances and tables are made up, kept only consistent (delay and transition grow with input slew and load), and model no cell. It holds sg13g2_buf_1 besides the three cells of the test because the ABC inside Yosys crashes on a library without a buffer. */
+/* Written by the bidex project for its mapping tests only. The functions are those of the kit cells; the areas, capacitances and tables are made up, kept only consistent (delay and transition grow with input slew and load), and model no cell. It holds sg13g2_buf_1 besides the three cells of the test because the ABC inside Yosys crashes on a library without a buffer, and a flip-flop with the kit's ff group for the counter. */
 library (bidex_mapping_test) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -173,6 +173,37 @@ library (bidex_mapping_test) {
           values ("0.022, 1.012", "0.07, 1.06");
         }
       }
+    }
+  }
+  cell (sg13g2_dfrbp_1) {
+    area : 52;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.003;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0015;
+    }
+    pin (RESET_B) {
+      direction : input;
+      capacitance : 0.005;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.1;
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      max_capacitance : 0.1;
     }
   }
 }

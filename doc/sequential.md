@@ -73,6 +73,10 @@ Pin capacitance is the median input charge over swing of these runs, over the wh
 
 Leakage is given for every input state with each stored value that a clear or an open latch allows, 12 states for sg13g2_dfrbp_1 and 6 for sg13g2_dlhq_1. A transient per state finds its node voltages. One operating point then solves all states together, each state in its own copy of the cell with its own supply and a `.nodeset` from the transient. The transient alone read 5 nA to 20 nA where the operating point reads 0.4 nA to 0.5 nA, because a stack node left floating by the loading pulse leaks away over microseconds.
 
+## Mapping a sequential design
+
+`bidex map` maps `synth/counter.v`, a 4-bit counter with a synchronous load and an active-low asynchronous reset, beside the comparator. Yosys maps its registers with `dfflibmap` and its logic with `abc`, and a library without a cell that has an `ff` group is refused before Yosys runs. The mapped netlist, each cell read from the Liberty with its `ff` group, is proved equal to the RTL from a zero start by temporal induction (`synth/prove_sequential.tcl`, at most 12 steps, with `async2sync` so that the reset is sampled). The report gives the depth at which induction closed. A base case with a model fails with its values, and induction that does not close within the limit is undecided and fails.
+
 ## Figures
 
 The release run of commit b1fc886 (`make release` on six cores) wrote every point of the 4x4 tables. `doc/runs/release_typ_heldout.md` gives each written constraint beside the kit's. It was written again from the cache at commit 1c1bd80, whose decks are the same. Its sign-off (`signoff run signoff/bidex.toml --release`) gave:
@@ -92,4 +96,4 @@ Each of these stands in `signoff/pending`:
 
 - the kit's other 14 sequential cells;
 - the defect matrix over sequences, the defect timing and the comparison with the shipped tables in `bidex qa`;
-- the register-to-register path and a mapped sequential design.
+- the register-to-register path.
