@@ -42,7 +42,7 @@ release: setup
 	rm -rf build/lib build/ecsm
 	$(BIN)/bidex --jobs $(JOBS) library cells.txt --corner typ --constraints whole
 	$(BIN)/bidex --jobs $(JOBS) qa cells.txt
-	$(BIN)/bidex --jobs $(JOBS) paths build/lib/typ/bidex_typ.lib --chains sta/chain_sample.v sta/chain_release.v
+	$(BIN)/bidex --jobs $(JOBS) paths build/lib/typ/bidex_typ.lib --chains sta/chain_sample.v sta/chain_release.v sta/register_path.v
 	$(BIN)/bidex map build/lib/typ/bidex_typ.lib
 	$(BIN)/bidex pending --corner typ
 	mkdir -p build

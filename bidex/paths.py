@@ -8,12 +8,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bidex.arcs import evaluator
-from bidex.decks import T_START, check_blocks, deck_template, parse_blocks, ramp_end, time_step
+from bidex.decks import T_START, check_blocks, deck_template, offset_step, parse_blocks, ramp_end, time_step
 from bidex.errors import BidexError, KitError, NetlistError
 from bidex.files import write_atomic
 from bidex.model import EDGES
 from bidex.pool import Deck, Pool
 from bidex.runs import run_line
+from bidex.sequential import is_sequential, sequential_cell
 
 CORNER = "typ"
 SLEW_NS = 0.0966
@@ -438,27 +439,37 @@ def paths_command(kit, args):
     corner = kit.corner(CORNER)
     folder = Path(args.build) / "paths"
     start = time.time()
-    timed_chains = [check_chain(kit, read_chain(path), corner.name) for path in args.chains]
-    names = [timed.name for timed in timed_chains]
+    chains = [read_chain(path) for path in args.chains]
+    registers = [check_register_chain(kit, chain, corner.name) for chain in chains
+                 if sequential_instances(kit, chain, corner.name)]
+    timed_chains = [check_chain(kit, chain, corner.name) for chain in chains
+                    if not sequential_instances(kit, chain, corner.name)]
+    names = [chain.name for chain in chains]
     if len(set(names)) != len(names):
         raise BidexError(f"two chains share a module name: {', '.join(names)}")
 
     # OPENSTA
     sta_start = time.time()
     sta = {timed.name: run_sta(timed, args.library, folder) for timed in timed_chains}
+    checks = {register.name: run_register_sta(register, args.library, folder) for register in registers}
     sta_seconds = time.time() - sta_start
 
     # NGSPICE
     pool = Pool(kit, args.build, args.jobs)
     decks = [Deck(f"{timed.name}.{corner.name}.chain", chain_deck(kit, timed, corner),
                   check_blocks("run", ["t_in", "t_out"], len(EDGES))) for timed in timed_chains]
-    spice = {timed.name: spice_arrivals(text) for timed, text in zip(timed_chains, pool.run(decks))}
+    decks += [Deck(f"{register.name}.{corner.name}.register", register_deck(kit, register, corner),
+                   check_blocks("run", ["t_in", "t_out"], len(EDGES))) for register in registers]
+    texts = pool.run(decks)
+    spice = {chain.name: spice_arrivals(text) for chain, text in zip(timed_chains + registers, texts)}
 
     # REPORT
     results = [PathResult(timed.name, edge, timed.output_edge(edge), sta[timed.name][edge],
                           spice[timed.name][edge]) for timed in timed_chains for edge in EDGES]
+    results += [PathResult(register.name, edge, register.capture_edge(edge), checks[register.name][edge][0],
+                           spice[register.name][edge]) for register in registers for edge in EDGES]
     command = f"bidex paths {args.library} --chains {' '.join(str(path) for path in args.chains)}"
-    text = report(results, timed_chains, args.library, command)
+    text = report(results, timed_chains, args.library, command) + register_report(registers, checks)
     out = folder / "report.md"
     write_atomic(out, text)
     sys.stdout.write(text)
@@ -470,3 +481,188 @@ def paths_command(kit, args):
               f"ngspice {result.spice_ns:.4f} ns, {result.error_pct:+.2f} %", file=sys.stderr)
     if misses:
         raise BidexError(f"{len(misses)} of {len(results)} timed paths miss {BOUND_PCT:g} %; see {out}")
+
+
+# REGISTER PATHS
+
+def register_report(registers, checks):
+    if not registers:
+        return ""
+    lines = ["", "Each register path runs from the launching flip-flop's clock edge, at the same slew, to the capturing "
+             "flip-flop's D pin, for both values the launching one takes. The input edge above is that of its Q, the "
+             "output edge that of the D pin. OpenSTA's setup check at the capturing flip-flop, with a "
+             f"{PERIOD_NS:g} ns clock, is given beside it:", "",
+             "| chain | launching Q | capturing D | arrival (ns) | required (ns) | setup slack (ns) |",
+             "|---|---|---|---|---|---|"]
+    for register in registers:
+        for edge in EDGES:
+            arrival, required, slack = checks[register.name][edge]
+            lines.append(f"| {register.name} | {edge} | {register.capture_edge(edge)} | {arrival:.4f} | "
+                         f"{required:.4f} | {slack:.4f} |")
+    return "\n".join(lines) + "\n"
+
+
+REGISTER_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "register_path.tcl"
+PERIOD_NS = 10.0
+REGISTER = re.compile(r"bidex_register (rise|fall) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+)")
+
+
+@dataclass
+class RegisterChain:
+    chain: Chain
+    cells: dict
+    launch: Instance
+    capture: Instance
+    middle: TimedChain
+    clock: str
+    data: str
+
+    @property
+    def name(self):
+        return self.chain.name
+
+    def capture_edge(self, launch_edge):
+        return self.middle.output_edge(launch_edge)
+
+
+def sequential_instances(kit, chain, corner=CORNER):
+    return [instance for instance in chain.instances if is_sequential(kit, instance.cell, corner)]
+
+
+def check_register_chain(kit, chain, corner=CORNER):
+    """A path that starts at one flip-flop's Q and ends at a second one's D, both on the clock port, the launching
+    flip-flop fed from the data port and both resets tied off."""
+    where = f"{chain.path}: chain {chain.name}"
+    flops = sequential_instances(kit, chain, corner)
+    if len(flops) != 2:
+        raise NetlistError(f"{where}: {len(flops)} flip-flops; a register path has a launching and a capturing one")
+    cells = {instance.cell: sequential_cell(kit, instance.cell, corner) for instance in flops}
+    if len(chain.inputs) != 2:
+        raise NetlistError(f"{where}: {len(chain.inputs)} inputs; a register path has a clock and a data input")
+    for instance in flops:
+        cell = cells[instance.cell]
+        if cell.state.kind != "ff":
+            raise NetlistError(f"{chain.path}:{instance.line}: {instance.cell} is not a flip-flop")
+        if set(instance.pins) != set(cell.inputs) | set(cell.outputs):
+            raise NetlistError(f"{chain.path}:{instance.line}: connects {sorted(instance.pins)}; the cell has "
+                               f"{sorted(set(cell.inputs) | set(cell.outputs))}")
+        for literal in (cell.state.clear, cell.state.preset):
+            if literal and instance.pins[literal.pin] != f"1'b{literal.level(False)}":
+                raise NetlistError(f"{chain.path}:{instance.line}: {literal.pin} must be tied to 1'b{literal.level(False)}")
+    clocks = {instance.pins[cells[instance.cell].clock] for instance in flops}
+    if len(clocks) != 1 or next(iter(clocks)) not in chain.inputs:
+        raise NetlistError(f"{where}: the flip-flops are clocked by {sorted(clocks)}, not by one input port")
+    clock = next(iter(clocks))
+    data = [net for net in chain.inputs if net != clock][0]
+    starts = [instance for instance in flops if instance.pins[cells[instance.cell].data] == data]
+    if len(starts) != 1:
+        raise NetlistError(f"{where}: {len(starts)} flip-flops take their data from {data}, not one")
+    launch = starts[0]
+    capture = [instance for instance in flops if instance is not launch][0]
+    source = launch.pins[watched(cells[launch.cell])]
+    target = capture.pins[cells[capture.cell].data]
+
+    # the combinational stages between the two flip-flops, checked as a chain of their own
+    middle = [instance for instance in chain.instances if instance not in flops]
+    nets = {net for instance in middle for net in instance.pins.values() if net not in CONSTANTS}
+    inner = Chain(f"{chain.name}_middle", chain.path, [source, target], [source], [target],
+                  sorted(nets - {source, target}), middle)
+    return RegisterChain(chain, cells, launch, capture, check_chain(kit, inner, corner), clock, data)
+
+
+def watched(cell):
+    return next(output for output, function in cell.outputs.items() if function == cell.state.variables[0])
+
+
+def register_deck(kit, register, corner, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+    head, block = deck_template("register_path.sp")
+    vdd = corner.vdd
+    slew = slew_ns * 1e-9
+    cells = {**register.middle.cells, **register.cells}
+    lines = []
+    for instance in register.chain.instances:
+        cell = cells[instance.cell]
+        nodes = []
+        for port in cell.ports:
+            if port in RAILS:
+                nodes.append(port)
+            else:
+                net = instance.pins[port]
+                nodes.append(RAILS[CONSTANTS[net]] if net in CONSTANTS else net)
+        lines.append(f"x{instance.name} {' '.join(nodes)} {cell.name}")
+    loads = "\n".join(f"cload_{net} {net} 0 {load_pf:g}p" for net in register.chain.outputs)
+
+    # The launching flip-flop stores the opposite value with a fast pulse, and the clock edge at the grid slew
+    # follows 1.5 ns in, as in the arc runs.
+    fast = 0.0186e-9 / 0.6
+    runs = []
+    for index, edge in enumerate(EDGES):
+        after = 1 if edge == "rise" else 0
+        middle = 1.5e-9 + slew / 0.6 / 2
+        clock = [(0, 0), (0.2e-9 - fast / 2, 0), (0.2e-9 + fast / 2, vdd), (0.6e-9 - fast / 2, vdd),
+                 (0.6e-9 + fast / 2, 0), (middle - slew / 0.6 / 2, 0), (middle + slew / 0.6 / 2, vdd)]
+        data = [(0, vdd * (1 - after)), (0.8e-9 - fast / 2, vdd * (1 - after)), (0.8e-9 + fast / 2, vdd * after)]
+        runs.append(block.substitute(
+            index=index, launch_edge=edge, capture_edge=register.capture_edge(edge),
+            clock_pwl=" ".join(f"{t:.9g} {v:g}" for t, v in clock), data_pwl=" ".join(f"{t:.9g} {v:g}" for t, v in data),
+            step=f"{offset_step(slew):.6g}", stop=f"{middle + WINDOW:.9g}", clock=register.clock, v_mid=f"{vdd / 2:g}",
+            t_from="1e-09", capture_data=register.middle.output))
+    return head.substitute(chain=register.name, launch=register.launch.name, capture=register.capture.name,
+                           corner=corner.name, models=kit.models, section=corner.section, netlist=kit.spice,
+                           temp=f"{corner.temp:g}", vdd=f"{vdd:g}", clock=register.clock, data=register.data,
+                           instances="\n".join(lines), loads=loads, runs="\n".join(runs))
+
+
+def read_register_sta(text, register, library):
+    """OpenSTA's arrival, required time and setup slack in ns at the capturing D pin, per launching Q edge."""
+    where = f"chain {register.name} against {library}"
+    alarms = [line.strip() for line in text.splitlines() if ALARM.match(line)]
+    if alarms:
+        shown = "".join(f"\n    {line}" for line in alarms[:5])
+        raise BidexError(f"{where}: {len(alarms)} warning or error lines from OpenSTA{shown}")
+    checks, done = {}, False
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.strip() == "bidex_done":
+            done = True
+            continue
+        if not line.startswith("bidex_"):
+            continue
+        match = REGISTER.fullmatch(line.strip())
+        if not match:
+            raise BidexError(f"{where}: cannot read line {number} of OpenSTA's output: {line.strip()!r}")
+        edge, arrival, required, slack = match.groups()
+        if edge in checks:
+            raise BidexError(f"{where}: OpenSTA finds more than one path end for a {edge} at the capturing D pin")
+        checks[edge] = (float(arrival), float(required), float(slack))
+    if not done:
+        raise BidexError(f"{where}: OpenSTA's output ends before bidex_done")
+    launch = {}
+    for edge in EDGES:
+        capture = register.capture_edge(edge)
+        if capture not in checks:
+            raise BidexError(f"{where}: OpenSTA gives no path to a {capture} at the capturing D pin")
+        launch[edge] = checks[capture]
+    return launch
+
+
+def run_register_sta(register, library, folder, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+    binary = shutil.which("sta")
+    if binary is None:
+        raise BidexError("OpenSTA (sta) is not on PATH")
+    library = Path(library)
+    if not library.is_file():
+        raise BidexError(f"{library}: Liberty not found")
+    capture = register.cells[register.capture.cell]
+    environment = {**os.environ, "BIDEX_LIBERTY": str(library.resolve()),
+                   "BIDEX_VERILOG": str(register.chain.path.resolve()), "BIDEX_TOP": register.name,
+                   "BIDEX_SLEW_NS": f"{slew_ns:g}", "BIDEX_LOAD_PF": f"{load_pf:g}", "BIDEX_CLOCK": register.clock,
+                   "BIDEX_LAUNCH": f"{register.launch.name}/{watched(register.cells[register.launch.cell])}",
+                   "BIDEX_CAPTURE": f"{register.capture.name}/{capture.data}", "BIDEX_PERIOD_NS": f"{PERIOD_NS:g}"}
+    log = Path(folder) / f"{register.name}.sta.log"
+    process = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(REGISTER_SCRIPT)], env=environment,
+                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    write_atomic(log, process.stdout)
+    checks = read_register_sta(process.stdout, register, library)
+    if process.returncode != 0:
+        raise BidexError(f"chain {register.name} against {library}: OpenSTA exit status {process.returncode}; see {log}")
+    return checks

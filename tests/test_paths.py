@@ -10,8 +10,9 @@ from bidex.errors import BidexError, KitError, NetlistError
 from bidex.kit import read_cell_list
 from bidex.library import write_cell_library
 from bidex.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
-from bidex.paths import (BOUND_PCT, LOAD_PF, SLEW_NS, PathResult, chain_deck, check_chain, paths_command, read_chain,
-                         read_sta, run_sta, spice_arrivals)
+from bidex.paths import (BOUND_PCT, LOAD_PF, PathResult, SLEW_NS, chain_deck, check_chain, check_register_chain,
+                         paths_command, read_chain, read_register_sta, read_sta, register_deck, run_sta,
+                         spice_arrivals)
 from bidex.pool import Deck, Pool
 from bidex.sequential import is_sequential
 
@@ -241,3 +242,55 @@ def test_a_path_that_misses_fails_the_command_and_stands_in_the_report(kit, tmp_
     row = r"\| one_stage \| {} \| {} \| {} \| 0\.\d{{4}} \| \+\d+\.\d\d % \| 10 % \| miss \|"
     assert re.fullmatch(row.format("rise", "fall", r"0\.2337"), lines[4])
     assert re.fullmatch(row.format("fall", "rise", r"0\.2856"), lines[5])
+
+
+# REGISTER PATHS
+
+REGISTER = ROOT / "sta" / "register_path.v"
+STA_REGISTER = """bidex_register rise 0.276229262 9.88416371 9.607934
+bidex_register fall 0.265134331 9.88783189 9.62269731
+bidex_done
+"""
+
+
+def test_the_register_path_starts_and_ends_at_a_flip_flop(kit):
+    register = check_register_chain(kit, read_chain(REGISTER))
+    assert (register.launch.name, register.capture.name, register.clock, register.data) == ("launch", "capture",
+                                                                                           "clk", "din")
+    assert [stage.instance for stage in register.middle.stages] == ["u1", "u2"]
+    assert register.capture_edge("rise") == "rise"
+    deck = register_deck(kit, register, kit.corner("typ"))
+    assert re.search(r"^xlaunch q_launch qn_launch clk din VDD VDD VSS sg13g2_dfrbp_1$", deck, re.MULTILINE)
+    assert deck.count("meas tran t_out when v(n2)=0.6") == 2
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".RESET_B(1'b1), .Q(dout)", ".RESET_B(din), .Q(dout)"), "RESET_B must be tied to 1'b1"),
+    (lambda text: text.replace("  sg13g2_dfrbp_1 capture (.CLK(clk), .D(n2), .RESET_B(1'b1), .Q(dout), .Q_N(qn_capture));\n",
+                               "  sg13g2_inv_1 capture (.A(n2), .Y(dout));\n"), "1 flip-flops"),
+    (lambda text: text.replace(".CLK(clk), .D(n2)", ".CLK(din), .D(n2)"), "clocked by"),
+])
+def test_a_register_path_off_its_shape_fails(kit, tmp_path, change, message):
+    path = tmp_path / "register_path.v"
+    path.write_text(change(REGISTER.read_text()))
+    with pytest.raises(NetlistError, match=message):
+        check_register_chain(kit, read_chain(path))
+
+
+def test_opensta_checks_of_the_register_path_are_read_per_launching_edge(kit):
+    register = check_register_chain(kit, read_chain(REGISTER))
+    checks = read_register_sta(STA_REGISTER, register, "lib")
+    assert checks["rise"] == (0.276229262, 9.88416371, 9.607934)
+    assert checks["fall"][2] == pytest.approx(9.62269731)
+
+
+@pytest.mark.parametrize("text, message", [
+    (STA_REGISTER.replace("bidex_done\n", ""), "ends before bidex_done"),
+    (STA_REGISTER.replace("bidex_register fall", "bidex_register fell"), "cannot read line 2"),
+    ("\n".join(STA_REGISTER.splitlines()[::2]) + "\n", "no path to a fall"),
+    ("Warning: capture has no clock\n" + STA_REGISTER, "1 warning or error lines"),
+])
+def test_garbled_opensta_register_output_fails(kit, text, message):
+    register = check_register_chain(kit, read_chain(REGISTER))
+    with pytest.raises(BidexError, match=message):
+        read_register_sta(text, register, "lib")

@@ -34,7 +34,7 @@ The commands themselves are:
 | `bidex ecsm CELL --corner typ [--constraints whole\|corners]` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
 | `bidex library cells.txt --corner typ [--constraints whole\|corners]` | `build/lib/typ/bidex_typ.lib`; a cell with an `ff` or `latch` group in the shipped Liberty is characterised as a sequential cell (`doc/sequential.md`) |
 | `bidex qa CELLS.txt --ref shipped [--delay-margin 10%]` | `build/qa/CELL.md`, `CELL_hist.png` and `summary.md`, with the matrices and UDFM files of every cell; it needs the cell models of a `bidex library` run on the same cells |
-| `bidex paths LIB --chains sta/chain_sample.v [sta/chain_release.v]` | `build/paths/report.md`, each chain's arrival in OpenSTA against ngspice, within 10 % |
+| `bidex paths LIB --chains sta/chain_sample.v [sta/chain_release.v] [sta/register_path.v]` | `build/paths/report.md`, each chain's arrival in OpenSTA against ngspice, within 10 %; a chain between two flip-flops is timed from the clock edge, with OpenSTA's setup check beside it |
 | `bidex map LIB` | `build/synth/DESIGN/DESIGN_mapped.v` and `build/synth/report.md`: the comparator and the counter of `synth/` mapped onto the library with `dfflibmap` and `abc`, the comparator proved equal to its RTL by SAT and the counter by temporal induction, whose depth the report gives |
 | `bidex bench cells.txt` | `doc/benchmark.md`, the times of `bidex library` and `bidex qa` afresh and from the cache; `make bench` runs it, alone on the machine |
 | `bidex pending [--corner typ] [--pending signoff/pending]` | no file, only a check of the left-out arcs and cells of the library just built against `signoff/pending` |

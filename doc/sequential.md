@@ -73,6 +73,10 @@ Pin capacitance is the median input charge over swing of these runs, over the wh
 
 Leakage is given for every input state with each stored value that a clear or an open latch allows, 12 states for sg13g2_dfrbp_1 and 6 for sg13g2_dlhq_1. A transient per state finds its node voltages. One operating point then solves all states together, each state in its own copy of the cell with its own supply and a `.nodeset` from the transient. The transient alone read 5 nA to 20 nA where the operating point reads 0.4 nA to 0.5 nA, because a stack node left floating by the loading pulse leaks away over microseconds.
 
+## Register path
+
+`sta/register_path.v` runs from sg13g2_dfrbp_1 through sg13g2_inv_1 and sg13g2_nand2_1 to the D pin of a second sg13g2_dfrbp_1, both clocked from one port with their resets tied high. `bidex paths` recognises a chain with flip-flops and checks its shape: two flip-flops on one clock port, the launching one fed from the data port, and the stages between them as a combinational chain. OpenSTA (`sta/register_path.tcl`) times it with an ideal 10 ns clock whose transition is the grid slew, and reports the arrival at the capturing D pin for each value the launching flip-flop takes, with the setup check beside it. ngspice runs the same subcircuits: the launching flip-flop stores the opposite value with a fast pulse, and the arrival runs from the clock's 50 % crossing to the D pin's. The 10 % bound for whole paths applies. The path runs in CI with the sample library and in the release run.
+
 ## Mapping a sequential design
 
 `bidex map` maps `synth/counter.v`, a 4-bit counter with a synchronous load and an active-low asynchronous reset, beside the comparator. Yosys maps its registers with `dfflibmap` and its logic with `abc`, and a library without a cell that has an `ff` group is refused before Yosys runs. The mapped netlist, each cell read from the Liberty with its `ff` group, is proved equal to the RTL from a zero start by temporal induction (`synth/prove_sequential.tcl`, at most 12 steps, with `async2sync` so that the reset is sampled). The report gives the depth at which induction closed. A base case with a model fails with its values, and induction that does not close within the limit is undecided and fails.
@@ -95,5 +99,4 @@ Against the kit, our constraints differ by a median of 8.5 ps over the 108 writt
 Each of these stands in `signoff/pending`:
 
 - the kit's other 14 sequential cells;
-- the defect matrix over sequences, the defect timing and the comparison with the shipped tables in `bidex qa`;
-- the register-to-register path.
+- the defect matrix over sequences, the defect timing and the comparison with the shipped tables in `bidex qa`.
