@@ -374,24 +374,30 @@ def read_sta(text, timed, library):
     return arrivals
 
 
-def run_sta(timed, library, folder, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+def run_script(script, chain, library, folder, settings, read):
+    """One OpenSTA run of a script on a chain, its output kept in the build folder and read before its status."""
     binary = shutil.which("sta")
     if binary is None:
         raise BidexError("OpenSTA (sta) is not on PATH")
     library = Path(library)
     if not library.is_file():
         raise BidexError(f"{library}: Liberty not found")
-    environment = {**os.environ, "BIDEX_LIBERTY": str(library.resolve()),
-                   "BIDEX_VERILOG": str(timed.chain.path.resolve()), "BIDEX_TOP": timed.name,
-                   "BIDEX_SLEW_NS": f"{slew_ns:g}", "BIDEX_LOAD_PF": f"{load_pf:g}"}
-    log = Path(folder) / f"{timed.name}.sta.log"
-    process = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
+    environment = {**os.environ, "BIDEX_LIBERTY": str(library.resolve()), "BIDEX_VERILOG": str(chain.path.resolve()),
+                   "BIDEX_TOP": chain.name, **settings}
+    log = Path(folder) / f"{chain.name}.sta.log"
+    process = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(script)], env=environment,
                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     write_atomic(log, process.stdout)
-    arrivals = read_sta(process.stdout, timed, library)
+    result = read(process.stdout, library)
     if process.returncode != 0:
-        raise BidexError(f"chain {timed.name} against {library}: OpenSTA exit status {process.returncode}; see {log}")
-    return arrivals
+        raise BidexError(f"chain {chain.name} against {library}: OpenSTA exit status {process.returncode}; see {log}")
+    return result
+
+
+def run_sta(timed, library, folder, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+    return run_script(SCRIPT, timed.chain, library, folder,
+                      {"BIDEX_SLEW_NS": f"{slew_ns:g}", "BIDEX_LOAD_PF": f"{load_pf:g}"},
+                      lambda text, path: read_sta(text, timed, path))
 
 
 # CHECK
@@ -646,23 +652,9 @@ def read_register_sta(text, register, library):
 
 
 def run_register_sta(register, library, folder, slew_ns=SLEW_NS, load_pf=LOAD_PF):
-    binary = shutil.which("sta")
-    if binary is None:
-        raise BidexError("OpenSTA (sta) is not on PATH")
-    library = Path(library)
-    if not library.is_file():
-        raise BidexError(f"{library}: Liberty not found")
     capture = register.cells[register.capture.cell]
-    environment = {**os.environ, "BIDEX_LIBERTY": str(library.resolve()),
-                   "BIDEX_VERILOG": str(register.chain.path.resolve()), "BIDEX_TOP": register.name,
-                   "BIDEX_SLEW_NS": f"{slew_ns:g}", "BIDEX_LOAD_PF": f"{load_pf:g}", "BIDEX_CLOCK": register.clock,
-                   "BIDEX_LAUNCH": f"{register.launch.name}/{watched(register.cells[register.launch.cell])}",
-                   "BIDEX_CAPTURE": f"{register.capture.name}/{capture.data}", "BIDEX_PERIOD_NS": f"{PERIOD_NS:g}"}
-    log = Path(folder) / f"{register.name}.sta.log"
-    process = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(REGISTER_SCRIPT)], env=environment,
-                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    write_atomic(log, process.stdout)
-    checks = read_register_sta(process.stdout, register, library)
-    if process.returncode != 0:
-        raise BidexError(f"chain {register.name} against {library}: OpenSTA exit status {process.returncode}; see {log}")
-    return checks
+    settings = {"BIDEX_SLEW_NS": f"{slew_ns:g}", "BIDEX_LOAD_PF": f"{load_pf:g}", "BIDEX_CLOCK": register.clock,
+                "BIDEX_LAUNCH": f"{register.launch.name}/{watched(register.cells[register.launch.cell])}",
+                "BIDEX_CAPTURE": f"{register.capture.name}/{capture.data}", "BIDEX_PERIOD_NS": f"{PERIOD_NS:g}"}
+    return run_script(REGISTER_SCRIPT, register.chain, library, folder, settings,
+                      lambda text, path: read_register_sta(text, register, path))
