@@ -83,16 +83,20 @@ Leakage is given for every input state with each stored value that a clear or an
 
 ## Figures
 
-The release run of commit b1fc886 (`make release` on six cores) wrote every point of the 4x4 tables. `doc/runs/release_typ_heldout.md` gives each written constraint beside the kit's. It was written again from the cache at commit 1c1bd80, whose decks are the same. Its sign-off (`signoff run signoff/bidex.toml --release`) gave:
+The release run of commit d036afe (`make release` on eight cores) wrote every point of the 4x4 tables of both cells. Its sign-off (`signoff run signoff/bidex.toml --release`) gave:
 
 | figure | value |
 |---|---|
-| arc items | 691 of 691 passed |
-| kit median of delays and slews | 3.83 % |
+| liberty items | 34 of 34 passed |
+| arc items | 721 of 721 passed |
+| kit median of delays and slews | 3.79 % |
 | kit median of the constraints | 4.48 % |
-| open item | sg13g2_dlhq_1, not built and on the pending list |
 
-Against the kit, our constraints differ by a median of 8.5 ps over the 108 written points. The largest differences are at the slowest data slew with the fastest clock, where our hold is 105 ps (fall) and 76 ps (rise) later than the kit's and our setup 51 ps longer. The pulse widths at 2.5074 ns are our ramp time, 4.179 ns, where the kit writes 4.138 ns.
+The reports in `doc/runs/` were written again from the cache at commit fd7c6c9, whose decks are the same. `release_typ_heldout.md` gives each written constraint beside the kit's, `release_typ_paths.md` the timed paths with the register path and its setup check, and `release_typ_mapping.md` the mapped comparator and counter.
+
+- Over the 108 points of sg13g2_dfrbp_1, our constraints differ from the kit's by a median of 8.5 ps. The largest differences are at the slowest data slew with the fastest clock, where our hold is 105 ps (fall) and 76 ps (rise) later than the kit's and our setup 51 ps longer.
+- Over the 68 points of sg13g2_dlhq_1 the median difference is 6.8 ps. The largest is the rising setup with the fastest data and the slowest GATE, 118 ps longer than the kit's.
+- The pulse widths at 2.5074 ns are our ramp time, 4.179 ns, where the kit writes 4.138 ns.
 
 ## Not built yet
 

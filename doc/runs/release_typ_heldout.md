@@ -1,4 +1,4 @@
-Written by `bidex library cells.txt --corner typ --constraints whole --jobs 6` at commit 1c1bd80, on a machine of 8 cores, 2026-12-22.
+Written by `bidex library cells.txt --corner typ --constraints whole --jobs 4` at commit fd7c6c9, on a machine of 8 cores, 2026-12-22.
 
 ## Held-out points
 
@@ -90,6 +90,8 @@ Written by `bidex library cells.txt --corner typ --constraints whole --jobs 6` a
 | sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D0 | 26 | -0.64 % (-0.21 ps) | transition rise, 1.8852 ns, 0.002 pF | 2.00 ps | pass |  |
 | sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D1 | 26 | -0.64 % (-0.21 ps) | transition rise, 1.8852 ns, 0.002 pF | 2.00 ps | pass |  |
 | sg13g2_dfrbp_1 | RESET_B-Q_N.preset | 26 | -13.78 % (-5.66 ps) | transition rise, 0.0576 ns, 0.002 pF | 2.05 ps | miss |  |
+| sg13g2_dlhq_1 | D-Q.combinational.GATE1 | 26 | +0.40 % (+0.11 ps) | transition rise, 1.8852 ns, 0.0045 pF | 2.00 ps | pass |  |
+| sg13g2_dlhq_1 | GATE-Q.rising_edge | 26 | +0.43 % (+0.13 ps) | transition rise, 1.8852 ns, 0.0045 pF | 2.00 ps | pass |  |
 
 ## Points added
 
@@ -104,6 +106,7 @@ Written by `bidex library cells.txt --corner typ --constraints whole --jobs 6` a
 | sg13g2_nor3_2 | 0.0576 | 0.0035, 0.009, 0.018 |
 | sg13g2_buf_8 | none | none |
 | sg13g2_dfrbp_1 | none | none |
+| sg13g2_dlhq_1 | none | none |
 
 ## Left out of the library
 
@@ -141,6 +144,8 @@ Written by `bidex library cells.txt --corner typ --constraints whole --jobs 6` a
 | sg13g2_dfrbp_1 | CLK | 3.748 | 3.749 | 3.745 | 3.743 | 2.970 | 2.536 |
 | sg13g2_dfrbp_1 | D | 1.720 | 1.720 | 1.679 | 1.685 | 1.417 | 1.682 |
 | sg13g2_dfrbp_1 | RESET_B | 3.762 | 3.818 | 3.757 | 3.813 | 5.215 | 5.075 |
+| sg13g2_dlhq_1 | D | 2.798 | 2.798 | 2.796 | 2.794 | 2.312 | 2.253 |
+| sg13g2_dlhq_1 | GATE | 3.224 | 3.224 | 3.221 | 3.219 | 2.581 | 1.688 |
 
 ## Constraints against the kit
 
@@ -254,3 +259,71 @@ Written by `bidex library cells.txt --corner typ --constraints whole --jobs 6` a
 | sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
 | sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
 | sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 0.0186 | 0.0938 | 0.1027 | -8.9 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 0.51636 | 0.0986 | 0.0876 | +11.0 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 1.263 | 0.1553 | 0.1019 | +53.4 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 2.5074 | 0.2568 | 0.1384 | +118.4 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 0.0186 | 0.2070 | 0.2144 | -7.4 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 0.51636 | 0.1885 | 0.1910 | -2.5 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 1.263 | 0.2139 | 0.1931 | +20.8 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 2.5074 | 0.2676 | 0.2111 | +56.5 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 0.0186 | 0.2852 | 0.2916 | -6.5 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 0.51636 | 0.2539 | 0.2606 | -6.7 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 1.263 | 0.2637 | 0.2563 | +7.3 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 2.5074 | 0.2959 | 0.2614 | +34.5 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 0.0186 | 0.3711 | 0.3742 | -3.2 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 0.51636 | 0.3281 | 0.3360 | -7.9 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 1.263 | 0.3262 | 0.3262 | +0.0 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 2.5074 | 0.3418 | 0.3247 | +17.1 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 0.0186 | 0.0410 | 0.0465 | -5.4 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 0.51636 | -0.0742 | -0.0721 | -2.1 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 1.263 | -0.1416 | -0.1399 | -1.7 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 2.5074 | -0.2090 | -0.2150 | +6.1 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 0.0186 | 0.1475 | 0.1545 | -7.0 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 0.51636 | 0.0264 | 0.0331 | -6.7 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 1.263 | -0.0459 | -0.0403 | -5.6 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 2.5074 | -0.1191 | -0.1161 | -3.1 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 0.0186 | 0.2109 | 0.2196 | -8.7 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 0.51636 | 0.0840 | 0.0928 | -8.8 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 1.263 | 0.0078 | 0.0162 | -8.4 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 2.5074 | -0.0684 | -0.0634 | -4.9 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 0.0186 | 0.2715 | 0.2852 | -13.7 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 0.51636 | 0.1387 | 0.1490 | -10.4 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 1.263 | 0.0586 | 0.0691 | -10.5 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 2.5074 | -0.0225 | -0.0118 | -10.7 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 0.0186 | -0.0879 | -0.0954 | +7.5 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 0.51636 | -0.0547 | -0.0626 | +8.0 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 1.263 | -0.0342 | -0.0427 | +8.5 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 2.5074 | -0.0107 | -0.0197 | +9.0 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 0.0186 | -0.2021 | -0.2094 | +7.3 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 0.51636 | -0.1650 | -0.1732 | +8.1 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 1.263 | -0.1465 | -0.1538 | +7.3 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 2.5074 | -0.1230 | -0.1286 | +5.6 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 0.0186 | -0.2813 | -0.2865 | +5.2 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 0.51636 | -0.2383 | -0.2449 | +6.6 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 1.263 | -0.2188 | -0.2267 | +7.9 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 2.5074 | -0.1963 | -0.2021 | +5.8 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 0.0186 | -0.3672 | -0.3688 | +1.7 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 0.51636 | -0.3174 | -0.3222 | +4.8 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 1.263 | -0.2969 | -0.3007 | +3.9 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 2.5074 | -0.2744 | -0.2774 | +3.0 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 0.0186 | -0.0332 | -0.0367 | +3.5 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 0.51636 | 0.0820 | 0.0796 | +2.4 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 1.263 | 0.1533 | 0.1502 | +3.2 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 2.5074 | 0.2285 | 0.2285 | -0.0 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 0.0186 | -0.1416 | -0.1470 | +5.4 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 0.51636 | -0.0205 | -0.0255 | +5.0 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 1.263 | 0.0527 | 0.0482 | +4.6 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 2.5074 | 0.1289 | 0.1271 | +1.9 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 0.0186 | -0.2051 | -0.2119 | +6.8 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 0.51636 | -0.0791 | -0.0849 | +5.8 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 1.263 | -0.0029 | -0.0081 | +5.2 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 2.5074 | 0.0762 | 0.0719 | +4.3 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 0.0186 | -0.2656 | -0.2744 | +8.8 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 0.51636 | -0.1338 | -0.1435 | +9.8 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 1.263 | -0.0537 | -0.0606 | +6.9 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 2.5074 | 0.0273 | 0.0207 | +6.7 |
+| sg13g2_dlhq_1 | GATE | min_pulse_width | rise | 0.0186 |  | 0.0764 | 0.0798 | -3.4 |
+| sg13g2_dlhq_1 | GATE | min_pulse_width | rise | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dlhq_1 | GATE | min_pulse_width | rise | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dlhq_1 | GATE | min_pulse_width | rise | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |

@@ -1,4 +1,4 @@
-Written by `bidex library cells.txt --corner typ --constraints whole --jobs 6` at commit 1c1bd80, on a machine of 8 cores, 2026-12-22.
+Written by `bidex library cells.txt --corner typ --constraints whole --jobs 4` at commit fd7c6c9, on a machine of 8 cores, 2026-12-22.
 
 | cell | arc | edge | slew (ns) | load (pF) | chain (ps) | playback (ps) | error | bound (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -338,6 +338,18 @@ Written by `bidex library cells.txt --corner typ --constraints whole --jobs 6` a
 | sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D1 | rise | 0.0966 | 0.0234 | 364.96 | 367.85 | +0.79 % | 18.25 | pass |
 | sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D1 | rise | 0.3294 | 0.0648 | 608.63 | 611.06 | +0.40 % | 30.43 | pass |
 | sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D1 | rise | 1.263 | 0.18 | 1195.72 | 1198.09 | +0.20 % | 59.79 | pass |
+| sg13g2_dlhq_1 | D-Q.combinational.GATE1 | rise | 0.0966 | 0.0234 | 320.18 | 323.05 | +0.90 % | 16.01 | pass |
+| sg13g2_dlhq_1 | D-Q.combinational.GATE1 | fall | 0.0966 | 0.0234 | 285.02 | 286.88 | +0.65 % | 14.25 | pass |
+| sg13g2_dlhq_1 | D-Q.combinational.GATE1 | rise | 0.3294 | 0.0648 | 522.93 | 525.36 | +0.46 % | 26.15 | pass |
+| sg13g2_dlhq_1 | D-Q.combinational.GATE1 | fall | 0.3294 | 0.0648 | 456.66 | 457.95 | +0.28 % | 22.83 | pass |
+| sg13g2_dlhq_1 | D-Q.combinational.GATE1 | rise | 1.263 | 0.18 | 1001.09 | 1003.47 | +0.24 % | 50.05 | pass |
+| sg13g2_dlhq_1 | D-Q.combinational.GATE1 | fall | 1.263 | 0.18 | 842.03 | 843.14 | +0.13 % | 42.10 | pass |
+| sg13g2_dlhq_1 | GATE-Q.rising_edge | rise | 0.0966 | 0.0234 | 300.77 | 303.64 | +0.96 % | 15.04 | pass |
+| sg13g2_dlhq_1 | GATE-Q.rising_edge | fall | 0.0966 | 0.0234 | 291.97 | 294.60 | +0.90 % | 14.60 | pass |
+| sg13g2_dlhq_1 | GATE-Q.rising_edge | rise | 0.3294 | 0.0648 | 506.41 | 508.84 | +0.48 % | 25.32 | pass |
+| sg13g2_dlhq_1 | GATE-Q.rising_edge | fall | 0.3294 | 0.0648 | 467.33 | 469.42 | +0.45 % | 23.37 | pass |
+| sg13g2_dlhq_1 | GATE-Q.rising_edge | rise | 1.263 | 0.18 | 987.03 | 989.41 | +0.24 % | 49.35 | pass |
+| sg13g2_dlhq_1 | GATE-Q.rising_edge | fall | 1.263 | 0.18 | 856.61 | 858.58 | +0.23 % | 42.83 | pass |
 
 The receiver is sg13g2_inv_1 with 0.005 pF on its output. Its input takes 3.749 fF rising and 3.749 fF falling (charge over swing), and the chain's external capacitor is the grid load less that.
 
@@ -354,3 +366,4 @@ These load columns of the written index are at or below the larger of the receiv
 | sg13g2_nor3_2 | 0.001 pF (load index 0), 0.0035 pF (load index 1) |
 | sg13g2_buf_8 | 0.001 pF (load index 0) |
 | sg13g2_dfrbp_1 | 0.001 pF (load index 0), 0.003 pF (load index 1) |
+| sg13g2_dlhq_1 | 0.001 pF (load index 0), 0.003 pF (load index 1) |
