@@ -1,6 +1,6 @@
 # bidex
 
-bidex characterises the sg13g2 combinational standard cells of the ihp-sg13g2 kit, and now its flip-flop sg13g2_dfrbp_1, from their transistor netlists. With defects injected into the kit CDL it builds each cell's defect detection matrix, the per-library half of cell-aware test. Without defects it runs every timing arc over the Liberty grid in ngspice and writes NLDM tables with ECSM waveforms, leakage, internal power and pin capacitance, so that a defect that only slows a cell is measured with the same decks that make the timing model.
+bidex characterises the sg13g2 combinational standard cells of the ihp-sg13g2 kit, and now its flip-flop sg13g2_dfrbp_1 and latch sg13g2_dlhq_1, from their transistor netlists. With defects injected into the kit CDL it builds each cell's defect detection matrix, the per-library half of cell-aware test. Without defects it runs every timing arc over the Liberty grid in ngspice and writes NLDM tables with ECSM waveforms, leakage, internal power and pin capacitance, so that a defect that only slows a cell is measured with the same decks that make the timing model.
 
 ## Set-up and use
 
