@@ -323,6 +323,33 @@ ALARM = re.compile(r"^\s*(warning|error)\b", re.IGNORECASE)
 MISSING_CELL = re.compile(r"module (\S+) not found")
 
 
+def sta_records(text, where, pattern, names):
+    """The bidex_ lines of an OpenSTA run, each matched by pattern with its numbers read, after refusing any
+    warning or error and an output that ends before bidex_done."""
+    alarms = [line.strip() for line in text.splitlines() if ALARM.match(line)]
+    if alarms:
+        shown = "".join(f"\n    {line}" for line in alarms[:5])
+        raise BidexError(f"{where}: {len(alarms)} warning or error lines from OpenSTA{shown}")
+    records, done = [], False
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.strip() == "bidex_done":
+            done = True
+            continue
+        if not line.startswith("bidex_"):
+            continue
+        match = pattern.fullmatch(line.strip())
+        try:
+            if not match:
+                raise ValueError(line)
+            groups = [float(value) if name == "number" else value for name, value in zip(names, match.groups())]
+        except ValueError:
+            raise BidexError(f"{where}: cannot read line {number} of OpenSTA's output: {line.strip()!r}") from None
+        records.append((number, groups))
+    if not done:
+        raise BidexError(f"{where}: OpenSTA's output ends before bidex_done")
+    return records
+
+
 def read_sta(text, timed, library):
     """OpenSTA's arrival in ns per input edge, from the lines paths.tcl prints."""
     where = f"chain {timed.name} against {library}"
@@ -336,23 +363,11 @@ def read_sta(text, timed, library):
             missing.append(match.group(1))
     if missing:
         raise BidexError(f"{where}: OpenSTA cannot link {', '.join(missing)}: not in the library")
-    if alarms:
-        shown = "".join(f"\n    {line}" for line in alarms[:5])
-        raise BidexError(f"{where}: {len(alarms)} warning or error lines from OpenSTA{shown}")
 
     # arrival lines
     arrivals = {}
-    done = False
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.strip() == "bidex_done":
-            done = True
-            continue
-        if not line.startswith("bidex_"):
-            continue
-        match = ARRIVAL.fullmatch(line.strip())
-        if not match:
-            raise BidexError(f"{where}: cannot read line {number} of OpenSTA's output: {line.strip()!r}")
-        port_in, edge_in, port_out, edge_out, value = match.groups()
+    for number, (port_in, edge_in, port_out, edge_out, value) in sta_records(
+            text, where, ARRIVAL, ("port", "edge", "port", "edge", "number")):
         if (port_in, port_out) != (timed.input, timed.output):
             raise BidexError(f"{where}: line {number} times {port_in} to {port_out}, "
                              f"not {timed.input} to {timed.output}")
@@ -362,12 +377,7 @@ def read_sta(text, timed, library):
         if edge_out != expected:
             raise BidexError(f"{where}: OpenSTA gives a {edge_out} at {port_out} for a {edge_in} at {port_in}; "
                              f"the chain's stages give a {expected}")
-        try:
-            arrivals[edge_in] = float(value)
-        except ValueError:
-            raise BidexError(f"{where}: cannot read line {number} of OpenSTA's output: {line.strip()!r}") from None
-    if not done:
-        raise BidexError(f"{where}: OpenSTA's output ends before bidex_done")
+        arrivals[edge_in] = value
     for edge in EDGES:
         if edge not in arrivals:
             raise BidexError(f"{where}: OpenSTA gives no arrival for a {edge} at {timed.input}")
@@ -622,26 +632,12 @@ def register_deck(kit, register, corner, slew_ns=SLEW_NS, load_pf=LOAD_PF):
 def read_register_sta(text, register, library):
     """OpenSTA's arrival, required time and setup slack in ns at the capturing D pin, per launching Q edge."""
     where = f"chain {register.name} against {library}"
-    alarms = [line.strip() for line in text.splitlines() if ALARM.match(line)]
-    if alarms:
-        shown = "".join(f"\n    {line}" for line in alarms[:5])
-        raise BidexError(f"{where}: {len(alarms)} warning or error lines from OpenSTA{shown}")
-    checks, done = {}, False
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.strip() == "bidex_done":
-            done = True
-            continue
-        if not line.startswith("bidex_"):
-            continue
-        match = REGISTER.fullmatch(line.strip())
-        if not match:
-            raise BidexError(f"{where}: cannot read line {number} of OpenSTA's output: {line.strip()!r}")
-        edge, arrival, required, slack = match.groups()
+    checks = {}
+    for _, (edge, arrival, required, slack) in sta_records(text, where, REGISTER,
+                                                           ("edge", "number", "number", "number")):
         if edge in checks:
             raise BidexError(f"{where}: OpenSTA finds more than one path end for a {edge} at the capturing D pin")
-        checks[edge] = (float(arrival), float(required), float(slack))
-    if not done:
-        raise BidexError(f"{where}: OpenSTA's output ends before bidex_done")
+        checks[edge] = (arrival, required, slack)
     launch = {}
     for edge in EDGES:
         capture = register.capture_edge(edge)

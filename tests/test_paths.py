@@ -287,6 +287,7 @@ def test_opensta_checks_of_the_register_path_are_read_per_launching_edge(kit):
 @pytest.mark.parametrize("text, message", [
     (STA_REGISTER.replace("bidex_done\n", ""), "ends before bidex_done"),
     (STA_REGISTER.replace("bidex_register fall", "bidex_register fell"), "cannot read line 2"),
+    (STA_REGISTER.replace("9.607934", "9.6e"), "cannot read line 1"),
     ("\n".join(STA_REGISTER.splitlines()[::2]) + "\n", "no path to a fall"),
     ("Warning: capture has no clock\n" + STA_REGISTER, "1 warning or error lines"),
 ])
