@@ -131,7 +131,7 @@ def _parser():
 COMMANDS = {
     "defects": ("bidex.defects", "defects_command"),
     "switch": ("bidex.switch", "switch_command"),
-    "matrix": ("bidex.matrix", "matrix_command"),
+    "matrix": ("bidex.sequences", "matrix_command"),
     "ecsm": ("bidex.library", "ecsm_command"),
     "playback": ("bidex.playback", "playback_command"),
     "pending": ("bidex.pending", "pending_command"),

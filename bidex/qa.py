@@ -12,7 +12,9 @@ from bidex.matrix import CLASSES, matrix_for, resistance_text, write_matrix
 from bidex.model import read_model
 from bidex.pool import Pool
 from bidex.runs import run_line
-from bidex.sequential import is_sequential
+from bidex.sequences import CLASSES as SEQUENCE_CLASSES, resimulate_sequences, sequence_key, sequence_matrix_for, \
+    target_rows, write_sequence_matrix
+from bidex.sequential import is_sequential, sequential_cell
 from bidex.shipped import BOUND_PCT, arc_errors, outside_bound, section, unmatched_arcs, write_histogram_png
 from bidex.switch import claim_misses
 from bidex.udfm import read_udfm, resimulate
@@ -122,7 +124,120 @@ def findings_text(cell, matrix, checks, misses, run, timing, margin_pct, shipped
     return "\n".join(lines) + "\n"
 
 
-def summary_text(results, run, margin_pct, skipped=()):
+# SEQUENTIAL CELLS
+
+NOT_BUILT = ("The defect timing and the comparison with the shipped tables are not built for sequential cells; they "
+             "stand under the pending row plan:sequential_qa.")
+
+
+def sequence_targets_section(cell, matrix, checks):
+    lines = ["## Cell-aware targets", ""]
+    for resistance in matrix.resistances:
+        rows = target_rows(matrix, resistance)
+        shown = resistance_text(resistance, matrix.model)
+        if not rows:
+            lines += [f"No row over sequences is a target at {shown}.", ""]
+            continue
+        lines += [f"Rows that no pin stuck-at fault covers at {shown}:", "",
+                  "| defects | class | row | faulty outputs |", "|---|---|---|---|"]
+        for row in rows:
+            faulty = ", ".join(f"{s}: {o}={1 - matrix.good[s][o]}" for s, o in sorted(row.row))
+            pairs = ", ".join(f"{s}:{o}" for s, o in sorted(row.row))
+            lines.append(f"| {' + '.join(row.defects)} | {row.cls} | {{{pairs}}} | {faulty} |")
+        lines.append("")
+    if not checks:
+        lines.append(f"`build/matrix/{cell.name}.udfm` holds no fault, because no row is a target.")
+        return lines
+    agreeing = sum(check.agrees for check in checks)
+    lines.append(f"`build/matrix/{cell.name}.udfm` exports these rows as sequences of frames. Each of its "
+                 f"{len(checks)} observed outputs, one per defect, test and output, was run again in a deck of its "
+                 f"own with a single copy of the cell, and {agreeing} read the stated value.")
+    for check in checks:
+        if not check.agrees:
+            lines.append(f"- {check.defect}, {check.frames}, {check.output}: {check.voltage:.3f} V reads "
+                         f"{check.read}, where the file states {check.stated}")
+    return lines
+
+
+def loading_section(matrix):
+    lines = ["## Loading broken", ""]
+    found = [(resistance, row) for resistance in matrix.resistances for row in matrix.rows[resistance]
+             if row.cls == "loading broken"]
+    if not found:
+        return lines + ["Every defect reaches every starting state."]
+    lines += ["These defects miss a starting state, so the loading itself reads wrong. The outputs read after the "
+              "loading are given per sequence, with the row read after the whole sequence.", "",
+              "| defects | resistance | outputs after loading | row | covered by |", "|---|---|---|---|---|"]
+    for resistance, row in found:
+        reached = "; ".join(f"{s}: {text}" for s, text in sorted(row.unreached))
+        pairs = ", ".join(f"{s}:{o}" for s, o in sorted(row.row))
+        lines.append(f"| {' + '.join(row.defects)} | {resistance_text(resistance, matrix.model)} | {reached} | "
+                     f"{{{pairs}}} | {', '.join(row.covering) or 'none'} |")
+    return lines
+
+
+def sequence_claim_section(matrix):
+    lines = ["## Switch-level claim", ""]
+    labels = dict.fromkeys(("good", "wrong", "C", "X"), 0)
+    differ = []
+    for name, by_r in matrix.entries.items():
+        for resistance, by_sequence in by_r.items():
+            for text, by_output in by_sequence.items():
+                for output, entry in by_output.items():
+                    labels[entry.label] += 1
+                    wrong = entry.value != matrix.good[text][output]
+                    if entry.label in ("good", "wrong") and (entry.label == "wrong") != wrong:
+                        differ.append((name, resistance, text, output, entry.label, entry.value))
+    total = sum(labels.values())
+    lines.append(f"Every entry over sequences is read from ngspice. The switch-level labels, evaluated frame by frame "
+                 f"with a net that reaches no rail keeping its value, are reported and not trusted, because the "
+                 f"claim does not hold for transmission gates and feedback. Of {total} labels, "
+                 + ", ".join(f"{count} are {label}" for label, count in labels.items())
+                 + f"; {len(differ)} of the good and wrong labels disagree with ngspice.")
+    if differ:
+        lines += ["", "| defect | resistance | sequence | output | switch label | ngspice |", "|---|---|---|---|---|---|"]
+        lines += [f"| {name} | {resistance_text(r, matrix.model)} | {s} | {o} | {label} | {value} |"
+                  for name, r, s, o, label, value in differ]
+    return lines
+
+
+def cost_text(cost):
+    ran, cached, seconds = cost
+    return f"{ran} decks run and {cached} from the cache, ngspice {seconds:.0f} s"
+
+
+def sequence_findings_text(cell, matrix, checks, run, cost):
+    lines = [f"# Findings for {cell.name}", "", run, "",
+             f"Resistances: {', '.join(resistance_text(r, matrix.model) for r in matrix.resistances)}. "
+             f"Rows are over sequences; {sequence_key(cell)}. An entry names the sequence and the output read wrong. "
+             f"The matrix took {cost_text(cost)}.", ""]
+    lines += sequence_targets_section(cell, matrix, checks) + [""]
+    lines += loading_section(matrix) + [""]
+    for title in ("Delay defects", "Weak drive", "Arcs against the shipped tables"):
+        lines += [f"## {title}", "", NOT_BUILT, ""]
+    lines += sequence_claim_section(matrix)
+    return "\n".join(lines) + "\n"
+
+
+def sequence_summary(results):
+    if not results:
+        return []
+    lines = ["", "Sequential cells, rows over (sequence, output) pairs:", "",
+             "| cell | resistance | " + " | ".join(SEQUENCE_CLASSES) + " | marginal | UDFM outputs agreeing |",
+             "|---|---|" + "---|" * len(SEQUENCE_CLASSES) + "---|---|"]
+    for cell, matrix, checks, _ in results:
+        agreeing = f"{sum(check.agrees for check in checks)} of {len(checks)}"
+        for resistance in matrix.resistances:
+            counts = matrix.counts(resistance)
+            lines.append(f"| {cell.name} | {resistance_text(resistance, matrix.model)} | "
+                         + " | ".join(str(counts[name]) for name in SEQUENCE_CLASSES)
+                         + f" | {matrix.marks(resistance)} | {agreeing} |")
+    lines.append("")
+    lines += [f"The matrix of {cell.name} took {cost_text(cost)}." for cell, _, _, cost in results]
+    return lines
+
+
+def summary_text(results, run, margin_pct, sequential=()):
     lines = ["# Findings summary", "", run, "", f"Delay margin: {margin_pct:g} %.", "",
              "| cell | resistance | " + " | ".join(CLASSES) +
              " | marginal | state-dependent | UDFM tests agreeing | claim misses | delay defects | weak drive | "
@@ -139,10 +254,9 @@ def summary_text(results, run, margin_pct, skipped=()):
             lines.append(f"| {cell.name} | {resistance_text(resistance, matrix.model)} | "
                          + " | ".join(str(counts[name]) for name in CLASSES)
                          + f" | {marginal} | {dependent} | {agreeing} | {len(misses)} | {delay} | {weak} | {outside} |")
-    if skipped:
-        lines += ["", f"Not checked here: {', '.join(skipped)}. The defect matrix over sequences, the defect timing and "
-                  "the comparison with the shipped tables of sequential cells are not built, under the pending row "
-                  "plan:sequential_qa."]
+    lines += sequence_summary(sequential)
+    if sequential:
+        lines += ["", NOT_BUILT]
     return "\n".join(lines) + "\n"
 
 
@@ -179,10 +293,8 @@ def check_models(kit, corner, names, models, command):
 def qa_command(kit, args):
     listed = read_cell_list(args.cells)
     corner = kit.corner("typ")
-    # The matrix over sequences, the defect timing and the arc comparison of sequential cells are not built yet,
-    # so such cells are named in the summary and pass no check here.
-    skipped = [name for name in listed if is_sequential(kit, name, corner.name)]
-    names = [name for name in listed if name not in skipped]
+    clocked = [name for name in listed if is_sequential(kit, name, corner.name)]
+    names = [name for name in listed if name not in clocked]
     folder = Path(args.build) / "qa"
     margin = args.delay_margin
     run = run_line(f"bidex qa {args.cells} --ref {args.ref} --delay-margin {margin:g}% --jobs {args.jobs}")
@@ -218,10 +330,28 @@ def qa_command(kit, args):
                      findings_text(cell, matrix, checks, misses, run, timing, margin, shipped_lines))
         results.append((cell, matrix, checks, misses, timing, outside))
         print(f"bidex: {cell.name}: findings written to {folder / (cell.name + '.md')}", file=sys.stderr)
-    write_atomic(folder / "summary.md", summary_text(results, run, margin, skipped))
+    # SEQUENTIAL CELLS
+    sequential = []
+    for name in clocked:
+        cell = sequential_cell(kit, name, corner.name)
+        before = (pool.decks_run, pool.cache_hits, pool.ngspice_seconds)
+        matrix = sequence_matrix_for(kit, cell, args.r_short, pool, corner.name)
+        cost = (pool.decks_run - before[0], pool.cache_hits - before[1], pool.ngspice_seconds - before[2])
+        write_sequence_matrix(cell, matrix, args.build)
+        faults = read_udfm(Path(args.build) / "matrix" / f"{cell.name}.udfm").get(cell.name, {})
+        checks = resimulate_sequences(kit, cell, corner, faults, defect_list(cell, r_short=matrix.resistances),
+                                      matrix.resistances, pool)
+        write_atomic(folder / f"{cell.name}.md", sequence_findings_text(cell, matrix, checks, run, cost))
+        sequential.append((cell, matrix, checks, cost))
+        print(f"bidex: {cell.name}: findings written to {folder / (cell.name + '.md')}", file=sys.stderr)
+
+    write_atomic(folder / "summary.md", summary_text(results, run, margin, sequential))
     print(f"{folder / 'summary.md'}: {len(results)} cells in {time.time() - start:.0f} s; {pool.summary()}",
           file=sys.stderr)
-    wrong = [(cell.name, check) for cell, _, checks, _, _, _ in results for check in checks if not check.agrees]
+    wrong = [(cell.name, f"{check.defect} at {check.pattern}", check) for cell, _, checks, _, _, _ in results
+             for check in checks if not check.agrees]
+    wrong += [(cell.name, f"{check.defect}, {check.frames}, {check.output}", check) for cell, _, checks, _ in sequential
+              for check in checks if not check.agrees]
     if wrong:
-        listed = "; ".join(f"{name} {check.defect} at {check.pattern} reads {check.read}" for name, check in wrong)
+        listed = "; ".join(f"{name} {where} reads {check.read}" for name, where, check in wrong)
         raise BidexError(f"{len(wrong)} UDFM tests disagree with their re-simulation: {listed}")

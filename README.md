@@ -30,7 +30,7 @@ The commands themselves are:
 |---|---|
 | `bidex defects CELL --opens --shorts --r-short 1k,10k` | `build/defects/CELL.csv` |
 | `bidex switch CELL` | `build/switch/CELL.txt` |
-| `bidex matrix CELL [--r-short 1k,10k] [--model spice\|linear]` | `build/matrix/CELL.txt` and `CELL.json` |
+| `bidex matrix CELL [--r-short 1k,10k] [--model spice\|linear]` | `build/matrix/CELL.txt` and `CELL.json`, and `CELL.udfm` with the SPICE model; a sequential cell gets its matrix over sequences (`doc/sequential.md`) |
 | `bidex ecsm CELL --corner typ [--constraints whole\|corners]` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
 | `bidex library cells.txt --corner typ [--constraints whole\|corners]` | `build/lib/typ/bidex_typ.lib`; a cell with an `ff` or `latch` group in the shipped Liberty is characterised as a sequential cell (`doc/sequential.md`) |
 | `bidex qa CELLS.txt --ref shipped [--delay-margin 10%]` | `build/qa/CELL.md`, `CELL_hist.png` and `summary.md`, with the matrices and UDFM files of every cell; it needs the cell models of a `bidex library` run on the same cells |

@@ -81,6 +81,48 @@ Leakage is given for every input state with each stored value that a clear or an
 
 `bidex map` maps `synth/counter.v`, a 4-bit counter with a synchronous load and an active-low asynchronous reset, beside the comparator. Yosys maps its registers with `dfflibmap` and its logic with `abc`, and a library without a cell that has an `ff` group is refused before Yosys runs. The mapped netlist, each cell read from the Liberty with its `ff` group, is proved equal to the RTL from a zero start by temporal induction (`synth/prove_sequential.tcl`, at most 12 steps, with `async2sync` so that the reset is sampled). The report gives the depth at which induction closed. A base case with a model fails with its values, and induction that does not close within the limit is undecided and fails.
 
+## Defect matrix over sequences
+
+`bidex/sequences.py` builds the cell-aware half of a sequential cell. The defect list comes from the CDL as for a combinational cell: opens, stuck-on devices and shorts between non-input nets at each stated resistance. `bidex matrix CELL` and `bidex qa` take this path for any cell with an `ff` or `latch` group.
+
+A sequence is a starting state and the levels of the inputs other than the clock, written `s/bits` in the CDL order of those inputs (`1/01` is Q = 1 loaded, then D = 0 and RESET_B = 1 for sg13g2_dfrbp_1). Every pair is a sequence, so the flip-flop has 8 and the latch 4. Each sequence is a row of 1 ns frames driven with edges of the kit's smallest slew:
+
+| cell | frames |
+|---|---|
+| sg13g2_dfrbp_1 | clear, release, CLK high, CLK low (the loading is read here), inputs, CLK high, CLK low |
+| sg13g2_dlhq_1 | GATE low, GATE high, GATE low (the loading is read here), inputs, GATE high, GATE low |
+
+The clear comes first so that the flip-flop starts from a known state under every pin fault. Both states are then loaded through D and a clock pulse. The outputs are read at the end of the last frame, and each output of each copy is loaded with the first load of the cell's grid.
+
+- One transient deck runs each (defect, resistance), with one copy of the cell and its own PWL sources per sequence. Opens and stuck-on devices run once and stand for every resistance. The good cell runs first, and it must load every starting state and give the outputs of its `ff` or `latch` group after every sequence, or the run stops.
+- An entry is an output after a sequence. It reads 1 at or above VDD/2 and carries the marginal band of the combinational matrix over the output and every net that drives a gate.
+- The largest step is 19.7 ps. The reads are levels a frame after the last edge, and a 10 ps step gave the same reads of sg13g2_dfrbp_1 in twice the time.
+
+### Pin faults and classes
+
+Pin stuck-at faults of every input and output, the clock included, are run through the same frames by the `ff` or `latch` group, with the pin held during the loading as well. Their rows are sets of (sequence, output) pairs, so the subset test compares like outputs. A state that no clear, preset or clock edge has set is unknown and is never a detection, which leaves GATE stuck at 0 of the latch with an empty row.
+
+Each defect falls in one class, tested in this order:
+
+| class | rule |
+|---|---|
+| covered | a pin fault's non-empty row lies inside the defect's row |
+| loading broken | some starting state was not reached after the loading; the findings give the outputs read there |
+| uncovered | the row is not empty and no pin fault covers it |
+| never wrong | the row is empty |
+
+A covered row comes before a broken loading, because a pin fault's row is read over the same whole sequence with its own loading, so the stuck-at test finds the defect whatever the loading did. The reached state is judged at the outputs, so a defect that holds Q_N at one rail and leaves Q right also misses a starting state. No entry over sequences needs a pattern pair, because each one is a transient with its own history.
+
+Every pin stuck-at row holds both starting states of each sequence in it. A defect whose row depends on the starting state is therefore never covered, which is the memory effect of a stuck-open: the open of MP1 of sg13g2_dfrbp_1 leaves Db floating when D falls with RESET_B high, so only a stored 1 is captured again in place of the 0. `tests/cases/dfrbp_open_mp1.toml` gives that row and its reasoning, written before the matrix was run.
+
+### Switch-level labels
+
+The switch-level labels are evaluated frame by frame, and a net that reaches no rail keeps its value from the frame before. They are reported beside the entries and never decide one, because the claim of the combinational matrix does not hold for transmission gates and feedback. A power-up state that no clear sets is X, so many labels of the latch are X.
+
+### Findings and the fault model
+
+`bidex qa` writes `build/qa/CELL.md` for each sequential cell, with its target rows, the defects whose loading broke, and the switch-level counts. `build/matrix/CELL.udfm` exports every uncovered row, and every broken loading whose row is not empty, as tests of frames: each input gets a string of its level in each frame, and the outputs read wrong after the last frame are the test's static fault. Each test is run again in a deck of its own with a single copy of the cell, and `bidex qa` fails when one reads otherwise.
+
 ## Figures
 
 The release run of commit d036afe (`make release` on eight cores) wrote every point of the 4x4 tables of both cells. Its sign-off (`signoff run signoff/bidex.toml --release`) gave:
@@ -103,4 +145,4 @@ The reports in `doc/runs/` were written again from the cache at commit fd7c6c9, 
 Each of these stands in `signoff/pending`:
 
 - the kit's other 14 sequential cells;
-- the defect matrix over sequences, the defect timing and the comparison with the shipped tables in `bidex qa`.
+- the defect timing and the comparison with the shipped tables in `bidex qa`.
