@@ -40,6 +40,15 @@ def margin_argument(text):
     return margin
 
 
+def capture_argument(text):
+    from bidex.pairs import capture_time
+
+    try:
+        return capture_time(text)
+    except BidexError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
 def shared_options(parser, default):
     """--kit, --build and --jobs, read before the command or after it."""
     value = (lambda given: given) if default else (lambda given: argparse.SUPPRESS)
@@ -83,6 +92,8 @@ def _parser():
     matrix.add_argument("--r-short", type=resistance_list, default=(1e3, 1e4),
                         help="short resistances; in units of R_n with --model linear")
     matrix.add_argument("--model", choices=("spice", "linear"), default="spice")
+    matrix.add_argument("--capture", type=capture_argument, default=10e-9,
+                        help="time after the p2 edge at which a pattern pair is read (10ns)")
 
     ecsm = command("ecsm", "good-cell arc runs over the grid")
     ecsm.add_argument("cell")
@@ -102,6 +113,8 @@ def _parser():
     qa.add_argument("--r-short", type=resistance_list, default=(1e3, 1e4))
     qa.add_argument("--delay-margin", type=margin_argument, default=10.0,
                     help="delay or slew shift in percent past which a defect is a finding (10%% or 10)")
+    qa.add_argument("--capture", type=capture_argument, default=10e-9,
+                    help="time after the p2 edge at which a pattern pair is read (10ns)")
 
     bench = command("bench", "time bidex library and bidex qa afresh and from the cache")
     bench.add_argument("cells", type=Path)

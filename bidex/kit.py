@@ -5,7 +5,7 @@ from functools import cached_property
 from pathlib import Path
 
 from bidex.errors import KitError, LibertyError, NetlistError
-from bidex.netlist import SUPPLIES, cross_check, read_subckts
+from bidex.netlist import SUPPLIES, cell_nets, cross_check, gate_nets, read_subckts
 
 KIT_NAME = "ihp-sg13g2"
 
@@ -61,20 +61,13 @@ class Cell:
     liberty_path: Path
 
     def nets(self):
-        seen = list(SUPPLIES) + [self.output]
-        for device in self.devices:
-            for net in (device.drain, device.source):
-                if net not in seen and net not in self.inputs:
-                    seen.append(net)
-        return seen
+        return cell_nets(self.devices, self.inputs, [self.output])
 
     def internal_nets(self):
         return [net for net in self.nets() if net not in SUPPLIES and net != self.output]
 
     def gate_nets(self):
-        """Nets other than inputs and rails that drive a gate, the output included when it does."""
-        gates = {device.gate for device in self.devices}
-        return [net for net in self.nets() if net in gates and net not in SUPPLIES]
+        return gate_nets(self.devices, self.nets())
 
 
 def refine_loads(loads):

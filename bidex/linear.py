@@ -115,7 +115,7 @@ def node_voltages(sources, elements):
 
 # ENTRY
 
-def linear_entry(cell, defect, pattern, r_short, r_n=1.0, r_p=2.0, threshold=0.5):
+def linear_entry(cell, defect, pattern, r_short, r_n=1.0, r_p=2.0, threshold=0.5, held=None):
     _check(cell, defect, pattern, {"r_short": r_short, "r_n": r_n, "r_p": r_p})
     inputs = {pin: int(bit) for pin, bit in zip(cell.inputs, pattern)}
 
@@ -139,11 +139,12 @@ def linear_entry(cell, defect, pattern, r_short, r_n=1.0, r_p=2.0, threshold=0.5
         voltages = node_voltages(sources, resistors(cell, defect, levels, r_short, r_n, r_p))
         gates = {net: voltages.get(net) for net in feedback}
 
-        # A floating gate net holds the charge of the previous pattern, so the entry has no value.
-        if any(voltage is None for voltage in gates.values()):
+        # A floating gate net holds the charge of the previous pattern, so the entry has no value unless that
+        # pattern's reads are given.
+        if any(voltage is None and (held is None or net not in held) for net, voltage in gates.items()):
             return LinearEntry(None, None, gates)
 
-        update = {net: read(voltage, threshold) for net, voltage in gates.items()}
+        update = {net: held[net] if voltage is None else read(voltage, threshold) for net, voltage in gates.items()}
         if update == reads:
             voltage = voltages.get(cell.output)
             return LinearEntry(voltage, read(voltage, threshold), gates)
@@ -183,3 +184,17 @@ def linear_resolve(cell, defects, table, r_short, **model):
                 raise BidexError(f"{_where(cell, defect, pattern)}: unknown switch label {label!r}")
         result[defect.name] = entries
     return result
+
+
+# PATTERN PAIRS
+
+def linear_pair_entry(cell, defect, first, second, r_short, threshold=0.5, **model):
+    """The output after p1 then p2: gate nets and an output that float at p2 keep their p1 values."""
+    before = linear_entry(cell, defect, first, r_short, threshold=threshold, **model)
+    if before.value is None:
+        raise BidexError(f"{_where(cell, defect, first)}: p1 of the pair ({first}, {second}) does not drive the output")
+    reads = {net: read(voltage, threshold) for net, voltage in before.gates.items()}
+    after = linear_entry(cell, defect, second, r_short, threshold=threshold, held=reads, **model)
+    if after.voltage is None:
+        return before.value, None
+    return after.value, after.voltage

@@ -8,7 +8,9 @@ from bidex.defects import defect_list
 from bidex.errors import BidexError
 from bidex.files import write_atomic
 from bidex.function import input_patterns
-from bidex.linear import linear_resolve
+from bidex.linear import linear_pair_entry, linear_resolve
+from bidex.pairs import CAPTURE, PAIR_CLASSES, TransitionFault, candidates, capture_text, pair_class, resolve_pairs, \
+    transition_faults
 from bidex.pinfaults import PinFault, pin_faults
 from bidex.pool import Pool
 from bidex.resolve import Entry, resolve_spice
@@ -23,8 +25,11 @@ class Row:
     defects: list
     row: frozenset
     pairs: frozenset
+    pair_row: frozenset = frozenset()
     cls: str = ""
     covering: list = field(default_factory=list)
+    pair_cls: str = ""
+    pair_covering: list = field(default_factory=list)
 
 
 # ROWS AND COVERAGE
@@ -53,11 +58,19 @@ def classify(row, pairs, faults):
 
 
 def merge(rows_by_defect):
-    """Defects with equal rows are merged, in the order they were first seen."""
+    """Defects with equal rows, and equal pair rows where given, are merged in the order they were first seen."""
     merged = {}
-    for name, (row, pairs) in rows_by_defect.items():
-        merged.setdefault((row, pairs), []).append(name)
-    return [Row(names, row, pairs) for (row, pairs), names in merged.items()]
+    for name, key in rows_by_defect.items():
+        merged.setdefault(tuple(key), []).append(name)
+    return [Row(names, *key) for key, names in merged.items()]
+
+
+def pair_counts(merged):
+    counts = dict.fromkeys(PAIR_CLASSES, 0)
+    for row in merged:
+        if row.cls == "needs a pair":
+            counts[row.pair_cls] += len(row.defects)
+    return counts
 
 
 def class_counts(merged):
@@ -80,9 +93,15 @@ class Matrix:
     entries: dict
     faults: list
     rows: dict
+    capture: float = CAPTURE
+    transitions: list = field(default_factory=list)
+    pair_entries: dict = field(default_factory=dict)
 
     def counts(self, resistance):
         return class_counts(self.rows[resistance])
+
+    def pair_counts(self, resistance):
+        return pair_counts(self.rows[resistance])
 
     def marks(self, resistance):
         entries = [entry for by_r in self.entries.values() for entry in by_r[resistance].values()]
@@ -102,12 +121,19 @@ class Matrix:
             "entries": {name: {str(r): {p: e.to_json() for p, e in es.items()} for r, es in by_r.items()}
                         for name, by_r in self.entries.items()},
             "rows": {str(r): [{"defects": row.defects, "row": sorted(row.row), "pairs": sorted(row.pairs),
-                               "class": row.cls, "covering": row.covering} for row in rows]
+                               "class": row.cls, "covering": row.covering, "pair_row": sorted(map(list, row.pair_row)),
+                               "pair_class": row.pair_cls, "pair_covering": row.pair_covering} for row in rows]
                      for r, rows in self.rows.items()},
+            "capture": self.capture,
+            "transitions": [{"name": fault.name, "pairs": sorted(map(list, fault.pairs))} for fault in self.transitions],
+            "pair_entries": {name: {str(r): {f"{p1}>{p2}": e.to_json() for (p1, p2), e in es.items()}
+                                    for r, es in by_r.items()} for name, by_r in self.pair_entries.items()},
         }
 
 
-def build_matrix(cell, defects, table, resolved, faults, resistances, model):
+def build_matrix(cell, defects, table, resolved, faults, resistances, model, pairs=None, capture=CAPTURE):
+    """The static matrix, and with a pair resolver the pair rows of every defect whose static row is empty but
+    which floats or depends on its state somewhere."""
     good = good_values(cell)
     entries = {}
     for defect in defects:
@@ -127,14 +153,44 @@ def build_matrix(cell, defects, table, resolved, faults, resistances, model):
             by_resistance[resistance] = row
         entries[defect.name] = by_resistance
 
+    # PATTERN PAIRS
+    wanted = {}
+    for name, by_r in entries.items():
+        for resistance in resistances:
+            row, floating = static_row(by_r[resistance], good)
+            found = candidates(by_r[resistance], good) if not row and floating else []
+            if found:
+                wanted.setdefault(name, {})[resistance] = found
+    pair_entries = pairs(wanted) if pairs is not None and wanted else {}
+    transitions = transition_faults(cell)
+
     rows = {}
     for resistance in resistances:
-        per_defect = {name: static_row(by_r[resistance], good) for name, by_r in entries.items()}
+        per_defect = {}
+        for name, by_r in entries.items():
+            row, floating = static_row(by_r[resistance], good)
+            found = pair_entries.get(name, {}).get(resistance, {})
+            per_defect[name] = (row, floating, frozenset(pair for pair, entry in found.items()
+                                                         if entry.value != good[pair[1]]))
         merged = merge(per_defect)
         for row in merged:
             row.cls, row.covering = classify(row.row, row.pairs, faults)
+            if row.cls == "needs a pair":
+                row.pair_cls, row.pair_covering = pair_class(row.pair_row, transitions)
         rows[resistance] = merged
-    return Matrix(cell.name, list(cell.inputs), model, tuple(resistances), good, table, entries, faults, rows)
+    return Matrix(cell.name, list(cell.inputs), model, tuple(resistances), good, table, entries, faults, rows,
+                  capture, transitions, pair_entries)
+
+
+def check_classes(rows, resistances, classes):
+    """The resistances, once every one has rows and every row a known class."""
+    for resistance in resistances:
+        if resistance not in rows:
+            raise KeyError(f"rows at {resistance:g}")
+        for row in rows[resistance]:
+            if row.cls not in classes:
+                raise ValueError(f"unknown class {row.cls!r}")
+    return resistances
 
 
 def read_matrix(path):
@@ -150,15 +206,19 @@ def read_matrix(path):
         rows = {}
         for r, items in data["rows"].items():
             rows[float(r)] = [Row(list(item["defects"]), frozenset(item["row"]), frozenset(item["pairs"]),
-                                  item["class"], list(item["covering"])) for item in items]
-        for resistance in resistances:
-            if resistance not in rows:
-                raise KeyError(f"rows at {resistance:g}")
+                                  frozenset(tuple(pair) for pair in item["pair_row"]), item["class"],
+                                  list(item["covering"]), item["pair_class"], list(item["pair_covering"]))
+                              for item in items]
+        for resistance in check_classes(rows, resistances, CLASSES):
             for row in rows[resistance]:
-                if row.cls not in CLASSES:
-                    raise ValueError(f"unknown class {row.cls!r}")
+                if row.cls == "needs a pair" and row.pair_cls not in PAIR_CLASSES:
+                    raise ValueError(f"unknown pair class {row.pair_cls!r}")
+        transitions = [TransitionFault(*item["name"].split("/slow-to-")[:2], frozenset(tuple(p) for p in item["pairs"]))
+                       for item in data["transitions"]]
+        pair_entries = {name: {float(r): {tuple(key.split(">")): Entry.from_json(e) for key, e in es.items()}
+                               for r, es in by_r.items()} for name, by_r in data["pair_entries"].items()}
         return Matrix(data["cell"], list(data["inputs"]), data["model"], resistances, dict(data["good"]),
-                      dict(data["switch"]), entries, faults, rows)
+                      dict(data["switch"]), entries, faults, rows, float(data["capture"]), transitions, pair_entries)
     except (OSError, ValueError, KeyError, TypeError, IndexError, AttributeError) as error:
         raise BidexError(f"{path}: cannot read the matrix: {error}") from None
 
@@ -191,10 +251,15 @@ def format_matrix(cell, matrix):
     model = matrix.model
     shown = ", ".join(resistance_text(r, model) for r in matrix.resistances)
     if model == "linear":
-        shown += " (R_n = 1, R_p = 2, threshold one half)"
+        shown += " (R_n = 1, R_p = 2, threshold one half), pairs read with floating nets holding their p1 values"
+    else:
+        shown += f", capture {capture_text(matrix.capture)}"
     prefix = "" if model == "linear" else "R_short = "
     lines = [f"{cell.name}: defect detection matrix at {prefix}{shown}, model {model}", ""]
     lines.append(format_table(cell, matrix.switch).rstrip())
+    lines += ["", "Transition faults, pair sets as (p1, p2)"]
+    for fault in matrix.transitions:
+        lines.append(f"  {fault.name}: {{{', '.join(f'({a}, {b})' for a, b in sorted(fault.pairs))}}}")
     for resistance in matrix.resistances:
         lines += ["", f"{resistance_text(resistance, model)}: entries (! wrong, m marginal, s state-dependent)"]
         header = ["defect"] + columns
@@ -229,12 +294,33 @@ def format_matrix(cell, matrix):
         lines.append("  counts: " + ", ".join(f"{counts[name]} {name}" for name in CLASSES))
         marginal, dependent = matrix.marks(resistance)
         lines.append(f"  marks: {marginal} marginal and {dependent} state-dependent entries")
+        lines += pair_lines(matrix, resistance)
     return "\n".join(lines) + "\n"
+
+
+def pair_lines(matrix, resistance):
+    shown = resistance_text(resistance, matrix.model)
+    lines = ["", f"{shown}: pair rows of the rows that need a pair (! wrong at p2, m marginal)"]
+    for row in matrix.rows[resistance]:
+        if row.cls != "needs a pair":
+            continue
+        found = {}
+        for name in row.defects:
+            found.update(matrix.pair_entries.get(name, {}).get(resistance, {}))
+        reads = ", ".join(f"({a}, {b}) {entry.value}{'!' if entry.value != matrix.good[b] else ''}"
+                          f"{'m' if entry.marginal else ''}" for (a, b), entry in sorted(found.items()))
+        cover = f", covered by {', '.join(row.pair_covering)}" if row.pair_covering else ""
+        pairs = "{" + ", ".join(f"({a}, {b})" for a, b in sorted(row.pair_row)) + "}"
+        lines.append(f"  {row.pair_cls}: {pairs}{cover}: {' + '.join(row.defects)}")
+        lines.append(f"    candidates: {reads or 'none, no pattern drives the complement of a floating entry'}")
+    counts = matrix.pair_counts(resistance)
+    lines.append("  pair counts: " + ", ".join(f"{counts[name]} {name}" for name in PAIR_CLASSES))
+    return lines
 
 
 # COMMAND
 
-def matrix_for(kit, cell, resistances, model, pool=None, corner="typ"):
+def matrix_for(kit, cell, resistances, model, pool=None, corner="typ", capture=CAPTURE):
     defects = defect_list(cell, r_short=resistances)
     table = switch_table(cell, defects)
     if model == "linear":
@@ -253,7 +339,20 @@ def matrix_for(kit, cell, resistances, model, pool=None, corner="typ"):
     else:
         raise BidexError(f"unknown model {model!r}; bidex knows spice and linear")
     faults = pin_faults(cell.function, cell.inputs, cell.output)
-    return build_matrix(cell, defects, table, resolved, faults, resistances, model)
+    by_name = {defect.name: defect for defect in defects}
+
+    def pairs(wanted):
+        if model == "linear":
+            return {name: {r: {pair: Entry("pair", *linear_pair_entry(cell, by_name[name], *pair, r))
+                               for pair in found} for r, found in by_r.items()} for name, by_r in wanted.items()}
+        # Opens and stuck-on devices do not change with the resistance, so they run once.
+        once = [(by_name[name], by_r if by_name[name].kind == "short" else dict([next(iter(by_r.items()))]))
+                for name, by_r in wanted.items()]
+        found = resolve_pairs(kit, cell, corner, once, capture, pool)
+        return {name: {r: found[name][r if by_name[name].kind == "short" else next(iter(by_r))] for r in by_r}
+                for name, by_r in wanted.items()}
+
+    return build_matrix(cell, defects, table, resolved, faults, resistances, model, pairs, capture)
 
 
 def write_matrix(cell, matrix, build):
@@ -270,6 +369,6 @@ def write_matrix(cell, matrix, build):
 def matrix_command(kit, args):
     cell = kit.cell(args.cell)
     pool = Pool(kit, args.build, args.jobs) if args.model == "spice" else None
-    matrix = matrix_for(kit, cell, args.r_short, args.model, pool)
+    matrix = matrix_for(kit, cell, args.r_short, args.model, pool, capture=args.capture)
     sys.stdout.write(write_matrix(cell, matrix, args.build))
     print(f"bidex: {cell.name}: matrix written to {Path(args.build) / 'matrix'}", file=sys.stderr)

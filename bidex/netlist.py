@@ -21,6 +21,22 @@ def spice_number(text):
     return value
 
 
+def cell_nets(devices, inputs, outputs):
+    """The rails, the outputs, then every other channel net in device order; inputs are left out."""
+    seen = list(SUPPLIES) + list(outputs)
+    for device in devices:
+        for net in (device.drain, device.source):
+            if net not in seen and net not in inputs:
+                seen.append(net)
+    return seen
+
+
+def gate_nets(devices, nets):
+    """Nets other than inputs and rails that drive a gate, outputs included when they do."""
+    gates = {device.gate for device in devices}
+    return [net for net in nets if net in gates and net not in SUPPLIES]
+
+
 @dataclass(frozen=True)
 class Device:
     name: str

@@ -9,6 +9,7 @@ from bidex.files import write_atomic
 from bidex.kit import read_cell_list
 from bidex.library import written_by
 from bidex.matrix import CLASSES, matrix_for, resistance_text, write_matrix
+from bidex.pairs import PAIR_CLASSES, capture_text
 from bidex.model import read_model
 from bidex.pool import Pool
 from bidex.runs import run_line
@@ -35,13 +36,47 @@ def targets_section(cell, matrix, checks):
             faulty = ", ".join(f"{pattern}: {cell.output}={1 - matrix.good[pattern]}" for pattern in sorted(row.row))
             lines.append(f"| {' + '.join(row.defects)} | {{{', '.join(sorted(row.row))}}} | {faulty} |")
         lines.append("")
+    checks = [check for check in checks if not check.pair]
     agreeing = sum(check.agrees for check in checks)
     if not checks:
-        lines.append(f"`build/matrix/{cell.name}.udfm` holds no fault, because no row is uncovered.")
+        lines.append(f"`build/matrix/{cell.name}.udfm` holds no static fault, because no row is uncovered.")
         return lines
     lines.append(f"`build/matrix/{cell.name}.udfm` exports these rows. Each of its {len(checks)} tests, one per "
                  f"defect and pattern, was run again as a plain operating point with no starting state, and "
                  f"{agreeing} read the stated output.")
+    for check in checks:
+        if not check.agrees:
+            lines.append(f"- {check.defect} at {check.pattern} ({check.fault}): {check.voltage:.3f} V reads "
+                         f"{check.read}, where the file states {check.stated}")
+    return lines
+
+
+def pair_section(cell, matrix, checks):
+    lines = ["## Two-cycle targets", ""]
+    capture = capture_text(matrix.capture)
+    for resistance in matrix.resistances:
+        shown = resistance_text(resistance, matrix.model)
+        counts = matrix.pair_counts(resistance)
+        rows = [row for row in matrix.rows[resistance] if row.cls == "needs a pair"]
+        lines.append(f"At {shown}, {sum(len(row.defects) for row in rows)} defects need a pattern pair: "
+                     + ", ".join(f"{counts[name]} {name}" for name in PAIR_CLASSES) + ".")
+        targets = [row for row in rows if row.pair_cls == "pair target"]
+        if targets:
+            lines += ["", f"Pair targets at {shown}, read {capture} after the p2 edge, pairs as (p1, p2):", "",
+                      "| defects | pair row | faulty output at p2 |", "|---|---|---|"]
+            for row in targets:
+                pairs = ", ".join(f"({a}, {b})" for a, b in sorted(row.pair_row))
+                faulty = ", ".join(f"({a}, {b}): {cell.output}={1 - matrix.good[b]}" for a, b in sorted(row.pair_row))
+                lines.append(f"| {' + '.join(row.defects)} | {{{pairs}}} | {faulty} |")
+        lines.append("")
+    checks = [check for check in checks if check.pair]
+    if not checks:
+        lines.append(f"`build/matrix/{cell.name}.udfm` holds no two-cycle fault, because no pair is a target.")
+        return lines
+    agreeing = sum(check.agrees for check in checks)
+    lines.append(f"`build/matrix/{cell.name}.udfm` exports the pair targets as two-cycle tests. Each of its "
+                 f"{len(checks)} tests, one per defect and pair, was run again in a deck of its own with a single "
+                 f"copy of the cell, and {agreeing} read the stated output at {capture}.")
     for check in checks:
         if not check.agrees:
             lines.append(f"- {check.defect} at {check.pattern} ({check.fault}): {check.voltage:.3f} V reads "
@@ -117,6 +152,7 @@ def findings_text(cell, matrix, checks, misses, run, timing, margin_pct, shipped
              f"Resistances: {', '.join(resistance_text(r, matrix.model) for r in matrix.resistances)}. "
              f"Delay margin: {margin_pct:g} %. Patterns are written in the order {' '.join(cell.inputs)}.", ""]
     lines += targets_section(cell, matrix, checks) + [""]
+    lines += pair_section(cell, matrix, checks) + [""]
     lines += delay_section(cell, timed, found, margin_pct) + [""]
     lines += weak_drive_section(cell, timed, found, margin_pct) + [""]
     lines += shipped_lines + [""]
@@ -239,10 +275,10 @@ def sequence_summary(results):
 
 def summary_text(results, run, margin_pct, sequential=()):
     lines = ["# Findings summary", "", run, "", f"Delay margin: {margin_pct:g} %.", "",
-             "| cell | resistance | " + " | ".join(CLASSES) +
+             "| cell | resistance | " + " | ".join(CLASSES) + " | " + " | ".join(f"needs a pair: {name}" for name in PAIR_CLASSES) +
              " | marginal | state-dependent | UDFM tests agreeing | claim misses | delay defects | weak drive | "
              f"arcs outside {BOUND_PCT:g} % of the kit |",
-             "|---|---|" + "---|" * len(CLASSES) + "---|---|---|---|---|---|---|"]
+             "|---|---|" + "---|" * (len(CLASSES) + len(PAIR_CLASSES)) + "---|---|---|---|---|---|---|"]
     for cell, matrix, checks, misses, timing, outside in results:
         agreeing = f"{sum(check.agrees for check in checks)} of {len(checks)}"
         found = timing[2]
@@ -251,8 +287,10 @@ def summary_text(results, run, margin_pct, sequential=()):
         for resistance in matrix.resistances:
             counts = matrix.counts(resistance)
             marginal, dependent = matrix.marks(resistance)
+            pairs = matrix.pair_counts(resistance)
             lines.append(f"| {cell.name} | {resistance_text(resistance, matrix.model)} | "
-                         + " | ".join(str(counts[name]) for name in CLASSES)
+                         + " | ".join(str(counts[name]) for name in CLASSES) + " | "
+                         + " | ".join(str(pairs[name]) for name in PAIR_CLASSES)
                          + f" | {marginal} | {dependent} | {agreeing} | {len(misses)} | {delay} | {weak} | {outside} |")
     lines += sequence_summary(sequential)
     if sequential:
@@ -297,7 +335,8 @@ def qa_command(kit, args):
     names = [name for name in listed if name not in clocked]
     folder = Path(args.build) / "qa"
     margin = args.delay_margin
-    run = run_line(f"bidex qa {args.cells} --ref {args.ref} --delay-margin {margin:g}% --jobs {args.jobs}")
+    run = run_line(f"bidex qa {args.cells} --ref {args.ref} --delay-margin {margin:g}% --capture "
+                   f"{capture_text(args.capture).replace(' ', '')} --jobs {args.jobs}")
     # The arcs are compared from the cell models of the library run, so they are checked before any deck runs.
     models = {name: Path(args.build) / "ecsm" / corner.name / f"{name}.json" for name in names}
     check_models(kit, corner.name, listed, models,
@@ -308,12 +347,12 @@ def qa_command(kit, args):
     results = []
     for name in names:
         cell = kit.cell(name)
-        matrix = matrix_for(kit, cell, args.r_short, "spice", pool)
+        matrix = matrix_for(kit, cell, args.r_short, "spice", pool, capture=args.capture)
         write_matrix(cell, matrix, args.build)
         path = Path(args.build) / "matrix" / f"{cell.name}.udfm"
         faults = read_udfm(path).get(cell.name, {})
         checks = resimulate(kit, cell, corner, faults, defect_list(cell, r_short=matrix.resistances),
-                            matrix.resistances, pool)
+                            matrix.resistances, pool, matrix.capture)
         misses = claim_misses(cell, matrix.switch)
         good, timed = time_targets(kit, cell, corner, targets(cell, matrix), pool)
         timing = (good, timed, shifts(good, timed, ("delay", "transition")))

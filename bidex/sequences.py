@@ -6,19 +6,20 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from bidex import __version__
+from bidex.clocked import idle_levels
 from bidex.constraints import LOAD_EDGE, ramp_time
 from bidex.decks import check_blocks, exact_number, parse_blocks, whole_deck
 from bidex.defects import defect_list
 from bidex.errors import BidexError, MeasureError
 from bidex.files import write_atomic
-from bidex.matrix import matrix_command as combinational_matrix_command, resistance_text
+from bidex.matrix import check_classes, matrix_command as combinational_matrix_command, resistance_text
 from bidex.netlist import SUPPLIES
 from bidex.pinfaults import PinFault
 from bidex.pool import Deck, Pool
 from bidex.resolve import MARGIN, defective_lines
 from bidex.sequential import is_sequential, sequential_cell
 from bidex.switch import OFF, ON, UNKNOWN, _adjacency, _reach, _status, conduction, network
-from bidex.udfm import resistance_name
+from bidex.udfm import fault_defects, resistance_name
 
 CLASSES = ("covered", "loading broken", "uncovered", "never wrong")
 FRAME = 1e-9
@@ -61,27 +62,18 @@ def parse_sequence(cell, text):
 
 # FRAMES
 
-def rest_levels(cell):
-    levels = {pin: 0 for pin in cell.inputs}
-    levels[cell.clock] = cell.state.clock.level(False)
-    for literal in (cell.state.clear, cell.state.preset):
-        if literal is not None:
-            levels[literal.pin] = literal.level(False)
-    return levels
-
-
 def frames(cell, sequence):
     """Input levels per frame: a clear where the cell has one, the starting state loaded with a clock pulse, then
     the sequence's inputs and one clock pulse. The second value is the frame after which the loading is read."""
     state = cell.state
     clock = state.clock
-    loading = {**rest_levels(cell), cell.data: state.data.level(sequence.start)}
+    loading = {**idle_levels(cell), cell.data: state.data.level(sequence.start)}
     result = []
     if state.clear is not None:
         result.append({**loading, state.clear.pin: state.clear.level(True)})
     result += [loading, {**loading, clock.pin: clock.level(True)}, loading]
     loaded = len(result) - 1
-    cycle = {**rest_levels(cell), **dict(sequence.levels)}
+    cycle = {**idle_levels(cell), **dict(sequence.levels)}
     result += [cycle, {**cycle, clock.pin: clock.level(True)}, cycle]
     return result, loaded
 
@@ -492,12 +484,7 @@ def read_sequence_matrix(path):
             rows[float(r)] = [SequenceRow(list(item["defects"]), frozenset(tuple(pair) for pair in item["row"]),
                                           frozenset(tuple(pair) for pair in item["unreached"]), item["class"],
                                           list(item["covering"])) for item in items]
-        for resistance in resistances:
-            if resistance not in rows:
-                raise KeyError(f"rows at {resistance:g}")
-            for row in rows[resistance]:
-                if row.cls not in CLASSES:
-                    raise ValueError(f"unknown class {row.cls!r}")
+        check_classes(rows, resistances, CLASSES)
         return SequenceMatrix(data["cell"], list(data["inputs"]), list(data["outputs"]), resistances,
                               dict(data["good"]), entries, loading, faults, rows)
     except (OSError, ValueError, KeyError, TypeError, IndexError, AttributeError) as error:
@@ -618,25 +605,17 @@ def sequence_check_deck(kit, cell, corner, defect, resistance, levels, load):
 def resimulate_sequences(kit, cell, corner, faults, defects, resistances, pool):
     """Every test of every fault of the UDFM file, run again in its own deck for each defect the fault names."""
     by_name = {defect.name: defect for defect in defects}
-    named = {resistance_name(value): value for value in resistances}
     load = cell.grid.loads[0]
     jobs = []
     for name, tests in faults.items():
-        match = re.fullmatch(r"(.+) at (\S+)", name)
-        if not match or match.group(2) not in named:
-            raise BidexError(f"cell {cell.name}: UDFM fault {name!r} names none of the matrix's resistances "
-                             f"{', '.join(named)}")
-        resistance = named[match.group(2)]
+        defect_names, resistance = fault_defects(cell, name, by_name, resistances)
         for number, (conditions, outputs) in enumerate(tests):
             levels = frames_from_strings(cell, conditions)
             if not outputs or not set(outputs) <= set(cell.outputs) or \
                     any(value not in ("0", "1") for value in outputs.values()):
                 raise BidexError(f"cell {cell.name}: UDFM fault {name!r} observes {outputs}, not 0 or 1 at "
                                  f"outputs of {' '.join(cell.outputs)}")
-            for defect_name in match.group(1).split(" + "):
-                if defect_name not in by_name:
-                    raise BidexError(f"cell {cell.name}: UDFM fault {name!r} names {defect_name!r}, not a defect of "
-                                     "the cell")
+            for defect_name in defect_names:
                 label = (f"{cell.name}.{corner.name}.udfm.{defect_name.replace(' ', '_')}."
                          f"{resistance_name(resistance)}.{number}")
                 deck = Deck(label, sequence_check_deck(kit, cell, corner, by_name[defect_name], resistance, levels,

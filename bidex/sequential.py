@@ -4,7 +4,7 @@ from pathlib import Path
 
 from bidex.errors import KitError, LibertyError, NetlistError
 from bidex.kit import Grid, liberty_numbers, refine_loads
-from bidex.netlist import SUPPLIES
+from bidex.netlist import cell_nets, gate_nets
 
 STATE_GROUPS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 LITERAL = re.compile(r"^\s*(!?)\s*([A-Za-z_]\w*)\s*(')?\s*$")
@@ -71,17 +71,10 @@ class SequentialCell:
         return refine_loads(self.grid.loads)
 
     def nets(self):
-        seen = list(SUPPLIES) + list(self.outputs)
-        for device in self.devices:
-            for net in (device.drain, device.source):
-                if net not in seen and net not in self.inputs:
-                    seen.append(net)
-        return seen
+        return cell_nets(self.devices, self.inputs, self.outputs)
 
     def gate_nets(self):
-        """Nets other than inputs and rails that drive a gate, outputs included when they do."""
-        gates = {device.gate for device in self.devices}
-        return [net for net in self.nets() if net in gates and net not in SUPPLIES]
+        return gate_nets(self.devices, self.nets())
 
     def output_value(self, output, stored):
         """The level of an output pin for a stored value of the state variable."""

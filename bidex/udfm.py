@@ -5,6 +5,7 @@ from pathlib import Path
 from bidex import __version__
 from bidex.decks import check_blocks, deck_template, exact_number, parse_blocks
 from bidex.errors import BidexError
+from bidex.pairs import CAPTURE, pair_check_deck
 from bidex.pool import Deck
 from bidex.resolve import defective_lines
 
@@ -32,27 +33,39 @@ def resistance_name(value):
 # EXPORT
 
 def udfm_faults(matrix):
-    """One fault per uncovered row at each resistance; a test per pattern of the row, with the faulty output."""
+    """One fault per uncovered row and per pair target at each resistance. A static test is a pattern with the
+    faulty output; a two-cycle test is a pair (p1, p2) with the faulty output at p2."""
     faults = []
     for resistance in matrix.resistances:
         for row in matrix.rows[resistance]:
-            if row.cls != "uncovered":
+            if row.cls == "uncovered":
+                tests = tuple((pattern, 1 - matrix.good[pattern]) for pattern in sorted(row.row))
+            elif row.cls == "needs a pair" and row.pair_cls == "pair target":
+                tests = tuple((pair, 1 - matrix.good[pair[1]]) for pair in sorted(row.pair_row))
+            else:
                 continue
-            tests = tuple((pattern, 1 - matrix.good[pattern]) for pattern in sorted(row.row))
             name = " + ".join(row.defects) + f" at {resistance_name(resistance)}"
             faults.append(UdfmFault(name, tuple(row.defects), resistance, tests))
     return faults
 
 
+def condition_bits(pattern, position):
+    """A pin's value in a test: one bit for a pattern, its p1 and p2 bits for a pair."""
+    if isinstance(pattern, tuple):
+        return "".join(frame[position] for frame in pattern)
+    return pattern[position]
+
+
 def udfm_text(matrix, output, library):
     lines = ["UDFM {", "  Version : 1;", "  Properties {", f'    "library-name" : "{library}";',
              f'    "create-by" : "bidex {__version__}";',
-             f'    "resistances" : "{", ".join(resistance_name(r) for r in matrix.resistances)}";', "  }",
+             f'    "resistances" : "{", ".join(resistance_name(r) for r in matrix.resistances)}";',
+             f'    "capture" : "{exact_number(matrix.capture * 1e9)} ns";', "  }",
              f'  UdfmType ("{UDFM_TYPE}") {{', f'    Cell ("{matrix.cell}") {{']
     for fault in udfm_faults(matrix):
         lines.append(f'      Fault ("{fault.name}") {{')
         for pattern, faulty in fault.tests:
-            conditions = " ".join(f'"{pin}" : {bit};' for pin, bit in zip(matrix.inputs, pattern))
+            conditions = " ".join(f'"{pin}" : {condition_bits(pattern, k)};' for k, pin in enumerate(matrix.inputs))
             lines += ["        Test {", f'          StaticFault {{ "{output}" : {faulty}; }}',
                       f"          Conditions {{ {conditions} }}", "        }"]
         lines.append("      }")
@@ -190,6 +203,7 @@ class Check:
     stated: int
     voltage: float
     read: int
+    pair: bool = False
 
     @property
     def agrees(self):
@@ -212,38 +226,62 @@ def check_deck(kit, cell, corner, defect, resistance, patterns):
                            input_sources=sources, tests="\n".join(tests))
 
 
-def resimulate(kit, cell, corner, faults, defects, resistances, pool):
-    """Every test of every fault read from a UDFM file, run again for each defect that the fault stands for, at the
-    matrix's own resistance that the fault's name gives."""
-    by_name = {defect.name: defect for defect in defects}
+def fault_defects(cell, name, by_name, resistances):
+    """The defects and the resistance that a fault's name gives, each checked against the matrix."""
     named = {resistance_name(value): value for value in resistances}
+    match = re.fullmatch(r"(.+) at (\S+)", name)
+    if not match or match.group(2) not in named:
+        raise BidexError(f"cell {cell.name}: UDFM fault {name!r} names none of the matrix's resistances "
+                         f"{', '.join(named)}")
+    defect_names = match.group(1).split(" + ")
+    for defect_name in defect_names:
+        if defect_name not in by_name:
+            raise BidexError(f"cell {cell.name}: UDFM fault {name!r} names {defect_name!r}, not a defect of the cell")
+    return defect_names, named[match.group(2)]
+
+
+def resimulate(kit, cell, corner, faults, defects, resistances, pool, capture=CAPTURE):
+    """Every test of every fault read from a UDFM file, run again for each defect that the fault stands for, at the
+    matrix's own resistance that the fault's name gives. A fault of two-cycle tests runs each test in a deck of
+    its own and reads it at the capture time."""
+    by_name = {defect.name: defect for defect in defects}
     jobs = []
     for name, tests in faults.items():
-        match = re.fullmatch(r"(.+) at (\S+)", name)
-        if not match or match.group(2) not in named:
-            raise BidexError(f"cell {cell.name}: UDFM fault {name!r} names none of the matrix's resistances "
-                             f"{', '.join(named)}")
-        resistance = named[match.group(2)]
+        defect_names, resistance = fault_defects(cell, name, by_name, resistances)
         patterns, stated = [], []
         for conditions, outputs in tests:
             if set(conditions) != set(cell.inputs) or set(outputs) != {cell.output}:
                 raise BidexError(f"cell {cell.name}: UDFM fault {name!r} sets {sorted(conditions)} and "
                                  f"observes {sorted(outputs)}, not the inputs {cell.inputs} and {cell.output}")
-            if any(conditions[pin] not in ("0", "1") for pin in cell.inputs) or outputs[cell.output] not in ("0", "1"):
-                raise BidexError(f"cell {cell.name}: UDFM fault {name!r} has a value other than 0 or 1")
-            patterns.append("".join(conditions[pin] for pin in cell.inputs))
+            if any(not re.fullmatch(r"[01]{1,2}", conditions[pin]) for pin in cell.inputs) \
+                    or outputs[cell.output] not in ("0", "1"):
+                raise BidexError(f"cell {cell.name}: UDFM fault {name!r} has a value other than 0 or 1, or more "
+                                 "than two cycles")
+            patterns.append(tuple("".join(conditions[pin][k] for pin in cell.inputs)
+                                  for k in range(len(conditions[cell.inputs[0]]))))
             stated.append(int(outputs[cell.output]))
-        for defect_name in match.group(1).split(" + "):
-            if defect_name not in by_name:
-                raise BidexError(f"cell {cell.name}: UDFM fault {name!r} names {defect_name!r}, not a defect of the cell")
+        cycles = {len(pattern) for pattern in patterns}
+        if len(cycles) != 1 or any(len(conditions[pin]) != len(conditions[cell.inputs[0]])
+                                   for conditions, _ in tests for pin in cell.inputs):
+            raise BidexError(f"cell {cell.name}: UDFM fault {name!r} mixes tests of one and two cycles")
+        for defect_name in defect_names:
             defect = by_name[defect_name]
             label = f"{cell.name}.{corner.name}.udfm.{defect_name.replace(' ', '_')}.{resistance_name(resistance)}"
-            deck = Deck(label, check_deck(kit, cell, corner, defect, resistance, patterns),
-                        check_blocks("test", ["v_output"], len(patterns)))
-            jobs.append((name, defect_name, patterns, stated, deck))
+            if cycles == {1}:
+                deck = Deck(label, check_deck(kit, cell, corner, defect, resistance, [p[0] for p in patterns]),
+                            check_blocks("test", ["v_output"], len(patterns)))
+                jobs.append((name, defect_name, [p[0] for p in patterns], stated, deck))
+                continue
+            for number, (pair, value) in enumerate(zip(patterns, stated)):
+                deck = Deck(f"{label}.pair{number}", pair_check_deck(kit, cell, corner, defect, resistance, pair,
+                                                                     capture, cell.grid.loads[0]),
+                            check_blocks("test", ["v_output"], 1))
+                jobs.append((name, defect_name, [pair], [value], deck))
     checks = []
     for (name, defect_name, patterns, stated, _), text in zip(jobs, pool.run([job[-1] for job in jobs])):
         for block, pattern, value in zip(parse_blocks(text, "test", ["v_output"]), patterns, stated):
             voltage = block["values"]["v_output"]
-            checks.append(Check(name, defect_name, pattern, value, voltage, 1 if voltage >= corner.vdd / 2 else 0))
+            shown = f"({pattern[0]}, {pattern[1]})" if isinstance(pattern, tuple) else pattern
+            checks.append(Check(name, defect_name, shown, value, voltage, 1 if voltage >= corner.vdd / 2 else 0,
+                                isinstance(pattern, tuple)))
     return checks

@@ -11,6 +11,7 @@ from bidex.decks import exact_number
 from bidex.errors import BidexError
 from bidex.kit import Kit, read_cell_list
 from bidex.matrix import CLASSES, matrix_for, read_matrix, write_matrix
+from bidex.pairs import PAIR_CLASSES
 from bidex.netlist import spice_number
 from bidex.pool import Pool
 from bidex.qa import check_models
@@ -21,7 +22,7 @@ from bidex.udfm import read_udfm, resimulate, resistance_name, udfm_faults, udfm
 ROOT = Path(__file__).resolve().parent.parent
 # The matrix over sequences is not built, so the sequential cells of cells.txt are left out here.
 CELLS = [name for name in read_cell_list(ROOT / "cells.txt") if not is_sequential(Kit(), name)]
-SECTIONS = ("## Cell-aware targets", "## Delay defects", "## Weak drive", "## Arcs against the shipped tables",
+SECTIONS = ("## Cell-aware targets", "## Two-cycle targets", "## Delay defects", "## Weak drive", "## Arcs against the shipped tables",
             "## Switch-level claim")
 
 
@@ -47,6 +48,7 @@ def second_count(data):
     """Classes per resistance counted again from the JSON entries and pin-fault rows of a matrix file."""
     good = data["good"]
     faults = [set(fault["row"]) for fault in data["faults"]]
+    transitions = [{">".join(pair) for pair in fault["pairs"]} for fault in data["transitions"]]
     counts = {}
     for resistance in data["resistances"]:
         rows = {}
@@ -56,15 +58,25 @@ def second_count(data):
                               if e["label"] != "Z" and not e["state_dependent"] and e["value"] is not None
                               and e["value"] != good[p])
             pairs = frozenset(p for p, e in entries.items() if e["label"] == "Z" or e["state_dependent"])
-            rows.setdefault((wrong, pairs), []).append(name)
+            found = data["pair_entries"].get(name, {}).get(str(float(resistance)), {})
+            pair_row = frozenset(key for key, e in found.items() if e["value"] != good[key.split(">")[1]])
+            rows.setdefault((wrong, pairs, pair_row), []).append(name)
         tally = dict.fromkeys(CLASSES, 0)
-        for (wrong, pairs), names in rows.items():
+        pair_tally = dict.fromkeys(PAIR_CLASSES, 0)
+        for (wrong, pairs, pair_row), names in rows.items():
             if wrong:
                 kind = "covered" if any(fault and fault <= wrong for fault in faults) else "uncovered"
             else:
                 kind = "needs a pair" if pairs else "never wrong"
             tally[kind] += len(names)
-        counts[float(resistance)] = (len(rows), tally)
+            if kind == "needs a pair":
+                if not pair_row:
+                    pair_tally["never wrong"] += len(names)
+                elif any(fault and fault <= pair_row for fault in transitions):
+                    pair_tally["pair covered"] += len(names)
+                else:
+                    pair_tally["pair target"] += len(names)
+        counts[float(resistance)] = (len(rows), tally, pair_tally)
     return counts
 
 
@@ -76,7 +88,8 @@ def test_merged_rows_and_classes_agree_with_a_second_count(qa_build, name):
     matrix = read_matrix(path)
     again = second_count(json.loads(path.read_text()))
     for resistance in matrix.resistances:
-        assert again[resistance] == (len(matrix.rows[resistance]), matrix.counts(resistance)), name
+        assert again[resistance] == (len(matrix.rows[resistance]), matrix.counts(resistance),
+                                     matrix.pair_counts(resistance)), name
 
 
 @pytest.mark.parametrize("name", QA_CELLS)
@@ -150,10 +163,13 @@ def test_every_exported_fault_reads_its_stated_output_again(kit, qa_build):
         faults = read_udfm(qa_build / "matrix" / f"{name}.udfm")[name]
         checks = resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell), (1e3, 1e4),
                             Pool(kit, qa_build, jobs=os.cpu_count() or 1, quiet=True))
-        agreeing[name] = (sum(check.agrees for check in checks), len(checks))
-    print(f"\nUDFM tests reading their stated output again: {agreeing}")
-    assert agreeing["sg13g2_a22oi_1"] == (6, 6)
-    assert all(count > 0 for _, count in agreeing.values())
+        static = [check for check in checks if not check.pair]
+        pairs = [check for check in checks if check.pair]
+        agreeing[name] = tuple((sum(check.agrees for check in group), len(group)) for group in (static, pairs))
+    print(f"\nUDFM tests reading their stated output again, static then pairs: {agreeing}")
+    assert agreeing["sg13g2_a22oi_1"][0] == (6, 6)
+    assert all(static[1] > 0 for static, _ in agreeing.values())
+    assert agreeing["sg13g2_a22oi_1"][1][1] > 0
     faults = read_udfm(qa_build / "matrix" / "sg13g2_a22oi_1.udfm")["sg13g2_a22oi_1"]
     assert [name for name in faults if "net1-net2" in name] == ["short net1-net2 at 1k"]
     assert faults["short net1-net2 at 1k"] == [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"}),
@@ -180,16 +196,21 @@ def test_the_export_round_trips_through_the_reader(kit, tmp_path):
     path.write_text(udfm_text(matrix, cell.output, "bidex_typ"))
     read = read_udfm(path)[cell.name]
     exported = udfm_faults(matrix)
-    assert len(read) == len(exported) == 4
+    assert len(read) == len(exported) == 10
+    assert sum(isinstance(fault.tests[0][0], str) for fault in exported) == 4
     for fault in exported:
-        assert [("".join(c[pin] for pin in cell.inputs), int(o["Y"])) for c, o in read[fault.name]] == list(fault.tests)
+        frames = [tuple("".join(c[pin][k] for pin in cell.inputs) for k in range(len(c[cell.inputs[0]])))
+                  for c, _ in read[fault.name]]
+        stated = [int(o["Y"]) for _, o in read[fault.name]]
+        expected = [(test if isinstance(test, tuple) else (test,), value) for test, value in fault.tests]
+        assert list(zip(frames, stated)) == expected
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace('"Y" : 0;', '"Y" : 0', 1), r":\d+: '}' where ; was expected"),
     (lambda text: text.replace("Version : 1;", "Version : 2;"), "version 2"),
     (lambda text: text.replace("StaticFault", "StaticFlt", 1), "where StaticFault was expected"),
-    (lambda text: text[:len(text) // 2], "the file ends where"),
+    (lambda text: text[:text.index("\n", len(text) // 2) + 1], "the file ends where"),
     (lambda text: text + "}\n", "where the end of the file was expected"),
     (lambda text: text.replace('"A1" : 0;', '"A1" : @;', 1), "cannot read '@"),
 ])

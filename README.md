@@ -30,10 +30,10 @@ The commands themselves are:
 |---|---|
 | `bidex defects CELL --opens --shorts --r-short 1k,10k` | `build/defects/CELL.csv` |
 | `bidex switch CELL` | `build/switch/CELL.txt` |
-| `bidex matrix CELL [--r-short 1k,10k] [--model spice\|linear]` | `build/matrix/CELL.txt` and `CELL.json`, and `CELL.udfm` with the SPICE model; a sequential cell gets its matrix over sequences (`doc/sequential.md`) |
+| `bidex matrix CELL [--r-short 1k,10k] [--model spice\|linear] [--capture 10ns]` | `build/matrix/CELL.txt` and `CELL.json`, and `CELL.udfm` with the SPICE model; a sequential cell gets its matrix over sequences (`doc/sequential.md`) |
 | `bidex ecsm CELL --corner typ [--constraints whole\|corners]` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
 | `bidex library cells.txt --corner typ [--constraints whole\|corners]` | `build/lib/typ/bidex_typ.lib`; a cell with an `ff` or `latch` group in the shipped Liberty is characterised as a sequential cell (`doc/sequential.md`) |
-| `bidex qa CELLS.txt --ref shipped [--delay-margin 10%]` | `build/qa/CELL.md`, `CELL_hist.png` and `summary.md`, with the matrices and UDFM files of every cell; it needs the cell models of a `bidex library` run on the same cells |
+| `bidex qa CELLS.txt --ref shipped [--delay-margin 10%] [--capture 10ns]` | `build/qa/CELL.md`, `CELL_hist.png` and `summary.md`, with the matrices and UDFM files of every cell; it needs the cell models of a `bidex library` run on the same cells |
 | `bidex paths LIB --chains sta/chain_sample.v [sta/chain_release.v] [sta/register_path.v]` | `build/paths/report.md`, each chain's arrival in OpenSTA against ngspice, within 10 %; a chain between two flip-flops is timed from the clock edge, with OpenSTA's setup check beside it |
 | `bidex map LIB` | `build/synth/DESIGN/DESIGN_mapped.v` and `build/synth/report.md`: the comparator and the counter of `synth/` mapped onto the library with `dfflibmap` and `abc`, the comparator proved equal to its RTL by SAT and the counter by temporal induction, whose depth the report gives |
 | `bidex bench cells.txt` | `doc/benchmark.md`, the times of `bidex library` and `bidex qa` afresh and from the cache; `make bench` runs it, alone on the machine |

@@ -22,11 +22,35 @@ Pin stuck-at faults come from the function string of the shipped Liberty, two pe
 
 `--model linear` replaces ngspice with the toy model of "Example: one short, three behaviours", with R_n = 1, R_p = 2 and the threshold at one half, solved by nodal analysis.
 
+## Pattern pairs
+
+A defect whose static row is empty but which floats the output (Z) or depends on its state somewhere needs a pattern pair, as in "Cell-aware test" ("Static and two-cycle faults"). `bidex/pairs.py` settles those defects by transients.
+
+- The candidate pairs (p1, p2) of a defect are those where p2 is a Z or state-dependent entry and p1 a clean read of the complement of the good value at p2, so that a floating output would hold the wrong value.
+- One deck per (defect, resistance) holds a copy of the defective cell for each candidate, each with its own PWL sources (`spice/pattern_pairs.sp`). Every input switches from p1 to p2 at 1 ns over the full ramp of the grid's second slew (0.0966 ns), and the output and every gate net are read the capture time after that. Opens and stuck-on devices run once and stand for every resistance.
+- The capture time is `--capture` (10 ns by default, at most 1 us) and the matrix's first line prints it beside the resistances. The 1 GOhm open and the junction leakage discharge a floating output over microseconds, so 10 ns reads the held value, while charge sharing with the internal nets that p2 switches shows in the transient.
+- A pair entry reads as a static entry does, with the same marginal band. The pair row is the set of candidates whose output at p2 is wrong.
+- A deck whose result holds a different number of copies than its candidate list has stops the command, and so does a candidate that is not two different patterns of the cell.
+
+A transition fault on an input (slow to rise, slow to fall) holds the pin at its p1 level during p2. Its pair set is every (p1, p2) in which the pin makes that transition and the output at p2 then differs from the good value. Each defect that needs a pair falls in one of three classes:
+
+| class after pairs | rule |
+|---|---|
+| pair covered | the pair row is not empty and a transition fault's non-empty pair set lies inside it |
+| pair target | the pair row is not empty and no transition fault covers it, a two-cycle cell-aware target |
+| never wrong | no pair detects it (IDDQ only, or a delay defect) |
+
+The static class "needs a pair" stays in the matrix and the summary, and the pair class refines it. Rows are merged on the static row, the floating entries and the pair row together.
+
+`tests/cases/nand2_open_pair.toml` holds the NAND2 exercise. With the PMOS gated by A open (`open MP0`), only 11 drives Y low before 01, so the pair row is {(11, 01)}. The slow-to-fall fault of A has the pair set {(10, 01), (11, 01)}, which is not inside that row, so the open is a pair target.
+
+With `--model linear` a pair is read without a transient: gate nets and an output that float at p2 keep their p1 values, and the rest is solved at p2 as before.
+
 ## Cell-aware fault model
 
-`bidex matrix` also writes `build/matrix/CELL.udfm` in the user-defined fault model style that ATPG tools read. Each uncovered row at each resistance becomes one `Fault`, named by the defects merged into it and the resistance, and each pattern of the row becomes one `Test` whose `Conditions` set the inputs and whose `StaticFault` gives the faulty output value.
+`bidex matrix` also writes `build/matrix/CELL.udfm` in the user-defined fault model style that ATPG tools read. Each uncovered row at each resistance becomes one `Fault`, named by the defects merged into it and the resistance, and each pattern of the row becomes one `Test` whose `Conditions` set the inputs and whose `StaticFault` gives the faulty output value. Each pair target becomes a `Fault` of two-cycle tests, one per pair of its row: each input's condition holds its p1 and p2 bits (`"A" : 10;`), the output is observed at p2, and the file's properties give the capture time.
 
-`bidex qa` reads every exported file back and runs each test again for each defect that the fault stands for. The second run is a plain operating point of the defective cell with the inputs at the stated values, with no `.nodeset`, in a deck of its own (`spice/udfm_check.sp`). An uncovered row holds no state-dependent entry, so both starting states of the matrix deck agree and a plain operating point must find the same value. A test whose output reads otherwise fails the command.
+`bidex qa` reads every exported file back and runs each test again for each defect that the fault stands for. The second run is a plain operating point of the defective cell with the inputs at the stated values, with no `.nodeset`, in a deck of its own (`spice/udfm_check.sp`). An uncovered row holds no state-dependent entry, so both starting states of the matrix deck agree and a plain operating point must find the same value. A two-cycle test runs in a deck of its own with a single copy of the cell (`spice/pair_check.sp`), read at the capture time. A fault that mixes tests of one and two cycles is refused, and a test whose output reads otherwise fails the command.
 
 ## Findings
 
@@ -34,7 +58,8 @@ Pin stuck-at faults come from the function string of the shipped Liberty, two pe
 
 | section | holds |
 |---|---|
-| cell-aware targets | uncovered rows per resistance with their patterns and faulty outputs, and the re-simulation of the UDFM file |
+| cell-aware targets | uncovered rows per resistance with their patterns and faulty outputs, and the re-simulation of the static tests of the UDFM file |
+| two-cycle targets | per resistance the count of each pair class, the pair targets with their pairs and faulty outputs at p2, and the re-simulation of the two-cycle tests |
 | delay defects | defects with a correct static row whose delay moves past the margin, with the arc, point, resistance, good and defective delay, shift and settled level |
 | weak drive | finger opens of the output devices, with their delay and slew shift |
 | arcs against the shipped tables | every arc's delay and slew at the kit's own points against the shipped tables, the arcs outside the 25 % plain-netlist bound with their worst entry, arcs found on one side only, and a histogram of all errors as text and as `build/qa/CELL_hist.png` |

@@ -96,7 +96,7 @@ The clear comes first so that the flip-flop starts from a known state under ever
 
 - One transient deck runs each (defect, resistance), with one copy of the cell and its own PWL sources per sequence. Opens and stuck-on devices run once and stand for every resistance. The good cell runs first, and it must load every starting state and give the outputs of its `ff` or `latch` group after every sequence, or the run stops.
 - An entry is an output after a sequence. It reads 1 at or above VDD/2 and carries the marginal band of the combinational matrix over the output and every net that drives a gate.
-- The largest step is 19.7 ps. The reads are levels a frame after the last edge, and a 10 ps step gave the same reads of sg13g2_dfrbp_1 in twice the time.
+- The largest step is 19.7 ps, because the reads are levels a frame after the last edge. We reran both whole matrices of commit 1837c46 with the step halved to 9.85 ps: none of the 8,424 reads changed, the largest voltage moved by 47 mV (sg13g2_dfrbp_1) and 11 mV (sg13g2_dlhq_1), and the flip-flop's 405 decks took 1,536 s of ngspice time.
 
 ### Pin faults and classes
 
