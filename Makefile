@@ -2,6 +2,7 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 CORNER ?= typ
+RELEASE_CORNERS := typ fast slow
 CELLS ?= cells.txt
 CONSTRAINTS ?= whole
 JOBS ?= $(shell nproc)
@@ -29,7 +30,7 @@ library: setup
 	$(BIN)/bidex --jobs $(JOBS) library $(CELLS) --corner $(CORNER) --constraints $(CONSTRAINTS)
 
 qa: setup
-	$(BIN)/bidex --jobs $(JOBS) qa $(CELLS)
+	$(BIN)/bidex --jobs $(JOBS) qa $(CELLS) --corner $(CORNER)
 
 # Run alone on the machine, because other work would show as lost pool efficiency.
 bench: setup
@@ -38,13 +39,20 @@ bench: setup
 signoff: library
 	signoff run signoff/bidex.toml
 
+# A corner left out whole has no library, so its paths and mapping are passed over and its pending row is checked.
 release: setup
 	rm -rf build/lib build/ecsm
-	$(BIN)/bidex --jobs $(JOBS) library cells.txt --corner typ --constraints whole
-	$(BIN)/bidex --jobs $(JOBS) qa cells.txt
-	$(BIN)/bidex --jobs $(JOBS) paths build/lib/typ/bidex_typ.lib --chains sta/chain_sample.v sta/chain_release.v sta/register_path.v
-	$(BIN)/bidex map build/lib/typ/bidex_typ.lib
-	$(BIN)/bidex pending --corner typ
+	for corner in $(RELEASE_CORNERS); do \
+	  $(BIN)/bidex --jobs $(JOBS) library cells.txt --corner $$corner --constraints whole || exit 1; done
+	$(BIN)/bidex --jobs $(JOBS) qa cells.txt --corner $(shell echo $(RELEASE_CORNERS) | tr ' ' ',')
+	for corner in $(RELEASE_CORNERS); do \
+	  lib=build/lib/$$corner/bidex_$$corner.lib; \
+	  if [ -f $$lib ]; then \
+	    $(BIN)/bidex --jobs $(JOBS) paths $$lib --corner $$corner \
+	      --chains sta/chain_sample.v sta/chain_release.v sta/register_path.v || exit 1; \
+	    $(BIN)/bidex map $$lib --corner $$corner || exit 1; \
+	  fi; \
+	  $(BIN)/bidex pending --corner $$corner || exit 1; done
 	mkdir -p build
 	signoff run signoff/bidex.toml --release | tee build/signoff_release.txt
 	verdict=$$(tail -n 1 build/signoff_release.txt); \

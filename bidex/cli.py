@@ -94,6 +94,7 @@ def _parser():
     matrix.add_argument("--model", choices=("spice", "linear"), default="spice")
     matrix.add_argument("--capture", type=capture_argument, default=10e-9,
                         help="time after the p2 edge at which a pattern pair is read (10ns)")
+    matrix.add_argument("--corner", default="typ")
 
     ecsm = command("ecsm", "good-cell arc runs over the grid")
     ecsm.add_argument("cell")
@@ -115,6 +116,7 @@ def _parser():
                     help="delay or slew shift in percent past which a defect is a finding (10%% or 10)")
     qa.add_argument("--capture", type=capture_argument, default=10e-9,
                     help="time after the p2 edge at which a pattern pair is read (10ns)")
+    qa.add_argument("--corner", default="typ", help="a corner, or corners separated by commas (typ,fast,slow)")
 
     bench = command("bench", "time bidex library and bidex qa afresh and from the cache")
     bench.add_argument("cells", type=Path)
@@ -134,9 +136,11 @@ def _parser():
     paths = command("paths", "time the chains of sta/ in OpenSTA against ngspice")
     paths.add_argument("library", type=Path)
     paths.add_argument("--chains", nargs="+", type=Path, required=True)
+    paths.add_argument("--corner", default="typ", help="the corner of the library, whose models the chains run with")
 
     mapping = command("map", "map synth/comparator.v onto a Liberty with Yosys and prove it equal to the RTL")
     mapping.add_argument("library", type=Path)
+    mapping.add_argument("--corner", default="typ", help="the corner of the library, which names the report's folder")
     return parser
 
 

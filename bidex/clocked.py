@@ -270,7 +270,7 @@ class ClockedDecks:
         vdd = self.corner.vdd
         ramp = ramp_time(slew * 1e-9)
         start = event_start(load)
-        step = offset_step(slew * 1e-9)
+        step = offset_step(slew * 1e-9, self.corner)
         stop = stop_time(slew, load, timed)
         crossings = []
         if timed:

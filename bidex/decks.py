@@ -41,11 +41,11 @@ def exact_number(value):
     return format(Decimal(text).normalize(), "f")
 
 
-def offset_step(slew):
+def offset_step(slew, corner=None):
     """The largest step of a sequential cell's run, 1.5 % under the grid rule. ngspice stopped sg13g2_dfrbp_1 runs
     with 'timestep too small' where a source corner or the stop time fell on a whole or half multiple of the
     largest step, and passed the same runs with the step 1.5 % shorter."""
-    return float(f"{time_step(slew) * 0.985:.6g}")
+    return float(f"{time_step(slew, corner) * 0.985:.6g}")
 
 
 def whole_deck(name):
@@ -58,8 +58,10 @@ def ramp_end(slew):
     return T_START + slew / 0.6
 
 
-def time_step(slew):
-    return min(slew / STEP_DIVISOR, STEP_CAP)
+def time_step(slew, corner=None):
+    """The largest step of a run, from the input slew and the corner's divisor."""
+    divisor = STEP_DIVISOR if corner is None else corner.step_divisor
+    return min(slew / divisor, STEP_CAP)
 
 
 # RESULT FILES

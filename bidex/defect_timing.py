@@ -113,7 +113,7 @@ def timing_deck(kit, cell, corner, defect, resistance, points, crossings):
             measures.append(f"meas tran {name} when v({cell.output})={level * vdd:.6g} {point.edge}=1")
         runs.append(block.substitute(
             index=index, edge=point.edge, load=f"{point.load:.9g}p", alters="\n".join(alters),
-            step=f"{time_step(point.slew * 1e-9):.6g}", stop=f"{point.stop:.9g}", pin=arc.pin,
+            step=f"{time_step(point.slew * 1e-9, corner):.6g}", stop=f"{point.stop:.9g}", pin=arc.pin,
             v_mid=f"{vdd / 2:.6g}", input_edge=input_edge, crossings="\n".join(measures), crossing_names=names,
             output=cell.output))
     what = "no defect" if defect is None else defect.name + ("" if resistance is None else f" at {resistance:g} Ohm")

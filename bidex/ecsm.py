@@ -75,7 +75,7 @@ class ArcDecks:
         """One tran per point, with the models loaded once."""
         blocks = []
         for index, point in enumerate(points):
-            run_step = (step or time_step(point.slew * 1e-9)) / refinement
+            run_step = (step or time_step(point.slew * 1e-9, self.corner)) / refinement
             blocks.append(self._block(arc, index, point, run_step))
         return Template(self._head(arc)).substitute(runs="\n".join(blocks))
 
@@ -289,7 +289,7 @@ def input_power_deck(kit, cell, corner, toggle, slews, load):
         end = ramp_end(slew * 1e-9)
         runs.append(block.substitute(
             index=index, edge=edge, v_start=f"{v_start:g}", v_end=f"{v_end:g}", t_start=f"{T_START:.9g}",
-            t_end=f"{end:.9g}", step=f"{time_step(slew * 1e-9):.6g}", stop=f"{end + INPUT_POWER_SETTLE:.9g}",
+            t_end=f"{end:.9g}", step=f"{time_step(slew * 1e-9, corner):.6g}", stop=f"{end + INPUT_POWER_SETTLE:.9g}",
             pin=toggle.pin, v_mid=f"{vdd / 2:.6g}", output=cell.output))
     side = "\n".join(f"v{name} {name} 0 {vdd if value else 0:g}" for name, value in toggle.side)
     return head.substitute(cell=cell.name, pin=toggle.pin, when=toggle.when(), corner=corner.name,

@@ -18,11 +18,22 @@ class Corner:
     temp: float
     section: str
     liberty: str
+    step_divisor: int = 20
 
 
 CORNERS = {
     "typ": Corner("typ", "tt", 1.2, 25.0, "mos_tt", "sg13g2_stdcell_typ_1p20V_25C.lib"),
+    # The fast corner's output edges are shorter than the typical ones, and at slew / 20 the sg13g2_inv_1 fall
+    # transition at the smallest grid point lay 0.72 % from a run ten times finer, so its runs take slew / 40.
+    "fast": Corner("fast", "ff", 1.32, -40.0, "mos_ff", "sg13g2_stdcell_fast_1p32V_m40C.lib", 40),
+    "slow": Corner("slow", "ss", 1.08, 125.0, "mos_ss", "sg13g2_stdcell_slow_1p08V_125C.lib"),
 }
+
+def corner(name):
+    if name not in CORNERS:
+        raise KitError(f"unknown corner {name!r}; bidex knows {', '.join(CORNERS)}")
+    return CORNERS[name]
+
 
 REFINED_LOADS = (0.003, 0.006, 0.012)
 REFINED_REFERENCE = 0.3
@@ -134,9 +145,7 @@ class Kit:
         return self.root.parent
 
     def corner(self, name):
-        if name not in CORNERS:
-            raise KitError(f"unknown corner {name!r}; bidex knows {', '.join(CORNERS)}")
-        return CORNERS[name]
+        return corner(name)
 
     def liberty_path(self, corner):
         path = self.liberty_dir / self.corner(corner).liberty

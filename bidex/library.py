@@ -1,19 +1,24 @@
 import json
+import statistics
 import sys
 import time
 from pathlib import Path
 
 from bidex.clocked import characterise_clocked
 from bidex.ecsm import characterise, characterise_cells
-from bidex.errors import LibertyError
+from bidex.errors import BidexError, LibertyError
 from bidex.files import write_atomic
 from bidex.kit import liberty_numbers, read_cell_list
 from bidex.liberty import is_clocked, liberty_text
-from bidex.pending import arc_key, cell_key
-from bidex.playback import play_cell, play_clocked, receiver_capacitance, report
+from bidex.pending import arc_key, cell_key, corner_key
+from bidex.playback import RECEIVER, play_cell, play_clocked, receiver_capacitance, report
 from bidex.pool import Pool
 from bidex.runs import run_line
 from bidex.sequential import is_sequential, sequential_cell
+from bidex.shipped import arc_errors
+
+# The plan's bound on the median error against the kit's tables, that of an extracted netlist.
+KIT_MEDIAN_BOUND_PCT = 10.0
 
 
 # CELL FILES
@@ -162,6 +167,47 @@ def cell_misses(model, played):
     return misses
 
 
+def corner_misses(corner, names, passed, left_out, errors):
+    """Why a whole corner is left out, each with its error: the receiving inverter missing from it, or the median
+    of the errors of the written combinational arcs against the kit's tables of that corner past the bound."""
+    misses = []
+    if RECEIVER in names and RECEIVER not in [model.cell for model in passed]:
+        figures = [item["error"] for item in left_out if item["kind"] == "cell" and item["cell"] == RECEIVER]
+        misses.append((figures[0] if figures else "no figure",
+                       f"{RECEIVER} is left out at {corner}, and Yosys needs the inverter to map"))
+    if not errors:
+        raise BidexError(f"corner {corner}: no arc of the written cells was compared with the kit's tables")
+    median = statistics.median(abs(error) for error in errors)
+    if median > KIT_MEDIAN_BOUND_PCT:
+        misses.append((f"{median:.1f} %", f"the kit median of {len(errors)} delays and slews is {median:.1f} %, "
+                       f"past {KIT_MEDIAN_BOUND_PCT:g} %"))
+    return misses
+
+
+def select(corner, names, models, played, errors):
+    """The models the library holds, the left-out items, and whether the whole corner is left out. errors gives
+    a written model's arc errors against the kit's tables, and an empty list for a sequential cell."""
+    left_out, passed = [], []
+    for model in models:
+        for entry in model.heldout["arcs"]:
+            if entry["arc"] in model.heldout.get("omitted", []):
+                left_out.append(arc_left_out(model, corner, entry))
+        misses = cell_misses(model, played[model.cell])
+        if misses:
+            left_out.append(cell_left_out(model, corner, misses))
+        else:
+            passed.append(model)
+    whole = corner_misses(corner, names, passed, left_out, [error for model in passed for error in errors(model)])
+    if whole:
+        left_out.append(corner_left_out(corner, whole))
+    return passed, left_out, bool(whole)
+
+
+def corner_left_out(corner, misses):
+    return {"kind": "corner", "key": corner_key(corner), "cell": "", "arc": "", "error": misses[0][0],
+            "reason": "; ".join(text for _, text in misses)}
+
+
 def cell_left_out(model, corner, misses):
     worst = max(misses, key=lambda miss: abs(miss[0]))
     return {"kind": "cell", "key": cell_key(model.cell, corner), "cell": model.cell, "arc": "",
@@ -171,6 +217,7 @@ def cell_left_out(model, corner, misses):
 # COMMANDS
 
 def ecsm_command(kit, args):
+    kit.corner(args.corner)
     pool = Pool(kit, args.build, args.jobs)
     if is_sequential(kit, args.cell, args.corner):
         cell = sequential_cell(kit, args.cell, args.corner)
@@ -205,26 +252,24 @@ def library_command(kit, args):
                  run_line(f"bidex library {args.cells} --corner {args.corner} --constraints {args.constraints} --jobs {args.jobs}") + "\n\n" + report([result for results in played.values() for result in results], receiver))
 
     # LEFT OUT
-    left_out = []
-    passed = []
-    for model in models:
-        for entry in model.heldout["arcs"]:
-            if entry["arc"] in model.heldout.get("omitted", []):
-                left_out.append(arc_left_out(model, corner.name, entry))
-        misses = cell_misses(model, played[model.cell])
-        if misses:
-            left_out.append(cell_left_out(model, corner.name, misses))
-        else:
-            passed.append(model)
+    def errors(model):
+        return [] if model.cell in clocked else [entry.error for entry in arc_errors(kit, model, corner.name)]
+
+    passed, left_out, whole = select(corner.name, names, models, played, errors)
+    folder = Path(args.build) / "lib" / corner.name
+    path = folder / f"bidex_{corner.name}.lib"
     for item in left_out:
         print(f"bidex: {item['key']} is left out of the library: {item['reason']}", file=sys.stderr)
-    folder = Path(args.build) / "lib" / corner.name
     write_atomic(folder / f"bidex_{corner.name}.leftout.json",
                  json.dumps({"corner": corner.name, "cells": [model.cell for model in models],
                              "left_out": left_out}, indent=1) + "\n")
     write_atomic(folder / f"bidex_{corner.name}.heldout.md", run_line(f"bidex library {args.cells} --corner {args.corner} --constraints {args.constraints} --jobs {args.jobs}") + "\n\n" + held_out_report(kit, corner.name, models, left_out))
+    if whole:
+        # Remove an older library of this corner, because nothing downstream may read it.
+        path.unlink(missing_ok=True)
+        print(f"bidex: corner {corner.name} is left out, so {path} is not written", file=sys.stderr)
+        return
     runs = f"{len(passed)} cells, {pool.decks_run} decks run and {pool.cache_hits} from the cache"
-    path = folder / f"bidex_{corner.name}.lib"
     write_atomic(path, liberty_text(kit.header(corner.name), corner, passed, runs))
     print(f"{path}: {len(passed)} of {len(models)} cells in {time.time() - start:.0f} s; {pool.summary()}",
           file=sys.stderr)

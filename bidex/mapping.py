@@ -11,7 +11,7 @@ from pathlib import Path
 
 from bidex.errors import BidexError
 from bidex.files import write_atomic
-from bidex.kit import read_liberty
+from bidex.kit import corner, read_liberty
 from bidex.runs import run_line
 
 SYNTH = Path(__file__).resolve().parent.parent / "synth"
@@ -347,7 +347,7 @@ def report_text(command, library, mappings):
 
 
 def map_command(kit, args):
-    synth = Path(args.build) / "synth"
+    synth = Path(args.build) / "synth" / corner(args.corner).name
     report = synth / "report.md"
     report.unlink(missing_ok=True)
     mappings = []
@@ -358,5 +358,5 @@ def map_command(kit, args):
         counts = ", ".join(f"{mapping.counts[name]} {name}" for name in sorted(mapping.counts))
         depth = f" at depth {mapping.depth}" if mapping.depth else ""
         print(f"bidex: {design} maps onto {counts}; {mapping.proof}{depth}", file=sys.stderr)
-    write_atomic(report, report_text(f"bidex map {args.library}", args.library, mappings))
+    write_atomic(report, report_text(f"bidex map {args.library} --corner {args.corner}", args.library, mappings))
     print(f"bidex: mapping report in {report}", file=sys.stderr)

@@ -96,6 +96,7 @@ class Matrix:
     capture: float = CAPTURE
     transitions: list = field(default_factory=list)
     pair_entries: dict = field(default_factory=dict)
+    corner: str = "typ"
 
     def counts(self, resistance):
         return class_counts(self.rows[resistance])
@@ -115,7 +116,8 @@ class Matrix:
 
     def to_json(self):
         return {
-            "cell": self.cell, "inputs": self.inputs, "model": self.model, "resistances": list(self.resistances),
+            "cell": self.cell, "corner": self.corner, "inputs": self.inputs, "model": self.model,
+            "resistances": list(self.resistances),
             "good": self.good, "switch": self.switch,
             "faults": [{"name": fault.name, "row": sorted(fault.row)} for fault in self.faults],
             "entries": {name: {str(r): {p: e.to_json() for p, e in es.items()} for r, es in by_r.items()}
@@ -131,7 +133,8 @@ class Matrix:
         }
 
 
-def build_matrix(cell, defects, table, resolved, faults, resistances, model, pairs=None, capture=CAPTURE):
+def build_matrix(cell, defects, table, resolved, faults, resistances, model, pairs=None, capture=CAPTURE,
+                 corner="typ"):
     """The static matrix, and with a pair resolver the pair rows of every defect whose static row is empty but
     which floats or depends on its state somewhere."""
     good = good_values(cell)
@@ -179,7 +182,7 @@ def build_matrix(cell, defects, table, resolved, faults, resistances, model, pai
                 row.pair_cls, row.pair_covering = pair_class(row.pair_row, transitions)
         rows[resistance] = merged
     return Matrix(cell.name, list(cell.inputs), model, tuple(resistances), good, table, entries, faults, rows,
-                  capture, transitions, pair_entries)
+                  capture, transitions, pair_entries, corner)
 
 
 def check_classes(rows, resistances, classes):
@@ -218,7 +221,8 @@ def read_matrix(path):
         pair_entries = {name: {float(r): {tuple(key.split(">")): Entry.from_json(e) for key, e in es.items()}
                                for r, es in by_r.items()} for name, by_r in data["pair_entries"].items()}
         return Matrix(data["cell"], list(data["inputs"]), data["model"], resistances, dict(data["good"]),
-                      dict(data["switch"]), entries, faults, rows, float(data["capture"]), transitions, pair_entries)
+                      dict(data["switch"]), entries, faults, rows, float(data["capture"]), transitions, pair_entries,
+                      str(data["corner"]))
     except (OSError, ValueError, KeyError, TypeError, IndexError, AttributeError) as error:
         raise BidexError(f"{path}: cannot read the matrix: {error}") from None
 
@@ -255,7 +259,7 @@ def format_matrix(cell, matrix):
     else:
         shown += f", capture {capture_text(matrix.capture)}"
     prefix = "" if model == "linear" else "R_short = "
-    lines = [f"{cell.name}: defect detection matrix at {prefix}{shown}, model {model}", ""]
+    lines = [f"{cell.name}: defect detection matrix at {prefix}{shown}, model {model}, corner {matrix.corner}", ""]
     lines.append(format_table(cell, matrix.switch).rstrip())
     lines += ["", "Transition faults, pair sets as (p1, p2)"]
     for fault in matrix.transitions:
@@ -352,23 +356,25 @@ def matrix_for(kit, cell, resistances, model, pool=None, corner="typ", capture=C
         return {name: {r: found[name][r if by_name[name].kind == "short" else next(iter(by_r))] for r in by_r}
                 for name, by_r in wanted.items()}
 
-    return build_matrix(cell, defects, table, resolved, faults, resistances, model, pairs, capture)
+    return build_matrix(cell, defects, table, resolved, faults, resistances, model, pairs, capture, corner)
 
 
 def write_matrix(cell, matrix, build):
-    """The printed matrix, its JSON and, for the SPICE model, the cell-aware fault model of its uncovered rows."""
-    folder = Path(build) / "matrix"
+    """The printed matrix, its JSON and, for the SPICE model, the cell-aware fault model of its uncovered rows and
+    pair targets, in the folder of the matrix's corner."""
+    folder = Path(build) / "matrix" / matrix.corner
     text = format_matrix(cell, matrix)
     write_atomic(folder / f"{cell.name}.txt", text)
     write_atomic(folder / f"{cell.name}.json", json.dumps(matrix.to_json(), indent=1) + "\n")
     if matrix.model == "spice":
-        write_atomic(folder / f"{cell.name}.udfm", udfm_text(matrix, cell.output, "bidex_typ"))
+        write_atomic(folder / f"{cell.name}.udfm", udfm_text(matrix, cell.output, f"bidex_{matrix.corner}"))
     return text
 
 
 def matrix_command(kit, args):
-    cell = kit.cell(args.cell)
+    corner = kit.corner(args.corner).name
+    cell = kit.cell(args.cell, corner)
     pool = Pool(kit, args.build, args.jobs) if args.model == "spice" else None
-    matrix = matrix_for(kit, cell, args.r_short, args.model, pool, capture=args.capture)
+    matrix = matrix_for(kit, cell, args.r_short, args.model, pool, corner, args.capture)
     sys.stdout.write(write_matrix(cell, matrix, args.build))
-    print(f"bidex: {cell.name}: matrix written to {Path(args.build) / 'matrix'}", file=sys.stderr)
+    print(f"bidex: {cell.name}: matrix written to {Path(args.build) / 'matrix' / corner}", file=sys.stderr)

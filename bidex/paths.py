@@ -297,7 +297,7 @@ def chain_deck(kit, timed, corner, slew_ns=SLEW_NS, load_pf=LOAD_PF):
         start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
         runs.append(block.substitute(
             index=index, input_edge=edge, output_edge=timed.output_edge(edge), v_start=f"{start:g}",
-            v_end=f"{end:g}", t_start=f"{T_START:.9g}", t_end=f"{ramp_end(slew):.9g}", step=f"{time_step(slew):.6g}",
+            v_end=f"{end:g}", t_start=f"{T_START:.9g}", t_end=f"{ramp_end(slew):.9g}", step=f"{time_step(slew, corner):.6g}",
             stop=f"{ramp_end(slew) + WINDOW:.9g}", input=timed.input, output=timed.output, v_mid=f"{vdd / 2:g}"))
     return head.substitute(chain=timed.name, input=timed.input, output=timed.output, corner=corner.name,
                            models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
@@ -452,8 +452,8 @@ def report(results, timed_chains, library, command):
 
 
 def paths_command(kit, args):
-    corner = kit.corner(CORNER)
-    folder = Path(args.build) / "paths"
+    corner = kit.corner(args.corner)
+    folder = Path(args.build) / "paths" / corner.name
     start = time.time()
     chains = [read_chain(path) for path in args.chains]
     registers = [check_register_chain(kit, chain, corner.name) for chain in chains
@@ -484,7 +484,7 @@ def paths_command(kit, args):
                           spice[timed.name][edge]) for timed in timed_chains for edge in EDGES]
     results += [PathResult(register.name, edge, register.capture_edge(edge), checks[register.name][edge][0],
                            spice[register.name][edge]) for register in registers for edge in EDGES]
-    command = f"bidex paths {args.library} --chains {' '.join(str(path) for path in args.chains)}"
+    command = f"bidex paths {args.library} --chains {' '.join(str(path) for path in args.chains)} --corner {corner.name}"
     text = report(results, timed_chains, args.library, command) + register_report(registers, checks)
     out = folder / "report.md"
     write_atomic(out, text)
@@ -621,7 +621,7 @@ def register_deck(kit, register, corner, slew_ns=SLEW_NS, load_pf=LOAD_PF):
         runs.append(block.substitute(
             index=index, launch_edge=edge, capture_edge=register.capture_edge(edge),
             clock_pwl=" ".join(f"{t:.9g} {v:g}" for t, v in clock), data_pwl=" ".join(f"{t:.9g} {v:g}" for t, v in data),
-            step=f"{offset_step(slew):.6g}", stop=f"{middle + WINDOW:.9g}", clock=register.clock, v_mid=f"{vdd / 2:g}",
+            step=f"{offset_step(slew, corner):.6g}", stop=f"{middle + WINDOW:.9g}", clock=register.clock, v_mid=f"{vdd / 2:g}",
             t_from="1e-09", capture_data=register.middle.output))
     return head.substitute(chain=register.name, launch=register.launch.name, capture=register.capture.name,
                            corner=corner.name, models=kit.models, section=corner.section, netlist=kit.spice,

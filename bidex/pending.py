@@ -12,6 +12,7 @@ ARC_KEY = re.compile(r"^arc:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/(?P<pin>\w+)
                      r"(?P<kind>unconditional(?:_positive_unate|_negative_unate)?|rising_edge|falling_edge|clear|"
                      r"preset)$")
 CELL_KEY = re.compile(r"^[\w*]+:liberty:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/present$")
+CORNER_KEY = re.compile(r"^[\w*]+:liberty:(?P<corner>\w+)/present$")
 
 
 def arc_key(cell, corner, pin, output, sense, label):
@@ -21,6 +22,10 @@ def arc_key(cell, corner, pin, output, sense, label):
 
 def cell_key(cell, corner):
     return f"bidex*:liberty:{cell}/{corner}/present"
+
+
+def corner_key(corner):
+    return f"bidex*:liberty:{corner}/present"
 
 
 def read_pending(path):
@@ -111,7 +116,11 @@ def pending_problems(corner, cells, left_out, rows, held):
             problems.append(f"{item['key']} is left out with {item['error']}, which its pending row "
                             f"(line {lines}) does not state")
 
+    whole = any(item["kind"] == "corner" for item in left_out)
     for number, key, _ in rows:
+        match = CORNER_KEY.match(key)
+        if match and match["corner"] == corner and not whole:
+            problems.append(f"pending line {number}: {key} names the {corner} library, which this run wrote")
         arc = ARC_KEY.match(key)
         cell = CELL_KEY.match(key)
         match = arc or cell
@@ -130,7 +139,9 @@ def pending_command(kit, args):
     name, cells, left_out = read_left_out(folder / f"bidex_{corner.name}.leftout.json")
     if name != corner.name:
         raise BidexError(f"{folder}: the left-out list is of corner {name}, not {corner.name}")
-    held = library_arcs(folder / f"bidex_{corner.name}.lib")
+    # A corner left out whole has no library, and its row must stand like any other left-out item.
+    whole = [item for item in left_out if item["kind"] == "corner"]
+    held = {} if whole else library_arcs(folder / f"bidex_{corner.name}.lib")
     problems = pending_problems(corner.name, cells, left_out, read_pending(args.pending), held)
     for problem in problems:
         print(f"bidex: {problem}", file=sys.stderr)

@@ -124,7 +124,7 @@ def receiver_capacitance(kit, corner, pool):
         start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
         runs.append(block.substitute(index=index, edge=edge, v_start=f"{start:g}", v_end=f"{end:g}",
                                      t_start=f"{T_START:.9g}", t_end=f"{ramp_end(slew):.9g}",
-                                     step=f"{time_step(slew):.6g}", stop="2e-09"))
+                                     step=f"{time_step(slew, corner):.6g}", stop="2e-09"))
     text = head.substitute(corner=corner.name, models=kit.models, section=corner.section, netlist=kit.spice,
                            temp=f"{corner.temp:g}", vdd=f"{vdd:g}", receiver_load=f"{RECEIVER_LOAD:g}p",
                            runs="\n".join(runs))
@@ -179,7 +179,7 @@ def playback_deck(kit, cell, corner, record, points):
         runs.append(block.substitute(
             index=index, edge=point.edge, c_ext=f"{point.external:.9g}p", v_start=f"{start:g}", v_end=f"{end:g}",
             t_start=f"{T_START:.9g}", t_end=f"{ramp_end(slew):.9g}",
-            pwl=" ".join(f"{t:.9g} {v:.6g}" for t, v in pwl), step=f"{time_step(slew):.6g}", stop=f"{stop:.9g}",
+            pwl=" ".join(f"{t:.9g} {v:.6g}" for t, v in pwl), step=f"{time_step(slew, corner):.6g}", stop=f"{stop:.9g}",
             pin=record.pin, v_mid=f"{vdd / 2:g}", input_edge=input_edge,
             receiver_edge="fall" if point.edge == "rise" else "rise"))
     return head.substitute(cell=cell.name, pin=record.pin, when=record.when, corner=corner.name, models=kit.models,
@@ -346,7 +346,7 @@ def clocked_playback_deck(kit, cell, corner, output, arc, record, points):
         runs.append(block.substitute(
             index=index, edge=point.edge, c_ext=f"{point.external:.9g}p",
             alters="\n".join(line.strip() for line in waves.lines()),
-            pwl=" ".join(f"{t:.9g} {v:.6g}" for t, v in pwl), step=f"{offset_step(slew):.6g}", stop=f"{stop:.9g}",
+            pwl=" ".join(f"{t:.9g} {v:.6g}" for t, v in pwl), step=f"{offset_step(slew, corner):.6g}", stop=f"{stop:.9g}",
             pin=arc.pin, v_mid=f"{vdd / 2:g}", input_edge=input_edge, t_window=repr(start),
             receiver_edge="fall" if point.edge == "rise" else "rise"))
     return head.substitute(cell=cell.name, what=f"{arc.pin} to {output} ({arc.timing_type})", corner=corner.name,

@@ -148,7 +148,7 @@ def claim_section(cell, misses):
 
 def findings_text(cell, matrix, checks, misses, run, timing, margin_pct, shipped_lines):
     good, timed, found = timing
-    lines = [f"# Findings for {cell.name}", "", run, "",
+    lines = [f"# Findings for {cell.name} at {matrix.corner}", "", run, "",
              f"Resistances: {', '.join(resistance_text(r, matrix.model) for r in matrix.resistances)}. "
              f"Delay margin: {margin_pct:g} %. Patterns are written in the order {' '.join(cell.inputs)}.", ""]
     lines += targets_section(cell, matrix, checks) + [""]
@@ -243,7 +243,7 @@ def cost_text(cost):
 
 
 def sequence_findings_text(cell, matrix, checks, run, cost):
-    lines = [f"# Findings for {cell.name}", "", run, "",
+    lines = [f"# Findings for {cell.name} at {matrix.corner}", "", run, "",
              f"Resistances: {', '.join(resistance_text(r, matrix.model) for r in matrix.resistances)}. "
              f"Rows are over sequences; {sequence_key(cell)}. An entry names the sequence and the output read wrong. "
              f"The matrix took {cost_text(cost)}.", ""]
@@ -273,8 +273,8 @@ def sequence_summary(results):
     return lines
 
 
-def summary_text(results, run, margin_pct, sequential=()):
-    lines = ["# Findings summary", "", run, "", f"Delay margin: {margin_pct:g} %.", "",
+def summary_text(results, run, margin_pct, sequential=(), moved=None, corners=(), corner="typ"):
+    lines = [f"# Findings summary at {corner}", "", run, "", f"Delay margin: {margin_pct:g} %.", "",
              "| cell | resistance | " + " | ".join(CLASSES) + " | " + " | ".join(f"needs a pair: {name}" for name in PAIR_CLASSES) +
              " | marginal | state-dependent | UDFM tests agreeing | claim misses | delay defects | weak drive | "
              f"arcs outside {BOUND_PCT:g} % of the kit |",
@@ -295,6 +295,10 @@ def summary_text(results, run, margin_pct, sequential=()):
     lines += sequence_summary(sequential)
     if sequential:
         lines += ["", NOT_BUILT]
+    if moved and len(corners) > 1:
+        lines += ["", f"Classes that differ between {', '.join(corner.name for corner in corners)}, counted per defect "
+                  "and resistance:", "", "| cell | classes that differ |", "|---|---|"]
+        lines += [f"| {name} | {count} |" for name, count in moved.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -328,29 +332,71 @@ def check_models(kit, corner, names, models, command):
         raise BidexError("the cell models do not fit this run: " + "; ".join(problems) + f". Run `{command}` first")
 
 
-def qa_command(kit, args):
-    listed = read_cell_list(args.cells)
-    corner = kit.corner("typ")
+def corner_names(kit, text):
+    names = [name.strip() for name in str(text).split(",")]
+    for name in names:
+        kit.corner(name)
+    if len(set(names)) != len(names):
+        raise BidexError(f"corners {text!r} name a corner twice")
+    return names
+
+
+def class_label(row):
+    return f"needs a pair, {row.pair_cls}" if row.cls == "needs a pair" else row.cls
+
+
+def class_moves(by_corner):
+    """(defect, resistance, class at each corner) wherever the corners of one cell disagree."""
+    corners = list(by_corner)
+    first = by_corner[corners[0]]
+    moves = []
+    for resistance in first.resistances:
+        classes = {}
+        for corner, matrix in by_corner.items():
+            if resistance not in matrix.resistances:
+                raise BidexError(f"cell {matrix.cell}: the {corner} matrix has no rows at {resistance:g} Ohm")
+            for row in matrix.rows[resistance]:
+                for defect in row.defects:
+                    classes.setdefault(defect, {})[corner] = class_label(row)
+        for defect, found in classes.items():
+            if set(found) != set(corners):
+                raise BidexError(f"cell {first.cell}: {defect} is missing from the matrix at "
+                                 f"{', '.join(sorted(set(corners) - set(found)))}")
+            if len(set(found.values())) > 1:
+                moves.append((defect, resistance, found))
+    return moves
+
+
+def corners_section(name, by_corner):
+    lines = ["## Classes across corners", ""]
+    corners = list(by_corner)
+    if len(corners) == 1:
+        return lines + [f"This run built the matrix at {corners[0]} only, so no class is compared across corners."]
+    moves = class_moves(by_corner)
+    first = by_corner[corners[0]]
+    count = sum(len(row.defects) for row in first.rows[first.resistances[0]]) * len(first.resistances)
+    lines.append(f"The matrices of {', '.join(corners)} from this run were compared. {len(moves)} of {count} "
+                 f"classes of {name}, one per defect and resistance, differ between corners.")
+    if moves:
+        lines += ["", "| defect | resistance | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+        lines += [f"| {defect} | {resistance_text(resistance, first.model)} | "
+                  + " | ".join(found[corner] for corner in corners) + " |" for defect, resistance, found in moves]
+    return lines
+
+
+def qa_corner(kit, args, corner, listed, pool, run):
+    """Matrices, findings text and UDFM checks of every listed cell at one corner."""
     clocked = [name for name in listed if is_sequential(kit, name, corner.name)]
     names = [name for name in listed if name not in clocked]
-    folder = Path(args.build) / "qa"
+    folder = Path(args.build) / "qa" / corner.name
+    matrices = Path(args.build) / "matrix" / corner.name
     margin = args.delay_margin
-    run = run_line(f"bidex qa {args.cells} --ref {args.ref} --delay-margin {margin:g}% --capture "
-                   f"{capture_text(args.capture).replace(' ', '')} --jobs {args.jobs}")
-    # The arcs are compared from the cell models of the library run, so they are checked before any deck runs.
-    models = {name: Path(args.build) / "ecsm" / corner.name / f"{name}.json" for name in names}
-    check_models(kit, corner.name, listed, models,
-                 f"bidex --build {args.build} library {args.cells} --corner {corner.name}")
-    pool = Pool(kit, args.build, args.jobs)
-
-    start = time.time()
-    results = []
+    results, sequential, texts = [], [], {}
     for name in names:
-        cell = kit.cell(name)
-        matrix = matrix_for(kit, cell, args.r_short, "spice", pool, capture=args.capture)
+        cell = kit.cell(name, corner.name)
+        matrix = matrix_for(kit, cell, args.r_short, "spice", pool, corner.name, args.capture)
         write_matrix(cell, matrix, args.build)
-        path = Path(args.build) / "matrix" / f"{cell.name}.udfm"
-        faults = read_udfm(path).get(cell.name, {})
+        faults = read_udfm(matrices / f"{cell.name}.udfm").get(cell.name, {})
         checks = resimulate(kit, cell, corner, faults, defect_list(cell, r_short=matrix.resistances),
                             matrix.resistances, pool, matrix.capture)
         misses = claim_misses(cell, matrix.switch)
@@ -358,39 +404,70 @@ def qa_command(kit, args):
         timing = (good, timed, shifts(good, timed, ("delay", "transition")))
 
         # ARCS AGAINST THE SHIPPED TABLES
-        model = read_model(models[name])
+        model = read_model(Path(args.build) / "ecsm" / corner.name / f"{name}.json")
         errors = arc_errors(kit, model, corner.name)
         png = folder / f"{cell.name}_hist.png"
         write_histogram_png(errors, png)
         shipped_lines = section(errors, BOUND_PCT, png.name, unmatched_arcs(kit, model, corner.name))
         outside = len(outside_bound(errors, BOUND_PCT))
 
-        write_atomic(folder / f"{cell.name}.md",
-                     findings_text(cell, matrix, checks, misses, run, timing, margin, shipped_lines))
+        texts[cell.name] = (matrix, findings_text(cell, matrix, checks, misses, run, timing, margin, shipped_lines))
         results.append((cell, matrix, checks, misses, timing, outside))
-        print(f"bidex: {cell.name}: findings written to {folder / (cell.name + '.md')}", file=sys.stderr)
+
     # SEQUENTIAL CELLS
-    sequential = []
     for name in clocked:
         cell = sequential_cell(kit, name, corner.name)
         before = (pool.decks_run, pool.cache_hits, pool.ngspice_seconds)
         matrix = sequence_matrix_for(kit, cell, args.r_short, pool, corner.name)
         cost = (pool.decks_run - before[0], pool.cache_hits - before[1], pool.ngspice_seconds - before[2])
         write_sequence_matrix(cell, matrix, args.build)
-        faults = read_udfm(Path(args.build) / "matrix" / f"{cell.name}.udfm").get(cell.name, {})
+        faults = read_udfm(matrices / f"{cell.name}.udfm").get(cell.name, {})
         checks = resimulate_sequences(kit, cell, corner, faults, defect_list(cell, r_short=matrix.resistances),
                                       matrix.resistances, pool)
-        write_atomic(folder / f"{cell.name}.md", sequence_findings_text(cell, matrix, checks, run, cost))
+        texts[cell.name] = (matrix, sequence_findings_text(cell, matrix, checks, run, cost))
         sequential.append((cell, matrix, checks, cost))
-        print(f"bidex: {cell.name}: findings written to {folder / (cell.name + '.md')}", file=sys.stderr)
+    return results, sequential, texts
 
-    write_atomic(folder / "summary.md", summary_text(results, run, margin, sequential))
-    print(f"{folder / 'summary.md'}: {len(results)} cells in {time.time() - start:.0f} s; {pool.summary()}",
-          file=sys.stderr)
-    wrong = [(cell.name, f"{check.defect} at {check.pattern}", check) for cell, _, checks, _, _, _ in results
-             for check in checks if not check.agrees]
-    wrong += [(cell.name, f"{check.defect}, {check.frames}, {check.output}", check) for cell, _, checks, _ in sequential
-              for check in checks if not check.agrees]
+
+def qa_command(kit, args):
+    listed = read_cell_list(args.cells)
+    corners = [kit.corner(name) for name in corner_names(kit, args.corner)]
+    margin = args.delay_margin
+    run = run_line(f"bidex qa {args.cells} --ref {args.ref} --delay-margin {margin:g}% --capture "
+                   f"{capture_text(args.capture).replace(' ', '')} --corner {','.join(c.name for c in corners)} "
+                   f"--jobs {args.jobs}")
+    # The arcs are compared from the cell models of the library run, so they are checked before any deck runs.
+    for corner in corners:
+        names = [name for name in listed if not is_sequential(kit, name, corner.name)]
+        models = {name: Path(args.build) / "ecsm" / corner.name / f"{name}.json" for name in names}
+        check_models(kit, corner.name, listed, models,
+                     f"bidex --build {args.build} library {args.cells} --corner {corner.name}")
+    pool = Pool(kit, args.build, args.jobs)
+
+    start = time.time()
+    done = {corner.name: qa_corner(kit, args, corner, listed, pool, run) for corner in corners}
+
+    # FINDINGS WITH THE CLASSES ACROSS CORNERS
+    moved = {}
+    for corner in corners:
+        results, sequential, texts = done[corner.name]
+        folder = Path(args.build) / "qa" / corner.name
+        for name, (matrix, text) in texts.items():
+            by_corner = {other.name: done[other.name][2][name][0] for other in corners}
+            moved[name] = len(class_moves(by_corner)) if len(corners) > 1 else None
+            write_atomic(folder / f"{name}.md", text + "\n" + "\n".join(corners_section(name, by_corner)) + "\n")
+            print(f"bidex: {name}: findings written to {folder / (name + '.md')}", file=sys.stderr)
+        write_atomic(folder / "summary.md", summary_text(results, run, margin, sequential, moved, corners, corner.name))
+    print(f"{Path(args.build) / 'qa'}: {len(listed)} cells at {len(corners)} corners in {time.time() - start:.0f} s; "
+          f"{pool.summary()}", file=sys.stderr)
+
+    wrong = []
+    for corner in corners:
+        results, sequential, _ = done[corner.name]
+        wrong += [(f"{cell.name} at {corner.name}", f"{check.defect} at {check.pattern}", check)
+                  for cell, _, checks, _, _, _ in results for check in checks if not check.agrees]
+        wrong += [(f"{cell.name} at {corner.name}", f"{check.defect}, {check.frames}, {check.output}", check)
+                  for cell, _, checks, _ in sequential for check in checks if not check.agrees]
     if wrong:
-        listed = "; ".join(f"{name} {where} reads {check.read}" for name, where, check in wrong)
-        raise BidexError(f"{len(wrong)} UDFM tests disagree with their re-simulation: {listed}")
+        text = "; ".join(f"{name} {where} reads {check.read}" for name, where, check in wrong)
+        raise BidexError(f"{len(wrong)} UDFM tests disagree with their re-simulation: {text}")

@@ -389,6 +389,7 @@ class SequenceMatrix:
     faults: list
     rows: dict
     model: str = "spice"
+    corner: str = "typ"
 
     def counts(self, resistance):
         counts = dict.fromkeys(CLASSES, 0)
@@ -402,7 +403,7 @@ class SequenceMatrix:
 
     def to_json(self):
         return {
-            "cell": self.cell, "kind": "sequences", "inputs": self.inputs, "outputs": self.outputs,
+            "cell": self.cell, "kind": "sequences", "corner": self.corner, "inputs": self.inputs, "outputs": self.outputs,
             "resistances": list(self.resistances), "good": self.good,
             "faults": [{"name": fault.name, "row": sorted(map(list, fault.row))} for fault in self.faults],
             "entries": {name: {str(r): {s: {o: e.to_json() for o, e in by_o.items()} for s, by_o in es.items()}
@@ -462,7 +463,7 @@ def sequence_matrix(kit, cell, corner_name, defects, resistances, pool):
             loading.setdefault(defect.name, {})[value] = reached
     rows = build_rows(cell, entries, loading, good, faults, resistances)
     return SequenceMatrix(cell.name, data_inputs(cell), list(cell.outputs), tuple(resistances), good, entries,
-                          loading, faults, rows)
+                          loading, faults, rows, corner=corner.name)
 
 
 def read_sequence_matrix(path):
@@ -486,7 +487,7 @@ def read_sequence_matrix(path):
                                           list(item["covering"])) for item in items]
         check_classes(rows, resistances, CLASSES)
         return SequenceMatrix(data["cell"], list(data["inputs"]), list(data["outputs"]), resistances,
-                              dict(data["good"]), entries, loading, faults, rows)
+                              dict(data["good"]), entries, loading, faults, rows, corner=str(data["corner"]))
     except (OSError, ValueError, KeyError, TypeError, IndexError, AttributeError) as error:
         raise BidexError(f"{path}: cannot read the matrix over sequences: {error}") from None
 
@@ -502,7 +503,8 @@ def sequence_key(cell):
 def format_sequence_matrix(cell, matrix):
     shown = ", ".join(resistance_text(r, "spice") for r in matrix.resistances)
     columns = [sequence.text for sequence in sequences(cell)]
-    lines = [f"{cell.name}: defect detection matrix over sequences at R_short = {shown}, model spice",
+    lines = [f"{cell.name}: defect detection matrix over sequences at R_short = {shown}, model spice, "
+             f"corner {matrix.corner}",
              f"Read after the frames; {sequence_key(cell)}.", ""]
     lines.append("Pin stuck-at faults, rows as sequence:output")
     for fault in matrix.faults:
@@ -640,22 +642,24 @@ def sequence_matrix_for(kit, cell, resistances, pool, corner="typ"):
 
 
 def write_sequence_matrix(cell, matrix, build):
-    folder = Path(build) / "matrix"
+    folder = Path(build) / "matrix" / matrix.corner
     text = format_sequence_matrix(cell, matrix)
     write_atomic(folder / f"{cell.name}.txt", text)
     write_atomic(folder / f"{cell.name}.json", json.dumps(matrix.to_json(), indent=1) + "\n")
-    write_atomic(folder / f"{cell.name}.udfm", sequence_udfm_text(cell, matrix, "bidex_typ"))
+    write_atomic(folder / f"{cell.name}.udfm", sequence_udfm_text(cell, matrix, f"bidex_{matrix.corner}"))
     return text
 
 
 def matrix_command(kit, args):
     """bidex matrix for either kind of cell: a cell with an ff or latch group gets its matrix over sequences."""
-    if not is_sequential(kit, args.cell):
+    if not is_sequential(kit, args.cell, kit.corner(args.corner).name):
         return combinational_matrix_command(kit, args)
     if args.model != "spice":
         raise BidexError(f"cell {args.cell}: a sequential cell's matrix is built with ngspice only, not --model "
                          f"{args.model}, because its rows are read from transients")
-    cell = sequential_cell(kit, args.cell)
-    matrix = sequence_matrix_for(kit, cell, args.r_short, Pool(kit, args.build, args.jobs))
+    corner = kit.corner(args.corner).name
+    cell = sequential_cell(kit, args.cell, corner)
+    matrix = sequence_matrix_for(kit, cell, args.r_short, Pool(kit, args.build, args.jobs), corner)
     sys.stdout.write(write_sequence_matrix(cell, matrix, args.build))
-    print(f"bidex: {cell.name}: matrix over sequences written to {Path(args.build) / 'matrix'}", file=sys.stderr)
+    print(f"bidex: {cell.name}: matrix over sequences written to {Path(args.build) / 'matrix' / corner}",
+          file=sys.stderr)

@@ -129,3 +129,15 @@ def test_a_changed_fault_fails(key):
     sample = [dict(entry) for entry in release]
     sample[-1][key] += " "
     assert fault_differences(sample, release) == [f"{release[-1]['name']}: {key} differs"]
+
+
+def test_the_corner_sample_is_the_locked_corner_cells():
+    sample = cell_list(ROOT / "cells_ci_corners.txt")
+    locked = locked_cells(ROOT / "signoff" / "bidex_ci_corners.limits.toml")
+    assert sample_problems(sample, locked, cell_list(RELEASE)) == []
+
+
+def test_the_release_configuration_holds_every_corner_of_the_corner_sample():
+    corners = {corner["name"] for corner in read_toml(RELEASE_CONFIGURATION).get("corner", [])}
+    locked = {corner["name"] for corner in read_toml(ROOT / "signoff" / "bidex_ci_corners.limits.toml")["corner"]}
+    assert locked <= corners

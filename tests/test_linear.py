@@ -271,7 +271,7 @@ def test_the_printed_matrix_names_its_resistances_and_counts(aoi22, tmp_path):
     from bidex.cli import main
 
     assert main(["--build", str(tmp_path), "matrix", "sg13g2_a22oi_1", "--model", "linear", "--r-short", "0.5"]) == 0
-    text = (tmp_path / "matrix" / "sg13g2_a22oi_1.txt").read_text()
+    text = (tmp_path / "matrix" / "typ" / "sg13g2_a22oi_1.txt").read_text()
     assert text.splitlines()[0].startswith("sg13g2_a22oi_1: defect detection matrix at R_s = 0.5")
     assert "counts: 14 covered, 4 uncovered, 8 needs a pair, 4 never wrong" in text
-    assert (tmp_path / "matrix" / "sg13g2_a22oi_1.json").is_file()
+    assert (tmp_path / "matrix" / "typ" / "sg13g2_a22oi_1.json").is_file()

@@ -55,9 +55,9 @@ def test_the_test_liberty_says_it_is_written_for_the_mapping_tests_only():
 
 def test_the_comparator_maps_onto_cells_of_the_library_and_is_proved(tmp_path):
     library = copied_library(tmp_path)
-    map_command(None, Namespace(library=library, build=tmp_path / "build"))
+    map_command(None, Namespace(library=library, build=tmp_path / "build", corner="typ"))
 
-    folder = tmp_path / "build" / "synth" / "comparator"
+    folder = tmp_path / "build" / "synth" / "typ" / "comparator"
     counts = netlist_cells(folder / "comparator_mapped.v")
     assert set(counts) <= NAMES
     assert counts.get("sg13g2_xnor2_1", 0) >= 1
@@ -65,7 +65,7 @@ def test_the_comparator_maps_onto_cells_of_the_library_and_is_proved(tmp_path):
 
     text = (folder.parent / "report.md").read_text()
     report = text.split("## synth/counter.v")[0].splitlines()
-    assert report[0].startswith(f"Written by `bidex map {library}` ")
+    assert report[0].startswith(f"Written by `bidex map {library} --corner typ` ")
     rows = dict(re.findall(r"^\| (sg13g2_\w+) \| (\d+) \|", "\n".join(report), flags=re.MULTILINE))
     assert {name: int(count) for name, count in rows.items()} == counts
     assert f"| total | {sum(counts.values())} |" in "\n".join(report)
@@ -136,8 +136,8 @@ def test_statistics_with_an_internal_cell_fail(mapped):
 def test_a_library_without_an_inverter_or_a_buffer_fails_before_yosys_runs(tmp_path, cell, message):
     library = copied_library(tmp_path, without=[cell])
     with pytest.raises(BidexError, match=message):
-        map_command(None, Namespace(library=library, build=tmp_path / "build"))
-    assert not (tmp_path / "build" / "synth" / "comparator" / "map.log").exists()
+        map_command(None, Namespace(library=library, build=tmp_path / "build", corner="typ"))
+    assert not (tmp_path / "build" / "synth" / "typ" / "comparator" / "map.log").exists()
 
 
 @pytest.mark.parametrize("area", [None, '"large"', "nan"])
@@ -150,8 +150,8 @@ def test_a_cell_without_an_area_fails_naming_it_before_yosys_runs(tmp_path, area
     library = tmp_path / "cells.lib"
     library.write_text(text[:line] + replaced + text[end:])
     with pytest.raises(BidexError, match=r"no area for sg13g2_nand2_1,"):
-        map_command(None, Namespace(library=library, build=tmp_path / "build"))
-    assert not (tmp_path / "build" / "synth" / "comparator" / "map.log").exists()
+        map_command(None, Namespace(library=library, build=tmp_path / "build", corner="typ"))
+    assert not (tmp_path / "build" / "synth" / "typ" / "comparator" / "map.log").exists()
 
 
 def test_statistics_without_the_area_of_a_cell_fail_naming_it(mapped):
@@ -164,7 +164,7 @@ def test_statistics_without_the_area_of_a_cell_fail_naming_it(mapped):
 
 def test_a_missing_library_fails(tmp_path):
     with pytest.raises(BidexError, match="Liberty not found"):
-        map_command(None, Namespace(library=tmp_path / "absent.lib", build=tmp_path / "build"))
+        map_command(None, Namespace(library=tmp_path / "absent.lib", build=tmp_path / "build", corner="typ"))
 
 
 # YOSYS OUTPUT
@@ -219,21 +219,21 @@ def test_garbled_yosys_output_fails_the_command(mapped, tmp_path, monkeypatch):
     garbled.write_text(last_statistics((folder / "map.log").read_text(), lambda block: block[:len(block) // 2]))
     fake_yosys(tmp_path, monkeypatch, f"cat '{garbled}'")
     with pytest.raises(BidexError, match="cannot parse the yosys statistics"):
-        map_command(None, Namespace(library=library, build=tmp_path / "build"))
+        map_command(None, Namespace(library=library, build=tmp_path / "build", corner="typ"))
 
 
 def test_a_failing_yosys_fails_with_its_error(mapped, tmp_path, monkeypatch):
     library, _, _ = mapped
     fake_yosys(tmp_path, monkeypatch, "echo 'ERROR: ABC failed with status B'\nexit 1")
     with pytest.raises(BidexError, match=r"map.tcl failed with status 1 \(ERROR: ABC failed with status B\)"):
-        map_command(None, Namespace(library=library, build=tmp_path / "build"))
+        map_command(None, Namespace(library=library, build=tmp_path / "build", corner="typ"))
 
 
 def test_a_machine_without_yosys_fails(mapped, tmp_path, monkeypatch):
     library, _, _ = mapped
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BidexError, match="yosys is not on PATH"):
-        map_command(None, Namespace(library=library, build=tmp_path / "build"))
+        map_command(None, Namespace(library=library, build=tmp_path / "build", corner="typ"))
 
 
 # SEQUENTIAL DESIGN
@@ -248,11 +248,11 @@ def counter(tmp_path_factory):
 
 def test_the_counter_maps_onto_the_flip_flop_and_is_proved_at_a_stated_depth(tmp_path):
     library = copied_library(tmp_path)
-    map_command(None, Namespace(library=library, build=tmp_path / "build"))
-    folder = tmp_path / "build" / "synth" / "counter"
+    map_command(None, Namespace(library=library, build=tmp_path / "build", corner="typ"))
+    folder = tmp_path / "build" / "synth" / "typ" / "counter"
     counts = netlist_cells(folder / "counter_mapped.v", "counter")
     assert counts["sg13g2_dfrbp_1"] == 4 and set(counts) <= NAMES
-    report = (tmp_path / "build" / "synth" / "report.md").read_text().split("## synth/counter.v")[1]
+    report = (tmp_path / "build" / "synth" / "typ" / "report.md").read_text().split("## synth/counter.v")[1]
     depth = int(re.search(r"Induction closed at depth (\d+) of at most 12", report).group(1))
     assert 1 <= depth <= 12 and "    Induction step proven: SUCCESS!" in report
 

@@ -109,15 +109,15 @@ def test_nand2_case_pair_row_and_class(nand2_matrix):
 
 def test_matrix_first_line_gives_the_capture(nand2, nand2_matrix, tmp_path):
     text = write_matrix(nand2, nand2_matrix, tmp_path)
-    assert text.splitlines()[0].endswith("R_short = 1 kOhm, 10 kOhm, capture 10 ns, model spice")
-    again = read_matrix(tmp_path / "matrix" / "sg13g2_nand2_1.json")
+    assert text.splitlines()[0].endswith("R_short = 1 kOhm, 10 kOhm, capture 10 ns, model spice, corner typ")
+    again = read_matrix(tmp_path / "matrix" / "typ" / "sg13g2_nand2_1.json")
     assert again.defect_class("open MP0", 1e3).pair_row == {("11", "01")}
     assert again.capture == CAPTURE
 
 
 def test_pair_targets_export_and_resimulate(kit, nand2, nand2_matrix, tmp_path):
     write_matrix(nand2, nand2_matrix, tmp_path)
-    faults = read_udfm(tmp_path / "matrix" / "sg13g2_nand2_1.udfm")["sg13g2_nand2_1"]
+    faults = read_udfm(tmp_path / "matrix" / "typ" / "sg13g2_nand2_1.udfm")["sg13g2_nand2_1"]
     conditions, outputs = faults["open MP0 at 1k"][0]
     assert conditions == {"A": "10", "B": "11"} and outputs == {"Y": "0"}
     pool = Pool(kit, tmp_path / "build", jobs=2, quiet=True)

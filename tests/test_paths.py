@@ -193,12 +193,12 @@ def test_a_garbled_or_warning_report_fails(kit, tmp_path, text, message):
 
 def test_a_cell_missing_from_the_library_fails_at_link(kit, tmp_path, inverter_library):
     args = Namespace(library=inverter_library, chains=[chain_file(tmp_path, TWO_STAGES)], build=tmp_path / "build",
-                     jobs=1)
+                     jobs=1, corner="typ")
     with pytest.raises(BidexError, match="OpenSTA cannot link sg13g2_nand2_1: not in the library"):
         paths_command(kit, args)
-    log = (tmp_path / "build" / "paths" / "two_stages.sta.log").read_text()
+    log = (tmp_path / "build" / "paths" / "typ" / "two_stages.sta.log").read_text()
     assert "link_design two_stages failed" in log
-    assert not (tmp_path / "build" / "paths" / "report.md").exists()
+    assert not (tmp_path / "build" / "paths" / "typ" / "report.md").exists()
 
 
 def test_a_liberty_warning_fails(kit, tmp_path, inverter_library):
@@ -233,11 +233,12 @@ def test_a_one_stage_arrival_is_the_table_interpolated_by_hand(kit, tmp_path, in
 
 def test_a_path_that_misses_fails_the_command_and_stands_in_the_report(kit, tmp_path):
     slow = write_cell_library(kit, inverter_model(scale=3.0), tmp_path / "slow")
-    args = Namespace(library=slow, chains=[chain_file(tmp_path, ONE_STAGE)], build=tmp_path / "build", jobs=1)
+    args = Namespace(library=slow, chains=[chain_file(tmp_path, ONE_STAGE)], build=tmp_path / "build", jobs=1,
+                     corner="typ")
     with pytest.raises(BidexError, match="of 2 timed paths miss 10 %"):
         paths_command(kit, args)
-    lines = (tmp_path / "build" / "paths" / "report.md").read_text().splitlines()
-    assert lines[0].startswith(f"Written by `bidex paths {slow} --chains {args.chains[0]}`")
+    lines = (tmp_path / "build" / "paths" / "typ" / "report.md").read_text().splitlines()
+    assert lines[0].startswith(f"Written by `bidex paths {slow} --chains {args.chains[0]} --corner typ`")
     assert lines[2] == "| chain | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error | bound | result |"
     row = r"\| one_stage \| {} \| {} \| {} \| 0\.\d{{4}} \| \+\d+\.\d\d % \| 10 % \| miss \|"
     assert re.fullmatch(row.format("rise", "fall", r"0\.2337"), lines[4])

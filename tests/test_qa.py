@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # The matrix over sequences is not built, so the sequential cells of cells.txt are left out here.
 CELLS = [name for name in read_cell_list(ROOT / "cells.txt") if not is_sequential(Kit(), name)]
 SECTIONS = ("## Cell-aware targets", "## Two-cycle targets", "## Delay defects", "## Weak drive", "## Arcs against the shipped tables",
-            "## Switch-level claim")
+            "## Switch-level claim", "## Classes across corners")
 
 
 QA_CELLS = ("sg13g2_inv_1", "sg13g2_buf_8")
@@ -84,7 +84,7 @@ def second_count(data):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_merged_rows_and_classes_agree_with_a_second_count(qa_build, name):
-    path = qa_build / "matrix" / f"{name}.json"
+    path = qa_build / "matrix" / "typ" / f"{name}.json"
     matrix = read_matrix(path)
     again = second_count(json.loads(path.read_text()))
     for resistance in matrix.resistances:
@@ -94,13 +94,13 @@ def test_merged_rows_and_classes_agree_with_a_second_count(qa_build, name):
 
 @pytest.mark.parametrize("name", QA_CELLS)
 def test_every_findings_file_has_every_section_and_its_udfm_file(qa_build, name):
-    text = (qa_build / "qa" / f"{name}.md").read_text()
+    text = (qa_build / "qa" / "typ" / f"{name}.md").read_text()
     positions = [text.index(section) for section in SECTIONS]
     assert positions == sorted(positions)
     pending = (ROOT / "signoff" / "pending").read_text()
     for row in re.findall(r"The pending row `([^`]+)` stands for it", text):
         assert re.search(rf"^{re.escape(row)}\s", pending, re.MULTILINE), f"{name}: no pending row {row}"
-    assert (qa_build / "matrix" / f"{name}.udfm").is_file()
+    assert (qa_build / "matrix" / "typ" / f"{name}.udfm").is_file()
 
 
 def test_qa_without_the_cell_models_fails_before_any_run(tmp_path, capsys):
@@ -112,27 +112,27 @@ def test_qa_without_the_cell_models_fails_before_any_run(tmp_path, capsys):
 
 
 def test_the_summary_names_every_cell_at_both_resistances(qa_build):
-    text = (qa_build / "qa" / "summary.md").read_text()
+    text = (qa_build / "qa" / "typ" / "summary.md").read_text()
     for name in QA_CELLS:
         assert len(re.findall(rf"^\| {name} \| (1|10) kOhm \|", text, re.MULTILINE)) == 2
-    assert "Delay margin: 10 %." in text and text.startswith("# Findings summary\n\nWritten by `bidex qa ")
+    assert "Delay margin: 10 %." in text and text.startswith("# Findings summary at typ\n\nWritten by `bidex qa ")
 
 
 def test_claim_misses_are_listed(kit, qa_build, record_property):
     found = {}
     for name in CELLS:
-        matrix = read_matrix(qa_build / "matrix" / f"{name}.json")
+        matrix = read_matrix(qa_build / "matrix" / "typ" / f"{name}.json")
         found[name] = len(claim_misses(kit.cell(name), matrix.switch))
     print("\nswitch-level entries outside good, Z and C: " + ", ".join(f"{n} {c}" for n, c in found.items()))
     record_property("claim misses", json.dumps(found))
     assert found["sg13g2_nand2_1"] == 0 and found["sg13g2_a22oi_1"] == 0
-    text = (qa_build / "qa" / "sg13g2_buf_8.md").read_text()
+    text = (qa_build / "qa" / "typ" / "sg13g2_buf_8.md").read_text()
     claim = text[text.index("## Switch-level claim"):]
     assert len(re.findall(r"^\| short X-net1 \| [01] \| X \|$", claim, re.MULTILINE)) == found["sg13g2_buf_8"] == 2
 
 
 def test_the_weak_drive_section_of_buf8_flags_the_slew_of_both_output_devices(qa_build):
-    text = (qa_build / "qa" / "sg13g2_buf_8.md").read_text()
+    text = (qa_build / "qa" / "typ" / "sg13g2_buf_8.md").read_text()
     weak = text[text.index("## Weak drive"):text.index("## Arcs against")]
     assert len(re.findall(r"^\| M[NP]1, 8 fingers \| slew .* \| weak drive \|$", weak, re.MULTILINE)) == 2
 
@@ -140,7 +140,7 @@ def test_the_weak_drive_section_of_buf8_flags_the_slew_of_both_output_devices(qa
 # STATE-DEPENDENT AND MARGINAL ENTRIES
 
 def test_the_bistable_mux2_entry_needs_a_pair_and_is_no_detection(qa_build):
-    matrix = read_matrix(qa_build / "matrix" / "sg13g2_mux2_1.json")
+    matrix = read_matrix(qa_build / "matrix" / "typ" / "sg13g2_mux2_1.json")
     entry = matrix.entries["short X-Sb"][1e3]["100"]
     assert entry.state_dependent
     row = matrix.defect_class("short X-Sb", 1e3)
@@ -148,7 +148,7 @@ def test_the_bistable_mux2_entry_needs_a_pair_and_is_no_detection(qa_build):
 
 
 def test_the_buf8_entry_is_marginal_by_net1_in_the_matrix(qa_build):
-    matrix = read_matrix(qa_build / "matrix" / "sg13g2_buf_8.json")
+    matrix = read_matrix(qa_build / "matrix" / "typ" / "sg13g2_buf_8.json")
     assert "net1" in matrix.entries["short net1-VSS"][1e3]["0"].marginal
 
 
@@ -160,7 +160,7 @@ def test_every_exported_fault_reads_its_stated_output_again(kit, qa_build):
     agreeing = {}
     for name in ("sg13g2_a22oi_1", "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1"):
         cell = kit.cell(name)
-        faults = read_udfm(qa_build / "matrix" / f"{name}.udfm")[name]
+        faults = read_udfm(qa_build / "matrix" / "typ" / f"{name}.udfm")[name]
         checks = resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell), (1e3, 1e4),
                             Pool(kit, qa_build, jobs=os.cpu_count() or 1, quiet=True))
         static = [check for check in checks if not check.pair]
@@ -170,7 +170,7 @@ def test_every_exported_fault_reads_its_stated_output_again(kit, qa_build):
     assert agreeing["sg13g2_a22oi_1"][0] == (6, 6)
     assert all(static[1] > 0 for static, _ in agreeing.values())
     assert agreeing["sg13g2_a22oi_1"][1][1] > 0
-    faults = read_udfm(qa_build / "matrix" / "sg13g2_a22oi_1.udfm")["sg13g2_a22oi_1"]
+    faults = read_udfm(qa_build / "matrix" / "typ" / "sg13g2_a22oi_1.udfm")["sg13g2_a22oi_1"]
     assert [name for name in faults if "net1-net2" in name] == ["short net1-net2 at 1k"]
     assert faults["short net1-net2 at 1k"] == [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"}),
                                               ({"A1": "1", "A2": "0", "B1": "1", "B2": "0"}, {"Y": "0"})]
@@ -181,7 +181,7 @@ def test_a_stated_output_turned_round_is_caught(kit, qa_build, tmp_path):
 
     cell = kit.cell("sg13g2_a22oi_1")
     path = tmp_path / "turned.udfm"
-    text = (qa_build / "matrix" / "sg13g2_a22oi_1.udfm").read_text()
+    text = (qa_build / "matrix" / "typ" / "sg13g2_a22oi_1.udfm").read_text()
     path.write_text(text.replace('StaticFault { "Y" : 0; }', 'StaticFault { "Y" : 1; }', 1))
     faults = read_udfm(path)["sg13g2_a22oi_1"]
     checks = resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell), (1e3, 1e4),

@@ -1,5 +1,6 @@
 import json
 import re
+from types import SimpleNamespace
 
 import pytest
 
@@ -229,6 +230,8 @@ def test_a_miss_in_the_last_round_stops_the_loop_and_fails_the_cell(kit):
 def test_the_library_leaves_out_a_cell_that_misses_after_the_last_round(kit, tmp_path, monkeypatch, capsys):
     pool = SurfacePool(kit, {"sg13g2_inv_1": flat, "sg13g2_nand2_1": knee})
     monkeypatch.setattr(library, "Pool", lambda kit, build, jobs: pool)
+    # The surfaces are not the kit's, so the kit median is given here to keep the corner in.
+    monkeypatch.setattr(library, "arc_errors", lambda kit, model, corner: [SimpleNamespace(error=1.0)])
     cells = tmp_path / "cells.txt"
     cells.write_text("sg13g2_inv_1\nsg13g2_nand2_1\n")
     build = tmp_path / "build"

@@ -27,12 +27,12 @@ def bidex_runs(kit, tmp_path, cell_name, arc_index=0, slew=SLEW, load=LOAD, stop
     return arc, read_runs(text, arc, points, 1.2)
 
 
-def hand_deck(kit, tmp_path, body, measures):
+def hand_deck(kit, tmp_path, body, measures, section="mos_tt", temp=25):
     """A deck written out in full, with its own source shapes and .meas lines, run outside the pool."""
     folder = tmp_path / "hand"
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
-    text = (f"* second simulation\n.lib \"{kit.models}\" mos_tt\n.include \"{kit.spice}\"\n.temp 25\n"
+    text = (f"* second simulation\n.lib \"{kit.models}\" {section}\n.include \"{kit.spice}\"\n.temp {temp}\n"
             f"{body}\n{measures}\n.end\n")
     (folder / "hand.sp").write_text(text)
     environment = dict(os.environ, PDK_ROOT=str(kit.pdk_root), PDK="ihp-sg13g2")

@@ -48,13 +48,13 @@ With `--model linear` a pair is read without a transient: gate nets and an outpu
 
 ## Cell-aware fault model
 
-`bidex matrix` also writes `build/matrix/CELL.udfm` in the user-defined fault model style that ATPG tools read. Each uncovered row at each resistance becomes one `Fault`, named by the defects merged into it and the resistance, and each pattern of the row becomes one `Test` whose `Conditions` set the inputs and whose `StaticFault` gives the faulty output value. Each pair target becomes a `Fault` of two-cycle tests, one per pair of its row: each input's condition holds its p1 and p2 bits (`"A" : 10;`), the output is observed at p2, and the file's properties give the capture time.
+`bidex matrix` also writes `build/matrix/CORNER/CELL.udfm` in the user-defined fault model style that ATPG tools read. Each uncovered row at each resistance becomes one `Fault`, named by the defects merged into it and the resistance, and each pattern of the row becomes one `Test` whose `Conditions` set the inputs and whose `StaticFault` gives the faulty output value. Each pair target becomes a `Fault` of two-cycle tests, one per pair of its row: each input's condition holds its p1 and p2 bits (`"A" : 10;`), the output is observed at p2, and the file's properties give the capture time.
 
 `bidex qa` reads every exported file back and runs each test again for each defect that the fault stands for. The second run is a plain operating point of the defective cell with the inputs at the stated values, with no `.nodeset`, in a deck of its own (`spice/udfm_check.sp`). An uncovered row holds no state-dependent entry, so both starting states of the matrix deck agree and a plain operating point must find the same value. A two-cycle test runs in a deck of its own with a single copy of the cell (`spice/pair_check.sp`), read at the capture time. A fault that mixes tests of one and two cycles is refused, and a test whose output reads otherwise fails the command.
 
 ## Findings
 
-`bidex qa CELLS.txt --ref shipped [--delay-margin 10%]` runs the matrix and the defect timing of every listed cell and writes `build/qa/CELL.md` and `build/qa/summary.md`. It compares the cell models of the library run, so `bidex library` must have run on the same cells first. Each findings file names its run and gives the resistances and the margin at the top, then every section of the plan in this order, even when a section is empty.
+`bidex qa CELLS.txt --ref shipped [--delay-margin 10%]` runs the matrix and the defect timing of every listed cell and writes `build/qa/CORNER/CELL.md` and `build/qa/CORNER/summary.md` at each corner it is given. It compares the cell models of the library run, so `bidex library` must have run on the same cells first. Each findings file names its run and gives the resistances and the margin at the top, then every section of the plan in this order, even when a section is empty.
 
 | section | holds |
 |---|---|
@@ -62,7 +62,8 @@ With `--model linear` a pair is read without a transient: gate nets and an outpu
 | two-cycle targets | per resistance the count of each pair class, the pair targets with their pairs and faulty outputs at p2, and the re-simulation of the two-cycle tests |
 | delay defects | defects with a correct static row whose delay moves past the margin, with the arc, point, resistance, good and defective delay, shift and settled level |
 | weak drive | finger opens of the output devices, with their delay and slew shift |
-| arcs against the shipped tables | every arc's delay and slew at the kit's own points against the shipped tables, the arcs outside the 25 % plain-netlist bound with their worst entry, arcs found on one side only, and a histogram of all errors as text and as `build/qa/CELL_hist.png` |
+| arcs against the shipped tables | every arc's delay and slew at the kit's own points against the shipped tables, the arcs outside the 25 % plain-netlist bound with their worst entry, arcs found on one side only, and a histogram of all errors as text and as `build/qa/CORNER/CELL_hist.png` |
+| classes across corners | each defect and resistance whose class differs between the corners of the run, with the class at each |
 | switch-level claim | every entry that is neither good, Z nor C, with its defect and pattern |
 
 ## Defect timing

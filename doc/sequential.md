@@ -121,7 +121,7 @@ The switch-level labels are evaluated frame by frame, and a net that reaches no 
 
 ### Findings and the fault model
 
-`bidex qa` writes `build/qa/CELL.md` for each sequential cell, with its target rows, the defects whose loading broke, and the switch-level counts. `build/matrix/CELL.udfm` exports every uncovered row, and every broken loading whose row is not empty, as tests of frames: each input gets a string of its level in each frame, and the outputs read wrong after the last frame are the test's static fault. Each test is run again in a deck of its own with a single copy of the cell, and `bidex qa` fails when one reads otherwise.
+`bidex qa` writes `build/qa/CORNER/CELL.md` for each sequential cell, with its target rows, the defects whose loading broke, and the switch-level counts. `build/matrix/CORNER/CELL.udfm` exports every uncovered row, and every broken loading whose row is not empty, as tests of frames: each input gets a string of its level in each frame, and the outputs read wrong after the last frame are the test's static fault. Each test is run again in a deck of its own with a single copy of the cell, and `bidex qa` fails when one reads otherwise.
 
 ## Figures
 
