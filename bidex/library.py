@@ -175,6 +175,8 @@ def corner_misses(corner, names, passed, left_out, errors):
         figures = [item["error"] for item in left_out if item["kind"] == "cell" and item["cell"] == RECEIVER]
         misses.append((figures[0] if figures else "no figure",
                        f"{RECEIVER} is left out at {corner}, and Yosys needs the inverter to map"))
+    if errors is None:
+        return misses
     if not errors:
         raise BidexError(f"corner {corner}: no arc of the written cells was compared with the kit's tables")
     median = statistics.median(abs(error) for error in errors)
@@ -186,7 +188,8 @@ def corner_misses(corner, names, passed, left_out, errors):
 
 def select(corner, names, models, played, errors):
     """The models the library holds, the left-out items, and whether the whole corner is left out. errors gives
-    a written model's arc errors against the kit's tables, and an empty list for a sequential cell."""
+    a written model's arc errors against the kit's tables, or None for a sequential cell, whose arcs the kit
+    median does not count."""
     left_out, passed = [], []
     for model in models:
         for entry in model.heldout["arcs"]:
@@ -197,7 +200,9 @@ def select(corner, names, models, played, errors):
             left_out.append(cell_left_out(model, corner, misses))
         else:
             passed.append(model)
-    whole = corner_misses(corner, names, passed, left_out, [error for model in passed for error in errors(model)])
+    found = [errors(model) for model in passed]
+    counted = [error for item in found if item is not None for error in item]
+    whole = corner_misses(corner, names, passed, left_out, counted if any(item is not None for item in found) else None)
     if whole:
         left_out.append(corner_left_out(corner, whole))
     return passed, left_out, bool(whole)
@@ -253,7 +258,7 @@ def library_command(kit, args):
 
     # LEFT OUT
     def errors(model):
-        return [] if model.cell in clocked else [entry.error for entry in arc_errors(kit, model, corner.name)]
+        return None if model.cell in clocked else [entry.error for entry in arc_errors(kit, model, corner.name)]
 
     passed, left_out, whole = select(corner.name, names, models, played, errors)
     folder = Path(args.build) / "lib" / corner.name

@@ -172,7 +172,7 @@ def settle_frame(switches, sources, held):
         settled = {}
         for node in internal:
             status = _status(sure[node], possible[node])
-            settled[node] = held[node] if status == "Z" else status if status in (0, 1) else status
+            settled[node] = held[node] if status == "Z" else status
         if all(values[node] == settled[node] for node in internal):
             return settled, rail_path
         values.update({node: value if value in (0, 1) else UNKNOWN for node, value in settled.items()})

@@ -144,6 +144,12 @@ def test_a_corner_with_no_compared_arc_fails():
         select("slow", CELLS, [model("sg13g2_inv_1")], {"sg13g2_inv_1": []}, lambda m: [])
 
 
+def test_a_library_of_sequential_cells_alone_has_no_kit_median():
+    flop = model("sg13g2_dfrbp_1")
+    passed, left_out, whole = select("slow", ["sg13g2_dfrbp_1"], [flop], {"sg13g2_dfrbp_1": []}, lambda m: None)
+    assert passed == [flop] and left_out == [] and not whole
+
+
 # CLASSES ACROSS CORNERS
 
 def matrix(corner, classes):
