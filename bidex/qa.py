@@ -146,13 +146,15 @@ def claim_section(cell, misses):
     return lines
 
 
-def findings_text(cell, matrix, checks, misses, run, timing, margin_pct, shipped_lines):
+def findings_text(cell, matrix, checks, misses, run, timing, margin_pct, shipped_lines, costs):
     good, timed, found = timing
     lines = [f"# Findings for {cell.name} at {matrix.corner}", "", run, "",
              f"Resistances: {', '.join(resistance_text(r, matrix.model) for r in matrix.resistances)}. "
              f"Delay margin: {margin_pct:g} %. Patterns are written in the order {' '.join(cell.inputs)}.", ""]
     lines += targets_section(cell, matrix, checks) + [""]
     lines += pair_section(cell, matrix, checks) + [""]
+    lines += [f"The matrix, its pattern pairs included, took {cost_text(costs[0])}, and the re-simulation of its UDFM "
+              f"file {cost_text(costs[1])}.", ""]
     lines += delay_section(cell, timed, found, margin_pct) + [""]
     lines += weak_drive_section(cell, timed, found, margin_pct) + [""]
     lines += shipped_lines + [""]
@@ -237,6 +239,14 @@ def sequence_claim_section(matrix):
     return lines
 
 
+def pool_figures(pool):
+    return pool.decks_run, pool.cache_hits, pool.ngspice_seconds
+
+
+def spent(after, before):
+    return tuple(a - b for a, b in zip(after, before))
+
+
 def cost_text(cost):
     ran, cached, seconds = cost
     return f"{ran} decks run and {cached} from the cache, ngspice {seconds:.0f} s"
@@ -279,7 +289,7 @@ def summary_text(results, run, margin_pct, sequential=(), moved=None, corners=()
              " | marginal | state-dependent | UDFM tests agreeing | claim misses | delay defects | weak drive | "
              f"arcs outside {BOUND_PCT:g} % of the kit |",
              "|---|---|" + "---|" * (len(CLASSES) + len(PAIR_CLASSES)) + "---|---|---|---|---|---|---|"]
-    for cell, matrix, checks, misses, timing, outside in results:
+    for cell, matrix, checks, misses, timing, outside, _ in results:
         agreeing = f"{sum(check.agrees for check in checks)} of {len(checks)}"
         found = timing[2]
         delay = len(past_margin([s for s in found if s.target.defect.kind != "finger_open"], margin_pct))
@@ -292,6 +302,10 @@ def summary_text(results, run, margin_pct, sequential=(), moved=None, corners=()
                          + " | ".join(str(counts[name]) for name in CLASSES) + " | "
                          + " | ".join(str(pairs[name]) for name in PAIR_CLASSES)
                          + f" | {marginal} | {dependent} | {agreeing} | {len(misses)} | {delay} | {weak} | {outside} |")
+    if results:
+        lines.append("")
+        lines += [f"The matrix of {cell.name}, its pattern pairs included, took {cost_text(costs[0])}, and the "
+                  f"re-simulation of its UDFM file {cost_text(costs[1])}." for cell, *_, costs in results]
     lines += sequence_summary(sequential)
     if sequential:
         lines += ["", NOT_BUILT]
@@ -394,11 +408,14 @@ def qa_corner(kit, args, corner, listed, pool, run):
     results, sequential, texts = [], [], {}
     for name in names:
         cell = kit.cell(name, corner.name)
+        before = pool_figures(pool)
         matrix = matrix_for(kit, cell, args.r_short, "spice", pool, corner.name, args.capture)
         write_matrix(cell, matrix, args.build)
+        between = pool_figures(pool)
         faults = read_udfm(matrices / f"{cell.name}.udfm").get(cell.name, {})
         checks = resimulate(kit, cell, corner, faults, defect_list(cell, r_short=matrix.resistances),
                             matrix.resistances, pool, matrix.capture)
+        costs = (spent(between, before), spent(pool_figures(pool), between))
         misses = claim_misses(cell, matrix.switch)
         good, timed = time_targets(kit, cell, corner, targets(cell, matrix), pool)
         timing = (good, timed, shifts(good, timed, ("delay", "transition")))
@@ -411,15 +428,16 @@ def qa_corner(kit, args, corner, listed, pool, run):
         shipped_lines = section(errors, BOUND_PCT, png.name, unmatched_arcs(kit, model, corner.name))
         outside = len(outside_bound(errors, BOUND_PCT))
 
-        texts[cell.name] = (matrix, findings_text(cell, matrix, checks, misses, run, timing, margin, shipped_lines))
-        results.append((cell, matrix, checks, misses, timing, outside))
+        texts[cell.name] = (matrix, findings_text(cell, matrix, checks, misses, run, timing, margin, shipped_lines,
+                                                  costs))
+        results.append((cell, matrix, checks, misses, timing, outside, costs))
 
     # SEQUENTIAL CELLS
     for name in clocked:
         cell = sequential_cell(kit, name, corner.name)
-        before = (pool.decks_run, pool.cache_hits, pool.ngspice_seconds)
+        before = pool_figures(pool)
         matrix = sequence_matrix_for(kit, cell, args.r_short, pool, corner.name)
-        cost = (pool.decks_run - before[0], pool.cache_hits - before[1], pool.ngspice_seconds - before[2])
+        cost = spent(pool_figures(pool), before)
         write_sequence_matrix(cell, matrix, args.build)
         faults = read_udfm(matrices / f"{cell.name}.udfm").get(cell.name, {})
         checks = resimulate_sequences(kit, cell, corner, faults, defect_list(cell, r_short=matrix.resistances),
@@ -465,7 +483,7 @@ def qa_command(kit, args):
     for corner in corners:
         results, sequential, _ = done[corner.name]
         wrong += [(f"{cell.name} at {corner.name}", f"{check.defect} at {check.pattern}", check)
-                  for cell, _, checks, _, _, _ in results for check in checks if not check.agrees]
+                  for cell, _, checks, _, _, _, _ in results for check in checks if not check.agrees]
         wrong += [(f"{cell.name} at {corner.name}", f"{check.defect}, {check.frames}, {check.output}", check)
                   for cell, _, checks, _ in sequential for check in checks if not check.agrees]
     if wrong:
