@@ -135,7 +135,7 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - N1
      - high
      - A CI sample with a flip-flop at three corners needs about 100 min on 2 cores against the 60 min limit.
-     - CI builds and signs off a fixed typical sample (``cells_ci.txt``, the cells of the locked ``signoff/bidex_ci.limits.toml``) with every planted fault, and ``make release`` builds every cell of ``cells.txt`` against ``signoff/bidex.toml``. sg13g2_dfrbp_1 is in the sample with its arcs whole and its constraint and pulse-width tables at the first and last index point of each axis (``--constraints corners``), and the release run builds them whole. The fast and slow corners are not built.
+     - CI builds and signs off a fixed typical sample (``cells_ci.txt``, the cells of the locked ``signoff/bidex_ci.limits.toml``) with every planted fault, and ``make release`` builds every cell of ``cells.txt`` against ``signoff/bidex.toml``. sg13g2_dfrbp_1 is in the sample with its arcs whole and its constraint and pulse-width tables at the first and last index point of each axis (``--constraints corners``), and the release run builds them whole. After the typical sample, CI builds sg13g2_inv_1 and sg13g2_nand2_1 at fast and slow and signs them off with ``signoff/bidex_ci_corners.toml``, and the release run builds every cell at the three corners.
      - ``tests/test_ci_sample.py`` (the sample against the locked list, the same faults in both configurations), and the 2-core CI time below
    * - N2
      - medium
@@ -150,8 +150,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - N4
      - medium
      - A library written only when every cell passes would drop a whole corner for one cell.
-     - Not built yet. The pending row ``plan:corners_fast_slow`` stands for it.
-     - none yet
+     - A cell that misses at one corner is left out of that corner's library and listed with its error. A whole corner is left out, with no library written and any older one removed, only when sg13g2_inv_1 is left out there or the median error of its written combinational delays and slews against the kit's file of that corner is past 10 %. Its left-out list then holds ``bidex*:liberty:CORNER/present`` with that figure, and ``bidex pending`` fails until the pending list states it. ``doc/corners.md`` describes the corners.
+     - ``tests/test_corners.py`` (sg13g2_nand2_1 missing at slow and written at fast, sg13g2_inv_1 missing at fast, a kit median at 10 % and just past it, a row for a corner that was written)
    * - N5
      - medium
      - The CI sample lacked sg13g2_buf_8, its own load index and its finger opens, and the plan gave sg13g2_a22oi_1 nine conditional arcs.

@@ -161,15 +161,18 @@ def test_every_exported_fault_reads_its_stated_output_again(kit, qa_build):
     for name in ("sg13g2_a22oi_1", "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1"):
         cell = kit.cell(name)
         faults = read_udfm(qa_build / "matrix" / "typ" / f"{name}.udfm")[name]
-        checks = resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell), (1e3, 1e4),
+        # The two-cycle faults run one deck a test, about 1,500 here, so this test takes the static faults and
+        # one two-cycle fault; bidex qa runs every test of every fault in CI.
+        static = {fault: tests for fault, tests in faults.items() if len(tests[0][0][cell.inputs[0]]) == 1}
+        pair = next(fault for fault, tests in faults.items() if fault not in static)
+        chosen = {**static, pair: faults[pair][:2]}
+        checks = resimulate(kit, cell, kit.corner("typ"), chosen, defect_list(cell), (1e3, 1e4),
                             Pool(kit, qa_build, jobs=os.cpu_count() or 1, quiet=True))
-        static = [check for check in checks if not check.pair]
-        pairs = [check for check in checks if check.pair]
-        agreeing[name] = tuple((sum(check.agrees for check in group), len(group)) for group in (static, pairs))
+        groups = ([check for check in checks if not check.pair], [check for check in checks if check.pair])
+        agreeing[name] = tuple((sum(check.agrees for check in group), len(group)) for group in groups)
     print(f"\nUDFM tests reading their stated output again, static then pairs: {agreeing}")
     assert agreeing["sg13g2_a22oi_1"][0] == (6, 6)
-    assert all(static[1] > 0 for static, _ in agreeing.values())
-    assert agreeing["sg13g2_a22oi_1"][1][1] > 0
+    assert all(static[1] > 0 and pairs[0] == pairs[1] > 0 for static, pairs in agreeing.values())
     faults = read_udfm(qa_build / "matrix" / "typ" / "sg13g2_a22oi_1.udfm")["sg13g2_a22oi_1"]
     assert [name for name in faults if "net1-net2" in name] == ["short net1-net2 at 1k"]
     assert faults["short net1-net2 at 1k"] == [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"}),
@@ -180,13 +183,21 @@ def test_a_stated_output_turned_round_is_caught(kit, qa_build, tmp_path):
     from bidex.defects import defect_list
 
     cell = kit.cell("sg13g2_a22oi_1")
-    path = tmp_path / "turned.udfm"
-    text = (qa_build / "matrix" / "typ" / "sg13g2_a22oi_1.udfm").read_text()
-    path.write_text(text.replace('StaticFault { "Y" : 0; }', 'StaticFault { "Y" : 1; }', 1))
-    faults = read_udfm(path)["sg13g2_a22oi_1"]
-    checks = resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell), (1e3, 1e4),
+    faults = read_udfm(qa_build / "matrix" / "typ" / "sg13g2_a22oi_1.udfm")["sg13g2_a22oi_1"]
+    static = {fault: tests for fault, tests in faults.items() if len(tests[0][0]["A1"]) == 1}
+    pair = next(fault for fault in faults if fault not in static)
+
+    # Turn round the first output of one static fault and of one two-cycle fault
+    def turned(tests):
+        (conditions, outputs), rest = tests[0], tests[1:]
+        return [(conditions, {"Y": str(1 - int(outputs["Y"]))})] + list(rest)
+
+    first = next(iter(static))
+    chosen = {**static, first: turned(static[first]), pair: turned(faults[pair][:2])}
+    checks = resimulate(kit, cell, kit.corner("typ"), chosen, defect_list(cell), (1e3, 1e4),
                         Pool(kit, qa_build, jobs=2, quiet=True))
-    assert [check.agrees for check in checks].count(False) == 1
+    merged = len(pair.rpartition(" at ")[0].split(" + "))
+    assert sorted(check.pair for check in checks if not check.agrees) == [False] + [True] * merged
 
 
 def test_the_export_round_trips_through_the_reader(kit, tmp_path):

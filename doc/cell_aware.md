@@ -107,6 +107,25 @@ The counts below come from `bidex --jobs 6 qa cells.txt` at commit 5d54369 on an
 - The UDFM files of the four cells with uncovered rows hold 39 tests, and all 39 read their stated output again in the re-simulation.
 - The switch claim misses in 50 entries, all X: 40 in sg13g2_mux2_1, 8 in sg13g2_xnor2_1 and 2 in sg13g2_buf_8. The other five cells have none.
 
+### Pattern pairs
+
+`bidex qa cells.txt --jobs 6` at commit 773abeb on the same machine on 2026-12-23 split the defects that need a pair as follows. The counts are the same at 1 kOhm and 10 kOhm, except that sg13g2_mux2_1 has 13 such defects at 1 kOhm and 12 at 10 kOhm. The run took 133 s, with 1,573 decks run and 1,051 from the cache.
+
+| cell | needs a pair | pair covered | pair target | never wrong |
+|---|---|---|---|---|
+| sg13g2_inv_1 | 2 | 2 | 0 | 0 |
+| sg13g2_nand2_1 | 4 | 2 | 2 | 0 |
+| sg13g2_a22oi_1 | 8 | 0 | 8 | 0 |
+| sg13g2_a221oi_1 | 10 | 1 | 9 | 0 |
+| sg13g2_mux2_1 | 13 (1 kOhm), 12 (10 kOhm) | 0 | 13, 12 | 0 |
+| sg13g2_xnor2_1 | 10 | 0 | 10 | 0 |
+| sg13g2_nor3_2 | 6 | 3 | 3 | 0 |
+| sg13g2_buf_8 | 4 | 4 | 0 | 0 |
+
+- Every candidate pair read the held wrong value at 10 ns, so each pair row is the whole candidate list and no defect that needs a pair is never wrong here.
+- The UDFM files hold 1,528 two-cycle tests (4 of sg13g2_nand2_1, 384 of sg13g2_a22oi_1, 882 of sg13g2_a221oi_1, 212 of sg13g2_mux2_1, 40 of sg13g2_xnor2_1 and 6 of sg13g2_nor3_2), and each read its stated output again in a deck of its own.
+- In sg13g2_a22oi_1 no open is pair covered. The open of MN1, for one, has the pair row of every p1 that drives Y to 1 before 0011, 0111 or 1011, while the slow-to-rise fault of B1 also holds (1100, 0011), whose p1 already leaves Y at 0.
+
 ### Toy counts
 
 `bidex matrix sg13g2_a22oi_1 --model linear --r-short 0.5,1,2`, run at commit 329e9a7 on the same machine on the same day, gives the page's toy counts at R_s = 0.5 and differs from them at R_s = 1 and 2. `tests/test_linear.py` asserts the counts at R_s = 0.5 and prints the differences at the other two values without failing on them.

@@ -140,6 +140,23 @@ The reports in `doc/runs/` were written again from the cache at commit fd7c6c9, 
 - Over the 68 points of sg13g2_dlhq_1 the median difference is 6.8 ps. The largest is the rising setup with the fastest data and the slowest GATE, 118 ps longer than the kit's.
 - The pulse widths at 2.5074 ns are our ramp time, 4.179 ns, where the kit writes 4.138 ns.
 
+### Defect matrices over sequences
+
+The counts come from `bidex qa cells.txt --jobs 6` at commit 773abeb on 2026-12-23, whose matrices of the two sequential cells were served from the cache of the same code at 1837c46. The deck count and ngspice time of sg13g2_dfrbp_1 come from the clean-clone CI run of 1837c46 on two cores, where its matrix ran afresh.
+
+| cell | resistance | covered | loading broken | uncovered | never wrong | marginal entries | UDFM outputs reading their value again |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 1 kOhm | 126 | 0 | 25 | 87 | 242 | 96 of 96 |
+| sg13g2_dfrbp_1 | 10 kOhm | 47 | 1 | 17 | 173 | 114 | 96 of 96 |
+| sg13g2_dlhq_1 | 1 kOhm | 44 | 2 | 13 | 42 | 20 | 25 of 25 |
+| sg13g2_dlhq_1 | 10 kOhm | 15 | 0 | 8 | 78 | 12 | 25 of 25 |
+
+- The matrix of sg13g2_dfrbp_1 is 409 decks, one for the good cell, 68 for opens and stuck-on devices and 340 for the 170 shorts at two resistances. They took 940 s of ngspice time on two workers.
+- The open of MP1 of sg13g2_dfrbp_1 reads wrong at 1/01 alone, on Q and Q_N, at both resistances, as `tests/cases/dfrbp_open_mp1.toml` states. Seven more opens and stuck-on devices and several shorts share that row at 1 kOhm.
+- The opens of MN16 and MP15 make Q hold a stored 1 where 0 should be captured (rows at 1/00, 1/01 and 1/10 on Q alone), the output-stage form of the same memory effect.
+- The one broken loading of sg13g2_dfrbp_1 is the short from net12 to net2 at 10 kOhm, which leaves both outputs at 0 after loading 0. The latch's short from Q to qint and from GATE_B to VDD at 1 kOhm invert the loaded value.
+- Every switch-level label that is good or wrong agrees with ngspice. Of the 7,616 labels of sg13g2_dfrbp_1, 3,668 are X, and of the latch's 808, 482 are X. The switch model starts every net at X, and the latch has no clear to set them.
+
 ## Not built yet
 
 Each of these stands in `signoff/pending`:
