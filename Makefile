@@ -5,6 +5,7 @@ CORNER ?= typ
 RELEASE_CORNERS := typ fast slow
 CELLS ?= cells.txt
 CONSTRAINTS ?= whole
+QA_OPTIONS ?=
 JOBS ?= $(shell nproc)
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
@@ -30,7 +31,7 @@ library: setup
 	$(BIN)/bidex --jobs $(JOBS) library $(CELLS) --corner $(CORNER) --constraints $(CONSTRAINTS)
 
 qa: setup
-	$(BIN)/bidex --jobs $(JOBS) qa $(CELLS) --corner $(CORNER)
+	$(BIN)/bidex --jobs $(JOBS) qa $(CELLS) --corner $(CORNER) $(QA_OPTIONS)
 
 # Run alone on the machine, because other work would show as lost pool efficiency.
 bench: setup

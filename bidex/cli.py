@@ -112,6 +112,8 @@ def _parser():
     qa.add_argument("cells", type=Path)
     qa.add_argument("--ref", choices=("shipped",), default="shipped", help="the Liberty the arcs are compared with")
     qa.add_argument("--r-short", type=resistance_list, default=(1e3, 1e4))
+    qa.add_argument("--sequence-r-short", type=resistance_list,
+                    help="short resistances of the matrices over sequences; those of --r-short unless given")
     qa.add_argument("--delay-margin", type=margin_argument, default=10.0,
                     help="delay or slew shift in percent past which a defect is a finding (10%% or 10)")
     qa.add_argument("--capture", type=capture_argument, default=10e-9,

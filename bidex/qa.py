@@ -18,7 +18,7 @@ from bidex.sequences import CLASSES as SEQUENCE_CLASSES, resimulate_sequences, s
 from bidex.sequential import is_sequential, sequential_cell
 from bidex.shipped import BOUND_PCT, arc_errors, outside_bound, section, unmatched_arcs, write_histogram_png
 from bidex.switch import claim_misses
-from bidex.udfm import read_udfm, resimulate
+from bidex.udfm import read_udfm, resimulate, resistance_name
 
 # SECTIONS
 
@@ -436,7 +436,7 @@ def qa_corner(kit, args, corner, listed, pool, run):
     for name in clocked:
         cell = sequential_cell(kit, name, corner.name)
         before = pool_figures(pool)
-        matrix = sequence_matrix_for(kit, cell, args.r_short, pool, corner.name)
+        matrix = sequence_matrix_for(kit, cell, args.sequence_r_short or args.r_short, pool, corner.name)
         cost = spent(pool_figures(pool), before)
         write_sequence_matrix(cell, matrix, args.build)
         faults = read_udfm(matrices / f"{cell.name}.udfm").get(cell.name, {})
@@ -451,9 +451,12 @@ def qa_command(kit, args):
     listed = read_cell_list(args.cells)
     corners = [kit.corner(name) for name in corner_names(kit, args.corner)]
     margin = args.delay_margin
+    sequence = ""
+    if args.sequence_r_short:
+        sequence = f" --sequence-r-short {','.join(resistance_name(value) for value in args.sequence_r_short)}"
     run = run_line(f"bidex qa {args.cells} --ref {args.ref} --delay-margin {margin:g}% --capture "
-                   f"{capture_text(args.capture).replace(' ', '')} --corner {','.join(c.name for c in corners)} "
-                   f"--jobs {args.jobs}")
+                   f"{capture_text(args.capture).replace(' ', '')} --corner {','.join(c.name for c in corners)}"
+                   f"{sequence} --jobs {args.jobs}")
     # The arcs are compared from the cell models of the library run, so they are checked before any deck runs.
     for corner in corners:
         names = [name for name in listed if not is_sequential(kit, name, corner.name)]

@@ -297,3 +297,10 @@ def test_latch_entry_against_a_plain_deck(kit, latch, tmp_path):
     assert hand["q"] > 0.6
     assert entry.value == 1 and entry.voltage == pytest.approx(hand["q"], abs=0.02)
     assert matrix.rows[1e3][0].row == {("1/0", "Q")} and matrix.rows[1e3][0].cls == "uncovered"
+
+
+def test_the_sequence_resistances_default_to_the_others():
+    from bidex.cli import _parser
+
+    assert _parser().parse_args(["qa", "cells.txt"]).sequence_r_short is None
+    assert _parser().parse_args(["qa", "cells.txt", "--sequence-r-short", "1k"]).sequence_r_short == (1000.0,)
