@@ -63,7 +63,7 @@ Python packages come from PyPI: liberty-parser 0.0.29, numpy, matplotlib and pyt
 | `spice/` | deck templates |
 | `sta/` | the OpenSTA script and the two timed chains |
 | `synth/` | the comparator and the Yosys scripts for mapping and proof |
-| `signoff/` | `bidex.toml` and `bidex_ci.toml`, the locked `bidex.limits.toml` and `bidex_ci.limits.toml`, and `pending` |
+| `signoff/` | `bidex.toml`, `bidex_ci.toml` and `bidex_ci_corners.toml`, the locked `bidex.limits.toml`, `bidex_ci.limits.toml` and `bidex_ci_corners.limits.toml`, and `pending` |
 | `tests/` | pytest modules, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | design notes, `design_review.rst`, `benchmark.md`, reports of named runs in `runs/` and findings samples in `samples/` |
 
