@@ -1,4 +1,5 @@
 import itertools
+import math
 import statistics
 from dataclasses import dataclass
 from string import Template
@@ -16,6 +17,7 @@ CONVERGENCE_BOUND = 0.005
 CONVERGENCE_REFINEMENT = 10
 PROBE_STEP = 20e-12
 PROBE_STOP = 100e-9
+STOP_OFFSET = 0.23
 
 
 def _names():
@@ -84,8 +86,15 @@ class ArcDecks:
 
     def stop_time(self, settle, slew, load, edge):
         # The probe gives the settling time at the heaviest load; lighter loads get a share of it plus a margin.
+        # The stop then moves up to 0.23 of a largest step past a whole number of them after the ramp's end,
+        # because ngspice stops with 'timestep too small' where the stop lies a whole or half number of steps
+        # after the ramp (an sg13g2_a221oi_1 run at slow, 20638.5 steps). A quarter would put it on a half step
+        # of the convergence run, whose step is ten times finer.
         share = load / self.loads[-1]
-        return ramp_end(slew * 1e-9) + 0.3e-9 + settle[edge] * (0.25 + 1.5 * share)
+        end = ramp_end(slew * 1e-9)
+        stop = end + 0.3e-9 + settle[edge] * (0.25 + 1.5 * share)
+        step = time_step(slew * 1e-9, self.corner)
+        return float(f"{end + (math.ceil((stop - end) / step) + STOP_OFFSET) * step:.9g}")
 
     def points(self, settle, pairs):
         return [RunPoint(slew, load, edge, self.stop_time(settle, slew, load, edge))

@@ -21,9 +21,9 @@ Two runs build a library afresh, check it with `bidex pending` and sign it off:
 | CI corners | `cells_ci_corners.txt`, the cells of the locked `signoff/bidex_ci_corners.limits.toml`, at fast and slow | none in these cells | `signoff run signoff/bidex_ci_corners.toml` | `.ci/run`, after the typical sample |
 | release | every cell of `cells.txt` at typ, fast and slow, every matrix at 1 kOhm and 10 kOhm | every index point | `signoff run signoff/bidex.toml --release` | `make release`, before a release is cut |
 
-The eight-cell library alone takes about 53 min of ngspice time and `bidex qa` about as much again (3,202 s and 3,190 s in `doc/benchmark.md`), so CI builds a fixed sample of six cells, the flip-flop sg13g2_dfrbp_1 among them with its constraint tables at their index corners, to stay within its 60-minute limit on two cores. The flop's matrix over sequences at both resistances took CI to 2,753 s on two cores at commit 1837c46. With the pattern pairs and the corner sample added it would pass 50 minutes, so CI builds that matrix at 1 kOhm only. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
+The eight-cell library alone takes about 53 min of ngspice time and `bidex qa` about as much again (3,202 s and 3,190 s in `doc/benchmark.md`), so CI builds a fixed sample of six cells, the flip-flop sg13g2_dfrbp_1 among them with its constraint tables at their index corners, to stay within its 60-minute limit on two cores. The flop's matrix over sequences at both resistances took CI to 2,753 s on two cores at commit 1837c46. With the pattern pairs and the corner sample added, the same CI took 3,323 s at commit 2c898ee, past 50 minutes, so CI builds that matrix at 1 kOhm only. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
 
-CI runs the set-up, the tests, the sample library, its findings (`make qa CELLS=cells_ci.txt`) and its sign-off, then the corner sample's libraries, findings and sign-off, and prints the time of each step with the number of cores. The corners are described in `doc/corners.md`. It accepts SIGNOFF OPEN as well as SIGNOFF PASS, because every open item stands on the pending list. A release is cut only when the release run ends in SIGNOFF PASS and `signoff/pending` holds no row, and `make release` fails otherwise.
+CI runs the set-up, the tests, the sample library, its findings (`make qa CELLS=cells_ci.txt`) and its sign-off, then the corner sample's libraries, findings and sign-off, and prints the time of each step with the number of cores. It accepts SIGNOFF OPEN as well as SIGNOFF PASS, because every open item stands on the pending list. The corners are described in `doc/corners.md`. A release is cut only when the release run ends in SIGNOFF PASS and `signoff/pending` holds no row, and `make release` fails otherwise.
 
 The commands themselves are:
 
