@@ -304,7 +304,8 @@ def crossing_lines(kind, output, target, vdd):
 
 
 def rule_lines(kind, target, vdd):
-    tolerance = exact_number(HOLD_SHARE * vdd)
+    # Round the product, because 0.1 * 1.08 V carries 17 significant digits in a double.
+    tolerance = exact_number(round(HOLD_SHARE * vdd, 9))
     level = exact_number(target * vdd)
     lines = ["let passed = 0"]
     if KINDS[kind].rule == "reach":

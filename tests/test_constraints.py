@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from bidex.constraints import (BRACKET, KINDS, STEPS, ConstraintPoint, Step, bracket, constraint_deck, holds,
+from bidex.constraints import (BRACKET, KINDS, rule_lines, STEPS, ConstraintPoint, Step, bracket, constraint_deck, holds,
                                ramp_time, reaches, read_steps, search_result, stimulus)
 from bidex.errors import BidexError, MeasureError
 from bidex.sequential import sequential_cell
@@ -214,3 +214,9 @@ def test_a_latch_hold_point_just_inside_and_just_past_the_rule(target, far, pass
         low, high = (low, middle) if passed else (middle, high)
     value = search_result(steps, "latch_hold", target, VDD, BRACKET, "sg13g2_dlhq_1 hold_falling")
     assert (value == 0.0) == passes
+
+
+@pytest.mark.parametrize("vdd, tolerance", [(1.2, "0.12"), (1.32, "0.132"), (1.08, "0.108")])
+def test_the_pass_rule_is_written_at_every_corner_supply(vdd, tolerance):
+    for kind in ("setup", "removal"):
+        assert f"le {tolerance}" in "\n".join(rule_lines(kind, 1, vdd))
