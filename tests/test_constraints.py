@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from bidex.constraints import (BRACKET, KINDS, rule_lines, STEPS, ConstraintPoint, Step, bracket, constraint_deck, holds,
-                               ramp_time, reaches, read_steps, search_result, stimulus)
+from bidex.constraints import (BRACKET, KINDS, STEPS, ConstraintPoint, Step, bracket, constraint_deck, holds,
+                               ramp_time, reaches, read_steps, rule_lines, search_result, stimulus)
 from bidex.errors import BidexError, MeasureError
 from bidex.sequential import sequential_cell
 
