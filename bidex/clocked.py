@@ -243,10 +243,10 @@ def run_names(timed=True):
                                     "v_output_end"])
 
 
-def stop_time(slew, load, timed=True):
+def stop_time(slew, load, timed=True, scale=1.0):
     """The end of a run, a whole number of time steps long: an output edge settles in proportion to its load,
-    and a hidden edge is given a fixed time."""
-    settle = SETTLE_BASE + SETTLE_PER_PF * load if timed else HIDDEN_SETTLE
+    stretched by the corner's scale, and a hidden edge is given a fixed time."""
+    settle = (SETTLE_BASE + SETTLE_PER_PF * load) * scale if timed else HIDDEN_SETTLE
     return float(f"{event_start(load) + ramp_time(slew * 1e-9) + settle:.12g}")
 
 
@@ -271,7 +271,7 @@ class ClockedDecks:
         ramp = ramp_time(slew * 1e-9)
         start = event_start(load)
         step = offset_step(slew * 1e-9, self.corner)
-        stop = stop_time(slew, load, timed)
+        stop = stop_time(slew, load, timed, self.corner.settle_scale)
         crossings = []
         if timed:
             for name, fraction in zip(CROSSING_NAMES, FRACTIONS):
@@ -331,11 +331,11 @@ def make_run(values, slew, load, edge, timed=True):
                values["v_output_end"])
 
 
-def window_energy(values, slew, load, vdd, end_power, timed=True):
+def window_energy(values, slew, load, vdd, end_power, timed=True, scale=1.0):
     """Energy in pJ of the window that starts once the state is loaded, less the current drawn at its start
     before the edge and the end state's leakage after it, and less the load's share where it charges."""
     start = event_start(load)
-    stop = stop_time(slew, load, timed)
+    stop = stop_time(slew, load, timed, scale)
     current = end_power * 1e-12 / vdd
     end_state = {"i_supply_start": -current, "i_ground_start": current}
     swing = abs(values["v_output_end"] - values["v_output_start"]) if timed else 0.0
@@ -755,7 +755,8 @@ class ClockedPlan:
         for arc, runs in zip(self.arcs, self.runs):
             for (slew, load, edge), (run, values) in runs.items():
                 when = leakage_when(self.cell, *arc_end_state(self.cell, arc, edge))
-                run.energy = window_energy(values, slew, load, vdd, self.leakage[when])
+                run.energy = window_energy(values, slew, load, vdd, self.leakage[when],
+                                           scale=self.corner.settle_scale)
         self.input_power = []
         for toggle, text in zip(self.toggles, self.hidden_texts):
             end_power = {edge: self.leakage[leakage_when(self.cell, *toggle_end_state(self.cell, toggle, edge))]
