@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from bidex.arcs import pin_arcs
@@ -14,8 +15,8 @@ DEFECT_CROSSINGS = (("t_50", 0.5),)
 SLEW_CROSSINGS = (("t_20", 0.2), ("t_50", 0.5), ("t_80", 0.8), ("t_98", 0.98))
 
 # A defective run stops at this many times the good cell's 98 % time after the input crossing, so that a
-# defect may slow the cell by that much and still be measured; a later crossing is a detection that the
-# static run missed, and the deck then fails on its missing measurement.
+# defect may slow the cell by that much and still be measured. An output that has not crossed 50 % by then is
+# reported as not crossed by that time, with its level; its delay is at least the window.
 STOP_FACTOR = 4
 STOP_MARGIN = 0.3e-9
 
@@ -44,14 +45,21 @@ class Point:
 
 @dataclass(frozen=True)
 class Timing:
+    """A run at one point. A defective output that has not crossed 50 % by the stop has no delay, and window is
+    the time from the input crossing to the stop, in ns."""
     arc: str
     slew: float
     load: float
     edge: str
-    delay: float
+    delay: float | None
     level: float
     transition: float | None = None
     settle: float | None = None
+    window: float | None = None
+
+    @property
+    def crossed(self):
+        return self.delay is not None
 
 
 # TARGETS
@@ -115,7 +123,8 @@ def timing_deck(kit, cell, corner, defect, resistance, points, crossings):
             index=index, edge=point.edge, load=f"{point.load:.9g}p", alters="\n".join(alters),
             step=f"{time_step(point.slew * 1e-9, corner):.6g}", stop=f"{point.stop:.9g}", pin=arc.pin,
             v_mid=f"{vdd / 2:.6g}", input_edge=input_edge, crossings="\n".join(measures), crossing_names=names,
-            output=cell.output))
+            output=cell.output, extreme="max" if point.edge == "rise" else "min",
+            beyond=">" if point.edge == "rise" else "<"))
     what = "no defect" if defect is None else defect.name + ("" if resistance is None else f" at {resistance:g} Ohm")
     return head.substitute(
         cell=cell.name, defect=what, corner=corner.name, models=kit.models, section=corner.section,
@@ -123,9 +132,13 @@ def timing_deck(kit, cell, corner, defect, resistance, points, crossings):
         vdd=f"{vdd:g}", input_sources=sources, output=cell.output, runs="\n".join(runs))
 
 
-def read_timing(text, points, crossings, vdd, where):
-    names = ["t_in"] + [name for name, _ in crossings] + ["v_output_end"]
-    blocks = parse_blocks(text, "run", names)
+RESULT_NAMES = ("t_in", "v_reach", "v_output_end")
+
+
+def read_timing(text, points, crossings, vdd, where, open_runs=False):
+    """Timings of the runs of a deck. With open_runs, a run whose output has not crossed 50 % by its stop is kept
+    without a delay; otherwise, as for the good cell, it fails."""
+    blocks = parse_blocks(text, "run", RESULT_NAMES)
     if len(blocks) != len(points):
         raise MeasureError(f"{where}: {len(blocks)} runs where {len(points)} were written")
     timings = []
@@ -134,6 +147,21 @@ def read_timing(text, points, crossings, vdd, where):
             raise MeasureError(f"{where}: run {' '.join(block['header'])} where run {index} {point.edge} was written")
         values = block["values"]
         t_in = values["t_in"]
+        reached = values["v_reach"] > vdd / 2 if point.edge == "rise" else values["v_reach"] < vdd / 2
+        found = [name for name, _ in crossings if name in values]
+        if reached and len(found) < len(crossings):
+            raise MeasureError(f"{where}: run {index} {point.edge} reaches {values['v_reach']:.4f} V past 50 % but "
+                               f"has no value for {', '.join(name for name, _ in crossings if name not in values)}")
+        if not reached:
+            if found:
+                raise MeasureError(f"{where}: run {index} {point.edge} gives {', '.join(found)} although its output "
+                                   f"stays at {values['v_reach']:.4f} V, short of 50 %")
+            if not open_runs:
+                raise MeasureError(f"{where}: run {index} {point.edge} at {point.slew:g} ns, {point.load:g} pF: the "
+                                   f"output has not crossed 50 % by the stop, reaching {values['v_reach']:.4f} V")
+            timings.append(Timing(point.arc.label(), point.slew, point.load, point.edge, None,
+                                  values["v_output_end"], window=point.stop * 1e9 - t_in * 1e9))
+            continue
         transition = settle = None
         if "t_80" in values:
             transition = abs(values["t_80"] - values["t_20"]) * 1e9
@@ -184,7 +212,7 @@ def crossings_of(target):
 
 def time_good(kit, cell, corner, pool, labels=None):
     points = arc_points(cell, labels)
-    names = ["t_in"] + [name for name, _ in SLEW_CROSSINGS]
+    names = list(RESULT_NAMES) + [name for name, _ in SLEW_CROSSINGS]
     deck = Deck(f"{cell.name}.{corner.name}.timing.good", timing_deck(kit, cell, corner, None, None, points, SLEW_CROSSINGS),
                 check_blocks("run", names, len(points)))
     text = pool.run([deck])[0]
@@ -197,19 +225,16 @@ def time_targets(kit, cell, corner, chosen, pool, labels=None):
     stopped = defect_points(points, good)
     decks = []
     for target in chosen:
-        crossings = crossings_of(target)
-        text = timing_deck(kit, cell, corner, target.defect, target.resistance, stopped, crossings)
-        decks.append(Deck(deck_name(cell, corner, target), text,
-                          check_blocks("run", ["t_in"] + [name for name, _ in crossings], len(stopped))))
+        text = timing_deck(kit, cell, corner, target.defect, target.resistance, stopped, crossings_of(target))
+        decks.append(Deck(deck_name(cell, corner, target), text, check_blocks("run", RESULT_NAMES, len(stopped))))
     try:
         results = pool.run(decks)
     except DeckError as error:
-        raise BidexError(f"cell {cell.name}: defect timing stopped, and a defective output that never crosses 50 % "
-                         f"is a static detection that the DC run missed: {error}") from None
+        raise BidexError(f"cell {cell.name}: defect timing stopped on a failed ngspice run: {error}") from None
     timed = []
     for target, text in zip(chosen, results):
         timed.append((target, read_timing(text, stopped, crossings_of(target), corner.vdd,
-                                          f"cell {cell.name}, {target.label}")))
+                                          f"cell {cell.name}, {target.label}", open_runs=True)))
     return good, timed
 
 
@@ -231,8 +256,20 @@ class Shift:
         return getattr(self.defective, self.quantity)
 
     @property
+    def crossed(self):
+        return self.defective_value is not None
+
+    @property
     def shift_pct(self):
+        """The shift in percent, or None for a defective run that has not crossed and so has no value."""
+        if not self.crossed:
+            return None
         return 100 * (self.defective_value - self.good_value) / self.good_value
+
+    @property
+    def size(self):
+        """The shift's magnitude for ranking; a run that has not crossed lies past every margin."""
+        return math.inf if not self.crossed else abs(self.shift_pct)
 
 
 def shifts(good, timed, quantities=("delay",)):
@@ -247,10 +284,28 @@ def shifts(good, timed, quantities=("delay",)):
 
 
 def past_margin(found, margin_pct):
-    """Per target, its largest shift when that lies past the margin; ties keep the first in run order."""
+    """Per target, its largest shift when that lies past the margin; ties keep the first in run order. A run
+    that has not crossed 50 % counts as the largest shift."""
     worst = {}
     for shift in found:
         best = worst.get(shift.target)
-        if best is None or abs(shift.shift_pct) > abs(best.shift_pct):
+        if best is None or shift.size > best.size:
             worst[shift.target] = shift
-    return [shift for shift in worst.values() if abs(shift.shift_pct) > margin_pct]
+    return [shift for shift in worst.values() if shift.size > margin_pct]
+
+
+def final_pattern(cell, arc, edge):
+    """The input pattern after the arc's input edge, in the cell's pin order."""
+    levels = dict(arc.side)
+    levels[arc.pin] = 1 if arc.input_edge(edge) == "rise" else 0
+    return "".join(str(int(levels[pin])) for pin in cell.inputs)
+
+
+def dc_entry(cell, matrix, shift):
+    """The static entry of the defect at the pattern the timed run ends in, at its resistance."""
+    arcs = {arc.label(): arc for pin in pin_arcs(cell) for arc in pin.conditional}
+    arc = arcs.get(shift.good.arc)
+    if arc is None:
+        raise BidexError(f"cell {cell.name}: no conditional arc {shift.good.arc}")
+    resistance = matrix.resistances[0] if shift.target.resistance is None else shift.target.resistance
+    return matrix.entries[shift.target.names[0]][resistance][final_pattern(cell, arc, shift.good.edge)]

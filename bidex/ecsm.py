@@ -188,7 +188,9 @@ def slowest_run(runs, order):
     cannot tell them apart, and a tie goes to the state that is slowest over most of the table, so that the
     record does not flip between states whose slews differ."""
     largest = max(run.delay for run in runs)
-    tied = [k for k, run in enumerate(runs) if run.delay >= largest * (1 - TIE_BOUND)]
+
+    # Take the band from the magnitude, because a delay below zero would otherwise put the band above the largest.
+    tied = [k for k, run in enumerate(runs) if run.delay >= largest - abs(largest) * TIE_BOUND]
     return runs[min(tied, key=order.index)]
 
 
@@ -212,7 +214,7 @@ def near_ties(tables):
         largest = max(run.delay for run in runs)
         if chosen.delay < largest:
             count += 1
-            shortfall = max(shortfall, 100 * (largest - chosen.delay) / largest)
+            shortfall = max(shortfall, 100 * (largest - chosen.delay) / abs(largest))
     return count, shortfall
 
 

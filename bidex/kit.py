@@ -42,6 +42,14 @@ def corner(name):
 REFINED_LOADS = (0.003, 0.006, 0.012)
 REFINED_REFERENCE = 0.3
 
+UNIT_KEYS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
+THRESHOLD_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                  "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                  "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library")
+NOMINAL_KEYS = ("nom_voltage", "nom_temperature")
+CONDITION_KEYS = ("process", "temperature", "voltage")
+CORNER_FIELDS = {"nom_voltage": "vdd", "nom_temperature": "temp", "voltage": "vdd", "temperature": "temp"}
+
 
 @dataclass(frozen=True)
 class Grid:
@@ -118,6 +126,64 @@ def read_liberty(path, what="Liberty"):
         raise LibertyError(f"{path}: cannot read the {what}: {reason}") from None
 
 
+def required(group, keys, where):
+    """The values of the keys that a Liberty group must set, with every missing key named in one stop."""
+    missing = [key for key in keys if group.get(key) is None]
+    if missing:
+        raise LibertyError(f"{where} has no {' and no '.join(missing)}")
+    return {key: group.get(key) for key in keys}
+
+
+def required_numbers(group, keys, where):
+    numbers = {}
+    for key, value in required(group, keys, where).items():
+        try:
+            numbers[key] = float(str(value).strip('"'))
+        except ValueError:
+            raise LibertyError(f"{where} gives {key} as {str(value)!r}, which is not a number") from None
+    return numbers
+
+
+def read_header(library, path, corner):
+    """The header of a shipped Liberty file, with its supply and temperature held to the corner's."""
+    where = f"{path}: the library header"
+    stated = required(library, UNIT_KEYS + ("capacitive_load_unit",), where)
+    units = {key: str(stated[key]).strip('"') for key in UNIT_KEYS}
+    units["capacitive_load_unit"] = tuple(stated["capacitive_load_unit"])
+    thresholds = required_numbers(library, THRESHOLD_KEYS, where)
+    nominal = required_numbers(library, NOMINAL_KEYS, where)
+
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for group in library.get_groups(kind):
+            entry = {"kind": kind}
+            for key in ("variable_1", "variable_2"):
+                if group.get(key) is not None:
+                    entry[key] = str(group.get(key))
+            for key in ("index_1", "index_2"):
+                values = group.get_attributes(key)
+                if values:
+                    entry[key] = liberty_numbers(values[0], f"{path}: template {group.args[0]} {key}")
+            templates[str(group.args[0])] = entry
+
+    conditions = library.get_groups("operating_conditions")
+    if not conditions:
+        raise LibertyError(f"{where} has no operating_conditions")
+    conditions_where = f"{path}: operating_conditions ({conditions[0].args[0]})"
+    operating = required_numbers(conditions[0], CONDITION_KEYS, conditions_where)
+
+    # CORNER AGAINST THE FILE
+    # Stop on a file that disagrees with the corner table, because the decks and the written library take the
+    # corner's supply and temperature, and the comparison with the file's tables would go wrong unseen.
+    for numbers, source in ((nominal, where), (operating, conditions_where)):
+        for key, value in numbers.items():
+            field = CORNER_FIELDS.get(key)
+            if field and value != getattr(corner, field):
+                raise LibertyError(f"{source} gives {key} {value:g}, where corner {corner.name} runs at "
+                                   f"{getattr(corner, field):g}")
+    return Header(str(library.args[0]), units, thresholds, templates, operating, path)
+
+
 class Kit:
     def __init__(self, name=KIT_NAME, root=None):
         if name != KIT_NAME:
@@ -143,6 +209,7 @@ class Kit:
             if not path.is_file():
                 raise KitError(f"kit {name}: {path} not found")
         self._libraries = {}
+        self._headers = {}
 
     @property
     def pdk_root(self):
@@ -192,44 +259,15 @@ class Kit:
 
     def library(self, corner="typ"):
         if corner not in self._libraries:
-            self._libraries[corner] = read_liberty(self.liberty_path(corner), "shipped Liberty")
+            path = self.liberty_path(corner)
+            library = read_liberty(path, "shipped Liberty")
+            self._headers[corner] = read_header(library, path, self.corner(corner))
+            self._libraries[corner] = library
         return self._libraries[corner]
 
     def header(self, corner="typ"):
-        library = self.library(corner)
-        path = self.liberty_path(corner)
-        units = {}
-        for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
-            units[key] = str(library.get(key)).strip('"')
-        cap = library.get_attributes("capacitive_load_unit")
-        if not cap:
-            raise LibertyError(f"{path}: no capacitive_load_unit")
-        units["capacitive_load_unit"] = tuple(cap[0])
-        thresholds = {}
-        for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
-                    "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-                    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
-            value = library.get(key)
-            if value is None:
-                raise LibertyError(f"{path}: no {key}")
-            thresholds[key] = float(value)
-        templates = {}
-        for kind in ("lu_table_template", "power_lut_template"):
-            for group in library.get_groups(kind):
-                entry = {"kind": kind}
-                for key in ("variable_1", "variable_2"):
-                    if group.get(key) is not None:
-                        entry[key] = str(group.get(key))
-                for key in ("index_1", "index_2"):
-                    values = group.get_attributes(key)
-                    if values:
-                        entry[key] = liberty_numbers(values[0], f"{path}: template {group.args[0]} {key}")
-                templates[str(group.args[0])] = entry
-        conditions = library.get_groups("operating_conditions")
-        if not conditions:
-            raise LibertyError(f"{path}: no operating_conditions")
-        operating = {key: float(conditions[0].get(key)) for key in ("process", "temperature", "voltage")}
-        return Header(str(library.args[0]), units, thresholds, templates, operating, path)
+        self.library(corner)
+        return self._headers[corner]
 
     def shipped_cell(self, name, corner="typ"):
         try:
@@ -263,6 +301,9 @@ class Kit:
         if shipped.get_groups("ff") or shipped.get_groups("latch"):
             raise KitError(f"cell {name}: the shipped Liberty gives it an ff or latch group, so it is read as a "
                            f"sequential cell, not a combinational one")
+        if shipped.get_groups("statetable"):
+            raise LibertyError(f"cell {name} in {self.liberty_path(corner)}: the cell holds a statetable, which "
+                               f"bidex does not model yet")
         if len(outputs) != 1:
             raise NetlistError(f"cell {name}: {len(outputs)} outputs in {self.cdl}; bidex models single-output cells")
         output = outputs[0]
@@ -307,14 +348,16 @@ def read_cell_list(path):
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: cell list not found")
-    names = []
+    lines = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         text = line.split("#", 1)[0].strip()
         if not text:
             continue
         if not re.fullmatch(r"[A-Za-z0-9_]+", text):
             raise KitError(f"{path}:{number}: not a cell name: {text!r}")
-        names.append(text)
-    if not names:
+        if text in lines:
+            raise KitError(f"{path}:{number}: cell {text} is listed again, after line {lines[text]}")
+        lines[text] = number
+    if not lines:
         raise KitError(f"{path}: no cells listed")
-    return names
+    return list(lines)

@@ -221,6 +221,11 @@ def cell_left_out(model, corner, misses):
 
 # COMMANDS
 
+def library_files(folder, corner):
+    return {"library": folder / f"bidex_{corner}.lib", "heldout": folder / f"bidex_{corner}.heldout.md",
+            "leftout": folder / f"bidex_{corner}.leftout.json"}
+
+
 def ecsm_command(kit, args):
     kit.corner(args.corner)
     pool = Pool(kit, args.build, args.jobs)
@@ -235,6 +240,13 @@ def ecsm_command(kit, args):
 def library_command(kit, args):
     names = read_cell_list(args.cells)
     corner = kit.corner(args.corner)
+    folder = Path(args.build) / "lib" / corner.name
+    outputs = library_files(folder, corner.name)
+
+    # An older library must not outlive a run that fails, because bidex pending and signoff would read it.
+    for path in outputs.values():
+        path.unlink(missing_ok=True)
+
     clocked = [name for name in names if is_sequential(kit, name, corner.name)]
     cells = [kit.cell(name, corner.name) for name in names if name not in clocked]
     sequential = [sequential_cell(kit, name, corner.name) for name in clocked]
@@ -253,28 +265,29 @@ def library_command(kit, args):
         path = Path(args.build) / "ecsm" / corner.name / f"{model.cell}.lib"
         play = play_clocked if model.cell in clocked else play_cell
         played[model.cell] = play(kit, cell, corner, path, pool, receiver)
+    line = run_line(f"{command} --jobs {args.jobs}")
     write_atomic(Path(args.build) / "playback" / corner.name / "report.md",
-                 run_line(f"bidex library {args.cells} --corner {args.corner} --constraints {args.constraints} --jobs {args.jobs}") + "\n\n" + report([result for results in played.values() for result in results], receiver))
+                 line + "\n\n" + report([result for results in played.values() for result in results], receiver))
 
     # LEFT OUT
     def errors(model):
         return None if model.cell in clocked else [entry.error for entry in arc_errors(kit, model, corner.name)]
 
     passed, left_out, whole = select(corner.name, names, models, played, errors)
-    folder = Path(args.build) / "lib" / corner.name
-    path = folder / f"bidex_{corner.name}.lib"
     for item in left_out:
         print(f"bidex: {item['key']} is left out of the library: {item['reason']}", file=sys.stderr)
-    write_atomic(folder / f"bidex_{corner.name}.leftout.json",
-                 json.dumps({"corner": corner.name, "cells": [model.cell for model in models],
-                             "left_out": left_out}, indent=1) + "\n")
-    write_atomic(folder / f"bidex_{corner.name}.heldout.md", run_line(f"bidex library {args.cells} --corner {args.corner} --constraints {args.constraints} --jobs {args.jobs}") + "\n\n" + held_out_report(kit, corner.name, models, left_out))
+    texts = {"leftout": json.dumps({"corner": corner.name, "cells": [model.cell for model in models],
+                                    "left_out": left_out}, indent=1) + "\n",
+             "heldout": line + "\n\n" + held_out_report(kit, corner.name, models, left_out)}
+    if not whole:
+        runs = f"{len(passed)} cells, {pool.decks_run} decks run and {pool.cache_hits} from the cache"
+        texts["library"] = liberty_text(kit.header(corner.name), corner, passed, runs)
+
+    # WRITTEN TOGETHER
+    for kind, text in texts.items():
+        write_atomic(outputs[kind], text)
     if whole:
-        # Remove an older library of this corner, because nothing downstream may read it.
-        path.unlink(missing_ok=True)
-        print(f"bidex: corner {corner.name} is left out, so {path} is not written", file=sys.stderr)
+        print(f"bidex: corner {corner.name} is left out, so {outputs['library']} is not written", file=sys.stderr)
         return
-    runs = f"{len(passed)} cells, {pool.decks_run} decks run and {pool.cache_hits} from the cache"
-    write_atomic(path, liberty_text(kit.header(corner.name), corner, passed, runs))
-    print(f"{path}: {len(passed)} of {len(models)} cells in {time.time() - start:.0f} s; {pool.summary()}",
-          file=sys.stderr)
+    print(f"{outputs['library']}: {len(passed)} of {len(models)} cells in {time.time() - start:.0f} s; "
+          f"{pool.summary()}", file=sys.stderr)

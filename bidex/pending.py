@@ -100,8 +100,9 @@ def states_error(reason, error):
 
 
 def pending_problems(corner, cells, left_out, rows, held):
-    """Left-out items without a pending row that carries their error, and pending rows for arcs or cells that
-    this run built and the library holds."""
+    """Left-out items without a pending row that carries their error, pending rows for arcs or cells that this
+    run built and the library holds, and cells of the run that are neither in the library nor left out. held is
+    None when the whole corner is left out and no library was written."""
     problems = []
     by_key = {}
     for number, key, reason in rows:
@@ -116,17 +117,19 @@ def pending_problems(corner, cells, left_out, rows, held):
             problems.append(f"{item['key']} is left out with {item['error']}, which its pending row "
                             f"(line {lines}) does not state")
 
-    whole = any(item["kind"] == "corner" for item in left_out)
+    if held is not None:
+        dropped = {item["cell"] for item in left_out if item["kind"] == "cell"}
+        problems += [f"{cell} is in the run's cell list but neither in the {corner} library nor left out"
+                     for cell in cells if cell not in held and cell not in dropped]
+
     for number, key, _ in rows:
         match = CORNER_KEY.match(key)
-        if match and match["corner"] == corner and not whole:
+        if match and match["corner"] == corner and held is not None:
             problems.append(f"pending line {number}: {key} names the {corner} library, which this run wrote")
         arc = ARC_KEY.match(key)
         cell = CELL_KEY.match(key)
         match = arc or cell
-        if match is None or match["corner"] != corner or match["cell"] not in cells:
-            continue
-        if match["cell"] not in held:
+        if match is None or held is None or match["corner"] != corner or match["cell"] not in held:
             continue
         if cell or holds_arc(held[match["cell"]], arc):
             problems.append(f"pending line {number}: {key} names what the library holds")
@@ -140,8 +143,8 @@ def pending_command(kit, args):
     if name != corner.name:
         raise BidexError(f"{folder}: the left-out list is of corner {name}, not {corner.name}")
     # A corner left out whole has no library, and its row must stand like any other left-out item.
-    whole = [item for item in left_out if item["kind"] == "corner"]
-    held = {} if whole else library_arcs(folder / f"bidex_{corner.name}.lib")
+    whole = any(item["kind"] == "corner" for item in left_out)
+    held = None if whole else library_arcs(folder / f"bidex_{corner.name}.lib")
     problems = pending_problems(corner.name, cells, left_out, read_pending(args.pending), held)
     for problem in problems:
         print(f"bidex: {problem}", file=sys.stderr)

@@ -2,7 +2,7 @@ import sys
 import time
 from pathlib import Path
 
-from bidex.defect_timing import FINGER_CELLS, past_margin, shifts, targets, time_targets
+from bidex.defect_timing import FINGER_CELLS, dc_entry, past_margin, shifts, targets, time_targets
 from bidex.defects import defect_list, ohms
 from bidex.errors import BidexError
 from bidex.files import write_atomic
@@ -22,6 +22,10 @@ from bidex.udfm import read_udfm, resimulate, resistance_name
 
 # SECTIONS
 
+def udfm_file(cell, matrix):
+    return f"build/matrix/{matrix.corner}/{cell.name}.udfm"
+
+
 def targets_section(cell, matrix, checks):
     lines = ["## Cell-aware targets", ""]
     for resistance in matrix.resistances:
@@ -39,9 +43,9 @@ def targets_section(cell, matrix, checks):
     checks = [check for check in checks if not check.pair]
     agreeing = sum(check.agrees for check in checks)
     if not checks:
-        lines.append(f"`build/matrix/{cell.name}.udfm` holds no static fault, because no row is uncovered.")
+        lines.append(f"`{udfm_file(cell, matrix)}` holds no static fault, because no row is uncovered.")
         return lines
-    lines.append(f"`build/matrix/{cell.name}.udfm` exports these rows. Each of its {len(checks)} tests, one per "
+    lines.append(f"`{udfm_file(cell, matrix)}` exports these rows. Each of its {len(checks)} tests, one per "
                  f"defect and pattern, was run again as a plain operating point with no starting state, and "
                  f"{agreeing} read the stated output.")
     for check in checks:
@@ -71,10 +75,10 @@ def pair_section(cell, matrix, checks):
         lines.append("")
     checks = [check for check in checks if check.pair]
     if not checks:
-        lines.append(f"`build/matrix/{cell.name}.udfm` holds no two-cycle fault, because no pair is a target.")
+        lines.append(f"`{udfm_file(cell, matrix)}` holds no two-cycle fault, because no pair is a target.")
         return lines
     agreeing = sum(check.agrees for check in checks)
-    lines.append(f"`build/matrix/{cell.name}.udfm` exports the pair targets as two-cycle tests. Each of its "
+    lines.append(f"`{udfm_file(cell, matrix)}` exports the pair targets as two-cycle tests. Each of its "
                  f"{len(checks)} tests, one per defect and pair, was run again in a deck of its own with a single "
                  f"copy of the cell, and {agreeing} read the stated output at {capture}.")
     for check in checks:
@@ -84,30 +88,50 @@ def pair_section(cell, matrix, checks):
     return lines
 
 
-def shift_row(shift):
+def shift_text(shift):
+    if shift.crossed:
+        return f"{shift.defective_value * 1e3:.2f}", f"{shift.shift_pct:+.1f} %"
+    return f"not crossed by {shift.defective.window * 1e3:.0f}", "past the window"
+
+
+def marginal_text(entry):
+    if entry.voltage is None:
+        return f"{entry.label} at switch level, not simulated"
+    if not entry.marginal:
+        return f"{entry.voltage:.3f} V, not marginal"
+    return f"{entry.voltage:.3f} V, marginal on {', '.join(entry.marginal)}"
+
+
+def shift_row(cell, matrix, shift):
     point = shift.good
-    level = f"{shift.defective.level:.3f}"
     resistance = "" if shift.target.resistance is None else ohms(shift.target.resistance)
+    defective, moved = shift_text(shift)
     return (f"| {shift.target.label.split(' at ')[0]} | {resistance} | {point.arc} | {point.slew:g} | {point.load:g} | "
-            f"{point.edge} | {shift.good_value * 1e3:.2f} | {shift.defective_value * 1e3:.2f} | "
-            f"{shift.shift_pct:+.1f} % | {level} |")
+            f"{point.edge} | {shift.good_value * 1e3:.2f} | {defective} | {moved} | {shift.defective.level:.3f} | "
+            f"{marginal_text(dc_entry(cell, matrix, shift))} |")
 
 
-def delay_section(cell, timed, found, margin_pct):
+def delay_section(cell, matrix, timed, found, margin_pct):
     lines = ["## Delay defects", ""]
     plain = [(target, timings) for target, timings in timed if target.defect.kind != "finger_open"]
     arcs = len({timing.arc for _, timings in plain for timing in timings})
     flagged = past_margin([shift for shift in found if shift.target.defect.kind != "finger_open"], margin_pct)
+    open_runs = [shift for shift in found if shift.target.defect.kind != "finger_open" and not shift.crossed]
     lines.append(f"{len(plain)} defects with a correct static row, each at every resistance where its row is "
                  f"correct, were timed on {arcs} conditional arc{'s' if arcs != 1 else ''} at the kit index pairs "
                  f"(1, 1), (3, 3) and (5, 5), "
                  f"both output edges, and measured at the 50 % crossing. {len(flagged)} move a delay by more than "
                  f"{margin_pct:g} %; each needs a two-pattern test. The largest shift of each is given with the "
-                 "level the output settles at.")
+                 "level the output settles at and the static entry of the pattern the run ends in.")
+    lines += ["", f"{len(open_runs)} runs of {len({shift.target for shift in open_runs})} defects had not crossed "
+              f"50 % by their stop. Such a run is given as not crossed by that time, counted from the input "
+              f"crossing, with its level. Its delay is at least that window, and it counts as a shift past the "
+              f"margin."]
     if flagged:
         lines += ["", "| defect | resistance | arc | slew (ns) | load (pF) | output edge | good delay (ps) | "
-                  "defective delay (ps) | shift | settled level (V) |", "|---|---|---|---|---|---|---|---|---|---|"]
-        lines += [shift_row(shift) for shift in flagged]
+                  "defective delay (ps) | shift | settled level (V) | static entry |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+        lines += [shift_row(cell, matrix, shift) for shift in flagged]
     return lines
 
 
@@ -125,14 +149,14 @@ def weak_drive_section(cell, timed, found, margin_pct):
     for target in fingers:
         for quantity in ("delay", "transition"):
             own = [shift for shift in found if shift.target == target and shift.quantity == quantity]
-            worst = max(own, key=lambda shift: abs(shift.shift_pct))
+            worst = max(own, key=lambda shift: shift.size)
             point = worst.good
-            verdict = "weak drive" if abs(worst.shift_pct) > margin_pct else "within the margin"
+            verdict = "weak drive" if worst.size > margin_pct else "within the margin"
+            defective, moved = shift_text(worst)
             lines.append(f"| {target.defect.device}, {len(target.names)} fingers | "
                          f"{'slew' if quantity == 'transition' else 'delay'} | "
                          f"{point.arc} | {point.slew:g} | {point.load:g} | {point.edge} | "
-                         f"{worst.good_value * 1e3:.2f} | {worst.defective_value * 1e3:.2f} | "
-                         f"{worst.shift_pct:+.1f} % | {verdict} |")
+                         f"{worst.good_value * 1e3:.2f} | {defective} | {moved} | {verdict} |")
     return lines
 
 
@@ -155,7 +179,7 @@ def findings_text(cell, matrix, checks, misses, run, timing, margin_pct, shipped
     lines += pair_section(cell, matrix, checks) + [""]
     lines += [f"The matrix, its pattern pairs included, took {cost_text(costs[0])}, and the re-simulation of its UDFM "
               f"file {cost_text(costs[1])}.", ""]
-    lines += delay_section(cell, timed, found, margin_pct) + [""]
+    lines += delay_section(cell, matrix, timed, found, margin_pct) + [""]
     lines += weak_drive_section(cell, timed, found, margin_pct) + [""]
     lines += shipped_lines + [""]
     lines += claim_section(cell, misses)
@@ -184,10 +208,10 @@ def sequence_targets_section(cell, matrix, checks):
             lines.append(f"| {' + '.join(row.defects)} | {row.cls} | {{{pairs}}} | {faulty} |")
         lines.append("")
     if not checks:
-        lines.append(f"`build/matrix/{cell.name}.udfm` holds no fault, because no row is a target.")
+        lines.append(f"`{udfm_file(cell, matrix)}` holds no fault, because no row is a target.")
         return lines
     agreeing = sum(check.agrees for check in checks)
-    lines.append(f"`build/matrix/{cell.name}.udfm` exports these rows as sequences of frames. Each of its "
+    lines.append(f"`{udfm_file(cell, matrix)}` exports these rows as sequences of frames. Each of its "
                  f"{len(checks)} observed outputs, one per defect, test and output, was run again in a deck of its "
                  f"own with a single copy of the cell, and {agreeing} read the stated value.")
     for check in checks:
@@ -381,9 +405,12 @@ def class_moves(by_corner):
     return moves
 
 
-def corners_section(name, by_corner):
+def corners_section(name, by_corner, waiting=()):
     lines = ["## Classes across corners", ""]
     corners = list(by_corner)
+    if waiting:
+        return lines + [f"This run builds the matrix at {', '.join(corners + list(waiting))}. The classes are "
+                        f"compared once every corner has finished, and this file is then written again."]
     if len(corners) == 1:
         return lines + [f"This run built the matrix at {corners[0]} only, so no class is compared across corners."]
     moves = class_moves(by_corner)
@@ -447,6 +474,20 @@ def qa_corner(kit, args, corner, listed, pool, run):
     return results, sequential, texts
 
 
+def write_findings(build, run, margin, corners, done, corner, waiting=()):
+    """The findings files and summary of one corner, with the classes compared across the corners given."""
+    results, sequential, texts = done[corner.name]
+    folder = Path(build) / "qa" / corner.name
+    moved = {}
+    for name, (matrix, text) in texts.items():
+        by_corner = {other.name: done[other.name][2][name][0] for other in corners}
+        if len(corners) > 1 and not waiting:
+            moved[name] = len(class_moves(by_corner))
+        write_atomic(folder / f"{name}.md", text + "\n" + "\n".join(corners_section(name, by_corner, waiting)) + "\n")
+        print(f"bidex: {name}: findings written to {folder / (name + '.md')}", file=sys.stderr)
+    write_atomic(folder / "summary.md", summary_text(results, run, margin, sequential, moved, corners, corner.name))
+
+
 def qa_command(kit, args):
     listed = read_cell_list(args.cells)
     corners = [kit.corner(name) for name in corner_names(kit, args.corner)]
@@ -466,19 +507,16 @@ def qa_command(kit, args):
     pool = Pool(kit, args.build, args.jobs)
 
     start = time.time()
-    done = {corner.name: qa_corner(kit, args, corner, listed, pool, run) for corner in corners}
+    done = {}
+    for index, corner in enumerate(corners):
+        done[corner.name] = qa_corner(kit, args, corner, listed, pool, run)
+        waiting = [other.name for other in corners[index + 1:]]
+        if waiting:
+            write_findings(args.build, run, margin, corners[:index + 1], done, corner, waiting)
 
     # FINDINGS WITH THE CLASSES ACROSS CORNERS
-    moved = {}
     for corner in corners:
-        results, sequential, texts = done[corner.name]
-        folder = Path(args.build) / "qa" / corner.name
-        for name, (matrix, text) in texts.items():
-            by_corner = {other.name: done[other.name][2][name][0] for other in corners}
-            moved[name] = len(class_moves(by_corner)) if len(corners) > 1 else None
-            write_atomic(folder / f"{name}.md", text + "\n" + "\n".join(corners_section(name, by_corner)) + "\n")
-            print(f"bidex: {name}: findings written to {folder / (name + '.md')}", file=sys.stderr)
-        write_atomic(folder / "summary.md", summary_text(results, run, margin, sequential, moved, corners, corner.name))
+        write_findings(args.build, run, margin, corners, done, corner)
     print(f"{Path(args.build) / 'qa'}: {len(listed)} cells at {len(corners)} corners in {time.time() - start:.0f} s; "
           f"{pool.summary()}", file=sys.stderr)
 

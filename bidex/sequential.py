@@ -8,6 +8,7 @@ from bidex.netlist import cell_nets, gate_nets
 
 STATE_GROUPS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 LITERAL = re.compile(r"^\s*(!?)\s*([A-Za-z_]\w*)\s*(')?\s*$")
+PIN_NAME = re.compile(r"[A-Za-z_]\w*")
 
 
 @dataclass(frozen=True)
@@ -90,10 +91,33 @@ def literal(text, what):
     return Literal(match.group(2), 0 if match.group(1) or match.group(3) else 1)
 
 
+def unmodelled(group, kind, item):
+    """What a shipped cell holds that bidex does not model yet, named as the Liberty file names it."""
+    found = ["a statetable"] if group.get_groups("statetable") else []
+    clock_key, data_key = STATE_GROUPS[kind]
+    clock = str(item.get(clock_key)).strip('"').strip()
+    match = LITERAL.match(clock)
+    if match and (match.group(1) or match.group(3)):
+        found.append(f"an active-low {clock_key} ({clock})")
+    data = str(item.get(data_key)).strip('"').strip()
+    if len(set(PIN_NAME.findall(data))) > 1:
+        found.append(f"a {data_key} of several pins ({data})")
+    found += [key for key in ("clear_preset_var1", "clear_preset_var2") if item.get(key) is not None]
+
+    # Refuse a latch with a clear or preset, because its constraints are setup_falling and hold_falling alone
+    # and the kit's recovery and removal tables would be lost.
+    if kind == "latch":
+        found += [f"a latch {key}" for key in ("clear", "preset") if item.get(key) is not None]
+    return found
+
+
 def state_group(group, where):
     """The ff or latch group of a shipped cell; a cell with neither is combinational and gives None."""
     found = [(kind, item) for kind in STATE_GROUPS for item in group.get_groups(kind)]
     if not found:
+        if group.get_groups("statetable"):
+            raise LibertyError(f"{where}: the cell holds a statetable and no ff or latch group, which bidex does "
+                               f"not model yet")
         return None
     if len(found) > 1:
         raise LibertyError(f"{where}: {len(found)} ff or latch groups, where bidex models one")
@@ -105,6 +129,10 @@ def state_group(group, where):
     missing = [key for key in (clock_key, data_key) if item.get(key) is None]
     if missing:
         raise LibertyError(f"{where}: {kind} ({', '.join(variables)}) has no {' and no '.join(missing)}")
+    constructs = unmodelled(group, kind, item)
+    if constructs:
+        listed = constructs[0] if len(constructs) == 1 else f"{', '.join(constructs[:-1])} and {constructs[-1]}"
+        raise LibertyError(f"{where}: the cell holds {listed}, which bidex does not model yet")
     extra = {}
     for key in ("clear", "preset"):
         if item.get(key) is not None:
@@ -173,4 +201,5 @@ def sequential_cell(kit, name, corner="typ"):
 
 
 def is_sequential(kit, name, corner="typ"):
-    return state_group(kit.shipped_cell(name, corner), f"cell {name}") is not None
+    """Whether a shipped cell holds state. A cell whose state bidex does not model yet stops here."""
+    return state_group(kit.shipped_cell(name, corner), f"cell {name} in {kit.liberty_path(corner)}") is not None

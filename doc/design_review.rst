@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), and a code read at the second review (Q1 to Q5). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
+This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), and the repair that followed the release run of the corners (Q6 to Q17). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - high
      - Defective outputs that settle short of the rail stop the 0.98 rule, and shorts good only at 10 kOhm are never timed.
      - Defective runs are measured at the 50 % crossing only, with the settled level reported, and a defect is timed at each resistance where its static row is correct.
-     - ``tests/test_defect_timing.py`` (the stuck-on A1 PMOS timed with Y settling at 0.474 V and its delay against a deck written in the test, the net1-net2 short timed at 10 kOhm and not at 1 kOhm, a run that never crosses 50 % stops naming the defect)
+     - ``tests/test_defect_timing.py`` (the stuck-on A1 PMOS timed with Y settling at 0.474 V and its delay against a deck written in the test, the net1-net2 short timed at 10 kOhm and not at 1 kOhm, a run that has not crossed 50 % by its stop given as not crossed, and a failed ngspice run stopping, as in Q12)
    * - R4
      - high
      - The AOI22 case used the page's bit order, which differs from the kit cell's.
@@ -182,6 +182,67 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - ``bidex qa`` read ``build/ecsm/typ/*.json`` whatever run wrote them.
      - Each cell model records the kit, the kit's folder, the corner, the cell list and the command of the run that wrote it. ``bidex qa`` refuses, before any deck runs, models that differ in any of these or do not say, naming the ``bidex library`` command that writes the right ones.
      - ``tests/test_qa.py`` (each field changed in turn, a model without the record, models of a shorter cell list)
+   * - Q6
+     - medium
+     - The locked release configuration holds the fast and slow corners and every sequential cell of the kit, while ``signoff/bidex.toml`` still carried its own copies of the two corners and their goals, and the unbuilt cells stood under one row ``plan:sequential_cells``.
+     - The lock is copied unchanged and the project's file keeps only its constraint goals and faults. Each locked cell that ``cells.txt`` does not build stands in ``signoff/pending`` under the key signoff prints for it, one row per cell for every corner, so the release sign-off ends in SIGNOFF OPEN and ``make release`` stops there.
+     - ``tests/test_ci_sample.py`` (every unbuilt locked cell has its row, a built cell has none, a row for a cell the lock does not hold)
+   * - Q7
+     - medium
+     - A cell list that names sg13g2_dfrbp_1 twice gave the library two ``cell (sg13g2_dfrbp_1)`` groups.
+     - ``read_cell_list`` stops at the second mention with a KitError that names the list, the line and the cell, and the line of its first mention. Comments and blank lines are skipped before the check, so a name that is commented out does not count.
+     - ``tests/test_kit.py`` (sg13g2_dfrbp_1 listed again after a comment line, sg13g2_dfrbp_1 and sg13g2_dfrbp_2 each once with the first commented out a second time)
+   * - Q8
+     - medium
+     - A shipped header without ``time_unit`` wrote ``time_unit : "None"``, and one whose ``operating_conditions`` had no ``voltage`` ended in a TypeError.
+     - The header reader takes every unit, threshold, nominal and operating-conditions key through one check, which names the file and every missing key in a single LibertyError. A value that must be a number and is not stops the same way with the value it found.
+     - ``tests/test_kit.py`` (each of the six unit keys and the three operating-conditions keys of the kit's typical file dropped in turn, the keys checked held to those of the kit's header, two units missing at once, a voltage of ``1.2V``)
+   * - Q9
+     - medium
+     - Nothing held the corner table to the shipped file, so a typ file at another supply or temperature would have been written and compared as typ.
+     - The header reader compares ``nom_voltage``, ``nom_temperature`` and the operating conditions' ``voltage`` and ``temperature`` with the corner's supply and temperature. A difference stops with a LibertyError that names the file, the key, the file's value and the corner's. The kit reads the header whenever it first parses a corner's file, so every command that reads a shipped cell or its header goes through the check.
+     - ``tests/test_kit.py`` (the kit's three files pass, and a copy of each file with one nominal and one operating-conditions key set in turn to another corner's value stops, both from ``Kit.header`` and from ``Kit.cell``, the six cases covering all four keys with every value read from the kit's files)
+   * - Q10
+     - high
+     - sg13g2_dllr_1 (``enable : "!GATE_N"``) was accepted and would have been written with ``setup_falling``, ``hold_falling`` and a rising pulse width, where the kit has ``setup_rising``, ``hold_rising``, a falling pulse width and recovery and removal. The latch sg13g2_dlhr_1 would have lost its recovery and removal tables in the same way. The clock gates sg13g2_lgcp_1 and sg13g2_slgcp_1 fell to the combinational reader, which stopped on a missing function of GCLK.
+     - Until the latches with reset are built, the state group reader refuses an active-low clock or enable, a ``statetable``, ``clear_preset_var1`` or ``clear_preset_var2``, a ``next_state`` or ``data_in`` of several pins, and a clear or preset on a latch. The LibertyError names the cell, the file and every such construct. ``is_sequential`` raises it too, so ``bidex library``, ``bidex matrix``, ``bidex qa`` and the timed paths stop on it before any deck runs, and ``Kit.cell`` refuses a statetable for the commands that read a cell directly. An active-low clear stays accepted, and sg13g2_dfrbp_1 and sg13g2_dlhq_1 are read as before.
+     - ``tests/test_sequential.py`` (sg13g2_dllr_1, sg13g2_dlhr_1, sg13g2_sdfrbp_1, sg13g2_sdfbbp_1, sg13g2_lgcp_1 and sg13g2_slgcp_1 from the kit, both clock gates through ``Kit.cell``, ``bidex library``, ``bidex matrix`` and ``bidex defects`` on sg13g2_lgcp_1, a copy of sg13g2_dfrbp_1 clocked on ``!CLK``, each construct in a state group of its own, an inverted data pin with an active-low clear still read)
+   * - Q11
+     - medium
+     - When every state's delay at a point was negative, ``slowest_run`` stopped with ``min() arg is an empty sequence``, because its tie band ``largest * (1 - TIE_BOUND)`` lay above the largest delay. ``near_ties`` divided by the signed delay and would have reported no shortfall.
+     - The tie band reaches ``abs(largest) * TIE_BOUND`` below the largest delay, and ``near_ties`` gives the shortfall as a share of the largest delay's magnitude. For a largest delay at or above zero the band is the one used before, so the records of the cells built so far do not change.
+     - ``tests/test_ecsm.py`` (two negative delays in both orders under both ranks, two inside the tie band going by the rank, one just past the band, a near tie of negative delays with its shortfall)
+   * - Q12
+     - high
+     - At fast the 1 kOhm short from net1 to net3 of sg13g2_a22oi_1 reads 0110 as 1 at 0.695 V, inside the marginal band, so its row is correct and it is timed. Its timed output had not crossed 50 % by the run's stop, and ``bidex qa`` stopped, so the release run never reached its verdict.
+     - Each defective run also measures the farthest level its output reaches. A run that stays short of 50 % is kept without a delay, as not crossed by its window from the input crossing, with its level. It counts as a shift past any margin, and the delay-defect table gives it with the voltage and marginal flag of the defect's static entry at the pattern the run ends in. A good run short of 50 %, a run past 50 % without its crossing, and a failed ngspice run still stop the command.
+     - ``tests/test_defect_timing.py`` (the case ``tests/cases/a22oi_short_net1_net3_fast.toml`` run at fast, a reach just either side of 50 %, a not-crossed run against a finite shift in both orders, a good run short of 50 %, a crossing missing or left over, a failed ngspice run)
+   * - Q13
+     - medium
+     - ``bidex qa --corner typ,fast,slow`` wrote no findings until every corner had finished, so the stop at fast left typ unwritten too.
+     - Each corner's findings and summary are written as soon as it finishes, saying that the classes are compared across corners once all have finished. The files are written again with that comparison at the end.
+     - ``tests/test_corners.py`` (a stop at fast leaves typ written with the note and nothing at fast or slow)
+   * - Q14
+     - medium
+     - ``bidex library`` wrote ``bidex_CORNER.leftout.json`` before the library, and a run that failed after it left the older ``bidex_CORNER.lib``, so ``bidex pending`` agreed with a library that did not hold the cell.
+     - A run removes the corner's library, held-out report and left-out list when it starts, and writes all three together once every text is made.
+     - ``tests/test_refinement.py`` (a run whose held-out report fails leaves none of the three files)
+   * - Q15
+     - medium
+     - ``bidex pending`` passed a cell of the run's list that was neither in the library nor left out.
+     - Such a cell is a disagreement naming the cell and the corner.
+     - ``tests/test_pending.py`` (a listed cell missing from both)
+   * - Q16
+     - low
+     - The findings named ``build/matrix/CELL.udfm`` without the corner's folder.
+     - The findings name ``build/matrix/CORNER/CELL.udfm``.
+     - ``tests/test_qa.py`` (each findings file names its own UDFM file)
+   * - Q17
+     - low
+     - ``bidex pending`` decided twice whether a corner was left out whole, in ``pending_problems`` and in ``pending_command``.
+     - ``pending_command`` decides it once and passes no library for such a corner, and ``pending_problems`` reads that.
+     - ``tests/test_corners.py`` and ``tests/test_pending.py`` (a corner left out whole, a row for a corner that was written)
+
 
 CI time on two cores
 --------------------

@@ -26,6 +26,11 @@ alter cload = ${load}
 ${alters}
 tran ${step} ${stop} 0 ${step}
 meas tran t_in when v(${pin})=${v_mid} ${input_edge}=1
-${crossings}
+meas tran v_reach ${extreme} v(${output})
 let v_output_end = v(${output})[length(v(${output})) - 1]
-print t_in ${crossing_names} v_output_end >> result.txt
+if v_reach ${beyond} ${v_mid}
+${crossings}
+print t_in ${crossing_names} v_reach v_output_end >> result.txt
+else
+print t_in v_reach v_output_end >> result.txt
+end

@@ -138,6 +138,45 @@ def test_the_corner_sample_is_the_locked_corner_cells():
 
 
 def test_the_release_configuration_holds_every_corner_of_the_corner_sample():
-    corners = {corner["name"] for corner in read_toml(RELEASE_CONFIGURATION).get("corner", [])}
+    release = read_toml(RELEASE_CONFIGURATION)
+    included = read_toml(ROOT / release["include"])
+    corners = {corner["name"] for corner in release.get("corner", []) + included.get("corner", [])}
     locked = {corner["name"] for corner in read_toml(ROOT / "signoff" / "bidex_ci_corners.limits.toml")["corner"]}
     assert locked <= corners
+
+
+# LOCKED CELLS NOT BUILT
+
+UNBUILT_KEY = re.compile(r"^bidex:liberty:(?P<cell>[A-Za-z0-9_]+)/\*/present$")
+
+
+def pending_keys(path):
+    keys = []
+    for line in Path(path).read_text().splitlines():
+        text = line.strip()
+        if text and not text.startswith("#"):
+            keys.append(text.split()[0])
+    return keys
+
+
+def unbuilt_problems(locked, built, keys):
+    rows = [match["cell"] for match in map(UNBUILT_KEY.match, keys) if match]
+    problems = [f"{name} is locked but neither built nor pending" for name in locked
+                if name not in built and name not in rows]
+    problems += [f"{name} is built but stands as not built" for name in rows if name in built]
+    problems += [f"{name} stands as not built but is not a locked cell" for name in rows if name not in locked]
+    return problems
+
+
+def test_every_locked_cell_is_built_or_pending():
+    locked = locked_cells(ROOT / "signoff" / "bidex.limits.toml")
+    assert unbuilt_problems(locked, cell_list(RELEASE), pending_keys(ROOT / "signoff" / "pending")) == []
+
+
+def test_a_locked_cell_without_its_row_a_built_cell_with_one_and_a_stray_row_fail():
+    locked = ["sg13g2_inv_1", "sg13g2_dfrbp_2", "sg13g2_lgcp_1"]
+    keys = ["bidex:liberty:sg13g2_inv_1/*/present", "bidex:liberty:sg13g2_lgcp_1/*/present",
+            "bidex:liberty:sg13g2_ebufn_2/*/present", "bidex:liberty:sg13g2_dfrbp_2/typ/present"]
+    assert unbuilt_problems(locked, ["sg13g2_inv_1"], keys) == [
+        "sg13g2_dfrbp_2 is locked but neither built nor pending", "sg13g2_inv_1 is built but stands as not built",
+        "sg13g2_ebufn_2 stands as not built but is not a locked cell"]

@@ -2,6 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from bidex import qa
 from bidex.cli import main
 from bidex.errors import BidexError, KitError
 from bidex.kit import Kit
@@ -115,18 +116,19 @@ def test_an_inverter_that_misses_leaves_the_whole_corner_out(tmp_path):
     corner = [item for item in left_out if item["kind"] == "corner"]
     assert [(item["key"], item["error"]) for item in corner] == [("bidex*:liberty:fast/present", "-6.2 %")]
     assert "sg13g2_inv_1 is left out at fast" in corner[0]["reason"]
-    problems = pending_problems("fast", CELLS, left_out, rows(tmp_path), {})
+    problems = pending_problems("fast", CELLS, left_out, rows(tmp_path), None)
     assert "bidex*:liberty:fast/present is left out (-6.2 %) and has no pending row" in problems
     listed = rows(tmp_path, "bidex*:liberty:fast/present   left out: sg13g2_inv_1 misses by -6.2 %",
                   "bidex*:liberty:sg13g2_inv_1/fast/present   held-out miss of -6.2 %")
-    assert pending_problems("fast", CELLS, left_out, listed, {}) == []
+    assert pending_problems("fast", CELLS, left_out, listed, None) == []
 
 
 def test_a_row_for_a_whole_corner_that_was_written_fails(tmp_path):
     listed = rows(tmp_path, "bidex*:liberty:slow/present   left out")
-    assert pending_problems("slow", CELLS, [], listed, {}) == [
+    held = {cell: set() for cell in CELLS}
+    assert pending_problems("slow", CELLS, [], listed, held) == [
         "pending line 2: bidex*:liberty:slow/present names the slow library, which this run wrote"]
-    assert pending_problems("fast", CELLS, [], listed, {}) == []
+    assert pending_problems("fast", CELLS, [], listed, held) == []
 
 
 @pytest.mark.parametrize("median, out", [(KIT_MEDIAN_BOUND_PCT, False), (KIT_MEDIAN_BOUND_PCT + 0.1, True)])
@@ -172,6 +174,29 @@ def test_a_defect_missing_at_one_corner_fails():
     slow = matrix("slow", {"short Y-VSS": ("covered", "")})
     with pytest.raises(BidexError, match="open MP0 is missing from the matrix at slow"):
         class_moves({"typ": typ, "slow": slow})
+
+
+def test_each_corners_findings_are_written_as_soon_as_it_finishes(tmp_path, monkeypatch):
+    finished = []
+
+    def one_corner(kit, args, corner, listed, pool, run):
+        if corner.name == "fast":
+            raise BidexError("cell sg13g2_nand2_1: defect timing stopped on a failed ngspice run")
+        finished.append(corner.name)
+        return [], [], {"sg13g2_nand2_1": (matrix(corner.name, {}), "# Findings for sg13g2_nand2_1\n")}
+
+    monkeypatch.setattr(qa, "qa_corner", one_corner)
+    monkeypatch.setattr(qa, "check_models", lambda *args: None)
+    monkeypatch.setattr(qa, "Pool", lambda kit, build, jobs: SimpleNamespace(summary=lambda: ""))
+    cells = tmp_path / "cells.txt"
+    cells.write_text("sg13g2_nand2_1\n")
+    build = tmp_path / "build"
+    assert main(["--build", str(build), "qa", str(cells), "--corner", "typ,fast,slow"]) == 1
+    assert finished == ["typ"]
+    text = (build / "qa" / "typ" / "sg13g2_nand2_1.md").read_text()
+    assert "compared once every corner has finished" in text and "typ, fast, slow" in text
+    assert (build / "qa" / "typ" / "summary.md").is_file()
+    assert not (build / "qa" / "fast").exists() and not (build / "qa" / "slow").exists()
 
 
 # SECOND SIMULATION AT SLOW

@@ -1,16 +1,23 @@
 import os
 import re
 import subprocess
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from bidex.defect_timing import Shift, Target, Timing, past_margin, shifts, targets, time_targets
+from bidex import defect_timing
+from bidex.defect_timing import DEFECT_CROSSINGS, Shift, Target, Timing, dc_entry, past_margin, read_timing, shifts, \
+    targets, time_targets
 from bidex.defects import defect_list
-from bidex.errors import BidexError
+from bidex.errors import BidexError, MeasureError
 from bidex.matrix import matrix_for
 from bidex.pool import Pool
+from bidex.qa import delay_section
 
 STUCK_ARC = "A2_when_A1.nB1.nB2"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -108,10 +115,17 @@ def test_the_net1_net2_short_at_10k_moves_little(stuck_on_timing):
     assert all(abs(t.delay - g.delay) / g.delay < 0.5 for t, g in zip(timings, good))
 
 
-def test_a_run_that_never_crosses_half_stops_naming_the_defect(kit, aoi22, tmp_path):
+def test_a_failed_ngspice_run_stops_naming_the_deck(kit, aoi22, tmp_path, monkeypatch):
     short = next(defect for defect in defect_list(aoi22) if defect.name == "short Y-VSS")
+    broken = defect_timing.defective_lines
+
+    def unknown_model(cell, defect):
+        extra = [] if defect is None else ["XP9 Y A1 VDD VDD nokit_pmos w=1u l=130n"]
+        return broken(cell, defect) + extra
+
+    monkeypatch.setattr(defect_timing, "defective_lines", unknown_model)
     pool = Pool(kit, tmp_path / "build", jobs=2, quiet=True)
-    with pytest.raises(BidexError, match=r"never crosses 50 %.*timing\.short_Y-VSS\.1k"):
+    with pytest.raises(BidexError, match=r"failed ngspice run.*timing\.short_Y-VSS\.1k"):
         time_targets(kit, aoi22, kit.corner("typ"), [Target(("short Y-VSS",), short, 1e3)], pool, labels=[STUCK_ARC])
 
 
@@ -161,3 +175,124 @@ def test_the_largest_shift_is_kept_in_either_order(delays):
 def test_a_shift_just_inside_the_margin_is_no_finding():
     assert past_margin(made_up((0.10999,)), 10) == []
     assert len(past_margin(made_up((0.11001,)), 10)) == 1
+
+
+def not_crossed(window=6.5):
+    return Timing("A", 0.0966, 0.0234, "rise", None, 0.61, window=window)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_run_that_has_not_crossed_outranks_any_shift_in_either_order(order):
+    target = Target(("short Y-net1",), None, 1e4)
+    good = Timing("A", 0.0966, 0.0234, "rise", 0.1, 1.2)
+    found = [Shift(target, "delay", good, Timing("A", 0.0966, 0.0234, "rise", 0.9, 1.2)),
+             Shift(target, "delay", good, not_crossed())][::order]
+    worst = past_margin(found, 10)
+    assert len(worst) == 1 and not worst[0].crossed
+    assert worst[0].shift_pct is None and worst[0].defective_value is None
+
+
+def test_a_run_that_has_not_crossed_is_past_any_margin():
+    shift = Shift(Target(("short Y-net1",), None, 1e4), "delay", Timing("A", 0.0966, 0.0234, "rise", 0.1, 1.2),
+                  not_crossed())
+    assert past_margin([shift], 1e6) == [shift]
+
+
+# RESULT FILES
+
+POINT = SimpleNamespace(arc=SimpleNamespace(label=lambda: "A"), slew=0.0966, load=0.0234, edge="rise", stop=7.2e-9)
+
+
+def result(**values):
+    return "run 0 rise\n" + "".join(f"{name} = {value:.12e}\n" for name, value in values.items())
+
+
+def test_a_defective_run_short_of_half_is_kept_as_not_crossed_with_its_window():
+    text = result(t_in=0.2e-9, v_reach=0.61, v_output_end=0.609)
+    timing = read_timing(text, [POINT], DEFECT_CROSSINGS, 1.32, "test", open_runs=True)[0]
+    assert not timing.crossed and timing.delay is None
+    assert timing.window == pytest.approx(7.0) and timing.level == pytest.approx(0.609)
+
+
+def test_a_good_run_short_of_half_fails():
+    text = result(t_in=0.2e-9, v_reach=0.61, v_output_end=0.609)
+    with pytest.raises(MeasureError, match="has not crossed 50 %"):
+        read_timing(text, [POINT], DEFECT_CROSSINGS, 1.32, "test")
+
+
+@pytest.mark.parametrize("reach", [0.6601, 0.6599])
+def test_a_reach_just_either_side_of_half_decides_the_crossing(reach):
+    values = dict(t_in=0.2e-9, v_reach=reach, v_output_end=reach)
+    if reach > 0.66:
+        values["t_50"] = 5e-9
+    timing = read_timing(result(**values), [POINT], DEFECT_CROSSINGS, 1.32, "test", open_runs=True)[0]
+    assert timing.crossed == (reach > 0.66)
+
+
+def test_a_run_past_half_without_its_crossing_fails():
+    text = result(t_in=0.2e-9, v_reach=0.9, v_output_end=0.9)
+    with pytest.raises(MeasureError, match="no value for t_50"):
+        read_timing(text, [POINT], DEFECT_CROSSINGS, 1.32, "test", open_runs=True)
+
+
+def test_a_crossing_from_a_run_that_stays_short_of_half_fails():
+    text = result(t_in=0.2e-9, t_50=1e-9, v_reach=0.5, v_output_end=0.5)
+    with pytest.raises(MeasureError, match="stays at 0.5000 V"):
+        read_timing(text, [POINT], DEFECT_CROSSINGS, 1.32, "test", open_runs=True)
+
+
+def test_a_run_without_its_reach_fails():
+    with pytest.raises(MeasureError, match="no value for v_reach"):
+        read_timing(result(t_in=0.2e-9, v_output_end=0.5), [POINT], DEFECT_CROSSINGS, 1.32, "test", open_runs=True)
+
+
+# THE RELEASE RUN'S STOP AT FAST
+
+@pytest.fixture(scope="module")
+def fast_case():
+    return tomllib.loads((CASES / "a22oi_short_net1_net3_fast.toml").read_text())
+
+
+@pytest.fixture(scope="module")
+def fast_short(kit, fast_case, tmp_path_factory):
+    cell = kit.cell(fast_case["cell"], fast_case["corner"])
+    corner = kit.corner(fast_case["corner"])
+    pool = Pool(kit, tmp_path_factory.mktemp("fast") / "build", jobs=os.cpu_count() or 1, quiet=True)
+    matrix = matrix_for(kit, cell, (fast_case["resistance"],), "spice", pool, corner.name)
+    chosen = [target_named(targets(cell, matrix), fast_case["defect"], fast_case["resistance"])]
+    good, timed = time_targets(kit, cell, corner, chosen, pool)
+    return cell, matrix, good, timed
+
+
+def test_the_fast_short_has_a_marginal_correct_row(fast_case, fast_short):
+    cell, matrix, _, _ = fast_short
+    assert matrix.defect_class(fast_case["defect"], fast_case["resistance"]).cls == fast_case["static_class"]
+    entry = matrix.entries[fast_case["defect"]][fast_case["resistance"]][fast_case["pattern"]]
+    assert entry.value == 1 and cell.output in entry.marginal
+    assert entry.voltage == pytest.approx(fast_case["dc_voltage"], abs=fast_case["dc_tolerance"])
+
+
+def test_the_fast_short_is_a_delay_defect_given_as_not_crossed(fast_case, fast_short):
+    cell, matrix, good, timed = fast_short
+    found = shifts(good, timed)
+    worst = past_margin(found, 10)
+    assert len(worst) == 1 and not worst[0].crossed
+    assert worst[0].defective.level < fast_case["threshold"]
+    entry = dc_entry(cell, matrix, worst[0])
+    assert entry.voltage == pytest.approx(fast_case["dc_voltage"], abs=fast_case["dc_tolerance"])
+    text = "\n".join(delay_section(cell, matrix, timed, found, 10))
+    assert f"not crossed by {worst[0].defective.window * 1e3:.0f} | past the window" in text
+    assert f"{entry.voltage:.3f} V, marginal on {cell.output}" in text
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss case:a22oi_short_net1_net3_fast/open_runs in signoff/pending")
+def test_the_fast_short_leaves_open_the_runs_the_case_names(fast_case, fast_short):
+    cell, matrix, good, timed = fast_short
+    open_runs = [shift for shift in shifts(good, timed) if not shift.crossed]
+    assert {shift.good.arc for shift in open_runs} <= set(fast_case["open_arcs"])
+    assert {shift.good.edge for shift in open_runs} == {fast_case["open_edge"]}
+    slew, load = fast_case["open_point"]
+    heavy = {shift.good.arc for shift in open_runs if (shift.good.slew, shift.good.load) == (slew, load)}
+    assert heavy == set(fast_case["open_arcs"])
+    low, high = fast_case["open_level"]
+    assert all(low < shift.defective.level < high for shift in open_runs)

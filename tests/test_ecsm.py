@@ -2,7 +2,8 @@ import pytest
 
 from bidex.arcs import NEGATIVE, NON_UNATE, POSITIVE, pin_arcs
 from bidex.decks import check_blocks, parse_blocks, ramp_end, time_step
-from bidex.ecsm import CONVERGENCE_BOUND, ArcDecks, RunPoint, converged, run_names, slowest_record
+from bidex.ecsm import (CONVERGENCE_BOUND, TIE_BOUND, ArcDecks, RunPoint, converged, near_ties, run_names,
+                        slowest_record, slowest_run)
 from bidex.model import FRACTIONS, ArcTable, Run
 from bidex.errors import MeasureError
 
@@ -147,6 +148,41 @@ def test_a_state_slower_by_more_than_the_bound_is_taken():
     other.runs[(1, 0, "rise")] = record(0.2229 * (1 + 1.01 * CONVERGENCE_BOUND), 0.231, side=other.when)
     merged = slowest_record([dominant, other], "B1", NEGATIVE)
     assert merged.runs[(1, 0, "rise")].side == "!A1&!A2&B2"
+
+
+# The kit's tables hold no negative delay, so these are the xnor2 delays above mirrored through zero.
+EARLY, EARLIER = -0.233, -0.326
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_of_two_negative_delays_the_less_negative_is_taken(order):
+    runs = [record(EARLY, 0.248, side="!B"), record(EARLIER, 0.071, side="B")]
+    for rank in ([0, 1], [1, 0]):
+        assert slowest_run([runs[k] for k in order], rank).side == "!B"
+
+
+@pytest.mark.parametrize("rank", [[0, 1], [1, 0]])
+def test_negative_delays_inside_the_tie_band_go_by_the_order(rank):
+    runs = [record(EARLY, 0.248, side="!B"), record(EARLY - abs(EARLY) * 0.99 * TIE_BOUND, 0.071, side="B")]
+    assert slowest_run(runs, rank) is runs[rank[0]]
+
+
+def test_a_negative_delay_just_past_the_tie_band_is_not_tied():
+    runs = [record(EARLY, 0.248, side="!B"), record(EARLY - abs(EARLY) * 1.01 * TIE_BOUND, 0.071, side="B")]
+    assert slowest_run(runs, [1, 0]).side == "!B"
+
+
+def test_a_near_tie_of_negative_delays_reports_a_positive_shortfall():
+    dominant = ArcTable("A", NON_UNATE, "!B", "", (0.5, 1.0, 2.0), (0.001,))
+    other = ArcTable("A", NON_UNATE, "B", "", (0.5, 1.0, 2.0), (0.001,))
+    dominant.runs[(0, 0, "rise")] = record(EARLY - abs(EARLY) * 0.99 * TIE_BOUND, 0.248, side="!B")
+    other.runs[(0, 0, "rise")] = record(EARLY, 0.071, side="B")
+    for i in (1, 2):
+        dominant.runs[(i, 0, "rise")] = record(EARLY, 0.248, side="!B")
+        other.runs[(i, 0, "rise")] = record(EARLIER, 0.071, side="B")
+    count, shortfall = near_ties([other, dominant])
+    assert count == 1
+    assert shortfall == pytest.approx(100 * 0.99 * TIE_BOUND)
 
 
 @pytest.mark.parametrize("value", ["nan", "inf", "-inf", "NaN", "+Inf"])

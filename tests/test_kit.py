@@ -1,4 +1,5 @@
 import re
+import shutil
 
 import pytest
 
@@ -200,6 +201,118 @@ def test_shipped_typical_header(kit):
     assert template["index_2"] == LOADS
 
 
+# LIBERTY HEADER
+
+UNIT_KEYS = ("capacitive_load_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit", "time_unit",
+             "voltage_unit")
+CONDITION_KEYS = ("process", "temperature", "voltage")
+
+
+def header_line(lines, key, group):
+    """The index of the line that sets key in the first group that opens with group."""
+    start = next(k for k, line in enumerate(lines) if line.lstrip().startswith(f"{group} ("))
+    pattern = re.compile(rf"\s*{key}\s*[:(]")
+    return next(k for k in range(start, len(lines)) if pattern.match(lines[k]))
+
+
+def header_value(path, key, group):
+    lines = path.read_text().splitlines()
+    return lines[header_line(lines, key, group)].split(":", 1)[1].strip().rstrip(";").strip()
+
+
+def edit_header(path, key, group, value=None):
+    """Set key in the header group to value, or drop its line when value is None."""
+    lines = path.read_text().splitlines()
+    index = header_line(lines, key, group)
+    if value is None:
+        del lines[index]
+    else:
+        lines[index] = f"{lines[index].split(':', 1)[0]}: {value};"
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_the_keys_checked_are_those_of_the_kit_header(kit):
+    lines = kit.liberty_path("typ").read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith("library ("))
+    stop = next(k for k, line in enumerate(lines) if line.lstrip().startswith("wire_load ("))
+    units = {line.split()[0] for line in lines[start:stop] if re.match(r"\s+\w+_unit\s*[:(]", line)}
+    assert units == set(UNIT_KEYS)
+    opening = next(k for k, line in enumerate(lines) if line.lstrip().startswith("operating_conditions ("))
+    closing = lines.index("  }", opening)
+    assert {line.split()[0] for line in lines[opening + 1:closing]} == set(CONDITION_KEYS)
+
+
+@pytest.mark.parametrize("key, group", [(key, "library") for key in UNIT_KEYS]
+                         + [(key, "operating_conditions") for key in CONDITION_KEYS])
+def test_a_header_without_a_unit_or_condition_stops(copied_kit, key, group):
+    kit = Kit(root=copied_kit)
+    path = kit.liberty_path("typ")
+    edit_header(path, key, group)
+    message = stops(LibertyError, lambda: kit.header("typ"))
+    assert str(path) in message
+    assert f"has no {key}" in message
+
+
+def test_two_missing_units_are_named_in_one_stop(copied_kit):
+    kit = Kit(root=copied_kit)
+    path = kit.liberty_path("typ")
+    edit_header(path, "time_unit", "library")
+    edit_header(path, "voltage_unit", "library")
+    message = stops(LibertyError, lambda: kit.header("typ"))
+    assert f"{path}: the library header has no time_unit and no voltage_unit" in message
+
+
+def test_a_condition_that_is_not_a_number_stops(copied_kit):
+    kit = Kit(root=copied_kit)
+    path = kit.liberty_path("typ")
+    garbled = header_value(path, "voltage", "operating_conditions") + "V"
+    edit_header(path, "voltage", "operating_conditions", garbled)
+    message = stops(LibertyError, lambda: kit.header("typ"))
+    assert str(path) in message
+    assert f"gives voltage as '{garbled}', which is not a number" in message
+
+
+# CORNER AGAINST THE SHIPPED HEADER
+
+def corner_kit(copied_kit, corner):
+    """A copied kit that holds the shipped Liberty of corner beside the typical one."""
+    source = Kit().liberty_path(corner)
+    target = copied_kit / "libs.ref" / "sg13g2_stdcell" / "lib" / source.name
+    if not target.is_file():
+        shutil.copy2(source, target)
+    return Kit(root=copied_kit), target
+
+
+def test_the_shipped_headers_agree_with_their_corners(kit):
+    for corner in ("typ", "fast", "slow"):
+        path = kit.liberty_path(corner)
+        conditions = kit.header(corner).operating_conditions
+        for key in ("voltage", "temperature"):
+            assert conditions[key] == float(header_value(path, key, "operating_conditions"))
+
+
+# Each edited value is the same key of another corner's shipped file.
+@pytest.mark.parametrize("corner, key, group, donor", [
+    ("typ", "nom_voltage", "library", "slow"),
+    ("typ", "temperature", "operating_conditions", "slow"),
+    ("fast", "nom_temperature", "library", "typ"),
+    ("fast", "voltage", "operating_conditions", "typ"),
+    ("slow", "nom_voltage", "library", "fast"),
+    ("slow", "temperature", "operating_conditions", "fast"),
+])
+def test_a_header_that_disagrees_with_its_corner_stops(kit, copied_kit, corner, key, group, donor):
+    shipped = float(header_value(kit.liberty_path(corner), key, group))
+    edited = float(header_value(kit.liberty_path(donor), key, group))
+    copy, path = corner_kit(copied_kit, corner)
+    edit_header(path, key, group, f"{edited:g}")
+
+    message = stops(LibertyError, lambda: copy.header(corner))
+    assert str(path) in message
+    assert f"gives {key} {edited:g}, where corner {corner} runs at {shipped:g}" in message
+    message = stops(LibertyError, lambda: copy.cell("sg13g2_inv_1", corner))
+    assert f"gives {key} {edited:g}, where corner {corner} runs at {shipped:g}" in message
+
+
 @pytest.mark.parametrize("name, last_load", [("sg13g2_buf_8", 2.4), ("sg13g2_nor3_2", 0.6), ("sg13g2_inv_1", 0.3)])
 def test_cell_load_index(kit, name, last_load):
     cell = kit.cell(name)
@@ -257,6 +370,19 @@ def test_cell_list_garbled_name_stops(tmp_path):
     message = stops(KitError, lambda: read_cell_list(path))
     assert f"{path}:2:" in message
     assert "sg13g2-nand2 1" in message
+
+
+def test_cell_list_naming_a_cell_twice_stops(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_text("sg13g2_inv_1\nsg13g2_dfrbp_1\n# the flop again\n  sg13g2_dfrbp_1  # a second copy\n")
+    message = stops(KitError, lambda: read_cell_list(path))
+    assert f"{path}:4: cell sg13g2_dfrbp_1 is listed again, after line 2" in message
+
+
+def test_cell_list_with_each_cell_once_is_read(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_text("sg13g2_dfrbp_1\nsg13g2_dfrbp_2\n#sg13g2_dfrbp_1\n")
+    assert read_cell_list(path) == ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2"]
 
 
 def test_cell_list_empty_stops(tmp_path):

@@ -62,6 +62,7 @@ CELL_ITEM = {"kind": "cell", "key": "bidex*:liberty:sg13g2_xnor2_1/typ/present",
 HELD = {"sg13g2_nand2_1": {("B", "Y", "negative_unate", "combinational")},
         "sg13g2_inv_1": {("A", "Y", "negative_unate", "combinational")}}
 CELLS = ["sg13g2_nand2_1", "sg13g2_inv_1", "sg13g2_xnor2_1"]
+WRITTEN = CELLS[:2]
 
 
 def pending_rows(tmp_path, *lines):
@@ -78,7 +79,7 @@ def test_left_out_items_with_their_rows_agree(tmp_path):
 @pytest.mark.parametrize("error", ["-12.3 %", "-12.1 %"])
 def test_a_row_whose_error_is_one_step_off_fails(tmp_path, error):
     rows = pending_rows(tmp_path, ARC_ROW)
-    problems = pending_problems("typ", CELLS, [{**ARC_ITEM, "error": error}], rows, HELD)
+    problems = pending_problems("typ", WRITTEN, [{**ARC_ITEM, "error": error}], rows, HELD)
     assert len(problems) == 1 and error in problems[0]
 
 
@@ -86,20 +87,20 @@ def test_a_row_whose_error_is_one_step_off_fails(tmp_path, error):
                                         ("15 %", "5 %"), ("+12.2 %", "-12.2 %")])
 def test_an_error_found_only_inside_a_longer_figure_fails(tmp_path, error, row):
     rows = pending_rows(tmp_path, f"arc:sg13g2_nand2_1/typ/A-Y/unconditional   left out: held-out slew {row} (3 ps)")
-    problems = pending_problems("typ", CELLS, [{**ARC_ITEM, "error": error}], rows, HELD)
+    problems = pending_problems("typ", WRITTEN, [{**ARC_ITEM, "error": error}], rows, HELD)
     assert len(problems) == 1 and "(line 2)" in problems[0] and error in problems[0]
 
 
 def test_the_same_figure_with_or_without_its_plus_sign_agrees(tmp_path):
     rows = pending_rows(tmp_path, "arc:sg13g2_nand2_1/typ/A-Y/unconditional   left out: slew 12.2 %")
-    assert pending_problems("typ", CELLS, [{**ARC_ITEM, "error": "+12.2 %"}], rows, HELD) == []
+    assert pending_problems("typ", WRITTEN, [{**ARC_ITEM, "error": "+12.2 %"}], rows, HELD) == []
 
 
 @pytest.mark.parametrize("error", ["", "12.2", "12.2 % and 3 ps", "large"])
 def test_a_left_out_error_that_is_not_one_figure_fails(tmp_path, error):
     rows = pending_rows(tmp_path, ARC_ROW)
     with pytest.raises(BidexError, match="is not one figure"):
-        pending_problems("typ", CELLS, [{**ARC_ITEM, "error": error}], rows, HELD)
+        pending_problems("typ", WRITTEN, [{**ARC_ITEM, "error": error}], rows, HELD)
 
 
 def test_a_left_out_cell_without_a_row_fails(tmp_path):
@@ -110,24 +111,30 @@ def test_a_left_out_cell_without_a_row_fails(tmp_path):
 
 def test_a_row_for_an_arc_the_library_holds_fails(tmp_path):
     rows = pending_rows(tmp_path, "arc:sg13g2_nand2_1/typ/B-Y/unconditional   left out: -7.0 %")
-    problems = pending_problems("typ", CELLS, [], rows, HELD)
+    problems = pending_problems("typ", WRITTEN, [], rows, HELD)
     assert len(problems) == 1 and "names what the library holds" in problems[0]
 
 
 def test_a_row_for_an_arc_of_the_other_sense_stands(tmp_path):
     rows = pending_rows(tmp_path, "arc:sg13g2_nand2_1/typ/B-Y/unconditional_positive_unate   left out: -7.0 %")
-    assert pending_problems("typ", CELLS, [], rows, HELD) == []
+    assert pending_problems("typ", WRITTEN, [], rows, HELD) == []
 
 
 def test_a_row_for_a_cell_the_library_holds_fails(tmp_path):
     rows = pending_rows(tmp_path, "bidex*:liberty:sg13g2_inv_1/typ/present   left out: +5.3 %")
-    assert len(pending_problems("typ", CELLS, [], rows, HELD)) == 1
+    assert len(pending_problems("typ", WRITTEN, [], rows, HELD)) == 1
+
+
+def test_a_cell_of_the_run_neither_written_nor_left_out_fails(tmp_path):
+    rows = pending_rows(tmp_path, ARC_ROW)
+    assert pending_problems("typ", CELLS, [ARC_ITEM], rows, HELD) == [
+        "sg13g2_xnor2_1 is in the run's cell list but neither in the typ library nor left out"]
 
 
 def test_rows_of_cells_this_run_did_not_build_stand(tmp_path):
     rows = pending_rows(tmp_path, "arc:sg13g2_mux2_1/typ/A0-X/unconditional   left out: -12.2 %",
                         "bidex*:liberty:sg13g2_inv_1/slow/present   left out: +5.3 %")
-    assert pending_problems("typ", CELLS, [], rows, HELD) == []
+    assert pending_problems("typ", WRITTEN, [], rows, HELD) == []
 
 
 def test_a_missing_or_garbled_left_out_list_fails(tmp_path):

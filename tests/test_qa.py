@@ -101,6 +101,7 @@ def test_every_findings_file_has_every_section_and_its_udfm_file(qa_build, name)
     for row in re.findall(r"The pending row `([^`]+)` stands for it", text):
         assert re.search(rf"^{re.escape(row)}\s", pending, re.MULTILINE), f"{name}: no pending row {row}"
     assert (qa_build / "matrix" / "typ" / f"{name}.udfm").is_file()
+    assert f"`build/matrix/typ/{name}.udfm`" in text
 
 
 def test_qa_without_the_cell_models_fails_before_any_run(tmp_path, capsys):

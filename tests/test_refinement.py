@@ -250,3 +250,24 @@ def test_the_library_leaves_out_a_cell_that_misses_after_the_last_round(kit, tmp
     text = (folder / "bidex_typ.lib").read_text()
     assert "cell (sg13g2_inv_1)" in text and "sg13g2_nand2_1" not in text
     assert "sg13g2_nand2_1/typ/present is left out of the library: held-out A_when_B" in capsys.readouterr().err
+
+
+def test_a_failed_library_run_leaves_no_older_library_behind(kit, tmp_path, monkeypatch):
+    pool = SurfacePool(kit, {"sg13g2_inv_1": flat})
+    monkeypatch.setattr(library, "Pool", lambda kit, build, jobs: pool)
+    monkeypatch.setattr(library, "arc_errors", lambda kit, model, corner: [SimpleNamespace(error=1.0)])
+    cells = tmp_path / "cells.txt"
+    cells.write_text("sg13g2_inv_1\n")
+    build = tmp_path / "build"
+    assert main(["library", str(cells), "--build", str(build), "--jobs", "1"]) == 0
+    folder = build / "lib" / "typ"
+    written = [folder / name for name in ("bidex_typ.lib", "bidex_typ.heldout.md", "bidex_typ.leftout.json")]
+    assert all(path.is_file() for path in written)
+
+    # The held-out report fails after the left-out list is known, as a constraint table the kit lacks does.
+    def missing_table(*args):
+        raise library.LibertyError("cell sg13g2_inv_1: the kit has no setup_rising rise table of A to B")
+
+    monkeypatch.setattr(library, "held_out_report", missing_table)
+    assert main(["library", str(cells), "--build", str(build), "--jobs", "1"]) == 1
+    assert not any(path.exists() for path in written)

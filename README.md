@@ -23,7 +23,7 @@ Two runs build a library afresh, check it with `bidex pending` and sign it off:
 
 The eight-cell library alone takes about 53 min of ngspice time and `bidex qa` about as much again (3,202 s and 3,190 s in `doc/benchmark.md`), so CI builds a fixed sample of six cells, the flip-flop sg13g2_dfrbp_1 among them with its constraint tables at their index corners, to stay within its 60-minute limit on two cores. The flop's matrix over sequences at both resistances took CI to 2,753 s on two cores at commit 1837c46. With the pattern pairs and the corner sample added, the same CI took 3,323 s at commit 2c898ee, past 50 minutes, so CI builds that matrix at 1 kOhm only. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
 
-CI runs the set-up, the tests, the sample library, its findings (`make qa CELLS=cells_ci.txt`) and its sign-off, then the corner sample's libraries, findings and sign-off, and prints the time of each step with the number of cores. It accepts SIGNOFF OPEN as well as SIGNOFF PASS, because every open item stands on the pending list. The corners are described in `doc/corners.md`. A release is cut only when the release run ends in SIGNOFF PASS and `signoff/pending` holds no row, and `make release` fails otherwise.
+CI runs the set-up, the tests, the sample library, its findings (`make qa CELLS=cells_ci.txt`) and its sign-off, then the corner sample's libraries, findings and sign-off, and prints the time of each step with the number of cores. It accepts SIGNOFF OPEN as well as SIGNOFF PASS, because every open item stands on the pending list. The corners are described in `doc/corners.md`. A release is cut only when the release run ends in SIGNOFF PASS and `signoff/pending` holds no row, and `make release` fails otherwise. The locked `signoff/bidex.limits.toml` holds the fast and slow corners and all sixteen sequential cells of the kit. Each locked cell that `cells.txt` does not build yet stands in `signoff/pending` under the key that signoff prints for it, so the release sign-off ends in SIGNOFF OPEN and `make release` stops at that verdict until those cells are built.
 
 The commands themselves are:
 

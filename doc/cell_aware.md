@@ -60,7 +60,7 @@ With `--model linear` a pair is read without a transient: gate nets and an outpu
 |---|---|
 | cell-aware targets | uncovered rows per resistance with their patterns and faulty outputs, and the re-simulation of the static tests of the UDFM file |
 | two-cycle targets | per resistance the count of each pair class, the pair targets with their pairs and faulty outputs at p2, and the re-simulation of the two-cycle tests |
-| delay defects | defects with a correct static row whose delay moves past the margin, with the arc, point, resistance, good and defective delay, shift and settled level |
+| delay defects | defects with a correct static row whose delay moves past the margin, with the arc, point, resistance, good and defective delay (or the window of a run that has not crossed 50 %), shift, settled level and the static entry of the pattern the run ends in |
 | weak drive | finger opens of the output devices, with their delay and slew shift |
 | arcs against the shipped tables | every arc's delay and slew at the kit's own points against the shipped tables, the arcs outside the 25 % plain-netlist bound with their worst entry, arcs found on one side only, and a histogram of all errors as text and as `build/qa/CORNER/CELL_hist.png` |
 | classes across corners | each defect and resistance whose class differs between the corners of the run, with the class at each |
@@ -72,7 +72,9 @@ A defect whose static row is correct can still slow the cell, and cell-aware tes
 
 - The deck (`spice/defect_arcs.sp`) holds the defective cell as a subcircuit and runs every arc, point and edge with `alter`, so the models load once per defect. The good cell runs through the same deck first.
 - A defective output often settles short of the rail. With the A1 PMOS of sg13g2_a22oi_1 stuck on (`on MP0`), Y stops at 0.474 V after A2 rises with A1 = 1 and B1 = B2 = 0. Defective runs are therefore measured at the 50 % crossing only, and the level the output settles at is reported beside the delay.
-- A good run stops 10 ns after its input ramp and must reach 98 % of the swing. A defective run stops four times the good run's 98 % time after the input crossing. A defective output that has not crossed 50 % by then is a static detection that the DC run missed, and the command stops naming the defect.
+- A good run stops 10 ns after its input ramp and must reach 98 % of the swing. A defective run stops four times the good run's 98 % time after the input crossing.
+- Each run also measures the farthest level its output reaches. A defective output that has not crossed 50 % by the stop is given as not crossed by that window, counted from the input crossing, with its level. Its delay is at least the window, so it counts as a shift past any margin, and it is never given a delay value. The table shows beside it the voltage and marginal flag of the defect's static entry at the pattern the run ends in, because such a run usually ends at an entry inside the marginal band. At fast, the 1 kOhm short from net1 to net3 of sg13g2_a22oi_1 reads 0110 at 0.695 V against the 0.66 V threshold, and its runs at (1.263 ns, 0.18 pF) ending there stay below 50 % (`tests/cases/a22oi_short_net1_net3_fast.toml`).
+- A good run that stays short of 50 %, a run that passes 50 % without giving its crossing, and a failed ngspice run stop the command, naming the deck.
 - A defect whose delay moves by more than the margin (`--delay-margin`, 10 % by default) at any arc, point or edge is a delay defect and needs a two-pattern test. A speed-up counts as well as a slow-down, because either breaks the timing the pattern was made for.
 - A finger open keeps the device as one line with ng − 1 and w, ad, as, pd and ps scaled by (ng − 1)/ng. The eight fingers of one device give the same netlist, so each device is timed once. The output reaches the rail, so its slew is measured too, and a shift of delay or slew past the margin is a weak-drive finding.
 

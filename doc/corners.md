@@ -10,6 +10,8 @@ We characterise every cell at three corners of the kit, each on its own. A corne
 
 Every command that runs decks takes `--corner`, and a name the kit does not have stops the command with the list of the three before any deck runs. `bidex qa` takes a list (`--corner typ,fast,slow`).
 
+The first read of a corner's shipped file holds its `nom_voltage`, `nom_temperature` and the `voltage` and `temperature` of its operating conditions to the table above. A file that disagrees stops the run with the file, the key and both values, because the decks take the corner's supply and temperature and the comparison with that file's tables would go wrong without a word. A header that lacks a unit, threshold, nominal or operating-conditions key stops the same way, naming the file and every missing key.
+
 ## Characterisation per corner
 
 - `bidex library cells.txt --corner fast` reads the header, the templates and each cell's index from the fast file, refines the grid and runs the held-out check and playback at fast, and writes `build/lib/fast/bidex_fast.lib` with its own held-out report and left-out list. Nothing is shared between corners, so an index that one file changes is read from that file alone.
@@ -33,7 +35,7 @@ The left-out list then holds `bidex*:liberty:CORNER/present` with the inverter's
 
 The strength ratio of the two paths that a short connects moves with the corner, so the matrix is resolved at each corner (`bidex matrix CELL --corner slow`), the pattern pairs and the matrices over sequences included. Matrices go to `build/matrix/CORNER/` and findings to `build/qa/CORNER/`. The UDFM file of each corner names the library `bidex_CORNER`.
 
-When `bidex qa` runs more than one corner, each findings file ends with a section "Classes across corners". It lists every defect and resistance whose class differs between the corners of that run, with the class at each corner, and the summary of each corner counts them per cell. Only matrices built in the same run are compared, so a matrix left from an older run never enters the comparison.
+When `bidex qa` runs more than one corner, each findings file ends with a section "Classes across corners". It lists every defect and resistance whose class differs between the corners of that run, with the class at each corner, and the summary of each corner counts them per cell. Only matrices built in the same run are compared, so a matrix left from an older run never enters the comparison. Each corner's findings are written as soon as that corner has finished, with a note that the comparison follows, and written again with it once every corner has finished. A run that stops at one corner therefore leaves the corners before it written.
 
 ## CI and release
 

@@ -8,6 +8,16 @@ We characterise a sequential cell from the same kit SPICE netlist and models as 
 
 A cell with such a group is never read as combinational: `Kit.cell` refuses it, and `bidex library` and `bidex ecsm` send it to `bidex/clocked.py`.
 
+Some of the kit's cells hold constructs that the tool does not handle yet, and they are refused by name before any deck runs, with the construct they hold:
+
+- an active-low clock or enable (`enable : "!GATE_N"` of sg13g2_dllr_1 and sg13g2_dllrq_1), whose edges, constraint types and pulse width differ from those we write;
+- a `next_state` or `data_in` of several pins (the scan flops);
+- `clear_preset_var1` or `clear_preset_var2` (sg13g2_sdfbbp_1);
+- a clear or preset on a latch (sg13g2_dlhr_1 and the other latches with reset), whose recovery and removal are not searched;
+- a `statetable` (the clock gates sg13g2_lgcp_1 and sg13g2_slgcp_1, which have no `ff` or `latch` group), refused by `Kit.cell` as well.
+
+An active-low clear such as `clear : "!RESET_B"` is handled. Each refused cell stands in `signoff/pending` until it is built.
+
 ## Output arcs
 
 The output arcs are those of the shipped cell, with its timing types and senses. For sg13g2_dfrbp_1 these are:

@@ -52,7 +52,9 @@ Each `rise_transition` and `fall_transition` group holds one `ecsm_waveform (k)`
 
 ## Held-out check
 
-After every round of runs, each arc's tables are interpolated bilinearly at the midpoints of held-out cells and compared with direct runs there. Every load interval is paired with the first and the last slew interval, and every slew interval with the first and the last load interval. The bound is 5 % or 2 ps, whichever is larger. A miss of a conditional arc adds the midpoints of its slew and load intervals, and the new points are run, for at most four rounds. A cell whose conditional arcs still miss is left out of the library and reported by name. An unconditional arc that misses adds no points, because its record changes side state inside the interval and more points cannot mend that. It is left out of the library and reported by name with its error. `build/lib/typ/bidex_typ.heldout.md` gives the worst error of every arc, the points added, the arcs and cells left out with their errors, and the pin capacitance in both windows. `bidex pending` reads the same left-out list from `bidex_typ.leftout.json` and fails when a left-out arc or cell has no row in `signoff/pending` that states its error, or when a row names an arc or cell that the library holds.
+After every round of runs, each arc's tables are interpolated bilinearly at the midpoints of held-out cells and compared with direct runs there. Every load interval is paired with the first and the last slew interval, and every slew interval with the first and the last load interval. The bound is 5 % or 2 ps, whichever is larger. A miss of a conditional arc adds the midpoints of its slew and load intervals, and the new points are run, for at most four rounds. A cell whose conditional arcs still miss is left out of the library and reported by name. An unconditional arc that misses adds no points, because its record changes side state inside the interval and more points cannot mend that. It is left out of the library and reported by name with its error. `build/lib/typ/bidex_typ.heldout.md` gives the worst error of every arc, the points added, the arcs and cells left out with their errors, and the pin capacitance in both windows. `bidex pending` reads the same left-out list from `bidex_typ.leftout.json` and fails when a left-out arc or cell has no row in `signoff/pending` that states its error, when a row names an arc or cell that the library holds, or when a cell of the run's list is neither in the library nor left out.
+
+A library run removes the corner's library, held-out report and left-out list when it starts, and writes the three together only once every text is made. A run that fails on the way therefore leaves none of them, and no older library can stand beside a newer left-out list.
 
 ## Playback
 
