@@ -8,9 +8,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from bidex.errors import BidexError
-from bidex.files import write_atomic
-from bidex.runs import run_line
+from bidex.base.errors import BidexError
+from bidex.base.files import write_atomic
+from bidex.base.runs import run_line
 
 SUMMARY = re.compile(r"; (\d+) decks run and (\d+) from the cache, ngspice (\d+) s on (\d+) workers, "
                      r"(\d+) model loads, (\d+) analyses$")

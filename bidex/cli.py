@@ -4,12 +4,12 @@ import os
 import sys
 from pathlib import Path
 
-from bidex.errors import BidexError
+from bidex.base.errors import BidexError
 
 
 def resistance_list(text):
-    from bidex.decks import exact_number
-    from bidex.netlist import spice_number
+    from bidex.base.decks import exact_number
+    from bidex.base.netlist import spice_number
 
     values = []
     for item in text.split(","):
@@ -41,7 +41,7 @@ def margin_argument(text):
 
 
 def capture_argument(text):
-    from bidex.pairs import capture_time
+    from bidex.cellaware.pairs import capture_time
 
     try:
         return capture_time(text)
@@ -148,24 +148,24 @@ def _parser():
 
 # The modules load on demand, because the matrix commands need numpy and the arc runs do not.
 COMMANDS = {
-    "defects": ("bidex.defects", "defects_command"),
-    "switch": ("bidex.switch", "switch_command"),
-    "matrix": ("bidex.sequences", "matrix_command"),
-    "ecsm": ("bidex.library", "ecsm_command"),
-    "playback": ("bidex.playback", "playback_command"),
+    "defects": ("bidex.cellaware.defects", "defects_command"),
+    "switch": ("bidex.cellaware.switch", "switch_command"),
+    "matrix": ("bidex.cellaware.sequences", "matrix_command"),
+    "ecsm": ("bidex.timing.library", "ecsm_command"),
+    "playback": ("bidex.timing.playback", "playback_command"),
     "pending": ("bidex.pending", "pending_command"),
     "qa": ("bidex.qa", "qa_command"),
     "bench": ("bidex.bench", "bench_command"),
-    "map": ("bidex.mapping", "map_command"),
-    "paths": ("bidex.paths", "paths_command"),
-    "library": ("bidex.library", "library_command"),
+    "map": ("bidex.flow.mapping", "map_command"),
+    "paths": ("bidex.flow.paths", "paths_command"),
+    "library": ("bidex.timing.library", "library_command"),
 }
 
 
 def main(argv=None):
     args = _parser().parse_args(argv)
     try:
-        from bidex.kit import Kit
+        from bidex.base.kit import Kit
 
         kit = Kit(args.kit)
         module, name = COMMANDS[args.command]

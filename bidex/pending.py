@@ -3,8 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-from bidex.errors import BidexError
-from bidex.kit import read_liberty
+from bidex.base.errors import BidexError
+from bidex.base.kit import read_liberty
 
 OUTPUT_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
 

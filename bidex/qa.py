@@ -2,23 +2,23 @@ import sys
 import time
 from pathlib import Path
 
-from bidex.defect_timing import FINGER_CELLS, dc_entry, past_margin, shifts, targets, time_targets
-from bidex.defects import defect_list, ohms
-from bidex.errors import BidexError
-from bidex.files import write_atomic
-from bidex.kit import read_cell_list
-from bidex.library import written_by
-from bidex.matrix import CLASSES, matrix_for, resistance_text, write_matrix
-from bidex.pairs import PAIR_CLASSES, capture_text
-from bidex.model import read_model
-from bidex.pool import Pool
-from bidex.runs import run_line
-from bidex.sequences import CLASSES as SEQUENCE_CLASSES, resimulate_sequences, sequence_key, sequence_matrix_for, \
-    target_rows, write_sequence_matrix
-from bidex.sequential import is_sequential, sequential_cell
-from bidex.shipped import BOUND_PCT, arc_errors, outside_bound, section, unmatched_arcs, write_histogram_png
-from bidex.switch import claim_misses
-from bidex.udfm import read_udfm, resimulate, resistance_name
+from bidex.base.errors import BidexError
+from bidex.base.files import write_atomic
+from bidex.base.kit import read_cell_list
+from bidex.base.pool import Pool
+from bidex.base.runs import run_line
+from bidex.cellaware.defect_timing import FINGER_CELLS, dc_entry, past_margin, shifts, targets, time_targets
+from bidex.cellaware.defects import defect_list, ohms
+from bidex.cellaware.matrix import CLASSES, matrix_for, resistance_text, write_matrix
+from bidex.cellaware.pairs import PAIR_CLASSES, capture_text
+from bidex.cellaware.sequences import CLASSES as SEQUENCE_CLASSES, resimulate_sequences, sequence_key, \
+    sequence_matrix_for, target_rows, write_sequence_matrix
+from bidex.cellaware.switch import claim_misses
+from bidex.cellaware.udfm import read_udfm, resimulate, resistance_name
+from bidex.timing.library import written_by
+from bidex.timing.model import read_model
+from bidex.timing.sequential import is_sequential, sequential_cell
+from bidex.timing.shipped import BOUND_PCT, arc_errors, outside_bound, section, unmatched_arcs, write_histogram_png
 
 # SECTIONS
 

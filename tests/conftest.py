@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bidex.kit import KIT_NAME, Kit
+from bidex.base.kit import KIT_NAME, Kit
 
 KIT_FILES = (
     "libs.ref/sg13g2_stdcell/cdl",

@@ -1,7 +1,7 @@
 import pytest
 
+from bidex.base.errors import BidexError
 from bidex.bench import Step, bench_text, check_cached, read_summary
-from bidex.errors import BidexError
 
 LINE = ("build/lib/typ/bidex_typ.lib: 8 of 8 cells in 455 s; 312 decks run and 0 from the cache, ngspice 3367 s "
         "on 8 workers, 312 model loads, 9120 analyses")

@@ -1,11 +1,11 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from bidex.clocked import (ClockedArc, ClockedModel, arc_end_state, arc_event, constraint_points, hidden_toggles,
-                           leakage_states, leakage_when, shipped_arcs, state_json)
-from bidex.liberty import liberty_text
-from bidex.model import EDGES, FRACTIONS, ArcTable, Run
-from bidex.sequential import sequential_cell
+from bidex.timing.clocked import (ClockedArc, ClockedModel, arc_end_state, arc_event, constraint_points,
+                                  hidden_toggles, leakage_states, leakage_when, shipped_arcs, state_json)
+from bidex.timing.liberty import liberty_text
+from bidex.timing.model import EDGES, FRACTIONS, ArcTable, Run
+from bidex.timing.sequential import sequential_cell
 
 SLEWS = (0.0186, 0.0966, 2.5074)
 LOADS = (0.001, 0.0234, 0.3)

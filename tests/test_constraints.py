@@ -2,10 +2,10 @@ import re
 
 import pytest
 
-from bidex.constraints import (BRACKET, KINDS, STEPS, ConstraintPoint, Step, bracket, constraint_deck, holds,
-                               ramp_time, reaches, read_steps, rule_lines, search_result, stimulus)
-from bidex.errors import BidexError, MeasureError
-from bidex.sequential import sequential_cell
+from bidex.base.errors import BidexError, MeasureError
+from bidex.timing.constraints import (BRACKET, KINDS, STEPS, ConstraintPoint, Step, bracket, constraint_deck, holds,
+                                      ramp_time, reaches, read_steps, rule_lines, search_result, stimulus)
+from bidex.timing.sequential import sequential_cell
 
 VDD = 1.2
 

@@ -3,14 +3,14 @@ from types import SimpleNamespace
 import pytest
 
 from bidex import qa
+from bidex.base.errors import BidexError, KitError
+from bidex.base.kit import Kit
+from bidex.base.pool import Pool
+from bidex.cellaware.matrix import Row, matrix_for
 from bidex.cli import main
-from bidex.errors import BidexError, KitError
-from bidex.kit import Kit
-from bidex.library import KIT_MEDIAN_BOUND_PCT, select
 from bidex.pending import pending_problems, read_pending
 from bidex.qa import class_moves, corner_names
-from bidex.matrix import Row, matrix_for
-from bidex.pool import Pool
+from bidex.timing.library import KIT_MEDIAN_BOUND_PCT, select
 from tests.test_second_simulation import hand_deck
 
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]

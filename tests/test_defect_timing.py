@@ -7,13 +7,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from bidex import defect_timing
-from bidex.defect_timing import DEFECT_CROSSINGS, Shift, Target, Timing, dc_entry, past_margin, read_timing, shifts, \
-    targets, time_targets
-from bidex.defects import defect_list
-from bidex.errors import BidexError, MeasureError
-from bidex.matrix import matrix_for
-from bidex.pool import Pool
+from bidex.base.errors import BidexError, MeasureError
+from bidex.base.pool import Pool
+from bidex.cellaware import defect_timing
+from bidex.cellaware.defect_timing import DEFECT_CROSSINGS, Shift, Target, Timing, dc_entry, past_margin, read_timing, \
+    shifts, targets, time_targets
+from bidex.cellaware.defects import defect_list
+from bidex.cellaware.matrix import matrix_for
 from bidex.qa import delay_section
 
 STUCK_ARC = "A2_when_A1.nB1.nB2"

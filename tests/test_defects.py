@@ -3,8 +3,8 @@ import csv
 import pytest
 
 from bidex import cli
-from bidex.defects import defect_list
-from bidex.kit import Kit
+from bidex.base.kit import Kit
+from bidex.cellaware.defects import defect_list
 
 COUNTS = {
     "sg13g2_inv_1": 6,

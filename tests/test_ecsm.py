@@ -1,11 +1,11 @@
 import pytest
 
-from bidex.arcs import NEGATIVE, NON_UNATE, POSITIVE, pin_arcs
-from bidex.decks import check_blocks, parse_blocks, ramp_end, time_step
-from bidex.ecsm import (CONVERGENCE_BOUND, TIE_BOUND, ArcDecks, RunPoint, converged, near_ties, run_names,
-                        slowest_record, slowest_run)
-from bidex.model import FRACTIONS, ArcTable, Run
-from bidex.errors import MeasureError
+from bidex.base.decks import check_blocks, parse_blocks, ramp_end, time_step
+from bidex.base.errors import MeasureError
+from bidex.timing.arcs import NEGATIVE, NON_UNATE, POSITIVE, pin_arcs
+from bidex.timing.ecsm import (CONVERGENCE_BOUND, TIE_BOUND, ArcDecks, RunPoint, converged, near_ties, run_names,
+                               slowest_record, slowest_run)
+from bidex.timing.model import FRACTIONS, ArcTable, Run
 
 
 def record(delay, transition, energy=0.0, side=""):
@@ -194,7 +194,7 @@ def test_a_value_that_is_not_finite_fails(value):
 # UNCONDITIONAL ARCS PER SENSE
 
 def test_a_non_unate_pin_gets_one_unconditional_arc_of_each_sense(kit):
-    from bidex.ecsm import CellPlan
+    from bidex.timing.ecsm import CellPlan
 
     plan = CellPlan(kit, kit.cell("sg13g2_xnor2_1"), "typ")
     tables = [arc.when() for arc in plan.arcs]

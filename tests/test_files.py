@@ -1,7 +1,7 @@
 import pytest
 
-from bidex import files
-from bidex.files import write_atomic
+from bidex.base import files
+from bidex.base.files import write_atomic
 
 
 def test_a_write_replaces_the_file_whole(tmp_path):

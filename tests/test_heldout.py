@@ -1,7 +1,8 @@
 import pytest
 
-from bidex.errors import BidexError
-from bidex.heldout import BOUND_NS, BOUND_PCT, bilinear, compare, held_out_cells, interval, midpoint, within, worst
+from bidex.base.errors import BidexError
+from bidex.timing.heldout import BOUND_NS, BOUND_PCT, bilinear, compare, held_out_cells, interval, midpoint, \
+    within, worst
 
 SLEWS = (0.1, 0.3, 0.7)
 LOADS = (0.001, 0.01, 0.05)

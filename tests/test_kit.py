@@ -3,9 +3,9 @@ import shutil
 
 import pytest
 
-from bidex.errors import KitError, LibertyError, NetlistError
-from bidex.kit import Kit, read_cell_list, refine_loads
-from bidex.netlist import spice_number
+from bidex.base.errors import KitError, LibertyError, NetlistError
+from bidex.base.kit import Kit, read_cell_list, refine_loads
+from bidex.base.netlist import spice_number
 
 FIRST_RELEASE = (
     "sg13g2_a22oi_1", "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1",

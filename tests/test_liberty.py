@@ -3,11 +3,11 @@ import json
 import pytest
 from liberty.parser import parse_liberty
 
-from bidex.arcs import NEGATIVE
+from bidex.base.errors import LibertyError
 from bidex.cli import main
-from bidex.library import write_cell_library
-from bidex.model import EDGES, FRACTIONS, ArcTable, CellModel, Run, read_model
-from bidex.errors import LibertyError
+from bidex.timing.arcs import NEGATIVE
+from bidex.timing.library import write_cell_library
+from bidex.timing.model import EDGES, FRACTIONS, ArcTable, CellModel, Run, read_model
 
 SLEWS = (0.0186, 0.0966)
 LOADS = (0.001, 0.0234, 0.3)

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from bidex import mapping
-from bidex.errors import BidexError
-from bidex.mapping import (check_cell_names, map_command, map_design, netlist_cells, prove, read_induction,
-                           read_proof, read_statistics)
+from bidex.base.errors import BidexError
+from bidex.flow import mapping
+from bidex.flow.mapping import (check_cell_names, map_command, map_design, netlist_cells, prove, read_induction,
+                                read_proof, read_statistics)
 
 # The Liberty of these tests is the project's own, written for the mapping tests only; its tables are made up.
 CELLS = Path(__file__).resolve().parent / "cases" / "mapping_cells.lib"

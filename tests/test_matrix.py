@@ -5,11 +5,11 @@ import subprocess
 
 import pytest
 
-from bidex.errors import BidexError
-from bidex.matrix import CLASSES, build_matrix, classify, covers, matrix_for, merge, read_matrix, static_row
-from bidex.pinfaults import PinFault, pin_faults
-from bidex.pool import Pool
-from bidex.resolve import Entry
+from bidex.base.errors import BidexError
+from bidex.base.pool import Pool
+from bidex.cellaware.matrix import CLASSES, build_matrix, classify, covers, matrix_for, merge, read_matrix, static_row
+from bidex.cellaware.pinfaults import PinFault, pin_faults
+from bidex.cellaware.resolve import Entry
 
 AOI22_SHORT = "short net1-net2"
 PAGE_ROW = frozenset({"0101", "1010"})
@@ -146,8 +146,8 @@ def test_a_garbled_or_missing_matrix_fails(aoi22_matrix, tmp_path):
 
 def test_a_c_entry_that_was_not_resolved_stops(kit):
     cell = kit.cell("sg13g2_nand2_1")
-    from bidex.defects import defect_list
-    from bidex.switch import switch_table
+    from bidex.cellaware.defects import defect_list
+    from bidex.cellaware.switch import switch_table
 
     defects = [d for d in defect_list(cell) if d.name == "short Y-VSS"]
     table = switch_table(cell, defects)

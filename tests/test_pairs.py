@@ -3,14 +3,14 @@ from pathlib import Path
 
 import pytest
 
-from bidex.defects import defect_list
-from bidex.errors import BidexError, MeasureError
-from bidex.matrix import matrix_for, read_matrix, write_matrix
-from bidex.pairs import (CAPTURE, SWITCH_AT, TransitionFault, candidates, capture_time, pair_class, pair_deck,
-                         pair_names, read_pairs, transition_faults)
-from bidex.pool import Pool
-from bidex.resolve import Entry
-from bidex.udfm import read_udfm, resimulate
+from bidex.base.errors import BidexError, MeasureError
+from bidex.base.pool import Pool
+from bidex.cellaware.defects import defect_list
+from bidex.cellaware.matrix import matrix_for, read_matrix, write_matrix
+from bidex.cellaware.pairs import (CAPTURE, SWITCH_AT, TransitionFault, candidates, capture_time, pair_class,
+                                   pair_deck, pair_names, read_pairs, transition_faults)
+from bidex.cellaware.resolve import Entry
+from bidex.cellaware.udfm import read_udfm, resimulate
 from tests.test_second_simulation import hand_deck
 
 CASES = Path(__file__).parent / "cases"

@@ -4,17 +4,17 @@ from pathlib import Path
 
 import pytest
 
-from bidex.arcs import NEGATIVE
-from bidex.decks import check_blocks, ramp_end
-from bidex.errors import BidexError, KitError, NetlistError
-from bidex.kit import read_cell_list
-from bidex.library import write_cell_library
-from bidex.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
-from bidex.paths import (BOUND_PCT, LOAD_PF, PathResult, SLEW_NS, chain_deck, check_chain, check_register_chain,
-                         paths_command, read_chain, read_register_sta, read_sta, register_deck, run_sta,
-                         spice_arrivals)
-from bidex.pool import Deck, Pool
-from bidex.sequential import is_sequential
+from bidex.base.decks import check_blocks, ramp_end
+from bidex.base.errors import BidexError, KitError, NetlistError
+from bidex.base.kit import read_cell_list
+from bidex.base.pool import Deck, Pool
+from bidex.flow.paths import (BOUND_PCT, LOAD_PF, PathResult, SLEW_NS, chain_deck, check_chain, check_register_chain,
+                              paths_command, read_chain, read_register_sta, read_sta, register_deck, run_sta,
+                              spice_arrivals)
+from bidex.timing.arcs import NEGATIVE
+from bidex.timing.library import write_cell_library
+from bidex.timing.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
+from bidex.timing.sequential import is_sequential
 
 ROOT = Path(__file__).resolve().parent.parent
 SLEWS = (0.0186, 0.0966, 0.174)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bidex.errors import BidexError
+from bidex.base.errors import BidexError
 from bidex.pending import library_arcs, pending_problems, read_left_out, read_pending
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -154,7 +154,7 @@ def test_a_garbled_pending_row_fails(tmp_path):
 
 
 def test_the_written_library_gives_its_unconditional_arcs(kit, tmp_path):
-    from bidex.library import write_cell_library
+    from bidex.timing.library import write_cell_library
     from tests.test_liberty import synthetic_model
 
     path = write_cell_library(kit, synthetic_model(), tmp_path)

@@ -2,9 +2,9 @@ import itertools
 
 import pytest
 
-from bidex.errors import BidexError
-from bidex.function import input_patterns
-from bidex.pinfaults import PinFault, cell_pin_faults, collapse, good_row, pin_faults
+from bidex.base.errors import BidexError
+from bidex.base.function import input_patterns
+from bidex.cellaware.pinfaults import PinFault, cell_pin_faults, collapse, good_row, pin_faults
 
 # Collapsed and uncollapsed counts of "Gate strength aware ATPG modeling", Table II
 TABLE_II = (

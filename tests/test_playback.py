@@ -3,12 +3,12 @@ import re
 
 import pytest
 
-from bidex.kit import refine_loads
-from bidex.library import write_cell_library
-from bidex.model import EDGES, FRACTIONS
-from bidex.errors import BidexError, LibertyError
-from bidex.playback import (POINTS, PlaybackPoint, Record, Result, _side, playback_deck, playback_points, pwl_points,
-                            read_records, report)
+from bidex.base.errors import BidexError, LibertyError
+from bidex.base.kit import refine_loads
+from bidex.timing.library import write_cell_library
+from bidex.timing.model import EDGES, FRACTIONS
+from bidex.timing.playback import (POINTS, PlaybackPoint, Record, Result, _side, playback_deck, playback_points,
+                                   pwl_points, read_records, report)
 from tests.test_liberty import synthetic_model
 
 TIMES = tuple(0.1 + 0.2 * fraction for fraction in FRACTIONS)

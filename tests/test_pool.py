@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from bidex import pool as pool_module
-from bidex.errors import DeckError
-from bidex.kit import Kit
-from bidex.pool import Deck, Pool, error_excerpt
+from bidex.base import pool as pool_module
+from bidex.base.errors import DeckError
+from bidex.base.kit import Kit
+from bidex.base.pool import Deck, Pool, error_excerpt
 
 PARM = "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
 
@@ -226,7 +226,7 @@ def test_failing_check_is_not_cached(build, pool):
 
 
 def test_a_result_that_is_not_finite_fails_naming_the_deck(build, pool):
-    from bidex.decks import check_blocks
+    from bidex.base.decks import check_blocks
 
     # ngspice refuses 0 / 0 itself, so the result line is echoed as a measurement would print it
     control = 'op\necho "run 0 rise" > result.txt\necho "ratio = nan" >> result.txt'
@@ -290,7 +290,7 @@ def test_workers_never_share_a_folder(kit, build):
 # COUNTS
 
 def test_model_loads_and_analyses_are_counted_outside_and_inside_control():
-    from bidex.pool import deck_counts
+    from bidex.base.pool import deck_counts
 
     text = ("* title\n.lib models.lib mos_tt\n.include cells.spice\n.control\ntran 1p 1n\n"
             "* .lib inside a comment\nop\ntran 1p 2n\n.endc\n.end\n")

@@ -6,18 +6,18 @@ from pathlib import Path
 
 import pytest
 
+from bidex.base.decks import exact_number
+from bidex.base.errors import BidexError
+from bidex.base.kit import Kit, read_cell_list
+from bidex.base.netlist import spice_number
+from bidex.base.pool import Pool
+from bidex.cellaware.matrix import CLASSES, matrix_for, read_matrix, write_matrix
+from bidex.cellaware.pairs import PAIR_CLASSES
+from bidex.cellaware.switch import claim_misses
+from bidex.cellaware.udfm import read_udfm, resimulate, resistance_name, udfm_faults, udfm_text
 from bidex.cli import main, resistance_list
-from bidex.decks import exact_number
-from bidex.errors import BidexError
-from bidex.kit import Kit, read_cell_list
-from bidex.matrix import CLASSES, matrix_for, read_matrix, write_matrix
-from bidex.pairs import PAIR_CLASSES
-from bidex.netlist import spice_number
-from bidex.pool import Pool
 from bidex.qa import check_models
-from bidex.sequential import is_sequential
-from bidex.switch import claim_misses
-from bidex.udfm import read_udfm, resimulate, resistance_name, udfm_faults, udfm_text
+from bidex.timing.sequential import is_sequential
 
 ROOT = Path(__file__).resolve().parent.parent
 # The matrix over sequences is not built, so the sequential cells of cells.txt are left out here.
@@ -156,7 +156,7 @@ def test_the_buf8_entry_is_marginal_by_net1_in_the_matrix(qa_build):
 # UDFM
 
 def test_every_exported_fault_reads_its_stated_output_again(kit, qa_build):
-    from bidex.defects import defect_list
+    from bidex.cellaware.defects import defect_list
 
     agreeing = {}
     for name in ("sg13g2_a22oi_1", "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1"):
@@ -181,7 +181,7 @@ def test_every_exported_fault_reads_its_stated_output_again(kit, qa_build):
 
 
 def test_a_stated_output_turned_round_is_caught(kit, qa_build, tmp_path):
-    from bidex.defects import defect_list
+    from bidex.cellaware.defects import defect_list
 
     cell = kit.cell("sg13g2_a22oi_1")
     faults = read_udfm(qa_build / "matrix" / "typ" / "sg13g2_a22oi_1.udfm")["sg13g2_a22oi_1"]
@@ -281,7 +281,7 @@ class DeckRecorder:
 
 @pytest.mark.parametrize("value", [12345.67, 1234567.0, 1e9])
 def test_the_resimulation_runs_at_the_matrix_resistance_itself(kit, value):
-    from bidex.defects import defect_list
+    from bidex.cellaware.defects import defect_list
 
     cell = kit.cell("sg13g2_a22oi_1")
     faults = {f"short net1-net2 at {resistance_name(value)}": [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"},
@@ -293,7 +293,7 @@ def test_the_resimulation_runs_at_the_matrix_resistance_itself(kit, value):
 
 
 def test_a_fault_at_a_resistance_the_matrix_does_not_hold_fails(kit):
-    from bidex.defects import defect_list
+    from bidex.cellaware.defects import defect_list
 
     cell = kit.cell("sg13g2_a22oi_1")
     faults = {"short net1-net2 at 12.3457k": [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"})]}
@@ -304,7 +304,7 @@ def test_a_fault_at_a_resistance_the_matrix_does_not_hold_fails(kit):
 # CELL MODELS OF ANOTHER RUN
 
 def written_models(kit, folder, cells, command):
-    from bidex.library import write_cell_library
+    from bidex.timing.library import write_cell_library
     from tests.test_liberty import synthetic_model
 
     write_cell_library(kit, synthetic_model(), folder, cells, command)

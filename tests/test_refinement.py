@@ -4,14 +4,14 @@ from types import SimpleNamespace
 
 import pytest
 
-from bidex import library
+from bidex.base.decks import T_START, ramp_end
+from bidex.base.function import cell_truth_table
 from bidex.cli import main
-from bidex.decks import T_START, ramp_end
-from bidex.ecsm import CROSSING_NAMES, ROUNDS, CellPlan
-from bidex.function import cell_truth_table
-from bidex.heldout import midpoint
-from bidex.library import cell_left_out, cell_misses
-from bidex.model import FRACTIONS
+from bidex.timing import library
+from bidex.timing.ecsm import CROSSING_NAMES, ROUNDS, CellPlan
+from bidex.timing.heldout import midpoint
+from bidex.timing.library import cell_left_out, cell_misses
+from bidex.timing.model import FRACTIONS
 
 VDD = 1.2
 RECEIVER_INPUT = 0.00375

@@ -2,12 +2,13 @@ import re
 
 import pytest
 
-from bidex.defects import defect_list
-from bidex.errors import BidexError, MeasureError
-from bidex.function import cell_truth_table, input_patterns
-from bidex.pool import Pool
-from bidex.resolve import check_good_cell, defective_lines, good_cell_deck, resolve_deck, resolve_spice, watched_nets
-from bidex.switch import switch_table
+from bidex.base.errors import BidexError, MeasureError
+from bidex.base.function import cell_truth_table, input_patterns
+from bidex.base.pool import Pool
+from bidex.cellaware.defects import defect_list
+from bidex.cellaware.resolve import check_good_cell, defective_lines, good_cell_deck, resolve_deck, resolve_spice, \
+    watched_nets
+from bidex.cellaware.switch import switch_table
 
 
 def resolved(kit, tmp_path, cell_name, defect_name, resistances):

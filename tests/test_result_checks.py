@@ -2,12 +2,12 @@ import re
 
 import pytest
 
-from bidex.arcs import NEGATIVE, Arc
-from bidex.ecsm import (CONVERGENCE_BOUND, CROSSING_NAMES, RunPoint, check_convergence, leakage_names, read_leakage,
-                        read_runs)
-from bidex.errors import MeasureError
-from bidex.function import cell_truth_table, input_patterns
-from bidex.model import FRACTIONS
+from bidex.base.errors import MeasureError
+from bidex.base.function import cell_truth_table, input_patterns
+from bidex.timing.arcs import NEGATIVE, Arc
+from bidex.timing.ecsm import (CONVERGENCE_BOUND, CROSSING_NAMES, RunPoint, check_convergence, leakage_names,
+                               read_leakage, read_runs)
+from bidex.timing.model import FRACTIONS
 
 VDD = 1.2
 SLEW = 0.0966

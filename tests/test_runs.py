@@ -1,8 +1,8 @@
 import re
 import subprocess
 
-from bidex import runs
-from bidex.runs import commit_text, run_line
+from bidex.base import runs
+from bidex.base.runs import commit_text, run_line
 
 
 def test_the_run_line_names_the_command_the_commit_the_cores_and_the_date():

@@ -4,12 +4,12 @@ import subprocess
 
 import pytest
 
-from bidex.arcs import hidden_toggles, pin_arcs
-from bidex.decks import check_blocks, time_step
-from bidex.ecsm import (CONVERGENCE_REFINEMENT, INPUT_POWER_SETTLE, ArcDecks, RunPoint, converged, input_power_deck,
-                        input_power_names, internal_energy, leakage_deck, leakage_names, read_input_power, read_leakage,
-                        read_runs, run_names)
-from bidex.pool import Deck, Pool
+from bidex.base.decks import check_blocks, time_step
+from bidex.base.pool import Deck, Pool
+from bidex.timing.arcs import hidden_toggles, pin_arcs
+from bidex.timing.ecsm import (CONVERGENCE_REFINEMENT, INPUT_POWER_SETTLE, ArcDecks, RunPoint, converged,
+                               input_power_deck, input_power_names, internal_energy, leakage_deck, leakage_names,
+                               read_input_power, read_leakage, read_runs, run_names)
 
 SLEW = 0.0966
 LOAD = 0.0234

@@ -3,15 +3,15 @@ from pathlib import Path
 
 import pytest
 
-from bidex.defects import defect_list
-from bidex.errors import BidexError, MeasureError
-from bidex.pool import Pool
-from bidex.sequences import (FRAME, SequenceEntry, behave, check_good_sequences, classify, covers, frame_strings,
-                             frames, frames_from_strings, good_outputs, parse_sequence, read_sequence_matrix,
-                             read_sequences, sequence_faults, sequence_matrix, sequence_names, sequence_row,
-                             sequence_udfm_text, sequences, target_rows)
-from bidex.sequential import sequential_cell
-from bidex.udfm import read_udfm
+from bidex.base.errors import BidexError, MeasureError
+from bidex.base.pool import Pool
+from bidex.cellaware.defects import defect_list
+from bidex.cellaware.sequences import (FRAME, SequenceEntry, behave, check_good_sequences, classify, covers,
+                                       frame_strings, frames, frames_from_strings, good_outputs, parse_sequence,
+                                       read_sequence_matrix, read_sequences, sequence_faults, sequence_matrix,
+                                       sequence_names, sequence_row, sequence_udfm_text, sequences, target_rows)
+from bidex.cellaware.udfm import read_udfm
+from bidex.timing.sequential import sequential_cell
 from tests.test_second_simulation import hand_deck
 
 CASES = Path(__file__).parent / "cases"

@@ -1,10 +1,10 @@
 import pytest
 from liberty.parser import parse_liberty
 
+from bidex.base.errors import KitError, LibertyError
+from bidex.base.kit import Kit
 from bidex.cli import main
-from bidex.errors import KitError, LibertyError
-from bidex.kit import Kit
-from bidex.sequential import Literal, is_sequential, sequential_cell, state_group
+from bidex.timing.sequential import Literal, is_sequential, sequential_cell, state_group
 
 CELL = """library (test) {
   cell (flop) {

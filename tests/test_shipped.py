@@ -4,12 +4,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from bidex.arcs import NEGATIVE, POSITIVE
-from bidex.errors import BidexError, KitError, LibertyError
-from bidex.kit import Kit, liberty_numbers
-from bidex.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
-from bidex.shipped import (BOUND_PCT, TITLE, Bin, PointError, arc_errors, histogram, histogram_text, outside_bound,
-                           section, unmatched_arcs, write_histogram_png)
+from bidex.base.errors import BidexError, KitError, LibertyError
+from bidex.base.kit import Kit, liberty_numbers
+from bidex.timing.arcs import NEGATIVE, POSITIVE
+from bidex.timing.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
+from bidex.timing.shipped import (BOUND_PCT, TITLE, Bin, PointError, arc_errors, histogram, histogram_text,
+                                  outside_bound, section, unmatched_arcs, write_histogram_png)
 
 KIT_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 KIT_LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)

@@ -6,23 +6,37 @@ import pytest
 PACKAGE = Path(__file__).resolve().parent.parent / "bidex"
 
 
+def module_name(dotted):
+    """The module a dotted bidex name stands for, as its path under the package, or None for any other name."""
+    parts = dotted.split(".")
+    if parts[0] != "bidex" or len(parts) < 2:
+        return None
+    if not PACKAGE.joinpath(*parts[1:]).with_suffix(".py").is_file():
+        return None
+    return ".".join(parts[1:])
+
+
 def imports(source):
     """The bidex modules a module imports, at its top or inside a function."""
     found = set()
     for node in ast.walk(ast.parse(source)):
-        if isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("bidex."):
-            found.add(node.module.split(".")[1])
-        elif isinstance(node, ast.ImportFrom) and node.module == "bidex":
-            found.update(alias.name for alias in node.names if (PACKAGE / f"{alias.name}.py").is_file())
+        if isinstance(node, ast.ImportFrom) and node.module and node.module.split(".")[0] == "bidex":
+            found.add(module_name(node.module))
+            found.update(module_name(f"{node.module}.{alias.name}") for alias in node.names)
         elif isinstance(node, ast.Import):
-            found.update(alias.name.split(".")[1] for alias in node.names if alias.name.startswith("bidex."))
-        elif isinstance(node, ast.Constant) and isinstance(node.value, str) and node.value.startswith("bidex."):
-            found.add(node.value.split(".")[1])
-    return found
+            found.update(module_name(alias.name) for alias in node.names)
+        elif isinstance(node, ast.Constant) and isinstance(node.value, str):
+            found.add(module_name(node.value))
+    return found - {None}
 
 
 def graph():
-    return {path.stem: imports(path.read_text()) - {path.stem} for path in sorted(PACKAGE.glob("*.py"))}
+    edges = {}
+    for path in sorted(PACKAGE.rglob("*.py")):
+        if path.name != "__init__.py":
+            module = ".".join(path.relative_to(PACKAGE).with_suffix("").parts)
+            edges[module] = imports(path.read_text()) - {module}
+    return edges
 
 
 def cycles(edges):
@@ -64,8 +78,8 @@ def test_no_two_modules_import_each_other():
 
 
 def test_only_the_library_flow_and_the_command_line_import_the_liberty_writer():
-    users = sorted(module for module, used in graph().items() if "liberty" in used)
-    assert users == ["library"]
+    users = sorted(module for module, used in graph().items() if "timing.liberty" in used)
+    assert users == ["timing.library"]
 
 
 @pytest.mark.parametrize("edges, expected", [
@@ -79,5 +93,6 @@ def test_cycles_are_found_directly_and_round_a_loop(edges, expected):
 
 
 def test_an_import_inside_a_function_counts():
-    assert imports("def f():\n    from bidex.pool import Deck\n") == {"pool"}
-    assert imports("COMMANDS = {'ecsm': ('bidex.library', 'ecsm_command')}\n") == {"library"}
+    assert imports("def f():\n    from bidex.base.pool import Deck\n") == {"base.pool"}
+    assert imports("def f():\n    from bidex.base import pool\n") == {"base.pool"}
+    assert imports("COMMANDS = {'ecsm': ('bidex.timing.library', 'ecsm_command')}\n") == {"timing.library"}

@@ -5,11 +5,11 @@ from pathlib import Path
 import pytest
 
 from bidex import cli
-from bidex.defects import defect_list
-from bidex.errors import BidexError
-from bidex.kit import Kit
-from bidex.switch import (claim_misses, format_table, good_values, label, merge_rows, network, settle,
-                          switch_table)
+from bidex.base.errors import BidexError
+from bidex.base.kit import Kit
+from bidex.cellaware.defects import defect_list
+from bidex.cellaware.switch import (claim_misses, format_table, good_values, label, merge_rows, network, settle,
+                                    switch_table)
 
 CASE = Path(__file__).parent / "cases" / "nand2_switch_table.csv"
 CLAIM = ("good", "Z", "C")

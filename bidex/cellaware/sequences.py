@@ -1,0 +1,665 @@
+import itertools
+import json
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from bidex import __version__
+from bidex.base.decks import check_blocks, exact_number, parse_blocks, whole_deck
+from bidex.base.errors import BidexError, MeasureError
+from bidex.base.files import write_atomic
+from bidex.base.netlist import SUPPLIES
+from bidex.base.pool import Deck, Pool
+from bidex.cellaware.defects import defect_list
+from bidex.cellaware.matrix import check_classes, matrix_command as combinational_matrix_command, resistance_text
+from bidex.cellaware.pinfaults import PinFault
+from bidex.cellaware.resolve import MARGIN, defective_lines
+from bidex.cellaware.switch import OFF, ON, UNKNOWN, _adjacency, _reach, _status, conduction, network
+from bidex.cellaware.udfm import fault_defects, resistance_name
+from bidex.timing.clocked import idle_levels
+from bidex.timing.constraints import LOAD_EDGE, ramp_time
+from bidex.timing.sequential import is_sequential, sequential_cell
+
+CLASSES = ("covered", "loading broken", "uncovered", "never wrong")
+FRAME = 1e-9
+EDGE_DELAY = 0.1e-9
+# The largest step is 1.5 % under 20 ps, so that no source corner falls on a multiple of half of it. The reads
+# are levels a frame after the last edge, and 10 ps took twice the time for the same reads.
+STEP = 19.7e-12
+SETTLE = 0.2e-9
+
+
+@dataclass(frozen=True)
+class Sequence:
+    start: int
+    levels: tuple
+
+    @property
+    def text(self):
+        return f"{self.start}/{''.join(str(level) for _, level in self.levels)}"
+
+
+def data_inputs(cell):
+    return [pin for pin in cell.inputs if pin != cell.clock]
+
+
+def sequences(cell):
+    """Every starting state with every level of the inputs other than the clock."""
+    pins = data_inputs(cell)
+    return [Sequence(start, tuple(zip(pins, levels)))
+            for start in (0, 1) for levels in itertools.product((0, 1), repeat=len(pins))]
+
+
+def parse_sequence(cell, text):
+    pins = data_inputs(cell)
+    match = re.fullmatch(r"([01])/([01]*)", text)
+    if not match or len(match.group(2)) != len(pins):
+        raise BidexError(f"cell {cell.name}: sequence {text!r} is not a starting state 0 or 1, a slash and "
+                         f"{len(pins)} levels of {' '.join(pins)}")
+    return Sequence(int(match.group(1)), tuple(zip(pins, (int(bit) for bit in match.group(2)))))
+
+
+# FRAMES
+
+def frames(cell, sequence):
+    """Input levels per frame: a clear where the cell has one, the starting state loaded with a clock pulse, then
+    the sequence's inputs and one clock pulse. The second value is the frame after which the loading is read."""
+    state = cell.state
+    clock = state.clock
+    loading = {**idle_levels(cell), cell.data: state.data.level(sequence.start)}
+    result = []
+    if state.clear is not None:
+        result.append({**loading, state.clear.pin: state.clear.level(True)})
+    result += [loading, {**loading, clock.pin: clock.level(True)}, loading]
+    loaded = len(result) - 1
+    cycle = {**idle_levels(cell), **dict(sequence.levels)}
+    result += [cycle, {**cycle, clock.pin: clock.level(True)}, cycle]
+    return result, loaded
+
+
+def frame_strings(cell, levels):
+    """Each input's level per frame as a string of digits, the form the UDFM file carries."""
+    return {pin: "".join(str(frame[pin]) for frame in levels) for pin in cell.inputs}
+
+
+def frames_from_strings(cell, strings):
+    lengths = {len(text) for text in strings.values()}
+    if set(strings) != set(cell.inputs) or len(lengths) != 1 or not all(re.fullmatch(r"[01]+", text)
+                                                                        for text in strings.values()):
+        raise BidexError(f"cell {cell.name}: sequence {strings} does not give every input of {' '.join(cell.inputs)} "
+                         "the same number of 0 and 1 frames")
+    count = lengths.pop()
+    return [{pin: int(strings[pin][index]) for pin in cell.inputs} for index in range(count)]
+
+
+# BEHAVIOUR
+
+def behave(cell, levels, stuck=None):
+    """Outputs after the frames, by the ff or latch group, with a pin held at a level if stuck names one. A state
+    that no clear, preset or clock edge has set is unknown, None."""
+    state = cell.state
+    stored = None
+    was_active = None
+    for frame in levels:
+        frame = dict(frame)
+        if stuck is not None and stuck[0] in frame:
+            frame[stuck[0]] = stuck[1]
+        asserted = {literal: frame[literal.pin] == literal.level(True)
+                    for literal in (state.clock, state.clear, state.preset) if literal is not None}
+        data = frame[state.data.pin] if state.data.active else 1 - frame[state.data.pin]
+        active = asserted[state.clock]
+        if state.clear is not None and asserted[state.clear]:
+            stored = 0
+        elif state.preset is not None and asserted[state.preset]:
+            stored = 1
+        elif state.kind == "latch" and active:
+            stored = data
+        elif state.kind == "ff" and active and was_active is False:
+            stored = data
+        was_active = active
+    outputs = {output: None if stored is None else cell.output_value(output, stored) for output in cell.outputs}
+    if stuck is not None and stuck[0] in outputs:
+        outputs[stuck[0]] = stuck[1]
+    return outputs
+
+
+def good_outputs(cell):
+    good = {}
+    for sequence in sequences(cell):
+        levels, loaded = frames(cell, sequence)
+        after = behave(cell, levels)
+        start = behave(cell, levels[:loaded + 1])
+        expected = {output: cell.output_value(output, sequence.start) for output in cell.outputs}
+        if None in after.values() or start != expected:
+            raise BidexError(f"cell {cell.name}: sequence {sequence.text} does not load and set a known state")
+        good[sequence.text] = after
+    return good
+
+
+def sequence_faults(cell):
+    """Pin stuck-at faults of every input and output, each row the (sequence, output) pairs it reads wrong."""
+    good = good_outputs(cell)
+    faults = []
+    for pin in list(cell.inputs) + list(cell.outputs):
+        for level in (0, 1):
+            row, values = set(), []
+            for sequence in sequences(cell):
+                faulty = behave(cell, frames(cell, sequence)[0], (pin, level))
+                for output in cell.outputs:
+                    values.append(faulty[output])
+                    if faulty[output] is not None and faulty[output] != good[sequence.text][output]:
+                        row.add((sequence.text, output))
+            faults.append(PinFault(pin, level, frozenset(row), tuple(values)))
+    return faults
+
+
+# SWITCH LEVEL
+
+def settle_frame(switches, sources, held):
+    """One frame at switch level from the nets' values of the frame before. A net that reaches no rail keeps its
+    charge; a frame that finds no fixed point leaves its changing nets at X."""
+    nodes = set(sources) | set(held)
+    internal = sorted(held)
+    values = {**sources, **held}
+    rail_path = False
+    for _ in range(2 * len(internal) + 4):
+        modes = [conduction(switch, values) for switch in switches]
+        sure, rail_path = _reach(nodes, _adjacency(nodes, [(*s.ends, s) for s, m in zip(switches, modes) if m == ON]),
+                                 sources)
+        possible, _ = _reach(nodes, _adjacency(nodes, [(*s.ends, s) for s, m in zip(switches, modes) if m != OFF]),
+                             sources)
+        settled = {}
+        for node in internal:
+            status = _status(sure[node], possible[node])
+            settled[node] = held[node] if status == "Z" else status
+        if all(values[node] == settled[node] for node in internal):
+            return settled, rail_path
+        values.update({node: value if value in (0, 1) else UNKNOWN for node, value in settled.items()})
+    return {node: UNKNOWN if values[node] != held[node] else held[node] for node in internal}, rail_path
+
+
+def switch_labels(cell, defect, good):
+    """Switch-level label of every (sequence, output) pair: good, wrong, C or X. They are reported, not trusted."""
+    switches = network(cell, defect)
+    nets = set()
+    for switch in switches:
+        nets.update(switch.ends)
+        if switch.gate is not None:
+            nets.add(switch.gate)
+    internal = sorted(nets - set(SUPPLIES) - set(cell.inputs))
+    labels = {}
+    for sequence in sequences(cell):
+        held = dict.fromkeys(internal, UNKNOWN)
+        rail_path = False
+        for frame in frames(cell, sequence)[0]:
+            sources = {"VDD": 1, "VSS": 0, **frame}
+            status, rail_path = settle_frame(switches, sources, held)
+            held = {node: value if value in (0, 1) else UNKNOWN for node, value in status.items()}
+            last = status
+        for output in cell.outputs:
+            value = last.get(output, UNKNOWN)
+            expected = good[sequence.text][output]
+            if value == "C" or (rail_path and value == expected):
+                labels[(sequence.text, output)] = "C"
+            elif value in (0, 1):
+                labels[(sequence.text, output)] = "good" if value == expected else "wrong"
+            else:
+                labels[(sequence.text, output)] = "X"
+    return labels
+
+
+# DECK
+
+def copy_name(index):
+    return f"s{index}"
+
+
+def _time(value):
+    return float(f"{value:.9g}")
+
+
+def pwl(levels, pin, vdd):
+    corners = [(0.0, levels[0][pin])]
+    for index, frame in enumerate(levels[1:], start=1):
+        if frame[pin] != levels[index - 1][pin]:
+            begin = index * FRAME + EDGE_DELAY
+            corners += [(begin, levels[index - 1][pin]), (begin + ramp_time(LOAD_EDGE), frame[pin])]
+    return " ".join(f"{exact_number(_time(time))} {exact_number(level * vdd)}" for time, level in corners)
+
+
+def read_times(levels, loaded):
+    return (loaded + 1) * FRAME, len(levels) * FRAME
+
+
+def watched(cell):
+    return list(dict.fromkeys(list(cell.outputs) + cell.gate_nets()))
+
+
+def sequence_names(cell):
+    names = []
+    for index, _ in enumerate(sequences(cell)):
+        copy = copy_name(index)
+        names += [f"l_{copy}_{output}" for output in cell.outputs]
+        names += [f"f_{copy}_{net}" for net in watched(cell)]
+    return [name.lower() for name in names]
+
+
+def sequence_deck(kit, cell, corner, defect, resistance, load):
+    """One transient deck per defect and resistance, with a copy of the cell and its own sources per sequence."""
+    vdd = corner.vdd
+    lines, measures = [], []
+    stop = 0.0
+    for index, sequence in enumerate(sequences(cell)):
+        copy = copy_name(index)
+        levels, loaded = frames(cell, sequence)
+        loaded_at, final_at = read_times(levels, loaded)
+        stop = max(stop, final_at + SETTLE)
+        ports = [port if port in SUPPLIES else f"{port}_{copy}" for port in cell.ports]
+        lines.append(f"x_{copy} {' '.join(ports)} bidex_cell")
+        for pin in cell.inputs:
+            lines.append(f"v{pin}_{copy} {pin}_{copy} 0 pwl({pwl(levels, pin, vdd)})")
+        for output in cell.outputs:
+            lines.append(f"c{output}_{copy} {output}_{copy} 0 {exact_number(load)}p")
+            measures.append(f"meas tran l_{copy}_{output} find v({output}_{copy}) at={exact_number(_time(loaded_at))}")
+        for net in watched(cell):
+            node = f"{net}_{copy}" if net in cell.outputs else f"x_{copy}.{net}"
+            measures.append(f"meas tran f_{copy}_{net} find v({node}) at={exact_number(_time(final_at))}")
+    devices = [line.replace("{rshort}", exact_number(resistance)) for line in defective_lines(cell, defect)]
+    return whole_deck("sequence_matrix.sp").substitute(
+        cell=cell.name, defect=defect.name if defect else "no defect", resistance=exact_number(resistance),
+        corner=corner.name, models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
+        ports=" ".join(cell.ports), devices="\n".join(devices), vdd=f"{vdd:g}", copies="\n".join(lines),
+        step=exact_number(STEP), stop=exact_number(_time(stop)), measures="\n".join(measures),
+        names=" ".join(sequence_names(cell)))
+
+
+@dataclass
+class SequenceEntry:
+    label: str
+    value: int
+    voltage: float
+    nets: dict = field(default_factory=dict)
+    marginal: tuple = ()
+
+    def to_json(self):
+        return {"label": self.label, "value": self.value, "voltage": self.voltage, "nets": self.nets,
+                "marginal": list(self.marginal)}
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(data["label"], int(data["value"]), float(data["voltage"]), dict(data["nets"]),
+                   tuple(data["marginal"]))
+
+
+def read_sequences(text, cell, vdd, labels, where):
+    """Entries per sequence and output, and the outputs read after the loading, from one deck's result."""
+    names = sequence_names(cell)
+    blocks = parse_blocks(text, "sequences", names)
+    if len(blocks) != 1:
+        raise MeasureError(f"{where}: {len(blocks)} result blocks where one was written")
+    values = blocks[0]["values"]
+    entries, loading = {}, {}
+    for index, sequence in enumerate(sequences(cell)):
+        copy = copy_name(index)
+        volts = {net: values[f"f_{copy}_{net}".lower()] for net in watched(cell)}
+        marginal = tuple(sorted(net for net, volt in volts.items() if abs(volt - vdd / 2) < MARGIN * vdd))
+        nets = {net: volt for net, volt in volts.items() if net not in cell.outputs}
+        entries[sequence.text] = {
+            output: SequenceEntry(labels[(sequence.text, output)], 1 if volts[output] >= vdd / 2 else 0,
+                                  volts[output], nets, marginal)
+            for output in cell.outputs}
+        loading[sequence.text] = {output: 1 if values[f"l_{copy}_{output}".lower()] >= vdd / 2 else 0
+                                  for output in cell.outputs}
+    return entries, loading
+
+
+def check_good_sequences(entries, loading, cell, good):
+    for sequence in sequences(cell):
+        expected = {output: cell.output_value(output, sequence.start) for output in cell.outputs}
+        if loading[sequence.text] != expected:
+            raise MeasureError(f"cell {cell.name}: the good cell reads {loading[sequence.text]} after loading "
+                               f"{sequence.text}, where the {cell.state.kind} group gives {expected}")
+        for output, entry in entries[sequence.text].items():
+            if entry.value != good[sequence.text][output]:
+                raise MeasureError(f"cell {cell.name}: the good cell gives {output} at {entry.voltage:.3f} V after "
+                                   f"{sequence.text}, where the {cell.state.kind} group gives "
+                                   f"{good[sequence.text][output]}")
+
+
+# ROWS AND CLASSES
+
+@dataclass
+class SequenceRow:
+    defects: list
+    row: frozenset
+    unreached: frozenset
+    cls: str = ""
+    covering: list = field(default_factory=list)
+
+
+def sequence_row(entries, loading, cell, good):
+    """Wrong (sequence, output) pairs, and the sequences whose starting state the loading missed, with the outputs
+    read after it."""
+    row = frozenset((text, output) for text, by_output in entries.items() for output, entry in by_output.items()
+                    if entry.value != good[text][output])
+    unreached = set()
+    for sequence in sequences(cell):
+        expected = {output: cell.output_value(output, sequence.start) for output in cell.outputs}
+        reached = loading[sequence.text]
+        if reached != expected:
+            unreached.add((sequence.text, " ".join(f"{output}={reached[output]}" for output in cell.outputs)))
+    return row, frozenset(unreached)
+
+
+def covers(fault_row, defect_row):
+    return bool(fault_row) and fault_row <= defect_row
+
+
+def classify(row, unreached, faults):
+    """Classes in the order covered, loading broken, uncovered, never wrong. A pin fault's row is read over the
+    same whole sequence, its own loading included, so a row that a pin fault covers is covered whether or not
+    the defect reached the starting state."""
+    covering = [fault.name for fault in faults if covers(fault.row, row)]
+    if covering:
+        return "covered", covering
+    if unreached:
+        return "loading broken", []
+    return ("uncovered" if row else "never wrong"), []
+
+
+def merge(rows_by_defect):
+    merged = {}
+    for name, (row, unreached) in rows_by_defect.items():
+        merged.setdefault((row, unreached), []).append(name)
+    return [SequenceRow(names, row, unreached) for (row, unreached), names in merged.items()]
+
+
+# MATRIX
+
+@dataclass
+class SequenceMatrix:
+    cell: str
+    inputs: list
+    outputs: list
+    resistances: tuple
+    good: dict
+    entries: dict
+    loading: dict
+    faults: list
+    rows: dict
+    model: str = "spice"
+    corner: str = "typ"
+
+    def counts(self, resistance):
+        counts = dict.fromkeys(CLASSES, 0)
+        for row in self.rows[resistance]:
+            counts[row.cls] += len(row.defects)
+        return counts
+
+    def marks(self, resistance):
+        return sum(1 for by_r in self.entries.values() for by_output in by_r[resistance].values()
+                   for entry in by_output.values() if entry.marginal)
+
+    def to_json(self):
+        return {
+            "cell": self.cell, "kind": "sequences", "corner": self.corner, "inputs": self.inputs, "outputs": self.outputs,
+            "resistances": list(self.resistances), "good": self.good,
+            "faults": [{"name": fault.name, "row": sorted(map(list, fault.row))} for fault in self.faults],
+            "entries": {name: {str(r): {s: {o: e.to_json() for o, e in by_o.items()} for s, by_o in es.items()}
+                               for r, es in by_r.items()} for name, by_r in self.entries.items()},
+            "loading": {name: {str(r): by_s for r, by_s in by_r.items()} for name, by_r in self.loading.items()},
+            "rows": {str(r): [{"defects": row.defects, "row": sorted(map(list, row.row)),
+                               "unreached": sorted(map(list, row.unreached)), "class": row.cls,
+                               "covering": row.covering} for row in rows]
+                     for r, rows in self.rows.items()},
+        }
+
+
+def build_rows(cell, entries, loading, good, faults, resistances):
+    rows = {}
+    for resistance in resistances:
+        per_defect = {name: sequence_row(by_r[resistance], loading[name][resistance], cell, good)
+                      for name, by_r in entries.items()}
+        merged = merge(per_defect)
+        for row in merged:
+            row.cls, row.covering = classify(row.row, row.unreached, faults)
+        rows[resistance] = merged
+    return rows
+
+
+def sequence_matrix(kit, cell, corner_name, defects, resistances, pool):
+    """Every (defect, resistance) settled by a transient over all sequences; the switch labels ride along."""
+    corner = kit.corner(corner_name)
+    load = cell.grid.loads[0]
+    good = good_outputs(cell)
+    faults = sequence_faults(cell)
+    jobs = []
+    for defect in defects:
+        if defect.kind == "finger_open":
+            raise BidexError(f"cell {cell.name}: {defect.name} has no row over sequences")
+        values = resistances if defect.kind == "short" else resistances[:1]
+        for resistance in values:
+            label = f"{cell.name}.{corner.name}.seq.{defect.name.replace(' ', '_')}"
+            if defect.kind == "short":
+                label += f".{exact_number(resistance)}"
+            jobs.append((defect, resistance, Deck(label, sequence_deck(kit, cell, corner, defect, resistance, load),
+                                                  check_blocks("sequences", sequence_names(cell), 1))))
+    good_deck = Deck(f"{cell.name}.{corner.name}.seq.good", sequence_deck(kit, cell, corner, None, resistances[0], load),
+                     check_blocks("sequences", sequence_names(cell), 1))
+    results = pool.run([good_deck] + [job[-1] for job in jobs])
+    good_labels = {(s.text, o): "good" for s in sequences(cell) for o in cell.outputs}
+    check_good_sequences(*read_sequences(results[0], cell, corner.vdd, good_labels, good_deck.name), cell, good)
+
+    entries, loading = {}, {}
+    labels = {}
+    for (defect, resistance, deck), text in zip(jobs, results[1:]):
+        if defect.name not in labels:
+            labels[defect.name] = switch_labels(cell, defect, good)
+        found, reached = read_sequences(text, cell, corner.vdd, labels[defect.name], deck.name)
+        targets = resistances if defect.kind != "short" else (resistance,)
+        for value in targets:
+            entries.setdefault(defect.name, {})[value] = found
+            loading.setdefault(defect.name, {})[value] = reached
+    rows = build_rows(cell, entries, loading, good, faults, resistances)
+    return SequenceMatrix(cell.name, data_inputs(cell), list(cell.outputs), tuple(resistances), good, entries,
+                          loading, faults, rows, corner=corner.name)
+
+
+def read_sequence_matrix(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        if data.get("kind") != "sequences":
+            raise ValueError("not a matrix over sequences")
+        resistances = tuple(float(r) for r in data["resistances"])
+        faults = [PinFault(item["name"].split("/")[0], int(item["name"].split("/")[1]),
+                           frozenset(tuple(pair) for pair in item["row"]), ()) for item in data["faults"]]
+        entries = {name: {float(r): {s: {o: SequenceEntry.from_json(e) for o, e in by_o.items()}
+                                     for s, by_o in es.items()} for r, es in by_r.items()}
+                   for name, by_r in data["entries"].items()}
+        loading = {name: {float(r): {s: {o: int(v) for o, v in by_o.items()} for s, by_o in by_s.items()}
+                          for r, by_s in by_r.items()} for name, by_r in data["loading"].items()}
+        rows = {}
+        for r, items in data["rows"].items():
+            rows[float(r)] = [SequenceRow(list(item["defects"]), frozenset(tuple(pair) for pair in item["row"]),
+                                          frozenset(tuple(pair) for pair in item["unreached"]), item["class"],
+                                          list(item["covering"])) for item in items]
+        check_classes(rows, resistances, CLASSES)
+        return SequenceMatrix(data["cell"], list(data["inputs"]), list(data["outputs"]), resistances,
+                              dict(data["good"]), entries, loading, faults, rows, corner=str(data["corner"]))
+    except (OSError, ValueError, KeyError, TypeError, IndexError, AttributeError) as error:
+        raise BidexError(f"{path}: cannot read the matrix over sequences: {error}") from None
+
+
+# TEXT
+
+def sequence_key(cell):
+    pins = " ".join(data_inputs(cell))
+    return (f"a sequence s/bits is the starting state s, loaded with a {cell.clock} pulse"
+            f"{' after a clear' if cell.state.clear else ''}, then {pins} at bits and one {cell.clock} pulse")
+
+
+def format_sequence_matrix(cell, matrix):
+    shown = ", ".join(resistance_text(r, "spice") for r in matrix.resistances)
+    columns = [sequence.text for sequence in sequences(cell)]
+    lines = [f"{cell.name}: defect detection matrix over sequences at R_short = {shown}, model spice, "
+             f"corner {matrix.corner}",
+             f"Read after the frames; {sequence_key(cell)}.", ""]
+    lines.append("Pin stuck-at faults, rows as sequence:output")
+    for fault in matrix.faults:
+        lines.append(f"  {fault.name}: {{{', '.join(f'{s}:{o}' for s, o in sorted(fault.row))}}}")
+    for resistance in matrix.resistances:
+        lines += ["", f"{resistance_text(resistance, 'spice')}: entries per output (! wrong, m marginal, "
+                      "switch label after the slash where it is not good)"]
+        header = ["defect", "output"] + columns
+        table = [header]
+        for output in matrix.outputs:
+            table.append(["good cell", output] + [str(matrix.good[s][output]) for s in columns])
+        for name, by_r in matrix.entries.items():
+            for output in matrix.outputs:
+                marks = []
+                for s in columns:
+                    entry = by_r[resistance][s][output]
+                    text = str(entry.value) + ("!" if entry.value != matrix.good[s][output] else "")
+                    text += "m" if entry.marginal else ""
+                    text += "" if entry.label == "good" else f"/{entry.label}"
+                    marks.append(text)
+                table.append([name, output] + marks)
+        widths = [max(len(row[k]) for row in table) for k in range(len(header))]
+        lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in table]
+
+        lines += ["", f"{resistance_text(resistance, 'spice')}: merged rows and classes"]
+        for row in matrix.rows[resistance]:
+            cells = "{" + ", ".join(f"{s}:{o}" for s, o in sorted(row.row)) + "}"
+            missed = f", loading missed {'; '.join(f'{s} reads {r}' for s, r in sorted(row.unreached))}" \
+                if row.unreached else ""
+            cover = f", covered by {', '.join(row.covering)}" if row.covering else ""
+            lines.append(f"  {row.cls}: {cells}{missed}{cover}: {' + '.join(row.defects)}")
+        counts = matrix.counts(resistance)
+        lines.append("  counts: " + ", ".join(f"{counts[name]} {name}" for name in CLASSES))
+        lines.append(f"  marks: {matrix.marks(resistance)} marginal entries")
+    return "\n".join(lines) + "\n"
+
+
+# UDFM
+
+def target_rows(matrix, resistance):
+    """Rows that a cell-aware test must target: uncovered, or a broken loading whose row no pin fault covers."""
+    return [row for row in matrix.rows[resistance]
+            if row.cls == "uncovered" or (row.cls == "loading broken" and row.row)]
+
+
+def sequence_udfm_text(cell, matrix, library):
+    lines = ["UDFM {", "  Version : 1;", "  Properties {", f'    "library-name" : "{library}";',
+             f'    "create-by" : "bidex {__version__}";',
+             f'    "resistances" : "{", ".join(resistance_name(r) for r in matrix.resistances)}";',
+             f'    "frame" : "{exact_number(FRAME * 1e9)} ns";', "  }",
+             '  UdfmType ("cell-aware-sequence") {', f'    Cell ("{cell.name}") {{']
+    by_text = {sequence.text: sequence for sequence in sequences(cell)}
+    for resistance in matrix.resistances:
+        for row in target_rows(matrix, resistance):
+            lines.append(f'      Fault ("{" + ".join(row.defects)} at {resistance_name(resistance)}") {{')
+            for text in sorted({s for s, _ in row.row}):
+                wrong = {o: 1 - matrix.good[text][o] for s, o in row.row if s == text}
+                strings = frame_strings(cell, frames(cell, by_text[text])[0])
+                observed = " ".join(f'"{output}" : {wrong[output]};' for output in matrix.outputs if output in wrong)
+                conditions = " ".join(f'"{pin}" : {strings[pin]};' for pin in cell.inputs)
+                lines += ["        Test {", f"          StaticFault {{ {observed} }}",
+                          f"          Conditions {{ {conditions} }}", "        }"]
+            lines.append("      }")
+    lines += ["    }", "  }", "}"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class SequenceCheck:
+    fault: str
+    defect: str
+    frames: str
+    output: str
+    stated: int
+    voltage: float
+    read: int
+
+    @property
+    def agrees(self):
+        return self.read == self.stated
+
+
+def sequence_check_deck(kit, cell, corner, defect, resistance, levels, load):
+    """A plain deck for one UDFM test: a single copy of the cell driven by the test's frames, outputs read at
+    the end of the last frame."""
+    vdd = corner.vdd
+    final = len(levels) * FRAME
+    sources = [f"v{pin} {pin} 0 pwl({pwl(levels, pin, vdd)})" for pin in cell.inputs]
+    loads = [f"c{output} {output} 0 {exact_number(load)}p" for output in cell.outputs]
+    measures = [f"meas tran v_{output} find v({output}) at={exact_number(_time(final))}" for output in cell.outputs]
+    devices = [line.replace("{rshort}", exact_number(resistance)) for line in defective_lines(cell, defect)]
+    return whole_deck("sequence_check.sp").substitute(
+        cell=cell.name, defect=defect.name, resistance=exact_number(resistance), corner=corner.name,
+        models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
+        ports=" ".join(cell.ports), devices="\n".join(devices), vdd=f"{vdd:g}", sources="\n".join(sources + loads),
+        step=exact_number(STEP), stop=exact_number(_time(final + SETTLE)), measures="\n".join(measures),
+        names=" ".join(f"v_{output}" for output in cell.outputs))
+
+
+def resimulate_sequences(kit, cell, corner, faults, defects, resistances, pool):
+    """Every test of every fault of the UDFM file, run again in its own deck for each defect the fault names."""
+    by_name = {defect.name: defect for defect in defects}
+    load = cell.grid.loads[0]
+    jobs = []
+    for name, tests in faults.items():
+        defect_names, resistance = fault_defects(cell, name, by_name, resistances)
+        for number, (conditions, outputs) in enumerate(tests):
+            levels = frames_from_strings(cell, conditions)
+            if not outputs or not set(outputs) <= set(cell.outputs) or \
+                    any(value not in ("0", "1") for value in outputs.values()):
+                raise BidexError(f"cell {cell.name}: UDFM fault {name!r} observes {outputs}, not 0 or 1 at "
+                                 f"outputs of {' '.join(cell.outputs)}")
+            for defect_name in defect_names:
+                label = (f"{cell.name}.{corner.name}.udfm.{defect_name.replace(' ', '_')}."
+                         f"{resistance_name(resistance)}.{number}")
+                deck = Deck(label, sequence_check_deck(kit, cell, corner, by_name[defect_name], resistance, levels,
+                                                       load),
+                            check_blocks("test", [f"v_{output}" for output in cell.outputs], 1))
+                jobs.append((name, defect_name, conditions, outputs, deck))
+    checks = []
+    for (name, defect_name, conditions, outputs, _), text in zip(jobs, pool.run([job[-1] for job in jobs])):
+        values = parse_blocks(text, "test", [f"v_{output}" for output in outputs])[0]["values"]
+        shown = " ".join(f"{pin}={conditions[pin]}" for pin in cell.inputs)
+        for output, stated in outputs.items():
+            voltage = values[f"v_{output}".lower()]
+            checks.append(SequenceCheck(name, defect_name, shown, output, int(stated), voltage,
+                                        1 if voltage >= corner.vdd / 2 else 0))
+    return checks
+
+
+# COMMAND
+
+def sequence_matrix_for(kit, cell, resistances, pool, corner="typ"):
+    return sequence_matrix(kit, cell, corner, defect_list(cell, r_short=resistances), resistances, pool)
+
+
+def write_sequence_matrix(cell, matrix, build):
+    folder = Path(build) / "matrix" / matrix.corner
+    text = format_sequence_matrix(cell, matrix)
+    write_atomic(folder / f"{cell.name}.txt", text)
+    write_atomic(folder / f"{cell.name}.json", json.dumps(matrix.to_json(), indent=1) + "\n")
+    write_atomic(folder / f"{cell.name}.udfm", sequence_udfm_text(cell, matrix, f"bidex_{matrix.corner}"))
+    return text
+
+
+def matrix_command(kit, args):
+    """bidex matrix for either kind of cell: a cell with an ff or latch group gets its matrix over sequences."""
+    if not is_sequential(kit, args.cell, kit.corner(args.corner).name):
+        return combinational_matrix_command(kit, args)
+    if args.model != "spice":
+        raise BidexError(f"cell {args.cell}: a sequential cell's matrix is built with ngspice only, not --model "
+                         f"{args.model}, because its rows are read from transients")
+    corner = kit.corner(args.corner).name
+    cell = sequential_cell(kit, args.cell, corner)
+    matrix = sequence_matrix_for(kit, cell, args.r_short, Pool(kit, args.build, args.jobs), corner)
+    sys.stdout.write(write_sequence_matrix(cell, matrix, args.build))
+    print(f"bidex: {cell.name}: matrix over sequences written to {Path(args.build) / 'matrix' / corner}",
+          file=sys.stderr)

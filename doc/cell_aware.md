@@ -24,7 +24,7 @@ Pin stuck-at faults come from the function string of the shipped Liberty, two pe
 
 ## Pattern pairs
 
-A defect whose static row is empty but which floats the output (Z) or depends on its state somewhere needs a pattern pair, as in "Cell-aware test" ("Static and two-cycle faults"). `bidex/pairs.py` settles those defects by transients.
+A defect whose static row is empty but which floats the output (Z) or depends on its state somewhere needs a pattern pair, as in "Cell-aware test" ("Static and two-cycle faults"). `bidex/cellaware/pairs.py` settles those defects by transients.
 
 - The candidate pairs (p1, p2) of a defect are those where p2 is a Z or state-dependent entry and p1 a clean read of the complement of the good value at p2, so that a floating output would hold the wrong value.
 - One deck per (defect, resistance) holds a copy of the defective cell for each candidate, each with its own PWL sources (`spice/pattern_pairs.sp`). Every input switches from p1 to p2 at 1 ns over the full ramp of the grid's second slew (0.0966 ns), and the output and every gate net are read the capture time after that. Opens and stuck-on devices run once and stand for every resistance.

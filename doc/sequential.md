@@ -4,9 +4,9 @@ We characterise a sequential cell from the same kit SPICE netlist and models as 
 
 ## Cell model
 
-`bidex/sequential.py` reads the `ff` or `latch` group of the shipped cell: its two state variables, `clocked_on` and `next_state` (or `enable` and `data_in`), and `clear` and `preset` where present. Each of these must be a single pin or its inverse. A group that lacks one of them, names two variables wrongly, or names a pin that is not an input stops the cell with the cell's name and the Liberty file. Each output's function must be one of the state variables, and a flip-flop's clock pin must carry `clock : true`.
+`bidex/timing/sequential.py` reads the `ff` or `latch` group of the shipped cell: its two state variables, `clocked_on` and `next_state` (or `enable` and `data_in`), and `clear` and `preset` where present. Each of these must be a single pin or its inverse. A group that lacks one of them, names two variables wrongly, or names a pin that is not an input stops the cell with the cell's name and the Liberty file. Each output's function must be one of the state variables, and a flip-flop's clock pin must carry `clock : true`.
 
-A cell with such a group is never read as combinational: `Kit.cell` refuses it, and `bidex library` and `bidex ecsm` send it to `bidex/clocked.py`.
+A cell with such a group is never read as combinational: `Kit.cell` refuses it, and `bidex library` and `bidex ecsm` send it to `bidex/timing/clocked.py`.
 
 Some of the kit's cells hold constructs that the tool does not handle yet, and they are refused by name before any deck runs, with the construct they hold:
 
@@ -62,7 +62,7 @@ Each constraint point is one deck. The control language runs both ends of the br
 - The latch closes on the falling GATE. Its setup times Q from the data edge against the open latch's delay with the data 2 ns early, and its hold needs Q to keep the old data once the latch is closed.
 - The output is watched from 1 ns on at the earliest, after the state is loaded.
 - Each step runs to 1.5 ns after the later of the two edges, with a largest step of 0.985 ps.
-- The deck prints every step. `bidex/constraints.py` judges each step again by the same rule, replays the bisection and fails when any verdict or midpoint differs.
+- The deck prints every step. `bidex/timing/constraints.py` judges each step again by the same rule, replays the bisection and fails when any verdict or midpoint differs.
 - A bracket whose two ends give the same outcome stops the cell with its name, table and point. A pulse that passes at the ramp time is written at the ramp time, because a narrower pulse never reaches the rail.
 
 The resolution of the 4 ns bracket after 12 steps is 0.98 ps. `bidex library --constraints whole` runs every point of the shipped 4x4 index. `--constraints corners` runs the first and last index point of each axis and writes 2x2 tables, which CI uses.
@@ -93,7 +93,7 @@ Leakage is given for every input state with each stored value that a clear or an
 
 ## Defect matrix over sequences
 
-`bidex/sequences.py` builds the cell-aware half of a sequential cell. The defect list comes from the CDL as for a combinational cell: opens, stuck-on devices and shorts between non-input nets at each stated resistance. `bidex matrix CELL` and `bidex qa` take this path for any cell with an `ff` or `latch` group.
+`bidex/cellaware/sequences.py` builds the cell-aware half of a sequential cell. The defect list comes from the CDL as for a combinational cell: opens, stuck-on devices and shorts between non-input nets at each stated resistance. `bidex matrix CELL` and `bidex qa` take this path for any cell with an `ff` or `latch` group.
 
 A sequence is a starting state and the levels of the inputs other than the clock, written `s/bits` in the CDL order of those inputs (`1/01` is Q = 1 loaded, then D = 0 and RESET_B = 1 for sg13g2_dfrbp_1). Every pair is a sequence, so the flip-flop has 8 and the latch 4. Each sequence is a row of 1 ns frames driven with edges of the kit's smallest slew:
 
