@@ -15,19 +15,6 @@ CELL_KEY = re.compile(r"^[\w*]+:liberty:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/
 CORNER_KEY = re.compile(r"^[\w*]+:liberty:(?P<corner>\w+)/present$")
 
 
-def arc_key(cell, corner, pin, output, sense, label):
-    kind = "unconditional" if "," not in label else f"unconditional_{sense}"
-    return f"arc:{cell}/{corner}/{pin}-{output}/{kind}"
-
-
-def cell_key(cell, corner):
-    return f"bidex*:liberty:{cell}/{corner}/present"
-
-
-def corner_key(corner):
-    return f"bidex*:liberty:{corner}/present"
-
-
 def read_pending(path):
     path = Path(path)
     if not path.is_file():

@@ -2,12 +2,13 @@ import pytest
 
 from bidex.base.errors import BidexError
 from bidex.base.function import input_patterns
+from bidex.base.switches import good_values
 from bidex.cellaware import linear
 from bidex.cellaware.defects import defect_list
 from bidex.cellaware.linear import LinearEntry, linear_entry, linear_resolve, nand2_short_output, node_voltages
 from bidex.cellaware.matrix import matrix_for
 from bidex.cellaware.pinfaults import pin_faults
-from bidex.cellaware.switch import good_values, switch_table
+from bidex.cellaware.switch import switch_table
 
 R_N = 1.0
 R_P = 2.0

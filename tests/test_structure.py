@@ -5,6 +5,10 @@ import pytest
 
 PACKAGE = Path(__file__).resolve().parent.parent / "bidex"
 
+# Modules directly under bidex/ are the commands, on top. Cellaware and flow share a rank, so neither may import
+# the other.
+RANKS = {"base": 0, "timing": 1, "cellaware": 2, "flow": 2, "top": 3}
+
 
 def module_name(dotted):
     """The module a dotted bidex name stands for, as its path under the package, or None for any other name."""
@@ -70,6 +74,24 @@ def cycles(edges):
     return groups
 
 
+def layer(module):
+    return module.split(".")[0] if "." in module else "top"
+
+
+def order_problems(edges):
+    """Imports from a higher layer or between cellaware and flow, then every import circle."""
+    problems = []
+    for module, used in sorted(edges.items()):
+        for other in sorted(used):
+            mine, theirs = RANKS[layer(module)], RANKS[layer(other)]
+            if theirs > mine:
+                problems.append(f"{module} imports {other} from a higher layer")
+            elif theirs == mine and layer(other) != layer(module):
+                problems.append(f"{module} imports {other} from the layer beside it")
+    problems += [f"import circle of {', '.join(group)}" for group in cycles(edges)]
+    return problems
+
+
 def test_no_two_modules_import_each_other():
     edges = graph()
     for module, used in sorted(edges.items()):
@@ -90,6 +112,28 @@ def test_only_the_library_flow_and_the_command_line_import_the_liberty_writer():
 ])
 def test_cycles_are_found_directly_and_round_a_loop(edges, expected):
     assert cycles(edges) == expected
+
+
+def test_imports_run_from_the_commands_down_to_the_base():
+    edges = graph()
+    assert {layer(module) for module in edges} <= RANKS.keys()
+    assert order_problems(edges) == []
+
+
+@pytest.mark.parametrize("edges, expected", [
+    ({"timing.arcs": {"cellaware.switch"}}, ["timing.arcs imports cellaware.switch from a higher layer"]),
+    ({"cellaware.switch": {"timing.arcs"}}, []),
+    ({"base.kit": {"timing.model"}}, ["base.kit imports timing.model from a higher layer"]),
+    ({"timing.model": {"base.kit"}}, []),
+    ({"timing.library": {"pending"}}, ["timing.library imports pending from a higher layer"]),
+    ({"flow.paths": {"cellaware.matrix"}}, ["flow.paths imports cellaware.matrix from the layer beside it"]),
+    ({"cellaware.matrix": {"flow.paths"}}, ["cellaware.matrix imports flow.paths from the layer beside it"]),
+    ({"flow.paths": {"timing.arcs"}}, []),
+    ({"qa": {"base.kit", "cellaware.matrix", "flow.paths", "pending", "timing.library"}}, []),
+    ({"qa": {"pending"}, "pending": {"qa"}}, ["import circle of pending, qa"]),
+])
+def test_imports_against_the_layers_and_circles_are_found(edges, expected):
+    assert order_problems(edges) == expected
 
 
 def test_an_import_inside_a_function_counts():

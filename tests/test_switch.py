@@ -7,9 +7,9 @@ import pytest
 from bidex import cli
 from bidex.base.errors import BidexError
 from bidex.base.kit import Kit
+from bidex.base.switches import good_values, network, settle
 from bidex.cellaware.defects import defect_list
-from bidex.cellaware.switch import (claim_misses, format_table, good_values, label, merge_rows, network, settle,
-                                    switch_table)
+from bidex.cellaware.switch import claim_misses, format_table, label, merge_rows, switch_table
 
 CASE = Path(__file__).parent / "cases" / "nand2_switch_table.csv"
 CLAIM = ("good", "Z", "C")

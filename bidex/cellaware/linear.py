@@ -4,7 +4,7 @@ import numpy as np
 
 from bidex.base.errors import BidexError
 from bidex.base.function import input_patterns
-from bidex.cellaware.switch import good_values, network, settle
+from bidex.base.switches import good_values, network, settle
 
 RAILS = {"VDD": 1.0, "VSS": 0.0}
 ITERATIONS = 20

@@ -8,13 +8,14 @@ from bidex.base.errors import BidexError
 from bidex.base.files import write_atomic
 from bidex.base.function import input_patterns
 from bidex.base.pool import Pool
+from bidex.base.switches import good_values
 from bidex.cellaware.defects import defect_list
 from bidex.cellaware.linear import linear_pair_entry, linear_resolve
 from bidex.cellaware.pairs import CAPTURE, PAIR_CLASSES, TransitionFault, candidates, capture_text, pair_class, \
     resolve_pairs, transition_faults
 from bidex.cellaware.pinfaults import PinFault, pin_faults
 from bidex.cellaware.resolve import Entry, resolve_spice
-from bidex.cellaware.switch import format_table, good_values, switch_table
+from bidex.cellaware.switch import format_table, switch_table
 from bidex.cellaware.udfm import udfm_text
 
 CLASSES = ("covered", "uncovered", "needs a pair", "never wrong")

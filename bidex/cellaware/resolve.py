@@ -5,7 +5,7 @@ from bidex.base.errors import BidexError, MeasureError
 from bidex.base.function import cell_truth_table, input_patterns
 from bidex.base.netlist import SUPPLIES
 from bidex.base.pool import Deck
-from bidex.cellaware.switch import good_states
+from bidex.base.switches import good_states
 
 OPEN_OHMS = 1e9
 MARGIN = 0.1

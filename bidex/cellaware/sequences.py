@@ -11,11 +11,11 @@ from bidex.base.errors import BidexError, MeasureError
 from bidex.base.files import write_atomic
 from bidex.base.netlist import SUPPLIES
 from bidex.base.pool import Deck, Pool
+from bidex.base.switches import OFF, ON, UNKNOWN, _adjacency, _reach, _status, conduction, network
 from bidex.cellaware.defects import defect_list
 from bidex.cellaware.matrix import check_classes, matrix_command as combinational_matrix_command, resistance_text
 from bidex.cellaware.pinfaults import PinFault
 from bidex.cellaware.resolve import MARGIN, defective_lines
-from bidex.cellaware.switch import OFF, ON, UNKNOWN, _adjacency, _reach, _status, conduction, network
 from bidex.cellaware.udfm import fault_defects, resistance_name
 from bidex.timing.clocked import idle_levels
 from bidex.timing.constraints import LOAD_EDGE, ramp_time

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from bidex.base.errors import BidexError
 from bidex.base.function import cell_truth_table
-from bidex.cellaware.switch import good_states
+from bidex.base.switches import good_states
 
 POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"

@@ -9,7 +9,6 @@ from bidex.base.files import write_atomic
 from bidex.base.kit import liberty_numbers, read_cell_list
 from bidex.base.pool import Pool
 from bidex.base.runs import run_line
-from bidex.pending import arc_key, cell_key, corner_key
 from bidex.timing.clocked import characterise_clocked
 from bidex.timing.ecsm import characterise, characterise_cells
 from bidex.timing.liberty import is_clocked, liberty_text
@@ -139,6 +138,19 @@ def held_out_report(kit, corner, models, left_out):
 
 
 # LEFT-OUT ITEMS
+
+def arc_key(cell, corner, pin, output, sense, label):
+    kind = "unconditional" if "," not in label else f"unconditional_{sense}"
+    return f"arc:{cell}/{corner}/{pin}-{output}/{kind}"
+
+
+def cell_key(cell, corner):
+    return f"bidex*:liberty:{cell}/{corner}/present"
+
+
+def corner_key(corner):
+    return f"bidex*:liberty:{corner}/present"
+
 
 def error_text(pct):
     return f"{pct:+.1f} %"

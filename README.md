@@ -59,12 +59,18 @@ Python packages come from PyPI: liberty-parser 0.0.29, numpy, matplotlib and pyt
 
 | path | holds |
 |---|---|
-| `bidex/` | the package, one module a step |
+| `bidex/base/` | the kit, netlists, cell functions, deck helpers, the ngspice pool and the good cell's switch network, which both halves share |
+| `bidex/timing/` | the timing half, from arcs and runs to the held-out check, playback and the Liberty writer |
+| `bidex/cellaware/` | the cell-aware half, with defects, the switch table, resolution in ngspice, pattern pairs, matrices, UDFM files and defect timing |
+| `bidex/flow/` | the timed paths and the mapping onto a written library |
+| `bidex/` | the command line and the commands `qa`, `pending` and `bench`, above both halves |
 | `spice/` | deck templates |
 | `sta/` | the OpenSTA script and the two timed chains |
 | `synth/` | the comparator and the Yosys scripts for mapping and proof |
 | `signoff/` | `bidex.toml`, `bidex_ci.toml` and `bidex_ci_corners.toml`, the locked `bidex.limits.toml`, `bidex_ci.limits.toml` and `bidex_ci_corners.limits.toml`, and `pending` |
 | `tests/` | pytest modules, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | design notes, `design_review.rst`, `benchmark.md`, reports of named runs in `runs/` and findings samples in `samples/` |
+
+Imports run one way. The base sits below the timing half, the timing half below the cell-aware half and the flow, and the commands sit on top. The cell-aware half and the flow do not import each other. `tests/test_structure.py` fails on an import against this order and on any import circle.
 
 `signoff/pending` lists every part of the plan that is not built yet, with its reason.

@@ -2,6 +2,8 @@
 
 We build the per-library half of cell-aware test ("Cell-aware test", section "The template", lines L3 to L6) from the kit CDL and SPICE netlists. `bidex matrix CELL` prints the switch-level table, the rows resolved by ngspice at each short resistance, the merged rows, the pin faults that cover them and the class of every defect.
 
+The code of this half lives in `bidex/cellaware/`. It builds on `bidex/base/` and takes the arcs, runs and sequential cells of `bidex/timing/` for the defect timing and the matrix over sequences. It imports nothing from `bidex/flow/`.
+
 ## Defects and labels
 
 The defect universe has one open and one stuck-on defect per transistor and one short per pair of non-input nets, VDD with VSS excepted. Each entry is first labelled at switch level as good, Z or C. An entry that is none of these (a clean wrong value, or X where a short closes a loop through a later stage) is a miss of the switch claim and is reported.

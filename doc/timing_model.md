@@ -2,6 +2,8 @@
 
 We characterise every cell from the kit SPICE netlist (`sg13g2_stdcell.spice`, with diffusion areas), the models of `cornerMOSlv.lib` section `mos_tt`, at 1.2 V and 25 C. This is the netlist that signoff simulates, so a table that follows ngspice also follows signoff.
 
+The code of this half lives in `bidex/timing/` and builds only on `bidex/base/`, which holds the kit, the decks, the ngspice pool and the switch network of the good cell.
+
 ## Grid and thresholds
 
 The units, thresholds and the starting grid come from the shipped typical Liberty. Only axis points are read from it, never a table's values.
