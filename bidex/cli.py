@@ -49,6 +49,17 @@ def capture_argument(text):
         raise argparse.ArgumentTypeError(str(error)) from None
 
 
+def time_argument(reader):
+    def read(text):
+        from importlib import import_module
+
+        try:
+            return getattr(import_module("bidex.cellaware.sequences"), reader)(text)
+        except BidexError as error:
+            raise argparse.ArgumentTypeError(str(error)) from None
+    return read
+
+
 def shared_options(parser, default):
     """--kit, --build and --jobs, read before the command or after it."""
     value = (lambda given: given) if default else (lambda given: argparse.SUPPRESS)
@@ -65,6 +76,13 @@ def positive_count(text):
     if value < 1:
         raise argparse.ArgumentTypeError(f"must be at least 1: {text!r}")
     return value
+
+
+def sequence_options(parser):
+    parser.add_argument("--retention", type=time_argument("retention_time"),
+                        help="time a sequential cell holds each loaded state before its outputs are read")
+    parser.add_argument("--read-wait", type=time_argument("wait_time"),
+                        help="time after the frames at which every entry over sequences is read again")
 
 
 def _parser():
@@ -95,6 +113,7 @@ def _parser():
     matrix.add_argument("--capture", type=capture_argument, default=10e-9,
                         help="time after the p2 edge at which a pattern pair is read (10ns)")
     matrix.add_argument("--corner", default="typ")
+    sequence_options(matrix)
 
     ecsm = command("ecsm", "good-cell arc runs over the grid")
     ecsm.add_argument("cell")
@@ -119,6 +138,7 @@ def _parser():
     qa.add_argument("--capture", type=capture_argument, default=10e-9,
                     help="time after the p2 edge at which a pattern pair is read (10ns)")
     qa.add_argument("--corner", default="typ", help="a corner, or corners separated by commas (typ,fast,slow)")
+    sequence_options(qa)
 
     bench = command("bench", "time bidex library and bidex qa afresh and from the cache")
     bench.add_argument("cells", type=Path)

@@ -11,8 +11,9 @@ from bidex.cellaware.defect_timing import FINGER_CELLS, dc_entry, past_margin, s
 from bidex.cellaware.defects import defect_list, ohms
 from bidex.cellaware.matrix import CLASSES, matrix_for, resistance_text, write_matrix
 from bidex.cellaware.pairs import PAIR_CLASSES, capture_text
-from bidex.cellaware.sequences import CLASSES as SEQUENCE_CLASSES, resimulate_sequences, sequence_key, \
-    sequence_matrix_for, target_rows, write_sequence_matrix
+from bidex.cellaware.resolve import MARGIN
+from bidex.cellaware.sequences import CLASSES as SEQUENCE_CLASSES, resimulate_sequences, retained_text, \
+    retention_times, sequence_key, sequence_matrix_for, target_rows, time_text, write_sequence_matrix
 from bidex.cellaware.switch import claim_misses
 from bidex.cellaware.udfm import read_udfm, resimulate, resistance_name
 from bidex.timing.library import written_by
@@ -200,20 +201,25 @@ def sequence_targets_section(cell, matrix, checks):
         if not rows:
             lines += [f"No row over sequences is a target at {shown}.", ""]
             continue
-        lines += [f"Rows that no pin stuck-at fault covers at {shown}:", "",
+        lines += [f"Rows that no pin stuck-at or transition fault covers at {shown}, and states lost in a hold:", "",
                   "| defects | class | row | faulty outputs |", "|---|---|---|---|"]
         for row in rows:
             faulty = ", ".join(f"{s}: {o}={1 - matrix.good[s][o]}" for s, o in sorted(row.row))
             pairs = ", ".join(f"{s}:{o}" for s, o in sorted(row.row))
+            if row.cls == "retention":
+                faulty = retained_text(row.retained)
             lines.append(f"| {' + '.join(row.defects)} | {row.cls} | {{{pairs}}} | {faulty} |")
         lines.append("")
     if not checks:
         lines.append(f"`{udfm_file(cell, matrix)}` holds no fault, because no row is a target.")
         return lines
     agreeing = sum(check.agrees for check in checks)
-    lines.append(f"`{udfm_file(cell, matrix)}` exports these rows as sequences of frames. Each of its "
-                 f"{len(checks)} observed outputs, one per defect, test and output, was run again in a deck of its "
-                 f"own with a single copy of the cell, and {agreeing} read the stated value.")
+    lines.append(f"`{udfm_file(cell, matrix)}` exports these rows as tests of frames. A test whose row does not "
+                 f"depend on the starting state marks the frames that only load it, which a scan load can replace. "
+                 f"A test that rests on the starting state gives the loading as its first cycle, and a lost state is "
+                 f"exported with its hold. Each of the {len(checks)} observed outputs, one per defect, test and "
+                 f"output, was run again in a deck of its own with a single copy of the cell, and {agreeing} read the "
+                 f"stated value.")
     for check in checks:
         if not check.agrees:
             lines.append(f"- {check.defect}, {check.frames}, {check.output}: {check.voltage:.3f} V reads "
@@ -235,6 +241,60 @@ def loading_section(matrix):
         pairs = ", ".join(f"{s}:{o}" for s, o in sorted(row.row))
         lines.append(f"| {' + '.join(row.defects)} | {resistance_text(resistance, matrix.model)} | {reached} | "
                      f"{{{pairs}}} | {', '.join(row.covering) or 'none'} |")
+    return lines
+
+
+def transition_section(matrix):
+    lines = ["## Covered by transition faults", ""]
+    found = [(resistance, row) for resistance in matrix.resistances for row in matrix.rows[resistance]
+             if row.cls == "transition covered"]
+    lines.append("A pin transition fault keeps its pin at the old value to the end of the cycle in which it must "
+                 "change, so an ordinary transition test of that pin finds these defects.")
+    if not found:
+        return lines + ["", "No row is covered by a transition fault alone."]
+    lines += ["", "| defects | resistance | row | covered by |", "|---|---|---|---|"]
+    lines += [f"| {' + '.join(row.defects)} | {resistance_text(resistance, matrix.model)} | "
+              f"{{{', '.join(f'{s}:{o}' for s, o in sorted(row.row))}}} | {', '.join(row.covering)} |"
+              for resistance, row in found]
+    return lines
+
+
+def retention_section(cell, matrix, vdd):
+    lines = ["## Retention", ""]
+    held = {name for name, by_r in matrix.retention.items()}
+    lines.append(f"Each defect that is never wrong over the frames, {len(held)} in all, was held for "
+                 f"{time_text(matrix.hold_time)} in each starting state with {cell.clock} at 0 and at 1, and its "
+                 f"outputs were read at {', '.join(time_text(at) for at in retention_times(matrix.hold_time))}.")
+    found = [(resistance, row) for resistance in matrix.resistances for row in matrix.rows[resistance]
+             if row.cls == "retention"]
+    if found:
+        lines += ["", "| defects | resistance | lost |", "|---|---|---|"]
+        lines += [f"| {' + '.join(row.defects)} | {resistance_text(resistance, matrix.model)} | "
+                  f"{retained_text(row.retained)} |" for resistance, row in found]
+    else:
+        lines += ["", "No defect loses a held state."]
+    marginal = [(name, resistance, hold, at, output, volt) for name, by_r in matrix.retention.items()
+                for resistance, by_hold in by_r.items() for hold, reads in by_hold.items() for at, volts in reads
+                for output, volt in volts.items() if abs(volt - vdd / 2) < MARGIN * vdd]
+    lines += ["", f"{len(marginal)} held reads lie within {MARGIN * 100:g} % of the supply from the threshold, so "
+              f"their value is marginal."]
+    if marginal:
+        lines += ["", "| defect | resistance | hold | read at | output | voltage (V) |", "|---|---|---|---|---|---|"]
+        lines += [f"| {name} | {resistance_text(resistance, matrix.model)} | {hold} | {time_text(at)} | {output} | "
+                  f"{volt:.3f} |" for name, resistance, hold, at, output, volt in marginal]
+    return lines
+
+
+def wait_section(matrix):
+    lines = ["## Reads after the wait", ""]
+    moved = [(resistance, *item) for resistance in matrix.resistances for item in matrix.moved(resistance)]
+    lines.append(f"Every entry was read again {time_text(matrix.wait)} after the frames. {len(moved)} entries give "
+                 f"another value then, so their read depends on the wait.")
+    if moved:
+        lines += ["", "| defect | resistance | sequence | output | at the read (V) | after the wait (V) |",
+                  "|---|---|---|---|---|---|"]
+        lines += [f"| {name} | {resistance_text(resistance, matrix.model)} | {text} | {output} | {entry.voltage:.3f} | "
+                  f"{entry.waited:.3f} |" for resistance, name, text, output, entry in moved]
     return lines
 
 
@@ -276,13 +336,16 @@ def cost_text(cost):
     return f"{ran} decks run and {cached} from the cache, ngspice {seconds:.0f} s"
 
 
-def sequence_findings_text(cell, matrix, checks, run, cost):
+def sequence_findings_text(cell, matrix, checks, run, cost, vdd):
     lines = [f"# Findings for {cell.name} at {matrix.corner}", "", run, "",
              f"Resistances: {', '.join(resistance_text(r, matrix.model) for r in matrix.resistances)}. "
              f"Rows are over sequences; {sequence_key(cell)}. An entry names the sequence and the output read wrong. "
              f"The matrix took {cost_text(cost)}.", ""]
     lines += sequence_targets_section(cell, matrix, checks) + [""]
+    lines += transition_section(matrix) + [""]
     lines += loading_section(matrix) + [""]
+    lines += retention_section(cell, matrix, vdd) + [""]
+    lines += wait_section(matrix) + [""]
     for title in ("Delay defects", "Weak drive", "Arcs against the shipped tables"):
         lines += [f"## {title}", "", NOT_BUILT, ""]
     lines += sequence_claim_section(matrix)
@@ -293,15 +356,16 @@ def sequence_summary(results):
     if not results:
         return []
     lines = ["", "Sequential cells, rows over (sequence, output) pairs:", "",
-             "| cell | resistance | " + " | ".join(SEQUENCE_CLASSES) + " | marginal | UDFM outputs agreeing |",
-             "|---|---|" + "---|" * len(SEQUENCE_CLASSES) + "---|---|"]
+             "| cell | resistance | " + " | ".join(SEQUENCE_CLASSES) + " | marginal | moved after the wait | "
+             "UDFM outputs agreeing |",
+             "|---|---|" + "---|" * len(SEQUENCE_CLASSES) + "---|---|---|"]
     for cell, matrix, checks, _ in results:
         agreeing = f"{sum(check.agrees for check in checks)} of {len(checks)}"
         for resistance in matrix.resistances:
             counts = matrix.counts(resistance)
             lines.append(f"| {cell.name} | {resistance_text(resistance, matrix.model)} | "
                          + " | ".join(str(counts[name]) for name in SEQUENCE_CLASSES)
-                         + f" | {matrix.marks(resistance)} | {agreeing} |")
+                         + f" | {matrix.marks(resistance)} | {len(matrix.moved(resistance))} | {agreeing} |")
     lines.append("")
     lines += [f"The matrix of {cell.name} took {cost_text(cost)}." for cell, _, _, cost in results]
     return lines
@@ -463,13 +527,14 @@ def qa_corner(kit, args, corner, listed, pool, run):
     for name in clocked:
         cell = sequential_cell(kit, name, corner.name)
         before = pool_figures(pool)
-        matrix = sequence_matrix_for(kit, cell, args.sequence_r_short or args.r_short, pool, corner.name)
+        matrix = sequence_matrix_for(kit, cell, args.sequence_r_short or args.r_short, pool, corner.name,
+                                     args.retention, args.read_wait)
         cost = spent(pool_figures(pool), before)
         write_sequence_matrix(cell, matrix, args.build)
         faults = read_udfm(matrices / f"{cell.name}.udfm").get(cell.name, {})
         checks = resimulate_sequences(kit, cell, corner, faults, defect_list(cell, r_short=matrix.resistances),
                                       matrix.resistances, pool)
-        texts[cell.name] = (matrix, sequence_findings_text(cell, matrix, checks, run, cost))
+        texts[cell.name] = (matrix, sequence_findings_text(cell, matrix, checks, run, cost, corner.vdd))
         sequential.append((cell, matrix, checks, cost))
     return results, sequential, texts
 
@@ -495,6 +560,10 @@ def qa_command(kit, args):
     sequence = ""
     if args.sequence_r_short:
         sequence = f" --sequence-r-short {','.join(resistance_name(value) for value in args.sequence_r_short)}"
+    if args.retention is not None:
+        sequence += f" --retention {time_text(args.retention).replace(' ', '')}"
+    if args.read_wait is not None:
+        sequence += f" --read-wait {time_text(args.read_wait).replace(' ', '')}"
     run = run_line(f"bidex qa {args.cells} --ref {args.ref} --delay-margin {margin:g}% --capture "
                    f"{capture_text(args.capture).replace(' ', '')} --corner {','.join(c.name for c in corners)}"
                    f"{sequence} --jobs {args.jobs}")

@@ -15,7 +15,7 @@ xcell ${ports} bidex_cell
 
 .control
 set numdgt=12
-tran ${step} ${stop} 0 ${step}
+tran ${step} ${stop} 0 ${largest}
 ${measures}
 echo "test 0" >> result.txt
 print ${names} >> result.txt

@@ -10,7 +10,7 @@ from bidex.cellaware.matrix import matrix_for, read_matrix, write_matrix
 from bidex.cellaware.pairs import (CAPTURE, SWITCH_AT, TransitionFault, candidates, capture_time, pair_class,
                                    pair_deck, pair_names, read_pairs, transition_faults)
 from bidex.cellaware.resolve import Entry
-from bidex.cellaware.udfm import read_udfm, resimulate
+from bidex.cellaware.udfm import UdfmTest, read_udfm, resimulate
 from tests.test_second_simulation import hand_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -118,8 +118,8 @@ def test_matrix_first_line_gives_the_capture(nand2, nand2_matrix, tmp_path):
 def test_pair_targets_export_and_resimulate(kit, nand2, nand2_matrix, tmp_path):
     write_matrix(nand2, nand2_matrix, tmp_path)
     faults = read_udfm(tmp_path / "matrix" / "typ" / "sg13g2_nand2_1.udfm")["sg13g2_nand2_1"]
-    conditions, outputs = faults["open MP0 at 1k"][0]
-    assert conditions == {"A": "10", "B": "11"} and outputs == {"Y": "0"}
+    test = faults["open MP0 at 1k"][0]
+    assert test.conditions == {"A": "10", "B": "11"} and test.outputs == {"Y": "0"}
     pool = Pool(kit, tmp_path / "build", jobs=2, quiet=True)
     checks = resimulate(kit, nand2, kit.corner("typ"), {"open MP0 at 1k": faults["open MP0 at 1k"]},
                         defect_list(nand2), nand2_matrix.resistances, pool)
@@ -127,7 +127,7 @@ def test_pair_targets_export_and_resimulate(kit, nand2, nand2_matrix, tmp_path):
 
 
 def test_mixed_cycles_in_one_fault_fail(kit, nand2, tmp_path):
-    tests = [({"A": "10", "B": "11"}, {"Y": "0"}), ({"A": "1", "B": "1"}, {"Y": "0"})]
+    tests = [UdfmTest({"A": "10", "B": "11"}, {"Y": "0"}), UdfmTest({"A": "1", "B": "1"}, {"Y": "0"})]
     with pytest.raises(BidexError, match="mixes tests"):
         resimulate(kit, nand2, kit.corner("typ"), {"open MP0 at 1k": tests}, defect_list(nand2), (1e3,),
                    Pool(kit, tmp_path / "build", jobs=1, quiet=True))

@@ -14,7 +14,7 @@ from bidex.base.pool import Pool
 from bidex.cellaware.matrix import CLASSES, matrix_for, read_matrix, write_matrix
 from bidex.cellaware.pairs import PAIR_CLASSES
 from bidex.cellaware.switch import claim_misses
-from bidex.cellaware.udfm import read_udfm, resimulate, resistance_name, udfm_faults, udfm_text
+from bidex.cellaware.udfm import UdfmTest, read_udfm, resimulate, resistance_name, udfm_faults, udfm_text
 from bidex.cli import main, resistance_list
 from bidex.qa import check_models
 from bidex.timing.sequential import is_sequential
@@ -164,7 +164,7 @@ def test_every_exported_fault_reads_its_stated_output_again(kit, qa_build):
         faults = read_udfm(qa_build / "matrix" / "typ" / f"{name}.udfm")[name]
         # The two-cycle faults run one deck a test, about 1,500 here, so this test takes the static faults and
         # one two-cycle fault; bidex qa runs every test of every fault in CI.
-        static = {fault: tests for fault, tests in faults.items() if len(tests[0][0][cell.inputs[0]]) == 1}
+        static = {fault: tests for fault, tests in faults.items() if len(tests[0].conditions[cell.inputs[0]]) == 1}
         pair = next(fault for fault, tests in faults.items() if fault not in static)
         chosen = {**static, pair: faults[pair][:2]}
         checks = resimulate(kit, cell, kit.corner("typ"), chosen, defect_list(cell), (1e3, 1e4),
@@ -176,8 +176,8 @@ def test_every_exported_fault_reads_its_stated_output_again(kit, qa_build):
     assert all(static[1] > 0 and pairs[0] == pairs[1] > 0 for static, pairs in agreeing.values())
     faults = read_udfm(qa_build / "matrix" / "typ" / "sg13g2_a22oi_1.udfm")["sg13g2_a22oi_1"]
     assert [name for name in faults if "net1-net2" in name] == ["short net1-net2 at 1k"]
-    assert faults["short net1-net2 at 1k"] == [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"}),
-                                              ({"A1": "1", "A2": "0", "B1": "1", "B2": "0"}, {"Y": "0"})]
+    assert faults["short net1-net2 at 1k"] == [UdfmTest({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"}),
+                                              UdfmTest({"A1": "1", "A2": "0", "B1": "1", "B2": "0"}, {"Y": "0"})]
 
 
 def test_a_stated_output_turned_round_is_caught(kit, qa_build, tmp_path):
@@ -185,13 +185,13 @@ def test_a_stated_output_turned_round_is_caught(kit, qa_build, tmp_path):
 
     cell = kit.cell("sg13g2_a22oi_1")
     faults = read_udfm(qa_build / "matrix" / "typ" / "sg13g2_a22oi_1.udfm")["sg13g2_a22oi_1"]
-    static = {fault: tests for fault, tests in faults.items() if len(tests[0][0]["A1"]) == 1}
+    static = {fault: tests for fault, tests in faults.items() if len(tests[0].conditions["A1"]) == 1}
     pair = next(fault for fault in faults if fault not in static)
 
     # Turn round the first output of one static fault and of one two-cycle fault
     def turned(tests):
-        (conditions, outputs), rest = tests[0], tests[1:]
-        return [(conditions, {"Y": str(1 - int(outputs["Y"]))})] + list(rest)
+        first, rest = tests[0], tests[1:]
+        return [UdfmTest(first.conditions, {"Y": str(1 - int(first.outputs["Y"]))})] + list(rest)
 
     first = next(iter(static))
     chosen = {**static, first: turned(static[first]), pair: turned(faults[pair][:2])}
@@ -211,9 +211,9 @@ def test_the_export_round_trips_through_the_reader(kit, tmp_path):
     assert len(read) == len(exported) == 10
     assert sum(isinstance(fault.tests[0][0], str) for fault in exported) == 4
     for fault in exported:
-        frames = [tuple("".join(c[pin][k] for pin in cell.inputs) for k in range(len(c[cell.inputs[0]])))
-                  for c, _ in read[fault.name]]
-        stated = [int(o["Y"]) for _, o in read[fault.name]]
+        frames = [tuple("".join(test.conditions[pin][k] for pin in cell.inputs)
+                        for k in range(len(test.conditions[cell.inputs[0]]))) for test in read[fault.name]]
+        stated = [int(test.outputs["Y"]) for test in read[fault.name]]
         expected = [(test if isinstance(test, tuple) else (test,), value) for test, value in fault.tests]
         assert list(zip(frames, stated)) == expected
 
@@ -242,7 +242,7 @@ def test_a_missing_udfm_file_fails(tmp_path):
 
 def test_a_fault_naming_an_unknown_defect_fails(kit, tmp_path):
     cell = kit.cell("sg13g2_a22oi_1")
-    faults = {"short net1-net9 at 1k": [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"})]}
+    faults = {"short net1-net9 at 1k": [UdfmTest({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"})]}
     with pytest.raises(BidexError, match="not a defect of the cell"):
         resimulate(kit, cell, kit.corner("typ"), faults, [], (1e3, 1e4), None)
 
@@ -284,8 +284,8 @@ def test_the_resimulation_runs_at_the_matrix_resistance_itself(kit, value):
     from bidex.cellaware.defects import defect_list
 
     cell = kit.cell("sg13g2_a22oi_1")
-    faults = {f"short net1-net2 at {resistance_name(value)}": [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"},
-                                                                {"Y": "0"})]}
+    faults = {f"short net1-net2 at {resistance_name(value)}": [UdfmTest({"A1": "0", "A2": "1", "B1": "0", "B2": "1"},
+                                                                        {"Y": "0"})]}
     recorder = DeckRecorder()
     resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell, r_short=(value,)), (1e3, value), recorder)
     lines = [line for line in recorder.decks[0].text.splitlines() if line.lower().startswith("rshort")]
@@ -296,7 +296,7 @@ def test_a_fault_at_a_resistance_the_matrix_does_not_hold_fails(kit):
     from bidex.cellaware.defects import defect_list
 
     cell = kit.cell("sg13g2_a22oi_1")
-    faults = {"short net1-net2 at 12.3457k": [({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"})]}
+    faults = {"short net1-net2 at 12.3457k": [UdfmTest({"A1": "0", "A2": "1", "B1": "0", "B2": "1"}, {"Y": "0"})]}
     with pytest.raises(BidexError, match="names none of the matrix's resistances 1k, 12345.67"):
         resimulate(kit, cell, kit.corner("typ"), faults, defect_list(cell), (1e3, 12345.67), DeckRecorder())
 

@@ -6,10 +6,13 @@ import pytest
 from bidex.base.errors import BidexError, MeasureError
 from bidex.base.pool import Pool
 from bidex.cellaware.defects import defect_list
-from bidex.cellaware.sequences import (FRAME, SequenceEntry, behave, check_good_sequences, classify, covers,
-                                       frame_strings, frames, frames_from_strings, good_outputs, parse_sequence,
-                                       read_sequence_matrix, read_sequences, sequence_faults, sequence_matrix,
-                                       sequence_names, sequence_row, sequence_udfm_text, sequences, target_rows)
+from bidex.cellaware.sequences import (FRAME, RETENTION, Hold, SequenceEntry, SequenceMatrix, SequenceRow,
+                                       SequenceTransition, behave, check_good_sequences, classify, covers,
+                                       data_inputs, frame_strings, frames, frames_from_strings, good_outputs,
+                                       hold_frames, holds, parse_sequence, read_sequence_matrix, read_sequences,
+                                       resimulate_sequences, retention_row, retention_times, sequence_faults,
+                                       sequence_matrix, sequence_names, sequence_row, sequence_transitions,
+                                       sequence_udfm_text, sequences, slowed, target_rows, udfm_frames)
 from bidex.cellaware.udfm import read_udfm
 from bidex.timing.sequential import sequential_cell
 from tests.test_second_simulation import hand_deck
@@ -222,17 +225,9 @@ def test_case_row_and_class(case_matrix):
         assert [row.defects for row in rows] == [[data["defect"]]]
         assert rows[0].row == expected, f"dfrbp_1 case: row of {data['defect']}"
         assert rows[0].cls == data["class"], f"dfrbp_1 case: class of {data['defect']}"
-
-
-def test_case_udfm_round_trip(flop, case_matrix, tmp_path):
-    path = tmp_path / "case.udfm"
-    path.write_text(sequence_udfm_text(flop, case_matrix, "bidex_typ"))
-    faults = read_udfm(path)[flop.name]
-    assert list(faults) == ["open MP1 at 1k", "open MP1 at 10k"]
-    conditions, outputs = faults["open MP1 at 1k"][0]
-    assert conditions == {"CLK": "0010010", "D": "1111000", "RESET_B": "0111111"}
-    assert outputs == {"Q": "1", "Q_N": "0"}
-    assert len(target_rows(case_matrix, 1e3)) == 1
+        assert rows[0].covering == data["covering"]
+        assert classify(rows[0].row, rows[0].unreached, case_matrix.faults)[0] == data["stuck_at_class"]
+    assert target_rows(case_matrix, 1e3) == []
 
 
 def test_case_matrix_json_round_trip(flop, case_matrix, tmp_path):
@@ -296,7 +291,7 @@ def test_latch_entry_against_a_plain_deck(kit, latch, tmp_path):
     hand = hand_deck(kit, tmp_path, body, ".meas tran q find v(q) at=6n")
     assert hand["q"] > 0.6
     assert entry.value == 1 and entry.voltage == pytest.approx(hand["q"], abs=0.02)
-    assert matrix.rows[1e3][0].row == {("1/0", "Q")} and matrix.rows[1e3][0].cls == "uncovered"
+    assert matrix.rows[1e3][0].row == {("1/0", "Q")} and matrix.rows[1e3][0].cls == "transition covered"
 
 
 def test_the_sequence_resistances_default_to_the_others():
@@ -304,3 +299,224 @@ def test_the_sequence_resistances_default_to_the_others():
 
     assert _parser().parse_args(["qa", "cells.txt"]).sequence_r_short is None
     assert _parser().parse_args(["qa", "cells.txt", "--sequence-r-short", "1k"]).sequence_r_short == (1000.0,)
+
+
+# TRANSITION FAULTS
+
+def test_slowed_keeps_the_old_value_to_the_end_of_the_cycle():
+    values = [0, 1, 1, 0, 0, 1, 0]
+    ends = (3, 6)
+    assert slowed(values, ends, "rise") == [0, 0, 0, 0, 0, 0, 0]
+    assert slowed(values, ends, "fall") == [0, 1, 1, 1, 0, 1, 1]
+    assert slowed([1, 1, 1, 1, 0, 0, 0], ends, "fall") == [1, 1, 1, 1, 1, 1, 1]
+    assert slowed([0, 0, 0, 0, 1, 1, 1], ends, "fall") == [0, 0, 0, 0, 1, 1, 1]
+    assert slowed([None, 1, 1, 0], (3,), "rise") == [None, 1, 1, 0]
+
+
+def test_flop_transition_rows_are_those_of_the_frame_program(flop):
+    rows = {fault.name: fault.row for fault in sequence_transitions(flop)}
+    both = lambda texts: frozenset((t, o) for t in texts for o in ("Q", "Q_N"))
+    assert rows["D/slow-to-fall"] == both(["1/01"])
+    assert rows["D/slow-to-rise"] == both(["0/11"])
+    assert rows["Q/slow-to-fall"] == {(t, "Q") for t in ("1/00", "1/01", "1/10")}
+    assert rows["Q_N/slow-to-rise"] == {(t, "Q_N") for t in ("1/00", "1/01", "1/10")}
+    assert rows["CLK/slow-to-rise"] == both(["0/11", "1/11"])
+    assert rows["CLK/slow-to-fall"] == frozenset()
+
+
+def test_latch_transition_rows(latch):
+    rows = {fault.name: fault.row for fault in sequence_transitions(latch)}
+    assert rows["D/slow-to-fall"] == {("1/0", "Q")} and rows["D/slow-to-rise"] == {("0/1", "Q")}
+    assert rows["Q/slow-to-fall"] == {("1/0", "Q")}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_transition_row_inside_the_defects_row_covers_it_and_one_outside_does_not(flop, order):
+    inside = SequenceTransition("D", "fall", frozenset({("1/01", "Q"), ("1/01", "Q_N")}))
+    outside = SequenceTransition("Q", "fall", frozenset({("1/00", "Q"), ("1/01", "Q"), ("1/10", "Q")}))
+    row = frozenset({("1/01", "Q"), ("1/01", "Q_N"), ("1/00", "Q_N")})
+    assert classify(row, frozenset(), [], [inside, outside][::order]) == ("transition covered", ["D/slow-to-fall"])
+    assert classify(row - {("1/01", "Q_N")}, frozenset(), [], [inside, outside][::order]) == ("uncovered", [])
+
+
+def test_a_stuck_at_fault_comes_before_a_transition_fault(flop):
+    faults = sequence_faults(flop)
+    q0 = frozenset({("0/11", "Q"), ("1/11", "Q")})
+    inside = SequenceTransition("Q", "rise", q0)
+    assert classify(q0, frozenset(), faults, [inside]) == ("covered", ["Q/0"])
+
+
+# RETENTION
+
+def held_reads(cell, wrong_at=None, hold_time=RETENTION):
+    reads = {}
+    for hold in holds():
+        series = []
+        for at in retention_times(hold_time) + ([wrong_at] if wrong_at else []):
+            volts = {output: 1.2 * cell.output_value(output, hold.start) for output in cell.outputs}
+            if wrong_at is not None and at == wrong_at and hold.text(cell) == "1/CLK=0":
+                volts["Q"] = 0.1
+            series.append((at, volts))
+        reads[hold.text(cell)] = series
+    return reads
+
+
+def test_a_state_lost_at_the_hold_counts_and_one_lost_just_after_does_not(flop):
+    assert retention_row(held_reads(flop, RETENTION), flop, 1.2, RETENTION) == {("1/CLK=0", "Q", RETENTION)}
+    assert retention_row(held_reads(flop, RETENTION * 1.0001), flop, 1.2, RETENTION) == frozenset()
+    assert retention_row(held_reads(flop), flop, 1.2, RETENTION) == frozenset()
+
+
+def test_retention_only_splits_rows_that_are_empty_over_the_frames(flop):
+    lost = frozenset({("1/CLK=0", "Q", RETENTION)})
+    assert classify(frozenset(), frozenset(), [], [], lost) == ("retention", [])
+    assert classify(frozenset({("1/11", "Q")}), frozenset(), [], [], lost) == ("uncovered", [])
+    assert classify(frozenset(), frozenset({("1/01", "Q=0 Q_N=1")}), [], [], lost) == ("loading broken", [])
+
+
+def test_hold_frames_load_then_hold_the_clock(flop, latch):
+    levels, loaded = hold_frames(flop, Hold(1, 1))
+    assert frame_strings(flop, levels) == {"CLK": "00101", "D": "11111", "RESET_B": "01111"} and loaded == 3
+    levels, loaded = hold_frames(latch, Hold(0, 0))
+    assert frame_strings(latch, levels) == {"D": "0000", "GATE": "0100"} and loaded == 2
+
+
+@pytest.mark.parametrize("text", ["10", "ten us", "-1us", "0us", "2ms", "10 uss", ""])
+def test_a_garbled_or_out_of_range_retention_fails(text):
+    from bidex.cli import _parser
+
+    with pytest.raises(SystemExit):
+        _parser().parse_args(["matrix", "sg13g2_dfrbp_1", "--retention", text])
+
+
+@pytest.mark.parametrize("text, seconds", [("10us", 1e-5), ("1ms", 1e-3), ("500n", 5e-7)])
+def test_a_stated_retention_is_read(text, seconds):
+    from bidex.cli import _parser
+
+    assert _parser().parse_args(["qa", "cells.txt", "--retention", text]).retention == pytest.approx(seconds)
+
+
+@pytest.mark.parametrize("text", ["5", "101ns", "0ns", "five ns"])
+def test_a_garbled_or_out_of_range_wait_fails(text):
+    from bidex.cli import _parser
+
+    with pytest.raises(SystemExit):
+        _parser().parse_args(["qa", "cells.txt", "--read-wait", text])
+
+
+def test_a_read_that_moves_after_the_wait_is_marked(flop):
+    labels = {(s.text, o): "good" for s in sequences(flop) for o in flop.outputs}
+    entries, _ = read_sequences(result_text(flop, 1.2, {"w_s3_q": 0.55}), flop, 1.2, labels, "deck")
+    assert entries["0/11"]["Q"].moved and not entries["0/11"]["Q_N"].moved
+    entries, _ = read_sequences(result_text(flop, 1.2, {"w_s3_q": 0.65}), flop, 1.2, labels, "deck")
+    assert not entries["0/11"]["Q"].moved
+    with pytest.raises(MeasureError, match="no value for w_s7_q_n"):
+        read_sequences(result_text(flop, 1.2, drop="w_s7_q_n"), flop, 1.2, labels, "deck")
+
+
+# THE HOLD CASE
+
+def hold_case():
+    return tomllib.loads((CASES / "dfrbp_open_mp11_hold.toml").read_text())
+
+
+@pytest.fixture(scope="module")
+def hold_matrix(kit, flop, tmp_path_factory):
+    data = hold_case()
+    defects = [d for d in defect_list(flop, r_short=data["resistances"]) if d.name == data["defect"]]
+    pool = Pool(kit, tmp_path_factory.mktemp("hold") / "build", jobs=2, quiet=True)
+    return sequence_matrix(kit, flop, "typ", defects, tuple(data["resistances"]), pool, data["retention"])
+
+
+def test_hold_case_is_never_wrong_in_any_hold(hold_matrix):
+    data = hold_case()
+    for resistance in data["resistances"]:
+        [row] = hold_matrix.rows[resistance]
+        assert sorted(f"{s}:{o}" for s, o in row.row) == data["row"]
+        assert sorted(f"{h}:{o}" for h, o, _ in row.retained) == data["lost"]
+        assert row.cls == data["class"]
+        assert set(hold_matrix.retention[data["defect"]][resistance]) == {"0/CLK=0", "0/CLK=1", "1/CLK=0",
+                                                                          "1/CLK=1"}
+
+
+# UDFM
+
+def made_up_matrix(flop):
+    good = good_outputs(flop)
+    dependent = SequenceRow(["open MP1"], frozenset({("1/01", "Q"), ("1/01", "Q_N")}), frozenset(), "uncovered")
+    plain = SequenceRow(["short Q-net10"], frozenset({("0/11", "Q"), ("1/11", "Q")}), frozenset(), "uncovered")
+    lost = SequenceRow(["open MP11"], frozenset(), frozenset(), "retention",
+                       retained=frozenset({("1/CLK=0", "Q", 1e-6), ("1/CLK=0", "Q_N", 1e-5)}))
+    return SequenceMatrix(flop.name, data_inputs(flop), list(flop.outputs), (1e3,), good, {}, {}, [],
+                          {1e3: [dependent, plain, lost]})
+
+
+def test_udfm_tests_mark_the_loading_the_cycles_and_the_hold(flop, tmp_path):
+    path = tmp_path / "made_up.udfm"
+    path.write_text(sequence_udfm_text(flop, made_up_matrix(flop), "bidex_typ"))
+    faults = read_udfm(path)[flop.name]
+    assert list(faults) == ["open MP1 at 1k", "short Q-net10 at 1k", "open MP11 at 1k"]
+
+    [dependent] = faults["open MP1 at 1k"]
+    assert dependent.conditions == {"CLK": "0010010", "D": "1111000", "RESET_B": "0111111"}
+    assert dependent.load is None and dependent.cycles == {"load": "4", "test": "3"}
+    assert dependent.outputs == {"Q": "1", "Q_N": "0"} and dependent.read == {"time": "0.9 ns after CLK falls"}
+
+    first, second = faults["short Q-net10 at 1k"]
+    assert first.load == {"CLK": "0010", "D": "0000", "RESET_B": "0111"}
+    assert first.conditions == {"CLK": "010", "D": "111", "RESET_B": "111"} and first.cycles is None
+    assert second.load == {"CLK": "0010", "D": "1111", "RESET_B": "0111"}
+
+    [held] = faults["open MP11 at 1k"]
+    assert held.load == {"CLK": "0010", "D": "1111", "RESET_B": "0111"} and held.conditions is None
+    assert held.hold == {"CLK": "0", "D": "1", "RESET_B": "1", "time": "1 us"}
+    assert held.outputs == {"Q": "0", "Q_N": "1"}
+    levels, hold_time = udfm_frames(flop, "open MP11 at 1k", held)
+    assert frame_strings(flop, levels) == {"CLK": "00100", "D": "11111", "RESET_B": "01111"}
+    assert hold_time == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('"time" : "1 us"; }', '}', 1), "hold time '' is not a positive time"),
+    (lambda text: text.replace('"CLK" : 0; "D" : 1;', '"CLK" : 0;', 1), "not a level of every input"),
+    (lambda text: text.replace('"load" : 4;', '"load" : 5;', 1), "gives cycles"),
+])
+def test_a_garbled_sequential_udfm_test_fails(kit, flop, tmp_path, change, message):
+    path = tmp_path / "garbled.udfm"
+    path.write_text(change(sequence_udfm_text(flop, made_up_matrix(flop), "bidex_typ")))
+    faults = read_udfm(path)[flop.name]
+    defects = defect_list(flop, r_short=(1e3,))
+    with pytest.raises(BidexError, match=message):
+        resimulate_sequences(kit, flop, kit.corner("typ"), faults, defects, (1e3,), None)
+
+
+def test_a_test_with_neither_conditions_nor_hold_fails(flop, tmp_path):
+    path = tmp_path / "bare.udfm"
+    text = sequence_udfm_text(flop, made_up_matrix(flop), "bidex_typ")
+    start = text.index("          Conditions {")
+    path.write_text(text[:start] + text[text.index("\n", start) + 1:])
+    with pytest.raises(BidexError, match="where Conditions or Hold was expected"):
+        read_udfm(path)
+
+
+# SECOND SIMULATION OF A HOLD
+
+def test_latch_hold_against_a_plain_deck(kit, latch, tmp_path):
+    defects = [d for d in defect_list(latch, r_short=(1e3,)) if d.name == "short GATE_B-net9"]
+    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
+    matrix = sequence_matrix(kit, latch, "typ", defects, (1e3,), pool)
+    reads = matrix.retention["short GATE_B-net9"][1e3]["0/GATE=0"]
+    at, volts = reads[-1]
+    load = latch.grid.loads[0]
+    text = kit.spice.read_text()
+    start = text.index(".subckt sg13g2_dlhq_1 ")
+    body = text[start:text.index(".ends", start) + len(".ends")].replace(".subckt sg13g2_dlhq_1 ", ".subckt hand_cell ")
+    body = body.replace(".ends", "rshort GATE_B net9 1k\n.ends")
+    # Load 0 with the 1.1 ns pulse, then hold GATE low for 10 us from 3 ns, with a step ten times finer
+    deck = "\n".join([body, "vdd VDD 0 1.2", "vss VSS 0 0", "vd D 0 0",
+                      "vg GATE 0 pwl(0 0 1.1n 0 1.131n 1.2 2.1n 1.2 2.131n 0)",
+                      "x1 Q D GATE VDD VSS hand_cell", f"cq Q 0 {load}p", ".tran 10p 10.0032u 0 1n"])
+    hand = hand_deck(kit, tmp_path, deck, ".meas tran q find v(q) at=10.003u")
+    assert at == pytest.approx(1e-5)
+    assert volts["Q"] == pytest.approx(hand["q"], abs=0.02)
+    assert [row.cls for row in matrix.rows[1e3]] == ["retention"]

@@ -26,22 +26,26 @@ class TransitionFault:
         return f"{self.pin}/slow-to-{self.edge}"
 
 
-CAPTURE_TEXT = re.compile(r"^\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(f|p|n|u)?s?\s*$")
-SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+CAPTURE_TEXT = re.compile(r"^\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(f|p|n|u|m)?s?\s*$")
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 # A floating output leaks through the 1 GOhm open with a time constant of microseconds, so a later capture no
 # longer reads the held value.
 CAPTURE_LIMIT = 1e-6
 
 
-def capture_time(text):
-    """A capture time such as 10n, 10ns or 1e-8, in seconds."""
+def stated_time(text, what, limit, limit_text):
+    """A stated time such as 10n, 10ns, 10us or 1e-8, in seconds, above 0 and at most the limit."""
     match = CAPTURE_TEXT.match(str(text))
     if not match:
-        raise BidexError(f"capture time {text!r} is not a positive time such as 10n or 10ns")
+        raise BidexError(f"{what} {text!r} is not a positive time such as 10n or 10ns")
     seconds = float(match.group(1)) * SCALE[match.group(2)]
-    if not 0 < seconds <= CAPTURE_LIMIT:
-        raise BidexError(f"capture time {text!r} must be above 0 and at most 1 us")
+    if not 0 < seconds <= limit:
+        raise BidexError(f"{what} {text!r} must be above 0 and at most {limit_text}")
     return seconds
+
+
+def capture_time(text):
+    return stated_time(text, "capture time", CAPTURE_LIMIT, "1 us")
 
 
 def capture_text(seconds):

@@ -14,6 +14,7 @@ from bidex.base.pool import Deck, Pool
 from bidex.base.switches import OFF, ON, UNKNOWN, _adjacency, _reach, _status, conduction, network
 from bidex.cellaware.defects import defect_list
 from bidex.cellaware.matrix import check_classes, matrix_command as combinational_matrix_command, resistance_text
+from bidex.cellaware.pairs import stated_time
 from bidex.cellaware.pinfaults import PinFault
 from bidex.cellaware.resolve import MARGIN, defective_lines
 from bidex.cellaware.udfm import fault_defects, resistance_name
@@ -21,13 +22,24 @@ from bidex.timing.clocked import idle_levels
 from bidex.timing.constraints import LOAD_EDGE, ramp_time
 from bidex.timing.sequential import is_sequential, sequential_cell
 
-CLASSES = ("covered", "loading broken", "uncovered", "never wrong")
+CLASSES = ("covered", "transition covered", "loading broken", "uncovered", "retention", "never wrong")
 FRAME = 1e-9
 EDGE_DELAY = 0.1e-9
 # The largest step is 1.5 % under 20 ps, so that no source corner falls on a multiple of half of it. The reads
 # are levels a frame after the last edge, and 10 ps took twice the time for the same reads.
 STEP = 19.7e-12
 SETTLE = 0.2e-9
+
+# Every entry is read again this long after the frames; a longer wait costs about 0.14 s of ngspice per ns and
+# deck of sg13g2_dfrbp_1, because the frame step holds through the wait.
+READ_WAIT = 5e-9
+WAIT_LIMIT = 100e-9
+RETENTION = 10e-6
+RETENTION_LIMIT = 1e-3
+RETENTION_READS = (0.001, 0.01, 0.1, 1.0)
+# The hold's largest step is a thousandth of the hold. Nothing switches then, and a held node moves with the
+# microsecond time constants of leakage and the 1 GOhm opens.
+RETENTION_STEPS = 1000
 
 
 @dataclass(frozen=True)
@@ -95,12 +107,13 @@ def frames_from_strings(cell, strings):
 
 # BEHAVIOUR
 
-def behave(cell, levels, stuck=None):
-    """Outputs after the frames, by the ff or latch group, with a pin held at a level if stuck names one. A state
-    that no clear, preset or clock edge has set is unknown, None."""
+def frame_outputs(cell, levels, stuck=None):
+    """Outputs at the end of every frame, by the ff or latch group, with a pin held at a level if stuck names one.
+    A state that no clear, preset or clock edge has set is unknown, None."""
     state = cell.state
     stored = None
     was_active = None
+    found = []
     for frame in levels:
         frame = dict(frame)
         if stuck is not None and stuck[0] in frame:
@@ -118,10 +131,16 @@ def behave(cell, levels, stuck=None):
         elif state.kind == "ff" and active and was_active is False:
             stored = data
         was_active = active
-    outputs = {output: None if stored is None else cell.output_value(output, stored) for output in cell.outputs}
-    if stuck is not None and stuck[0] in outputs:
-        outputs[stuck[0]] = stuck[1]
-    return outputs
+        outputs = {output: None if stored is None else cell.output_value(output, stored) for output in cell.outputs}
+        if stuck is not None and stuck[0] in outputs:
+            outputs[stuck[0]] = stuck[1]
+        found.append(outputs)
+    return found
+
+
+def behave(cell, levels, stuck=None):
+    """Outputs after the frames."""
+    return frame_outputs(cell, levels, stuck)[-1]
 
 
 def good_outputs(cell):
@@ -151,6 +170,70 @@ def sequence_faults(cell):
                     if faulty[output] is not None and faulty[output] != good[sequence.text][output]:
                         row.add((sequence.text, output))
             faults.append(PinFault(pin, level, frozenset(row), tuple(values)))
+    return faults
+
+
+# TRANSITION FAULTS
+
+@dataclass(frozen=True)
+class SequenceTransition:
+    pin: str
+    edge: str
+    row: frozenset
+
+    @property
+    def name(self):
+        return f"{self.pin}/slow-to-{self.edge}"
+
+
+def cycle_ends(levels, loaded):
+    """The last frame of each cycle: the loading, read after frame loaded, then the test, read after the last."""
+    return (loaded, len(levels) - 1)
+
+
+def slowed(values, ends, edge):
+    """A pin's values per frame under a slow transition. A change in that direction keeps the old value to the end
+    of the cycle it falls in, so the clock edge and the read of that cycle see the old value, and the new value
+    holds from the next cycle on."""
+    result = list(values)
+    start = 0
+    for end in ends:
+        for index in range(start, end + 1):
+            for frame in range(index, max(start, 1) - 1, -1):
+                before, after = values[frame - 1], values[frame]
+                if before is None or after is None or before == after:
+                    continue
+                if (after > before) == (edge == "rise"):
+                    result[index] = before
+                break
+        start = end + 1
+    return result
+
+
+def transition_outputs(cell, levels, loaded, pin, edge):
+    """Outputs after the frames with one pin slow to rise or slow to fall."""
+    ends = cycle_ends(levels, loaded)
+    if pin in cell.inputs:
+        values = slowed([frame[pin] for frame in levels], ends, edge)
+        return behave(cell, [{**frame, pin: value} for frame, value in zip(levels, values)])
+    found = frame_outputs(cell, levels)
+    return {**found[-1], pin: slowed([outputs[pin] for outputs in found], ends, edge)[-1]}
+
+
+def sequence_transitions(cell):
+    """Slow-to-rise and slow-to-fall faults of every input and output, each row the (sequence, output) pairs
+    it reads wrong."""
+    good = good_outputs(cell)
+    faults = []
+    for pin in list(cell.inputs) + list(cell.outputs):
+        for edge in ("rise", "fall"):
+            row = set()
+            for sequence in sequences(cell):
+                levels, loaded = frames(cell, sequence)
+                faulty = transition_outputs(cell, levels, loaded, pin, edge)
+                row.update((sequence.text, output) for output in cell.outputs
+                           if faulty[output] is not None and faulty[output] != good[sequence.text][output])
+            faults.append(SequenceTransition(pin, edge, frozenset(row)))
     return faults
 
 
@@ -242,11 +325,22 @@ def sequence_names(cell):
         copy = copy_name(index)
         names += [f"l_{copy}_{output}" for output in cell.outputs]
         names += [f"f_{copy}_{net}" for net in watched(cell)]
+        names += [f"w_{copy}_{output}" for output in cell.outputs]
     return [name.lower() for name in names]
 
 
-def sequence_deck(kit, cell, corner, defect, resistance, load):
-    """One transient deck per defect and resistance, with a copy of the cell and its own sources per sequence."""
+def copy_lines(cell, copy, levels, vdd, load):
+    """One copy of the cell with its own sources and output loads."""
+    ports = [port if port in SUPPLIES else f"{port}_{copy}" for port in cell.ports]
+    lines = [f"x_{copy} {' '.join(ports)} bidex_cell"]
+    lines += [f"v{pin}_{copy} {pin}_{copy} 0 pwl({pwl(levels, pin, vdd)})" for pin in cell.inputs]
+    lines += [f"c{output}_{copy} {output}_{copy} 0 {exact_number(load)}p" for output in cell.outputs]
+    return lines
+
+
+def sequence_deck(kit, cell, corner, defect, resistance, load, wait=READ_WAIT):
+    """One transient deck per defect and resistance, with a copy of the cell and its own sources per sequence.
+    Each output is read after the loading, after the frames, and again after the wait."""
     vdd = corner.vdd
     lines, measures = [], []
     stop = 0.0
@@ -254,24 +348,106 @@ def sequence_deck(kit, cell, corner, defect, resistance, load):
         copy = copy_name(index)
         levels, loaded = frames(cell, sequence)
         loaded_at, final_at = read_times(levels, loaded)
-        stop = max(stop, final_at + SETTLE)
-        ports = [port if port in SUPPLIES else f"{port}_{copy}" for port in cell.ports]
-        lines.append(f"x_{copy} {' '.join(ports)} bidex_cell")
-        for pin in cell.inputs:
-            lines.append(f"v{pin}_{copy} {pin}_{copy} 0 pwl({pwl(levels, pin, vdd)})")
+        stop = max(stop, final_at + wait + SETTLE)
+        lines += copy_lines(cell, copy, levels, vdd, load)
         for output in cell.outputs:
-            lines.append(f"c{output}_{copy} {output}_{copy} 0 {exact_number(load)}p")
             measures.append(f"meas tran l_{copy}_{output} find v({output}_{copy}) at={exact_number(_time(loaded_at))}")
+            measures.append(f"meas tran w_{copy}_{output} find v({output}_{copy}) "
+                            f"at={exact_number(_time(final_at + wait))}")
         for net in watched(cell):
             node = f"{net}_{copy}" if net in cell.outputs else f"x_{copy}.{net}"
             measures.append(f"meas tran f_{copy}_{net} find v({node}) at={exact_number(_time(final_at))}")
+    return deck_text(kit, cell, corner, defect, resistance, "sequence_matrix.sp", lines, STEP, stop, measures,
+                     sequence_names(cell))
+
+
+def deck_text(kit, cell, corner, defect, resistance, template, lines, largest, stop, measures, names):
     devices = [line.replace("{rshort}", exact_number(resistance)) for line in defective_lines(cell, defect)]
-    return whole_deck("sequence_matrix.sp").substitute(
+    return whole_deck(template).substitute(
         cell=cell.name, defect=defect.name if defect else "no defect", resistance=exact_number(resistance),
         corner=corner.name, models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
-        ports=" ".join(cell.ports), devices="\n".join(devices), vdd=f"{vdd:g}", copies="\n".join(lines),
-        step=exact_number(STEP), stop=exact_number(_time(stop)), measures="\n".join(measures),
-        names=" ".join(sequence_names(cell)))
+        ports=" ".join(cell.ports), devices="\n".join(devices), vdd=f"{corner.vdd:g}", copies="\n".join(lines),
+        step=exact_number(STEP), largest=exact_number(_time(largest)), stop=exact_number(_time(stop)),
+        measures="\n".join(measures), names=" ".join(names))
+
+
+# RETENTION
+
+@dataclass(frozen=True)
+class Hold:
+    """A loaded state held with the clock idle at one level."""
+    start: int
+    phase: int
+
+    def text(self, cell):
+        return f"{self.start}/{cell.clock}={self.phase}"
+
+
+def holds():
+    return [Hold(start, phase) for start in (0, 1) for phase in (0, 1)]
+
+
+def hold_frames(cell, hold):
+    """The frames that load the state, then the frame held for the whole hold with the clock at the phase's
+    level and the data pin at the loaded level. The second value is the frame after which the hold starts."""
+    levels, loaded = frames(cell, Sequence(hold.start, ()))
+    levels = levels[:loaded + 1]
+    return levels + [{**levels[-1], cell.clock: hold.phase}], loaded
+
+
+def retention_times(hold_time):
+    return [hold_time * fraction for fraction in RETENTION_READS]
+
+
+def retention_names(cell):
+    return [f"r_{copy_name(index)}_{read}_{output}".lower() for index, _ in enumerate(holds())
+            for read, _ in enumerate(RETENTION_READS) for output in cell.outputs]
+
+
+def retention_deck(kit, cell, corner, defect, resistance, load, hold_time):
+    """One transient deck per defect and resistance, a copy of the cell per starting state and clock phase,
+    each output read at fixed shares of the hold."""
+    lines, measures = [], []
+    for index, hold in enumerate(holds()):
+        copy = copy_name(index)
+        levels, loaded = hold_frames(cell, hold)
+        begin = read_times(levels, loaded)[0]
+        lines += copy_lines(cell, copy, levels, corner.vdd, load)
+        for read, at in enumerate(retention_times(hold_time)):
+            measures += [f"meas tran r_{copy}_{read}_{output} find v({output}_{copy}) at={exact_number(_time(begin + at))}"
+                         for output in cell.outputs]
+    begin = read_times(*hold_frames(cell, holds()[0]))[0]
+    largest = max(STEP, hold_time / RETENTION_STEPS)
+    return deck_text(kit, cell, corner, defect, resistance, "sequence_retention.sp", lines, largest,
+                     begin + hold_time + SETTLE, measures, retention_names(cell))
+
+
+def read_retention(text, cell, vdd, hold_time, where):
+    """Per hold, the reads as (time after the hold began, {output: voltage})."""
+    blocks = parse_blocks(text, "retention", retention_names(cell))
+    if len(blocks) != 1:
+        raise MeasureError(f"{where}: {len(blocks)} result blocks where one was written")
+    values = blocks[0]["values"]
+    found = {}
+    for index, hold in enumerate(holds()):
+        copy = copy_name(index)
+        found[hold.text(cell)] = [(at, {output: values[f"r_{copy}_{read}_{output}".lower()] for output in cell.outputs})
+                                  for read, at in enumerate(retention_times(hold_time))]
+    return found
+
+
+def retention_row(reads, cell, vdd, hold_time):
+    """(hold, output, time) for every output that reads other than the held state, at its first wrong read no
+    later than the stated hold."""
+    row = set()
+    for hold in holds():
+        for output in cell.outputs:
+            expected = cell.output_value(output, hold.start)
+            wrong = [at for at, volts in reads[hold.text(cell)]
+                     if at <= hold_time and (1 if volts[output] >= vdd / 2 else 0) != expected]
+            if wrong:
+                row.add((hold.text(cell), output, min(wrong)))
+    return frozenset(row)
 
 
 @dataclass
@@ -281,15 +457,24 @@ class SequenceEntry:
     voltage: float
     nets: dict = field(default_factory=dict)
     marginal: tuple = ()
+    waited: float | None = None
+    waited_value: int | None = None
+
+    @property
+    def moved(self):
+        """Whether the read after the wait gives another value."""
+        return self.waited_value is not None and self.waited_value != self.value
 
     def to_json(self):
         return {"label": self.label, "value": self.value, "voltage": self.voltage, "nets": self.nets,
-                "marginal": list(self.marginal)}
+                "marginal": list(self.marginal), "waited": self.waited, "waited_value": self.waited_value}
 
     @classmethod
     def from_json(cls, data):
+        waited = data["waited"]
         return cls(data["label"], int(data["value"]), float(data["voltage"]), dict(data["nets"]),
-                   tuple(data["marginal"]))
+                   tuple(data["marginal"]), None if waited is None else float(waited),
+                   None if data["waited_value"] is None else int(data["waited_value"]))
 
 
 def read_sequences(text, cell, vdd, labels, where):
@@ -305,9 +490,11 @@ def read_sequences(text, cell, vdd, labels, where):
         volts = {net: values[f"f_{copy}_{net}".lower()] for net in watched(cell)}
         marginal = tuple(sorted(net for net, volt in volts.items() if abs(volt - vdd / 2) < MARGIN * vdd))
         nets = {net: volt for net, volt in volts.items() if net not in cell.outputs}
+        waited = {output: values[f"w_{copy}_{output}".lower()] for output in cell.outputs}
         entries[sequence.text] = {
             output: SequenceEntry(labels[(sequence.text, output)], 1 if volts[output] >= vdd / 2 else 0,
-                                  volts[output], nets, marginal)
+                                  volts[output], nets, marginal, waited[output],
+                                  1 if waited[output] >= vdd / 2 else 0)
             for output in cell.outputs}
         loading[sequence.text] = {output: 1 if values[f"l_{copy}_{output}".lower()] >= vdd / 2 else 0
                                   for output in cell.outputs}
@@ -336,6 +523,7 @@ class SequenceRow:
     unreached: frozenset
     cls: str = ""
     covering: list = field(default_factory=list)
+    retained: frozenset = frozenset()
 
 
 def sequence_row(entries, loading, cell, good):
@@ -356,23 +544,30 @@ def covers(fault_row, defect_row):
     return bool(fault_row) and fault_row <= defect_row
 
 
-def classify(row, unreached, faults):
-    """Classes in the order covered, loading broken, uncovered, never wrong. A pin fault's row is read over the
-    same whole sequence, its own loading included, so a row that a pin fault covers is covered whether or not
-    the defect reached the starting state."""
+def classify(row, unreached, faults, transitions=(), retained=frozenset()):
+    """Classes in the order covered, transition covered, loading broken, uncovered, retention, never wrong. A pin
+    fault's row is read over the same whole sequence, its own loading included, so a row that a stuck-at or a
+    transition fault covers is covered whether or not the defect reached the starting state. Retention only
+    splits the rows that are empty over the frames."""
     covering = [fault.name for fault in faults if covers(fault.row, row)]
     if covering:
         return "covered", covering
+    slow = [fault.name for fault in transitions if covers(fault.row, row)]
+    if slow:
+        return "transition covered", slow
     if unreached:
         return "loading broken", []
-    return ("uncovered" if row else "never wrong"), []
+    if row:
+        return "uncovered", []
+    return ("retention" if retained else "never wrong"), []
 
 
 def merge(rows_by_defect):
     merged = {}
-    for name, (row, unreached) in rows_by_defect.items():
-        merged.setdefault((row, unreached), []).append(name)
-    return [SequenceRow(names, row, unreached) for (row, unreached), names in merged.items()]
+    for name, key in rows_by_defect.items():
+        merged.setdefault(tuple(key), []).append(name)
+    return [SequenceRow(names, row, unreached, retained=retained)
+            for (row, unreached, retained), names in merged.items()]
 
 
 # MATRIX
@@ -390,6 +585,10 @@ class SequenceMatrix:
     rows: dict
     model: str = "spice"
     corner: str = "typ"
+    transitions: list = field(default_factory=list)
+    retention: dict = field(default_factory=dict)
+    hold_time: float = RETENTION
+    wait: float = READ_WAIT
 
     def counts(self, resistance):
         counts = dict.fromkeys(CLASSES, 0)
@@ -401,51 +600,84 @@ class SequenceMatrix:
         return sum(1 for by_r in self.entries.values() for by_output in by_r[resistance].values()
                    for entry in by_output.values() if entry.marginal)
 
+    def moved(self, resistance):
+        """(defect, sequence, output, entry) for every entry whose read after the wait gives another value."""
+        return [(name, text, output, entry) for name, by_r in self.entries.items()
+                for text, by_output in by_r[resistance].items() for output, entry in by_output.items() if entry.moved]
+
     def to_json(self):
         return {
             "cell": self.cell, "kind": "sequences", "corner": self.corner, "inputs": self.inputs, "outputs": self.outputs,
-            "resistances": list(self.resistances), "good": self.good,
+            "resistances": list(self.resistances), "good": self.good, "hold_time": self.hold_time, "wait": self.wait,
             "faults": [{"name": fault.name, "row": sorted(map(list, fault.row))} for fault in self.faults],
+            "transitions": [{"name": fault.name, "row": sorted(map(list, fault.row))} for fault in self.transitions],
             "entries": {name: {str(r): {s: {o: e.to_json() for o, e in by_o.items()} for s, by_o in es.items()}
                                for r, es in by_r.items()} for name, by_r in self.entries.items()},
             "loading": {name: {str(r): by_s for r, by_s in by_r.items()} for name, by_r in self.loading.items()},
+            "retention": {name: {str(r): {hold: [[at, volts] for at, volts in reads] for hold, reads in by_hold.items()}
+                                 for r, by_hold in by_r.items()} for name, by_r in self.retention.items()},
             "rows": {str(r): [{"defects": row.defects, "row": sorted(map(list, row.row)),
                                "unreached": sorted(map(list, row.unreached)), "class": row.cls,
-                               "covering": row.covering} for row in rows]
+                               "covering": row.covering, "retained": sorted(map(list, row.retained))}
+                              for row in rows]
                      for r, rows in self.rows.items()},
         }
 
 
-def build_rows(cell, entries, loading, good, faults, resistances):
+def build_rows(cell, entries, loading, good, faults, resistances, transitions=(), retained=None):
+    """Merged rows and classes per resistance. retained gives a defect's retention row at a resistance, where it
+    was held."""
+    retained = retained or {}
     rows = {}
     for resistance in resistances:
         per_defect = {name: sequence_row(by_r[resistance], loading[name][resistance], cell, good)
+                      + (retained.get(name, {}).get(resistance, frozenset()),)
                       for name, by_r in entries.items()}
         merged = merge(per_defect)
         for row in merged:
-            row.cls, row.covering = classify(row.row, row.unreached, faults)
+            row.cls, row.covering = classify(row.row, row.unreached, faults, transitions, row.retained)
         rows[resistance] = merged
     return rows
 
 
-def sequence_matrix(kit, cell, corner_name, defects, resistances, pool):
-    """Every (defect, resistance) settled by a transient over all sequences; the switch labels ride along."""
+def deck_label(cell, corner, kind, defect, resistance):
+    label = f"{cell.name}.{corner.name}.{kind}.{defect.name.replace(' ', '_')}"
+    return label + (f".{exact_number(resistance)}" if defect.kind == "short" else "")
+
+
+def held_defects(cell, defects, entries, loading, good, resistances):
+    """(defect name, resistance) pairs whose row over the frames is empty with every state reached. A defect other
+    than a short is the same at every resistance and is held once."""
+    found = []
+    for defect in defects:
+        for resistance in resistances if defect.kind == "short" else resistances[:1]:
+            row, unreached = sequence_row(entries[defect.name][resistance], loading[defect.name][resistance], cell,
+                                          good)
+            if not row and not unreached:
+                found.append((defect.name, resistance))
+    return found
+
+
+def sequence_matrix(kit, cell, corner_name, defects, resistances, pool, hold_time=RETENTION, wait=READ_WAIT):
+    """Every (defect, resistance) settled by a transient over all sequences, and every defect that is never wrong
+    over them held in each starting state and clock phase; the switch labels ride along."""
     corner = kit.corner(corner_name)
     load = cell.grid.loads[0]
     good = good_outputs(cell)
     faults = sequence_faults(cell)
+    transitions = sequence_transitions(cell)
     jobs = []
     for defect in defects:
         if defect.kind == "finger_open":
             raise BidexError(f"cell {cell.name}: {defect.name} has no row over sequences")
         values = resistances if defect.kind == "short" else resistances[:1]
         for resistance in values:
-            label = f"{cell.name}.{corner.name}.seq.{defect.name.replace(' ', '_')}"
-            if defect.kind == "short":
-                label += f".{exact_number(resistance)}"
-            jobs.append((defect, resistance, Deck(label, sequence_deck(kit, cell, corner, defect, resistance, load),
-                                                  check_blocks("sequences", sequence_names(cell), 1))))
-    good_deck = Deck(f"{cell.name}.{corner.name}.seq.good", sequence_deck(kit, cell, corner, None, resistances[0], load),
+            deck = Deck(deck_label(cell, corner, "seq", defect, resistance),
+                        sequence_deck(kit, cell, corner, defect, resistance, load, wait),
+                        check_blocks("sequences", sequence_names(cell), 1))
+            jobs.append((defect, resistance, deck))
+    good_deck = Deck(f"{cell.name}.{corner.name}.seq.good",
+                     sequence_deck(kit, cell, corner, None, resistances[0], load, wait),
                      check_blocks("sequences", sequence_names(cell), 1))
     results = pool.run([good_deck] + [job[-1] for job in jobs])
     good_labels = {(s.text, o): "good" for s in sequences(cell) for o in cell.outputs}
@@ -461,9 +693,36 @@ def sequence_matrix(kit, cell, corner_name, defects, resistances, pool):
         for value in targets:
             entries.setdefault(defect.name, {})[value] = found
             loading.setdefault(defect.name, {})[value] = reached
-    rows = build_rows(cell, entries, loading, good, faults, resistances)
+
+    # RETENTION
+    by_name = {defect.name: defect for defect in defects}
+    held = held_defects(cell, defects, entries, loading, good, resistances)
+    names = retention_names(cell)
+    decks = [Deck(f"{cell.name}.{corner.name}.hold.good",
+                  retention_deck(kit, cell, corner, None, resistances[0], load, hold_time),
+                  check_blocks("retention", names, 1))]
+    decks += [Deck(deck_label(cell, corner, "hold", by_name[name], resistance),
+                   retention_deck(kit, cell, corner, by_name[name], resistance, load, hold_time),
+                   check_blocks("retention", names, 1)) for name, resistance in held]
+    texts = pool.run(decks)
+    good_row = retention_row(read_retention(texts[0], cell, corner.vdd, hold_time, decks[0].name), cell, corner.vdd,
+                             hold_time)
+    if good_row:
+        hold, output, at = min(good_row, key=lambda item: item[2])
+        raise MeasureError(f"cell {cell.name}: the good cell loses {output} in hold {hold} after "
+                           f"{exact_number(at * 1e9)} ns")
+    retention, retained = {}, {}
+    for (name, resistance), deck, text in zip(held, decks[1:], texts[1:]):
+        reads = read_retention(text, cell, corner.vdd, hold_time, deck.name)
+        targets = resistances if by_name[name].kind != "short" else (resistance,)
+        for value in targets:
+            retention.setdefault(name, {})[value] = reads
+            retained.setdefault(name, {})[value] = retention_row(reads, cell, corner.vdd, hold_time)
+
+    rows = build_rows(cell, entries, loading, good, faults, resistances, transitions, retained)
     return SequenceMatrix(cell.name, data_inputs(cell), list(cell.outputs), tuple(resistances), good, entries,
-                          loading, faults, rows, corner=corner.name)
+                          loading, faults, rows, corner=corner.name, transitions=transitions, retention=retention,
+                          hold_time=hold_time, wait=wait)
 
 
 def read_sequence_matrix(path):
@@ -475,19 +734,29 @@ def read_sequence_matrix(path):
         resistances = tuple(float(r) for r in data["resistances"])
         faults = [PinFault(item["name"].split("/")[0], int(item["name"].split("/")[1]),
                            frozenset(tuple(pair) for pair in item["row"]), ()) for item in data["faults"]]
+        transitions = [SequenceTransition(item["name"].split("/")[0], item["name"].split("/slow-to-")[1],
+                                          frozenset(tuple(pair) for pair in item["row"]))
+                       for item in data["transitions"]]
         entries = {name: {float(r): {s: {o: SequenceEntry.from_json(e) for o, e in by_o.items()}
                                      for s, by_o in es.items()} for r, es in by_r.items()}
                    for name, by_r in data["entries"].items()}
         loading = {name: {float(r): {s: {o: int(v) for o, v in by_o.items()} for s, by_o in by_s.items()}
                           for r, by_s in by_r.items()} for name, by_r in data["loading"].items()}
+        retention = {name: {float(r): {hold: [(float(at), {o: float(v) for o, v in volts.items()})
+                                              for at, volts in reads] for hold, reads in by_hold.items()}
+                            for r, by_hold in by_r.items()} for name, by_r in data["retention"].items()}
         rows = {}
         for r, items in data["rows"].items():
             rows[float(r)] = [SequenceRow(list(item["defects"]), frozenset(tuple(pair) for pair in item["row"]),
                                           frozenset(tuple(pair) for pair in item["unreached"]), item["class"],
-                                          list(item["covering"])) for item in items]
+                                          list(item["covering"]),
+                                          frozenset((hold, output, float(at)) for hold, output, at in item["retained"]))
+                              for item in items]
         check_classes(rows, resistances, CLASSES)
         return SequenceMatrix(data["cell"], list(data["inputs"]), list(data["outputs"]), resistances,
-                              dict(data["good"]), entries, loading, faults, rows, corner=str(data["corner"]))
+                              dict(data["good"]), entries, loading, faults, rows, corner=str(data["corner"]),
+                              transitions=transitions, retention=retention, hold_time=float(data["hold_time"]),
+                              wait=float(data["wait"]))
     except (OSError, ValueError, KeyError, TypeError, IndexError, AttributeError) as error:
         raise BidexError(f"{path}: cannot read the matrix over sequences: {error}") from None
 
@@ -500,18 +769,29 @@ def sequence_key(cell):
             f"{' after a clear' if cell.state.clear else ''}, then {pins} at bits and one {cell.clock} pulse")
 
 
+def time_text(seconds):
+    scale, unit = (1e-6, "us") if seconds >= 1e-6 else (1e-9, "ns")
+    return f"{exact_number(float(f'{seconds / scale:.9g}'))} {unit}"
+
+
+def retained_text(retained):
+    return "lost " + "; ".join(f"{output} in hold {hold} by {time_text(at)}" for hold, output, at in sorted(retained))
+
+
 def format_sequence_matrix(cell, matrix):
     shown = ", ".join(resistance_text(r, "spice") for r in matrix.resistances)
     columns = [sequence.text for sequence in sequences(cell)]
-    lines = [f"{cell.name}: defect detection matrix over sequences at R_short = {shown}, model spice, "
-             f"corner {matrix.corner}",
-             f"Read after the frames; {sequence_key(cell)}.", ""]
-    lines.append("Pin stuck-at faults, rows as sequence:output")
-    for fault in matrix.faults:
-        lines.append(f"  {fault.name}: {{{', '.join(f'{s}:{o}' for s, o in sorted(fault.row))}}}")
+    lines = [f"{cell.name}: defect detection matrix over sequences at R_short = {shown}, wait {time_text(matrix.wait)}, "
+             f"hold {time_text(matrix.hold_time)}, model spice, corner {matrix.corner}",
+             f"Read after the frames and again after the wait; {sequence_key(cell)}. A defect never wrong over the "
+             f"frames is held in each starting state with {cell.clock} at 0 and at 1.", ""]
+    for title, faults in (("Pin stuck-at faults", matrix.faults), ("Pin transition faults", matrix.transitions)):
+        lines.append(f"{title}, rows as sequence:output")
+        for fault in faults:
+            lines.append(f"  {fault.name}: {{{', '.join(f'{s}:{o}' for s, o in sorted(fault.row))}}}")
     for resistance in matrix.resistances:
-        lines += ["", f"{resistance_text(resistance, 'spice')}: entries per output (! wrong, m marginal, "
-                      "switch label after the slash where it is not good)"]
+        lines += ["", f"{resistance_text(resistance, 'spice')}: entries per output (! wrong, m marginal, w another "
+                      "value after the wait, switch label after the slash where it is not good)"]
         header = ["defect", "output"] + columns
         table = [header]
         for output in matrix.outputs:
@@ -523,6 +803,7 @@ def format_sequence_matrix(cell, matrix):
                     entry = by_r[resistance][s][output]
                     text = str(entry.value) + ("!" if entry.value != matrix.good[s][output] else "")
                     text += "m" if entry.marginal else ""
+                    text += "w" if entry.moved else ""
                     text += "" if entry.label == "good" else f"/{entry.label}"
                     marks.append(text)
                 table.append([name, output] + marks)
@@ -535,38 +816,88 @@ def format_sequence_matrix(cell, matrix):
             missed = f", loading missed {'; '.join(f'{s} reads {r}' for s, r in sorted(row.unreached))}" \
                 if row.unreached else ""
             cover = f", covered by {', '.join(row.covering)}" if row.covering else ""
-            lines.append(f"  {row.cls}: {cells}{missed}{cover}: {' + '.join(row.defects)}")
+            lost = f", {retained_text(row.retained)}" if row.retained else ""
+            lines.append(f"  {row.cls}: {cells}{missed}{cover}{lost}: {' + '.join(row.defects)}")
         counts = matrix.counts(resistance)
         lines.append("  counts: " + ", ".join(f"{counts[name]} {name}" for name in CLASSES))
-        lines.append(f"  marks: {matrix.marks(resistance)} marginal entries")
+        lines.append(f"  marks: {matrix.marks(resistance)} marginal entries, {len(matrix.moved(resistance))} entries "
+                     f"with another value after the wait")
     return "\n".join(lines) + "\n"
 
 
 # UDFM
 
 def target_rows(matrix, resistance):
-    """Rows that a cell-aware test must target: uncovered, or a broken loading whose row no pin fault covers."""
+    """Rows that a cell-aware test must target: uncovered, a broken loading whose row no pin fault covers, and a
+    state lost in a hold."""
     return [row for row in matrix.rows[resistance]
-            if row.cls == "uncovered" or (row.cls == "loading broken" and row.row)]
+            if row.cls in ("uncovered", "retention") or (row.cls == "loading broken" and row.row)]
+
+
+def state_dependent(row, text):
+    """Whether the outputs a row reads wrong after a sequence differ with the other starting state. Such a test
+    rests on what the loading left on the cell's nets, so its loading is part of it."""
+    start, bits = text.split("/")
+    other = f"{1 - int(start)}/{bits}"
+    return {o for s, o in row.row if s == text} != {o for s, o in row.row if s == other}
+
+
+def pin_strings(cell, levels):
+    return " ".join(f'"{pin}" : {text};' for pin, text in frame_strings(cell, levels).items())
+
+
+def read_text(cell):
+    return f"{time_text(FRAME - EDGE_DELAY)} after {cell.clock} falls"
+
+
+def sequence_tests(cell, matrix, row):
+    """The UDFM tests of a target row, as lines."""
+    lines = []
+    if row.cls == "retention":
+        lost = {}
+        for hold_text, output, at in row.retained:
+            lost.setdefault(hold_text, {})[output] = at
+        for hold in holds():
+            found = lost.get(hold.text(cell))
+            if not found:
+                continue
+            levels, _ = hold_frames(cell, hold)
+            observed = " ".join(f'"{output}" : {1 - cell.output_value(output, hold.start)};'
+                                for output in cell.outputs if output in found)
+            held = " ".join(f'"{pin}" : {level};' for pin, level in levels[-1].items())
+            at = time_text(min(found.values()))
+            lines += ["        Test {", f"          StaticFault {{ {observed} }}",
+                      f"          Load {{ {pin_strings(cell, levels[:-1])} }}",
+                      f'          Hold {{ {held} "time" : "{at}"; }}',
+                      f'          Read {{ "time" : "{at} after the hold starts"; }}', "        }"]
+        return lines
+    by_text = {sequence.text: sequence for sequence in sequences(cell)}
+    for text in sorted({s for s, _ in row.row}):
+        wrong = {o: 1 - matrix.good[text][o] for s, o in row.row if s == text}
+        observed = " ".join(f'"{output}" : {wrong[output]};' for output in matrix.outputs if output in wrong)
+        levels, loaded = frames(cell, by_text[text])
+        lines += ["        Test {", f"          StaticFault {{ {observed} }}"]
+        if row.unreached or state_dependent(row, text):
+            lines += [f"          Conditions {{ {pin_strings(cell, levels)} }}",
+                      f'          Cycles {{ "load" : {loaded + 1}; "test" : {len(levels) - loaded - 1}; }}']
+        else:
+            lines += [f"          Load {{ {pin_strings(cell, levels[:loaded + 1])} }}",
+                      f"          Conditions {{ {pin_strings(cell, levels[loaded + 1:])} }}"]
+        lines += [f'          Read {{ "time" : "{read_text(cell)}"; }}', "        }"]
+    return lines
 
 
 def sequence_udfm_text(cell, matrix, library):
     lines = ["UDFM {", "  Version : 1;", "  Properties {", f'    "library-name" : "{library}";',
              f'    "create-by" : "bidex {__version__}";',
              f'    "resistances" : "{", ".join(resistance_name(r) for r in matrix.resistances)}";',
-             f'    "frame" : "{exact_number(FRAME * 1e9)} ns";', "  }",
+             f'    "frame" : "{exact_number(FRAME * 1e9)} ns";',
+             f'    "retention" : "{time_text(matrix.hold_time)}";', "  }",
              '  UdfmType ("cell-aware-sequence") {', f'    Cell ("{cell.name}") {{']
-    by_text = {sequence.text: sequence for sequence in sequences(cell)}
     for resistance in matrix.resistances:
         for row in target_rows(matrix, resistance):
             lines.append(f'      Fault ("{" + ".join(row.defects)} at {resistance_name(resistance)}") {{')
-            for text in sorted({s for s, _ in row.row}):
-                wrong = {o: 1 - matrix.good[text][o] for s, o in row.row if s == text}
-                strings = frame_strings(cell, frames(cell, by_text[text])[0])
-                observed = " ".join(f'"{output}" : {wrong[output]};' for output in matrix.outputs if output in wrong)
-                conditions = " ".join(f'"{pin}" : {strings[pin]};' for pin in cell.inputs)
-                lines += ["        Test {", f"          StaticFault {{ {observed} }}",
-                          f"          Conditions {{ {conditions} }}", "        }"]
+            lines += sequence_tests(cell, matrix, row)
             lines.append("      }")
     lines += ["    }", "  }", "}"]
     return "\n".join(lines) + "\n"
@@ -587,11 +918,15 @@ class SequenceCheck:
         return self.read == self.stated
 
 
-def sequence_check_deck(kit, cell, corner, defect, resistance, levels, load):
+def sequence_check_deck(kit, cell, corner, defect, resistance, levels, load, hold_time=None):
     """A plain deck for one UDFM test: a single copy of the cell driven by the test's frames, outputs read at
-    the end of the last frame."""
+    the end of the last frame, or after the hold where the last frame is held."""
     vdd = corner.vdd
     final = len(levels) * FRAME
+    largest = STEP
+    if hold_time is not None:
+        final = (len(levels) - 1) * FRAME + hold_time
+        largest = max(STEP, hold_time / RETENTION_STEPS)
     sources = [f"v{pin} {pin} 0 pwl({pwl(levels, pin, vdd)})" for pin in cell.inputs]
     loads = [f"c{output} {output} 0 {exact_number(load)}p" for output in cell.outputs]
     measures = [f"meas tran v_{output} find v({output}) at={exact_number(_time(final))}" for output in cell.outputs]
@@ -600,8 +935,27 @@ def sequence_check_deck(kit, cell, corner, defect, resistance, levels, load):
         cell=cell.name, defect=defect.name, resistance=exact_number(resistance), corner=corner.name,
         models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
         ports=" ".join(cell.ports), devices="\n".join(devices), vdd=f"{vdd:g}", sources="\n".join(sources + loads),
-        step=exact_number(STEP), stop=exact_number(_time(final + SETTLE)), measures="\n".join(measures),
-        names=" ".join(f"v_{output}" for output in cell.outputs))
+        step=exact_number(STEP), largest=exact_number(_time(largest)), stop=exact_number(_time(final + SETTLE)),
+        measures="\n".join(measures), names=" ".join(f"v_{output}" for output in cell.outputs))
+
+
+def udfm_frames(cell, name, test):
+    """The frames a UDFM test drives, and its hold time or None."""
+    if test.hold is not None:
+        if test.load is None or test.conditions is not None:
+            raise BidexError(f"cell {cell.name}: UDFM fault {name!r} holds a state without loading it first")
+        hold = dict(test.hold)
+        hold_time = stated_time(str(hold.pop("time", "")), f"UDFM fault {name!r} hold time", RETENTION_LIMIT, "1 ms")
+        levels = frames_from_strings(cell, test.load)
+        if set(hold) != set(cell.inputs) or any(hold[pin] not in ("0", "1") for pin in hold):
+            raise BidexError(f"cell {cell.name}: UDFM fault {name!r} holds {hold}, not a level of every input")
+        return levels + [{pin: int(hold[pin]) for pin in cell.inputs}], hold_time
+    levels = frames_from_strings(cell, test.conditions)
+    if test.load is not None:
+        levels = frames_from_strings(cell, test.load) + levels
+    if test.cycles is not None and sum(int(count) for count in test.cycles.values()) != len(levels):
+        raise BidexError(f"cell {cell.name}: UDFM fault {name!r} gives cycles {test.cycles} for {len(levels)} frames")
+    return levels, None
 
 
 def resimulate_sequences(kit, cell, corner, faults, defects, resistances, pool):
@@ -611,23 +965,26 @@ def resimulate_sequences(kit, cell, corner, faults, defects, resistances, pool):
     jobs = []
     for name, tests in faults.items():
         defect_names, resistance = fault_defects(cell, name, by_name, resistances)
-        for number, (conditions, outputs) in enumerate(tests):
-            levels = frames_from_strings(cell, conditions)
+        for number, test in enumerate(tests):
+            levels, hold_time = udfm_frames(cell, name, test)
+            outputs = test.outputs
             if not outputs or not set(outputs) <= set(cell.outputs) or \
                     any(value not in ("0", "1") for value in outputs.values()):
                 raise BidexError(f"cell {cell.name}: UDFM fault {name!r} observes {outputs}, not 0 or 1 at "
                                  f"outputs of {' '.join(cell.outputs)}")
+            shown = " ".join(f"{pin}={text}" for pin, text in frame_strings(cell, levels).items())
+            if hold_time is not None:
+                shown += f", held {time_text(hold_time)}"
             for defect_name in defect_names:
                 label = (f"{cell.name}.{corner.name}.udfm.{defect_name.replace(' ', '_')}."
                          f"{resistance_name(resistance)}.{number}")
                 deck = Deck(label, sequence_check_deck(kit, cell, corner, by_name[defect_name], resistance, levels,
-                                                       load),
+                                                       load, hold_time),
                             check_blocks("test", [f"v_{output}" for output in cell.outputs], 1))
-                jobs.append((name, defect_name, conditions, outputs, deck))
+                jobs.append((name, defect_name, shown, outputs, deck))
     checks = []
-    for (name, defect_name, conditions, outputs, _), text in zip(jobs, pool.run([job[-1] for job in jobs])):
+    for (name, defect_name, shown, outputs, _), text in zip(jobs, pool.run([job[-1] for job in jobs])):
         values = parse_blocks(text, "test", [f"v_{output}" for output in outputs])[0]["values"]
-        shown = " ".join(f"{pin}={conditions[pin]}" for pin in cell.inputs)
         for output, stated in outputs.items():
             voltage = values[f"v_{output}".lower()]
             checks.append(SequenceCheck(name, defect_name, shown, output, int(stated), voltage,
@@ -637,8 +994,18 @@ def resimulate_sequences(kit, cell, corner, faults, defects, resistances, pool):
 
 # COMMAND
 
-def sequence_matrix_for(kit, cell, resistances, pool, corner="typ"):
-    return sequence_matrix(kit, cell, corner, defect_list(cell, r_short=resistances), resistances, pool)
+def sequence_matrix_for(kit, cell, resistances, pool, corner="typ", hold_time=None, wait=None):
+    """The matrix over sequences of every defect of the cell; a hold or wait not given takes the default."""
+    return sequence_matrix(kit, cell, corner, defect_list(cell, r_short=resistances), resistances, pool,
+                           RETENTION if hold_time is None else hold_time, READ_WAIT if wait is None else wait)
+
+
+def retention_time(text):
+    return stated_time(text, "retention", RETENTION_LIMIT, "1 ms")
+
+
+def wait_time(text):
+    return stated_time(text, "read wait", WAIT_LIMIT, "100 ns")
 
 
 def write_sequence_matrix(cell, matrix, build):
@@ -659,7 +1026,8 @@ def matrix_command(kit, args):
                          f"{args.model}, because its rows are read from transients")
     corner = kit.corner(args.corner).name
     cell = sequential_cell(kit, args.cell, corner)
-    matrix = sequence_matrix_for(kit, cell, args.r_short, Pool(kit, args.build, args.jobs), corner)
+    matrix = sequence_matrix_for(kit, cell, args.r_short, Pool(kit, args.build, args.jobs), corner, args.retention,
+                                 args.read_wait)
     sys.stdout.write(write_sequence_matrix(cell, matrix, args.build))
     print(f"bidex: {cell.name}: matrix over sequences written to {Path(args.build) / 'matrix' / corner}",
           file=sys.stderr)

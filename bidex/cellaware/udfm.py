@@ -13,6 +13,18 @@ UDFM_TYPE = "cell-aware"
 
 
 @dataclass(frozen=True)
+class UdfmTest:
+    """One test of a fault: the inputs of the test and the faulty outputs, and for a sequential cell the frames
+    that only load a state, a held state, the frames per cycle of a two-cycle test and the read."""
+    conditions: dict | None
+    outputs: dict
+    load: dict | None = None
+    hold: dict | None = None
+    cycles: dict | None = None
+    read: dict | None = None
+
+
+@dataclass(frozen=True)
 class UdfmFault:
     name: str
     defects: tuple
@@ -142,7 +154,7 @@ class Reader:
 
 
 def read_udfm(path):
-    """Cells of a UDFM file with their faults, each a list of (conditions, static faults)."""
+    """Cells of a UDFM file with their faults, each a list of tests."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -176,11 +188,16 @@ def read_udfm(path):
                     reader.take()
                     reader.take(value="{")
                     reader.take(value="StaticFault")
-                    outputs = reader.pairs()
-                    reader.take(value="Conditions")
-                    conditions = reader.pairs()
+                    groups = {"StaticFault": reader.pairs()}
+                    for name in ("Load", "Conditions", "Hold", "Cycles", "Read"):
+                        if reader.peek(name):
+                            reader.take()
+                            groups[name] = reader.pairs()
+                    if ("Conditions" in groups) == ("Hold" in groups):
+                        reader.fail("Conditions or Hold")
                     reader.take(value="}")
-                    tests.append((conditions, outputs))
+                    tests.append(UdfmTest(groups.get("Conditions"), groups["StaticFault"], groups.get("Load"),
+                                          groups.get("Hold"), groups.get("Cycles"), groups.get("Read")))
                 reader.take(value="}")
                 if not tests:
                     raise BidexError(f"{path}: fault {fault!r} of {cell} has no test")
@@ -249,7 +266,10 @@ def resimulate(kit, cell, corner, faults, defects, resistances, pool, capture=CA
     for name, tests in faults.items():
         defect_names, resistance = fault_defects(cell, name, by_name, resistances)
         patterns, stated = [], []
-        for conditions, outputs in tests:
+        for test in tests:
+            conditions, outputs = test.conditions, test.outputs
+            if conditions is None or test.load or test.hold or test.cycles:
+                raise BidexError(f"cell {cell.name}: UDFM fault {name!r} holds a test of a sequential cell")
             if set(conditions) != set(cell.inputs) or set(outputs) != {cell.output}:
                 raise BidexError(f"cell {cell.name}: UDFM fault {name!r} sets {sorted(conditions)} and "
                                  f"observes {sorted(outputs)}, not the inputs {cell.inputs} and {cell.output}")
@@ -261,8 +281,8 @@ def resimulate(kit, cell, corner, faults, defects, resistances, pool, capture=CA
                                   for k in range(len(conditions[cell.inputs[0]]))))
             stated.append(int(outputs[cell.output]))
         cycles = {len(pattern) for pattern in patterns}
-        if len(cycles) != 1 or any(len(conditions[pin]) != len(conditions[cell.inputs[0]])
-                                   for conditions, _ in tests for pin in cell.inputs):
+        if len(cycles) != 1 or any(len(test.conditions[pin]) != len(test.conditions[cell.inputs[0]])
+                                   for test in tests for pin in cell.inputs):
             raise BidexError(f"cell {cell.name}: UDFM fault {name!r} mixes tests of one and two cycles")
         for defect_name in defect_names:
             defect = by_name[defect_name]

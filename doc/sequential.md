@@ -106,24 +106,38 @@ The clear comes first so that the flip-flop starts from a known state under ever
 
 - One transient deck runs each (defect, resistance), with one copy of the cell and its own PWL sources per sequence. Opens and stuck-on devices run once and stand for every resistance. The good cell runs first, and it must load every starting state and give the outputs of its `ff` or `latch` group after every sequence, or the run stops.
 - An entry is an output after a sequence. It reads 1 at or above VDD/2 and carries the marginal band of the combinational matrix over the output and every net that drives a gate.
+- Every output is read again after a stated wait (`--read-wait`, default 5 ns) with the inputs idle. An entry whose value differs then is marked `w` in the matrix and listed in the findings, because an output that floats at a level set by coupling can give another read after a longer wait (Q of the open of MN16 reads 1.407 V and falls toward 1.355 V over 20 ns). The frame step holds through the wait, so each nanosecond of wait adds about 0.14 s of ngspice to a deck of sg13g2_dfrbp_1.
 - The largest step is 19.7 ps, because the reads are levels a frame after the last edge. We reran both whole matrices of commit 1837c46 with the step halved to 9.85 ps: none of the 8,424 reads changed, the largest voltage moved by 47 mV (sg13g2_dfrbp_1) and 11 mV (sg13g2_dlhq_1), and the flip-flop's 405 decks took 1,536 s of ngspice time.
 
 ### Pin faults and classes
 
 Pin stuck-at faults of every input and output, the clock included, are run through the same frames by the `ff` or `latch` group, with the pin held during the loading as well. Their rows are sets of (sequence, output) pairs, so the subset test compares like outputs. A state that no clear, preset or clock edge has set is unknown and is never a detection, which leaves GATE stuck at 0 of the latch with an empty row.
 
+Pin transition faults (slow to rise, slow to fall) of every input and output run through the frames the same way. The frames fall into two cycles, the loading (read after its clock pulse) and the test (read after the last frame). A pin that must make the fault's transition keeps its old value to the end of the cycle in which the transition falls, so the clock edge and the read of that cycle see the old value, and the pin takes the new value from the next cycle on. In the frame program D changes only at the start of the test cycle, so the rows of sg13g2_dfrbp_1 are fixed:
+
+| fault | row |
+|---|---|
+| D slow to fall | 1/01 on Q and Q_N |
+| D slow to rise | 0/11 on Q and Q_N |
+| Q slow to fall | 1/00, 1/01 and 1/10 on Q |
+| Q_N slow to rise | 1/00, 1/01 and 1/10 on Q_N |
+
+A defect that is never wrong over the frames is then held. Each starting state is loaded as in the frames and held with the clock idle at 0 and at 1 for the stated time (`--retention`, default 10 us), and the outputs are read at a thousandth, a hundredth, a tenth and the whole of it. One deck per (defect, resistance) holds a copy of the cell for each state and phase. Its largest step is a thousandth of the hold, because nothing switches then and a held node moves with the microsecond time constants of leakage and of the 1 GOhm opens. The good cell must keep every state in both phases, or the run stops. A hold with the clock at its active level also reads an open latch, or a flip-flop whose clock is high, which the frames never read, so a defect that is wrong only then loses its state at the first read.
+
 Each defect falls in one class, tested in this order:
 
 | class | rule |
 |---|---|
-| covered | a pin fault's non-empty row lies inside the defect's row |
+| covered | a pin stuck-at fault's non-empty row lies inside the defect's row |
+| transition covered | no stuck-at row does, but a pin transition fault's non-empty row does |
 | loading broken | some starting state was not reached after the loading; the findings give the outputs read there |
 | uncovered | the row is not empty and no pin fault covers it |
-| never wrong | the row is empty |
+| retention | the row is empty, and an output reads other than the held state at some read within the hold; the findings give the hold, the output and the first wrong read |
+| never wrong | the row is empty and every held state is kept |
 
-A covered row comes before a broken loading, because a pin fault's row is read over the same whole sequence with its own loading, so the stuck-at test finds the defect whatever the loading did. The reached state is judged at the outputs, so a defect that holds Q_N at one rail and leaves Q right also misses a starting state. No entry over sequences needs a pattern pair, because each one is a transient with its own history.
+A covered row comes before a broken loading, because a pin fault's row is read over the same whole sequence with its own loading, so the stuck-at or transition test finds the defect whatever the loading did. The reached state is judged at the outputs, so a defect that holds Q_N at one rail and leaves Q right also misses a starting state. No entry over sequences needs a pattern pair, because each one is a transient with its own history.
 
-Every pin stuck-at row holds both starting states of each sequence in it. A defect whose row depends on the starting state is therefore never covered, which is the memory effect of a stuck-open: the open of MP1 of sg13g2_dfrbp_1 leaves Db floating when D falls with RESET_B high, so only a stored 1 is captured again in place of the 0. `tests/cases/dfrbp_open_mp1.toml` gives that row and its reasoning, written before the matrix was run.
+Every pin stuck-at row holds both starting states of each sequence in it. A defect whose row depends on the starting state is therefore never covered by a stuck-at fault, which is the memory effect of a stuck-open: the open of MP1 of sg13g2_dfrbp_1 leaves Db floating when D falls with RESET_B high, so only a stored 1 is captured again in place of the 0. Its row is that of D slow to fall, so it is transition covered. `tests/cases/dfrbp_open_mp1.toml` gives that row and both classes with their reasoning, written before the matrix was run, and `tests/cases/dfrbp_open_mp11_hold.toml` gives a feedback open that keeps every held state, with the reason.
 
 ### Switch-level labels
 
@@ -131,7 +145,13 @@ The switch-level labels are evaluated frame by frame, and a net that reaches no 
 
 ### Findings and the fault model
 
-`bidex qa` writes `build/qa/CORNER/CELL.md` for each sequential cell, with its target rows, the defects whose loading broke, and the switch-level counts. `build/matrix/CORNER/CELL.udfm` exports every uncovered row, and every broken loading whose row is not empty, as tests of frames: each input gets a string of its level in each frame, and the outputs read wrong after the last frame are the test's static fault. Each test is run again in a deck of its own with a single copy of the cell, and `bidex qa` fails when one reads otherwise.
+`bidex qa` writes `build/qa/CORNER/CELL.md` for each sequential cell, with its target rows, the rows covered by transition faults, the defects whose loading broke, the lost held states and the held reads inside the marginal band, the entries that change after the wait, and the switch-level counts. `build/matrix/CORNER/CELL.udfm` exports every uncovered row, every broken loading whose row is not empty and every lost held state. Each input gets a string of its level in each frame, and the outputs read wrong are the test's static fault. Every test gives its read time, 0.9 ns after the clock's last falling edge, in a `Read` group.
+
+- A test whose wrong outputs are the same from both starting states gives the frames that only load the state in a `Load` group, apart from the test's own frames in `Conditions`. A scan load of the state can replace them.
+- A test whose wrong outputs depend on the starting state, or whose loading broke, rests on what the loading left on the cell's nets. It is written as the combinational pair targets are, with both cycles in `Conditions` and the frames of each in a `Cycles` group.
+- A lost held state gives its loading in `Load` and the levels and time of the hold in `Hold`.
+
+Each test is run again in a deck of its own with a single copy of the cell, and `bidex qa` fails when one reads otherwise.
 
 ## Figures
 
@@ -171,5 +191,5 @@ The counts come from `bidex qa cells.txt --jobs 6` at commit 773abeb on 2026-12-
 
 Each of these stands in `signoff/pending`:
 
-- the kit's other 14 sequential cells;
+- the kit's other 14 sequential cells, one row each under the key that signoff prints for a missing cell;
 - the defect timing and the comparison with the shipped tables in `bidex qa`.
