@@ -30,8 +30,8 @@ EDGE_DELAY = 0.1e-9
 STEP = 19.7e-12
 SETTLE = 0.2e-9
 
-# Every entry is read again this long after the frames; a longer wait costs about 0.14 s of ngspice per ns and
-# deck of sg13g2_dfrbp_1, because the frame step holds through the wait.
+# Every entry is read again this long after the frames. A longer wait costs time in every deck, because the frame
+# step holds through it.
 READ_WAIT = 5e-9
 WAIT_LIMIT = 100e-9
 RETENTION = 10e-6

@@ -106,7 +106,7 @@ The clear comes first so that the flip-flop starts from a known state under ever
 
 - One transient deck runs each (defect, resistance), with one copy of the cell and its own PWL sources per sequence. Opens and stuck-on devices run once and stand for every resistance. The good cell runs first, and it must load every starting state and give the outputs of its `ff` or `latch` group after every sequence, or the run stops.
 - An entry is an output after a sequence. It reads 1 at or above VDD/2 and carries the marginal band of the combinational matrix over the output and every net that drives a gate.
-- Every output is read again after a stated wait (`--read-wait`, default 5 ns) with the inputs idle. An entry whose value differs then is marked `w` in the matrix and listed in the findings, because an output that floats at a level set by coupling can give another read after a longer wait (Q of the open of MN16 reads 1.407 V and falls toward 1.355 V over 20 ns). The frame step holds through the wait, so each nanosecond of wait adds about 0.14 s of ngspice to a deck of sg13g2_dfrbp_1.
+- Every output is read again after a stated wait (`--read-wait`, default 5 ns) with the inputs idle. An entry whose value differs then is marked `w` in the matrix and listed in the findings, because an output that floats at a level set by coupling can give another read after a longer wait (Q of the open of MN16 reads 1.407 V and falls toward 1.355 V over 20 ns). The frame step holds through the wait, so a longer wait costs time in every deck. One deck of sg13g2_dfrbp_1 with the open of MN16 at typ took 1.88 s of CPU time without a wait, 2.51 s with 5 ns and 4.68 s with 20 ns (one run each, on a machine shared with a release run).
 - The largest step is 19.7 ps, because the reads are levels a frame after the last edge. We reran both whole matrices of commit 1837c46 with the step halved to 9.85 ps: none of the 8,424 reads changed, the largest voltage moved by 47 mV (sg13g2_dfrbp_1) and 11 mV (sg13g2_dlhq_1), and the flip-flop's 405 decks took 1,536 s of ngspice time.
 
 ### Pin faults and classes
