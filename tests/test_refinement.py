@@ -227,15 +227,21 @@ def test_a_miss_in_the_last_round_stops_the_loop_and_fails_the_cell(kit):
     assert item["error"] == f"{worst['worst_pct']:+.1f} %"
 
 
-def test_the_library_leaves_out_a_cell_that_misses_after_the_last_round(kit, tmp_path, monkeypatch, capsys):
-    pool = SurfacePool(kit, {"sg13g2_inv_1": flat, "sg13g2_nand2_1": knee})
+def surface_library(kit, tmp_path, monkeypatch, surfaces):
+    """A library run on analytic surfaces, with the command's exit status and its build folder."""
+    pool = SurfacePool(kit, surfaces)
     monkeypatch.setattr(library, "Pool", lambda kit, build, jobs: pool)
     # The surfaces are not the kit's, so the kit median is given here to keep the corner in.
     monkeypatch.setattr(library, "arc_errors", lambda kit, model, corner: [SimpleNamespace(error=1.0)])
     cells = tmp_path / "cells.txt"
-    cells.write_text("sg13g2_inv_1\nsg13g2_nand2_1\n")
+    cells.write_text("".join(f"{name}\n" for name in surfaces))
     build = tmp_path / "build"
-    assert main(["library", str(cells), "--build", str(build), "--jobs", "1"]) == 0
+    return main(["library", str(cells), "--build", str(build), "--jobs", "1"]), build
+
+
+def test_the_library_leaves_out_a_cell_that_misses_after_the_last_round(kit, tmp_path, monkeypatch, capsys):
+    status, build = surface_library(kit, tmp_path, monkeypatch, {"sg13g2_inv_1": flat, "sg13g2_nand2_1": knee})
+    assert status == 0
 
     folder = build / "lib" / "typ"
     left_out = json.loads((folder / "bidex_typ.leftout.json").read_text())
@@ -253,13 +259,8 @@ def test_the_library_leaves_out_a_cell_that_misses_after_the_last_round(kit, tmp
 
 
 def test_a_failed_library_run_leaves_no_older_library_behind(kit, tmp_path, monkeypatch):
-    pool = SurfacePool(kit, {"sg13g2_inv_1": flat})
-    monkeypatch.setattr(library, "Pool", lambda kit, build, jobs: pool)
-    monkeypatch.setattr(library, "arc_errors", lambda kit, model, corner: [SimpleNamespace(error=1.0)])
-    cells = tmp_path / "cells.txt"
-    cells.write_text("sg13g2_inv_1\n")
-    build = tmp_path / "build"
-    assert main(["library", str(cells), "--build", str(build), "--jobs", "1"]) == 0
+    status, build = surface_library(kit, tmp_path, monkeypatch, {"sg13g2_inv_1": flat})
+    assert status == 0
     folder = build / "lib" / "typ"
     written = [folder / name for name in ("bidex_typ.lib", "bidex_typ.heldout.md", "bidex_typ.leftout.json")]
     assert all(path.is_file() for path in written)
@@ -269,5 +270,5 @@ def test_a_failed_library_run_leaves_no_older_library_behind(kit, tmp_path, monk
         raise library.LibertyError("cell sg13g2_inv_1: the kit has no setup_rising rise table of A to B")
 
     monkeypatch.setattr(library, "held_out_report", missing_table)
-    assert main(["library", str(cells), "--build", str(build), "--jobs", "1"]) == 1
+    assert surface_library(kit, tmp_path, monkeypatch, {"sg13g2_inv_1": flat})[0] == 1
     assert not any(path.exists() for path in written)
