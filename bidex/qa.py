@@ -273,6 +273,15 @@ def retention_section(cell, matrix, vdd):
                   f"{retained_text(row.retained)} |" for resistance, row in found]
     else:
         lines += ["", "No defect loses a held state."]
+    stopped = [(resistance, row) for resistance in matrix.resistances for row in matrix.rows[resistance]
+               if row.stopped]
+    lines += ["", f"{sum(len(row.defects) for _, row in stopped)} defects have a hold that ngspice stopped even when "
+              f"run alone. Such a hold is not judged, so a defect whose other holds are kept is classed hold stopped, "
+              f"never never wrong."]
+    if stopped:
+        lines += ["", "| defects | resistance | class | hold | ngspice |", "|---|---|---|---|---|"]
+        lines += [f"| {' + '.join(row.defects)} | {resistance_text(resistance, matrix.model)} | {row.cls} | {hold} | "
+                  f"{reason} |" for resistance, row in stopped for hold, reason in sorted(row.stopped)]
     marginal = [(name, resistance, hold, at, output, volt) for name, by_r in matrix.retention.items()
                 for resistance, by_hold in by_r.items() for hold, reads in by_hold.items() for at, volts in reads
                 for output, volt in volts.items() if abs(volt - vdd / 2) < MARGIN * vdd]

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from bidex.base.errors import BidexError, MeasureError
+from bidex.base.errors import BidexError, DeckError, MeasureError
 from bidex.base.pool import Pool
 from bidex.cellaware.defects import defect_list
 from bidex.cellaware.sequences import (FRAME, RETENTION, Hold, SequenceEntry, SequenceMatrix, SequenceRow,
@@ -12,7 +12,8 @@ from bidex.cellaware.sequences import (FRAME, RETENTION, Hold, SequenceEntry, Se
                                        hold_frames, holds, parse_sequence, read_sequence_matrix, read_sequences,
                                        resimulate_sequences, retention_row, retention_times, sequence_faults,
                                        sequence_matrix, sequence_names, sequence_row, sequence_transitions,
-                                       sequence_udfm_text, sequences, slowed, target_rows, udfm_frames)
+                                       sequence_udfm_text, sequences, slowed, run_each, stopped_reason,
+                                       target_rows, udfm_frames)
 from bidex.cellaware.udfm import read_udfm
 from bidex.timing.sequential import sequential_cell
 from tests.test_second_simulation import hand_deck
@@ -520,3 +521,55 @@ def test_latch_hold_against_a_plain_deck(kit, latch, tmp_path):
     assert at == pytest.approx(1e-5)
     assert volts["Q"] == pytest.approx(hand["q"], abs=0.02)
     assert [row.cls for row in matrix.rows[1e3]] == ["retention"]
+
+
+# HOLDS THAT NGSPICE STOPS
+
+def test_a_stopped_hold_is_never_taken_as_kept():
+    stopped = frozenset({("0/CLK=1", "doAnalyses: TRAN:  Timestep too small")})
+    lost = frozenset({("1/CLK=0", "Q", RETENTION)})
+    assert classify(frozenset(), frozenset(), [], [], frozenset(), stopped) == ("hold stopped", [])
+    assert classify(frozenset(), frozenset(), [], [], lost, stopped) == ("retention", [])
+    assert classify(frozenset({("1/11", "Q")}), frozenset(), [], [], frozenset(), stopped) == ("uncovered", [])
+
+
+class StoppingPool:
+    """Answers every deck but those named, which fail as ngspice's stop does, one failure a call."""
+
+    def __init__(self, failing):
+        self.failing = failing
+        self.calls = []
+
+    def run(self, decks):
+        self.calls.append([deck.name for deck in decks])
+        for deck in decks:
+            if deck.name in self.failing:
+                raise DeckError(f"deck {deck.name} failed (exit status 1, error in the log): /runs/w0/{deck.name}.sp, "
+                                f"log /runs/w0/{deck.name}.log\n    doAnalyses: TRAN:  Timestep too small; time = 1e-07",
+                                deck=f"/runs/w0/{deck.name}.sp")
+        return [f"result of {deck.name}" for deck in decks]
+
+
+@pytest.mark.parametrize("failing", [{"b"}, {"a", "c"}, set()])
+def test_each_deck_gives_its_result_or_its_stop_in_any_order(failing):
+    from bidex.base.pool import Deck
+
+    decks = [Deck(name, "") for name in ("a", "b", "c")]
+    outcomes = run_each(StoppingPool(failing), decks)
+    for deck, outcome in zip(decks, outcomes):
+        if deck.name in failing:
+            assert isinstance(outcome, DeckError)
+            assert stopped_reason(outcome) == "doAnalyses: TRAN:  Timestep too small; time = 1e-07"
+        else:
+            assert outcome == f"result of {deck.name}"
+
+
+def test_a_failure_that_names_no_deck_of_the_batch_stops():
+    from bidex.base.pool import Deck
+
+    class OtherPool:
+        def run(self, decks):
+            raise DeckError("deck name 'x y' is not safe as a file name", deck="x y")
+
+    with pytest.raises(DeckError, match="not safe"):
+        run_each(OtherPool(), [Deck("a", "")])

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from bidex import __version__
 from bidex.base.decks import check_blocks, exact_number, parse_blocks, whole_deck
-from bidex.base.errors import BidexError, MeasureError
+from bidex.base.errors import BidexError, DeckError, MeasureError
 from bidex.base.files import write_atomic
 from bidex.base.netlist import SUPPLIES
 from bidex.base.pool import Deck, Pool
@@ -22,7 +22,7 @@ from bidex.timing.clocked import idle_levels
 from bidex.timing.constraints import LOAD_EDGE, ramp_time
 from bidex.timing.sequential import is_sequential, sequential_cell
 
-CLASSES = ("covered", "transition covered", "loading broken", "uncovered", "retention", "never wrong")
+CLASSES = ("covered", "transition covered", "loading broken", "uncovered", "retention", "hold stopped", "never wrong")
 FRAME = 1e-9
 EDGE_DELAY = 0.1e-9
 # The largest step is 1.5 % under 20 ps, so that no source corner falls on a multiple of half of it. The reads
@@ -36,10 +36,11 @@ READ_WAIT = 5e-9
 WAIT_LIMIT = 100e-9
 RETENTION = 10e-6
 RETENTION_LIMIT = 1e-3
-RETENTION_READS = (0.001, 0.01, 0.1, 1.0)
+RETENTION_READS = (0.01, 0.1, 1.0)
 # The hold's largest step is a thousandth of the hold. Nothing switches then, and a held node moves with the
 # microsecond time constants of leakage and the 1 GOhm opens.
 RETENTION_STEPS = 1000
+HOLD_SETTLE = 2e-9
 
 
 @dataclass(frozen=True)
@@ -399,48 +400,97 @@ def retention_times(hold_time):
     return [hold_time * fraction for fraction in RETENTION_READS]
 
 
-def retention_names(cell):
-    return [f"r_{copy_name(index)}_{read}_{output}".lower() for index, _ in enumerate(holds())
+def hold_copy(hold):
+    return f"h{hold.start}{hold.phase}"
+
+
+def retention_names(cell, chosen):
+    return [f"r_{hold_copy(hold)}_{read}_{output}".lower() for hold in chosen
             for read, _ in enumerate(RETENTION_READS) for output in cell.outputs]
 
 
-def retention_deck(kit, cell, corner, defect, resistance, load, hold_time):
+def pacing(until, largest):
+    """Corners of a source that drives nothing, one each frame step up to until, then further apart by half each
+    time up to the largest step. ngspice lands a step on every source corner, so the loading and the clock edge
+    that starts a hold run at the frame step and the idle hold at the largest. With the largest step alone from
+    the start, a defect whose cell can settle either way took the other branch during the loading."""
+    times, at = [], 0.0
+    while at < until:
+        times.append(at)
+        at += STEP
+    step = STEP
+    while step < largest:
+        times.append(at)
+        step *= 1.5
+        at += step
+    return " ".join(f"{exact_number(_time(value))} 0" for value in times)
+
+
+def retention_deck(kit, cell, corner, defect, resistance, load, hold_time, chosen=None):
     """One transient deck per defect and resistance, a copy of the cell per starting state and clock phase,
     each output read at fixed shares of the hold."""
+    chosen = holds() if chosen is None else chosen
     lines, measures = [], []
-    for index, hold in enumerate(holds()):
-        copy = copy_name(index)
+    begin = 0.0
+    for hold in chosen:
+        copy = hold_copy(hold)
         levels, loaded = hold_frames(cell, hold)
         begin = read_times(levels, loaded)[0]
         lines += copy_lines(cell, copy, levels, corner.vdd, load)
         for read, at in enumerate(retention_times(hold_time)):
             measures += [f"meas tran r_{copy}_{read}_{output} find v({output}_{copy}) at={exact_number(_time(begin + at))}"
                          for output in cell.outputs]
-    begin = read_times(*hold_frames(cell, holds()[0]))[0]
     largest = max(STEP, hold_time / RETENTION_STEPS)
+    lines += [f"vpace pace 0 pwl({pacing(begin + HOLD_SETTLE, largest)})", "rpace pace 0 1meg"]
     return deck_text(kit, cell, corner, defect, resistance, "sequence_retention.sp", lines, largest,
-                     begin + hold_time + SETTLE, measures, retention_names(cell))
+                     begin + hold_time + SETTLE, measures, retention_names(cell, chosen))
 
 
-def read_retention(text, cell, vdd, hold_time, where):
+def read_retention(text, cell, vdd, hold_time, where, chosen=None):
     """Per hold, the reads as (time after the hold began, {output: voltage})."""
-    blocks = parse_blocks(text, "retention", retention_names(cell))
+    chosen = holds() if chosen is None else chosen
+    blocks = parse_blocks(text, "retention", retention_names(cell, chosen))
     if len(blocks) != 1:
         raise MeasureError(f"{where}: {len(blocks)} result blocks where one was written")
     values = blocks[0]["values"]
     found = {}
-    for index, hold in enumerate(holds()):
-        copy = copy_name(index)
+    for hold in chosen:
+        copy = hold_copy(hold)
         found[hold.text(cell)] = [(at, {output: values[f"r_{copy}_{read}_{output}".lower()] for output in cell.outputs})
                                   for read, at in enumerate(retention_times(hold_time))]
     return found
+
+
+def run_each(pool, decks):
+    """Results of the decks, or for a deck that ngspice stops, the DeckError. Every deck that finished is in the
+    cache, so each pass after a failure only runs what is left."""
+    outcomes = {}
+    left = list(decks)
+    while left:
+        try:
+            for deck, text in zip(left, pool.run(left)):
+                outcomes[deck.name] = text
+            left = []
+        except DeckError as error:
+            failed = [deck for deck in left if str(error.deck).endswith(f"{deck.name}.sp") or error.deck == deck.name]
+            if not failed:
+                raise
+            outcomes[failed[0].name] = error
+            left = [deck for deck in left if deck is not failed[0]]
+    return [outcomes[deck.name] for deck in decks]
+
+
+def stopped_reason(error):
+    """The first line that ngspice gave for a stopped run."""
+    lines = [line.strip() for line in str(error).splitlines()[1:] if line.strip()]
+    return lines[0] if lines else str(error).splitlines()[0]
 
 
 def retention_row(reads, cell, vdd, hold_time):
     """(hold, output, time) for every output that reads other than the held state, at its first wrong read no
     later than the stated hold."""
     row = set()
-    for hold in holds():
+    for hold in [hold for hold in holds() if hold.text(cell) in reads]:
         for output in cell.outputs:
             expected = cell.output_value(output, hold.start)
             wrong = [at for at, volts in reads[hold.text(cell)]
@@ -524,6 +574,7 @@ class SequenceRow:
     cls: str = ""
     covering: list = field(default_factory=list)
     retained: frozenset = frozenset()
+    stopped: frozenset = frozenset()
 
 
 def sequence_row(entries, loading, cell, good):
@@ -544,11 +595,12 @@ def covers(fault_row, defect_row):
     return bool(fault_row) and fault_row <= defect_row
 
 
-def classify(row, unreached, faults, transitions=(), retained=frozenset()):
-    """Classes in the order covered, transition covered, loading broken, uncovered, retention, never wrong. A pin
-    fault's row is read over the same whole sequence, its own loading included, so a row that a stuck-at or a
-    transition fault covers is covered whether or not the defect reached the starting state. Retention only
-    splits the rows that are empty over the frames."""
+def classify(row, unreached, faults, transitions=(), retained=frozenset(), stopped=frozenset()):
+    """Classes in the order covered, transition covered, loading broken, uncovered, retention, hold stopped, never
+    wrong. A pin fault's row is read over the same whole sequence, its own loading included, so a row that a
+    stuck-at or a transition fault covers is covered whether or not the defect reached the starting state. The
+    holds only split the rows that are empty over the frames, and a hold that ngspice stopped is never taken as
+    kept."""
     covering = [fault.name for fault in faults if covers(fault.row, row)]
     if covering:
         return "covered", covering
@@ -559,15 +611,17 @@ def classify(row, unreached, faults, transitions=(), retained=frozenset()):
         return "loading broken", []
     if row:
         return "uncovered", []
-    return ("retention" if retained else "never wrong"), []
+    if retained:
+        return "retention", []
+    return ("hold stopped" if stopped else "never wrong"), []
 
 
 def merge(rows_by_defect):
     merged = {}
     for name, key in rows_by_defect.items():
         merged.setdefault(tuple(key), []).append(name)
-    return [SequenceRow(names, row, unreached, retained=retained)
-            for (row, unreached, retained), names in merged.items()]
+    return [SequenceRow(names, row, unreached, retained=retained, stopped=stopped)
+            for (row, unreached, retained, stopped), names in merged.items()]
 
 
 # MATRIX
@@ -589,6 +643,7 @@ class SequenceMatrix:
     retention: dict = field(default_factory=dict)
     hold_time: float = RETENTION
     wait: float = READ_WAIT
+    stopped: dict = field(default_factory=dict)
 
     def counts(self, resistance):
         counts = dict.fromkeys(CLASSES, 0)
@@ -616,26 +671,29 @@ class SequenceMatrix:
             "loading": {name: {str(r): by_s for r, by_s in by_r.items()} for name, by_r in self.loading.items()},
             "retention": {name: {str(r): {hold: [[at, volts] for at, volts in reads] for hold, reads in by_hold.items()}
                                  for r, by_hold in by_r.items()} for name, by_r in self.retention.items()},
+            "stopped": {name: {str(r): by_hold for r, by_hold in by_r.items()} for name, by_r in self.stopped.items()},
             "rows": {str(r): [{"defects": row.defects, "row": sorted(map(list, row.row)),
                                "unreached": sorted(map(list, row.unreached)), "class": row.cls,
-                               "covering": row.covering, "retained": sorted(map(list, row.retained))}
+                               "covering": row.covering, "retained": sorted(map(list, row.retained)),
+                               "stopped": sorted(map(list, row.stopped))}
                               for row in rows]
                      for r, rows in self.rows.items()},
         }
 
 
-def build_rows(cell, entries, loading, good, faults, resistances, transitions=(), retained=None):
+def build_rows(cell, entries, loading, good, faults, resistances, transitions=(), retained=None, stopped=None):
     """Merged rows and classes per resistance. retained gives a defect's retention row at a resistance, where it
-    was held."""
-    retained = retained or {}
+    was held, and stopped the holds that ngspice stopped, with its reason."""
+    retained, stopped = retained or {}, stopped or {}
     rows = {}
     for resistance in resistances:
         per_defect = {name: sequence_row(by_r[resistance], loading[name][resistance], cell, good)
-                      + (retained.get(name, {}).get(resistance, frozenset()),)
+                      + (retained.get(name, {}).get(resistance, frozenset()),
+                         frozenset(stopped.get(name, {}).get(resistance, {}).items()))
                       for name, by_r in entries.items()}
         merged = merge(per_defect)
         for row in merged:
-            row.cls, row.covering = classify(row.row, row.unreached, faults, transitions, row.retained)
+            row.cls, row.covering = classify(row.row, row.unreached, faults, transitions, row.retained, row.stopped)
         rows[resistance] = merged
     return rows
 
@@ -695,34 +753,48 @@ def sequence_matrix(kit, cell, corner_name, defects, resistances, pool, hold_tim
             loading.setdefault(defect.name, {})[value] = reached
 
     # RETENTION
+    # A deck that ngspice stops, as a short that makes a ring oscillator of a transparent latch can, runs again one
+    # hold a deck, and a hold that still stops is reported with ngspice's reason and never judged.
     by_name = {defect.name: defect for defect in defects}
     held = held_defects(cell, defects, entries, loading, good, resistances)
-    names = retention_names(cell)
-    decks = [Deck(f"{cell.name}.{corner.name}.hold.good",
-                  retention_deck(kit, cell, corner, None, resistances[0], load, hold_time),
-                  check_blocks("retention", names, 1))]
-    decks += [Deck(deck_label(cell, corner, "hold", by_name[name], resistance),
-                   retention_deck(kit, cell, corner, by_name[name], resistance, load, hold_time),
-                   check_blocks("retention", names, 1)) for name, resistance in held]
-    texts = pool.run(decks)
-    good_row = retention_row(read_retention(texts[0], cell, corner.vdd, hold_time, decks[0].name), cell, corner.vdd,
-                             hold_time)
+    good_deck = Deck(f"{cell.name}.{corner.name}.hold.good",
+                     retention_deck(kit, cell, corner, None, resistances[0], load, hold_time),
+                     check_blocks("retention", retention_names(cell, holds()), 1))
+    good_row = retention_row(read_retention(pool.run([good_deck])[0], cell, corner.vdd, hold_time, good_deck.name),
+                             cell, corner.vdd, hold_time)
     if good_row:
         hold, output, at = min(good_row, key=lambda item: item[2])
-        raise MeasureError(f"cell {cell.name}: the good cell loses {output} in hold {hold} after "
-                           f"{exact_number(at * 1e9)} ns")
-    retention, retained = {}, {}
-    for (name, resistance), deck, text in zip(held, decks[1:], texts[1:]):
-        reads = read_retention(text, cell, corner.vdd, hold_time, deck.name)
-        targets = resistances if by_name[name].kind != "short" else (resistance,)
-        for value in targets:
-            retention.setdefault(name, {})[value] = reads
-            retained.setdefault(name, {})[value] = retention_row(reads, cell, corner.vdd, hold_time)
+        raise MeasureError(f"cell {cell.name}: the good cell loses {output} in hold {hold} after {time_text(at)}")
+    decks = [Deck(deck_label(cell, corner, "hold", by_name[name], resistance),
+                  retention_deck(kit, cell, corner, by_name[name], resistance, load, hold_time),
+                  check_blocks("retention", retention_names(cell, holds()), 1)) for name, resistance in held]
+    outcomes = run_each(pool, decks)
+    alone = [(index, hold) for index, outcome in enumerate(outcomes) if isinstance(outcome, DeckError)
+             for hold in holds()]
+    single = [Deck(f"{decks[index].name}.{hold_copy(hold)}",
+                   retention_deck(kit, cell, corner, by_name[held[index][0]], held[index][1], load, hold_time, [hold]),
+                   check_blocks("retention", retention_names(cell, [hold]), 1)) for index, hold in alone]
+    reads = [{} if isinstance(outcome, DeckError) else read_retention(outcome, cell, corner.vdd, hold_time, deck.name)
+             for deck, outcome in zip(decks, outcomes)]
+    halted = [{} for _ in decks]
+    for (index, hold), deck, outcome in zip(alone, single, run_each(pool, single)):
+        if isinstance(outcome, DeckError):
+            halted[index][hold.text(cell)] = stopped_reason(outcome)
+        else:
+            reads[index].update(read_retention(outcome, cell, corner.vdd, hold_time, deck.name, [hold]))
 
-    rows = build_rows(cell, entries, loading, good, faults, resistances, transitions, retained)
+    retention, retained, stopped = {}, {}, {}
+    for (name, resistance), found, failed in zip(held, reads, halted):
+        for value in resistances if by_name[name].kind != "short" else (resistance,):
+            retention.setdefault(name, {})[value] = found
+            retained.setdefault(name, {})[value] = retention_row(found, cell, corner.vdd, hold_time)
+            if failed:
+                stopped.setdefault(name, {})[value] = failed
+
+    rows = build_rows(cell, entries, loading, good, faults, resistances, transitions, retained, stopped)
     return SequenceMatrix(cell.name, data_inputs(cell), list(cell.outputs), tuple(resistances), good, entries,
                           loading, faults, rows, corner=corner.name, transitions=transitions, retention=retention,
-                          hold_time=hold_time, wait=wait)
+                          hold_time=hold_time, wait=wait, stopped=stopped)
 
 
 def read_sequence_matrix(path):
@@ -750,13 +822,16 @@ def read_sequence_matrix(path):
             rows[float(r)] = [SequenceRow(list(item["defects"]), frozenset(tuple(pair) for pair in item["row"]),
                                           frozenset(tuple(pair) for pair in item["unreached"]), item["class"],
                                           list(item["covering"]),
-                                          frozenset((hold, output, float(at)) for hold, output, at in item["retained"]))
+                                          frozenset((hold, output, float(at)) for hold, output, at in item["retained"]),
+                                          frozenset((hold, str(reason)) for hold, reason in item["stopped"]))
                               for item in items]
+        stopped = {name: {float(r): {hold: str(reason) for hold, reason in by_hold.items()}
+                          for r, by_hold in by_r.items()} for name, by_r in data["stopped"].items()}
         check_classes(rows, resistances, CLASSES)
         return SequenceMatrix(data["cell"], list(data["inputs"]), list(data["outputs"]), resistances,
                               dict(data["good"]), entries, loading, faults, rows, corner=str(data["corner"]),
                               transitions=transitions, retention=retention, hold_time=float(data["hold_time"]),
-                              wait=float(data["wait"]))
+                              wait=float(data["wait"]), stopped=stopped)
     except (OSError, ValueError, KeyError, TypeError, IndexError, AttributeError) as error:
         raise BidexError(f"{path}: cannot read the matrix over sequences: {error}") from None
 
@@ -817,6 +892,7 @@ def format_sequence_matrix(cell, matrix):
                 if row.unreached else ""
             cover = f", covered by {', '.join(row.covering)}" if row.covering else ""
             lost = f", {retained_text(row.retained)}" if row.retained else ""
+            lost += "".join(f", hold {hold} stopped: {reason}" for hold, reason in sorted(row.stopped))
             lines.append(f"  {row.cls}: {cells}{missed}{cover}{lost}: {' + '.join(row.defects)}")
         counts = matrix.counts(resistance)
         lines.append("  counts: " + ", ".join(f"{counts[name]} {name}" for name in CLASSES))
@@ -928,6 +1004,9 @@ def sequence_check_deck(kit, cell, corner, defect, resistance, levels, load, hol
         final = (len(levels) - 1) * FRAME + hold_time
         largest = max(STEP, hold_time / RETENTION_STEPS)
     sources = [f"v{pin} {pin} 0 pwl({pwl(levels, pin, vdd)})" for pin in cell.inputs]
+    if hold_time is not None:
+        begin = (len(levels) - 1) * FRAME
+        sources += [f"vpace pace 0 pwl({pacing(begin + HOLD_SETTLE, largest)})", "rpace pace 0 1meg"]
     loads = [f"c{output} {output} 0 {exact_number(load)}p" for output in cell.outputs]
     measures = [f"meas tran v_{output} find v({output}) at={exact_number(_time(final))}" for output in cell.outputs]
     devices = [line.replace("{rshort}", exact_number(resistance)) for line in defective_lines(cell, defect)]

@@ -122,7 +122,9 @@ Pin transition faults (slow to rise, slow to fall) of every input and output run
 | Q slow to fall | 1/00, 1/01 and 1/10 on Q |
 | Q_N slow to rise | 1/00, 1/01 and 1/10 on Q_N |
 
-A defect that is never wrong over the frames is then held. Each starting state is loaded as in the frames and held with the clock idle at 0 and at 1 for the stated time (`--retention`, default 10 us), and the outputs are read at a thousandth, a hundredth, a tenth and the whole of it. One deck per (defect, resistance) holds a copy of the cell for each state and phase. Its largest step is a thousandth of the hold, because nothing switches then and a held node moves with the microsecond time constants of leakage and of the 1 GOhm opens. The good cell must keep every state in both phases, or the run stops. A hold with the clock at its active level also reads an open latch, or a flip-flop whose clock is high, which the frames never read, so a defect that is wrong only then loses its state at the first read.
+A defect that is never wrong over the frames is then held. Each starting state is loaded as in the frames and held with the clock idle at 0 and at 1 for the stated time (`--retention`, default 10 us), and the outputs are read at a hundredth, a tenth and the whole of it. One deck per (defect, resistance) holds a copy of the cell for each state and phase. The loading and the first 2 ns of the hold run at the frame step, and the step then grows to a thousandth of the hold, because nothing switches then and a held node moves with the microsecond time constants of leakage and of the 1 GOhm opens. A source that drives nothing sets these steps with its corners, since ngspice lands a step on every corner. With the larger step from the start, three shorts of sg13g2_dfrbp_1 at 1 kOhm (Q to net8, net12 to net7 and net9 to clkpos) loaded the other state than a run at the frame step throughout, and their UDFM re-simulation read otherwise. The good cell must keep every state in both phases, or the run stops.
+
+A deck that ngspice stops runs again one hold a deck. A hold that still stops, as in a short that closes a ring of inverters through an open latch (Q to net6 of sg13g2_dfrbp_1 at 10 kOhm with CLK held high, 'Timestep too small' after about 140 ns), is reported with ngspice's reason and never judged. A defect with such a hold and no lost state is classed hold stopped, never never wrong. A hold with the clock at its active level also reads an open latch, or a flip-flop whose clock is high, which the frames never read, so a defect that is wrong only then loses its state at the first read.
 
 Each defect falls in one class, tested in this order:
 
@@ -133,6 +135,7 @@ Each defect falls in one class, tested in this order:
 | loading broken | some starting state was not reached after the loading; the findings give the outputs read there |
 | uncovered | the row is not empty and no pin fault covers it |
 | retention | the row is empty, and an output reads other than the held state at some read within the hold; the findings give the hold, the output and the first wrong read |
+| hold stopped | the row is empty, every hold that ran kept its state, and ngspice stopped some hold |
 | never wrong | the row is empty and every held state is kept |
 
 A covered row comes before a broken loading, because a pin fault's row is read over the same whole sequence with its own loading, so the stuck-at or transition test finds the defect whatever the loading did. The reached state is judged at the outputs, so a defect that holds Q_N at one rail and leaves Q right also misses a starting state. No entry over sequences needs a pattern pair, because each one is a transient with its own history.
