@@ -138,6 +138,8 @@ def _parser():
     qa.add_argument("--capture", type=capture_argument, default=10e-9,
                     help="time after the p2 edge at which a pattern pair is read (10ns)")
     qa.add_argument("--corner", default="typ", help="a corner, or corners separated by commas (typ,fast,slow)")
+    qa.add_argument("--pending", default=Path("signoff/pending"), type=Path,
+                    help="the pending list that must name every hold ngspice stopped")
     sequence_options(qa)
 
     bench = command("bench", "time bidex library and bidex qa afresh and from the cache")

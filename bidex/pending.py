@@ -15,6 +15,27 @@ CELL_KEY = re.compile(r"^[\w*]+:liberty:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/
 CORNER_KEY = re.compile(r"^[\w*]+:liberty:(?P<corner>\w+)/present$")
 
 
+HOLD_KEY = re.compile(r"^hold:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/(?P<defect>[^/\s]+)/(?P<resistance>[^/\s]+)$")
+
+
+def hold_key(cell, corner, defect, resistance):
+    return f"hold:{cell}/{corner}/{defect.replace(' ', '_')}/{resistance}"
+
+
+def hold_problems(stopped, built, rows):
+    """Holds that ngspice stopped without a pending row, and rows for holds of a cell, corner and resistance that
+    the run held and judged. stopped holds the keys of the stopped holds, built the (cell, corner, resistance)
+    triples that the run held."""
+    keys = {key for _, key, _ in rows}
+    problems = [f"{key}: ngspice stopped a hold of this defect, and the pending list has no row for it"
+                for key in sorted(stopped) if key not in keys]
+    for number, key, _ in rows:
+        match = HOLD_KEY.match(key)
+        if match and (match["cell"], match["corner"], match["resistance"]) in built and key not in stopped:
+            problems.append(f"pending line {number}: {key} names a hold that this run judged")
+    return problems
+
+
 def read_pending(path):
     path = Path(path)
     if not path.is_file():

@@ -16,6 +16,7 @@ from bidex.cellaware.sequences import CLASSES as SEQUENCE_CLASSES, resimulate_se
     retention_times, sequence_key, sequence_matrix_for, target_rows, time_text, write_sequence_matrix
 from bidex.cellaware.switch import claim_misses
 from bidex.cellaware.udfm import read_udfm, resimulate, resistance_name
+from bidex.pending import hold_key, hold_problems, read_pending
 from bidex.timing.library import written_by
 from bidex.timing.model import read_model
 from bidex.timing.sequential import is_sequential, sequential_cell
@@ -276,8 +277,8 @@ def retention_section(cell, matrix, vdd):
     stopped = [(resistance, row) for resistance in matrix.resistances for row in matrix.rows[resistance]
                if row.stopped]
     lines += ["", f"{sum(len(row.defects) for _, row in stopped)} defects have a hold that ngspice stopped even when "
-              f"run alone. Such a hold is not judged, so a defect whose other holds are kept is classed hold stopped, "
-              f"never never wrong."]
+              f"run alone. Such a hold is not judged, so a defect whose other holds are kept is classed hold stopped "
+              f"and not never wrong."]
     if stopped:
         lines += ["", "| defects | resistance | class | hold | ngspice |", "|---|---|---|---|---|"]
         lines += [f"| {' + '.join(row.defects)} | {resistance_text(resistance, matrix.model)} | {row.cls} | {hold} | "
@@ -539,7 +540,7 @@ def qa_corner(kit, args, corner, listed, pool, run):
         matrix = sequence_matrix_for(kit, cell, args.sequence_r_short or args.r_short, pool, corner.name,
                                      args.retention, args.read_wait)
         cost = spent(pool_figures(pool), before)
-        write_sequence_matrix(cell, matrix, args.build)
+        write_sequence_matrix(cell, matrix, args.build, corner.vdd)
         faults = read_udfm(matrices / f"{cell.name}.udfm").get(cell.name, {})
         checks = resimulate_sequences(kit, cell, corner, faults, defect_list(cell, r_short=matrix.resistances),
                                       matrix.resistances, pool)
@@ -598,6 +599,18 @@ def qa_command(kit, args):
     print(f"{Path(args.build) / 'qa'}: {len(listed)} cells at {len(corners)} corners in {time.time() - start:.0f} s; "
           f"{pool.summary()}", file=sys.stderr)
 
+    # HOLDS THAT NGSPICE STOPPED
+    stopped, built = set(), set()
+    for corner in corners:
+        for cell, matrix, _, _ in done[corner.name][1]:
+            for resistance in matrix.resistances:
+                built.add((cell.name, corner.name, resistance_name(resistance)))
+                stopped.update(hold_key(cell.name, corner.name, defect, resistance_name(resistance))
+                               for row in matrix.rows[resistance] if row.stopped for defect in row.defects)
+    problems = hold_problems(stopped, built, read_pending(args.pending))
+    for problem in problems:
+        print(f"bidex: {problem}", file=sys.stderr)
+
     wrong = []
     for corner in corners:
         results, sequential, _ = done[corner.name]
@@ -608,3 +621,5 @@ def qa_command(kit, args):
     if wrong:
         text = "; ".join(f"{name} {where} reads {check.read}" for name, where, check in wrong)
         raise BidexError(f"{len(wrong)} UDFM tests disagree with their re-simulation: {text}")
+    if problems:
+        raise BidexError(f"{len(problems)} disagreements between {args.pending} and the holds that ngspice stopped")

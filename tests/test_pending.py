@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from bidex.base.errors import BidexError
-from bidex.pending import library_arcs, pending_problems, read_left_out, read_pending
+from bidex.pending import hold_problems, library_arcs, pending_problems, read_left_out, read_pending
 
 ROOT = Path(__file__).resolve().parent.parent
 ACCURACY = re.compile(r"reference|median|held_out|heldout|playback|:arcs\b")
@@ -171,3 +171,27 @@ def test_a_row_for_a_clocked_arc_the_library_holds_fails_and_one_it_lacks_stands
                         "arc:sg13g2_dfrbp_1/typ/RESET_B-Q/clear   left out: +7.0 %")
     problems = pending_problems("typ", cells, [], rows, held)
     assert len(problems) == 1 and "CLK-Q/rising_edge names what the library holds" in problems[0]
+
+
+# HOLDS THAT NGSPICE STOPPED
+
+STOPPED = {"hold:sg13g2_dfrbp_1/typ/short_Q-net6/10k"}
+BUILT = {("sg13g2_dfrbp_1", "typ", "1k"), ("sg13g2_dfrbp_1", "typ", "10k")}
+
+
+def test_a_stopped_hold_with_its_row_agrees(tmp_path):
+    rows = pending_rows(tmp_path, "hold:sg13g2_dfrbp_1/typ/short_Q-net6/10k   ngspice stopped the CLK=1 holds")
+    assert hold_problems(STOPPED, BUILT, rows) == []
+
+
+def test_a_stopped_hold_without_a_row_fails(tmp_path):
+    rows = pending_rows(tmp_path, "hold:sg13g2_dfrbp_1/typ/short_Q-net6/1k   another resistance")
+    assert hold_problems(STOPPED, BUILT, rows) == [
+        "hold:sg13g2_dfrbp_1/typ/short_Q-net6/10k: ngspice stopped a hold of this defect, and the pending list has no "
+        "row for it", "pending line 2: hold:sg13g2_dfrbp_1/typ/short_Q-net6/1k names a hold that this run judged"]
+
+
+def test_a_row_for_a_hold_this_run_did_not_build_stands(tmp_path):
+    rows = pending_rows(tmp_path, "hold:sg13g2_dfrbp_1/fast/short_Q-net6/10k   stopped at fast",
+                        "hold:sg13g2_dlhq_1/typ/short_Q-Db/1k   another cell")
+    assert hold_problems(set(), BUILT, rows) == []

@@ -12,7 +12,7 @@ from bidex.cellaware.sequences import (FRAME, RETENTION, Hold, SequenceEntry, Se
                                        hold_frames, holds, parse_sequence, read_sequence_matrix, read_sequences,
                                        resimulate_sequences, retention_row, retention_times, sequence_faults,
                                        sequence_matrix, sequence_names, sequence_row, sequence_transitions,
-                                       sequence_udfm_text, sequences, slowed, run_each, stopped_reason,
+                                       sequence_udfm_text, sequences, slowed, run_each, stopped_reason, export_time,
                                        target_rows, udfm_frames)
 from bidex.cellaware.udfm import read_udfm
 from bidex.timing.sequential import sequential_cell
@@ -448,13 +448,15 @@ def made_up_matrix(flop):
     plain = SequenceRow(["short Q-net10"], frozenset({("0/11", "Q"), ("1/11", "Q")}), frozenset(), "uncovered")
     lost = SequenceRow(["open MP11"], frozenset(), frozenset(), "retention",
                        retained=frozenset({("1/CLK=0", "Q", 1e-6), ("1/CLK=0", "Q_N", 1e-5)}))
+    # Q drifts low by 1 us, and Q_N reads wrong only at 10 us, so the test is exported at 10 us
+    reads = [(1e-7, {"Q": 1.2, "Q_N": 0.0}), (1e-6, {"Q": 0.3, "Q_N": 0.5}), (1e-5, {"Q": 0.1, "Q_N": 1.1})]
     return SequenceMatrix(flop.name, data_inputs(flop), list(flop.outputs), (1e3,), good, {}, {}, [],
-                          {1e3: [dependent, plain, lost]})
+                          {1e3: [dependent, plain, lost]}, retention={"open MP11": {1e3: {"1/CLK=0": reads}}})
 
 
 def test_udfm_tests_mark_the_loading_the_cycles_and_the_hold(flop, tmp_path):
     path = tmp_path / "made_up.udfm"
-    path.write_text(sequence_udfm_text(flop, made_up_matrix(flop), "bidex_typ"))
+    path.write_text(sequence_udfm_text(flop, made_up_matrix(flop), "bidex_typ", 1.2))
     faults = read_udfm(path)[flop.name]
     assert list(faults) == ["open MP1 at 1k", "short Q-net10 at 1k", "open MP11 at 1k"]
 
@@ -470,21 +472,21 @@ def test_udfm_tests_mark_the_loading_the_cycles_and_the_hold(flop, tmp_path):
 
     [held] = faults["open MP11 at 1k"]
     assert held.load == {"CLK": "0010", "D": "1111", "RESET_B": "0111"} and held.conditions is None
-    assert held.hold == {"CLK": "0", "D": "1", "RESET_B": "1", "time": "1 us"}
+    assert held.hold == {"CLK": "0", "D": "1", "RESET_B": "1", "time": "10 us"}
     assert held.outputs == {"Q": "0", "Q_N": "1"}
     levels, hold_time = udfm_frames(flop, "open MP11 at 1k", held)
     assert frame_strings(flop, levels) == {"CLK": "00100", "D": "11111", "RESET_B": "01111"}
-    assert hold_time == pytest.approx(1e-6)
+    assert hold_time == pytest.approx(1e-5)
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace('"time" : "1 us"; }', '}', 1), "hold time '' is not a positive time"),
+    (lambda text: text.replace('"time" : "10 us"; }', '}', 1), "hold time '' is not a positive time"),
     (lambda text: text.replace('"CLK" : 0; "D" : 1;', '"CLK" : 0;', 1), "not a level of every input"),
     (lambda text: text.replace('"load" : 4;', '"load" : 5;', 1), "gives cycles"),
 ])
 def test_a_garbled_sequential_udfm_test_fails(kit, flop, tmp_path, change, message):
     path = tmp_path / "garbled.udfm"
-    path.write_text(change(sequence_udfm_text(flop, made_up_matrix(flop), "bidex_typ")))
+    path.write_text(change(sequence_udfm_text(flop, made_up_matrix(flop), "bidex_typ", 1.2)))
     faults = read_udfm(path)[flop.name]
     defects = defect_list(flop, r_short=(1e3,))
     with pytest.raises(BidexError, match=message):
@@ -493,7 +495,7 @@ def test_a_garbled_sequential_udfm_test_fails(kit, flop, tmp_path, change, messa
 
 def test_a_test_with_neither_conditions_nor_hold_fails(flop, tmp_path):
     path = tmp_path / "bare.udfm"
-    text = sequence_udfm_text(flop, made_up_matrix(flop), "bidex_typ")
+    text = sequence_udfm_text(flop, made_up_matrix(flop), "bidex_typ", 1.2)
     start = text.index("          Conditions {")
     path.write_text(text[:start] + text[text.index("\n", start) + 1:])
     with pytest.raises(BidexError, match="where Conditions or Hold was expected"):
@@ -573,3 +575,13 @@ def test_a_failure_that_names_no_deck_of_the_batch_stops():
 
     with pytest.raises(DeckError, match="not safe"):
         run_each(OtherPool(), [Deck("a", "")])
+
+
+def test_a_lost_hold_is_exported_at_the_latest_read_where_every_lost_output_is_wrong(flop):
+    hold = Hold(1, 0)
+    reads = [(1e-7, {"Q": 0.2, "Q_N": 0.1}), (1e-6, {"Q": 0.3, "Q_N": 0.9}), (1e-5, {"Q": 0.8, "Q_N": 1.0})]
+    assert export_time(flop, reads, hold, ["Q"], 1.2) == 1e-6
+    assert export_time(flop, reads, hold, ["Q", "Q_N"], 1.2) == 1e-6
+    assert export_time(flop, reads[:1], hold, ["Q"], 1.2) == 1e-7
+    with pytest.raises(BidexError, match="no read at which Q, Q_N all read wrong"):
+        export_time(flop, reads[2:], hold, ["Q", "Q_N"], 1.2)

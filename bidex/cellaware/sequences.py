@@ -926,7 +926,19 @@ def read_text(cell):
     return f"{time_text(FRAME - EDGE_DELAY)} after {cell.clock} falls"
 
 
-def sequence_tests(cell, matrix, row):
+def export_time(cell, reads, hold, outputs, vdd):
+    """The read at which a lost hold is exported: the latest at which every lost output reads wrong. A read at the
+    end of a drift through the threshold gives the same value at any step, where one on its way can change with
+    the step of the run that repeats it."""
+    wrong = [at for at, volts in reads if all((1 if volts[output] >= vdd / 2 else 0) != cell.output_value(output, hold.start)
+                                              for output in outputs)]
+    if not wrong:
+        raise BidexError(f"cell {cell.name}: hold {hold.text(cell)} has no read at which {', '.join(outputs)} all "
+                         f"read wrong")
+    return max(wrong)
+
+
+def sequence_tests(cell, matrix, row, resistance, vdd):
     """The UDFM tests of a target row, as lines."""
     lines = []
     if row.cls == "retention":
@@ -941,7 +953,8 @@ def sequence_tests(cell, matrix, row):
             observed = " ".join(f'"{output}" : {1 - cell.output_value(output, hold.start)};'
                                 for output in cell.outputs if output in found)
             held = " ".join(f'"{pin}" : {level};' for pin, level in levels[-1].items())
-            at = time_text(min(found.values()))
+            reads = matrix.retention[row.defects[0]][resistance][hold.text(cell)]
+            at = time_text(export_time(cell, reads, hold, sorted(found), vdd))
             lines += ["        Test {", f"          StaticFault {{ {observed} }}",
                       f"          Load {{ {pin_strings(cell, levels[:-1])} }}",
                       f'          Hold {{ {held} "time" : "{at}"; }}',
@@ -963,7 +976,7 @@ def sequence_tests(cell, matrix, row):
     return lines
 
 
-def sequence_udfm_text(cell, matrix, library):
+def sequence_udfm_text(cell, matrix, library, vdd):
     lines = ["UDFM {", "  Version : 1;", "  Properties {", f'    "library-name" : "{library}";',
              f'    "create-by" : "bidex {__version__}";',
              f'    "resistances" : "{", ".join(resistance_name(r) for r in matrix.resistances)}";',
@@ -973,7 +986,7 @@ def sequence_udfm_text(cell, matrix, library):
     for resistance in matrix.resistances:
         for row in target_rows(matrix, resistance):
             lines.append(f'      Fault ("{" + ".join(row.defects)} at {resistance_name(resistance)}") {{')
-            lines += sequence_tests(cell, matrix, row)
+            lines += sequence_tests(cell, matrix, row, resistance, vdd)
             lines.append("      }")
     lines += ["    }", "  }", "}"]
     return "\n".join(lines) + "\n"
@@ -1087,12 +1100,12 @@ def wait_time(text):
     return stated_time(text, "read wait", WAIT_LIMIT, "100 ns")
 
 
-def write_sequence_matrix(cell, matrix, build):
+def write_sequence_matrix(cell, matrix, build, vdd):
     folder = Path(build) / "matrix" / matrix.corner
     text = format_sequence_matrix(cell, matrix)
     write_atomic(folder / f"{cell.name}.txt", text)
     write_atomic(folder / f"{cell.name}.json", json.dumps(matrix.to_json(), indent=1) + "\n")
-    write_atomic(folder / f"{cell.name}.udfm", sequence_udfm_text(cell, matrix, f"bidex_{matrix.corner}"))
+    write_atomic(folder / f"{cell.name}.udfm", sequence_udfm_text(cell, matrix, f"bidex_{matrix.corner}", vdd))
     return text
 
 
@@ -1107,6 +1120,6 @@ def matrix_command(kit, args):
     cell = sequential_cell(kit, args.cell, corner)
     matrix = sequence_matrix_for(kit, cell, args.r_short, Pool(kit, args.build, args.jobs), corner, args.retention,
                                  args.read_wait)
-    sys.stdout.write(write_sequence_matrix(cell, matrix, args.build))
+    sys.stdout.write(write_sequence_matrix(cell, matrix, args.build, kit.corner(corner).vdd))
     print(f"bidex: {cell.name}: matrix over sequences written to {Path(args.build) / 'matrix' / corner}",
           file=sys.stderr)

@@ -34,7 +34,7 @@ The commands themselves are:
 | `bidex matrix CELL [--r-short 1k,10k] [--model spice\|linear] [--capture 10ns] [--corner typ] [--retention 10us] [--read-wait 5ns]` | `build/matrix/CORNER/CELL.txt` and `CELL.json`, and `CELL.udfm` with the SPICE model; a sequential cell gets its matrix over sequences, with its held states and the reads after the wait (`doc/sequential.md`) |
 | `bidex ecsm CELL --corner typ [--constraints whole\|corners]` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
 | `bidex library cells.txt --corner typ [--constraints whole\|corners]` | `build/lib/CORNER/bidex_CORNER.lib` with its held-out report and left-out list; a cell with an `ff` or `latch` group in the shipped Liberty is characterised as a sequential cell (`doc/sequential.md`) |
-| `bidex qa CELLS.txt --ref shipped [--delay-margin 10%] [--capture 10ns] [--corner typ,fast,slow] [--sequence-r-short 1k] [--retention 10us] [--read-wait 5ns]` | `build/qa/CORNER/CELL.md`, `CELL_hist.png` and `summary.md` at each corner, with the matrices and UDFM files of every cell; it needs the cell models of a `bidex library` run on the same cells at each corner |
+| `bidex qa CELLS.txt --ref shipped [--delay-margin 10%] [--capture 10ns] [--corner typ,fast,slow] [--sequence-r-short 1k] [--retention 10us] [--read-wait 5ns] [--pending signoff/pending]` | `build/qa/CORNER/CELL.md`, `CELL_hist.png` and `summary.md` at each corner, with the matrices and UDFM files of every cell; it needs the cell models of a `bidex library` run on the same cells at each corner |
 | `bidex paths LIB --corner typ --chains sta/chain_sample.v [sta/chain_release.v] [sta/register_path.v]` | `build/paths/CORNER/report.md`, each chain's arrival in OpenSTA against ngspice, within 10 %; a chain between two flip-flops is timed from the clock edge, with OpenSTA's setup check beside it |
 | `bidex map LIB --corner typ` | `build/synth/CORNER/DESIGN/DESIGN_mapped.v` and `build/synth/CORNER/report.md`: the comparator and the counter of `synth/` mapped onto the library with `dfflibmap` and `abc`, the comparator proved equal to its RTL by SAT and the counter by temporal induction, whose depth the report gives |
 | `bidex bench cells.txt` | `doc/benchmark.md`, the times of `bidex library` and `bidex qa` afresh and from the cache; `make bench` runs it, alone on the machine |

@@ -124,7 +124,7 @@ Pin transition faults (slow to rise, slow to fall) of every input and output run
 
 A defect that is never wrong over the frames is then held. Each starting state is loaded as in the frames and held with the clock idle at 0 and at 1 for the stated time (`--retention`, default 10 us), and the outputs are read at a hundredth, a tenth and the whole of it. One deck per (defect, resistance) holds a copy of the cell for each state and phase. The loading and the first 2 ns of the hold run at the frame step, and the step then grows to a thousandth of the hold, because nothing switches then and a held node moves with the microsecond time constants of leakage and of the 1 GOhm opens. A source that drives nothing sets these steps with its corners, since ngspice lands a step on every corner. With the larger step from the start, three shorts of sg13g2_dfrbp_1 at 1 kOhm (Q to net8, net12 to net7 and net9 to clkpos) loaded the other state than a run at the frame step throughout, and their UDFM re-simulation read otherwise. The good cell must keep every state in both phases, or the run stops.
 
-A deck that ngspice stops runs again one hold a deck. A hold that still stops, as in a short that closes a ring of inverters through an open latch (Q to net6 of sg13g2_dfrbp_1 at 10 kOhm with CLK held high, 'Timestep too small' after about 140 ns), is reported with ngspice's reason and never judged. A defect with such a hold and no lost state is classed hold stopped, never never wrong. A hold with the clock at its active level also reads an open latch, or a flip-flop whose clock is high, which the frames never read, so a defect that is wrong only then loses its state at the first read.
+A deck that ngspice stops runs again one hold a deck. A hold that still stops, as in a short that closes a ring of inverters through an open latch (Q to net6 of sg13g2_dfrbp_1 at 10 kOhm with CLK held high, 'Timestep too small' at 204 ns and 22 ns in the release run of 551bfdf), is reported with ngspice's reason and never judged. A defect with such a hold and no lost state is classed hold stopped and not never wrong. Each such defect stands in `signoff/pending` under `hold:CELL/CORNER/DEFECT/R`, and `bidex qa` fails when a stopped hold has no row there, or when a row names a defect whose holds the run held and judged at that cell, corner and resistance. A hold with the clock at its active level also reads an open latch, or a flip-flop whose clock is high, which the frames never read, so a defect that is wrong only then loses its state at the first read.
 
 Each defect falls in one class, tested in this order:
 
@@ -154,7 +154,7 @@ The switch-level labels are evaluated frame by frame, and a net that reaches no 
 - A test whose wrong outputs depend on the starting state, or whose loading broke, rests on what the loading left on the cell's nets. It is written as the combinational pair targets are, with both cycles in `Conditions` and the frames of each in a `Cycles` group.
 - A lost held state gives its loading in `Load` and the levels and time of the hold in `Hold`.
 
-Each test is run again in a deck of its own with a single copy of the cell, and `bidex qa` fails when one reads otherwise.
+Each test is run again in a deck of its own with a single copy of the cell, and `bidex qa` fails when one reads otherwise. A lost hold is exported at the latest read at which every lost output reads wrong, most often the end of the hold. A read taken while an output still drifts through the threshold gave another value when the single copy ran with a finer step (the short from net8 to clkpos at slow, read at 100 ns), while a read at the end of the drift does not depend on the step.
 
 ## Figures
 
