@@ -175,20 +175,29 @@ The reports in `doc/runs/` were written again from the cache at commit fd7c6c9, 
 
 ### Defect matrices over sequences
 
-The counts come from `bidex qa cells.txt --jobs 6` at commit 773abeb on 2026-12-23, whose matrices of the two sequential cells were served from the cache of the same code at 1837c46. The deck count and ngspice time of sg13g2_dfrbp_1 come from the clean-clone CI run of 1837c46 on two cores, where its matrix ran afresh.
+The counts come from `make release` at commit 5427387, whose matrices over sequences were served from the cache of the same decks run at 551bfdf and d158878 on six workers. Each row gives the defects per class at one resistance and corner.
 
-| cell | resistance | covered | loading broken | uncovered | never wrong | marginal entries | UDFM outputs reading their value again |
-|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 1 kOhm | 126 | 0 | 25 | 87 | 242 | 96 of 96 |
-| sg13g2_dfrbp_1 | 10 kOhm | 47 | 1 | 17 | 173 | 114 | 96 of 96 |
-| sg13g2_dlhq_1 | 1 kOhm | 44 | 2 | 13 | 42 | 20 | 25 of 25 |
-| sg13g2_dlhq_1 | 10 kOhm | 15 | 0 | 8 | 78 | 12 | 25 of 25 |
+| cell | corner | resistance | covered | transition covered | loading broken | uncovered | retention | hold stopped | never wrong |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | typ | 1 kOhm | 126 | 24 | 0 | 1 | 15 | 0 | 72 |
+| sg13g2_dfrbp_1 | typ | 10 kOhm | 47 | 16 | 1 | 1 | 4 | 1 | 168 |
+| sg13g2_dfrbp_1 | fast | 1 kOhm | 132 | 15 | 0 | 1 | 9 | 0 | 81 |
+| sg13g2_dfrbp_1 | fast | 10 kOhm | 38 | 12 | 0 | 0 | 5 | 0 | 183 |
+| sg13g2_dfrbp_1 | slow | 1 kOhm | 121 | 24 | 0 | 1 | 25 | 1 | 66 |
+| sg13g2_dfrbp_1 | slow | 10 kOhm | 61 | 24 | 1 | 0 | 31 | 1 | 120 |
+| sg13g2_dlhq_1 | typ | 1 kOhm | 44 | 13 | 2 | 0 | 4 | 0 | 38 |
+| sg13g2_dlhq_1 | typ | 10 kOhm | 15 | 8 | 0 | 0 | 2 | 0 | 76 |
+| sg13g2_dlhq_1 | fast | 1 kOhm | 45 | 12 | 1 | 0 | 1 | 0 | 42 |
+| sg13g2_dlhq_1 | fast | 10 kOhm | 13 | 9 | 0 | 0 | 0 | 0 | 79 |
+| sg13g2_dlhq_1 | slow | 1 kOhm | 44 | 11 | 1 | 0 | 9 | 0 | 36 |
+| sg13g2_dlhq_1 | slow | 10 kOhm | 15 | 8 | 1 | 0 | 8 | 0 | 69 |
 
-- The matrix of sg13g2_dfrbp_1 is 409 decks, one for the good cell, 68 for opens and stuck-on devices and 340 for the 170 shorts at two resistances. They took 940 s of ngspice time on two workers.
-- The open of MP1 of sg13g2_dfrbp_1 reads wrong at 1/01 alone, on Q and Q_N, at both resistances, as `tests/cases/dfrbp_open_mp1.toml` states. Seven more opens and stuck-on devices and several shorts share that row at 1 kOhm.
-- The opens of MN16 and MP15 make Q hold a stored 1 where 0 should be captured (rows at 1/00, 1/01 and 1/10 on Q alone), the output-stage form of the same memory effect.
-- The one broken loading of sg13g2_dfrbp_1 is the short from net12 to net2 at 10 kOhm, which leaves both outputs at 0 after loading 0. The latch's short from Q to qint and from GATE_B to VDD at 1 kOhm invert the loaded value.
-- Every switch-level label that is good or wrong agrees with ngspice. Of the 7,616 labels of sg13g2_dfrbp_1, 3,668 are X, and of the latch's 808, 482 are X. The switch model starts every net at X, and the latch has no clear to set them.
+- At typ and 1 kOhm, 24 of the 25 defects of sg13g2_dfrbp_1 that no stuck-at fault covers hold the row of a pin transition fault, and so do all 13 of the latch. The one left uncovered is the short from Q to net10, row {1/11} on both outputs. Its right read at 0/11 is marginal, with Q at 0.862 V and net6 inside the band.
+- The open of MP1 of sg13g2_dfrbp_1 reads wrong at 1/01 alone, on Q and Q_N, at both resistances, the row of D slow to fall, as `tests/cases/dfrbp_open_mp1.toml` states. The open of MP11 keeps every held state, as `tests/cases/dfrbp_open_mp11_hold.toml` states.
+- The holds of a flip-flop with CLK high, and of the latch with GATE high, read the outputs with the slave or the latch open, which the frames never do. Of the 15 defects of sg13g2_dfrbp_1 in the retention class at typ and 1 kOhm, 6 lose a state only in those holds. Other lost states drift over the hold, as in the latch's short from GATE_B to net9 at typ and 1 kOhm, whose Q rises past the threshold only at the 10 us read.
+- The feedback and transmission-gate opens keep every state for the whole 10 us. An open is a 1 GOhm resistor in series with the drain, so the feedback it sits in still passes about a nanoampere and holds its node against the picoamperes that the opposing off devices leak.
+- The matrix over sequences of sg13g2_dfrbp_1 is 409 decks at each corner, at both resistances. They took 1,096 s of ngspice at typ (d158878), 1,046 s at fast and 1,109 s at slow (551bfdf). The holds of the defects never wrong over the frames added 228, 245 and 217 decks at typ, fast and slow, with 778 s, 814 s and 776 s of ngspice, the single-hold runs after a stopped deck included. The latch's 167 decks took 106 s to 140 s at each corner, and its 103 to 106 hold decks 177 s to 204 s.
+- Every switch-level label that is good or wrong agrees with ngspice. The switch model starts every net at X, and the latch has no clear to set them, so most of the latch's labels are X.
 
 ## Not built yet
 
