@@ -247,4 +247,4 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
 CI time on two cores
 --------------------
 
-N1 and N5 are covered by the CI sample and its measured time. ``.ci/run`` on a clean clone of commit 5d54369, pinned to two cores with ``taskset -c 6,7``, with CI=true and an empty HOME, passed on 2026-12-22 in 688 s: about 24 s of set-up, 95 s of tests, 505 s for the library of ``cells_ci.txt``, 15 s for its matrices and findings, and 49 s for ``signoff run signoff/bidex_ci.toml``, which gave SIGNOFF PASS. With the defect timing, the timed paths and the mapping added, ``.ci/run`` on a clean clone of commit 6773fef, run the same way, passed in 1,325 s: about 23 s of set-up, 197 s of tests, 589 s for the sample library, 457 s for ``bidex qa`` of the sample (matrices, UDFM re-simulation, defect timing and the comparison with the shipped tables), 3 s for the timed paths, about 3 s for the mapping and 52 s for signoff, which gave SIGNOFF PASS. A release run used the other six cores at the same time. With sg13g2_dfrbp_1 in the sample, ``.ci/run`` on a clean clone of commit b1fc886, run the same way, passed in 2,298 s: about 21 s of set-up, 174 s of tests, 1,647 s for the sample library with the flop's arcs, leakage, hidden edges and 30 constraint searches, 382 s for ``bidex qa``, 4 s for the timed paths and 65 s for signoff, which gave SIGNOFF PASS. The release run of the same commit used the other six cores at the same time. With the register path and the mapped counter added, ``.ci/run`` on a clean clone of commit fd7c6c9, run the same way, passed in 2,288 s: about 26 s of set-up, 183 s of tests, 1,591 s for the sample library, 407 s for ``bidex qa``, 7 s for the three timed paths and about 5 s for the two mappings and ``bidex pending``, and 69 s for signoff, which gave SIGNOFF PASS. Only a few runs served from the cache used other cores, during its set-up.
+N1 and N5 are covered by the CI sample and its measured time. ``.ci/run`` on a clean clone of commit 5d54369, pinned to two cores with ``taskset -c 6,7``, with CI=true and an empty HOME, passed on 2026-12-22 in 688 s: about 24 s of set-up, 95 s of tests, 505 s for the library of ``cells_ci.txt``, 15 s for its matrices and findings, and 49 s for ``signoff run signoff/bidex_ci.toml``, which gave SIGNOFF PASS. With the defect timing, the timed paths and the mapping added, ``.ci/run`` on a clean clone of commit 6773fef, run the same way, passed in 1,325 s: about 23 s of set-up, 197 s of tests, 589 s for the sample library, 457 s for ``bidex qa`` of the sample (matrices, UDFM re-simulation, defect timing and the comparison with the shipped tables), 3 s for the timed paths, about 3 s for the mapping and 52 s for signoff, which gave SIGNOFF PASS. A release run used the other six cores at the same time. With sg13g2_dfrbp_1 in the sample, ``.ci/run`` on a clean clone of commit b1fc886, run the same way, passed in 2,298 s: about 21 s of set-up, 174 s of tests, 1,647 s for the sample library with the flop's arcs, leakage, hidden edges and 30 constraint searches, 382 s for ``bidex qa``, 4 s for the timed paths and 65 s for signoff, which gave SIGNOFF PASS. The release run of the same commit used the other six cores at the same time. With the register path and the mapped counter added, ``.ci/run`` on a clean clone of commit fd7c6c9, run the same way, passed in 2,288 s: about 26 s of set-up, 183 s of tests, 1,591 s for the sample library, 407 s for ``bidex qa``, 7 s for the three timed paths and about 5 s for the two mappings and ``bidex pending``, and 69 s for signoff, which gave SIGNOFF PASS. Only a few runs served from the cache used other cores, during its set-up. With the repair of Q6 to Q17 and the package in folders, ``.ci/run`` on a clean clone of commit 58e48a6, run the same way while a release run used the other six cores, passed in 2,949 s: 363 s of tests, 1,643 s for the sample library, 691 s for ``bidex qa``, 6 s for the timed paths, 94 s for signoff (SIGNOFF PASS), 90 s for the libraries of the corner sample, 30 s for its findings and 2 s for its signoff (SIGNOFF PASS).
