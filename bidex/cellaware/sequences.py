@@ -426,6 +426,14 @@ def pacing(until, largest):
     return " ".join(f"{exact_number(_time(value))} 0" for value in times)
 
 
+def pacing_lines(begin, largest):
+    return [f"vpace pace 0 pwl({pacing(begin + HOLD_SETTLE, largest)})", "rpace pace 0 1meg"]
+
+
+def read_value(voltage, vdd):
+    return 1 if voltage >= vdd / 2 else 0
+
+
 def retention_deck(kit, cell, corner, defect, resistance, load, hold_time, chosen=None):
     """One transient deck per defect and resistance, a copy of the cell per starting state and clock phase,
     each output read at fixed shares of the hold."""
@@ -441,7 +449,7 @@ def retention_deck(kit, cell, corner, defect, resistance, load, hold_time, chose
             measures += [f"meas tran r_{copy}_{read}_{output} find v({output}_{copy}) at={exact_number(_time(begin + at))}"
                          for output in cell.outputs]
     largest = max(STEP, hold_time / RETENTION_STEPS)
-    lines += [f"vpace pace 0 pwl({pacing(begin + HOLD_SETTLE, largest)})", "rpace pace 0 1meg"]
+    lines += pacing_lines(begin, largest)
     return deck_text(kit, cell, corner, defect, resistance, "sequence_retention.sp", lines, largest,
                      begin + hold_time + SETTLE, measures, retention_names(cell, chosen))
 
@@ -494,7 +502,7 @@ def retention_row(reads, cell, vdd, hold_time):
         for output in cell.outputs:
             expected = cell.output_value(output, hold.start)
             wrong = [at for at, volts in reads[hold.text(cell)]
-                     if at <= hold_time and (1 if volts[output] >= vdd / 2 else 0) != expected]
+                     if at <= hold_time and read_value(volts[output], vdd) != expected]
             if wrong:
                 row.add((hold.text(cell), output, min(wrong)))
     return frozenset(row)
@@ -542,11 +550,11 @@ def read_sequences(text, cell, vdd, labels, where):
         nets = {net: volt for net, volt in volts.items() if net not in cell.outputs}
         waited = {output: values[f"w_{copy}_{output}".lower()] for output in cell.outputs}
         entries[sequence.text] = {
-            output: SequenceEntry(labels[(sequence.text, output)], 1 if volts[output] >= vdd / 2 else 0,
+            output: SequenceEntry(labels[(sequence.text, output)], read_value(volts[output], vdd),
                                   volts[output], nets, marginal, waited[output],
-                                  1 if waited[output] >= vdd / 2 else 0)
+                                  read_value(waited[output], vdd))
             for output in cell.outputs}
-        loading[sequence.text] = {output: 1 if values[f"l_{copy}_{output}".lower()] >= vdd / 2 else 0
+        loading[sequence.text] = {output: read_value(values[f"l_{copy}_{output}".lower()], vdd)
                                   for output in cell.outputs}
     return entries, loading
 
@@ -930,8 +938,8 @@ def export_time(cell, reads, hold, outputs, vdd):
     """The read at which a lost hold is exported: the latest at which every lost output reads wrong. A read at the
     end of a drift through the threshold gives the same value at any step, where one on its way can change with
     the step of the run that repeats it."""
-    wrong = [at for at, volts in reads if all((1 if volts[output] >= vdd / 2 else 0) != cell.output_value(output, hold.start)
-                                              for output in outputs)]
+    wrong = [at for at, volts in reads
+             if all(read_value(volts[output], vdd) != cell.output_value(output, hold.start) for output in outputs)]
     if not wrong:
         raise BidexError(f"cell {cell.name}: hold {hold.text(cell)} has no read at which {', '.join(outputs)} all "
                          f"read wrong")
@@ -1019,7 +1027,7 @@ def sequence_check_deck(kit, cell, corner, defect, resistance, levels, load, hol
     sources = [f"v{pin} {pin} 0 pwl({pwl(levels, pin, vdd)})" for pin in cell.inputs]
     if hold_time is not None:
         begin = (len(levels) - 1) * FRAME
-        sources += [f"vpace pace 0 pwl({pacing(begin + HOLD_SETTLE, largest)})", "rpace pace 0 1meg"]
+        sources += pacing_lines(begin, largest)
     loads = [f"c{output} {output} 0 {exact_number(load)}p" for output in cell.outputs]
     measures = [f"meas tran v_{output} find v({output}) at={exact_number(_time(final))}" for output in cell.outputs]
     devices = [line.replace("{rshort}", exact_number(resistance)) for line in defective_lines(cell, defect)]
@@ -1080,7 +1088,7 @@ def resimulate_sequences(kit, cell, corner, faults, defects, resistances, pool):
         for output, stated in outputs.items():
             voltage = values[f"v_{output}".lower()]
             checks.append(SequenceCheck(name, defect_name, shown, output, int(stated), voltage,
-                                        1 if voltage >= corner.vdd / 2 else 0))
+                                        read_value(voltage, corner.vdd)))
     return checks
 
 
