@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), and the repair that followed the release run of the corners (Q6 to Q17). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
+This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), the repair that followed the release run of the corners (Q6 to Q17), and the review of the other sequential cells and their cost (M2 and M6 so far). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,16 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - ``bidex pending`` decided twice whether a corner was left out whole, in ``pending_problems`` and in ``pending_command``.
      - ``pending_command`` decides it once and passes no library for such a corner, and ``pending_problems`` reads that.
      - ``tests/test_corners.py`` and ``tests/test_pending.py`` (a corner left out whole, a row for a corner that was written)
+   * - M2
+     - high
+     - A constraint search narrowed to ten transients leaves no run at +2 ns, where the reach rule takes its reference delay. For sg13g2_dfrbp_1 at slow the delay is 278.70 ps there and 287.77 ps at +250 ps, so the narrowed bracket's top as reference writes a setup 10.7 ps short.
+     - Every search runs its anchor end first, the bracket's safe end at +2 ns for the reach rule, and takes the reference delay and the settling time there. Only then does it run the aligned sub-bracket, whose ends are midpoints of the whole search, and a sub-bracket whose ends agree falls back to the whole bracket.
+     - ``tests/test_constraints.py`` (a boundary just under a sub-bracket's top against the whole search, the reference from the safe end, the fallback)
+   * - M6
+     - low
+     - The plan's cost of the fourteen sequential cells could not be reproduced; counting the side-state searches gives about 104,000 s of constraint decks alone.
+     - The plan gives 60,000 s to 100,000 s at one corner, and each issue states the ngspice time it measured per cell.
+     - ``doc/sequential.md`` (section "Cost"), with the times of the release run of the three new flip-flops
 
 
 CI time on two cores

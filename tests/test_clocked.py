@@ -1,8 +1,13 @@
+import re
+
 import pytest
 from liberty.parser import parse_liberty
 
-from bidex.timing.clocked import (ClockedArc, ClockedModel, arc_end_state, arc_event, constraint_points,
-                                  hidden_toggles, leakage_states, leakage_when, shipped_arcs, state_json)
+from bidex.base.errors import DeckError, MeasureError
+from bidex.base.pool import Deck, Pool
+from bidex.timing.clocked import (ClockedArc, ClockedDecks, ClockedModel, arc_end_state, arc_event, arc_start_state,
+                                  constraint_points, hidden_toggles, leakage_states, leakage_when, read_arc_runs,
+                                  read_states, shipped_arcs, started_event, state_deck, state_json)
 from bidex.timing.liberty import liberty_text
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, Run
 from bidex.timing.sequential import sequential_cell
@@ -161,3 +166,55 @@ def test_a_latch_data_arc_starts_open_with_the_opposite_value(latch, edge, new):
     assert input_edge == edge
     assert waves.corners["GATE"][-1][1] == 1 and len(waves.corners["GATE"]) == 3
     assert waves.corners["D"][0][1] == 1 - new and waves.corners["D"][-1][1] == new
+
+
+# START STATE
+
+@pytest.mark.parametrize("output, edge, stored, data", [("Q", "rise", 0, 1), ("Q_N", "rise", 1, 0)])
+def test_a_clock_arc_starts_with_the_opposite_value_stored_and_the_new_data_set(flop, output, edge, stored, data):
+    arc = ClockedArc(output, "CLK", "rising_edge", "non_unate", ("rise", "fall"))
+    assert arc_start_state(flop, arc, edge) == ({"CLK": 0, "D": data, "RESET_B": 1}, stored)
+    waves, input_edge = started_event(flop, arc, edge, 0.0966, 1.2)
+    assert input_edge == "rise" and waves.corners["D"] == [("0", data)] and waves.corners["CLK"][-1][1] == 1
+
+
+def test_a_clear_arc_starts_in_its_side_state(flop):
+    arc = ClockedArc("Q", "RESET_B", "clear", "positive_unate", ("fall",), (("CLK", 1), ("D", 0)))
+    assert arc_start_state(flop, arc, "fall") == ({"CLK": 1, "D": 0, "RESET_B": 1}, 1)
+
+
+def run_start_deck(kit, flop, tmp_path, stored_voltages_of):
+    """A CLK to Q rise run whose .nodeset comes from the loading transient of the given stored value."""
+    corner = kit.corner("typ")
+    text, states, nets = state_deck(kit, flop, corner)
+    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
+    voltages = read_states(pool.run([Deck("states", text)])[0], flop, states, nets, 1.2)
+    by_state = {leakage_when(flop, *state): values for state, values in zip(states, voltages)}
+    arc = ClockedArc("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall"))
+    inputs, _ = arc_start_state(flop, arc, "rise")
+    deck = ClockedDecks(kit, flop, corner).arc_deck(arc, "rise", [(0.0966, 0.0234)],
+                                                    by_state[leakage_when(flop, inputs, stored_voltages_of)])
+    return arc, pool.run([Deck(f"start{stored_voltages_of}", deck)])[0]
+
+
+def test_the_run_from_its_nodeset_state_reaches_the_captured_value(kit, flop, tmp_path):
+    arc, text = run_start_deck(kit, flop, tmp_path, 0)
+    runs = read_arc_runs(text, flop, arc, "rise", [(0.0966, 0.0234)], 1.2)
+    run, values = runs[(0.0966, 0.0234, "rise")]
+    assert values["v_output_start"] < 0.01 and 0.1 < run.delay < 0.3
+    assert values["t_end"] > values["t_98"] + 0.1e-9 - 1e-12
+
+    # An output that starts just past a tenth of the swing from its rail fails the read.
+    for level, holds in (("1.19e-01", True), ("1.21e-01", False)):
+        started = re.sub(r"(v_output_start = )\S+", rf"\g<1>{level}", text)
+        if holds:
+            read_arc_runs(started, flop, arc, "rise", [(0.0966, 0.0234)], 1.2)
+            continue
+        with pytest.raises(MeasureError, match="did not hold the start state"):
+            read_arc_runs(started, flop, arc, "rise", [(0.0966, 0.0234)], 1.2)
+
+
+def test_a_nodeset_that_does_not_give_the_start_state_fails(kit, flop, tmp_path):
+    # The loading transient of Q = 1 holds Q high with CLK low, so the captured 1 never moves the output.
+    with pytest.raises(DeckError, match="meas tran t_02 when v\\(q\\)=0.024 rise=1"):
+        run_start_deck(kit, flop, tmp_path, 1)

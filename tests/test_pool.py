@@ -304,3 +304,12 @@ def test_the_summary_counts_only_decks_that_ran(kit, build):
     pool.run([Deck("summary", inverter("summary"))])
     assert pool.summary().startswith("1 decks run and 1 from the cache, ngspice ")
     assert pool.summary().endswith("on 1 workers, 1 model loads, 1 analyses")
+
+
+def test_a_paused_analysis_is_no_failure_but_a_lone_doanalyses_line_is():
+    paused = "1 : condition met: stop  when time > 1.2e-09\ndoAnalyses: Too many iterations without convergence\n"
+    assert error_excerpt(paused) == []
+    assert error_excerpt("2 : condition met: stop  when time > 1e-9\n\ndoAnalyses: pause requested\n") == []
+    lone = "tran simulation interrupted\ndoAnalyses: Too many iterations without convergence\n"
+    assert error_excerpt(lone)[0].startswith("doAnalyses")
+    assert error_excerpt("doAnalyses: TRAN:  Timestep too small\n") == ["doAnalyses: TRAN:  Timestep too small"]

@@ -7,9 +7,12 @@ import pytest
 from bidex.base.decks import check_blocks, time_step
 from bidex.base.pool import Deck, Pool
 from bidex.timing.arcs import hidden_toggles, pin_arcs
+from bidex.timing.clocked import ClockedArc, ClockedDecks, arc_start_state, read_arc_runs, read_states, state_deck
+from bidex.timing.constraints import ConstraintPoint, Search, constraint_deck, read_steps, search_result, whole_bracket
 from bidex.timing.ecsm import (CONVERGENCE_REFINEMENT, INPUT_POWER_SETTLE, ArcDecks, RunPoint, converged,
                                input_power_deck, input_power_names, internal_energy, leakage_deck, leakage_names,
                                read_input_power, read_leakage, read_runs, run_names)
+from bidex.timing.sequential import sequential_cell
 
 SLEW = 0.0966
 LOAD = 0.0234
@@ -301,3 +304,58 @@ def test_the_step_rule_holds_the_convergence_bound_where_slew_over_ten_does_not(
         key = (slew, load, edge)
         assert converged(rule[key].transition, rule_fine[key].transition)
         assert converged(rule[key].delay, rule_fine[key].delay)
+
+
+# SEQUENTIAL CELLS
+
+def flop_deck(clock_at, data_at, ramp, load, stop):
+    """sg13g2_dfrbp_2 cleared by a RESET_B pulse, then D rising and CLK rising as straight PWL edges."""
+    return (f"vdd VDD 0 1.2\nvss VSS 0 0\n"
+            f"vreset RESET_B 0 pwl(0 0 0.3n 0 0.35n 1.2)\n"
+            f"vd D 0 pwl(0 0 {data_at - ramp / 2:.6g}n 0 {data_at + ramp / 2:.6g}n 1.2)\n"
+            f"vclk CLK 0 pwl(0 0 {clock_at - ramp / 2:.6g}n 0 {clock_at + ramp / 2:.6g}n 1.2)\n"
+            f"x1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_2\ncq Q 0 {load}p\n.tran 1p {stop}n 0 1p")
+
+
+def test_a_dfrbp_2_setup_point_against_a_plain_deck_at_its_value_and_one_step_under(kit, tmp_path):
+    cell = sequential_cell(kit, "sg13g2_dfrbp_2")
+    point = ConstraintPoint("setup", "rise", 0.0186, 0.0186)
+    text, target = constraint_deck(kit, cell, kit.corner("typ"), point, cell.loads[0])
+    steps = read_steps(Pool(kit, tmp_path / "build", jobs=1, quiet=True).run([Deck("setup", text)])[0], "setup")
+    value = search_result(steps, "setup", target, 1.2, Search(*whole_bracket(point)), "setup")
+    assert 0 < value < 0.5e-9
+
+    # The reach rule by hand: Q must cross 50 % within 1.1 times the delay with D 2 ns early, and end high.
+    ramp = 0.0186 / 0.6
+    measures = "\n".join([".meas tran t_clock when v(clk)=0.6 rise=1",
+                          ".meas tran t_q when v(q)=0.6 rise=1 from=3.9n",
+                          ".meas tran q_end find v(q) at=5.4n"])
+    verdicts = {}
+    for name, offset in (("reference", 2e-9), ("value", value), ("under", value - 4e-9 / 2 ** 12)):
+        hand = hand_deck(kit, tmp_path, flop_deck(4.0, 4.0 - offset * 1e9, ramp, cell.loads[0], 5.4), measures)
+        delay = hand["t_q"] - hand["t_clock"] if "t_q" in hand else float("inf")
+        verdicts[name] = (delay, abs(hand["q_end"] - 1.2) <= 0.12)
+    reference = verdicts["reference"][0]
+    assert verdicts["value"][0] <= 1.1 * reference and verdicts["value"][1]
+    assert not (verdicts["under"][0] <= 1.1 * reference and verdicts["under"][1])
+
+
+def test_a_dfrbp_2_clock_arc_point_against_a_plain_deck_loaded_by_its_reset(kit, tmp_path):
+    cell = sequential_cell(kit, "sg13g2_dfrbp_2")
+    corner = kit.corner("typ")
+    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
+    text, states, nets = state_deck(kit, cell, corner)
+    voltages = read_states(pool.run([Deck("states", text)])[0], cell, states, nets, 1.2)
+    arc = ClockedArc("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall"))
+    inputs, stored = arc_start_state(cell, arc, "rise")
+    start = voltages[states.index((inputs, stored))]
+    slew, load = 0.0966, 0.0468
+    deck = ClockedDecks(kit, cell, corner).arc_deck(arc, "rise", [(slew, load)], start)
+    run, _ = read_arc_runs(pool.run([Deck("arc", deck)])[0], cell, arc, "rise", [(slew, load)], 1.2)[(slew, load, "rise")]
+
+    measures = "\n".join([".meas tran t_clock when v(clk)=0.6 rise=1",
+                          ".meas tran t_q when v(q)=0.6 rise=1",
+                          ".meas tran delay param='t_q-t_clock'"])
+    hand = hand_deck(kit, tmp_path, flop_deck(3.0, 1.0, slew / 0.6, load, 4.5), measures)
+    assert run.delay == pytest.approx(hand["delay"] * 1e9, rel=0.01)
+    assert run.delay != pytest.approx(2 * hand["delay"] * 1e9, rel=0.1)

@@ -19,7 +19,6 @@ class Corner:
     section: str
     liberty: str
     step_divisor: int = 20
-    settle_scale: float = 1.0
 
 
 CORNERS = {
@@ -27,10 +26,7 @@ CORNERS = {
     # The fast corner's output edges are shorter than the typical ones, and at slew / 20 the sg13g2_inv_1 fall
     # transition at the smallest grid point lay 0.72 % from a run ten times finer, so its runs take slew / 40.
     "fast": Corner("fast", "ff", 1.32, -40.0, "mos_ff", "sg13g2_stdcell_fast_1p32V_m40C.lib", 40),
-    # A sequential cell's output settles more slowly at slow: the sg13g2_dfrbp_1 preset edge of Q_N took 1.66 ns
-    # from the RESET_B crossing to 95 % at 0.001 pF there, past the 0.6 ns that typ needs, so its runs at slow
-    # are given four times the settling time.
-    "slow": Corner("slow", "ss", 1.08, 125.0, "mos_ss", "sg13g2_stdcell_slow_1p08V_125C.lib", settle_scale=4.0),
+    "slow": Corner("slow", "ss", 1.08, 125.0, "mos_ss", "sg13g2_stdcell_slow_1p08V_125C.lib"),
 }
 
 def corner(name):

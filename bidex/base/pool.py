@@ -55,10 +55,17 @@ class Deck:
     check: Optional[Callable[[str], object]] = None
 
 
+PAUSE = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b")
+
+
 def error_excerpt(log):
     """The log from its first fatal line on, a few lines long; empty for a good run."""
     lines = [line.rstrip() for line in log.splitlines() if line.strip()]
     for number, line in enumerate(lines):
+        # A breakpoint set with 'stop when' pauses the analysis, and ngspice reports the pause on the next line
+        # as a doAnalyses message, 'pause requested' or 'Too many iterations without convergence'.
+        if number and PAUSE.search(lines[number - 1]) and line.lstrip().lower().startswith("doanalyses:"):
+            continue
         if any(pattern.search(line) for pattern in FATAL_LINES):
             return lines[number:number + EXCERPT_LINES]
     return []

@@ -6,16 +6,19 @@ from string import Template
 from bidex.base.decks import check_blocks, deck_template, exact_number, offset_step, parse_blocks, whole_deck
 from bidex.base.errors import BidexError, LibertyError, MeasureError
 from bidex.base.pool import Deck
-from bidex.timing.constraints import KINDS, LOAD_EDGE, ConstraintPoint, Waveforms, constraint_decks, ramp_time, \
-    read_steps, search_result, bracket
+from bidex.timing.constraints import HOLD_SHARE, LOAD_EDGE, ConstraintPoint, ConstraintSearch, Waveforms, ramp_time
 from bidex.timing.ecsm import CROSSING_NAMES, ROUNDS, dominance, internal_energy, slowest_record, slowest_run
 from bidex.timing.heldout import bilinear, compare, held_out_cells, midpoint, refined, within, worst
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, Run
 
 EVENT_START = 1.5e-9
-SETTLE_BASE = 0.6e-9
 SETTLE_PER_PF = 12e-9
 HIDDEN_SETTLE = 3e-9
+ARC_START = 0.1e-9
+ARC_BOUND = 20e-9
+ARC_BOUND_PER_PF = 60e-9
+WINDOW_SHARE = 0.5
+WINDOW_FLOOR = 0.3e-9
 LEAKAGE_STOP = 4e-9
 LEAKAGE_WINDOW = 1e-9
 LEAKAGE_STEP = 5e-12
@@ -172,6 +175,46 @@ def arc_event(cell, arc, edge, slew, load, vdd):
     return waves, "rise" if literal.level(True) else "fall"
 
 
+def arc_start_state(cell, arc, edge):
+    """Inputs and stored value just before an output edge's related edge, the state its run starts in."""
+    value = 1 if edge == "rise" else 0
+    after = cell.output_value(arc.output, value)
+    inputs = idle_levels(cell)
+    if OUTPUT_TYPES[arc.timing_type] == "clock":
+        inputs[cell.data] = cell.state.data.level(after)
+        return inputs, 1 - after
+    if OUTPUT_TYPES[arc.timing_type] == "data":
+        inputs[cell.clock] = cell.state.clock.level(True)
+        inputs[cell.data] = cell.state.data.level(1 - after)
+        return inputs, 1 - after
+    literal = cell.state.clear if cell.state.clear and cell.state.clear.pin == arc.pin else cell.state.preset
+    forced = 0 if literal is cell.state.clear else 1
+    if after != forced:
+        raise BidexError(f"cell {cell.name}: {arc.label()} {edge} needs the stored value {after}, "
+                         f"which {arc.pin} does not force")
+    inputs.update(dict(arc.side) or {cell.clock: cell.state.clock.level(False),
+                                     cell.data: cell.state.data.level(1 - forced)})
+    return inputs, 1 - forced
+
+
+def started_event(cell, arc, edge, slew, vdd):
+    """The waveforms of one output edge from its start state, which the deck's .nodeset holds at the operating
+    point: every input at its level from time zero and the related pin's edge at once."""
+    inputs, _ = arc_start_state(cell, arc, edge)
+    waves = Waveforms(vdd)
+    for pin, level in inputs.items():
+        waves.start(pin, level)
+    if OUTPUT_TYPES[arc.timing_type] == "clock":
+        level, toward = cell.state.clock.level(True), cell.clock
+    elif OUTPUT_TYPES[arc.timing_type] == "data":
+        level, toward = 1 - inputs[cell.data], cell.data
+    else:
+        literal = cell.state.clear if cell.state.clear and cell.state.clear.pin == arc.pin else cell.state.preset
+        level, toward = literal.level(True), arc.pin
+    waves.edge(toward, repr(ARC_START + ramp_time(slew * 1e-9) / 2), ramp_time(slew * 1e-9), level)
+    return waves, "rise" if level else "fall"
+
+
 def hidden_toggles(cell):
     """Input edges that leave the stored value alone: the clock with the data equal to the state, the data with
     the clock still, and a clear or preset that finds the state it forces."""
@@ -240,14 +283,39 @@ def run_names(timed=True):
     crossings = CROSSING_NAMES if timed else []
     return (["t_in"] + crossings + ["q_supply", "q_ground", "q_input", "q_input_ramp", "i_supply_start",
                                     "i_ground_start", "v_output_start", "i_supply_end", "i_ground_end",
-                                    "v_output_end"])
+                                    "v_output_end", "t_end"])
 
 
-def stop_time(slew, load, timed=True, scale=1.0):
-    """The end of a run, a whole number of time steps long: an output edge settles in proportion to its load,
-    stretched by the corner's scale, and a hidden edge is given a fixed time."""
-    settle = (SETTLE_BASE + SETTLE_PER_PF * load) * scale if timed else HIDDEN_SETTLE
-    return float(f"{event_start(load) + ramp_time(slew * 1e-9) + settle:.12g}")
+def hidden_stop(slew, load):
+    """The end of a hidden edge's run, a whole number of time steps long, a fixed time after its ramp."""
+    return float(f"{event_start(load) + ramp_time(slew * 1e-9) + HIDDEN_SETTLE:.12g}")
+
+
+def arc_bound(slew, load):
+    """The latest end of an output edge's run, reached only by an output that never comes within 2 % of its
+    rail, which the reader then refuses."""
+    return float(f"{ARC_START + ramp_time(slew * 1e-9) + ARC_BOUND + ARC_BOUND_PER_PF * load:.12g}")
+
+
+def window_lines(output, edge, vdd, start, middle, bound, step):
+    """The run pauses once the output has come within 2 % of its rail. It resumes for half the time from the
+    input's 50 % point to that pause, and at least 0.3 ns, which ends the window of the delay, slew and energy."""
+    level = exact_number(round((0.98 if edge == "rise" else 0.02) * vdd, 9))
+    stop = f"stop when time gt {start!r} when v({output}) {'gt' if edge == 'rise' else 'lt'} {level}"
+    window = ["let t_end = time[length(time) - 1]",
+              "delete all",
+              f"if t_end lt {bound - step / 2!r}",
+              f"  let margin = {WINDOW_SHARE!r} * (t_end - {middle!r})",
+              f"  if margin lt {WINDOW_FLOOR!r}",
+              f"    let margin = {WINDOW_FLOOR!r}",
+              "  end",
+              "  let t_end = t_end + margin",
+              "  stop when time gt $&t_end",
+              "  resume",
+              "  delete all",
+              "end",
+              "let t_end = time[length(time) - 1]"]
+    return stop, window
 
 
 class ClockedDecks:
@@ -257,42 +325,49 @@ class ClockedDecks:
         self.corner = corner
         self.head, self.block = deck_template("sequential_arc.sp")
 
-    def _head(self, what, load_elements):
+    def _head(self, what, load_elements, nodesets=""):
         vdd = self.corner.vdd
         sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in self.cell.inputs)
         loads = "\n".join(f"{element} {output} 0 1f" for output, element in load_elements.items())
         return self.head.substitute(
             cell=self.cell.name, what=what, corner=self.corner.name, models=self.kit.models,
             section=self.corner.section, netlist=self.kit.spice, temp=f"{self.corner.temp:g}", vdd=exact_number(vdd),
-            sources=sources, ports=" ".join(self.cell.ports), loads=loads, runs="${runs}")
+            sources=sources, ports=" ".join(self.cell.ports), loads=loads, nodesets=nodesets, runs="${runs}")
 
     def _block(self, index, edge, output, pin, input_edge, waves, slew, load, loaded_output, timed):
         vdd = self.corner.vdd
         ramp = ramp_time(slew * 1e-9)
-        start = event_start(load)
         step = offset_step(slew * 1e-9, self.corner)
-        stop = stop_time(slew, load, timed, self.corner.settle_scale)
         crossings = []
         if timed:
+            start, stop = ARC_START, arc_bound(slew, load)
+            window_stop, window = window_lines(output, edge, vdd, start, start + ramp / 2, stop, step)
             for name, fraction in zip(CROSSING_NAMES, FRACTIONS):
                 level = fraction if edge == "rise" else 1 - fraction
                 crossings.append(f"meas tran {name} when v({output})={exact_number(round(level * vdd, 9))} {edge}=1 "
                                  f"from={start!r}")
+        else:
+            start, stop = event_start(load), hidden_stop(slew, load)
+            window_stop, window = "", ["let t_end = time[length(time) - 1]"]
         return self.block.substitute(
             index=index, edge=edge, load_element=f"cload_{loaded_output.lower()}", load=f"{exact_number(load)}p",
-            alters="\n".join(line.strip() for line in waves.lines()), step=repr(step),
-            stop=f"{stop:.12g}", pin=pin, v_mid=exact_number(vdd / 2), input_edge=input_edge, t_window=repr(start),
-            crossings="\n".join(crossings), source=pin.lower(), t_start=repr(start),
-            t_end=repr(start + ramp), output=output, crossing_names=" ".join(CROSSING_NAMES if timed else []))
+            alters="\n".join(line.strip() for line in waves.lines()), step=repr(step), window_stop=window_stop,
+            window="\n".join(window), stop=f"{stop:.12g}", pin=pin, v_mid=exact_number(vdd / 2),
+            input_edge=input_edge, t_window=repr(start), crossings="\n".join(crossings), source=pin.lower(),
+            t_start=repr(start), t_ramp_end=repr(start + ramp), output=output,
+            crossing_names=" ".join(CROSSING_NAMES if timed else []))
 
-    def arc_deck(self, arc, points):
-        """One deck per arc: every (slew, load, output edge) run in turn, the other output unloaded."""
+    def arc_deck(self, arc, edge, points, voltages):
+        """One deck per arc and output edge: every (slew, load) run in turn from the start state that the
+        .nodeset holds, the other output unloaded."""
         blocks = []
-        for index, (slew, load, edge) in enumerate(points):
-            waves, input_edge = arc_event(self.cell, arc, edge, slew, load, self.corner.vdd)
+        for index, (slew, load) in enumerate(points):
+            waves, input_edge = started_event(self.cell, arc, edge, slew, self.corner.vdd)
             blocks.append(self._block(index, edge, arc.output, arc.pin, input_edge, waves, slew, load, arc.output, True))
-        text = Template(self._head(f"{arc.pin} to {arc.output} ({arc.timing_type})",
-                                   {arc.output: f"cload_{arc.output.lower()}"}))
+        nodesets = ".nodeset " + " ".join(f"v({node_name(self.cell, net)})={value:.6g}"
+                                          for net, value in voltages.items())
+        text = Template(self._head(f"{arc.pin} to {arc.output} ({arc.timing_type}), output {edge}",
+                                   {arc.output: f"cload_{arc.output.lower()}"}, nodesets))
         return text.substitute(runs="\n".join(blocks))
 
     def hidden_deck(self, toggle, slews, load):
@@ -306,19 +381,24 @@ class ClockedDecks:
         return Template(text).substitute(runs="\n".join(blocks))
 
 
-def read_arc_runs(text, cell, arc, points, vdd):
+def read_arc_runs(text, cell, arc, edge, points, vdd):
     blocks = parse_blocks(text, "run", run_names())
     if len(blocks) != len(points):
-        raise MeasureError(f"cell {cell.name} {arc.label()}: {len(blocks)} runs where {len(points)} were written")
+        raise MeasureError(f"cell {cell.name} {arc.label()} {edge}: {len(blocks)} runs where {len(points)} were "
+                           f"written")
     runs = {}
-    for index, (block, (slew, load, edge)) in enumerate(zip(blocks, points)):
+    start = 0.0 if edge == "rise" else vdd
+    for index, (block, (slew, load)) in enumerate(zip(blocks, points)):
         if block["header"] != [str(index), edge]:
             raise MeasureError(f"run {' '.join(block['header'])} where run {index} {edge} was written")
         values = block["values"]
+        where = f"cell {cell.name} {arc.label()} {edge} at {slew:g} ns, {load:g} pF"
+        if abs(values["v_output_start"] - start) > HOLD_SHARE * vdd:
+            raise MeasureError(f"{where}: {arc.output} starts at {values['v_output_start']:.4g} V, so the operating "
+                               f"point did not hold the start state that the .nodeset gave")
         level = values["v_output_end"]
         if abs(level - (vdd if edge == "rise" else 0.0)) > 0.02 * vdd:
-            raise MeasureError(f"cell {cell.name} {arc.label()} {edge} at {slew:g} ns, {load:g} pF settles at "
-                               f"{level:.4g} V")
+            raise MeasureError(f"{where} settles at {level:.4g} V")
         runs[(slew, load, edge)] = (make_run(values, slew, load, edge), values)
     return runs
 
@@ -331,15 +411,13 @@ def make_run(values, slew, load, edge, timed=True):
                values["v_output_end"])
 
 
-def window_energy(values, slew, load, vdd, end_power, timed=True, scale=1.0):
-    """Energy in pJ of the window that starts once the state is loaded, less the current drawn at its start
-    before the edge and the end state's leakage after it, and less the load's share where it charges."""
-    start = event_start(load)
-    stop = stop_time(slew, load, timed, scale)
+def window_energy(values, load, vdd, end_power, start, timed=True):
+    """Energy in pJ of the window from its start to the run's end, less the current drawn at its start before the
+    edge and the end state's leakage after it, and less the load's share where it charges."""
     current = end_power * 1e-12 / vdd
     end_state = {"i_supply_start": -current, "i_ground_start": current}
     swing = abs(values["v_output_end"] - values["v_output_start"]) if timed else 0.0
-    energy = internal_energy(values, end_state, values["t_in"] - start, stop - start, vdd,
+    energy = internal_energy(values, end_state, values["t_in"] - start, values["t_end"] - start, vdd,
                              load * 1e-12, swing)
     return energy * 1e12
 
@@ -362,7 +440,7 @@ def read_hidden(text, cell, toggle, slews, load, vdd, end_power):
                 raise MeasureError(f"cell {cell.name} pin {toggle.pin} when {toggle.when(cell)} {edge} at {slew:g} ns: "
                                    f"the output reads {values[name]:.3f} V, so the toggle is not hidden")
         run = make_run(values, slew, load, edge, timed=False)
-        energy[edge].append(window_energy(values, slew, load, vdd, end_power[edge], timed=False))
+        energy[edge].append(window_energy(values, load, vdd, end_power[edge], event_start(load), timed=False))
         charge[edge].append(run.input_charge / vdd)
         ramp[edge].append(run.ramp_charge / vdd)
     return {"pin": toggle.pin, "when": toggle.when(cell), "slews": list(slews), "rise": energy["rise"],
@@ -592,7 +670,10 @@ class ClockedPlan:
         self.runs = [dict() for _ in self.arcs]
         self.toggles = hidden_toggles(cell)
         self.axis, self.points = constraint_points(cell, cell.constraint_slews, whole)
+        self.search = ConstraintSearch(kit, cell, self.corner, self.points, self.axis, self.loads[0])
+        self.constraints = None
         self.round = 0
+        self.arc_round = 0
         self.added = {"slews": [], "loads": []}
         self.heldout = []
         self.voltages = None
@@ -601,26 +682,32 @@ class ClockedPlan:
 
     @property
     def done(self):
-        return self.arcs_done and self.leakage is not None
+        return self.arcs_done and self.leakage is not None and self.constraints is not None
 
     def name(self, kind, label=""):
         return ".".join(part for part in (self.cell.name, self.corner.name, kind, label) if part)
 
     def round_decks(self):
         self.cells = held_out_cells(self.slews, self.loads)
-        self.wanted = [[] for _ in self.arcs]
+        self.wanted = []
         decks = []
-        if not self.arcs_done:
+        # Arc runs start from the states that the round-0 loading transients found.
+        if not self.arcs_done and self.voltages is not None:
             grid = [(slew, load) for slew in self.slews for load in self.loads]
             middles = [(midpoint(self.slews, i), midpoint(self.loads, j)) for i, j in self.cells]
-            for k, (arc, runs) in enumerate(zip(self.arcs, self.runs)):
+            for arc, runs in zip(self.arcs, self.runs):
                 pairs = list(dict.fromkeys(pair for pair in grid + middles
                                            if (pair[0], pair[1], arc.edges[0]) not in runs))
-                self.wanted[k] = [(slew, load, edge) for slew, load in pairs for edge in arc.edges]
-                if self.wanted[k]:
-                    decks.append(Deck(self.name(f"arcr{self.round}", arc.label()),
-                                      self.decks.arc_deck(arc, self.wanted[k]),
-                                      check_blocks("run", run_names(), len(self.wanted[k]))))
+                if not pairs:
+                    continue
+                for edge in arc.edges:
+                    start = leakage_when(self.cell, *arc_start_state(self.cell, arc, edge))
+                    voltages = dict(zip(self.nets, (self.voltages[self.states.index(state)][net]
+                                                    for state in [self.state_of[start]] for net in self.nets)))
+                    self.wanted.append((arc, edge, pairs, runs))
+                    decks.append(Deck(self.name(f"arcr{self.arc_round}", f"{arc.label()}.{edge}"),
+                                      self.decks.arc_deck(arc, edge, pairs, voltages),
+                                      check_blocks("run", run_names(), len(pairs))))
         self.static = self.voltages is not None and self.leakage is None
         if self.static:
             decks.append(Deck(self.name("leakage"),
@@ -635,40 +722,36 @@ class ClockedPlan:
                            self.decks.hidden_deck(toggle, self.cell.grid.slews, self.loads[0]),
                            check_blocks("run", run_names(timed=False), 2 * len(self.cell.grid.slews)))
                       for toggle in self.toggles]
-            self.constraint_decks, self.targets = constraint_decks(self.kit, self.cell, self.corner, self.points,
-                                                                   self.loads[0])
-            decks += self.constraint_decks
-        return decks
+        self.searching = [] if self.search.done else self.search.decks()
+        return decks + self.searching
 
     def read_round(self, results):
         results = iter(results)
         vdd = self.corner.vdd
-        for arc, points, runs in zip(self.arcs, self.wanted, self.runs):
-            if points:
-                runs.update(read_arc_runs(next(results), self.cell, arc, points, vdd))
+        for arc, edge, pairs, runs in self.wanted:
+            runs.update(read_arc_runs(next(results), self.cell, arc, edge, pairs, vdd))
         if self.static:
             self.leakage = read_leakage(next(results), self.cell, self.states, vdd)
         if self.round == 0:
             self.voltages = read_states(next(results), self.cell, self.states, self.nets, vdd)
+            self.state_of = {leakage_when(self.cell, *state): state for state in self.states}
             self.hidden_texts = [next(results) for _ in self.toggles]
-            self.constraints = self.read_constraints([next(results) for _ in self.constraint_decks])
+        if self.searching:
+            self.search.read([next(results) for _ in self.searching])
+        if self.search.done and self.constraints is None:
+            self.constraints = self.constraint_tables(self.search.values)
         self.round += 1
-        if self.arcs_done:
+        if self.arcs_done or not self.wanted:
             return
 
+        self.arc_round += 1
         misses = self.check_held_out()
-        if not misses or self.round >= ROUNDS:
+        if not misses or self.arc_round >= ROUNDS:
             self.arcs_done = True
             return
         self.slews, self.loads = refined(self.slews, self.loads, self.added, misses)
 
-    def read_constraints(self, texts):
-        values = {}
-        for point, target, text in zip(self.points, self.targets, texts):
-            where = (f"cell {self.cell.name}, {KINDS[point.kind].timing_type} ({point.kind}) {point.edge} at "
-                     f"constrained slew {point.constrained_slew:g} ns, related slew {point.related_slew:g} ns")
-            value = search_result(read_steps(text, where), point.kind, target, self.corner.vdd, bracket(point), where)
-            values[point] = value * 1e9
+    def constraint_tables(self, values):
         tables = []
         for kind, timing_type in CONSTRAINT_TYPES[self.cell.state.kind]:
             for edge in EDGES:
@@ -755,8 +838,7 @@ class ClockedPlan:
         for arc, runs in zip(self.arcs, self.runs):
             for (slew, load, edge), (run, values) in runs.items():
                 when = leakage_when(self.cell, *arc_end_state(self.cell, arc, edge))
-                run.energy = window_energy(values, slew, load, vdd, self.leakage[when],
-                                           scale=self.corner.settle_scale)
+                run.energy = window_energy(values, load, vdd, self.leakage[when], ARC_START)
         self.input_power = []
         for toggle, text in zip(self.toggles, self.hidden_texts):
             end_power = {edge: self.leakage[leakage_when(self.cell, *toggle_end_state(self.cell, toggle, edge))]
@@ -774,8 +856,8 @@ class ClockedPlan:
         arcs = [(arc.output, arc.timing_type, arc.edges, table) for label, arc, table, _ in self.written(self.tables())
                 if label not in omitted]
         runs = (f"{len(self.arcs)} arc decks over {len(self.slews)} slews and {len(self.loads)} loads in "
-                f"{self.round} rounds, {len(self.states)} leakage states, {len(self.toggles)} hidden-edge decks and "
-                f"{len(self.points)} constraint searches")
+                f"{self.arc_round} rounds, {len(self.states)} leakage states, {len(self.toggles)} hidden-edge decks and "
+                f"{len(self.points)} constraint searches of {self.search.transients} transients")
         heldout = {"cells": [list(pair) for pair in self.cells], "added": self.added, "arcs": self.heldout,
                    "pass": all(entry["pass"] for entry in self.heldout), "omitted": omitted}
         return ClockedModel(self.cell.name, self.corner.name, vdd, self.corner.temp, self.cell.area,

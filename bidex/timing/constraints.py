@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from bidex.base.decks import exact_number, parse_blocks, whole_deck
@@ -9,12 +10,20 @@ BRACKET = (-2e-9, 2e-9)
 PULSE_SPAN = 2e-9
 PUSHOUT = 1.10
 HOLD_SHARE = 0.10
-# The step is held under 1 ps, 1.5 % short of it, for the reason offset_step gives.
-TIME_STEP = 0.985e-12
+# The step is five times 0.985 ps, 1.5 % short of a whole picosecond multiple for the reason offset_step gives.
+# It stands only with the convergence check at half the step.
+TIME_STEP = 4.925e-12
+CONVERGENCE_SHARE = 0.5
+CONVERGENCE_LIMIT = 0.5e-12
 LOAD_EDGE = 0.0186e-9
 SETTLE = 1.5e-9
+SETTLE_FACTOR = 2.0
 EVENT_START = 1.0e-9
-RECORD = ("offset", "t_related", "t_out", "delay", "reference", "v_end", "v_far", "passed")
+SUB_MARGIN = 10e-12
+SUB_DEEPEST = 6
+RECORD = ("offset", "t_related", "t_out", "delay", "reference", "v_end", "v_far", "passed", "settle", "t_settled",
+          "stopped")
+PHASES = {0: "anchor", 1: "sub-bracket top", 2: "sub-bracket bottom", 3: "other end", 4: "bisection"}
 
 
 def ramp_time(slew):
@@ -66,6 +75,7 @@ class ConstraintPoint:
 @dataclass(frozen=True)
 class Step:
     index: int
+    phase: int
     offset: float
     t_related: float
     t_out: float
@@ -74,6 +84,9 @@ class Step:
     v_end: float
     v_far: float
     passed: bool
+    settle: float = SETTLE
+    t_settled: float = 0.0
+    stopped: bool = False
 
 
 def reaches(step, target, vdd):
@@ -92,55 +105,116 @@ def holds(step, target, vdd):
 RULES = {"reach": reaches, "hold": holds}
 
 
-def search_result(steps, kind, target, vdd, bracket, where):
-    """The constraint from the steps a deck printed: each verdict is judged again by the rule, the bisection is
-    replayed, and the passing end of the final bracket is returned. A pulse whose narrowest width passes is written
-    at that width, because a narrower pulse never reaches the rail."""
+# BRACKETS
+
+@dataclass(frozen=True)
+class Search:
+    """The bracket of one point, and the aligned sub-bracket that its searched neighbours predict."""
+    low: float
+    high: float
+    sub: tuple = None
+    time_step: float = TIME_STEP
+
+    @property
+    def levels(self):
+        return STEPS - self.sub[2] if self.sub else STEPS
+
+
+def sub_bracket(low, high, predicted, margin=SUB_MARGIN, deepest=SUB_DEEPEST):
+    """The deepest interval of the whole search's bisection, at most `deepest` halvings in, that holds the
+    prediction with its margin on both sides. Its ends are points the whole search would run, so its midpoints are
+    the whole search's midpoints."""
+    path = [(low, high)]
+    for _ in range(deepest):
+        bottom, top = path[-1]
+        middle = (bottom + top) / 2
+        path.append((bottom, middle) if predicted <= middle else (middle, top))
+    for level in range(deepest, 0, -1):
+        bottom, top = path[level]
+        if bottom < predicted - margin and predicted + margin <= top:
+            return bottom, top, level
+    return None
+
+
+def settle_from(anchor):
+    """The settling time after the later edge for every step after the anchor: twice the anchor's time from the
+    related edge to 10 % of the rail it moved to, and never more than the anchor's own."""
+    return min(SETTLE, SETTLE_FACTOR * (anchor.t_settled - anchor.t_related))
+
+
+def search_result(steps, kind, target, vdd, search, where):
+    """The constraint from the steps a deck printed. Each verdict is judged again by the rule, and the deck's path
+    is replayed: the anchor end, the sub-bracket's ends or the other end of the whole bracket, and the bisection.
+    The passing end of the final bracket is returned. A pulse whose narrowest width passes is written at that
+    width, because a narrower pulse never reaches the rail."""
     rule = RULES[KINDS[kind].rule]
+    reach = KINDS[kind].rule == "reach"
     for step in steps:
         if rule(step, target, vdd) != step.passed:
             raise MeasureError(f"{where}: step {step.index} at {step.offset * 1e9:.4f} ns: the deck's verdict "
                                f"{int(step.passed)} differs from the {KINDS[kind].rule} rule")
-    low, high = bracket
-    if len(steps) < 2 or [step.index for step in steps[:2]] != [-2, -1]:
-        raise MeasureError(f"{where}: the deck did not run both ends of the bracket first")
-    if abs(steps[0].offset - high) > 1e-15 or abs(steps[1].offset - low) > 1e-15:
-        raise MeasureError(f"{where}: the bracket ends ran at {steps[0].offset:g} and {steps[1].offset:g} s, "
-                           f"not {high:g} and {low:g} s")
-    at_high, at_low = steps[0].passed, steps[1].passed
+        if step.stopped and step.passed:
+            raise MeasureError(f"{where}: step {step.index} stopped early and passed")
+    if [step.index for step in steps] != list(range(len(steps))):
+        raise MeasureError(f"{where}: steps numbered {[step.index for step in steps]}")
+    queue = list(steps)
+
+    def take(phase, offset):
+        if not queue:
+            raise MeasureError(f"{where}: the deck ended before its {PHASES[phase]} at {offset:g} s")
+        step = queue.pop(0)
+        if step.phase != phase or abs(step.offset - offset) > 1e-15:
+            raise MeasureError(f"{where}: step {step.index} ran as {PHASES.get(step.phase, step.phase)} at "
+                               f"{step.offset:g} s, where the {PHASES[phase]} at {offset:g} s was due")
+        return step
+
+    def bisect(low, high, count):
+        for _ in range(count):
+            step = take(4, (low + high) / 2)
+            low, high = (low, step.offset) if step.passed else (step.offset, high)
+        return high
+
+    low, high = search.low, search.high
+    anchor = take(0, high if reach else low)
+    settle = settle_from(anchor)
+    for step in [anchor] + queue:
+        if abs(step.settle - settle) > 1e-15:
+            raise MeasureError(f"{where}: step {step.index} ran with a settling time of {step.settle:g} s, where "
+                               f"the anchor gives {settle:g} s")
+
+    if search.sub and anchor.passed == reach:
+        bottom, top, _ = search.sub
+        at_top, at_bottom = take(1, top).passed, take(2, bottom).passed
+        if at_top and not at_bottom:
+            return finished(queue, bisect(bottom, top, search.levels), where)
+    other = take(3, low if reach else high)
+    at_high, at_low = (anchor.passed, other.passed) if reach else (other.passed, anchor.passed)
     if KINDS[kind].pulse and at_high and at_low:
-        if len(steps) != 2:
-            raise MeasureError(f"{where}: the deck went on after both ends passed")
-        return low
+        return finished(queue, low, where)
     if at_high == at_low:
         outcome = "pass" if at_high else "fail"
         raise BidexError(f"{where}: both ends of the bracket {low * 1e9:g} ns and {high * 1e9:g} ns {outcome}")
     if not at_high:
         raise BidexError(f"{where}: the bracket fails at its safe end {high * 1e9:g} ns and passes at {low * 1e9:g} ns")
-    searched = steps[2:]
-    if [step.index for step in searched] != list(range(STEPS)):
-        raise MeasureError(f"{where}: {len(searched)} bisection steps where {STEPS} were written")
-    for step in searched:
-        middle = (low + high) / 2
-        if abs(step.offset - middle) > 1e-15:
-            raise MeasureError(f"{where}: step {step.index} ran at {step.offset:g} s, not the midpoint {middle:g} s")
-        if step.passed:
-            high = middle
-        else:
-            low = middle
-    return high
+    return finished(queue, bisect(low, high, STEPS), where)
+
+
+def finished(queue, value, where):
+    if queue:
+        raise MeasureError(f"{where}: {len(queue)} steps after the search had ended")
+    return value
 
 
 def read_steps(text, where):
     steps = []
     for block in parse_blocks(text, "step", list(RECORD)):
         try:
-            index = int(float(block["header"][0]))
-        except (IndexError, ValueError):
+            index, phase = (int(float(word)) for word in block["header"])
+        except ValueError:
             raise MeasureError(f"{where}: garbled step line {' '.join(block['header'])!r}") from None
         values = block["values"]
-        steps.append(Step(index, values["offset"], values["t_related"], values["t_out"], values["delay"],
-                          values["reference"], values["v_end"], values["v_far"], bool(values["passed"])))
+        steps.append(Step(index, phase, *(values[name] for name in RECORD[:7]), bool(values["passed"]),
+                          values["settle"], values["t_settled"], bool(values["stopped"])))
     return steps
 
 
@@ -281,9 +355,9 @@ def stimulus(cell, point, vdd):
         raise BidexError(f"unknown constraint kind {point.kind!r}")
 
     half_last = max(half_c, half_r)
-    lets.append(f"let t_stop = {ends[0]} + {half_last + SETTLE!r}")
+    lets.append(f"let t_stop = {ends[0]} + {half_last!r} + settle")
     for end in ends[1:]:
-        lets += [f"if {end} + {half_last + SETTLE!r} gt t_stop", f"  let t_stop = {end} + {half_last + SETTLE!r}", "end"]
+        lets += [f"if {end} + {half_last!r} + settle gt t_stop", f"  let t_stop = {end} + {half_last!r} + settle", "end"]
     # Watch the output from the later of the first ramp's start and the event's start, because the state is
     # loaded before the event and the output may move then.
     lets += [f"let t_related = {related}", f"let t_from = {related} - {half_last!r}",
@@ -291,16 +365,65 @@ def stimulus(cell, point, vdd):
     return waves, ["  " + line for line in lets], target
 
 
-def crossing_lines(kind, output, target, vdd):
+def crossing_lines(kind, output, target, vdd, time_step):
     """The output's 50 % crossing toward its target. An output that never crosses is forced across at the end of
-    the run, so that the measurement cannot fail and the pushout rule fails instead. An output that must hold is
-    not timed."""
+    the run, so that the measurement cannot fail and the pushout rule fails instead. A run stopped before the time
+    by which the output must have crossed is timed at its stop. An output that must hold is not timed."""
     if KINDS[kind].rule == "hold":
-        return ["  let t_out = t_stop"]
+        return ["  let t_out = t_end"]
     force = exact_number((2 if target == 1 else -2) * vdd)
-    return [f"  let t_late = t_stop - {TIME_STEP!r}",
-            f"  let forced = v({output}) + {force} * (time gt t_late)",
-            f"  meas tran t_out when forced={exact_number(vdd / 2)} {'rise' if target == 1 else 'fall'}=1 from=$&t_from"]
+    return ["  let t_out = t_end",
+            "  if stopped eq 0",
+            f"    let t_late = t_end - {time_step!r}",
+            f"    let forced = v({output}) + {force} * (time gt t_late)",
+            f"    meas tran t_out when forced={exact_number(vdd / 2)} {'rise' if target == 1 else 'fall'}=1 from=$&t_from",
+            "  end"]
+
+
+def anchor_lines(kind, output, target, vdd, time_step):
+    """At the anchor end the reach rule takes its reference delay, and the settling time of every later step is
+    taken from the time the output needs to come within 10 % of the rail it moves to."""
+    moved = target if KINDS[kind].rule == "reach" else 1 - target
+    force = exact_number((2 if moved == 1 else -2) * vdd)
+    level = exact_number(round((0.9 if moved == 1 else 0.1) * vdd, 9))
+    lines = ["let reference = delay"] if KINDS[kind].rule == "reach" else []
+    lines += [f"let t_late = t_end - {time_step!r}",
+              f"let forced_settled = v({output}) + {force} * (time gt t_late)",
+              f"meas tran t_settled when forced_settled={level} {'rise' if moved == 1 else 'fall'}=1 from=$&t_from",
+              f"let settle = {SETTLE_FACTOR!r} * (t_settled - t_related)",
+              f"if settle gt {SETTLE!r}",
+              f"  let settle = {SETTLE!r}",
+              "end"]
+    return ["    " + line for line in lines]
+
+
+def stop_lines(kind, output, target, vdd, time_step):
+    """Breakpoints at which a step's verdict may already be decided: for the reach rule the time by which the
+    output must have crossed, one step past the pushout limit, and for the hold rule the first excursion past 10 %
+    of the swing."""
+    tolerance = exact_number(round(HOLD_SHARE * vdd, 9))
+    if KINDS[kind].rule == "reach":
+        lines = [f"let t_limit = t_related + {PUSHOUT!r} * reference + {time_step!r}",
+                 "if t_limit lt t_stop",
+                 "  stop when time gt $&t_limit",
+                 "end"]
+    elif target == 0:
+        lines = [f"stop when time gt $&t_from when v({output}) gt {tolerance}"]
+    else:
+        lines = [f"stop when time gt $&t_from when v({output}) lt {exact_number(round(vdd - HOLD_SHARE * vdd, 9))}"]
+    return ["    " + line for line in lines]
+
+
+def decide_lines(kind, output, target, vdd):
+    """A step stopped at its breakpoint is decided when the output has not crossed 50 % by the limit (reach) or
+    has moved too far (hold); otherwise the run resumes to its end."""
+    if KINDS[kind].rule == "hold":
+        return ["    let stopped = 1"]
+    extreme, beyond = ("max", "lt") if target == 1 else ("min", "gt")
+    return [f"    meas tran v_peak {extreme} v({output}) from=$&t_from to=$&t_end",
+            f"    if v_peak {beyond} {exact_number(vdd / 2)}",
+            "      let stopped = 1",
+            "    end"]
 
 
 def rule_lines(kind, target, vdd):
@@ -318,7 +441,7 @@ def rule_lines(kind, target, vdd):
     return ["  " + line for line in lines]
 
 
-def bracket(point):
+def whole_bracket(point):
     if KINDS[point.kind].pulse:
         low = ramp_time(point.constrained_slew * 1e-9)
         return low, low + PULSE_SPAN
@@ -333,50 +456,158 @@ def watched_output(cell):
     raise BidexError(f"cell {cell.name}: no output shows {cell.state.variables[0]}")
 
 
-def constraint_deck(kit, cell, corner, point, load):
+def constraint_deck(kit, cell, corner, point, load, search=None):
     head = whole_deck("constraint.sp")
     vdd = corner.vdd
+    search = search or Search(*whole_bracket(point))
     waves, timing, target = stimulus(cell, point, vdd)
     output = watched_output(cell)
-    low, high = bracket(point)
+    reach = KINDS[point.kind].rule == "reach"
     constrained = {"setup": cell.data, "hold": cell.data, "latch_setup": cell.data, "latch_hold": cell.data,
                    "pulse_high": cell.clock, "pulse_low": cell.clock}.get(
         point.kind, cell.state.clear.pin if cell.state.clear else "")
     sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs)
     loads = "\n".join(f"cload_{name.lower()} {name} 0 {exact_number(load)}p" for name in cell.outputs)
+    bottom, top, _ = search.sub or (search.low, search.high, 0)
+    step = search.time_step
     text = head.substitute(
         cell=cell.name, table=point.kind, edge=point.edge, constrained=constrained,
         constrained_slew=f"{point.constrained_slew:g}", related=cell.clock, related_slew=f"{point.related_slew:g}",
         corner=corner.name, models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
-        vdd=exact_number(vdd), sources=sources, ports=" ".join(cell.ports), loads=loads, low=repr(low),
-        high=repr(high), steps=STEPS, timing="\n".join(timing + waves.lines()),
-        time_step=repr(TIME_STEP), output=output,
-        far="max" if target == 0 else "min", crossing="\n".join(crossing_lines(point.kind, output, target, vdd)),
+        vdd=exact_number(vdd), sources=sources, ports=" ".join(cell.ports), loads=loads,
+        full_low=repr(search.low), full_high=repr(search.high), low=repr(bottom), high=repr(top),
+        sub_low=repr(bottom), sub_high=repr(top), sub=int(search.sub is not None), levels=search.levels,
+        reach=int(reach), settle=repr(SETTLE), anchor="full_high" if reach else "full_low",
+        other="full_low" if reach else "full_high", steps=STEPS, timing="\n".join(timing + waves.lines()),
+        stops="\n".join(stop_lines(point.kind, output, target, vdd, step)),
+        decide="\n".join(decide_lines(point.kind, output, target, vdd)), half_step=repr(step / 2),
+        time_step=repr(step), output=output, far="max" if target == 0 else "min",
+        crossing="\n".join(crossing_lines(point.kind, output, target, vdd, step)),
+        anchor_lines="\n".join(anchor_lines(point.kind, output, target, vdd, step)),
         rule="\n".join(rule_lines(point.kind, target, vdd)))
     return text, target
 
 
-def constraint_label(cell, corner, point):
+def constraint_label(cell, corner, point, half_step=False):
     return (f"{cell.name}.{corner.name}.{point.kind}.{point.edge}.{point.constrained_slew:g}."
-            f"{point.related_slew:g}")
+            f"{point.related_slew:g}{'.half_step' if half_step else ''}")
 
 
-def constraint_decks(kit, cell, corner, points, load):
-    decks, targets = [], []
-    for point in points:
-        text, target = constraint_deck(kit, cell, corner, point, load)
-        decks.append(Deck(constraint_label(cell, corner, point), text))
-        targets.append(target)
-    return decks, targets
+def where(cell, point):
+    return (f"cell {cell.name}, {KINDS[point.kind].timing_type} ({point.kind}) {point.edge} at constrained slew "
+            f"{point.constrained_slew:g} ns, related slew {point.related_slew:g} ns")
 
 
-def constraint_values(kit, cell, corner, points, load, pool):
-    """The constraint at each point, in ns, searched in one deck per point."""
-    decks, targets = constraint_decks(kit, cell, corner, points, load)
-    values = {}
-    for point, target, text in zip(points, targets, pool.run(decks)):
-        where = f"cell {cell.name}, {KINDS[point.kind].timing_type} ({point.kind}) {point.edge} at constrained slew " \
-                f"{point.constrained_slew:g} ns, related slew {point.related_slew:g} ns"
-        value = search_result(read_steps(text, where), point.kind, target, corner.vdd, bracket(point), where)
-        values[point] = value * 1e9
-    return values
+# SEARCH IN WAVES
+
+def table_position(point, axis):
+    """A point's place in its table: row and column of a two-axis table, or the index of a pulse."""
+    if KINDS[point.kind].pulse:
+        return axis.index(point.constrained_slew), 0
+    return axis.index(point.constrained_slew), axis.index(point.related_slew)
+
+
+def predecessors(row, column):
+    """The searched points a prediction needs: the three behind a point inside the table, or the two before it
+    along its edge, or the one before it next to the first point."""
+    if row and column:
+        return [(row, column - 1), (row - 1, column), (row - 1, column - 1)]
+    if column > 1:
+        return [(row, column - 1), (row, column - 2)]
+    if row > 1:
+        return [(row - 1, column), (row - 2, column)]
+    if row or column:
+        return [(0, 0)]
+    return []
+
+
+def predicted(values, row, column):
+    """Bilinear extrapolation from the three points behind, linear along an edge."""
+    if row and column:
+        return values[(row, column - 1)] + values[(row - 1, column)] - values[(row - 1, column - 1)]
+    if column > 1:
+        return 2 * values[(row, column - 1)] - values[(row, column - 2)]
+    if row > 1:
+        return 2 * values[(row - 1, column)] - values[(row - 2, column)]
+    return values[(0, 0)]
+
+
+class ConstraintSearch:
+    """The points of a cell's constraint tables, each searched in a deck of its own. The first point of each table
+    runs the whole bracket, and again at half the step for the convergence check. Every other point waits for the
+    points behind it and runs the aligned sub-bracket their values predict, after its anchor end."""
+
+    def __init__(self, kit, cell, corner, points, axis, load):
+        self.kit = kit
+        self.cell = cell
+        self.corner = corner
+        self.axis = tuple(axis)
+        self.load = load
+        self.points = list(points)
+        self.values = {}
+        self.searches = {}
+        self.converged = {}
+        self.running = []
+        self.transients = 0
+
+    @property
+    def done(self):
+        return len(self.values) == len(self.points) and not self.running
+
+    def table_values(self, point):
+        own = {}
+        for other, value in self.values.items():
+            if (other.kind, other.edge) == (point.kind, point.edge):
+                own[table_position(other, self.axis)] = value * 1e-9
+        return own
+
+    def decks(self):
+        self.running = []
+        decks = []
+        for point in self.points:
+            if point in self.values:
+                continue
+            row, column = table_position(point, self.axis)
+            known = self.table_values(point)
+            if not all(position in known for position in predecessors(row, column)):
+                continue
+            low, high = whole_bracket(point)
+            runs = [(Search(low, high), False)]
+            if (row, column) == (0, 0):
+                runs.append((Search(low, high, time_step=TIME_STEP * CONVERGENCE_SHARE), True))
+            else:
+                runs = [(Search(low, high, sub_bracket(low, high, predicted(known, row, column))), False)]
+            for search, half in runs:
+                text, _ = constraint_deck(self.kit, self.cell, self.corner, point, self.load, search)
+                decks.append(Deck(constraint_label(self.cell, self.corner, point, half), text))
+                self.running.append((point, search, half))
+        return decks
+
+    def read(self, texts):
+        texts = list(texts)
+        if len(texts) != len(self.running):
+            raise MeasureError(f"cell {self.cell.name}: {len(texts)} constraint results where {len(self.running)} "
+                               f"decks ran")
+        for (point, search, half), text in zip(self.running, texts):
+            _, _, target = stimulus(self.cell, point, self.corner.vdd)
+            at = where(self.cell, point)
+            steps = read_steps(text, at)
+            value = search_result(steps, point.kind, target, self.corner.vdd, search, at) * 1e9
+            if half:
+                self.converged[point] = value
+            else:
+                self.values[point] = value
+                self.searches[point] = search
+                self.transients += len(steps)
+        for point, half_value in self.converged.items():
+            if point in self.values:
+                check_convergence(self.cell, point, self.values[point], half_value)
+        self.running = []
+
+
+def check_convergence(cell, point, value, half_value):
+    """A table's first point searched again at half the step must land within 0.5 ps."""
+    if abs(value - half_value) * 1e-9 > CONVERGENCE_LIMIT:
+        raise MeasureError(f"{where(cell, point)}: {value * 1e3:.3f} ps at the step {TIME_STEP * 1e12:g} ps and "
+                           f"{half_value * 1e3:.3f} ps at half of it, past the convergence limit of "
+                           f"{CONVERGENCE_LIMIT * 1e12:g} ps")

@@ -1,6 +1,6 @@
 # Sequential cells
 
-We characterise a sequential cell from the same kit SPICE netlist and models as a combinational one. Its state group, pin functions and arcs are read from the shipped cell, so any cell that the kit describes with an `ff` or `latch` group takes the same path. sg13g2_dfrbp_1 is in the CI sample and the release. The latch sg13g2_dlhq_1 is in the release only.
+We characterise a sequential cell from the same kit SPICE netlist and models as a combinational one. Its state group, pin functions and arcs are read from the shipped cell, so any cell that the kit describes with an `ff` or `latch` group takes the same path. sg13g2_dfrbp_1 is in the CI sample and the release. The flip-flops sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 and the latch sg13g2_dlhq_1 are in the release only. The two dfrbpq cells have Q alone, and the drive-2 cells differ from the drive-1 cells only in their output stages and grids, so they need no new construct.
 
 ## Cell model
 
@@ -33,15 +33,19 @@ The latch sg13g2_dlhq_1 has GATE to Q (`rising_edge`, non_unate) and D to Q (`co
 
 A clear or preset has no `when`, so its record must be that of the slowest state of the other inputs. We run it under each level of the clock and the data, and the written arc copies at each point the whole record of the slowest state, with the tie rule of the unconditional combinational arcs. The first CI sign-off showed why: with the clock high and the data low, RESET_B to Q at 1.885 ns and 0.24 pF is 9.5 % slower than with the clock low and the data high.
 
-Each run first stores the opposite value: the data pin is set and a fast clock pulse (0.0186 ns slew) loads it at 0.2 ns, and the data then moves to the value to be captured while the clock is low. The related pin's edge follows at the grid slew, at 1.5 ns plus 12 ns per pF of load, so that a heavily loaded output has settled before the edge. A clear arc starts from a stored 1. Only the measured output is loaded.
+Each run starts in the state just before its related edge: the opposite value stored, the data already at the value to be captured and the clock at rest. A clear arc starts from a stored 1. The state comes from the loading transient that the leakage runs use (see below), whose end voltages are given to the deck as a `.nodeset`, so the operating point before the transient is that state. The related pin's edge follows at once, 0.1 ns in. Each deck holds one arc and one output edge, because the start state and with it the `.nodeset` differ between the edges. Only the measured output is loaded.
+
+- The output at the start of the window must lie within 10 % of the swing of its starting rail, or the read stops the cell, because the operating point did not hold the state that the `.nodeset` gave.
+- The run pauses (`stop when`) once the output is within 2 % of its new rail. It then runs on for half the time from the input's 50 % point to that pause, and at least 0.3 ns, and the delay, slew and energy windows end there. An output that never comes within 2 % runs to a bound of 20 ns plus 60 ns per pF after its ramp and is refused by the read.
+- Before this change, each run loaded its state with a clock pulse at 0.2 ns and waited 1.5 ns plus 12 ns per pF before the edge, and slow runs got four times the settling time. That wait took 47 % of the arc decks' simulated time.
 
 The runs, the ECSM record, the held-out check with its refinement and playback follow the combinational cells (`doc/timing_model.md`). Each clear or preset state refines the grid as a conditional arc does, and the written record is checked at the held-out points against the slowest direct run. Playback covers the clock arcs. A clear or preset record names no state, so it is not played, as the unconditional arcs of combinational cells are not. Energy is integrated from the start of the event window. The leakage subtracted after the edge is that of the end state from the leakage runs, because the supply current at the stop time of a heavily loaded run still carries the output's tail.
 
-ngspice stopped some sg13g2_dfrbp_1 runs with 'timestep too small' where a source corner or the stop time fell on a whole or half multiple of the largest time step. The same runs pass with the step 1.5 % shorter, so every sequential run uses the grid rule's step less 1.5 %.
+ngspice stopped some sg13g2_dfrbp_1 runs with 'timestep too small' where a source corner or the stop time fell on a whole or half multiple of the largest time step. The same runs pass with the step 1.5 % shorter, so every sequential run uses the grid rule's step less 1.5 %. A run paused by `stop when` prints a `doAnalyses` line after the line that names the met condition, and the pool does not count that line as a failure.
 
 ## Constraints
 
-Each constraint point is one deck. The control language runs both ends of the bracket first and then 12 bisection steps, so the models load once per point.
+Each constraint point is one deck, so the models load once per point. The control language runs the steps of a bisection whose resolution over the 4 ns bracket is 0.98 ps after 12 halvings.
 
 | table | constrained pin | related pin | rule | bracket |
 |---|---|---|---|---|
@@ -61,11 +65,27 @@ Each constraint point is one deck. The control language runs both ends of the br
 - A hold point stores the value opposite to the old data, so the old data must still be captured.
 - The latch closes on the falling GATE. Its setup times Q from the data edge against the open latch's delay with the data 2 ns early, and its hold needs Q to keep the old data once the latch is closed.
 - The output is watched from 1 ns on at the earliest, after the state is loaded.
-- Each step runs to 1.5 ns after the later of the two edges, with a largest step of 0.985 ps.
-- The deck prints every step. `bidex/timing/constraints.py` judges each step again by the same rule, replays the bisection and fails when any verdict or midpoint differs.
+- The deck prints every step. `bidex/timing/constraints.py` judges each step again by the same rule, replays the deck's path and fails when any verdict, offset, settling time or step count differs.
 - A bracket whose two ends give the same outcome stops the cell with its name, table and point. A pulse that passes at the ramp time is written at the ramp time, because a narrower pulse never reaches the rail.
 
-The resolution of the 4 ns bracket after 12 steps is 0.98 ps. `bidex library --constraints whole` runs every point of the shipped 4x4 index. `--constraints corners` runs the first and last index point of each axis and writes 2x2 tables, which CI uses.
+`bidex library --constraints whole` runs every point of the shipped 4x4 index. `--constraints corners` runs the first and last index point of each axis and writes 2x2 tables, which CI uses.
+
+### Steps of a search
+
+A search runs in this order:
+
+| phase | offset | what it gives |
+|---|---|---|
+| anchor | the safe end, +2 ns, for the reach rule; the failing end, -2 ns, for the hold rule | the reference delay of the reach rule, and the settling time of every later step |
+| sub-bracket top and bottom | the ends of the aligned sub-bracket, where one is given | the bracket of the bisection when the top passes and the bottom fails |
+| other end | the other end of the whole bracket, when no sub-bracket is given or its ends do not bracket the boundary | the whole bracket, as before |
+| bisection | the midpoint of the current bracket | 12 steps in the whole bracket, fewer in a sub-bracket |
+
+- The anchor runs 1.5 ns past the later of the two edges. Every later step runs past the later edge for twice the anchor's time from the related edge to 10 % of the rail its output moved to, and never longer than the anchor. For sg13g2_dfrbp_1 at typ that is 0.39 ns.
+- A step of the reach rule pauses one time step after 1.1 times the reference delay. If the output has not crossed 50 % by then, the step fails there, because a later crossing fails the pushout rule. Otherwise it resumes to its end. A step of the hold rule pauses when the output first moves more than 10 % of the swing toward the other rail after the window opens, and fails there. The deck deletes the breakpoints before it resumes and after every step.
+- The largest time step is 4.925 ps, five times the former 0.985 ps. The first point of each table is also searched at half that step, and the two values must agree within 0.5 ps, or the cell stops with both values.
+- The first point of each table (the smallest slews) runs the whole bracket. Every other point waits for the points behind it in its table and predicts its value from them, by bilinear extrapolation from the three points behind inside the table and linear extrapolation along an edge. Its sub-bracket is the deepest interval of the whole search's bisection, at most six halvings in, that holds the prediction with 10 ps on each side. Its ends are midpoints of the whole search, so the bisection inside it runs the whole search's remaining midpoints. A table therefore takes as many waves as its diagonal has points, seven for 4x4 and three for 2x2.
+- The safe end at +2 ns always runs first, even inside a sub-bracket, because the reach rule measures its reference there (review item M2).
 
 ## Power, capacitance and leakage
 
