@@ -157,6 +157,12 @@ def _parser():
                         help="constraint and pulse-width tables of sequential cells at every index point, or at "
                         "the first and last of each axis")
 
+    compare = command("compare", "worst differences between the cell models of two runs")
+    compare.add_argument("old", type=Path, help="the ecsm folder of the older run")
+    compare.add_argument("new", type=Path, help="the ecsm folder of the newer run")
+    compare.add_argument("--cells", required=True, help="cells separated by commas")
+    compare.add_argument("--corner", default="typ", help="a corner, or corners separated by commas")
+
     paths = command("paths", "time the chains of sta/ in OpenSTA against ngspice")
     paths.add_argument("library", type=Path)
     paths.add_argument("--chains", nargs="+", type=Path, required=True)
@@ -181,6 +187,7 @@ COMMANDS = {
     "map": ("bidex.flow.mapping", "map_command"),
     "paths": ("bidex.flow.paths", "paths_command"),
     "library": ("bidex.timing.library", "library_command"),
+    "compare": ("bidex.timing.compare", "compare_command"),
 }
 
 

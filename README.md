@@ -1,6 +1,6 @@
 # bidex
 
-bidex characterises the sg13g2 combinational standard cells of the ihp-sg13g2 kit, and now its flip-flop sg13g2_dfrbp_1 and latch sg13g2_dlhq_1, from their transistor netlists. With defects injected into the kit CDL it builds each cell's defect detection matrix, the per-library half of cell-aware test. Without defects it runs every timing arc over the Liberty grid in ngspice and writes NLDM tables with ECSM waveforms, leakage, internal power and pin capacitance, so that a defect that only slows a cell is measured with the same decks that make the timing model.
+bidex characterises the sg13g2 combinational standard cells of the ihp-sg13g2 kit, and now the flip-flops sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 and the latch sg13g2_dlhq_1, from their transistor netlists. With defects injected into the kit CDL it builds each cell's defect detection matrix, the per-library half of cell-aware test. Without defects it runs every timing arc over the Liberty grid in ngspice and writes NLDM tables with ECSM waveforms, leakage, internal power and pin capacitance, so that a defect that only slows a cell is measured with the same decks that make the timing model.
 
 ## Set-up and use
 
@@ -37,6 +37,7 @@ The commands themselves are:
 | `bidex qa CELLS.txt --ref shipped [--delay-margin 10%] [--capture 10ns] [--corner typ,fast,slow] [--sequence-r-short 1k] [--retention 10us] [--read-wait 5ns] [--pending signoff/pending]` | `build/qa/CORNER/CELL.md`, `CELL_hist.png` and `summary.md` at each corner, with the matrices and UDFM files of every cell; it needs the cell models of a `bidex library` run on the same cells at each corner |
 | `bidex paths LIB --corner typ --chains sta/chain_sample.v [sta/chain_release.v] [sta/register_path.v]` | `build/paths/CORNER/report.md`, each chain's arrival in OpenSTA against ngspice, within 10 %; a chain between two flip-flops is timed from the clock edge, with OpenSTA's setup check beside it |
 | `bidex map LIB --corner typ` | `build/synth/CORNER/DESIGN/DESIGN_mapped.v` and `build/synth/CORNER/report.md`: the comparator and the counter of `synth/` mapped onto the library with `dfflibmap` and `abc`, the comparator proved equal to its RTL by SAT and the counter by temporal induction, whose depth the report gives |
+| `bidex compare OLD NEW --cells CELL,CELL [--corner typ,fast,slow]` | a table on standard output of the worst difference between the cell models (`build/ecsm/CORNER/CELL.json`) of two runs, per arc group and quantity in percent and per constraint table in ps |
 | `bidex bench cells.txt` | `doc/benchmark.md`, the times of `bidex library` and `bidex qa` afresh and from the cache; `make bench` runs it, alone on the machine |
 | `bidex pending [--corner typ] [--pending signoff/pending]` | no file, only a check of the left-out arcs, cells and corner of the library just built against `signoff/pending` |
 

@@ -15,7 +15,8 @@ The first read of a corner's shipped file holds its `nom_voltage`, `nom_temperat
 ## Characterisation per corner
 
 - `bidex library cells.txt --corner fast` reads the header, the templates and each cell's index from the fast file, refines the grid and runs the held-out check and playback at fast, and writes `build/lib/fast/bidex_fast.lib` with its own held-out report and left-out list. Nothing is shared between corners, so an index that one file changes is read from that file alone.
-- The fast corner's output edges are shorter than the typical ones. At slew / 20 the convergence check failed there: the sg13g2_inv_1 fall transition at the smallest grid point lay 0.72 % from a run ten times finer, against the 0.5 % bound. Fast runs therefore take slew / 40. The typical and slow decks are unchanged.
+- The fast corner's output edges are shorter than the typical ones. At slew / 20 the convergence check failed there: the sg13g2_inv_1 fall transition at the smallest grid point lay 0.72 % from a run ten times finer, against the 0.5 % bound. Fast runs therefore take slew / 40. The typical and slow decks are unchanged. This divisor is still a constant of the fast corner, and a rule taken from each corner's own convergence runs stands in `signoff/pending` as `plan:corner_step_rule`.
+- A sequential arc run ends a stated share of its own response time after its output comes within 2 % of the rail (`doc/sequential.md`), so no corner needs its own settling time. The slow corner's former factor of four on the settling time is gone.
 - Sequential cells take the same path, with their constraint tables at each corner.
 
 ## Left-out cells and corners
