@@ -6,6 +6,7 @@ import pytest
 
 from bidex.base.errors import BidexError, MeasureError
 from bidex.base.pool import Deck, Pool
+from bidex.timing import constraints
 from bidex.timing.constraints import (BRACKET, KINDS, RECORD, SETTLE, STEPS, ConstraintPoint, ConstraintSearch, Search,
                                       Step, check_convergence, constraint_deck, holds, predecessors, predicted,
                                       ramp_time, reaches, read_steps, rule_lines, search_result, settle_from,
@@ -354,3 +355,21 @@ def test_early_stopped_verdicts_equal_those_of_whole_runs(kit, flop, tmp_path, k
     search = Search(*whole_bracket(point))
     assert search_result(stopped, kind, target, 1.2, search, kind) == search_result(unstopped, kind, target, 1.2,
                                                                                      search, kind)
+
+
+def test_a_table_whose_check_misses_starts_again_at_half_the_step_and_stops_after_three_halvings(kit, flop,
+                                                                                                  monkeypatch):
+    point = ConstraintPoint("setup", "rise", 0.0186, 0.0186)
+    search = ConstraintSearch(kit, flop, kit.corner("typ"), [point], (0.0186,), 0.001)
+    # Each run returns its own step in ps as its value, so a run and its half-step run always differ.
+    monkeypatch.setattr(constraints, "read_steps", lambda text, where: [])
+    monkeypatch.setattr(constraints, "search_result", lambda steps, kind, target, vdd, search, where: search.time_step * 1e3)
+    for expected in (4.925e-12, 2.4625e-12, 1.23125e-12):
+        decks = search.decks()
+        assert [f"tran {expected!r}" in deck.text for deck in decks] == [True, False]
+        search.read(["", ""])
+        assert point not in search.values and search.steps[("setup", "rise")] == pytest.approx(expected / 2)
+    search.decks()
+    with pytest.raises(MeasureError, match="at the step 0.615625 ps .* past the convergence limit"):
+        search.read(["", ""])
+    assert len(search.halved) == 3

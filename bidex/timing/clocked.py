@@ -857,7 +857,8 @@ class ClockedPlan:
                 if label not in omitted]
         runs = (f"{len(self.arcs)} arc decks over {len(self.slews)} slews and {len(self.loads)} loads in "
                 f"{self.arc_round} rounds, {len(self.states)} leakage states, {len(self.toggles)} hidden-edge decks and "
-                f"{len(self.points)} constraint searches of {self.search.transients} transients")
+                f"{len(self.points)} constraint searches of {self.search.transients} transients, "
+                f"{len(self.search.halved)} tables started again at half the step")
         heldout = {"cells": [list(pair) for pair in self.cells], "added": self.added, "arcs": self.heldout,
                    "pass": all(entry["pass"] for entry in self.heldout), "omitted": omitted}
         return ClockedModel(self.cell.name, self.corner.name, vdd, self.corner.temp, self.cell.area,

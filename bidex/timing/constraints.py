@@ -20,6 +20,7 @@ SETTLE = 1.5e-9
 SETTLE_FACTOR = 2.0
 EVENT_START = 1.0e-9
 SUB_MARGIN = 10e-12
+STEP_HALVINGS = 3
 SUB_DEEPEST = 6
 RECORD = ("offset", "t_related", "t_out", "delay", "reference", "v_end", "v_far", "passed", "settle", "t_settled",
           "stopped")
@@ -534,8 +535,9 @@ def predicted(values, row, column):
 
 class ConstraintSearch:
     """The points of a cell's constraint tables, each searched in a deck of its own. The first point of each table
-    runs the whole bracket, and again at half the step for the convergence check. Every other point waits for the
-    points behind it and runs the aligned sub-bracket their values predict, after its anchor end."""
+    runs the whole bracket, and again at half the step for the convergence check. A table whose check misses
+    starts again at the half step, at most STEP_HALVINGS times. Every other point waits for the points behind it
+    and runs the aligned sub-bracket their values predict, after its anchor end."""
 
     def __init__(self, kit, cell, corner, points, axis, load):
         self.kit = kit
@@ -546,7 +548,8 @@ class ConstraintSearch:
         self.points = list(points)
         self.values = {}
         self.searches = {}
-        self.converged = {}
+        self.steps = {(point.kind, point.edge): TIME_STEP for point in self.points}
+        self.halved = []
         self.running = []
         self.transients = 0
 
@@ -572,14 +575,19 @@ class ConstraintSearch:
             if not all(position in known for position in predecessors(row, column)):
                 continue
             low, high = whole_bracket(point)
-            runs = [(Search(low, high), False)]
+            step = self.steps[(point.kind, point.edge)]
             if (row, column) == (0, 0):
-                runs.append((Search(low, high, time_step=TIME_STEP * CONVERGENCE_SHARE), True))
+                runs = [(Search(low, high, time_step=step), False),
+                        (Search(low, high, time_step=step * CONVERGENCE_SHARE), True)]
             else:
-                runs = [(Search(low, high, sub_bracket(low, high, predicted(known, row, column))), False)]
+                sub = sub_bracket(low, high, predicted(known, row, column))
+                runs = [(Search(low, high, sub, time_step=step), False)]
             for search, half in runs:
                 text, _ = constraint_deck(self.kit, self.cell, self.corner, point, self.load, search)
-                decks.append(Deck(constraint_label(self.cell, self.corner, point, half), text))
+                label = constraint_label(self.cell, self.corner, point, half)
+                if step != TIME_STEP:
+                    label += f".step{step * 1e12:g}ps"
+                decks.append(Deck(label, text))
                 self.running.append((point, search, half))
         return decks
 
@@ -588,26 +596,38 @@ class ConstraintSearch:
         if len(texts) != len(self.running):
             raise MeasureError(f"cell {self.cell.name}: {len(texts)} constraint results where {len(self.running)} "
                                f"decks ran")
+        halves = {}
         for (point, search, half), text in zip(self.running, texts):
             _, _, target = stimulus(self.cell, point, self.corner.vdd)
             at = where(self.cell, point)
             steps = read_steps(text, at)
             value = search_result(steps, point.kind, target, self.corner.vdd, search, at) * 1e9
+            self.transients += len(steps)
             if half:
-                self.converged[point] = value
+                halves[point] = value
             else:
                 self.values[point] = value
                 self.searches[point] = search
-                self.transients += len(steps)
-        for point, half_value in self.converged.items():
-            if point in self.values:
-                check_convergence(self.cell, point, self.values[point], half_value)
+        for point, half_value in halves.items():
+            table = (point.kind, point.edge)
+            step = self.steps[table]
+            if converged_search(self.values[point], half_value):
+                continue
+            if step < TIME_STEP / 2 ** (STEP_HALVINGS - 1):
+                check_convergence(self.cell, point, self.values[point], half_value, step)
+            self.halved.append((point, step, self.values.pop(point), half_value))
+            self.searches.pop(point)
+            self.steps[table] = step * CONVERGENCE_SHARE
         self.running = []
 
 
-def check_convergence(cell, point, value, half_value):
+def converged_search(value, half_value):
+    return abs(value - half_value) * 1e-9 <= CONVERGENCE_LIMIT
+
+
+def check_convergence(cell, point, value, half_value, step=TIME_STEP):
     """A table's first point searched again at half the step must land within 0.5 ps."""
-    if abs(value - half_value) * 1e-9 > CONVERGENCE_LIMIT:
-        raise MeasureError(f"{where(cell, point)}: {value * 1e3:.3f} ps at the step {TIME_STEP * 1e12:g} ps and "
+    if not converged_search(value, half_value):
+        raise MeasureError(f"{where(cell, point)}: {value * 1e3:.3f} ps at the step {step * 1e12:g} ps and "
                            f"{half_value * 1e3:.3f} ps at half of it, past the convergence limit of "
                            f"{CONVERGENCE_LIMIT * 1e12:g} ps")
