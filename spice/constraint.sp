@@ -22,6 +22,7 @@ let reach = ${reach}
 let reference = 0
 let settle = ${settle}
 let t_settled = 0
+let t_edge = 0
 let anchor_passed = 0
 let top_passed = 0
 let left = 0
@@ -52,11 +53,6 @@ ${stops}
   let t_end = time[length(time) - 1]
   if t_end lt t_stop - ${half_step}
 ${decide}
-    if stopped eq 0
-      delete all
-      resume
-      let t_end = time[length(time) - 1]
-    end
   end
   delete all
 
@@ -70,7 +66,7 @@ ${anchor_lines}
   end
 ${rule}
   echo "step $$&step $$&phase" >> result.txt
-  print offset t_related t_out delay reference v_end v_far passed settle t_settled stopped >> result.txt
+  print offset t_related t_out delay reference v_end v_far passed settle t_settled t_edge stopped >> result.txt
 
   * next step
   if phase eq 4

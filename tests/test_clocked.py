@@ -215,6 +215,7 @@ def test_the_run_from_its_nodeset_state_reaches_the_captured_value(kit, flop, tm
 
 
 def test_a_nodeset_that_does_not_give_the_start_state_fails(kit, flop, tmp_path):
-    # The loading transient of Q = 1 holds Q high with CLK low, so the captured 1 never moves the output.
-    with pytest.raises(DeckError, match="meas tran t_02 when v\\(q\\)=0.024 rise=1"):
+    # The loading transient of Q = 1 holds Q high with CLK low, so the window's breakpoint on Q past 98 % stops the
+    # run at its operating point and the deck fails.
+    with pytest.raises(DeckError, match="deck start1 failed \\(error in the log\\)"):
         run_start_deck(kit, flop, tmp_path, 1)

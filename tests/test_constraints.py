@@ -17,9 +17,9 @@ VDD = 1.2
 
 
 def step(index=0, offset=0.0, delay=100e-12, reference=100e-12, v_end=VDD, v_far=VDD, passed=True, phase=4,
-         settle=SETTLE, t_settled=1e-9 + 2 * SETTLE, stopped=False):
+         settle=SETTLE, t_settled=1e-9 + 2 * SETTLE, t_edge=1e-9, stopped=False):
     return Step(index, phase, offset, 1e-9, 1e-9 + delay, delay, reference, v_end, v_far, passed, settle, t_settled,
-                stopped)
+                t_edge, stopped)
 
 
 @pytest.fixture(scope="module")
@@ -167,9 +167,10 @@ def test_a_step_stopped_early_may_not_pass_and_every_step_keeps_the_anchor_settl
         search_result(steps[:3] + [replace(steps[3], settle=1e-9)] + steps[4:], "setup", 1, VDD, Search(*BRACKET), "test")
 
 
-def test_the_settle_is_twice_the_anchor_time_to_the_rail_and_never_more_than_the_anchor_own():
-    assert settle_from(step(t_settled=1e-9 + 0.2e-9)) == pytest.approx(0.4e-9)
-    assert settle_from(step(t_settled=1e-9 + 1e-9)) == SETTLE
+def test_the_settle_is_twice_the_anchor_time_to_the_rail_within_its_floor_and_the_anchor_own():
+    assert settle_from(step(t_settled=1.2e-9, t_edge=1e-9)) == pytest.approx(0.4e-9)
+    assert settle_from(step(t_settled=2e-9, t_edge=1e-9)) == SETTLE
+    assert settle_from(step(t_settled=1.01e-9, t_edge=1e-9)) == pytest.approx(0.1e-9)
 
 
 def test_the_pulse_width_at_the_slowest_clock_slew_is_the_ramp_time(flop):

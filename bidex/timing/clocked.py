@@ -301,7 +301,9 @@ def window_lines(output, edge, vdd, start, middle, bound, step):
     """The run pauses once the output has come within 2 % of its rail. It resumes for half the time from the
     input's 50 % point to that pause, and at least 0.3 ns, which ends the window of the delay, slew and energy."""
     level = exact_number(round((0.98 if edge == "rise" else 0.02) * vdd, 9))
-    stop = f"stop when time gt {start!r} when v({output}) {'gt' if edge == 'rise' else 'lt'} {level}"
+    # One condition only, because ngspice drops the time term of a two-condition breakpoint once a former run
+    # has passed that time; the output starts at the other rail.
+    stop = f"stop when v({output}) {'gt' if edge == 'rise' else 'lt'} {level}"
     window = ["let t_end = time[length(time) - 1]",
               "delete all",
               f"if t_end lt {bound - step / 2!r}",

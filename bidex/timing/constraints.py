@@ -18,12 +18,13 @@ CONVERGENCE_LIMIT = 0.5e-12
 LOAD_EDGE = 0.0186e-9
 SETTLE = 1.5e-9
 SETTLE_FACTOR = 2.0
+SETTLE_FLOOR = 0.1e-9
 EVENT_START = 1.0e-9
 SUB_MARGIN = 10e-12
 STEP_HALVINGS = 3
 SUB_DEEPEST = 6
 RECORD = ("offset", "t_related", "t_out", "delay", "reference", "v_end", "v_far", "passed", "settle", "t_settled",
-          "stopped")
+          "t_edge", "stopped")
 PHASES = {0: "anchor", 1: "sub-bracket top", 2: "sub-bracket bottom", 3: "other end", 4: "bisection"}
 
 
@@ -87,6 +88,7 @@ class Step:
     passed: bool
     settle: float = SETTLE
     t_settled: float = 0.0
+    t_edge: float = 0.0
     stopped: bool = False
 
 
@@ -138,9 +140,10 @@ def sub_bracket(low, high, predicted, margin=SUB_MARGIN, deepest=SUB_DEEPEST):
 
 
 def settle_from(anchor):
-    """The settling time after the later edge for every step after the anchor: twice the anchor's time from the
-    related edge to 10 % of the rail it moved to, and never more than the anchor's own."""
-    return min(SETTLE, SETTLE_FACTOR * (anchor.t_settled - anchor.t_related))
+    """The settling time after the later edge for every step after the anchor: twice the anchor's time from its
+    last input edge to 10 % of the rail its output moved to, at least 0.1 ns and never more than the anchor's
+    own."""
+    return max(SETTLE_FLOOR, min(SETTLE, SETTLE_FACTOR * (anchor.t_settled - anchor.t_edge)))
 
 
 def search_result(steps, kind, target, vdd, search, where):
@@ -215,7 +218,7 @@ def read_steps(text, where):
             raise MeasureError(f"{where}: garbled step line {' '.join(block['header'])!r}") from None
         values = block["values"]
         steps.append(Step(index, phase, *(values[name] for name in RECORD[:7]), bool(values["passed"]),
-                          values["settle"], values["t_settled"], bool(values["stopped"])))
+                          values["settle"], values["t_settled"], values["t_edge"], bool(values["stopped"])))
     return steps
 
 
@@ -382,49 +385,63 @@ def crossing_lines(kind, output, target, vdd, time_step):
 
 
 def anchor_lines(kind, output, target, vdd, time_step):
-    """At the anchor end the reach rule takes its reference delay, and the settling time of every later step is
-    taken from the time the output needs to come within 10 % of the rail it moves to."""
+    """At the anchor end the reach rule takes its reference delay. The settling time of every later step is
+    twice the time from the last input edge before the output came within 10 % of the rail it moved to, counted
+    from the event's start after the state is loaded, and at most the anchor's own."""
     moved = target if KINDS[kind].rule == "reach" else 1 - target
     force = exact_number((2 if moved == 1 else -2) * vdd)
     level = exact_number(round((0.9 if moved == 1 else 0.1) * vdd, 9))
+    edges = ("t_first", "t_second") if KINDS[kind].pulse else ("t_clock", "t_data")
     lines = ["let reference = delay"] if KINDS[kind].rule == "reach" else []
     lines += [f"let t_late = t_end - {time_step!r}",
-              f"let forced_settled = v({output}) + {force} * (time gt t_late)",
-              f"meas tran t_settled when forced_settled={level} {'rise' if moved == 1 else 'fall'}=1 from=$&t_from",
-              f"let settle = {SETTLE_FACTOR!r} * (t_settled - t_related)",
+              f"let forced_settled = v({output}) + {force} * (time gt t_late) - {force} * (time lt {EVENT_START!r})",
+              f"meas tran t_settled when forced_settled={level} {'rise' if moved == 1 else 'fall'}=1",
+              f"let t_edge = {EVENT_START!r}"]
+    for edge in edges:
+        lines += [f"if {edge} lt t_settled", f"  if {edge} gt t_edge", f"    let t_edge = {edge}", "  end", "end"]
+    lines += [f"let settle = {SETTLE_FACTOR!r} * (t_settled - t_edge)",
               f"if settle gt {SETTLE!r}",
               f"  let settle = {SETTLE!r}",
+              "end",
+              f"if settle lt {SETTLE_FLOOR!r}",
+              f"  let settle = {SETTLE_FLOOR!r}",
               "end"]
     return ["    " + line for line in lines]
 
 
 def stop_lines(kind, output, target, vdd, time_step):
     """Breakpoints at which a step's verdict may already be decided: for the reach rule the time by which the
-    output must have crossed, one step past the pushout limit, and for the hold rule the first excursion past 10 %
-    of the swing."""
-    tolerance = exact_number(round(HOLD_SHARE * vdd, 9))
+    output must have crossed, one step past the pushout limit, and for the hold rule the window's start, from
+    which the output is watched. ngspice drops the time term of a breakpoint with two conditions when a former
+    run has passed that time, so each breakpoint holds one condition."""
     if KINDS[kind].rule == "reach":
         lines = [f"let t_limit = t_related + {PUSHOUT!r} * reference + {time_step!r}",
                  "if t_limit lt t_stop",
                  "  stop when time gt $&t_limit",
                  "end"]
-    elif target == 0:
-        lines = [f"stop when time gt $&t_from when v({output}) gt {tolerance}"]
     else:
-        lines = [f"stop when time gt $&t_from when v({output}) lt {exact_number(round(vdd - HOLD_SHARE * vdd, 9))}"]
+        lines = ["stop when time gt $&t_from"]
     return ["    " + line for line in lines]
 
 
 def decide_lines(kind, output, target, vdd):
-    """A step stopped at its breakpoint is decided when the output has not crossed 50 % by the limit (reach) or
-    has moved too far (hold); otherwise the run resumes to its end."""
+    """A step of the reach rule paused at its limit is decided when the output has not crossed 50 %, and resumes
+    to its end otherwise. A step of the hold rule paused at the window's start resumes with a breakpoint on the
+    first excursion past 10 % of the swing, and is decided when that breakpoint stops it."""
+    resume = ["delete all", "resume", "let t_end = time[length(time) - 1]"]
     if KINDS[kind].rule == "hold":
-        return ["    let stopped = 1"]
-    extreme, beyond = ("max", "lt") if target == 1 else ("min", "gt")
-    return [f"    meas tran v_peak {extreme} v({output}) from=$&t_from to=$&t_end",
-            f"    if v_peak {beyond} {exact_number(vdd / 2)}",
-            "      let stopped = 1",
-            "    end"]
+        tolerance = HOLD_SHARE * vdd
+        condition = (f"v({output}) gt {exact_number(round(tolerance, 9))}" if target == 0 else
+                     f"v({output}) lt {exact_number(round(vdd - tolerance, 9))}")
+        lines = ["delete all", f"stop when {condition}", "resume", "let t_end = time[length(time) - 1]",
+                 "if t_end lt t_stop - $half_step", "  let stopped = 1", "end"]
+    else:
+        extreme, beyond = ("max", "lt") if target == 1 else ("min", "gt")
+        lines = [f"meas tran v_peak {extreme} v({output}) from=$&t_from to=$&t_end",
+                 f"if v_peak {beyond} {exact_number(vdd / 2)}",
+                 "  let stopped = 1",
+                 "else"] + ["  " + line for line in resume] + ["end"]
+    return ["    " + line for line in lines]
 
 
 def rule_lines(kind, target, vdd):
@@ -481,7 +498,8 @@ def constraint_deck(kit, cell, corner, point, load, search=None):
         reach=int(reach), settle=repr(SETTLE), anchor="full_high" if reach else "full_low",
         other="full_low" if reach else "full_high", steps=STEPS, timing="\n".join(timing + waves.lines()),
         stops="\n".join(stop_lines(point.kind, output, target, vdd, step)),
-        decide="\n".join(decide_lines(point.kind, output, target, vdd)), half_step=repr(step / 2),
+        decide="\n".join(decide_lines(point.kind, output, target, vdd)).replace("$half_step", repr(step / 2)),
+        half_step=repr(step / 2),
         time_step=repr(step), output=output, far="max" if target == 0 else "min",
         crossing="\n".join(crossing_lines(point.kind, output, target, vdd, step)),
         anchor_lines="\n".join(anchor_lines(point.kind, output, target, vdd, step)),
