@@ -21,6 +21,7 @@ from bidex.timing.library import written_by
 from bidex.timing.model import read_model
 from bidex.timing.sequential import is_sequential, sequential_cell
 from bidex.timing.shipped import BOUND_PCT, arc_errors, outside_bound, section, unmatched_arcs, write_histogram_png
+from bidex.timing.steps import step_rule
 
 # SECTIONS
 
@@ -584,6 +585,7 @@ def qa_command(kit, args):
         check_models(kit, corner.name, listed, models,
                      f"bidex --build {args.build} library {args.cells} --corner {corner.name}")
     pool = Pool(kit, args.build, args.jobs)
+    corners = [step_rule(kit, corner.name, pool) for corner in corners]
 
     start = time.time()
     done = {}

@@ -18,8 +18,17 @@ KIT_FILES = (
 
 
 @pytest.fixture(scope="session")
-def kit():
-    return Kit()
+def kit(tmp_path_factory):
+    """The kit with each corner's step divisor taken from its own convergence runs, as every command does."""
+    from bidex.base.kit import CORNERS
+    from bidex.base.pool import Pool
+    from bidex.timing.steps import step_rule
+
+    kit = Kit()
+    pool = Pool(kit, tmp_path_factory.mktemp("steps"), jobs=2, quiet=True)
+    for name in CORNERS:
+        step_rule(kit, name, pool)
+    return kit
 
 
 @pytest.fixture

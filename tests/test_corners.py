@@ -188,6 +188,7 @@ def test_each_corners_findings_are_written_as_soon_as_it_finishes(tmp_path, monk
     monkeypatch.setattr(qa, "qa_corner", one_corner)
     monkeypatch.setattr(qa, "check_models", lambda *args: None)
     monkeypatch.setattr(qa, "Pool", lambda kit, build, jobs: SimpleNamespace(summary=lambda: ""))
+    monkeypatch.setattr(qa, "step_rule", lambda kit, name, pool: kit.corner(name))
     cells = tmp_path / "cells.txt"
     cells.write_text("sg13g2_nand2_1\n")
     build = tmp_path / "build"

@@ -92,7 +92,7 @@ class SurfacePool:
         decks = list(decks)
         self.batches.append({deck.name: deck_blocks(deck.text) for deck in decks})
         writers = {"probe": self.arc_values, "sweep": self.arc_values, "convergence": self.arc_values,
-                   "leakage": self.leakage_values, "receiver": self.receiver_values,
+                   "step": self.arc_values, "leakage": self.leakage_values, "receiver": self.receiver_values,
                    "playback": self.playback_values}
         results = []
         for deck in decks:

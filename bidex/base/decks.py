@@ -60,6 +60,9 @@ def ramp_end(slew):
 
 def time_step(slew, corner=None):
     """The largest step of a run, from the input slew and the corner's divisor."""
+    if corner is not None and corner.step_divisor is None:
+        raise BidexError(f"corner {corner.name}: no step divisor, because its convergence runs have not run; "
+                         f"bidex runs them before any timing deck of the corner")
     divisor = STEP_DIVISOR if corner is None else corner.step_divisor
     return min(slew / divisor, STEP_CAP)
 

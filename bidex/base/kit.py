@@ -1,6 +1,6 @@
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import cached_property
 from pathlib import Path
 
@@ -18,14 +18,12 @@ class Corner:
     temp: float
     section: str
     liberty: str
-    step_divisor: int = 20
+    step_divisor: int = None
 
 
 CORNERS = {
     "typ": Corner("typ", "tt", 1.2, 25.0, "mos_tt", "sg13g2_stdcell_typ_1p20V_25C.lib"),
-    # The fast corner's output edges are shorter than the typical ones, and at slew / 20 the sg13g2_inv_1 fall
-    # transition at the smallest grid point lay 0.72 % from a run ten times finer, so its runs take slew / 40.
-    "fast": Corner("fast", "ff", 1.32, -40.0, "mos_ff", "sg13g2_stdcell_fast_1p32V_m40C.lib", 40),
+    "fast": Corner("fast", "ff", 1.32, -40.0, "mos_ff", "sg13g2_stdcell_fast_1p32V_m40C.lib"),
     "slow": Corner("slow", "ss", 1.08, 125.0, "mos_ss", "sg13g2_stdcell_slow_1p08V_125C.lib"),
 }
 
@@ -206,13 +204,16 @@ class Kit:
                 raise KitError(f"kit {name}: {path} not found")
         self._libraries = {}
         self._headers = {}
+        self.step_divisors = {}
 
     @property
     def pdk_root(self):
         return self.root.parent
 
     def corner(self, name):
-        return corner(name)
+        """The corner with the step divisor that its own convergence runs gave, once bidex.timing.steps has run
+        them."""
+        return replace(corner(name), step_divisor=self.step_divisors.get(name))
 
     def liberty_path(self, corner):
         path = self.liberty_dir / self.corner(corner).liberty

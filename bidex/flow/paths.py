@@ -15,6 +15,7 @@ from bidex.base.runs import run_line
 from bidex.timing.arcs import evaluator
 from bidex.timing.model import EDGES
 from bidex.timing.sequential import is_sequential, sequential_cell
+from bidex.timing.steps import step_rule
 
 CORNER = "typ"
 SLEW_NS = 0.0966
@@ -472,6 +473,7 @@ def paths_command(kit, args):
 
     # NGSPICE
     pool = Pool(kit, args.build, args.jobs)
+    corner = step_rule(kit, corner.name, pool)
     decks = [Deck(f"{timed.name}.{corner.name}.chain", chain_deck(kit, timed, corner),
                   check_blocks("run", ["t_in", "t_out"], len(EDGES))) for timed in timed_chains]
     decks += [Deck(f"{register.name}.{corner.name}.register", register_deck(kit, register, corner),

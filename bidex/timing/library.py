@@ -15,6 +15,7 @@ from bidex.timing.liberty import is_clocked, liberty_text
 from bidex.timing.playback import RECEIVER, play_cell, play_clocked, receiver_capacitance, report
 from bidex.timing.sequential import is_sequential, sequential_cell
 from bidex.timing.shipped import arc_errors
+from bidex.timing.steps import step_rule
 
 # The plan's bound on the median error against the kit's tables, that of an extracted netlist.
 KIT_MEDIAN_BOUND_PCT = 10.0
@@ -241,6 +242,7 @@ def library_files(folder, corner):
 def ecsm_command(kit, args):
     kit.corner(args.corner)
     pool = Pool(kit, args.build, args.jobs)
+    step_rule(kit, args.corner, pool)
     if is_sequential(kit, args.cell, args.corner):
         cell = sequential_cell(kit, args.cell, args.corner)
         model = characterise_clocked(kit, [cell], args.corner, pool, whole=args.constraints == "whole")[0]
@@ -264,6 +266,7 @@ def library_command(kit, args):
     sequential = [sequential_cell(kit, name, corner.name) for name in clocked]
     pool = Pool(kit, args.build, args.jobs)
     start = time.time()
+    corner = step_rule(kit, corner.name, pool)
     models = characterise_cells(kit, cells, corner.name, pool)
     models += characterise_clocked(kit, sequential, corner.name, pool, whole=args.constraints == "whole")
     command = f"bidex library {args.cells} --corner {corner.name} --constraints {args.constraints}"

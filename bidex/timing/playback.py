@@ -12,6 +12,7 @@ from bidex.timing.clocked import OUTPUT_TYPES, ClockedArc, arc_event, event_star
 from bidex.timing.heldout import compare, within
 from bidex.timing.model import EDGES, FRACTIONS
 from bidex.timing.sequential import is_sequential, sequential_cell
+from bidex.timing.steps import step_rule
 
 RECEIVER = "sg13g2_inv_1"
 RECEIVER_LOAD = 0.005
@@ -266,6 +267,7 @@ def report(results, receiver):
 def playback_command(kit, args):
     corner = kit.corner(args.corner)
     pool = Pool(kit, args.build, args.jobs)
+    corner = step_rule(kit, corner.name, pool)
     receiver = receiver_capacitance(kit, corner, pool)
     results = []
     for path in args.libraries:

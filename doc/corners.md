@@ -2,11 +2,11 @@
 
 We characterise every cell at three corners of the kit, each on its own. A corner names the model section, the supply and the temperature of every deck, and the shipped Liberty file whose header, grid and functions the run takes over.
 
-| corner | models section | VDD | temperature | shipped file | largest step |
-|---|---|---|---|---|---|
-| typ | mos_tt | 1.20 V | 25 C | sg13g2_stdcell_typ_1p20V_25C.lib | slew / 20, at most 2 ps |
-| fast | mos_ff | 1.32 V | -40 C | sg13g2_stdcell_fast_1p32V_m40C.lib | slew / 40, at most 2 ps |
-| slow | mos_ss | 1.08 V | 125 C | sg13g2_stdcell_slow_1p08V_125C.lib | slew / 20, at most 2 ps |
+| corner | models section | VDD | temperature | shipped file |
+|---|---|---|---|---|
+| typ | mos_tt | 1.20 V | 25 C | sg13g2_stdcell_typ_1p20V_25C.lib |
+| fast | mos_ff | 1.32 V | -40 C | sg13g2_stdcell_fast_1p32V_m40C.lib |
+| slow | mos_ss | 1.08 V | 125 C | sg13g2_stdcell_slow_1p08V_125C.lib |
 
 Every command that runs decks takes `--corner`, and a name the kit does not have stops the command with the list of the three before any deck runs. `bidex qa` takes a list (`--corner typ,fast,slow`).
 
@@ -15,7 +15,7 @@ The first read of a corner's shipped file holds its `nom_voltage`, `nom_temperat
 ## Characterisation per corner
 
 - `bidex library cells.txt --corner fast` reads the header, the templates and each cell's index from the fast file, refines the grid and runs the held-out check and playback at fast, and writes `build/lib/fast/bidex_fast.lib` with its own held-out report and left-out list. Nothing is shared between corners, so an index that one file changes is read from that file alone.
-- The fast corner's output edges are shorter than the typical ones. At slew / 20 the convergence check failed there: the sg13g2_inv_1 fall transition at the smallest grid point lay 0.72 % from a run ten times finer, against the 0.5 % bound. Fast runs therefore take slew / 40. The typical and slow decks are unchanged. This divisor is still a constant of the fast corner, and a rule taken from each corner's own convergence runs stands in `signoff/pending` as `plan:corner_step_rule`.
+- The largest time step of a run is the input slew over the corner's divisor, at most 2 ps. Each command that runs timing decks at a corner first takes the divisor from that corner's own runs (`bidex/timing/steps.py`): sg13g2_inv_1's first arc at the smallest grid point of the corner's file is run at slew / 20, 40, 80 and 160 in turn against a run ten times finer, and the first divisor whose delay and slew agree within the 0.5 % convergence bound at both output edges is the corner's. No divisor left stops the command with each one's worst miss. The rule gives 20 at typ and slow and 40 at fast, where slew / 20 leaves the fall slew 0.72 % from the finer run, so a new corner needs no constant of its own.
 - A sequential arc run ends a stated share of its own response time after its output comes within 2 % of the rail (`doc/sequential.md`), so no corner needs its own settling time. The slow corner's former factor of four on the settling time is gone.
 - Sequential cells take the same path, with their constraint tables at each corner.
 

@@ -81,8 +81,9 @@ A search runs in this order:
 | other end | the other end of the whole bracket, when no sub-bracket is given or its ends do not bracket the boundary | the whole bracket, as before |
 | bisection | the midpoint of the current bracket | 12 steps in the whole bracket, fewer in a sub-bracket |
 
-- The anchor runs 1.5 ns past the later of the two edges. Every later step runs past the later edge for twice the anchor's time from the related edge to 10 % of the rail its output moved to, and never longer than the anchor. For sg13g2_dfrbp_1 at typ that is 0.39 ns.
-- A step of the reach rule pauses one time step after 1.1 times the reference delay. If the output has not crossed 50 % by then, the step fails there, because a later crossing fails the pushout rule. Otherwise it resumes to its end. A step of the hold rule pauses when the output first moves more than 10 % of the swing toward the other rail after the window opens, and fails there. The deck deletes the breakpoints before it resumes and after every step.
+- The anchor runs 1.5 ns past the later of the two edges. Every later step runs past the later edge for twice the anchor's time from its last input edge to the point where the output came within 10 % of the rail it moved to, at least 0.1 ns and never longer than the anchor. For sg13g2_dfrbp_1 at typ that is 0.39 ns. The output of a hold-rule anchor can move before the window opens, as the latch's does when D changes 2 ns before GATE falls, so the time is counted from the event's start at 1 ns and not from the window.
+- A step of the reach rule pauses one time step after 1.1 times the reference delay. If the output has not crossed 50 % by then, the step fails there, because a later crossing fails the pushout rule. Otherwise it resumes to its end. A step of the hold rule pauses at the window's start and resumes with a breakpoint on the output moving more than 10 % of the swing toward the other rail, and fails where that breakpoint stops it. The deck deletes the breakpoints before it resumes and after every step.
+- Each breakpoint holds one condition. With a time and a voltage condition together, ngspice dropped the time term once an earlier run of the deck had passed that time, and the latch's hold steps stopped at their operating point.
 - The largest time step is 4.925 ps, five times the former 0.985 ps. The first point of each table is also searched at half that step, and the two values must agree within 0.5 ps, or the cell stops with both values.
 - The first point of each table (the smallest slews) runs the whole bracket. Every other point waits for the points behind it in its table and predicts its value from them, by bilinear extrapolation from the three points behind inside the table and linear extrapolation along an edge. Its sub-bracket is the deepest interval of the whole search's bisection, at most six halvings in, that holds the prediction with 10 ps on each side. Its ends are midpoints of the whole search, so the bisection inside it runs the whole search's remaining midpoints. A table therefore takes as many waves as its diagonal has points, seven for 4x4 and three for 2x2.
 - The safe end at +2 ns always runs first, even inside a sub-bracket, because the reach rule measures its reference there (review item M2).
