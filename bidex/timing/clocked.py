@@ -297,9 +297,11 @@ def arc_bound(slew, load):
     return float(f"{ARC_START + ramp_time(slew * 1e-9) + ARC_BOUND + ARC_BOUND_PER_PF * load:.12g}")
 
 
-def window_lines(output, edge, vdd, start, middle, bound, step):
+def window_lines(output, edge, vdd, start, middle, ramp_end, bound, step):
     """The run pauses once the output has come within 2 % of its rail. It resumes for half the time from the
-    input's 50 % point to that pause, and at least 0.3 ns, which ends the window of the delay, slew and energy."""
+    input's 50 % point to that pause, and at least 0.3 ns, which ends the window of the delay, slew and energy.
+    The window never ends before 0.3 ns after the input's ramp, because a slow input still draws current through
+    the cell after a fast output has settled."""
     level = exact_number(round((0.98 if edge == "rise" else 0.02) * vdd, 9))
     # One condition only, because ngspice drops the time term of a two-condition breakpoint once a former run
     # has passed that time; the output starts at the other rail.
@@ -312,6 +314,9 @@ def window_lines(output, edge, vdd, start, middle, bound, step):
               f"    let margin = {WINDOW_FLOOR!r}",
               "  end",
               "  let t_end = t_end + margin",
+              f"  if t_end lt {ramp_end + WINDOW_FLOOR!r}",
+              f"    let t_end = {ramp_end + WINDOW_FLOOR!r}",
+              "  end",
               "  stop when time gt $&t_end",
               "  resume",
               "  delete all",
@@ -343,7 +348,7 @@ class ClockedDecks:
         crossings = []
         if timed:
             start, stop = ARC_START, arc_bound(slew, load)
-            window_stop, window = window_lines(output, edge, vdd, start, start + ramp / 2, stop, step)
+            window_stop, window = window_lines(output, edge, vdd, start, start + ramp / 2, start + ramp, stop, step)
             for name, fraction in zip(CROSSING_NAMES, FRACTIONS):
                 level = fraction if edge == "rise" else 1 - fraction
                 crossings.append(f"meas tran {name} when v({output})={exact_number(round(level * vdd, 9))} {edge}=1 "
