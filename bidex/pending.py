@@ -18,21 +18,38 @@ CORNER_KEY = re.compile(r"^[\w*]+:liberty:(?P<corner>\w+)/present$")
 HOLD_KEY = re.compile(r"^hold:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/(?P<defect>[^/\s]+)/(?P<resistance>[^/\s]+)$")
 
 
+UDFM_KEY = re.compile(r"^udfm:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\w+)/(?P<defect>[^/\s]+)/(?P<resistance>[^/\s]+)$")
+
+
 def hold_key(cell, corner, defect, resistance):
     return f"hold:{cell}/{corner}/{defect.replace(' ', '_')}/{resistance}"
+
+
+def udfm_key(cell, corner, defect, resistance):
+    return f"udfm:{cell}/{corner}/{defect.replace(' ', '_')}/{resistance}"
 
 
 def hold_problems(stopped, built, rows):
     """Holds that ngspice stopped without a pending row, and rows for holds of a cell, corner and resistance that
     the run held and judged. stopped holds the keys of the stopped holds, built the (cell, corner, resistance)
     triples that the run held."""
+    return stopped_problems(stopped, built, rows, HOLD_KEY, "a hold of this defect", "a hold that this run judged")
+
+
+def resimulation_problems(stopped, built, rows):
+    """The same for the re-simulations of UDFM tests over sequences."""
+    return stopped_problems(stopped, built, rows, UDFM_KEY, "the re-simulation of a UDFM test of this defect",
+                            "a UDFM test that this run re-simulated")
+
+
+def stopped_problems(stopped, built, rows, pattern, what, judged):
     keys = {key for _, key, _ in rows}
-    problems = [f"{key}: ngspice stopped a hold of this defect, and the pending list has no row for it"
+    problems = [f"{key}: ngspice stopped {what}, and the pending list has no row for it"
                 for key in sorted(stopped) if key not in keys]
     for number, key, _ in rows:
-        match = HOLD_KEY.match(key)
+        match = pattern.match(key)
         if match and (match["cell"], match["corner"], match["resistance"]) in built and key not in stopped:
-            problems.append(f"pending line {number}: {key} names a hold that this run judged")
+            problems.append(f"pending line {number}: {key} names {judged}")
     return problems
 
 

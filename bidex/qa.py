@@ -16,7 +16,7 @@ from bidex.cellaware.sequences import CLASSES as SEQUENCE_CLASSES, resimulate_se
     retention_times, sequence_key, sequence_matrix_for, target_rows, time_text, write_sequence_matrix
 from bidex.cellaware.switch import claim_misses
 from bidex.cellaware.udfm import read_udfm, resimulate, resistance_name
-from bidex.pending import hold_key, hold_problems, read_pending
+from bidex.pending import hold_key, hold_problems, read_pending, resimulation_problems, udfm_key
 from bidex.timing.library import written_by
 from bidex.timing.model import read_model
 from bidex.timing.sequential import is_sequential, sequential_cell
@@ -216,14 +216,19 @@ def sequence_targets_section(cell, matrix, checks):
         lines.append(f"`{udfm_file(cell, matrix)}` holds no fault, because no row is a target.")
         return lines
     agreeing = sum(check.agrees for check in checks)
+    stopped = [check for check in checks if check.stopped]
     lines.append(f"`{udfm_file(cell, matrix)}` exports these rows as tests of frames. A test whose row does not "
                  f"depend on the starting state marks the frames that only load it, which a scan load can replace. "
                  f"A test that rests on the starting state gives the loading as its first cycle, and a lost state is "
                  f"exported with its hold. Each of the {len(checks)} observed outputs, one per defect, test and "
                  f"output, was run again in a deck of its own with a single copy of the cell, and {agreeing} read the "
-                 f"stated value.")
+                 f"stated value. ngspice stopped {len(stopped)} of these runs, which are not judged and stand in "
+                 f"`signoff/pending` under `udfm:CELL/CORNER/DEFECT/R`.")
     for check in checks:
-        if not check.agrees:
+        if check.stopped:
+            lines.append(f"- {check.defect}, {check.frames}, {check.output}: ngspice stopped the run "
+                         f"({check.stopped})")
+        elif not check.agrees:
             lines.append(f"- {check.defect}, {check.frames}, {check.output}: {check.voltage:.3f} V reads "
                          f"{check.read}, where the file states {check.stated}")
     return lines
@@ -609,7 +614,12 @@ def qa_command(kit, args):
                 built.add((cell.name, corner.name, resistance_name(resistance)))
                 stopped.update(hold_key(cell.name, corner.name, defect, resistance_name(resistance))
                                for row in matrix.rows[resistance] if row.stopped for defect in row.defects)
-    problems = hold_problems(stopped, built, read_pending(args.pending))
+    rows = read_pending(args.pending)
+    problems = hold_problems(stopped, built, rows)
+    resimulated = {udfm_key(cell.name, corner.name, check.defect, resistance_name(check.resistance))
+                   for corner in corners for cell, _, checks, _ in done[corner.name][1] for check in checks
+                   if check.stopped}
+    problems += resimulation_problems(resimulated, built, rows)
     for problem in problems:
         print(f"bidex: {problem}", file=sys.stderr)
 
@@ -619,9 +629,10 @@ def qa_command(kit, args):
         wrong += [(f"{cell.name} at {corner.name}", f"{check.defect} at {check.pattern}", check)
                   for cell, _, checks, _, _, _, _ in results for check in checks if not check.agrees]
         wrong += [(f"{cell.name} at {corner.name}", f"{check.defect}, {check.frames}, {check.output}", check)
-                  for cell, _, checks, _ in sequential for check in checks if not check.agrees]
+                  for cell, _, checks, _ in sequential for check in checks if not check.agrees and not check.stopped]
     if wrong:
         text = "; ".join(f"{name} {where} reads {check.read}" for name, where, check in wrong)
         raise BidexError(f"{len(wrong)} UDFM tests disagree with their re-simulation: {text}")
     if problems:
-        raise BidexError(f"{len(problems)} disagreements between {args.pending} and the holds that ngspice stopped")
+        raise BidexError(f"{len(problems)} disagreements between {args.pending} and the holds and re-simulations "
+                         f"that ngspice stopped")

@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 from bidex.base.errors import BidexError
-from bidex.pending import hold_problems, library_arcs, pending_problems, read_left_out, read_pending
+from bidex.cellaware.sequences import SequenceCheck
+from bidex.pending import (hold_problems, library_arcs, pending_problems, read_left_out, read_pending,
+                           resimulation_problems)
 
 ROOT = Path(__file__).resolve().parent.parent
 ACCURACY = re.compile(r"reference|median|held_out|heldout|playback|:arcs\b")
@@ -195,3 +197,24 @@ def test_a_row_for_a_hold_this_run_did_not_build_stands(tmp_path):
     rows = pending_rows(tmp_path, "hold:sg13g2_dfrbp_1/fast/short_Q-net6/10k   stopped at fast",
                         "hold:sg13g2_dlhq_1/typ/short_Q-Db/1k   another cell")
     assert hold_problems(set(), BUILT, rows) == []
+
+
+# RE-SIMULATIONS THAT NGSPICE STOPPED
+
+def test_a_stopped_resimulation_needs_its_own_row_and_a_hold_row_does_not_stand_for_it(tmp_path):
+    stopped = {"udfm:sg13g2_dfrbp_2/fast/short_Q-net2/1k"}
+    built = {("sg13g2_dfrbp_2", "fast", "1k")}
+    rows = pending_rows(tmp_path, "hold:sg13g2_dfrbp_2/fast/short_Q-net2/1k   a hold row",
+                        "udfm:sg13g2_dfrbp_2/fast/short_Q-net7/1k   a test this run re-simulated")
+    assert resimulation_problems(stopped, built, rows) == [
+        "udfm:sg13g2_dfrbp_2/fast/short_Q-net2/1k: ngspice stopped the re-simulation of a UDFM test of this defect, "
+        "and the pending list has no row for it",
+        "pending line 3: udfm:sg13g2_dfrbp_2/fast/short_Q-net7/1k names a UDFM test that this run re-simulated"]
+    rows = pending_rows(tmp_path, "udfm:sg13g2_dfrbp_2/fast/short_Q-net2/1k   ngspice stops the single copy")
+    assert resimulation_problems(stopped, built, rows) == []
+
+
+def test_a_stopped_resimulation_neither_agrees_nor_disagrees():
+    check = SequenceCheck("f", "short Q-net2", "frames", "Q", 1, float("nan"), -1, 1e3, "Timestep too small")
+    assert not check.agrees and check.stopped
+    assert SequenceCheck("f", "short Q-net2", "frames", "Q", 1, 1.2, 1, 1e3).agrees

@@ -1,5 +1,6 @@
 import itertools
 import json
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -1009,10 +1010,12 @@ class SequenceCheck:
     stated: int
     voltage: float
     read: int
+    resistance: float = 0.0
+    stopped: str = ""
 
     @property
     def agrees(self):
-        return self.read == self.stated
+        return not self.stopped and self.read == self.stated
 
 
 def sequence_check_deck(kit, cell, corner, defect, resistance, levels, load, hold_time=None):
@@ -1081,14 +1084,19 @@ def resimulate_sequences(kit, cell, corner, faults, defects, resistances, pool):
                 deck = Deck(label, sequence_check_deck(kit, cell, corner, by_name[defect_name], resistance, levels,
                                                        load, hold_time),
                             check_blocks("test", [f"v_{output}" for output in cell.outputs], 1))
-                jobs.append((name, defect_name, shown, outputs, deck))
+                jobs.append((name, defect_name, shown, outputs, resistance, deck))
+    # A test that ngspice stops is reported with its reason and stands on the pending list, as a stopped hold does.
     checks = []
-    for (name, defect_name, shown, outputs, _), text in zip(jobs, pool.run([job[-1] for job in jobs])):
-        values = parse_blocks(text, "test", [f"v_{output}" for output in outputs])[0]["values"]
+    for (name, defect_name, shown, outputs, resistance, _), outcome in zip(jobs, run_each(pool, [job[-1] for job in jobs])):
+        if isinstance(outcome, DeckError):
+            checks += [SequenceCheck(name, defect_name, shown, output, int(stated), math.nan, -1, resistance,
+                                     stopped_reason(outcome)) for output, stated in outputs.items()]
+            continue
+        values = parse_blocks(outcome, "test", [f"v_{output}" for output in outputs])[0]["values"]
         for output, stated in outputs.items():
             voltage = values[f"v_{output}".lower()]
             checks.append(SequenceCheck(name, defect_name, shown, output, int(stated), voltage,
-                                        read_value(voltage, corner.vdd)))
+                                        read_value(voltage, corner.vdd), resistance))
     return checks
 
 
