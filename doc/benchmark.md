@@ -15,3 +15,20 @@ Pool efficiency is ngspice time over wall time times workers. The cache speed-up
 
 - bidex library: 66 times
 - bidex qa: 121 times
+
+## Sequential cells
+
+`bidex bench` times whatever cells its list holds, so with `cells.txt` it covers the five sequential cells, but a fresh bench of the whole list now takes hours and has not been run again. The cost change of the sequential cells was measured on the library of sg13g2_dfrbp_1 alone at typ, with every index point of its constraint tables:
+
+```
+bidex --build FRESH --jobs 1 library dfrbp1.txt --corner typ --constraints whole
+```
+
+Both runs went into empty build folders on this machine within the same hour, each pinned to a core of its own, while a release run used six other cores. For about twelve minutes of the overlap a test run shared both cores, so both ngspice times are somewhat high.
+
+| commit | decks | constraint searches | transients of the searches | constraint decks (s) | arc decks (s) | ngspice (s) |
+|---|---|---|---|---|---|---|
+| d049a0c, before the change | 136 | 108 | 14 a point, 2 where a pulse passes at its narrowest | 2,801 | 1,160 | 4,076 |
+| 947342d, after it | 147 | 108 | 1,239 | 479 | 751 | 1,346 |
+
+The whole library took 33 % of the former ngspice time. The constraint decks fell to 17 % and the arc decks to 65 %. Hidden edges, states, leakage and playback took about 115 s in both runs.

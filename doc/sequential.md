@@ -177,6 +177,55 @@ The switch-level labels are evaluated frame by frame, and a net that reaches no 
 
 Each test is run again in a deck of its own with a single copy of the cell, and `bidex qa` fails when one reads otherwise. A lost hold is exported at the latest read at which every lost output reads wrong, most often the end of the hold. A read taken while an output still drifts through the threshold gave another value when the single copy ran with a finer step (the short from net8 to clkpos at slow, read at 100 ns), while a read at the end of the drift does not depend on the step.
 
+A re-simulation that ngspice stops is listed in the findings with ngspice's reason and is not judged. It stands in `signoff/pending` under `udfm:CELL/CORNER/DEFECT/R`, and `bidex qa` fails when such a run has no row, or when a row names a test that the run re-simulated, as for stopped holds. The single copy of sg13g2_dfrbp_2 with the 1 kOhm short from Q to net2 stops at fast with 'Timestep too small' on q at 2.81 us, although the matrix's hold deck of the same defect finished in 1,126 s of ngspice.
+
+## Cost
+
+The constraint searches and arc runs above replace a method that ran 14 transients a point, each 1.5 ns past its later edge at a step of 0.985 ps, and arc runs that loaded their state by a transient. `doc/benchmark.md` gives the library of sg13g2_dfrbp_1 at typ with every index point at 33 % of the former ngspice time, 1,346 s against 4,076 s. The constraint decks fell to 17 % and the arc decks to 65 %.
+
+### Values against the former method
+
+`bidex compare` set the cell models of the release run of RELEASE_COMMIT against those of the release run of d049a0c, the commit before the change, at every point both hold. Each row gives the worst difference of its kind, over the constraint tables in ps and over the arcs in percent of the former value.
+
+| cell | corner | constraints | delays | slews | energy of the clock, data and per-state arcs | energy of the merged clear and preset records |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | typ | 0.98 ps | 1.22 % | 1.07 % | 1.41 % | 13.17 % |
+| sg13g2_dfrbp_1 | fast | 0.98 ps | 0.90 % | 0.82 % | 0.70 % | 47.89 % |
+| sg13g2_dfrbp_1 | slow | 0.98 ps | 1.35 % | 1.30 % | 11.64 % | both left out |
+| sg13g2_dlhq_1 | typ | 0.98 ps | 2.77 % | 2.24 % | 1.71 % | none |
+| sg13g2_dlhq_1 | fast | 0.98 ps | 2.46 % | 3.88 % | 5.19 % | none |
+| sg13g2_dlhq_1 | slow | 0.98 ps | 2.81 % | 1.80 % | 11.44 % | none |
+
+- Every constraint lies within one search step, 0.98 ps, of its former value, inside the 1 ps the change allows.
+- Delays and slews move by more than the 0.5 % convergence bound. The largest are at the smallest slew and load, where the latch's GATE to Q rise is 2.8 % slower than before. The runs now start from the operating point of their state, where the former runs at the lightest load started 0.7 ns after the data moved and 0.9 ns after the loading pulse ended. The clear and preset delays of the flop are 2 ps to 7 ps later throughout, growing with the input slew.
+- The energy of a merged clear or preset record copies the record of the slowest state. Where two states lie within the tie bound, a change of well under 1 % in their delays picks the other state, whose energy can differ by half.
+- At slow and 0.3 pF the energy differs by 7 % to 12 %. The former window there ran 16.8 ns past the ramp, four times the typical settling time, and the new one ends half the response time after the output's 98 % point.
+- The delay, slew and energy misses stand in `signoff/pending` as `claim:sequential_cost/values`. The held-out check, playback and sign-off judge the new values against ngspice and the kit's tables as before.
+
+### Time per cell
+
+The release run of RELEASE_COMMIT on six workers, with other work on the machine, took this ngspice time for the libraries of the new flip-flops. The matrices over sequences at both resistances, with their holds, took the time of `bidex matrix` on four workers given in the last column.
+
+| cell | corner | constraint decks (s) | arc decks (s) | hidden edges, states, leakage and playback (s) | library (s) | matrix over sequences (s) |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | typ | 541 | 556 | 50 | 1,147 | see below |
+| sg13g2_dfrbp_1 | fast | 453 | 530 | 143 | 1,126 | see below |
+| sg13g2_dfrbp_1 | slow | 615 | 668 | 133 | 1,416 | see below |
+| sg13g2_dfrbp_2 | typ | 651 | 551 | 58 | 1,260 | 1,897 |
+| sg13g2_dfrbp_2 | fast | 471 | 533 | 159 | 1,163 | 3,045 |
+| sg13g2_dfrbp_2 | slow | 603 | 690 | 145 | 1,438 | 1,802 |
+| sg13g2_dfrbpq_1 | typ | 564 | 239 | 20 | 823 | 1,578 |
+| sg13g2_dfrbpq_1 | fast | 433 | 238 | 117 | 788 | 1,596 |
+| sg13g2_dfrbpq_1 | slow | 600 | 292 | 111 | 1,003 | 1,623 |
+| sg13g2_dfrbpq_2 | typ | 523 | 242 | 23 | 788 | 1,588 |
+| sg13g2_dfrbpq_2 | fast | 438 | 240 | 120 | 798 | 3,532 |
+| sg13g2_dfrbpq_2 | slow | 492 | 296 | 112 | 900 | 1,993 |
+| sg13g2_dlhq_1 | typ | 154 | 93 | 7 | 254 | see below |
+| sg13g2_dlhq_1 | fast | 141 | 91 | 37 | 269 | see below |
+| sg13g2_dlhq_1 | slow | 162 | 114 | 37 | 313 | see below |
+
+At typ the hidden-edge decks and the loading transients came from the cache of an earlier attempt of the same run and are not counted, about 90 s a flip-flop. The fast matrices of sg13g2_dfrbp_2 and sg13g2_dfrbpq_2 each hold one hold deck, of the 1 kOhm short from Q to net2, that took 1,126 s and 1,643 s of ngspice alone. These are the measured times per cell that review item M6 asks of each issue.
+
 ## Figures
 
 The release run of commit d036afe (`make release` on eight cores) wrote every point of the 4x4 tables of both cells. Its sign-off (`signoff run signoff/bidex.toml --release`) gave:
@@ -213,6 +262,29 @@ The counts come from `make release` at commit 5427387, whose matrices over seque
 | sg13g2_dlhq_1 | slow | 1 kOhm | 44 | 11 | 1 | 0 | 9 | 0 | 36 |
 | sg13g2_dlhq_1 | slow | 10 kOhm | 15 | 8 | 1 | 0 | 8 | 0 | 69 |
 
+The three flip-flops added with the cost change have these counts. Their matrices were run by `bidex matrix CELL --corner CORNER` into the release build's cache at commit d049a0c, with the decks that `bidex qa` writes, and the release run of RELEASE_COMMIT took them from that cache.
+
+| cell | corner | resistance | covered | transition covered | loading broken | uncovered | retention | hold stopped | never wrong |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | typ | 1 kOhm | 124 | 24 | 1 | 1 | 15 | 0 | 73 |
+| sg13g2_dfrbp_2 | typ | 10 kOhm | 47 | 17 | 0 | 1 | 6 | 0 | 167 |
+| sg13g2_dfrbp_2 | fast | 1 kOhm | 131 | 16 | 0 | 1 | 10 | 0 | 80 |
+| sg13g2_dfrbp_2 | fast | 10 kOhm | 40 | 12 | 0 | 0 | 5 | 0 | 181 |
+| sg13g2_dfrbp_2 | slow | 1 kOhm | 123 | 24 | 0 | 0 | 24 | 0 | 67 |
+| sg13g2_dfrbp_2 | slow | 10 kOhm | 60 | 27 | 1 | 2 | 29 | 1 | 118 |
+| sg13g2_dfrbpq_1 | typ | 1 kOhm | 114 | 21 | 1 | 1 | 14 | 0 | 65 |
+| sg13g2_dfrbpq_1 | typ | 10 kOhm | 45 | 12 | 0 | 1 | 5 | 0 | 153 |
+| sg13g2_dfrbpq_1 | fast | 1 kOhm | 122 | 13 | 0 | 1 | 8 | 0 | 72 |
+| sg13g2_dfrbpq_1 | fast | 10 kOhm | 37 | 10 | 0 | 0 | 1 | 0 | 168 |
+| sg13g2_dfrbpq_1 | slow | 1 kOhm | 106 | 21 | 0 | 1 | 26 | 1 | 61 |
+| sg13g2_dfrbpq_1 | slow | 10 kOhm | 56 | 21 | 0 | 1 | 32 | 1 | 105 |
+| sg13g2_dfrbpq_2 | typ | 1 kOhm | 115 | 21 | 0 | 2 | 13 | 0 | 65 |
+| sg13g2_dfrbpq_2 | typ | 10 kOhm | 43 | 13 | 0 | 1 | 6 | 0 | 153 |
+| sg13g2_dfrbpq_2 | fast | 1 kOhm | 121 | 13 | 0 | 1 | 9 | 1 | 71 |
+| sg13g2_dfrbpq_2 | fast | 10 kOhm | 37 | 10 | 0 | 0 | 1 | 0 | 168 |
+| sg13g2_dfrbpq_2 | slow | 1 kOhm | 107 | 20 | 0 | 0 | 27 | 1 | 61 |
+| sg13g2_dfrbpq_2 | slow | 10 kOhm | 57 | 20 | 1 | 1 | 32 | 0 | 105 |
+
 - At typ and 1 kOhm, 24 of the 25 defects of sg13g2_dfrbp_1 that no stuck-at fault covers hold the row of a pin transition fault, and so do all 13 of the latch. The one left uncovered is the short from Q to net10, row {1/11} on both outputs. Its right read at 0/11 is marginal, with Q at 0.862 V and net6 inside the band.
 - The open of MP1 of sg13g2_dfrbp_1 reads wrong at 1/01 alone, on Q and Q_N, at both resistances, the row of D slow to fall, as `tests/cases/dfrbp_open_mp1.toml` states. The open of MP11 keeps every held state, as `tests/cases/dfrbp_open_mp11_hold.toml` states.
 - The holds of a flip-flop with CLK high, and of the latch with GATE high, read the outputs with the slave or the latch open, which the frames never do. Of the 15 defects of sg13g2_dfrbp_1 in the retention class at typ and 1 kOhm, 6 lose a state only in those holds. Other lost states drift over the hold, as in the latch's short from GATE_B to net9 at typ and 1 kOhm, whose Q rises past the threshold only at the 10 us read.
@@ -224,5 +296,5 @@ The counts come from `make release` at commit 5427387, whose matrices over seque
 
 Each of these stands in `signoff/pending`:
 
-- the kit's other 14 sequential cells, one row each under the key that signoff prints for a missing cell;
+- the kit's other 11 sequential cells, one row each under the key that signoff prints for a missing cell;
 - the defect timing and the comparison with the shipped tables in `bidex qa`.
