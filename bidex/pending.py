@@ -37,9 +37,9 @@ def hold_problems(stopped, built, rows):
 
 
 def resimulation_problems(stopped, built, rows):
-    """The same for the re-simulations of UDFM tests over sequences."""
-    return stopped_problems(stopped, built, rows, UDFM_KEY, "the re-simulation of a UDFM test of this defect",
-                            "a UDFM test that this run re-simulated")
+    """The same for the re-simulations of UDFM tests over sequences that ngspice stopped or that read otherwise."""
+    return stopped_problems(stopped, built, rows, UDFM_KEY, "or read otherwise the re-simulation of a UDFM test of "
+                            "this defect", "a UDFM test whose re-simulation agreed in this run")
 
 
 def stopped_problems(stopped, built, rows, pattern, what, judged):

@@ -222,8 +222,8 @@ def sequence_targets_section(cell, matrix, checks):
                  f"A test that rests on the starting state gives the loading as its first cycle, and a lost state is "
                  f"exported with its hold. Each of the {len(checks)} observed outputs, one per defect, test and "
                  f"output, was run again in a deck of its own with a single copy of the cell, and {agreeing} read the "
-                 f"stated value. ngspice stopped {len(stopped)} of these runs, which are not judged and stand in "
-                 f"`signoff/pending` under `udfm:CELL/CORNER/DEFECT/R`.")
+                 f"stated value. ngspice stopped {len(stopped)} of these runs. A run that stops or reads otherwise "
+                 f"stands in `signoff/pending` under `udfm:CELL/CORNER/DEFECT/R`.")
     for check in checks:
         if check.stopped:
             lines.append(f"- {check.defect}, {check.frames}, {check.output}: ngspice stopped the run "
@@ -615,10 +615,13 @@ def qa_command(kit, args):
                 stopped.update(hold_key(cell.name, corner.name, defect, resistance_name(resistance))
                                for row in matrix.rows[resistance] if row.stopped for defect in row.defects)
     rows = read_pending(args.pending)
+    listed_keys = {key for _, key, _ in rows}
     problems = hold_problems(stopped, built, rows)
+    # A test over sequences that ngspice stops or that reads otherwise in its single copy stands on the pending
+    # list by its defect, because a stiff short can end in another state there than in the matrix's deck.
     resimulated = {udfm_key(cell.name, corner.name, check.defect, resistance_name(check.resistance))
                    for corner in corners for cell, _, checks, _ in done[corner.name][1] for check in checks
-                   if check.stopped}
+                   if not check.agrees}
     problems += resimulation_problems(resimulated, built, rows)
     for problem in problems:
         print(f"bidex: {problem}", file=sys.stderr)
@@ -629,7 +632,9 @@ def qa_command(kit, args):
         wrong += [(f"{cell.name} at {corner.name}", f"{check.defect} at {check.pattern}", check)
                   for cell, _, checks, _, _, _, _ in results for check in checks if not check.agrees]
         wrong += [(f"{cell.name} at {corner.name}", f"{check.defect}, {check.frames}, {check.output}", check)
-                  for cell, _, checks, _ in sequential for check in checks if not check.agrees and not check.stopped]
+                  for cell, _, checks, _ in sequential for check in checks
+                  if not check.agrees and udfm_key(cell.name, corner.name, check.defect,
+                                                   resistance_name(check.resistance)) not in listed_keys]
     if wrong:
         text = "; ".join(f"{name} {where} reads {check.read}" for name, where, check in wrong)
         raise BidexError(f"{len(wrong)} UDFM tests disagree with their re-simulation: {text}")

@@ -207,9 +207,10 @@ def test_a_stopped_resimulation_needs_its_own_row_and_a_hold_row_does_not_stand_
     rows = pending_rows(tmp_path, "hold:sg13g2_dfrbp_2/fast/short_Q-net2/1k   a hold row",
                         "udfm:sg13g2_dfrbp_2/fast/short_Q-net7/1k   a test this run re-simulated")
     assert resimulation_problems(stopped, built, rows) == [
-        "udfm:sg13g2_dfrbp_2/fast/short_Q-net2/1k: ngspice stopped the re-simulation of a UDFM test of this defect, "
-        "and the pending list has no row for it",
-        "pending line 3: udfm:sg13g2_dfrbp_2/fast/short_Q-net7/1k names a UDFM test that this run re-simulated"]
+        "udfm:sg13g2_dfrbp_2/fast/short_Q-net2/1k: ngspice stopped or read otherwise the re-simulation of a UDFM test "
+        "of this defect, and the pending list has no row for it",
+        "pending line 3: udfm:sg13g2_dfrbp_2/fast/short_Q-net7/1k names a UDFM test whose re-simulation agreed in this "
+        "run"]
     rows = pending_rows(tmp_path, "udfm:sg13g2_dfrbp_2/fast/short_Q-net2/1k   ngspice stops the single copy")
     assert resimulation_problems(stopped, built, rows) == []
 

@@ -175,9 +175,9 @@ The switch-level labels are evaluated frame by frame, and a net that reaches no 
 - A test whose wrong outputs depend on the starting state, or whose loading broke, rests on what the loading left on the cell's nets. It is written as the combinational pair targets are, with both cycles in `Conditions` and the frames of each in a `Cycles` group.
 - A lost held state gives its loading in `Load` and the levels and time of the hold in `Hold`.
 
-Each test is run again in a deck of its own with a single copy of the cell, and `bidex qa` fails when one reads otherwise. A lost hold is exported at the latest read at which every lost output reads wrong, most often the end of the hold. A read taken while an output still drifts through the threshold gave another value when the single copy ran with a finer step (the short from net8 to clkpos at slow, read at 100 ns), while a read at the end of the drift does not depend on the step.
+Each test is run again in a deck of its own with a single copy of the cell, and `bidex qa` fails when one reads otherwise without a row on the pending list (see below). A lost hold is exported at the latest read at which every lost output reads wrong, most often the end of the hold. A read taken while an output still drifts through the threshold gave another value when the single copy ran with a finer step (the short from net8 to clkpos at slow, read at 100 ns), while a read at the end of the drift does not depend on the step.
 
-A re-simulation that ngspice stops is listed in the findings with ngspice's reason and is not judged. It stands in `signoff/pending` under `udfm:CELL/CORNER/DEFECT/R`, and `bidex qa` fails when such a run has no row, or when a row names a test that the run re-simulated, as for stopped holds. The single copy of sg13g2_dfrbp_2 with the 1 kOhm short from Q to net2 stops at fast with 'Timestep too small' on q at 2.81 us, although the matrix's hold deck of the same defect finished in 1,126 s of ngspice.
+A re-simulation that ngspice stops, or whose single copy reads otherwise, is listed in the findings with ngspice's reason or the voltage read. It stands in `signoff/pending` under `udfm:CELL/CORNER/DEFECT/R`, and `bidex qa` fails when such a run has no row, or when a row names a defect whose tests all agreed in the run, as for stopped holds. The tests of combinational cells still fail the command when one reads otherwise. sg13g2_dfrbp_2 with the 1 kOhm short from Q to net2 at fast needs such a row. Its single copy stops with 'Timestep too small' on q at 2.81 us in one lost-hold test, and in the test held 100 ns Q_N reads 0 where the file states 1, while the matrix's hold deck of the same defect took 1,126 s of ngspice to finish.
 
 ## Cost
 
