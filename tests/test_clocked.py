@@ -7,7 +7,7 @@ from bidex.base.errors import DeckError, MeasureError
 from bidex.base.pool import Deck, Pool
 from bidex.timing.clocked import (ClockedArc, ClockedDecks, ClockedModel, arc_end_state, arc_event, arc_start_state,
                                   constraint_points, hidden_toggles, leakage_states, leakage_when, read_arc_runs,
-                                  read_states, shipped_arcs, started_event, state_deck, state_json)
+                                  read_states, shipped_arcs, started_event, state_deck, state_json, widest_pulses)
 from bidex.timing.liberty import liberty_text
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, Run
 from bidex.timing.sequential import sequential_cell
@@ -73,8 +73,9 @@ def test_ci_runs_the_first_and_last_index_point_of_each_axis(flop, whole, size):
     assert axis == (flop.constraint_slews if whole else (0.0186, 2.5074))
     tables = {(point.kind, point.edge) for point in points}
     assert tables == {("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"), ("recovery", "rise"),
-                      ("removal", "rise"), ("pulse_high", "rise"), ("pulse_low", "fall"), ("clear_pulse", "fall")}
-    assert len(points) == 6 * size * size + 3 * size
+                      ("removal", "rise"), ("pulse_high", "rise"), ("pulse_low", "fall"), ("clear_pulse", "fall"),
+                      ("clear_pulse_clock", "fall")}
+    assert len(points) == 6 * size * size + 4 * size
 
 
 def synthetic_flop(flop):
@@ -219,3 +220,13 @@ def test_a_nodeset_that_does_not_give_the_start_state_fails(kit, flop, tmp_path)
     # run at its operating point and the deck fails.
     with pytest.raises(DeckError, match="deck start1 failed \\(error in the log\\)"):
         run_start_deck(kit, flop, tmp_path, 1)
+
+
+@pytest.mark.parametrize("low, high", [(0.08, 0.09), (0.09, 0.08)])
+def test_the_clear_pulse_is_the_wider_of_its_two_clock_states_in_either_order(flop, low, high):
+    _, points = constraint_points(flop, flop.constraint_slews, False)
+    rest = [point for point in points if point.kind == "clear_pulse"]
+    clocked = [point for point in points if point.kind == "clear_pulse_clock"]
+    assert len(rest) == len(clocked) == 2
+    values = {**{point: low for point in rest}, **{point: high for point in clocked}}
+    assert widest_pulses(values, rest) == [max(low, high)] * 2

@@ -603,8 +603,17 @@ def constraint_points(cell, slews, whole):
         points += [ConstraintPoint(kind, edge, slew, slew) for slew in axis]
     if cell.state.clear is not None:
         edge = "fall" if cell.state.clear.active == 0 else "rise"
-        points += [ConstraintPoint("clear_pulse", edge, slew, slew) for slew in axis]
+        points += [ConstraintPoint(kind, edge, slew, slew) for kind in ("clear_pulse", "clear_pulse_clock")
+                   for slew in axis]
     return axis, points
+
+
+def widest_pulses(values, points):
+    """The clear pulse written at each slew is the wider of its two clock states, a plain maximum with no tie
+    rule."""
+    return [max(values[point], values[ConstraintPoint("clear_pulse_clock", point.edge, point.constrained_slew,
+                                                      point.related_slew)])
+            for point in points]
 
 
 # CHARACTERISATION
@@ -774,8 +783,9 @@ class ClockedPlan:
             if not own:
                 continue
             pin = self.cell.state.clear.pin if kind == "clear_pulse" else self.cell.clock
+            widths = widest_pulses(values, own) if kind == "clear_pulse" else [values[point] for point in own]
             tables.append({"kind": kind, "pin": pin, "related_pin": pin, "timing_type": "min_pulse_width",
-                           "edge": own[0].edge, "index_1": list(self.axis), "values": [values[point] for point in own]})
+                           "edge": own[0].edge, "index_1": list(self.axis), "values": widths})
         return tables
 
     def tables(self):

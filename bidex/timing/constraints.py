@@ -58,6 +58,7 @@ KINDS = {
     "pulse_high": Kind("pulse_high", "min_pulse_width", "reach", pulse=True),
     "pulse_low": Kind("pulse_low", "min_pulse_width", "reach", pulse=True),
     "clear_pulse": Kind("clear_pulse", "min_pulse_width", "reach", pulse=True),
+    "clear_pulse_clock": Kind("clear_pulse_clock", "min_pulse_width", "reach", pulse=True),
 }
 
 
@@ -346,11 +347,13 @@ def stimulus(cell, point, vdd):
         waves.edge(clock.pin, "t_second", r_constrained, clock.level(True))
         target, related, ends = 1, "t_second", ["t_second"]
 
-    elif point.kind == "clear_pulse":
+    elif point.kind in ("clear_pulse", "clear_pulse_clock"):
+        # With the clock at its active level the pulse must also clear the closed master, so it is searched in
+        # both clock states.
         if clear is None:
             raise BidexError(f"cell {cell.name}: a clear pulse needs a clear pin")
         waves.start(data.pin, data.level(1))
-        load_state(waves, cell)
+        load_state(waves, cell, clock_high_after=point.kind == "clear_pulse_clock")
         lets += [f"let t_first = {t0 + half_c!r}", "let t_second = t_first + offset"]
         waves.edge(clear.pin, "t_first", r_constrained, clear.level(True))
         waves.edge(clear.pin, "t_second", r_constrained, clear.level(False))

@@ -54,7 +54,7 @@ Each constraint point is one deck, so the models load once per point. The contro
 | `recovery_rising`, rise | RESET_B | CLK | reach | -2 ns to 2 ns |
 | `removal_rising`, rise | RESET_B | CLK | hold | -2 ns to 2 ns |
 | `min_pulse_width` of CLK high (rise) and low (fall) | CLK | CLK | reach | ramp time to ramp time plus 2 ns |
-| `min_pulse_width` of RESET_B low (fall) | RESET_B | RESET_B | reach | ramp time to ramp time plus 2 ns |
+| `min_pulse_width` of RESET_B low (fall), with CLK low and with CLK high | RESET_B | RESET_B | reach | ramp time to ramp time plus 2 ns |
 | `setup_falling`, rise and fall (latch) | D | GATE | reach, timed from D | -2 ns to 2 ns |
 | `hold_falling`, rise and fall (latch) | D | GATE | hold | -2 ns to 2 ns |
 | `min_pulse_width` of GATE high (latch) | GATE | GATE | reach | ramp time to ramp time plus 2 ns |
@@ -67,6 +67,7 @@ Each constraint point is one deck, so the models load once per point. The contro
 - The output is watched from 1 ns on at the earliest, after the state is loaded.
 - The deck prints every step. `bidex/timing/constraints.py` judges each step again by the same rule, replays the deck's path and fails when any verdict, offset, settling time or step count differs.
 - A bracket whose two ends give the same outcome stops the cell with its name, table and point. A pulse that passes at the ramp time is written at the ramp time, because a narrower pulse never reaches the rail.
+- The pulse width of RESET_B is searched with CLK at rest and with CLK held high after loading, and the written table is the wider of the two at each slew, with no tie rule. With CLK high the pulse must also clear the closed master. The release run of 55a41df searched CLK low alone, and its sign-off found the 0.0186 ns point of sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 too narrow at every corner (at typ, 82.76 ps written for sg13g2_dfrbpq_1 where ngspice still fails at 89.04 ps from CLK=1, D=1, Q=1).
 
 `bidex library --constraints whole` runs every point of the shipped 4x4 index. `--constraints corners` runs the first and last index point of each axis and writes 2x2 tables, which CI uses.
 
@@ -185,7 +186,7 @@ The constraint searches and arc runs above replace a method that ran 14 transien
 
 ### Values against the former method
 
-`bidex compare` set the cell models of the release run of RELEASE_COMMIT against those of the release run of d049a0c, the commit before the change, at every point both hold. Each row gives the worst difference of its kind, over the constraint tables in ps and over the arcs in percent of the former value.
+`bidex compare` set the cell models of the release run of 55a41df against those of the release run of d049a0c, the commit before the change, at every point both hold. Each row gives the worst difference of its kind, over the constraint tables in ps and over the arcs in percent of the former value.
 
 | cell | corner | constraints | delays | slews | energy of the clock, data and per-state arcs | energy of the merged clear and preset records |
 |---|---|---|---|---|---|---|
@@ -196,7 +197,7 @@ The constraint searches and arc runs above replace a method that ran 14 transien
 | sg13g2_dlhq_1 | fast | 0.98 ps | 2.46 % | 3.88 % | 5.19 % | none |
 | sg13g2_dlhq_1 | slow | 0.98 ps | 2.81 % | 1.80 % | 11.44 % | none |
 
-- Every constraint lies within one search step, 0.98 ps, of its former value, inside the 1 ps the change allows.
+- Every constraint lies within one search step, 0.98 ps, of its former value, inside the 1 ps the change allows. The comparison predates the clear pulse searched with CLK high as well (below), which widens that table by design.
 - Delays and slews move by more than the 0.5 % convergence bound. The largest are at the smallest slew and load, where the latch's GATE to Q rise is 2.8 % slower than before. The runs now start from the operating point of their state, where the former runs at the lightest load started 0.7 ns after the data moved and 0.9 ns after the loading pulse ended. The clear and preset delays of the flop are 2 ps to 7 ps later throughout, growing with the input slew.
 - The energy of a merged clear or preset record copies the record of the slowest state. Where two states lie within the tie bound, a change of well under 1 % in their delays picks the other state, whose energy can differ by half.
 - At slow and 0.3 pF the energy differs by 7 % to 12 %. The former window there ran 16.8 ns past the ramp, four times the typical settling time, and the new one ends half the response time after the output's 98 % point.
@@ -204,7 +205,7 @@ The constraint searches and arc runs above replace a method that ran 14 transien
 
 ### Time per cell
 
-The release run of RELEASE_COMMIT on six workers, with other work on the machine, took this ngspice time for the libraries of the new flip-flops. The matrices over sequences at both resistances, with their holds, took the time of `bidex matrix` on four workers given in the last column.
+The release run of 55a41df on six workers, with other work on the machine, took this ngspice time for the libraries of the new flip-flops. The matrices over sequences at both resistances, with their holds, took the time of `bidex matrix` on four workers given in the last column.
 
 | cell | corner | constraint decks (s) | arc decks (s) | hidden edges, states, leakage and playback (s) | library (s) | matrix over sequences (s) |
 |---|---|---|---|---|---|---|
@@ -262,7 +263,7 @@ The counts come from `make release` at commit 5427387, whose matrices over seque
 | sg13g2_dlhq_1 | slow | 1 kOhm | 44 | 11 | 1 | 0 | 9 | 0 | 36 |
 | sg13g2_dlhq_1 | slow | 10 kOhm | 15 | 8 | 1 | 0 | 8 | 0 | 69 |
 
-The three flip-flops added with the cost change have these counts. Their matrices were run by `bidex matrix CELL --corner CORNER` into the release build's cache at commit d049a0c, with the decks that `bidex qa` writes, and the release run of RELEASE_COMMIT took them from that cache.
+The three flip-flops added with the cost change have these counts. Their matrices were run by `bidex matrix CELL --corner CORNER` into the release build's cache at commit d049a0c, with the decks that `bidex qa` writes, and the release run of 55a41df took them from that cache.
 
 | cell | corner | resistance | covered | transition covered | loading broken | uncovered | retention | hold stopped | never wrong |
 |---|---|---|---|---|---|---|---|---|---|
