@@ -67,7 +67,7 @@ Each constraint point is one deck, so the models load once per point. The contro
 - The output is watched from 1 ns on at the earliest, after the state is loaded.
 - The deck prints every step. `bidex/timing/constraints.py` judges each step again by the same rule, replays the deck's path and fails when any verdict, offset, settling time or step count differs.
 - A bracket whose two ends give the same outcome stops the cell with its name, table and point. A pulse that passes at the ramp time is written at the ramp time, because a narrower pulse never reaches the rail.
-- The pulse width of RESET_B is searched with CLK at rest and with CLK held high after loading, and the written table is the wider of the two at each slew, with no tie rule. With CLK high the pulse must also clear the closed master. The release run of 55a41df searched CLK low alone, and its sign-off found the 0.0186 ns point of sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 too narrow at every corner (at typ, 82.76 ps written for sg13g2_dfrbpq_1 where ngspice still fails at 89.04 ps from CLK=1, D=1, Q=1).
+- The pulse width of RESET_B is searched with CLK at rest and with CLK held high after loading, and the written table is the wider of the two at each slew, with no tie rule. With CLK high the pulse must also clear the closed master. The release run of 84e9d7d, whose libraries are the cached ones of 55a41df, searched CLK low alone, and its sign-off found the 0.0186 ns point of sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 too narrow at every corner (at typ, 82.76 ps written for sg13g2_dfrbpq_1 where ngspice still fails at 89.04 ps from CLK=1, D=1, Q=1).
 
 `bidex library --constraints whole` runs every point of the shipped 4x4 index. `--constraints corners` runs the first and last index point of each axis and writes 2x2 tables, which CI uses.
 
@@ -263,7 +263,7 @@ The counts come from `make release` at commit 5427387, whose matrices over seque
 | sg13g2_dlhq_1 | slow | 1 kOhm | 44 | 11 | 1 | 0 | 9 | 0 | 36 |
 | sg13g2_dlhq_1 | slow | 10 kOhm | 15 | 8 | 1 | 0 | 8 | 0 | 69 |
 
-The three flip-flops added with the cost change have these counts. Their matrices were run by `bidex matrix CELL --corner CORNER` into the release build's cache at commit d049a0c, with the decks that `bidex qa` writes, and the release run of 55a41df took them from that cache.
+The three flip-flops added with the cost change have these counts. Their matrices were run by `bidex matrix CELL --corner CORNER` into the release build's cache at commit d049a0c, with the decks that `bidex qa` writes, and the release run of 84e9d7d took them from that cache and gave the same counts. At fast, 29 of the 32 re-simulated outputs of sg13g2_dfrbp_2 read the stated value, and the other three belong to the row `udfm:sg13g2_dfrbp_2/fast/short_Q-net2/1k`.
 
 | cell | corner | resistance | covered | transition covered | loading broken | uncovered | retention | hold stopped | never wrong |
 |---|---|---|---|---|---|---|---|---|---|
