@@ -717,9 +717,7 @@ class ClockedPlan:
                 if not pairs:
                     continue
                 for edge in arc.edges:
-                    start = leakage_when(self.cell, *arc_start_state(self.cell, arc, edge))
-                    voltages = dict(zip(self.nets, (self.voltages[self.states.index(state)][net]
-                                                    for state in [self.state_of[start]] for net in self.nets)))
+                    voltages = self.start_voltages[leakage_when(self.cell, *arc_start_state(self.cell, arc, edge))]
                     self.wanted.append((arc, edge, pairs, runs))
                     decks.append(Deck(self.name(f"arcr{self.arc_round}", f"{arc.label()}.{edge}"),
                                       self.decks.arc_deck(arc, edge, pairs, voltages),
@@ -750,7 +748,8 @@ class ClockedPlan:
             self.leakage = read_leakage(next(results), self.cell, self.states, vdd)
         if self.round == 0:
             self.voltages = read_states(next(results), self.cell, self.states, self.nets, vdd)
-            self.state_of = {leakage_when(self.cell, *state): state for state in self.states}
+            self.start_voltages = {leakage_when(self.cell, *state): values
+                                   for state, values in zip(self.states, self.voltages)}
             self.hidden_texts = [next(results) for _ in self.toggles]
         if self.searching:
             self.search.read([next(results) for _ in self.searching])
