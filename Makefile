@@ -5,6 +5,7 @@ CORNER ?= typ
 RELEASE_CORNERS := typ fast slow
 CELLS ?= cells.txt
 CONSTRAINTS ?= whole
+HELD_OUT ?= all
 QA_OPTIONS ?=
 JOBS ?= $(shell nproc)
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
@@ -28,7 +29,7 @@ test: setup
 	exit $$status
 
 library: setup
-	$(BIN)/bidex --jobs $(JOBS) library $(CELLS) --corner $(CORNER) --constraints $(CONSTRAINTS)
+	$(BIN)/bidex --jobs $(JOBS) library $(CELLS) --corner $(CORNER) --constraints $(CONSTRAINTS) --held-out $(HELD_OUT)
 
 qa: setup
 	$(BIN)/bidex --jobs $(JOBS) qa $(CELLS) --corner $(CORNER) $(QA_OPTIONS)

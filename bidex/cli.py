@@ -121,6 +121,9 @@ def _parser():
     ecsm.add_argument("--constraints", choices=("whole", "corners"), default="whole",
                         help="constraint and pulse-width tables of sequential cells at every index point, or at "
                         "the first and last of each axis")
+    ecsm.add_argument("--held-out", choices=("all", "corners"), default="all",
+                      help="held-out constraint points at the midpoint of every interval pair, or of the four corner "
+                      "interval pairs of each table (the first and last interval of a pulse width)")
 
     playback = command("playback", "play ECSM records into a receiving inverter")
     playback.add_argument("libraries", nargs="+", type=Path)
@@ -156,6 +159,9 @@ def _parser():
     library.add_argument("--constraints", choices=("whole", "corners"), default="whole",
                         help="constraint and pulse-width tables of sequential cells at every index point, or at "
                         "the first and last of each axis")
+    library.add_argument("--held-out", choices=("all", "corners"), default="all",
+                         help="held-out constraint points at the midpoint of every interval pair, or of the four "
+                         "corner interval pairs of each table (the first and last interval of a pulse width)")
 
     compare = command("compare", "worst differences between the cell models of two runs")
     compare.add_argument("old", type=Path, help="the ecsm folder of the older run")

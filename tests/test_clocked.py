@@ -7,7 +7,8 @@ from bidex.base.errors import DeckError, MeasureError
 from bidex.base.pool import Deck, Pool
 from bidex.timing.clocked import (ClockedArc, ClockedDecks, ClockedModel, arc_end_state, arc_event, arc_start_state,
                                   constraint_points, hidden_toggles, leakage_states, leakage_when, read_arc_runs,
-                                  read_states, shipped_arcs, started_event, state_deck, state_json, widest_pulses)
+                                  read_states, shipped_arcs, started_event, state_deck, state_json)
+from bidex.timing.constraint_check import grids_of
 from bidex.timing.liberty import liberty_text
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, Run
 from bidex.timing.sequential import sequential_cell
@@ -127,6 +128,24 @@ def test_the_written_flop_reads_back_with_its_ff_group_clock_and_constraints(kit
     assert {"bidex_constraint_2x2", "bidex_pulse_2"} <= templates
 
 
+def test_refined_constraint_tables_of_unequal_sizes_each_name_a_template_of_their_own(kit, flop):
+    model = synthetic_flop(flop)
+    rise = model.constraints[0]
+    rise["index_1"] = [0.0186, 1.263, 2.5074]
+    rise["values"] = [[0.12, -0.04], [0.35, 0.14], [0.57, 0.32]]
+    model.constraints[2]["index_1"] = [0.0186, 0.26748, 2.5074]
+    model.constraints[2]["values"] = [0.109, 0.4458, 4.179]
+    library = parse_liberty(liberty_text(kit.header("typ"), kit.corner("typ"), [model], "a synthetic flop"))
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    assert {"bidex_constraint_3x2", "bidex_constraint_2x2", "bidex_pulse_3"} <= set(templates)
+    refined = templates["bidex_constraint_3x2"]
+    assert str(refined.get("variable_1")) == "constrained_pin_transition"
+    assert [len(str(refined.get_attributes(f"index_{k}")[0]).split(",")) for k in (1, 2)] == [3, 2]
+    pins = {str(pin.args[0]): pin for pin in library.get_groups("cell")[0].get_groups("pin")}
+    tables = pins["D"].get_groups("timing")[0].groups
+    assert [str(table.args[0]) for table in tables] == ["bidex_constraint_3x2", "bidex_constraint_2x2"]
+
+
 # LATCH
 
 @pytest.fixture(scope="module")
@@ -229,4 +248,6 @@ def test_the_clear_pulse_is_the_wider_of_its_two_clock_states_in_either_order(fl
     clocked = [point for point in points if point.kind == "clear_pulse_clock"]
     assert len(rest) == len(clocked) == 2
     values = {**{point: low for point in rest}, **{point: high for point in clocked}}
-    assert widest_pulses(values, rest) == [max(low, high)] * 2
+    grid = grids_of(points)[("clear_pulse", "fall")]
+    assert grid.kinds == ("clear_pulse", "clear_pulse_clock")
+    assert grid.table(values) == [max(low, high)] * 2

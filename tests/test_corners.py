@@ -10,7 +10,7 @@ from bidex.cellaware.matrix import Row, matrix_for
 from bidex.cli import main
 from bidex.pending import pending_problems, read_pending
 from bidex.qa import class_moves, corner_names
-from bidex.timing.library import KIT_MEDIAN_BOUND_PCT, select
+from bidex.timing.library import KIT_MEDIAN_BOUND_PCT, constraint_held_out_lines, select
 from tests.test_second_simulation import hand_deck
 
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
@@ -144,6 +144,26 @@ def test_a_kit_median_just_past_the_bound_leaves_the_corner_out(median, out):
 def test_a_corner_with_no_compared_arc_fails():
     with pytest.raises(BidexError, match="no arc of the written cells"):
         select("slow", CELLS, [model("sg13g2_inv_1")], {"sg13g2_inv_1": []}, lambda m: [])
+
+
+def constraint_entry(passed, pct, ps):
+    return {"kind": "hold", "edge": "rise", "timing_type": "hold_rising", "points": 48, "worst_pct": pct,
+            "worst_ps": ps, "allowed_ps": 2.0, "constrained": 0.04971, "related": 0.08082, "pass": passed,
+            "rounds": 8, "added": {"constrained": [0.26748, 0.08082], "related": []}}
+
+
+def test_a_flop_whose_constraint_table_misses_is_left_out_with_its_error():
+    flop = model("sg13g2_dfrbp_1")
+    flop.heldout["constraints"] = [constraint_entry(True, -3.75, -1.46), constraint_entry(False, 16.43, -5.62)]
+    passed, left_out, whole = select("typ", ["sg13g2_dfrbp_1"], [flop], {"sg13g2_dfrbp_1": []}, lambda m: None)
+    assert passed == [] and not whole
+    assert [(item["key"], item["error"]) for item in left_out] == [("bidex*:liberty:sg13g2_dfrbp_1/typ/present",
+                                                                    "+16.4 %")]
+    assert left_out[0]["reason"] == ("held-out hold_rising (hold) rise +16.4 % (-5.6 ps, bound 2.0 ps) at "
+                                     "constrained slew 0.04971 ns, related slew 0.08082 ns after 8 checks")
+    lines = constraint_held_out_lines([flop])
+    assert lines[-1] == ("| sg13g2_dfrbp_1 | hold_rising (hold) | rise | 48 | +16.43 % (-5.62 ps) | constrained "
+                         "slew 0.04971 ns, related slew 0.08082 ns | 2.00 ps | miss | 8 | 0.26748, 0.08082 | none |")
 
 
 def test_a_library_of_sequential_cells_alone_has_no_kit_median():

@@ -6,6 +6,7 @@ from string import Template
 from bidex.base.decks import check_blocks, deck_template, exact_number, offset_step, parse_blocks, whole_deck
 from bidex.base.errors import BidexError, LibertyError, MeasureError
 from bidex.base.pool import Deck
+from bidex.timing.constraint_check import ConstraintChecks
 from bidex.timing.constraints import HOLD_SHARE, LOAD_EDGE, ConstraintPoint, ConstraintSearch, Waveforms, ramp_time
 from bidex.timing.ecsm import CROSSING_NAMES, ROUNDS, dominance, internal_energy, slowest_record, slowest_run
 from bidex.timing.heldout import bilinear, compare, held_out_cells, midpoint, refined, within, worst
@@ -608,14 +609,6 @@ def constraint_points(cell, slews, whole):
     return axis, points
 
 
-def widest_pulses(values, points):
-    """The clear pulse written at each slew is the wider of its two clock states, a plain maximum with no tie
-    rule."""
-    return [max(values[point], values[ConstraintPoint("clear_pulse_clock", point.edge, point.constrained_slew,
-                                                      point.related_slew)])
-            for point in points]
-
-
 # CHARACTERISATION
 
 @dataclass
@@ -675,7 +668,7 @@ class ClockedPlan:
     """A sequential cell through its output arcs with held-out points and refinement, its hidden input edges,
     its leakage states, and the constraint searches."""
 
-    def __init__(self, kit, cell, corner, whole=True):
+    def __init__(self, kit, cell, corner, whole=True, held_out="all"):
         self.kit = kit
         self.cell = cell
         self.corner = kit.corner(corner)
@@ -687,6 +680,7 @@ class ClockedPlan:
         self.toggles = hidden_toggles(cell)
         self.axis, self.points = constraint_points(cell, cell.constraint_slews, whole)
         self.search = ConstraintSearch(kit, cell, self.corner, self.points, self.axis, self.loads[0])
+        self.checks = ConstraintChecks(self.points, held_out)
         self.constraints = None
         self.round = 0
         self.arc_round = 0
@@ -737,6 +731,8 @@ class ClockedPlan:
                            check_blocks("run", run_names(timed=False), 2 * len(self.cell.grid.slews)))
                       for toggle in self.toggles]
         self.searching = [] if self.search.done else self.search.decks()
+        if not self.search.done and not self.searching:
+            raise BidexError(f"cell {self.cell.name}: the constraint search waits on no deck")
         return decks + self.searching
 
     def read_round(self, results):
@@ -753,7 +749,8 @@ class ClockedPlan:
             self.hidden_texts = [next(results) for _ in self.toggles]
         if self.searching:
             self.search.read([next(results) for _ in self.searching])
-        if self.search.done and self.constraints is None:
+            self.checks.advance(self.search)
+        if self.search.done and self.checks.finished and self.constraints is None:
             self.constraints = self.constraint_tables(self.search.values)
         self.round += 1
         if self.arcs_done or not self.wanted:
@@ -767,24 +764,26 @@ class ClockedPlan:
         self.slews, self.loads = refined(self.slews, self.loads, self.added, misses)
 
     def constraint_tables(self, values):
+        """Each table on its own axes, the kit's index with the rows and columns that its held-out check
+        added."""
         tables = []
         for kind, timing_type in CONSTRAINT_TYPES[self.cell.state.kind]:
             for edge in EDGES:
-                if not any(point.kind == kind and point.edge == edge for point in self.points):
+                grid = self.checks.grids.get((kind, edge))
+                if grid is None:
                     continue
-                rows = [[values[ConstraintPoint(kind, edge, constrained, related)] for related in self.axis]
-                        for constrained in self.axis]
                 pin = self.cell.state.clear.pin if kind in ("recovery", "removal") else self.cell.data
                 tables.append({"kind": kind, "pin": pin, "related_pin": self.cell.clock, "timing_type": timing_type,
-                               "edge": edge, "index_1": list(self.axis), "index_2": list(self.axis), "values": rows})
+                               "edge": edge, "index_1": list(grid.constrained), "index_2": list(grid.related),
+                               "values": grid.table(values)})
         for kind in ("pulse_high", "pulse_low", "clear_pulse"):
-            own = [point for point in self.points if point.kind == kind]
-            if not own:
+            grids = [grid for (own, _), grid in self.checks.grids.items() if own == kind]
+            if not grids:
                 continue
+            grid = grids[0]
             pin = self.cell.state.clear.pin if kind == "clear_pulse" else self.cell.clock
-            widths = widest_pulses(values, own) if kind == "clear_pulse" else [values[point] for point in own]
             tables.append({"kind": kind, "pin": pin, "related_pin": pin, "timing_type": "min_pulse_width",
-                           "edge": own[0].edge, "index_1": list(self.axis), "values": widths})
+                           "edge": grid.edge, "index_1": list(grid.constrained), "values": grid.table(values)})
         return tables
 
     def tables(self):
@@ -871,20 +870,25 @@ class ClockedPlan:
         omitted = [entry["arc"] for entry in self.heldout if not entry["pass"] and not entry["conditional"]]
         arcs = [(arc.output, arc.timing_type, arc.edges, table) for label, arc, table, _ in self.written(self.tables())
                 if label not in omitted]
+        checked = self.checks.entries()
+        added = sum(len(points) for entry in checked for points in entry["added"].values())
         runs = (f"{len(self.arcs)} arc decks over {len(self.slews)} slews and {len(self.loads)} loads in "
                 f"{self.arc_round} rounds, {len(self.states)} leakage states, {len(self.toggles)} hidden-edge decks and "
-                f"{len(self.points)} constraint searches of {self.search.transients} transients, "
-                f"{len(self.search.halved)} tables started again at half the step")
+                f"{len(self.search.values)} constraint searches of {self.search.transients} transients, "
+                f"{len(self.search.halved)} tables started again at half the step, "
+                f"{sum(entry['points'] for entry in checked)} held-out constraint points and {added} rows or "
+                f"columns added")
         heldout = {"cells": [list(pair) for pair in self.cells], "added": self.added, "arcs": self.heldout,
-                   "pass": all(entry["pass"] for entry in self.heldout), "omitted": omitted}
+                   "constraints": checked, "pass": all(entry["pass"] for entry in self.heldout + checked),
+                   "omitted": omitted}
         return ClockedModel(self.cell.name, self.corner.name, vdd, self.corner.temp, self.cell.area,
                             list(self.cell.inputs), dict(self.cell.outputs), state_json(self.cell), tuple(self.slews),
                             tuple(self.loads), arcs, tuple(self.axis), self.constraints, self.leakage, capacitance,
                             ramp_capacitance, self.input_power, heldout, runs)
 
 
-def characterise_clocked(kit, cells, corner, pool, whole=True):
-    plans = [ClockedPlan(kit, cell, corner, whole) for cell in cells]
+def characterise_clocked(kit, cells, corner, pool, whole=True, held_out="all"):
+    plans = [ClockedPlan(kit, cell, corner, whole, held_out) for cell in cells]
     while not all(plan.done for plan in plans):
         active = [plan for plan in plans if not plan.done]
         batches = [plan.round_decks() for plan in active]

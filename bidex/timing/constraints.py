@@ -558,7 +558,8 @@ class ConstraintSearch:
     """The points of a cell's constraint tables, each searched in a deck of its own. The first point of each table
     runs the whole bracket, and again at half the step for the convergence check. A table whose check misses
     starts again at the half step, at most STEP_HALVINGS times. Every other point waits for the points behind it
-    and runs the aligned sub-bracket their values predict, after its anchor end."""
+    and runs the aligned sub-bracket their values predict, after its anchor end. Held-out and refined points come
+    by request with their own prediction, at their table's step."""
 
     def __init__(self, kit, cell, corner, points, axis, load):
         self.kit = kit
@@ -567,7 +568,9 @@ class ConstraintSearch:
         self.axis = tuple(axis)
         self.load = load
         self.points = list(points)
+        self.index = set(self.points)
         self.values = {}
+        self.extra = {}
         self.searches = {}
         self.steps = {(point.kind, point.edge): TIME_STEP for point in self.points}
         self.halved = []
@@ -576,12 +579,12 @@ class ConstraintSearch:
 
     @property
     def done(self):
-        return len(self.values) == len(self.points) and not self.running
+        return all(point in self.values for point in self.points) and not self.running and not self.extra
 
     def table_values(self, point):
         own = {}
         for other, value in self.values.items():
-            if (other.kind, other.edge) == (point.kind, point.edge):
+            if other in self.index and (other.kind, other.edge) == (point.kind, point.edge):
                 own[table_position(other, self.axis)] = value * 1e-9
         return own
 
@@ -603,14 +606,28 @@ class ConstraintSearch:
             else:
                 sub = sub_bracket(low, high, predicted(known, row, column))
                 runs = [(Search(low, high, sub, time_step=step), False)]
-            for search, half in runs:
-                text, _ = constraint_deck(self.kit, self.cell, self.corner, point, self.load, search)
-                label = constraint_label(self.cell, self.corner, point, half)
-                if step != TIME_STEP:
-                    label += f".step{step * 1e12:g}ps"
-                decks.append(Deck(label, text))
-                self.running.append((point, search, half))
+            decks += [self.deck(point, search, half) for search, half in runs]
+        for point, value in self.extra.items():
+            low, high = whole_bracket(point)
+            search = Search(low, high, sub_bracket(low, high, value), time_step=self.steps[(point.kind, point.edge)])
+            decks.append(self.deck(point, search, False))
         return decks
+
+    def deck(self, point, search, half):
+        text, _ = constraint_deck(self.kit, self.cell, self.corner, point, self.load, search)
+        label = constraint_label(self.cell, self.corner, point, half)
+        step = self.steps[(point.kind, point.edge)]
+        if step != TIME_STEP:
+            label += f".step{step * 1e12:g}ps"
+        self.running.append((point, search, half))
+        return Deck(label, text)
+
+    def request(self, predictions):
+        """Points off the kit grid, held-out or refined, each with its predicted value in seconds."""
+        for point, value in predictions.items():
+            if point in self.values or point in self.index:
+                raise BidexError(f"{where(self.cell, point)}: asked for again")
+            self.extra[point] = value
 
     def read(self, texts):
         texts = list(texts)
@@ -629,6 +646,7 @@ class ConstraintSearch:
             else:
                 self.values[point] = value
                 self.searches[point] = search
+                self.extra.pop(point, None)
         for point, half_value in halves.items():
             table = (point.kind, point.edge)
             step = self.steps[table]

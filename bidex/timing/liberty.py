@@ -8,7 +8,7 @@ from bidex.timing.model import EDGES, FRACTIONS, TABLES
 DELAY_TEMPLATE = "bidex_delay_{slews}x{loads}"
 POWER_TEMPLATE = "bidex_power_{slews}x{loads}"
 PASSIVE_TEMPLATE = "bidex_passive_{slews}"
-CONSTRAINT_TEMPLATE = "bidex_constraint_{slews}x{slews}"
+CONSTRAINT_TEMPLATE = "bidex_constraint_{constrained}x{related}"
 PULSE_TEMPLATE = "bidex_pulse_{slews}"
 HEADER_ATTRIBUTES = (
     "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
@@ -198,7 +198,7 @@ def constraint_table(entry):
         table.attributes.append(Attribute("index_1", [numbers(entry["index_1"])]))
         table.attributes.append(Attribute("values", [numbers(entry["values"])]))
     else:
-        table = Group(name, [CONSTRAINT_TEMPLATE.format(slews=len(entry["index_1"]))])
+        table = Group(name, [CONSTRAINT_TEMPLATE.format(constrained=len(entry["index_1"]), related=len(entry["index_2"]))])
         table.attributes.append(Attribute("index_1", [numbers(entry["index_1"])]))
         table.attributes.append(Attribute("index_2", [numbers(entry["index_2"])]))
         table.attributes.append(Attribute("values", [numbers(row) for row in entry["values"]]))
@@ -260,6 +260,29 @@ def is_clocked(model):
 
 # LIBRARY
 
+def constraint_templates(models):
+    """One template for each table size, indexed by the first table of that size; every table gives its own
+    index, because the held-out check refines each table on its own."""
+    sizes = {}
+    for entry in (entry for model in models if is_clocked(model) for entry in model.constraints):
+        if entry.get("index_2") is None:
+            key = PULSE_TEMPLATE.format(slews=len(entry["index_1"]))
+            sizes.setdefault(key, (("constrained_pin_transition", entry["index_1"]),))
+        else:
+            key = CONSTRAINT_TEMPLATE.format(constrained=len(entry["index_1"]), related=len(entry["index_2"]))
+            sizes.setdefault(key, (("constrained_pin_transition", entry["index_1"]),
+                                   ("related_pin_transition", entry["index_2"])))
+    groups = []
+    for name, axes in sorted(sizes.items()):
+        group = Group("lu_table_template", [name])
+        for number_, (variable, _) in enumerate(axes, start=1):
+            group.attributes.append(Attribute(f"variable_{number_}", variable))
+        for number_, (_, axis) in enumerate(axes, start=1):
+            group.attributes.append(Attribute(f"index_{number_}", [numbers(axis)]))
+        groups.append(group)
+    return groups
+
+
 def library_group(header, corner, models):
     library = Group("library", [f"bidex_{corner.name}"])
     attributes = library.attributes
@@ -304,17 +327,7 @@ def library_group(header, corner, models):
         group.attributes.append(Attribute("variable_1", "input_transition_time"))
         group.attributes.append(Attribute("index_1", [numbers(slews)]))
         library.groups.append(group)
-    for size in sorted({len(entry["index_1"]) for model in models if is_clocked(model) for entry in model.constraints}):
-        axis = next(entry["index_1"] for model in models if is_clocked(model) for entry in model.constraints
-                    if len(entry["index_1"]) == size)
-        for template, variables in ((CONSTRAINT_TEMPLATE, ("constrained_pin_transition", "related_pin_transition")),
-                                    (PULSE_TEMPLATE, ("constrained_pin_transition",))):
-            group = Group("lu_table_template", [template.format(slews=size)])
-            for number_, variable in enumerate(variables, start=1):
-                group.attributes.append(Attribute(f"variable_{number_}", variable))
-            for number_ in range(1, len(variables) + 1):
-                group.attributes.append(Attribute(f"index_{number_}", [numbers(axis)]))
-            library.groups.append(group)
+    library.groups.extend(constraint_templates(models))
     for model in models:
         library.groups.append(clocked_cell_group(model) if is_clocked(model) else cell_group(model))
     return library

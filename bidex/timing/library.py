@@ -93,11 +93,31 @@ def constraint_lines(kit, corner, models):
                 points = [(slew, related, value) for slew, row in zip(entry["index_1"], entry["values"])
                           for related, value in zip(entry["index_2"], row)]
             for slew, related, value in points:
+                # Rows and columns that the held-out check added have no kit value to compare.
+                if slew not in first or (second is not None and related not in second):
+                    continue
                 row = values[first.index(slew)] if second is not None else values[0]
                 theirs = row[second.index(related)] if second is not None else row[first.index(slew)]
                 lines.append(f"| {model.cell} | {entry['pin']} | {entry['timing_type']} | {entry['edge']} | "
                              f"{slew:g} | {'' if related is None else f'{related:g}'} | {value:.4f} | {theirs:.4f} | "
                              f"{(value - theirs) * 1e3:+.1f} |")
+    return lines
+
+
+def constraint_held_out_lines(models):
+    clocked = [model for model in models if model.heldout.get("constraints")]
+    if not clocked:
+        return []
+    lines = ["", "## Held-out constraint points", "",
+             "| cell | table | edge | held-out points | worst error | at | bound | result | checks | "
+             "constrained slews added (ns) | related slews added (ns) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for model in clocked:
+        for entry in model.heldout["constraints"]:
+            added = [", ".join(f"{x:g}" for x in entry["added"][axis]) or "none" for axis in ("constrained", "related")]
+            lines.append(f"| {model.cell} | {entry['timing_type']} ({entry['kind']}) | {entry['edge']} | "
+                         f"{entry['points']} | {entry['worst_pct']:+.2f} % ({entry['worst_ps']:+.2f} ps) | "
+                         f"{constraint_where(entry)} | {entry['allowed_ps']:.2f} ps | "
+                         f"{'pass' if entry['pass'] else 'miss'} | {entry['rounds']} | {added[0]} | {added[1]} |")
     return lines
 
 
@@ -111,6 +131,8 @@ def held_out_report(kit, corner, models, left_out):
             lines.append(f"| {model.cell} | {entry['arc']} | {entry['points']} | {entry['worst_pct']:+.2f} % "
                          f"({entry['worst_ps']:+.2f} ps) | {where} | {entry['allowed_ps']:.2f} ps | "
                          f"{'pass' if entry['pass'] else 'miss'} | {near_tie_text(entry)} |")
+
+    lines += constraint_held_out_lines(models)
 
     lines += ["", "## Points added", "", "| cell | slews added (ns) | loads added (pF) |", "|---|---|---|"]
     for model in models:
@@ -169,11 +191,25 @@ def arc_left_out(model, corner, entry):
                       f"{entry['allowed_ps']:.1f} ps) at {where}"}
 
 
+def constraint_where(entry):
+    related = "" if entry["related"] is None else f", related slew {entry['related']:g} ns"
+    return f"constrained slew {entry['constrained']:g} ns{related}"
+
+
+def constraint_text(entry):
+    return (f"{entry['timing_type']} ({entry['kind']}) {entry['edge']} {error_text(entry['worst_pct'])} "
+            f"({entry['worst_ps']:+.1f} ps, bound {entry['allowed_ps']:.1f} ps) at {constraint_where(entry)} after "
+            f"{entry['rounds']} checks")
+
+
 def cell_misses(model, played):
-    """Conditional arcs that miss the held-out check after refinement, and playback misses, with their errors."""
+    """Conditional arcs and constraint tables that miss the held-out check after refinement, and playback misses,
+    with their errors."""
     omitted = model.heldout.get("omitted", [])
     misses = [(entry["worst_pct"], f"held-out {entry['arc']} {error_text(entry['worst_pct'])}")
               for entry in model.heldout["arcs"] if not entry["pass"] and entry["arc"] not in omitted]
+    misses += [(entry["worst_pct"], f"held-out {constraint_text(entry)}")
+               for entry in model.heldout.get("constraints", []) if not entry["pass"]]
     misses += [(result.check.error_pct, f"playback {result.arc} {result.point.edge} at {result.point.slew:g} ns, "
                 f"{result.point.load:g} pF {error_text(result.check.error_pct)}")
                for result in played if not result.passed]
@@ -245,7 +281,8 @@ def ecsm_command(kit, args):
     step_rule(kit, args.corner, pool)
     if is_sequential(kit, args.cell, args.corner):
         cell = sequential_cell(kit, args.cell, args.corner)
-        model = characterise_clocked(kit, [cell], args.corner, pool, whole=args.constraints == "whole")[0]
+        model = characterise_clocked(kit, [cell], args.corner, pool, whole=args.constraints == "whole",
+                                     held_out=args.held_out)[0]
     else:
         model = characterise(kit, kit.cell(args.cell, args.corner), args.corner, pool)
     write_cell_library(kit, model, args.build)
@@ -268,7 +305,8 @@ def library_command(kit, args):
     start = time.time()
     corner = step_rule(kit, corner.name, pool)
     models = characterise_cells(kit, cells, corner.name, pool)
-    models += characterise_clocked(kit, sequential, corner.name, pool, whole=args.constraints == "whole")
+    models += characterise_clocked(kit, sequential, corner.name, pool, whole=args.constraints == "whole",
+                                   held_out=args.held_out)
     command = f"bidex library {args.cells} --corner {corner.name} --constraints {args.constraints}"
     for model in models:
         write_cell_library(kit, model, args.build, names, command)

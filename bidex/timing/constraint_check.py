@@ -1,0 +1,240 @@
+from dataclasses import dataclass, field
+
+from bidex.base.errors import BidexError
+from bidex.timing.constraints import KINDS, ConstraintPoint
+from bidex.timing.heldout import bilinear, compare, interval, midpoint, within, worst
+
+# The kit grid's check and at most seven refinements, which halve the kit's first slew interval of 0.498 ns down
+# to 3.9 ps. The hold and pulse-width tables bend sharply at the smallest slews, where a short ramp meets the
+# clock edge or the narrowest pulse starts to pass.
+ROUNDS = 8
+CONSTRAINED, RELATED = "constrained", "related"
+# Bends closer than a thousandth of a picosecond count as equal, far below the searches' resolution.
+BEND_TIE = 1e-6
+
+# The clear pulse is written as the wider of its two clock states, so both searches feed one table.
+WRITTEN_KIND = {"clear_pulse_clock": "clear_pulse"}
+
+
+def written_kind(kind):
+    return WRITTEN_KIND.get(kind, kind)
+
+
+def linear(axis, values, x):
+    k = interval(axis, x)
+    share = (x - axis[k]) / (axis[k + 1] - axis[k])
+    return (1 - share) * values[k] + share * values[k + 1]
+
+
+def bend(axis, values, k):
+    """The error that linear interpolation is expected to make at the middle of interval k, h^2/8 times the larger
+    second derivative of the two point triples that hold the interval, each twice its second divided difference;
+    None on a two-point axis."""
+    seconds = []
+    for first in (k - 1, k):
+        if first < 0 or first + 2 >= len(axis):
+            continue
+        (x0, x1, x2), (f0, f1, f2) = axis[first:first + 3], values[first:first + 3]
+        seconds.append(abs(2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)))
+    if not seconds:
+        return None
+    width = axis[k + 1] - axis[k]
+    return max(seconds) * width * width / 8
+
+
+@dataclass
+class ConstraintGrid:
+    """One written constraint table: its searched kinds, its own axes, and its held-out check."""
+    kind: str
+    edge: str
+    kinds: tuple
+    constrained: list
+    related: list = None
+    rounds: int = 0
+    added: dict = field(default_factory=lambda: {CONSTRAINED: [], RELATED: []})
+    corners: bool = False
+    requested: list = None
+    results: list = field(default_factory=list)
+    finished: bool = False
+
+    @property
+    def pulse(self):
+        return self.related is None
+
+    def point(self, kind, x, y):
+        return ConstraintPoint(kind, self.edge, x, x if self.pulse else y)
+
+    def pairs(self):
+        return [(x, None) for x in self.constrained] if self.pulse else \
+            [(x, y) for x in self.constrained for y in self.related]
+
+    def middles(self):
+        """Every interval pair of the table, the last interval of each axis included, with its midpoint; or
+        with corners set, the four corner pairs alone."""
+        first = range(len(self.constrained) - 1)
+        second = [0] if self.pulse else range(len(self.related) - 1)
+        if self.corners:
+            first, second = sorted({first[0], first[-1]}), sorted({second[0], second[-1]})
+        return [(i, j, midpoint(self.constrained, i), None if self.pulse else midpoint(self.related, j))
+                for i in first for j in second]
+
+    def grid_points(self):
+        return [self.point(kind, x, y) for kind in self.kinds for x, y in self.pairs()]
+
+    def held_out_points(self):
+        return [self.point(kind, x, y) for kind in self.kinds for _, _, x, y in self.middles()]
+
+    def value(self, values, x, y, kinds=None):
+        """The written value: a searched point, or the wider of the clear pulse's two clock states."""
+        try:
+            return max(values[self.point(kind, x, y)] for kind in kinds or self.kinds)
+        except KeyError as missing:
+            raise BidexError(f"{self.label()}: no searched value at {missing.args[0].label()}") from None
+
+    def table(self, values, kinds=None):
+        if self.pulse:
+            return [self.value(values, x, None, kinds) for x in self.constrained]
+        return [[self.value(values, x, y, kinds) for y in self.related] for x in self.constrained]
+
+    def interpolate(self, values, x, y, kinds=None):
+        table = self.table(values, kinds)
+        if self.pulse:
+            return linear(self.constrained, table, x)
+        return bilinear(self.constrained, self.related, table, x, y)
+
+    def label(self):
+        return f"{KINDS[self.kind].timing_type} ({self.kind}) {self.edge}"
+
+
+def grids_of(points, corners=False):
+    """The written tables of a cell's constraint points, each on the kit's axes."""
+    grids = {}
+    for point in points:
+        key = (written_kind(point.kind), point.edge)
+        if key not in grids:
+            pulse = KINDS[point.kind].pulse
+            grids[key] = ConstraintGrid(key[0], point.edge, (), [], None if pulse else [], corners=corners)
+        grid = grids[key]
+        if point.kind not in grid.kinds:
+            grid.kinds += (point.kind,)
+        if point.constrained_slew not in grid.constrained:
+            grid.constrained.append(point.constrained_slew)
+        if not grid.pulse and point.related_slew not in grid.related:
+            grid.related.append(point.related_slew)
+    for grid in grids.values():
+        grid.constrained.sort()
+        if not grid.pulse:
+            grid.related.sort()
+    return grids
+
+
+# CHECK
+
+def check_grid(grid, values):
+    """Each held-out midpoint of the table: the interpolated table against the direct search, within 5 % or
+    2 ps, whichever is larger. Returns every result and the interval pairs that miss."""
+    results, misses = [], []
+    for i, j, x, y in grid.middles():
+        result = compare(grid.interpolate(values, x, y), grid.value(values, x, y))
+        results.append(((i, j, x, y), result))
+        if not within(result):
+            misses.append((i, j))
+    return results, misses
+
+
+def needed_axes(grid, values, i, j):
+    """The axis whose interval the table bends across most, by the bend of the searched values at both ends of the
+    other axis's interval. Both axes are split when the bends are equal or one cannot be estimated."""
+    if grid.pulse:
+        return (CONSTRAINED,)
+    table = grid.table(values)
+    across = [bend(grid.constrained, [row[column] for row in table], i) for column in (j, j + 1)]
+    along = [bend(grid.related, table[row], j) for row in (i, i + 1)]
+    if None in across or None in along or abs(max(across) - max(along)) <= BEND_TIE:
+        return (CONSTRAINED, RELATED)
+    return (CONSTRAINED,) if max(across) > max(along) else (RELATED,)
+
+
+def refined_axes(grid, values, misses):
+    constrained, related = list(grid.constrained), None if grid.pulse else list(grid.related)
+    added = {CONSTRAINED: [], RELATED: []}
+    for i, j in sorted(set(misses)):
+        for axis in needed_axes(grid, values, i, j):
+            own, k = (constrained, i) if axis == CONSTRAINED else (related, j)
+            point = midpoint(grid.constrained if axis == CONSTRAINED else grid.related, k)
+            if point not in own:
+                own.append(point)
+                added[axis].append(point)
+    return sorted(constrained), None if related is None else sorted(related), added
+
+
+def result_entry(grid, results):
+    if not results:
+        raise BidexError(f"{grid.label()}: the table has no held-out result")
+    (i, j, x, y), result = worst(results)
+    return {"kind": grid.kind, "edge": grid.edge, "timing_type": KINDS[grid.kind].timing_type,
+            "points": len(results), "worst_pct": result.error_pct, "worst_ps": result.error_ns * 1e3,
+            "allowed_ps": result.allowed_ns * 1e3, "constrained": x, "related": y, "pass": within(result),
+            "rounds": grid.rounds, "added": {axis: list(points) for axis, points in grid.added.items()}}
+
+
+# ROUNDS
+
+class ConstraintChecks:
+    """Drives the held-out check of every table through the search: once a table's kit grid is searched, its
+    held-out midpoints are searched, and a table that misses gains rows or columns and is checked again, for at
+    most ROUNDS checks."""
+
+    def __init__(self, points, held_out="all"):
+        if held_out not in ("all", "corners"):
+            raise BidexError(f"held-out points '{held_out}': 'all' or 'corners'")
+        self.grids = grids_of(points, held_out == "corners")
+
+    @property
+    def finished(self):
+        return all(grid.finished for grid in self.grids.values())
+
+    def advance(self, search):
+        for grid in self.grids.values():
+            while not grid.finished and self.step(grid, search):
+                pass
+
+    def step(self, grid, search):
+        """One move of a table; True when it can move again at once, because every point it asked for had
+        already been searched."""
+        values = search.values
+        if grid.requested is None:
+            if not all(point in values for point in grid.grid_points()):
+                return False
+            return not self.request(grid, search, grid.held_out_points(), grid)
+        if not all(point in values for point in grid.requested):
+            return False
+
+        results, misses = check_grid(grid, values)
+        grid.rounds += 1
+        grid.results = results
+        if not misses or grid.rounds >= ROUNDS:
+            grid.finished = True
+            return False
+        before = ConstraintGrid(grid.kind, grid.edge, grid.kinds, list(grid.constrained),
+                                None if grid.pulse else list(grid.related), corners=grid.corners)
+        grid.constrained, grid.related, added = refined_axes(grid, values, misses)
+        for axis, points in added.items():
+            grid.added[axis] += points
+        return not self.request(grid, search, grid.grid_points() + grid.held_out_points(), before)
+
+    def request(self, grid, search, points, known):
+        """Search the points not yet searched, each predicted in seconds from its own kind's table on the axes
+        searched whole."""
+        wanted = {}
+        for point in dict.fromkeys(points):
+            if point in search.values:
+                continue
+            y = None if grid.pulse else point.related_slew
+            wanted[point] = known.interpolate(search.values, point.constrained_slew, y, (point.kind,)) * 1e-9
+        grid.requested = list(dict.fromkeys(points))
+        search.request(wanted)
+        return len(wanted)
+
+    def entries(self):
+        return [result_entry(grid, grid.results) for grid in self.grids.values()]

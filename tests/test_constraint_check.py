@@ -1,0 +1,240 @@
+import pytest
+
+from bidex.base.errors import BidexError
+from bidex.timing import constraints
+from bidex.timing.constraint_check import (CONSTRAINED, RELATED, ROUNDS, ConstraintChecks, ConstraintGrid, bend,
+                                           check_grid, grids_of, linear, needed_axes, result_entry)
+from bidex.timing.constraints import ConstraintPoint, ConstraintSearch
+from bidex.timing.heldout import midpoint
+from bidex.timing.sequential import sequential_cell
+
+AXIS = [0.0186, 0.51636, 1.0141, 2.5074]
+
+
+def plane(x, y):
+    return 0.02 + 0.03 * x - 0.011 * y + 0.004 * x * y
+
+
+def with_middles(axis):
+    return list(axis) + [midpoint(axis, k) for k in range(len(axis) - 1)]
+
+
+def grid_values(grid, function):
+    """The function at every index point and midpoint of the grid, for each of its kinds."""
+    related = [None] if grid.pulse else with_middles(grid.related)
+    return {grid.point(kind, x, y): function(x, x if y is None else y)
+            for kind in grid.kinds for x in with_middles(grid.constrained) for y in related}
+
+
+def setup_grid():
+    return ConstraintGrid("setup", "rise", ("setup",), list(AXIS), list(AXIS))
+
+
+# INTERPOLATION
+
+def test_linear_interpolation_off_the_grid_and_in_the_last_interval():
+    values = [0.1, 0.13, 0.19, 0.31]
+    assert linear(AXIS, values, 0.2675) == pytest.approx(0.1 + 0.03 * (0.2675 - 0.0186) / (0.51636 - 0.0186))
+    assert linear(AXIS, values, 2.0) == pytest.approx(0.19 + 0.12 * (2.0 - 1.0141) / (2.5074 - 1.0141))
+    assert linear(AXIS, values, 2.5074) == pytest.approx(0.31)
+    with pytest.raises(BidexError, match="outside the axis"):
+        linear(AXIS, values, 2.6)
+
+
+def test_the_table_interpolates_off_the_grid_in_both_axes_and_in_the_last_interval():
+    grid = setup_grid()
+    values = grid_values(grid, plane)
+    # A bilinear surface is its own interpolation anywhere, and no two corners of it are equal.
+    assert len({plane(x, y) for x in AXIS for y in AXIS}) == 16
+    for x, y in ((0.3, 0.7), (2.0, 0.2), (0.2, 2.0), (2.2, 2.4)):
+        assert grid.interpolate(values, x, y) == pytest.approx(plane(x, y))
+
+
+def test_the_bend_of_a_parabola_is_a_quarter_of_the_interval_squared():
+    axis = [0.0, 1.0, 2.0, 4.0]
+    values = [x * x for x in axis]
+    assert bend(axis, values, 0) == pytest.approx(0.25)
+    assert bend(axis, values, 2) == pytest.approx(1.0)
+    assert bend([0.0, 1.0], [0.0, 1.0], 0) is None
+
+
+# CHECK
+
+@pytest.mark.parametrize("excess, passes", [(-0.01e-3, True), (0.01e-3, False)])
+def test_a_point_just_inside_and_just_past_the_two_picosecond_floor(excess, passes):
+    grid = setup_grid()
+    values = grid_values(grid, plane)
+    x, y = midpoint(AXIS, 0), midpoint(AXIS, 2)
+    # The direct value is small, so 2 ps is the larger bound.
+    assert abs(plane(x, y)) * 0.05 < 0.002
+    values[grid.point("setup", x, y)] = plane(x, y) - 0.002 - excess
+    results, misses = check_grid(grid, values)
+    assert len(results) == 9
+    assert misses == ([] if passes else [(0, 2)])
+
+
+@pytest.mark.parametrize("excess, passes", [(-0.001, True), (0.001, False)])
+def test_a_point_just_inside_and_just_past_five_percent(excess, passes):
+    grid = setup_grid()
+    values = grid_values(grid, lambda x, y: 10 * plane(x, y))
+    x, y = midpoint(AXIS, 2), midpoint(AXIS, 0)
+    direct = 10 * plane(x, y)
+    assert 0.05 * direct > 0.002
+    values[grid.point("setup", x, y)] = direct / (1.05 + excess)
+    _, misses = check_grid(grid, values)
+    assert misses == ([] if passes else [(2, 0)]), f"five-percent case: misses {misses} in the last interval"
+
+
+@pytest.mark.parametrize("first, second", [((0, 0), (2, 2)), ((2, 2), (0, 0))])
+def test_the_worst_is_the_point_furthest_past_its_bound_in_either_order(first, second):
+    grid = setup_grid()
+    values = grid_values(grid, plane)
+    for (i, j), error in ((first, 0.004), (second, -0.006)):
+        x, y = midpoint(AXIS, i), midpoint(AXIS, j)
+        values[grid.point("setup", x, y)] = plane(x, y) - error
+    results, misses = check_grid(grid, values)
+    entry = result_entry(grid, results)
+    assert sorted(misses) == [(0, 0), (2, 2)]
+    assert (entry["worst_ps"], entry["pass"]) == (pytest.approx(-6.0), False)
+    i, j = second
+    assert entry["constrained"] == pytest.approx((AXIS[i] + AXIS[i + 1]) / 2)
+    assert entry["related"] == pytest.approx((AXIS[j] + AXIS[j + 1]) / 2)
+
+
+def test_a_missing_held_out_value_fails_naming_the_point():
+    grid = setup_grid()
+    values = {point: value for point, value in grid_values(grid, plane).items()
+              if point.constrained_slew in AXIS and point.related_slew in AXIS}
+    with pytest.raises(BidexError, match="setup_rising \\(setup\\) rise: no searched value at setup rise at 0.26748"):
+        check_grid(grid, values)
+
+
+# AXIS THAT NEEDS THE POINT
+
+def bent(axis):
+    def function(x, y):
+        return plane(x, y) + (0.08 * x * x if axis == CONSTRAINED else 0.08 * y * y)
+    return function
+
+
+@pytest.mark.parametrize("axis", [CONSTRAINED, RELATED])
+def test_the_axis_that_bends_gains_the_point(axis):
+    grid = setup_grid()
+    assert needed_axes(grid, grid_values(grid, bent(axis)), 2, 0) == (axis,)
+
+
+def test_both_axes_are_split_where_the_bends_are_equal_or_an_axis_has_two_points():
+    grid = setup_grid()
+    assert needed_axes(grid, grid_values(grid, plane), 1, 1) == (CONSTRAINED, RELATED)
+    corners = ConstraintGrid("setup", "rise", ("setup",), [AXIS[0], AXIS[-1]], [AXIS[0], AXIS[-1]])
+    assert needed_axes(corners, grid_values(corners, bent(CONSTRAINED)), 0, 0) == (CONSTRAINED, RELATED)
+
+
+# ROUNDS
+
+class Searched:
+    """A search whose every requested point returns the function's value at once."""
+
+    def __init__(self, function, points):
+        self.function = function
+        self.values = {point: self.value(point) for point in points}
+        self.asked = []
+
+    def value(self, point):
+        return self.function(point.constrained_slew, point.related_slew)
+
+    def request(self, predictions):
+        self.asked.append(predictions)
+        for point in predictions:
+            assert point not in self.values
+            self.values[point] = self.value(point)
+
+
+def checked(checks, search):
+    """Advance as the plan does after each read, until every table is finished."""
+    for _ in range(2 * ROUNDS + 2):
+        checks.advance(search)
+        if checks.finished:
+            return checks.entries()
+    raise AssertionError("the checks did not finish")
+
+
+def kit_points(kind="setup", edge="rise"):
+    return [ConstraintPoint(kind, edge, x, y) for x in AXIS for y in AXIS]
+
+
+def test_a_table_that_passes_is_checked_once_on_the_kit_grid():
+    checks = ConstraintChecks(kit_points())
+    search = Searched(plane, kit_points())
+    entry = checked(checks, search)[0]
+    assert (entry["points"], entry["rounds"], entry["pass"]) == (9, 1, True)
+    assert entry["added"] == {CONSTRAINED: [], RELATED: []}
+    predictions = search.asked[0]
+    point = ConstraintPoint("setup", "rise", midpoint(AXIS, 0), midpoint(AXIS, 2))
+    assert predictions[point] == pytest.approx(plane(point.constrained_slew, point.related_slew) * 1e-9)
+
+
+def test_a_miss_adds_the_midpoint_row_keeps_the_kit_index_and_checks_again():
+    # A kink at 0.2 ns of constrained slew, inside the first interval: one added row takes it.
+    def kinked(x, y):
+        return plane(x, y) + 0.03 * max(0.0, 0.2 - x)
+    checks = ConstraintChecks(kit_points())
+    entry = checked(checks, Searched(kinked, kit_points()))[0]
+    grid = checks.grids[("setup", "rise")]
+    assert grid.rounds == 2 and entry["pass"]
+    assert grid.added == {CONSTRAINED: [pytest.approx(0.26748)], RELATED: []}
+    assert set(AXIS) <= set(grid.constrained) and grid.related == AXIS
+
+
+def test_a_table_still_missing_after_the_last_round_is_reported_as_a_miss():
+    def stepped(x, y):
+        return plane(x, y) + (0.01 if x > 0.05 else 0.0)
+    checks = ConstraintChecks(kit_points())
+    entry = checked(checks, Searched(stepped, kit_points()))[0]
+    assert (entry["rounds"], entry["pass"]) == (ROUNDS, False)
+    assert len(entry["added"][CONSTRAINED]) == ROUNDS - 1
+
+
+def test_the_clear_pulse_table_is_checked_on_the_wider_of_its_two_clock_states():
+    points = [ConstraintPoint(kind, "fall", x, x) for kind in ("clear_pulse", "clear_pulse_clock") for x in AXIS]
+    grid = grids_of(points)[("clear_pulse", "fall")]
+    values = {point: (0.1 + 0.01 * point.constrained_slew if point.kind == "clear_pulse" else 0.12)
+              for point in points + grid.held_out_points()}
+    results, misses = check_grid(grid, values)
+    assert not misses and len(results) == 3
+    assert grid.table(values) == [pytest.approx(max(0.1 + 0.01 * x, 0.12)) for x in AXIS]
+
+
+# SEARCHES OF HELD-OUT POINTS
+
+def test_a_held_out_search_that_fails_stops_the_table(kit, monkeypatch):
+    cell = sequential_cell(kit, "sg13g2_dfrbp_1")
+    search = ConstraintSearch(kit, cell, kit.corner("typ"), [], (), 0.001)
+    point = ConstraintPoint("setup", "rise", 0.26748, 0.26748)
+    search.steps[("setup", "rise")] = constraints.TIME_STEP
+    search.request({point: 20e-12})
+    decks = search.decks()
+    assert [deck.name for deck in decks] == ["sg13g2_dfrbp_1.typ.setup.rise.0.26748.0.26748"]
+
+    def both_fail(steps, kind, target, vdd, bracket, where):
+        raise BidexError(f"{where}: both ends of the bracket fail")
+    monkeypatch.setattr(constraints, "read_steps", lambda text, where: [])
+    monkeypatch.setattr(constraints, "search_result", both_fail)
+    with pytest.raises(BidexError, match="both ends of the bracket fail"):
+        search.read([""])
+    assert point not in search.values and not search.done
+
+
+def test_the_corner_subset_checks_the_four_corner_pairs_and_follows_a_refined_first_interval():
+    grid = ConstraintGrid("setup", "rise", ("setup",), list(AXIS), list(AXIS), corners=True)
+    assert [(i, j) for i, j, _, _ in grid.middles()] == [(0, 0), (0, 2), (2, 0), (2, 2)]
+    grid.constrained = sorted(AXIS + [midpoint(AXIS, 0)])
+    assert [(i, j) for i, j, _, _ in grid.middles()] == [(0, 0), (0, 2), (3, 0), (3, 2)]
+    assert grid.middles()[0][2] == midpoint(grid.constrained, 0)
+    pulse = ConstraintGrid("pulse_high", "rise", ("pulse_high",), list(AXIS), corners=True)
+    assert [(i, x) for i, _, x, _ in pulse.middles()] == [(0, midpoint(AXIS, 0)), (2, midpoint(AXIS, 2))]
+
+
+def test_an_unknown_subset_of_held_out_points_fails():
+    with pytest.raises(BidexError, match="held-out points 'some'"):
+        ConstraintChecks(kit_points(), "some")

@@ -17,11 +17,11 @@ Two runs build a library afresh, check it with `bidex pending` and sign it off:
 
 | run | cells at typ | constraint tables | sign-off | started by |
 |---|---|---|---|---|
-| CI sample | `cells_ci.txt`, the cells of the locked `signoff/bidex_ci.limits.toml`, at typ; the flip-flop's matrix over sequences at 1 kOhm only | first and last index point of each axis (`CONSTRAINTS=corners`) | `signoff run signoff/bidex_ci.toml` | `.ci/run`, on every landing |
+| CI sample | `cells_ci.txt`, the cells of the locked `signoff/bidex_ci.limits.toml`, at typ; the flip-flop's matrix over sequences at 1 kOhm only | every index point, with the held-out check at the corner interval pairs of each table (`HELD_OUT=corners`) | `signoff run signoff/bidex_ci.toml` | `.ci/run`, on every landing |
 | CI corners | `cells_ci_corners.txt`, the cells of the locked `signoff/bidex_ci_corners.limits.toml`, at fast and slow | none in these cells | `signoff run signoff/bidex_ci_corners.toml` | `.ci/run`, after the typical sample |
-| release | every cell of `cells.txt` at typ, fast and slow, every matrix at 1 kOhm and 10 kOhm | every index point | `signoff run signoff/bidex.toml --release` | `make release`, before a release is cut |
+| release | every cell of `cells.txt` at typ, fast and slow, every matrix at 1 kOhm and 10 kOhm | every index point, with the held-out check at every interval pair | `signoff run signoff/bidex.toml --release` | `make release`, before a release is cut |
 
-The eight-cell library alone takes about 53 min of ngspice time and `bidex qa` about as much again (3,202 s and 3,190 s in `doc/benchmark.md`), so CI builds a fixed sample of six cells, the flip-flop sg13g2_dfrbp_1 among them with its constraint tables at their index corners, to stay within its 60-minute limit on two cores. The flop's matrix over sequences at both resistances took CI to 2,753 s on two cores at commit 1837c46. With the pattern pairs and the corner sample added, the same CI took 3,323 s at commit 2c898ee, past 50 minutes, so CI builds that matrix at 1 kOhm only. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
+The eight-cell library alone takes about 53 min of ngspice time and `bidex qa` about as much again (3,202 s and 3,190 s in `doc/benchmark.md`), so CI builds a fixed sample of six cells, the flip-flop sg13g2_dfrbp_1 among them with a subset of its held-out constraint points, to stay within its 60-minute limit on two cores. The flop's matrix over sequences at both resistances took CI to 2,753 s on two cores at commit 1837c46. With the pattern pairs and the corner sample added, the same CI took 3,323 s at commit 2c898ee, past 50 minutes, so CI builds that matrix at 1 kOhm only. Both configurations carry the same planted faults, and `tests/test_ci_sample.py` holds `cells_ci.txt` to the locked list and the two fault lists to each other.
 
 CI runs the set-up, the tests, the sample library, its findings (`make qa CELLS=cells_ci.txt`) and its sign-off, then the corner sample's libraries, findings and sign-off, and prints the time of each step with the number of cores. It accepts SIGNOFF OPEN as well as SIGNOFF PASS, because every open item stands on the pending list. The corners are described in `doc/corners.md`. A release is cut only when the release run ends in SIGNOFF PASS and `signoff/pending` holds no row, and `make release` fails otherwise. The locked `signoff/bidex.limits.toml` holds the fast and slow corners and all sixteen sequential cells of the kit. Each locked cell that `cells.txt` does not build yet stands in `signoff/pending` under the key that signoff prints for it, so the release sign-off ends in SIGNOFF OPEN and `make release` stops at that verdict until those cells are built.
 
@@ -32,8 +32,8 @@ The commands themselves are:
 | `bidex defects CELL --opens --shorts --r-short 1k,10k` | `build/defects/CELL.csv` |
 | `bidex switch CELL` | `build/switch/CELL.txt` |
 | `bidex matrix CELL [--r-short 1k,10k] [--model spice\|linear] [--capture 10ns] [--corner typ] [--retention 10us] [--read-wait 5ns]` | `build/matrix/CORNER/CELL.txt` and `CELL.json`, and `CELL.udfm` with the SPICE model; a sequential cell gets its matrix over sequences, with its held states and the reads after the wait (`doc/sequential.md`) |
-| `bidex ecsm CELL --corner typ [--constraints whole\|corners]` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
-| `bidex library cells.txt --corner typ [--constraints whole\|corners]` | `build/lib/CORNER/bidex_CORNER.lib` with its held-out report and left-out list; a cell with an `ff` or `latch` group in the shipped Liberty is characterised as a sequential cell (`doc/sequential.md`) |
+| `bidex ecsm CELL --corner typ [--constraints whole\|corners] [--held-out all\|corners]` | `build/ecsm/typ/CELL.lib` and `CELL.json` |
+| `bidex library cells.txt --corner typ [--constraints whole\|corners] [--held-out all\|corners]` | `build/lib/CORNER/bidex_CORNER.lib` with its held-out report and left-out list; a cell with an `ff` or `latch` group in the shipped Liberty is characterised as a sequential cell (`doc/sequential.md`) |
 | `bidex qa CELLS.txt --ref shipped [--delay-margin 10%] [--capture 10ns] [--corner typ,fast,slow] [--sequence-r-short 1k] [--retention 10us] [--read-wait 5ns] [--pending signoff/pending]` | `build/qa/CORNER/CELL.md`, `CELL_hist.png` and `summary.md` at each corner, with the matrices and UDFM files of every cell; it needs the cell models of a `bidex library` run on the same cells at each corner |
 | `bidex paths LIB --corner typ --chains sta/chain_sample.v [sta/chain_release.v] [sta/register_path.v]` | `build/paths/CORNER/report.md`, each chain's arrival in OpenSTA against ngspice, within 10 %; a chain between two flip-flops is timed from the clock edge, with OpenSTA's setup check beside it |
 | `bidex map LIB --corner typ` | `build/synth/CORNER/DESIGN/DESIGN_mapped.v` and `build/synth/CORNER/report.md`: the comparator and the counter of `synth/` mapped onto the library with `dfflibmap` and `abc`, the comparator proved equal to its RTL by SAT and the counter by temporal induction, whose depth the report gives |

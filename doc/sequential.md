@@ -69,7 +69,7 @@ Each constraint point is one deck, so the models load once per point. The contro
 - A bracket whose two ends give the same outcome stops the cell with its name, table and point. A pulse that passes at the ramp time is written at the ramp time, because a narrower pulse never reaches the rail.
 - The pulse width of RESET_B is searched with CLK at rest and with CLK held high after loading, and the written table is the wider of the two at each slew, with no tie rule. With CLK high the pulse must also clear the closed master. The release run of 84e9d7d, whose libraries are the cached ones of 55a41df, searched CLK low alone, and its sign-off found the 0.0186 ns point of sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 too narrow at every corner (at typ, 82.76 ps written for sg13g2_dfrbpq_1 where ngspice still fails at 89.04 ps from CLK=1, D=1, Q=1).
 
-`bidex library --constraints whole` runs every point of the shipped 4x4 index. `--constraints corners` runs the first and last index point of each axis and writes 2x2 tables, which CI uses.
+`bidex library --constraints whole` runs every point of the shipped 4x4 index and then the held-out check below. `--constraints corners` runs the first and last index point of each axis instead, and the check then starts from 2x2 tables.
 
 ### Steps of a search
 
@@ -88,6 +88,38 @@ A search runs in this order:
 - The largest time step is 4.925 ps, five times the former 0.985 ps. The first point of each table is also searched at half that step, and the two values must agree within 0.5 ps, or the cell stops with both values.
 - The first point of each table (the smallest slews) runs the whole bracket. Every other point waits for the points behind it in its table and predicts its value from them, by bilinear extrapolation from the three points behind inside the table and linear extrapolation along an edge. Its sub-bracket is the deepest interval of the whole search's bisection, at most six halvings in, that holds the prediction with 10 ps on each side. Its ends are midpoints of the whole search, so the bisection inside it runs the whole search's remaining midpoints. A table therefore takes as many waves as its diagonal has points, seven for 4x4 and three for 2x2.
 - The safe end at +2 ns always runs first, even inside a sub-bracket, because the reach rule measures its reference there (review item M2).
+
+### Held-out points and refinement
+
+Every constraint table is checked between its points, as the arcs are (`doc/timing_model.md`). The written table is interpolated bilinearly, or linearly for a pulse width, at the midpoint of every interval pair of its two axes, the last interval of each axis included. Each of these held-out points is searched by the same deck and rule as the index points, at its table's step. The search starts from the sub-bracket that the interpolated value predicts, which gives the same result as the whole bracket.
+
+- A point misses when the interpolated value lies more than 5 % or 2 ps, whichever is larger, from the direct search. A constraint near zero is therefore held to 2 ps.
+- A table that misses gains the midpoint of each missing interval as a whole row or column of searched points, with its own template. The kit's index points are kept.
+- The row or column goes to the axis across which the searched values bend most, taken as h²/8 times the larger second derivative of the two point triples that hold the interval, each twice its second divided difference, at both ends of the other axis's interval. Where the two bends are equal, or an axis has only two points, both axes are split.
+- The check runs again on the new grid, for at most eight checks in all. Held-out points of intervals that did not change keep their searched values.
+- The clear pulse table is the wider of its two clock states at each slew, so its held-out value is the wider of the two direct searches.
+- A held-out search whose bracket ends agree stops the cell, as an index point does.
+- A table that still misses after the eighth check leaves its cell out of the library. The cell's left-out entry and `signoff/pending` row name the table, its worst error, the point and the checks run.
+
+The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "Held-out constraint points" with each table's held-out point count, worst error, its point and bound, the result, the checks run and the slews added to each axis. The comparison with the kit's tables uses the kit's index points alone, because added rows and columns have no kit value.
+
+`--held-out corners` checks only the four corner interval pairs of each table, and the first and last interval of a pulse width, on the grid as it is refined. CI uses it, with every index point, because all held-out points would take CI past its time (see the README).
+
+| table of sg13g2_dfrbp_1 at typ | held-out points | worst error | at constrained, related slew (ns) | bound | checks | constrained slews added (ns) | related slews added (ns) |
+|---|---|---|---|---|---|---|---|
+| setup_rising rise | 24 | -2.44 ps (-4.10 %) | 0.14304, 1.07634 | 2.98 ps | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
+| setup_rising fall | 35 | -1.71 ps (+9.72 %) | 0.14304, 1.07634 | 2.00 ps | 4 | 0.26748, 0.88968 | 0.88968, 1.8852, 0.26748, 0.14304 |
+| hold_rising rise | 64 | -1.46 ps (-3.75 %) | 0.04971, 1.8852 | 2.00 ps | 8 | 0.26748, 0.88968, 1.8852, 0.14304, 0.08082 | 0.88968, 0.26748, 0.14304, 0.08082, 0.04971 |
+| hold_rising fall | 48 | -1.95 ps (-5.26 %) | 0.45414, 1.8852 | 2.00 ps | 4 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 0.14304 |
+| recovery_rising rise | 24 | -2.20 ps (-3.26 %) | 0.14304, 1.07634 | 3.37 ps | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
+| removal_rising rise | 20 | +2.44 ps (-4.24 %) | 0.14304, 1.07634 | 2.88 ps | 3 | 0.26748 | 0.88968, 0.26748 |
+| min_pulse_width, CLK high | 7 | +5.13 ps (+4.31 %) | 0.065265 | 5.95 ps | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
+| min_pulse_width, CLK low | 6 | +3.17 ps (+2.39 %) | 0.04971 | 6.63 ps | 4 | 0.26748, 0.14304, 0.08082 | none |
+| min_pulse_width, RESET_B low | 5 | +7.32 ps (+4.35 %) | 0.08082 | 8.42 ps | 3 | 0.26748, 0.14304 | none |
+
+These come from `bidex --jobs 6 library` of sg13g2_dfrbp_1 alone at typ with `--constraints whole`, at commit 38bfb09 with this change applied, run three times into one build folder as the count of checks rose from four to six and eight. The last run took every earlier deck from the cache. All tables pass. With four checks, hold_rising rise still missed by 5.62 ps (bound 2.10 ps) at 0.08082 ns and 0.14304 ns, and the CLK-high pulse width by 8.30 ps (bound 5.68 ps) at 0.04971 ns. Both bend sharply at the smallest slews. The pulse width is the ramp time from 0.08082 ns of slew upward, where the narrowest pulse passes, and the cell's own need below it.
+
+The three runs made 674 constraint decks with 2,253 s of ngspice in all. The release run of 55a41df took 541 s for the constraint decks of the same cell and corner, with the index points alone and before the RESET_B pulse was also searched with CLK high (Time per cell, below). The check therefore adds about 1,700 s of ngspice per flip-flop and corner.
 
 ## Power, capacitance and leakage
 
