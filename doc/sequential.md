@@ -103,7 +103,7 @@ Every constraint table is checked between its points, as the arcs are (`doc/timi
 
 The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "Held-out constraint points" with each table's held-out point count, worst error, its point and bound, the result, the checks run and the slews added to each axis. The comparison with the kit's tables uses the kit's index points alone, because added rows and columns have no kit value.
 
-`--held-out corners` checks only the four corner interval pairs of each table, and the first and last interval of a pulse width, on the grid as it is refined. CI uses it, with every index point, because all held-out points would take CI past its time (see the README).
+`--held-out corners` checks only the four corner interval pairs of each table, and the first and last interval of a pulse width, on the grid as it is refined. CI uses it, with every index point. In a two-core run of `make library CELLS=cells_ci.txt HELD_OUT=corners` with the code of 1aebb6a, on a machine shared with the release run below, the constraint decks of sg13g2_dfrbp_1 were 332 with 1,197 s of ngspice, and every table passed. All held-out points take 674 decks and 2,253 s (below), so they would add about 530 s, 9 minutes, to CI on two cores. Refinement, not the held-out points themselves, is most of the cost, because the corner pairs already find the sharp bends at the smallest slews.
 
 | table of sg13g2_dfrbp_1 at typ | held-out points | worst error | at constrained, related slew (ns) | bound | checks | constrained slews added (ns) | related slews added (ns) |
 |---|---|---|---|---|---|---|---|
