@@ -166,6 +166,18 @@ def test_a_flop_whose_constraint_table_misses_is_left_out_with_its_error():
                          "slew 0.04971 ns, related slew 0.08082 ns | 2.00 ps | miss | 8 | 0.26748, 0.08082 | none |")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_hold_of_zero_has_its_error_in_ps_and_ranks_after_any_relative_miss(order):
+    flop = model("sg13g2_dfrbp_1")
+    zero = constraint_entry(False, float("inf"), -5.62)
+    flop.heldout["constraints"] = [zero]
+    _, alone, _ = select("slow", ["sg13g2_dfrbp_1"], [flop], {"sg13g2_dfrbp_1": []}, lambda m: None)
+    assert alone[0]["error"] == "-5.6 ps"
+    flop.heldout["constraints"] = [zero, constraint_entry(False, -350.0, -6.84)][::order]
+    _, both, _ = select("slow", ["sg13g2_dfrbp_1"], [flop], {"sg13g2_dfrbp_1": []}, lambda m: None)
+    assert both[0]["error"] == "-350.0 %"
+
+
 def test_a_library_of_sequential_cells_alone_has_no_kit_median():
     flop = model("sg13g2_dfrbp_1")
     passed, left_out, whole = select("slow", ["sg13g2_dfrbp_1"], [flop], {"sg13g2_dfrbp_1": []}, lambda m: None)

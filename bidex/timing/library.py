@@ -1,4 +1,5 @@
 import json
+import math
 import statistics
 import sys
 import time
@@ -196,6 +197,13 @@ def constraint_where(entry):
     return f"constrained slew {entry['constrained']:g} ns{related}"
 
 
+def constraint_error(entry):
+    """A constraint whose direct value is 0 has no relative error, so its error is given in ps."""
+    if math.isfinite(entry["worst_pct"]):
+        return error_text(entry["worst_pct"])
+    return f"{entry['worst_ps']:+.1f} ps"
+
+
 def constraint_text(entry):
     return (f"{entry['timing_type']} ({entry['kind']}) {entry['edge']} {error_text(entry['worst_pct'])} "
             f"({entry['worst_ps']:+.1f} ps, bound {entry['allowed_ps']:.1f} ps) at {constraint_where(entry)} after "
@@ -208,7 +216,7 @@ def cell_misses(model, played):
     omitted = model.heldout.get("omitted", [])
     misses = [(entry["worst_pct"], f"held-out {entry['arc']} {error_text(entry['worst_pct'])}")
               for entry in model.heldout["arcs"] if not entry["pass"] and entry["arc"] not in omitted]
-    misses += [(entry["worst_pct"], f"held-out {constraint_text(entry)}")
+    misses += [(entry["worst_pct"], f"held-out {constraint_text(entry)}", constraint_error(entry))
                for entry in model.heldout.get("constraints", []) if not entry["pass"]]
     misses += [(result.check.error_pct, f"playback {result.arc} {result.point.edge} at {result.point.slew:g} ns, "
                 f"{result.point.load:g} pF {error_text(result.check.error_pct)}")
@@ -263,9 +271,11 @@ def corner_left_out(corner, misses):
 
 
 def cell_left_out(model, corner, misses):
-    worst = max(misses, key=lambda miss: abs(miss[0]))
+    """The cell's entry with its largest relative miss as the error; a miss with no relative error ranks last."""
+    worst = max(misses, key=lambda miss: abs(miss[0]) if math.isfinite(miss[0]) else -1.0)
+    error = worst[2] if len(worst) > 2 else error_text(worst[0])
     return {"kind": "cell", "key": cell_key(model.cell, corner), "cell": model.cell, "arc": "",
-            "error": error_text(worst[0]), "reason": "; ".join(text for _, text in misses)}
+            "error": error, "reason": "; ".join(miss[1] for miss in misses)}
 
 
 # COMMANDS

@@ -121,6 +121,30 @@ These come from `bidex --jobs 6 library` of sg13g2_dfrbp_1 alone at typ with `--
 
 The three runs made 674 constraint decks with 2,253 s of ngspice in all. The release run of 55a41df took 541 s for the constraint decks of the same cell and corner, with the index points alone and before the RESET_B pulse was also searched with CLK high (Time per cell, below). The check therefore adds about 1,700 s of ngspice per flip-flop and corner.
 
+### Held-out check of every sequential cell
+
+The runs `bidex --jobs 6 library` of the five sequential cells at typ, fast and slow, with `--constraints whole`, at commit 1aebb6a into one build folder that held the cache of the sg13g2_dfrbp_1 runs above, gave the following. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns are the ngspice time of the decks at the kit's index points, with the half-step runs, and of the held-out and added points.
+
+| cell | corner | tables that pass | held-out points | lines added | most checks | worst table | worst error | bound | at (ns) | index decks (s) | check decks (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | typ | 9 of 9 | 233 | 44 | 8 | hold_rising (hold) fall | -1.95 ps | 2.00 ps | 0.45414, 1.8852 | 441 | 1,812 |
+| sg13g2_dfrbp_1 | fast | 9 of 9 | 240 | 45 | 5 | recovery_rising (recovery) rise | +4.15 ps | 4.35 ps | 0.08082, 0.08082 | 477 | 1,746 |
+| sg13g2_dfrbp_1 | slow | 7 of 9 | 456 | 57 | 8 | hold_rising (hold) rise | -13.67 ps | 2.00 ps | 0.034155, 0.034155 | 601 | 3,845 |
+| sg13g2_dfrbp_2 | typ | 9 of 9 | 209 | 40 | 7 | setup_rising (setup) fall | -1.71 ps | 2.00 ps | 0.14304, 1.07634 | 555 | 1,855 |
+| sg13g2_dfrbp_2 | fast | 9 of 9 | 233 | 48 | 6 | setup_rising (setup) fall | +3.17 ps | 3.66 ps | 0.08082, 0.08082 | 477 | 1,671 |
+| sg13g2_dfrbp_2 | slow | 7 of 9 | 487 | 58 | 8 | hold_rising (hold) rise | -6.84 ps | 2.00 ps | 0.0263775, 0.034155 | 546 | 4,265 |
+| sg13g2_dfrbpq_1 | typ | 9 of 9 | 213 | 42 | 8 | hold_rising (hold) fall | +1.95 ps | 2.00 ps | 0.39192, 1.07634 | 508 | 1,779 |
+| sg13g2_dfrbpq_1 | fast | 9 of 9 | 246 | 43 | 5 | recovery_rising (recovery) rise | +4.39 ps | 4.39 ps | 0.08082, 0.08082 | 436 | 1,723 |
+| sg13g2_dfrbpq_1 | slow | 7 of 9 | 337 | 47 | 8 | hold_rising (hold) fall | +28.56 ps | 23.34 ps | 2.1963, 0.034155 | 578 | 2,575 |
+| sg13g2_dfrbpq_2 | typ | 9 of 9 | 214 | 43 | 7 | hold_rising (hold) fall | -1.95 ps | 2.00 ps | 0.08082, 0.08082 | 497 | 1,591 |
+| sg13g2_dfrbpq_2 | fast | 9 of 9 | 239 | 42 | 5 | hold_rising (hold) rise | +1.71 ps | 2.00 ps | 0.08082, 0.39192 | 440 | 1,645 |
+| sg13g2_dfrbpq_2 | slow | 7 of 9 | 316 | 46 | 8 | hold_rising (hold) fall | +28.56 ps | 23.63 ps | 2.1963, 0.034155 | 511 | 2,575 |
+| sg13g2_dlhq_1 | typ | 5 of 5 | 150 | 27 | 5 | hold_falling (latch_hold) rise | +3.17 ps | 3.22 ps | 0.08082, 1.07634 | 143 | 554 |
+| sg13g2_dlhq_1 | fast | 5 of 5 | 199 | 29 | 6 | hold_falling (latch_hold) rise | -3.66 ps | 3.71 ps | 0.11193, 0.14304 | 153 | 758 |
+| sg13g2_dlhq_1 | slow | 5 of 5 | 150 | 25 | 5 | setup_falling (latch_setup) fall | -2.20 ps | 2.25 ps | 0.39192, 0.45414 | 161 | 674 |
+
+At slow every flip-flop misses its hold tables after eight checks and is left out of the slow library, with its row in `signoff/pending`. Three of the misses lie at the smallest slews, where the hold is within a few picoseconds of zero and the added rows still do not bring the interpolation within 2 ps. The other is at 2.1963 ns of D slew and the smallest clock slew, 28.6 ps against a bound of 23.3 ps. The latch passes at every corner, and every table passes at typ and fast. The slow libraries of the former method held these four flip-flops, whose tables were not checked between their points.
+
 ## Power, capacitance and leakage
 
 The output arcs carry `internal_power` per related pin. Input pins carry the energy of edges that leave the stored value alone, as one-axis tables with `when`:
