@@ -123,7 +123,7 @@ The three runs made 674 constraint decks with 2,253 s of ngspice in all. The rel
 
 ### Held-out check of every sequential cell
 
-The runs `bidex --jobs 6 library` of the five sequential cells at typ, fast and slow, with `--constraints whole`, at commit 1aebb6a into one build folder that held the cache of the sg13g2_dfrbp_1 runs above, gave the following. The slow library and its report were then written again from that cache at 6fc43b1, with the change that gives a miss of a zero hold in ps, and no deck ran. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns are the ngspice time of the decks at the kit's index points, with the half-step runs, and of the held-out and added points.
+The runs `bidex --jobs 6 library` of the five sequential cells at typ, fast and slow, with `--constraints whole`, at commit 1aebb6a into one build folder that held the cache of the sg13g2_dfrbp_1 runs above, gave the following. The slow library and its report were then written again from that cache at 6fc43b1, with the change that gives a miss of a zero hold in ps, and no deck ran. The constraint sections of the three held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns are the ngspice time of the decks at the kit's index points, with the half-step runs, and of the held-out and added points.
 
 | cell | corner | tables that pass | held-out points | lines added | most checks | worst table | worst error | bound | at (ns) | index decks (s) | check decks (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
