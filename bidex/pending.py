@@ -134,7 +134,11 @@ def pending_problems(corner, cells, left_out, rows, held):
         by_key.setdefault(key, []).append((number, reason))
 
     for item in left_out:
+        # A cell that the CI sample does not hold is listed under the release sign-off's own name, because the
+        # CI sign-off reads every bidex* row and fails one whose cell it does not build.
         found = by_key.get(item["key"], [])
+        if item["kind"] == "cell":
+            found = found + by_key.get(item["key"].replace("bidex*:", "bidex:", 1), [])
         if not found:
             problems.append(f"{item['key']} is left out ({item['error']}) and has no pending row")
         elif not any(states_error(reason, item["error"]) for _, reason in found):

@@ -105,6 +105,14 @@ def test_a_left_out_error_that_is_not_one_figure_fails(tmp_path, error):
         pending_problems("typ", WRITTEN, [{**ARC_ITEM, "error": error}], rows, HELD)
 
 
+@pytest.mark.parametrize("name", ["bidex*", "bidex"])
+def test_a_left_out_cell_agrees_with_its_row_under_either_sign_off_name(tmp_path, name):
+    rows = pending_rows(tmp_path, ARC_ROW, f"{name}:liberty:sg13g2_xnor2_1/typ/present   playback miss +6.1 %")
+    assert pending_problems("typ", CELLS, [ARC_ITEM, CELL_ITEM], rows, HELD) == []
+    other = pending_rows(tmp_path, ARC_ROW, "bidex_ci:liberty:sg13g2_xnor2_1/typ/present   playback miss +6.1 %")
+    assert len(pending_problems("typ", CELLS, [ARC_ITEM, CELL_ITEM], other, HELD)) == 1
+
+
 def test_a_left_out_cell_without_a_row_fails(tmp_path):
     rows = pending_rows(tmp_path, ARC_ROW)
     problems = pending_problems("typ", CELLS, [ARC_ITEM, CELL_ITEM], rows, HELD)

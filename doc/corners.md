@@ -21,7 +21,7 @@ The first read of a corner's shipped file holds its `nom_voltage`, `nom_temperat
 
 ## Left-out cells and corners
 
-A cell that misses its held-out check or playback at one corner is left out of that corner's library only and listed with its error under `bidex*:liberty:CELL/CORNER/present`. The other cells are written.
+A cell that misses its held-out check or playback at one corner is left out of that corner's library only and listed with its error under `bidex*:liberty:CELL/CORNER/present`. The other cells are written. A cell that the CI sample does not build at that corner is listed under `bidex:liberty:CELL/CORNER/present` instead, because the CI sign-off reads every `bidex*` row and fails one whose cell it does not build. `bidex pending` accepts either name for a left-out cell.
 
 A whole corner is left out only in two cases, and then no library of that corner is written and any older one is removed:
 
