@@ -3,9 +3,9 @@ import pytest
 from bidex.base.errors import BidexError
 from bidex.timing import constraints
 from bidex.timing.constraint_check import (CONSTRAINED, RELATED, ROUNDS, ConstraintChecks, ConstraintGrid, bend,
-                                           check_grid, grids_of, linear, needed_axes, result_entry)
+                                           check_grid, grids_of, needed_axes, result_entry)
 from bidex.timing.constraints import ConstraintPoint, ConstraintSearch
-from bidex.timing.heldout import midpoint
+from bidex.timing.heldout import linear, midpoint
 from bidex.timing.sequential import sequential_cell
 
 AXIS = [0.0186, 0.51636, 1.0141, 2.5074]

@@ -219,7 +219,7 @@ def test_a_miss_in_the_last_round_stops_the_loop_and_fails_the_cell(kit):
     assert not model.heldout["pass"]
     assert model.heldout["omitted"] == ["A (unconditional)", "B (unconditional)"]
     misses = cell_misses(model, [])
-    assert [text.split(" ")[1] for _, text in misses] == ["A_when_B", "B_when_A"]
+    assert [text.split(" ")[1] for _, text, _ in misses] == ["A_when_B", "B_when_A"]
     item = cell_left_out(model, "typ", misses)
     conditional = [entry for entry in model.heldout["arcs"] if entry["conditional"]]
     worst = max(conditional, key=lambda entry: abs(entry["worst_pct"]))

@@ -777,10 +777,9 @@ class ClockedPlan:
                                "edge": edge, "index_1": list(grid.constrained), "index_2": list(grid.related),
                                "values": grid.table(values)})
         for kind in ("pulse_high", "pulse_low", "clear_pulse"):
-            grids = [grid for (own, _), grid in self.checks.grids.items() if own == kind]
-            if not grids:
+            grid = next((grid for (own, _), grid in self.checks.grids.items() if own == kind), None)
+            if grid is None:
                 continue
-            grid = grids[0]
             pin = self.cell.state.clear.pin if kind == "clear_pulse" else self.cell.clock
             tables.append({"kind": kind, "pin": pin, "related_pin": pin, "timing_type": "min_pulse_width",
                            "edge": grid.edge, "index_1": list(grid.constrained), "values": grid.table(values)})

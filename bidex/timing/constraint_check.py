@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from bidex.base.errors import BidexError
 from bidex.timing.constraints import KINDS, ConstraintPoint
-from bidex.timing.heldout import bilinear, compare, interval, midpoint, within, worst
+from bidex.timing.heldout import bilinear, compare, linear, midpoint, within, worst
 
 # The kit grid's check and at most seven refinements, which halve the kit's first slew interval of 0.498 ns down
 # to 3.9 ps. The hold and pulse-width tables bend sharply at the smallest slews, where a short ramp meets the
@@ -18,12 +18,6 @@ WRITTEN_KIND = {"clear_pulse_clock": "clear_pulse"}
 
 def written_kind(kind):
     return WRITTEN_KIND.get(kind, kind)
-
-
-def linear(axis, values, x):
-    k = interval(axis, x)
-    share = (x - axis[k]) / (axis[k + 1] - axis[k])
-    return (1 - share) * values[k] + share * values[k + 1]
 
 
 def bend(axis, values, k):

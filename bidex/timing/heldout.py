@@ -25,6 +25,12 @@ def bilinear(slews, loads, values, slew, load):
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
+def linear(axis, values, x):
+    k = interval(axis, x)
+    share = (x - axis[k]) / (axis[k + 1] - axis[k])
+    return (1 - share) * values[k] + share * values[k + 1]
+
+
 def midpoint(axis, k):
     return round((axis[k] + axis[k + 1]) / 2, 9)
 

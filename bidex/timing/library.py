@@ -212,14 +212,15 @@ def constraint_text(entry):
 
 def cell_misses(model, played):
     """Conditional arcs and constraint tables that miss the held-out check after refinement, and playback misses,
-    with their errors."""
+    each as its relative error, its text and its error as written."""
     omitted = model.heldout.get("omitted", [])
-    misses = [(entry["worst_pct"], f"held-out {entry['arc']} {error_text(entry['worst_pct'])}")
+    misses = [(entry["worst_pct"], f"held-out {entry['arc']} {error_text(entry['worst_pct'])}",
+               error_text(entry["worst_pct"]))
               for entry in model.heldout["arcs"] if not entry["pass"] and entry["arc"] not in omitted]
     misses += [(entry["worst_pct"], f"held-out {constraint_text(entry)}", constraint_error(entry))
                for entry in model.heldout.get("constraints", []) if not entry["pass"]]
     misses += [(result.check.error_pct, f"playback {result.arc} {result.point.edge} at {result.point.slew:g} ns, "
-                f"{result.point.load:g} pF {error_text(result.check.error_pct)}")
+                f"{result.point.load:g} pF {error_text(result.check.error_pct)}", error_text(result.check.error_pct))
                for result in played if not result.passed]
     return misses
 
@@ -273,9 +274,8 @@ def corner_left_out(corner, misses):
 def cell_left_out(model, corner, misses):
     """The cell's entry with its largest relative miss as the error; a miss with no relative error ranks last."""
     worst = max(misses, key=lambda miss: abs(miss[0]) if math.isfinite(miss[0]) else -1.0)
-    error = worst[2] if len(worst) > 2 else error_text(worst[0])
     return {"kind": "cell", "key": cell_key(model.cell, corner), "cell": model.cell, "arc": "",
-            "error": error, "reason": "; ".join(miss[1] for miss in misses)}
+            "error": worst[2], "reason": "; ".join(text for _, text, _ in misses)}
 
 
 # COMMANDS
