@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), the repair that followed the release run of the corners (Q6 to Q17), and the review of the other sequential cells and their cost (M2 and M6 so far). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
+This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), the repair that followed the release run of the corners (Q6 to Q17), the review of the other sequential cells and their cost (M2 and M6 so far), and the review of the settled constraint searches and real opens (U1, U2, U3 and U5 so far). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
 
 .. list-table::
    :header-rows: 1
@@ -245,13 +245,33 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - M2
      - high
      - A constraint search narrowed to ten transients leaves no run at +2 ns, where the reach rule takes its reference delay. For sg13g2_dfrbp_1 at slow the delay is 278.70 ps there and 287.77 ps at +250 ps, so the narrowed bracket's top as reference writes a setup 10.7 ps short.
-     - Every search runs its anchor end first, the bracket's safe end at +2 ns for the reach rule, and takes the reference delay and the settling time there. Only then does it run the aligned sub-bracket, whose ends are midpoints of the whole search, and a sub-bracket whose ends agree falls back to the whole bracket.
-     - ``tests/test_constraints.py`` (a boundary just under a sub-bracket's top against the whole search, the reference from the safe end, the fallback)
+     - Every search runs its anchor end first, the bracket's safe end at +2 ns for the reach rule, and takes the reference delay, the pause time and the settling time there. Only then does it run the pair around the prediction, and where the pair holds no sign change the aligned sub-bracket's end and the whole bracket's end.
+     - ``tests/test_constraints.py`` (the safe end runs first and a safe end that fails stops the search, a pair that misses widens to the sub-bracket and then the whole bracket)
    * - M6
      - low
      - The plan's cost of the fourteen sequential cells could not be reproduced; counting the side-state searches gives about 104,000 s of constraint decks alone.
      - The plan gives 60,000 s to 100,000 s at one corner, and each issue states the ngspice time it measured per cell.
      - ``doc/sequential.md`` (section "Cost"), with the times of the release run of the three new flip-flops
+   * - U1
+     - high
+     - Every pulse-width table from 0.08082 ns of slew up writes the ramp time, where both ends of the bracket pass, so "a bracket whose ends agree stops the cell" would stop every flop. A ``.nodeset`` state that the operating point does not hold also makes both ends pass and writes the ramp time silently.
+     - A pulse width that passes at its ramp time is written there with no root search. Every constraint deck starts from the ``.nodeset`` of its loaded state with the old data in place, no input moves before the event, and the read stops the cell when the watched output does not start within 10 % of its starting rail at every step.
+     - ``tests/test_constraints.py`` (a pulse that passes at its ramp time, with and without a prediction; a start just inside and just past the 10 % band; a deck run in ngspice from the other stored value's ``.nodeset``, which fails; every deck's inputs at their start levels with no edge before 0.1 ns)
+   * - U2
+     - high
+     - The reach reading at the pause time drops the rule's second half: an output past 50 % at the pause that then falls back passes.
+     - The reading is the smaller of the pause margin and the late margin, 10 % of the swing less the output's distance from its target at the window's end. Both are continuous, and the written end must also meet the whole rule. The clock gate's form, with GCLK's drop over the high phase, comes with the clock gates.
+     - ``tests/test_constraints.py`` (an output past 50 % at the pause and back at 0.3 V by the end reads negative and fails; the written end's whole rule just missed, which fails)
+   * - U3
+     - high
+     - The pause time was defined from the related edge, which for the latch's ``setup_falling`` puts the reference before the edge, and ``non_seq_setup_rising`` and ``non_seq_hold_rising`` need edges of their own.
+     - One table in ``doc/sequential.md`` gives each kind its timing edge, rule and watched output, for the kinds built now and those of the scan flops, the set-reset flop, the latches with reset and the clock gates.
+     - ``tests/test_constraints.py`` (each built kind's timing edge and rule against the table, and the deck's related edge for each timing edge)
+   * - U5
+     - medium
+     - The root stopped on a width and had no count limit, and the anchor and the confirm cost two transients a point whatever the root does.
+     - The root stops at a 0.1 ps bracket and after 24 root steps stops the cell with its table, point and bracket. The pair around the prediction is the first bracket. While the bracket is wider than 25 ps the root bisects, because under the plan's rules alone the first points of recovery and removal of sg13g2_dfrbp_1 at typ took more than 24 root steps from the whole bracket. The transients a point and the check's ngspice time, before and after, are measured on sg13g2_dfrbp_1 at typ and slow in ``doc/sequential.md``.
+     - ``tests/test_constraints.py`` (a bracket just inside and just past 0.1 ps, the Illinois steps on a smooth reading with unequal slopes in both orders, the halving of an end kept twice, the bisection rules, the 24-step limit just past, a whole bracket whose ends agree, a reading that is not a number), ``tests/test_settled_simulation.py`` (five typical points of sg13g2_dfrbp_1 and the slow hold at 0.034155 ns against settled plain searches)
 
 
 CI time on two cores

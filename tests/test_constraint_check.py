@@ -210,6 +210,7 @@ def test_the_clear_pulse_table_is_checked_on_the_wider_of_its_two_clock_states()
 def test_a_held_out_search_that_fails_stops_the_table(kit, monkeypatch):
     cell = sequential_cell(kit, "sg13g2_dfrbp_1")
     search = ConstraintSearch(kit, cell, kit.corner("typ"), [], (), 0.001)
+    search.voltages = lambda inputs, stored: {"Q": 0.0}
     point = ConstraintPoint("setup", "rise", 0.26748, 0.26748)
     search.steps[("setup", "rise")] = constraints.TIME_STEP
     search.request({point: 20e-12})

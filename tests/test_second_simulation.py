@@ -7,8 +7,10 @@ import pytest
 from bidex.base.decks import check_blocks, time_step
 from bidex.base.pool import Deck, Pool
 from bidex.timing.arcs import hidden_toggles, pin_arcs
-from bidex.timing.clocked import ClockedArc, ClockedDecks, arc_start_state, read_arc_runs, read_states, state_deck
-from bidex.timing.constraints import ConstraintPoint, Search, constraint_deck, read_steps, search_result, whole_bracket
+from bidex.timing.clocked import (ClockedArc, ClockedDecks, arc_start_state, read_arc_runs, read_states, start_voltages,
+                                  state_deck)
+from bidex.timing.constraints import (ConstraintPoint, Search, constraint_deck, read_steps, search_result, start_state,
+                                      whole_bracket)
 from bidex.timing.ecsm import (CONVERGENCE_REFINEMENT, INPUT_POWER_SETTLE, ArcDecks, RunPoint, converged,
                                input_power_deck, input_power_names, internal_energy, leakage_deck, leakage_names,
                                read_input_power, read_leakage, read_runs, run_names)
@@ -317,11 +319,13 @@ def flop_deck(clock_at, data_at, ramp, load, stop):
             f"x1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_2\ncq Q 0 {load}p\n.tran 1p {stop}n 0 1p")
 
 
-def test_a_dfrbp_2_setup_point_against_a_plain_deck_at_its_value_and_one_step_under(kit, tmp_path):
+def test_a_dfrbp_2_setup_point_against_a_plain_deck_at_its_value_and_a_picosecond_under(kit, tmp_path):
     cell = sequential_cell(kit, "sg13g2_dfrbp_2")
     point = ConstraintPoint("setup", "rise", 0.0186, 0.0186)
-    text, target = constraint_deck(kit, cell, kit.corner("typ"), point, cell.loads[0])
-    steps = read_steps(Pool(kit, tmp_path / "build", jobs=1, quiet=True).run([Deck("setup", text)])[0], "setup")
+    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
+    states = start_voltages(kit, cell, kit.corner("typ"), pool)
+    text, target = constraint_deck(kit, cell, kit.corner("typ"), point, cell.loads[0], states(*start_state(cell, point)))
+    steps = read_steps(pool.run([Deck("setup", text)])[0], "setup")
     value = search_result(steps, "setup", target, 1.2, Search(*whole_bracket(point)), "setup")
     assert 0 < value < 0.5e-9
 
@@ -331,7 +335,7 @@ def test_a_dfrbp_2_setup_point_against_a_plain_deck_at_its_value_and_one_step_un
                           ".meas tran t_q when v(q)=0.6 rise=1 from=3.9n",
                           ".meas tran q_end find v(q) at=5.4n"])
     verdicts = {}
-    for name, offset in (("reference", 2e-9), ("value", value), ("under", value - 4e-9 / 2 ** 12)):
+    for name, offset in (("reference", 2e-9), ("value", value), ("under", value - 1e-12)):
         hand = hand_deck(kit, tmp_path, flop_deck(4.0, 4.0 - offset * 1e9, ramp, cell.loads[0], 5.4), measures)
         delay = hand["t_q"] - hand["t_clock"] if "t_q" in hand else float("inf")
         verdicts[name] = (delay, abs(hand["q_end"] - 1.2) <= 0.12)

@@ -7,7 +7,8 @@ from bidex.base.decks import check_blocks, deck_template, exact_number, offset_s
 from bidex.base.errors import BidexError, LibertyError, MeasureError
 from bidex.base.pool import Deck
 from bidex.timing.constraint_check import ConstraintChecks
-from bidex.timing.constraints import HOLD_SHARE, LOAD_EDGE, ConstraintPoint, ConstraintSearch, Waveforms, ramp_time
+from bidex.timing.constraints import (HOLD_SHARE, LOAD_EDGE, ConstraintPoint, ConstraintSearch, Waveforms, node_name,
+                                      ramp_time)
 from bidex.timing.ecsm import CROSSING_NAMES, ROUNDS, dominance, internal_energy, slowest_record, slowest_run
 from bidex.timing.heldout import bilinear, compare, held_out_cells, midpoint, refined, within, worst
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, Run
@@ -484,10 +485,6 @@ def state_nets(cell):
     return nets
 
 
-def node_name(cell, net, copy="xcell"):
-    return net if copy == "xcell" and net in cell.outputs else f"{copy}.{net}"
-
-
 def state_deck(kit, cell, corner):
     """A transient per state that loads it, whose end voltages start the operating points of the leakage deck."""
     head, block = deck_template("sequential_leakage.sp")
@@ -525,6 +522,19 @@ def read_states(text, cell, states, nets, vdd):
         check_outputs(cell, values, stored, vdd, leakage_when(cell, inputs, stored))
         voltages.append(values)
     return voltages
+
+
+def state_lookup(cell, states, voltages):
+    """The voltages of a state by its input levels and stored value."""
+    table = {leakage_when(cell, *state): values for state, values in zip(states, voltages)}
+    return lambda inputs, stored: table[leakage_when(cell, inputs, stored)]
+
+
+def start_voltages(kit, cell, corner, pool):
+    """Every state's net voltages from its loading transient, run alone, by input levels and stored value."""
+    text, states, nets = state_deck(kit, cell, corner)
+    result = pool.run([Deck(f"{cell.name}.{corner.name}.states", text)])[0]
+    return state_lookup(cell, states, read_states(result, cell, states, nets, corner.vdd))
 
 
 def check_outputs(cell, values, stored, vdd, when):
@@ -711,7 +721,7 @@ class ClockedPlan:
                 if not pairs:
                     continue
                 for edge in arc.edges:
-                    voltages = self.start_voltages[leakage_when(self.cell, *arc_start_state(self.cell, arc, edge))]
+                    voltages = self.start_voltages(*arc_start_state(self.cell, arc, edge))
                     self.wanted.append((arc, edge, pairs, runs))
                     decks.append(Deck(self.name(f"arcr{self.arc_round}", f"{arc.label()}.{edge}"),
                                       self.decks.arc_deck(arc, edge, pairs, voltages),
@@ -730,8 +740,9 @@ class ClockedPlan:
                            self.decks.hidden_deck(toggle, self.cell.grid.slews, self.loads[0]),
                            check_blocks("run", run_names(timed=False), 2 * len(self.cell.grid.slews)))
                       for toggle in self.toggles]
-        self.searching = [] if self.search.done else self.search.decks()
-        if not self.search.done and not self.searching:
+        # Constraint decks start from the same states, so they wait for round 0 as well.
+        self.searching = [] if self.search.done or self.search.voltages is None else self.search.decks()
+        if not self.search.done and self.search.voltages is not None and not self.searching:
             raise BidexError(f"cell {self.cell.name}: the constraint search waits on no deck")
         return decks + self.searching
 
@@ -744,8 +755,8 @@ class ClockedPlan:
             self.leakage = read_leakage(next(results), self.cell, self.states, vdd)
         if self.round == 0:
             self.voltages = read_states(next(results), self.cell, self.states, self.nets, vdd)
-            self.start_voltages = {leakage_when(self.cell, *state): values
-                                   for state, values in zip(self.states, self.voltages)}
+            self.start_voltages = state_lookup(self.cell, self.states, self.voltages)
+            self.search.voltages = self.start_voltages
             self.hidden_texts = [next(results) for _ in self.toggles]
         if self.searching:
             self.search.read([next(results) for _ in self.searching])
@@ -873,7 +884,10 @@ class ClockedPlan:
         added = sum(len(points) for entry in checked for points in entry["added"].values())
         runs = (f"{len(self.arcs)} arc decks over {len(self.slews)} slews and {len(self.loads)} loads in "
                 f"{self.arc_round} rounds, {len(self.states)} leakage states, {len(self.toggles)} hidden-edge decks and "
-                f"{len(self.search.values)} constraint searches of {self.search.transients} transients, "
+                f"{len(self.search.values)} constraint values from {self.search.searched['index']} searches at "
+                f"index points with {self.search.transients['index']} transients and "
+                f"{self.search.searched['check']} held-out or added searches with {self.search.transients['check']} "
+                f"transients, "
                 f"{len(self.search.halved)} tables started again at half the step, "
                 f"{sum(entry['points'] for entry in checked)} held-out constraint points and {added} rows or "
                 f"columns added")

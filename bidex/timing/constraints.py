@@ -1,11 +1,9 @@
-import math
 from dataclasses import dataclass
 
 from bidex.base.decks import exact_number, parse_blocks, whole_deck
 from bidex.base.errors import BidexError, MeasureError
 from bidex.base.pool import Deck
 
-STEPS = 12
 BRACKET = (-2e-9, 2e-9)
 PULSE_SPAN = 2e-9
 PUSHOUT = 1.10
@@ -19,13 +17,28 @@ LOAD_EDGE = 0.0186e-9
 SETTLE = 1.5e-9
 SETTLE_FACTOR = 2.0
 SETTLE_FLOOR = 0.1e-9
-EVENT_START = 1.0e-9
+EVENT_START = 0.1e-9
+PAIR_MARGIN = 10e-12
 SUB_MARGIN = 10e-12
-STEP_HALVINGS = 3
 SUB_DEEPEST = 6
-RECORD = ("offset", "t_related", "t_out", "delay", "reference", "v_end", "v_far", "passed", "settle", "t_settled",
-          "t_edge", "stopped")
-PHASES = {0: "anchor", 1: "sub-bracket top", 2: "sub-bracket bottom", 3: "other end", 4: "bisection"}
+RESOLUTION = 0.1e-12
+ROOT_STEPS = 24
+# A root step that lands closer than this to an end is moved this far inside it, so that an estimate close to
+# the end closes the bracket at the next step.
+END_STEP = RESOLUTION / 2
+# A root step bisects while the bracket is wider than this. It lies a quarter above the pair's own width of 20 ps,
+# because ngspice and Python can round a pair's width apart by one bit, and the two would then part at the bound.
+BISECT_WIDTH = 25e-12
+STEP_HALVINGS = 3
+# Offsets printed with 15 digits come back within a few zeptoseconds of the deck's own.
+OFFSET_MATCH = 1e-18
+READING_MATCH = 1e-9
+MEASURE_ROUNDING = 1e-14
+RECORD = ("offset", "t_related", "t_out", "delay", "reference", "t_pause", "v_start", "v_pause", "v_end", "v_far",
+          "reading", "passed", "settle", "t_settled", "t_edge", "stopped")
+ANCHOR, TOP, BOTTOM, SUB_END, WHOLE_END, ROOT, FINISHED = range(7)
+PHASES = {ANCHOR: "anchor", TOP: "pair top", BOTTOM: "pair bottom", SUB_END: "sub-bracket end",
+          WHOLE_END: "whole-bracket end", ROOT: "root step"}
 
 
 def ramp_time(slew):
@@ -40,6 +53,7 @@ class Kind:
     table: str
     timing_type: str
     rule: str
+    timing_edge: str
     pulse: bool = False
 
     @property
@@ -48,17 +62,18 @@ class Kind:
         return self.timing_type.startswith(("hold", "removal"))
 
 
+# The timing edge is the edge from which the reach rule takes its delay and its pause time.
 KINDS = {
-    "setup": Kind("setup", "setup_rising", "reach"),
-    "hold": Kind("hold", "hold_rising", "reach"),
-    "recovery": Kind("recovery", "recovery_rising", "reach"),
-    "removal": Kind("removal", "removal_rising", "hold"),
-    "latch_setup": Kind("latch_setup", "setup_falling", "reach"),
-    "latch_hold": Kind("latch_hold", "hold_falling", "hold"),
-    "pulse_high": Kind("pulse_high", "min_pulse_width", "reach", pulse=True),
-    "pulse_low": Kind("pulse_low", "min_pulse_width", "reach", pulse=True),
-    "clear_pulse": Kind("clear_pulse", "min_pulse_width", "reach", pulse=True),
-    "clear_pulse_clock": Kind("clear_pulse_clock", "min_pulse_width", "reach", pulse=True),
+    "setup": Kind("setup", "setup_rising", "reach", "related"),
+    "hold": Kind("hold", "hold_rising", "reach", "related"),
+    "recovery": Kind("recovery", "recovery_rising", "reach", "related"),
+    "removal": Kind("removal", "removal_rising", "hold", "related"),
+    "latch_setup": Kind("latch_setup", "setup_falling", "reach", "constrained"),
+    "latch_hold": Kind("latch_hold", "hold_falling", "hold", "related"),
+    "pulse_high": Kind("pulse_high", "min_pulse_width", "reach", "first", pulse=True),
+    "pulse_low": Kind("pulse_low", "min_pulse_width", "reach", "second", pulse=True),
+    "clear_pulse": Kind("clear_pulse", "min_pulse_width", "reach", "first", pulse=True),
+    "clear_pulse_clock": Kind("clear_pulse_clock", "min_pulse_width", "reach", "first", pulse=True),
 }
 
 
@@ -84,8 +99,12 @@ class Step:
     t_out: float
     delay: float
     reference: float
+    t_pause: float
+    v_start: float
+    v_pause: float
     v_end: float
     v_far: float
+    reading: float
     passed: bool
     settle: float = SETTLE
     t_settled: float = 0.0
@@ -93,41 +112,74 @@ class Step:
     stopped: bool = False
 
 
+def tolerance(vdd):
+    # Round the product, because 0.1 * 1.08 V carries 17 significant digits in a double.
+    return round(HOLD_SHARE * vdd, 9)
+
+
 def reaches(step, target, vdd):
     """An edge that must reach the output: it crosses, settles within 10 % of the rail and is at most 10 % later
-    than with the data settled at the far end of the bracket."""
-    return abs(step.v_end - target * vdd) <= HOLD_SHARE * vdd and step.delay <= PUSHOUT * step.reference
+    than with the data settled at the safe end of the bracket."""
+    return abs(step.v_end - target * vdd) <= tolerance(vdd) and step.delay <= PUSHOUT * step.reference
 
 
 def holds(step, target, vdd):
     """An output that must hold: it settles at its value and never moves more than 10 % of the swing toward the
     other rail."""
     excursion = step.v_far if target == 0 else vdd - step.v_far
-    return abs(step.v_end - target * vdd) <= HOLD_SHARE * vdd and excursion <= HOLD_SHARE * vdd
+    return abs(step.v_end - target * vdd) <= tolerance(vdd) and excursion <= tolerance(vdd)
 
 
 RULES = {"reach": reaches, "hold": holds}
+
+
+def reading(step, kind, target, vdd):
+    """The continuous margin of a step, not negative where it passes. Under the reach rule it is the smaller of the
+    output's distance past 50 % toward its target at the pause time and 10 % of the swing less its distance from the
+    target at the end; a step stopped at the pause has only the first. Under the hold rule it is 10 % of the swing
+    less the largest excursion toward the other rail."""
+    if KINDS[kind].rule == "hold":
+        excursion = step.v_far if target == 0 else vdd - step.v_far
+        return tolerance(vdd) - excursion
+    middle = vdd / 2
+    pause = step.v_pause - middle if target == 1 else middle - step.v_pause
+    if step.stopped:
+        return pause
+    return min(pause, tolerance(vdd) - abs(step.v_end - target * vdd))
+
+
+def starting_rail(kind, target):
+    return target if KINDS[kind].rule == "hold" else 1 - target
 
 
 # BRACKETS
 
 @dataclass(frozen=True)
 class Search:
-    """The bracket of one point, and the aligned sub-bracket that its searched neighbours predict."""
+    """The bracket of one point, the value its searched neighbours predict, and the aligned sub-bracket that holds
+    that prediction."""
     low: float
     high: float
+    predicted: float = None
     sub: tuple = None
     time_step: float = TIME_STEP
 
-    @property
-    def levels(self):
-        return STEPS - self.sub[2] if self.sub else STEPS
+    def pair(self):
+        """The prediction less and plus 10 ps, moved inside the bracket so that an end may be one of its own."""
+        if self.predicted - PAIR_MARGIN <= self.low:
+            return self.low, self.low + 2 * PAIR_MARGIN
+        if self.predicted + PAIR_MARGIN >= self.high:
+            return self.high - 2 * PAIR_MARGIN, self.high
+        return self.predicted - PAIR_MARGIN, self.predicted + PAIR_MARGIN
+
+
+def predicted_search(low, high, value, time_step=TIME_STEP):
+    return Search(low, high, value, sub_bracket(low, high, value), time_step)
 
 
 def sub_bracket(low, high, predicted, margin=SUB_MARGIN, deepest=SUB_DEEPEST):
-    """The deepest interval of the whole search's bisection, at most `deepest` halvings in, that holds the
-    prediction with its margin on both sides. Its ends are points the whole search would run, so its midpoints are
-    the whole search's midpoints."""
+    """The deepest interval of a bisection of the whole bracket, at most `deepest` halvings in, that holds the
+    prediction with its margin on both sides."""
     path = [(low, high)]
     for _ in range(deepest):
         bottom, top = path[-1]
@@ -147,67 +199,220 @@ def settle_from(anchor):
     return max(SETTLE_FLOOR, min(SETTLE, SETTLE_FACTOR * (anchor.t_settled - anchor.t_edge)))
 
 
+# PATH
+
+class SearchPath:
+    """The offsets of one search in the order the deck runs them, each from the readings before it. The anchor end
+    comes first, then the pair around the prediction, widened to the sub-bracket's end and the whole bracket's end
+    where the pair holds no sign change, then the root by the Illinois form of regula falsi. A root step bisects
+    while the bracket is wider than the pair, where the reading is flat far from the boundary, and where the
+    bracket has not halved in two steps. A step that lands within half the stop width of an end moves that far
+    inside it."""
+
+    def __init__(self, search, reach, pulse):
+        self.search = search
+        self.reach = reach
+        self.pulse = pulse
+        self.phase = ANCHOR
+        self.down = False
+        self.low = self.high = None
+        self.f_low = self.f_high = None
+        self.scaled_low = self.scaled_high = None
+        self.retained = None
+        self.widths = []
+        self.value = None
+        self.failure = None
+        self.due = None
+
+    @property
+    def bracketed(self):
+        return self.low is not None and self.high is not None
+
+    @property
+    def root_steps(self):
+        return max(0, len(self.widths) - 1)
+
+    def next_offset(self):
+        """The offset of the next step, or None once the search has ended."""
+        search = self.search
+        if self.phase == FINISHED:
+            return None
+        if self.phase == ANCHOR:
+            self.due = search.high if self.reach else search.low
+        elif self.phase == TOP:
+            self.due = search.pair()[1]
+        elif self.phase == BOTTOM:
+            self.due = search.pair()[0]
+        elif self.phase == SUB_END:
+            self.due = search.sub[0] if self.down else search.sub[1]
+        elif self.phase == WHOLE_END:
+            self.due = search.low if self.down else search.high
+        else:
+            self.due = self.root_offset()
+        return self.due
+
+    def root_offset(self):
+        low, high = self.low, self.high
+        width = high - low
+        if width > BISECT_WIDTH or len(self.widths) >= 3 and width > self.widths[-3] / 2:
+            return (low + high) / 2
+        offset = (low * self.scaled_high - high * self.scaled_low) / (self.scaled_high - self.scaled_low)
+        return min(max(offset, low + END_STEP), high - END_STEP)
+
+    def feed(self, value):
+        """Take the reading at the offset due, and move to the next phase."""
+        offset, passed = self.due, value >= 0
+        if self.phase == ROOT:
+            self.root_update(offset, value, passed)
+        else:
+            if passed and (self.high is None or offset < self.high):
+                self.high, self.f_high = offset, value
+            if not passed and (self.low is None or offset > self.low):
+                self.low, self.f_low = offset, value
+        self.phase = self.following(offset, passed)
+        if self.phase == ROOT and len(self.widths) == 0:
+            self.scaled_low, self.scaled_high = self.f_low, self.f_high
+            self.retained = None
+        if self.phase == ROOT:
+            self.widths.append(self.high - self.low)
+            if self.high - self.low <= RESOLUTION:
+                self.finish(self.high)
+            elif self.root_steps >= ROOT_STEPS:
+                self.fail(f"the root is not within {RESOLUTION * 1e12:g} ps after {ROOT_STEPS} steps, bracket "
+                          f"{self.low * 1e9:.6f} ns to {self.high * 1e9:.6f} ns")
+
+    def root_update(self, offset, value, passed):
+        if passed:
+            self.high, self.f_high, self.scaled_high = offset, value, value
+            if self.retained == "low":
+                self.scaled_low /= 2
+            self.retained = "low"
+        else:
+            self.low, self.f_low, self.scaled_low = offset, value, value
+            if self.retained == "high":
+                self.scaled_high /= 2
+            self.retained = "high"
+
+    def following(self, offset, passed):
+        search = self.search
+        if self.pulse and passed and offset == search.low and self.phase != ROOT:
+            self.value = search.low
+            return FINISHED
+        if self.phase == ANCHOR:
+            if passed != self.reach:
+                end = "passes at its failing end" if passed else "fails at its safe end"
+                return self.fail(f"the bracket {end} {offset * 1e9:g} ns")
+            if search.predicted is not None:
+                return TOP
+            self.down = self.reach
+            return WHOLE_END
+        if self.phase == TOP:
+            if passed:
+                return BOTTOM
+            self.down = False
+            return self.widen(True)
+        if self.phase == BOTTOM:
+            if not passed:
+                return ROOT
+            self.down = True
+            return self.widen(True)
+        if self.phase == SUB_END:
+            return self.widen(False)
+        if self.phase == WHOLE_END:
+            if self.bracketed:
+                return ROOT
+            outcome = "pass" if passed else "fail"
+            return self.fail(f"both ends of the bracket {search.low * 1e9:g} ns and {search.high * 1e9:g} ns "
+                             f"{outcome}")
+        return ROOT
+
+    def widen(self, sub):
+        """The sub-bracket's end beyond the known side, then the whole bracket's end, until a sign change is held."""
+        search = self.search
+        if sub and search.sub:
+            end = search.sub[0] if self.down else search.sub[1]
+            inside = (end < self.high and (self.low is None or end > self.low)) if self.down else \
+                (end > self.low and (self.high is None or end < self.high))
+            if inside:
+                return SUB_END
+        if self.bracketed:
+            return ROOT
+        if (search.low < self.high) if self.down else (search.high > self.low):
+            return WHOLE_END
+        return self.fail(f"both ends of the bracket {search.low * 1e9:g} ns and {search.high * 1e9:g} ns "
+                         f"{'pass' if self.down else 'fail'}")
+
+    def finish(self, value):
+        self.value = value
+        self.phase = FINISHED
+
+    def fail(self, message):
+        self.failure = message
+        self.phase = FINISHED
+        return FINISHED
+
+
+# REPLAY
+
 def search_result(steps, kind, target, vdd, search, where):
-    """The constraint from the steps a deck printed. Each verdict is judged again by the rule, and the deck's path
-    is replayed: the anchor end, the sub-bracket's ends or the other end of the whole bracket, and the bisection.
-    The passing end of the final bracket is returned. A pulse whose narrowest width passes is written at that
-    width, because a narrower pulse never reaches the rail."""
-    rule = RULES[KINDS[kind].rule]
-    reach = KINDS[kind].rule == "reach"
+    """The constraint from the steps a deck printed. Each reading is worked out again from the voltages, each
+    verdict from its reading, and the deck's path is replayed from the readings. The written value is the passing
+    end of the last bracket, which must have run to its end and met the whole rule."""
+    rail = starting_rail(kind, target)
     for step in steps:
-        if rule(step, target, vdd) != step.passed:
-            raise MeasureError(f"{where}: step {step.index} at {step.offset * 1e9:.4f} ns: the deck's verdict "
-                               f"{int(step.passed)} differs from the {KINDS[kind].rule} rule")
+        if abs(step.v_start - rail * vdd) > tolerance(vdd):
+            raise MeasureError(f"{where}: step {step.index} starts with the output at {step.v_start:.4g} V, so the "
+                               f"operating point did not hold the start state that the .nodeset gave")
+        if abs(reading(step, kind, target, vdd) - step.reading) > READING_MATCH:
+            raise MeasureError(f"{where}: step {step.index} at {step.offset * 1e9:.6f} ns reads {step.reading:.9g} V "
+                               f"where its voltages give {reading(step, kind, target, vdd):.9g} V")
+        if step.passed != (step.reading >= 0):
+            raise MeasureError(f"{where}: step {step.index} at {step.offset * 1e9:.6f} ns: the deck's verdict "
+                               f"{int(step.passed)} differs from its reading {step.reading:.6g} V")
         if step.stopped and step.passed:
             raise MeasureError(f"{where}: step {step.index} stopped early and passed")
     if [step.index for step in steps] != list(range(len(steps))):
         raise MeasureError(f"{where}: steps numbered {[step.index for step in steps]}")
-    queue = list(steps)
+    if not steps:
+        raise MeasureError(f"{where}: the deck ended before its anchor")
 
-    def take(phase, offset):
-        if not queue:
-            raise MeasureError(f"{where}: the deck ended before its {PHASES[phase]} at {offset:g} s")
-        step = queue.pop(0)
-        if step.phase != phase or abs(step.offset - offset) > 1e-15:
-            raise MeasureError(f"{where}: step {step.index} ran as {PHASES.get(step.phase, step.phase)} at "
-                               f"{step.offset:g} s, where the {PHASES[phase]} at {offset:g} s was due")
-        return step
-
-    def bisect(low, high, count):
-        for _ in range(count):
-            step = take(4, (low + high) / 2)
-            low, high = (low, step.offset) if step.passed else (step.offset, high)
-        return high
-
-    low, high = search.low, search.high
-    anchor = take(0, high if reach else low)
-    settle = settle_from(anchor)
-    for step in [anchor] + queue:
+    settle = settle_from(steps[0])
+    for step in steps:
         if abs(step.settle - settle) > 1e-15:
             raise MeasureError(f"{where}: step {step.index} ran with a settling time of {step.settle:g} s, where "
                                f"the anchor gives {settle:g} s")
 
-    if search.sub and anchor.passed == reach:
-        bottom, top, _ = search.sub
-        at_top, at_bottom = take(1, top).passed, take(2, bottom).passed
-        if at_top and not at_bottom:
-            return finished(queue, bisect(bottom, top, search.levels), where)
-    other = take(3, low if reach else high)
-    at_high, at_low = (anchor.passed, other.passed) if reach else (other.passed, anchor.passed)
-    if KINDS[kind].pulse and at_high and at_low:
-        return finished(queue, low, where)
-    if at_high == at_low:
-        outcome = "pass" if at_high else "fail"
-        raise BidexError(f"{where}: both ends of the bracket {low * 1e9:g} ns and {high * 1e9:g} ns {outcome}")
-    if not at_high:
-        raise BidexError(f"{where}: the bracket fails at its safe end {high * 1e9:g} ns and passes at {low * 1e9:g} ns")
-    return finished(queue, bisect(low, high, STEPS), where)
+    path = SearchPath(search, KINDS[kind].rule == "reach", KINDS[kind].pulse)
+    passing = {}
+    for step in steps:
+        offset = path.next_offset()
+        if offset is None:
+            raise MeasureError(f"{where}: {len(steps) - step.index} steps after the search had ended")
+        if step.phase != path.phase or abs(step.offset - offset) > OFFSET_MATCH:
+            raise MeasureError(f"{where}: step {step.index} ran as {PHASES.get(step.phase, step.phase)} at "
+                               f"{step.offset:.15g} s, where the {PHASES[path.phase]} at {offset:.15g} s was due")
+        if step.passed:
+            passing[offset] = step
+        path.feed(step.reading)
+    if path.phase != FINISHED:
+        raise MeasureError(f"{where}: the deck ended before its {PHASES[path.phase]} at {path.next_offset():.15g} s")
+    if path.failure:
+        raise BidexError(f"{where}: {path.failure}")
+
+    written = passing[path.value]
+    if written.stopped or not confirmed(written, kind, target, vdd):
+        raise MeasureError(f"{where}: the written end {path.value * 1e9:.6f} ns does not meet the whole "
+                           f"{KINDS[kind].rule} rule")
+    return path.value
 
 
-def finished(queue, value, where):
-    if queue:
-        raise MeasureError(f"{where}: {len(queue)} steps after the search had ended")
-    return value
+def confirmed(step, kind, target, vdd):
+    """The whole rule at the written end. The delay is allowed the rounding of ngspice's measured times, which it
+    keeps to seven digits."""
+    if KINDS[kind].rule == "hold":
+        return holds(step, target, vdd)
+    return abs(step.v_end - target * vdd) <= tolerance(vdd) and \
+        step.delay <= PUSHOUT * step.reference + MEASURE_ROUNDING
 
 
 def read_steps(text, where):
@@ -218,7 +423,7 @@ def read_steps(text, where):
         except ValueError:
             raise MeasureError(f"{where}: garbled step line {' '.join(block['header'])!r}") from None
         values = block["values"]
-        steps.append(Step(index, phase, *(values[name] for name in RECORD[:7]), bool(values["passed"]),
+        steps.append(Step(index, phase, *(values[name] for name in RECORD[:11]), bool(values["passed"]),
                           values["settle"], values["t_settled"], values["t_edge"], bool(values["stopped"])))
     return steps
 
@@ -252,12 +457,40 @@ class Waveforms:
         return lines
 
 
-def load_state(waves, cell, clock_high_after=False):
-    """Load the data pin's level with a fast clock pulse before the event."""
-    clock = cell.state.clock
-    waves.edge(clock.pin, repr(0.2e-9), ramp_time(LOAD_EDGE), clock.level(True))
-    if not clock_high_after:
-        waves.edge(clock.pin, repr(0.6e-9), ramp_time(LOAD_EDGE), clock.level(False))
+def start_state(cell, point):
+    """The input levels and stored value from which a point's deck starts, the old data already in place: the
+    state that the deck's .nodeset holds at the operating point, before any input moves."""
+    state = cell.state
+    clock, data, clear = state.clock, state.data, state.clear
+    new = 1 if point.edge == "rise" else 0
+    levels = {pin: 0 for pin in cell.inputs}
+    levels[clock.pin] = clock.level(False)
+    if clear is not None:
+        levels[clear.pin] = clear.level(False)
+
+    if point.kind in ("setup", "hold"):
+        captured = new if point.kind == "setup" else 1 - new
+        levels[data.pin] = data.level(1 - new)
+        return levels, 1 - captured
+    if point.kind in ("latch_setup", "latch_hold"):
+        levels[clock.pin] = clock.level(True)
+        levels[data.pin] = data.level(1 - new)
+        return levels, 1 - new
+    if point.kind in ("recovery", "removal", "clear_pulse", "clear_pulse_clock") and clear is None:
+        raise BidexError(f"cell {cell.name}: {point.kind} needs a clear pin")
+    levels[data.pin] = data.level(1)
+    if point.kind in ("recovery", "removal"):
+        levels[clear.pin] = clear.level(True)
+        return levels, 0
+    if point.kind == "pulse_high":
+        return levels, 0
+    if point.kind == "pulse_low":
+        levels[clock.pin] = clock.level(True)
+        return levels, 0
+    if point.kind in ("clear_pulse", "clear_pulse_clock"):
+        levels[clock.pin] = clock.level(point.kind == "clear_pulse_clock")
+        return levels, 1
+    raise BidexError(f"unknown constraint kind {point.kind!r}")
 
 
 def placed(kind, t0, half_constrained, half_related):
@@ -271,131 +504,92 @@ def placed(kind, t0, half_constrained, half_related):
 
 
 def stimulus(cell, point, vdd):
-    """Sources, the output to watch, its expected level and the control lines that place every edge for the
-    offset of one step. The event starts 1 ns in, after the state is loaded."""
+    """Sources, the expected level of the watched output and the control lines that place every edge for the
+    offset of one step. Every input holds its start level from time zero, and the event's edges are the only ones
+    that move."""
     kind = KINDS[point.kind]
     state = cell.state
     clock, data, clear = state.clock, state.data, state.clear
-    rising = point.edge == "rise"
+    new = 1 if point.edge == "rise" else 0
+    levels, stored = start_state(cell, point)
     waves = Waveforms(vdd)
+    for pin in cell.inputs:
+        waves.start(pin, levels[pin])
     r_constrained = ramp_time(point.constrained_slew * 1e-9)
     r_related = ramp_time(point.related_slew * 1e-9)
     half_c, half_r = r_constrained / 2, r_related / 2
     t0 = EVENT_START
     lets = []
 
-    for pin in cell.inputs:
-        waves.start(pin, 0)
-    if clear is not None:
-        waves.start(clear.pin, clear.level(False))
-    waves.start(clock.pin, clock.level(False))
-
     if point.kind in ("setup", "hold"):
-        new = 1 if rising else 0
-        captured = new if point.kind == "setup" else 1 - new
-        stored = 1 - captured
-        waves.start(data.pin, data.level(stored))
-        load_state(waves, cell)
-        waves.edge(data.pin, repr(0.8e-9), ramp_time(LOAD_EDGE), data.level(1 - new))
         lets += placed(kind, t0, half_c, half_r)
         waves.edge(clock.pin, "t_clock", r_related, clock.level(True))
         waves.edge(data.pin, "t_data", r_constrained, data.level(new))
-        target = captured
-        related, ends = "t_clock", ["t_clock", "t_data"]
+        target, ends = 1 - stored, ["t_clock", "t_data"]
 
     elif point.kind in ("latch_setup", "latch_hold"):
-        # The latch is open from 0.2 ns and closes at the related edge. New data before the close must reach Q
-        # within the pushout, and data moved after it must leave Q alone.
-        new = 1 if rising else 0
-        old = 1 - new
-        waves.start(data.pin, data.level(old))
-        load_state(waves, cell, clock_high_after=True)
+        # The latch is open from the start and closes at the related edge. New data before the close must reach
+        # Q within the pushout, and data moved after it must leave Q alone.
         lets += placed(kind, t0, half_c, half_r)
         waves.edge(clock.pin, "t_clock", r_related, clock.level(False))
         waves.edge(data.pin, "t_data", r_constrained, data.level(new))
-        if point.kind == "latch_setup":
-            target, related, ends = new, "t_data", ["t_clock", "t_data"]
-        else:
-            target, related, ends = old, "t_clock", ["t_clock", "t_data"]
+        target = new if point.kind == "latch_setup" else 1 - new
+        ends = ["t_clock", "t_data"]
 
     elif point.kind in ("recovery", "removal"):
-        if clear is None:
-            raise BidexError(f"cell {cell.name}: {point.kind} needs a clear pin")
-        waves.start(clear.pin, clear.level(True))
-        waves.start(data.pin, data.level(1))
         lets += placed(kind, t0, half_c, half_r)
         waves.edge(clock.pin, "t_clock", r_related, clock.level(True))
         waves.edge(clear.pin, "t_data", r_constrained, clear.level(False))
         target = 1 if point.kind == "recovery" else 0
-        related, ends = "t_clock", ["t_clock", "t_data"]
+        ends = ["t_clock", "t_data"]
 
-    elif point.kind == "pulse_high":
-        waves.start(data.pin, data.level(0))
-        load_state(waves, cell)
-        waves.edge(data.pin, repr(0.8e-9), ramp_time(LOAD_EDGE), data.level(1))
-        lets += [f"let t_first = {t0 + half_c!r}", "let t_second = t_first + offset"]
-        waves.edge(clock.pin, "t_first", r_constrained, clock.level(True))
-        waves.edge(clock.pin, "t_second", r_constrained, clock.level(False))
-        target, related, ends = 1, "t_first", ["t_second"]
-
-    elif point.kind == "pulse_low":
-        waves.start(data.pin, data.level(0))
-        load_state(waves, cell, clock_high_after=True)
-        waves.edge(data.pin, repr(0.8e-9), ramp_time(LOAD_EDGE), data.level(1))
-        lets += [f"let t_first = {t0 + half_c!r}", "let t_second = t_first + offset"]
-        waves.edge(clock.pin, "t_first", r_constrained, clock.level(False))
-        waves.edge(clock.pin, "t_second", r_constrained, clock.level(True))
-        target, related, ends = 1, "t_second", ["t_second"]
-
-    elif point.kind in ("clear_pulse", "clear_pulse_clock"):
-        # With the clock at its active level the pulse must also clear the closed master, so it is searched in
-        # both clock states.
-        if clear is None:
-            raise BidexError(f"cell {cell.name}: a clear pulse needs a clear pin")
-        waves.start(data.pin, data.level(1))
-        load_state(waves, cell, clock_high_after=point.kind == "clear_pulse_clock")
-        lets += [f"let t_first = {t0 + half_c!r}", "let t_second = t_first + offset"]
-        waves.edge(clear.pin, "t_first", r_constrained, clear.level(True))
-        waves.edge(clear.pin, "t_second", r_constrained, clear.level(False))
-        target, related, ends = 0, "t_first", ["t_second"]
     else:
-        raise BidexError(f"unknown constraint kind {point.kind!r}")
+        # A pulse: the pin leaves its start level at the first edge and comes back at the second.
+        pin = clear.pin if point.kind.startswith("clear_pulse") else clock.pin
+        lets += [f"let t_first = {t0 + half_c!r}", "let t_second = t_first + offset"]
+        waves.edge(pin, "t_first", r_constrained, 1 - levels[pin])
+        waves.edge(pin, "t_second", r_constrained, levels[pin])
+        target = 0 if point.kind.startswith("clear_pulse") else 1
+        ends = ["t_second"]
 
+    timing = {"related": "t_clock", "constrained": "t_data", "first": "t_first", "second": "t_second"}
+    related = timing[kind.timing_edge]
     half_last = max(half_c, half_r)
     lets.append(f"let t_stop = {ends[0]} + {half_last!r} + settle")
     for end in ends[1:]:
         lets += [f"if {end} + {half_last!r} + settle gt t_stop", f"  let t_stop = {end} + {half_last!r} + settle", "end"]
-    # Watch the output from the later of the first ramp's start and the event's start, because the state is
-    # loaded before the event and the output may move then.
-    lets += [f"let t_related = {related}", f"let t_from = {related} - {half_last!r}",
-             f"if t_from lt {t0!r}", f"  let t_from = {t0!r}", "end"]
+    lets += [f"let t_related = {related}", f"let t_from = {t0!r}"]
     return waves, ["  " + line for line in lets], target
 
 
+# DECK LINES
+
 def crossing_lines(kind, output, target, vdd, time_step):
     """The output's 50 % crossing toward its target. An output that never crosses is forced across at the end of
-    the run, so that the measurement cannot fail and the pushout rule fails instead. A run stopped before the time
-    by which the output must have crossed is timed at its stop. An output that must hold is not timed."""
+    the run, and one that starts past 50 % is forced back before the window, so that the measurement cannot fail
+    and the pushout rule or the start check fails instead. A run stopped at its pause is
+    timed at its stop. An output that must hold is not timed."""
     if KINDS[kind].rule == "hold":
         return ["  let t_out = t_end"]
     force = exact_number((2 if target == 1 else -2) * vdd)
     return ["  let t_out = t_end",
             "  if stopped eq 0",
             f"    let t_late = t_end - {time_step!r}",
-            f"    let forced = v({output}) + {force} * (time gt t_late)",
-            f"    meas tran t_out when forced={exact_number(vdd / 2)} {'rise' if target == 1 else 'fall'}=1 from=$&t_from",
+            f"    let forced = v({output}) + {force} * (time gt t_late) - {force} * (time lt t_from)",
+            f"    meas tran t_out when forced={exact_number(vdd / 2)} {'rise' if target == 1 else 'fall'}=1",
             "  end"]
 
 
 def anchor_lines(kind, output, target, vdd, time_step):
-    """At the anchor end the reach rule takes its reference delay. The settling time of every later step is
-    twice the time from the last input edge before the output came within 10 % of the rail it moved to, counted
-    from the event's start after the state is loaded, and at most the anchor's own."""
+    """At the anchor end the reach rule takes its reference delay and its pause time. The settling time of every
+    later step is twice the time from the last input edge before the output came within 10 % of the rail it moved
+    to, counted from the event's start, and at most the anchor's own."""
     moved = target if KINDS[kind].rule == "reach" else 1 - target
     force = exact_number((2 if moved == 1 else -2) * vdd)
     level = exact_number(round((0.9 if moved == 1 else 0.1) * vdd, 9))
     edges = ("t_first", "t_second") if KINDS[kind].pulse else ("t_clock", "t_data")
-    lines = ["let reference = delay"] if KINDS[kind].rule == "reach" else []
+    lines = ["let reference = delay", f"let t_pause = t_related + {PUSHOUT!r} * reference",
+             "if t_pause lt t_from", "  let t_pause = t_from", "end"] if KINDS[kind].rule == "reach" else []
     lines += [f"let t_late = t_end - {time_step!r}",
               f"let forced_settled = v({output}) + {force} * (time gt t_late) - {force} * (time lt {EVENT_START!r})",
               f"meas tran t_settled when forced_settled={level} {'rise' if moved == 1 else 'fall'}=1",
@@ -413,52 +607,67 @@ def anchor_lines(kind, output, target, vdd, time_step):
 
 
 def stop_lines(kind, output, target, vdd, time_step):
-    """Breakpoints at which a step's verdict may already be decided: for the reach rule the time by which the
-    output must have crossed, one step past the pushout limit, and for the hold rule the window's start, from
-    which the output is watched. ngspice drops the time term of a breakpoint with two conditions when a former
-    run has passed that time, so each breakpoint holds one condition."""
-    if KINDS[kind].rule == "reach":
-        lines = [f"let t_limit = t_related + {PUSHOUT!r} * reference + {time_step!r}",
-                 "if t_limit lt t_stop",
-                 "  stop when time gt $&t_limit",
-                 "end"]
-    else:
-        lines = ["stop when time gt $&t_from"]
+    """The breakpoint at which a step of the reach rule may already be decided, one step past the pause time. A
+    step of the hold rule runs to its end. With a breakpoint on the output's crossing of 50 %, ngspice paused the
+    step after a stopped one at its first time point (removal of sg13g2_dfrbp_1 at typ), so the hold rule has no
+    early stop. ngspice drops the time term of a breakpoint with two conditions when a former run has passed that
+    time, so the breakpoint holds one condition."""
+    if KINDS[kind].rule == "hold":
+        return ["    let t_pause = 0"]
+    lines = [f"let t_pause = t_related + {PUSHOUT!r} * reference",
+             "if t_pause lt t_from",
+             "  let t_pause = t_from",
+             "end",
+             f"let t_limit = t_pause + {time_step!r}",
+             "if t_limit lt t_stop",
+             "  stop when time gt $&t_limit",
+             "end"]
     return ["    " + line for line in lines]
 
 
 def decide_lines(kind, output, target, vdd):
-    """A step of the reach rule paused at its limit is decided when the output has not crossed 50 %, and resumes
-    to its end otherwise. A step of the hold rule paused at the window's start resumes with a breakpoint on the
-    first excursion past 10 % of the swing, and is decided when that breakpoint stops it."""
-    resume = ["delete all", "resume", "let t_end = time[length(time) - 1]"]
+    """A step of the reach rule paused past its pause time is decided when the output is not past 50 % then, and
+    resumes to its end otherwise."""
     if KINDS[kind].rule == "hold":
-        tolerance = HOLD_SHARE * vdd
-        condition = (f"v({output}) gt {exact_number(round(tolerance, 9))}" if target == 0 else
-                     f"v({output}) lt {exact_number(round(vdd - tolerance, 9))}")
-        lines = ["delete all", f"stop when {condition}", "resume", "let t_end = time[length(time) - 1]",
-                 "if t_end lt t_stop - $half_step", "  let stopped = 1", "end"]
-    else:
-        extreme, beyond = ("max", "lt") if target == 1 else ("min", "gt")
-        lines = [f"meas tran v_peak {extreme} v({output}) from=$&t_from to=$&t_end",
-                 f"if v_peak {beyond} {exact_number(vdd / 2)}",
-                 "  let stopped = 1",
-                 "else"] + ["  " + line for line in resume] + ["end"]
+        return ["    let stopped = 0"]
+    middle = exact_number(vdd / 2)
+    below = "v_pause lt" if target == 1 else "v_pause gt"
+    lines = [f"meas tran v_pause find v({output}) at=$&t_pause",
+             f"if {below} {middle}",
+             "  let stopped = 1",
+             "else",
+             "  delete all",
+             "  resume",
+             "  let t_end = time[length(time) - 1]",
+             "end"]
     return ["    " + line for line in lines]
 
 
-def rule_lines(kind, target, vdd):
-    # Round the product, because 0.1 * 1.08 V carries 17 significant digits in a double.
-    tolerance = exact_number(round(HOLD_SHARE * vdd, 9))
+def reading_lines(kind, output, target, vdd, time_step):
+    """The step's continuous margin, as `reading` works it out, and its verdict."""
+    margin = exact_number(tolerance(vdd))
     level = exact_number(target * vdd)
-    lines = ["let passed = 0"]
-    if KINDS[kind].rule == "reach":
-        lines += [f"if abs(v_end - {level}) le {tolerance}", f"  if delay le {PUSHOUT!r} * reference",
-                  "    let passed = 1", "  end", "end"]
-    else:
+    middle = exact_number(vdd / 2)
+    if KINDS[kind].rule == "hold":
         excursion = "v_far" if target == 0 else f"{exact_number(vdd)} - v_far"
-        lines += [f"let excursion = {excursion}", f"if abs(v_end - {level}) le {tolerance}",
-                  f"  if excursion le {tolerance}", "    let passed = 1", "  end", "end"]
+        lines = [f"let reading = {margin} - ({excursion})"]
+    else:
+        pause = f"v_pause - {middle}" if target == 1 else f"{middle} - v_pause"
+        lines = ["if stopped eq 0",
+                 f"  if t_pause lt t_end - {time_step!r}",
+                 f"    meas tran v_pause find v({output}) at=$&t_pause",
+                 "  else",
+                 "    let v_pause = v_end",
+                 "  end",
+                 "end",
+                 f"let reading = {pause}",
+                 "if stopped eq 0",
+                 f"  let late = {margin} - abs(v_end - {level})",
+                 "  if late lt reading",
+                 "    let reading = late",
+                 "  end",
+                 "end"]
+    lines += ["let passed = 0", "if reading ge 0", "  let passed = 1", "end"]
     return ["  " + line for line in lines]
 
 
@@ -477,36 +686,49 @@ def watched_output(cell):
     raise BidexError(f"cell {cell.name}: no output shows {cell.state.variables[0]}")
 
 
-def constraint_deck(kit, cell, corner, point, load, search=None):
+def node_name(cell, net, copy="xcell"):
+    return net if copy == "xcell" and net in cell.outputs else f"{copy}.{net}"
+
+
+def constrained_pin(cell, point):
+    if point.kind in ("setup", "hold", "latch_setup", "latch_hold"):
+        return cell.data
+    if point.kind in ("pulse_high", "pulse_low"):
+        return cell.clock
+    return cell.state.clear.pin if cell.state.clear else ""
+
+
+def constraint_deck(kit, cell, corner, point, load, voltages, search=None):
+    """One point's deck: every step of its search in the control language's loop, from the start state that the
+    .nodeset of the voltages holds."""
     head = whole_deck("constraint.sp")
     vdd = corner.vdd
     search = search or Search(*whole_bracket(point))
     waves, timing, target = stimulus(cell, point, vdd)
     output = watched_output(cell)
-    reach = KINDS[point.kind].rule == "reach"
-    constrained = {"setup": cell.data, "hold": cell.data, "latch_setup": cell.data, "latch_hold": cell.data,
-                   "pulse_high": cell.clock, "pulse_low": cell.clock}.get(
-        point.kind, cell.state.clear.pin if cell.state.clear else "")
+    kind = KINDS[point.kind]
     sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs)
     loads = "\n".join(f"cload_{name.lower()} {name} 0 {exact_number(load)}p" for name in cell.outputs)
-    bottom, top, _ = search.sub or (search.low, search.high, 0)
+    nodesets = ".nodeset " + " ".join(f"v({node_name(cell, net)})={value:.6g}" for net, value in voltages.items())
+    pair = search.pair() if search.predicted is not None else (search.low, search.high)
+    sub = search.sub or (search.low, search.high, 0)
     step = search.time_step
     text = head.substitute(
-        cell=cell.name, table=point.kind, edge=point.edge, constrained=constrained,
+        cell=cell.name, table=point.kind, edge=point.edge, constrained=constrained_pin(cell, point),
         constrained_slew=f"{point.constrained_slew:g}", related=cell.clock, related_slew=f"{point.related_slew:g}",
         corner=corner.name, models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
-        vdd=exact_number(vdd), sources=sources, ports=" ".join(cell.ports), loads=loads,
-        full_low=repr(search.low), full_high=repr(search.high), low=repr(bottom), high=repr(top),
-        sub_low=repr(bottom), sub_high=repr(top), sub=int(search.sub is not None), levels=search.levels,
-        reach=int(reach), settle=repr(SETTLE), anchor="full_high" if reach else "full_low",
-        other="full_low" if reach else "full_high", steps=STEPS, timing="\n".join(timing + waves.lines()),
+        vdd=exact_number(vdd), sources=sources, ports=" ".join(cell.ports), loads=loads, nodesets=nodesets,
+        full_low=repr(search.low), full_high=repr(search.high), pair=int(search.predicted is not None),
+        pair_low=repr(pair[0]), pair_high=repr(pair[1]), sub=int(search.sub is not None), sub_low=repr(sub[0]),
+        sub_high=repr(sub[1]), reach=int(kind.rule == "reach"), pulse=int(kind.pulse), settle=repr(SETTLE),
+        resolution=repr(RESOLUTION), root_steps=ROOT_STEPS, end_step=repr(END_STEP), bisect_width=repr(BISECT_WIDTH),
+        anchor="full_high" if kind.rule == "reach" else "full_low", timing="\n".join(timing + waves.lines()),
         stops="\n".join(stop_lines(point.kind, output, target, vdd, step)),
-        decide="\n".join(decide_lines(point.kind, output, target, vdd)).replace("$half_step", repr(step / 2)),
-        half_step=repr(step / 2),
-        time_step=repr(step), output=output, far="max" if target == 0 else "min",
+        decide="\n".join(decide_lines(point.kind, output, target, vdd)), half_step=repr(step / 2),
+        time_step=repr(step), output=output, far="max" if target == 0 else "min", beyond="gt" if target == 0 else "lt",
         crossing="\n".join(crossing_lines(point.kind, output, target, vdd, step)),
         anchor_lines="\n".join(anchor_lines(point.kind, output, target, vdd, step)),
-        rule="\n".join(rule_lines(point.kind, target, vdd)))
+        reading="\n".join(reading_lines(point.kind, output, target, vdd, step)))
     return text, target
 
 
@@ -555,11 +777,13 @@ def predicted(values, row, column):
 
 
 class ConstraintSearch:
-    """The points of a cell's constraint tables, each searched in a deck of its own. The first point of each table
-    runs the whole bracket, and again at half the step for the convergence check. A table whose check misses
-    starts again at the half step, at most STEP_HALVINGS times. Every other point waits for the points behind it
-    and runs the aligned sub-bracket their values predict, after its anchor end. Held-out and refined points come
-    by request with their own prediction, at their table's step."""
+    """The points of a cell's constraint tables, each searched in a deck of its own from its settled start state.
+    The first point of each table runs the whole bracket, and then at half the step from the pair around its value
+    for the convergence check, before any other point of its table. A table whose check misses starts again at the
+    half step, at most STEP_HALVINGS times. Every other point waits
+    for the points behind it and starts from the pair around their prediction. Held-out and refined points come by
+    request with their own prediction, at their table's step. The start voltages come from the cell's loading
+    transients, so no deck is written before `voltages` is given."""
 
     def __init__(self, kit, cell, corner, points, axis, load):
         self.kit = kit
@@ -570,12 +794,15 @@ class ConstraintSearch:
         self.points = list(points)
         self.index = set(self.points)
         self.values = {}
+        self.first = {}
         self.extra = {}
         self.searches = {}
         self.steps = {(point.kind, point.edge): TIME_STEP for point in self.points}
         self.halved = []
         self.running = []
-        self.transients = 0
+        self.voltages = None
+        self.transients = {"index": 0, "check": 0}
+        self.searched = {"index": 0, "check": 0}
 
     @property
     def done(self):
@@ -589,6 +816,8 @@ class ConstraintSearch:
         return own
 
     def decks(self):
+        if self.voltages is None:
+            raise BidexError(f"cell {self.cell.name}: no start voltages for the constraint decks")
         self.running = []
         decks = []
         for point in self.points:
@@ -600,21 +829,22 @@ class ConstraintSearch:
                 continue
             low, high = whole_bracket(point)
             step = self.steps[(point.kind, point.edge)]
-            if (row, column) == (0, 0):
-                runs = [(Search(low, high, time_step=step), False),
-                        (Search(low, high, time_step=step * CONVERGENCE_SHARE), True)]
+            if (row, column) != (0, 0):
+                decks.append(self.deck(point, predicted_search(low, high, predicted(known, row, column), step), False))
+            elif point in self.first:
+                half = predicted_search(low, high, self.first[point] * 1e-9, step * CONVERGENCE_SHARE)
+                decks.append(self.deck(point, half, True))
             else:
-                sub = sub_bracket(low, high, predicted(known, row, column))
-                runs = [(Search(low, high, sub, time_step=step), False)]
-            decks += [self.deck(point, search, half) for search, half in runs]
+                decks.append(self.deck(point, Search(low, high, time_step=step), False))
         for point, value in self.extra.items():
             low, high = whole_bracket(point)
-            search = Search(low, high, sub_bracket(low, high, value), time_step=self.steps[(point.kind, point.edge)])
-            decks.append(self.deck(point, search, False))
+            decks.append(self.deck(point, predicted_search(low, high, value, self.steps[(point.kind, point.edge)]),
+                                   False))
         return decks
 
     def deck(self, point, search, half):
-        text, _ = constraint_deck(self.kit, self.cell, self.corner, point, self.load, search)
+        voltages = self.voltages(*start_state(self.cell, point))
+        text, _ = constraint_deck(self.kit, self.cell, self.corner, point, self.load, voltages, search)
         label = constraint_label(self.cell, self.corner, point, half)
         step = self.steps[(point.kind, point.edge)]
         if step != TIME_STEP:
@@ -640,9 +870,14 @@ class ConstraintSearch:
             at = where(self.cell, point)
             steps = read_steps(text, at)
             value = search_result(steps, point.kind, target, self.corner.vdd, search, at) * 1e9
-            self.transients += len(steps)
+            share = "index" if point in self.index else "check"
+            self.transients[share] += len(steps)
+            self.searched[share] += 1
             if half:
                 halves[point] = value
+            elif point in self.index and table_position(point, self.axis) == (0, 0):
+                self.first[point] = value
+                self.searches[point] = search
             else:
                 self.values[point] = value
                 self.searches[point] = search
@@ -650,12 +885,15 @@ class ConstraintSearch:
         for point, half_value in halves.items():
             table = (point.kind, point.edge)
             step = self.steps[table]
-            if converged_search(self.values[point], half_value):
+            value = self.first.pop(point)
+            if converged_search(value, half_value):
+                self.values[point] = value
                 continue
             if step < TIME_STEP / 2 ** (STEP_HALVINGS - 1):
-                check_convergence(self.cell, point, self.values[point], half_value, step)
-            self.halved.append((point, step, self.values.pop(point), half_value))
-            self.searches.pop(point)
+                check_convergence(self.cell, point, value, half_value, step)
+            # The half-step value stands as the first value at the new step, and is checked at half of that.
+            self.halved.append((point, step, value, half_value))
+            self.first[point] = half_value
             self.steps[table] = step * CONVERGENCE_SHARE
         self.running = []
 

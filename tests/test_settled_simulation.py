@@ -1,0 +1,326 @@
+import os
+import re
+import subprocess
+
+import pytest
+
+from bidex.base.pool import Deck, Pool
+from bidex.timing.clocked import (ARC_START, ClockedArc, ClockedDecks, arc_end_state, arc_start_state,
+                                  leakage_when, read_arc_runs, read_leakage, read_states, start_voltages, state_deck,
+                                  static_deck, window_energy)
+from bidex.timing.constraints import (ConstraintPoint, constraint_deck, predicted_search, read_steps, search_result,
+                                      start_state, whole_bracket)
+from bidex.timing.sequential import sequential_cell
+
+# The plain decks below restate the rules of doc/sequential.md with numbers of their own, so that they share no
+# code and no constant with the project's decks. Each loads its state by pulses in a first deck, waits there until
+# every node has settled, and starts a second deck from the first one's end voltages by .ic.
+# At 25 C a stack node of the flop was still 50 mV from its end after 2 us, and the typical hold at (1.8852,
+# 0.26748) ns lay 2 ps off; after 20 us, 200 us and 2 ms it agreed within 0.5 ps.
+WAIT = 20e-6
+WAIT_STEPS = 4000
+PLAIN_STEP = 1e-12
+LOADING_EDGE = 0.031e-9
+EVENT = 0.1e-9
+PAST = 1e-9
+RESOLUTION = 0.1e-12
+BRACKET = 5e-12
+PUSHOUT = 1.1
+SHARE = 0.1
+FLOP_PORTS = ("Q", "Q_N", "CLK", "D", "RESET_B")
+
+
+def ramp(slew):
+    """The 0 to 100 % time of a straight edge whose 20 % to 80 % time is the slew in ns."""
+    return slew * 1e-9 / 0.6
+
+
+def pwl(vdd, start, edges):
+    """A straight-ramp PWL source from a start level through edges of (50 % time, full ramp time, new level)."""
+    corners = [(0.0, start)]
+    for middle, width, level in edges:
+        corners += [(middle - width / 2, corners[-1][1]), (middle + width / 2, level)]
+    return "pwl(" + " ".join(f"{moment:.12g} {level * vdd:.6g}" for moment, level in corners) + ")"
+
+
+def cell_nets(kit, name):
+    """The nets of a cell's subcircuit in the kit SPICE netlist, ports first."""
+    text = kit.spice.read_text()
+    body = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    ports = body.group(1).split()
+    nets = list(ports)
+    for line in body.group(2).splitlines():
+        if line.upper().startswith("X"):
+            for net in line.split()[1:5]:
+                if net not in nets:
+                    nets.append(net)
+    return ports, [net for net in nets if net not in ("VDD", "VSS")]
+
+
+class Plain:
+    """Plain decks of one cell at one corner, run outside the project's pool."""
+
+    def __init__(self, kit, tmp_path, name, corner):
+        self.kit = kit
+        self.name = name
+        self.corner = kit.corner(corner)
+        self.vdd = self.corner.vdd
+        self.ports, self.nets = cell_nets(kit, name)
+        self.folder = tmp_path / "plain"
+        self.folder.mkdir(exist_ok=True)
+        (self.folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
+        self.runs = 0
+
+    def node(self, net):
+        return net.lower() if net in self.ports else f"x1.{net.lower()}"
+
+    def run(self, body, measures):
+        text = (f"* plain deck\n.lib \"{self.kit.models}\" {self.corner.section}\n.include \"{self.kit.spice}\"\n"
+                f".temp {self.corner.temp:g}\nvdd VDD 0 {self.vdd:g}\nvss VSS 0 0\n"
+                f"x1 {' '.join(self.ports)} {self.name}\n{body}\n{measures}\n.end\n")
+        (self.folder / "plain.sp").write_text(text)
+        environment = dict(os.environ, PDK_ROOT=str(self.kit.pdk_root), PDK="ihp-sg13g2")
+        done = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=self.folder, env=environment, capture_output=True,
+                              text=True)
+        assert done.returncode == 0 and "too small" not in done.stdout, done.stdout[-2000:]
+        self.runs += 1
+        return {name.lower(): float(value)
+                for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.MULTILINE)}
+
+    def settle(self, sources, loads):
+        """The end voltage of every net after the loading pulses and the long wait."""
+        stop = WAIT
+        body = sources + loads + f"\n.tran 1p {stop:.6g} 0 {stop / WAIT_STEPS:.6g}"
+        measures = "\n".join(f".meas tran n_{index} find v({self.node(net)}) at={stop:.6g}"
+                             for index, net in enumerate(self.nets) if net not in self.inputs)
+        values = self.run(body, measures)
+        return {net: values[f"n_{index}"] for index, net in enumerate(self.nets) if net not in self.inputs}
+
+    @property
+    def inputs(self):
+        return [port for port in self.ports if port not in ("Q", "Q_N", "VDD", "VSS")]
+
+    def started(self, settled, sources, loads, stop, measures):
+        ic = ".ic " + " ".join(f"v({self.node(net)})={value:.6g}" for net, value in settled.items())
+        body = sources + loads + f"\n{ic}\n.tran {PLAIN_STEP:g} {stop + PLAIN_STEP:.12g} 0 {PLAIN_STEP:g}"
+        return self.run(body, measures)
+
+
+# CONSTRAINTS
+
+def flop_loading(plain, kind):
+    """Loading pulses, from a clear, for the start state of each kind's rising table, and the levels left."""
+    vdd = plain.vdd
+    clear = (0.3e-9, LOADING_EDGE, 1)
+    if kind == "setup":
+        levels, sources = {"CLK": 0, "D": 0, "RESET_B": 1}, {"RESET_B": (0, [clear])}
+    elif kind == "hold":
+        levels = {"CLK": 0, "D": 0, "RESET_B": 1}
+        sources = {"RESET_B": (0, [clear]), "D": (1, [(1.5e-9, LOADING_EDGE, 0)]),
+                   "CLK": (0, [(0.7e-9, LOADING_EDGE, 1), (1.1e-9, LOADING_EDGE, 0)])}
+    elif kind in ("recovery", "removal"):
+        levels, sources = {"CLK": 0, "D": 1, "RESET_B": 0}, {"D": (1, [])}
+    else:
+        levels, sources = {"CLK": 0, "D": 1, "RESET_B": 1}, {"RESET_B": (0, [clear]), "D": (1, [])}
+    lines = [f"v{pin.lower()} {pin} 0 {pwl(vdd, *sources.get(pin, (level, [])))}" for pin, level in levels.items()]
+    return levels, "\n".join(lines) + "\n"
+
+
+def flop_event(plain, point, levels, offset):
+    """Sources of one offset: the clock edge at a fixed time and the constrained edge the offset before it (setup,
+    recovery) or after it (hold, removal), or a CLK pulse of that width."""
+    constrained, related = ramp(point.constrained_slew), ramp(point.related_slew)
+    edges = {pin: [] for pin in levels}
+    if point.kind == "pulse_high":
+        first = EVENT + constrained / 2
+        edges["CLK"] = [(first, constrained, 1), (first + offset, constrained, 0)]
+        return edges, first, first + offset + constrained / 2
+    after = point.kind in ("hold", "removal")
+    clock = EVENT + max(related / 2, constrained / 2 - offset if after else constrained / 2 + offset)
+    moved = clock + offset if after else clock - offset
+    pin, level = ("RESET_B", 1) if point.kind in ("recovery", "removal") else ("D", 1)
+    edges["CLK"] = [(clock, related, 1)]
+    edges[pin] = [(moved, constrained, level)]
+    return edges, clock, max(clock + related / 2, moved + constrained / 2)
+
+
+class PlainSearch:
+    """A bisection to 0.1 ps of one rising constraint of sg13g2_dfrbp_1 from a settled state."""
+
+    def __init__(self, kit, tmp_path, corner, point):
+        self.plain = Plain(kit, tmp_path, "sg13g2_dfrbp_1", corner)
+        self.point = point
+        self.levels, sources = flop_loading(self.plain, point.kind)
+        self.loads = f"cq Q 0 0.001p\ncqn Q_N 0 0.001p\n"
+        self.settled = self.plain.settle(sources, self.loads)
+        # Q starts low except in the hold, where it must fall back to the old data.
+        self.start = 1 if point.kind == "hold" else 0
+        self.end = {"hold": 0, "removal": 0}.get(point.kind, 1)
+        self.reference = None
+
+    def passes(self, offset):
+        vdd = self.plain.vdd
+        edges, related, last = flop_event(self.plain, self.point, self.levels, offset)
+        sources = "\n".join(f"v{pin.lower()} {pin} 0 {pwl(vdd, level, edges[pin])}"
+                            for pin, level in self.levels.items()) + "\n"
+        stop = last + PAST
+        direction = "rise" if self.end else "fall"
+        measures = "\n".join([f".meas tran q_end find v(q) at={stop:.12g}",
+                              f".meas tran q_far {'max' if self.start == 0 else 'min'} v(q) from=0 to={stop:.12g}"])
+        if self.end != self.start:
+            measures += f"\n.meas tran t_q when v(q)={vdd / 2:g} {direction}=1"
+        values = self.plain.started(self.settled, sources, self.loads, stop, measures)
+        if abs(values["q_end"] - self.end * vdd) > SHARE * vdd:
+            return False
+        if self.end == self.start:
+            return abs(values["q_far"] - self.start * vdd) <= SHARE * vdd
+        if "t_q" not in values:
+            return False
+        delay = values["t_q"] - related
+        if self.reference is None:
+            self.reference = delay
+        return delay <= PUSHOUT * self.reference
+
+    def value(self, near):
+        """The boundary, bisected within 5 ps either side of a value that it must hold, so that a value further off
+        fails at the bracket."""
+        ramp_end = ramp(self.point.constrained_slew)
+        safe = ramp_end + 2e-9 if self.point.kind == "pulse_high" else 2e-9
+        assert self.passes(safe), f"{self.point.label()}: the safe end fails"
+        low, high = near - BRACKET, near + BRACKET
+        if self.point.kind == "pulse_high" and low <= ramp_end:
+            low = ramp_end
+            if self.passes(low):
+                return low
+        assert self.passes(high), f"{self.point.label()}: passes nowhere within {BRACKET * 1e12:g} ps above {near!r}"
+        assert not self.passes(low), f"{self.point.label()}: fails nowhere within {BRACKET * 1e12:g} ps under {near!r}"
+        while high - low > RESOLUTION:
+            middle = (low + high) / 2
+            if self.passes(middle):
+                high = middle
+            else:
+                low = middle
+        return high
+
+
+def project_value(kit, tmp_path, corner, point, prediction):
+    """The project's search of one point from the pair around a prediction, as its held-out check runs it."""
+    cell = sequential_cell(kit, "sg13g2_dfrbp_1")
+    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
+    states = start_voltages(kit, cell, kit.corner(corner), pool)
+    search = predicted_search(*whole_bracket(point), prediction)
+    text, target = constraint_deck(kit, cell, kit.corner(corner), point, cell.loads[0],
+                                   states(*start_state(cell, point)), search)
+    steps = read_steps(pool.run([Deck(point.kind, text)])[0], point.kind)
+    return search_result(steps, point.kind, target, kit.corner(corner).vdd, search, point.kind)
+
+
+# The kit's midpoints of the constraint axis, one rising table of each kind at typ, and the slow hold at the
+# smallest slews where the former start wrote +2.11 ps. The pulse point lies between the kit's first two slews
+# refined twice, because at the kit's midpoints the narrowest pulse already passes.
+POINTS = [
+    ("typ", ConstraintPoint("setup", "rise", 0.26748, 1.8852), 60e-12),
+    ("typ", ConstraintPoint("hold", "rise", 1.8852, 0.26748), -270e-12),
+    ("typ", ConstraintPoint("recovery", "rise", 0.88968, 0.88968), 240e-12),
+    ("typ", ConstraintPoint("removal", "rise", 1.8852, 0.88968), -360e-12),
+    ("typ", ConstraintPoint("pulse_high", "rise", 0.04971, 0.04971), 110e-12),
+    ("slow", ConstraintPoint("hold", "rise", 0.034155, 0.034155), -60e-12),
+]
+# Both searches stop within 0.1 ps. The project's step of 4.925 ps moved a hold by about 0.2 ps against a finer
+# one, and the plain deck steps 1 ps.
+TOLERANCE = 1e-12
+
+
+@pytest.mark.parametrize("corner, point, prediction", POINTS, ids=[f"{corner}-{point.kind}" for corner, point, _ in POINTS])
+def test_a_dfrbp_1_constraint_against_a_settled_plain_search(kit, tmp_path, corner, point, prediction):
+    project = project_value(kit, tmp_path, corner, point, prediction)
+    plain = PlainSearch(kit, tmp_path, corner, point)
+    value = plain.value(project)
+    print(f"\n{corner} {point.label()}: project {project * 1e12:.3f} ps, plain {value * 1e12:.3f} ps in "
+          f"{plain.plain.runs} runs")
+    assert value == pytest.approx(project, abs=TOLERANCE)
+    assert value != pytest.approx(2 * project, abs=TOLERANCE)
+    if point.kind != "pulse_high":
+        assert value != pytest.approx(-project, abs=TOLERANCE)
+
+
+# ARCS
+
+def project_arc(kit, tmp_path, name, corner, arc, edge, slew, load):
+    """The project's record of one arc point, with its energy from the end state's leakage."""
+    cell = sequential_cell(kit, name)
+    corner = kit.corner(corner)
+    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
+    text, states, nets = state_deck(kit, cell, corner)
+    voltages = read_states(pool.run([Deck("states", text)])[0], cell, states, nets, corner.vdd)
+    leakage = read_leakage(pool.run([Deck("leakage", static_deck(kit, cell, corner, states, voltages, nets))])[0],
+                           cell, states, corner.vdd)
+    start = voltages[states.index(arc_start_state(cell, arc, edge))]
+    deck = ClockedDecks(kit, cell, corner).arc_deck(arc, edge, [(slew, load)], start)
+    run, values = read_arc_runs(pool.run([Deck("arc", deck)])[0], cell, arc, edge, [(slew, load)],
+                                corner.vdd)[(slew, load, edge)]
+    energy = window_energy(values, load, corner.vdd, leakage[leakage_when(cell, *arc_end_state(cell, arc, edge))],
+                           ARC_START)
+    return run, energy
+
+
+def test_the_latch_gate_to_q_rise_at_slow_against_a_settled_plain_deck(kit, tmp_path):
+    slew, load = 0.0186, 0.001
+    arc = ClockedArc("Q", "GATE", "rising_edge", "non_unate", ("rise", "fall"))
+    run, _ = project_arc(kit, tmp_path, "sg13g2_dlhq_1", "slow", arc, "rise", slew, load)
+
+    plain = Plain(kit, tmp_path, "sg13g2_dlhq_1", "slow")
+    vdd = plain.vdd
+    loads = f"cq Q 0 {load:g}p\n"
+    # Q = 0 through the open latch, the latch closed, then D high for the edge to take.
+    loading = (f"vgate GATE 0 {pwl(vdd, 0, [(0.3e-9, LOADING_EDGE, 1), (0.7e-9, LOADING_EDGE, 0)])}\n"
+               f"vd D 0 {pwl(vdd, 0, [(1.1e-9, LOADING_EDGE, 1)])}\n")
+    settled = plain.settle(loading, loads)
+    edge = 0.2e-9 + ramp(slew) / 2
+    sources = f"vgate GATE 0 {pwl(vdd, 0, [(edge, ramp(slew), 1)])}\nvd D 0 {vdd:g}\n"
+    measures = "\n".join([f".meas tran t_gate when v(gate)={vdd / 2:g} rise=1",
+                          f".meas tran t_q when v(q)={vdd / 2:g} rise=1",
+                          ".meas tran delay param='t_q-t_gate'"])
+    values = plain.started(settled, sources, loads, edge + PAST, measures)
+    print(f"\nsg13g2_dlhq_1 GATE to Q rise at slow: project {run.delay * 1e3:.4f} ps, plain "
+          f"{values['delay'] * 1e12:.4f} ps")
+    assert run.delay == pytest.approx(values["delay"] * 1e9, rel=0.005)
+    assert run.delay != pytest.approx(2 * values["delay"] * 1e9, rel=0.005)
+
+
+def test_the_slow_clear_energy_of_dfrbp_1_against_a_settled_plain_deck(kit, tmp_path):
+    slew, load = 2.5074, 0.3
+    arc = ClockedArc("Q", "RESET_B", "clear", "positive_unate", ("fall",), (("CLK", 0), ("D", 0)))
+    _, energy = project_arc(kit, tmp_path, "sg13g2_dfrbp_1", "slow", arc, "fall", slew, load)
+
+    plain = Plain(kit, tmp_path, "sg13g2_dfrbp_1", "slow")
+    vdd = plain.vdd
+    loads = f"cq Q 0 {load:g}p\n"
+    # Q = 1 loaded through D and a clock pulse, then D low with the clock low.
+    loading = (f"vreset_b RESET_B 0 {pwl(vdd, 0, [(0.3e-9, LOADING_EDGE, 1)])}\n"
+               f"vd D 0 {pwl(vdd, 1, [(5e-9, LOADING_EDGE, 0)])}\n"
+               f"vclk CLK 0 {pwl(vdd, 0, [(1e-9, LOADING_EDGE, 1), (3e-9, LOADING_EDGE, 0)])}\n")
+    settled = plain.settle(loading, loads)
+    edge, width = 0.2e-9 + ramp(slew) / 2, ramp(slew)
+    stop = edge + width / 2 + 20e-9
+    sources = (f"vreset_b RESET_B 0 {pwl(vdd, 1, [(edge, width, 0)])}\nvd D 0 0\nvclk CLK 0 0\n")
+    # The supply's charge over the whole run, less the start state's leakage up to the input's 50 % point and the
+    # end state's after it, split evenly between VDD and VSS, less the load's share of the swing.
+    measures = "\n".join([f".meas tran q_vdd integ i(vdd) from=0 to={stop:.12g}",
+                          f".meas tran q_vss integ i(vss) from=0 to={stop:.12g}",
+                          f".meas tran i_vdd_start find i(vdd) at=1e-10",
+                          f".meas tran i_vss_start find i(vss) at=1e-10",
+                          f".meas tran i_vdd_end find i(vdd) at={stop:.12g}",
+                          f".meas tran i_vss_end find i(vss) at={stop:.12g}",
+                          f".meas tran q_start find v(q) at=1e-10",
+                          f".meas tran q_stop find v(q) at={stop:.12g}"])
+    values = plain.started(settled, sources, loads, stop, measures)
+    before, after = edge, stop - edge
+    delivered = -values["q_vdd"] + values["i_vdd_start"] * before + values["i_vdd_end"] * after
+    received = values["q_vss"] - values["i_vss_start"] * before - values["i_vss_end"] * after
+    swing = abs(values["q_stop"] - values["q_start"])
+    plain_energy = (vdd * (delivered + received) / 2 - load * 1e-12 * vdd * swing / 2) * 1e12
+    print(f"\nsg13g2_dfrbp_1 clear of Q at slow, CLK=0, D=0, {slew} ns, {load} pF: project {energy:.6f} pJ, plain "
+          f"{plain_energy:.6f} pJ")
+    assert energy == pytest.approx(plain_energy, rel=0.02)
+    assert energy != pytest.approx(2 * plain_energy, rel=0.02)

@@ -45,7 +45,7 @@ ngspice stopped some sg13g2_dfrbp_1 runs with 'timestep too small' where a sourc
 
 ## Constraints
 
-Each constraint point is one deck, so the models load once per point. The control language runs the steps of a bisection whose resolution over the 4 ns bracket is 0.98 ps after 12 halvings.
+Each constraint point is one deck, so the models load once per point. The deck starts from the settled state before the event and runs the steps of a root search in the control language's loop, to 0.1 ps.
 
 | table | constrained pin | related pin | rule | bracket |
 |---|---|---|---|---|
@@ -55,21 +55,53 @@ Each constraint point is one deck, so the models load once per point. The contro
 | `removal_rising`, rise | RESET_B | CLK | hold | -2 ns to 2 ns |
 | `min_pulse_width` of CLK high (rise) and low (fall) | CLK | CLK | reach | ramp time to ramp time plus 2 ns |
 | `min_pulse_width` of RESET_B low (fall), with CLK low and with CLK high | RESET_B | RESET_B | reach | ramp time to ramp time plus 2 ns |
-| `setup_falling`, rise and fall (latch) | D | GATE | reach, timed from D | -2 ns to 2 ns |
+| `setup_falling`, rise and fall (latch) | D | GATE | reach | -2 ns to 2 ns |
 | `hold_falling`, rise and fall (latch) | D | GATE | hold | -2 ns to 2 ns |
 | `min_pulse_width` of GATE high (latch) | GATE | GATE | reach | ramp time to ramp time plus 2 ns |
 
 - The offset is taken between the 50 % crossings. A positive setup or recovery means the constrained pin moves that long before the clock edge, and a positive hold or removal means it moves that long after.
-- Under the reach rule the output must reach its new value within 10 % of the rail, with a delay from the related edge at most 10 % above the delay at the bracket's safe end.
-- Under the hold rule the output must settle at its old value and never move more than 10 % of the swing toward the other rail. Removal is judged this way, because its passing outcome is a clock edge that Q ignores.
+- Under the reach rule the output must cross 50 % toward its new value by the pause time and end within 10 % of the rail. The pause time is the timing edge's 50 % crossing plus 1.1 times the delay at the bracket's safe end.
+- Under the hold rule the output must never move more than 10 % of the swing toward the other rail. Removal is judged this way, because its passing outcome is a clock edge that Q ignores.
 - A hold point stores the value opposite to the old data, so the old data must still be captured.
-- The latch closes on the falling GATE. Its setup times Q from the data edge against the open latch's delay with the data 2 ns early, and its hold needs Q to keep the old data once the latch is closed.
-- The output is watched from 1 ns on at the earliest, after the state is loaded.
-- The deck prints every step. `bidex/timing/constraints.py` judges each step again by the same rule, replays the deck's path and fails when any verdict, offset, settling time or step count differs.
-- A bracket whose two ends give the same outcome stops the cell with its name, table and point. A pulse that passes at the ramp time is written at the ramp time, because a narrower pulse never reaches the rail.
-- The pulse width of RESET_B is searched with CLK at rest and with CLK held high after loading, and the written table is the wider of the two at each slew, with no tie rule. With CLK high the pulse must also clear the closed master. The release run of 84e9d7d, whose libraries are the cached ones of 55a41df, searched CLK low alone, and its sign-off found the 0.0186 ns point of sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 too narrow at every corner (at typ, 82.76 ps written for sg13g2_dfrbpq_1 where ngspice still fails at 89.04 ps from CLK=1, D=1, Q=1).
+- The latch closes on the falling GATE. Its setup times Q from the data edge, and its hold needs Q to keep the old data once the latch is closed.
+- The pulse width of RESET_B is searched with CLK at rest and with CLK held high, and the written table is the wider of the two at each slew, with no tie rule. With CLK high the pulse must also clear the closed master. The release run of 84e9d7d searched CLK low alone, and its sign-off found the 0.0186 ns point of sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 too narrow at every corner (at typ, 82.76 ps written for sg13g2_dfrbpq_1 where ngspice still fails at 89.04 ps from CLK=1, D=1, Q=1).
 
 `bidex library --constraints whole` runs every point of the shipped 4x4 index and then the held-out check below. `--constraints corners` runs the first and last index point of each axis instead, and the check then starts from 2x2 tables.
+
+### Timing edge, rule and watched output of each kind
+
+Each kind of constraint is timed from one edge. The reach rule takes its reference delay and its pause time from that edge. The table holds the kinds built now and those of the scan flops, the set-reset flop, the latches with reset and the clock gates, which are not built yet and stand in `signoff/pending`.
+
+| kind | cells | timing edge | rule | watched output |
+|---|---|---|---|---|
+| `setup_rising` | flip-flops | the clock edge | reach | Q |
+| `hold_rising` | flip-flops | the clock edge | reach, the old data captured | Q |
+| `recovery_rising` | flip-flops | the clock edge | reach | Q |
+| `removal_rising` | flip-flops | the clock edge | hold | Q |
+| `min_pulse_width`, clock high | flip-flops, latches | the first clock edge | reach | Q |
+| `min_pulse_width`, clock low | flip-flops | the second clock edge | reach | Q |
+| `min_pulse_width`, RESET_B low | flip-flops | the asserting RESET_B edge | reach | Q |
+| `setup_falling` | latches | the D edge | reach | Q |
+| `hold_falling` | latches | the closing GATE edge | hold | Q |
+| `setup_rising` and `hold_rising` of SCD and SCE | scan flops (not built) | the clock edge | reach | Q |
+| `setup_rising` of D | latches with GATE_N (not built) | the D edge | reach | Q |
+| `hold_rising` of D | latches with GATE_N (not built) | the closing GATE_N edge | hold | Q |
+| `recovery_rising` or `recovery_falling` of RESET_B | latches with reset (not built) | the RESET_B edge | reach, and Q still holds the data after the latch closes | Q |
+| `removal` of RESET_B | latches with reset (not built) | the closing enable edge | hold | Q |
+| `recovery_rising` and `removal_rising` of SET_B | sg13g2_sdfbbp_1 (not built) | the clock edge | reach and hold | Q |
+| `non_seq_setup_rising` of SET_B to RESET_B | sg13g2_sdfbbp_1 (not built) | the released SET_B edge | reach | Q |
+| `non_seq_hold_rising` of SET_B to RESET_B | sg13g2_sdfbbp_1 (not built) | the released RESET_B edge | hold | Q |
+| enable setup and disable hold of GATE and SCE | clock gates (not built) | the clock edge | reach, and GCLK does not drop more than 10 % of the swing over the high phase | GCLK |
+| disable setup and enable hold of GATE and SCE | clock gates (not built) | the clock edge | hold over the whole high phase of CLK | GCLK |
+
+A latch's setup and recovery are timed from the constrained edge, because timed from the closing enable their reference would lie before the edge itself. `tests/test_constraints.py` holds each built kind's timing edge in the code to this table.
+
+### Start state
+
+- Every deck starts in the state just before its event, with the old data already in place: every input at its start level from time zero and the stored value held by a `.nodeset`. The node voltages come from the loading transient of that state, the one the leakage runs use, and the operating point settles them.
+- No input moves before the event, whose first edge starts at 0.1 ns. The former decks loaded the state with a clock pulse at 0.2 ns and 0.6 ns and moved D to the old data at 0.8 ns, 0.2 ns before the event. At slow that left the old data about 215 ps before a fast clock edge, about the cell's own setup, and the hold search measured setup and hold together.
+- The watched output must start within 10 % of the swing of its starting rail at every step, or the read stops the cell, because the operating point did not hold the state that the `.nodeset` gave.
+- The output is watched from the event's start at 0.1 ns.
 
 ### Steps of a search
 
@@ -77,21 +109,27 @@ A search runs in this order:
 
 | phase | offset | what it gives |
 |---|---|---|
-| anchor | the safe end, +2 ns, for the reach rule; the failing end, -2 ns, for the hold rule | the reference delay of the reach rule, and the settling time of every later step |
-| sub-bracket top and bottom | the ends of the aligned sub-bracket, where one is given | the bracket of the bisection when the top passes and the bottom fails |
-| other end | the other end of the whole bracket, when no sub-bracket is given or its ends do not bracket the boundary | the whole bracket, as before |
-| bisection | the midpoint of the current bracket | 12 steps in the whole bracket, fewer in a sub-bracket |
+| anchor | the safe end, +2 ns, for the reach rule; the failing end, -2 ns, for the hold rule | the reference delay and pause time of the reach rule, and the settling time of every later step |
+| pair | the predicted value plus 10 ps, then less 10 ps | the bracket of the root where the top passes and the bottom fails |
+| sub-bracket end | the end of the aligned sub-bracket beyond the pair, where the pair holds no sign change | a narrower bracket than the whole |
+| whole-bracket end | the other end of the whole bracket, at a point with no prediction or where the sub-bracket still holds no sign change | the whole bracket |
+| root | the Illinois form of regula falsi on the reading, or the bracket's midpoint | a bracket 0.1 ps wide, at most 24 steps |
 
-- The anchor runs 1.5 ns past the later of the two edges. Every later step runs past the later edge for twice the anchor's time from its last input edge to the point where the output came within 10 % of the rail it moved to, at least 0.1 ns and never longer than the anchor. For sg13g2_dfrbp_1 at typ that is 0.39 ns. The output of a hold-rule anchor can move before the window opens, as the latch's does when D changes 2 ns before GATE falls, so the time is counted from the event's start at 1 ns and not from the window.
-- A step of the reach rule pauses one time step after 1.1 times the reference delay. If the output has not crossed 50 % by then, the step fails there, because a later crossing fails the pushout rule. Otherwise it resumes to its end. A step of the hold rule pauses at the window's start and resumes with a breakpoint on the output moving more than 10 % of the swing toward the other rail, and fails where that breakpoint stops it. The deck deletes the breakpoints before it resumes and after every step.
-- Each breakpoint holds one condition. With a time and a voltage condition together, ngspice dropped the time term once an earlier run of the deck had passed that time, and the latch's hold steps stopped at their operating point.
-- The largest time step is 4.925 ps, five times the former 0.985 ps. The first point of each table is also searched at half that step, and the two values must agree within 0.5 ps, or the cell stops with both values.
-- The first point of each table (the smallest slews) runs the whole bracket. Every other point waits for the points behind it in its table and predicts its value from them, by bilinear extrapolation from the three points behind inside the table and linear extrapolation along an edge. Its sub-bracket is the deepest interval of the whole search's bisection, at most six halvings in, that holds the prediction with 10 ps on each side. Its ends are midpoints of the whole search, so the bisection inside it runs the whole search's remaining midpoints. A table therefore takes as many waves as its diagonal has points, seven for 4x4 and three for 2x2.
-- The safe end at +2 ns always runs first, even inside a sub-bracket, because the reach rule measures its reference there (review item M2).
+- Each step reads a continuous margin, which is not negative where the step passes. Under the reach rule it is the smaller of the output's distance past 50 % toward its new rail at the pause time and 10 % of the swing less its distance from the target at the window's end. Under the hold rule it is 10 % of the swing less the output's largest excursion toward the other rail over the window, its end included.
+- The root step interpolates linearly between the readings at the bracket's ends and halves the reading kept at an end that has stayed for two steps, the Illinois form. It bisects instead where the interpolated offset lies within 1 % of an end, where the bracket has not halved in two steps, and while the bracket is wider than 25 ps. The last rule is ours. A reading far from the boundary is flat at both ends, so regula falsi gains nothing there, and under the first two rules alone the first points of recovery and removal of sg13g2_dfrbp_1 at typ took more than 24 root steps from the whole bracket. The bound lies a quarter above the pair's own width, because ngspice and Python can round that width apart by one bit.
+- The search stops when the bracket is 0.1 ps wide, and the written value is its passing end, which has run to its end and must meet the whole rule. After 24 root steps the cell stops with its table, point and bracket.
+- A whole bracket whose ends agree stops the cell with its name, table and point. A pulse width that passes at its ramp time is written at the ramp time with no root search, because a narrower pulse never reaches the rail.
+- The anchor runs 1.5 ns past the later of the two edges. Every later step runs past the later edge for twice the anchor's time from its last input edge to the point where the output came within 10 % of the rail it moved to, at least 0.1 ns and never longer than the anchor.
+- A step of the reach rule pauses one time step past its pause time. If the output is not past 50 % then, the step fails there with that reading. Otherwise it resumes to its end. The breakpoint holds one condition, because with a time and a voltage condition together ngspice dropped the time term once an earlier run had passed that time.
+- A step of the hold rule runs to its end. With a breakpoint on the output's crossing of 50 % toward the other rail, ngspice paused the step after a stopped one at its first time point (removal of sg13g2_dfrbp_1 at typ, at half the step), so the hold rule has no early stop.
+- The largest time step is 4.925 ps. The first point of each table runs the whole bracket, then again at half the step from the pair around its value, and the two must agree within 0.5 ps. A table whose points disagree starts again at the half step, with the half-step value as its first value, at most three times, and then the cell stops with both values.
+- Every other point waits for the points behind it in its table and predicts its value from them, by bilinear extrapolation from the three points behind inside the table and linear extrapolation along an edge. Its sub-bracket is the deepest interval of the whole bracket's bisection, at most six halvings in, that holds the prediction with 10 ps on each side.
+- The safe end at +2 ns always runs first, because the reach rule measures its reference there (review item M2).
+- The deck prints every step with its reading. `bidex/timing/constraints.py` works each reading out again from the printed voltages, judges each verdict by its reading, replays the path from the readings and fails when any offset, phase, settling time or step count differs.
 
 ### Held-out points and refinement
 
-Every constraint table is checked between its points, as the arcs are (`doc/timing_model.md`). The written table is interpolated bilinearly, or linearly for a pulse width, at the midpoint of every interval pair of its two axes, the last interval of each axis included. Each of these held-out points is searched by the same deck and rule as the index points, at its table's step. The search starts from the sub-bracket that the interpolated value predicts, which gives the same result as the whole bracket.
+Every constraint table is checked between its points, as the arcs are (`doc/timing_model.md`). The written table is interpolated bilinearly, or linearly for a pulse width, at the midpoint of every interval pair of its two axes, the last interval of each axis included. Each of these held-out points is searched by the same deck and rule as the index points, at its table's step, starting from the pair around the interpolated value.
 
 - A point misses when the interpolated value lies more than 5 % or 2 ps, whichever is larger, from the direct search. A constraint near zero is therefore held to 2 ps.
 - A table that misses gains the midpoint of each missing interval as a whole row or column of searched points, with its own template. The kit's index points are kept.
@@ -253,11 +291,32 @@ The constraint searches and arc runs above replace a method that ran 14 transien
 | sg13g2_dlhq_1 | fast | 0.98 ps | 2.46 % | 3.88 % | 5.19 % | none |
 | sg13g2_dlhq_1 | slow | 0.98 ps | 2.81 % | 1.80 % | 11.44 % | none |
 
-- Every constraint lies within one search step, 0.98 ps, of its former value, inside the 1 ps the change allows. The comparison predates the clear pulse searched with CLK high as well (below), which widens that table by design.
-- Delays and slews move by more than the 0.5 % convergence bound. The largest are at the smallest slew and load, where the latch's GATE to Q rise is 2.8 % slower than before. The runs now start from the operating point of their state, where the former runs at the lightest load started 0.7 ns after the data moved and 0.9 ns after the loading pulse ended. The clear and preset delays of the flop are 2 ps to 7 ps later throughout, growing with the input slew.
+- Every constraint lies within one search step, 0.98 ps, of its former value, inside the 1 ps the change allowed. The comparison predates the clear pulse searched with CLK high as well, which widens that table by design, and the settled constraint searches, which moved the constraints themselves (below).
+- Delays and slews move by more than the 0.5 % convergence bound. The largest are at the smallest slew and load, where the latch's GATE to Q rise is 2.8 % faster than before. The runs now start from the operating point of their state, where the former runs at the lightest load started 0.7 ns after the data moved and 0.9 ns after the loading pulse ended. The clear and preset delays of the flop are 2 ps to 7 ps later throughout, growing with the input slew.
 - The energy of a merged clear or preset record copies the record of the slowest state. Where two states lie within the tie bound, a change of well under 1 % in their delays picks the other state, whose energy can differ by half.
 - At slow and 0.3 pF the energy differs by 7 % to 12 %. The former window there ran 16.8 ns past the ramp, four times the typical settling time, and the new one ends half the response time after the output's 98 % point.
-- The delay, slew and energy misses stand in `signoff/pending` as `claim:sequential_cost/values`. The held-out check, playback and sign-off judge the new values against ngspice and the kit's tables as before.
+
+The former method was the wrong reference for these differences. Its runs began before the loaded state had settled, so its values carry that start error. The values are held instead to second simulations that neither method wrote.
+
+### Values against settled plain decks
+
+`tests/test_settled_simulation.py` writes plain decks of its own. Each loads its state by pulses in a first deck and waits there 20 us, with a step of a four-thousandth of the wait, until every node has settled. A second deck starts from the first deck's end voltages by `.ic` and runs the event with a 1 ps step. The constraint points are bisected to 0.1 ps inside 5 ps either side of the project's value, so a value further off fails at the bracket. The project's side of each constraint point is the search that the held-out check runs, from a pair around a prediction.
+
+| quantity | cell and corner | point | project | settled plain deck | bound |
+|---|---|---|---|---|---|
+| GATE to Q rise delay | sg13g2_dlhq_1, slow | 0.0186 ns, 0.001 pF | 220.686 ps | 220.686 ps | 0.5 % |
+| energy of the clear of Q, CLK=0 and D=0 | sg13g2_dfrbp_1, slow | 2.5074 ns, 0.3 pF | 0.016786 pJ | 0.016794 pJ | 2 % |
+| `hold_rising` rise | sg13g2_dfrbp_1, slow | 0.034155 ns, 0.034155 ns | -73.639 ps | -73.561 ps | 1 ps |
+| `setup_rising` rise | sg13g2_dfrbp_1, typ | 0.26748 ns, 1.8852 ns | 64.329 ps | 64.486 ps | 1 ps |
+| `hold_rising` rise | sg13g2_dfrbp_1, typ | 1.8852 ns, 0.26748 ns | -283.225 ps | -282.600 ps | 1 ps |
+| `recovery_rising` rise | sg13g2_dfrbp_1, typ | 0.88968 ns, 0.88968 ns | 244.489 ps | 244.567 ps | 1 ps |
+| `removal_rising` rise | sg13g2_dfrbp_1, typ | 1.8852 ns, 0.88968 ns | -367.764 ps | -367.764 ps | 1 ps |
+| `min_pulse_width`, CLK high | sg13g2_dfrbp_1, typ | 0.04971 ns | 113.130 ps | 112.973 ps | 1 ps |
+
+These figures were printed by `pytest -s tests/test_settled_simulation.py` at commit COMMIT_SETTLED. The former method wrote the slow hold at that point as +2.11 ps and the latch's delay as 227.065 ps.
+
+- At 25 C a stack node of the flop was still 50 mV from its end after a 2 us wait, and the typical hold at (1.8852, 0.26748) ns lay 2 ps off. After 20 us, 200 us and 2 ms the plain search agreed within 0.5 ps, so the plain decks wait 20 us at every corner.
+- The typical hold at (1.8852, 0.26748) ns is the largest difference, 0.6 ps. The project's step of 4.925 ps accounts for 0.3 ps of it: the same search at 2.4625 ps, 1.23125 ps and 0.615625 ps gave -282.97, -282.93 and -282.91 ps.
 
 ### Time per cell
 
