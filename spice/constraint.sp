@@ -26,6 +26,8 @@ let pulse = ${pulse}
 let resolution = ${resolution}
 let root_limit = ${root_steps}
 let end_step = ${end_step}
+let flat_share = ${flat_share}
+let flat = 0
 let bisect_width = ${bisect_width}
 let reference = 0
 let t_pause = 0
@@ -83,6 +85,9 @@ while phase lt 6
       if width gt width_2 / 2
         let bisect = 1
       end
+    end
+    if flat
+      let bisect = 1
     end
     if bisect
       let offset = (low + high) / 2
@@ -153,7 +158,11 @@ ${reading}
     end
   end
   if phase eq 5
+    let flat = 0
     if passed
+      if abs(reading - f_high) le flat_share * abs(f_high)
+        let flat = 1
+      end
       let high = offset
       let f_high = reading
       let scaled_high = reading
@@ -162,6 +171,9 @@ ${reading}
       end
       let retained = 1
     else
+      if abs(reading - f_low) le flat_share * abs(f_low)
+        let flat = 1
+      end
       let low = offset
       let f_low = reading
       let scaled_low = reading
@@ -264,6 +276,7 @@ ${reading}
       let scaled_low = f_low
       let scaled_high = f_high
       let retained = 0
+      let flat = 0
       let root = 0
     end
     if high - low le resolution

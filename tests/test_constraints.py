@@ -598,3 +598,36 @@ def test_the_timing_edge_is_the_related_edge_of_the_deck(flop, latch):
         _, lets, _ = stimulus(cell, ConstraintPoint(kind, "rise" if kind != "clear_pulse" else "fall", 0.0186,
                                                     0.0186), VDD)
         assert f"let t_related = {expected}" in [line.strip() for line in lets]
+
+
+# DECKS THAT NGSPICE STOPS
+
+def stopped_deck(name, reason="doAnalyses: TRAN:  Timestep too small; time = 3.03798e-09"):
+    from bidex.base.errors import DeckError
+    return DeckError(f"deck {name} failed (error in the log): {name}.sp\n    {reason}", deck=f"{name}.sp")
+
+
+def test_a_deck_stopped_on_a_timestep_too_small_runs_once_more_with_a_shorter_step(kit, flop, monkeypatch):
+    point = ConstraintPoint("removal", "rise", 1.263, 0.26748)
+    search = ConstraintSearch(kit, flop, kit.corner("typ"), [], (), 0.001)
+    search.voltages = fake_states
+    search.steps[("removal", "rise")] = constraints.TIME_STEP
+    search.request({point: -0.3e-9})
+    [deck] = search.decks()
+    search.read([stopped_deck(deck.name)])
+    assert point not in search.values and len(search.stopped) == 1 and not search.done
+    [again] = search.decks()
+    assert again.name == deck.name + ".again" and f"tran {constraints.TIME_STEP * 0.985!r}" in again.text
+    with pytest.raises(MeasureError, match="Timestep too small"):
+        search.read([stopped_deck(again.name)])
+
+
+def test_a_deck_stopped_for_another_reason_stops_the_cell(kit, flop):
+    point = ConstraintPoint("removal", "rise", 1.263, 0.26748)
+    search = ConstraintSearch(kit, flop, kit.corner("typ"), [], (), 0.001)
+    search.voltages = fake_states
+    search.steps[("removal", "rise")] = constraints.TIME_STEP
+    search.request({point: -0.3e-9})
+    [deck] = search.decks()
+    with pytest.raises(MeasureError, match="singular matrix"):
+        search.read([stopped_deck(deck.name, "doAnalyses: singular matrix")])

@@ -382,3 +382,22 @@ class Pool:
         for path in (deck_path, log_path, result_path):
             path.unlink(missing_ok=True)
         return result, seconds
+
+
+def run_each(pool, decks):
+    """Results of the decks, or for a deck that ngspice stops, the DeckError. Every deck that finished is in the
+    cache, so each pass after a failure only runs what is left."""
+    outcomes = {}
+    left = list(decks)
+    while left:
+        try:
+            for deck, text in zip(left, pool.run(left)):
+                outcomes[deck.name] = text
+            left = []
+        except DeckError as error:
+            failed = [deck for deck in left if str(error.deck).endswith(f"{deck.name}.sp") or error.deck == deck.name]
+            if not failed:
+                raise
+            outcomes[failed[0].name] = error
+            left = [deck for deck in left if deck is not failed[0]]
+    return [outcomes[deck.name] for deck in decks]

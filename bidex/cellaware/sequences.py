@@ -11,7 +11,7 @@ from bidex.base.decks import check_blocks, exact_number, parse_blocks, whole_dec
 from bidex.base.errors import BidexError, DeckError, MeasureError
 from bidex.base.files import write_atomic
 from bidex.base.netlist import SUPPLIES
-from bidex.base.pool import Deck, Pool
+from bidex.base.pool import Deck, Pool, run_each
 from bidex.base.switches import OFF, ON, UNKNOWN, _adjacency, _reach, _status, conduction, network
 from bidex.cellaware.defects import defect_list
 from bidex.cellaware.matrix import check_classes, matrix_command as combinational_matrix_command, resistance_text
@@ -468,25 +468,6 @@ def read_retention(text, cell, vdd, hold_time, where, chosen=None):
         found[hold.text(cell)] = [(at, {output: values[f"r_{copy}_{read}_{output}".lower()] for output in cell.outputs})
                                   for read, at in enumerate(retention_times(hold_time))]
     return found
-
-
-def run_each(pool, decks):
-    """Results of the decks, or for a deck that ngspice stops, the DeckError. Every deck that finished is in the
-    cache, so each pass after a failure only runs what is left."""
-    outcomes = {}
-    left = list(decks)
-    while left:
-        try:
-            for deck, text in zip(left, pool.run(left)):
-                outcomes[deck.name] = text
-            left = []
-        except DeckError as error:
-            failed = [deck for deck in left if str(error.deck).endswith(f"{deck.name}.sp") or error.deck == deck.name]
-            if not failed:
-                raise
-            outcomes[failed[0].name] = error
-            left = [deck for deck in left if deck is not failed[0]]
-    return [outcomes[deck.name] for deck in decks]
 
 
 def stopped_reason(error):

@@ -4,8 +4,8 @@ from dataclasses import dataclass, field
 from string import Template
 
 from bidex.base.decks import check_blocks, deck_template, exact_number, offset_step, parse_blocks, whole_deck
-from bidex.base.errors import BidexError, LibertyError, MeasureError
-from bidex.base.pool import Deck
+from bidex.base.errors import BidexError, DeckError, LibertyError, MeasureError
+from bidex.base.pool import Deck, run_each
 from bidex.timing.constraint_check import ConstraintChecks
 from bidex.timing.constraints import (HOLD_SHARE, LOAD_EDGE, ConstraintPoint, ConstraintSearch, Waveforms, node_name,
                                       ramp_time)
@@ -747,6 +747,11 @@ class ClockedPlan:
         return decks + self.searching
 
     def read_round(self, results):
+        """Read a round's results. Only a constraint deck may have stopped, and the search answers that itself."""
+        results = list(results)
+        for outcome in results[:len(results) - len(self.searching)]:
+            if isinstance(outcome, DeckError):
+                raise outcome
         results = iter(results)
         vdd = self.corner.vdd
         for arc, edge, pairs, runs in self.wanted:
@@ -888,7 +893,8 @@ class ClockedPlan:
                 f"index points with {self.search.transients['index']} transients and "
                 f"{self.search.searched['check']} held-out or added searches with {self.search.transients['check']} "
                 f"transients, "
-                f"{len(self.search.halved)} tables started again at half the step, "
+                f"{len(self.search.halved)} tables started again at half the step, {len(self.search.stopped)} "
+                f"constraint decks run again at a step 1.5 % shorter after ngspice stopped them, "
                 f"{sum(entry['points'] for entry in checked)} held-out constraint points and {added} rows or "
                 f"columns added")
         heldout = {"cells": [list(pair) for pair in self.cells], "added": self.added, "arcs": self.heldout,
@@ -905,7 +911,7 @@ def characterise_clocked(kit, cells, corner, pool, whole=True, held_out="all"):
     while not all(plan.done for plan in plans):
         active = [plan for plan in plans if not plan.done]
         batches = [plan.round_decks() for plan in active]
-        results = iter(pool.run([deck for decks in batches for deck in decks]))
+        results = iter(run_each(pool, [deck for decks in batches for deck in decks]))
         for plan, decks in zip(active, batches):
             plan.read_round([next(results) for _ in decks])
     return [plan.model() for plan in plans]

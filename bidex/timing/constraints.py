@@ -1,7 +1,7 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from bidex.base.decks import exact_number, parse_blocks, whole_deck
-from bidex.base.errors import BidexError, MeasureError
+from bidex.base.errors import BidexError, DeckError, MeasureError
 from bidex.base.pool import Deck
 
 BRACKET = (-2e-9, 2e-9)
@@ -26,10 +26,18 @@ ROOT_STEPS = 24
 # A root step that lands closer than this to an end is moved this far inside it, so that an estimate close to
 # the end closes the bracket at the next step.
 END_STEP = RESOLUTION / 2
+# A root step whose reading lies within this share of the reading at the end it replaced shows a reading that is
+# flat there, as at a jump, where regula falsi crawls toward the other end, so the next step bisects.
+FLAT_SHARE = 0.01
 # A root step bisects while the bracket is wider than this. It lies a quarter above the pair's own width of 20 ps,
 # because ngspice and Python can round a pair's width apart by one bit, and the two would then part at the bound.
 BISECT_WIDTH = 25e-12
 STEP_HALVINGS = 3
+# A deck that ngspice stops with a timestep too small runs once more with its step 1.5 % shorter. The stop came
+# at a run's end after many runs of one deck (a held-out removal point of sg13g2_dfrbpq_2 at typ), and the same
+# offset run alone passed.
+TOO_SMALL = "Timestep too small"
+RETRY_SHARE = 0.985
 # Offsets printed with 15 digits come back within a few zeptoseconds of the deck's own.
 OFFSET_MATCH = 1e-18
 READING_MATCH = 1e-9
@@ -130,9 +138,6 @@ def holds(step, target, vdd):
     return abs(step.v_end - target * vdd) <= tolerance(vdd) and excursion <= tolerance(vdd)
 
 
-RULES = {"reach": reaches, "hold": holds}
-
-
 def reading(step, kind, target, vdd):
     """The continuous margin of a step, not negative where it passes. Under the reach rule it is the smaller of the
     output's distance past 50 % toward its target at the pause time and 10 % of the swing less its distance from the
@@ -205,9 +210,9 @@ class SearchPath:
     """The offsets of one search in the order the deck runs them, each from the readings before it. The anchor end
     comes first, then the pair around the prediction, widened to the sub-bracket's end and the whole bracket's end
     where the pair holds no sign change, then the root by the Illinois form of regula falsi. A root step bisects
-    while the bracket is wider than the pair, where the reading is flat far from the boundary, and where the
-    bracket has not halved in two steps. A step that lands within half the stop width of an end moves that far
-    inside it."""
+    while the bracket is wider than the pair, where the reading is flat far from the boundary, after a step whose
+    reading was flat, and where the bracket has not halved in two steps. A step that lands within half the stop
+    width of an end moves that far inside it."""
 
     def __init__(self, search, reach, pulse):
         self.search = search
@@ -219,6 +224,7 @@ class SearchPath:
         self.f_low = self.f_high = None
         self.scaled_low = self.scaled_high = None
         self.retained = None
+        self.flat = False
         self.widths = []
         self.value = None
         self.failure = None
@@ -254,7 +260,7 @@ class SearchPath:
     def root_offset(self):
         low, high = self.low, self.high
         width = high - low
-        if width > BISECT_WIDTH or len(self.widths) >= 3 and width > self.widths[-3] / 2:
+        if width > BISECT_WIDTH or self.flat or len(self.widths) >= 3 and width > self.widths[-3] / 2:
             return (low + high) / 2
         offset = (low * self.scaled_high - high * self.scaled_low) / (self.scaled_high - self.scaled_low)
         return min(max(offset, low + END_STEP), high - END_STEP)
@@ -282,6 +288,8 @@ class SearchPath:
                           f"{self.low * 1e9:.6f} ns to {self.high * 1e9:.6f} ns")
 
     def root_update(self, offset, value, passed):
+        replaced = self.f_high if passed else self.f_low
+        self.flat = abs(value - replaced) <= FLAT_SHARE * abs(replaced)
         if passed:
             self.high, self.f_high, self.scaled_high = offset, value, value
             if self.retained == "low":
@@ -721,7 +729,7 @@ def constraint_deck(kit, cell, corner, point, load, voltages, search=None):
         full_low=repr(search.low), full_high=repr(search.high), pair=int(search.predicted is not None),
         pair_low=repr(pair[0]), pair_high=repr(pair[1]), sub=int(search.sub is not None), sub_low=repr(sub[0]),
         sub_high=repr(sub[1]), reach=int(kind.rule == "reach"), pulse=int(kind.pulse), settle=repr(SETTLE),
-        resolution=repr(RESOLUTION), root_steps=ROOT_STEPS, end_step=repr(END_STEP), bisect_width=repr(BISECT_WIDTH),
+        resolution=repr(RESOLUTION), root_steps=ROOT_STEPS, end_step=repr(END_STEP), flat_share=repr(FLAT_SHARE), bisect_width=repr(BISECT_WIDTH),
         anchor="full_high" if kind.rule == "reach" else "full_low", timing="\n".join(timing + waves.lines()),
         stops="\n".join(stop_lines(point.kind, output, target, vdd, step)),
         decide="\n".join(decide_lines(point.kind, output, target, vdd)), half_step=repr(step / 2),
@@ -796,6 +804,8 @@ class ConstraintSearch:
         self.values = {}
         self.first = {}
         self.extra = {}
+        self.retries = []
+        self.stopped = []
         self.searches = {}
         self.steps = {(point.kind, point.edge): TIME_STEP for point in self.points}
         self.halved = []
@@ -806,7 +816,8 @@ class ConstraintSearch:
 
     @property
     def done(self):
-        return all(point in self.values for point in self.points) and not self.running and not self.extra
+        return all(point in self.values for point in self.points) and not self.running and not self.extra and \
+            not self.retries
 
     def table_values(self, point):
         own = {}
@@ -819,9 +830,12 @@ class ConstraintSearch:
         if self.voltages is None:
             raise BidexError(f"cell {self.cell.name}: no start voltages for the constraint decks")
         self.running = []
-        decks = []
+        decks = [self.deck(point, replace(search, time_step=search.time_step * RETRY_SHARE), half, retry=True)
+                 for point, search, half in self.retries]
+        again = {point for point, _, _ in self.retries}
+        self.retries = []
         for point in self.points:
-            if point in self.values:
+            if point in self.values or point in again:
                 continue
             row, column = table_position(point, self.axis)
             known = self.table_values(point)
@@ -837,18 +851,22 @@ class ConstraintSearch:
             else:
                 decks.append(self.deck(point, Search(low, high, time_step=step), False))
         for point, value in self.extra.items():
+            if point in again:
+                continue
             low, high = whole_bracket(point)
             decks.append(self.deck(point, predicted_search(low, high, value, self.steps[(point.kind, point.edge)]),
                                    False))
         return decks
 
-    def deck(self, point, search, half):
+    def deck(self, point, search, half, retry=False):
         voltages = self.voltages(*start_state(self.cell, point))
         text, _ = constraint_deck(self.kit, self.cell, self.corner, point, self.load, voltages, search)
         label = constraint_label(self.cell, self.corner, point, half)
         step = self.steps[(point.kind, point.edge)]
         if step != TIME_STEP:
             label += f".step{step * 1e12:g}ps"
+        if retry:
+            label += ".again"
         self.running.append((point, search, half))
         return Deck(label, text)
 
@@ -866,8 +884,16 @@ class ConstraintSearch:
                                f"decks ran")
         halves = {}
         for (point, search, half), text in zip(self.running, texts):
-            _, _, target = stimulus(self.cell, point, self.corner.vdd)
             at = where(self.cell, point)
+            if isinstance(text, DeckError):
+                if TOO_SMALL not in str(text) or search.time_step != self.steps[(point.kind, point.edge)] * \
+                        (CONVERGENCE_SHARE if half else 1):
+                    raise MeasureError(f"{at}: {text}") from text
+                self.retries.append((point, search, half))
+                self.stopped.append((point, search.time_step, str(text).splitlines()[1].strip()
+                                     if len(str(text).splitlines()) > 1 else str(text)))
+                continue
+            _, _, target = stimulus(self.cell, point, self.corner.vdd)
             steps = read_steps(text, at)
             value = search_result(steps, point.kind, target, self.corner.vdd, search, at) * 1e9
             share = "index" if point in self.index else "check"
