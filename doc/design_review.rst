@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), the repair that followed the release run of the corners (Q6 to Q17), the review of the other sequential cells and their cost (M2 and M6 so far), and the review of the settled constraint searches and real opens (U1, U2, U3 and U5 so far). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
+This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), the repair that followed the release run of the corners (Q6 to Q17), the review of the other sequential cells and their cost (M2 and M6 so far), and the review of the settled constraint searches and real opens (U1, U2, U3 and U5 so far), and the repair of the settled start (U6). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +272,11 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - The root stopped on a width and had no count limit, and the anchor and the confirm cost two transients a point whatever the root does.
      - The root stops at a 0.1 ps bracket and after 24 root steps stops the cell with its table, point and bracket. The pair around the prediction is the first bracket. While the bracket is wider than 25 ps the root bisects, because under the plan's rules alone the first points of recovery and removal of sg13g2_dfrbp_1 at typ took more than 24 root steps from the whole bracket. The transients a point and the check's ngspice time, before and after, are measured on sg13g2_dfrbp_1 at typ and slow in ``doc/sequential.md``.
      - ``tests/test_constraints.py`` (a bracket just inside and just past 0.1 ps, the Illinois steps on a smooth reading with unequal slopes in both orders, the halving of an end kept twice, the bisection rules, the 24-step limit just past, a whole bracket whose ends agree, a reading that is not a number), ``tests/test_settled_simulation.py`` (five typical points of sg13g2_dfrbp_1 and the slow hold at 0.034155 ns against settled plain searches)
+   * - U6
+     - high
+     - A settled start wrote holds and removals up to 2.7 allowances optimistic where the data changed just before.
+     - Every point is searched again, loaded through the pins 2 ns after the last change, and the larger value is written.
+     - ``tests/test_settled_simulation.py``
 
 
 CI time on two cores

@@ -1,4 +1,4 @@
-* bidex constraint search: ${cell} ${table} ${edge}, ${constrained} slew ${constrained_slew} ns, ${related} slew ${related_slew} ns, corner ${corner}
+* bidex constraint search: ${cell} ${table} ${edge}, ${constrained} slew ${constrained_slew} ns, ${related} slew ${related_slew} ns, corner ${corner}, ${start} start
 .lib "${models}" ${section}
 .include "${netlist}"
 .temp ${temp}

@@ -212,17 +212,19 @@ def test_a_held_out_search_that_fails_stops_the_table(kit, monkeypatch):
     search = ConstraintSearch(kit, cell, kit.corner("typ"), [], (), 0.001)
     search.voltages = lambda inputs, stored: {"Q": 0.0}
     point = ConstraintPoint("setup", "rise", 0.26748, 0.26748)
-    search.steps[("setup", "rise")] = constraints.TIME_STEP
+    search.steps.update({("setup", "rise", start): constraints.TIME_STEP for start in constraints.STARTS})
     search.request({point: 20e-12})
+    search.loaded[constraints.start_key(*constraints.start_state(cell, point))] = {"Q": 0.0}
     decks = search.decks()
-    assert [deck.name for deck in decks] == ["sg13g2_dfrbp_1.typ.setup.rise.0.26748.0.26748"]
+    assert [deck.name for deck in decks] == ["sg13g2_dfrbp_1.typ.setup.rise.0.26748.0.26748",
+                                             "sg13g2_dfrbp_1.typ.setup.rise.0.26748.0.26748.loaded"]
 
     def both_fail(steps, kind, target, vdd, bracket, where):
         raise BidexError(f"{where}: both ends of the bracket fail")
     monkeypatch.setattr(constraints, "read_steps", lambda text, where: [])
     monkeypatch.setattr(constraints, "search_result", both_fail)
     with pytest.raises(BidexError, match="both ends of the bracket fail"):
-        search.read([""])
+        search.read(["", ""])
     assert point not in search.values and not search.done
 
 

@@ -12,7 +12,8 @@ from bidex.timing.constraints import (BISECT_WIDTH, BRACKET, END_STEP, KINDS, PA
                                       SETTLE, ConstraintPoint, ConstraintSearch, Search, SearchPath, Step,
                                       check_convergence, constraint_deck, holds, predecessors, predicted,
                                       predicted_search, ramp_time, reaches, read_steps, reading, search_result,
-                                      settle_from, start_state, stimulus, sub_bracket, whole_bracket)
+                                      settle_from, start_key, start_state, stimulus, sub_bracket, whole_bracket,
+                                      STARTS)
 from bidex.timing.sequential import sequential_cell
 
 VDD = 1.2
@@ -376,6 +377,14 @@ def fake_states(inputs, stored):
     return {"Q": float(stored) * VDD}
 
 
+def ready(search, points):
+    """The settled voltages and every loaded start of the points, as if their loading decks had run."""
+    search.voltages = fake_states
+    for point in points:
+        levels, stored = start_state(search.cell, point)
+        search.loaded[start_key(levels, stored)] = fake_states(levels, stored)
+
+
 def test_the_searches_run_in_waves_from_the_first_point_of_each_table(kit, flop):
     axis, points = (0.0186, 0.51636, 1.263), [ConstraintPoint("setup", "rise", c, r) for c in (0.0186, 0.51636, 1.263)
                                              for r in (0.0186, 0.51636, 1.263)]
@@ -383,40 +392,88 @@ def test_the_searches_run_in_waves_from_the_first_point_of_each_table(kit, flop)
     with pytest.raises(BidexError, match="no start voltages"):
         search.decks()
     search.voltages = fake_states
+    loading = search.decks()
+    assert [deck.name.split(".", 2)[2] for deck in loading] == ["start.CLK0.D0.RESET_B1.0", "setup.rise.0.0186.0.0186"]
+    assert f"tran 4.925e-12 {constraints.LOADED_END!r}" in loading[0].text and constraints.LOADED_END == pytest.approx(2.8e-9)
+    ready(search, points)
+    search.starting = []
     first = search.decks()
-    assert [deck.name.split(".", 2)[2] for deck in first] == ["setup.rise.0.0186.0.0186"]
+    assert [deck.name.split(".", 2)[2] for deck in first] == ["setup.rise.0.0186.0.0186",
+                                                              "setup.rise.0.0186.0.0186.loaded"]
     assert "tran 4.925e-12" in first[0].text and "let pair = 0" in first[0].text
-    search.first[points[0]] = 0.1
+    assert ".nodeset v(Q)=0" in first[0].text and ".ic v(Q)=0" in first[1].text
+    for start in STARTS:
+        search.first[(points[0], start)] = 0.1
     search.running = []
     half = search.decks()
-    assert [deck.name.split(".", 2)[2] for deck in half] == ["setup.rise.0.0186.0.0186.half_step"]
+    assert [deck.name.split(".", 2)[2] for deck in half] == ["setup.rise.0.0186.0.0186.half_step",
+                                                             "setup.rise.0.0186.0.0186.half_step.loaded"]
     assert "tran 2.4625e-12" in half[0].text and "let pair = 1" in half[0].text
-    search.values[points[0]] = 0.1
+    for start in STARTS:
+        search.found[(points[0], start)] = 0.1
     search.first.clear()
     search.running = []
-    assert {deck.name.split(".", 2)[2] for deck in search.decks()} == {"setup.rise.0.0186.0.51636",
-                                                                       "setup.rise.0.51636.0.0186"}
+    assert {deck.name.split(".", 2)[2] for deck in search.decks()} == {
+        "setup.rise.0.0186.0.51636", "setup.rise.0.51636.0.0186", "setup.rise.0.0186.0.51636.loaded",
+        "setup.rise.0.51636.0.0186.loaded"}
+
+
+@pytest.mark.parametrize("settled, loaded", [(0.12, 0.15), (0.15, 0.12)])
+def test_the_written_value_is_the_more_constraining_of_the_two_starts(kit, flop, monkeypatch, settled, loaded):
+    point = ConstraintPoint("hold", "rise", 1.263, 0.26748)
+    search = ConstraintSearch(kit, flop, kit.corner("typ"), [], (), 0.001)
+    ready(search, [point])
+    search.steps.update({("hold", "rise", start): constraints.TIME_STEP for start in STARTS})
+    search.request({point: 0.1e-9})
+    decks = search.decks()
+    assert [deck.name.endswith(".loaded") for deck in decks] == [False, True]
+    monkeypatch.setattr(constraints, "read_steps", lambda text, where: [])
+    readings = iter([settled, loaded])
+    monkeypatch.setattr(constraints, "search_result",
+                        lambda steps, kind, target, vdd, search, where: next(readings) * 1e-9)
+    search.read(["", ""])
+    assert search.values[point] == pytest.approx(max(settled, loaded)) and search.done
+    assert search.governed() == ({point: pytest.approx(loaded - settled)} if loaded > settled else {})
+
+
+def test_a_value_from_one_start_only_is_not_written(kit, flop, monkeypatch):
+    point = ConstraintPoint("removal", "rise", 1.263, 0.26748)
+    search = ConstraintSearch(kit, flop, kit.corner("typ"), [], (), 0.001)
+    ready(search, [point])
+    search.steps.update({("removal", "rise", start): constraints.TIME_STEP for start in STARTS})
+    search.request({point: -0.3e-9})
+    search.decks()
+    monkeypatch.setattr(constraints, "read_steps", lambda text, where: [])
+    monkeypatch.setattr(constraints, "search_result", lambda steps, kind, target, vdd, search, where: -0.3e-9)
+    search.read(["", stopped_deck("loaded")])
+    assert point not in search.values and not search.done
+    [again] = search.decks()
+    assert again.name.endswith(".loaded.again")
+    search.read([""])
+    assert search.values[point] == pytest.approx(-0.3) and search.done
 
 
 def test_a_table_whose_check_misses_starts_again_at_half_the_step_and_stops_after_three_halvings(kit, flop,
                                                                                                   monkeypatch):
     point = ConstraintPoint("setup", "rise", 0.0186, 0.0186)
     search = ConstraintSearch(kit, flop, kit.corner("typ"), [point], (0.0186,), 0.001)
-    search.voltages = fake_states
+    ready(search, [point])
     # Each run returns its own step in ps as its value, so a run and its half-step run always differ.
     monkeypatch.setattr(constraints, "read_steps", lambda text, where: [])
     monkeypatch.setattr(constraints, "search_result", lambda steps, kind, target, vdd, search, where: search.time_step * 1e3)
     search.decks()
-    search.read([""])
+    search.read(["", ""])
     for step in (4.925e-12, 2.4625e-12, 1.23125e-12):
         decks = search.decks()
-        assert len(decks) == 1 and f"tran {step / 2!r}" in decks[0].text
-        search.read([""])
-        assert point not in search.values and search.steps[("setup", "rise")] == pytest.approx(step / 2)
+        assert len(decks) == 2 and all(f"tran {step / 2!r}" in deck.text for deck in decks)
+        search.read(["", ""])
+        assert point not in search.values
+        assert search.steps[("setup", "rise", "settled")] == search.steps[("setup", "rise", "loaded")] == \
+            pytest.approx(step / 2)
     search.decks()
     with pytest.raises(MeasureError, match="at the step 0.615625 ps .* past the convergence limit"):
-        search.read([""])
-    assert len(search.halved) == 3
+        search.read(["", ""])
+    assert len(search.halved) == 6
 
 
 # SIGNS AND EDGES
@@ -610,24 +667,98 @@ def stopped_deck(name, reason="doAnalyses: TRAN:  Timestep too small; time = 3.0
 def test_a_deck_stopped_on_a_timestep_too_small_runs_once_more_with_a_shorter_step(kit, flop, monkeypatch):
     point = ConstraintPoint("removal", "rise", 1.263, 0.26748)
     search = ConstraintSearch(kit, flop, kit.corner("typ"), [], (), 0.001)
-    search.voltages = fake_states
-    search.steps[("removal", "rise")] = constraints.TIME_STEP
+    ready(search, [point])
+    search.steps.update({("removal", "rise", start): constraints.TIME_STEP for start in STARTS})
     search.request({point: -0.3e-9})
-    [deck] = search.decks()
-    search.read([stopped_deck(deck.name)])
-    assert point not in search.values and len(search.stopped) == 1 and not search.done
-    [again] = search.decks()
-    assert again.name == deck.name + ".again" and f"tran {constraints.TIME_STEP * 0.985!r}" in again.text
+    decks = search.decks()
+    search.read([stopped_deck(deck.name) for deck in decks])
+    assert point not in search.values and len(search.stopped) == 2 and not search.done
+    again = search.decks()
+    assert [deck.name for deck in again] == [deck.name + ".again" for deck in decks]
+    assert all(f"tran {constraints.TIME_STEP * 0.985!r}" in deck.text for deck in again)
     with pytest.raises(MeasureError, match="Timestep too small"):
-        search.read([stopped_deck(again.name)])
+        search.read([stopped_deck(deck.name) for deck in again])
 
 
 def test_a_deck_stopped_for_another_reason_stops_the_cell(kit, flop):
     point = ConstraintPoint("removal", "rise", 1.263, 0.26748)
     search = ConstraintSearch(kit, flop, kit.corner("typ"), [], (), 0.001)
-    search.voltages = fake_states
-    search.steps[("removal", "rise")] = constraints.TIME_STEP
+    ready(search, [point])
+    search.steps.update({("removal", "rise", start): constraints.TIME_STEP for start in STARTS})
     search.request({point: -0.3e-9})
-    [deck] = search.decks()
+    decks = search.decks()
     with pytest.raises(MeasureError, match="singular matrix"):
-        search.read([stopped_deck(deck.name, "doAnalyses: singular matrix")])
+        search.read([stopped_deck(decks[0].name), stopped_deck(decks[1].name, "doAnalyses: singular matrix")])
+
+
+# LOADED STARTS
+
+@pytest.mark.parametrize("kind, edge, loading, value", [
+    ("hold", "rise", {"CLK": 0, "D": 1, "RESET_B": 1}, 1), ("hold", "fall", {"CLK": 0, "D": 0, "RESET_B": 1}, 0),
+    ("setup", "rise", {"CLK": 0, "D": 0, "RESET_B": 1}, 0), ("removal", "rise", {"CLK": 0, "D": 1, "RESET_B": 1}, 1),
+    ("pulse_low", "fall", {"CLK": 0, "D": 0, "RESET_B": 1}, 0)])
+def test_a_flop_is_loaded_with_the_value_that_its_start_holds_or_that_its_clear_overrides(flop, kind, edge, loading,
+                                                                                         value):
+    point = ConstraintPoint(kind, edge, 0.0186, 0.0186)
+    assert constraints.loading_state(flop, *start_state(flop, point)) == (loading, value)
+
+
+def test_a_latch_is_loaded_with_the_opposite_of_its_start_data(latch):
+    levels, stored = start_state(latch, ConstraintPoint("latch_hold", "fall", 0.0186, 0.0186))
+    assert (levels, stored) == ({"D": 1, "GATE": 1}, 1)
+    assert constraints.loading_state(latch, levels, stored) == ({"D": 0, "GATE": 0}, 0)
+
+
+def corner_times(waves, pin):
+    """A pin's corners as times in ps, rounded, and levels."""
+    values = run_lets([line for line in waves.lines() if line.strip().startswith("let")], 0.0)
+    return [(round((values[name.removeprefix("$&")] if name != "0" else 0.0) * 1e12, 3), level)
+            for name, level in waves.corners[pin]]
+
+
+def test_a_hold_is_loaded_by_a_clock_pulse_and_gets_its_old_data_2_ns_before_the_event(flop):
+    levels, stored = start_state(flop, ConstraintPoint("hold", "rise", 0.0186, 0.0186))
+    waves = constraints.loading_waves(flop, levels, stored, VDD)
+    assert corner_times(waves, "CLK") == [(0.0, 0), (184.5, 0), (215.5, 1), (584.5, 1), (615.5, 0)]
+    assert corner_times(waves, "D") == [(0.0, 1), (784.5, 1), (815.5, 0)]
+    assert corner_times(waves, "RESET_B") == [(0.0, 1)]
+    assert constraints.LOADED_END - constraints.LAST_CHANGE == pytest.approx(2e-9)
+
+
+def test_a_start_with_the_clock_active_keeps_the_clock_high_after_loading(flop):
+    levels, stored = start_state(flop, ConstraintPoint("pulse_low", "fall", 0.0186, 0.0186))
+    waves = constraints.loading_waves(flop, levels, stored, VDD)
+    assert [level for _, level in corner_times(waves, "CLK")] == [0, 0, 1]
+    assert [level for _, level in corner_times(waves, "D")] == [0, 0, 1]
+
+
+LOADED_NETS = ["Q", "Q_N", "net1"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("start 0\nn_q = 0.0\nn_q_n = 1.2\nn_net1 = 0.5\n", None),
+    ("start 0\nn_q = 0.0\nn_q_n = 1.2\n", "no value for n_net1"),
+    ("start 0\nn_q = 0.0\nn_q_n = nan\nn_net1 = 0.5\n", "not a"),
+    ("n_q = 0.0\n", "cannot read"),
+    ("start 0\nn_q = 0.6\nn_q_n = 1.2\nn_net1 = 0.5\n", "Q reads 0.6 V after loading"),
+    ("", "0 start blocks")])
+def test_a_loaded_start_is_read_only_when_its_outputs_show_the_stored_value(flop, text, message):
+    levels = {"CLK": 0, "D": 0, "RESET_B": 1}
+    if message is None:
+        assert constraints.read_loaded(text, flop, LOADED_NETS, levels, 0, VDD, "test") == \
+            {"Q": 0.0, "Q_N": 1.2, "net1": 0.5}
+        return
+    with pytest.raises(MeasureError, match=message):
+        constraints.read_loaded(text, flop, LOADED_NETS, levels, 0, VDD, "test")
+
+
+def test_a_loading_deck_in_ngspice_leaves_the_stored_value_after_its_last_change(kit, flop, flop_states, tmp_path):
+    point = ConstraintPoint("hold", "fall", 0.0186, 0.0186)
+    levels, stored = start_state(flop, point)
+    corner = kit.corner("typ")
+    text, nets = constraints.loaded_deck(kit, flop, corner, levels, stored, 0.001,
+                                         flop_states(*constraints.loading_state(flop, levels, stored)))
+    result = Pool(kit, tmp_path / "build", jobs=1, quiet=True).run([Deck("loading", text)])[0]
+    values = constraints.read_loaded(result, flop, nets, levels, stored, VDD, "loading")
+    assert values["Q"] == pytest.approx(0.0, abs=0.01) and values["Q_N"] == pytest.approx(VDD, abs=0.01)
+    assert set(values) == set(flop_states(levels, stored))

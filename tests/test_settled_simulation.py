@@ -8,8 +8,8 @@ from bidex.base.pool import Deck, Pool
 from bidex.timing.clocked import (ARC_START, ClockedArc, ClockedDecks, arc_end_state, arc_start_state,
                                   leakage_when, read_arc_runs, read_leakage, read_states, start_voltages, state_deck,
                                   static_deck, window_energy)
-from bidex.timing.constraints import (ConstraintPoint, constraint_deck, predicted_search, read_steps, search_result,
-                                      start_state, whole_bracket)
+from bidex.timing.constraints import (ConstraintPoint, constraint_deck, loaded_deck, loading_state, predicted_search,
+                                      read_loaded, read_steps, search_result, start_state, whole_bracket)
 from bidex.timing.sequential import sequential_cell
 
 # The plain decks below restate the rules of doc/sequential.md with numbers of their own, so that they share no
@@ -28,6 +28,8 @@ BRACKET = 5e-12
 PUSHOUT = 1.1
 SHARE = 0.1
 FLOP_PORTS = ("Q", "Q_N", "CLK", "D", "RESET_B")
+LOADED_EVENT = 3.8e-9
+LEAD = 3e-9
 
 
 def ramp(slew):
@@ -126,17 +128,17 @@ def flop_loading(plain, kind):
     return levels, "\n".join(lines) + "\n"
 
 
-def flop_event(plain, point, levels, offset):
+def flop_event(plain, point, levels, offset, event=EVENT):
     """Sources of one offset: the clock edge at a fixed time and the constrained edge the offset before it (setup,
     recovery) or after it (hold, removal), or a CLK pulse of that width."""
     constrained, related = ramp(point.constrained_slew), ramp(point.related_slew)
     edges = {pin: [] for pin in levels}
     if point.kind == "pulse_high":
-        first = EVENT + constrained / 2
+        first = event + constrained / 2
         edges["CLK"] = [(first, constrained, 1), (first + offset, constrained, 0)]
         return edges, first, first + offset + constrained / 2
     after = point.kind in ("hold", "removal")
-    clock = EVENT + max(related / 2, constrained / 2 - offset if after else constrained / 2 + offset)
+    clock = event + max(related / 2, constrained / 2 - offset if after else constrained / 2 + offset)
     moved = clock + offset if after else clock - offset
     pin, level = ("RESET_B", 1) if point.kind in ("recovery", "removal") else ("D", 1)
     edges["CLK"] = [(clock, related, 1)]
@@ -158,17 +160,24 @@ class PlainSearch:
         self.end = {"hold": 0, "removal": 0}.get(point.kind, 1)
         self.reference = None
 
+    def event(self, offset):
+        """Every source's start level and edges for one offset, the related edge's time, the last edge's end and
+        the time from which Q is watched."""
+        edges, related, last = flop_event(self.plain, self.point, self.levels, offset)
+        return self.levels, edges, related, last, 0.0
+
     def passes(self, offset):
         vdd = self.plain.vdd
-        edges, related, last = flop_event(self.plain, self.point, self.levels, offset)
+        levels, edges, related, last, watched = self.event(offset)
         sources = "\n".join(f"v{pin.lower()} {pin} 0 {pwl(vdd, level, edges[pin])}"
-                            for pin, level in self.levels.items()) + "\n"
+                            for pin, level in levels.items()) + "\n"
         stop = last + PAST
         direction = "rise" if self.end else "fall"
         measures = "\n".join([f".meas tran q_end find v(q) at={stop:.12g}",
-                              f".meas tran q_far {'max' if self.start == 0 else 'min'} v(q) from=0 to={stop:.12g}"])
+                              f".meas tran q_far {'max' if self.start == 0 else 'min'} v(q) from={watched:.12g} "
+                              f"to={stop:.12g}"])
         if self.end != self.start:
-            measures += f"\n.meas tran t_q when v(q)={vdd / 2:g} {direction}=1"
+            measures += f"\n.meas tran t_q when v(q)={vdd / 2:g} {direction}=1 td={watched:.12g}"
         values = self.plain.started(self.settled, sources, self.loads, stop, measures)
         if abs(values["q_end"] - self.end * vdd) > SHARE * vdd:
             return False
@@ -201,6 +210,35 @@ class PlainSearch:
             else:
                 low = middle
         return high
+
+
+class PlainLoadedSearch(PlainSearch):
+    """The same bisection from a flop loaded through its pins: Q is stored by a clock pulse after the long wait,
+    and the old data or the clear comes 3 ns before the clock edge, as in a synchronous design whose D changes
+    every few cycles."""
+
+    def __init__(self, kit, tmp_path, corner, point):
+        self.plain = Plain(kit, tmp_path, "sg13g2_dfrbp_1", corner)
+        self.point = point
+        vdd = self.plain.vdd
+        # Q = 1 stored from a clear through D and a clock pulse, with the clock low and D high at the end.
+        self.loading = {"CLK": 0, "D": 1, "RESET_B": 1}
+        sources = (f"vreset_b RESET_B 0 {pwl(vdd, 0, [(0.3e-9, LOADING_EDGE, 1)])}\n"
+                   f"vd D 0 {vdd:g}\n"
+                   f"vclk CLK 0 {pwl(vdd, 0, [(0.7e-9, LOADING_EDGE, 1), (1.1e-9, LOADING_EDGE, 0)])}\n")
+        self.loads = "cq Q 0 0.001p\ncqn Q_N 0 0.001p\n"
+        self.settled = self.plain.settle(sources, self.loads)
+        self.start = 1 if point.kind == "hold" else 0
+        self.end = 0
+        self.reference = None
+
+    def event(self, offset):
+        levels = {"CLK": 0, "D": 0, "RESET_B": 1} if self.point.kind == "hold" else {"CLK": 0, "D": 1, "RESET_B": 0}
+        edges, related, last = flop_event(self.plain, self.point, levels, offset, event=LOADED_EVENT)
+        pin = "D" if self.point.kind == "hold" else "RESET_B"
+        edges["CLK"] = [(0.3e-9, LOADING_EDGE, 1), (0.7e-9, LOADING_EDGE, 0)] + edges["CLK"]
+        edges[pin] = [(related - LEAD, LOADING_EDGE, 0)] + edges[pin]
+        return self.loading, edges, related, last, related - LEAD / 2
 
 
 def project_value(kit, tmp_path, corner, point, prediction):
@@ -242,6 +280,48 @@ def test_a_dfrbp_1_constraint_against_a_settled_plain_search(kit, tmp_path, corn
     assert value != pytest.approx(2 * project, abs=TOLERANCE)
     if point.kind != "pulse_high":
         assert value != pytest.approx(-project, abs=TOLERANCE)
+
+
+# Both starts of the project's search, and the written value, the greater of the two.
+def project_written(kit, tmp_path, corner, point, prediction):
+    cell = sequential_cell(kit, "sg13g2_dfrbp_1")
+    corner = kit.corner(corner)
+    pool = Pool(kit, tmp_path / "build", jobs=2, quiet=True)
+    states = start_voltages(kit, cell, corner, pool)
+    levels, stored = start_state(cell, point)
+    text, nets = loaded_deck(kit, cell, corner, levels, stored, cell.loads[0],
+                             states(*loading_state(cell, levels, stored)))
+    loaded = read_loaded(pool.run([Deck("loading", text)])[0], cell, nets, levels, stored, corner.vdd, "loading")
+    search = predicted_search(*whole_bracket(point), prediction)
+    decks, target = [], None
+    for voltages, start in ((states(levels, stored), False), (loaded, True)):
+        text, target = constraint_deck(kit, cell, corner, point, cell.loads[0], voltages, search, start)
+        decks.append(Deck(f"{point.kind}.{start}", text))
+    settled, loaded = (search_result(read_steps(result, point.kind), point.kind, target, corner.vdd, search,
+                                     point.kind) for result in pool.run(decks))
+    return max(settled, loaded), settled, loaded
+
+
+# The hold and removal points of the typical library where a table written from the settled start alone was
+# optimistic for a flop loaded through its pins: 1.6 and 1.09 times the allowance.
+LOADED_POINTS = [ConstraintPoint("hold", "rise", 0.0186, 0.0186), ConstraintPoint("removal", "rise", 0.118, 0.168)]
+PREDICTIONS = {"hold": -45e-12, "removal": -110e-12}
+
+
+@pytest.mark.parametrize("point", LOADED_POINTS, ids=[point.kind for point in LOADED_POINTS])
+def test_a_written_dfrbp_1_constraint_holds_for_the_flop_loaded_through_its_pins(kit, tmp_path, point):
+    written, settled, loaded = project_written(kit, tmp_path, "typ", point, PREDICTIONS[point.kind])
+    plain = PlainLoadedSearch(kit, tmp_path, "typ", point)
+    value = plain.value(loaded)
+    allowance = max(0.05 * abs(value), 2e-12)
+    print(f"\ntyp {point.label()}: written {written * 1e12:.3f} ps (settled start {settled * 1e12:.3f} ps, loaded "
+          f"start {loaded * 1e12:.3f} ps), plain search loaded through the pins {value * 1e12:.3f} ps in "
+          f"{plain.plain.runs} runs, allowance {allowance * 1e12:.2f} ps")
+    assert written == pytest.approx(value, abs=allowance)
+    # The project's loaded start makes its last change 2 ns before the event, and the plain deck 3 ns before
+    # the clock edge, which moved the hold by about 0.1 ps.
+    assert loaded == pytest.approx(value, abs=TOLERANCE)
+    assert loaded != pytest.approx(2 * value, abs=TOLERANCE) and loaded != pytest.approx(-value, abs=TOLERANCE)
 
 
 # ARCS

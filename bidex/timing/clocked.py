@@ -886,10 +886,13 @@ class ClockedPlan:
         arcs = [(arc.output, arc.timing_type, arc.edges, table) for label, arc, table, _ in self.written(self.tables())
                 if label not in omitted]
         checked = self.checks.entries()
+        governed = self.search.governed()
         added = sum(len(points) for entry in checked for points in entry["added"].values())
         runs = (f"{len(self.arcs)} arc decks over {len(self.slews)} slews and {len(self.loads)} loads in "
                 f"{self.arc_round} rounds, {len(self.states)} leakage states, {len(self.toggles)} hidden-edge decks and "
-                f"{len(self.search.values)} constraint values from {self.search.searched['index']} searches at "
+                f"{len(self.search.values)} constraint values, {len(governed)} of them from the loaded start "
+                f"(at most {max(governed.values(), default=0) * 1e3:.1f} ps above the settled one), from "
+                f"{self.search.searched['index']} searches at "
                 f"index points with {self.search.transients['index']} transients and "
                 f"{self.search.searched['check']} held-out or added searches with {self.search.transients['check']} "
                 f"transients, "

@@ -18,6 +18,12 @@ SETTLE = 1.5e-9
 SETTLE_FACTOR = 2.0
 SETTLE_FLOOR = 0.1e-9
 EVENT_START = 0.1e-9
+# A loaded start stores its value by a clock pulse and makes its last data or reset change 2 ns before the event,
+# at the times of the arc decks' loading.
+LOAD_PULSE = (0.2e-9, 0.6e-9)
+LAST_CHANGE = 0.8e-9
+LOADED_END = LAST_CHANGE + 2e-9
+STARTS = ("settled", "loaded")
 PAIR_MARGIN = 10e-12
 SUB_MARGIN = 10e-12
 SUB_DEEPEST = 6
@@ -501,6 +507,89 @@ def start_state(cell, point):
     raise BidexError(f"unknown constraint kind {point.kind!r}")
 
 
+def loading_state(cell, levels, stored):
+    """The input levels and stored value from which a start state is loaded: the clock inactive, a clear released,
+    and at D the value that the load pulse stores. That value is the start's stored value, or its data where the
+    start is cleared, or the opposite of a latch's start data, so that D or the clear moves to its start level at
+    the last change wherever the state allows."""
+    state = cell.state
+    loading = dict(levels)
+    loading[state.clock.pin] = state.clock.level(False)
+    cleared = state.clear is not None and levels[state.clear.pin] == state.clear.level(True)
+    if state.clear is not None:
+        loading[state.clear.pin] = state.clear.level(False)
+    data = int(levels[state.data.pin] == state.data.level(1))
+    if state.kind == "latch":
+        value = 1 - data
+    elif cleared:
+        value = data
+    else:
+        value = stored
+    loading[state.data.pin] = state.data.level(value)
+    return loading, value
+
+
+def loading_waves(cell, levels, stored, vdd):
+    """From the loading state, the clock pulse that stores its value, left high where the start holds the clock
+    active, and every other input moved to its start level at the last change."""
+    clock = cell.state.clock
+    loading, _ = loading_state(cell, levels, stored)
+    waves = Waveforms(vdd)
+    for pin in cell.inputs:
+        waves.start(pin, loading[pin])
+    waves.edge(clock.pin, repr(LOAD_PULSE[0]), ramp_time(LOAD_EDGE), clock.level(True))
+    if levels[clock.pin] == clock.level(False):
+        waves.edge(clock.pin, repr(LOAD_PULSE[1]), ramp_time(LOAD_EDGE), clock.level(False))
+    for pin in cell.inputs:
+        if pin != clock.pin and loading[pin] != levels[pin]:
+            waves.edge(pin, repr(LAST_CHANGE), ramp_time(LOAD_EDGE), levels[pin])
+    return waves
+
+
+def start_key(levels, stored):
+    return tuple(sorted(levels.items())), stored
+
+
+def loaded_deck(kit, cell, corner, levels, stored, load, voltages):
+    """The transient that loads a start state through the pins from the loading state's .nodeset, and prints every
+    net 2 ns after the last change. A loaded search starts from these voltages by .ic."""
+    head = whole_deck("constraint_start.sp")
+    waves = loading_waves(cell, levels, stored, corner.vdd)
+    nets = [net for net in voltages if net not in cell.inputs]
+    loading = loading_state(cell, levels, stored)
+    return head.substitute(
+        cell=cell.name, corner=corner.name, models=kit.models, section=corner.section, netlist=kit.spice,
+        temp=f"{corner.temp:g}", vdd=exact_number(corner.vdd),
+        sources="\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs),
+        ports=" ".join(cell.ports),
+        loads="\n".join(f"cload_{name.lower()} {name} 0 {exact_number(load)}p" for name in cell.outputs),
+        nodesets=".nodeset " + " ".join(f"v({node_name(cell, net)})={value:.6g}"
+                                        for net, value in voltages.items()),
+        waves="\n".join(line.strip() for line in waves.lines()), step=repr(TIME_STEP), stop=repr(LOADED_END),
+        lets="\n".join(f"let n_{net.lower()} = v({node_name(cell, net)})[length(v({node_name(cell, net)})) - 1]"
+                        for net in nets),
+        names=" ".join(f"n_{net.lower()}" for net in nets),
+        label=f"{start_label(cell, levels, stored)} from {start_label(cell, *loading)}"), nets
+
+
+def start_label(cell, levels, stored):
+    return " ".join(f"{pin}={levels[pin]}" for pin in cell.inputs) + f" {cell.state.variables[0]}={stored}"
+
+
+def read_loaded(text, cell, nets, levels, stored, vdd, where):
+    """A loaded start's net voltages, after checking that the outputs show the stored value."""
+    blocks = parse_blocks(text, "start", [f"n_{net.lower()}" for net in nets])
+    if len(blocks) != 1:
+        raise MeasureError(f"{where}: {len(blocks)} start blocks where one was written")
+    values = {net: blocks[0]["values"][f"n_{net.lower()}"] for net in nets}
+    for output in cell.outputs:
+        expected = vdd * cell.output_value(output, stored)
+        if abs(values[output] - expected) > tolerance(vdd):
+            raise MeasureError(f"{where}: {output} reads {values[output]:.4g} V after loading "
+                               f"{start_label(cell, levels, stored)}, so the pins did not load the state")
+    return values
+
+
 def placed(kind, t0, half_constrained, half_related):
     """The clock edge as early as both ramps allow, and the constrained edge the offset before or after it."""
     toward, away = ("-", "+") if kind.later else ("+", "-")
@@ -706,9 +795,9 @@ def constrained_pin(cell, point):
     return cell.state.clear.pin if cell.state.clear else ""
 
 
-def constraint_deck(kit, cell, corner, point, load, voltages, search=None):
+def constraint_deck(kit, cell, corner, point, load, voltages, search=None, loaded=False):
     """One point's deck: every step of its search in the control language's loop, from the start state that the
-    .nodeset of the voltages holds."""
+    .nodeset of the voltages holds, or from a loaded start whose voltages the .ic holds at the operating point."""
     head = whole_deck("constraint.sp")
     vdd = corner.vdd
     search = search or Search(*whole_bracket(point))
@@ -717,12 +806,13 @@ def constraint_deck(kit, cell, corner, point, load, voltages, search=None):
     kind = KINDS[point.kind]
     sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs)
     loads = "\n".join(f"cload_{name.lower()} {name} 0 {exact_number(load)}p" for name in cell.outputs)
-    nodesets = ".nodeset " + " ".join(f"v({node_name(cell, net)})={value:.6g}" for net, value in voltages.items())
+    nodesets = (".ic " if loaded else ".nodeset ") + " ".join(f"v({node_name(cell, net)})={value:.6g}"
+                                                             for net, value in voltages.items())
     pair = search.pair() if search.predicted is not None else (search.low, search.high)
     sub = search.sub or (search.low, search.high, 0)
     step = search.time_step
     text = head.substitute(
-        cell=cell.name, table=point.kind, edge=point.edge, constrained=constrained_pin(cell, point),
+        cell=cell.name, table=point.kind, edge=point.edge, start=STARTS[int(loaded)], constrained=constrained_pin(cell, point),
         constrained_slew=f"{point.constrained_slew:g}", related=cell.clock, related_slew=f"{point.related_slew:g}",
         corner=corner.name, models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
         vdd=exact_number(vdd), sources=sources, ports=" ".join(cell.ports), loads=loads, nodesets=nodesets,
@@ -785,13 +875,14 @@ def predicted(values, row, column):
 
 
 class ConstraintSearch:
-    """The points of a cell's constraint tables, each searched in a deck of its own from its settled start state.
-    The first point of each table runs the whole bracket, and then at half the step from the pair around its value
-    for the convergence check, before any other point of its table. A table whose check misses starts again at the
-    half step, at most STEP_HALVINGS times. Every other point waits
-    for the points behind it and starts from the pair around their prediction. Held-out and refined points come by
-    request with their own prediction, at their table's step. The start voltages come from the cell's loading
-    transients, so no deck is written before `voltages` is given."""
+    """The points of a cell's constraint tables, each searched from its settled start and from its loaded start in a
+    deck of its own, the written value being the more constraining of the two. The first point of each table and
+    start runs the whole bracket, and then at half the step from the pair around its value for the convergence
+    check, before any other point of its table and start. A table whose check misses starts again at the half step,
+    at most STEP_HALVINGS times. Every other point waits for the points behind it and starts from the pair around
+    their prediction. Held-out and refined points come by request with their own prediction, at their table's step.
+    The settled voltages come from the cell's loading transients and the loaded ones from a loading deck of each
+    start state, so no search deck is written before `voltages` is given."""
 
     def __init__(self, kit, cell, corner, points, axis, load):
         self.kit = kit
@@ -802,14 +893,16 @@ class ConstraintSearch:
         self.points = list(points)
         self.index = set(self.points)
         self.values = {}
+        self.found = {}
         self.first = {}
         self.extra = {}
         self.retries = []
         self.stopped = []
-        self.searches = {}
-        self.steps = {(point.kind, point.edge): TIME_STEP for point in self.points}
+        self.steps = {(point.kind, point.edge, start): TIME_STEP for point in self.points for start in STARTS}
         self.halved = []
         self.running = []
+        self.starting = []
+        self.loaded = {}
         self.voltages = None
         self.transients = {"index": 0, "check": 0}
         self.searched = {"index": 0, "check": 0}
@@ -817,57 +910,85 @@ class ConstraintSearch:
     @property
     def done(self):
         return all(point in self.values for point in self.points) and not self.running and not self.extra and \
-            not self.retries
+            not self.retries and not self.starting
 
-    def table_values(self, point):
+    def table_values(self, point, start):
         own = {}
-        for other, value in self.values.items():
-            if other in self.index and (other.kind, other.edge) == (point.kind, point.edge):
+        for (other, which), value in self.found.items():
+            if which == start and other in self.index and (other.kind, other.edge) == (point.kind, point.edge):
                 own[table_position(other, self.axis)] = value * 1e-9
         return own
+
+    def start_voltages(self, point, start):
+        levels, stored = start_state(self.cell, point)
+        if start == "settled":
+            return self.voltages(levels, stored)
+        return self.loaded.get(start_key(levels, stored))
 
     def decks(self):
         if self.voltages is None:
             raise BidexError(f"cell {self.cell.name}: no start voltages for the constraint decks")
         self.running = []
-        decks = [self.deck(point, replace(search, time_step=search.time_step * RETRY_SHARE), half, retry=True)
-                 for point, search, half in self.retries]
-        again = {point for point, _, _ in self.retries}
+        self.starting = []
+        decks = []
+        for point in self.points + list(self.extra):
+            levels, stored = start_state(self.cell, point)
+            key = start_key(levels, stored)
+            if key in self.loaded or key in [entry[0] for entry in self.starting]:
+                continue
+            text, nets = loaded_deck(self.kit, self.cell, self.corner, levels, stored, self.load,
+                                     self.voltages(*loading_state(self.cell, levels, stored)))
+            label = f"{self.cell.name}.{self.corner.name}.start.{'.'.join(f'{pin}{level}' for pin, level in key[0])}" \
+                    f".{stored}"
+            self.starting.append((key, nets, levels, stored))
+            decks.append(Deck(label, text))
+
+        decks += [self.deck(point, start, replace(search, time_step=search.time_step * RETRY_SHARE), half, retry=True)
+                  for point, start, search, half in self.retries]
+        again = {(point, start) for point, start, _, _ in self.retries}
         self.retries = []
         for point in self.points:
-            if point in self.values or point in again:
-                continue
-            row, column = table_position(point, self.axis)
-            known = self.table_values(point)
-            if not all(position in known for position in predecessors(row, column)):
-                continue
-            low, high = whole_bracket(point)
-            step = self.steps[(point.kind, point.edge)]
-            if (row, column) != (0, 0):
-                decks.append(self.deck(point, predicted_search(low, high, predicted(known, row, column), step), False))
-            elif point in self.first:
-                half = predicted_search(low, high, self.first[point] * 1e-9, step * CONVERGENCE_SHARE)
-                decks.append(self.deck(point, half, True))
-            else:
-                decks.append(self.deck(point, Search(low, high, time_step=step), False))
+            for start in STARTS:
+                if (point, start) in self.found or (point, start) in again or \
+                        self.start_voltages(point, start) is None:
+                    continue
+                row, column = table_position(point, self.axis)
+                known = self.table_values(point, start)
+                if not all(position in known for position in predecessors(row, column)):
+                    continue
+                low, high = whole_bracket(point)
+                step = self.steps[(point.kind, point.edge, start)]
+                if (row, column) != (0, 0):
+                    search = predicted_search(low, high, predicted(known, row, column), step)
+                    decks.append(self.deck(point, start, search, False))
+                elif (point, start) in self.first:
+                    half = predicted_search(low, high, self.first[(point, start)] * 1e-9, step * CONVERGENCE_SHARE)
+                    decks.append(self.deck(point, start, half, True))
+                else:
+                    decks.append(self.deck(point, start, Search(low, high, time_step=step), False))
         for point, value in self.extra.items():
-            if point in again:
-                continue
-            low, high = whole_bracket(point)
-            decks.append(self.deck(point, predicted_search(low, high, value, self.steps[(point.kind, point.edge)]),
-                                   False))
+            for start in STARTS:
+                if (point, start) in self.found or (point, start) in again or \
+                        self.start_voltages(point, start) is None:
+                    continue
+                low, high = whole_bracket(point)
+                step = self.steps[(point.kind, point.edge, start)]
+                decks.append(self.deck(point, start, predicted_search(low, high, value, step), False))
         return decks
 
-    def deck(self, point, search, half, retry=False):
-        voltages = self.voltages(*start_state(self.cell, point))
-        text, _ = constraint_deck(self.kit, self.cell, self.corner, point, self.load, voltages, search)
+    def deck(self, point, start, search, half, retry=False):
+        loaded = start == "loaded"
+        text, _ = constraint_deck(self.kit, self.cell, self.corner, point, self.load,
+                                  self.start_voltages(point, start), search, loaded)
         label = constraint_label(self.cell, self.corner, point, half)
-        step = self.steps[(point.kind, point.edge)]
+        step = self.steps[(point.kind, point.edge, start)]
         if step != TIME_STEP:
             label += f".step{step * 1e12:g}ps"
+        if loaded:
+            label += ".loaded"
         if retry:
             label += ".again"
-        self.running.append((point, search, half))
+        self.running.append((point, start, search, half))
         return Deck(label, text)
 
     def request(self, predictions):
@@ -879,18 +1000,26 @@ class ConstraintSearch:
 
     def read(self, texts):
         texts = list(texts)
-        if len(texts) != len(self.running):
-            raise MeasureError(f"cell {self.cell.name}: {len(texts)} constraint results where {len(self.running)} "
-                               f"decks ran")
-        halves = {}
-        for (point, search, half), text in zip(self.running, texts):
-            at = where(self.cell, point)
+        if len(texts) != len(self.starting) + len(self.running):
+            raise MeasureError(f"cell {self.cell.name}: {len(texts)} constraint results where "
+                               f"{len(self.starting) + len(self.running)} decks ran")
+        for (key, nets, levels, stored), text in zip(self.starting, texts):
+            at = f"cell {self.cell.name}, loaded start {start_label(self.cell, levels, stored)}"
             if isinstance(text, DeckError):
-                if TOO_SMALL not in str(text) or search.time_step != self.steps[(point.kind, point.edge)] * \
-                        (CONVERGENCE_SHARE if half else 1):
+                raise MeasureError(f"{at}: {text}") from text
+            self.loaded[key] = read_loaded(text, self.cell, nets, levels, stored, self.corner.vdd, at)
+        texts = texts[len(self.starting):]
+        self.starting = []
+
+        halves = {}
+        for (point, start, search, half), text in zip(self.running, texts):
+            at = f"{where(self.cell, point)}, {start} start"
+            step = self.steps[(point.kind, point.edge, start)]
+            if isinstance(text, DeckError):
+                if TOO_SMALL not in str(text) or search.time_step != step * (CONVERGENCE_SHARE if half else 1):
                     raise MeasureError(f"{at}: {text}") from text
-                self.retries.append((point, search, half))
-                self.stopped.append((point, search.time_step, str(text).splitlines()[1].strip()
+                self.retries.append((point, start, search, half))
+                self.stopped.append((point, start, search.time_step, str(text).splitlines()[1].strip()
                                      if len(str(text).splitlines()) > 1 else str(text)))
                 continue
             _, _, target = stimulus(self.cell, point, self.corner.vdd)
@@ -900,28 +1029,35 @@ class ConstraintSearch:
             self.transients[share] += len(steps)
             self.searched[share] += 1
             if half:
-                halves[point] = value
+                halves[(point, start)] = value
             elif point in self.index and table_position(point, self.axis) == (0, 0):
-                self.first[point] = value
-                self.searches[point] = search
+                self.first[(point, start)] = value
             else:
-                self.values[point] = value
-                self.searches[point] = search
-                self.extra.pop(point, None)
-        for point, half_value in halves.items():
-            table = (point.kind, point.edge)
+                self.found[(point, start)] = value
+        for (point, start), half_value in halves.items():
+            table = (point.kind, point.edge, start)
             step = self.steps[table]
-            value = self.first.pop(point)
+            value = self.first.pop((point, start))
             if converged_search(value, half_value):
-                self.values[point] = value
+                self.found[(point, start)] = value
                 continue
             if step < TIME_STEP / 2 ** (STEP_HALVINGS - 1):
                 check_convergence(self.cell, point, value, half_value, step)
             # The half-step value stands as the first value at the new step, and is checked at half of that.
-            self.halved.append((point, step, value, half_value))
-            self.first[point] = half_value
+            self.halved.append((point, start, step, value, half_value))
+            self.first[(point, start)] = half_value
             self.steps[table] = step * CONVERGENCE_SHARE
+        for point in {point for point, _ in self.found} - set(self.values):
+            if all((point, start) in self.found for start in STARTS):
+                self.values[point] = max(self.found[(point, start)] for start in STARTS)
+                self.extra.pop(point, None)
         self.running = []
+
+    def governed(self):
+        """The points whose written value comes from the loaded start, with how far it lies above the settled
+        one, in ns."""
+        return {point: self.found[(point, "loaded")] - self.found[(point, "settled")] for point in self.values
+                if self.found[(point, "loaded")] > self.found[(point, "settled")]}
 
 
 def converged_search(value, half_value):

@@ -45,7 +45,7 @@ ngspice stopped some sg13g2_dfrbp_1 runs with 'timestep too small' where a sourc
 
 ## Constraints
 
-Each constraint point is one deck, so the models load once per point. The deck starts from the settled state before the event and runs the steps of a root search in the control language's loop, to 0.1 ps.
+Each constraint point is searched from two starts, the settled state before the event and the state loaded through the pins a short time before it. Each start is one deck, so the models load once per point and start, and the deck runs the steps of a root search in the control language's loop, to 0.1 ps. The written value is the larger of the two, which is the more constraining for every kind.
 
 | table | constrained pin | related pin | rule | bracket |
 |---|---|---|---|---|
@@ -98,10 +98,25 @@ A latch's setup and recovery are timed from the constrained edge, because timed 
 
 ### Start state
 
-- Every deck starts in the state just before its event, with the old data already in place: every input at its start level from time zero and the stored value held by a `.nodeset`. The node voltages come from the loading transient of that state, the one the leakage runs use, and the operating point settles them.
-- No input moves before the event, whose first edge starts at 0.1 ns. The former decks loaded the state with a clock pulse at 0.2 ns and 0.6 ns and moved D to the old data at 0.8 ns, 0.2 ns before the event. At slow that left the old data about 215 ps before a fast clock edge, about the cell's own setup, and the hold search measured setup and hold together.
-- The watched output must start within 10 % of the swing of its starting rail at every step, or the read stops the cell, because the operating point did not hold the state that the `.nodeset` gave.
+Both starts hold the old data in place before the event, and no input moves in the 2 ns before it except the event's own edges, so that setup and hold stay apart.
+
+- The settled start holds every input at its start level from time zero, and a `.nodeset` holds the stored value. Its node voltages come from the loading transient of that state, the one the leakage runs use, and the operating point settles them fully.
+- The loaded start is the state as a synchronous design leaves it, whose data changed a few cycles before the edge. A loading deck starts from the operating point of the loading state below, stores its value with a clock pulse at 0.2 ns and 0.6 ns with 0.0186 ns edges, moves D or RESET_B to its start level at 0.8 ns, and runs 2 ns further. The search deck starts from the loading deck's end voltages by `.ic`, and its event starts at 0.1 ns as from the settled start. One loading deck serves every point with the same start state.
+- The watched output must start within 10 % of the swing of its starting rail at every step, or the read stops the cell, because the start did not hold the state. A loading deck whose outputs do not show the stored value stops the cell too.
 - The output is watched from the event's start at 0.1 ns.
+
+| kind | value stored by the load pulse | last change, 2 ns before the event |
+|---|---|---|
+| setup | the old data | none, the load pulse is the last input edge |
+| hold | the stored value, opposite to the old data | D to the old data |
+| recovery and removal | 1, from D | RESET_B asserted |
+| clock high pulse of a flip-flop | 0 | D to 1 |
+| clock low pulse | 0, with the clock left high | D to 1 |
+| RESET_B pulse, with CLK low or high | 1 | none |
+| latch setup and hold | the opposite of the old data, through the opening GATE, which stays open | D to the old data |
+| GATE high pulse | 0 | D to 1 |
+
+A node of the flip-flop settles over microseconds, so a constraint depends on how long the old data has been at D. The settled start alone was optimistic for the holds and removals. At typ the rising hold of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns is -45.810 ps from the settled start and -42.480 ps from the loaded one, and a plain deck that loads the flop through its pins with the old data 3 ns before the clock edge, waiting 20 us first, puts the boundary within 0.1 ps of the loaded one (section "Values against settled and loaded plain decks"). The loaded start also governs most setups, the clock pulses and the latch's holds, and the settled one most recoveries, RESET_B pulses and the latch's setups, by a few picoseconds either way. The run line of each cell model counts the values that came from the loaded start and gives the largest difference.
 
 ### Steps of a search
 
@@ -116,14 +131,16 @@ A search runs in this order:
 | root | the Illinois form of regula falsi on the reading, or the bracket's midpoint | a bracket 0.1 ps wide, at most 24 steps |
 
 - Each step reads a continuous margin, which is not negative where the step passes. Under the reach rule it is the smaller of the output's distance past 50 % toward its new rail at the pause time and 10 % of the swing less its distance from the target at the window's end. Under the hold rule it is 10 % of the swing less the output's largest excursion toward the other rail over the window, its end included.
-- The root step interpolates linearly between the readings at the bracket's ends and halves the reading kept at an end that has stayed for two steps, the Illinois form. It bisects instead where the interpolated offset lies within 1 % of an end, where the bracket has not halved in two steps, and while the bracket is wider than 25 ps. The last rule is ours. A reading far from the boundary is flat at both ends, so regula falsi gains nothing there, and under the first two rules alone the first points of recovery and removal of sg13g2_dfrbp_1 at typ took more than 24 root steps from the whole bracket. The bound lies a quarter above the pair's own width, because ngspice and Python can round that width apart by one bit.
+- The root step interpolates linearly between the readings at the bracket's ends and halves the reading kept at an end that has stayed for two steps, the Illinois form. It bisects instead where the bracket has not halved in two steps, as the plan has it, and in two cases of ours. While the bracket is wider than 25 ps it bisects, because a reading far from the boundary is flat at both ends and regula falsi gains nothing there; under the plan's rules alone the first points of recovery and removal of sg13g2_dfrbp_1 at typ took more than 24 root steps from the whole bracket. After a step whose reading lies within 1 % of the reading at the end it replaced, it bisects too, because such a flat reading marks a jump, as where a hold-rule output flips, and regula falsi then crawled toward the other end 0.05 ps a step (a held-out removal point of sg13g2_dfrbpq_2 at typ, 16 root steps without closing). The 25 ps lies a quarter above the pair's own width, because ngspice and Python can round that width apart by one bit.
+- The plan bisects where the interpolated offset lies within 1 % of an end. We move such a step to half the stop width, 0.05 ps, inside the end instead, because the interpolation is most often right there: the root then lies within the stop width of the end, and the step closes the bracket.
 - The search stops when the bracket is 0.1 ps wide, and the written value is its passing end, which has run to its end and must meet the whole rule. After 24 root steps the cell stops with its table, point and bracket.
 - A whole bracket whose ends agree stops the cell with its name, table and point. A pulse width that passes at its ramp time is written at the ramp time with no root search, because a narrower pulse never reaches the rail.
 - The anchor runs 1.5 ns past the later of the two edges. Every later step runs past the later edge for twice the anchor's time from its last input edge to the point where the output came within 10 % of the rail it moved to, at least 0.1 ns and never longer than the anchor.
 - A step of the reach rule pauses one time step past its pause time. If the output is not past 50 % then, the step fails there with that reading. Otherwise it resumes to its end. The breakpoint holds one condition, because with a time and a voltage condition together ngspice dropped the time term once an earlier run had passed that time.
 - A step of the hold rule runs to its end. With a breakpoint on the output's crossing of 50 % toward the other rail, ngspice paused the step after a stopped one at its first time point (removal of sg13g2_dfrbp_1 at typ, at half the step), so the hold rule has no early stop.
-- The largest time step is 4.925 ps. The first point of each table runs the whole bracket, then again at half the step from the pair around its value, and the two must agree within 0.5 ps. A table whose points disagree starts again at the half step, with the half-step value as its first value, at most three times, and then the cell stops with both values.
-- Every other point waits for the points behind it in its table and predicts its value from them, by bilinear extrapolation from the three points behind inside the table and linear extrapolation along an edge. Its sub-bracket is the deepest interval of the whole bracket's bisection, at most six halvings in, that holds the prediction with 10 ps on each side.
+- A deck that ngspice stops with a timestep too small runs once more with its step 1.5 % shorter, and a second stop stops the cell. It happened at a run's end after 19 runs of one deck, a held-out removal point of sg13g2_dfrbpq_2 at typ, while the same offset run alone passed. The cell model's run line counts the decks run again.
+- The largest time step is 4.925 ps. The first point of each table and start runs the whole bracket, then again at half the step from the pair around its value, and the two must agree within 0.5 ps. A table whose points disagree starts again at the half step, with the half-step value as its first value, at most three times, and then the cell stops with both values.
+- Every other point waits for the points behind it in its table, from the same start, and predicts its value from them, by bilinear extrapolation from the three points behind inside the table and linear extrapolation along an edge. Its sub-bracket is the deepest interval of the whole bracket's bisection, at most six halvings in, that holds the prediction with 10 ps on each side.
 - The safe end at +2 ns always runs first, because the reach rule measures its reference there (review item M2).
 - The deck prints every step with its reading. `bidex/timing/constraints.py` works each reading out again from the printed voltages, judges each verdict by its reading, replays the path from the readings and fails when any offset, phase, settling time or step count differs.
 
