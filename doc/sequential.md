@@ -158,47 +158,34 @@ Every constraint table is checked between its points, as the arcs are (`doc/timi
 
 The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "Held-out constraint points" with each table's held-out point count, worst error, its point and bound, the result, the checks run and the slews added to each axis. The comparison with the kit's tables uses the kit's index points alone, because added rows and columns have no kit value.
 
-`--held-out corners` checks only the four corner interval pairs of each table, and the first and last interval of a pulse width, on the grid as it is refined. CI uses it, with every index point. In a two-core run of `make library CELLS=cells_ci.txt HELD_OUT=corners` with the code of 1aebb6a, on a machine shared with the release run below, the constraint decks of sg13g2_dfrbp_1 were 332 with 1,197 s of ngspice, and every table passed. All held-out points take 674 decks and 2,253 s (below), so they would add about 530 s, 9 minutes, to CI on two cores. Refinement, not the held-out points themselves, is most of the cost, because the corner pairs already find the sharp bends at the smallest slews.
-
-| table of sg13g2_dfrbp_1 at typ | held-out points | worst error | at constrained, related slew (ns) | bound | checks | constrained slews added (ns) | related slews added (ns) |
-|---|---|---|---|---|---|---|---|
-| setup_rising rise | 24 | -2.44 ps (-4.10 %) | 0.14304, 1.07634 | 2.98 ps | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
-| setup_rising fall | 35 | -1.71 ps (+9.72 %) | 0.14304, 1.07634 | 2.00 ps | 4 | 0.26748, 0.88968 | 0.88968, 1.8852, 0.26748, 0.14304 |
-| hold_rising rise | 64 | -1.46 ps (-3.75 %) | 0.04971, 1.8852 | 2.00 ps | 8 | 0.26748, 0.88968, 1.8852, 0.14304, 0.08082 | 0.88968, 0.26748, 0.14304, 0.08082, 0.04971 |
-| hold_rising fall | 48 | -1.95 ps (-5.26 %) | 0.45414, 1.8852 | 2.00 ps | 4 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 0.14304 |
-| recovery_rising rise | 24 | -2.20 ps (-3.26 %) | 0.14304, 1.07634 | 3.37 ps | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
-| removal_rising rise | 20 | +2.44 ps (-4.24 %) | 0.14304, 1.07634 | 2.88 ps | 3 | 0.26748 | 0.88968, 0.26748 |
-| min_pulse_width, CLK high | 7 | +5.13 ps (+4.31 %) | 0.065265 | 5.95 ps | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
-| min_pulse_width, CLK low | 6 | +3.17 ps (+2.39 %) | 0.04971 | 6.63 ps | 4 | 0.26748, 0.14304, 0.08082 | none |
-| min_pulse_width, RESET_B low | 5 | +7.32 ps (+4.35 %) | 0.08082 | 8.42 ps | 3 | 0.26748, 0.14304 | none |
-
-These come from `bidex --jobs 6 library` of sg13g2_dfrbp_1 alone at typ with `--constraints whole`, at commit 38bfb09 with this change applied, run three times into one build folder as the count of checks rose from four to six and eight. The last run took every earlier deck from the cache. All tables pass. With four checks, hold_rising rise still missed by 5.62 ps (bound 2.10 ps) at 0.08082 ns and 0.14304 ns, and the CLK-high pulse width by 8.30 ps (bound 5.68 ps) at 0.04971 ns. Both bend sharply at the smallest slews. The pulse width is the ramp time from 0.08082 ns of slew upward, where the narrowest pulse passes, and the cell's own need below it.
-
-The three runs made 674 constraint decks with 2,253 s of ngspice in all. The release run of 55a41df took 541 s for the constraint decks of the same cell and corner, with the index points alone and before the RESET_B pulse was also searched with CLK high (Time per cell, below). The check therefore adds about 1,700 s of ngspice per flip-flop and corner.
+`--held-out corners` checks only the four corner interval pairs of each table, and the first and last interval of a pulse width, on the grid as it is refined. CI uses it, with every index point. In the CI run of a clean clone of 03cd7d3 on two cores, beside the release runs below, the constraint decks of sg13g2_dfrbp_1 were 394 from the settled start with 2,340 s of ngspice and 306 from the loaded start with 1,629 s, and every table passed.
 
 ### Held-out check of every sequential cell
 
-The runs `bidex --jobs 6 library` of the five sequential cells at typ, fast and slow, with `--constraints whole`, at commit 1aebb6a into one build folder that held the cache of the sg13g2_dfrbp_1 runs above, gave the following. The slow library and its report were then written again from that cache at 6fc43b1, with the change that gives a miss of a zero hold in ps, and no deck ran. The constraint sections of the three held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns are the ngspice time of the decks at the kit's index points, with the half-step runs, and of the held-out and added points.
+The runs of `bidex library` of the five sequential cells with `--constraints whole --held-out all` at the slow corner, on three workers into an empty build folder, gave the following. They ran from a copy of the sources of commit 03cd7d3 in which one line of `ConstraintSearch.decks` differed, a line that only matters for held-out points of a kind with no index point, beside other work on the machine. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
 
-| cell | corner | tables that pass | held-out points | lines added | most checks | worst table | worst error | bound | at (ns) | index decks (s) | check decks (s) |
+| cell | corner | tables that pass | held-out points | lines added | most checks | worst table | worst error | bound | at (ns) | values from the loaded start | largest loaded minus settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | typ | 9 of 9 | 233 | 44 | 8 | hold_rising (hold) fall | -1.95 ps | 2.00 ps | 0.45414, 1.8852 | 441 | 1,812 |
-| sg13g2_dfrbp_1 | fast | 9 of 9 | 240 | 45 | 5 | recovery_rising (recovery) rise | +4.15 ps | 4.35 ps | 0.08082, 0.08082 | 477 | 1,746 |
-| sg13g2_dfrbp_1 | slow | 7 of 9 | 456 | 57 | 8 | hold_rising (hold) rise | -13.67 ps | 2.00 ps | 0.034155, 0.034155 | 601 | 3,845 |
-| sg13g2_dfrbp_2 | typ | 9 of 9 | 209 | 40 | 7 | setup_rising (setup) fall | -1.71 ps | 2.00 ps | 0.14304, 1.07634 | 555 | 1,855 |
-| sg13g2_dfrbp_2 | fast | 9 of 9 | 233 | 48 | 6 | setup_rising (setup) fall | +3.17 ps | 3.66 ps | 0.08082, 0.08082 | 477 | 1,671 |
-| sg13g2_dfrbp_2 | slow | 7 of 9 | 487 | 58 | 8 | hold_rising (hold) rise | -6.84 ps | 2.00 ps | 0.0263775, 0.034155 | 546 | 4,265 |
-| sg13g2_dfrbpq_1 | typ | 9 of 9 | 213 | 42 | 8 | hold_rising (hold) fall | +1.95 ps | 2.00 ps | 0.39192, 1.07634 | 508 | 1,779 |
-| sg13g2_dfrbpq_1 | fast | 9 of 9 | 246 | 43 | 5 | recovery_rising (recovery) rise | +4.39 ps | 4.39 ps | 0.08082, 0.08082 | 436 | 1,723 |
-| sg13g2_dfrbpq_1 | slow | 7 of 9 | 337 | 47 | 8 | hold_rising (hold) fall | +28.56 ps | 23.34 ps | 2.1963, 0.034155 | 578 | 2,575 |
-| sg13g2_dfrbpq_2 | typ | 9 of 9 | 214 | 43 | 7 | hold_rising (hold) fall | -1.95 ps | 2.00 ps | 0.08082, 0.08082 | 497 | 1,591 |
-| sg13g2_dfrbpq_2 | fast | 9 of 9 | 239 | 42 | 5 | hold_rising (hold) rise | +1.71 ps | 2.00 ps | 0.08082, 0.39192 | 440 | 1,645 |
-| sg13g2_dfrbpq_2 | slow | 7 of 9 | 316 | 46 | 8 | hold_rising (hold) fall | +28.56 ps | 23.63 ps | 2.1963, 0.034155 | 511 | 2,575 |
-| sg13g2_dlhq_1 | typ | 5 of 5 | 150 | 27 | 5 | hold_falling (latch_hold) rise | +3.17 ps | 3.22 ps | 0.08082, 1.07634 | 143 | 554 |
-| sg13g2_dlhq_1 | fast | 5 of 5 | 199 | 29 | 6 | hold_falling (latch_hold) rise | -3.66 ps | 3.71 ps | 0.11193, 0.14304 | 153 | 758 |
-| sg13g2_dlhq_1 | slow | 5 of 5 | 150 | 25 | 5 | setup_falling (latch_setup) fall | -2.20 ps | 2.25 ps | 0.39192, 0.45414 | 161 | 674 |
+| sg13g2_dfrbp_1 | slow | 9 of 9 | 123 | 21 | 6 | removal_rising (removal) rise | -10.23 ps | 10.36 ps | 0.26748, 0.26748 | 281 of 357 | 33.4 ps |
+| sg13g2_dfrbp_2 | slow | 9 of 9 | 127 | 21 | 6 | removal_rising (removal) rise | -10.38 ps | 10.46 ps | 0.26748, 0.26748 | 293 of 367 | 32.7 ps |
+| sg13g2_dfrbpq_1 | slow | 9 of 9 | 129 | 22 | 6 | removal_rising (removal) rise | -9.88 ps | 10.21 ps | 0.26748, 0.26748 | 294 of 374 | 30.5 ps |
+| sg13g2_dfrbpq_2 | slow | 9 of 9 | 139 | 24 | 6 | min_pulse_width (pulse_high) rise | +9.14 ps | 9.33 ps | 0.11193 | 320 of 400 | 30.5 ps |
+| sg13g2_dlhq_1 | slow | 5 of 5 | 145 | 24 | 5 | hold_falling (latch_hold) fall | -2.10 ps | 2.19 ps | 0.08082, 0.39192 | 211 of 400 | 12.6 ps |
 
-At slow every flip-flop misses its hold tables after eight checks and is left out of the slow library, with its row in `signoff/pending`. Three of the misses lie at the smallest slews, where the hold is within a few picoseconds of zero and the added rows still do not bring the interpolation within 2 ps. The other is at 2.1963 ns of D slew and the smallest clock slew, 28.6 ps against a bound of 23.3 ps. The latch passes at every corner, and every table passes at typ and fast. The slow libraries of the former method held these four flip-flops, whose tables were not checked between their points.
+The ngspice time of the constraint decks by start, at the kit's index points with the half-step runs and at the held-out and added points, shows that a loaded start costs what a settled one does. The loading decks take seconds.
+
+| cell | corner | loading decks (s) | index, settled (s) | index, loaded (s) | check, settled (s) | check, loaded (s) |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | slow | 6 | 951 | 934 | 1,414 | 1,284 |
+| sg13g2_dfrbp_2 | slow | 8 | 843 | 830 | 1,424 | 1,264 |
+| sg13g2_dfrbpq_1 | slow | 4 | 780 | 807 | 1,272 | 1,166 |
+| sg13g2_dfrbpq_2 | slow | 4 | 691 | 746 | 1,443 | 1,323 |
+| sg13g2_dlhq_1 | slow | 1 | 311 | 326 | 1,279 | 1,252 |
+
+- Every table passes at slow, and the four flip-flops are in the slow library.
+- Most values come from the loaded start, which lies up to 33 ps above the settled start at slow where it governs.
+- At slow the rising hold of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns is -64.8 ps, where the settled start alone gives -71.9 ps and the kit -92.9 ps. The kit's holds lie on the settled side, and the loaded start moves the written holds further from them.
+- The typical and fast runs of the same cells were started the same way and were still refining when these figures were written, so their held-out figures are not given here. The row `claim:loaded_start_heldout` of `signoff/pending` stands for them.
 
 ## Power, capacitance and leakage
 
@@ -315,25 +302,35 @@ The constraint searches and arc runs above replace a method that ran 14 transien
 
 The former method was the wrong reference for these differences. Its runs began before the loaded state had settled, so its values carry that start error. The values are held instead to second simulations that neither method wrote.
 
-### Values against settled plain decks
+### Values against settled and loaded plain decks
 
 `tests/test_settled_simulation.py` writes plain decks of its own. Each loads its state by pulses in a first deck and waits there 20 us, with a step of a four-thousandth of the wait, until every node has settled. A second deck starts from the first deck's end voltages by `.ic` and runs the event with a 1 ps step. The constraint points are bisected to 0.1 ps inside 5 ps either side of the project's value, so a value further off fails at the bracket. The project's side of each constraint point is the search that the held-out check runs, from a pair around a prediction.
+
+The settled plain decks run the event right after the wait and are held to the project's settled start.
 
 | quantity | cell and corner | point | project | settled plain deck | bound |
 |---|---|---|---|---|---|
 | GATE to Q rise delay | sg13g2_dlhq_1, slow | 0.0186 ns, 0.001 pF | 220.686 ps | 220.686 ps | 0.5 % |
 | energy of the clear of Q, CLK=0 and D=0 | sg13g2_dfrbp_1, slow | 2.5074 ns, 0.3 pF | 0.016786 pJ | 0.016794 pJ | 2 % |
 | `hold_rising` rise | sg13g2_dfrbp_1, slow | 0.034155 ns, 0.034155 ns | -73.639 ps | -73.561 ps | 1 ps |
-| `setup_rising` rise | sg13g2_dfrbp_1, typ | 0.26748 ns, 1.8852 ns | 64.329 ps | 64.486 ps | 1 ps |
+| `setup_rising` rise | sg13g2_dfrbp_1, typ | 0.26748 ns, 1.8852 ns | 64.346 ps | 64.424 ps | 1 ps |
 | `hold_rising` rise | sg13g2_dfrbp_1, typ | 1.8852 ns, 0.26748 ns | -283.225 ps | -282.600 ps | 1 ps |
-| `recovery_rising` rise | sg13g2_dfrbp_1, typ | 0.88968 ns, 0.88968 ns | 244.489 ps | 244.567 ps | 1 ps |
-| `removal_rising` rise | sg13g2_dfrbp_1, typ | 1.8852 ns, 0.88968 ns | -367.764 ps | -367.764 ps | 1 ps |
-| `min_pulse_width`, CLK high | sg13g2_dfrbp_1, typ | 0.04971 ns | 113.130 ps | 112.973 ps | 1 ps |
+| `recovery_rising` rise | sg13g2_dfrbp_1, typ | 0.88968 ns, 0.88968 ns | 244.487 ps | 244.565 ps | 1 ps |
+| `removal_rising` rise | sg13g2_dfrbp_1, typ | 1.8852 ns, 0.88968 ns | -367.749 ps | -367.827 ps | 1 ps |
+| `min_pulse_width`, CLK high | sg13g2_dfrbp_1, typ | 0.04971 ns | 113.159 ps | 112.925 ps | 1 ps |
 
-These figures were printed by `pytest -s tests/test_settled_simulation.py` at commit COMMIT_SETTLED. The former method wrote the slow hold at that point as +2.11 ps and the latch's delay as 227.065 ps.
+The loaded plain decks store Q = 1 after the wait with a clock pulse at 0.3 ns and 0.7 ns, then move D to the old data, or assert RESET_B, 3 ns before the clock edge, and run the event. They are held to the project's loaded start within 1 ps, and the written value, the larger of the two starts, to the allowance of the held-out check, 5 % or 2 ps.
+
+| quantity | cell and corner | point | settled start | loaded start, written | loaded plain deck | allowance |
+|---|---|---|---|---|---|---|
+| `hold_rising` rise | sg13g2_dfrbp_1, typ | 0.0186 ns, 0.0186 ns | -45.810 ps | -42.480 ps | -42.480 ps | 2.12 ps |
+| `removal_rising` rise | sg13g2_dfrbp_1, typ | 0.118 ns, 0.168 ns | -105.923 ps | -103.811 ps | -103.811 ps | 5.19 ps |
+
+These figures were printed by `pytest -s tests/test_settled_simulation.py` at commit 03cd7d3. The plain bisection closes on the 0.08 ps grid of its 10 ps bracket, so an agreement of 0.00 ps means within 0.08 ps.
 
 - At 25 C a stack node of the flop was still 50 mV from its end after a 2 us wait, and the typical hold at (1.8852, 0.26748) ns lay 2 ps off. After 20 us, 200 us and 2 ms the plain search agreed within 0.5 ps, so the plain decks wait 20 us at every corner.
 - The typical hold at (1.8852, 0.26748) ns is the largest difference, 0.6 ps. The project's step of 4.925 ps accounts for 0.3 ps of it: the same search at 2.4625 ps, 1.23125 ps and 0.615625 ps gave -282.97, -282.93 and -282.91 ps.
+- Against the loaded plain deck, the settled start alone misses the hold at (0.0186, 0.0186) ns by 3.33 ps, past its allowance of 2.12 ps.
 
 ### Time per cell
 
