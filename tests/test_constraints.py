@@ -385,6 +385,15 @@ def ready(search, points):
         search.loaded[start_key(levels, stored)] = fake_states(levels, stored)
 
 
+def requested(kit, flop, point, prediction):
+    """A search of one requested point from both starts, ready to write its decks."""
+    search = ConstraintSearch(kit, flop, kit.corner("typ"), [], (), 0.001)
+    ready(search, [point])
+    search.steps.update({(point.kind, point.edge, start): constraints.TIME_STEP for start in STARTS})
+    search.request({point: prediction})
+    return search
+
+
 def test_the_searches_run_in_waves_from_the_first_point_of_each_table(kit, flop):
     axis, points = (0.0186, 0.51636, 1.263), [ConstraintPoint("setup", "rise", c, r) for c in (0.0186, 0.51636, 1.263)
                                              for r in (0.0186, 0.51636, 1.263)]
@@ -421,10 +430,7 @@ def test_the_searches_run_in_waves_from_the_first_point_of_each_table(kit, flop)
 @pytest.mark.parametrize("settled, loaded", [(0.12, 0.15), (0.15, 0.12)])
 def test_the_written_value_is_the_more_constraining_of_the_two_starts(kit, flop, monkeypatch, settled, loaded):
     point = ConstraintPoint("hold", "rise", 1.263, 0.26748)
-    search = ConstraintSearch(kit, flop, kit.corner("typ"), [], (), 0.001)
-    ready(search, [point])
-    search.steps.update({("hold", "rise", start): constraints.TIME_STEP for start in STARTS})
-    search.request({point: 0.1e-9})
+    search = requested(kit, flop, point, 0.1e-9)
     decks = search.decks()
     assert [deck.name.endswith(".loaded") for deck in decks] == [False, True]
     monkeypatch.setattr(constraints, "read_steps", lambda text, where: [])
@@ -438,10 +444,7 @@ def test_the_written_value_is_the_more_constraining_of_the_two_starts(kit, flop,
 
 def test_a_value_from_one_start_only_is_not_written(kit, flop, monkeypatch):
     point = ConstraintPoint("removal", "rise", 1.263, 0.26748)
-    search = ConstraintSearch(kit, flop, kit.corner("typ"), [], (), 0.001)
-    ready(search, [point])
-    search.steps.update({("removal", "rise", start): constraints.TIME_STEP for start in STARTS})
-    search.request({point: -0.3e-9})
+    search = requested(kit, flop, point, -0.3e-9)
     search.decks()
     monkeypatch.setattr(constraints, "read_steps", lambda text, where: [])
     monkeypatch.setattr(constraints, "search_result", lambda steps, kind, target, vdd, search, where: -0.3e-9)
@@ -666,10 +669,7 @@ def stopped_deck(name, reason="doAnalyses: TRAN:  Timestep too small; time = 3.0
 
 def test_a_deck_stopped_on_a_timestep_too_small_runs_once_more_with_a_shorter_step(kit, flop, monkeypatch):
     point = ConstraintPoint("removal", "rise", 1.263, 0.26748)
-    search = ConstraintSearch(kit, flop, kit.corner("typ"), [], (), 0.001)
-    ready(search, [point])
-    search.steps.update({("removal", "rise", start): constraints.TIME_STEP for start in STARTS})
-    search.request({point: -0.3e-9})
+    search = requested(kit, flop, point, -0.3e-9)
     decks = search.decks()
     search.read([stopped_deck(deck.name) for deck in decks])
     assert point not in search.values and len(search.stopped) == 2 and not search.done
@@ -682,10 +682,7 @@ def test_a_deck_stopped_on_a_timestep_too_small_runs_once_more_with_a_shorter_st
 
 def test_a_deck_stopped_for_another_reason_stops_the_cell(kit, flop):
     point = ConstraintPoint("removal", "rise", 1.263, 0.26748)
-    search = ConstraintSearch(kit, flop, kit.corner("typ"), [], (), 0.001)
-    ready(search, [point])
-    search.steps.update({("removal", "rise", start): constraints.TIME_STEP for start in STARTS})
-    search.request({point: -0.3e-9})
+    search = requested(kit, flop, point, -0.3e-9)
     decks = search.decks()
     with pytest.raises(MeasureError, match="singular matrix"):
         search.read([stopped_deck(decks[0].name), stopped_deck(decks[1].name, "doAnalyses: singular matrix")])
@@ -740,7 +737,7 @@ LOADED_NETS = ["Q", "Q_N", "net1"]
     ("start 0\nn_q = 0.0\nn_q_n = 1.2\n", "no value for n_net1"),
     ("start 0\nn_q = 0.0\nn_q_n = nan\nn_net1 = 0.5\n", "not a"),
     ("n_q = 0.0\n", "cannot read"),
-    ("start 0\nn_q = 0.6\nn_q_n = 1.2\nn_net1 = 0.5\n", "Q reads 0.6 V after loading"),
+    ("start 0\nn_q = 0.6\nn_q_n = 1.2\nn_net1 = 0.5\n", "Q reads 0.600 V in the state .* loaded through the pins"),
     ("", "0 start blocks")])
 def test_a_loaded_start_is_read_only_when_its_outputs_show_the_stored_value(flop, text, message):
     levels = {"CLK": 0, "D": 0, "RESET_B": 1}

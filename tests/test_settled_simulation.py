@@ -291,10 +291,10 @@ def project_written(kit, tmp_path, corner, point, prediction):
     levels, stored = start_state(cell, point)
     text, nets = loaded_deck(kit, cell, corner, levels, stored, cell.loads[0],
                              states(*loading_state(cell, levels, stored)))
-    loaded = read_loaded(pool.run([Deck("loading", text)])[0], cell, nets, levels, stored, corner.vdd, "loading")
+    loading = read_loaded(pool.run([Deck("loading", text)])[0], cell, nets, levels, stored, corner.vdd, "loading")
     search = predicted_search(*whole_bracket(point), prediction)
     decks, target = [], None
-    for voltages, start in ((states(levels, stored), False), (loaded, True)):
+    for voltages, start in ((states(levels, stored), False), (loading, True)):
         text, target = constraint_deck(kit, cell, corner, point, cell.loads[0], voltages, search, start)
         decks.append(Deck(f"{point.kind}.{start}", text))
     settled, loaded = (search_result(read_steps(result, point.kind), point.kind, target, corner.vdd, search,
@@ -318,8 +318,8 @@ def test_a_written_dfrbp_1_constraint_holds_for_the_flop_loaded_through_its_pins
           f"start {loaded * 1e12:.3f} ps), plain search loaded through the pins {value * 1e12:.3f} ps in "
           f"{plain.plain.runs} runs, allowance {allowance * 1e12:.2f} ps")
     assert written == pytest.approx(value, abs=allowance)
-    # The project's loaded start makes its last change 2 ns before the event, and the plain deck 3 ns before
-    # the clock edge, which moved the hold by about 0.1 ps.
+    # The project's loaded start makes its last change 2 ns before the event and the plain deck 3 ns before the
+    # clock edge, so the two are held to the settled decks' 1 ps and not to the 0.1 ps of either search.
     assert loaded == pytest.approx(value, abs=TOLERANCE)
     assert loaded != pytest.approx(2 * value, abs=TOLERANCE) and loaded != pytest.approx(-value, abs=TOLERANCE)
 

@@ -7,8 +7,8 @@ from bidex.base.decks import check_blocks, deck_template, exact_number, offset_s
 from bidex.base.errors import BidexError, DeckError, LibertyError, MeasureError
 from bidex.base.pool import Deck, run_each
 from bidex.timing.constraint_check import ConstraintChecks
-from bidex.timing.constraints import (HOLD_SHARE, LOAD_EDGE, ConstraintPoint, ConstraintSearch, Waveforms, node_name,
-                                      ramp_time)
+from bidex.timing.constraints import (HOLD_SHARE, LOAD_EDGE, ConstraintPoint, ConstraintSearch, Waveforms,
+                                      check_outputs, node_name, ramp_time)
 from bidex.timing.ecsm import CROSSING_NAMES, ROUNDS, dominance, internal_energy, slowest_record, slowest_run
 from bidex.timing.heldout import bilinear, compare, held_out_cells, midpoint, refined, within, worst
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, Run
@@ -535,14 +535,6 @@ def start_voltages(kit, cell, corner, pool):
     text, states, nets = state_deck(kit, cell, corner)
     result = pool.run([Deck(f"{cell.name}.{corner.name}.states", text)])[0]
     return state_lookup(cell, states, read_states(result, cell, states, nets, corner.vdd))
-
-
-def check_outputs(cell, values, stored, vdd, when):
-    for output in cell.outputs:
-        level = values[output]
-        if abs(level - vdd * cell.output_value(output, stored)) > 0.1 * vdd:
-            raise MeasureError(f"cell {cell.name}: {output} reads {level:.3f} V in the state {when}, "
-                               f"so the state was not reached")
 
 
 def static_deck(kit, cell, corner, states, voltages, nets):

@@ -559,12 +559,8 @@ def loaded_deck(kit, cell, corner, levels, stored, load, voltages):
     loading = loading_state(cell, levels, stored)
     return head.substitute(
         cell=cell.name, corner=corner.name, models=kit.models, section=corner.section, netlist=kit.spice,
-        temp=f"{corner.temp:g}", vdd=exact_number(corner.vdd),
-        sources="\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs),
-        ports=" ".join(cell.ports),
-        loads="\n".join(f"cload_{name.lower()} {name} 0 {exact_number(load)}p" for name in cell.outputs),
-        nodesets=".nodeset " + " ".join(f"v({node_name(cell, net)})={value:.6g}"
-                                        for net, value in voltages.items()),
+        temp=f"{corner.temp:g}", vdd=exact_number(corner.vdd), ports=" ".join(cell.ports),
+        **circuit_lines(cell, load, voltages, ".nodeset"),
         waves="\n".join(line.strip() for line in waves.lines()), step=repr(TIME_STEP), stop=repr(LOADED_END),
         lets="\n".join(f"let n_{net.lower()} = v({node_name(cell, net)})[length(v({node_name(cell, net)})) - 1]"
                         for net in nets),
@@ -572,8 +568,24 @@ def loaded_deck(kit, cell, corner, levels, stored, load, voltages):
         label=f"{start_label(cell, levels, stored)} from {start_label(cell, *loading)}"), nets
 
 
+def circuit_lines(cell, load, voltages, directive):
+    """The input sources that the control language alters, the output loads and the start voltages."""
+    return {"sources": "\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs),
+            "loads": "\n".join(f"cload_{name.lower()} {name} 0 {exact_number(load)}p" for name in cell.outputs),
+            "nodesets": f"{directive} " + " ".join(f"v({node_name(cell, net)})={value:.6g}"
+                                                   for net, value in voltages.items())}
+
+
 def start_label(cell, levels, stored):
     return " ".join(f"{pin}={levels[pin]}" for pin in cell.inputs) + f" {cell.state.variables[0]}={stored}"
+
+
+def check_outputs(cell, values, stored, vdd, when):
+    for output in cell.outputs:
+        level = values[output]
+        if abs(level - vdd * cell.output_value(output, stored)) > 0.1 * vdd:
+            raise MeasureError(f"cell {cell.name}: {output} reads {level:.3f} V in the state {when}, "
+                               f"so the state was not reached")
 
 
 def read_loaded(text, cell, nets, levels, stored, vdd, where):
@@ -582,11 +594,7 @@ def read_loaded(text, cell, nets, levels, stored, vdd, where):
     if len(blocks) != 1:
         raise MeasureError(f"{where}: {len(blocks)} start blocks where one was written")
     values = {net: blocks[0]["values"][f"n_{net.lower()}"] for net in nets}
-    for output in cell.outputs:
-        expected = vdd * cell.output_value(output, stored)
-        if abs(values[output] - expected) > tolerance(vdd):
-            raise MeasureError(f"{where}: {output} reads {values[output]:.4g} V after loading "
-                               f"{start_label(cell, levels, stored)}, so the pins did not load the state")
+    check_outputs(cell, values, stored, vdd, f"{start_label(cell, levels, stored)} loaded through the pins")
     return values
 
 
@@ -804,18 +812,16 @@ def constraint_deck(kit, cell, corner, point, load, voltages, search=None, loade
     waves, timing, target = stimulus(cell, point, vdd)
     output = watched_output(cell)
     kind = KINDS[point.kind]
-    sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs)
-    loads = "\n".join(f"cload_{name.lower()} {name} 0 {exact_number(load)}p" for name in cell.outputs)
-    nodesets = (".ic " if loaded else ".nodeset ") + " ".join(f"v({node_name(cell, net)})={value:.6g}"
-                                                             for net, value in voltages.items())
     pair = search.pair() if search.predicted is not None else (search.low, search.high)
     sub = search.sub or (search.low, search.high, 0)
     step = search.time_step
     text = head.substitute(
-        cell=cell.name, table=point.kind, edge=point.edge, start=STARTS[int(loaded)], constrained=constrained_pin(cell, point),
+        cell=cell.name, table=point.kind, edge=point.edge, start=STARTS[int(loaded)],
+        constrained=constrained_pin(cell, point),
         constrained_slew=f"{point.constrained_slew:g}", related=cell.clock, related_slew=f"{point.related_slew:g}",
         corner=corner.name, models=kit.models, section=corner.section, netlist=kit.spice, temp=f"{corner.temp:g}",
-        vdd=exact_number(vdd), sources=sources, ports=" ".join(cell.ports), loads=loads, nodesets=nodesets,
+        vdd=exact_number(vdd), ports=" ".join(cell.ports), **circuit_lines(cell, load, voltages,
+                                                                           ".ic" if loaded else ".nodeset"),
         full_low=repr(search.low), full_high=repr(search.high), pair=int(search.predicted is not None),
         pair_low=repr(pair[0]), pair_high=repr(pair[1]), sub=int(search.sub is not None), sub_low=repr(sub[0]),
         sub_high=repr(sub[1]), reach=int(kind.rule == "reach"), pulse=int(kind.pulse), settle=repr(SETTLE),
@@ -934,7 +940,7 @@ class ConstraintSearch:
         for point in self.points + list(self.extra):
             levels, stored = start_state(self.cell, point)
             key = start_key(levels, stored)
-            if key in self.loaded or key in [entry[0] for entry in self.starting]:
+            if key in self.loaded or key in {entry[0] for entry in self.starting}:
                 continue
             text, nets = loaded_deck(self.kit, self.cell, self.corner, levels, stored, self.load,
                                      self.voltages(*loading_state(self.cell, levels, stored)))
