@@ -162,7 +162,7 @@ The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "
 
 ### Held-out check of every sequential cell
 
-The runs of `bidex library` of the five sequential cells with `--constraints whole --held-out all` at the typical corner, started on two workers and resumed from its cache on four, and at the slow corner on three, each into an empty build folder, gave the following. They ran from a copy of the sources of commit 03cd7d3 in which one line of `ConstraintSearch.decks` differed, a line that only matters for held-out points of a kind with no index point, beside other work on the machine. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
+The runs of `bidex library` of the five sequential cells with `--constraints whole --held-out all` at the typical, fast and slow corners, each into an empty build folder, gave the following. The typical run started on two workers and was resumed from its cache on four, the fast run started on two and was resumed on eight, and the slow run used three. They ran from a copy of the sources of commit 03cd7d3 in which one line of `ConstraintSearch.decks` differed, a line that only matters for held-out points of a kind with no index point, beside other work on the machine. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
 
 | cell | corner | tables that pass | held-out points | lines added | most checks | worst table | worst error | bound | at (ns) | values from the loaded start | largest loaded minus settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -171,6 +171,11 @@ The runs of `bidex library` of the five sequential cells with `--constraints who
 | sg13g2_dfrbpq_1 | typ | 9 of 9 | 205 | 40 | 5 | setup_rising (setup) rise | -2.99 ps | 3.01 ps | 0.14304, 1.07634 | 467 of 581 | 17.4 ps |
 | sg13g2_dfrbpq_2 | typ | 9 of 9 | 199 | 39 | 5 | min_pulse_width (pulse_high) rise | +5.43 ps | 5.44 ps | 0.065265 | 450 of 564 | 16.8 ps |
 | sg13g2_dlhq_1 | typ | 5 of 5 | 139 | 24 | 5 | setup_falling (latch_setup) rise | -8.80 ps | 8.98 ps | 0.26748, 0.88968 | 206 of 375 | 10.6 ps |
+| sg13g2_dfrbp_1 | fast | 9 of 9 | 227 | 43 | 5 | min_pulse_width (pulse_high) rise | +20.74 ps | 22.29 ps | 0.26748 | 487 of 647 | 10.4 ps |
+| sg13g2_dfrbp_2 | fast | 9 of 9 | 220 | 46 | 6 | setup_rising (setup) fall | +1.85 ps | 2.10 ps | 0.20526, 1.8852 | 459 of 622 | 10.6 ps |
+| sg13g2_dfrbpq_1 | fast | 9 of 9 | 232 | 41 | 5 | hold_rising (hold) fall | -2.00 ps | 2.00 ps | 0.45414, 1.8852 | 502 of 653 | 9.3 ps |
+| sg13g2_dfrbpq_2 | fast | 9 of 9 | 238 | 42 | 5 | min_pulse_width (clear_pulse) fall | +22.09 ps | 22.29 ps | 0.26748 | 522 of 670 | 9.0 ps |
+| sg13g2_dlhq_1 | fast | 5 of 5 | 200 | 29 | 6 | hold_falling (latch_hold) rise | -3.32 ps | 3.76 ps | 0.11193, 0.14304 | 277 of 550 | 6.2 ps |
 | sg13g2_dfrbp_1 | slow | 9 of 9 | 123 | 21 | 6 | removal_rising (removal) rise | -10.23 ps | 10.36 ps | 0.26748, 0.26748 | 281 of 357 | 33.4 ps |
 | sg13g2_dfrbp_2 | slow | 9 of 9 | 127 | 21 | 6 | removal_rising (removal) rise | -10.38 ps | 10.46 ps | 0.26748, 0.26748 | 293 of 367 | 32.7 ps |
 | sg13g2_dfrbpq_1 | slow | 9 of 9 | 129 | 22 | 6 | removal_rising (removal) rise | -9.88 ps | 10.21 ps | 0.26748, 0.26748 | 294 of 374 | 30.5 ps |
@@ -186,17 +191,21 @@ The ngspice time of the constraint decks by start, at the kit's index points wit
 | sg13g2_dfrbpq_1 | typ | 4 | 789 | 723 | 2,296 | 2,126 |
 | sg13g2_dfrbpq_2 | typ | 6 | 726 | 719 | 2,187 | 2,067 |
 | sg13g2_dlhq_1 | typ | 3 | 296 | 290 | 1,043 | 1,035 |
+| sg13g2_dfrbp_1 | fast | 6 | 755 | 731 | 2,441 | 2,406 |
+| sg13g2_dfrbp_2 | fast | 4 | 754 | 733 | 2,394 | 2,363 |
+| sg13g2_dfrbpq_1 | fast | 6 | 760 | 705 | 2,289 | 2,247 |
+| sg13g2_dfrbpq_2 | fast | 5 | 689 | 681 | 2,707 | 2,660 |
+| sg13g2_dlhq_1 | fast | 2 | 281 | 276 | 1,467 | 1,449 |
 | sg13g2_dfrbp_1 | slow | 6 | 951 | 934 | 1,414 | 1,284 |
 | sg13g2_dfrbp_2 | slow | 8 | 843 | 830 | 1,424 | 1,264 |
 | sg13g2_dfrbpq_1 | slow | 4 | 780 | 807 | 1,272 | 1,166 |
 | sg13g2_dfrbpq_2 | slow | 4 | 691 | 746 | 1,443 | 1,323 |
 | sg13g2_dlhq_1 | slow | 1 | 311 | 326 | 1,279 | 1,252 |
 
-- Every table passes at typ and slow, and the four flip-flops are in the slow library.
-- Most values come from the loaded start, which lies up to 20 ps above the settled start at typ and 33 ps at slow where it governs.
+- Every table passes at every corner, and the four flip-flops are in the slow library.
+- Most values come from the loaded start, which lies up to 20 ps above the settled start at typ, 11 ps at fast and 33 ps at slow where it governs.
 - At typ the rising hold of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns is written as -42.5 ps, as the loaded plain deck gives (section "Values against settled and loaded plain decks"). The kit writes -56.2 ps there.
 - At slow the same hold is -64.8 ps, where the settled start alone gives -71.9 ps and the kit -92.9 ps. The kit's holds lie on the settled side, and the loaded start moves the written holds further from them.
-- The fast run of the same cells was started the same way and had not ended when these figures were written, so no fast figures are given here. The row `claim:loaded_start_fast` of `signoff/pending` stands for it.
 
 ## Power, capacitance and leakage
 
