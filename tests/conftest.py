@@ -43,3 +43,19 @@ def copied_kit(tmp_path):
         else:
             shutil.copy2(source / name, target)
     return root
+
+
+ONE_ARC_CELLS = ("sg13g2_inv_1", "sg13g2_buf_8")
+
+
+@pytest.fixture(scope="session")
+def one_arc_build(kit, tmp_path_factory):
+    """The typical library of two one-arc cells, written by bidex library, which the qa and path tests share."""
+    from bidex.cli import main
+
+    build = tmp_path_factory.mktemp("qa") / "build"
+    listed = build / "qa_cells.txt"
+    listed.parent.mkdir(parents=True)
+    listed.write_text("\n".join(ONE_ARC_CELLS) + "\n")
+    assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "library", str(listed)]) == 0
+    return build

@@ -159,6 +159,32 @@ def test_the_sample_chain_runs_in_ngspice(kit, tmp_path):
     assert all(0.1 < arrival < 1.0 for arrival in arrivals.values())
 
 
+# LIGHT STAGES
+
+# The receiver's output is left open and the port has no load, so the receiver's written pin capacitance is the
+# driver's whole load.
+LIGHT_SLEWS = (0.0186, 0.1)
+
+
+@pytest.mark.parametrize("slew", LIGHT_SLEWS)
+def test_an_inverter_into_one_inverter_times_within_the_path_bound(kit, one_arc_build, tmp_path, slew):
+    library = one_arc_build / "lib" / "typ" / "bidex_typ.lib"
+    timed = check_chain(kit, read_chain(ROOT / "tests" / "cases" / "inverter_into_inverter.v"))
+    assert [stage.instance for stage in timed.stages] == ["driver"]
+    sta = run_sta(timed, library, tmp_path, slew, 0.0)
+
+    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
+    deck = Deck("inverter_into_inverter.typ.chain", chain_deck(kit, timed, kit.corner("typ"), slew, 0.0),
+                check_blocks("run", ["t_in", "t_out"], 2))
+    spice = spice_arrivals(pool.run([deck])[0])
+
+    results = [PathResult(timed.name, edge, timed.output_edge(edge), sta[edge], spice[edge]) for edge in EDGES]
+    for result in results:
+        print(f"{result.chain} {slew:g} ns {result.input_edge}: OpenSTA {result.sta_ns:.4f} ns, ngspice "
+              f"{result.spice_ns:.4f} ns, {result.error_pct:+.2f} %")
+    assert all(result.passed for result in results), [f"{result.error_pct:+.2f} %" for result in results]
+
+
 # OPENSTA OUTPUT
 
 GOOD = """Startpoint: in (input port)

@@ -18,6 +18,7 @@ from bidex.cellaware.udfm import UdfmTest, read_udfm, resimulate, resistance_nam
 from bidex.cli import main, resistance_list
 from bidex.qa import check_models
 from bidex.timing.sequential import is_sequential
+from tests.conftest import ONE_ARC_CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 # The matrix over sequences is not built, so the sequential cells of cells.txt are left out here.
@@ -26,21 +27,15 @@ SECTIONS = ("## Cell-aware targets", "## Two-cycle targets", "## Delay defects",
             "## Switch-level claim", "## Classes across corners")
 
 
-QA_CELLS = ("sg13g2_inv_1", "sg13g2_buf_8")
-
-
 @pytest.fixture(scope="session")
-def qa_build(kit, tmp_path_factory):
-    """Matrices and UDFM files of every cell, and the whole of bidex qa on two one-arc cells."""
-    build = tmp_path_factory.mktemp("qa") / "build"
+def qa_build(kit, one_arc_build):
+    """Matrices and UDFM files of every cell, and the whole of bidex qa on the two one-arc cells."""
+    build = one_arc_build
     pool = Pool(kit, build, jobs=os.cpu_count() or 1, quiet=True)
     for name in CELLS:
         cell = kit.cell(name)
         write_matrix(cell, matrix_for(kit, cell, (1e3, 1e4), "spice", pool), build)
-    listed = build / "qa_cells.txt"
-    listed.write_text("\n".join(QA_CELLS) + "\n")
-    assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "library", str(listed)]) == 0
-    assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "qa", str(listed)]) == 0
+    assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "qa", str(build / "qa_cells.txt")]) == 0
     return build
 
 
@@ -92,7 +87,7 @@ def test_merged_rows_and_classes_agree_with_a_second_count(qa_build, name):
                                      matrix.pair_counts(resistance)), name
 
 
-@pytest.mark.parametrize("name", QA_CELLS)
+@pytest.mark.parametrize("name", ONE_ARC_CELLS)
 def test_every_findings_file_has_every_section_and_its_udfm_file(qa_build, name):
     text = (qa_build / "qa" / "typ" / f"{name}.md").read_text()
     positions = [text.index(section) for section in SECTIONS]
@@ -114,7 +109,7 @@ def test_qa_without_the_cell_models_fails_before_any_run(tmp_path, capsys):
 
 def test_the_summary_names_every_cell_at_both_resistances(qa_build):
     text = (qa_build / "qa" / "typ" / "summary.md").read_text()
-    for name in QA_CELLS:
+    for name in ONE_ARC_CELLS:
         assert len(re.findall(rf"^\| {name} \| (1|10) kOhm \|", text, re.MULTILINE)) == 2
     assert "Delay margin: 10 %." in text and text.startswith("# Findings summary at typ\n\nWritten by `bidex qa ")
 
