@@ -27,8 +27,8 @@ def synthetic_model():
                     table.runs[(i, j, edge)] = Run(edge, slew, load, times, 0.001 * (i + j + 1), 0.0036, 0.0032, 1.2, when)
         tables.append(table)
     return CellModel("sg13g2_nand2_1", "typ", 1.2, 25.0, 7.2576, "Y", ["A", "B"], "!(A*B)", SLEWS, LOADS, tables,
-                     {"00": 47.18, "01": 64.94, "10": 38.31, "11": 159.06}, {"A": (0.00375, 0.00374), "B": (0.0037, 0.0036)},
-                     {"A": (0.0031, 0.0030), "B": (0.0029, 0.0028)}, [], "a synthetic model", {"pass": True, "arcs": []})
+                     {"00": 47.18, "01": 64.94, "10": 38.31, "11": 159.06}, {"A": (0.0026, 0.0025), "B": (0.0027, 0.0026)},
+                     {"A": (0.00375, 0.00374), "B": (0.0037, 0.0036)}, {"A": (0.0031, 0.0030), "B": (0.0029, 0.0028)}, [], "a synthetic model", {"pass": True, "arcs": []})
 
 
 def written_library(kit, tmp_path):
@@ -77,8 +77,8 @@ def test_power_leakage_and_capacitance(kit, tmp_path):
     assert leaks == {"!A&!B": 47.18, "!A&B": 64.94, "A&!B": 38.31, "A&B": 159.06}
     assert float(cell["cell_leakage_power"]) == pytest.approx(sum(leaks.values()) / 4, rel=1e-5)
     pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
-    assert float(pins["A"]["rise_capacitance"]) == pytest.approx(0.00375)
-    assert float(pins["A"]["fall_capacitance"]) == pytest.approx(0.00374)
+    assert float(pins["A"]["rise_capacitance"]) == pytest.approx(0.0026)
+    assert float(pins["A"]["fall_capacitance"]) == pytest.approx(0.0025)
     power = pins["Y"].get_groups("internal_power")[0]
     assert power.get_groups("rise_power")[0].get_array("values")[1][2] == pytest.approx(0.004)
 
@@ -135,8 +135,8 @@ def non_unate_model():
     toggle = {"pin": "B", "when": "A", "nets": ["net1"], "slews": list(SLEWS), "rise": [0.0031, 0.0042],
               "fall": [0.0033, 0.0047], "excursion": 0.004}
     return CellModel("sg13g2_xnor2_1", "typ", 1.2, 25.0, 10.89, "Y", ["A", "B"], "!(A^B)", SLEWS, LOADS, tables,
-                     {"00": 1.0, "01": 2.0, "10": 3.0, "11": 4.0}, {"A": (0.0058, 0.0057), "B": (0.005, 0.005)},
-                     {"A": (0.005, 0.005), "B": (0.0045, 0.0045)}, [toggle], "a synthetic model", {"pass": True})
+                     {"00": 1.0, "01": 2.0, "10": 3.0, "11": 4.0}, {"A": (0.0052, 0.0051), "B": (0.0046, 0.0046)},
+                     {"A": (0.0058, 0.0057), "B": (0.005, 0.005)}, {"A": (0.005, 0.005), "B": (0.0045, 0.0045)}, [toggle], "a synthetic model", {"pass": True})
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2, 3), (1, 0, 3, 2)])

@@ -12,6 +12,7 @@ from bidex.timing.ecsm import CROSSING_NAMES, ROUNDS, CellPlan
 from bidex.timing.heldout import midpoint
 from bidex.timing.library import cell_left_out, cell_misses
 from bidex.timing.model import FRACTIONS
+from bidex.timing.pinload import ladder_names
 
 VDD = 1.2
 RECEIVER_INPUT = 0.00375
@@ -93,7 +94,7 @@ class SurfacePool:
         self.batches.append({deck.name: deck_blocks(deck.text) for deck in decks})
         writers = {"probe": self.arc_values, "sweep": self.arc_values, "convergence": self.arc_values,
                    "step": self.arc_values, "leakage": self.leakage_values, "receiver": self.receiver_values,
-                   "playback": self.playback_values}
+                   "playback": self.playback_values, "pin_load": self.pin_load_values}
         results = []
         for deck in decks:
             cell, _, kind = deck.name.split(".")[:3]
@@ -129,6 +130,12 @@ class SurfacePool:
                       q_ground=(charge if edge == "fall" else 0.0) + 1e-15,
                       q_input=4.5e-15 if edge == "rise" else -4.5e-15, q_input_ramp=3.4e-15,
                       i_supply_start=-4e-11, i_ground_start=4e-11, v_output_start=start, v_output_end=end)
+        return values
+
+    def pin_load_values(self, cell, block):
+        # The pin loads the driver as 2.5 fF does on a ladder of 3 ps a fF.
+        values = {"t_drive": 1e-10, "t_pin": 1e-10 + 27.5e-12}
+        values.update({name: 1e-10 + (20 + 3 * k) * 1e-12 for k, name in enumerate(ladder_names())})
         return values
 
     def leakage_values(self, cell, block):

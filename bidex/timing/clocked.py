@@ -12,6 +12,9 @@ from bidex.timing.constraints import (HOLD_SHARE, LOAD_EDGE, ConstraintPoint, Co
 from bidex.timing.ecsm import CROSSING_NAMES, ROUNDS, dominance, internal_energy, slowest_record, slowest_run
 from bidex.timing.heldout import bilinear, compare, held_out_cells, midpoint, refined, within, worst
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, Run
+from bidex.timing.pinload import (DRIVE_SETTLE, drive_slews, inverted, pin_capacitance, pin_load_block, pin_load_deck,
+                                  read_pin_load)
+from bidex.timing.pinload import run_names as pin_load_names
 
 EVENT_START = 1.5e-9
 SETTLE_PER_PF = 12e-9
@@ -379,6 +382,23 @@ class ClockedDecks:
                                    {arc.output: f"cload_{arc.output.lower()}"}, nodesets))
         return text.substitute(runs="\n".join(blocks))
 
+    def pin_load_deck(self, toggle, slews, load):
+        """A hidden toggle's state, with the toggled pin driven through the kit inverter."""
+        vdd = self.corner.vdd
+        sources = "\n".join(f"v{pin.lower()} {'driver_in' if pin == toggle.pin else pin} 0 pwl(0 0 1 0)"
+                            for pin in self.cell.inputs)
+        loads = "\n".join(f"cload_{output.lower()} {output} 0 {exact_number(load)}p" for output in self.cell.outputs)
+        runs = []
+        for index, (slew, edge) in enumerate(itertools.product(slews, EDGES)):
+            waves = inverted(hidden_event(self.cell, toggle, edge, slew, load, vdd), toggle.pin)
+            start = event_start(load)
+            runs.append(pin_load_block(self.corner, index, toggle.pin, edge,
+                                       "\n".join(line.strip() for line in waves.lines()),
+                                       offset_step(slew * 1e-9, self.corner),
+                                       start + ramp_time(slew * 1e-9) + DRIVE_SETTLE, start))
+        return pin_load_deck(self.kit, self.corner, self.cell, toggle.pin, f"when {toggle.when(self.cell)}", sources,
+                             loads, runs)
+
     def hidden_deck(self, toggle, slews, load):
         elements = {output: f"cload_{output.lower()}" for output in self.cell.outputs}
         watched = next(iter(self.cell.outputs))
@@ -630,6 +650,7 @@ class ClockedModel:
     constraints: list
     leakage: dict
     capacitance: dict
+    charge_capacitance: dict
     ramp_capacitance: dict
     input_power: list
     heldout: dict = field(default_factory=dict)
@@ -644,8 +665,8 @@ class ClockedModel:
                          for output, kind, edges, table in self.arcs],
                 "constraint_slews": list(self.constraint_slews), "constraints": self.constraints,
                 "leakage": self.leakage, "capacitance": self.capacitance,
-                "ramp_capacitance": self.ramp_capacitance, "input_power": self.input_power,
-                "heldout": self.heldout, "runs": self.runs, "written_by": self.written_by}
+                "charge_capacitance": self.charge_capacitance, "ramp_capacitance": self.ramp_capacitance,
+                "input_power": self.input_power, "heldout": self.heldout, "runs": self.runs, "written_by": self.written_by}
 
     @classmethod
     def from_json(cls, data):
@@ -655,6 +676,7 @@ class ClockedModel:
                    data["outputs"], data["state"], tuple(data["slews"]), tuple(data["loads"]), arcs,
                    tuple(data["constraint_slews"]), data["constraints"], data["leakage"],
                    {pin: tuple(value) for pin, value in data["capacitance"].items()},
+                   {pin: tuple(value) for pin, value in data["charge_capacitance"].items()},
                    {pin: tuple(value) for pin, value in data["ramp_capacitance"].items()}, data["input_power"],
                    data.get("heldout", {}), data.get("runs", ""), data.get("written_by", {}))
 
@@ -732,6 +754,10 @@ class ClockedPlan:
                            self.decks.hidden_deck(toggle, self.cell.grid.slews, self.loads[0]),
                            check_blocks("run", run_names(timed=False), 2 * len(self.cell.grid.slews)))
                       for toggle in self.toggles]
+            slews = drive_slews(self.cell)
+            decks += [Deck(self.name("pin_load", toggle.label()), self.decks.pin_load_deck(toggle, slews, self.loads[0]),
+                           check_blocks("run", pin_load_names(), len(EDGES) * len(slews)))
+                      for toggle in self.toggles]
         # Constraint decks start from the same states, so they wait for round 0 as well.
         self.searching = [] if self.search.done or self.search.voltages is None else self.search.decks()
         if not self.search.done and self.search.voltages is not None and not self.searching:
@@ -755,6 +781,8 @@ class ClockedPlan:
             self.start_voltages = state_lookup(self.cell, self.states, self.voltages)
             self.search.voltages = self.start_voltages
             self.hidden_texts = [next(results) for _ in self.toggles]
+            self.pin_loads = [read_pin_load(next(results), f"cell {self.cell.name} pin load {toggle.label()}",
+                                            drive_slews(self.cell)) for toggle in self.toggles]
         if self.searching:
             self.search.read([next(results) for _ in self.searching])
             self.checks.advance(self.search)
@@ -867,12 +895,14 @@ class ClockedPlan:
                          for edge in EDGES}
             self.input_power.append(read_hidden(text, self.cell, toggle, self.cell.grid.slews, self.loads[0], vdd,
                                                 end_power))
-        capacitance, ramp_capacitance = {}, {}
+        capacitance, charge_capacitance, ramp_capacitance = {}, {}, {}
         for pin in self.cell.inputs:
             own = [entry for entry in self.input_power if entry["pin"] == pin]
             if not own:
                 raise BidexError(f"cell {self.cell.name}: no hidden edge of {pin} gives its capacitance")
-            for figures, key in ((capacitance, "capacitance"), (ramp_capacitance, "ramp_capacitance")):
+            capacitance[pin] = pin_capacitance([load for load, toggle in zip(self.pin_loads, self.toggles)
+                                                if toggle.pin == pin])
+            for figures, key in ((charge_capacitance, "capacitance"), (ramp_capacitance, "ramp_capacitance")):
                 figures[pin] = tuple(statistics.median(entry[key][k] for entry in own) for k in range(len(EDGES)))
         omitted = [entry["arc"] for entry in self.heldout if not entry["pass"] and not entry["conditional"]]
         arcs = [(arc.output, arc.timing_type, arc.edges, table) for label, arc, table, _ in self.written(self.tables())
@@ -881,7 +911,8 @@ class ClockedPlan:
         governed = self.search.governed()
         added = sum(len(points) for entry in checked for points in entry["added"].values())
         runs = (f"{len(self.arcs)} arc decks over {len(self.slews)} slews and {len(self.loads)} loads in "
-                f"{self.arc_round} rounds, {len(self.states)} leakage states, {len(self.toggles)} hidden-edge decks and "
+                f"{self.arc_round} rounds, {len(self.states)} leakage states, {len(self.toggles)} hidden-edge decks, "
+                f"{len(self.toggles)} pin-load decks and "
                 f"{len(self.search.values)} constraint values, {len(governed)} of them from the loaded start "
                 f"(at most {max(governed.values(), default=0) * 1e3:.1f} ps above the settled one), from "
                 f"{self.search.searched['index']} searches at "
@@ -898,7 +929,7 @@ class ClockedPlan:
         return ClockedModel(self.cell.name, self.corner.name, vdd, self.corner.temp, self.cell.area,
                             list(self.cell.inputs), dict(self.cell.outputs), state_json(self.cell), tuple(self.slews),
                             tuple(self.loads), arcs, tuple(self.axis), self.constraints, self.leakage, capacitance,
-                            ramp_capacitance, self.input_power, heldout, runs)
+                            charge_capacitance, ramp_capacitance, self.input_power, heldout, runs)
 
 
 def characterise_clocked(kit, cells, corner, pool, whole=True, held_out="all"):

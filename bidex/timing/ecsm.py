@@ -12,6 +12,8 @@ from bidex.base.pool import Deck
 from bidex.timing.arcs import NEGATIVE, NON_UNATE, POSITIVE, hidden_toggles, pin_arcs
 from bidex.timing.heldout import bilinear, compare, held_out_cells, midpoint, refined, within, worst
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
+from bidex.timing.pinload import arc_pin_load_deck, drive_slews, pin_capacitance, read_pin_load
+from bidex.timing.pinload import run_names as pin_load_names
 
 CONVERGENCE_BOUND = 0.005
 CONVERGENCE_REFINEMENT = 10
@@ -403,6 +405,11 @@ class CellPlan:
                 text = input_power_deck(self.kit, self.cell, self.corner, toggle, self.slews, self.loads[0])
                 decks.append(Deck(self.name("input_power", toggle.label()), text,
                                   check_blocks("run", input_power_names(), 2 * len(self.slews))))
+            slews = drive_slews(self.cell)
+            for arc in self.arcs:
+                text = arc_pin_load_deck(self.kit, self.cell, self.corner, arc, slews, self.loads[0])
+                decks.append(Deck(self.name("pin_load", arc.label()), text,
+                                  check_blocks("run", pin_load_names(), len(EDGES) * len(slews))))
         return decks
 
     def read_round(self, results):
@@ -416,6 +423,8 @@ class CellPlan:
             check_convergence(self.runs[0], read_runs(next(results), self.arcs[0], self.extremes, vdd), self.arcs[0])
             self.input_power = [read_input_power(next(results), self.cell, toggle, self.slews, self.loads[0], vdd)
                                 for toggle in self.toggles]
+            self.pin_loads = [read_pin_load(next(results), f"cell {self.cell.name} pin load {arc.label()}",
+                                            drive_slews(self.cell)) for arc in self.arcs]
 
         misses = self.check_held_out()
         self.round += 1
@@ -499,25 +508,28 @@ class CellPlan:
             else:
                 written.append(slowest_record([table for table, _ in own], pin, sense))
 
-        capacitance, ramp_capacitance = {}, {}
+        capacitance, charge_capacitance, ramp_capacitance = {}, {}, {}
         for pin in self.cell.inputs:
+            capacitance[pin] = pin_capacitance([load for load, arc in zip(self.pin_loads, self.arcs) if arc.pin == pin])
             charges = {(window, edge): [] for window in ("run", "ramp") for edge in EDGES}
             for table, arc in zip(tables, self.arcs):
                 if arc.pin == pin:
                     for (i, j, edge), run in table.runs.items():
                         charges[("run", arc.input_edge(edge))].append(run.input_charge / vdd)
                         charges[("ramp", arc.input_edge(edge))].append(run.ramp_charge / vdd)
-            capacitance[pin] = tuple(statistics.median(charges[("run", edge)]) for edge in EDGES)
+            charge_capacitance[pin] = tuple(statistics.median(charges[("run", edge)]) for edge in EDGES)
             ramp_capacitance[pin] = tuple(statistics.median(charges[("ramp", edge)]) for edge in EDGES)
 
         cell = self.cell
         runs = (f"{len(self.arcs)} arc decks over {len(self.slews)} slews and {len(self.loads)} loads "
-                f"in {self.round} rounds, a leakage deck, a convergence deck and {len(self.toggles)} input-power decks")
+                f"in {self.round} rounds, a leakage deck, a convergence deck, {len(self.toggles)} input-power decks and "
+                f"{len(self.arcs)} pin-load decks")
         heldout = {"cells": [list(pair) for pair in self.cells], "added": self.added, "arcs": self.heldout,
                    "pass": self.passed, "omitted": omitted}
         return CellModel(cell.name, self.corner.name, vdd, self.corner.temp, cell.area, cell.output,
                          list(cell.inputs), cell.function, tuple(self.slews), tuple(self.loads), written,
-                         self.leakage, capacitance, ramp_capacitance, self.input_power, runs, heldout)
+                         self.leakage, capacitance, charge_capacitance, ramp_capacitance, self.input_power, runs,
+                         heldout)
 
 
 def characterise_cells(kit, cells, corner, pool):

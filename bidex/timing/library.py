@@ -13,6 +13,7 @@ from bidex.base.runs import run_line
 from bidex.timing.clocked import characterise_clocked
 from bidex.timing.ecsm import characterise, characterise_cells
 from bidex.timing.liberty import is_clocked, liberty_text
+from bidex.timing.pinload import DRIVER
 from bidex.timing.playback import RECEIVER, play_cell, play_clocked, receiver_capacitance, report
 from bidex.timing.sequential import is_sequential, sequential_cell
 from bidex.timing.shipped import arc_errors
@@ -148,13 +149,17 @@ def held_out_report(kit, corner, models, left_out):
     else:
         lines.append("Every arc and cell of this run is in the library.")
 
-    # The written capacitance is the whole-run figure; the ramp window is given beside it and the kit's.
     lines += ["", "## Pin capacitance", "",
-              "| cell | pin | whole run rise (fF) | whole run fall (fF) | ramp rise (fF) | ramp fall (fF) | "
-              "kit rise (fF) | kit fall (fF) |", "|---|---|---|---|---|---|---|---|"]
+              f"The written capacitance loads an {DRIVER} driver as the pin does, matched by the driver's delay. "
+              "The input source's charge over swing of the characterisation runs, over the whole run and over the "
+              "input ramp, and the kit's figure are given beside it.", "",
+              "| cell | pin | written rise (fF) | written fall (fF) | whole run rise (fF) | whole run fall (fF) | "
+              "ramp rise (fF) | ramp fall (fF) | kit rise (fF) | kit fall (fF) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for model in models:
         for pin in model.inputs:
-            figures = model.capacitance[pin] + model.ramp_capacitance[pin] + kit_capacitance(kit, corner, model.cell, pin)
+            figures = (model.capacitance[pin] + model.charge_capacitance[pin] + model.ramp_capacitance[pin]
+                       + kit_capacitance(kit, corner, model.cell, pin))
             lines.append(f"| {model.cell} | {pin} | " + " | ".join(f"{value * 1e3:.3f}" for value in figures) + " |")
     if any(is_clocked(model) for model in models):
         lines += constraint_lines(kit, corner, models)
