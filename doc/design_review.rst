@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), the repair that followed the release run of the corners (Q6 to Q17), the review of the other sequential cells and their cost (M2 and M6 so far), and the review of the settled constraint searches and real opens (U1, U2, U3 and U5 so far), and the repair of the settled start (U6). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
+This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), the repair that followed the release run of the corners (Q6 to Q17), the review of the other sequential cells and their cost (M2 and M6 so far), and the review of the settled constraint searches and real opens (U1, U2, U3 and U5 so far), the repair of the settled start (U6) and the repair of the pin capacitance (U7). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - L5
      - low
      - The written pin capacitance integrates the input charge over the whole run, which includes charge that flows after the ramp.
-     - The written value stays. The held-out report gives the whole-run and the ramp-window figures and the kit's for every pin.
+     - The written value is the capacitance that loads a driver as the pin does (U7). The held-out report gives the whole-run and the ramp-window figures and the kit's beside it for every pin.
      - the held-out report of every ``bidex library`` run
    * - L6
      - medium
@@ -277,6 +277,11 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - A settled start wrote holds and removals up to 2.7 allowances optimistic where the data changed just before.
      - Every point is searched again, loaded through the pins 2 ns after the last change, and the larger value is written.
      - ``tests/test_settled_simulation.py``
+   * - U7
+     - high
+     - Whole-run charge over swing wrote 3.749 fF on sg13g2_inv_1 A, and light paths timed 11 % to 16 % slow.
+     - Each pin's capacitance is matched by an inverter's delay along a capacitor ladder.
+     - ``tests/test_paths.py``, ``tests/test_pin_load.py``
 
 
 CI time on two cores

@@ -46,7 +46,13 @@ Some input toggles switch an internal net while the output stays still. We find 
 
 Leakage is a DC run per input state. It counts the power of every source, the inputs held high included, because gate leakage flows through them.
 
-Pin capacitance is the input source's charge over the swing, the median over every run of the pin's arcs, for the rising and the falling input. The written value integrates over the whole run. The held-out report also gives the charge over the input ramp alone and the kit's value for every pin, because charge that flows after the ramp (the Miller charge of a late output) raises the whole-run figure well above the kit's.
+Pin capacitance is the capacitor that loads a driver as the pin does. A pin-load deck (`spice/pin_load.sp`) drives the pin through the kit's sg13g2_inv_1, whose input ramps at each of the first three slews of the cell's grid, with the cell's output loaded by its first grid load. The same source drives a ladder of 17 more sg13g2_inv_1, each into a capacitor of 0 fF to 16 fF in 1 fF steps. The driver's delay from its input's 50 % crossing to the pin's is placed on the ladder's delays, and the capacitance is interpolated linearly between the two ladder steps around it. The written rise and fall capacitance is the median over the pin's side states and the three slews. A combinational pin is run in the side state of each of its conditional arcs, and a sequential pin in the state of each of its hidden edges, the toggled pin then driven through the inverter and every other pin by its own source.
+
+- The input source's charge over swing is not written, because charge that flows after the input has crossed 50 % (the Miller charge of a late output) counts in full while it slows a real driver far less. The figures below compare the two for each pin of the release run.
+- The ladder shares the driver's source and time steps, so both see the same input. Delay against load is close to a straight line, and 1 fF steps interpolate to well under 0.01 fF.
+- A pin whose delay lies outside the ladder, or a ladder whose delays do not rise with the capacitance, stops the cell.
+- The held-out report gives for every pin the written figure, the input source's charge over swing over the whole run and over the input ramp, and the kit's figure.
+- The sign-off takes pin capacitance as charge over swing and allows a factor of 1.35. The pins whose whole-run charge lies further above the written figure stand in `signoff/pending` under rows that start with `tool:`, with the factor.
 
 ## ECSM in the Liberty
 
@@ -67,6 +73,8 @@ Each conditional arc's ECSM record, read back from the written Liberty, is playe
 Two fixed chains of library cells, `sta/chain_sample.v` of the CI sample's cells and `sta/chain_release.v` of sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_nor3_2 and sg13g2_inv_1, use every first-release cell between them. Side pins are tied to constants so that each stage passes the edge, and the select pin of sg13g2_mux2_1 and the xnor2 stage time non-unate arcs through their `when` conditions.
 
 `bidex paths LIB --chains ...` times each chain in OpenSTA (`sta/paths.tcl`) with an input transition of 0.0966 ns and 0.0234 pF on the output, with no wires, and runs the same chain of kit subcircuits in ngspice (`spice/chain.sp`) with a straight input ramp of the same 20 % to 80 % time. Each path's arrival must agree within 10 % for a rising and a falling input. OpenSTA links with `-no_black_boxes`, so a chain with a cell missing from the library fails at link time with the cell named, and any warning of OpenSTA fails the check. CI times `chain_sample.v` against its sample library, and the release run times both chains.
+
+The chains start at 0.0966 ns and end on 0.0234 pF, which hides the error of a light stage, whose only load is the next pin. `tests/test_paths.py` therefore times `tests/cases/inverter_into_inverter.v`, one sg13g2_inv_1 driving the input of another whose output is left open, with no load on the port, at input transitions of 0.0186 ns and 0.1 ns. OpenSTA reads the typical library of sg13g2_inv_1 written by `bidex library`, so the receiver's written pin capacitance is the driver's whole load, and the arrival must agree with ngspice within the same 10 %.
 
 ## Mapping in Yosys
 
