@@ -163,19 +163,21 @@ def test_the_sample_chain_runs_in_ngspice(kit, tmp_path):
 # LIGHT STAGES
 
 # The receiver's output is left open and the port has no load, so the receiver's written pin capacitance is the
-# driver's whole load.
+# last stage's whole load.
 LIGHT_SLEWS = (0.0186, 0.1)
+LIGHT_CHAINS = {"inverter_into_inverter": ["driver"], "two_inverters_into_inverter": ["first", "second"]}
 
 
+@pytest.mark.parametrize("name", LIGHT_CHAINS)
 @pytest.mark.parametrize("slew", LIGHT_SLEWS)
-def test_an_inverter_into_one_inverter_times_within_the_path_bound(kit, one_arc_build, tmp_path, slew):
+def test_light_stages_into_one_inverter_time_within_the_path_bound(kit, one_arc_build, tmp_path, name, slew):
     library = one_arc_build / "lib" / "typ" / "bidex_typ.lib"
-    timed = check_chain(kit, read_chain(ROOT / "tests" / "cases" / "inverter_into_inverter.v"))
-    assert [stage.instance for stage in timed.stages] == ["driver"]
+    timed = check_chain(kit, read_chain(ROOT / "tests" / "cases" / f"{name}.v"))
+    assert [stage.instance for stage in timed.stages] == LIGHT_CHAINS[name]
     sta = run_sta(timed, library, tmp_path, slew, 0.0)
 
     pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
-    deck = Deck("inverter_into_inverter.typ.chain", chain_deck(kit, timed, kit.corner("typ"), slew, 0.0),
+    deck = Deck(f"{name}.typ.chain", chain_deck(kit, timed, kit.corner("typ"), slew, 0.0),
                 check_blocks("run", ["t_in", "t_out"], 2))
     spice = spice_arrivals(pool.run([deck])[0])
 
