@@ -280,7 +280,7 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - U7
      - high
      - Whole-run charge over swing wrote 3.749 fF on sg13g2_inv_1 A, and light paths timed 11 % to 16 % slow.
-     - Each pin's capacitance is matched by an inverter's delay along a capacitor ladder.
+     - A capacitor ladder on an inverter sets each pin's capacitance by the arrival at the cell's output.
      - ``tests/test_paths.py``, ``tests/test_pin_load.py``
 
 

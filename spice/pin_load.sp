@@ -24,5 +24,6 @@ ${alters}
 tran ${step} ${stop} 0 ${step}
 meas tran t_drive when v(driver_in)=${v_mid} ${drive_edge}=1 from=${t_window}
 meas tran t_pin when v(${pin})=${v_mid} ${edge}=1 from=${t_window}
+${output_crossing}
 ${ladder_crossings}
-print t_drive t_pin ${ladder_names} >> result.txt
+print t_drive t_pin ${names} >> result.txt

@@ -101,7 +101,8 @@ def synthetic_flop(flop):
              for pin in ("CLK",)]
     return ClockedModel("sg13g2_dfrbp_1", "typ", 1.2, 25.0, flop.area, list(flop.inputs), {"Q": "IQ"},
                         state_json(flop), SLEWS, LOADS, arcs, axis, constraints, {"!CLK&!D&!RESET_B&!Q": 450.0},
-                        {pin: (0.0025, 0.0025) for pin in flop.inputs}, {pin: (0.003, 0.003) for pin in flop.inputs},
+                        {pin: (0.0025, 0.0025) for pin in flop.inputs}, {pin: (0.0025, 0.0025) for pin in flop.inputs},
+                        {pin: (0.003, 0.003) for pin in flop.inputs},
                         {pin: (0.003, 0.003) for pin in flop.inputs}, power)
 
 

@@ -54,7 +54,7 @@ def inverter_model(scale=1.0):
                 times = tuple(scale * delays[i][j] + (fraction - 0.5) * width for fraction in FRACTIONS)
                 table.runs[(i, j, edge)] = Run(edge, slew, load, times, 0.001, 0.0036, 0.0032, 1.2)
     return CellModel("sg13g2_inv_1", "typ", 1.2, 25.0, 5.4432, "Y", ["A"], "!A", SLEWS, LOADS, [table],
-                     {"0": 40.1, "1": 52.3}, {"A": (0.0026, 0.0025)}, {"A": (0.0031, 0.0030)},
+                     {"0": 40.1, "1": 52.3}, {"A": (0.0026, 0.0025)}, {"A": (0.0025, 0.0024)}, {"A": (0.0031, 0.0030)},
                      {"A": (0.0028, 0.0027)}, [],
                      "a synthetic model", {"pass": True, "arcs": []})
 

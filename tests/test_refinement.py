@@ -133,9 +133,14 @@ class SurfacePool:
         return values
 
     def pin_load_values(self, cell, block):
-        # The pin loads the driver as 2.5 fF does on a ladder of 3 ps a fF.
-        values = {"t_drive": 1e-10, "t_pin": 1e-10 + 27.5e-12}
-        values.update({name: 1e-10 + (20 + 3 * k) * 1e-12 for k, name in enumerate(ladder_names())})
+        # The pin loads the driver as 2.5 fF does on a ladder of 3 ps a fF, whose transition stays at 50 ps, and
+        # the output arrives as the surface gives for that transition.
+        start, transition = 1e-10, 0.05
+        delay = self.surfaces[cell](transition, block["load"]) + (0.002 if block["word"] == "rise" else 0.0)
+        values = {"t_drive": start, "t_pin": start + 27.5e-12, "t_out": start + 27.5e-12 + delay * 1e-9}
+        for level, offset in (("mid", 0.0), ("low", -0.5), ("high", 0.5)):
+            values.update({name: start + (20 + 3 * k) * 1e-12 + offset * transition * 1e-9
+                           for k, name in enumerate(ladder_names(level))})
         return values
 
     def leakage_values(self, cell, block):

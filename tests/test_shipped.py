@@ -59,7 +59,7 @@ def arc_table(pin, sense, when, tables=None, slews=SLEWS, loads=LOADS):
 def cell_model(kit, name, arcs, slews=SLEWS, loads=LOADS):
     cell = kit.cell(name)
     return CellModel(name, "typ", 1.2, 25.0, cell.area, cell.output, list(cell.inputs), cell.function, slews, loads,
-                     arcs, {}, {}, {}, {}, [])
+                     arcs, {}, {}, {}, {}, {}, [])
 
 
 def inverter(kit, slews=SLEWS, loads=LOADS):

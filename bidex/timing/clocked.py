@@ -12,8 +12,8 @@ from bidex.timing.constraints import (HOLD_SHARE, LOAD_EDGE, ConstraintPoint, Co
 from bidex.timing.ecsm import CROSSING_NAMES, ROUNDS, dominance, internal_energy, slowest_record, slowest_run
 from bidex.timing.heldout import bilinear, compare, held_out_cells, midpoint, refined, within, worst
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, Run
-from bidex.timing.pinload import (DRIVE_SETTLE, drive_slews, inverted, pin_capacitance, pin_load_block, pin_load_deck,
-                                  read_pin_load)
+from bidex.timing.pinload import (DRIVE_SETTLE, arc_points, drive_slews, inverted, pin_capacitance, pin_load_block,
+                                  pin_load_deck, pin_matched, read_pin_load)
 from bidex.timing.pinload import run_names as pin_load_names
 
 EVENT_START = 1.5e-9
@@ -389,7 +389,7 @@ class ClockedDecks:
                             for pin in self.cell.inputs)
         loads = "\n".join(f"cload_{output.lower()} {output} 0 {exact_number(load)}p" for output in self.cell.outputs)
         runs = []
-        for index, (slew, edge) in enumerate(itertools.product(slews, EDGES)):
+        for index, (slew, _, edge) in enumerate(arc_points(slews, (load,))):
             waves = inverted(hidden_event(self.cell, toggle, edge, slew, load, vdd), toggle.pin)
             start = event_start(load)
             runs.append(pin_load_block(self.corner, index, toggle.pin, edge,
@@ -650,6 +650,7 @@ class ClockedModel:
     constraints: list
     leakage: dict
     capacitance: dict
+    at_pin_capacitance: dict
     charge_capacitance: dict
     ramp_capacitance: dict
     input_power: list
@@ -665,7 +666,8 @@ class ClockedModel:
                          for output, kind, edges, table in self.arcs],
                 "constraint_slews": list(self.constraint_slews), "constraints": self.constraints,
                 "leakage": self.leakage, "capacitance": self.capacitance,
-                "charge_capacitance": self.charge_capacitance, "ramp_capacitance": self.ramp_capacitance,
+                "at_pin_capacitance": self.at_pin_capacitance, "charge_capacitance": self.charge_capacitance,
+                "ramp_capacitance": self.ramp_capacitance,
                 "input_power": self.input_power, "heldout": self.heldout, "runs": self.runs, "written_by": self.written_by}
 
     @classmethod
@@ -676,6 +678,7 @@ class ClockedModel:
                    data["outputs"], data["state"], tuple(data["slews"]), tuple(data["loads"]), arcs,
                    tuple(data["constraint_slews"]), data["constraints"], data["leakage"],
                    {pin: tuple(value) for pin, value in data["capacitance"].items()},
+                   {pin: tuple(value) for pin, value in data["at_pin_capacitance"].items()},
                    {pin: tuple(value) for pin, value in data["charge_capacitance"].items()},
                    {pin: tuple(value) for pin, value in data["ramp_capacitance"].items()}, data["input_power"],
                    data.get("heldout", {}), data.get("runs", ""), data.get("written_by", {}))
@@ -754,9 +757,10 @@ class ClockedPlan:
                            self.decks.hidden_deck(toggle, self.cell.grid.slews, self.loads[0]),
                            check_blocks("run", run_names(timed=False), 2 * len(self.cell.grid.slews)))
                       for toggle in self.toggles]
-            slews = drive_slews(self.cell)
-            decks += [Deck(self.name("pin_load", toggle.label()), self.decks.pin_load_deck(toggle, slews, self.loads[0]),
-                           check_blocks("run", pin_load_names(), len(EDGES) * len(slews)))
+            self.drive_points = arc_points(drive_slews(self.cell), (self.loads[0],))
+            decks += [Deck(self.name("pin_load", toggle.label()),
+                           self.decks.pin_load_deck(toggle, drive_slews(self.cell), self.loads[0]),
+                           check_blocks("run", pin_load_names(output=False), len(self.drive_points)))
                       for toggle in self.toggles]
         # Constraint decks start from the same states, so they wait for round 0 as well.
         self.searching = [] if self.search.done or self.search.voltages is None else self.search.decks()
@@ -782,7 +786,7 @@ class ClockedPlan:
             self.search.voltages = self.start_voltages
             self.hidden_texts = [next(results) for _ in self.toggles]
             self.pin_loads = [read_pin_load(next(results), f"cell {self.cell.name} pin load {toggle.label()}",
-                                            drive_slews(self.cell)) for toggle in self.toggles]
+                                            self.drive_points, output=False) for toggle in self.toggles]
         if self.searching:
             self.search.read([next(results) for _ in self.searching])
             self.checks.advance(self.search)
@@ -900,8 +904,12 @@ class ClockedPlan:
             own = [entry for entry in self.input_power if entry["pin"] == pin]
             if not own:
                 raise BidexError(f"cell {self.cell.name}: no hidden edge of {pin} gives its capacitance")
-            capacitance[pin] = pin_capacitance([load for load, toggle in zip(self.pin_loads, self.toggles)
-                                                if toggle.pin == pin])
+            figures = {edge: [] for edge in EDGES}
+            for records, toggle in zip(self.pin_loads, self.toggles):
+                if toggle.pin == pin:
+                    for record in records:
+                        figures[record["edge"]].append(pin_matched(record))
+            capacitance[pin] = pin_capacitance(figures)
             for figures, key in ((charge_capacitance, "capacitance"), (ramp_capacitance, "ramp_capacitance")):
                 figures[pin] = tuple(statistics.median(entry[key][k] for entry in own) for k in range(len(EDGES)))
         omitted = [entry["arc"] for entry in self.heldout if not entry["pass"] and not entry["conditional"]]
@@ -929,7 +937,7 @@ class ClockedPlan:
         return ClockedModel(self.cell.name, self.corner.name, vdd, self.corner.temp, self.cell.area,
                             list(self.cell.inputs), dict(self.cell.outputs), state_json(self.cell), tuple(self.slews),
                             tuple(self.loads), arcs, tuple(self.axis), self.constraints, self.leakage, capacitance,
-                            charge_capacitance, ramp_capacitance, self.input_power, heldout, runs)
+                            capacitance, charge_capacitance, ramp_capacitance, self.input_power, heldout, runs)
 
 
 def characterise_clocked(kit, cells, corner, pool, whole=True, held_out="all"):

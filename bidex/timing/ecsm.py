@@ -12,7 +12,8 @@ from bidex.base.pool import Deck
 from bidex.timing.arcs import NEGATIVE, NON_UNATE, POSITIVE, hidden_toggles, pin_arcs
 from bidex.timing.heldout import bilinear, compare, held_out_cells, midpoint, refined, within, worst
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
-from bidex.timing.pinload import arc_pin_load_deck, drive_slews, pin_capacitance, read_pin_load
+from bidex.timing.pinload import (arc_pin_load_deck, arc_points, drive_loads, drive_slews, output_edge, output_matched,
+                                  pin_capacitance, pin_matched, read_pin_load, table_delay)
 from bidex.timing.pinload import run_names as pin_load_names
 
 CONVERGENCE_BOUND = 0.005
@@ -405,11 +406,12 @@ class CellPlan:
                 text = input_power_deck(self.kit, self.cell, self.corner, toggle, self.slews, self.loads[0])
                 decks.append(Deck(self.name("input_power", toggle.label()), text,
                                   check_blocks("run", input_power_names(), 2 * len(self.slews))))
-            slews = drive_slews(self.cell)
+            slews, loads = drive_slews(self.cell), drive_loads(self.loads)
+            self.drive_points = arc_points(slews, loads)
             for arc in self.arcs:
-                text = arc_pin_load_deck(self.kit, self.cell, self.corner, arc, slews, self.loads[0])
+                text = arc_pin_load_deck(self.kit, self.cell, self.corner, arc, slews, loads)
                 decks.append(Deck(self.name("pin_load", arc.label()), text,
-                                  check_blocks("run", pin_load_names(), len(EDGES) * len(slews))))
+                                  check_blocks("run", pin_load_names(), len(self.drive_points))))
         return decks
 
     def read_round(self, results):
@@ -424,7 +426,7 @@ class CellPlan:
             self.input_power = [read_input_power(next(results), self.cell, toggle, self.slews, self.loads[0], vdd)
                                 for toggle in self.toggles]
             self.pin_loads = [read_pin_load(next(results), f"cell {self.cell.name} pin load {arc.label()}",
-                                            drive_slews(self.cell)) for arc in self.arcs]
+                                            self.drive_points) for arc in self.arcs]
 
         misses = self.check_held_out()
         self.round += 1
@@ -508,9 +510,18 @@ class CellPlan:
             else:
                 written.append(slowest_record([table for table, _ in own], pin, sense))
 
-        capacitance, charge_capacitance, ramp_capacitance = {}, {}, {}
+        capacitance, at_pin_capacitance, charge_capacitance, ramp_capacitance = {}, {}, {}, {}
         for pin in self.cell.inputs:
-            capacitance[pin] = pin_capacitance([load for load, arc in zip(self.pin_loads, self.arcs) if arc.pin == pin])
+            at_output, at_pin = {edge: [] for edge in EDGES}, {edge: [] for edge in EDGES}
+            for table, arc, records in zip(tables, self.arcs, self.pin_loads):
+                if arc.pin != pin:
+                    continue
+                for record in records:
+                    delay = table_delay(table, output_edge(arc, record["edge"]), record["load"])
+                    at_output[record["edge"]].append(output_matched(record, delay))
+                    at_pin[record["edge"]].append(pin_matched(record))
+            capacitance[pin] = pin_capacitance(at_output)
+            at_pin_capacitance[pin] = pin_capacitance(at_pin)
             charges = {(window, edge): [] for window in ("run", "ramp") for edge in EDGES}
             for table, arc in zip(tables, self.arcs):
                 if arc.pin == pin:
@@ -528,8 +539,8 @@ class CellPlan:
                    "pass": self.passed, "omitted": omitted}
         return CellModel(cell.name, self.corner.name, vdd, self.corner.temp, cell.area, cell.output,
                          list(cell.inputs), cell.function, tuple(self.slews), tuple(self.loads), written,
-                         self.leakage, capacitance, charge_capacitance, ramp_capacitance, self.input_power, runs,
-                         heldout)
+                         self.leakage, capacitance, at_pin_capacitance, charge_capacitance, ramp_capacitance,
+                         self.input_power, runs, heldout)
 
 
 def characterise_cells(kit, cells, corner, pool):

@@ -150,17 +150,20 @@ def held_out_report(kit, corner, models, left_out):
         lines.append("Every arc and cell of this run is in the library.")
 
     lines += ["", "## Pin capacitance", "",
-              f"The written capacitance loads an {DRIVER} driver as the pin does, matched by the driver's delay. "
-              "The input source's charge over swing of the characterisation runs, over the whole run and over the "
-              "input ramp, and the kit's figure are given beside it.", "",
-              "| cell | pin | written rise (fF) | written fall (fF) | whole run rise (fF) | whole run fall (fF) | "
-              "ramp rise (fF) | ramp fall (fF) | kit rise (fF) | kit fall (fF) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              f"Each pin is driven through an {DRIVER} along a ladder of capacitors. The written capacitance gives "
+              "the driver's delay and transition with which the cell's own delay table reaches the arrival at the "
+              "output that the transistors give. A sequential cell's pins are matched at the pin, in states where "
+              "no output moves, so that both columns agree. The input source's charge over swing of the "
+              "characterisation runs, over the whole run and over the input ramp, and the kit's figure are given "
+              "beside it. Each entry is rise / fall.", "",
+              "| cell | pin | written (fF) | matched at the pin (fF) | whole run (fF) | ramp (fF) | kit (fF) |",
+              "|---|---|---|---|---|---|---|"]
     for model in models:
         for pin in model.inputs:
-            figures = (model.capacitance[pin] + model.charge_capacitance[pin] + model.ramp_capacitance[pin]
-                       + kit_capacitance(kit, corner, model.cell, pin))
-            lines.append(f"| {model.cell} | {pin} | " + " | ".join(f"{value * 1e3:.3f}" for value in figures) + " |")
+            figures = (model.capacitance[pin], model.at_pin_capacitance[pin], model.charge_capacitance[pin],
+                       model.ramp_capacitance[pin], kit_capacitance(kit, corner, model.cell, pin))
+            lines.append(f"| {model.cell} | {pin} | " + " | ".join(f"{rise * 1e3:.3f} / {fall * 1e3:.3f}"
+                                                                    for rise, fall in figures) + " |")
     if any(is_clocked(model) for model in models):
         lines += constraint_lines(kit, corner, models)
     return "\n".join(lines) + "\n"

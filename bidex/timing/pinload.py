@@ -7,9 +7,12 @@ from bidex.timing.model import EDGES
 
 DRIVER = "sg13g2_inv_1"
 DRIVE_SLEWS = 3
+DRIVE_LOADS = 3
 DRIVE_SETTLE = 3e-9
-# Driver delay against load is close to a straight line, so 1 fF steps interpolate to well under 0.01 fF.
+# Driver delay and transition against load are close to straight lines, so 1 fF steps interpolate to well
+# under 0.01 fF.
 LADDER_FF = tuple(float(step) for step in range(17))
+LADDER_LEVELS = (("mid", 0.5), ("low", 0.2), ("high", 0.8))
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
@@ -18,12 +21,18 @@ def drive_slews(cell):
     return tuple(cell.grid.slews[:DRIVE_SLEWS])
 
 
-def ladder_names():
-    return [f"t_ladder_{index}" for index in range(len(LADDER_FF))]
+def drive_loads(loads):
+    """The cell's output loads, the first three of its written index, so that they scale with its drive."""
+    return tuple(loads[:DRIVE_LOADS])
 
 
-def run_names():
-    return ["t_drive", "t_pin"] + ladder_names()
+def ladder_names(level="mid"):
+    return [f"t_ladder_{level}_{index}" for index in range(len(LADDER_FF))]
+
+
+def run_names(output=True):
+    names = ["t_drive", "t_pin"] + (["t_out"] if output else [])
+    return names + [name for level, _ in LADDER_LEVELS for name in ladder_names(level)]
 
 
 # DECKS
@@ -54,29 +63,50 @@ def pin_load_deck(kit, corner, cell, pin, what, sources, loads, runs):
                            runs="\n".join(runs))
 
 
-def pin_load_block(corner, index, pin, edge, alters, step, stop, window):
+def pin_load_block(corner, index, pin, edge, alters, step, stop, window, output=None, output_edge=None):
     _, block = deck_template("pin_load.sp")
-    crossings = [f"meas tran {name} when v(ladder_{k})={exact_number(corner.vdd / 2)} {edge}=1 from={window!r}"
-                 for k, name in enumerate(ladder_names())]
+    vdd = corner.vdd
+    crossings = []
+    for level, fraction in LADDER_LEVELS:
+        share = fraction if edge == "rise" else 1 - fraction
+        value = exact_number(round(share * vdd, 9))
+        crossings += [f"meas tran {name} when v(ladder_{k})={value} {edge}=1 from={window!r}"
+                      for k, name in enumerate(ladder_names(level))]
+    output_crossing = (f"meas tran t_out when v({output})={exact_number(vdd / 2)} {output_edge}=1 from={window!r}"
+                       if output else "")
+    names = run_names(output is not None)[2:]
     return block.substitute(index=index, edge=edge, drive_edge=OPPOSITE[edge], alters=alters, step=repr(step),
-                            stop=f"{stop:.12g}", pin=pin, v_mid=exact_number(corner.vdd / 2), t_window=repr(window),
-                            ladder_crossings="\n".join(crossings), ladder_names=" ".join(ladder_names()))
+                            stop=f"{stop:.12g}", pin=pin, v_mid=exact_number(vdd / 2), t_window=repr(window),
+                            output_crossing=output_crossing, ladder_crossings="\n".join(crossings),
+                            names=" ".join(names))
 
 
-def arc_pin_load_deck(kit, cell, corner, arc, slews, load):
-    """A conditional arc's side state held by sources, the driver's input ramped at each slew."""
+def output_edge(arc, edge):
+    """The output edge that the pin's edge gives under the arc's side state."""
+    return next(out for out in EDGES if arc.input_edge(out) == edge)
+
+
+def arc_points(slews, loads):
+    return list(itertools.product(slews, loads, EDGES))
+
+
+def arc_pin_load_deck(kit, cell, corner, arc, slews, loads):
+    """A conditional arc's side state held by sources, the driver's input ramped at each slew, the output
+    loaded by each load."""
     vdd = corner.vdd
     sources = [f"v{name.lower()} {name} 0 {exact_number(vdd if value else 0.0)}" for name, value in arc.side]
     sources.append(f"v{arc.pin.lower()} driver_in 0 pwl(0 0 1 0)")
     runs = []
-    for index, (slew, edge) in enumerate(itertools.product(slews, EDGES)):
+    for index, (slew, load, edge) in enumerate(arc_points(slews, loads)):
         start, end = (vdd, 0.0) if edge == "rise" else (0.0, vdd)
-        alters = (f"alter @v{arc.pin.lower()}[pwl] = [ 0 {exact_number(start)} {T_START!r} {exact_number(start)} "
-                  f"{ramp_end(slew * 1e-9)!r} {exact_number(end)} ]")
+        alters = "\n".join([f"alter cload = {exact_number(load)}p",
+                            f"alter @v{arc.pin.lower()}[pwl] = [ 0 {exact_number(start)} {T_START!r} "
+                            f"{exact_number(start)} {ramp_end(slew * 1e-9)!r} {exact_number(end)} ]"])
         runs.append(pin_load_block(corner, index, arc.pin, edge, alters, time_step(slew * 1e-9, corner),
-                                   ramp_end(slew * 1e-9) + DRIVE_SETTLE, T_START))
-    loads = f"cload {cell.output} 0 {exact_number(load)}p"
-    return pin_load_deck(kit, corner, cell, arc.pin, f"when \"{arc.when()}\"", "\n".join(sources), loads, runs)
+                                   ramp_end(slew * 1e-9) + DRIVE_SETTLE, T_START, cell.output,
+                                   output_edge(arc, edge)))
+    loads_line = f"cload {cell.output} 0 1f"
+    return pin_load_deck(kit, corner, cell, arc.pin, f"when \"{arc.when()}\"", "\n".join(sources), loads_line, runs)
 
 
 def inverted(waves, pin):
@@ -90,41 +120,83 @@ def inverted(waves, pin):
 
 # READING
 
-def matched_capacitance(delay, ladder_delays, where):
-    """The capacitance in pF that gives the driver the pin's delay, interpolated along the ladder."""
-    if len(ladder_delays) != len(LADDER_FF):
-        raise MeasureError(f"{where}: {len(ladder_delays)} ladder delays where {len(LADDER_FF)} were run")
-    if any(later <= earlier for earlier, later in zip(ladder_delays, ladder_delays[1:])):
-        raise MeasureError(f"{where}: the driver's delay does not rise along the ladder")
-    if not ladder_delays[0] <= delay <= ladder_delays[-1]:
-        raise MeasureError(f"{where}: the pin gives the driver a delay of {delay * 1e12:.3f} ps, outside the "
-                           f"ladder's {ladder_delays[0] * 1e12:.3f} ps to {ladder_delays[-1] * 1e12:.3f} ps "
-                           f"({LADDER_FF[0]:g} fF to {LADDER_FF[-1]:g} fF)")
-    for k in range(len(LADDER_FF) - 1):
-        low, high = ladder_delays[k], ladder_delays[k + 1]
-        if delay <= high:
-            share = (delay - low) / (high - low)
-            return (LADDER_FF[k] + share * (LADDER_FF[k + 1] - LADDER_FF[k])) * 1e-3
-    raise MeasureError(f"{where}: no ladder interval holds the delay")
-
-
-def read_pin_load(text, where, slews):
-    """The matched capacitance in pF for each pin edge, one figure per slew."""
-    blocks = parse_blocks(text, "run", run_names())
-    wanted = list(itertools.product(slews, EDGES))
-    if len(blocks) != len(wanted):
-        raise MeasureError(f"{where}: {len(blocks)} pin-load runs where {len(wanted)} were written")
-    figures = {edge: [] for edge in EDGES}
-    for index, (block, (slew, edge)) in enumerate(zip(blocks, wanted)):
+def read_pin_load(text, where, points, output=True):
+    """One record per run: the driver's delay to the pin, the arrival at the cell's output, and the ladder's
+    delays and transitions, all in s from the driver's input crossing."""
+    blocks = parse_blocks(text, "run", run_names(output))
+    if len(blocks) != len(points):
+        raise MeasureError(f"{where}: {len(blocks)} pin-load runs where {len(points)} were written")
+    records = []
+    for index, (block, (slew, load, edge)) in enumerate(zip(blocks, points)):
         if block["header"] != [str(index), edge]:
             raise MeasureError(f"{where}: run {' '.join(block['header'])} where run {index} {edge} was written")
         values = block["values"]
         start = values["t_drive"]
-        ladder = [values[name] - start for name in ladder_names()]
-        figures[edge].append(matched_capacitance(values["t_pin"] - start, ladder, f"{where} {edge} at {slew:g} ns"))
-    return figures
+        crossings = {level: [values[name] - start for name in ladder_names(level)] for level, _ in LADDER_LEVELS}
+        records.append({"slew": slew, "load": load, "edge": edge, "where": f"{where} {edge} at {slew:g} ns, {load:g} pF",
+                        "delay": values["t_pin"] - start,
+                        "arrival": values["t_out"] - start if output else None,
+                        "ladder_delay": crossings["mid"],
+                        "ladder_transition": [abs(high - low) for low, high in zip(crossings["low"], crossings["high"])]})
+    return records
 
 
-def pin_capacitance(entries):
-    """Rise and fall capacitance of a pin, the median over its states and the driver's slews."""
-    return tuple(statistics.median(value for entry in entries for value in entry[edge]) for edge in EDGES)
+def ladder_root(residuals, where, what):
+    """The ladder capacitance in pF where residuals, one per ladder step and rising, cross zero."""
+    if len(residuals) != len(LADDER_FF):
+        raise MeasureError(f"{where}: {len(residuals)} ladder figures where {len(LADDER_FF)} were run")
+    if any(later <= earlier for earlier, later in zip(residuals, residuals[1:])):
+        raise MeasureError(f"{where}: the {what} does not rise along the ladder")
+    if not residuals[0] <= 0 <= residuals[-1]:
+        raise MeasureError(f"{where}: the {what} lies outside the ladder's {LADDER_FF[0]:g} fF to {LADDER_FF[-1]:g} fF "
+                           f"by {(residuals[0] if residuals[0] > 0 else residuals[-1]) * 1e12:+.3f} ps")
+    for k in range(len(LADDER_FF) - 1):
+        low, high = residuals[k], residuals[k + 1]
+        if 0 <= high:
+            share = -low / (high - low)
+            return (LADDER_FF[k] + share * (LADDER_FF[k + 1] - LADDER_FF[k])) * 1e-3
+    raise MeasureError(f"{where}: no ladder interval holds the {what}")
+
+
+def pin_matched(record):
+    """The capacitance that gives the driver the pin's delay."""
+    return ladder_root([delay - record["delay"] for delay in record["ladder_delay"]], record["where"],
+                       "driver's delay")
+
+
+def output_matched(record, cell_delay):
+    """The capacitance with which the driver's delay and transition and the cell's own delay table give the
+    arrival at the cell's output that the transistors give. cell_delay maps a transition in ns to a delay in ns."""
+    residuals = [delay + cell_delay(transition * 1e9) * 1e-9 - record["arrival"]
+                 for delay, transition in zip(record["ladder_delay"], record["ladder_transition"])]
+    return ladder_root(residuals, record["where"], "arrival at the output")
+
+
+def slew_column(slews, column):
+    """Linear interpolation in slew along one load column of a table, carried on past both ends as a timing
+    tool does."""
+    if len(slews) != len(column) or len(slews) < 2:
+        raise MeasureError(f"a column of {len(column)} values over {len(slews)} slews")
+
+    def value(slew):
+        k = min(max(next((i for i in range(len(slews) - 1) if slew <= slews[i + 1]), len(slews) - 2), 0),
+                len(slews) - 2)
+        share = (slew - slews[k]) / (slews[k + 1] - slews[k])
+        return column[k] + share * (column[k + 1] - column[k])
+    return value
+
+
+def table_delay(table, edge, load):
+    """The delay of an arc's table along the slews at one of its loads, for an output edge."""
+    if load not in table.loads:
+        raise MeasureError(f"arc {table.pin} when {table.when or 'none'}: load {load:g} pF is not in its index")
+    j = table.loads.index(load)
+    return slew_column(table.slews, [row[j] for row in table.table("delay", edge)])
+
+
+def pin_capacitance(figures):
+    """Rise and fall capacitance of a pin, the median of its figures per pin edge."""
+    for edge in EDGES:
+        if not figures[edge]:
+            raise MeasureError(f"no pin-load figure for a {edge} edge")
+    return tuple(statistics.median(figures[edge]) for edge in EDGES)

@@ -219,7 +219,7 @@ The output arcs carry `internal_power` per related pin. Input pins carry the ene
 | GATE (latch) | D equal to the stored value, both stored values |
 | D (latch) | GATE low, Q low |
 
-Pin capacitance is matched by a driver's delay as for the combinational cells (`doc/timing_model.md`). Each hidden edge's state is loaded as in its hidden-edge deck, and the toggled pin is driven through the kit's sg13g2_inv_1 at the first three slews, its source turned over. The written figure is the median over the pin's hidden edges and those slews. The held-out report gives the input charge over swing of the hidden-edge runs, over the whole run and over the ramp, beside it.
+Pin capacitance is the capacitor that gives a driver the delay to the pin that the pin gives it (`doc/timing_model.md`). Each hidden edge's state is loaded as in its hidden-edge deck, and the toggled pin is driven through the kit's sg13g2_inv_1 at the first three slews, its source turned over. The written figure is the median over the pin's hidden edges and those slews. No output moves in these states, so a sequential pin is not matched at the output as a combinational pin is. The held-out report gives the input charge over swing of the hidden-edge runs, over the whole run and over the ramp, beside it.
 
 Leakage is given for every input state with each stored value that a clear or an open latch allows, 12 states for sg13g2_dfrbp_1 and 6 for sg13g2_dlhq_1. A transient per state finds its node voltages. One operating point then solves all states together, each state in its own copy of the cell with its own supply and a `.nodeset` from the transient. The transient alone read 5 nA to 20 nA where the operating point reads 0.4 nA to 0.5 nA, because a stack node left floating by the loading pulse leaks away over microseconds.
 

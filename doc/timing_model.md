@@ -46,13 +46,14 @@ Some input toggles switch an internal net while the output stays still. We find 
 
 Leakage is a DC run per input state. It counts the power of every source, the inputs held high included, because gate leakage flows through them.
 
-Pin capacitance is the capacitor that loads a driver as the pin does. A pin-load deck (`spice/pin_load.sp`) drives the pin through the kit's sg13g2_inv_1, whose input ramps at each of the first three slews of the cell's grid, with the cell's output loaded by its first grid load. The same source drives a ladder of 17 more sg13g2_inv_1, each into a capacitor of 0 fF to 16 fF in 1 fF steps. The driver's delay from its input's 50 % crossing to the pin's is placed on the ladder's delays, and the capacitance is interpolated linearly between the two ladder steps around it. The written rise and fall capacitance is the median over the pin's side states and the three slews. A combinational pin is run in the side state of each of its conditional arcs, and a sequential pin in the state of each of its hidden edges, the toggled pin then driven through the inverter and every other pin by its own source.
+Pin capacitance is the capacitor with which a timing tool gives the arrival through the pin that the transistors give. A pin-load deck (`spice/pin_load.sp`) per conditional arc holds the arc's side state and drives the pin through the kit's sg13g2_inv_1, whose input ramps at each of the first three slews of the cell's grid, with the cell's output on each of the first three loads of its written index. The same source drives a ladder of 17 more sg13g2_inv_1, each into a capacitor of 0 fF to 16 fF in 1 fF steps, so the ladder gives the driver's delay and 20 % to 80 % transition for every capacitor under the same input and time steps.
 
-- The input source's charge over swing is not written, because charge that flows after the input has crossed 50 % (the Miller charge of a late output) counts in full while it slows a real driver far less. The figures below compare the two for each pin of the release run.
-- The ladder shares the driver's source and time steps, so both see the same input. Delay against load is close to a straight line, and 1 fF steps interpolate to well under 0.01 fF.
-- A pin whose delay lies outside the ladder, or a ladder whose delays do not rise with the capacitance, stops the cell.
-- The held-out report gives for every pin the written figure, the input source's charge over swing over the whole run and over the input ramp, and the kit's figure.
-- The sign-off takes pin capacitance as charge over swing and allows a factor of 1.35. The pins whose whole-run charge lies further above the written figure stand in `signoff/pending` under rows that start with `tool:`, with the factor.
+- For each run and ladder step, the driver's delay into the capacitor plus the cell's own delay table at the ladder's transition and the run's load is set against the arrival at the cell's output, both from the driver's input crossing. The capacitance where the two agree is interpolated linearly between the ladder steps around it. The table is read in slew as a timing tool reads it, linearly between grid slews and carried on past the ends.
+- The written rise and fall capacitance is the median over the pin's arcs, the three slews and the three loads.
+- Matching at the output takes in how the pin shapes the driver's waveform. A real input has a slow tail where the cell's output couples back through the gate, so the cell switches later than a ramp of the driver's transition into a capacitor that only matches the driver's delay would say. The capacitor that matches the delay to the pin alone is smaller, and the held-out report gives it beside the written one.
+- A sequential cell's pins are run in the states of their hidden edges, the state loaded as in the hidden-edge deck, the toggled pin driven through the inverter and the other pins by their own sources. No output moves there, so the written figure is the capacitor that gives the driver the delay to the pin, the median over the pin's hidden edges and the three slews.
+- The input source's charge over swing is not written, because charge that flows after the input has crossed 50 % (the Miller charge of a late output) counts in full while it slows a real driver far less. The held-out report gives it over the whole run and over the input ramp, and the kit's figure, for every pin.
+- A figure outside the ladder, or a ladder along which the delay or the arrival does not rise, stops the cell.
 
 ## ECSM in the Liberty
 
