@@ -10,7 +10,10 @@ from bidex.pending import (hold_problems, library_arcs, pending_problems, read_l
                            resimulation_problems)
 
 ROOT = Path(__file__).resolve().parent.parent
-ACCURACY = re.compile(r"reference|median|held_out|heldout|playback|:arcs\b")
+# A pin capacitance row of the arcs check may stand only as a 'tool:' row, because the sign-off takes charge over
+# swing where the library writes the capacitance matched through a driver.
+ACCURACY = re.compile(r"reference|median|held_out|heldout|playback|:arcs\b(?!:\S+/capacitance/\w+$)")
+CAPACITANCE = re.compile(r":arcs:\S+/capacitance/\w+$")
 
 
 def rows(path):
@@ -36,6 +39,19 @@ def test_every_pending_row_has_a_key_and_a_reason():
 
 def test_no_accuracy_gate_stands_on_the_pending_list():
     assert accuracy_rows(ROOT / "signoff" / "pending") == []
+
+
+def test_a_pin_capacitance_row_stands_only_as_a_tool_row():
+    for number, key, reason in rows(ROOT / "signoff" / "pending"):
+        if CAPACITANCE.search(key):
+            assert reason.startswith("tool:"), f"signoff/pending:{number}: {key} is not a 'tool:' row"
+
+
+def test_a_capacitance_row_is_not_taken_for_a_delay_row(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("bidex*:arcs:sg13g2_inv_1/typ/capacitance/A   tool: charge over swing\n"
+                    "bidex*:arcs:sg13g2_inv_1/typ/capacitance/A/rise   5.2 %\n")
+    assert accuracy_rows(path) == [(2, "bidex*:arcs:sg13g2_inv_1/typ/capacitance/A/rise")]
 
 
 @pytest.mark.parametrize("row", ["bidex:reference:typ/plain   median above the bound",
