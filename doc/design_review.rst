@@ -279,8 +279,8 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - ``tests/test_settled_simulation.py``
    * - U7
      - high
-     - Whole-run charge over swing wrote 3.749 fF on sg13g2_inv_1 A, and light paths timed 11 % to 16 % slow.
-     - A capacitor ladder on an inverter sets each pin's capacitance by the arrival at the cell's output.
+     - Whole-run charge wrote 3.749 fF on sg13g2_inv_1 A, and light paths timed up to 16 % slow.
+     - A capacitor ladder on an inverter sets a combinational pin by the arrival at the output, a sequential pin at the pin.
      - ``tests/test_paths.py``, ``tests/test_pin_load.py``
 
 

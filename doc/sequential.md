@@ -387,10 +387,10 @@ The release run of commit d036afe (`make release` on eight cores) wrote every po
 | kit median of delays and slews | 3.79 % |
 | kit median of the constraints | 4.48 % |
 
-The reports in `doc/runs/` were written again from the cache at commit fd7c6c9, whose decks are the same. `release_typ_heldout.md` gives each written constraint beside the kit's, `release_typ_paths.md` the timed paths with the register path and its setup check, and `release_typ_mapping.md` the mapped comparator and counter.
+`release_typ_mapping.md` in `doc/runs/` was written again from the cache at commit fd7c6c9 and gives the mapped comparator and counter. `release_typ_heldout.md` and `release_typ_paths.md` were written again from the cache at commit 6eda900, with `bidex library cells.txt --corner typ --constraints whole` and `bidex paths` on its library. The held-out report gives each written constraint of the five sequential cells beside the kit's, and the paths report the timed paths with the register path and its setup check.
 
-- Over the 108 points of sg13g2_dfrbp_1, our constraints differ from the kit's by a median of 8.5 ps. The largest differences are at the slowest data slew with the fastest clock, where our hold is 105 ps (fall) and 76 ps (rise) later than the kit's and our setup 51 ps longer.
-- Over the 68 points of sg13g2_dlhq_1 the median difference is 6.8 ps. The largest is the rising setup with the fastest data and the slowest GATE, 118 ps longer than the kit's.
+- Over the 108 points of sg13g2_dfrbp_1, our constraints differ from the kit's by a median of 7.8 ps. The largest differences are at the slowest data slew with the fastest clock, where our hold is 103 ps (fall) and 75 ps (rise) later than the kit's and our setup 50 ps longer.
+- Over the 68 points of sg13g2_dlhq_1 the median difference is 4.4 ps. The largest is the rising setup with the fastest data and the slowest GATE, 131 ps longer than the kit's.
 - The pulse widths at 2.5074 ns are our ramp time, 4.179 ns, where the kit writes 4.138 ns.
 
 ### Defect matrices over sequences

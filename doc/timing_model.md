@@ -75,7 +75,7 @@ Two fixed chains of library cells, `sta/chain_sample.v` of the CI sample's cells
 
 `bidex paths LIB --chains ...` times each chain in OpenSTA (`sta/paths.tcl`) with an input transition of 0.0966 ns and 0.0234 pF on the output, with no wires, and runs the same chain of kit subcircuits in ngspice (`spice/chain.sp`) with a straight input ramp of the same 20 % to 80 % time. Each path's arrival must agree within 10 % for a rising and a falling input. OpenSTA links with `-no_black_boxes`, so a chain with a cell missing from the library fails at link time with the cell named, and any warning of OpenSTA fails the check. CI times `chain_sample.v` against its sample library, and the release run times both chains.
 
-The chains start at 0.0966 ns and end on 0.0234 pF, which hides the error of a light stage, whose only load is the next pin. `tests/test_paths.py` therefore times `tests/cases/inverter_into_inverter.v`, one sg13g2_inv_1 driving the input of another whose output is left open, with no load on the port, at input transitions of 0.0186 ns and 0.1 ns. OpenSTA reads the typical library of sg13g2_inv_1 written by `bidex library`, so the receiver's written pin capacitance is the driver's whole load, and the arrival must agree with ngspice within the same 10 %.
+The chains start at 0.0966 ns and end on 0.0234 pF, which hides the error of a light stage, whose only load is the next pin. `tests/test_paths.py` therefore times two chains in `tests/cases/`, with no load on the port, at input transitions of 0.0186 ns and 0.1 ns. In `inverter_into_inverter.v` one sg13g2_inv_1 drives the input of another whose output is left open, and in `two_inverters_into_inverter.v` two in a row drive a third. OpenSTA reads the typical library of sg13g2_inv_1 written by `bidex library`, so the receiver's written pin capacitance is the last stage's whole load, and the arrival must agree with ngspice within the same 10 %.
 
 ## Mapping in Yosys
 
@@ -83,7 +83,7 @@ The chains start at 0.0966 ns and end on 0.0234 pF, which hides the error of a l
 
 ## Figures
 
-These come from the release run `make release` at commit f1f44ca on an 8-core machine on 2026-12-22. It took 504 s in all, of which `bidex library cells.txt` took 455 s with 3,367 s of ngspice time on 8 workers. Its held-out and playback reports are committed as `doc/runs/release_typ_heldout.md` and `doc/runs/release_typ_playback.md`, and each names the run in its first line.
+These come from the release run `make release` at commit f1f44ca on an 8-core machine on 2026-12-22. It took 504 s in all, of which `bidex library cells.txt` took 455 s with 3,367 s of ngspice time on 8 workers. Its playback report is committed as `doc/runs/release_typ_playback.md` and names the run in its first line.
 
 | cell | worst held-out error of a written arc | slews added | loads added |
 |---|---|---|---|
@@ -98,13 +98,36 @@ These come from the release run `make release` at commit f1f44ca on an 8-core ma
 
 Errors above 5 % are within the 2 ps floor. All 300 playback points passed, the worst being sg13g2_inv_1 falling at (0.0966 ns, 0.0234 pF), +1.85 % against a 7.84 ps bound. The unconditional arcs of sg13g2_mux2_1 A0 and A1 missed by 12.2 % and are left out, as `signoff/pending` says. In the same run `signoff run signoff/bidex.toml --release` gave SIGNOFF PASS with the arcs (618 items), liberty (28), logic, reference and faults checks passed, and a kit median error of 3.98 %.
 
-`bidex paths` on the same release library, at commit f856e23 on 2 workers, gave these arrivals.
+### Pin capacitance and timed paths
 
-| chain | input edge | OpenSTA (ns) | ngspice (ns) | error |
+These come from the libraries of commit 6eda900 at typ, fast and slow, written by `bidex library cells.txt --corner CORNER --constraints whole` from the cache of runs of the same decks, and from `bidex paths` on each of them with the three chains of `sta/`. The typical held-out report and paths report are committed as `doc/runs/release_typ_heldout.md` and `doc/runs/release_typ_paths.md`.
+
+| cell | pin (typ) | written (fF) | matched at the pin (fF) | whole-run charge over swing (fF) | kit (fF) |
+|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | 2.978 / 2.758 | 2.671 / 2.592 | 3.749 / 3.749 | 2.919 / 2.816 |
+| sg13g2_nand2_1 | A | 2.834 / 2.739 | 2.652 / 2.540 | 3.749 / 3.749 | 2.928 / 2.844 |
+| sg13g2_nor3_2 | B | 5.393 / 4.673 | 4.746 / 4.480 | 6.457 / 6.601 | 5.750 / 5.753 |
+| sg13g2_buf_8 | A | 8.965 / 7.910 | 7.139 / 6.854 | 9.690 / 9.690 | 8.709 / 8.423 |
+| sg13g2_dfrbp_1 | CLK | 2.691 / 2.607 | 2.691 / 2.607 | 3.748 / 3.749 | 2.970 / 2.536 |
+
+Each entry is rise / fall. Over every combinational pin at typ the written figure lies between 0.81 and 1.06 times the kit's.
+
+| chain | input edge | typ | fast | slow |
 |---|---|---|---|---|
-| chain_sample | rise | 0.3785 | 0.3649 | +3.74 % |
-| chain_sample | fall | 0.3910 | 0.3803 | +2.81 % |
-| chain_release | rise | 0.4948 | 0.4971 | -0.48 % |
-| chain_release | fall | 0.4388 | 0.4414 | -0.59 % |
+| chain_sample | rise | -1.60 % | -2.81 % | +0.55 % |
+| chain_sample | fall | -4.25 % | -4.29 % | -2.50 % |
+| chain_release | rise | -7.74 % | -6.76 % | -7.09 % |
+| chain_release | fall | -4.56 % | -4.44 % | -3.59 % |
+| register_path | rise | -2.06 % | -0.92 % | -2.12 % |
+| register_path | fall | -2.10 % | -1.46 % | -2.04 % |
 
-`bidex map` on it mapped the comparator onto 37 cells (3 sg13g2_a22oi_1, 11 sg13g2_inv_1, 14 sg13g2_nand2_1, 2 sg13g2_nor3_2 and 7 sg13g2_xnor2_1) and proved it equal to the RTL.
+The light paths of `tests/test_paths.py` at typ, printed by `pytest -s tests/test_paths.py -k light_stages` at commit 6eda900, gave these errors of OpenSTA against ngspice.
+
+| chain | input transition (ns) | rising input | falling input |
+|---|---|---|---|
+| inverter_into_inverter | 0.0186 | +4.2 % | +6.9 % |
+| inverter_into_inverter | 0.1 | +1.8 % | +3.6 % |
+| two_inverters_into_inverter | 0.0186 | -0.9 % | -3.9 % |
+| two_inverters_into_inverter | 0.1 | +1.9 % | +0.9 % |
+
+`bidex map` on the release library of commit f1f44ca mapped the comparator onto 37 cells (3 sg13g2_a22oi_1, 11 sg13g2_inv_1, 14 sg13g2_nand2_1, 2 sg13g2_nor3_2 and 7 sg13g2_xnor2_1) and proved it equal to the RTL.

@@ -1,4 +1,4 @@
-Written by `bidex library cells.txt --corner typ --constraints whole --jobs 4` at commit fd7c6c9, on a machine of 8 cores, 2026-12-22.
+Written by `bidex library cells.txt --corner typ --constraints whole --jobs 2` at commit 6eda900, on a machine of 8 cores, 2026-12-25.
 
 ## Held-out points
 
@@ -78,20 +78,90 @@ Written by `bidex library cells.txt --corner typ --constraints whole --jobs 4` a
 | sg13g2_nor3_2 | C (unconditional) | 34 | +6.17 % (+1.18 ps) | transition fall, 0.0381 ns, 0.0075 pF | 2.00 ps | pass |  |
 | sg13g2_buf_8 | A | 26 | -2.27 % (-0.81 ps) | transition rise, 0.4851 ns, 0.0125 pF | 2.00 ps | pass |  |
 | sg13g2_buf_8 | A (unconditional) | 26 | -2.27 % (-0.81 ps) | transition rise, 0.4851 ns, 0.0125 pF | 2.00 ps | pass |  |
-| sg13g2_dfrbp_1 | CLK-Q.rising_edge | 26 | +0.62 % (+0.19 ps) | transition rise, 1.8852 ns, 0.0045 pF | 2.00 ps | pass |  |
-| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D0 | 26 | +0.32 % (+0.12 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
-| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D1 | 26 | +0.32 % (+0.12 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
-| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D0 | 26 | +0.23 % (+0.08 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
-| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D1 | 26 | +0.23 % (+0.08 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
-| sg13g2_dfrbp_1 | RESET_B-Q.clear | 26 | +7.11 % (+1.24 ps) | transition fall, 0.2517 ns, 0.002 pF | 2.00 ps | pass |  |
-| sg13g2_dfrbp_1 | CLK-Q_N.rising_edge | 26 | -0.84 % (-0.31 ps) | transition fall, 0.2517 ns, 0.002 pF | 2.00 ps | pass |  |
-| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D0 | 26 | -0.73 % (-0.30 ps) | transition rise, 0.0576 ns, 0.002 pF | 2.05 ps | pass |  |
-| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D1 | 26 | -0.73 % (-0.30 ps) | transition rise, 0.0576 ns, 0.002 pF | 2.05 ps | pass |  |
-| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D0 | 26 | -0.64 % (-0.21 ps) | transition rise, 1.8852 ns, 0.002 pF | 2.00 ps | pass |  |
-| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D1 | 26 | -0.64 % (-0.21 ps) | transition rise, 1.8852 ns, 0.002 pF | 2.00 ps | pass |  |
-| sg13g2_dfrbp_1 | RESET_B-Q_N.preset | 26 | -13.78 % (-5.66 ps) | transition rise, 0.0576 ns, 0.002 pF | 2.05 ps | miss |  |
-| sg13g2_dlhq_1 | D-Q.combinational.GATE1 | 26 | +0.40 % (+0.11 ps) | transition rise, 1.8852 ns, 0.0045 pF | 2.00 ps | pass |  |
-| sg13g2_dlhq_1 | GATE-Q.rising_edge | 26 | +0.43 % (+0.13 ps) | transition rise, 1.8852 ns, 0.0045 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | CLK-Q.rising_edge | 26 | +0.64 % (+0.19 ps) | transition rise, 1.8852 ns, 0.0045 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D0 | 26 | +0.34 % (+0.13 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK0.D1 | 26 | +0.34 % (+0.13 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D0 | 26 | +0.25 % (+0.09 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear.CLK1.D1 | 26 | +0.25 % (+0.09 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q.clear | 26 | +7.07 % (+1.23 ps) | transition fall, 0.2517 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | CLK-Q_N.rising_edge | 26 | -0.85 % (-0.31 ps) | transition fall, 0.2517 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D0 | 26 | -0.72 % (-0.30 ps) | transition rise, 0.0576 ns, 0.002 pF | 2.05 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK0.D1 | 26 | -0.73 % (-0.30 ps) | transition rise, 0.1353 ns, 0.002 pF | 2.05 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D0 | 26 | -0.66 % (-0.21 ps) | transition rise, 1.8852 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset.CLK1.D1 | 26 | -0.66 % (-0.21 ps) | transition rise, 1.8852 ns, 0.002 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_1 | RESET_B-Q_N.preset | 26 | +10.36 % (+3.04 ps) | transition rise, 0.2517 ns, 0.002 pF | 2.00 ps | miss |  |
+| sg13g2_dfrbp_2 | CLK-Q.rising_edge | 26 | +0.42 % (+0.14 ps) | transition rise, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_2 | RESET_B-Q.clear.CLK0.D0 | 26 | -0.58 % (-0.13 ps) | transition fall, 0.1353 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_2 | RESET_B-Q.clear.CLK0.D1 | 26 | -0.62 % (-0.14 ps) | transition fall, 0.1353 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_2 | RESET_B-Q.clear.CLK1.D0 | 26 | -0.57 % (-0.11 ps) | transition fall, 0.4851 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_2 | RESET_B-Q.clear.CLK1.D1 | 26 | -0.57 % (-0.11 ps) | transition fall, 0.4851 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_2 | RESET_B-Q.clear | 26 | +7.03 % (+1.42 ps) | transition fall, 0.4851 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_2 | CLK-Q_N.rising_edge | 26 | -1.24 % (-0.47 ps) | transition fall, 0.2517 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_2 | RESET_B-Q_N.preset.CLK0.D0 | 26 | -1.19 % (-0.51 ps) | transition rise, 0.1353 ns, 0.0035 pF | 2.14 ps | pass |  |
+| sg13g2_dfrbp_2 | RESET_B-Q_N.preset.CLK0.D1 | 26 | -1.21 % (-0.52 ps) | transition rise, 0.0576 ns, 0.0035 pF | 2.14 ps | pass |  |
+| sg13g2_dfrbp_2 | RESET_B-Q_N.preset.CLK1.D0 | 26 | -1.16 % (-0.37 ps) | transition rise, 1.8852 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_2 | RESET_B-Q_N.preset.CLK1.D1 | 26 | -1.16 % (-0.37 ps) | transition rise, 1.8852 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbp_2 | RESET_B-Q_N.preset | 26 | +21.71 % (+6.37 ps) | transition rise, 0.2517 ns, 0.0035 pF | 2.00 ps | miss |  |
+| sg13g2_dfrbpq_1 | CLK-Q.rising_edge | 26 | +0.43 % (+0.12 ps) | transition rise, 1.8852 ns, 0.0045 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbpq_1 | RESET_B-Q.clear.CLK0.D0 | 26 | +0.24 % (+0.09 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbpq_1 | RESET_B-Q.clear.CLK0.D1 | 26 | +0.24 % (+0.09 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbpq_1 | RESET_B-Q.clear.CLK1.D0 | 26 | +0.17 % (+0.06 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbpq_1 | RESET_B-Q.clear.CLK1.D1 | 26 | +0.17 % (+0.06 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbpq_1 | RESET_B-Q.clear | 26 | +0.17 % (+0.06 ps) | transition fall, 1.8852 ns, 0.009 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbpq_2 | CLK-Q.rising_edge | 26 | -0.68 % (-0.13 ps) | transition fall, 0.0576 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbpq_2 | RESET_B-Q.clear.CLK0.D0 | 26 | -0.66 % (-0.13 ps) | transition fall, 0.0576 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbpq_2 | RESET_B-Q.clear.CLK0.D1 | 26 | -0.69 % (-0.14 ps) | transition fall, 0.0576 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbpq_2 | RESET_B-Q.clear.CLK1.D0 | 26 | -0.67 % (-0.13 ps) | transition fall, 1.8852 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbpq_2 | RESET_B-Q.clear.CLK1.D1 | 26 | -0.67 % (-0.13 ps) | transition fall, 1.8852 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dfrbpq_2 | RESET_B-Q.clear | 26 | -0.67 % (-0.13 ps) | transition fall, 1.8852 ns, 0.0035 pF | 2.00 ps | pass |  |
+| sg13g2_dlhq_1 | D-Q.combinational.GATE1 | 26 | +0.37 % (+0.11 ps) | transition rise, 1.8852 ns, 0.0045 pF | 2.00 ps | pass |  |
+| sg13g2_dlhq_1 | GATE-Q.rising_edge | 26 | +0.41 % (+0.12 ps) | transition rise, 1.8852 ns, 0.0045 pF | 2.00 ps | pass |  |
+
+## Held-out constraint points
+
+| cell | table | edge | held-out points | worst error | at | bound | result | checks | constrained slews added (ns) | related slews added (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | setup_rising (setup) | rise | 30 | +38.23 % (+1.92 ps) | constrained slew 0.08082 ns, related slew 1.8852 ns | 2.00 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbp_1 | setup_rising (setup) | fall | 35 | +15.23 % (-1.83 ps) | constrained slew 0.39192 ns, related slew 2.1963 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968 | 0.88968, 1.8852, 0.26748, 0.14304 |
+| sg13g2_dfrbp_1 | hold_rising (hold) | rise | 56 | -3.81 % (-1.45 ps) | constrained slew 0.04971 ns, related slew 1.8852 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 1.8852, 0.14304, 0.08082 | 0.88968, 0.26748, 0.14304, 0.08082 |
+| sg13g2_dfrbp_1 | hold_rising (hold) | fall | 64 | -183.62 % (+1.91 ps) | constrained slew 0.70302 ns, related slew 2.1963 ns | 2.00 ps | pass | 5 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 0.70302, 0.14304, 1.8852 |
+| sg13g2_dfrbp_1 | recovery_rising (recovery) | rise | 24 | -3.29 % (-2.20 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.34 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbp_1 | removal_rising (removal) | rise | 20 | -4.03 % (+2.24 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 2.79 ps | pass | 3 | 0.26748 | 0.88968, 0.26748 |
+| sg13g2_dfrbp_1 | min_pulse_width (pulse_high) | rise | 7 | +4.66 % (+5.53 ps) | constrained slew 0.065265 ns | 5.93 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
+| sg13g2_dfrbp_1 | min_pulse_width (pulse_low) | fall | 6 | +2.38 % (+3.16 ps) | constrained slew 0.04971 ns | 6.65 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
+| sg13g2_dfrbp_1 | min_pulse_width (clear_pulse) | fall | 5 | +3.76 % (+6.41 ps) | constrained slew 0.08082 ns | 8.52 ps | pass | 3 | 0.26748, 0.14304 | none |
+| sg13g2_dfrbp_2 | setup_rising (setup) | rise | 30 | +30.59 % (+1.79 ps) | constrained slew 0.08082 ns, related slew 1.8852 ns | 2.00 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbp_2 | setup_rising (setup) | fall | 35 | +15.71 % (-1.82 ps) | constrained slew 0.39192 ns, related slew 2.1963 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968 | 0.88968, 1.8852, 0.26748, 0.14304 |
+| sg13g2_dfrbp_2 | hold_rising (hold) | rise | 36 | +4.91 % (-2.55 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 2.59 ps | pass | 5 | 0.26748, 0.88968, 0.14304 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbp_2 | hold_rising (hold) | fall | 56 | -156.55 % (+1.91 ps) | constrained slew 0.70302 ns, related slew 2.1963 ns | 2.00 ps | pass | 5 | 0.26748, 0.88968, 0.14304, 0.39192 | 0.88968, 0.26748, 0.70302, 0.14304, 1.8852 |
+| sg13g2_dfrbp_2 | recovery_rising (recovery) | rise | 24 | -3.35 % (-2.25 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.35 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbp_2 | removal_rising (removal) | rise | 20 | +4.51 % (-5.26 ps) | constrained slew 0.14304 ns, related slew 0.14304 ns | 5.83 ps | pass | 3 | 0.26748 | 0.88968, 0.26748 |
+| sg13g2_dfrbp_2 | min_pulse_width (pulse_high) | rise | 6 | +4.82 % (+8.99 ps) | constrained slew 0.11193 ns | 9.33 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
+| sg13g2_dfrbp_2 | min_pulse_width (pulse_low) | fall | 6 | +2.65 % (+3.44 ps) | constrained slew 0.04971 ns | 6.50 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
+| sg13g2_dfrbp_2 | min_pulse_width (clear_pulse) | fall | 5 | +3.64 % (+6.23 ps) | constrained slew 0.08082 ns | 8.56 ps | pass | 3 | 0.26748, 0.14304 | none |
+| sg13g2_dfrbpq_1 | setup_rising (setup) | rise | 24 | -4.97 % (-2.99 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.01 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_1 | setup_rising (setup) | fall | 35 | +13.44 % (-1.82 ps) | constrained slew 0.39192 ns, related slew 2.1963 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968 | 0.88968, 1.8852, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_1 | hold_rising (hold) | rise | 42 | +4.11 % (-2.36 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 2.87 ps | pass | 5 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_1 | hold_rising (hold) | fall | 42 | +78.10 % (+1.77 ps) | constrained slew 0.39192 ns, related slew 1.07634 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_1 | recovery_rising (recovery) | rise | 24 | -3.27 % (-2.20 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.36 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_1 | removal_rising (removal) | rise | 20 | -4.26 % (+2.28 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 2.67 ps | pass | 3 | 0.26748 | 0.88968, 0.26748 |
+| sg13g2_dfrbpq_1 | min_pulse_width (pulse_high) | rise | 7 | +4.35 % (+4.73 ps) | constrained slew 0.065265 ns | 5.44 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
+| sg13g2_dfrbpq_1 | min_pulse_width (pulse_low) | fall | 6 | +2.16 % (+2.93 ps) | constrained slew 0.04971 ns | 6.77 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
+| sg13g2_dfrbpq_1 | min_pulse_width (clear_pulse) | fall | 5 | +4.34 % (+7.30 ps) | constrained slew 0.08082 ns | 8.41 ps | pass | 3 | 0.26748, 0.14304 | none |
+| sg13g2_dfrbpq_2 | setup_rising (setup) | rise | 24 | -4.97 % (-2.99 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.00 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_2 | setup_rising (setup) | fall | 35 | +13.19 % (-1.83 ps) | constrained slew 0.39192 ns, related slew 2.1963 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968 | 0.88968, 1.8852, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_2 | hold_rising (hold) | rise | 36 | +4.19 % (-2.44 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 2.91 ps | pass | 5 | 0.26748, 1.8852, 0.14304 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_2 | hold_rising (hold) | fall | 42 | +82.89 % (+1.73 ps) | constrained slew 0.39192 ns, related slew 1.07634 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_2 | recovery_rising (recovery) | rise | 24 | -3.30 % (-2.22 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.36 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_2 | removal_rising (removal) | rise | 20 | -4.28 % (+2.28 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 2.66 ps | pass | 3 | 0.26748 | 0.88968, 0.26748 |
+| sg13g2_dfrbpq_2 | min_pulse_width (pulse_high) | rise | 7 | +4.99 % (+5.43 ps) | constrained slew 0.065265 ns | 5.44 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
+| sg13g2_dfrbpq_2 | min_pulse_width (pulse_low) | fall | 6 | +2.24 % (+3.01 ps) | constrained slew 0.04971 ns | 6.73 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
+| sg13g2_dfrbpq_2 | min_pulse_width (clear_pulse) | fall | 5 | +4.49 % (+7.53 ps) | constrained slew 0.08082 ns | 8.39 ps | pass | 3 | 0.26748, 0.14304 | none |
+| sg13g2_dlhq_1 | setup_falling (latch_setup) | rise | 9 | -4.90 % (-8.80 ps) | constrained slew 0.26748 ns, related slew 0.88968 ns | 8.98 ps | pass | 1 | none | none |
+| sg13g2_dlhq_1 | setup_falling (latch_setup) | fall | 49 | -24.14 % (-1.48 ps) | constrained slew 0.08082 ns, related slew 0.20526 ns | 2.00 ps | pass | 4 | 0.88968, 0.26748, 1.8852, 0.14304 | 0.88968, 1.8852, 0.26748, 0.14304 |
+| sg13g2_dlhq_1 | hold_falling (latch_hold) | rise | 25 | -4.57 % (+2.99 ps) | constrained slew 0.08082 ns, related slew 1.07634 ns | 3.28 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748 |
+| sg13g2_dlhq_1 | hold_falling (latch_hold) | fall | 49 | +62.71 % (+1.82 ps) | constrained slew 0.08082 ns, related slew 0.20526 ns | 2.00 ps | pass | 4 | 0.88968, 0.26748, 1.8852, 0.14304 | 0.88968, 1.8852, 0.26748, 0.14304 |
+| sg13g2_dlhq_1 | min_pulse_width (pulse_high) | rise | 7 | +1.65 % (+1.32 ps) | constrained slew 0.034155 ns | 3.98 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
 
 ## Points added
 
@@ -106,6 +176,9 @@ Written by `bidex library cells.txt --corner typ --constraints whole --jobs 4` a
 | sg13g2_nor3_2 | 0.0576 | 0.0035, 0.009, 0.018 |
 | sg13g2_buf_8 | none | none |
 | sg13g2_dfrbp_1 | none | none |
+| sg13g2_dfrbp_2 | none | none |
+| sg13g2_dfrbpq_1 | none | none |
+| sg13g2_dfrbpq_2 | none | none |
 | sg13g2_dlhq_1 | none | none |
 
 ## Left out of the library
@@ -114,216 +187,552 @@ Written by `bidex library cells.txt --corner typ --constraints whole --jobs 4` a
 |---|---|---|
 | arc:sg13g2_mux2_1/typ/A0-X/unconditional | -12.2 % | held-out -12.2 % (-13.2 ps, bound 5.4 ps) at transition fall at 1.8852 ns, 0.009 pF |
 | arc:sg13g2_mux2_1/typ/A1-X/unconditional | -12.2 % | held-out -12.2 % (-13.2 ps, bound 5.4 ps) at transition fall at 1.8852 ns, 0.009 pF |
-| arc:sg13g2_dfrbp_1/typ/RESET_B-Q_N/preset | -13.8 % | held-out -13.8 % (-5.7 ps, bound 2.1 ps) at transition rise at 0.0576 ns, 0.002 pF |
+| arc:sg13g2_dfrbp_1/typ/RESET_B-Q_N/preset | +10.4 % | held-out +10.4 % (+3.0 ps, bound 2.0 ps) at transition rise at 0.2517 ns, 0.002 pF |
+| arc:sg13g2_dfrbp_2/typ/RESET_B-Q_N/preset | +21.7 % | held-out +21.7 % (+6.4 ps, bound 2.0 ps) at transition rise at 0.2517 ns, 0.0035 pF |
 
 ## Pin capacitance
 
-| cell | pin | whole run rise (fF) | whole run fall (fF) | ramp rise (fF) | ramp fall (fF) | kit rise (fF) | kit fall (fF) |
-|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | A | 3.749 | 3.749 | 3.601 | 3.451 | 2.919 | 2.816 |
-| sg13g2_nand2_1 | A | 3.749 | 3.749 | 3.127 | 3.402 | 2.928 | 2.844 |
-| sg13g2_nand2_1 | B | 3.693 | 3.618 | 3.364 | 3.253 | 3.096 | 2.860 |
-| sg13g2_a22oi_1 | A1 | 3.598 | 3.673 | 2.933 | 3.202 | 3.081 | 3.127 |
-| sg13g2_a22oi_1 | A2 | 3.542 | 3.550 | 3.258 | 3.176 | 3.147 | 3.044 |
-| sg13g2_a22oi_1 | B1 | 3.694 | 3.623 | 3.329 | 2.826 | 3.175 | 2.901 |
-| sg13g2_a22oi_1 | B2 | 3.749 | 3.749 | 3.059 | 2.889 | 3.079 | 2.952 |
-| sg13g2_a221oi_1 | A1 | 3.577 | 3.664 | 2.901 | 3.197 | 2.941 | 2.992 |
-| sg13g2_a221oi_1 | A2 | 3.522 | 3.542 | 3.225 | 3.192 | 3.051 | 2.954 |
-| sg13g2_a221oi_1 | B1 | 3.597 | 3.673 | 2.969 | 3.029 | 2.916 | 2.933 |
-| sg13g2_a221oi_1 | B2 | 3.542 | 3.550 | 3.277 | 3.021 | 3.085 | 2.956 |
-| sg13g2_a221oi_1 | C1 | 3.749 | 3.749 | 3.464 | 2.707 | 2.933 | 2.778 |
-| sg13g2_mux2_1 | A0 | 3.524 | 3.524 | 3.507 | 3.431 | 2.823 | 2.738 |
-| sg13g2_mux2_1 | A1 | 3.524 | 3.524 | 3.507 | 3.431 | 2.927 | 2.842 |
-| sg13g2_mux2_1 | S | 5.781 | 5.778 | 5.430 | 5.428 | 5.097 | 5.004 |
-| sg13g2_xnor2_1 | A | 5.792 | 5.755 | 5.671 | 5.576 | 5.655 | 5.589 |
-| sg13g2_xnor2_1 | B | 5.070 | 5.017 | 4.930 | 4.807 | 5.110 | 5.067 |
-| sg13g2_nor3_2 | A | 6.427 | 6.585 | 5.927 | 5.869 | 5.694 | 5.825 |
-| sg13g2_nor3_2 | B | 6.457 | 6.601 | 6.054 | 5.446 | 5.750 | 5.753 |
-| sg13g2_nor3_2 | C | 6.719 | 6.720 | 6.429 | 4.836 | 5.743 | 5.401 |
-| sg13g2_buf_8 | A | 9.690 | 9.690 | 9.674 | 9.661 | 8.709 | 8.423 |
-| sg13g2_dfrbp_1 | CLK | 3.748 | 3.749 | 3.745 | 3.743 | 2.970 | 2.536 |
-| sg13g2_dfrbp_1 | D | 1.720 | 1.720 | 1.679 | 1.685 | 1.417 | 1.682 |
-| sg13g2_dfrbp_1 | RESET_B | 3.762 | 3.818 | 3.757 | 3.813 | 5.215 | 5.075 |
-| sg13g2_dlhq_1 | D | 2.798 | 2.798 | 2.796 | 2.794 | 2.312 | 2.253 |
-| sg13g2_dlhq_1 | GATE | 3.224 | 3.224 | 3.221 | 3.219 | 2.581 | 1.688 |
+Each pin is driven through an sg13g2_inv_1 along a ladder of capacitors. The written capacitance gives the driver's delay and transition with which the cell's own delay table reaches the arrival at the output that the transistors give. A sequential cell's pins are matched at the pin, in states where no output moves, so that both columns agree. The input source's charge over swing of the characterisation runs, over the whole run and over the input ramp, and the kit's figure are given beside it. Each entry is rise / fall.
+
+| cell | pin | written (fF) | matched at the pin (fF) | whole run (fF) | ramp (fF) | kit (fF) |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | 2.978 / 2.758 | 2.671 / 2.592 | 3.749 / 3.749 | 3.601 / 3.451 | 2.919 / 2.816 |
+| sg13g2_nand2_1 | A | 2.834 / 2.739 | 2.652 / 2.540 | 3.749 / 3.749 | 3.127 / 3.402 | 2.928 / 2.844 |
+| sg13g2_nand2_1 | B | 3.026 / 2.737 | 2.645 / 2.605 | 3.693 / 3.618 | 3.364 / 3.253 | 3.096 / 2.860 |
+| sg13g2_a22oi_1 | A1 | 2.882 / 2.740 | 2.685 / 2.570 | 3.598 / 3.673 | 2.933 / 3.202 | 3.081 / 3.127 |
+| sg13g2_a22oi_1 | A2 | 3.064 / 2.778 | 2.660 / 2.608 | 3.542 / 3.550 | 3.258 / 3.176 | 3.147 / 3.044 |
+| sg13g2_a22oi_1 | B1 | 3.027 / 2.548 | 2.587 / 2.560 | 3.694 / 3.623 | 3.329 / 2.826 | 3.175 / 2.901 |
+| sg13g2_a22oi_1 | B2 | 2.837 / 2.524 | 2.571 / 2.503 | 3.749 / 3.749 | 3.059 / 2.889 | 3.079 / 2.952 |
+| sg13g2_a221oi_1 | A1 | 2.900 / 2.696 | 2.698 / 2.572 | 3.577 / 3.664 | 2.901 / 3.197 | 2.941 / 2.992 |
+| sg13g2_a221oi_1 | A2 | 3.067 / 2.751 | 2.663 / 2.610 | 3.522 / 3.542 | 3.225 / 3.192 | 3.051 / 2.954 |
+| sg13g2_a221oi_1 | B1 | 2.865 / 2.553 | 2.612 / 2.501 | 3.597 / 3.673 | 2.969 / 3.029 | 2.916 / 2.933 |
+| sg13g2_a221oi_1 | B2 | 3.053 / 2.598 | 2.598 / 2.532 | 3.542 / 3.550 | 3.277 / 3.021 | 3.085 / 2.956 |
+| sg13g2_a221oi_1 | C1 | 2.981 / 2.455 | 2.544 / 2.535 | 3.749 / 3.749 | 3.464 / 2.707 | 2.933 / 2.778 |
+| sg13g2_mux2_1 | A0 | 2.777 / 2.342 | 2.382 / 2.359 | 3.524 / 3.524 | 3.507 / 3.431 | 2.823 / 2.738 |
+| sg13g2_mux2_1 | A1 | 2.773 / 2.345 | 2.383 / 2.359 | 3.524 / 3.524 | 3.507 / 3.431 | 2.927 / 2.842 |
+| sg13g2_mux2_1 | S | 5.378 / 4.881 | 4.454 / 4.363 | 5.781 / 5.778 | 5.430 / 5.428 | 5.097 / 5.004 |
+| sg13g2_xnor2_1 | A | 5.348 / 5.013 | 4.819 / 4.730 | 5.792 / 5.755 | 5.671 / 5.576 | 5.655 / 5.589 |
+| sg13g2_xnor2_1 | B | 4.859 / 4.897 | 4.256 / 4.341 | 5.070 / 5.017 | 4.930 / 4.807 | 5.110 / 5.067 |
+| sg13g2_nor3_2 | A | 5.415 / 5.049 | 4.914 / 4.617 | 6.427 / 6.585 | 5.927 / 5.869 | 5.694 / 5.825 |
+| sg13g2_nor3_2 | B | 5.393 / 4.673 | 4.746 / 4.480 | 6.457 / 6.601 | 6.054 / 5.446 | 5.750 / 5.753 |
+| sg13g2_nor3_2 | C | 5.364 / 4.404 | 4.584 / 4.537 | 6.719 / 6.720 | 6.429 / 4.836 | 5.743 / 5.401 |
+| sg13g2_buf_8 | A | 8.965 / 7.910 | 7.139 / 6.854 | 9.690 / 9.690 | 9.674 / 9.661 | 8.709 / 8.423 |
+| sg13g2_dfrbp_1 | CLK | 2.691 / 2.607 | 2.691 / 2.607 | 3.748 / 3.749 | 3.745 / 3.743 | 2.970 / 2.536 |
+| sg13g2_dfrbp_1 | D | 1.158 / 1.207 | 1.158 / 1.207 | 1.720 / 1.720 | 1.679 / 1.685 | 1.417 / 1.682 |
+| sg13g2_dfrbp_1 | RESET_B | 3.532 / 3.843 | 3.532 / 3.843 | 3.762 / 3.818 | 3.757 / 3.813 | 5.215 / 5.075 |
+| sg13g2_dfrbp_2 | CLK | 2.691 / 2.607 | 2.691 / 2.607 | 3.748 / 3.749 | 3.745 / 3.743 | 2.980 / 2.545 |
+| sg13g2_dfrbp_2 | D | 1.158 / 1.207 | 1.158 / 1.207 | 1.720 / 1.720 | 1.679 / 1.685 | 1.420 / 1.686 |
+| sg13g2_dfrbp_2 | RESET_B | 3.532 / 3.843 | 3.532 / 3.843 | 3.762 / 3.818 | 3.757 / 3.813 | 5.266 / 5.125 |
+| sg13g2_dfrbpq_1 | CLK | 2.691 / 2.607 | 2.691 / 2.607 | 3.748 / 3.749 | 3.745 / 3.743 | 2.969 / 2.537 |
+| sg13g2_dfrbpq_1 | D | 1.158 / 1.207 | 1.158 / 1.207 | 1.720 / 1.720 | 1.679 / 1.685 | 1.410 / 1.430 |
+| sg13g2_dfrbpq_1 | RESET_B | 3.532 / 3.843 | 3.532 / 3.843 | 3.762 / 3.818 | 3.757 / 3.813 | 5.097 / 5.079 |
+| sg13g2_dfrbpq_2 | CLK | 2.691 / 2.607 | 2.691 / 2.607 | 3.748 / 3.749 | 3.745 / 3.743 | 2.979 / 2.546 |
+| sg13g2_dfrbpq_2 | D | 1.158 / 1.207 | 1.158 / 1.207 | 1.720 / 1.720 | 1.679 / 1.685 | 1.413 / 1.433 |
+| sg13g2_dfrbpq_2 | RESET_B | 3.532 / 3.843 | 3.532 / 3.843 | 3.762 / 3.818 | 3.757 / 3.813 | 5.141 / 5.122 |
+| sg13g2_dlhq_1 | D | 1.980 / 1.924 | 1.980 / 1.924 | 2.798 / 2.798 | 2.796 / 2.794 | 2.312 / 2.253 |
+| sg13g2_dlhq_1 | GATE | 2.241 / 2.293 | 2.241 / 2.293 | 3.224 / 3.224 | 3.221 / 3.219 | 2.581 / 1.688 |
 
 ## Constraints against the kit
 
 | cell | pin | timing type | edge | constrained slew (ns) | related slew (ns) | bidex (ns) | kit (ns) | difference (ps) |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 0.0186 | 0.1211 | 0.1125 | +8.6 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 0.51636 | 0.0469 | 0.0402 | +6.7 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 1.263 | 0.0059 | 0.0016 | +4.3 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 2.5074 | -0.0361 | -0.0369 | +0.8 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 0.0186 | 0.2832 | 0.2718 | +11.4 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 0.51636 | 0.1943 | 0.1859 | +8.4 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 1.263 | 0.1465 | 0.1406 | +5.8 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 2.5074 | 0.1006 | 0.0984 | +2.2 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 0.0186 | 0.4209 | 0.3919 | +29.0 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 0.51636 | 0.3154 | 0.2999 | +15.5 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 1.263 | 0.2578 | 0.2482 | +9.6 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 2.5074 | 0.2070 | 0.1993 | +7.8 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 0.0186 | 0.5654 | 0.5146 | +50.9 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 0.51636 | 0.4453 | 0.4129 | +32.4 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 1.263 | 0.3789 | 0.3572 | +21.7 |
-| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 2.5074 | 0.3223 | 0.3070 | +15.3 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 0.0186 | 0.1201 | 0.1149 | +5.2 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 0.51636 | -0.0068 | -0.0122 | +5.4 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 1.263 | -0.0859 | -0.0910 | +5.1 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 2.5074 | -0.1670 | -0.1692 | +2.2 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 0.0186 | 0.1207 | 0.1125 | +8.2 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 0.51636 | 0.0466 | 0.0402 | +6.4 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 1.263 | 0.0055 | 0.0016 | +4.0 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.0186 | 2.5074 | -0.0366 | -0.0369 | +0.4 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 0.0186 | 0.2824 | 0.2718 | +10.6 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 0.51636 | 0.1936 | 0.1859 | +7.7 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 1.263 | 0.1459 | 0.1406 | +5.3 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 0.51636 | 2.5074 | 0.1005 | 0.0984 | +2.1 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 0.0186 | 0.4205 | 0.3919 | +28.6 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 0.51636 | 0.3149 | 0.2999 | +14.9 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 1.263 | 0.2577 | 0.2482 | +9.4 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 1.263 | 2.5074 | 0.2066 | 0.1993 | +7.3 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 0.0186 | 0.5649 | 0.5146 | +50.4 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 0.51636 | 0.4450 | 0.4129 | +32.1 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 1.263 | 0.3787 | 0.3572 | +21.4 |
+| sg13g2_dfrbp_1 | D | setup_rising | rise | 2.5074 | 2.5074 | 0.3216 | 0.3070 | +14.6 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 0.0186 | 0.1194 | 0.1149 | +4.5 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 0.51636 | -0.0072 | -0.0122 | +5.1 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 1.263 | -0.0867 | -0.0910 | +4.3 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.0186 | 2.5074 | -0.1675 | -0.1692 | +1.6 |
 | sg13g2_dfrbp_1 | D | setup_rising | fall | 0.51636 | 0.0186 | 0.2979 | 0.2943 | +3.6 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.51636 | 0.51636 | 0.1729 | 0.1706 | +2.2 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.51636 | 1.263 | 0.0908 | 0.0882 | +2.6 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.51636 | 2.5074 | 0.0059 | 0.0076 | -1.8 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 0.0186 | 0.4531 | 0.4433 | +9.8 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 0.51636 | 0.3301 | 0.3261 | +3.9 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 1.263 | 0.2490 | 0.2456 | +3.5 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 2.5074 | 0.1641 | 0.1626 | +1.5 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.51636 | 0.51636 | 0.1728 | 0.1706 | +2.2 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.51636 | 1.263 | 0.0901 | 0.0882 | +1.9 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 0.51636 | 2.5074 | 0.0059 | 0.0076 | -1.7 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 0.0186 | 0.4526 | 0.4433 | +9.3 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 0.51636 | 0.3294 | 0.3261 | +3.3 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 1.263 | 0.2486 | 0.2456 | +3.1 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 1.263 | 2.5074 | 0.1642 | 0.1626 | +1.6 |
 | sg13g2_dfrbp_1 | D | setup_rising | fall | 2.5074 | 0.0186 | 0.6250 | 0.6063 | +18.7 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 2.5074 | 0.51636 | 0.4980 | 0.4899 | +8.1 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 2.5074 | 1.263 | 0.4219 | 0.4166 | +5.3 |
-| sg13g2_dfrbp_1 | D | setup_rising | fall | 2.5074 | 2.5074 | 0.3398 | 0.3365 | +3.4 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 0.0186 | -0.0342 | -0.0562 | +22.1 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 0.51636 | 0.0010 | -0.0027 | +3.7 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 1.263 | 0.0312 | 0.0267 | +4.5 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 2.5074 | 0.0664 | 0.0639 | +2.5 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 0.0186 | -0.1553 | -0.1894 | +34.2 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 0.51636 | -0.1289 | -0.1375 | +8.6 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 1.263 | -0.0996 | -0.1039 | +4.3 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 2.5074 | -0.0645 | -0.0654 | +0.9 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 0.0186 | -0.2178 | -0.2710 | +53.3 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 0.51636 | -0.2217 | -0.2317 | +10.1 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 1.263 | -0.1953 | -0.1997 | +4.4 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 2.5074 | -0.1611 | -0.1597 | -1.4 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 0.0186 | -0.2637 | -0.3392 | +75.5 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 0.51636 | -0.3105 | -0.3250 | +14.4 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 1.263 | -0.2930 | -0.2979 | +4.9 |
-| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 2.5074 | -0.2617 | -0.2568 | -4.9 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 0.0186 | -0.0176 | -0.0318 | +14.2 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 0.51636 | 0.0781 | 0.0696 | +8.5 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 1.263 | 0.1426 | 0.1347 | +7.8 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 2.5074 | 0.2129 | 0.2096 | +3.2 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 2.5074 | 0.51636 | 0.4976 | 0.4899 | +7.7 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 2.5074 | 1.263 | 0.4213 | 0.4166 | +4.7 |
+| sg13g2_dfrbp_1 | D | setup_rising | fall | 2.5074 | 2.5074 | 0.3398 | 0.3365 | +3.3 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 0.0186 | -0.0425 | -0.0562 | +13.7 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 0.51636 | 0.0002 | -0.0027 | +3.0 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 1.263 | 0.0305 | 0.0267 | +3.8 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.0186 | 2.5074 | 0.0654 | 0.0639 | +1.5 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 0.0186 | -0.1541 | -0.1894 | +35.4 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 0.51636 | -0.1299 | -0.1375 | +7.6 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 1.263 | -0.1003 | -0.1039 | +3.6 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 0.51636 | 2.5074 | -0.0655 | -0.0654 | -0.1 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 0.0186 | -0.2150 | -0.2710 | +56.1 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 0.51636 | -0.2231 | -0.2317 | +8.6 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 1.263 | -0.1961 | -0.1997 | +3.6 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 1.263 | 2.5074 | -0.1619 | -0.1597 | -2.1 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 0.0186 | -0.2644 | -0.3392 | +74.8 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 0.51636 | -0.3118 | -0.3250 | +13.2 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 1.263 | -0.2942 | -0.2979 | +3.7 |
+| sg13g2_dfrbp_1 | D | hold_rising | rise | 2.5074 | 2.5074 | -0.2627 | -0.2568 | -5.9 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 0.0186 | -0.0210 | -0.0318 | +10.8 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 0.51636 | 0.0773 | 0.0696 | +7.7 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 1.263 | 0.1423 | 0.1347 | +7.6 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.0186 | 2.5074 | 0.2123 | 0.2096 | +2.7 |
 | sg13g2_dfrbp_1 | D | hold_rising | fall | 0.51636 | 0.0186 | -0.1582 | -0.1894 | +31.2 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.51636 | 0.51636 | -0.0781 | -0.0942 | +16.1 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.51636 | 1.263 | -0.0156 | -0.0253 | +9.6 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.51636 | 2.5074 | 0.0557 | 0.0501 | +5.6 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.51636 | 0.51636 | -0.0788 | -0.0942 | +15.5 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.51636 | 1.263 | -0.0162 | -0.0253 | +9.0 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 0.51636 | 2.5074 | 0.0545 | 0.0501 | +4.5 |
 | sg13g2_dfrbp_1 | D | hold_rising | fall | 1.263 | 0.0186 | -0.2363 | -0.3019 | +65.6 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 1.263 | 0.51636 | -0.1992 | -0.2265 | +27.3 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 1.263 | 1.263 | -0.1465 | -0.1619 | +15.4 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 1.263 | 2.5074 | -0.0801 | -0.0891 | +9.0 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 0.0186 | -0.3096 | -0.4147 | +105.1 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 0.51636 | -0.3252 | -0.3635 | +38.3 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 1.263 | -0.2900 | -0.3149 | +24.8 |
-| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 2.5074 | -0.2324 | -0.2420 | +9.6 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 0.0186 | 0.1299 | 0.1198 | +10.1 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 0.51636 | 0.0566 | 0.0502 | +6.5 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 1.263 | 0.0156 | 0.0119 | +3.8 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 2.5074 | -0.0264 | -0.0289 | +2.5 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 1.263 | 0.51636 | -0.2002 | -0.2265 | +26.3 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 1.263 | 1.263 | -0.1477 | -0.1619 | +14.2 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 1.263 | 2.5074 | -0.0813 | -0.0891 | +7.8 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 0.0186 | -0.3113 | -0.4147 | +103.4 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 0.51636 | -0.3268 | -0.3635 | +36.6 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 1.263 | -0.2912 | -0.3149 | +23.7 |
+| sg13g2_dfrbp_1 | D | hold_rising | fall | 2.5074 | 2.5074 | -0.2334 | -0.2420 | +8.6 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 0.0186 | 0.1295 | 0.1198 | +9.7 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 0.51636 | 0.0558 | 0.0502 | +5.6 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 1.263 | 0.0149 | 0.0119 | +3.0 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.0186 | 2.5074 | -0.0274 | -0.0289 | +1.5 |
 | sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.51636 | 0.0186 | 0.2832 | 0.2718 | +11.4 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.51636 | 0.51636 | 0.2002 | 0.1910 | +9.2 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.51636 | 1.263 | 0.1562 | 0.1485 | +7.7 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.51636 | 2.5074 | 0.1123 | 0.1094 | +2.9 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 0.0186 | 0.4297 | 0.4073 | +22.3 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 0.51636 | 0.3340 | 0.3157 | +18.3 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 1.263 | 0.2832 | 0.2698 | +13.4 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 2.5074 | 0.2354 | 0.2275 | +7.8 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 2.5074 | 0.0186 | 0.6084 | 0.5658 | +42.6 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 2.5074 | 0.51636 | 0.5020 | 0.4707 | +31.3 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.51636 | 0.51636 | 0.1996 | 0.1910 | +8.7 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.51636 | 1.263 | 0.1553 | 0.1485 | +6.7 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 0.51636 | 2.5074 | 0.1117 | 0.1094 | +2.4 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 0.0186 | 0.4292 | 0.4073 | +21.8 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 0.51636 | 0.3333 | 0.3157 | +17.7 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 1.263 | 0.2824 | 0.2698 | +12.5 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 1.263 | 2.5074 | 0.2347 | 0.2275 | +7.2 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 2.5074 | 0.0186 | 0.6080 | 0.5658 | +42.1 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 2.5074 | 0.51636 | 0.5016 | 0.4707 | +31.0 |
 | sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 2.5074 | 1.263 | 0.4443 | 0.4222 | +22.1 |
-| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 2.5074 | 2.5074 | 0.3926 | 0.3748 | +17.7 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 0.0186 | -0.1016 | -0.1027 | +1.1 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 0.51636 | -0.0420 | -0.0402 | -1.8 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 1.263 | -0.0068 | -0.0041 | -2.7 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 2.5074 | 0.0312 | 0.0343 | -3.0 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 0.0186 | -0.2500 | -0.2518 | +1.8 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 0.51636 | -0.1816 | -0.1783 | -3.4 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 1.263 | -0.1455 | -0.1406 | -4.9 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 2.5074 | -0.1074 | -0.1011 | -6.3 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 0.0186 | -0.3818 | -0.3790 | -2.8 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 0.51636 | -0.3076 | -0.2999 | -7.7 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 1.263 | -0.2686 | -0.2590 | -9.5 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 2.5074 | -0.2285 | -0.2191 | -9.5 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 2.5074 | 0.0186 | -0.5391 | -0.5281 | -11.0 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 2.5074 | 0.51636 | -0.4639 | -0.4487 | -15.2 |
-| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 2.5074 | 1.263 | -0.4229 | -0.4053 | -17.6 |
+| sg13g2_dfrbp_1 | RESET_B | recovery_rising | rise | 2.5074 | 2.5074 | 0.3920 | 0.3748 | +17.2 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 0.0186 | -0.0995 | -0.1027 | +3.2 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 0.51636 | -0.0408 | -0.0402 | -0.6 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 1.263 | -0.0057 | -0.0041 | -1.5 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.0186 | 2.5074 | 0.0324 | 0.0343 | -1.8 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 0.0186 | -0.2473 | -0.2518 | +4.6 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 0.51636 | -0.1803 | -0.1783 | -2.1 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 1.263 | -0.1438 | -0.1406 | -3.1 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 0.51636 | 2.5074 | -0.1052 | -0.1011 | -4.1 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 0.0186 | -0.3803 | -0.3790 | -1.3 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 0.51636 | -0.3071 | -0.2999 | -7.2 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 1.263 | -0.2675 | -0.2590 | -8.5 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 1.263 | 2.5074 | -0.2275 | -0.2191 | -8.5 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 2.5074 | 0.0186 | -0.5375 | -0.5281 | -9.4 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 2.5074 | 0.51636 | -0.4632 | -0.4487 | -14.6 |
+| sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 2.5074 | 1.263 | -0.4225 | -0.4053 | -17.2 |
 | sg13g2_dfrbp_1 | RESET_B | removal_rising | rise | 2.5074 | 2.5074 | -0.3818 | -0.3630 | -18.8 |
-| sg13g2_dfrbp_1 | CLK | min_pulse_width | rise | 0.0186 |  | 0.1091 | 0.1118 | -2.7 |
+| sg13g2_dfrbp_1 | CLK | min_pulse_width | rise | 0.0186 |  | 0.1092 | 0.1118 | -2.7 |
 | sg13g2_dfrbp_1 | CLK | min_pulse_width | rise | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
 | sg13g2_dfrbp_1 | CLK | min_pulse_width | rise | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
 | sg13g2_dfrbp_1 | CLK | min_pulse_width | rise | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
-| sg13g2_dfrbp_1 | CLK | min_pulse_width | fall | 0.0186 |  | 0.1335 | 0.1311 | +2.5 |
+| sg13g2_dfrbp_1 | CLK | min_pulse_width | fall | 0.0186 |  | 0.1340 | 0.1311 | +3.0 |
 | sg13g2_dfrbp_1 | CLK | min_pulse_width | fall | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
 | sg13g2_dfrbp_1 | CLK | min_pulse_width | fall | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
 | sg13g2_dfrbp_1 | CLK | min_pulse_width | fall | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
-| sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 0.0186 |  | 0.0964 | 0.1118 | -15.4 |
+| sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 0.0186 |  | 0.1153 | 0.1118 | +3.4 |
 | sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
 | sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
 | sg13g2_dfrbp_1 | RESET_B | min_pulse_width | fall | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 0.0186 | 0.0938 | 0.1027 | -8.9 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 0.51636 | 0.0986 | 0.0876 | +11.0 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 1.263 | 0.1553 | 0.1019 | +53.4 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 2.5074 | 0.2568 | 0.1384 | +118.4 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 0.0186 | 0.2070 | 0.2144 | -7.4 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 0.51636 | 0.1885 | 0.1910 | -2.5 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 1.263 | 0.2139 | 0.1931 | +20.8 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 2.5074 | 0.2676 | 0.2111 | +56.5 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 0.0186 | 0.2852 | 0.2916 | -6.5 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 0.51636 | 0.2539 | 0.2606 | -6.7 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 1.263 | 0.2637 | 0.2563 | +7.3 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 2.5074 | 0.2959 | 0.2614 | +34.5 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 0.0186 | 0.3711 | 0.3742 | -3.2 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 0.51636 | 0.3281 | 0.3360 | -7.9 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 1.263 | 0.3262 | 0.3262 | +0.0 |
-| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 2.5074 | 0.3418 | 0.3247 | +17.1 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 0.0186 | 0.0410 | 0.0465 | -5.4 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 0.51636 | -0.0742 | -0.0721 | -2.1 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 1.263 | -0.1416 | -0.1399 | -1.7 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 2.5074 | -0.2090 | -0.2150 | +6.1 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 0.0186 | 0.1475 | 0.1545 | -7.0 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 0.51636 | 0.0264 | 0.0331 | -6.7 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 1.263 | -0.0459 | -0.0403 | -5.6 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 2.5074 | -0.1191 | -0.1161 | -3.1 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 0.0186 | 0.2109 | 0.2196 | -8.7 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 0.51636 | 0.0840 | 0.0928 | -8.8 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 1.263 | 0.0078 | 0.0162 | -8.4 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 2.5074 | -0.0684 | -0.0634 | -4.9 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 0.0186 | 0.2715 | 0.2852 | -13.7 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 0.51636 | 0.1387 | 0.1490 | -10.4 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 1.263 | 0.0586 | 0.0691 | -10.5 |
-| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 2.5074 | -0.0225 | -0.0118 | -10.7 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 0.0186 | -0.0879 | -0.0954 | +7.5 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 0.51636 | -0.0547 | -0.0626 | +8.0 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 1.263 | -0.0342 | -0.0427 | +8.5 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 2.5074 | -0.0107 | -0.0197 | +9.0 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 0.0186 | -0.2021 | -0.2094 | +7.3 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 0.51636 | -0.1650 | -0.1732 | +8.1 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 1.263 | -0.1465 | -0.1538 | +7.3 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 2.5074 | -0.1230 | -0.1286 | +5.6 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 0.0186 | -0.2813 | -0.2865 | +5.2 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 0.51636 | -0.2383 | -0.2449 | +6.6 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 1.263 | -0.2188 | -0.2267 | +7.9 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 2.5074 | -0.1963 | -0.2021 | +5.8 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 0.0186 | -0.3672 | -0.3688 | +1.7 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 0.51636 | -0.3174 | -0.3222 | +4.8 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 1.263 | -0.2969 | -0.3007 | +3.9 |
-| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 2.5074 | -0.2744 | -0.2774 | +3.0 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 0.0186 | -0.0332 | -0.0367 | +3.5 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 0.51636 | 0.0820 | 0.0796 | +2.4 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 1.263 | 0.1533 | 0.1502 | +3.2 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 2.5074 | 0.2285 | 0.2285 | -0.0 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 0.0186 | -0.1416 | -0.1470 | +5.4 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 0.51636 | -0.0205 | -0.0255 | +5.0 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 1.263 | 0.0527 | 0.0482 | +4.6 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 2.5074 | 0.1289 | 0.1271 | +1.9 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 0.0186 | -0.2051 | -0.2119 | +6.8 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 0.51636 | -0.0791 | -0.0849 | +5.8 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 1.263 | -0.0029 | -0.0081 | +5.2 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 2.5074 | 0.0762 | 0.0719 | +4.3 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 0.0186 | -0.2656 | -0.2744 | +8.8 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 0.51636 | -0.1338 | -0.1435 | +9.8 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 1.263 | -0.0537 | -0.0606 | +6.9 |
-| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 2.5074 | 0.0273 | 0.0207 | +6.7 |
-| sg13g2_dlhq_1 | GATE | min_pulse_width | rise | 0.0186 |  | 0.0764 | 0.0798 | -3.4 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 0.0186 | 0.0186 | 0.1170 | 0.1100 | +7.0 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 0.0186 | 0.51636 | 0.0460 | 0.0402 | +5.8 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 0.0186 | 1.263 | 0.0060 | 0.0041 | +1.9 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 0.0186 | 2.5074 | -0.0357 | -0.0369 | +1.3 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 0.51636 | 0.0186 | 0.2784 | 0.2718 | +6.6 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 0.51636 | 0.51636 | 0.1927 | 0.1859 | +6.8 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 0.51636 | 1.263 | 0.1463 | 0.1433 | +3.0 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 0.51636 | 2.5074 | 0.1014 | 0.0984 | +3.1 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 1.263 | 0.0186 | 0.4150 | 0.3919 | +23.1 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 1.263 | 0.51636 | 0.3135 | 0.2999 | +13.6 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 1.263 | 1.263 | 0.2580 | 0.2482 | +9.7 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 1.263 | 2.5074 | 0.2077 | 0.1993 | +8.4 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 2.5074 | 0.0186 | 0.5573 | 0.5119 | +45.4 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 2.5074 | 0.51636 | 0.4430 | 0.4129 | +30.1 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 2.5074 | 1.263 | 0.3789 | 0.3601 | +18.8 |
+| sg13g2_dfrbp_2 | D | setup_rising | rise | 2.5074 | 2.5074 | 0.3229 | 0.3070 | +15.9 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 0.0186 | 0.0186 | 0.1194 | 0.1149 | +4.5 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 0.0186 | 0.51636 | -0.0069 | -0.0122 | +5.4 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 0.0186 | 1.263 | -0.0865 | -0.0910 | +4.5 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 0.0186 | 2.5074 | -0.1672 | -0.1665 | -0.8 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 0.51636 | 0.0186 | 0.2980 | 0.2943 | +3.7 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 0.51636 | 0.51636 | 0.1733 | 0.1706 | +2.7 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 0.51636 | 1.263 | 0.0904 | 0.0882 | +2.2 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 0.51636 | 2.5074 | 0.0064 | 0.0076 | -1.2 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 1.263 | 0.0186 | 0.4528 | 0.4433 | +9.4 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 1.263 | 0.51636 | 0.3301 | 0.3261 | +4.0 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 1.263 | 1.263 | 0.2492 | 0.2456 | +3.7 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 1.263 | 2.5074 | 0.1650 | 0.1626 | +2.4 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 2.5074 | 0.0186 | 0.6253 | 0.6090 | +16.3 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 2.5074 | 0.51636 | 0.4984 | 0.4927 | +5.7 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 2.5074 | 1.263 | 0.4221 | 0.4166 | +5.6 |
+| sg13g2_dfrbp_2 | D | setup_rising | fall | 2.5074 | 2.5074 | 0.3409 | 0.3394 | +1.4 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 0.0186 | 0.0186 | -0.0421 | -0.0562 | +14.1 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 0.0186 | 0.51636 | 0.0015 | -0.0027 | +4.3 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 0.0186 | 1.263 | 0.0316 | 0.0293 | +2.4 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 0.0186 | 2.5074 | 0.0666 | 0.0666 | -0.0 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 0.51636 | 0.0186 | -0.1533 | -0.1869 | +33.7 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 0.51636 | 0.51636 | -0.1282 | -0.1375 | +9.3 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 0.51636 | 1.263 | -0.0990 | -0.1013 | +2.3 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 0.51636 | 2.5074 | -0.0641 | -0.0626 | -1.4 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 1.263 | 0.0186 | -0.2140 | -0.2659 | +51.9 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 1.263 | 0.51636 | -0.2208 | -0.2317 | +11.0 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 1.263 | 1.263 | -0.1945 | -0.1970 | +2.5 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 1.263 | 2.5074 | -0.1601 | -0.1569 | -3.2 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 2.5074 | 0.0186 | -0.2630 | -0.3365 | +73.4 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 2.5074 | 0.51636 | -0.3082 | -0.3222 | +14.0 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 2.5074 | 1.263 | -0.2922 | -0.2923 | +0.1 |
+| sg13g2_dfrbp_2 | D | hold_rising | rise | 2.5074 | 2.5074 | -0.2606 | -0.2538 | -6.8 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 0.0186 | 0.0186 | -0.0231 | -0.0318 | +8.7 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 0.0186 | 0.51636 | 0.0766 | 0.0696 | +7.0 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 0.0186 | 1.263 | 0.1419 | 0.1373 | +4.6 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 0.0186 | 2.5074 | 0.2120 | 0.2096 | +2.3 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 0.51636 | 0.0186 | -0.1652 | -0.1919 | +26.8 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 0.51636 | 0.51636 | -0.0799 | -0.0942 | +14.3 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 0.51636 | 1.263 | -0.0167 | -0.0226 | +6.0 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 0.51636 | 2.5074 | 0.0543 | 0.0528 | +1.5 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 1.263 | 0.0186 | -0.2494 | -0.3045 | +55.0 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 1.263 | 0.51636 | -0.2019 | -0.2265 | +24.6 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 1.263 | 1.263 | -0.1480 | -0.1592 | +11.2 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 1.263 | 2.5074 | -0.0810 | -0.0863 | +5.3 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 2.5074 | 0.0186 | -0.3304 | -0.4201 | +89.7 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 2.5074 | 0.51636 | -0.3291 | -0.3635 | +34.4 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 2.5074 | 1.263 | -0.2909 | -0.3092 | +18.3 |
+| sg13g2_dfrbp_2 | D | hold_rising | fall | 2.5074 | 2.5074 | -0.2322 | -0.2391 | +6.9 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 0.0186 | 0.0186 | 0.1258 | 0.1174 | +8.5 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 0.0186 | 0.51636 | 0.0553 | 0.0477 | +7.6 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 0.0186 | 1.263 | 0.0153 | 0.0119 | +3.4 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 0.0186 | 2.5074 | -0.0264 | -0.0289 | +2.4 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 0.51636 | 0.0186 | 0.2794 | 0.2718 | +7.6 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 0.51636 | 0.51636 | 0.1989 | 0.1910 | +7.9 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 0.51636 | 1.263 | 0.1557 | 0.1511 | +4.5 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 0.51636 | 2.5074 | 0.1127 | 0.1094 | +3.3 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 1.263 | 0.0186 | 0.4252 | 0.4048 | +20.4 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 1.263 | 0.51636 | 0.3324 | 0.3157 | +16.8 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 1.263 | 1.263 | 0.2826 | 0.2725 | +10.1 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 1.263 | 2.5074 | 0.2357 | 0.2275 | +8.2 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 2.5074 | 0.0186 | 0.6038 | 0.5658 | +37.9 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 2.5074 | 0.51636 | 0.5011 | 0.4707 | +30.5 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 2.5074 | 1.263 | 0.4446 | 0.4222 | +22.3 |
+| sg13g2_dfrbp_2 | RESET_B | recovery_rising | rise | 2.5074 | 2.5074 | 0.3930 | 0.3748 | +18.2 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 0.0186 | 0.0186 | -0.1007 | -0.1027 | +2.0 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 0.0186 | 0.51636 | -0.0421 | -0.0402 | -1.9 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 0.0186 | 1.263 | -0.0071 | -0.0041 | -3.0 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 0.0186 | 2.5074 | 0.0310 | 0.0343 | -3.3 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 0.51636 | 0.0186 | -0.2490 | -0.2518 | +2.8 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 0.51636 | 0.51636 | -0.1820 | -0.1808 | -1.2 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 0.51636 | 1.263 | -0.1454 | -0.1433 | -2.2 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 0.51636 | 2.5074 | -0.1068 | -0.1039 | -3.0 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 1.263 | 0.0186 | -0.3828 | -0.3816 | -1.2 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 1.263 | 0.51636 | -0.3092 | -0.3025 | -6.7 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 1.263 | 1.263 | -0.2696 | -0.2617 | -7.8 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 1.263 | 2.5074 | -0.2294 | -0.2191 | -10.4 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 2.5074 | 0.0186 | -0.5410 | -0.5308 | -10.3 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 2.5074 | 0.51636 | -0.4663 | -0.4514 | -14.9 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 2.5074 | 1.263 | -0.4252 | -0.4081 | -17.1 |
+| sg13g2_dfrbp_2 | RESET_B | removal_rising | rise | 2.5074 | 2.5074 | -0.3842 | -0.3660 | -18.2 |
+| sg13g2_dfrbp_2 | CLK | min_pulse_width | rise | 0.0186 |  | 0.1426 | 0.1375 | +5.1 |
+| sg13g2_dfrbp_2 | CLK | min_pulse_width | rise | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbp_2 | CLK | min_pulse_width | rise | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbp_2 | CLK | min_pulse_width | rise | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dfrbp_2 | CLK | min_pulse_width | fall | 0.0186 |  | 0.1305 | 0.1311 | -0.6 |
+| sg13g2_dfrbp_2 | CLK | min_pulse_width | fall | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbp_2 | CLK | min_pulse_width | fall | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbp_2 | CLK | min_pulse_width | fall | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dfrbp_2 | RESET_B | min_pulse_width | fall | 0.0186 |  | 0.1164 | 0.1151 | +1.3 |
+| sg13g2_dfrbp_2 | RESET_B | min_pulse_width | fall | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbp_2 | RESET_B | min_pulse_width | fall | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbp_2 | RESET_B | min_pulse_width | fall | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 0.0186 | 0.0186 | 0.1239 | 0.1125 | +11.4 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 0.0186 | 0.51636 | 0.0471 | 0.0402 | +7.0 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 0.0186 | 1.263 | 0.0060 | 0.0016 | +4.4 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 0.0186 | 2.5074 | -0.0369 | -0.0369 | +0.1 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 0.51636 | 0.0186 | 0.2856 | 0.2743 | +11.3 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 0.51636 | 0.51636 | 0.1944 | 0.1859 | +8.5 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 0.51636 | 1.263 | 0.1469 | 0.1406 | +6.3 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 0.51636 | 2.5074 | 0.1004 | 0.0984 | +2.1 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 1.263 | 0.0186 | 0.4239 | 0.3945 | +29.5 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 1.263 | 0.51636 | 0.3161 | 0.2999 | +16.1 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 1.263 | 1.263 | 0.2595 | 0.2482 | +11.2 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 1.263 | 2.5074 | 0.2072 | 0.1993 | +7.9 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 2.5074 | 0.0186 | 0.5691 | 0.5173 | +51.8 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 2.5074 | 0.51636 | 0.4463 | 0.4129 | +33.3 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 2.5074 | 1.263 | 0.3816 | 0.3601 | +21.6 |
+| sg13g2_dfrbpq_1 | D | setup_rising | rise | 2.5074 | 2.5074 | 0.3230 | 0.3070 | +16.1 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 0.0186 | 0.0186 | 0.1178 | 0.1125 | +5.3 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 0.0186 | 0.51636 | -0.0087 | -0.0147 | +6.0 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 0.0186 | 1.263 | -0.0881 | -0.0910 | +2.9 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 0.0186 | 2.5074 | -0.1690 | -0.1692 | +0.2 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 0.51636 | 0.0186 | 0.2961 | 0.2918 | +4.3 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 0.51636 | 0.51636 | 0.1710 | 0.1681 | +2.9 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 0.51636 | 1.263 | 0.0884 | 0.0882 | +0.2 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 0.51636 | 2.5074 | 0.0042 | 0.0049 | -0.7 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 1.263 | 0.0186 | 0.4497 | 0.4408 | +8.9 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 1.263 | 0.51636 | 0.3272 | 0.3235 | +3.7 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 1.263 | 1.263 | 0.2463 | 0.2429 | +3.5 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 1.263 | 2.5074 | 0.1619 | 0.1597 | +2.1 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 2.5074 | 0.0186 | 0.6197 | 0.6036 | +16.1 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 2.5074 | 0.51636 | 0.4950 | 0.4899 | +5.1 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 2.5074 | 1.263 | 0.4186 | 0.4137 | +4.9 |
+| sg13g2_dfrbpq_1 | D | setup_rising | fall | 2.5074 | 2.5074 | 0.3369 | 0.3335 | +3.4 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 0.0186 | 0.0186 | -0.0463 | -0.0587 | +12.4 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 0.0186 | 0.51636 | -0.0030 | -0.0052 | +2.3 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 0.0186 | 1.263 | 0.0279 | 0.0267 | +1.1 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 0.0186 | 2.5074 | 0.0629 | 0.0612 | +1.6 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 0.51636 | 0.0186 | -0.1654 | -0.1944 | +29.0 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 0.51636 | 0.51636 | -0.1343 | -0.1401 | +5.7 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 0.51636 | 1.263 | -0.1036 | -0.1066 | +3.0 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 0.51636 | 2.5074 | -0.0685 | -0.0681 | -0.3 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 1.263 | 0.0186 | -0.2312 | -0.2788 | +47.6 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 1.263 | 0.51636 | -0.2294 | -0.2370 | +7.6 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 1.263 | 1.263 | -0.2003 | -0.1997 | -0.7 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 1.263 | 2.5074 | -0.1655 | -0.1597 | -5.8 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 2.5074 | 0.0186 | -0.2862 | -0.3554 | +69.2 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 2.5074 | 0.51636 | -0.3215 | -0.3305 | +8.9 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 2.5074 | 1.263 | -0.2997 | -0.3007 | +1.0 |
+| sg13g2_dfrbpq_1 | D | hold_rising | rise | 2.5074 | 2.5074 | -0.2672 | -0.2597 | -7.5 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 0.0186 | 0.0186 | -0.0202 | -0.0342 | +14.0 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 0.0186 | 0.51636 | 0.0771 | 0.0696 | +7.4 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 0.0186 | 1.263 | 0.1441 | 0.1347 | +9.4 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 0.0186 | 2.5074 | 0.2168 | 0.2123 | +4.4 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 0.51636 | 0.0186 | -0.1544 | -0.1919 | +37.5 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 0.51636 | 0.51636 | -0.0789 | -0.0942 | +15.4 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 0.51636 | 1.263 | -0.0134 | -0.0253 | +11.8 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 0.51636 | 2.5074 | 0.0609 | 0.0556 | +5.3 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 1.263 | 0.0186 | -0.2299 | -0.3019 | +72.0 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 1.263 | 0.51636 | -0.2002 | -0.2265 | +26.3 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 1.263 | 1.263 | -0.1438 | -0.1619 | +18.1 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 1.263 | 2.5074 | -0.0736 | -0.0835 | +9.8 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 2.5074 | 0.0186 | -0.3024 | -0.4174 | +115.0 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 2.5074 | 0.51636 | -0.3267 | -0.3662 | +39.5 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 2.5074 | 1.263 | -0.2867 | -0.3120 | +25.4 |
+| sg13g2_dfrbpq_1 | D | hold_rising | fall | 2.5074 | 2.5074 | -0.2262 | -0.2361 | +10.0 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 0.0186 | 0.0186 | 0.1326 | 0.1198 | +12.8 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 0.0186 | 0.51636 | 0.0563 | 0.0502 | +6.1 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 0.0186 | 1.263 | 0.0152 | 0.0119 | +3.3 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 0.0186 | 2.5074 | -0.0276 | -0.0289 | +1.3 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 0.51636 | 0.0186 | 0.2860 | 0.2743 | +11.7 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 0.51636 | 0.51636 | 0.2003 | 0.1910 | +9.3 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 0.51636 | 1.263 | 0.1561 | 0.1485 | +7.6 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 0.51636 | 2.5074 | 0.1116 | 0.1094 | +2.3 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 1.263 | 0.0186 | 0.4307 | 0.4073 | +23.3 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 1.263 | 0.51636 | 0.3333 | 0.3157 | +17.6 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 1.263 | 1.263 | 0.2837 | 0.2698 | +13.9 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 1.263 | 2.5074 | 0.2354 | 0.2275 | +7.9 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 2.5074 | 0.0186 | 0.6067 | 0.5658 | +40.9 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 2.5074 | 0.51636 | 0.4999 | 0.4707 | +29.3 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 2.5074 | 1.263 | 0.4459 | 0.4222 | +23.7 |
+| sg13g2_dfrbpq_1 | RESET_B | recovery_rising | rise | 2.5074 | 2.5074 | 0.3944 | 0.3748 | +19.5 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 0.0186 | 0.0186 | -0.0975 | -0.1003 | +2.7 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 0.0186 | 0.51636 | -0.0386 | -0.0377 | -1.0 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 0.0186 | 1.263 | -0.0034 | -0.0016 | -1.8 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 0.0186 | 2.5074 | 0.0347 | 0.0369 | -2.2 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 0.51636 | 0.0186 | -0.2445 | -0.2493 | +4.9 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 0.51636 | 0.51636 | -0.1778 | -0.1783 | +0.4 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 0.51636 | 1.263 | -0.1412 | -0.1406 | -0.6 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 0.51636 | 2.5074 | -0.1028 | -0.1011 | -1.7 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 1.263 | 0.0186 | -0.3763 | -0.3739 | -2.4 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 1.263 | 0.51636 | -0.3038 | -0.2973 | -6.5 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 1.263 | 1.263 | -0.2643 | -0.2563 | -8.0 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 1.263 | 2.5074 | -0.2245 | -0.2162 | -8.3 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 2.5074 | 0.0186 | -0.5318 | -0.5227 | -9.1 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 2.5074 | 0.51636 | -0.4586 | -0.4459 | -12.6 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 2.5074 | 1.263 | -0.4183 | -0.4053 | -13.1 |
+| sg13g2_dfrbpq_1 | RESET_B | removal_rising | rise | 2.5074 | 2.5074 | -0.3782 | -0.3630 | -15.1 |
+| sg13g2_dfrbpq_1 | CLK | min_pulse_width | rise | 0.0186 |  | 0.0815 | 0.0926 | -11.1 |
+| sg13g2_dfrbpq_1 | CLK | min_pulse_width | rise | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbpq_1 | CLK | min_pulse_width | rise | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbpq_1 | CLK | min_pulse_width | rise | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dfrbpq_1 | CLK | min_pulse_width | fall | 0.0186 |  | 0.1370 | 0.1311 | +6.0 |
+| sg13g2_dfrbpq_1 | CLK | min_pulse_width | fall | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbpq_1 | CLK | min_pulse_width | fall | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbpq_1 | CLK | min_pulse_width | fall | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dfrbpq_1 | RESET_B | min_pulse_width | fall | 0.0186 |  | 0.1127 | 0.1118 | +0.8 |
+| sg13g2_dfrbpq_1 | RESET_B | min_pulse_width | fall | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbpq_1 | RESET_B | min_pulse_width | fall | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbpq_1 | RESET_B | min_pulse_width | fall | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 0.0186 | 0.0186 | 0.1231 | 0.1125 | +10.6 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 0.0186 | 0.51636 | 0.0469 | 0.0402 | +6.8 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 0.0186 | 1.263 | 0.0060 | 0.0016 | +4.4 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 0.0186 | 2.5074 | -0.0369 | -0.0396 | +2.7 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 0.51636 | 0.0186 | 0.2848 | 0.2718 | +13.0 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 0.51636 | 0.51636 | 0.1941 | 0.1859 | +8.2 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 0.51636 | 1.263 | 0.1468 | 0.1406 | +6.2 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 0.51636 | 2.5074 | 0.1004 | 0.0984 | +2.0 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 1.263 | 0.0186 | 0.4227 | 0.3919 | +30.8 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 1.263 | 0.51636 | 0.3157 | 0.2999 | +15.8 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 1.263 | 1.263 | 0.2594 | 0.2482 | +11.2 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 1.263 | 2.5074 | 0.2071 | 0.1993 | +7.8 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 2.5074 | 0.0186 | 0.5671 | 0.5173 | +49.8 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 2.5074 | 0.51636 | 0.4457 | 0.4129 | +32.7 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 2.5074 | 1.263 | 0.3816 | 0.3601 | +21.5 |
+| sg13g2_dfrbpq_2 | D | setup_rising | rise | 2.5074 | 2.5074 | 0.3230 | 0.3070 | +16.0 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 0.0186 | 0.0186 | 0.1172 | 0.1125 | +4.7 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 0.0186 | 0.51636 | -0.0091 | -0.0147 | +5.6 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 0.0186 | 1.263 | -0.0884 | -0.0910 | +2.6 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 0.0186 | 2.5074 | -0.1692 | -0.1692 | -0.0 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 0.51636 | 0.0186 | 0.2954 | 0.2918 | +3.7 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 0.51636 | 0.51636 | 0.1706 | 0.1681 | +2.5 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 0.51636 | 1.263 | 0.0880 | 0.0856 | +2.5 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 0.51636 | 2.5074 | 0.0039 | 0.0049 | -1.0 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 1.263 | 0.0186 | 0.4487 | 0.4408 | +7.9 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 1.263 | 0.51636 | 0.3268 | 0.3235 | +3.3 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 1.263 | 1.263 | 0.2460 | 0.2429 | +3.1 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 1.263 | 2.5074 | 0.1616 | 0.1597 | +1.8 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 2.5074 | 0.0186 | 0.6179 | 0.6009 | +17.0 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 2.5074 | 0.51636 | 0.4945 | 0.4872 | +7.4 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 2.5074 | 1.263 | 0.4182 | 0.4137 | +4.5 |
+| sg13g2_dfrbpq_2 | D | setup_rising | fall | 2.5074 | 2.5074 | 0.3366 | 0.3335 | +3.0 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 0.0186 | 0.0186 | -0.0475 | -0.0611 | +13.7 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 0.0186 | 0.51636 | -0.0035 | -0.0077 | +4.3 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 0.0186 | 1.263 | 0.0275 | 0.0267 | +0.8 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 0.0186 | 2.5074 | 0.0626 | 0.0612 | +1.4 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 0.51636 | 0.0186 | -0.1688 | -0.1969 | +28.1 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 0.51636 | 0.51636 | -0.1350 | -0.1426 | +7.6 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 0.51636 | 1.263 | -0.1040 | -0.1066 | +2.6 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 0.51636 | 2.5074 | -0.0687 | -0.0681 | -0.6 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 1.263 | 0.0186 | -0.2366 | -0.2839 | +47.3 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 1.263 | 0.51636 | -0.2304 | -0.2396 | +9.2 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 1.263 | 1.263 | -0.2009 | -0.2024 | +1.5 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 1.263 | 2.5074 | -0.1658 | -0.1626 | -3.3 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 2.5074 | 0.0186 | -0.2934 | -0.3608 | +67.4 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 2.5074 | 0.51636 | -0.3230 | -0.3305 | +7.5 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 2.5074 | 1.263 | -0.3005 | -0.3036 | +3.1 |
+| sg13g2_dfrbpq_2 | D | hold_rising | rise | 2.5074 | 2.5074 | -0.2676 | -0.2597 | -7.9 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 0.0186 | 0.0186 | -0.0209 | -0.0342 | +13.3 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 0.0186 | 0.51636 | 0.0767 | 0.0696 | +7.1 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 0.0186 | 1.263 | 0.1440 | 0.1347 | +9.3 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 0.0186 | 2.5074 | 0.2169 | 0.2123 | +4.6 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 0.51636 | 0.0186 | -0.1566 | -0.1944 | +37.8 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 0.51636 | 0.51636 | -0.0794 | -0.0942 | +14.8 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 0.51636 | 1.263 | -0.0135 | -0.0253 | +11.7 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 0.51636 | 2.5074 | 0.0610 | 0.0556 | +5.5 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 1.263 | 0.0186 | -0.2336 | -0.3070 | +73.4 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 1.263 | 0.51636 | -0.2010 | -0.2291 | +28.1 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 1.263 | 1.263 | -0.1440 | -0.1619 | +17.9 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 1.263 | 2.5074 | -0.0733 | -0.0835 | +10.1 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 2.5074 | 0.0186 | -0.3079 | -0.4228 | +114.9 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 2.5074 | 0.51636 | -0.3279 | -0.3662 | +38.3 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 2.5074 | 1.263 | -0.2868 | -0.3120 | +25.2 |
+| sg13g2_dfrbpq_2 | D | hold_rising | fall | 2.5074 | 2.5074 | -0.2258 | -0.2361 | +10.3 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 0.0186 | 0.0186 | 0.1318 | 0.1198 | +12.0 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 0.0186 | 0.51636 | 0.0561 | 0.0477 | +8.5 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 0.0186 | 1.263 | 0.0151 | 0.0119 | +3.3 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 0.0186 | 2.5074 | -0.0278 | -0.0289 | +1.1 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 0.51636 | 0.0186 | 0.2852 | 0.2718 | +13.4 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 0.51636 | 0.51636 | 0.2000 | 0.1910 | +9.0 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 0.51636 | 1.263 | 0.1560 | 0.1485 | +7.5 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 0.51636 | 2.5074 | 0.1115 | 0.1094 | +2.1 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 1.263 | 0.0186 | 0.4291 | 0.4073 | +21.8 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 1.263 | 0.51636 | 0.3328 | 0.3157 | +17.2 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 1.263 | 1.263 | 0.2836 | 0.2725 | +11.1 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 1.263 | 2.5074 | 0.2353 | 0.2275 | +7.8 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 2.5074 | 0.0186 | 0.6042 | 0.5631 | +41.0 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 2.5074 | 0.51636 | 0.4991 | 0.4707 | +28.4 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 2.5074 | 1.263 | 0.4456 | 0.4222 | +23.4 |
+| sg13g2_dfrbpq_2 | RESET_B | recovery_rising | rise | 2.5074 | 2.5074 | 0.3943 | 0.3748 | +19.5 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 0.0186 | 0.0186 | -0.0972 | -0.1003 | +3.0 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 0.0186 | 0.51636 | -0.0384 | -0.0377 | -0.7 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 0.0186 | 1.263 | -0.0031 | -0.0016 | -1.5 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 0.0186 | 2.5074 | 0.0350 | 0.0369 | -2.0 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 0.51636 | 0.0186 | -0.2441 | -0.2468 | +2.7 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 0.51636 | 0.51636 | -0.1776 | -0.1783 | +0.7 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 0.51636 | 1.263 | -0.1409 | -0.1406 | -0.2 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 0.51636 | 2.5074 | -0.1025 | -0.0984 | -4.1 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 1.263 | 0.0186 | -0.3758 | -0.3739 | -1.9 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 1.263 | 0.51636 | -0.3034 | -0.2973 | -6.1 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 1.263 | 1.263 | -0.2640 | -0.2563 | -7.6 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 1.263 | 2.5074 | -0.2242 | -0.2162 | -8.0 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 2.5074 | 0.0186 | -0.5310 | -0.5200 | -11.1 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 2.5074 | 0.51636 | -0.4580 | -0.4459 | -12.0 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 2.5074 | 1.263 | -0.4178 | -0.4024 | -15.4 |
+| sg13g2_dfrbpq_2 | RESET_B | removal_rising | rise | 2.5074 | 2.5074 | -0.3777 | -0.3601 | -17.6 |
+| sg13g2_dfrbpq_2 | CLK | min_pulse_width | rise | 0.0186 |  | 0.0827 | 0.0894 | -6.7 |
+| sg13g2_dfrbpq_2 | CLK | min_pulse_width | rise | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbpq_2 | CLK | min_pulse_width | rise | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbpq_2 | CLK | min_pulse_width | rise | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dfrbpq_2 | CLK | min_pulse_width | fall | 0.0186 |  | 0.1362 | 0.1311 | +5.2 |
+| sg13g2_dfrbpq_2 | CLK | min_pulse_width | fall | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbpq_2 | CLK | min_pulse_width | fall | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbpq_2 | CLK | min_pulse_width | fall | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dfrbpq_2 | RESET_B | min_pulse_width | fall | 0.0186 |  | 0.1124 | 0.1086 | +3.7 |
+| sg13g2_dfrbpq_2 | RESET_B | min_pulse_width | fall | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
+| sg13g2_dfrbpq_2 | RESET_B | min_pulse_width | fall | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
+| sg13g2_dfrbpq_2 | RESET_B | min_pulse_width | fall | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 0.0186 | 0.0959 | 0.1027 | -6.8 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 0.51636 | 0.1033 | 0.0876 | +15.7 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 1.263 | 0.1636 | 0.1019 | +61.7 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.0186 | 2.5074 | 0.2696 | 0.1384 | +131.1 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 0.0186 | 0.2102 | 0.2144 | -4.2 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 0.51636 | 0.1940 | 0.1910 | +3.0 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 1.263 | 0.2220 | 0.1931 | +28.9 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 0.51636 | 2.5074 | 0.2783 | 0.2111 | +67.2 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 0.0186 | 0.2899 | 0.2916 | -1.7 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 0.51636 | 0.2594 | 0.2606 | -1.2 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 1.263 | 0.2722 | 0.2563 | +15.8 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 1.263 | 2.5074 | 0.3070 | 0.2614 | +45.6 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 0.0186 | 0.3769 | 0.3742 | +2.6 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 0.51636 | 0.3344 | 0.3360 | -1.5 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 1.263 | 0.3345 | 0.3262 | +8.4 |
+| sg13g2_dlhq_1 | D | setup_falling | rise | 2.5074 | 2.5074 | 0.3534 | 0.3247 | +28.7 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 0.0186 | 0.0443 | 0.0465 | -2.2 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 0.51636 | -0.0711 | -0.0721 | +1.0 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 1.263 | -0.1391 | -0.1399 | +0.8 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.0186 | 2.5074 | -0.2068 | -0.2150 | +8.2 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 0.0186 | 0.1519 | 0.1545 | -2.6 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 0.51636 | 0.0305 | 0.0331 | -2.6 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 1.263 | -0.0420 | -0.0403 | -1.7 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 0.51636 | 2.5074 | -0.1162 | -0.1161 | -0.2 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 0.0186 | 0.2174 | 0.2196 | -2.2 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 0.51636 | 0.0900 | 0.0928 | -2.7 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 1.263 | 0.0135 | 0.0162 | -2.6 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 1.263 | 2.5074 | -0.0642 | -0.0634 | -0.7 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 0.0186 | 0.2793 | 0.2852 | -5.9 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 0.51636 | 0.1460 | 0.1490 | -3.0 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 1.263 | 0.0655 | 0.0691 | -3.6 |
+| sg13g2_dlhq_1 | D | setup_falling | fall | 2.5074 | 2.5074 | -0.0159 | -0.0118 | -4.1 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 0.0186 | -0.0884 | -0.0954 | +7.0 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 0.51636 | -0.0557 | -0.0626 | +6.9 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 1.263 | -0.0351 | -0.0427 | +7.6 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.0186 | 2.5074 | -0.0119 | -0.0197 | +7.8 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 0.0186 | -0.2029 | -0.2094 | +6.5 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 0.51636 | -0.1664 | -0.1732 | +6.8 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 1.263 | -0.1473 | -0.1538 | +6.5 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 0.51636 | 2.5074 | -0.1242 | -0.1286 | +4.4 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 0.0186 | -0.2819 | -0.2865 | +4.5 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 0.51636 | -0.2390 | -0.2449 | +5.8 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 1.263 | -0.2199 | -0.2267 | +6.7 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 1.263 | 2.5074 | -0.1975 | -0.2021 | +4.6 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 0.0186 | -0.3678 | -0.3688 | +1.0 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 0.51636 | -0.3183 | -0.3222 | +3.9 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 1.263 | -0.2977 | -0.3007 | +3.1 |
+| sg13g2_dlhq_1 | D | hold_falling | rise | 2.5074 | 2.5074 | -0.2755 | -0.2774 | +1.9 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 0.0186 | -0.0339 | -0.0367 | +2.8 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 0.51636 | 0.0810 | 0.0796 | +1.4 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 1.263 | 0.1525 | 0.1502 | +2.4 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.0186 | 2.5074 | 0.2280 | 0.2285 | -0.5 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 0.0186 | -0.1422 | -0.1470 | +4.8 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 0.51636 | -0.0218 | -0.0255 | +3.7 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 1.263 | 0.0518 | 0.0482 | +3.6 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 0.51636 | 2.5074 | 0.1284 | 0.1271 | +1.4 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 0.0186 | -0.2064 | -0.2119 | +5.5 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 0.51636 | -0.0805 | -0.0849 | +4.4 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 1.263 | -0.0037 | -0.0081 | +4.4 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 1.263 | 2.5074 | 0.0749 | 0.0719 | +3.0 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 0.0186 | -0.2666 | -0.2744 | +7.8 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 0.51636 | -0.1352 | -0.1435 | +8.4 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 1.263 | -0.0550 | -0.0606 | +5.7 |
+| sg13g2_dlhq_1 | D | hold_falling | fall | 2.5074 | 2.5074 | 0.0269 | 0.0207 | +6.2 |
+| sg13g2_dlhq_1 | GATE | min_pulse_width | rise | 0.0186 |  | 0.0757 | 0.0798 | -4.1 |
 | sg13g2_dlhq_1 | GATE | min_pulse_width | rise | 0.51636 |  | 0.8606 | 0.8521 | +8.5 |
 | sg13g2_dlhq_1 | GATE | min_pulse_width | rise | 1.263 |  | 2.1050 | 2.0850 | +20.0 |
 | sg13g2_dlhq_1 | GATE | min_pulse_width | rise | 2.5074 |  | 4.1790 | 4.1382 | +40.8 |
