@@ -1,3 +1,4 @@
+import bisect
 import itertools
 import statistics
 
@@ -179,8 +180,7 @@ def slew_column(slews, column):
         raise MeasureError(f"a column of {len(column)} values over {len(slews)} slews")
 
     def value(slew):
-        k = min(max(next((i for i in range(len(slews) - 1) if slew <= slews[i + 1]), len(slews) - 2), 0),
-                len(slews) - 2)
+        k = min(max(bisect.bisect_left(slews, slew) - 1, 0), len(slews) - 2)
         share = (slew - slews[k]) / (slews[k + 1] - slews[k])
         return column[k] + share * (column[k + 1] - column[k])
     return value
