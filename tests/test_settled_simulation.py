@@ -5,9 +5,9 @@ import subprocess
 import pytest
 
 from bidex.base.pool import Deck, Pool
-from bidex.timing.clocked import (ARC_START, ClockedArc, ClockedDecks, arc_end_state, arc_start_state,
-                                  leakage_when, read_arc_runs, read_leakage, read_states, start_voltages, state_deck,
-                                  static_deck, window_energy)
+from bidex.timing.clocked import (ARC_START, ClockedArc, ClockedDecks, arc_end_state, arc_energies,
+                                  arc_start_state, leakage_when, read_arc_runs, read_leakage, read_states,
+                                  start_voltages, state_deck, static_deck, window_energy)
 from bidex.timing.constraints import (ConstraintPoint, constraint_deck, loaded_deck, loading_state, predicted_search,
                                       read_loaded, read_steps, search_result, start_state, whole_bracket)
 from bidex.timing.sequential import sequential_cell
@@ -368,6 +368,38 @@ def test_the_latch_gate_to_q_rise_at_slow_against_a_settled_plain_deck(kit, tmp_
     assert run.delay != pytest.approx(2 * values["delay"] * 1e9, rel=0.005)
 
 
+def plain_energy(plain, settled, sources, loads, edge, stop):
+    """The supply's charge over the whole run, less the start state's leakage up to the input's 50 % point and the
+    end state's after it, split evenly between VDD and VSS, less each load's share of its output's swing."""
+    measures = [f".meas tran q_vdd integ i(vdd) from=0 to={stop:.12g}",
+                f".meas tran q_vss integ i(vss) from=0 to={stop:.12g}",
+                ".meas tran i_vdd_start find i(vdd) at=1e-10",
+                ".meas tran i_vss_start find i(vss) at=1e-10",
+                f".meas tran i_vdd_end find i(vdd) at={stop:.12g}",
+                f".meas tran i_vss_end find i(vss) at={stop:.12g}"]
+    for output in loads:
+        measures += [f".meas tran {output.lower()}_start find v({output.lower()}) at=1e-10",
+                     f".meas tran {output.lower()}_stop find v({output.lower()}) at={stop:.12g}"]
+    lines = "".join(f"c{output.lower()} {output} 0 {load:g}p\n" for output, load in loads.items())
+    values = plain.started(settled, sources, lines, stop, "\n".join(measures))
+    vdd = plain.vdd
+    before, after = edge, stop - edge
+    delivered = -values["q_vdd"] + values["i_vdd_start"] * before + values["i_vdd_end"] * after
+    received = values["q_vss"] - values["i_vss_start"] * before - values["i_vss_end"] * after
+    energy = vdd * (delivered + received) / 2
+    for output, load in loads.items():
+        swing = abs(values[f"{output.lower()}_stop"] - values[f"{output.lower()}_start"])
+        energy -= load * 1e-12 * vdd * swing / 2
+    return energy * 1e12
+
+
+def clear_loading(vdd):
+    """Q = 1 loaded through D and a clock pulse, then D low with the clock low."""
+    return (f"vreset_b RESET_B 0 {pwl(vdd, 0, [(0.3e-9, LOADING_EDGE, 1)])}\n"
+            f"vd D 0 {pwl(vdd, 1, [(5e-9, LOADING_EDGE, 0)])}\n"
+            f"vclk CLK 0 {pwl(vdd, 0, [(1e-9, LOADING_EDGE, 1), (3e-9, LOADING_EDGE, 0)])}\n")
+
+
 def test_the_slow_clear_energy_of_dfrbp_1_against_a_settled_plain_deck(kit, tmp_path):
     slew, load = 2.5074, 0.3
     arc = ClockedArc("Q", "RESET_B", "clear", "positive_unate", ("fall",), (("CLK", 0), ("D", 0)))
@@ -375,32 +407,81 @@ def test_the_slow_clear_energy_of_dfrbp_1_against_a_settled_plain_deck(kit, tmp_
 
     plain = Plain(kit, tmp_path, "sg13g2_dfrbp_1", "slow")
     vdd = plain.vdd
-    loads = f"cq Q 0 {load:g}p\n"
-    # Q = 1 loaded through D and a clock pulse, then D low with the clock low.
-    loading = (f"vreset_b RESET_B 0 {pwl(vdd, 0, [(0.3e-9, LOADING_EDGE, 1)])}\n"
-               f"vd D 0 {pwl(vdd, 1, [(5e-9, LOADING_EDGE, 0)])}\n"
-               f"vclk CLK 0 {pwl(vdd, 0, [(1e-9, LOADING_EDGE, 1), (3e-9, LOADING_EDGE, 0)])}\n")
-    settled = plain.settle(loading, loads)
+    settled = plain.settle(clear_loading(vdd), f"cq Q 0 {load:g}p\n")
     edge, width = 0.2e-9 + ramp(slew) / 2, ramp(slew)
     stop = edge + width / 2 + 20e-9
-    sources = (f"vreset_b RESET_B 0 {pwl(vdd, 1, [(edge, width, 0)])}\nvd D 0 0\nvclk CLK 0 0\n")
-    # The supply's charge over the whole run, less the start state's leakage up to the input's 50 % point and the
-    # end state's after it, split evenly between VDD and VSS, less the load's share of the swing.
-    measures = "\n".join([f".meas tran q_vdd integ i(vdd) from=0 to={stop:.12g}",
-                          f".meas tran q_vss integ i(vss) from=0 to={stop:.12g}",
-                          f".meas tran i_vdd_start find i(vdd) at=1e-10",
-                          f".meas tran i_vss_start find i(vss) at=1e-10",
-                          f".meas tran i_vdd_end find i(vdd) at={stop:.12g}",
-                          f".meas tran i_vss_end find i(vss) at={stop:.12g}",
-                          f".meas tran q_start find v(q) at=1e-10",
-                          f".meas tran q_stop find v(q) at={stop:.12g}"])
-    values = plain.started(settled, sources, loads, stop, measures)
-    before, after = edge, stop - edge
-    delivered = -values["q_vdd"] + values["i_vdd_start"] * before + values["i_vdd_end"] * after
-    received = values["q_vss"] - values["i_vss_start"] * before - values["i_vss_end"] * after
-    swing = abs(values["q_stop"] - values["q_start"])
-    plain_energy = (vdd * (delivered + received) / 2 - load * 1e-12 * vdd * swing / 2) * 1e12
+    sources = f"vreset_b RESET_B 0 {pwl(vdd, 1, [(edge, width, 0)])}\nvd D 0 0\nvclk CLK 0 0\n"
+    plain_value = plain_energy(plain, settled, sources, {"Q": load}, edge, stop)
     print(f"\nsg13g2_dfrbp_1 clear of Q at slow, CLK=0, D=0, {slew} ns, {load} pF: project {energy:.6f} pJ, plain "
-          f"{plain_energy:.6f} pJ")
-    assert energy == pytest.approx(plain_energy, rel=0.02)
-    assert energy != pytest.approx(2 * plain_energy, rel=0.02)
+          f"{plain_value:.6f} pJ")
+    assert energy == pytest.approx(plain_value, rel=0.02)
+    assert energy != pytest.approx(2 * plain_value, rel=0.02)
+
+
+# ENERGY OF AN EDGE THAT SWITCHES BOTH OUTPUTS
+
+def project_groups(kit, tmp_path, name, corner, arcs, slew, load):
+    """The energy that each output's internal_power group holds for one edge at one point, from the arc runs
+    that the library is written from."""
+    cell = sequential_cell(kit, name)
+    corner = kit.corner(corner)
+    pool = Pool(kit, tmp_path / "build", jobs=2, quiet=True)
+    text, states, nets = state_deck(kit, cell, corner)
+    voltages = read_states(pool.run([Deck("states", text)])[0], cell, states, nets, corner.vdd)
+    leakage = read_leakage(pool.run([Deck("leakage", static_deck(kit, cell, corner, states, voltages, nets))])[0],
+                           cell, states, corner.vdd)
+    decks = ClockedDecks(kit, cell, corner)
+    texts = pool.run([Deck(f"arc{index}", decks.arc_deck(arc, edge, [(slew, load)],
+                                                         voltages[states.index(arc_start_state(cell, arc, edge))]))
+                      for index, (arc, edge) in enumerate(arcs)])
+    runs = [read_arc_runs(text, cell, arc, edge, [(slew, load)], corner.vdd) for text, (arc, edge) in zip(texts, arcs)]
+    arc_energies(cell, [arc for arc, _ in arcs], runs, leakage, corner.vdd)
+    return [own[(slew, load, edge)][0].energy for own, (_, edge) in zip(runs, arcs)]
+
+
+# A capturing clock edge and a clear, each of which switches Q and Q_N, at a point of the issue's case.
+BOTH_SLEW = 0.0966
+BOTH_LOAD = 0.0045
+BOTH_STOP = 20e-9
+
+
+def test_the_groups_of_a_capturing_clock_edge_of_dfrbp_1_add_up_to_the_edge(kit, tmp_path):
+    arcs = [(ClockedArc("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall")), "rise"),
+            (ClockedArc("Q_N", "CLK", "rising_edge", "non_unate", ("rise", "fall")), "fall")]
+    groups = project_groups(kit, tmp_path, "sg13g2_dfrbp_1", "typ", arcs, BOTH_SLEW, BOTH_LOAD)
+
+    plain = Plain(kit, tmp_path, "sg13g2_dfrbp_1", "typ")
+    vdd = plain.vdd
+    loads = {"Q": BOTH_LOAD, "Q_N": BOTH_LOAD}
+    lines = "".join(f"c{output.lower()} {output} 0 {load:g}p\n" for output, load in loads.items())
+    # Q = 0 from a clear, with D high and the clock low.
+    loading = (f"vreset_b RESET_B 0 {pwl(vdd, 0, [(0.3e-9, LOADING_EDGE, 1)])}\n"
+               f"vd D 0 {pwl(vdd, 0, [(1.1e-9, LOADING_EDGE, 1)])}\nvclk CLK 0 0\n")
+    settled = plain.settle(loading, lines)
+    edge = 0.2e-9 + ramp(BOTH_SLEW) / 2
+    sources = f"vclk CLK 0 {pwl(vdd, 0, [(edge, ramp(BOTH_SLEW), 1)])}\nvd D 0 {vdd:g}\nvreset_b RESET_B 0 {vdd:g}\n"
+    value = plain_energy(plain, settled, sources, loads, edge, edge + BOTH_STOP)
+    print(f"\nsg13g2_dfrbp_1 CLK rise capturing 1 at typ, {BOTH_SLEW} ns, {BOTH_LOAD} pF on Q and Q_N: groups "
+          f"{' + '.join(f'{group * 1e3:.3f}' for group in groups)} fJ, plain deck {value * 1e3:.3f} fJ")
+    assert sum(groups) == pytest.approx(value, rel=0.05)
+    assert sum(groups) != pytest.approx(2 * value, rel=0.05)
+
+
+def test_the_groups_of_a_clear_of_dfrbp_1_add_up_to_the_edge(kit, tmp_path):
+    side = (("CLK", 0), ("D", 0))
+    arcs = [(ClockedArc("Q", "RESET_B", "clear", "positive_unate", ("fall",), side), "fall"),
+            (ClockedArc("Q_N", "RESET_B", "preset", "negative_unate", ("rise",), side), "rise")]
+    groups = project_groups(kit, tmp_path, "sg13g2_dfrbp_1", "typ", arcs, BOTH_SLEW, BOTH_LOAD)
+
+    plain = Plain(kit, tmp_path, "sg13g2_dfrbp_1", "typ")
+    vdd = plain.vdd
+    loads = {"Q": BOTH_LOAD, "Q_N": BOTH_LOAD}
+    settled = plain.settle(clear_loading(vdd), "".join(f"c{output.lower()} {output} 0 {load:g}p\n"
+                                                      for output, load in loads.items()))
+    edge = 0.2e-9 + ramp(BOTH_SLEW) / 2
+    sources = f"vreset_b RESET_B 0 {pwl(vdd, 1, [(edge, ramp(BOTH_SLEW), 0)])}\nvd D 0 0\nvclk CLK 0 0\n"
+    value = plain_energy(plain, settled, sources, loads, edge, edge + BOTH_STOP)
+    print(f"\nsg13g2_dfrbp_1 clear at typ, CLK=0, D=0, {BOTH_SLEW} ns, {BOTH_LOAD} pF on Q and Q_N: groups "
+          f"{' + '.join(f'{group * 1e3:.3f}' for group in groups)} fJ, plain deck {value * 1e3:.3f} fJ")
+    assert sum(groups) == pytest.approx(value, rel=0.05)
+    assert sum(groups) != pytest.approx(2 * value, rel=0.05)

@@ -451,6 +451,14 @@ def window_energy(values, load, vdd, end_power, start, timed=True):
     return energy * 1e12
 
 
+def arc_energies(cell, arcs, runs, leakage, vdd):
+    """Each arc run's internal energy, less the end state's leakage after its edge."""
+    for arc, own in zip(arcs, runs):
+        for (slew, load, edge), (run, values) in own.items():
+            when = leakage_when(cell, *arc_end_state(cell, arc, edge))
+            run.energy = window_energy(values, load, vdd, leakage[when], ARC_START)
+
+
 def read_hidden(text, cell, toggle, slews, load, vdd, end_power):
     blocks = parse_blocks(text, "run", run_names(timed=False))
     wanted = list(itertools.product(slews, EDGES))
@@ -889,10 +897,7 @@ class ClockedPlan:
 
     def model(self):
         vdd = self.corner.vdd
-        for arc, runs in zip(self.arcs, self.runs):
-            for (slew, load, edge), (run, values) in runs.items():
-                when = leakage_when(self.cell, *arc_end_state(self.cell, arc, edge))
-                run.energy = window_energy(values, load, vdd, self.leakage[when], ARC_START)
+        arc_energies(self.cell, self.arcs, self.runs, self.leakage, vdd)
         self.input_power = []
         for toggle, text in zip(self.toggles, self.hidden_texts):
             end_power = {edge: self.leakage[leakage_when(self.cell, *toggle_end_state(self.cell, toggle, edge))]
