@@ -3,11 +3,12 @@ import re
 import pytest
 from liberty.parser import parse_liberty
 
-from bidex.base.errors import DeckError, MeasureError
+from bidex.base.errors import BidexError, DeckError, MeasureError
 from bidex.base.pool import Deck, Pool
-from bidex.timing.clocked import (ClockedArc, ClockedDecks, ClockedModel, arc_end_state, arc_event, arc_start_state,
-                                  constraint_points, hidden_toggles, leakage_states, leakage_when, read_arc_runs,
-                                  read_states, shipped_arcs, started_event, state_deck, state_json)
+from bidex.timing.clocked import (ClockedArc, ClockedDecks, ClockedModel, arc_end_state, arc_energies, arc_event,
+                                  arc_start_state, constraint_points, edge_key, hidden_toggles, leakage_states,
+                                  leakage_when, read_arc_runs, read_states, read_unloaded, shared_edges,
+                                  shipped_arcs, started_event, state_deck, state_json, written_records)
 from bidex.timing.constraint_check import grids_of
 from bidex.timing.liberty import liberty_text
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, Run
@@ -252,3 +253,102 @@ def test_the_clear_pulse_is_the_wider_of_its_two_clock_states_in_either_order(fl
     grid = grids_of(points)[("clear_pulse", "fall")]
     assert grid.kinds == ("clear_pulse", "clear_pulse_clock")
     assert grid.table(values) == [max(low, high)] * 2
+
+
+# EDGES THAT SWITCH BOTH OUTPUTS
+
+CAPTURE_Q = ClockedArc("Q", "CLK", "rising_edge", "non_unate", ("rise",))
+CAPTURE_Q_N = ClockedArc("Q_N", "CLK", "rising_edge", "non_unate", ("fall",))
+
+
+def test_each_capturing_edge_and_each_clear_of_the_flop_is_shared_by_q_and_q_n(kit, flop):
+    shared = shared_edges(flop, shipped_arcs(kit, flop, "typ"))
+    assert len(shared) == 6
+    for key, sharers in shared.items():
+        assert sorted(arc.output for arc, _ in sharers) == ["Q", "Q_N"]
+        assert len({arc.pin for arc, _ in sharers}) == 1 and {edge for _, edge in sharers} == {"rise", "fall"}
+    assert sum(key[0] == "RESET_B" for key in shared) == 4
+
+
+@pytest.mark.parametrize("name", ["sg13g2_dfrbpq_1", "sg13g2_dlhq_1"])
+def test_a_cell_with_one_output_shares_no_edge(kit, name):
+    cell = sequential_cell(kit, name)
+    assert shared_edges(cell, shipped_arcs(kit, cell, "typ")) == {}
+
+
+def charge_values(charge, load_swing=1.2):
+    """Results of a run with no leakage, whose edge draws the charge in C from VDD and returns it to VSS."""
+    return {"t_in": 0.2e-9, "t_end": 1e-9, "q_supply": -charge, "q_ground": charge, "i_supply_start": 0.0,
+            "i_ground_start": 0.0, "v_output_start": 0.0, "v_output_end": load_swing}
+
+
+def energy_runs(arcs, charges, slew, load):
+    return [{(slew, load, arc.edges[0]): (Run(arc.edges[0], slew, load, (), None, 0.0, 0.0, 1.2),
+                                          charge_values(charge))} for arc, charge in zip(arcs, charges)]
+
+
+def test_each_group_of_a_shared_edge_gives_up_half_of_the_unloaded_edge_by_hand(flop):
+    slew, load = 0.0966, 0.005
+    runs = energy_runs([CAPTURE_Q, CAPTURE_Q_N], [30e-15, 25e-15], slew, load)
+    key = edge_key(flop, CAPTURE_Q, "rise")
+    assert key == edge_key(flop, CAPTURE_Q_N, "fall")
+    leakage = {leakage_when(flop, *arc_end_state(flop, CAPTURE_Q, "rise")): 0.0}
+    arc_energies(flop, [CAPTURE_Q, CAPTURE_Q_N], runs, {(key, slew): charge_values(20e-15)}, leakage, 1.2)
+    # 1.2 V times 30 fC, less 5 fF times 1.2 V times 1.2 V over two, less half of 1.2 V times 20 fC
+    q, q_n = (own[(slew, load, arc.edges[0])][0].energy for own, arc in zip(runs, [CAPTURE_Q, CAPTURE_Q_N]))
+    assert q == pytest.approx(0.036 - 0.0036 - 0.012, rel=1e-9)
+    assert q_n == pytest.approx(0.030 - 0.0036 - 0.012, rel=1e-9)
+
+
+def test_an_edge_that_switches_one_output_keeps_its_whole_energy(flop):
+    slew, load = 0.0966, 0.005
+    runs = energy_runs([CAPTURE_Q], [30e-15], slew, load)
+    leakage = {leakage_when(flop, *arc_end_state(flop, CAPTURE_Q, "rise")): 0.0}
+    assert arc_energies(flop, [CAPTURE_Q], runs, {}, leakage, 1.2) == {}
+    assert runs[0][(slew, load, "rise")][0].energy == pytest.approx(0.036 - 0.0036, rel=1e-9)
+
+
+def test_a_shared_edge_without_its_unloaded_run_fails(flop):
+    slew, load = 0.0966, 0.005
+    runs = energy_runs([CAPTURE_Q, CAPTURE_Q_N], [30e-15, 25e-15], slew, load)
+    leakage = {leakage_when(flop, *arc_end_state(flop, CAPTURE_Q, "rise")): 0.0}
+    key = edge_key(flop, CAPTURE_Q, "rise")
+    with pytest.raises(BidexError, match="no unloaded run"):
+        arc_energies(flop, [CAPTURE_Q, CAPTURE_Q_N], runs, {(key, 2.5074): charge_values(20e-15)}, leakage, 1.2)
+
+
+@pytest.mark.parametrize("text", ["", "run 0 rise\nt_in = 1e-10\n", "run 0 rise\nt_in = nan\n"])
+def test_a_missing_or_garbled_unloaded_result_fails(flop, text):
+    with pytest.raises(MeasureError):
+        read_unloaded(text, flop, CAPTURE_Q, "rise", [0.0966], 1.2)
+
+
+def merged_entries(shares, energies):
+    """A per-state clear record and the merged clear and preset records, each of one run."""
+    side = (("CLK", 0), ("D", 0))
+    clear = ClockedArc("Q", "RESET_B", "clear", "positive_unate", ("fall",), side)
+    preset = ClockedArc("Q_N", "RESET_B", "preset", "negative_unate", ("rise",), side)
+    entries = []
+    for label, arc, when, energy in (("state", clear, "!CLK&!D", energies[0]), (clear.written, clear, "", energies[1]),
+                                     (preset.written, preset, "", energies[2])):
+        table = ArcTable("RESET_B", arc.sense, when, "", (0.0966,), (0.005,))
+        table.runs[(0, 0, arc.edges[0])] = Run(arc.edges[0], 0.0966, 0.005, (), energy, 0.0, 0.0, 1.2)
+        shares[id(table.runs[(0, 0, arc.edges[0])])] = 0.01
+        entries.append((label, arc, table, None))
+    return entries
+
+
+@pytest.mark.parametrize("left_out, energies", [(2, [0.02, 0.04]), (1, [0.02, 0.06])])
+def test_a_merged_record_whose_partner_is_left_out_holds_the_whole_edge(flop, left_out, energies):
+    shares = {}
+    entries = merged_entries(shares, (0.02, 0.03, 0.05))
+    records = written_records(entries, [entries[left_out][0]], shares)
+    assert [table.runs[(0, 0, edges[0])].energy for _, _, edges, table in records] == pytest.approx(energies)
+    assert entries[1][2].runs[(0, 0, "fall")].energy == 0.03
+
+
+def test_merged_records_that_are_both_written_keep_their_shares(flop):
+    shares = {}
+    entries = merged_entries(shares, (0.02, 0.03, 0.05))
+    records = written_records(entries, [], shares)
+    assert [table.runs[(0, 0, edges[0])].energy for _, _, edges, table in records] == pytest.approx([0.02, 0.03, 0.05])

@@ -7,7 +7,8 @@ import pytest
 from bidex.base.pool import Deck, Pool
 from bidex.timing.clocked import (ARC_START, ClockedArc, ClockedDecks, arc_end_state, arc_energies,
                                   arc_start_state, leakage_when, read_arc_runs, read_leakage, read_states,
-                                  start_voltages, state_deck, static_deck, window_energy)
+                                  read_unloaded, shared_edges, start_voltages, state_deck, static_deck,
+                                  window_energy)
 from bidex.timing.constraints import (ConstraintPoint, constraint_deck, loaded_deck, loading_state, predicted_search,
                                       read_loaded, read_steps, search_result, start_state, whole_bracket)
 from bidex.timing.sequential import sequential_cell
@@ -422,7 +423,7 @@ def test_the_slow_clear_energy_of_dfrbp_1_against_a_settled_plain_deck(kit, tmp_
 
 def project_groups(kit, tmp_path, name, corner, arcs, slew, load):
     """The energy that each output's internal_power group holds for one edge at one point, from the arc runs
-    that the library is written from."""
+    and the unloaded runs that the library is written from."""
     cell = sequential_cell(kit, name)
     corner = kit.corner(corner)
     pool = Pool(kit, tmp_path / "build", jobs=2, quiet=True)
@@ -431,12 +432,17 @@ def project_groups(kit, tmp_path, name, corner, arcs, slew, load):
     leakage = read_leakage(pool.run([Deck("leakage", static_deck(kit, cell, corner, states, voltages, nets))])[0],
                            cell, states, corner.vdd)
     decks = ClockedDecks(kit, cell, corner)
-    texts = pool.run([Deck(f"arc{index}", decks.arc_deck(arc, edge, [(slew, load)],
-                                                         voltages[states.index(arc_start_state(cell, arc, edge))]))
-                      for index, (arc, edge) in enumerate(arcs)])
-    runs = [read_arc_runs(text, cell, arc, edge, [(slew, load)], corner.vdd) for text, (arc, edge) in zip(texts, arcs)]
-    arc_energies(cell, [arc for arc, _ in arcs], runs, leakage, corner.vdd)
-    return [own[(slew, load, edge)][0].energy for own, (_, edge) in zip(runs, arcs)]
+    start = {(arc, arc.edges[0]): voltages[states.index(arc_start_state(cell, arc, arc.edges[0]))] for arc in arcs}
+    texts = pool.run([Deck(f"arc{index}", decks.arc_deck(arc, arc.edges[0], [(slew, load)], start[(arc, arc.edges[0])]))
+                      for index, arc in enumerate(arcs)])
+    runs = [read_arc_runs(text, cell, arc, arc.edges[0], [(slew, load)], corner.vdd) for text, arc in zip(texts, arcs)]
+    shared = list(shared_edges(cell, arcs).items())
+    texts = pool.run([Deck(f"unloaded{index}", decks.unloaded_deck(arc, edge, [slew], start[(arc, edge)]))
+                      for index, (_, ((arc, edge), *_)) in enumerate(shared)])
+    unloaded = {(key, slew): read_unloaded(text, cell, arc, edge, [slew], corner.vdd)[slew]
+                for text, (key, ((arc, edge), *_)) in zip(texts, shared)}
+    arc_energies(cell, arcs, runs, unloaded, leakage, corner.vdd)
+    return [own[(slew, load, arc.edges[0])][0].energy for own, arc in zip(runs, arcs)]
 
 
 # A capturing clock edge and a clear, each of which switches Q and Q_N, at a point of the issue's case.
@@ -446,8 +452,8 @@ BOTH_STOP = 20e-9
 
 
 def test_the_groups_of_a_capturing_clock_edge_of_dfrbp_1_add_up_to_the_edge(kit, tmp_path):
-    arcs = [(ClockedArc("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall")), "rise"),
-            (ClockedArc("Q_N", "CLK", "rising_edge", "non_unate", ("rise", "fall")), "fall")]
+    arcs = [ClockedArc("Q", "CLK", "rising_edge", "non_unate", ("rise",)),
+            ClockedArc("Q_N", "CLK", "rising_edge", "non_unate", ("fall",))]
     groups = project_groups(kit, tmp_path, "sg13g2_dfrbp_1", "typ", arcs, BOTH_SLEW, BOTH_LOAD)
 
     plain = Plain(kit, tmp_path, "sg13g2_dfrbp_1", "typ")
@@ -469,8 +475,8 @@ def test_the_groups_of_a_capturing_clock_edge_of_dfrbp_1_add_up_to_the_edge(kit,
 
 def test_the_groups_of_a_clear_of_dfrbp_1_add_up_to_the_edge(kit, tmp_path):
     side = (("CLK", 0), ("D", 0))
-    arcs = [(ClockedArc("Q", "RESET_B", "clear", "positive_unate", ("fall",), side), "fall"),
-            (ClockedArc("Q_N", "RESET_B", "preset", "negative_unate", ("rise",), side), "rise")]
+    arcs = [ClockedArc("Q", "RESET_B", "clear", "positive_unate", ("fall",), side),
+            ClockedArc("Q_N", "RESET_B", "preset", "negative_unate", ("rise",), side)]
     groups = project_groups(kit, tmp_path, "sg13g2_dfrbp_1", "typ", arcs, BOTH_SLEW, BOTH_LOAD)
 
     plain = Plain(kit, tmp_path, "sg13g2_dfrbp_1", "typ")

@@ -1,6 +1,6 @@
 import itertools
 import statistics
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from string import Template
 
 from bidex.base.decks import check_blocks, deck_template, exact_number, offset_step, parse_blocks, whole_deck
@@ -258,6 +258,21 @@ def arc_end_state(cell, arc, edge):
     return inputs, stored
 
 
+def edge_key(cell, arc, edge):
+    """The input edge that an arc's output edge follows, by its pin and its start and end states."""
+    return (arc.pin, leakage_when(cell, *arc_start_state(cell, arc, edge)),
+            leakage_when(cell, *arc_end_state(cell, arc, edge)))
+
+
+def shared_edges(cell, arcs):
+    """The arcs and output edges of each input edge that switches more than one output with an arc."""
+    events = {}
+    for arc in arcs:
+        for edge in arc.edges:
+            events.setdefault(edge_key(cell, arc, edge), []).append((arc, edge))
+    return {key: sharers for key, sharers in events.items() if len(sharers) > 1}
+
+
 def toggle_end_state(cell, toggle, edge):
     inputs = idle_levels(cell)
     inputs.update(dict(toggle.levels))
@@ -382,6 +397,10 @@ class ClockedDecks:
                                    {arc.output: f"cload_{arc.output.lower()}"}, nodesets))
         return text.substitute(runs="\n".join(blocks))
 
+    def unloaded_deck(self, arc, edge, slews, voltages):
+        """An arc's runs at each slew with every output unloaded."""
+        return self.arc_deck(arc, edge, [(slew, 0.0) for slew in slews], voltages)
+
     def pin_load_deck(self, toggle, slews, load):
         """A hidden toggle's state, with the toggled pin driven through the kit inverter."""
         vdd = self.corner.vdd
@@ -451,12 +470,56 @@ def window_energy(values, load, vdd, end_power, start, timed=True):
     return energy * 1e12
 
 
-def arc_energies(cell, arcs, runs, leakage, vdd):
-    """Each arc run's internal energy, less the end state's leakage after its edge."""
+def arc_energies(cell, arcs, runs, unloaded, leakage, vdd):
+    """Each arc run's internal energy, less the end state's leakage after its edge. Where one input edge switches
+    n outputs with arcs, each output's run holds the whole edge, so each group gives up (n - 1) / n of the edge's
+    energy with every output unloaded, and the groups add up to the edge."""
+    shared = shared_edges(cell, arcs)
+    shares = {}
     for arc, own in zip(arcs, runs):
         for (slew, load, edge), (run, values) in own.items():
             when = leakage_when(cell, *arc_end_state(cell, arc, edge))
             run.energy = window_energy(values, load, vdd, leakage[when], ARC_START)
+            key = edge_key(cell, arc, edge)
+            if key not in shared:
+                continue
+            if (key, slew) not in unloaded:
+                raise BidexError(f"cell {cell.name} {arc.label()} {edge} at {slew:g} ns: no unloaded run of the edge "
+                                 f"that it shares with {len(shared[key]) - 1} other outputs")
+            base = window_energy(unloaded[(key, slew)], 0.0, vdd, leakage[when], ARC_START)
+            shares[id(run)] = base * (len(shared[key]) - 1) / len(shared[key])
+            run.energy -= shares[id(run)]
+    return shares
+
+
+def whole_edge(table, shares):
+    """A copy of a record whose runs hold the whole energy of their edges again."""
+    copy = ArcTable(table.pin, table.sense, table.when, table.sdf_cond, table.slews, table.loads)
+    for key, run in table.runs.items():
+        copy.runs[key] = replace(run, energy=run.energy + shares.get(id(run), 0.0))
+    return copy
+
+
+def written_records(entries, omitted, shares):
+    """The records that the Liberty holds. A merged clear or preset record whose partners on the other outputs
+    are all left out holds the whole edge, because no other group without when is left to add its share."""
+    merged = {label: arc for label, arc, table, _ in entries if arc.side and not table.when}
+    records = []
+    for label, arc, table, _ in entries:
+        if label in omitted:
+            continue
+        partners = [other for other, partner in merged.items() if partner.pin == arc.pin and other != label]
+        if label in merged and partners and all(other in omitted for other in partners):
+            table = whole_edge(table, shares)
+        records.append((arc.output, arc.timing_type, arc.edges, table))
+    return records
+
+
+def read_unloaded(text, cell, arc, edge, slews, vdd):
+    """The measured values of an unloaded deck by slew."""
+    points = [(slew, 0.0) for slew in slews]
+    runs = read_arc_runs(text, cell, arc, edge, points, vdd)
+    return {slew: runs[(slew, 0.0, edge)][1] for slew in slews}
 
 
 def read_hidden(text, cell, toggle, slews, load, vdd, end_power):
@@ -712,6 +775,8 @@ class ClockedPlan:
         self.slews = list(cell.grid.slews)
         self.loads = list(cell.loads)
         self.runs = [dict() for _ in self.arcs]
+        self.shared = shared_edges(cell, self.arcs)
+        self.unloaded = {}
         self.toggles = hidden_toggles(cell)
         self.axis, self.points = constraint_points(cell, cell.constraint_slews, whole)
         self.search = ConstraintSearch(kit, cell, self.corner, self.points, self.axis, self.loads[0])
@@ -735,6 +800,7 @@ class ClockedPlan:
     def round_decks(self):
         self.cells = held_out_cells(self.slews, self.loads)
         self.wanted = []
+        self.unloaded_wanted = []
         decks = []
         # Arc runs start from the states that the round-0 loading transients found.
         if not self.arcs_done and self.voltages is not None:
@@ -751,6 +817,17 @@ class ClockedPlan:
                     decks.append(Deck(self.name(f"arcr{self.arc_round}", f"{arc.label()}.{edge}"),
                                       self.decks.arc_deck(arc, edge, pairs, voltages),
                                       check_blocks("run", run_names(), len(pairs))))
+            for key, sharers in self.shared.items():
+                arc, edge = sharers[0]
+                slews = [slew for slew in dict.fromkeys(slew for slew, _ in grid + middles)
+                         if (key, slew) not in self.unloaded]
+                if not slews:
+                    continue
+                voltages = self.start_voltages(*arc_start_state(self.cell, arc, edge))
+                self.unloaded_wanted.append((key, arc, edge, slews))
+                decks.append(Deck(self.name(f"unloaded{self.arc_round}", f"{arc.label()}.{edge}"),
+                                  self.decks.unloaded_deck(arc, edge, slews, voltages),
+                                  check_blocks("run", run_names(), len(slews))))
         self.static = self.voltages is not None and self.leakage is None
         if self.static:
             decks.append(Deck(self.name("leakage"),
@@ -786,6 +863,9 @@ class ClockedPlan:
         vdd = self.corner.vdd
         for arc, edge, pairs, runs in self.wanted:
             runs.update(read_arc_runs(next(results), self.cell, arc, edge, pairs, vdd))
+        for key, arc, edge, slews in self.unloaded_wanted:
+            for slew, values in read_unloaded(next(results), self.cell, arc, edge, slews, vdd).items():
+                self.unloaded[(key, slew)] = values
         if self.static:
             self.leakage = read_leakage(next(results), self.cell, self.states, vdd)
         if self.round == 0:
@@ -897,7 +977,7 @@ class ClockedPlan:
 
     def model(self):
         vdd = self.corner.vdd
-        arc_energies(self.cell, self.arcs, self.runs, self.leakage, vdd)
+        shares = arc_energies(self.cell, self.arcs, self.runs, self.unloaded, self.leakage, vdd)
         self.input_power = []
         for toggle, text in zip(self.toggles, self.hidden_texts):
             end_power = {edge: self.leakage[leakage_when(self.cell, *toggle_end_state(self.cell, toggle, edge))]
@@ -918,13 +998,14 @@ class ClockedPlan:
             for figures, key in ((charge_capacitance, "capacitance"), (ramp_capacitance, "ramp_capacitance")):
                 figures[pin] = tuple(statistics.median(entry[key][k] for entry in own) for k in range(len(EDGES)))
         omitted = [entry["arc"] for entry in self.heldout if not entry["pass"] and not entry["conditional"]]
-        arcs = [(arc.output, arc.timing_type, arc.edges, table) for label, arc, table, _ in self.written(self.tables())
-                if label not in omitted]
+        arcs = written_records(self.written(self.tables()), omitted, shares)
         checked = self.checks.entries()
         governed = self.search.governed()
         added = sum(len(points) for entry in checked for points in entry["added"].values())
         runs = (f"{len(self.arcs)} arc decks over {len(self.slews)} slews and {len(self.loads)} loads in "
-                f"{self.arc_round} rounds, {len(self.states)} leakage states, {len(self.toggles)} hidden-edge decks, "
+                f"{self.arc_round} rounds, {len(self.unloaded)} runs with every output unloaded for "
+                f"{len(self.shared)} edges that switch two or more outputs, {len(self.states)} leakage states, "
+                f"{len(self.toggles)} hidden-edge decks, "
                 f"{len(self.toggles)} pin-load decks and "
                 f"{len(self.search.values)} constraint values, {len(governed)} of them from the loaded start "
                 f"(at most {max(governed.values(), default=0) * 1e3:.1f} ps above the settled one), from "
