@@ -219,6 +219,15 @@ The output arcs carry `internal_power` per related pin. Input pins carry the ene
 | GATE (latch) | D equal to the stored value, both stored values |
 | D (latch) | GATE low, Q low |
 
+A clock edge that captures new data switches Q and Q_N of sg13g2_dfrbp_1 and sg13g2_dfrbp_2, and so does a clear. A power tool charges the group of each output that switches, so the two groups of such an edge must add up to the edge's energy. Each output's arc runs load that output alone, so each run holds the whole edge. We run every such edge once more at each slew with both outputs unloaded, and each group gives up half of that unloaded energy. A group thus holds half of the edge's own energy and all of the energy that its load adds. Where n outputs with arcs switch on one edge, each gives up (n - 1) / n of it. A merged clear or preset record copies the share of its slowest state. Where the merged record of the other output is left out of the library, the one written holds the whole edge again, because no other group without `when` is left to add its share.
+
+| edge of sg13g2_dfrbp_1 at typ, 0.0966 ns, 0.0045 pF on Q and Q_N | Q's group | Q_N's group | sum | settled plain deck |
+|---|---|---|---|---|
+| CLK rising, Q rises | 13.882 fJ | 13.797 fJ | 27.679 fJ | 28.230 fJ |
+| RESET_B falling, CLK=0, D=0 | 10.121 fJ | 9.892 fJ | 20.013 fJ | 20.121 fJ |
+
+These come from `tests/test_settled_simulation.py`, which holds each sum to its plain deck within 5 %. The single-output cells sg13g2_dfrbpq_1, sg13g2_dfrbpq_2 and sg13g2_dlhq_1 share no edge.
+
 Pin capacitance is the capacitor that gives a driver the delay to the pin that the pin gives it (`doc/timing_model.md`). Each hidden edge's state is loaded as in its hidden-edge deck, and the toggled pin is driven through the kit's sg13g2_inv_1 at the first three slews, its source turned over. The written figure is the median over the pin's hidden edges and those slews. No output moves in these states, so a sequential pin is not matched at the output as a combinational pin is. The held-out report gives the input charge over swing of the hidden-edge runs, over the whole run and over the ramp, beside it.
 
 Leakage is given for every input state with each stored value that a clear or an open latch allows, 12 states for sg13g2_dfrbp_1 and 6 for sg13g2_dlhq_1. A transient per state finds its node voltages. One operating point then solves all states together, each state in its own copy of the cell with its own supply and a `.nodeset` from the transient. The transient alone read 5 nA to 20 nA where the operating point reads 0.4 nA to 0.5 nA, because a stack node left floating by the loading pulse leaks away over microseconds.
@@ -331,7 +340,7 @@ The settled plain decks run the event right after the wait and are held to the p
 | quantity | cell and corner | point | project | settled plain deck | bound |
 |---|---|---|---|---|---|
 | GATE to Q rise delay | sg13g2_dlhq_1, slow | 0.0186 ns, 0.001 pF | 220.686 ps | 220.686 ps | 0.5 % |
-| energy of the clear of Q, CLK=0 and D=0 | sg13g2_dfrbp_1, slow | 2.5074 ns, 0.3 pF | 0.016786 pJ | 0.016794 pJ | 2 % |
+| energy of the clear of Q with Q_N unloaded, CLK=0 and D=0 | sg13g2_dfrbp_1, slow | 2.5074 ns, 0.3 pF | 0.016786 pJ | 0.016794 pJ | 2 % |
 | `hold_rising` rise | sg13g2_dfrbp_1, slow | 0.034155 ns, 0.034155 ns | -73.639 ps | -73.561 ps | 1 ps |
 | `setup_rising` rise | sg13g2_dfrbp_1, typ | 0.26748 ns, 1.8852 ns | 64.346 ps | 64.424 ps | 1 ps |
 | `hold_rising` rise | sg13g2_dfrbp_1, typ | 1.8852 ns, 0.26748 ns | -283.225 ps | -282.600 ps | 1 ps |
