@@ -2,9 +2,9 @@ import pytest
 
 from bidex.base.errors import BidexError
 from bidex.timing import constraints
-from bidex.timing.constraint_check import (CONSTRAINED, RELATED, ROUNDS, ConstraintChecks, ConstraintGrid, bend,
-                                           check_grid, grids_of, needed_axes, result_entry)
-from bidex.timing.constraints import ConstraintPoint, ConstraintSearch
+from bidex.timing.constraint_check import (CONSTRAINED, RAMP_TIE, RELATED, ROUNDS, ConstraintChecks, ConstraintGrid,
+                                           bend, check_grid, grids_of, needed_axes, ramp_meeting, result_entry)
+from bidex.timing.constraints import ConstraintPoint, ConstraintSearch, ramp_time
 from bidex.timing.heldout import linear, midpoint
 from bidex.timing.sequential import sequential_cell
 
@@ -241,3 +241,80 @@ def test_the_corner_subset_checks_the_four_corner_pairs_and_follows_a_refined_fi
 def test_an_unknown_subset_of_held_out_points_fails():
     with pytest.raises(BidexError, match="held-out points 'some'"):
         ConstraintChecks(kit_points(), "some")
+
+
+# PULSE TABLES THAT MEET THEIR RAMP TIME
+
+PULSE_AXIS = [0.0186, 0.51636, 1.263, 2.5074]
+
+
+def latch_gate(x, y=None):
+    """A GATE pulse width of 72.4 ps at the smallest slew, rising by a fifth of the slew, until the ramp time takes
+    over below 0.08 ns."""
+    return max(0.0724 + 0.2 * (x - 0.0186), ramp_time(x))
+
+
+def pulse_points(axis=PULSE_AXIS):
+    return [ConstraintPoint("pulse_high", "rise", x, x) for x in axis]
+
+
+def test_the_width_held_level_meets_the_ramp_time_by_hand():
+    table = [0.0724] + [ramp_time(x) for x in PULSE_AXIS[1:]]
+    assert ramp_meeting(PULSE_AXIS, table, 0) == pytest.approx(0.6 * 0.0724, abs=1e-9)
+    assert [ramp_meeting(PULSE_AXIS, table, k) for k in (1, 2)] == [None, None]
+
+
+def test_the_width_carried_on_from_the_interval_below_meets_the_ramp_time_by_hand():
+    # (0.0861 - 0.3343 * 0.04971) / (1 / 0.6 - 0.3343), with the slope 0.0104 ns over 0.03111 ns
+    axis = [0.0186, 0.04971, 0.08082]
+    assert ramp_meeting(axis, [0.0757, 0.0861, ramp_time(0.08082)], 1) == pytest.approx(0.052149, abs=1e-6)
+    assert ramp_meeting(axis, [0.0757, 0.0861, ramp_time(0.08082)], 0) is None
+
+
+@pytest.mark.parametrize("excess, meets", [(0.5 * RAMP_TIE, True), (2 * RAMP_TIE, False)])
+def test_an_upper_end_just_inside_and_just_past_the_ramp_tie(excess, meets):
+    table = [0.0724, ramp_time(PULSE_AXIS[1]) + excess]
+    assert (ramp_meeting(PULSE_AXIS[:2], table, 0) is not None) == meets
+
+
+def test_a_meeting_at_the_midpoint_adds_no_second_point():
+    axis = [0.0186, 0.51636]
+    assert ramp_meeting(axis, [ramp_time(midpoint(axis, 0)), ramp_time(axis[1])], 0) is None
+
+
+def test_a_pulse_table_whose_midpoint_passes_gains_the_point_where_the_width_meets_the_ramp_time():
+    assert linear(PULSE_AXIS, [latch_gate(x) for x in PULSE_AXIS], midpoint(PULSE_AXIS, 0)) == \
+        pytest.approx(latch_gate(midpoint(PULSE_AXIS, 0)), rel=0.05)
+    checks = ConstraintChecks(pulse_points())
+    search = Searched(latch_gate, pulse_points())
+    entry = checked(checks, search)[0]
+    grid = checks.grids[("pulse_high", "rise")]
+    table = grid.table(search.values)
+    assert entry["pass"] and set(PULSE_AXIS) <= set(grid.constrained) and grid.rounds <= 4
+    for low, high in zip(grid.constrained, grid.constrained[1:]):
+        for x in [low + (high - low) * step / 50 for step in range(1, 50)]:
+            assert abs(linear(grid.constrained, table, x) - latch_gate(x)) <= max(0.05 * latch_gate(x), 0.002)
+
+
+def test_a_pulse_table_that_never_meets_its_ramp_time_is_checked_at_its_midpoints_alone():
+    checks = ConstraintChecks(pulse_points())
+    search = Searched(lambda x, y: 4.5 + 0.1 * x, pulse_points())
+    entry = checked(checks, search)[0]
+    assert (entry["rounds"], entry["points"]) == (1, len(PULSE_AXIS) - 1)
+
+
+def test_the_corner_subset_looks_for_a_meeting_in_the_first_and_last_intervals_alone():
+    axis = [0.0186, 0.04971, 0.08082, 0.51636]
+    grid = ConstraintGrid("pulse_high", "rise", ("pulse_high",), list(axis), corners=True)
+    values = {point: latch_gate(point.constrained_slew) for point in pulse_points(axis)}
+    values[pulse_points(axis)[1]] = 0.1
+    assert [i for i, _, x, _ in grid.middles(values) if x != midpoint(axis, i)] == []
+    grid.corners = False
+    assert [i for i, _, x, _ in grid.middles(values) if x != midpoint(axis, i)] == [1]
+
+
+def test_a_pulse_table_with_a_missing_value_fails_naming_the_point():
+    grid = ConstraintGrid("pulse_high", "rise", ("pulse_high",), list(PULSE_AXIS))
+    values = {point: latch_gate(point.constrained_slew) for point in pulse_points()[:-1]}
+    with pytest.raises(BidexError, match="no searched value at"):
+        grid.middles(values)

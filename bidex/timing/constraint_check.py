@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from bidex.base.errors import BidexError
-from bidex.timing.constraints import KINDS, ConstraintPoint
+from bidex.timing.constraints import KINDS, ConstraintPoint, ramp_time
 from bidex.timing.heldout import bilinear, compare, linear, midpoint, within, worst
 
 # The kit grid's check and at most seven refinements, which halve the kit's first slew interval of 0.498 ns down
@@ -11,6 +11,9 @@ ROUNDS = 8
 CONSTRAINED, RELATED = "constrained", "related"
 # Bends closer than a thousandth of a picosecond count as equal, far below the searches' resolution.
 BEND_TIE = 1e-6
+# A pulse that passes at its ramp time is written as the bracket's low end, so its value equals the ramp time to
+# a few bits.
+RAMP_TIE = 1e-6
 
 # The clear pulse is written as the wider of its two clock states, so both searches feed one table.
 WRITTEN_KIND = {"clear_pulse_clock": "clear_pulse"}
@@ -18,6 +21,28 @@ WRITTEN_KIND = {"clear_pulse_clock": "clear_pulse"}
 
 def written_kind(kind):
     return WRITTEN_KIND.get(kind, kind)
+
+
+def at_ramp(x, value):
+    return abs(value - ramp_time(x)) <= RAMP_TIE
+
+
+def ramp_meeting(axis, table, k):
+    """Where the width of a pulse interval whose lower end lies above its ramp time and whose upper end sits at it
+    meets the ramp time. The width runs on from the lower end along the interval before it when both ends of that
+    one lie above their ramp times, and level otherwise. None when the ends do not part so."""
+    low, high = axis[k], axis[k + 1]
+    if at_ramp(low, table[k]) or not at_ramp(high, table[k + 1]):
+        return None
+    slopes = [0.0]
+    if k > 0 and not at_ramp(axis[k - 1], table[k - 1]):
+        slopes.insert(0, (table[k] - table[k - 1]) / (low - axis[k - 1]))
+    for slope in slopes:
+        if slope < ramp_time(1.0):
+            meeting = round((table[k] - slope * low) / (ramp_time(1.0) - slope), 9)
+            if low < meeting < high:
+                return None if meeting == midpoint(axis, k) else meeting
+    return None
 
 
 def bend(axis, values, k):
@@ -62,21 +87,27 @@ class ConstraintGrid:
         return [(x, None) for x in self.constrained] if self.pulse else \
             [(x, y) for x in self.constrained for y in self.related]
 
-    def middles(self):
+    def middles(self, values=None):
         """Every interval pair of the table, the last interval of each axis included, with its midpoint; or
-        with corners set, the four corner pairs alone."""
+        with corners set, the four corner pairs alone. Given the searched values, a pulse interval that leaves
+        its ramp time inside holds the point where the width meets the ramp time as well."""
         first = range(len(self.constrained) - 1)
         second = [0] if self.pulse else range(len(self.related) - 1)
         if self.corners:
             first, second = sorted({first[0], first[-1]}), sorted({second[0], second[-1]})
-        return [(i, j, midpoint(self.constrained, i), None if self.pulse else midpoint(self.related, j))
-                for i in first for j in second]
+        middles = [(i, j, midpoint(self.constrained, i), None if self.pulse else midpoint(self.related, j))
+                   for i in first for j in second]
+        if self.pulse and values is not None:
+            table = self.table(values)
+            meetings = [(i, 0, ramp_meeting(self.constrained, table, i), None) for i in first]
+            middles += [meeting for meeting in meetings if meeting[2] is not None]
+        return middles
 
     def grid_points(self):
         return [self.point(kind, x, y) for kind in self.kinds for x, y in self.pairs()]
 
-    def held_out_points(self):
-        return [self.point(kind, x, y) for kind in self.kinds for _, _, x, y in self.middles()]
+    def held_out_points(self, values=None):
+        return [self.point(kind, x, y) for kind in self.kinds for _, _, x, y in self.middles(values)]
 
     def value(self, values, x, y, kinds=None):
         """The written value: a searched point, or the wider of the clear pulse's two clock states."""
@@ -128,7 +159,7 @@ def check_grid(grid, values):
     """Each held-out midpoint of the table: the interpolated table against the direct search, within 5 % or
     2 ps, whichever is larger. Returns every result and the interval pairs that miss."""
     results, misses = [], []
-    for i, j, x, y in grid.middles():
+    for i, j, x, y in grid.middles(values):
         result = compare(grid.interpolate(values, x, y), grid.value(values, x, y))
         results.append(((i, j, x, y), result))
         if not within(result):
@@ -150,12 +181,17 @@ def needed_axes(grid, values, i, j):
 
 
 def refined_axes(grid, values, misses):
+    """The axes with a point in each interval pair that missed: the midpoint of the axis that bends most, or in a
+    pulse interval that leaves its ramp time inside, the point where the width meets it."""
     constrained, related = list(grid.constrained), None if grid.pulse else list(grid.related)
+    table = grid.table(values) if grid.pulse else None
     added = {CONSTRAINED: [], RELATED: []}
     for i, j in sorted(set(misses)):
         for axis in needed_axes(grid, values, i, j):
             own, k = (constrained, i) if axis == CONSTRAINED else (related, j)
             point = midpoint(grid.constrained if axis == CONSTRAINED else grid.related, k)
+            if grid.pulse:
+                point = ramp_meeting(grid.constrained, table, k) or point
             if point not in own:
                 own.append(point)
                 added[axis].append(point)
@@ -200,7 +236,7 @@ class ConstraintChecks:
         if grid.requested is None:
             if not all(point in values for point in grid.grid_points()):
                 return False
-            return not self.request(grid, search, grid.held_out_points(), grid)
+            return not self.request(grid, search, grid.held_out_points(values), grid)
         if not all(point in values for point in grid.requested):
             return False
 
@@ -215,7 +251,7 @@ class ConstraintChecks:
         grid.constrained, grid.related, added = refined_axes(grid, values, misses)
         for axis, points in added.items():
             grid.added[axis] += points
-        return not self.request(grid, search, grid.grid_points() + grid.held_out_points(), before)
+        return not self.request(grid, search, grid.grid_points() + grid.held_out_points(values), before)
 
     def request(self, grid, search, points, known):
         """Search the points not yet searched, each predicted in seconds from its own kind's table on the axes
