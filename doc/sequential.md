@@ -152,37 +152,39 @@ Every constraint table is checked between its points, as the arcs are (`doc/timi
 - A table that misses gains the midpoint of each missing interval as a whole row or column of searched points, with its own template. The kit's index points are kept.
 - The row or column goes to the axis across which the searched values bend most, taken as h²/8 times the larger second derivative of the two point triples that hold the interval, each twice its second divided difference, at both ends of the other axis's interval. Where the two bends are equal, or an axis has only two points, both axes are split.
 - The check runs again on the new grid, for at most eight checks in all. Held-out points of intervals that did not change keep their searched values.
+- A pulse width is the cell's own need at the smallest slews and the ramp time from some slew up, because the search starts at the ramp time and writes it where that pulse already works. Linear interpolation across that kink runs above the ramp time over the whole interval, most of all near the kink, where the midpoint may lie within the bound. An interval whose lower end lies above its ramp time and whose upper end sits at it is therefore also checked at the slew where the width meets the ramp time. That slew comes from the width at the lower end, carried on along the interval below where both ends of that one lie above their ramp times, and held level otherwise.
+- A miss in such an interval adds the meeting point, which has been searched already, rather than the midpoint. The next check finds the meeting again from the new point, so the added points close in on the kink.
 - The clear pulse table is the wider of its two clock states at each slew, so its held-out value is the wider of the two direct searches.
 - A held-out search whose bracket ends agree stops the cell, as an index point does.
 - A table that still misses after the eighth check leaves its cell out of the library. The cell's left-out entry and `signoff/pending` row name the table, its worst error, the point and the checks run.
 
 The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "Held-out constraint points" with each table's held-out point count, worst error, its point and bound, the result, the checks run and the slews added to each axis. The comparison with the kit's tables uses the kit's index points alone, because added rows and columns have no kit value.
 
-`--held-out corners` checks only the four corner interval pairs of each table, and the first and last interval of a pulse width, on the grid as it is refined. CI uses it, with every index point. In the CI run of a clean clone of 03cd7d3 on two cores, beside the release runs below, the constraint decks of sg13g2_dfrbp_1 were 394 from the settled start with 2,340 s of ngspice and 306 from the loaded start with 1,629 s, and every table passed.
+`--held-out corners` checks only the four corner interval pairs of each table, and the first and last interval of a pulse width with their meeting points, on the grid as it is refined. CI uses it, with every index point. In the CI run of a clean clone of 03cd7d3 on two cores, beside the release runs below, the constraint decks of sg13g2_dfrbp_1 were 394 from the settled start with 2,340 s of ngspice and 306 from the loaded start with 1,629 s, and every table passed.
 
 ### Held-out check of every sequential cell
 
-The runs of `bidex library` of the five sequential cells with `--constraints whole --held-out all` at the typical, fast and slow corners, each into an empty build folder, gave the following. The typical run started on two workers and was resumed from its cache on four, the fast run started on two and was resumed on eight, and the slow run used three. They ran from a copy of the sources of commit 03cd7d3 in which one line of `ConstraintSearch.decks` differed, a line that only matters for held-out points of a kind with no index point, beside other work on the machine. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
+The runs of `bidex library cells.txt --constraints whole --held-out all` at the typical, fast and slow corners at commit 9253984 on eight workers gave the following for the five sequential cells. Each run took its decks from the cache of earlier runs of the same decks where they had not changed, and ran the rest, 214 decks at each corner. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
 
 | cell | corner | tables that pass | held-out points | lines added | most checks | worst table | worst error | bound | at (ns) | values from the loaded start | largest loaded minus settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | typ | 9 of 9 | 247 | 46 | 7 | setup_rising (setup) rise | +1.92 ps | 2.00 ps | 0.08082, 1.8852 | 587 of 700 | 20.0 ps |
-| sg13g2_dfrbp_2 | typ | 9 of 9 | 218 | 41 | 5 | hold_rising (hold) rise | -2.55 ps | 2.59 ps | 0.08082, 0.08082 | 507 of 619 | 20.0 ps |
-| sg13g2_dfrbpq_1 | typ | 9 of 9 | 205 | 40 | 5 | setup_rising (setup) rise | -2.99 ps | 3.01 ps | 0.14304, 1.07634 | 467 of 581 | 17.4 ps |
-| sg13g2_dfrbpq_2 | typ | 9 of 9 | 199 | 39 | 5 | min_pulse_width (pulse_high) rise | +5.43 ps | 5.44 ps | 0.065265 | 450 of 564 | 16.8 ps |
-| sg13g2_dlhq_1 | typ | 5 of 5 | 139 | 24 | 5 | setup_falling (latch_setup) rise | -8.80 ps | 8.98 ps | 0.26748, 0.88968 | 206 of 375 | 10.6 ps |
-| sg13g2_dfrbp_1 | fast | 9 of 9 | 227 | 43 | 5 | min_pulse_width (pulse_high) rise | +20.74 ps | 22.29 ps | 0.26748 | 487 of 647 | 10.4 ps |
-| sg13g2_dfrbp_2 | fast | 9 of 9 | 220 | 46 | 6 | setup_rising (setup) fall | +1.85 ps | 2.10 ps | 0.20526, 1.8852 | 459 of 622 | 10.6 ps |
-| sg13g2_dfrbpq_1 | fast | 9 of 9 | 232 | 41 | 5 | hold_rising (hold) fall | -2.00 ps | 2.00 ps | 0.45414, 1.8852 | 502 of 653 | 9.3 ps |
-| sg13g2_dfrbpq_2 | fast | 9 of 9 | 238 | 42 | 5 | min_pulse_width (clear_pulse) fall | +22.09 ps | 22.29 ps | 0.26748 | 522 of 670 | 9.0 ps |
-| sg13g2_dlhq_1 | fast | 5 of 5 | 200 | 29 | 6 | hold_falling (latch_hold) rise | -3.32 ps | 3.76 ps | 0.11193, 0.14304 | 277 of 550 | 6.2 ps |
-| sg13g2_dfrbp_1 | slow | 9 of 9 | 123 | 21 | 6 | removal_rising (removal) rise | -10.23 ps | 10.36 ps | 0.26748, 0.26748 | 281 of 357 | 33.4 ps |
-| sg13g2_dfrbp_2 | slow | 9 of 9 | 127 | 21 | 6 | removal_rising (removal) rise | -10.38 ps | 10.46 ps | 0.26748, 0.26748 | 293 of 367 | 32.7 ps |
-| sg13g2_dfrbpq_1 | slow | 9 of 9 | 129 | 22 | 6 | removal_rising (removal) rise | -9.88 ps | 10.21 ps | 0.26748, 0.26748 | 294 of 374 | 30.5 ps |
-| sg13g2_dfrbpq_2 | slow | 9 of 9 | 139 | 24 | 6 | min_pulse_width (pulse_high) rise | +9.14 ps | 9.33 ps | 0.11193 | 320 of 400 | 30.5 ps |
-| sg13g2_dlhq_1 | slow | 5 of 5 | 145 | 24 | 5 | hold_falling (latch_hold) fall | -2.10 ps | 2.19 ps | 0.08082, 0.39192 | 211 of 400 | 12.6 ps |
+| sg13g2_dfrbp_1 | typ | 9 of 9 | 246 | 42 | 7 | setup_rising (setup) rise | +1.92 ps | 2.00 ps | 0.08082, 1.8852 | 590 of 703 | 20.0 ps |
+| sg13g2_dfrbp_2 | typ | 9 of 9 | 218 | 38 | 5 | hold_rising (hold) rise | -2.55 ps | 2.59 ps | 0.08082, 0.08082 | 510 of 624 | 20.0 ps |
+| sg13g2_dfrbpq_1 | typ | 9 of 9 | 204 | 36 | 5 | setup_rising (setup) rise | -2.99 ps | 3.01 ps | 0.14304, 1.07634 | 470 of 584 | 17.4 ps |
+| sg13g2_dfrbpq_2 | typ | 9 of 9 | 198 | 35 | 5 | setup_rising (setup) rise | -2.99 ps | 3.00 ps | 0.14304, 1.07634 | 454 of 567 | 16.8 ps |
+| sg13g2_dlhq_1 | typ | 5 of 5 | 138 | 22 | 4 | setup_falling (latch_setup) rise | -8.80 ps | 8.98 ps | 0.26748, 0.88968 | 209 of 374 | 10.6 ps |
+| sg13g2_dfrbp_1 | fast | 9 of 9 | 228 | 41 | 5 | recovery_rising (recovery) rise | +3.93 ps | 4.33 ps | 0.08082, 0.08082 | 493 of 652 | 10.4 ps |
+| sg13g2_dfrbp_2 | fast | 9 of 9 | 216 | 39 | 4 | setup_rising (setup) fall | +1.85 ps | 2.10 ps | 0.20526, 1.8852 | 462 of 617 | 10.6 ps |
+| sg13g2_dfrbpq_1 | fast | 9 of 9 | 236 | 42 | 5 | hold_rising (hold) fall | -2.00 ps | 2.00 ps | 0.45414, 1.8852 | 507 of 670 | 9.3 ps |
+| sg13g2_dfrbpq_2 | fast | 9 of 9 | 242 | 43 | 5 | recovery_rising (recovery) rise | +4.15 ps | 4.35 ps | 0.08082, 0.08082 | 527 of 687 | 9.0 ps |
+| sg13g2_dlhq_1 | fast | 5 of 5 | 203 | 31 | 6 | hold_falling (latch_hold) rise | -3.32 ps | 3.76 ps | 0.11193, 0.14304 | 282 of 557 | 6.2 ps |
+| sg13g2_dfrbp_1 | slow | 9 of 9 | 123 | 18 | 6 | removal_rising (removal) rise | -10.23 ps | 10.36 ps | 0.26748, 0.26748 | 284 of 362 | 33.4 ps |
+| sg13g2_dfrbp_2 | slow | 9 of 9 | 128 | 19 | 6 | removal_rising (removal) rise | -10.38 ps | 10.46 ps | 0.26748, 0.26748 | 296 of 374 | 32.7 ps |
+| sg13g2_dfrbpq_1 | slow | 9 of 9 | 129 | 19 | 6 | removal_rising (removal) rise | -9.88 ps | 10.21 ps | 0.26748, 0.26748 | 299 of 377 | 30.5 ps |
+| sg13g2_dfrbpq_2 | slow | 9 of 9 | 139 | 21 | 6 | removal_rising (removal) rise | -9.85 ps | 10.19 ps | 0.26748, 0.26748 | 325 of 403 | 30.5 ps |
+| sg13g2_dlhq_1 | slow | 5 of 5 | 145 | 23 | 5 | hold_falling (latch_hold) fall | -2.10 ps | 2.19 ps | 0.08082, 0.39192 | 214 of 401 | 12.6 ps |
 
-The ngspice time of the constraint decks by start, at the kit's index points with the half-step runs and at the held-out and added points, shows that a loaded start costs what a settled one does. The loading decks take seconds.
+The runs of commit 03cd7d3, each into an empty build folder, gave the ngspice time of the constraint decks by start, at the kit's index points with the half-step runs and at the held-out and added points. A loaded start costs what a settled one does, and the loading decks take seconds. The pulse-width searches that the meeting points changed since are a small part of these times.
 
 | cell | corner | loading decks (s) | index, settled (s) | index, loaded (s) | check, settled (s) | check, loaded (s) |
 |---|---|---|---|---|---|---|
@@ -203,6 +205,7 @@ The ngspice time of the constraint decks by start, at the kit's index points wit
 | sg13g2_dlhq_1 | slow | 1 | 311 | 326 | 1,279 | 1,252 |
 
 - Every table passes at every corner, and the four flip-flops are in the slow library.
+- The 13 pulse-width tables of each corner hold 74 held-out points, 22 added rows and at most three checks. Their worst held-out point lies at 0.63 of its bound at typ (pulse_low of sg13g2_dfrbp_2 at 0.0816 ns), 0.52 at fast and 0.59 at slow.
 - Most values come from the loaded start, which lies up to 20 ps above the settled start at typ, 11 ps at fast and 33 ps at slow where it governs.
 - At typ the rising hold of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns is written as -42.5 ps, as the loaded plain deck gives (section "Values against settled and loaded plain decks"). The kit writes -56.2 ps there.
 - At slow the same hold is -64.8 ps, where the settled start alone gives -71.9 ps and the kit -92.9 ps. The kit's holds lie on the settled side, and the loaded start moves the written holds further from them.
@@ -396,7 +399,7 @@ The release run of commit d036afe (`make release` on eight cores) wrote every po
 | kit median of delays and slews | 3.79 % |
 | kit median of the constraints | 4.48 % |
 
-`release_typ_mapping.md` in `doc/runs/` was written again from the cache at commit fd7c6c9 and gives the mapped comparator and counter. `release_typ_heldout.md` and `release_typ_paths.md` were written again from the cache at commit 6eda900, with `bidex library cells.txt --corner typ --constraints whole` and `bidex paths` on its library. The held-out report gives each written constraint of the five sequential cells beside the kit's, and the paths report the timed paths with the register path and its setup check.
+`release_typ_mapping.md` in `doc/runs/` was written again from the cache at commit fd7c6c9 and gives the mapped comparator and counter. `release_typ_paths.md` was written again from the cache at commit 6eda900, with `bidex library cells.txt --corner typ --constraints whole` and `bidex paths` on its library, and `release_typ_heldout.md` by the same library command at commit 9253984. The held-out report gives each written constraint of the five sequential cells beside the kit's, and the paths report the timed paths with the register path and its setup check.
 
 - Over the 108 points of sg13g2_dfrbp_1, our constraints differ from the kit's by a median of 7.8 ps. The largest differences are at the slowest data slew with the fastest clock, where our hold is 103 ps (fall) and 75 ps (rise) later than the kit's and our setup 50 ps longer.
 - Over the 68 points of sg13g2_dlhq_1 the median difference is 4.4 ps. The largest is the rising setup with the fastest data and the slowest GATE, 131 ps longer than the kit's.

@@ -1,6 +1,6 @@
 # Held-out constraint points of the sequential cells
 
-Copied from the held-out reports of `bidex library` of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2 and sg13g2_dlhq_1 with `--constraints whole --held-out all` at typ, fast and slow, each run into an empty build folder from a copy of the sources of commit 03cd7d3, on a machine of 8 cores on 2026-12-24 and 2026-12-25. The summary per cell and the one line in which the copy differed are in `doc/sequential.md`.
+Copied from the held-out reports of `bidex library cells.txt --constraints whole --held-out all` at typ, fast and slow at commit 9253984, on a machine of 8 cores on 2026-12-25, the rows of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2 and sg13g2_dlhq_1. The summary per cell is in `doc/sequential.md`.
 
 ## typ
 
@@ -12,41 +12,41 @@ Copied from the held-out reports of `bidex library` of sg13g2_dfrbp_1, sg13g2_df
 | sg13g2_dfrbp_1 | hold_rising (hold) | fall | 64 | -183.62 % (+1.91 ps) | constrained slew 0.70302 ns, related slew 2.1963 ns | 2.00 ps | pass | 5 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 0.70302, 0.14304, 1.8852 |
 | sg13g2_dfrbp_1 | recovery_rising (recovery) | rise | 24 | -3.29 % (-2.20 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.34 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbp_1 | removal_rising (removal) | rise | 20 | -4.03 % (+2.24 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 2.79 ps | pass | 3 | 0.26748 | 0.88968, 0.26748 |
-| sg13g2_dfrbp_1 | min_pulse_width (pulse_high) | rise | 7 | +4.66 % (+5.53 ps) | constrained slew 0.065265 ns | 5.93 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
-| sg13g2_dfrbp_1 | min_pulse_width (pulse_low) | fall | 6 | +2.38 % (+3.16 ps) | constrained slew 0.04971 ns | 6.65 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
-| sg13g2_dfrbp_1 | min_pulse_width (clear_pulse) | fall | 5 | +3.76 % (+6.41 ps) | constrained slew 0.08082 ns | 8.52 ps | pass | 3 | 0.26748, 0.14304 | none |
+| sg13g2_dfrbp_1 | min_pulse_width (pulse_high) | rise | 6 | +1.70 % (+1.91 ps) | constrained slew 0.0420525 ns | 5.60 ps | pass | 3 | 0.065505, 0.0720843 | none |
+| sg13g2_dfrbp_1 | min_pulse_width (pulse_low) | fall | 5 | +2.33 % (+3.10 ps) | constrained slew 0.0495098 ns | 6.65 ps | pass | 2 | 0.0804196 | none |
+| sg13g2_dfrbp_1 | min_pulse_width (clear_pulse) | fall | 6 | +0.16 % (+0.22 ps) | constrained slew 0.0438765 ns | 6.87 ps | pass | 3 | 0.069153, 0.12612 | none |
 | sg13g2_dfrbp_2 | setup_rising (setup) | rise | 30 | +30.59 % (+1.79 ps) | constrained slew 0.08082 ns, related slew 1.8852 ns | 2.00 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbp_2 | setup_rising (setup) | fall | 35 | +15.71 % (-1.82 ps) | constrained slew 0.39192 ns, related slew 2.1963 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968 | 0.88968, 1.8852, 0.26748, 0.14304 |
 | sg13g2_dfrbp_2 | hold_rising (hold) | rise | 36 | +4.91 % (-2.55 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 2.59 ps | pass | 5 | 0.26748, 0.88968, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbp_2 | hold_rising (hold) | fall | 56 | -156.55 % (+1.91 ps) | constrained slew 0.70302 ns, related slew 2.1963 ns | 2.00 ps | pass | 5 | 0.26748, 0.88968, 0.14304, 0.39192 | 0.88968, 0.26748, 0.70302, 0.14304, 1.8852 |
 | sg13g2_dfrbp_2 | recovery_rising (recovery) | rise | 24 | -3.35 % (-2.25 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.35 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbp_2 | removal_rising (removal) | rise | 20 | +4.51 % (-5.26 ps) | constrained slew 0.14304 ns, related slew 0.14304 ns | 5.83 ps | pass | 3 | 0.26748 | 0.88968, 0.26748 |
-| sg13g2_dfrbp_2 | min_pulse_width (pulse_high) | rise | 6 | +4.82 % (+8.99 ps) | constrained slew 0.11193 ns | 9.33 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
-| sg13g2_dfrbp_2 | min_pulse_width (pulse_low) | fall | 6 | +2.65 % (+3.44 ps) | constrained slew 0.04971 ns | 6.50 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
-| sg13g2_dfrbp_2 | min_pulse_width (clear_pulse) | fall | 5 | +3.64 % (+6.23 ps) | constrained slew 0.08082 ns | 8.56 ps | pass | 3 | 0.26748, 0.14304 | none |
+| sg13g2_dfrbp_2 | min_pulse_width (pulse_high) | rise | 6 | +1.41 % (+2.07 ps) | constrained slew 0.0520701 ns | 7.31 ps | pass | 3 | 0.0855402, 0.0931967 | none |
+| sg13g2_dfrbp_2 | min_pulse_width (pulse_low) | fall | 5 | +3.15 % (+4.31 ps) | constrained slew 0.0815995 ns | 6.84 ps | pass | 2 | 0.0782958 | none |
+| sg13g2_dfrbp_2 | min_pulse_width (clear_pulse) | fall | 6 | +0.18 % (+0.24 ps) | constrained slew 0.0442174 ns | 6.93 ps | pass | 3 | 0.0698348, 0.126665 | none |
 | sg13g2_dfrbpq_1 | setup_rising (setup) | rise | 24 | -4.97 % (-2.99 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.01 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_1 | setup_rising (setup) | fall | 35 | +13.44 % (-1.82 ps) | constrained slew 0.39192 ns, related slew 2.1963 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968 | 0.88968, 1.8852, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_1 | hold_rising (hold) | rise | 42 | +4.11 % (-2.36 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 2.87 ps | pass | 5 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_1 | hold_rising (hold) | fall | 42 | +78.10 % (+1.77 ps) | constrained slew 0.39192 ns, related slew 1.07634 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_1 | recovery_rising (recovery) | rise | 24 | -3.27 % (-2.20 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.36 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_1 | removal_rising (removal) | rise | 20 | -4.26 % (+2.28 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 2.67 ps | pass | 3 | 0.26748 | 0.88968, 0.26748 |
-| sg13g2_dfrbpq_1 | min_pulse_width (pulse_high) | rise | 7 | +4.35 % (+4.73 ps) | constrained slew 0.065265 ns | 5.44 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
-| sg13g2_dfrbpq_1 | min_pulse_width (pulse_low) | fall | 6 | +2.16 % (+2.93 ps) | constrained slew 0.04971 ns | 6.77 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
-| sg13g2_dfrbpq_1 | min_pulse_width (clear_pulse) | fall | 5 | +4.34 % (+7.30 ps) | constrained slew 0.08082 ns | 8.41 ps | pass | 3 | 0.26748, 0.14304 | none |
+| sg13g2_dfrbpq_1 | min_pulse_width (pulse_high) | rise | 6 | +2.09 % (+2.06 ps) | constrained slew 0.058826 ns | 4.91 ps | pass | 3 | 0.0489213, 0.0567269 | none |
+| sg13g2_dfrbpq_1 | min_pulse_width (pulse_low) | fall | 5 | +2.31 % (+3.12 ps) | constrained slew 0.0504079 ns | 6.77 ps | pass | 2 | 0.0822159 | none |
+| sg13g2_dfrbpq_1 | min_pulse_width (clear_pulse) | fall | 6 | +0.12 % (+0.17 ps) | constrained slew 0.0431004 ns | 6.71 ps | pass | 3 | 0.0676008, 0.123461 | none |
 | sg13g2_dfrbpq_2 | setup_rising (setup) | rise | 24 | -4.97 % (-2.99 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.00 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_2 | setup_rising (setup) | fall | 35 | +13.19 % (-1.83 ps) | constrained slew 0.39192 ns, related slew 2.1963 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968 | 0.88968, 1.8852, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_2 | hold_rising (hold) | rise | 36 | +4.19 % (-2.44 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 2.91 ps | pass | 5 | 0.26748, 1.8852, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_2 | hold_rising (hold) | fall | 42 | +82.89 % (+1.73 ps) | constrained slew 0.39192 ns, related slew 1.07634 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_2 | recovery_rising (recovery) | rise | 24 | -3.30 % (-2.22 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 3.36 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_2 | removal_rising (removal) | rise | 20 | -4.28 % (+2.28 ps) | constrained slew 0.14304 ns, related slew 1.07634 ns | 2.66 ps | pass | 3 | 0.26748 | 0.88968, 0.26748 |
-| sg13g2_dfrbpq_2 | min_pulse_width (pulse_high) | rise | 7 | +4.99 % (+5.43 ps) | constrained slew 0.065265 ns | 5.44 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
-| sg13g2_dfrbpq_2 | min_pulse_width (pulse_low) | fall | 6 | +2.24 % (+3.01 ps) | constrained slew 0.04971 ns | 6.73 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
-| sg13g2_dfrbpq_2 | min_pulse_width (clear_pulse) | fall | 5 | +4.49 % (+7.53 ps) | constrained slew 0.08082 ns | 8.39 ps | pass | 3 | 0.26748, 0.14304 | none |
+| sg13g2_dfrbpq_2 | min_pulse_width (pulse_high) | rise | 6 | +1.67 % (+1.45 ps) | constrained slew 0.0341245 ns | 4.34 ps | pass | 3 | 0.0496489, 0.0579381 | none |
+| sg13g2_dfrbpq_2 | min_pulse_width (pulse_low) | fall | 5 | +2.35 % (+3.16 ps) | constrained slew 0.0501699 ns | 6.73 ps | pass | 2 | 0.0817397 | none |
+| sg13g2_dfrbpq_2 | min_pulse_width (clear_pulse) | fall | 6 | +0.16 % (+0.22 ps) | constrained slew 0.0430112 ns | 6.69 ps | pass | 3 | 0.0674225, 0.122883 | none |
 | sg13g2_dlhq_1 | setup_falling (latch_setup) | rise | 9 | -4.90 % (-8.80 ps) | constrained slew 0.26748 ns, related slew 0.88968 ns | 8.98 ps | pass | 1 | none | none |
 | sg13g2_dlhq_1 | setup_falling (latch_setup) | fall | 49 | -24.14 % (-1.48 ps) | constrained slew 0.08082 ns, related slew 0.20526 ns | 2.00 ps | pass | 4 | 0.88968, 0.26748, 1.8852, 0.14304 | 0.88968, 1.8852, 0.26748, 0.14304 |
 | sg13g2_dlhq_1 | hold_falling (latch_hold) | rise | 25 | -4.57 % (+2.99 ps) | constrained slew 0.08082 ns, related slew 1.07634 ns | 3.28 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748 |
 | sg13g2_dlhq_1 | hold_falling (latch_hold) | fall | 49 | +62.71 % (+1.82 ps) | constrained slew 0.08082 ns, related slew 0.20526 ns | 2.00 ps | pass | 4 | 0.88968, 0.26748, 1.8852, 0.14304 | 0.88968, 1.8852, 0.26748, 0.14304 |
-| sg13g2_dlhq_1 | min_pulse_width (pulse_high) | rise | 7 | +1.65 % (+1.32 ps) | constrained slew 0.034155 ns | 3.98 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
+| sg13g2_dlhq_1 | min_pulse_width (pulse_high) | rise | 6 | +1.25 % (+0.99 ps) | constrained slew 0.0320191 ns | 3.94 ps | pass | 3 | 0.0454381, 0.0515549 | none |
 
 ## fast
 
@@ -58,41 +58,41 @@ Copied from the held-out reports of `bidex library` of sg13g2_dfrbp_1, sg13g2_df
 | sg13g2_dfrbp_1 | hold_rising (hold) | fall | 48 | -6.86 % (-1.71 ps) | constrained slew 0.45414 ns, related slew 1.8852 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbp_1 | recovery_rising (recovery) | rise | 40 | +4.54 % (+3.93 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.33 ps | pass | 5 | 0.26748, 0.14304 | 0.88968, 1.8852, 0.26748, 0.70302, 0.14304 |
 | sg13g2_dfrbp_1 | removal_rising (removal) | rise | 30 | +3.54 % (-2.55 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 3.60 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbp_1 | min_pulse_width (pulse_high) | rise | 3 | +4.65 % (+20.74 ps) | constrained slew 0.26748 ns | 22.29 ps | pass | 1 | none | none |
-| sg13g2_dfrbp_1 | min_pulse_width (pulse_low) | fall | 7 | +3.01 % (+3.28 ps) | constrained slew 0.065265 ns | 5.44 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
-| sg13g2_dfrbp_1 | min_pulse_width (clear_pulse) | fall | 6 | +2.93 % (+3.01 ps) | constrained slew 0.04971 ns | 5.14 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
+| sg13g2_dfrbp_1 | min_pulse_width (pulse_high) | rise | 6 | +0.95 % (+0.71 ps) | constrained slew 0.0310457 ns | 3.72 ps | pass | 3 | 0.0434914, 0.0472213 | none |
+| sg13g2_dfrbp_1 | min_pulse_width (pulse_low) | fall | 5 | +2.17 % (+1.96 ps) | constrained slew 0.0540874 ns | 4.52 ps | pass | 2 | 0.0527504 | none |
+| sg13g2_dfrbp_1 | min_pulse_width (clear_pulse) | fall | 6 | +0.21 % (+0.19 ps) | constrained slew 0.0323876 ns | 4.41 ps | pass | 3 | 0.0461752, 0.0733178 | none |
 | sg13g2_dfrbp_2 | setup_rising (setup) | rise | 30 | +4.20 % (+3.46 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.11 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbp_2 | setup_rising (setup) | fall | 35 | -4.41 % (+1.85 ps) | constrained slew 0.20526 ns, related slew 1.8852 ns | 2.10 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.70302, 0.14304 |
 | sg13g2_dfrbp_2 | hold_rising (hold) | rise | 28 | -5.24 % (+1.35 ps) | constrained slew 0.08082 ns, related slew 0.39192 ns | 2.00 ps | pass | 3 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.26748 |
 | sg13g2_dfrbp_2 | hold_rising (hold) | fall | 36 | -34.96 % (+1.31 ps) | constrained slew 0.39192 ns, related slew 1.07634 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbp_2 | recovery_rising (recovery) | rise | 40 | +4.34 % (+3.70 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.26 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.70302, 1.8852, 0.14304 |
 | sg13g2_dfrbp_2 | removal_rising (removal) | rise | 30 | +3.70 % (-2.69 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 3.64 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbp_2 | min_pulse_width (pulse_high) | rise | 8 | +3.22 % (+3.23 ps) | constrained slew 0.0574875 ns | 5.01 ps | pass | 6 | 0.26748, 0.14304, 0.08082, 0.04971, 0.065265 | none |
-| sg13g2_dfrbp_2 | min_pulse_width (pulse_low) | fall | 7 | +2.39 % (+2.60 ps) | constrained slew 0.065265 ns | 5.44 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
-| sg13g2_dfrbp_2 | min_pulse_width (clear_pulse) | fall | 6 | +2.95 % (+3.05 ps) | constrained slew 0.04971 ns | 5.16 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
+| sg13g2_dfrbp_2 | min_pulse_width (pulse_high) | rise | 6 | +0.83 % (+0.79 ps) | constrained slew 0.0371931 ns | 4.78 ps | pass | 3 | 0.0557863, 0.0603986 | none |
+| sg13g2_dfrbp_2 | min_pulse_width (pulse_low) | fall | 5 | +2.59 % (+2.31 ps) | constrained slew 0.0531381 ns | 4.45 ps | pass | 2 | 0.0514613 | none |
+| sg13g2_dfrbp_2 | min_pulse_width (clear_pulse) | fall | 6 | +0.30 % (+0.27 ps) | constrained slew 0.0326317 ns | 4.45 ps | pass | 3 | 0.0466634, 0.0734393 | none |
 | sg13g2_dfrbpq_1 | setup_rising (setup) | rise | 36 | +4.79 % (+4.04 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.22 ps | pass | 4 | 0.26748, 0.88968, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_1 | setup_rising (setup) | fall | 35 | +4.61 % (+3.29 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 3.57 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.70302, 0.14304 |
 | sg13g2_dfrbpq_1 | hold_rising (hold) | rise | 28 | -4.47 % (+1.27 ps) | constrained slew 0.08082 ns, related slew 0.39192 ns | 2.00 ps | pass | 3 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.26748 |
 | sg13g2_dfrbpq_1 | hold_rising (hold) | fall | 48 | -6.33 % (-2.00 ps) | constrained slew 0.45414 ns, related slew 1.8852 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_1 | recovery_rising (recovery) | rise | 42 | +4.89 % (+4.27 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.37 ps | pass | 5 | 0.88968, 0.26748, 0.14304 | 0.88968, 1.8852, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_1 | removal_rising (removal) | rise | 30 | +3.56 % (-2.52 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 3.54 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbpq_1 | min_pulse_width (pulse_high) | rise | 3 | +2.75 % (+12.28 ps) | constrained slew 0.26748 ns | 22.29 ps | pass | 1 | none | none |
-| sg13g2_dfrbpq_1 | min_pulse_width (pulse_low) | fall | 7 | +3.33 % (+3.62 ps) | constrained slew 0.065265 ns | 5.44 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
-| sg13g2_dfrbpq_1 | min_pulse_width (clear_pulse) | fall | 3 | +4.97 % (+22.15 ps) | constrained slew 0.26748 ns | 22.29 ps | pass | 1 | none | none |
+| sg13g2_dfrbpq_1 | min_pulse_width (pulse_high) | rise | 6 | +0.79 % (+0.46 ps) | constrained slew 0.0259682 ns | 2.89 ps | pass | 3 | 0.0333364, 0.0375364 | none |
+| sg13g2_dfrbpq_1 | min_pulse_width (pulse_low) | fall | 5 | +1.44 % (+1.31 ps) | constrained slew 0.0545135 ns | 4.55 ps | pass | 2 | 0.0535881 | none |
+| sg13g2_dfrbpq_1 | min_pulse_width (clear_pulse) | fall | 6 | +0.26 % (+0.22 ps) | constrained slew 0.0318877 ns | 4.31 ps | pass | 3 | 0.0451753, 0.0717957 | none |
 | sg13g2_dfrbpq_2 | setup_rising (setup) | rise | 36 | +4.66 % (+3.91 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.20 ps | pass | 4 | 0.26748, 0.88968, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_2 | setup_rising (setup) | fall | 35 | -4.50 % (+1.95 ps) | constrained slew 0.20526 ns, related slew 1.8852 ns | 2.16 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.70302, 0.14304 |
 | sg13g2_dfrbpq_2 | hold_rising (hold) | rise | 28 | -4.61 % (+1.32 ps) | constrained slew 0.08082 ns, related slew 0.39192 ns | 2.00 ps | pass | 3 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.26748 |
 | sg13g2_dfrbpq_2 | hold_rising (hold) | fall | 56 | +76.85 % (+1.19 ps) | constrained slew 0.08082 ns, related slew 0.20526 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 0.14304, 1.8852 |
 | sg13g2_dfrbpq_2 | recovery_rising (recovery) | rise | 40 | +4.77 % (+4.15 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.35 ps | pass | 5 | 0.26748, 0.14304 | 0.88968, 1.8852, 0.26748, 0.70302, 0.14304 |
 | sg13g2_dfrbpq_2 | removal_rising (removal) | rise | 30 | +3.49 % (-2.46 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 3.53 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbpq_2 | min_pulse_width (pulse_high) | rise | 3 | +2.78 % (+12.40 ps) | constrained slew 0.26748 ns | 22.29 ps | pass | 1 | none | none |
-| sg13g2_dfrbpq_2 | min_pulse_width (pulse_low) | fall | 7 | +3.21 % (+3.50 ps) | constrained slew 0.065265 ns | 5.44 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.04971 | none |
-| sg13g2_dfrbpq_2 | min_pulse_width (clear_pulse) | fall | 3 | +4.95 % (+22.09 ps) | constrained slew 0.26748 ns | 22.29 ps | pass | 1 | none | none |
+| sg13g2_dfrbpq_2 | min_pulse_width (pulse_high) | rise | 6 | +0.83 % (+0.48 ps) | constrained slew 0.0260387 ns | 2.91 ps | pass | 3 | 0.0334774, 0.0379698 | none |
+| sg13g2_dfrbpq_2 | min_pulse_width (pulse_low) | fall | 5 | +1.59 % (+1.44 ps) | constrained slew 0.0542889 ns | 4.53 ps | pass | 2 | 0.0532885 | none |
+| sg13g2_dfrbpq_2 | min_pulse_width (clear_pulse) | fall | 6 | +0.20 % (+0.17 ps) | constrained slew 0.0318524 ns | 4.30 ps | pass | 3 | 0.0451048, 0.0712931 | none |
 | sg13g2_dlhq_1 | setup_falling (latch_setup) | rise | 9 | +4.08 % (+6.47 ps) | constrained slew 0.88968 ns, related slew 0.26748 ns | 7.93 ps | pass | 1 | none | none |
 | sg13g2_dlhq_1 | setup_falling (latch_setup) | fall | 88 | +10.14 % (-1.16 ps) | constrained slew 0.04971 ns, related slew 0.23637 ns | 2.00 ps | pass | 6 | 0.88968, 0.26748, 0.14304, 0.08082, 1.8852 | 0.26748, 0.88968, 1.8852, 0.14304, 0.20526, 0.39192, 0.70302, 0.08082 |
 | sg13g2_dlhq_1 | hold_falling (latch_hold) | rise | 30 | +4.41 % (-3.32 ps) | constrained slew 0.11193 ns, related slew 0.14304 ns | 3.76 ps | pass | 5 | 0.26748, 0.14304, 0.08082 | 0.88968, 0.26748 |
 | sg13g2_dlhq_1 | hold_falling (latch_hold) | fall | 70 | -12.72 % (+1.71 ps) | constrained slew 1.8852 ns, related slew 1.07634 ns | 2.00 ps | pass | 5 | 0.88968, 0.26748, 0.14304, 0.08082 | 0.26748, 0.88968, 1.8852, 0.14304, 0.20526, 0.39192, 0.08082 |
-| sg13g2_dlhq_1 | min_pulse_width (pulse_high) | rise | 3 | +2.17 % (+9.68 ps) | constrained slew 0.26748 ns | 22.29 ps | pass | 1 | none | none |
+| sg13g2_dlhq_1 | min_pulse_width (pulse_high) | rise | 6 | +0.53 % (+0.27 ps) | constrained slew 0.024405 ns | 2.60 ps | pass | 3 | 0.0302101, 0.0332426 | none |
 
 ## slow
 
@@ -104,38 +104,38 @@ Copied from the held-out reports of `bidex library` of sg13g2_dfrbp_1, sg13g2_df
 | sg13g2_dfrbp_1 | hold_rising (hold) | fall | 36 | +8.34 % (+1.87 ps) | constrained slew 0.39192 ns, related slew 1.07634 ns | 2.00 ps | pass | 6 | 0.88968, 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbp_1 | recovery_rising (recovery) | rise | 12 | -2.50 % (-3.08 ps) | constrained slew 0.26748 ns, related slew 1.8852 ns | 6.16 ps | pass | 2 | none | 0.26748 |
 | sg13g2_dfrbp_1 | removal_rising (removal) | rise | 9 | +4.94 % (-10.23 ps) | constrained slew 0.26748 ns, related slew 0.26748 ns | 10.36 ps | pass | 1 | none | none |
-| sg13g2_dfrbp_1 | min_pulse_width (pulse_high) | rise | 7 | +1.45 % (+2.54 ps) | constrained slew 0.04971 ns | 8.71 ps | pass | 5 | 0.26748, 0.14304, 0.08082, 0.11193 | none |
-| sg13g2_dfrbp_1 | min_pulse_width (pulse_low) | fall | 5 | +4.92 % (+10.79 ps) | constrained slew 0.08082 ns | 10.97 ps | pass | 3 | 0.26748, 0.14304 | none |
-| sg13g2_dfrbp_1 | min_pulse_width (clear_pulse) | fall | 5 | +4.82 % (+16.93 ps) | constrained slew 0.20526 ns | 17.57 ps | pass | 3 | 0.26748, 0.14304 | none |
+| sg13g2_dfrbp_1 | min_pulse_width (pulse_high) | rise | 6 | +2.80 % (+4.93 ps) | constrained slew 0.0609591 ns | 8.81 ps | pass | 3 | 0.103318, 0.115633 | none |
+| sg13g2_dfrbp_1 | min_pulse_width (pulse_low) | fall | 5 | +2.71 % (+5.95 ps) | constrained slew 0.0758615 ns | 10.96 ps | pass | 2 | 0.133123 | none |
+| sg13g2_dfrbp_1 | min_pulse_width (clear_pulse) | fall | 6 | +0.19 % (+0.40 ps) | constrained slew 0.0619046 ns | 10.74 ps | pass | 3 | 0.105209, 0.21231 | none |
 | sg13g2_dfrbp_2 | setup_rising (setup) | rise | 12 | -3.96 % (-4.34 ps) | constrained slew 0.26748 ns, related slew 1.8852 ns | 5.48 ps | pass | 2 | none | 0.26748 |
 | sg13g2_dfrbp_2 | setup_rising (setup) | fall | 12 | +3.24 % (+2.32 ps) | constrained slew 0.26748 ns, related slew 0.88968 ns | 3.57 ps | pass | 2 | none | 0.26748 |
 | sg13g2_dfrbp_2 | hold_rising (hold) | rise | 30 | -5.20 % (-1.79 ps) | constrained slew 0.08082 ns, related slew 1.8852 ns | 2.00 ps | pass | 5 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbp_2 | hold_rising (hold) | fall | 36 | +8.54 % (+1.85 ps) | constrained slew 0.39192 ns, related slew 1.07634 ns | 2.00 ps | pass | 6 | 0.88968, 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbp_2 | recovery_rising (recovery) | rise | 12 | -2.66 % (-3.29 ps) | constrained slew 0.26748 ns, related slew 1.8852 ns | 6.20 ps | pass | 2 | none | 0.26748 |
 | sg13g2_dfrbp_2 | removal_rising (removal) | rise | 9 | +4.96 % (-10.38 ps) | constrained slew 0.26748 ns, related slew 0.26748 ns | 10.46 ps | pass | 1 | none | none |
-| sg13g2_dfrbp_2 | min_pulse_width (pulse_high) | rise | 5 | +2.44 % (+5.60 ps) | constrained slew 0.08082 ns | 11.48 ps | pass | 3 | 0.26748, 0.14304 | none |
-| sg13g2_dfrbp_2 | min_pulse_width (pulse_low) | fall | 6 | +3.27 % (+7.18 ps) | constrained slew 0.11193 ns | 10.97 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
-| sg13g2_dfrbp_2 | min_pulse_width (clear_pulse) | fall | 5 | +4.79 % (+16.85 ps) | constrained slew 0.20526 ns | 17.60 ps | pass | 3 | 0.26748, 0.14304 | none |
+| sg13g2_dfrbp_2 | min_pulse_width (pulse_high) | rise | 6 | +2.15 % (+4.91 ps) | constrained slew 0.0766289 ns | 11.44 ps | pass | 3 | 0.134658, 0.147096 | none |
+| sg13g2_dfrbp_2 | min_pulse_width (pulse_low) | fall | 5 | +2.94 % (+6.67 ps) | constrained slew 0.13504 ns | 11.33 ps | pass | 2 | 0.1298 | none |
+| sg13g2_dfrbp_2 | min_pulse_width (clear_pulse) | fall | 6 | +0.23 % (+0.51 ps) | constrained slew 0.0624338 ns | 10.84 ps | pass | 3 | 0.106268, 0.213292 | none |
 | sg13g2_dfrbpq_1 | setup_rising (setup) | rise | 12 | -3.84 % (-4.20 ps) | constrained slew 0.26748 ns, related slew 1.8852 ns | 5.48 ps | pass | 2 | none | 0.26748 |
 | sg13g2_dfrbpq_1 | setup_rising (setup) | fall | 12 | +3.30 % (+2.26 ps) | constrained slew 0.26748 ns, related slew 0.88968 ns | 3.43 ps | pass | 2 | none | 0.26748 |
 | sg13g2_dfrbpq_1 | hold_rising (hold) | rise | 25 | -7.01 % (-1.93 ps) | constrained slew 0.08082 ns, related slew 1.8852 ns | 2.00 ps | pass | 5 | 0.26748, 0.14304 | 0.26748, 0.14304 |
 | sg13g2_dfrbpq_1 | hold_rising (hold) | fall | 42 | +8.66 % (+1.92 ps) | constrained slew 0.39192 ns, related slew 1.07634 ns | 2.00 ps | pass | 6 | 0.88968, 1.8852, 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_1 | recovery_rising (recovery) | rise | 12 | -2.57 % (-3.18 ps) | constrained slew 0.26748 ns, related slew 1.8852 ns | 6.19 ps | pass | 2 | none | 0.26748 |
 | sg13g2_dfrbpq_1 | removal_rising (removal) | rise | 9 | +4.84 % (-9.88 ps) | constrained slew 0.26748 ns, related slew 0.26748 ns | 10.21 ps | pass | 1 | none | none |
-| sg13g2_dfrbpq_1 | min_pulse_width (pulse_high) | rise | 6 | +4.37 % (+8.15 ps) | constrained slew 0.11193 ns | 9.33 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
-| sg13g2_dfrbpq_1 | min_pulse_width (pulse_low) | fall | 5 | +4.31 % (+9.60 ps) | constrained slew 0.08082 ns | 11.14 ps | pass | 3 | 0.26748, 0.14304 | none |
-| sg13g2_dfrbpq_1 | min_pulse_width (clear_pulse) | fall | 6 | +0.38 % (+0.87 ps) | constrained slew 0.08082 ns | 11.44 ps | pass | 4 | 0.26748, 0.14304, 0.20526 | none |
+| sg13g2_dfrbpq_1 | min_pulse_width (pulse_high) | rise | 6 | +2.76 % (+3.72 ps) | constrained slew 0.0478489 ns | 6.74 ps | pass | 3 | 0.0770978, 0.0923051 | none |
+| sg13g2_dfrbpq_1 | min_pulse_width (pulse_low) | fall | 5 | +2.68 % (+5.98 ps) | constrained slew 0.0772088 ns | 11.14 ps | pass | 2 | 0.135818 | none |
+| sg13g2_dfrbpq_1 | min_pulse_width (clear_pulse) | fall | 6 | +0.20 % (+0.41 ps) | constrained slew 0.0607063 ns | 10.50 ps | pass | 3 | 0.102813, 0.208433 | none |
 | sg13g2_dfrbpq_2 | setup_rising (setup) | rise | 12 | -3.88 % (-4.25 ps) | constrained slew 0.26748 ns, related slew 1.8852 ns | 5.47 ps | pass | 2 | none | 0.26748 |
 | sg13g2_dfrbpq_2 | setup_rising (setup) | fall | 12 | +3.30 % (+2.24 ps) | constrained slew 0.26748 ns, related slew 0.88968 ns | 3.40 ps | pass | 2 | none | 0.26748 |
 | sg13g2_dfrbpq_2 | hold_rising (hold) | rise | 35 | -3.33 % (+2.36 ps) | constrained slew 0.39192 ns, related slew 2.1963 ns | 3.54 ps | pass | 5 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304, 1.8852 |
 | sg13g2_dfrbpq_2 | hold_rising (hold) | fall | 42 | +8.87 % (+1.91 ps) | constrained slew 0.39192 ns, related slew 1.07634 ns | 2.00 ps | pass | 6 | 0.88968, 1.8852, 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
 | sg13g2_dfrbpq_2 | recovery_rising (recovery) | rise | 12 | -2.60 % (-3.22 ps) | constrained slew 0.26748 ns, related slew 1.8852 ns | 6.18 ps | pass | 2 | none | 0.26748 |
 | sg13g2_dfrbpq_2 | removal_rising (removal) | rise | 9 | +4.83 % (-9.85 ps) | constrained slew 0.26748 ns, related slew 0.26748 ns | 10.19 ps | pass | 1 | none | none |
-| sg13g2_dfrbpq_2 | min_pulse_width (pulse_high) | rise | 6 | +4.90 % (+9.14 ps) | constrained slew 0.11193 ns | 9.33 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
-| sg13g2_dfrbpq_2 | min_pulse_width (pulse_low) | fall | 5 | +4.55 % (+10.08 ps) | constrained slew 0.08082 ns | 11.08 ps | pass | 3 | 0.26748, 0.14304 | none |
-| sg13g2_dfrbpq_2 | min_pulse_width (clear_pulse) | fall | 6 | +0.39 % (+0.89 ps) | constrained slew 0.08082 ns | 11.41 ps | pass | 4 | 0.26748, 0.14304, 0.20526 | none |
+| sg13g2_dfrbpq_2 | min_pulse_width (pulse_high) | rise | 6 | +2.79 % (+3.84 ps) | constrained slew 0.0487784 ns | 6.89 ps | pass | 3 | 0.0789569, 0.0941974 | none |
+| sg13g2_dfrbpq_2 | min_pulse_width (pulse_low) | fall | 5 | +2.68 % (+5.94 ps) | constrained slew 0.0767799 ns | 11.08 ps | pass | 2 | 0.13496 | none |
+| sg13g2_dfrbpq_2 | min_pulse_width (clear_pulse) | fall | 6 | +0.21 % (+0.44 ps) | constrained slew 0.0605873 ns | 10.47 ps | pass | 3 | 0.102575, 0.207393 | none |
 | sg13g2_dlhq_1 | setup_falling (latch_setup) | rise | 9 | -4.54 % (-11.19 ps) | constrained slew 0.26748 ns, related slew 0.88968 ns | 12.34 ps | pass | 1 | none | none |
 | sg13g2_dlhq_1 | setup_falling (latch_setup) | fall | 56 | -3.70 % (-1.87 ps) | constrained slew 0.39192 ns, related slew 0.45414 ns | 2.53 ps | pass | 5 | 0.88968, 1.8852, 0.26748, 0.14304 | 0.88968, 1.8852, 0.26748, 0.14304, 0.39192 |
 | sg13g2_dlhq_1 | hold_falling (latch_hold) | rise | 25 | +1.43 % (-1.04 ps) | constrained slew 0.08082 ns, related slew 1.8852 ns | 3.65 ps | pass | 5 | 0.26748, 0.14304 | 0.26748, 0.14304 |
 | sg13g2_dlhq_1 | hold_falling (latch_hold) | fall | 49 | -4.78 % (-2.10 ps) | constrained slew 0.08082 ns, related slew 0.39192 ns | 2.19 ps | pass | 5 | 0.88968, 1.8852, 0.26748, 0.14304 | 0.88968, 1.8852, 0.26748, 0.14304 |
-| sg13g2_dlhq_1 | min_pulse_width (pulse_high) | rise | 6 | +3.06 % (+3.90 ps) | constrained slew 0.04971 ns | 6.37 ps | pass | 4 | 0.26748, 0.14304, 0.08082 | none |
+| sg13g2_dlhq_1 | min_pulse_width (pulse_high) | rise | 6 | +2.33 % (+2.94 ps) | constrained slew 0.0456669 ns | 6.31 ps | pass | 3 | 0.0727338, 0.0841911 | none |
