@@ -229,7 +229,7 @@ A clock edge that captures new data switches Q and Q_N of sg13g2_dfrbp_1 and sg1
 | CLK rising, Q rises | 13.882 fJ | 13.797 fJ | 27.679 fJ | 28.230 fJ |
 | RESET_B falling, CLK=0, D=0 | 10.121 fJ | 9.892 fJ | 20.013 fJ | 20.121 fJ |
 
-These come from `tests/test_settled_simulation.py`, which holds each sum to its plain deck within 5 %. The single-output cells sg13g2_dfrbpq_1, sg13g2_dfrbpq_2 and sg13g2_dlhq_1 share no edge.
+These come from the run of `tests/test_settled_simulation.py` at commit 40ef6a3, which holds each sum to its plain deck within 5 %. The single-output cells sg13g2_dfrbpq_1, sg13g2_dfrbpq_2 and sg13g2_dlhq_1 share no edge.
 
 Pin capacitance is the capacitor that gives a driver the delay to the pin that the pin gives it (`doc/timing_model.md`). Each hidden edge's state is loaded as in its hidden-edge deck, and the toggled pin is driven through the kit's sg13g2_inv_1 at the first three slews, its source turned over. The written figure is the median over the pin's hidden edges and those slews. No output moves in these states, so a sequential pin is not matched at the output as a combinational pin is. The held-out report gives the input charge over swing of the hidden-edge runs, over the whole run and over the ramp, beside it.
 
