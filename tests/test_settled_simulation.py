@@ -327,15 +327,21 @@ def test_a_written_dfrbp_1_constraint_holds_for_the_flop_loaded_through_its_pins
 
 # ARCS
 
-def project_arc(kit, tmp_path, name, corner, arc, edge, slew, load):
-    """The project's record of one arc point, with its energy from the end state's leakage."""
+def project_states(kit, tmp_path, name, corner, jobs=1):
+    """The cell, its corner and pool, and every state's start voltages and leakage, as the project finds them."""
     cell = sequential_cell(kit, name)
     corner = kit.corner(corner)
-    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
+    pool = Pool(kit, tmp_path / "build", jobs=jobs, quiet=True)
     text, states, nets = state_deck(kit, cell, corner)
     voltages = read_states(pool.run([Deck("states", text)])[0], cell, states, nets, corner.vdd)
     leakage = read_leakage(pool.run([Deck("leakage", static_deck(kit, cell, corner, states, voltages, nets))])[0],
                            cell, states, corner.vdd)
+    return cell, corner, pool, states, voltages, leakage
+
+
+def project_arc(kit, tmp_path, name, corner, arc, edge, slew, load):
+    """The project's record of one arc point, with its energy from the end state's leakage."""
+    cell, corner, pool, states, voltages, leakage = project_states(kit, tmp_path, name, corner)
     start = voltages[states.index(arc_start_state(cell, arc, edge))]
     deck = ClockedDecks(kit, cell, corner).arc_deck(arc, edge, [(slew, load)], start)
     run, values = read_arc_runs(pool.run([Deck("arc", deck)])[0], cell, arc, edge, [(slew, load)],
@@ -424,13 +430,7 @@ def test_the_slow_clear_energy_of_dfrbp_1_against_a_settled_plain_deck(kit, tmp_
 def project_groups(kit, tmp_path, name, corner, arcs, slew, load):
     """The energy that each output's internal_power group holds for one edge at one point, from the arc runs
     and the unloaded runs that the library is written from."""
-    cell = sequential_cell(kit, name)
-    corner = kit.corner(corner)
-    pool = Pool(kit, tmp_path / "build", jobs=2, quiet=True)
-    text, states, nets = state_deck(kit, cell, corner)
-    voltages = read_states(pool.run([Deck("states", text)])[0], cell, states, nets, corner.vdd)
-    leakage = read_leakage(pool.run([Deck("leakage", static_deck(kit, cell, corner, states, voltages, nets))])[0],
-                           cell, states, corner.vdd)
+    cell, corner, pool, states, voltages, leakage = project_states(kit, tmp_path, name, corner, jobs=2)
     decks = ClockedDecks(kit, cell, corner)
     start = {(arc, arc.edges[0]): voltages[states.index(arc_start_state(cell, arc, arc.edges[0]))] for arc in arcs}
     texts = pool.run([Deck(f"arc{index}", decks.arc_deck(arc, arc.edges[0], [(slew, load)], start[(arc, arc.edges[0])]))
