@@ -1,4 +1,6 @@
+import os
 import re
+import shutil
 from argparse import Namespace
 from pathlib import Path
 
@@ -178,6 +180,47 @@ def test_light_stages_into_one_inverter_time_within_the_path_bound(kit, one_arc_
 
     pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
     deck = Deck(f"{name}.typ.chain", chain_deck(kit, timed, kit.corner("typ"), slew, 0.0),
+                check_blocks("run", ["t_in", "t_out"], 2))
+    spice = spice_arrivals(pool.run([deck])[0])
+
+    results = [PathResult(timed.name, edge, timed.output_edge(edge), sta[edge], spice[edge]) for edge in EDGES]
+    for result in results:
+        print(f"{result.chain} {slew:g} ns {result.input_edge}: OpenSTA {result.sta_ns:.4f} ns, ngspice "
+              f"{result.spice_ns:.4f} ns, {result.error_pct:+.2f} %")
+    assert all(result.passed for result in results), [f"{result.error_pct:+.2f} %" for result in results]
+
+
+# FANOUT OF FOUR
+
+# One driver into four sg13g2_inv_1, of which only the last drives the port, so the driver's net holds four pins
+# whose outputs switch at different speeds.
+FANOUT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
+FANOUT_SLEWS = (0.0186, 0.0966)
+
+
+@pytest.fixture(scope="module")
+def fanout_build(kit, one_arc_build, tmp_path_factory):
+    """The typical library of sg13g2_inv_1 and sg13g2_nand2_1, with the runs of the shared build taken from its
+    cache."""
+    from bidex.cli import main
+
+    build = tmp_path_factory.mktemp("fanout") / "build"
+    shutil.copytree(one_arc_build / "cache", build / "cache")
+    listed = build / "fanout_cells.txt"
+    listed.write_text("\n".join(FANOUT_CELLS) + "\n")
+    assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "library", str(listed)]) == 0
+    return build
+
+
+@pytest.mark.parametrize("slew", FANOUT_SLEWS)
+def test_a_driver_into_four_inverters_times_within_the_path_bound(kit, fanout_build, tmp_path, slew):
+    library = fanout_build / "lib" / "typ" / "bidex_typ.lib"
+    timed = check_chain(kit, read_chain(ROOT / "tests" / "cases" / "nand2_into_four_inverters.v"))
+    assert [stage.instance for stage in timed.stages] == ["driver", "last"]
+    sta = run_sta(timed, library, tmp_path, slew, LOAD_PF)
+
+    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
+    deck = Deck(f"nand2_into_four_inverters.typ.s{slew:g}.chain", chain_deck(kit, timed, kit.corner("typ"), slew),
                 check_blocks("run", ["t_in", "t_out"], 2))
     spice = spice_arrivals(pool.run([deck])[0])
 
