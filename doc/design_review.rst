@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), the repair that followed the release run of the corners (Q6 to Q17), the review of the other sequential cells and their cost (M2 and M6 so far), and the review of the settled constraint searches and real opens (U1, U2, U3 and U5 so far), the repair of the settled start (U6), the repair of the pin capacitance (U7) the repair of the energy of edges that switch two outputs (U8) and the repair of the pulse widths across their ramp-time kink (U9). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
+This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), the repair that followed the release run of the corners (Q6 to Q17), the review of the other sequential cells and their cost (M2 and M6 so far), and the review of the settled constraint searches and real opens (U1, U2, U3 and U5 so far), the repair of the settled start (U6), the repair of the pin capacitance (U7) the repair of the energy of edges that switch two outputs (U8), the repair of the pulse widths across their ramp-time kink (U9) and the fanout of four that the pin capacitance does not serve (U10). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +292,11 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - sg13g2_dlhq_1 GATE pulse at fast wrote 150.3 ps at 0.08 ns against 133.3 ps, its midpoint check passing.
      - An interval leaving its ramp time is also checked, and refined, where the width meets the ramp time.
      - ``tests/test_pulse_width.py``, ``tests/test_constraint_check.py``
+   * - U10
+     - high
+     - sg13g2_nand2_1 into four sg13g2_inv_1 timed up to 14.9 % fast, because open receivers under a slow edge draw their whole Miller charge.
+     - Not mended. No constant rise capacitance also serves a lone light pin. Listed as ``case:nand2_into_four_inverters/typ``.
+     - ``tests/test_paths.py``, ``doc/runs/pin_capacitance_scan.md``
 
 
 CI time on two cores

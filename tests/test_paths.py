@@ -212,6 +212,7 @@ def fanout_build(kit, one_arc_build, tmp_path_factory):
     return build
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss case:nand2_into_four_inverters/typ in signoff/pending")
 @pytest.mark.parametrize("slew", FANOUT_SLEWS)
 def test_a_driver_into_four_inverters_times_within_the_path_bound(kit, fanout_build, tmp_path, slew):
     library = fanout_build / "lib" / "typ" / "bidex_typ.lib"

@@ -17,6 +17,7 @@ PIN = "A"
 CASES = (("inverter_into_inverter", 0.0186, 0.0), ("inverter_into_inverter", 0.1, 0.0),
          ("two_inverters_into_inverter", 0.0186, 0.0), ("two_inverters_into_inverter", 0.1, 0.0),
          ("nand2_into_four_inverters", 0.0186, 0.0234), ("nand2_into_four_inverters", 0.0966, 0.0234))
+STAND_INS_FF = (2.98, 3.75)
 STEPS_FF = [round(2.6 + 0.05 * k, 2) for k in range(29)]
 
 
@@ -56,6 +57,20 @@ def main():
                   check_blocks("run", ["t_in", "t_out"], 2)) for name, slew, load in CASES]
     spice = [spice_arrivals(text) for text in pool.run(decks)]
 
+    # OPEN RECEIVERS AS CAPACITORS
+    fanout = "nand2_into_four_inverters"
+    stand_ins = {}
+    for value in STAND_INS_FF:
+        decks = []
+        for name, slew, load in CASES:
+            if name != fanout:
+                continue
+            lines = [f"copen_{line.split()[0][-1]} fanout 0 {value:g}f" if line.startswith("xopen_") else line
+                     for line in chain_deck(kit, timed[name], corner, slew, load).splitlines()]
+            decks.append(Deck(f"{name}.{args.corner}.s{slew:g}.c{value:g}.chain", "\n".join(lines) + "\n",
+                              check_blocks("run", ["t_in", "t_out"], 2)))
+        stand_ins[value] = [spice_arrivals(text) for text in pool.run(decks)]
+
     # OPENSTA ALONG THE SCAN
     text = args.library.read_text()
     rows = [(name, slew, edge) for name, slew, _ in CASES for edge in EDGES]
@@ -85,6 +100,19 @@ def main():
              f"that move with the scanned edge are shown. The scan runs from {STEPS_FF[0]:.2f} fF to {STEPS_FF[-1]:.2f} fF "
              f"in steps of 0.05 fF.",
              ""]
+    real = [arrivals for (name, _, _), arrivals in zip(CASES, spice) if name == fanout]
+    slews = [slew for name, slew, _ in CASES if name == fanout]
+    lines += ["## Open receivers as capacitors", "",
+              f"The ngspice arrival of {fanout} with its three open sg13g2_inv_1 as they are and with each replaced by "
+              f"a capacitor on the driver's net.", "",
+              "| input transition (ns) | input edge | open inverters (ns) | "
+              + " | ".join(f"{value:g} fF each (ns)" for value in STAND_INS_FF) + " |",
+              "|---" * (3 + len(STAND_INS_FF)) + "|"]
+    for k, slew in enumerate(slews):
+        for edge in EDGES:
+            lines.append(f"| {slew:g} | {edge} | {real[k][edge]:.4f} | "
+                         + " | ".join(f"{stand_ins[value][k][edge]:.4f}" for value in STAND_INS_FF) + " |")
+    lines.append("")
     heads = [f"{name.replace('_', ' ')}, {slew:g} ns, {edge}" for name, slew, edge in rows]
     for edge in EDGES:
         errors = scans[edge]

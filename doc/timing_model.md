@@ -50,10 +50,13 @@ Pin capacitance is the capacitor with which a timing tool gives the arrival thro
 
 - For each run and ladder step, the driver's delay into the capacitor plus the cell's own delay table at the ladder's transition and the run's load is set against the arrival at the cell's output, both from the driver's input crossing. The capacitance where the two agree is interpolated linearly between the ladder steps around it. The table is read in slew as a timing tool reads it, linearly between grid slews and carried on past the ends.
 - The written rise and fall capacitance is the median over the pin's arcs, the three slews and the three loads.
+- The figure is therefore matched for a pin that is the only load of an sg13g2_inv_1, with the cell's own output lightly loaded. The driver's edge is then fast, and most of the Miller charge of the cell's output flows after the pin has crossed 50 %.
 - Matching at the output takes in how the pin shapes the driver's waveform. A real input has a slow tail where the cell's output couples back through the gate, so the cell switches later than a ramp of the driver's transition into a capacitor that only matches the driver's delay would say. The capacitor that matches the delay to the pin alone is smaller, and the held-out report gives it beside the written one.
 - A sequential cell's pins are run in the states of their hidden edges, the state loaded as in the hidden-edge deck, the toggled pin driven through the inverter and the other pins by their own sources. No output moves there, so the written figure is the capacitor that gives the driver the delay to the pin, the median over the pin's hidden edges and the three slews.
 - The input source's charge over swing is not written, because charge that flows after the input has crossed 50 % (the Miller charge of a late output) counts in full while it slows a real driver far less. The held-out report gives it over the whole run and over the input ramp, and the kit's figure, for every pin.
 - A figure outside the ladder, or a ladder along which the delay or the arrival does not rise, stops the cell.
+
+A pin on a slower net of several pins draws more than the written figure. When a weak driver's edge lasts longer than the receivers take to switch, each receiver with a light output draws its whole Miller charge inside the edge. In ngspice, three sg13g2_inv_1 with open outputs on the net of an sg13g2_nand2_1 give the arrival of three capacitors of 3.75 fF each, the whole-run charge over swing, within 1.1 %, and capacitors of the written 2.98 fF give it 6.6 % to 8.2 % early. A constant pin capacitance cannot serve both nets. `doc/runs/pin_capacitance_scan.md` sets the rise capacitance of sg13g2_inv_1 A in copies of the typical library from 2.60 fF to 4.00 fF. The inverter into one open inverter at 0.0186 ns holds within 10 % only up to 3.20 fF, and sg13g2_nand2_1 into four inverters at 0.0186 ns only from 3.45 fF. The library keeps the figure matched at a lone pin, and the fanout of four stands in `signoff/pending` as `case:nand2_into_four_inverters/typ`. A CCS receiver model would carry the difference, but OpenSTA read a copy of the library with `receiver_capacitance` groups on sg13g2_inv_1 A and gave the same arrivals, so its default delay calculator does not use them.
 
 ## ECSM in the Liberty
 
@@ -76,6 +79,8 @@ Two fixed chains of library cells, `sta/chain_sample.v` of the CI sample's cells
 `bidex paths LIB --chains ...` times each chain in OpenSTA (`sta/paths.tcl`) with an input transition of 0.0966 ns and 0.0234 pF on the output, with no wires, and runs the same chain of kit subcircuits in ngspice (`spice/chain.sp`) with a straight input ramp of the same 20 % to 80 % time. Each path's arrival must agree within 10 % for a rising and a falling input. OpenSTA links with `-no_black_boxes`, so a chain with a cell missing from the library fails at link time with the cell named, and any warning of OpenSTA fails the check. CI times `chain_sample.v` against its sample library, and the release run times both chains.
 
 The chains start at 0.0966 ns and end on 0.0234 pF, which hides the error of a light stage, whose only load is the next pin. `tests/test_paths.py` therefore times two chains in `tests/cases/`, with no load on the port, at input transitions of 0.0186 ns and 0.1 ns. In `inverter_into_inverter.v` one sg13g2_inv_1 drives the input of another whose output is left open, and in `two_inverters_into_inverter.v` two in a row drive a third. OpenSTA reads the typical library of sg13g2_inv_1 written by `bidex library`, so the receiver's written pin capacitance is the last stage's whole load, and the arrival must agree with ngspice within the same 10 %.
+
+A third chain, `nand2_into_four_inverters.v`, has sg13g2_nand2_1 drive four sg13g2_inv_1, only one of which drives the port's 0.0234 pF, at 0.0186 ns and 0.0966 ns. It misses the bound and is a listed miss in the test, as the section on pin capacitance explains.
 
 ## Mapping in Yosys
 
@@ -121,7 +126,7 @@ Each entry is rise / fall. Over every combinational pin at typ the written figur
 | register_path | rise | -2.06 % | -0.92 % | -2.12 % |
 | register_path | fall | -2.10 % | -1.46 % | -2.04 % |
 
-The light paths of `tests/test_paths.py` at typ, printed by `pytest -s tests/test_paths.py -k light_stages` at commit 6eda900, gave these errors of OpenSTA against ngspice.
+The light paths of `tests/test_paths.py` at typ, printed by `pytest -s tests/test_paths.py -k light_stages` at commit 6eda900, and its fanout of four, printed by `pytest -s tests/test_paths.py -k four_inverters` at commit fcf58f4 on a library with the same pin capacitance, gave these errors of OpenSTA against ngspice.
 
 | chain | input transition (ns) | rising input | falling input |
 |---|---|---|---|
@@ -129,5 +134,7 @@ The light paths of `tests/test_paths.py` at typ, printed by `pytest -s tests/tes
 | inverter_into_inverter | 0.1 | +1.8 % | +3.6 % |
 | two_inverters_into_inverter | 0.0186 | -0.9 % | -3.9 % |
 | two_inverters_into_inverter | 0.1 | +1.9 % | +0.9 % |
+| nand2_into_four_inverters | 0.0186 | -14.9 % | -14.9 % |
+| nand2_into_four_inverters | 0.0966 | -12.6 % | -11.0 % |
 
 `bidex map` on the release library of commit f1f44ca mapped the comparator onto 37 cells (3 sg13g2_a22oi_1, 11 sg13g2_inv_1, 14 sg13g2_nand2_1, 2 sg13g2_nor3_2 and 7 sg13g2_xnor2_1) and proved it equal to the RTL.
