@@ -16,8 +16,8 @@ def searched(search, pool):
         search.read(run_each(pool, decks))
 
 
-def written_pulse_table(kit, tmp_path, name, corner, kind, edge):
-    """One pulse-width table searched on the kit's index and refined by its held-out check, as a library build runs
+def written_table(kit, tmp_path, name, corner, kind, edge):
+    """One constraint table searched on the kit's index and refined by its held-out check, as a library build runs
     it, with the search that stands ready for further points."""
     cell = sequential_cell(kit, name)
     corner = kit.corner(corner)
@@ -39,7 +39,7 @@ def written_pulse_table(kit, tmp_path, name, corner, kind, edge):
 # either side of that slew runs above the ramp time over the whole interval.
 @pytest.mark.parametrize("corner", ["typ", "fast"])
 def test_the_latch_gate_pulse_width_at_0_08_ns_against_a_direct_search(kit, tmp_path, corner):
-    grid, search, pool = written_pulse_table(kit, tmp_path, "sg13g2_dlhq_1", corner, "pulse_high", "rise")
+    grid, search, pool = written_table(kit, tmp_path, "sg13g2_dlhq_1", corner, "pulse_high", "rise")
     table = grid.interpolate(search.values, 0.08, None)
     point = ConstraintPoint("pulse_high", "rise", 0.08, 0.08)
     search.request({point: table * 1e-9})
