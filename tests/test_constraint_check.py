@@ -1,9 +1,12 @@
+import math
+
 import pytest
 
 from bidex.base.errors import BidexError
 from bidex.timing import constraints
 from bidex.timing.constraint_check import (CONSTRAINED, RAMP_TIE, RELATED, ROUNDS, ConstraintChecks, ConstraintGrid,
-                                           bend, check_grid, grids_of, needed_axes, ramp_meeting, result_entry)
+                                           bend, check_grid, grids_of, needed_axes, quarter, ramp_meeting,
+                                           result_entry)
 from bidex.timing.constraints import ConstraintPoint, ConstraintSearch, ramp_time
 from bidex.timing.heldout import linear, midpoint
 from bidex.timing.sequential import sequential_cell
@@ -16,11 +19,12 @@ def plane(x, y):
 
 
 def with_middles(axis):
-    return list(axis) + [midpoint(axis, k) for k in range(len(axis) - 1)]
+    return list(axis) + [point for k in range(len(axis) - 1)
+                         for point in (midpoint(axis, k), quarter(axis, k, 0), quarter(axis, k, 1))]
 
 
 def grid_values(grid, function):
-    """The function at every index point and midpoint of the grid, for each of its kinds."""
+    """The function at every index point, midpoint and quarter point of the grid, for each of its kinds."""
     related = [None] if grid.pulse else with_middles(grid.related)
     return {grid.point(kind, x, y): function(x, x if y is None else y)
             for kind in grid.kinds for x in with_middles(grid.constrained) for y in related}
@@ -69,8 +73,9 @@ def test_a_point_just_inside_and_just_past_the_two_picosecond_floor(excess, pass
     assert abs(plane(x, y)) * 0.05 < 0.002
     values[grid.point("setup", x, y)] = plane(x, y) - 0.002 - excess
     results, misses = check_grid(grid, values)
-    assert len(results) == 9
-    assert misses == ([] if passes else [(0, 2)])
+    # A midpoint within its bound but past half of it has its four quarter points checked as well.
+    assert len(results) == (13 if passes else 9)
+    assert misses == ([] if passes else [(0, 2, None)])
 
 
 @pytest.mark.parametrize("excess, passes", [(-0.001, True), (0.001, False)])
@@ -82,7 +87,7 @@ def test_a_point_just_inside_and_just_past_five_percent(excess, passes):
     assert 0.05 * direct > 0.002
     values[grid.point("setup", x, y)] = direct / (1.05 + excess)
     _, misses = check_grid(grid, values)
-    assert misses == ([] if passes else [(2, 0)]), f"five-percent case: misses {misses} in the last interval"
+    assert misses == ([] if passes else [(2, 0, None)]), f"five-percent case: misses {misses} in the last interval"
 
 
 @pytest.mark.parametrize("first, second", [((0, 0), (2, 2)), ((2, 2), (0, 0))])
@@ -94,7 +99,7 @@ def test_the_worst_is_the_point_furthest_past_its_bound_in_either_order(first, s
         values[grid.point("setup", x, y)] = plane(x, y) - error
     results, misses = check_grid(grid, values)
     entry = result_entry(grid, results)
-    assert sorted(misses) == [(0, 0), (2, 2)]
+    assert sorted(misses) == [(0, 0, None), (2, 2, None)]
     assert (entry["worst_ps"], entry["pass"]) == (pytest.approx(-6.0), False)
     i, j = second
     assert entry["constrained"] == pytest.approx((AXIS[i] + AXIS[i + 1]) / 2)
@@ -318,3 +323,71 @@ def test_a_pulse_table_with_a_missing_value_fails_naming_the_point():
     values = {point: latch_gate(point.constrained_slew) for point in pulse_points()[:-1]}
     with pytest.raises(BidexError, match="no searched value at"):
         grid.middles(values)
+
+
+# QUARTER POINTS
+
+def test_the_quarter_points_by_hand():
+    axis = [0.0186, 0.14304]
+    assert [quarter(axis, 0, side) for side in (0, 1)] == [pytest.approx(0.04971), pytest.approx(0.11193)]
+    assert quarter(axis, 0, 0) == midpoint([axis[0], midpoint(axis, 0)], 0)
+
+
+@pytest.mark.parametrize("share, quarters", [(0.5 - 1e-3, 0), (0.5 + 1e-3, 4)])
+def test_a_midpoint_just_inside_and_just_past_half_its_bound(share, quarters):
+    grid = setup_grid()
+    values = grid_values(grid, plane)
+    x, y = midpoint(AXIS, 1), midpoint(AXIS, 2)
+    values[grid.point("setup", x, y)] = plane(x, y) - share * 0.002
+    assert [(i, j) for i, j, _, _, _ in grid.quarters(values)] == [(1, 2)] * quarters
+
+
+def test_a_midpoint_that_misses_has_no_quarter_points():
+    grid = setup_grid()
+    values = grid_values(grid, plane)
+    x, y = midpoint(AXIS, 1), midpoint(AXIS, 2)
+    values[grid.point("setup", x, y)] = plane(x, y) - 0.0021
+    assert grid.quarters(values) == []
+    assert check_grid(grid, values)[1] == [(1, 2, None)]
+
+
+def test_a_missing_quarter_value_fails_naming_the_point():
+    grid = setup_grid()
+    values = grid_values(grid, plane)
+    x, y = midpoint(AXIS, 0), midpoint(AXIS, 0)
+    values[grid.point("setup", x, y)] = plane(x, y) - 0.0015
+    del values[grid.point("setup", quarter(AXIS, 0, 0), y)]
+    with pytest.raises(BidexError, match="no searched value at setup rise at 0.14304 ns, 0.26748 ns"):
+        check_grid(grid, values)
+
+
+def bent_near_the_start(axis):
+    """A plane with a bend of 3.6 ps that decays over 0.05 ns from the smallest slew of one axis: its midpoint in the
+    first interval lies 1.77 ps off the table, and the point a quarter in lies 2.40 ps off."""
+    def function(x, y):
+        along = x if axis == CONSTRAINED else y
+        return plane(x, y) + 0.0036 * math.exp(-(along - AXIS[0]) / 0.05)
+    return function
+
+
+@pytest.mark.parametrize("axis", [CONSTRAINED, RELATED])
+def test_a_quarter_point_that_misses_splits_its_own_axis_until_the_interval_holds(axis):
+    function = bent_near_the_start(axis)
+    first = setup_grid()
+    values = grid_values(first, function)
+    x, y = midpoint(AXIS, 0), midpoint(AXIS, 0)
+    assert abs(first.interpolate(values, x, y) - function(x, y)) == pytest.approx(0.00177, abs=2e-5)
+    inside = (0.1, 0.3) if axis == CONSTRAINED else (0.3, 0.1)
+    assert abs(first.interpolate(values, *inside) - function(*inside)) > 0.002
+
+    checks = ConstraintChecks(kit_points())
+    search = Searched(function, kit_points())
+    entry = checked(checks, search)[0]
+    grid = checks.grids[("setup", "rise")]
+    other = RELATED if axis == CONSTRAINED else CONSTRAINED
+    assert entry["pass"] and grid.rounds == 2, f"bent table: {grid.rounds} checks, added {grid.added}"
+    assert grid.added == {axis: [pytest.approx(0.26748)], other: []}
+    steps = [AXIS[0] + (AXIS[1] - AXIS[0]) * step / 20 for step in range(1, 20)]
+    for x in steps:
+        for y in steps:
+            assert abs(grid.interpolate(search.values, x, y) - function(x, y)) <= 0.002

@@ -15,6 +15,11 @@ BEND_TIE = 1e-6
 # a few bits.
 RAMP_TIE = 1e-6
 
+# A midpoint past this share of its bound has the points halfway to its interval's sides checked as well. Where
+# the error bends one way along an axis, it is at most twice the midpoint's anywhere in the interval, so a midpoint
+# within half its bound leaves the interval within the bound.
+QUARTER_SHARE = 0.5
+
 # The clear pulse is written as the wider of its two clock states, so both searches feed one table.
 WRITTEN_KIND = {"clear_pulse_clock": "clear_pulse"}
 
@@ -43,6 +48,17 @@ def ramp_meeting(axis, table, k):
             if low < meeting < high:
                 return None if meeting == midpoint(axis, k) else meeting
     return None
+
+
+def quarter(axis, k, side):
+    """The point halfway from the middle of interval k to its lower end (side 0) or its upper end (side 1), which
+    is the midpoint of that half once the interval is split."""
+    middle = midpoint(axis, k)
+    return midpoint([axis[k], middle] if side == 0 else [middle, axis[k + 1]], 0)
+
+
+def past_share(result, share=QUARTER_SHARE):
+    return abs(result.error_ns) > share * result.allowed_ns
 
 
 def bend(axis, values, k):
@@ -103,11 +119,32 @@ class ConstraintGrid:
             middles += [meeting for meeting in meetings if meeting[2] is not None]
         return middles
 
+    def quarters(self, values):
+        """The points halfway to its interval's sides from each midpoint that lies within its bound but past
+        QUARTER_SHARE of it, with the axis along which each lies off the midpoint. A midpoint that misses gains
+        rows or columns instead, and a table or midpoint not yet searched has no quarter points."""
+        quarters = []
+        if not all(point in values for point in self.grid_points()):
+            return quarters
+        for i, j, x, y in self.middles():
+            if not all(self.point(kind, x, y) in values for kind in self.kinds):
+                continue
+            result = compare(self.interpolate(values, x, y), self.value(values, x, y))
+            if not past_share(result) or not within(result):
+                continue
+            quarters += [(i, j, quarter(self.constrained, i, side), y, CONSTRAINED) for side in (0, 1)]
+            if not self.pulse:
+                quarters += [(i, j, x, quarter(self.related, j, side), RELATED) for side in (0, 1)]
+        return quarters
+
     def grid_points(self):
         return [self.point(kind, x, y) for kind in self.kinds for x, y in self.pairs()]
 
     def held_out_points(self, values=None):
-        return [self.point(kind, x, y) for kind in self.kinds for _, _, x, y in self.middles(values)]
+        points = [(x, y) for _, _, x, y in self.middles(values)]
+        if values is not None:
+            points += [(x, y) for _, _, x, y, _ in self.quarters(values)]
+        return [self.point(kind, x, y) for kind in self.kinds for x, y in points]
 
     def value(self, values, x, y, kinds=None):
         """The written value: a searched point, or the wider of the clear pulse's two clock states."""
@@ -156,14 +193,16 @@ def grids_of(points, corners=False):
 # CHECK
 
 def check_grid(grid, values):
-    """Each held-out midpoint of the table: the interpolated table against the direct search, within 5 % or
-    2 ps, whichever is larger. Returns every result and the interval pairs that miss."""
+    """Each held-out point of the table: the interpolated table against the direct search, within 5 % or 2 ps,
+    whichever is larger. Returns every result and the interval pairs that miss, each with the axis that a missed
+    quarter point lies along, or None for a midpoint or a ramp-time meeting."""
     results, misses = [], []
-    for i, j, x, y in grid.middles(values):
+    held_out = [(i, j, x, y, None) for i, j, x, y in grid.middles(values)] + grid.quarters(values)
+    for i, j, x, y, axis in held_out:
         result = compare(grid.interpolate(values, x, y), grid.value(values, x, y))
         results.append(((i, j, x, y), result))
         if not within(result):
-            misses.append((i, j))
+            misses.append((i, j, axis))
     return results, misses
 
 
@@ -181,13 +220,14 @@ def needed_axes(grid, values, i, j):
 
 
 def refined_axes(grid, values, misses):
-    """The axes with a point in each interval pair that missed: the midpoint of the axis that bends most, or in a
-    pulse interval that leaves its ramp time inside, the point where the width meets it."""
+    """The axes with a point in each interval pair that missed: the midpoint of the axis that a missed quarter point
+    lies along, else of the axis that bends most, or in a pulse interval that leaves its ramp time inside, the point
+    where the width meets it."""
     constrained, related = list(grid.constrained), None if grid.pulse else list(grid.related)
     table = grid.table(values) if grid.pulse else None
     added = {CONSTRAINED: [], RELATED: []}
-    for i, j in sorted(set(misses)):
-        for axis in needed_axes(grid, values, i, j):
+    for i, j, along in sorted(set(misses), key=lambda miss: (miss[0], miss[1], miss[2] or "")):
+        for axis in (along,) if along else needed_axes(grid, values, i, j):
             own, k = (constrained, i) if axis == CONSTRAINED else (related, j)
             point = midpoint(grid.constrained if axis == CONSTRAINED else grid.related, k)
             if grid.pulse:
@@ -239,6 +279,11 @@ class ConstraintChecks:
             return not self.request(grid, search, grid.held_out_points(values), grid)
         if not all(point in values for point in grid.requested):
             return False
+
+        # quarter points of midpoints past half their bound
+        wanted = grid.held_out_points(values)
+        if not all(point in values for point in wanted):
+            return not self.request(grid, search, wanted, grid)
 
         results, misses = check_grid(grid, values)
         grid.rounds += 1
