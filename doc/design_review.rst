@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), the repair that followed the release run of the corners (Q6 to Q17), the review of the other sequential cells and their cost (M2 and M6 so far), and the review of the settled constraint searches and real opens (U1, U2, U3 and U5 so far), the repair of the settled start (U6), the repair of the pin capacitance (U7) the repair of the energy of edges that switch two outputs (U8), the repair of the pulse widths across their ramp-time kink (U9) and the fanout of four that the pin capacitance does not serve (U10). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
+This table follows the findings of the plan's design review (R1 to R10), the cases of the second review of the plan (S1 to S4), what the project found while building (P1 to P3), the findings of a review of the landed eight-cell library (L1 to L7), the review of the plan's next release (N1 to N5), a code read at the second review (Q1 to Q5), the repair that followed the release run of the corners (Q6 to Q17), the review of the other sequential cells and their cost (M2 and M6 so far), and the review of the settled constraint searches and real opens (U1, U2, U3 and U5 so far), the repair of the settled start (U6), the repair of the pin capacitance (U7) the repair of the energy of edges that switch two outputs (U8), the repair of the pulse widths across their ramp-time kink (U9) the fanout of four that the pin capacitance does not serve (U10) and the repair of two-axis constraint tables between their midpoints (U11). For each we give the failing case, how the build answers it, and the tests or runs that exercise the fix. Where a part is not built, the row says so and names its row in ``signoff/pending``, which is not coverage.
 
 .. list-table::
    :header-rows: 1
@@ -297,6 +297,11 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
      - sg13g2_nand2_1 into four sg13g2_inv_1 timed up to 14.9 % fast, because open receivers under a slow edge draw their whole Miller charge.
      - Not mended. No constant rise capacitance also serves a lone light pin. Listed as ``case:nand2_into_four_inverters/typ``.
      - ``tests/test_paths.py``, ``doc/runs/pin_capacitance_scan.md``
+   * - U11
+     - high
+     - The sg13g2_dfrbp_2 hold table wrote -38.51 ps at (0.0311, 0.0684) ns against -35.32 ps, and its midpoint passed.
+     - A midpoint past half its bound gets its quarter points checked, and a quarter miss splits its axis.
+     - ``tests/test_hold_table.py``, ``tests/test_constraint_check.py``
 
 
 CI time on two cores

@@ -149,6 +149,8 @@ A search runs in this order:
 Every constraint table is checked between its points, as the arcs are (`doc/timing_model.md`). The written table is interpolated bilinearly, or linearly for a pulse width, at the midpoint of every interval pair of its two axes, the last interval of each axis included. Each of these held-out points is searched by the same deck and rule as the index points, at its table's step, starting from the pair around the interpolated value.
 
 - A point misses when the interpolated value lies more than 5 % or 2 ps, whichever is larger, from the direct search. A constraint near zero is therefore held to 2 ps.
+- A midpoint within its bound but past half of it does not pass its interval pair alone. Where the error bends one way along an axis, linear interpolation errs at most twice as much anywhere in the interval as at its midpoint, but a table that bends most near one end of the interval errs most away from the midpoint. The points halfway from the midpoint to the interval's sides are therefore searched and compared as well, two along each axis, or two for a pulse width.
+- A miss at such a quarter point adds the midpoint of the axis that the point lies along. A midpoint that misses gets no quarter points, because its interval pair is refined anyway.
 - A table that misses gains the midpoint of each missing interval as a whole row or column of searched points, with its own template. The kit's index points are kept.
 - The row or column goes to the axis across which the searched values bend most, taken as h²/8 times the larger second derivative of the two point triples that hold the interval, each twice its second divided difference, at both ends of the other axis's interval. Where the two bends are equal, or an axis has only two points, both axes are split.
 - The check runs again on the new grid, for at most eight checks in all. Held-out points of intervals that did not change keep their searched values.
@@ -160,7 +162,7 @@ Every constraint table is checked between its points, as the arcs are (`doc/timi
 
 The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "Held-out constraint points" with each table's held-out point count, worst error, its point and bound, the result, the checks run and the slews added to each axis. The comparison with the kit's tables uses the kit's index points alone, because added rows and columns have no kit value.
 
-`--held-out corners` checks only the four corner interval pairs of each table, and the first and last interval of a pulse width with their meeting points, on the grid as it is refined. CI uses it, with every index point. In the CI run of a clean clone of 03cd7d3 on two cores, beside the release runs below, the constraint decks of sg13g2_dfrbp_1 were 394 from the settled start with 2,340 s of ngspice and 306 from the loaded start with 1,629 s, and every table passed.
+`--held-out corners` checks only the four corner interval pairs of each table, and the first and last interval of a pulse width with their meeting points, on the grid as it is refined, each with its quarter points where its midpoint calls for them. CI uses it, with every index point. In the CI run of a clean clone of 03cd7d3 on two cores, beside the release runs below, the constraint decks of sg13g2_dfrbp_1 were 394 from the settled start with 2,340 s of ngspice and 306 from the loaded start with 1,629 s, and every table passed.
 
 ### Held-out check of every sequential cell
 
