@@ -166,15 +166,15 @@ The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "
 
 ### Held-out check of every sequential cell
 
-The runs of `bidex library cells.txt --constraints whole --held-out all` at the typical, fast and slow corners at commit 9253984 on eight workers gave the following for the five sequential cells. Each run took its decks from the cache of earlier runs of the same decks where they had not changed, and ran the rest, 214 decks at each corner. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
+The typical run of `bidex library cells.txt --constraints whole --held-out all` at commit 169e664, which checks the quarter points, and the fast and slow runs of commit 9253984, which do not, gave the following for the five sequential cells. The typical run took 2,883 decks from the cache of an interrupted run of commit fc1e735 in the same folder and ran 9,688 more on four workers, in 7,508 s. The fast and slow libraries were not written again with the quarter points. At typ the quarter points raised the held-out points of the five cells from 246, 218, 204, 198 and 138 to 517, 508, 477, 494 and 282, and the lines added from 42, 38, 36, 35 and 22 to 64, 60, 59, 58 and 36. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
 
 | cell | corner | tables that pass | held-out points | lines added | most checks | worst table | worst error | bound | at (ns) | values from the loaded start | largest loaded minus settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | typ | 9 of 9 | 246 | 42 | 7 | setup_rising (setup) rise | +1.92 ps | 2.00 ps | 0.08082, 1.8852 | 590 of 703 | 20.0 ps |
-| sg13g2_dfrbp_2 | typ | 9 of 9 | 218 | 38 | 5 | hold_rising (hold) rise | -2.55 ps | 2.59 ps | 0.08082, 0.08082 | 510 of 624 | 20.0 ps |
-| sg13g2_dfrbpq_1 | typ | 9 of 9 | 204 | 36 | 5 | setup_rising (setup) rise | -2.99 ps | 3.01 ps | 0.14304, 1.07634 | 470 of 584 | 17.4 ps |
-| sg13g2_dfrbpq_2 | typ | 9 of 9 | 198 | 35 | 5 | setup_rising (setup) rise | -2.99 ps | 3.00 ps | 0.14304, 1.07634 | 454 of 567 | 16.8 ps |
-| sg13g2_dlhq_1 | typ | 5 of 5 | 138 | 22 | 4 | setup_falling (latch_setup) rise | -8.80 ps | 8.98 ps | 0.26748, 0.88968 | 209 of 374 | 10.6 ps |
+| sg13g2_dfrbp_1 | typ | 9 of 9 | 517 | 64 | 7 | setup_rising (setup) fall | +1.87 ps | 2.00 ps | 0.065265, 0.70302 | 1290 of 1418 | 20.0 ps |
+| sg13g2_dfrbp_2 | typ | 9 of 9 | 508 | 60 | 7 | removal_rising (removal) rise | -1.75 ps | 2.00 ps | 0.1586, 1.8852 | 1208 of 1337 | 20.0 ps |
+| sg13g2_dfrbpq_1 | typ | 9 of 9 | 477 | 59 | 7 | hold_rising (hold) fall | +1.94 ps | 2.00 ps | 0.70302, 2.3519 | 1120 of 1271 | 17.8 ps |
+| sg13g2_dfrbpq_2 | typ | 9 of 9 | 494 | 58 | 7 | hold_rising (hold) fall | -1.97 ps | 2.00 ps | 0.04971, 0.08082 | 1123 of 1273 | 17.7 ps |
+| sg13g2_dlhq_1 | typ | 5 of 5 | 282 | 36 | 6 | hold_falling (latch_hold) rise | -3.83 ps | 4.11 ps | 0.034155, 0.08082 | 361 of 724 | 10.6 ps |
 | sg13g2_dfrbp_1 | fast | 9 of 9 | 228 | 41 | 5 | recovery_rising (recovery) rise | +3.93 ps | 4.33 ps | 0.08082, 0.08082 | 493 of 652 | 10.4 ps |
 | sg13g2_dfrbp_2 | fast | 9 of 9 | 216 | 39 | 4 | setup_rising (setup) fall | +1.85 ps | 2.10 ps | 0.20526, 1.8852 | 462 of 617 | 10.6 ps |
 | sg13g2_dfrbpq_1 | fast | 9 of 9 | 236 | 42 | 5 | hold_rising (hold) fall | -2.00 ps | 2.00 ps | 0.45414, 1.8852 | 507 of 670 | 9.3 ps |
@@ -207,6 +207,7 @@ The runs of commit 03cd7d3, each into an empty build folder, gave the ngspice ti
 | sg13g2_dlhq_1 | slow | 1 | 311 | 326 | 1,279 | 1,252 |
 
 - Every table passes at every corner, and the four flip-flops are in the slow library.
+- At typ a direct search at four points of the first interval pair of every two-axis table, written by `doc/runs/constraint_probe.py` into `doc/runs/constraint_probe_typ.md`, finds 109 of 112 points within the bound. The three past it, at up to 1.12 times the bound in the latch setup of sg13g2_dlhq_1, stand in `signoff/pending` as `claim:constraint_between_points`.
 - The 13 pulse-width tables of each corner hold 74 held-out points, 22 added rows and at most three checks. Their worst held-out point lies at 0.63 of its bound at typ (pulse_low of sg13g2_dfrbp_2 at 0.0816 ns), 0.52 at fast and 0.59 at slow.
 - Most values come from the loaded start, which lies up to 20 ps above the settled start at typ, 11 ps at fast and 33 ps at slow where it governs.
 - At typ the rising hold of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns is written as -42.5 ps, as the loaded plain deck gives (section "Values against settled and loaded plain decks"). The kit writes -56.2 ps there.

@@ -105,7 +105,7 @@ Errors above 5 % are within the 2 ps floor. All 300 playback points passed, the 
 
 ### Pin capacitance and timed paths
 
-These come from the libraries of commit 6eda900 at typ, fast and slow, written by `bidex library cells.txt --corner CORNER --constraints whole` from the cache of runs of the same decks, and from `bidex paths` on each of them with the three chains of `sta/`. The typical paths report is committed as `doc/runs/release_typ_paths.md`. The typical held-out report, `doc/runs/release_typ_heldout.md`, comes from the library of commit 9253984, whose pin capacitances are the same.
+These come from the libraries of commit 6eda900 at typ, fast and slow, written by `bidex library cells.txt --corner CORNER --constraints whole` from the cache of runs of the same decks, and from `bidex paths` on each of them with the three chains of `sta/`. The typical paths report is committed as `doc/runs/release_typ_paths.md`. The typical held-out report, `doc/runs/release_typ_heldout.md`, comes from the library of commit 169e664, whose pin capacitances are the same.
 
 | cell | pin (typ) | written (fF) | matched at the pin (fF) | whole-run charge over swing (fF) | kit (fF) |
 |---|---|---|---|---|---|
