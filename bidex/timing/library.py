@@ -152,10 +152,10 @@ def held_out_report(kit, corner, models, left_out):
     lines += ["", "## Pin capacitance", "",
               f"Each pin is driven through an {DRIVER} along a ladder of capacitors. The written capacitance gives "
               "the driver's delay and transition with which the cell's own delay table reaches the arrival at the "
-              "output that the transistors give, for a pin that is the driver's only load. On a slower net of several "
-              "pins a pin draws more (doc/timing_model.md). A sequential cell's pins are matched at the pin, in states where "
-              "no output moves, so that both columns agree. The input source's charge over swing of the "
-              "characterisation runs, over the whole run and over the input ramp, and the kit's figure are given "
+              "output that the transistors give, for a pin that is the driver's only load. On a slower net of "
+              "several pins a pin draws more (doc/timing_model.md). A sequential cell's pins are matched at the pin, "
+              "in states where no output moves, so that both columns agree. The input source's charge over swing of "
+              "the characterisation runs, over the whole run and over the input ramp, and the kit's figure are given "
               "beside it. Each entry is rise / fall.", "",
               "| cell | pin | written (fF) | matched at the pin (fF) | whole run (fF) | ramp (fF) | kit (fF) |",
               "|---|---|---|---|---|---|---|"]
