@@ -56,7 +56,7 @@ Pin capacitance is the capacitor with which a timing tool gives the arrival thro
 - The input source's charge over swing is not written, because charge that flows after the input has crossed 50 % (the Miller charge of a late output) counts in full while it slows a real driver far less. The held-out report gives it over the whole run and over the input ramp, and the kit's figure, for every pin.
 - A figure outside the ladder, or a ladder along which the delay or the arrival does not rise, stops the cell.
 
-A pin on a slower net of several pins draws more than the written figure. When a weak driver's edge lasts longer than the receivers take to switch, each receiver with a light output draws its whole Miller charge inside the edge. In ngspice, three sg13g2_inv_1 with open outputs on the net of an sg13g2_nand2_1 give the arrival of three capacitors of 3.75 fF each, the whole-run charge over swing, within 1.1 %, and capacitors of the written 2.98 fF give it 6.6 % to 8.2 % early. A constant pin capacitance cannot serve both nets. `doc/runs/pin_capacitance_scan.md` sets the rise capacitance of sg13g2_inv_1 A in copies of the typical library from 2.60 fF to 4.00 fF. The inverter into one open inverter at 0.0186 ns holds within 10 % only up to 3.20 fF, and sg13g2_nand2_1 into four inverters at 0.0186 ns only from 3.45 fF. The library keeps the figure matched at a lone pin, and the fanout of four stands in `signoff/pending` as `case:nand2_into_four_inverters/typ`. A CCS receiver model would carry the difference, but OpenSTA read a copy of the library with `receiver_capacitance` groups on sg13g2_inv_1 A and gave the same arrivals, so its default delay calculator does not use them.
+A pin on a slower net of several pins draws more than the written figure. When a weak driver's edge lasts longer than the receivers take to switch, each receiver with a light output draws its whole Miller charge inside the edge. In ngspice (`doc/runs/pin_capacitance_scan.md`), three sg13g2_inv_1 with open outputs on the net of an sg13g2_nand2_1 give the arrival of three capacitors of 3.75 fF each, the whole-run charge over swing, within 1.1 %, and capacitors of the written 2.98 fF give it 6.6 % to 8.2 % early. A constant pin capacitance cannot serve both nets. The same report sets the rise capacitance of sg13g2_inv_1 A in copies of the typical library from 2.60 fF to 4.00 fF. The inverter into one open inverter at 0.0186 ns holds within 10 % only up to 3.20 fF, and sg13g2_nand2_1 into four inverters at 0.0186 ns only from 3.45 fF. The library keeps the figure matched at a lone pin, and the fanout of four stands in `signoff/pending` as `case:nand2_into_four_inverters/typ`. A CCS receiver model would carry the difference, but OpenSTA read a copy of the library with `receiver_capacitance` groups on sg13g2_inv_1 A and gave the same arrivals, so its default delay calculator does not use them.
 
 ## ECSM in the Liberty
 
