@@ -162,6 +162,22 @@ def test_the_sample_chain_runs_in_ngspice(kit, tmp_path):
     assert all(0.1 < arrival < 1.0 for arrival in arrivals.values())
 
 
+# CHAINS AGAINST NGSPICE
+
+def timed_against_ngspice(kit, timed, library, folder, slew, load):
+    """A chain's arrival for a rising and a falling input, in OpenSTA on the library and in ngspice at typ, printed."""
+    sta = run_sta(timed, library, folder, slew, load)
+    pool = Pool(kit, folder / "build", jobs=1, quiet=True)
+    deck = Deck(f"{timed.name}.typ.s{slew:g}.chain", chain_deck(kit, timed, kit.corner("typ"), slew, load),
+                check_blocks("run", ["t_in", "t_out"], 2))
+    spice = spice_arrivals(pool.run([deck])[0])
+    results = [PathResult(timed.name, edge, timed.output_edge(edge), sta[edge], spice[edge]) for edge in EDGES]
+    for result in results:
+        print(f"{result.chain} {slew:g} ns {result.input_edge}: OpenSTA {result.sta_ns:.4f} ns, ngspice "
+              f"{result.spice_ns:.4f} ns, {result.error_pct:+.2f} %")
+    return results
+
+
 # LIGHT STAGES
 
 # The receiver's output is left open and the port has no load, so the receiver's written pin capacitance is the
@@ -176,17 +192,7 @@ def test_light_stages_into_one_inverter_time_within_the_path_bound(kit, one_arc_
     library = one_arc_build / "lib" / "typ" / "bidex_typ.lib"
     timed = check_chain(kit, read_chain(ROOT / "tests" / "cases" / f"{name}.v"))
     assert [stage.instance for stage in timed.stages] == LIGHT_CHAINS[name]
-    sta = run_sta(timed, library, tmp_path, slew, 0.0)
-
-    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
-    deck = Deck(f"{name}.typ.chain", chain_deck(kit, timed, kit.corner("typ"), slew, 0.0),
-                check_blocks("run", ["t_in", "t_out"], 2))
-    spice = spice_arrivals(pool.run([deck])[0])
-
-    results = [PathResult(timed.name, edge, timed.output_edge(edge), sta[edge], spice[edge]) for edge in EDGES]
-    for result in results:
-        print(f"{result.chain} {slew:g} ns {result.input_edge}: OpenSTA {result.sta_ns:.4f} ns, ngspice "
-              f"{result.spice_ns:.4f} ns, {result.error_pct:+.2f} %")
+    results = timed_against_ngspice(kit, timed, library, tmp_path, slew, 0.0)
     assert all(result.passed for result in results), [f"{result.error_pct:+.2f} %" for result in results]
 
 
@@ -218,17 +224,7 @@ def test_a_driver_into_four_inverters_times_within_the_path_bound(kit, fanout_bu
     library = fanout_build / "lib" / "typ" / "bidex_typ.lib"
     timed = check_chain(kit, read_chain(ROOT / "tests" / "cases" / "nand2_into_four_inverters.v"))
     assert [stage.instance for stage in timed.stages] == ["driver", "last"]
-    sta = run_sta(timed, library, tmp_path, slew, LOAD_PF)
-
-    pool = Pool(kit, tmp_path / "build", jobs=1, quiet=True)
-    deck = Deck(f"nand2_into_four_inverters.typ.s{slew:g}.chain", chain_deck(kit, timed, kit.corner("typ"), slew),
-                check_blocks("run", ["t_in", "t_out"], 2))
-    spice = spice_arrivals(pool.run([deck])[0])
-
-    results = [PathResult(timed.name, edge, timed.output_edge(edge), sta[edge], spice[edge]) for edge in EDGES]
-    for result in results:
-        print(f"{result.chain} {slew:g} ns {result.input_edge}: OpenSTA {result.sta_ns:.4f} ns, ngspice "
-              f"{result.spice_ns:.4f} ns, {result.error_pct:+.2f} %")
+    results = timed_against_ngspice(kit, timed, library, tmp_path, slew, LOAD_PF)
     assert all(result.passed for result in results), [f"{result.error_pct:+.2f} %" for result in results]
 
 

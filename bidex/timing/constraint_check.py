@@ -57,8 +57,8 @@ def quarter(axis, k, side):
     return midpoint([axis[k], middle] if side == 0 else [middle, axis[k + 1]], 0)
 
 
-def past_share(result, share=QUARTER_SHARE):
-    return abs(result.error_ns) > share * result.allowed_ns
+def past_share(result):
+    return abs(result.error_ns) > QUARTER_SHARE * result.allowed_ns
 
 
 def bend(axis, values, k):
