@@ -4,9 +4,9 @@ import pytest
 
 from bidex.base.errors import BidexError
 from bidex.timing import constraints
-from bidex.timing.constraint_check import (CONSTRAINED, RAMP_TIE, RELATED, ROUNDS, ConstraintChecks, ConstraintGrid,
-                                           bend, check_grid, grids_of, needed_axes, quarter, ramp_meeting,
-                                           result_entry)
+from bidex.timing.constraint_check import (CONSTRAINED, QUARTER_LEVELS, RAMP_TIE, RELATED, ROUNDS, ConstraintChecks,
+                                           ConstraintGrid, bend, check_grid, grids_of, needed_axes, quarter,
+                                           ramp_meeting, result_entry)
 from bidex.timing.constraints import ConstraintPoint, ConstraintSearch, ramp_time
 from bidex.timing.heldout import linear, midpoint
 from bidex.timing.sequential import sequential_cell
@@ -157,7 +157,7 @@ class Searched:
 
 def checked(checks, search):
     """Advance as the plan does after each read, until every table is finished."""
-    for _ in range(2 * ROUNDS + 2):
+    for _ in range((QUARTER_LEVELS + 2) * ROUNDS):
         checks.advance(search)
         if checks.finished:
             return checks.entries()
@@ -386,6 +386,99 @@ def test_a_quarter_point_that_misses_splits_its_own_axis_until_the_interval_hold
     grid = checks.grids[("setup", "rise")]
     other = RELATED if axis == CONSTRAINED else CONSTRAINED
     assert entry["pass"] and grid.rounds == 2, f"bent table: {grid.rounds} checks, added {grid.added}"
+    assert grid.added == {axis: [pytest.approx(0.26748)], other: []}
+    steps = [AXIS[0] + (AXIS[1] - AXIS[0]) * step / 20 for step in range(1, 20)]
+    for x in steps:
+        for y in steps:
+            assert abs(grid.interpolate(search.values, x, y) - function(x, y)) <= 0.002
+
+
+def rising(x, y):
+    return 0.08 + 0.02 * x + 0.01 * y
+
+
+def falling(x, y):
+    return 0.18 - 0.02 * x - 0.01 * y
+
+
+def through_zero(x, y):
+    return 0.4 * (x - midpoint(AXIS, 1))
+
+
+@pytest.mark.parametrize("function, least", [(rising, 0.05 * rising(AXIS[1], AXIS[2])),
+                                             (falling, 0.05 * falling(AXIS[2], AXIS[3])),
+                                             (through_zero, 0.002)])
+def test_the_least_bound_of_an_interval_pair_by_hand(function, least):
+    grid = setup_grid()
+    values = grid_values(grid, function)
+    assert grid.least_bound(values, 1, 2) == pytest.approx(least)
+
+
+@pytest.mark.parametrize("share, quarters", [(0.5 - 1e-3, 0), (0.5 + 1e-3, 4)])
+def test_a_midpoint_just_inside_and_just_past_half_the_least_bound_of_its_pair(share, quarters):
+    grid = setup_grid()
+    values = grid_values(grid, rising)
+    x, y = midpoint(AXIS, 1), midpoint(AXIS, 2)
+    least = 0.05 * rising(AXIS[1], AXIS[2])
+    assert least < 0.9 * 0.05 * rising(x, y)
+    values[grid.point("setup", x, y)] = rising(x, y) - share * least
+    found = [(i, j) for i, j, _, _, _ in grid.quarters(values)]
+    assert found == [(1, 2)] * quarters, f"quarter points past the least bound: {len(found)}"
+
+
+@pytest.mark.parametrize("share, eighths", [(0.5 - 1e-3, 0), (0.5 + 1e-3, 2)])
+def test_a_quarter_point_just_inside_and_just_past_half_its_bound(share, eighths):
+    grid = setup_grid()
+    values = grid_values(grid, plane)
+    x, y = midpoint(AXIS, 1), midpoint(AXIS, 2)
+    values[grid.point("setup", x, y)] = plane(x, y) - 0.0012
+    low = quarter(AXIS, 1, 0)
+    values[grid.point("setup", low, y)] = plane(low, y) - share * 0.002
+    along = sorted(x for _, _, x, _, axis in grid.quarters(values) if axis == CONSTRAINED)
+    assert len(along) == 2 + eighths
+    if eighths:
+        assert along[:3] == [pytest.approx(0.5785775), pytest.approx(0.640795), pytest.approx(0.7030125)]
+
+
+def test_the_points_past_half_their_bound_are_followed_down_to_the_sixteenth_points():
+    grid = setup_grid()
+    values = grid_values(grid, plane)
+    y = midpoint(AXIS, 2)
+    sixteenths = [round(AXIS[1] + (AXIS[2] - AXIS[1]) * k / 16, 9) for k in range(1, 16)]
+    for x in sixteenths:
+        values[grid.point("setup", x, y)] = plane(x, y) - 0.0012
+    quarters = grid.quarters(values)
+    assert sorted(x for _, _, x, _, axis in quarters if axis == CONSTRAINED) == sixteenths[:7] + sixteenths[8:]
+    assert len([axis for *_, axis in quarters if axis == RELATED]) == 2
+
+
+def bent_hard_near_the_start(axis):
+    """A plane with a bend of 2.5 ps that decays over 0.02 ns from the smallest slew of one axis: on the kit's
+    first interval it lies 1.25 ps off the table at the midpoint, 1.87 ps at the quarter point and 2.08 ps at the
+    eighth point."""
+    def function(x, y):
+        along = x if axis == CONSTRAINED else y
+        return plane(x, y) + 0.0025 * math.exp(-(along - AXIS[0]) / 0.02)
+    return function
+
+
+@pytest.mark.parametrize("axis", [CONSTRAINED, RELATED])
+def test_an_eighth_point_that_misses_beyond_a_passing_quarter_point_splits_its_own_axis(axis):
+    function = bent_hard_near_the_start(axis)
+    first = setup_grid()
+    values = grid_values(first, function)
+    middle = midpoint(AXIS, 0)
+    eighth = midpoint([AXIS[0], quarter(AXIS, 0, 0)], 0)
+    for share, error in ((middle, 0.00125), (quarter(AXIS, 0, 0), 0.00187), (eighth, 0.00208)):
+        at = (share, middle) if axis == CONSTRAINED else (middle, share)
+        assert abs(first.interpolate(values, *at) - function(*at)) == pytest.approx(error, abs=1e-5)
+
+    checks = ConstraintChecks(kit_points())
+    search = Searched(function, kit_points())
+    entry = checked(checks, search)[0]
+    grid = checks.grids[("setup", "rise")]
+    other = RELATED if axis == CONSTRAINED else CONSTRAINED
+    assert entry["pass"] and grid.rounds == 2, f"table bent hard: {grid.rounds} checks, added {grid.added}"
     assert grid.added == {axis: [pytest.approx(0.26748)], other: []}
     steps = [AXIS[0] + (AXIS[1] - AXIS[0]) * step / 20 for step in range(1, 20)]
     for x in steps:

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from bidex.base.errors import BidexError
 from bidex.timing.constraints import KINDS, ConstraintPoint, ramp_time
-from bidex.timing.heldout import bilinear, compare, linear, midpoint, within, worst
+from bidex.timing.heldout import BOUND_NS, bilinear, compare, linear, midpoint, within, worst
 
 # The kit grid's check and at most seven refinements, which halve the kit's first slew interval of 0.498 ns down
 # to 3.9 ps. The hold and pulse-width tables bend sharply at the smallest slews, where a short ramp meets the
@@ -15,10 +15,14 @@ BEND_TIE = 1e-6
 # a few bits.
 RAMP_TIE = 1e-6
 
-# A midpoint past this share of its bound has the points halfway to its interval's sides checked as well. Where
-# the error bends one way along an axis, it is at most twice the midpoint's anywhere in the interval, so a midpoint
-# within half its bound leaves the interval within the bound.
+# A midpoint past this share of the least bound at its interval pair's corners has the points halfway to its
+# interval's sides checked as well. Where the error bends one way along an axis, it is at most twice the midpoint's
+# anywhere in the interval, so a midpoint within half the least bound leaves the interval within its bound. The
+# least bound is used because the 5 % bound shrinks with the constraint toward one side of the interval.
 QUARTER_SHARE = 0.5
+# Quarter points past the same share are followed in turn toward the interval's sides, to the eighth and then the
+# sixteenth points, because a table that bends hardest near one end can pass its quarter point and miss beyond it.
+QUARTER_LEVELS = 3
 
 # The clear pulse is written as the wider of its two clock states, so both searches feed one table.
 WRITTEN_KIND = {"clear_pulse_clock": "clear_pulse"}
@@ -53,12 +57,18 @@ def ramp_meeting(axis, table, k):
 def quarter(axis, k, side):
     """The point halfway from the middle of interval k to its lower end (side 0) or its upper end (side 1), which
     is the midpoint of that half once the interval is split."""
-    middle = midpoint(axis, k)
-    return midpoint([axis[k], middle] if side == 0 else [middle, axis[k + 1]], 0)
+    return halves(axis[k], axis[k + 1])[side][1]
 
 
-def past_share(result):
-    return abs(result.error_ns) > QUARTER_SHARE * result.allowed_ns
+def halves(low, high):
+    """The two halves of a span, each as its ends and its midpoint. The midpoint of a half is the midpoint of the
+    same span once the interval that holds it has been split."""
+    middle = midpoint([low, high], 0)
+    return [((low, middle), midpoint([low, middle], 0)), ((middle, high), midpoint([middle, high], 0))]
+
+
+def past_share(result, least_ns):
+    return abs(result.error_ns) > QUARTER_SHARE * least_ns
 
 
 def bend(axis, values, k):
@@ -121,21 +131,46 @@ class ConstraintGrid:
 
     def quarters(self, values):
         """The points halfway to its interval's sides from each midpoint that lies within its bound but past
-        QUARTER_SHARE of it, with the axis along which each lies off the midpoint. A midpoint that misses gains
-        rows or columns instead, and a table or midpoint not yet searched has no quarter points."""
+        QUARTER_SHARE of its interval pair's least bound, with the axis along which each lies off the midpoint, and
+        in turn the points halfway to their neighbours along that axis from each such point that lies so, for
+        QUARTER_LEVELS levels. A point that misses gains rows or columns instead, and a table or point not yet
+        searched has none."""
         quarters = []
         if not all(point in values for point in self.grid_points()):
             return quarters
         for i, j, x, y in self.middles():
-            if not all(self.point(kind, x, y) in values for kind in self.kinds):
+            if not self.looks_closer(values, i, j, x, y):
                 continue
-            result = compare(self.interpolate(values, x, y), self.value(values, x, y))
-            if not past_share(result) or not within(result):
-                continue
-            quarters += [(i, j, quarter(self.constrained, i, side), y, CONSTRAINED) for side in (0, 1)]
+            spans = [(CONSTRAINED, self.constrained[i], self.constrained[i + 1])]
             if not self.pulse:
-                quarters += [(i, j, x, quarter(self.related, j, side), RELATED) for side in (0, 1)]
+                spans.append((RELATED, self.related[j], self.related[j + 1]))
+            for axis, low, high in spans:
+                following = [(low, high, 1)]
+                while following:
+                    start, end, level = following.pop(0)
+                    for span, slew in halves(start, end):
+                        at = (slew, y) if axis == CONSTRAINED else (x, slew)
+                        quarters.append((i, j, *at, axis))
+                        if level < QUARTER_LEVELS and self.looks_closer(values, i, j, *at):
+                            following.append((*span, level + 1))
         return quarters
+
+    def looks_closer(self, values, i, j, x, y):
+        """Whether a searched held-out point of interval pair i, j lies within its bound but past QUARTER_SHARE of
+        the pair's least bound."""
+        if not all(self.point(kind, x, y) in values for kind in self.kinds):
+            return False
+        result = compare(self.interpolate(values, x, y), self.value(values, x, y))
+        return within(result) and past_share(result, self.least_bound(values, i, j))
+
+    def least_bound(self, values, i, j):
+        """The least bound at the written corners of interval pair i, j, or the 2 ps floor where they differ in
+        sign, because the constraint passes through zero between them."""
+        ys = [None] if self.pulse else self.related[j:j + 2]
+        corners = [self.value(values, x, y) for x in self.constrained[i:i + 2] for y in ys]
+        if min(corners) < 0 < max(corners):
+            return BOUND_NS
+        return min(compare(corner, corner).allowed_ns for corner in corners)
 
     def grid_points(self):
         return [self.point(kind, x, y) for kind in self.kinds for x, y in self.pairs()]
