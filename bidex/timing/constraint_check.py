@@ -230,7 +230,7 @@ def grids_of(points, corners=False):
 def check_grid(grid, values):
     """Each held-out point of the table: the interpolated table against the direct search, within 5 % or 2 ps,
     whichever is larger. Returns every result and the interval pairs that miss, each with the axis that a missed
-    quarter point lies along, or None for a midpoint or a ramp-time meeting."""
+    point off the midpoint lies along, or None for a midpoint or a ramp-time meeting."""
     results, misses = [], []
     held_out = [(i, j, x, y, None) for i, j, x, y in grid.middles(values)] + grid.quarters(values)
     for i, j, x, y, axis in held_out:
@@ -255,9 +255,9 @@ def needed_axes(grid, values, i, j):
 
 
 def refined_axes(grid, values, misses):
-    """The axes with a point in each interval pair that missed: the midpoint of the axis that a missed quarter point
-    lies along, else of the axis that bends most, or in a pulse interval that leaves its ramp time inside, the point
-    where the width meets it."""
+    """The axes with a point in each interval pair that missed: the midpoint of the axis that a missed point off the
+    midpoint lies along, else of the axis that bends most, or in a pulse interval that leaves its ramp time inside,
+    the point where the width meets it."""
     constrained, related = list(grid.constrained), None if grid.pulse else list(grid.related)
     table = grid.table(values) if grid.pulse else None
     added = {CONSTRAINED: [], RELATED: []}
@@ -315,7 +315,7 @@ class ConstraintChecks:
         if not all(point in values for point in grid.requested):
             return False
 
-        # quarter points of midpoints past half their bound
+        # quarter points, and the points that follow them
         wanted = grid.held_out_points(values)
         if not all(point in values for point in wanted):
             return not self.request(grid, search, wanted, grid)

@@ -164,7 +164,7 @@ Every constraint table is checked between its points, as the arcs are (`doc/timi
 
 The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "Held-out constraint points" with each table's held-out point count, worst error, its point and bound, the result, the checks run and the slews added to each axis. The comparison with the kit's tables uses the kit's index points alone, because added rows and columns have no kit value.
 
-`--held-out corners` checks only the four corner interval pairs of each table, and the first and last interval of a pulse width with their meeting points, on the grid as it is refined, each with its quarter points where its midpoint calls for them. CI uses it, with every index point. In the CI run of a clean clone of 03cd7d3 on two cores, beside the release runs below, the constraint decks of sg13g2_dfrbp_1 were 394 from the settled start with 2,340 s of ngspice and 306 from the loaded start with 1,629 s, and every table passed.
+`--held-out corners` checks only the four corner interval pairs of each table, and the first and last interval of a pulse width with their meeting points, on the grid as it is refined, each with its quarter points and the points that follow them where its midpoint calls for them. CI uses it, with every index point. In the CI run of a clean clone of 03cd7d3 on two cores, beside the release runs below, the constraint decks of sg13g2_dfrbp_1 were 394 from the settled start with 2,340 s of ngspice and 306 from the loaded start with 1,629 s, and every table passed.
 
 ### Held-out check of every sequential cell
 
