@@ -168,7 +168,7 @@ The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "
 
 ### Held-out check of every sequential cell
 
-The typical run of `bidex library cells.txt --constraints whole --held-out all` at commit 169e664, which checks the quarter points, and the fast and slow runs of commit 9253984, which do not, gave the following for the five sequential cells. The typical run took 2,883 decks from the cache of an interrupted run of commit fc1e735 in the same folder and ran 9,688 more on four workers, in 7,508 s. The fast and slow libraries were not written again with the quarter points. At typ the quarter points raised the held-out points of the five cells from 246, 218, 204, 198 and 138 to 517, 508, 477, 494 and 282, and the lines added from 42, 38, 36, 35 and 22 to 64, 60, 59, 58 and 36. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
+The typical run of `bidex library cells.txt --constraints whole --held-out all` at commit 169e664, which checks the quarter points, and the fast and slow runs of commit 9253984, which do not, gave the following for the five sequential cells. The typical run took 2,883 decks from the cache of an interrupted run of commit fc1e735 in the same folder and ran 9,688 more on four workers, in 7,508 s. The fast and slow libraries were not written again with the quarter points. No library has yet been written with the least bound and the points that follow the quarter points (commit 7b8af5a), so every row below comes from a run before that rule. At typ the quarter points raised the held-out points of the five cells from 246, 218, 204, 198 and 138 to 517, 508, 477, 494 and 282, and the lines added from 42, 38, 36, 35 and 22 to 64, 60, 59, 58 and 36. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
 
 | cell | corner | tables that pass | held-out points | lines added | most checks | worst table | worst error | bound | at (ns) | values from the loaded start | largest loaded minus settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|
