@@ -361,13 +361,29 @@ def test_a_missing_quarter_value_fails_naming_the_point():
         check_grid(grid, values)
 
 
-def bent_near_the_start(axis):
-    """A plane with a bend of 3.6 ps that decays over 0.05 ns from the smallest slew of one axis: its midpoint in the
-    first interval lies 1.77 ps off the table, and the point a quarter in lies 2.40 ps off."""
+def bent_near_the_start(axis, bend=0.0036, decay=0.05):
+    """A plane with a bend that decays from the smallest slew of one axis. The default bend of 3.6 ps over 0.05 ns
+    puts its midpoint in the first interval 1.77 ps off the table and the point a quarter in 2.40 ps off."""
     def function(x, y):
         along = x if axis == CONSTRAINED else y
-        return plane(x, y) + 0.0036 * math.exp(-(along - AXIS[0]) / 0.05)
+        return plane(x, y) + bend * math.exp(-(along - AXIS[0]) / decay)
     return function
+
+
+def split_once_and_swept(function, axis, label):
+    """The table checked as a build does: it must pass after one split of the bent axis, and then hold within 2 ps
+    at 361 points of its first interval pair."""
+    checks = ConstraintChecks(kit_points())
+    search = Searched(function, kit_points())
+    entry = checked(checks, search)[0]
+    grid = checks.grids[("setup", "rise")]
+    other = RELATED if axis == CONSTRAINED else CONSTRAINED
+    assert entry["pass"] and grid.rounds == 2, f"{label}: {grid.rounds} checks, added {grid.added}"
+    assert grid.added == {axis: [pytest.approx(0.26748)], other: []}
+    steps = [AXIS[0] + (AXIS[1] - AXIS[0]) * step / 20 for step in range(1, 20)]
+    for x in steps:
+        for y in steps:
+            assert abs(grid.interpolate(search.values, x, y) - function(x, y)) <= 0.002
 
 
 @pytest.mark.parametrize("axis", [CONSTRAINED, RELATED])
@@ -380,17 +396,7 @@ def test_a_quarter_point_that_misses_splits_its_own_axis_until_the_interval_hold
     inside = (0.1, 0.3) if axis == CONSTRAINED else (0.3, 0.1)
     assert abs(first.interpolate(values, *inside) - function(*inside)) > 0.002
 
-    checks = ConstraintChecks(kit_points())
-    search = Searched(function, kit_points())
-    entry = checked(checks, search)[0]
-    grid = checks.grids[("setup", "rise")]
-    other = RELATED if axis == CONSTRAINED else CONSTRAINED
-    assert entry["pass"] and grid.rounds == 2, f"bent table: {grid.rounds} checks, added {grid.added}"
-    assert grid.added == {axis: [pytest.approx(0.26748)], other: []}
-    steps = [AXIS[0] + (AXIS[1] - AXIS[0]) * step / 20 for step in range(1, 20)]
-    for x in steps:
-        for y in steps:
-            assert abs(grid.interpolate(search.values, x, y) - function(x, y)) <= 0.002
+    split_once_and_swept(function, axis, "bent table")
 
 
 def rising(x, y):
@@ -452,19 +458,10 @@ def test_the_points_past_half_their_bound_are_followed_down_to_the_sixteenth_poi
     assert len([axis for *_, axis in quarters if axis == RELATED]) == 2
 
 
-def bent_hard_near_the_start(axis):
-    """A plane with a bend of 2.5 ps that decays over 0.02 ns from the smallest slew of one axis: on the kit's
-    first interval it lies 1.25 ps off the table at the midpoint, 1.87 ps at the quarter point and 2.08 ps at the
-    eighth point."""
-    def function(x, y):
-        along = x if axis == CONSTRAINED else y
-        return plane(x, y) + 0.0025 * math.exp(-(along - AXIS[0]) / 0.02)
-    return function
-
-
 @pytest.mark.parametrize("axis", [CONSTRAINED, RELATED])
 def test_an_eighth_point_that_misses_beyond_a_passing_quarter_point_splits_its_own_axis(axis):
-    function = bent_hard_near_the_start(axis)
+    # A bend of 2.5 ps over 0.02 ns, harder near the start than the quarter point shows
+    function = bent_near_the_start(axis, 0.0025, 0.02)
     first = setup_grid()
     values = grid_values(first, function)
     middle = midpoint(AXIS, 0)
@@ -473,14 +470,4 @@ def test_an_eighth_point_that_misses_beyond_a_passing_quarter_point_splits_its_o
         at = (share, middle) if axis == CONSTRAINED else (middle, share)
         assert abs(first.interpolate(values, *at) - function(*at)) == pytest.approx(error, abs=1e-5)
 
-    checks = ConstraintChecks(kit_points())
-    search = Searched(function, kit_points())
-    entry = checked(checks, search)[0]
-    grid = checks.grids[("setup", "rise")]
-    other = RELATED if axis == CONSTRAINED else CONSTRAINED
-    assert entry["pass"] and grid.rounds == 2, f"table bent hard: {grid.rounds} checks, added {grid.added}"
-    assert grid.added == {axis: [pytest.approx(0.26748)], other: []}
-    steps = [AXIS[0] + (AXIS[1] - AXIS[0]) * step / 20 for step in range(1, 20)]
-    for x in steps:
-        for y in steps:
-            assert abs(grid.interpolate(search.values, x, y) - function(x, y)) <= 0.002
+    split_once_and_swept(function, axis, "table bent hard")
