@@ -300,7 +300,7 @@ This table follows the findings of the plan's design review (R1 to R10), the cas
    * - U11
      - high
      - The sg13g2_dfrbp_2 hold table wrote -38.51 ps at (0.0311, 0.0684) ns against -35.32 ps, and its midpoint passed.
-     - Points past half their pair's least bound are followed toward the sides, down to sixteenths, and a miss splits its axis.
+     - Points past half their pair's least bound are followed toward their own side, down to sixteenths, and a miss splits its axis.
      - ``tests/test_hold_table.py``, ``tests/test_constraint_check.py``
 
 

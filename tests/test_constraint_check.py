@@ -432,7 +432,7 @@ def test_a_midpoint_just_inside_and_just_past_half_the_least_bound_of_its_pair(s
     assert found == [(1, 2)] * quarters, f"quarter points past the least bound: {len(found)}"
 
 
-@pytest.mark.parametrize("share, eighths", [(0.5 - 1e-3, 0), (0.5 + 1e-3, 2)])
+@pytest.mark.parametrize("share, eighths", [(0.5 - 1e-3, 0), (0.5 + 1e-3, 1)])
 def test_a_quarter_point_just_inside_and_just_past_half_its_bound(share, eighths):
     grid = setup_grid()
     values = grid_values(grid, plane)
@@ -443,10 +443,10 @@ def test_a_quarter_point_just_inside_and_just_past_half_its_bound(share, eighths
     along = sorted(x for _, _, x, _, axis in grid.quarters(values) if axis == CONSTRAINED)
     assert len(along) == 2 + eighths
     if eighths:
-        assert along[:3] == [pytest.approx(0.5785775), pytest.approx(0.640795), pytest.approx(0.7030125)]
+        assert along[:2] == [pytest.approx(0.5785775), pytest.approx(0.640795)]
 
 
-def test_the_points_past_half_their_bound_are_followed_down_to_the_sixteenth_points():
+def test_the_points_past_half_their_bound_are_followed_toward_their_side_down_to_the_sixteenth_points():
     grid = setup_grid()
     values = grid_values(grid, plane)
     y = midpoint(AXIS, 2)
@@ -454,7 +454,8 @@ def test_the_points_past_half_their_bound_are_followed_down_to_the_sixteenth_poi
     for x in sixteenths:
         values[grid.point("setup", x, y)] = plane(x, y) - 0.0012
     quarters = grid.quarters(values)
-    assert sorted(x for _, _, x, _, axis in quarters if axis == CONSTRAINED) == sixteenths[:7] + sixteenths[8:]
+    outer = [sixteenths[k - 1] for k in (1, 2, 4, 12, 14, 15)]
+    assert sorted(x for _, _, x, _, axis in quarters if axis == CONSTRAINED) == outer
     assert len([axis for *_, axis in quarters if axis == RELATED]) == 2
 
 

@@ -20,8 +20,9 @@ RAMP_TIE = 1e-6
 # anywhere in the interval, so a midpoint within half the least bound leaves the interval within its bound. The
 # least bound is used because the 5 % bound shrinks with the constraint toward one side of the interval.
 QUARTER_SHARE = 0.5
-# Quarter points past the same share are followed in turn toward the interval's sides, to the eighth and then the
-# sixteenth points, because a table that bends hardest near one end can pass its quarter point and miss beyond it.
+# A quarter point past the same share is followed toward the side of the interval it lies on, to the eighth and then
+# the sixteenth point, because a table that bends hardest near one end can pass its quarter point and miss beyond it.
+# The span between a quarter point and the midpoint is not searched, because both of its ends are.
 QUARTER_LEVELS = 3
 
 # The clear pulse is written as the wider of its two clock states, so both searches feed one table.
@@ -132,7 +133,7 @@ class ConstraintGrid:
     def quarters(self, values):
         """The points halfway to its interval's sides from each midpoint that lies within its bound but past
         QUARTER_SHARE of its interval pair's least bound, with the axis along which each lies off the midpoint, and
-        in turn the points halfway to their neighbours along that axis from each such point that lies so, for
+        in turn from each such point that lies so the point halfway to the interval's side it lies on, for
         QUARTER_LEVELS levels. A point that misses gains rows or columns instead, and a table or point not yet
         searched has none."""
         quarters = []
@@ -145,14 +146,15 @@ class ConstraintGrid:
             if not self.pulse:
                 spans.append((RELATED, self.related[j], self.related[j + 1]))
             for axis, low, high in spans:
-                following = [(low, high, 1)]
+                following = [(low, high, 1, (0, 1))]
                 while following:
-                    start, end, level = following.pop(0)
-                    for span, slew in halves(start, end):
+                    start, end, level, sides = following.pop(0)
+                    for side in sides:
+                        span, slew = halves(start, end)[side]
                         at = (slew, y) if axis == CONSTRAINED else (x, slew)
                         quarters.append((i, j, *at, axis))
                         if level < QUARTER_LEVELS and self.looks_closer(values, i, j, *at):
-                            following.append((*span, level + 1))
+                            following.append((*span, level + 1, (side,)))
         return quarters
 
     def looks_closer(self, values, i, j, x, y):

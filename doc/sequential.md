@@ -151,7 +151,7 @@ Every constraint table is checked between its points, as the arcs are (`doc/timi
 - A point misses when the interpolated value lies more than 5 % or 2 ps, whichever is larger, from the direct search. A constraint near zero is therefore held to 2 ps.
 - A midpoint within its bound but past half of the least bound at its interval pair's corners does not pass its interval pair alone. Where the error bends one way along an axis, linear interpolation errs at most twice as much anywhere in the interval as at its midpoint, but a table that bends most near one end of the interval errs most away from the midpoint. The points halfway from the midpoint to the interval's sides are therefore searched and compared as well, two along each axis, or two for a pulse width.
 - The least bound is taken because the 5 % bound shrinks with the constraint toward one side of the pair. Where the corners differ in sign it is the 2 ps floor.
-- A quarter point that also lies within its bound but past half of the least bound is followed in the same way, by the two points halfway to its neighbours along its axis, and so on down to the sixteenth points of the interval. A table that bends hardest near one end can pass at its quarter point and miss nearer the end.
+- A quarter point that also lies within its bound but past half of the least bound is followed toward the side of the interval it lies on, by the point halfway to that side, and so on down to the sixteenth point next to the side. A table that bends hardest near one end can pass at its quarter point and miss nearer the end. The span between a quarter point and the midpoint is not searched, because both of its ends are, so each axis of an interval pair has at most six such points.
 - A miss at any of these points adds the midpoint of the axis that the point lies along. A midpoint that misses gets no quarter points, because its interval pair is refined anyway.
 - A table that misses gains the midpoint of each missing interval as a whole row or column of searched points, with its own template. The kit's index points are kept.
 - The row or column goes to the axis across which the searched values bend most, taken as h²/8 times the larger second derivative of the two point triples that hold the interval, each twice its second divided difference, at both ends of the other axis's interval. Where the two bends are equal, or an axis has only two points, both axes are split.
