@@ -15,8 +15,9 @@ from bidex.timing.steps import step_rule
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2", "sg13g2_dlhq_1")
-# Shares of the first interval of each axis, the first two as in the failing case of the hold table
-SHARES = ((0.1, 0.4), (0.2, 0.6), (0.4, 0.1), (0.6, 0.2))
+# Shares of the first interval of each axis, the first two as in the failing case of the hold table, and two nearer
+# the smallest slew of one axis
+SHARES = ((0.1, 0.4), (0.2, 0.6), (0.4, 0.1), (0.6, 0.2), (0.05, 0.3), (0.3, 0.05))
 
 
 def probe_points(grid):
@@ -70,7 +71,7 @@ def main():
     misses = [row for row in results if not within(row[4])]
     lines = [f"Written by `python doc/runs/constraint_probe.py --corner {args.corner}` at commit {commit}.", "",
              "Each two-axis constraint table of the sequential cells is searched and checked as `bidex library` does, "
-             "and then searched directly at four points of its first interval pair, at shares "
+             f"and then searched directly at {len(SHARES)} points of its first interval pair, at shares "
              + ", ".join(f"({fx:g}, {fy:g})" for fx, fy in SHARES)
              + " of the interval on the constrained and related axes. The written table is read bilinearly there.",
              "",
