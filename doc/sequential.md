@@ -168,15 +168,15 @@ The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "
 
 ### Held-out check of every sequential cell
 
-The typical run of `bidex library cells.txt --constraints whole --held-out all` at commit 169e664, which checks the quarter points, and the fast and slow runs of commit 9253984, which do not, gave the following for the five sequential cells. The typical run took 2,883 decks from the cache of an interrupted run of commit fc1e735 in the same folder and ran 9,688 more on four workers, in 7,508 s. The fast and slow libraries were not written again with the quarter points. No library has yet been written with the least bound and the points that follow the quarter points (commit 7b8af5a), so every row below comes from a run before that rule. At typ the quarter points raised the held-out points of the five cells from 246, 218, 204, 198 and 138 to 517, 508, 477, 494 and 282, and the lines added from 42, 38, 36, 35 and 22 to 64, 60, 59, 58 and 36. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
+The typical run of `bidex library cells.txt --constraints whole --held-out all` at commit 81e9cdc, with the held-out check that this section states, and the fast and slow runs of commit 9253984, which checked the midpoints alone, gave the following for the five sequential cells. The fast and slow libraries have not been written again since. The typical library took 24,525 decks, where the run of commit 169e664, with quarter points that only a midpoint past half its own bound called for, took 12,571. Three runs in turn ran them into one build folder, on six and then eight workers beside a CI run and the fast build, each taking the decks of the runs before it from the cache, with about 62,000 s of ngspice in all. The first of them, of 2,398 decks, still followed both halves of each quarter point (commit 7b8af5a), and its decks serve the later rule only where it asks for the same points. Against commit 169e664 the held-out points of the five cells rose from 517, 508, 477, 494 and 282 to 1,001, 928, 950, 1,050 and 589, and the lines added from 64, 60, 59, 58 and 36 to 78, 69, 78, 81 and 55. The latch hold of sg13g2_dlhq_1 for a rising D passed at its eighth check, the last one allowed. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
 
 | cell | corner | tables that pass | held-out points | lines added | most checks | worst table | worst error | bound | at (ns) | values from the loaded start | largest loaded minus settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | typ | 9 of 9 | 517 | 64 | 7 | setup_rising (setup) fall | +1.87 ps | 2.00 ps | 0.065265, 0.70302 | 1290 of 1418 | 20.0 ps |
-| sg13g2_dfrbp_2 | typ | 9 of 9 | 508 | 60 | 7 | removal_rising (removal) rise | -1.75 ps | 2.00 ps | 0.1586, 1.8852 | 1208 of 1337 | 20.0 ps |
-| sg13g2_dfrbpq_1 | typ | 9 of 9 | 477 | 59 | 7 | hold_rising (hold) fall | +1.94 ps | 2.00 ps | 0.70302, 2.3519 | 1120 of 1271 | 17.8 ps |
-| sg13g2_dfrbpq_2 | typ | 9 of 9 | 494 | 58 | 7 | hold_rising (hold) fall | -1.97 ps | 2.00 ps | 0.04971, 0.08082 | 1123 of 1273 | 17.7 ps |
-| sg13g2_dlhq_1 | typ | 5 of 5 | 282 | 36 | 6 | hold_falling (latch_hold) rise | -3.83 ps | 4.11 ps | 0.034155, 0.08082 | 361 of 724 | 10.6 ps |
+| sg13g2_dfrbp_1 | typ | 9 of 9 | 1001 | 78 | 7 | setup_rising (setup) fall | +1.94 ps | 2.00 ps | 0.1411, 0.70302 | 2429 of 2685 | 20.0 ps |
+| sg13g2_dfrbp_2 | typ | 9 of 9 | 928 | 69 | 7 | setup_rising (setup) fall | +1.86 ps | 2.00 ps | 0.13526, 0.70302 | 2083 of 2325 | 20.0 ps |
+| sg13g2_dfrbpq_1 | typ | 9 of 9 | 950 | 78 | 7 | setup_rising (setup) fall | +1.94 ps | 2.00 ps | 0.1411, 0.70302 | 2359 of 2608 | 17.8 ps |
+| sg13g2_dfrbpq_2 | typ | 9 of 9 | 1050 | 81 | 7 | setup_rising (setup) fall | +1.93 ps | 2.00 ps | 0.1411, 0.70302 | 2533 of 2781 | 17.7 ps |
+| sg13g2_dlhq_1 | typ | 5 of 5 | 589 | 55 | 8 | hold_falling (latch_hold) fall | +1.74 ps | 2.00 ps | 0.39192, 0.50858 | 883 of 1601 | 10.6 ps |
 | sg13g2_dfrbp_1 | fast | 9 of 9 | 228 | 41 | 5 | recovery_rising (recovery) rise | +3.93 ps | 4.33 ps | 0.08082, 0.08082 | 493 of 652 | 10.4 ps |
 | sg13g2_dfrbp_2 | fast | 9 of 9 | 216 | 39 | 4 | setup_rising (setup) fall | +1.85 ps | 2.10 ps | 0.20526, 1.8852 | 462 of 617 | 10.6 ps |
 | sg13g2_dfrbpq_1 | fast | 9 of 9 | 236 | 42 | 5 | hold_rising (hold) fall | -2.00 ps | 2.00 ps | 0.45414, 1.8852 | 507 of 670 | 9.3 ps |
@@ -209,7 +209,7 @@ The runs of commit 03cd7d3, each into an empty build folder, gave the ngspice ti
 | sg13g2_dlhq_1 | slow | 1 | 311 | 326 | 1,279 | 1,252 |
 
 - Every table passes at every corner, and the four flip-flops are in the slow library.
-- At typ a direct search at four points of the first interval pair of every two-axis table, written by `doc/runs/constraint_probe.py` into `doc/runs/constraint_probe_typ.md`, finds 109 of 112 points within the bound. The three past it, at up to 1.12 times the bound in the latch setup of sg13g2_dlhq_1, stand in `signoff/pending` as `claim:constraint_between_points`.
+- At typ a direct search at six points of the first interval pair of every two-axis table, written by `doc/runs/constraint_probe.py` at commit 81e9cdc into `doc/runs/constraint_probe_typ.md`, finds all 168 points within the bound. The worst lies at 0.91 of its bound, in the removal of sg13g2_dfrbp_1. The probe takes the first interval pair of the written table, so its points lie closer to the smallest slews than those of the probe of the tables of commit 169e664, which found 3 of 112 points past the bound. The fast and slow tables were not probed.
 - The 13 pulse-width tables of each corner hold 74 held-out points, 22 added rows and at most three checks. Their worst held-out point lies at 0.63 of its bound at typ (pulse_low of sg13g2_dfrbp_2 at 0.0816 ns), 0.52 at fast and 0.59 at slow.
 - Most values come from the loaded start, which lies up to 20 ps above the settled start at typ, 11 ps at fast and 33 ps at slow where it governs.
 - At typ the rising hold of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns is written as -42.5 ps, as the loaded plain deck gives (section "Values against settled and loaded plain decks"). The kit writes -56.2 ps there.
@@ -404,7 +404,7 @@ The release run of commit d036afe (`make release` on eight cores) wrote every po
 | kit median of delays and slews | 3.79 % |
 | kit median of the constraints | 4.48 % |
 
-`release_typ_mapping.md` in `doc/runs/` was written again from the cache at commit fd7c6c9 and gives the mapped comparator and counter. `release_typ_paths.md` was written again from the cache at commit 6eda900, with `bidex library cells.txt --corner typ --constraints whole` and `bidex paths` on its library, and `release_typ_heldout.md` by the same library command at commit 9253984. The held-out report gives each written constraint of the five sequential cells beside the kit's, and the paths report the timed paths with the register path and its setup check.
+`release_typ_mapping.md` in `doc/runs/` was written again from the cache at commit fd7c6c9 and gives the mapped comparator and counter. `release_typ_paths.md` was written again from the cache at commit 6eda900, with `bidex library cells.txt --corner typ --constraints whole` and `bidex paths` on its library, and `release_typ_heldout.md` by `bidex library cells.txt --corner typ --constraints whole --held-out all` at commit 81e9cdc. The held-out report gives each written constraint of the five sequential cells beside the kit's, and the paths report the timed paths with the register path and its setup check.
 
 - Over the 108 points of sg13g2_dfrbp_1, our constraints differ from the kit's by a median of 7.8 ps. The largest differences are at the slowest data slew with the fastest clock, where our hold is 103 ps (fall) and 75 ps (rise) later than the kit's and our setup 50 ps longer.
 - Over the 68 points of sg13g2_dlhq_1 the median difference is 4.4 ps. The largest is the rising setup with the fastest data and the slowest GATE, 131 ps longer than the kit's.

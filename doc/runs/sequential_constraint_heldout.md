@@ -1,51 +1,51 @@
 # Held-out constraint points of the sequential cells
 
-Copied from the held-out reports of `bidex library cells.txt --constraints whole --held-out all`, the rows of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2 and sg13g2_dlhq_1, on a machine of 8 cores on 2026-12-25. The typical section comes from commit 169e664, with the quarter points of the held-out check. The fast and slow sections come from commit 9253984, before the quarter points, and were not run again. The summary per cell is in `doc/sequential.md`.
+Copied from the held-out reports of `bidex library cells.txt --constraints whole --held-out all`, the rows of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2 and sg13g2_dlhq_1, on a machine of 8 cores. The typical section comes from commit 81e9cdc on 2026-12-26, whose held-out check follows the quarter points toward the sides of their interval. The fast and slow sections come from commit 9253984 on 2026-12-25, before the quarter points, and were not run again. The summary per cell is in `doc/sequential.md`.
 
 ## typ
 
 | cell | table | edge | held-out points | worst error | at | bound | result | checks | constrained slews added (ns) | related slews added (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | setup_rising (setup) | rise | 60 | +15.84 % (+0.73 ps) | constrained slew 0.04971 ns, related slew 1.5741 ns | 2.00 ps | pass | 5 | 0.26748, 0.14304, 0.08082 | 0.88968, 0.26748, 0.14304, 0.08082, 1.8852 |
-| sg13g2_dfrbp_1 | setup_rising (setup) | fall | 144 | -16.06 % (+1.87 ps) | constrained slew 0.065265 ns, related slew 0.70302 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 0.39192, 0.70302, 0.14304, 0.08082 | 0.88968, 1.8852, 0.26748, 2.1963, 1.5741, 0.14304, 1.41855, 1.49632, 0.39192 |
-| sg13g2_dfrbp_1 | hold_rising (hold) | rise | 68 | -6.91 % (-1.48 ps) | constrained slew 0.096375 ns, related slew 1.8852 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 1.8852, 0.14304, 0.08082 | 0.88968, 0.26748, 0.14304, 0.08082 |
-| sg13g2_dfrbp_1 | hold_rising (hold) | fall | 144 | +4.02 % (-1.45 ps) | constrained slew 0.283035 ns, related slew 0.39192 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 1.8852, 2.1963, 0.14304, 0.39192, 0.3297, 0.08082, 0.70302 | 0.88968, 0.26748, 0.70302, 1.07634, 0.14304, 1.8852, 2.1963, 0.08082 |
-| sg13g2_dfrbp_1 | recovery_rising (recovery) | rise | 28 | -3.64 % (-1.67 ps) | constrained slew 0.08082 ns, related slew 1.07634 ns | 2.30 ps | pass | 3 | 0.26748 | 0.26748, 0.88968, 0.14304 |
-| sg13g2_dfrbp_1 | removal_rising (removal) | rise | 56 | +5.40 % (-1.75 ps) | constrained slew 0.158595 ns, related slew 1.8852 ns | 2.00 ps | pass | 5 | 0.26748, 0.14304, 0.20526 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbp_1 | setup_rising (setup) | rise | 64 | +16.29 % (+0.74 ps) | constrained slew 0.04971 ns, related slew 1.5741 ns | 2.00 ps | pass | 5 | 0.26748, 0.88968, 0.14304, 0.39192, 0.08082 | 0.26748, 0.88968, 0.14304, 1.8852, 0.08082 |
+| sg13g2_dfrbp_1 | setup_rising (setup) | fall | 309 | +9.57 % (+1.94 ps) | constrained slew 0.141096 ns, related slew 0.70302 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 0.14304, 0.39192, 0.70302, 0.08082, 0.11193 | 0.88968, 1.8852, 0.26748, 1.07634, 1.5741, 2.1963, 0.14304, 1.41855, 1.16967, 2.35185, 0.39192 |
+| sg13g2_dfrbp_1 | hold_rising (hold) | rise | 155 | -6.18 % (-1.62 ps) | constrained slew 0.0827644 ns, related slew 1.8852 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 0.08082, 0.20526, 0.11193 | 0.26748, 0.88968, 0.14304, 0.08082 |
+| sg13g2_dfrbp_1 | hold_rising (hold) | fall | 252 | -4.32 % (-1.59 ps) | constrained slew 0.0769313 ns, related slew 0.39192 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 1.8852, 2.1963, 0.14304, 0.39192, 0.3297, 0.08082, 0.70302 | 0.88968, 0.26748, 0.70302, 1.07634, 1.16967, 0.14304, 1.8852, 1.5741, 2.1963, 0.08082, 1.41855 |
+| sg13g2_dfrbp_1 | recovery_rising (recovery) | rise | 98 | -4.35 % (-2.57 ps) | constrained slew 0.14304 ns, related slew 1.23967 ns | 2.96 ps | pass | 3 | 0.26748, 0.88968, 0.39192 | 0.26748, 0.88968, 0.14304 |
+| sg13g2_dfrbp_1 | removal_rising (removal) | rise | 106 | +6.61 % (-1.89 ps) | constrained slew 0.146929 ns, related slew 1.8852 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 0.14304, 0.20526 | 0.26748, 0.88968, 1.07634, 0.14304 |
 | sg13g2_dfrbp_1 | min_pulse_width (pulse_high) | rise | 6 | +1.70 % (+1.91 ps) | constrained slew 0.0420525 ns | 5.60 ps | pass | 3 | 0.065505, 0.0720843 | none |
 | sg13g2_dfrbp_1 | min_pulse_width (pulse_low) | fall | 5 | +2.33 % (+3.10 ps) | constrained slew 0.0495098 ns | 6.65 ps | pass | 2 | 0.0804196 | none |
 | sg13g2_dfrbp_1 | min_pulse_width (clear_pulse) | fall | 6 | +0.16 % (+0.22 ps) | constrained slew 0.0438765 ns | 6.87 ps | pass | 3 | 0.069153, 0.12612 | none |
-| sg13g2_dfrbp_2 | setup_rising (setup) | rise | 60 | +13.42 % (+0.70 ps) | constrained slew 0.04971 ns, related slew 1.5741 ns | 2.00 ps | pass | 5 | 0.26748, 0.14304, 0.08082 | 0.88968, 0.26748, 0.14304, 0.08082, 1.8852 |
-| sg13g2_dfrbp_2 | setup_rising (setup) | fall | 128 | -9.58 % (+1.73 ps) | constrained slew 0.04971 ns, related slew 0.70302 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 0.39192, 0.70302, 0.14304 | 0.88968, 1.8852, 0.26748, 2.1963, 1.5741, 0.14304, 1.41855, 1.49632, 0.39192 |
-| sg13g2_dfrbp_2 | hold_rising (hold) | rise | 84 | -8.14 % (-1.62 ps) | constrained slew 0.104152 ns, related slew 1.8852 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 0.14304, 0.08082, 0.11193 | 0.88968, 0.26748, 0.14304, 0.08082 |
-| sg13g2_dfrbp_2 | hold_rising (hold) | fall | 135 | -3.92 % (-1.60 ps) | constrained slew 0.065265 ns, related slew 0.39192 ns | 2.04 ps | pass | 7 | 0.26748, 0.88968, 0.14304, 0.39192, 0.08082, 0.70302 | 0.88968, 0.26748, 0.70302, 1.07634, 0.14304, 1.8852, 2.1963, 0.08082 |
-| sg13g2_dfrbp_2 | recovery_rising (recovery) | rise | 28 | -3.67 % (-1.69 ps) | constrained slew 0.08082 ns, related slew 1.07634 ns | 2.31 ps | pass | 4 | 0.26748 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbp_2 | removal_rising (removal) | rise | 56 | +5.17 % (-1.75 ps) | constrained slew 0.158595 ns, related slew 1.8852 ns | 2.00 ps | pass | 5 | 0.26748, 0.14304, 0.20526 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbp_2 | setup_rising (setup) | rise | 64 | +13.49 % (+0.71 ps) | constrained slew 0.04971 ns, related slew 1.5741 ns | 2.00 ps | pass | 5 | 0.26748, 0.88968, 0.14304, 0.39192, 0.08082 | 0.26748, 0.88968, 0.14304, 1.8852, 0.08082 |
+| sg13g2_dfrbp_2 | setup_rising (setup) | fall | 237 | +10.27 % (+1.86 ps) | constrained slew 0.135263 ns, related slew 0.70302 ns | 2.00 ps | pass | 5 | 0.26748, 0.88968, 1.07634, 0.14304, 0.39192, 0.70302 | 0.88968, 1.8852, 0.26748, 1.07634, 1.5741, 2.1963, 0.14304, 1.41855, 2.35185, 0.39192 |
+| sg13g2_dfrbp_2 | hold_rising (hold) | rise | 199 | -8.14 % (-1.62 ps) | constrained slew 0.104152 ns, related slew 1.8852 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 0.14304, 0.20526, 0.08082, 0.11193 | 0.26748, 0.88968, 0.14304, 0.08082 |
+| sg13g2_dfrbp_2 | hold_rising (hold) | fall | 223 | -15.52 % (-1.70 ps) | constrained slew 0.139151 ns, related slew 0.39192 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 0.70302, 0.14304, 0.39192, 0.08082 | 0.88968, 0.26748, 0.70302, 1.07634, 1.16967, 1.8852, 0.14304, 0.08082 |
+| sg13g2_dfrbp_2 | recovery_rising (recovery) | rise | 82 | -4.51 % (-2.69 ps) | constrained slew 0.14304 ns, related slew 1.23967 ns | 2.99 ps | pass | 4 | 0.26748, 0.88968, 0.39192 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbp_2 | removal_rising (removal) | rise | 106 | +6.04 % (-1.82 ps) | constrained slew 0.146929 ns, related slew 1.8852 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 0.14304, 0.20526 | 0.26748, 0.88968, 1.07634, 0.14304 |
 | sg13g2_dfrbp_2 | min_pulse_width (pulse_high) | rise | 6 | +1.41 % (+2.07 ps) | constrained slew 0.0520701 ns | 7.31 ps | pass | 3 | 0.0855402, 0.0931967 | none |
 | sg13g2_dfrbp_2 | min_pulse_width (pulse_low) | fall | 5 | +3.15 % (+4.31 ps) | constrained slew 0.0815995 ns | 6.84 ps | pass | 2 | 0.0782958 | none |
 | sg13g2_dfrbp_2 | min_pulse_width (clear_pulse) | fall | 6 | +0.18 % (+0.24 ps) | constrained slew 0.0442174 ns | 6.93 ps | pass | 3 | 0.0698348, 0.126665 | none |
-| sg13g2_dfrbpq_1 | setup_rising (setup) | rise | 70 | +15.81 % (+0.76 ps) | constrained slew 0.04971 ns, related slew 1.5741 ns | 2.00 ps | pass | 6 | 0.26748, 0.14304, 0.08082 | 0.88968, 0.26748, 1.07634, 0.14304, 1.8852, 0.08082 |
-| sg13g2_dfrbpq_1 | setup_rising (setup) | fall | 148 | -14.18 % (+1.86 ps) | constrained slew 0.065265 ns, related slew 0.70302 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 0.39192, 0.70302, 0.14304, 0.08082 | 0.88968, 1.8852, 0.26748, 2.1963, 1.5741, 0.14304, 1.41855, 1.49632, 0.39192 |
-| sg13g2_dfrbpq_1 | hold_rising (hold) | rise | 64 | -4.99 % (-1.49 ps) | constrained slew 0.065265 ns, related slew 1.8852 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 1.8852, 0.14304, 0.08082 | 0.88968, 0.26748, 0.14304, 0.08082 |
-| sg13g2_dfrbpq_1 | hold_rising (hold) | fall | 84 | +14.47 % (+1.94 ps) | constrained slew 0.70302 ns, related slew 2.35185 ns | 2.00 ps | pass | 5 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 1.07634, 0.14304, 1.8852 |
-| sg13g2_dfrbpq_1 | recovery_rising (recovery) | rise | 38 | -3.58 % (-1.66 ps) | constrained slew 0.08082 ns, related slew 1.07634 ns | 2.32 ps | pass | 3 | 0.26748, 0.88968 | 0.26748, 0.88968, 0.14304 |
-| sg13g2_dfrbpq_1 | removal_rising (removal) | rise | 56 | +5.82 % (-1.75 ps) | constrained slew 0.158595 ns, related slew 1.8852 ns | 2.00 ps | pass | 5 | 0.26748, 0.14304, 0.20526 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_1 | setup_rising (setup) | rise | 81 | +15.81 % (+0.76 ps) | constrained slew 0.04971 ns, related slew 1.5741 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.39192, 0.14304, 0.08082 | 0.26748, 0.88968, 0.14304, 1.07634, 1.8852, 0.08082 |
+| sg13g2_dfrbpq_1 | setup_rising (setup) | fall | 310 | +10.36 % (+1.94 ps) | constrained slew 0.141096 ns, related slew 0.70302 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 0.14304, 0.39192, 0.70302, 0.08082, 0.11193 | 0.88968, 1.8852, 0.26748, 1.07634, 1.5741, 2.1963, 0.14304, 1.41855, 1.16967, 2.35185, 0.39192 |
+| sg13g2_dfrbpq_1 | hold_rising (hold) | rise | 124 | -7.02 % (-1.61 ps) | constrained slew 0.0847087 ns, related slew 1.8852 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 1.8852, 0.14304, 0.20526, 0.08082 | 0.88968, 0.26748, 0.14304, 0.08082 |
+| sg13g2_dfrbpq_1 | hold_rising (hold) | fall | 213 | -4.25 % (-1.55 ps) | constrained slew 0.0769313 ns, related slew 0.39192 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 1.07634, 0.3297, 0.98301, 0.08082, 0.70302 | 0.88968, 0.26748, 1.07634, 0.70302, 0.14304, 1.8852, 1.5741, 2.1963, 0.08082 |
+| sg13g2_dfrbpq_1 | recovery_rising (recovery) | rise | 91 | -4.39 % (-2.62 ps) | constrained slew 0.14304 ns, related slew 1.23967 ns | 2.98 ps | pass | 3 | 0.26748, 0.88968, 0.39192 | 0.26748, 0.88968, 0.14304 |
+| sg13g2_dfrbpq_1 | removal_rising (removal) | rise | 114 | +7.20 % (-1.89 ps) | constrained slew 0.146929 ns, related slew 1.8852 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 0.14304, 0.20526 | 0.26748, 0.88968, 1.07634, 0.14304 |
 | sg13g2_dfrbpq_1 | min_pulse_width (pulse_high) | rise | 6 | +2.09 % (+2.06 ps) | constrained slew 0.058826 ns | 4.91 ps | pass | 3 | 0.0489213, 0.0567269 | none |
 | sg13g2_dfrbpq_1 | min_pulse_width (pulse_low) | fall | 5 | +2.31 % (+3.12 ps) | constrained slew 0.0504079 ns | 6.77 ps | pass | 2 | 0.0822159 | none |
 | sg13g2_dfrbpq_1 | min_pulse_width (clear_pulse) | fall | 6 | +0.12 % (+0.17 ps) | constrained slew 0.0431004 ns | 6.71 ps | pass | 3 | 0.0676008, 0.123461 | none |
-| sg13g2_dfrbpq_2 | setup_rising (setup) | rise | 70 | +16.61 % (+0.78 ps) | constrained slew 0.04971 ns, related slew 1.5741 ns | 2.00 ps | pass | 6 | 0.26748, 0.14304, 0.08082 | 0.88968, 0.26748, 1.07634, 0.14304, 1.8852, 0.08082 |
-| sg13g2_dfrbpq_2 | setup_rising (setup) | fall | 144 | -13.79 % (+1.86 ps) | constrained slew 0.065265 ns, related slew 0.70302 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 0.39192, 0.70302, 0.14304, 0.08082 | 0.88968, 1.8852, 0.26748, 2.1963, 1.5741, 0.14304, 1.41855, 1.49632, 0.39192 |
-| sg13g2_dfrbpq_2 | hold_rising (hold) | rise | 85 | -4.35 % (-1.53 ps) | constrained slew 0.04971 ns, related slew 1.8852 ns | 2.00 ps | pass | 7 | 0.26748, 1.8852, 0.14304, 0.08082 | 0.88968, 0.26748, 0.14304, 0.08082 |
-| sg13g2_dfrbpq_2 | hold_rising (hold) | fall | 84 | +15.10 % (-1.97 ps) | constrained slew 0.04971 ns, related slew 0.08082 ns | 2.00 ps | pass | 5 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 1.07634, 0.14304, 1.8852 |
-| sg13g2_dfrbpq_2 | recovery_rising (recovery) | rise | 38 | -3.60 % (-1.67 ps) | constrained slew 0.08082 ns, related slew 1.07634 ns | 2.31 ps | pass | 3 | 0.26748, 0.88968 | 0.26748, 0.88968, 0.14304 |
-| sg13g2_dfrbpq_2 | removal_rising (removal) | rise | 56 | +4.43 % (-1.75 ps) | constrained slew 0.189705 ns, related slew 1.8852 ns | 2.00 ps | pass | 5 | 0.26748, 0.14304, 0.20526 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_2 | setup_rising (setup) | rise | 90 | +16.61 % (+0.78 ps) | constrained slew 0.04971 ns, related slew 1.5741 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.39192, 0.14304, 0.08082, 0.20526 | 0.26748, 0.88968, 0.14304, 1.07634, 1.8852, 0.08082 |
+| sg13g2_dfrbpq_2 | setup_rising (setup) | fall | 324 | +10.53 % (+1.93 ps) | constrained slew 0.141096 ns, related slew 0.70302 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.07634, 0.14304, 0.39192, 0.70302, 0.08082, 0.11193 | 0.88968, 1.8852, 0.26748, 1.07634, 1.5741, 2.1963, 0.14304, 1.41855, 1.16967, 2.35185, 0.39192 |
+| sg13g2_dfrbpq_2 | hold_rising (hold) | rise | 201 | -6.57 % (-1.67 ps) | constrained slew 0.0769313 ns, related slew 1.8852 ns | 2.00 ps | pass | 7 | 0.26748, 1.8852, 0.14304, 0.39192, 0.3297, 0.20526, 0.08082 | 0.88968, 0.26748, 0.14304, 0.08082 |
+| sg13g2_dfrbpq_2 | hold_rising (hold) | fall | 214 | -4.20 % (-1.51 ps) | constrained slew 0.0769313 ns, related slew 0.39192 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 1.07634, 0.3297, 0.98301, 0.08082, 0.70302 | 0.88968, 0.26748, 1.07634, 0.70302, 0.14304, 1.8852, 1.5741, 2.1963, 0.08082 |
+| sg13g2_dfrbpq_2 | recovery_rising (recovery) | rise | 91 | -4.37 % (-2.60 ps) | constrained slew 0.14304 ns, related slew 1.23967 ns | 2.98 ps | pass | 3 | 0.26748, 0.88968, 0.39192 | 0.26748, 0.88968, 0.14304 |
+| sg13g2_dfrbpq_2 | removal_rising (removal) | rise | 113 | +6.99 % (-1.82 ps) | constrained slew 0.146929 ns, related slew 1.8852 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 0.14304, 0.20526 | 0.26748, 0.88968, 1.07634, 0.14304 |
 | sg13g2_dfrbpq_2 | min_pulse_width (pulse_high) | rise | 6 | +1.67 % (+1.45 ps) | constrained slew 0.0341245 ns | 4.34 ps | pass | 3 | 0.0496489, 0.0579381 | none |
 | sg13g2_dfrbpq_2 | min_pulse_width (pulse_low) | fall | 5 | +2.35 % (+3.16 ps) | constrained slew 0.0501699 ns | 6.73 ps | pass | 2 | 0.0817397 | none |
 | sg13g2_dfrbpq_2 | min_pulse_width (clear_pulse) | fall | 6 | +0.16 % (+0.22 ps) | constrained slew 0.0430112 ns | 6.69 ps | pass | 3 | 0.0674225, 0.122883 | none |
-| sg13g2_dlhq_1 | setup_falling (latch_setup) | rise | 34 | +2.97 % (+4.05 ps) | constrained slew 0.17415 ns, related slew 0.08082 ns | 6.81 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dlhq_1 | setup_falling (latch_setup) | fall | 108 | +5.38 % (-1.59 ps) | constrained slew 0.39192 ns, related slew 0.936345 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 0.14304, 1.8852, 0.08082 | 0.26748, 0.88968, 1.8852, 0.39192, 2.1963, 0.14304, 1.07634 |
-| sg13g2_dlhq_1 | hold_falling (latch_hold) | rise | 54 | +4.66 % (-3.83 ps) | constrained slew 0.034155 ns, related slew 0.08082 ns | 4.11 ps | pass | 6 | 0.26748, 0.14304, 0.08082 | 0.88968, 0.26748, 1.8852, 0.14304 |
-| sg13g2_dlhq_1 | hold_falling (latch_hold) | fall | 80 | -6.56 % (-1.55 ps) | constrained slew 0.127485 ns, related slew 0.39192 ns | 2.00 ps | pass | 6 | 0.88968, 0.26748, 1.8852, 0.14304, 0.08082 | 0.88968, 1.8852, 0.26748, 0.14304, 0.20526 |
+| sg13g2_dlhq_1 | setup_falling (latch_setup) | rise | 63 | +1.86 % (+1.87 ps) | constrained slew 0.04971 ns, related slew 0.04971 ns | 5.02 ps | pass | 6 | 0.26748, 0.88968, 0.14304, 1.07634, 0.39192, 0.08082 | 0.88968, 0.26748, 0.14304, 0.08082 |
+| sg13g2_dlhq_1 | setup_falling (latch_setup) | fall | 182 | +20.86 % (-1.68 ps) | constrained slew 0.39192 ns, related slew 0.714686 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304, 1.5741, 0.08082 | 0.26748, 0.88968, 1.8852, 0.39192, 2.1963, 0.14304, 0.08082, 0.20526, 0.70302 |
+| sg13g2_dlhq_1 | hold_falling (latch_hold) | rise | 159 | +1.04 % (-0.42 ps) | constrained slew 0.0458213 ns, related slew 1.5741 ns | 2.00 ps | pass | 8 | 0.26748, 0.14304, 0.39192, 0.08082, 0.20526, 0.17415, 0.04971, 0.034155, 0.0419325 | 0.88968, 0.26748, 1.07634, 1.8852, 0.14304, 0.08082 |
+| sg13g2_dlhq_1 | hold_falling (latch_hold) | fall | 179 | -22.22 % (+1.74 ps) | constrained slew 0.39192 ns, related slew 0.508583 ns | 2.00 ps | pass | 6 | 0.88968, 1.8852, 0.26748, 1.5741, 0.14304, 0.08082 | 0.88968, 1.8852, 0.26748, 0.14304, 0.08082, 0.20526, 0.39192 |
 | sg13g2_dlhq_1 | min_pulse_width (pulse_high) | rise | 6 | +1.25 % (+0.99 ps) | constrained slew 0.0320191 ns | 3.94 ps | pass | 3 | 0.0454381, 0.0515549 | none |
 
 ## fast
