@@ -168,7 +168,7 @@ The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "
 
 ### Held-out check of every sequential cell
 
-The typical run of `bidex library cells.txt --constraints whole --held-out all` at commit 81e9cdc, with the held-out check that this section states, and the fast and slow runs of commit 9253984, which checked the midpoints alone, gave the following for the five sequential cells. The fast and slow libraries have not been written again since. The typical library took 24,525 decks, where the run of commit 169e664, with quarter points that only a midpoint past half its own bound called for, took 12,571. Three runs in turn ran them into one build folder, on six and then eight workers beside a CI run and the fast build, each taking the decks of the runs before it from the cache, with about 62,000 s of ngspice in all. The first of them, of 2,398 decks, still followed both halves of each quarter point (commit 7b8af5a), and its decks serve the later rule only where it asks for the same points. Against commit 169e664 the held-out points of the five cells rose from 517, 508, 477, 494 and 282 to 1,001, 928, 950, 1,050 and 589, and the lines added from 64, 60, 59, 58 and 36 to 78, 69, 78, 81 and 55. The latch hold of sg13g2_dlhq_1 for a rising D passed at its eighth check, the last one allowed. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
+The typical and fast runs of `bidex library cells.txt --constraints whole --held-out all` at commit 81e9cdc, with the held-out check that this section states, and the slow run of commit 9253984, which checked the midpoints alone, gave the following for the five sequential cells. The slow library has not been written again since. The typical library took 24,525 decks, where the run of commit 169e664, with quarter points that only a midpoint past half its own bound called for, took 12,571. Three runs in turn ran them into one build folder, on six and then eight workers beside a CI run and the fast build, each taking the decks of the runs before it from the cache, with about 62,000 s of ngspice in all. The first of them, of 2,398 decks, still followed both halves of each quarter point (commit 7b8af5a), and its decks serve the later rule only where it asks for the same points. Against commit 169e664 the held-out points of the five cells rose from 517, 508, 477, 494 and 282 to 1,001, 928, 950, 1,050 and 589, and the lines added from 64, 60, 59, 58 and 36 to 78, 69, 78, 81 and 55. The latch hold of sg13g2_dlhq_1 for a rising D passed at its eighth check, the last one allowed. The fast library took 22,107 decks, 3,825 of them from the cache of an interrupted run and 18,282 run on eight workers in 4,363 s, with 34,080 s of ngspice. At fast the rising-clock hold of sg13g2_dfrbp_1 for a falling D still misses after its eighth check, by +2.46 ps against 2.00 ps at (0.08082, 0.034155) ns, so the cell is left out of the fast library and stands in `signoff/pending`. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
 
 | cell | corner | tables that pass | held-out points | lines added | most checks | worst table | worst error | bound | at (ns) | values from the loaded start | largest loaded minus settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -177,11 +177,11 @@ The typical run of `bidex library cells.txt --constraints whole --held-out all` 
 | sg13g2_dfrbpq_1 | typ | 9 of 9 | 950 | 78 | 7 | setup_rising (setup) fall | +1.94 ps | 2.00 ps | 0.1411, 0.70302 | 2359 of 2608 | 17.8 ps |
 | sg13g2_dfrbpq_2 | typ | 9 of 9 | 1050 | 81 | 7 | setup_rising (setup) fall | +1.93 ps | 2.00 ps | 0.1411, 0.70302 | 2533 of 2781 | 17.7 ps |
 | sg13g2_dlhq_1 | typ | 5 of 5 | 589 | 55 | 8 | hold_falling (latch_hold) fall | +1.74 ps | 2.00 ps | 0.39192, 0.50858 | 883 of 1601 | 10.6 ps |
-| sg13g2_dfrbp_1 | fast | 9 of 9 | 228 | 41 | 5 | recovery_rising (recovery) rise | +3.93 ps | 4.33 ps | 0.08082, 0.08082 | 493 of 652 | 10.4 ps |
-| sg13g2_dfrbp_2 | fast | 9 of 9 | 216 | 39 | 4 | setup_rising (setup) fall | +1.85 ps | 2.10 ps | 0.20526, 1.8852 | 462 of 617 | 10.6 ps |
-| sg13g2_dfrbpq_1 | fast | 9 of 9 | 236 | 42 | 5 | hold_rising (hold) fall | -2.00 ps | 2.00 ps | 0.45414, 1.8852 | 507 of 670 | 9.3 ps |
-| sg13g2_dfrbpq_2 | fast | 9 of 9 | 242 | 43 | 5 | recovery_rising (recovery) rise | +4.15 ps | 4.35 ps | 0.08082, 0.08082 | 527 of 687 | 9.0 ps |
-| sg13g2_dlhq_1 | fast | 5 of 5 | 203 | 31 | 6 | hold_falling (latch_hold) rise | -3.32 ps | 3.76 ps | 0.11193, 0.14304 | 282 of 557 | 6.2 ps |
+| sg13g2_dfrbp_1 | fast | 8 of 9 | 832 | 75 | 8 | hold_rising (hold) fall | +2.46 ps | 2.00 ps | 0.08082, 0.034155 | 1908 of 2315 | 10.4 ps |
+| sg13g2_dfrbp_2 | fast | 9 of 9 | 843 | 77 | 7 | setup_rising (setup) fall | -1.97 ps | 2.00 ps | 0.70302, 2.488 | 1989 of 2367 | 10.6 ps |
+| sg13g2_dfrbpq_1 | fast | 9 of 9 | 848 | 70 | 7 | setup_rising (setup) fall | -1.96 ps | 2.00 ps | 0.70302, 2.488 | 1780 of 2193 | 9.3 ps |
+| sg13g2_dfrbpq_2 | fast | 9 of 9 | 823 | 77 | 7 | setup_rising (setup) fall | -1.95 ps | 2.00 ps | 0.70302, 2.488 | 1948 of 2349 | 9.0 ps |
+| sg13g2_dlhq_1 | fast | 5 of 5 | 497 | 56 | 7 | hold_falling (latch_hold) fall | +1.37 ps | 2.00 ps | 0.04971, 0.26359 | 707 of 1566 | 6.2 ps |
 | sg13g2_dfrbp_1 | slow | 9 of 9 | 123 | 18 | 6 | removal_rising (removal) rise | -10.23 ps | 10.36 ps | 0.26748, 0.26748 | 284 of 362 | 33.4 ps |
 | sg13g2_dfrbp_2 | slow | 9 of 9 | 128 | 19 | 6 | removal_rising (removal) rise | -10.38 ps | 10.46 ps | 0.26748, 0.26748 | 296 of 374 | 32.7 ps |
 | sg13g2_dfrbpq_1 | slow | 9 of 9 | 129 | 19 | 6 | removal_rising (removal) rise | -9.88 ps | 10.21 ps | 0.26748, 0.26748 | 299 of 377 | 30.5 ps |
@@ -208,7 +208,7 @@ The runs of commit 03cd7d3, each into an empty build folder, gave the ngspice ti
 | sg13g2_dfrbpq_2 | slow | 4 | 691 | 746 | 1,443 | 1,323 |
 | sg13g2_dlhq_1 | slow | 1 | 311 | 326 | 1,279 | 1,252 |
 
-- Every table passes at every corner, and the four flip-flops are in the slow library.
+- Every table passes at typ and slow, and at fast every table but the one hold of sg13g2_dfrbp_1 above, which leaves that cell out of the fast library.
 - At typ a direct search at six points of the first interval pair of every two-axis table, written by `doc/runs/constraint_probe.py` at commit 81e9cdc into `doc/runs/constraint_probe_typ.md`, finds all 168 points within the bound. The worst lies at 0.91 of its bound, in the removal of sg13g2_dfrbp_1. The probe takes the first interval pair of the written table, so its points lie closer to the smallest slews than those of the probe of the tables of commit 169e664, which found 3 of 112 points past the bound. The fast and slow tables were not probed.
 - The 13 pulse-width tables of each corner hold 74 held-out points, 22 added rows and at most three checks. Their worst held-out point lies at 0.63 of its bound at typ (pulse_low of sg13g2_dfrbp_2 at 0.0816 ns), 0.52 at fast and 0.59 at slow.
 - Most values come from the loaded start, which lies up to 20 ps above the settled start at typ, 11 ps at fast and 33 ps at slow where it governs.

@@ -1,6 +1,6 @@
 # Held-out constraint points of the sequential cells
 
-Copied from the held-out reports of `bidex library cells.txt --constraints whole --held-out all`, the rows of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2 and sg13g2_dlhq_1, on a machine of 8 cores. The typical section comes from commit 81e9cdc on 2026-12-26, whose held-out check follows the quarter points toward the sides of their interval. The fast and slow sections come from commit 9253984 on 2026-12-25, before the quarter points, and were not run again. The summary per cell is in `doc/sequential.md`.
+Copied from the held-out reports of `bidex library cells.txt --constraints whole --held-out all`, the rows of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2 and sg13g2_dlhq_1, on a machine of 8 cores. The typical and fast sections come from commit 81e9cdc on 2026-12-26, whose held-out check follows the quarter points toward the sides of their interval. The fast run line says "with local changes", which were the probe's report alone. The slow section comes from commit 9253984 on 2026-12-25, before the quarter points, and was not run again. The summary per cell is in `doc/sequential.md`.
 
 ## typ
 
@@ -52,46 +52,46 @@ Copied from the held-out reports of `bidex library cells.txt --constraints whole
 
 | cell | table | edge | held-out points | worst error | at | bound | result | checks | constrained slews added (ns) | related slews added (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | setup_rising (setup) | rise | 30 | +4.41 % (+3.69 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.18 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbp_1 | setup_rising (setup) | fall | 35 | -4.37 % (+1.84 ps) | constrained slew 0.20526 ns, related slew 1.8852 ns | 2.11 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.70302, 0.14304 |
-| sg13g2_dfrbp_1 | hold_rising (hold) | rise | 28 | -5.19 % (+1.37 ps) | constrained slew 0.08082 ns, related slew 0.39192 ns | 2.00 ps | pass | 3 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.26748 |
-| sg13g2_dfrbp_1 | hold_rising (hold) | fall | 48 | -6.86 % (-1.71 ps) | constrained slew 0.45414 ns, related slew 1.8852 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbp_1 | recovery_rising (recovery) | rise | 40 | +4.54 % (+3.93 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.33 ps | pass | 5 | 0.26748, 0.14304 | 0.88968, 1.8852, 0.26748, 0.70302, 0.14304 |
-| sg13g2_dfrbp_1 | removal_rising (removal) | rise | 30 | +3.54 % (-2.55 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 3.60 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbp_1 | setup_rising (setup) | rise | 143 | +24.04 % (+1.72 ps) | constrained slew 0.109986 ns, related slew 1.8852 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.45414, 0.08082, 0.11193 | 0.26748, 0.88968, 0.14304, 0.08082 |
+| sg13g2_dfrbp_1 | setup_rising (setup) | fall | 205 | -5.32 % (-1.94 ps) | constrained slew 0.70302 ns, related slew 2.42963 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.08082, 0.11193 | 0.88968, 1.8852, 0.26748, 0.70302, 2.1963, 0.14304, 2.04075, 0.08082 |
+| sg13g2_dfrbp_1 | hold_rising (hold) | rise | 67 | -5.40 % (+1.70 ps) | constrained slew 0.08082 ns, related slew 0.283035 ns | 2.00 ps | pass | 3 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.26748 |
+| sg13g2_dfrbp_1 | hold_rising (hold) | fall | 173 | -7.54 % (+2.46 ps) | constrained slew 0.08082 ns, related slew 0.034155 ns | 2.00 ps | miss | 8 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.20526, 0.17415 | 0.88968, 0.26748, 1.8852, 0.14304, 0.08082, 0.04971, 0.11193 |
+| sg13g2_dfrbp_1 | recovery_rising (recovery) | rise | 98 | -2.22 % (-0.58 ps) | constrained slew 0.20526 ns, related slew 2.1963 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 0.14304, 0.39192, 0.45414, 0.08082, 0.11193 | 0.26748, 0.88968, 1.8852, 0.39192, 0.14304, 0.08082 |
+| sg13g2_dfrbp_1 | removal_rising (removal) | rise | 129 | -111.11 % (-1.42 ps) | constrained slew 0.0769313 ns, related slew 1.8852 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 0.14304, 1.07634, 0.20526, 0.08082, 0.04971 | 0.88968, 0.26748, 0.14304, 0.08082 |
 | sg13g2_dfrbp_1 | min_pulse_width (pulse_high) | rise | 6 | +0.95 % (+0.71 ps) | constrained slew 0.0310457 ns | 3.72 ps | pass | 3 | 0.0434914, 0.0472213 | none |
 | sg13g2_dfrbp_1 | min_pulse_width (pulse_low) | fall | 5 | +2.17 % (+1.96 ps) | constrained slew 0.0540874 ns | 4.52 ps | pass | 2 | 0.0527504 | none |
 | sg13g2_dfrbp_1 | min_pulse_width (clear_pulse) | fall | 6 | +0.21 % (+0.19 ps) | constrained slew 0.0323876 ns | 4.41 ps | pass | 3 | 0.0461752, 0.0733178 | none |
-| sg13g2_dfrbp_2 | setup_rising (setup) | rise | 30 | +4.20 % (+3.46 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.11 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbp_2 | setup_rising (setup) | fall | 35 | -4.41 % (+1.85 ps) | constrained slew 0.20526 ns, related slew 1.8852 ns | 2.10 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.70302, 0.14304 |
-| sg13g2_dfrbp_2 | hold_rising (hold) | rise | 28 | -5.24 % (+1.35 ps) | constrained slew 0.08082 ns, related slew 0.39192 ns | 2.00 ps | pass | 3 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.26748 |
-| sg13g2_dfrbp_2 | hold_rising (hold) | fall | 36 | -34.96 % (+1.31 ps) | constrained slew 0.39192 ns, related slew 1.07634 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 0.14304 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbp_2 | recovery_rising (recovery) | rise | 40 | +4.34 % (+3.70 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.26 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.70302, 1.8852, 0.14304 |
-| sg13g2_dfrbp_2 | removal_rising (removal) | rise | 30 | +3.70 % (-2.69 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 3.64 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbp_2 | setup_rising (setup) | rise | 143 | +10.69 % (+1.72 ps) | constrained slew 0.141096 ns, related slew 1.8852 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.45414, 0.08082, 0.11193 | 0.26748, 0.88968, 0.14304, 0.08082 |
+| sg13g2_dfrbp_2 | setup_rising (setup) | fall | 163 | -5.72 % (-1.97 ps) | constrained slew 0.70302 ns, related slew 2.48796 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.08082, 0.11193 | 0.88968, 1.8852, 0.26748, 0.70302, 2.1963, 0.14304, 0.08082 |
+| sg13g2_dfrbp_2 | hold_rising (hold) | rise | 98 | +4.81 % (-1.26 ps) | constrained slew 0.0205444 ns, related slew 0.04971 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 0.08082, 0.04971 | 0.26748, 0.14304, 0.08082 |
+| sg13g2_dfrbp_2 | hold_rising (hold) | fall | 189 | +18.15 % (+1.62 ps) | constrained slew 0.70302 ns, related slew 2.46851 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 0.14304, 0.39192, 0.20526, 0.08082 | 0.88968, 0.26748, 0.14304, 1.8852, 0.08082, 0.04971, 0.065265 |
+| sg13g2_dfrbp_2 | recovery_rising (recovery) | rise | 89 | -2.23 % (-0.59 ps) | constrained slew 0.20526 ns, related slew 2.1963 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 0.14304, 0.39192, 0.45414, 0.08082 | 0.26748, 0.88968, 0.39192, 1.8852, 0.14304, 0.08082 |
+| sg13g2_dfrbp_2 | removal_rising (removal) | rise | 144 | -89.88 % (-1.40 ps) | constrained slew 0.0730425 ns, related slew 1.8852 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 0.14304, 1.07634, 0.20526, 0.08082, 0.04971, 0.065265 | 0.88968, 0.26748, 0.14304, 0.08082 |
 | sg13g2_dfrbp_2 | min_pulse_width (pulse_high) | rise | 6 | +0.83 % (+0.79 ps) | constrained slew 0.0371931 ns | 4.78 ps | pass | 3 | 0.0557863, 0.0603986 | none |
 | sg13g2_dfrbp_2 | min_pulse_width (pulse_low) | fall | 5 | +2.59 % (+2.31 ps) | constrained slew 0.0531381 ns | 4.45 ps | pass | 2 | 0.0514613 | none |
 | sg13g2_dfrbp_2 | min_pulse_width (clear_pulse) | fall | 6 | +0.30 % (+0.27 ps) | constrained slew 0.0326317 ns | 4.45 ps | pass | 3 | 0.0466634, 0.0734393 | none |
-| sg13g2_dfrbpq_1 | setup_rising (setup) | rise | 36 | +4.79 % (+4.04 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.22 ps | pass | 4 | 0.26748, 0.88968, 0.14304 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbpq_1 | setup_rising (setup) | fall | 35 | +4.61 % (+3.29 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 3.57 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.70302, 0.14304 |
-| sg13g2_dfrbpq_1 | hold_rising (hold) | rise | 28 | -4.47 % (+1.27 ps) | constrained slew 0.08082 ns, related slew 0.39192 ns | 2.00 ps | pass | 3 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.26748 |
-| sg13g2_dfrbpq_1 | hold_rising (hold) | fall | 48 | -6.33 % (-2.00 ps) | constrained slew 0.45414 ns, related slew 1.8852 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbpq_1 | recovery_rising (recovery) | rise | 42 | +4.89 % (+4.27 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.37 ps | pass | 5 | 0.88968, 0.26748, 0.14304 | 0.88968, 1.8852, 0.26748, 0.14304 |
-| sg13g2_dfrbpq_1 | removal_rising (removal) | rise | 30 | +3.56 % (-2.52 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 3.54 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_1 | setup_rising (setup) | rise | 134 | +11.64 % (+1.81 ps) | constrained slew 0.141096 ns, related slew 1.8852 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.08082, 0.11193 | 0.88968, 0.26748, 0.14304, 0.08082 |
+| sg13g2_dfrbpq_1 | setup_rising (setup) | fall | 229 | -5.97 % (-1.96 ps) | constrained slew 0.70302 ns, related slew 2.48796 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 1.5741, 2.1963, 0.39192, 0.08082, 0.11193 | 0.88968, 1.8852, 0.26748, 0.70302, 2.1963, 0.14304, 2.04075, 0.08082 |
+| sg13g2_dfrbpq_1 | hold_rising (hold) | rise | 68 | -6.58 % (+1.56 ps) | constrained slew 0.08082 ns, related slew 0.500805 ns | 2.00 ps | pass | 3 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.26748 |
+| sg13g2_dfrbpq_1 | hold_rising (hold) | fall | 166 | -26.81 % (+1.72 ps) | constrained slew 0.08082 ns, related slew 0.150817 ns | 2.00 ps | pass | 3 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.88968, 0.26748, 1.8852, 0.14304 |
+| sg13g2_dfrbpq_1 | recovery_rising (recovery) | rise | 106 | -2.23 % (-0.58 ps) | constrained slew 0.20526 ns, related slew 2.1963 ns | 2.00 ps | pass | 5 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.08082, 0.11193 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.08082 |
+| sg13g2_dfrbpq_1 | removal_rising (removal) | rise | 128 | -14.49 % (-1.39 ps) | constrained slew 0.0516544 ns, related slew 1.8852 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 0.14304, 1.07634, 0.20526, 0.08082, 0.04971 | 0.88968, 0.26748, 0.14304, 0.08082 |
 | sg13g2_dfrbpq_1 | min_pulse_width (pulse_high) | rise | 6 | +0.79 % (+0.46 ps) | constrained slew 0.0259682 ns | 2.89 ps | pass | 3 | 0.0333364, 0.0375364 | none |
 | sg13g2_dfrbpq_1 | min_pulse_width (pulse_low) | fall | 5 | +1.44 % (+1.31 ps) | constrained slew 0.0545135 ns | 4.55 ps | pass | 2 | 0.0535881 | none |
 | sg13g2_dfrbpq_1 | min_pulse_width (clear_pulse) | fall | 6 | +0.26 % (+0.22 ps) | constrained slew 0.0318877 ns | 4.31 ps | pass | 3 | 0.0451753, 0.0717957 | none |
-| sg13g2_dfrbpq_2 | setup_rising (setup) | rise | 36 | +4.66 % (+3.91 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.20 ps | pass | 4 | 0.26748, 0.88968, 0.14304 | 0.88968, 0.26748, 0.14304 |
-| sg13g2_dfrbpq_2 | setup_rising (setup) | fall | 35 | -4.50 % (+1.95 ps) | constrained slew 0.20526 ns, related slew 1.8852 ns | 2.16 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.70302, 0.14304 |
-| sg13g2_dfrbpq_2 | hold_rising (hold) | rise | 28 | -4.61 % (+1.32 ps) | constrained slew 0.08082 ns, related slew 0.39192 ns | 2.00 ps | pass | 3 | 0.26748, 0.88968, 1.8852, 0.14304 | 0.26748 |
-| sg13g2_dfrbpq_2 | hold_rising (hold) | fall | 56 | +76.85 % (+1.19 ps) | constrained slew 0.08082 ns, related slew 0.20526 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192 | 0.88968, 0.26748, 0.14304, 1.8852 |
-| sg13g2_dfrbpq_2 | recovery_rising (recovery) | rise | 40 | +4.77 % (+4.15 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 4.35 ps | pass | 5 | 0.26748, 0.14304 | 0.88968, 1.8852, 0.26748, 0.70302, 0.14304 |
-| sg13g2_dfrbpq_2 | removal_rising (removal) | rise | 30 | +3.49 % (-2.46 ps) | constrained slew 0.08082 ns, related slew 0.08082 ns | 3.53 ps | pass | 4 | 0.26748, 0.14304 | 0.88968, 0.26748, 0.14304 |
+| sg13g2_dfrbpq_2 | setup_rising (setup) | rise | 126 | +12.12 % (+1.81 ps) | constrained slew 0.139151 ns, related slew 1.8852 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.08082, 0.11193 | 0.88968, 0.26748, 0.14304, 0.08082 |
+| sg13g2_dfrbpq_2 | setup_rising (setup) | fall | 221 | -5.96 % (-1.95 ps) | constrained slew 0.70302 ns, related slew 2.48796 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 1.5741, 2.1963, 0.39192, 0.08082, 0.11193 | 0.88968, 1.8852, 0.26748, 0.70302, 2.1963, 0.14304, 2.04075, 0.08082 |
+| sg13g2_dfrbpq_2 | hold_rising (hold) | rise | 86 | -7.60 % (-1.20 ps) | constrained slew 0.0827644 ns, related slew 1.8852 ns | 2.00 ps | pass | 6 | 0.26748, 0.88968, 1.8852, 0.14304, 0.08082, 0.11193 | 0.26748, 0.14304, 0.08082 |
+| sg13g2_dfrbpq_2 | hold_rising (hold) | fall | 131 | -25.27 % (+1.70 ps) | constrained slew 0.08082 ns, related slew 0.150817 ns | 2.00 ps | pass | 4 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.3297 | 0.88968, 0.26748, 1.8852, 0.14304 |
+| sg13g2_dfrbpq_2 | recovery_rising (recovery) | rise | 98 | -2.23 % (-0.58 ps) | constrained slew 0.20526 ns, related slew 2.1963 ns | 2.00 ps | pass | 5 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.08082, 0.11193 | 0.26748, 0.88968, 1.8852, 0.14304, 0.39192, 0.08082 |
+| sg13g2_dfrbpq_2 | removal_rising (removal) | rise | 144 | -15.12 % (-1.40 ps) | constrained slew 0.0535988 ns, related slew 1.8852 ns | 2.00 ps | pass | 7 | 0.26748, 0.88968, 0.14304, 1.07634, 0.20526, 0.08082, 0.04971, 0.065265 | 0.88968, 0.26748, 0.14304, 0.08082 |
 | sg13g2_dfrbpq_2 | min_pulse_width (pulse_high) | rise | 6 | +0.83 % (+0.48 ps) | constrained slew 0.0260387 ns | 2.91 ps | pass | 3 | 0.0334774, 0.0379698 | none |
 | sg13g2_dfrbpq_2 | min_pulse_width (pulse_low) | fall | 5 | +1.59 % (+1.44 ps) | constrained slew 0.0542889 ns | 4.53 ps | pass | 2 | 0.0532885 | none |
 | sg13g2_dfrbpq_2 | min_pulse_width (clear_pulse) | fall | 6 | +0.20 % (+0.17 ps) | constrained slew 0.0318524 ns | 4.30 ps | pass | 3 | 0.0451048, 0.0712931 | none |
-| sg13g2_dlhq_1 | setup_falling (latch_setup) | rise | 9 | +4.08 % (+6.47 ps) | constrained slew 0.88968 ns, related slew 0.26748 ns | 7.93 ps | pass | 1 | none | none |
-| sg13g2_dlhq_1 | setup_falling (latch_setup) | fall | 88 | +10.14 % (-1.16 ps) | constrained slew 0.04971 ns, related slew 0.23637 ns | 2.00 ps | pass | 6 | 0.88968, 0.26748, 0.14304, 0.08082, 1.8852 | 0.26748, 0.88968, 1.8852, 0.14304, 0.20526, 0.39192, 0.70302, 0.08082 |
-| sg13g2_dlhq_1 | hold_falling (latch_hold) | rise | 30 | +4.41 % (-3.32 ps) | constrained slew 0.11193 ns, related slew 0.14304 ns | 3.76 ps | pass | 5 | 0.26748, 0.14304, 0.08082 | 0.88968, 0.26748 |
-| sg13g2_dlhq_1 | hold_falling (latch_hold) | fall | 70 | -12.72 % (+1.71 ps) | constrained slew 1.8852 ns, related slew 1.07634 ns | 2.00 ps | pass | 5 | 0.88968, 0.26748, 0.14304, 0.08082 | 0.26748, 0.88968, 1.8852, 0.14304, 0.20526, 0.39192, 0.08082 |
+| sg13g2_dlhq_1 | setup_falling (latch_setup) | rise | 114 | +3.41 % (+1.98 ps) | constrained slew 0.0205444 ns, related slew 0.04971 ns | 2.90 ps | pass | 6 | 0.26748, 0.88968, 0.14304, 0.39192, 0.08082, 0.3297, 0.04971, 0.065265 | 0.26748, 0.88968, 1.8852, 0.14304, 0.08082 |
+| sg13g2_dlhq_1 | setup_falling (latch_setup) | fall | 152 | +8.70 % (-1.32 ps) | constrained slew 0.04971 ns, related slew 0.263591 ns | 2.00 ps | pass | 6 | 0.88968, 1.8852, 0.26748, 0.14304, 0.39192, 0.45414, 0.08082 | 0.26748, 0.88968, 1.8852, 0.14304, 0.20526, 0.39192, 0.70302, 1.07634, 0.08082 |
+| sg13g2_dlhq_1 | hold_falling (latch_hold) | rise | 102 | +3.04 % (-1.61 ps) | constrained slew 0.0190861 ns, related slew 0.04971 ns | 2.65 ps | pass | 7 | 0.26748, 0.14304, 0.39192, 0.08082, 0.04971, 0.11193, 0.034155, 0.0263775 | 0.26748, 0.14304, 0.08082 |
+| sg13g2_dlhq_1 | hold_falling (latch_hold) | fall | 123 | +6.77 % (+1.37 ps) | constrained slew 0.04971 ns, related slew 0.263591 ns | 2.00 ps | pass | 5 | 0.88968, 1.8852, 0.26748, 0.14304, 0.39192, 0.08082 | 0.26748, 0.88968, 1.8852, 0.14304, 0.20526, 0.39192, 1.07634, 0.08082 |
 | sg13g2_dlhq_1 | min_pulse_width (pulse_high) | rise | 6 | +0.53 % (+0.27 ps) | constrained slew 0.024405 ns | 2.60 ps | pass | 3 | 0.0302101, 0.0332426 | none |
 
 ## slow
