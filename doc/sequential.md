@@ -168,7 +168,7 @@ The held-out report (`build/lib/CORNER/bidex_CORNER.heldout.md`) has a section "
 
 ### Held-out check of every sequential cell
 
-The typical and fast runs of `bidex library cells.txt --constraints whole --held-out all` at commit 81e9cdc, with the held-out check that this section states, and the slow run of commit 9253984, which checked the midpoints alone, gave the following for the five sequential cells. The slow library has not been written again since. The typical library took 24,525 decks, where the run of commit 169e664, with quarter points that only a midpoint past half its own bound called for, took 12,571. Four runs in turn ran them into one build folder, on six and then eight workers beside a CI run and the fast build, each taking the decks of the runs before it from the cache, with about 62,000 s of ngspice in all. The first stopped within the combinational cells, and the second, of 2,398 decks, still followed both halves of each quarter point (commit 7b8af5a), and its decks serve the later rule only where it asks for the same points. Against commit 169e664 the held-out points of the five cells rose from 517, 508, 477, 494 and 282 to 1,001, 928, 950, 1,050 and 589, and the lines added from 64, 60, 59, 58 and 36 to 78, 69, 78, 81 and 55. The latch hold of sg13g2_dlhq_1 for a rising D passed at its eighth check, the last one allowed. The fast library took 22,107 decks, 3,825 of them from the cache of an interrupted run and 18,282 run on eight workers in 4,363 s, with 34,080 s of ngspice. At fast the rising-clock hold of sg13g2_dfrbp_1 for a falling D still misses after its eighth check, by +2.46 ps against 2.00 ps at (0.08082, 0.034155) ns, so the cell is left out of the fast library and stands in `signoff/pending`. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
+The typical and fast runs of `bidex library cells.txt --constraints whole --held-out all` at commit 81e9cdc, with the held-out check that this section states, and the slow run of commit 9253984, which checked the midpoints alone, gave the following for the five sequential cells. The slow library has not been written again since. The typical library took 24,525 decks, where the run of commit 169e664, with quarter points that only a midpoint past half its own bound called for, took 12,571. Four runs in turn ran them into one build folder, on six and then eight workers beside a CI run and the fast build, each taking the decks of the runs before it from the cache, with 61,881 s of ngspice in the last three, whose logs were kept. The first stopped within the combinational cells, and the second, of 2,398 decks, still followed both halves of each quarter point (commit 7b8af5a), and its decks serve the later rule only where it asks for the same points. Against commit 169e664 the held-out points of the five cells rose from 517, 508, 477, 494 and 282 to 1,001, 928, 950, 1,050 and 589, and the lines added from 64, 60, 59, 58 and 36 to 78, 69, 78, 81 and 55. The latch hold of sg13g2_dlhq_1 for a rising D passed at its eighth check, the last one allowed. The fast library took 22,107 decks, 3,825 of them from the cache of an interrupted run and 18,282 run on eight workers in 4,363 s, with 34,080 s of ngspice. At fast the rising-clock hold of sg13g2_dfrbp_1 for a falling D still misses after its eighth check, by +2.46 ps against 2.00 ps at (0.08082, 0.034155) ns, so the cell is left out of the fast library and stands in `signoff/pending`. The constraint sections of their held-out reports are committed as `doc/runs/sequential_constraint_heldout.md`. The worst is the held-out point furthest past, or least inside, its bound over the cell's tables. The lines added count the rows and columns of all its tables. The last two columns count the index, held-out and added values that came from the loaded start, and give the largest amount by which the loaded start lay above the settled one.
 
 | cell | corner | tables that pass | held-out points | lines added | most checks | worst table | worst error | bound | at (ns) | values from the loaded start | largest loaded minus settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|
