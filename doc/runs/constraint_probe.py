@@ -18,12 +18,18 @@ CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2
 # Shares of the first interval of each axis, the first two as in the failing case of the hold table, and two nearer
 # the smallest slew of one axis
 SHARES = ((0.1, 0.4), (0.2, 0.6), (0.4, 0.1), (0.6, 0.2), (0.05, 0.3), (0.3, 0.05))
+# The first interval of both axes of the tables that the probe of commit 1a3c449 searched, in ns
+EARLIER_PAIR = (0.0186, 0.14304)
 
 
 def probe_points(grid):
-    x0, x1 = grid.constrained[:2]
-    y0, y1 = grid.related[:2]
-    return [(round(x0 + fx * (x1 - x0), 6), round(y0 + fy * (y1 - y0), 6)) for fx, fy in SHARES]
+    """The shares of the written table's first interval pair, then those of EARLIER_PAIR, so that the points of the
+    earlier probe are searched again where the table has been split since."""
+    points = []
+    for constrained, related in ((grid.constrained[:2], grid.related[:2]), (EARLIER_PAIR, EARLIER_PAIR)):
+        (x0, x1), (y0, y1) = constrained, related
+        points += [(round(x0 + fx * (x1 - x0), 6), round(y0 + fy * (y1 - y0), 6)) for fx, fy in SHARES]
+    return list(dict.fromkeys(points))
 
 
 def probe_cell(kit, corner, pool, name):
@@ -71,9 +77,11 @@ def main():
     misses = [row for row in results if not within(row[4])]
     lines = [f"Written by `python doc/runs/constraint_probe.py --corner {args.corner}` at commit {commit}.", "",
              "Each two-axis constraint table of the sequential cells is searched and checked as `bidex library` does, "
-             f"and then searched directly at {len(SHARES)} points of its first interval pair, at shares "
+             "and then searched directly at shares "
              + ", ".join(f"({fx:g}, {fy:g})" for fx, fy in SHARES)
-             + " of the interval on the constrained and related axes. The written table is read bilinearly there.",
+             + " of its first interval pair on the constrained and related axes, and at the same shares of "
+               f"{EARLIER_PAIR[0]:g} ns to {EARLIER_PAIR[1]:g} ns on both axes, the first interval pair of the "
+               "tables that the probe of commit 1a3c449 searched. The written table is read bilinearly there.",
              "",
              f"{len(results) - len(misses)} of {len(results)} points lie within 5 % or 2 ps of the direct search.", "",
              "| cell | table | constrained slew (ns) | related slew (ns) | error (ps) | bound (ps) | share of the bound |",
