@@ -209,7 +209,7 @@ The runs of commit 03cd7d3, each into an empty build folder, gave the ngspice ti
 | sg13g2_dlhq_1 | slow | 1 | 311 | 326 | 1,279 | 1,252 |
 
 - Every table passes at typ and slow, and at fast every table but the one hold of sg13g2_dfrbp_1 above, which leaves that cell out of the fast library.
-- At typ a direct search at six points of the first interval pair of every two-axis table, written by `doc/runs/constraint_probe.py` at commit 81e9cdc into `doc/runs/constraint_probe_typ.md`, finds all 168 points within the bound. The worst lies at 0.91 of its bound, in the removal of sg13g2_dfrbp_1. The probe takes the first interval pair of the written table, so its points lie closer to the smallest slews than those of the probe of the tables of commit 169e664, which found 3 of 112 points past the bound. The fast and slow tables were not probed.
+- At typ a direct search at six points of the first interval pair of every two-axis table, and at the same shares of 0.0186 ns to 0.14304 ns on both axes, written by `doc/runs/constraint_probe.py` at commit 90fef20 into `doc/runs/constraint_probe_typ.md`, finds all 306 points within the bound. The worst lies at 0.91 of its bound, in the removal of sg13g2_dfrbp_1. The second set holds the points of the probe of the tables of commit 169e664, which found 3 of 112 past the bound. Two of those three were searched again and lie at 0.26 and 0.20 of their bound. The fast and slow tables were not probed.
 - The 13 pulse-width tables of each corner hold 74 held-out points, 22 added rows and at most three checks. Their worst held-out point lies at 0.63 of its bound at typ (pulse_low of sg13g2_dfrbp_2 at 0.0816 ns), 0.52 at fast and 0.59 at slow.
 - Most values come from the loaded start, which lies up to 20 ps above the settled start at typ, 11 ps at fast and 33 ps at slow where it governs.
 - At typ the rising hold of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns is written as -42.5 ps, as the loaded plain deck gives (section "Values against settled and loaded plain decks"). The kit writes -56.2 ps there.
