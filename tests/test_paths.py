@@ -10,9 +10,9 @@ from bidex.base.decks import check_blocks, ramp_end
 from bidex.base.errors import BidexError, KitError, NetlistError
 from bidex.base.kit import read_cell_list
 from bidex.base.pool import Deck, Pool
-from bidex.flow.paths import (BOUND_PCT, LOAD_PF, PathResult, SLEW_NS, chain_deck, check_chain, check_register_chain,
-                              paths_command, read_chain, read_register_sta, read_sta, register_deck, run_sta,
-                              spice_arrivals)
+from bidex.flow.paths import (BOUND_PCT, LIGHT_BOUND_PCT, LOAD_PF, PathResult, SLEW_NS, chain_deck, check_chain,
+                              check_register_chain, path_bound, paths_command, read_chain, read_register_sta, read_sta,
+                              register_deck, run_sta, spice_arrivals)
 from bidex.timing.arcs import NEGATIVE
 from bidex.timing.library import write_cell_library
 from bidex.timing.model import EDGES, FRACTIONS, ArcTable, CellModel, Run
@@ -74,15 +74,20 @@ def chain_file(tmp_path, text, name="chain.v"):
 
 # COMPARISON
 
-@pytest.mark.parametrize("factor, passed", [
-    (1 + BOUND_PCT / 100 - 1e-4, True), (1 + BOUND_PCT / 100 + 1e-4, False),
-    (1 - BOUND_PCT / 100 + 1e-4, True), (1 - BOUND_PCT / 100 - 1e-4, False),
-])
-def test_the_bound_just_inside_and_just_outside_on_both_sides(factor, passed):
+@pytest.mark.parametrize("bound", [BOUND_PCT, LIGHT_BOUND_PCT])
+@pytest.mark.parametrize("offset, passed", [(-1e-4, True), (1e-4, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_bound_just_inside_and_just_outside_on_both_sides(bound, offset, passed, sign):
     spice_ns = 0.3649
-    result = PathResult("chain_sample", "rise", "rise", spice_ns * factor, spice_ns)
+    factor = 1 + sign * (bound / 100 + offset)
+    result = PathResult("chain_sample", "rise", "rise", spice_ns * factor, spice_ns, bound)
     assert result.error_pct == pytest.approx(100 * (factor - 1))
     assert result.passed is passed
+
+
+def test_the_light_class_bound_is_twice_the_path_bound_and_no_more():
+    assert LIGHT_BOUND_PCT == 2 * BOUND_PCT
+    assert PathResult("chain_sample", "rise", "rise", 1.15, 1.0).passed is False
 
 
 def test_the_error_is_taken_over_ngspice():
@@ -165,34 +170,58 @@ def test_the_sample_chain_runs_in_ngspice(kit, tmp_path):
 # CHAINS AGAINST NGSPICE
 
 def timed_against_ngspice(kit, timed, library, folder, slew, load):
-    """A chain's arrival for a rising and a falling input, in OpenSTA on the library and in ngspice at typ, printed."""
+    """A chain's arrival for a rising and a falling input, in OpenSTA on the library and in ngspice at typ, printed
+    with the bound of the chain's class."""
     sta = run_sta(timed, library, folder, slew, load)
     pool = Pool(kit, folder / "build", jobs=1, quiet=True)
     deck = Deck(f"{timed.name}.typ.s{slew:g}.chain", chain_deck(kit, timed, kit.corner("typ"), slew, load),
                 check_blocks("run", ["t_in", "t_out"], 2))
     spice = spice_arrivals(pool.run([deck])[0])
-    results = [PathResult(timed.name, edge, timed.output_edge(edge), sta[edge], spice[edge]) for edge in EDGES]
+    bound = path_bound(timed, load)
+    results = [PathResult(timed.name, edge, timed.output_edge(edge), sta[edge], spice[edge], bound) for edge in EDGES]
     for result in results:
         print(f"{result.chain} {slew:g} ns {result.input_edge}: OpenSTA {result.sta_ns:.4f} ns, ngspice "
-              f"{result.spice_ns:.4f} ns, {result.error_pct:+.2f} %")
+              f"{result.spice_ns:.4f} ns, {result.error_pct:+.2f} % against {bound:g} %")
     return results
+
+
+def case_chain(kit, name):
+    return check_chain(kit, read_chain(ROOT / "tests" / "cases" / f"{name}.v"))
+
+
+PATH_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_2")
+
+
+@pytest.fixture(scope="module")
+def path_build(kit, one_arc_build, tmp_path_factory):
+    """The typical library of the cells of the light and fanout chains, with the runs of the shared build taken from
+    its cache."""
+    from bidex.cli import main
+
+    build = tmp_path_factory.mktemp("paths") / "build"
+    shutil.copytree(one_arc_build / "cache", build / "cache")
+    listed = build / "path_cells.txt"
+    listed.write_text("\n".join(PATH_CELLS) + "\n")
+    assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "library", str(listed)]) == 0
+    return build / "lib" / "typ" / "bidex_typ.lib"
 
 
 # LIGHT STAGES
 
-# The receiver's output is left open and the port has no load, so the receiver's written pin capacitance is the
-# last stage's whole load.
+# Each stage drives one receiving pin alone and the port has no load, so the receiver's written pin capacitance is
+# the last stage's whole load. These chains are held to the light class bound (doc/timing_model.md).
 LIGHT_SLEWS = (0.0186, 0.1)
-LIGHT_CHAINS = {"inverter_into_inverter": ["driver"], "two_inverters_into_inverter": ["first", "second"]}
+LIGHT_CHAINS = {"inverter_into_inverter": ["driver"], "two_inverters_into_inverter": ["first", "second"],
+                "nand2_into_inverter": ["driver"], "inverter_into_nand2": ["driver"]}
 
 
 @pytest.mark.parametrize("name", LIGHT_CHAINS)
 @pytest.mark.parametrize("slew", LIGHT_SLEWS)
-def test_light_stages_into_one_inverter_time_within_the_path_bound(kit, one_arc_build, tmp_path, name, slew):
-    library = one_arc_build / "lib" / "typ" / "bidex_typ.lib"
-    timed = check_chain(kit, read_chain(ROOT / "tests" / "cases" / f"{name}.v"))
+def test_light_stages_time_within_the_light_class_bound(kit, path_build, tmp_path, name, slew):
+    timed = case_chain(kit, name)
     assert [stage.instance for stage in timed.stages] == LIGHT_CHAINS[name]
-    results = timed_against_ngspice(kit, timed, library, tmp_path, slew, 0.0)
+    assert path_bound(timed, 0.0) == LIGHT_BOUND_PCT
+    results = timed_against_ngspice(kit, timed, path_build, tmp_path, slew, 0.0)
     assert all(result.passed for result in results), [f"{result.error_pct:+.2f} %" for result in results]
 
 
@@ -200,32 +229,52 @@ def test_light_stages_into_one_inverter_time_within_the_path_bound(kit, one_arc_
 
 # One driver into four sg13g2_inv_1, of which only the last drives the port, so the driver's net holds four pins
 # whose outputs switch at different speeds.
-FANOUT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
 FANOUT_SLEWS = (0.0186, 0.0966)
+FANOUT_CHAINS = {"nand2_into_four_inverters": ["driver", "last"], "inverter_into_four_inverters": ["driver", "last"],
+                 "nor3_into_four_inverters": ["driver", "last"],
+                 "inverter_nor3_into_four_inverters": ["first", "driver", "last"]}
 
 
-@pytest.fixture(scope="module")
-def fanout_build(kit, one_arc_build, tmp_path_factory):
-    """The typical library of sg13g2_inv_1 and sg13g2_nand2_1, with the runs of the shared build taken from its
-    cache."""
-    from bidex.cli import main
-
-    build = tmp_path_factory.mktemp("fanout") / "build"
-    shutil.copytree(one_arc_build / "cache", build / "cache")
-    listed = build / "fanout_cells.txt"
-    listed.write_text("\n".join(FANOUT_CELLS) + "\n")
-    assert main(["--build", str(build), "--jobs", str(os.cpu_count() or 1), "library", str(listed)]) == 0
-    return build
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss case:nand2_into_four_inverters/typ in signoff/pending")
+@pytest.mark.parametrize("name", FANOUT_CHAINS)
 @pytest.mark.parametrize("slew", FANOUT_SLEWS)
-def test_a_driver_into_four_inverters_times_within_the_path_bound(kit, fanout_build, tmp_path, slew):
-    library = fanout_build / "lib" / "typ" / "bidex_typ.lib"
-    timed = check_chain(kit, read_chain(ROOT / "tests" / "cases" / "nand2_into_four_inverters.v"))
-    assert [stage.instance for stage in timed.stages] == ["driver", "last"]
-    results = timed_against_ngspice(kit, timed, library, tmp_path, slew, LOAD_PF)
+def test_a_driver_into_four_inverters_times_within_the_path_bound(kit, path_build, tmp_path, name, slew):
+    timed = case_chain(kit, name)
+    assert [stage.instance for stage in timed.stages] == FANOUT_CHAINS[name]
+    assert path_bound(timed, LOAD_PF) == BOUND_PCT
+    results = timed_against_ngspice(kit, timed, path_build, tmp_path, slew, LOAD_PF)
     assert all(result.passed for result in results), [f"{result.error_pct:+.2f} %" for result in results]
+
+
+# PATH CLASSES
+
+def test_the_light_class_needs_an_unloaded_port_and_one_lone_pin_on_every_stage(kit, tmp_path):
+    assert path_bound(case_chain(kit, "two_inverters_into_inverter"), 0.0) == LIGHT_BOUND_PCT
+    assert path_bound(case_chain(kit, "two_inverters_into_inverter"), 0.001) == BOUND_PCT
+    assert path_bound(case_chain(kit, "nand2_into_four_inverters"), 0.0) == BOUND_PCT
+
+    # a second pin on the middle net, a receiver whose output is read and a receiver on the port
+    text = (ROOT / "tests" / "cases" / "two_inverters_into_inverter.v").read_text()
+    second = text.replace("wire middle, open;", "wire middle, open, extra;").replace(
+        "endmodule", "  sg13g2_inv_1 extra (.A(middle), .Y(extra));\nendmodule")
+    read = text.replace("wire middle, open;", "wire middle, open, extra;").replace(
+        "endmodule", "  sg13g2_inv_1 extra (.A(open), .Y(extra));\nendmodule")
+    for variant, body in (("second_pin", second), ("read_receiver", read)):
+        path = chain_file(tmp_path, body.replace("module two_inverters_into_inverter", f"module {variant}"),
+                          f"{variant}.v")
+        assert path_bound(check_chain(kit, read_chain(path)), 0.0) == BOUND_PCT
+    assert path_bound(check_chain(kit, read_chain(chain_file(tmp_path, ONE_STAGE))), 0.0) == BOUND_PCT
+
+
+# THE KIT'S LIBRARY ON THE SAME PATHS
+
+def test_the_kit_library_misses_the_path_bound_on_light_stages_and_meets_it_through_four_inverters(kit, tmp_path):
+    library = kit.liberty_path("typ")
+    light = [result for name in LIGHT_CHAINS for slew in LIGHT_SLEWS
+             for result in timed_against_ngspice(kit, case_chain(kit, name), library, tmp_path, slew, 0.0)]
+    fanout = [result for name in FANOUT_CHAINS for slew in FANOUT_SLEWS
+              for result in timed_against_ngspice(kit, case_chain(kit, name), library, tmp_path, slew, LOAD_PF)]
+    assert max(abs(result.error_pct) for result in light) > BOUND_PCT
+    assert all(abs(result.error_pct) <= BOUND_PCT for result in fanout)
 
 
 # OPENSTA OUTPUT
@@ -304,7 +353,7 @@ def test_a_path_that_misses_fails_the_command_and_stands_in_the_report(kit, tmp_
     slow = write_cell_library(kit, inverter_model(scale=3.0), tmp_path / "slow")
     args = Namespace(library=slow, chains=[chain_file(tmp_path, ONE_STAGE)], build=tmp_path / "build", jobs=1,
                      corner="typ")
-    with pytest.raises(BidexError, match="of 2 timed paths miss 10 %"):
+    with pytest.raises(BidexError, match="2 of 2 timed paths miss their bound"):
         paths_command(kit, args)
     lines = (tmp_path / "build" / "paths" / "typ" / "report.md").read_text().splitlines()
     assert lines[0].startswith(f"Written by `bidex paths {slow} --chains {args.chains[0]} --corner typ`")

@@ -128,7 +128,7 @@ class SurfacePool:
         start, end = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
         values.update(q_supply=-(charge if edge == "rise" else 0.0) - 1e-15,
                       q_ground=(charge if edge == "fall" else 0.0) + 1e-15,
-                      q_input=4.5e-15 if edge == "rise" else -4.5e-15, q_input_ramp=3.4e-15,
+                      q_input=4.5e-15 if edge == "rise" else -4.2e-15, q_input_ramp=3.4e-15,
                       i_supply_start=-4e-11, i_ground_start=4e-11, v_output_start=start, v_output_end=end)
         return values
 
@@ -211,6 +211,18 @@ def test_a_plane_passes_in_the_first_round_and_adds_nothing(kit):
     assert len(list(drive(plan, SurfacePool(kit, {cell.name: flat})))) == 1
     assert plan.added == {"slews": [], "loads": []}
     assert plan.model().heldout["pass"]
+
+
+def test_the_written_capacitance_is_the_input_charge_over_swing_of_the_whole_run(kit):
+    cell = kit.cell("sg13g2_inv_1")
+    plan = CellPlan(kit, cell, "typ")
+    list(drive(plan, SurfacePool(kit, {cell.name: flat})))
+    model = plan.model()
+
+    # A rising input gives the falling output, whose runs draw 4.2 fC over 1.2 V
+    assert model.capacitance["A"] == (pytest.approx(0.0035), pytest.approx(0.00375))
+    assert model.at_pin_capacitance["A"] == (pytest.approx(0.0025), pytest.approx(0.0025))
+    assert model.matched_capacitance["A"] != model.capacitance["A"]
 
 
 def test_a_miss_in_the_last_round_stops_the_loop_and_fails_the_cell(kit):

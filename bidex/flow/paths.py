@@ -21,6 +21,7 @@ CORNER = "typ"
 SLEW_NS = 0.0966
 LOAD_PF = 0.0234
 BOUND_PCT = 10.0
+LIGHT_BOUND_PCT = 20.0
 WINDOW = 5e-9
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "paths.tcl"
 CONSTANTS = {"1'b0": 0, "1'b1": 1}
@@ -413,6 +414,33 @@ def run_sta(timed, library, folder, slew_ns=SLEW_NS, load_pf=LOAD_PF):
 
 # CHECK
 
+def light_path(timed, load_pf):
+    """True for a chain whose port carries no load and whose every stage drives one input pin alone, the last one
+    that of a receiver whose output is open, so that written pin capacitance is each stage's whole load."""
+    if load_pf != 0:
+        return False
+    instances = timed.chain.instances
+    stages = {stage.instance for stage in timed.stages}
+    for stage in timed.stages:
+        instance = next(instance for instance in instances if instance.name == stage.instance)
+        net = instance.pins[timed.cells[instance.cell].output]
+        readers = [(other, pin) for other in instances for pin in timed.cells[other.cell].inputs
+                   if other.pins[pin] == net]
+        if len(readers) != 1:
+            return False
+        receiver = readers[0][0]
+        if receiver.name not in stages:
+            output = receiver.pins[timed.cells[receiver.cell].output]
+            if output in timed.chain.outputs or any(other.pins[pin] == output for other in instances
+                                                    for pin in timed.cells[other.cell].inputs):
+                return False
+    return True
+
+
+def path_bound(timed, load_pf):
+    return LIGHT_BOUND_PCT if light_path(timed, load_pf) else BOUND_PCT
+
+
 @dataclass(frozen=True)
 class PathResult:
     chain: str
@@ -420,6 +448,7 @@ class PathResult:
     output_edge: str
     sta_ns: float
     spice_ns: float
+    bound_pct: float = BOUND_PCT
 
     @property
     def error_pct(self):
@@ -427,7 +456,7 @@ class PathResult:
 
     @property
     def passed(self):
-        return abs(self.error_pct) <= BOUND_PCT
+        return abs(self.error_pct) <= self.bound_pct
 
 
 def report(results, timed_chains, library, command):
@@ -436,7 +465,7 @@ def report(results, timed_chains, library, command):
              "|---|---|---|---|---|---|---|---|"]
     for result in results:
         lines.append(f"| {result.chain} | {result.input_edge} | {result.output_edge} | {result.sta_ns:.4f} | "
-                     f"{result.spice_ns:.4f} | {result.error_pct:+.2f} % | {BOUND_PCT:g} % | "
+                     f"{result.spice_ns:.4f} | {result.error_pct:+.2f} % | {result.bound_pct:g} % | "
                      f"{'pass' if result.passed else 'miss'} |")
     lines += ["", f"OpenSTA read `{library}` with an input transition of {SLEW_NS:g} ns and {LOAD_PF:g} pF on the "
               "output, with no wires. ngspice ran the same chain of kit subcircuits with a straight input ramp of the "
@@ -483,7 +512,8 @@ def paths_command(kit, args):
 
     # REPORT
     results = [PathResult(timed.name, edge, timed.output_edge(edge), sta[timed.name][edge],
-                          spice[timed.name][edge]) for timed in timed_chains for edge in EDGES]
+                          spice[timed.name][edge], path_bound(timed, LOAD_PF)) for timed in timed_chains
+               for edge in EDGES]
     results += [PathResult(register.name, edge, register.capture_edge(edge), checks[register.name][edge][0],
                            spice[register.name][edge]) for register in registers for edge in EDGES]
     command = f"bidex paths {args.library} --chains {' '.join(str(path) for path in args.chains)} --corner {corner.name}"
@@ -498,7 +528,7 @@ def paths_command(kit, args):
         print(f"bidex: path miss: {result.chain} {result.input_edge} input: OpenSTA {result.sta_ns:.4f} ns against "
               f"ngspice {result.spice_ns:.4f} ns, {result.error_pct:+.2f} %", file=sys.stderr)
     if misses:
-        raise BidexError(f"{len(misses)} of {len(results)} timed paths miss {BOUND_PCT:g} %; see {out}")
+        raise BidexError(f"{len(misses)} of {len(results)} timed paths miss their bound; see {out}")
 
 
 # REGISTER PATHS

@@ -722,7 +722,7 @@ class ClockedModel:
     leakage: dict
     capacitance: dict
     at_pin_capacitance: dict
-    charge_capacitance: dict
+    matched_capacitance: dict
     ramp_capacitance: dict
     input_power: list
     heldout: dict = field(default_factory=dict)
@@ -737,7 +737,7 @@ class ClockedModel:
                          for output, kind, edges, table in self.arcs],
                 "constraint_slews": list(self.constraint_slews), "constraints": self.constraints,
                 "leakage": self.leakage, "capacitance": self.capacitance,
-                "at_pin_capacitance": self.at_pin_capacitance, "charge_capacitance": self.charge_capacitance,
+                "at_pin_capacitance": self.at_pin_capacitance, "matched_capacitance": self.matched_capacitance,
                 "ramp_capacitance": self.ramp_capacitance,
                 "input_power": self.input_power, "heldout": self.heldout, "runs": self.runs, "written_by": self.written_by}
 
@@ -750,7 +750,7 @@ class ClockedModel:
                    tuple(data["constraint_slews"]), data["constraints"], data["leakage"],
                    {pin: tuple(value) for pin, value in data["capacitance"].items()},
                    {pin: tuple(value) for pin, value in data["at_pin_capacitance"].items()},
-                   {pin: tuple(value) for pin, value in data["charge_capacitance"].items()},
+                   {pin: tuple(value) for pin, value in data["matched_capacitance"].items()},
                    {pin: tuple(value) for pin, value in data["ramp_capacitance"].items()}, data["input_power"],
                    data.get("heldout", {}), data.get("runs", ""), data.get("written_by", {}))
 
@@ -984,7 +984,7 @@ class ClockedPlan:
                          for edge in EDGES}
             self.input_power.append(read_hidden(text, self.cell, toggle, self.cell.grid.slews, self.loads[0], vdd,
                                                 end_power))
-        capacitance, charge_capacitance, ramp_capacitance = {}, {}, {}
+        capacitance, matched_capacitance, ramp_capacitance = {}, {}, {}
         for pin in self.cell.inputs:
             own = [entry for entry in self.input_power if entry["pin"] == pin]
             if not own:
@@ -994,8 +994,8 @@ class ClockedPlan:
                 if toggle.pin == pin:
                     for record in records:
                         figures[record["edge"]].append(pin_matched(record))
-            capacitance[pin] = pin_capacitance(figures)
-            for figures, key in ((charge_capacitance, "capacitance"), (ramp_capacitance, "ramp_capacitance")):
+            matched_capacitance[pin] = pin_capacitance(figures)
+            for figures, key in ((capacitance, "capacitance"), (ramp_capacitance, "ramp_capacitance")):
                 figures[pin] = tuple(statistics.median(entry[key][k] for entry in own) for k in range(len(EDGES)))
         omitted = [entry["arc"] for entry in self.heldout if not entry["pass"] and not entry["conditional"]]
         arcs = written_records(self.written(self.tables()), omitted, shares)
@@ -1023,7 +1023,7 @@ class ClockedPlan:
         return ClockedModel(self.cell.name, self.corner.name, vdd, self.corner.temp, self.cell.area,
                             list(self.cell.inputs), dict(self.cell.outputs), state_json(self.cell), tuple(self.slews),
                             tuple(self.loads), arcs, tuple(self.axis), self.constraints, self.leakage, capacitance,
-                            capacitance, charge_capacitance, ramp_capacitance, self.input_power, heldout, runs)
+                            matched_capacitance, matched_capacitance, ramp_capacitance, self.input_power, heldout, runs)
 
 
 def characterise_clocked(kit, cells, corner, pool, whole=True, held_out="all"):

@@ -510,7 +510,7 @@ class CellPlan:
             else:
                 written.append(slowest_record([table for table, _ in own], pin, sense))
 
-        capacitance, at_pin_capacitance, charge_capacitance, ramp_capacitance = {}, {}, {}, {}
+        capacitance, matched_capacitance, at_pin_capacitance, ramp_capacitance = {}, {}, {}, {}
         for pin in self.cell.inputs:
             at_output, at_pin = {edge: [] for edge in EDGES}, {edge: [] for edge in EDGES}
             for table, arc, records in zip(tables, self.arcs, self.pin_loads):
@@ -520,7 +520,7 @@ class CellPlan:
                     delay = table_delay(table, output_edge(arc, record["edge"]), record["load"])
                     at_output[record["edge"]].append(output_matched(record, delay))
                     at_pin[record["edge"]].append(pin_matched(record))
-            capacitance[pin] = pin_capacitance(at_output)
+            matched_capacitance[pin] = pin_capacitance(at_output)
             at_pin_capacitance[pin] = pin_capacitance(at_pin)
             charges = {(window, edge): [] for window in ("run", "ramp") for edge in EDGES}
             for table, arc in zip(tables, self.arcs):
@@ -528,7 +528,7 @@ class CellPlan:
                     for (i, j, edge), run in table.runs.items():
                         charges[("run", arc.input_edge(edge))].append(run.input_charge / vdd)
                         charges[("ramp", arc.input_edge(edge))].append(run.ramp_charge / vdd)
-            charge_capacitance[pin] = tuple(statistics.median(charges[("run", edge)]) for edge in EDGES)
+            capacitance[pin] = tuple(statistics.median(charges[("run", edge)]) for edge in EDGES)
             ramp_capacitance[pin] = tuple(statistics.median(charges[("ramp", edge)]) for edge in EDGES)
 
         cell = self.cell
@@ -539,7 +539,7 @@ class CellPlan:
                    "pass": self.passed, "omitted": omitted}
         return CellModel(cell.name, self.corner.name, vdd, self.corner.temp, cell.area, cell.output,
                          list(cell.inputs), cell.function, tuple(self.slews), tuple(self.loads), written,
-                         self.leakage, capacitance, at_pin_capacitance, charge_capacitance, ramp_capacitance,
+                         self.leakage, capacitance, at_pin_capacitance, matched_capacitance, ramp_capacitance,
                          self.input_power, runs, heldout)
 
 

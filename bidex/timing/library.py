@@ -150,18 +150,18 @@ def held_out_report(kit, corner, models, left_out):
         lines.append("Every arc and cell of this run is in the library.")
 
     lines += ["", "## Pin capacitance", "",
-              f"Each pin is driven through an {DRIVER} along a ladder of capacitors. The written capacitance gives "
-              "the driver's delay and transition with which the cell's own delay table reaches the arrival at the "
-              "output that the transistors give, for a pin that is the driver's only load. On a slower net of "
-              "several pins a pin draws more (doc/timing_model.md). A sequential cell's pins are matched at the pin, "
-              "in states where no output moves, so that both columns agree. The input source's charge over swing of "
-              "the characterisation runs, over the whole run and over the input ramp, and the kit's figure are given "
-              "beside it. Each entry is rise / fall.", "",
-              "| cell | pin | written (fF) | matched at the pin (fF) | whole run (fF) | ramp (fF) | kit (fF) |",
+              "The written capacitance is the input source's charge over swing over the whole characterisation run, "
+              "the median over the pin's arcs and grid points. Beside it stand the capacitor that loads an "
+              f"{DRIVER} driver as the pin does, matched at the cell's output and at the pin along a ladder of "
+              "capacitors, the charge over the input ramp alone, and the kit's figure (doc/timing_model.md). A "
+              "sequential cell's pins are matched at the pin, in states where no output moves, so both matched "
+              "columns agree. Each entry is rise / fall.", "",
+              "| cell | pin | written, whole run (fF) | matched at the output (fF) | matched at the pin (fF) | "
+              "ramp (fF) | kit (fF) |",
               "|---|---|---|---|---|---|---|"]
     for model in models:
         for pin in model.inputs:
-            figures = (model.capacitance[pin], model.at_pin_capacitance[pin], model.charge_capacitance[pin],
+            figures = (model.capacitance[pin], model.matched_capacitance[pin], model.at_pin_capacitance[pin],
                        model.ramp_capacitance[pin], kit_capacitance(kit, corner, model.cell, pin))
             lines.append(f"| {model.cell} | {pin} | " + " | ".join(f"{rise * 1e3:.3f} / {fall * 1e3:.3f}"
                                                                     for rise, fall in figures) + " |")

@@ -84,7 +84,7 @@ class CellModel:
     leakage: dict
     capacitance: dict
     at_pin_capacitance: dict
-    charge_capacitance: dict
+    matched_capacitance: dict
     ramp_capacitance: dict
     input_power: list
     runs: str = ""
@@ -96,7 +96,7 @@ class CellModel:
                 "output": self.output, "inputs": self.inputs, "function": self.function,
                 "slews": list(self.slews), "loads": list(self.loads), "arcs": [arc.to_json() for arc in self.arcs],
                 "leakage": self.leakage, "capacitance": self.capacitance,
-                "at_pin_capacitance": self.at_pin_capacitance, "charge_capacitance": self.charge_capacitance,
+                "at_pin_capacitance": self.at_pin_capacitance, "matched_capacitance": self.matched_capacitance,
                 "ramp_capacitance": self.ramp_capacitance,
                 "input_power": self.input_power, "runs": self.runs, "heldout": self.heldout, "written_by": self.written_by}
 
@@ -107,7 +107,7 @@ class CellModel:
                    [ArcTable.from_json(arc) for arc in data["arcs"]], data["leakage"],
                    {pin: tuple(value) for pin, value in data["capacitance"].items()},
                    {pin: tuple(value) for pin, value in data["at_pin_capacitance"].items()},
-                   {pin: tuple(value) for pin, value in data["charge_capacitance"].items()},
+                   {pin: tuple(value) for pin, value in data["matched_capacitance"].items()},
                    {pin: tuple(value) for pin, value in data["ramp_capacitance"].items()}, data["input_power"],
                    data.get("runs", ""), data.get("heldout", {}), data.get("written_by", {}))
 

@@ -236,7 +236,7 @@ A clock edge that captures new data switches Q and Q_N of sg13g2_dfrbp_1 and sg1
 
 These come from the run of `tests/test_settled_simulation.py` at commit 40ef6a3, which holds each sum to its plain deck within 5 %. The single-output cells sg13g2_dfrbpq_1, sg13g2_dfrbpq_2 and sg13g2_dlhq_1 share no edge.
 
-Pin capacitance is the capacitor that gives a driver the delay to the pin that the pin gives it (`doc/timing_model.md`). Each hidden edge's state is loaded as in its hidden-edge deck, and the toggled pin is driven through the kit's sg13g2_inv_1 at the first three slews, its source turned over. The written figure is the median over the pin's hidden edges and those slews. No output moves in these states, so a sequential pin is not matched at the output as a combinational pin is. The held-out report gives the input charge over swing of the hidden-edge runs, over the whole run and over the ramp, beside it.
+Pin capacitance is the input source's charge over swing, over the whole run, in the hidden-edge runs (`doc/timing_model.md`). The written figure is the median over the pin's hidden edges and the grid slews. A pin-load deck per hidden edge loads the state as the hidden-edge deck does and drives the toggled pin through the kit's sg13g2_inv_1 at the first three slews, its source turned over. The capacitor that gives the driver the delay to the pin there, and the charge over the ramp alone, stand beside the written figure in the held-out report. No output moves in these states, so a sequential pin is not matched at the output as a combinational pin is.
 
 Leakage is given for every input state with each stored value that a clear or an open latch allows, 12 states for sg13g2_dfrbp_1 and 6 for sg13g2_dlhq_1. A transient per state finds its node voltages. One operating point then solves all states together, each state in its own copy of the cell with its own supply and a `.nodeset` from the transient. The transient alone read 5 nA to 20 nA where the operating point reads 0.4 nA to 0.5 nA, because a stack node left floating by the loading pulse leaks away over microseconds.
 

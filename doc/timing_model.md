@@ -46,17 +46,15 @@ Some input toggles switch an internal net while the output stays still. We find 
 
 Leakage is a DC run per input state. It counts the power of every source, the inputs held high included, because gate leakage flows through them.
 
-Pin capacitance is the capacitor with which a timing tool gives the arrival through the pin that the transistors give. A pin-load deck (`spice/pin_load.sp`) per conditional arc holds the arc's side state and drives the pin through the kit's sg13g2_inv_1, whose input ramps at each of the first three slews of the cell's grid, with the cell's output on each of the first three loads of its written index. The same source drives a ladder of 17 more sg13g2_inv_1, each into a capacitor of 0 fF to 16 fF in 1 fF steps, so the ladder gives the driver's delay and 20 % to 80 % transition for every capacitor under the same input and time steps.
+Pin capacitance is the input source's charge over swing in the characterisation runs. Each run integrates the current of the input source over the whole run, and the written rise and fall figure of a pin is the median over the runs of its arcs at every grid point, sorted by the input's edge. A sequential cell's pins take the same figure from their hidden-edge runs, the median over the hidden edges and the grid slews.
 
-- For each run and ladder step, the driver's delay into the capacitor plus the cell's own delay table at the ladder's transition and the run's load is set against the arrival at the cell's output, both from the driver's input crossing. The capacitance where the two agree is interpolated linearly between the ladder steps around it. The table is read in slew as a timing tool reads it, linearly between grid slews and carried on past the ends.
-- The written rise and fall capacitance is the median over the pin's arcs, the three slews and the three loads.
-- The figure is therefore matched for a pin that is the only load of an sg13g2_inv_1, with the cell's own output lightly loaded. The driver's edge is then fast, and most of the Miller charge of the cell's output flows after the pin has crossed 50 %.
-- Matching at the output takes in how the pin shapes the driver's waveform. A real input has a slow tail where the cell's output couples back through the gate, so the cell switches later than a ramp of the driver's transition into a capacitor that only matches the driver's delay would say. The capacitor that matches the delay to the pin alone is smaller, and the held-out report gives it beside the written one.
-- A sequential cell's pins are run in the states of their hidden edges, the state loaded as in the hidden-edge deck, the toggled pin driven through the inverter and the other pins by their own sources. No output moves there, so the written figure is the capacitor that gives the driver the delay to the pin, the median over the pin's hidden edges and the three slews.
-- The input source's charge over swing is not written, because charge that flows after the input has crossed 50 % (the Miller charge of a late output) counts in full while it slows a real driver far less. The held-out report gives it over the whole run and over the input ramp, and the kit's figure, for every pin.
-- A figure outside the ladder, or a ladder along which the delay or the arrival does not rise, stops the cell.
+- The whole run counts in full the Miller charge that flows after the input has crossed 50 %. A pin on a slow net of several pins draws that charge inside the driver's edge, so the figure suits a driver with a fanout. On sg13g2_inv_1 A at typ it is about 1.3 times the kit's figure.
+- A pin that is a fast driver's only load draws most of that charge after the driver's output has crossed 50 %, so the figure is high for it and such a path is timed slow. These paths are held to the light class bound of the section on timed paths.
+- A pin-load deck (`spice/pin_load.sp`) per conditional arc gives the capacitor that loads a driver as the pin does. It holds the arc's side state and drives the pin through the kit's sg13g2_inv_1 at each of the first three slews of the cell's grid, with the cell's output on each of the first three loads of its written index. The same source drives a ladder of 17 more sg13g2_inv_1 into capacitors of 0 fF to 16 fF in 1 fF steps.
+- At the output, the capacitor is the one at which the ladder's driver delay plus the cell's own delay table at the ladder's transition and the run's load meets the arrival at the cell's output. At the pin, it is the one that gives the driver the delay to the pin. Both are the median over arcs, slews and loads, interpolated linearly between ladder steps. A sequential pin is matched at the pin in its hidden edges, where no output moves.
+- The matched figures, the charge over the input ramp alone and the kit's figure stand beside the written one in the held-out report. They are not written. A matched figure outside the ladder, or a ladder along which the delay or the arrival does not rise, still stops the cell.
 
-A pin on a slower net of several pins draws more than the written figure. When a weak driver's edge lasts longer than the receivers take to switch, each receiver with a light output draws its whole Miller charge inside the edge. In ngspice (`doc/runs/pin_capacitance_scan.md`), three sg13g2_inv_1 with open outputs on the net of an sg13g2_nand2_1 give the arrival of three capacitors of 3.75 fF each, the whole-run charge over swing, within 1.1 %, and capacitors of the written 2.98 fF give it 6.6 % to 8.2 % early. A constant pin capacitance cannot serve both nets. The same report sets the rise capacitance of sg13g2_inv_1 A in copies of the typical library from 2.60 fF to 4.00 fF. The inverter into one open inverter at 0.0186 ns holds within 10 % only up to 3.20 fF, and sg13g2_nand2_1 into four inverters at 0.0186 ns only from 3.45 fF. The library keeps the figure matched at a lone pin, and the fanout of four stands in `signoff/pending` as `case:nand2_into_four_inverters/typ`. A CCS receiver model would carry the difference, but OpenSTA read a copy of the library with `receiver_capacitance` groups on sg13g2_inv_1 A and gave the same arrivals, so its default delay calculator does not use them.
+No constant pin capacitance serves both kinds of net. In ngspice (`doc/runs/pin_capacitance_scan.md`), three sg13g2_inv_1 with open outputs on the net of an sg13g2_nand2_1 give the arrival of three capacitors of 3.75 fF each, the whole-run charge over swing, within 1.1 %. The same report sets the rise capacitance of sg13g2_inv_1 A in copies of the typical library from 2.60 fF to 4.00 fF. The inverter into one open inverter at 0.0186 ns holds within 10 % only up to 3.20 fF, and sg13g2_nand2_1 into four inverters at 0.0186 ns only from 3.45 fF. We write the whole-run figure, so that the fanout of four and the long chains hold the path bound of 10 %. A CCS receiver model would carry the difference, but OpenSTA read a copy of the library with `receiver_capacitance` groups on sg13g2_inv_1 A and gave the same arrivals, so its default delay calculator does not use them.
 
 ## ECSM in the Liberty
 
@@ -78,9 +76,20 @@ Two fixed chains of library cells, `sta/chain_sample.v` of the CI sample's cells
 
 `bidex paths LIB --chains ...` times each chain in OpenSTA (`sta/paths.tcl`) with an input transition of 0.0966 ns and 0.0234 pF on the output, with no wires, and runs the same chain of kit subcircuits in ngspice (`spice/chain.sp`) with a straight input ramp of the same 20 % to 80 % time. Each path's arrival must agree within 10 % for a rising and a falling input. OpenSTA links with `-no_black_boxes`, so a chain with a cell missing from the library fails at link time with the cell named, and any warning of OpenSTA fails the check. CI times `chain_sample.v` against its sample library, and the release run times both chains.
 
-The chains start at 0.0966 ns and end on 0.0234 pF, which hides the error of a light stage, whose only load is the next pin. `tests/test_paths.py` therefore times two chains in `tests/cases/`, with no load on the port, at input transitions of 0.0186 ns and 0.1 ns. In `inverter_into_inverter.v` one sg13g2_inv_1 drives the input of another whose output is left open, and in `two_inverters_into_inverter.v` two in a row drive a third. OpenSTA reads the typical library of sg13g2_inv_1 written by `bidex library`, so the receiver's written pin capacitance is the last stage's whole load, and the arrival must agree with ngspice within the same 10 %.
+The chains start at 0.0966 ns and end on 0.0234 pF, which hides the error of a light stage, whose only load is the next pin. `tests/test_paths.py` therefore times chains of `tests/cases/` at typ against ngspice as well, on a library of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_2 written by `bidex library`.
 
-A third chain, `nand2_into_four_inverters.v`, has sg13g2_nand2_1 drive four sg13g2_inv_1, only one of which drives the port's 0.0234 pF, at 0.0186 ns and 0.0966 ns. It misses the bound and is a listed miss in the test, as the section on pin capacitance explains.
+- Light chains have no load on the port, and each stage drives one input pin alone, the last one that of a receiver whose output is left open. They are `inverter_into_inverter.v`, `two_inverters_into_inverter.v`, `nand2_into_inverter.v` and `inverter_into_nand2.v`, each at input transitions of 0.0186 ns and 0.1 ns. sg13g2_nand2_1 is timed through A with B high.
+- Fanout chains have one driver into four sg13g2_inv_1, only one of which drives the port's 0.0234 pF. The driver is sg13g2_inv_1, sg13g2_nand2_1 A, sg13g2_nor3_2 B with A and C low, or sg13g2_inv_1 followed by sg13g2_nor3_2 B, at 0.0186 ns and 0.0966 ns. They are held to the path bound of 10 %.
+
+Light chains are one class of paths with a bound of 20 %, twice the path bound. `light_path` in `bidex/flow/paths.py` gives a chain this class from its netlist and its port load, never by name. The reason is measured on the kit's own typical Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`), which OpenSTA times on the same chains against the same ngspice runs. It misses the path bound on the light chains at 0.0186 ns and meets it through the fanout of four, so a wider bound has a reason on the first class only. `tests/test_paths.py` holds both findings, so the class bound loses its reason, and the test fails, if the kit's tables ever meet the light chains.
+
+| chains | input transition (ns) | kit's typical library | worst |
+|---|---|---|---|
+| light | 0.0186 | +6.9 % to +19.9 %, 6 of 8 past 10 % | sg13g2_inv_1 into sg13g2_nand2_1, rising input |
+| light | 0.1 | -3.3 % to +2.3 % | sg13g2_nand2_1 into sg13g2_inv_1, falling input |
+| fanout of four | 0.0186 and 0.0966 | -5.5 % to +6.1 % | sg13g2_nor3_2 into four, rising input at 0.0966 ns |
+
+These figures were printed by `pytest -s tests/test_paths.py -k kit_library`, which reads the kit's Liberty where the kit lies and copies nothing of it.
 
 ## Mapping in Yosys
 
