@@ -48,7 +48,7 @@ Leakage is a DC run per input state. It counts the power of every source, the in
 
 Pin capacitance is the input source's charge over swing in the characterisation runs. Each run integrates the current of the input source over the whole run, and the written rise and fall figure of a pin is the median over the runs of its arcs at every grid point, sorted by the input's edge. A sequential cell's pins take the same figure from their hidden-edge runs, the median over the hidden edges and the grid slews.
 
-- The whole run counts in full the Miller charge that flows after the input has crossed 50 %. A pin on a slow net of several pins draws that charge inside the driver's edge, so the figure suits a driver with a fanout. On sg13g2_inv_1 A at typ it is about 1.3 times the kit's figure.
+- The whole run counts in full the Miller charge that flows after the input has crossed 50 %. A pin on a slow net of several pins draws that charge inside the driver's edge, so the figure suits a driver with a fanout. On sg13g2_inv_1 A at typ it is 1.28 and 1.33 times the kit's rise and fall figures.
 - A pin that is a fast driver's only load draws most of that charge after the driver's output has crossed 50 %, so the figure is high for it and such a path is timed slow. These paths are held to the light class bound of the section on timed paths.
 - A pin-load deck (`spice/pin_load.sp`) per conditional arc gives the capacitor that loads a driver as the pin does. It holds the arc's side state and drives the pin through the kit's sg13g2_inv_1 at each of the first three slews of the cell's grid, with the cell's output on each of the first three loads of its written index. The same source drives a ladder of 17 more sg13g2_inv_1 into capacitors of 0 fF to 16 fF in 1 fF steps.
 - At the output, the capacitor is the one at which the ladder's driver delay plus the cell's own delay table at the ladder's transition and the run's load meets the arrival at the cell's output. At the pin, it is the one that gives the driver the delay to the pin. Both are the median over arcs, slews and loads, interpolated linearly between ladder steps. A sequential pin is matched at the pin in its hidden edges, where no output moves.
@@ -114,36 +114,43 @@ Errors above 5 % are within the 2 ps floor. All 300 playback points passed, the 
 
 ### Pin capacitance and timed paths
 
-These come from the libraries of commit 6eda900 at typ, fast and slow, written by `bidex library cells.txt --corner CORNER --constraints whole` from the cache of runs of the same decks, and from `bidex paths` on each of them with the three chains of `sta/`. The typical paths report is committed as `doc/runs/release_typ_paths.md`. The typical held-out report, `doc/runs/release_typ_heldout.md`, comes from the library of commit 169e664, whose pin capacitances are the same.
+These come from the typical library of commit 3fecd23, written by `bidex library cells.txt --corner typ --constraints corners --held-out corners`, and from `bidex paths` on it with the three chains of `sta/` (`doc/runs/release_typ_paths.md`). Pin capacitance and the arcs that the chains time do not depend on the constraint tables, which that run searched at the first and last index points only. Its pin capacitance section stands in `doc/runs/release_typ_heldout.md`. The fast and slow libraries were not written again with this pin capacitance, so the chains were timed at typ alone.
 
-| cell | pin (typ) | written (fF) | matched at the pin (fF) | whole-run charge over swing (fF) | kit (fF) |
+| cell | pin (typ) | written, whole run (fF) | matched at the output (fF) | matched at the pin (fF) | kit (fF) |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | A | 2.978 / 2.758 | 2.671 / 2.592 | 3.749 / 3.749 | 2.919 / 2.816 |
-| sg13g2_nand2_1 | A | 2.834 / 2.739 | 2.652 / 2.540 | 3.749 / 3.749 | 2.928 / 2.844 |
-| sg13g2_nor3_2 | B | 5.393 / 4.673 | 4.746 / 4.480 | 6.457 / 6.601 | 5.750 / 5.753 |
-| sg13g2_buf_8 | A | 8.965 / 7.910 | 7.139 / 6.854 | 9.690 / 9.690 | 8.709 / 8.423 |
-| sg13g2_dfrbp_1 | CLK | 2.691 / 2.607 | 2.691 / 2.607 | 3.748 / 3.749 | 2.970 / 2.536 |
+| sg13g2_inv_1 | A | 3.749 / 3.749 | 2.978 / 2.758 | 2.671 / 2.592 | 2.919 / 2.816 |
+| sg13g2_nand2_1 | A | 3.749 / 3.749 | 2.834 / 2.739 | 2.652 / 2.540 | 2.928 / 2.844 |
+| sg13g2_nor3_2 | B | 6.457 / 6.601 | 5.393 / 4.673 | 4.746 / 4.480 | 5.750 / 5.753 |
+| sg13g2_buf_8 | A | 9.690 / 9.690 | 8.965 / 7.910 | 7.139 / 6.854 | 8.709 / 8.423 |
+| sg13g2_dfrbp_1 | CLK | 3.748 / 3.749 | 2.691 / 2.607 | 2.691 / 2.607 | 2.970 / 2.536 |
 
-Each entry is rise / fall. Over every combinational pin at typ the written figure lies between 0.81 and 1.06 times the kit's.
+Each entry is rise / fall.
 
-| chain | input edge | typ | fast | slow |
-|---|---|---|---|---|
-| chain_sample | rise | -1.60 % | -2.81 % | +0.55 % |
-| chain_sample | fall | -4.25 % | -4.29 % | -2.50 % |
-| chain_release | rise | -7.74 % | -6.76 % | -7.09 % |
-| chain_release | fall | -4.56 % | -4.44 % | -3.59 % |
-| register_path | rise | -2.06 % | -0.92 % | -2.12 % |
-| register_path | fall | -2.10 % | -1.46 % | -2.04 % |
+| chain | rising input | falling input |
+|---|---|---|
+| chain_sample | +3.74 % | +2.81 % |
+| chain_release | -0.48 % | -0.59 % |
+| register_path | +1.19 % | +1.90 % |
 
-The light paths of `tests/test_paths.py` at typ, printed by `pytest -s tests/test_paths.py -k light_stages` at commit 6eda900, and its fanout of four, printed by `pytest -s tests/test_paths.py -k four_inverters` at commit fcf58f4 on a library with the same pin capacitance, gave these errors of OpenSTA against ngspice.
+The chains of `tests/test_paths.py` on the library of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_2 that the test writes were printed by `pytest -s tests/test_paths.py -k "light_stages or four_inverters"` on the code of commit 3fecd23. Light chains lie within their class bound and fanout chains within the path bound.
 
 | chain | input transition (ns) | rising input | falling input |
 |---|---|---|---|
-| inverter_into_inverter | 0.0186 | +4.2 % | +6.9 % |
-| inverter_into_inverter | 0.1 | +1.8 % | +3.6 % |
-| two_inverters_into_inverter | 0.0186 | -0.9 % | -3.9 % |
-| two_inverters_into_inverter | 0.1 | +1.9 % | +0.9 % |
-| nand2_into_four_inverters | 0.0186 | -14.9 % | -14.9 % |
-| nand2_into_four_inverters | 0.0966 | -12.6 % | -11.0 % |
+| inverter_into_inverter | 0.0186 | +15.12 % | +16.37 % |
+| inverter_into_inverter | 0.1 | +10.95 % | +11.10 % |
+| two_inverters_into_inverter | 0.0186 | +11.57 % | +7.85 % |
+| two_inverters_into_inverter | 0.1 | +11.96 % | +10.17 % |
+| nand2_into_inverter | 0.0186 | +14.81 % | +14.12 % |
+| nand2_into_inverter | 0.1 | +9.45 % | +9.24 % |
+| inverter_into_nand2 | 0.0186 | +16.85 % | +16.29 % |
+| inverter_into_nand2 | 0.1 | +11.58 % | +11.36 % |
+| nand2_into_four_inverters | 0.0186 | -2.73 % | -6.24 % |
+| nand2_into_four_inverters | 0.0966 | -2.07 % | -4.12 % |
+| inverter_into_four_inverters | 0.0186 | -1.55 % | -6.08 % |
+| inverter_into_four_inverters | 0.0966 | +0.25 % | -3.78 % |
+| nor3_into_four_inverters | 0.0186 | -0.92 % | -5.11 % |
+| nor3_into_four_inverters | 0.0966 | +1.47 % | -4.63 % |
+| inverter_nor3_into_four_inverters | 0.0186 | -3.41 % | -1.81 % |
+| inverter_nor3_into_four_inverters | 0.0966 | -1.65 % | +0.74 % |
 
 `bidex map` on the release library of commit f1f44ca mapped the comparator onto 37 cells (3 sg13g2_a22oi_1, 11 sg13g2_inv_1, 14 sg13g2_nand2_1, 2 sg13g2_nor3_2 and 7 sg13g2_xnor2_1) and proved it equal to the RTL.

@@ -1,13 +1,13 @@
-Written by `bidex paths build/lib/typ/bidex_typ.lib --chains sta/chain_sample.v sta/chain_release.v sta/register_path.v --corner typ` at commit 6eda900, on a machine of 8 cores, 2026-12-25.
+Written by `bidex paths build/lib/typ/bidex_typ.lib --chains sta/chain_sample.v sta/chain_release.v sta/register_path.v --corner typ` at commit 3fecd23, on a machine of 8 cores, 2026-12-31.
 
 | chain | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error | bound | result |
 |---|---|---|---|---|---|---|---|
-| chain_sample | rise | rise | 0.3590 | 0.3649 | -1.60 % | 10 % | pass |
-| chain_sample | fall | fall | 0.3641 | 0.3803 | -4.25 % | 10 % | pass |
-| chain_release | rise | fall | 0.4587 | 0.4971 | -7.74 % | 10 % | pass |
-| chain_release | fall | rise | 0.4213 | 0.4414 | -4.56 % | 10 % | pass |
-| register_path | rise | rise | 0.2665 | 0.2722 | -2.06 % | 10 % | pass |
-| register_path | fall | fall | 0.2540 | 0.2594 | -2.10 % | 10 % | pass |
+| chain_sample | rise | rise | 0.3785 | 0.3649 | +3.74 % | 10 % | pass |
+| chain_sample | fall | fall | 0.3910 | 0.3803 | +2.81 % | 10 % | pass |
+| chain_release | rise | fall | 0.4948 | 0.4971 | -0.48 % | 10 % | pass |
+| chain_release | fall | rise | 0.4388 | 0.4414 | -0.59 % | 10 % | pass |
+| register_path | rise | rise | 0.2754 | 0.2722 | +1.19 % | 10 % | pass |
+| register_path | fall | fall | 0.2643 | 0.2594 | +1.90 % | 10 % | pass |
 
 OpenSTA read `build/lib/typ/bidex_typ.lib` with an input transition of 0.0966 ns and 0.0234 pF on the output, with no wires. ngspice ran the same chain of kit subcircuits with a straight input ramp of the same 20 % to 80 % time, the side pins at the rails and the load at the output; each arrival runs from the input's 50 % crossing to the output's. The error is OpenSTA's arrival less ngspice's, over ngspice's.
 
@@ -27,5 +27,5 @@ Each register path runs from the launching flip-flop's clock edge, at the same s
 
 | chain | launching Q | capturing D | arrival (ns) | required (ns) | setup slack (ns) |
 |---|---|---|---|---|---|
-| register_path | rise | rise | 0.2665 | 9.9046 | 9.6380 |
-| register_path | fall | fall | 0.2540 | 9.9119 | 9.6580 |
+| register_path | rise | rise | 0.2754 | 9.9083 | 9.6329 |
+| register_path | fall | fall | 0.2643 | 9.9088 | 9.6445 |
