@@ -419,21 +419,23 @@ def light_path(timed, load_pf):
     that of a receiver whose output is open, so that written pin capacitance is each stage's whole load."""
     if load_pf != 0:
         return False
-    instances = timed.chain.instances
+    instances = {instance.name: instance for instance in timed.chain.instances}
     stages = {stage.instance for stage in timed.stages}
+
+    def output(instance):
+        return instance.pins[timed.cells[instance.cell].output]
+
+    def readers(net):
+        return [other for other in instances.values() for pin in timed.cells[other.cell].inputs
+                if other.pins[pin] == net]
+
     for stage in timed.stages:
-        instance = next(instance for instance in instances if instance.name == stage.instance)
-        net = instance.pins[timed.cells[instance.cell].output]
-        readers = [(other, pin) for other in instances for pin in timed.cells[other.cell].inputs
-                   if other.pins[pin] == net]
-        if len(readers) != 1:
+        loads = readers(output(instances[stage.instance]))
+        if len(loads) != 1:
             return False
-        receiver = readers[0][0]
-        if receiver.name not in stages:
-            output = receiver.pins[timed.cells[receiver.cell].output]
-            if output in timed.chain.outputs or any(other.pins[pin] == output for other in instances
-                                                    for pin in timed.cells[other.cell].inputs):
-                return False
+        receiver = loads[0]
+        if receiver.name not in stages and (output(receiver) in timed.chain.outputs or readers(output(receiver))):
+            return False
     return True
 
 
